@@ -1,0 +1,84 @@
+Relaxation oscillator core, free running from enable
+.param vdd=1.2
+.param code=0
+.param vref=0.6
+.param bit0={code-2*floor(code/2)}
+.param bit1={floor(code/2)-2*floor(code/4)}
+.param bit2={floor(code/4)}
+
+* SUPPLIES
+Vcore vdd 0 {vdd}
+Vlogic vdd_logic 0 {vdd}
+
+* CONTROL DRIVERS
+Vstim_en stim_en 0 PWL(0 {vdd} 5n {vdd} 5.07n 0)
+Xdrive_en en stim_en vdd_logic 0 sg13g2_inv_1
+Vstim_b0 stim_b0 0 {vdd*(1-bit0)}
+Vstim_b1 stim_b1 0 {vdd*(1-bit1)}
+Vstim_b2 stim_b2 0 {vdd*(1-bit2)}
+Xdrive_b0 band0 stim_b0 vdd_logic 0 sg13g2_inv_1
+Xdrive_b1 band1 stim_b1 vdd_logic 0 sg13g2_inv_1
+Xdrive_b2 band2 stim_b2 vdd_logic 0 sg13g2_inv_1
+
+* TUNING VOLTAGE
+Vtune tune 0 {vref}
+Xrtune tune vref 0 rppd w=1u l=2u b=0
+
+* BIAS CURRENTS
+* Ideal sources stand for the bias cell's outputs, off until en rises
+Icmp vdd ib_cmp PWL(0 0 5n 0 6n 20u)
+Iota vdd ib_ota PWL(0 0 5n 0 6n 10u)
+
+* CORE
+Xosc vref band0 band1 band2 en ib_cmp ib_ota phi phib vdd 0 osc_core
+
+* NEXT STAGES
+Xload_phi phi_load phi vdd_logic 0 sg13g2_inv_2
+Xload_phib phib_load phib vdd_logic 0 sg13g2_inv_2
+Xw_phi phi 0 cparasitic c=5f
+Xw_phib phib 0 cparasitic c=5f
+
+.control
+set num_threads=1
+tran 10p 305n 0 20p
+
+* RISING AND FALLING CROSSINGS OF PHI
+let t = time
+let p = v(phi)
+let n = length(t)
+let half = 0.5*mean(v(vdd))
+let ta = t[0,n-2]
+let tb = t[1,n-1]
+let pa = p[0,n-2]
+let pb = p[1,n-1]
+let window = ta ge 205e-9
+let rise = (pa lt half) and (pb ge half) and window
+let fall = (pa ge half) and (pb lt half) and window
+let slope = pb - pa + 1e-12
+let tx = ta + (half - pa)/slope*(tb - ta)
+let rises = mean(rise)*length(rise)
+let tfirst = vecmin(tx*rise + 1 - rise)
+let tlast = vecmax(tx*rise)
+
+* FREQUENCY AND DUTY OVER WHOLE CYCLES
+* high time is the sum of falls between the first and last rise less the sum of the rises before the last
+let span = tlast - tfirst + 1e-15
+let inside = (tx gt tfirst) and (tx lt tlast)
+let high = mean(tx*fall*inside)*length(tx) - mean(tx*rise)*length(tx) + tlast
+let freq_mhz = (rises gt 1.5)*(rises - 1)/span*1e-6
+let duty_pct = (rises gt 1.5)*100*high/span
+
+* LEVELS AND POWER OVER THE WINDOW
+let weight = (tb - ta)*window
+let vc_all = v(xosc.vc)
+let vc_v = mean(vc_all[1,n-1]*weight)/mean(weight)
+let supply_all = i(vcore)
+let power_mw = -mean(supply_all[1,n-1]*weight)/mean(weight)*mean(v(vdd))*1e3
+
+echo "freq_mhz = $&freq_mhz"
+echo "vc_v = $&vc_v"
+echo "duty_pct = $&duty_pct"
+echo "power_mw = $&power_mw"
+.endc
+
+.end

@@ -1,0 +1,141 @@
+import math
+
+import numpy as np
+
+
+# INPUT CHECKS
+
+def _finite_array(values, label):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1:
+        raise ValueError(f"{label} must be a one-dimensional sequence")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{label} holds a value that is not a finite number")
+    return array
+
+
+def _increasing(times, label):
+    if np.any(np.diff(times) <= 0):
+        raise ValueError(f"{label} does not increase")
+
+
+# EDGES
+
+def crossings(time, value, level, rising=True):
+    """Times where value crosses level in one direction, interpolated linearly."""
+    time = _finite_array(time, "time")
+    value = _finite_array(value, "value")
+    if len(time) != len(value):
+        raise ValueError(f"time has {len(time)} samples and value has {len(value)}")
+    if len(time) < 2:
+        raise ValueError("fewer than 2 samples")
+    if not math.isfinite(level):
+        raise ValueError("level is not a finite number")
+    _increasing(time, "time")
+
+    before, after = value[:-1], value[1:]
+    if rising:
+        index = np.flatnonzero((before < level) & (after >= level))
+    else:
+        index = np.flatnonzero((before > level) & (after <= level))
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def phase_errors(ref_edges, div_edges, period):
+    """Divided-clock edge minus nearest reference edge, one per reference edge.
+
+    A positive error means the divided clock lags the reference.
+    """
+    ref_edges = _finite_array(ref_edges, "reference edges")
+    div_edges = _finite_array(div_edges, "divider edges")
+    if not (math.isfinite(period) and period > 0):
+        raise ValueError("period must be a positive number")
+    if len(ref_edges) == 0 or len(div_edges) == 0:
+        raise ValueError("no reference or no divider edges")
+    _increasing(ref_edges, "reference edges")
+    _increasing(div_edges, "divider edges")
+
+    after = np.minimum(np.searchsorted(div_edges, ref_edges), len(div_edges) - 1)
+    before = np.maximum(after - 1, 0)
+    later_is_nearer = np.abs(div_edges[after] - ref_edges) < np.abs(div_edges[before] - ref_edges)
+    nearest = np.where(later_is_nearer, after, before)
+    errors = div_edges[nearest] - ref_edges
+
+    unpaired = np.flatnonzero(np.abs(errors) >= period / 2)
+    if len(unpaired):
+        raise ValueError(f"no divider edge within half a period of the reference edge at {ref_edges[unpaired[0]]:.6g} s")
+    if len(np.unique(nearest)) != len(nearest):
+        raise ValueError("a divider edge is paired with two reference edges")
+    return errors
+
+
+def worst_abs(values):
+    """Largest magnitude among values."""
+    values = _finite_array(values, "values")
+    if len(values) == 0:
+        raise ValueError("no values")
+    return float(np.max(np.abs(values)))
+
+
+# SPUR
+
+def spur_dbc(edges, f_ref, f_out):
+    """Reference sideband of a clock, in dBc, from its rising edges over whole reference cycles.
+
+    The straight line and the component at f_ref are fitted together, so a short record does not
+    leak part of the modulation into the slope.
+    """
+    edges = _finite_array(edges, "edges")
+    if not (f_ref > 0 and f_out > 0):
+        raise ValueError("frequencies must be positive")
+    if len(edges) < 2:
+        raise ValueError("fewer than 2 edges")
+    _increasing(edges, "edges")
+
+    edges_per_cycle = f_out / f_ref
+    cycles = (edges[-1] - edges[0]) * f_ref
+    whole = round(cycles)
+    if abs(cycles - whole) > 0.25 / edges_per_cycle:
+        raise ValueError(f"edges span {cycles:.4f} reference cycles, not a whole number")
+    if whole < 2:
+        raise ValueError(f"edges span {whole} reference cycles; at least 2 are needed")
+    if len(edges) - 1 != round(whole * edges_per_cycle):
+        raise ValueError(f"{len(edges) - 1} output periods over {whole} reference cycles; expected "
+                         f"{round(whole * edges_per_cycle)}")
+
+    index = np.arange(len(edges))
+    angle = 2 * np.pi * index / edges_per_cycle
+    basis = np.column_stack([np.ones_like(angle), index, np.cos(angle), np.sin(angle)])
+    coefficients = np.linalg.lstsq(basis, edges, rcond=None)[0]
+    tie_amplitude = math.hypot(coefficients[2], coefficients[3])
+    beta = 2 * np.pi * f_out * tie_amplitude
+    if beta == 0:
+        return -math.inf
+    return 20 * math.log10(beta / 2)
+
+
+# POWER
+
+def mean_power(time, current, vdd, start, stop):
+    """Mean of vdd*current over [start, stop], current drawn from the supply taken positive."""
+    time = _finite_array(time, "time")
+    current = _finite_array(current, "current")
+    if len(time) != len(current):
+        raise ValueError(f"time has {len(time)} samples and current has {len(current)}")
+    if len(time) < 2:
+        raise ValueError("fewer than 2 samples")
+    _increasing(time, "time")
+    if not math.isfinite(vdd):
+        raise ValueError("vdd is not a finite number")
+    if not (start < stop):
+        raise ValueError(f"empty window [{start}, {stop}]")
+    if start < time[0] or stop > time[-1]:
+        raise ValueError(f"window [{start}, {stop}] lies outside the data [{time[0]}, {time[-1]}]")
+
+    inside = (time > start) & (time < stop)
+    window_time = np.concatenate([[start], time[inside], [stop]])
+    window_current = np.concatenate([[np.interp(start, time, current)], current[inside],
+                                     [np.interp(stop, time, current)]])
+    energy = np.trapezoid(vdd * window_current, window_time)
+    return float(energy / (stop - start))

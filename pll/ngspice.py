@@ -1,0 +1,61 @@
+"""Batch ngspice runs and the files they write."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+FAILURE = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
+                     r"no such command|unable to open|could not find|undefined parameter", re.I | re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def simulate(deck, folder, name):
+    """Run one deck in batch mode in folder and return its log. Any error or a non-zero exit raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                          env=os.environ | {"OMP_NUM_THREADS": "1"})
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or FAILURE.search(log):
+        first = FAILURE.search(log)
+        raise SimulationError(f"ngspice failed on {folder / name}.sp: "
+                              f"{first.group(0).strip() if first else 'exit code ' + str(done.returncode)}")
+    return log
+
+
+def read_raw(path):
+    """Names and data (points by vectors) of a real-valued binary raw file with one plot."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no raw file")
+    blob = path.read_bytes()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise ValueError(f"{path}: not a binary raw file")
+    header = blob[:marker].decode(errors="replace")
+    fields = dict(re.findall(r"(?m)^(No\. Variables|No\. Points|Flags):\s*(.*)$", header))
+    if "complex" in fields.get("Flags", ""):
+        raise ValueError(f"{path}: complex data")
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise ValueError(f"{path}: header lacks the counts of variables and points") from None
+    listing = header.split("Variables:\n", 1)
+    rows = [line.split() for line in listing[1].strip().split("\n")] if len(listing) == 2 else []
+    if len(rows) != count or any(len(row) < 3 or row[0] != str(index) for index, row in enumerate(rows)):
+        raise ValueError(f"{path}: the variable list does not hold {count} entries")
+    body = np.frombuffer(blob, dtype="<f8", offset=marker + len(b"Binary:\n"))
+    if body.size != count * points or points < 2:
+        raise ValueError(f"{path}: {body.size} values where {count} x {points} were announced")
+    data = body.reshape(points, count)
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise ValueError(f"{path}: non-finite values or a time axis that does not increase")
+    return [row[1].lower() for row in rows], data
