@@ -17,8 +17,8 @@ $(VENV)/.installed: requirements.txt
 # MAIN JOB
 # The typical closed loop on transistors, then its lock-transient plot.
 loop: setup
-	signoff sim signoff/pll.toml loop --corner tt | tee build/loop_tt.log
-	$(PY) scripts/plot_lock.py build/signoff/pll doc/lock_transient.png
+	signoff sim signoff/pll.toml loop --corner tt
+	$(PY) scripts/plot_lock.py build/signoff doc/lock_transient.png
 
 # TESTS
 test: setup
@@ -34,3 +34,6 @@ check: test signoff
 
 clean:
 	rm -rf build spec
+
+plots: setup
+	$(PY) scripts/plot_tuning.py build/signoff doc/tuning_curves.png

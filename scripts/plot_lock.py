@@ -10,10 +10,11 @@ import numpy as np
 
 
 def run_folder(top):
-    found = sorted(path.parent for path in Path(top).glob("**/loop/phase.csv") if "tt" in str(path.parent.parent.name))
+    found = sorted((path.stat().st_mtime, path.parent) for path in Path(top).glob("**/loop/phase.csv")
+                   if path.parent.parent.name == "tt")
     if not found:
         raise SystemExit(f"no typical loop run under {top}")
-    return found[-1]
+    return found[-1][1]
 
 
 def main(top, output):
@@ -25,7 +26,7 @@ def main(top, output):
     upper.axhline(100, color="grey", linestyle=":")
     upper.axhline(-100, color="grey", linestyle=":")
     upper.set_ylabel("phase error (ps)")
-    upper.set_title("Closed loop at tt, 200 MHz, 1 ns reference step (transistors)")
+    upper.set_title("Closed loop at tt, 200 MHz, 1 ns reference step (transistor schematic)")
     lower.plot(vref["time_s"] * 1e6, vref["vref_v"] * 1e3)
     lower.set_ylabel("vref (mV)")
     lower.set_xlabel("time (us)")

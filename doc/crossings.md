@@ -1,0 +1,38 @@
+# Crossing corners
+
+Each block's shortest bench runs once, outside CI, at the crossings of the specification's ranges. The table lists
+what has been run so far and what has not. All figures are from the schematic. Runs marked "scratch" used a copy of
+the bench deck with the kit's model sections set by hand; the others used `signoff sim ... --at`.
+
+## Bias (bench bias)
+
+| Crossing | ib_cmp (µA) | start (ns) | Run |
+|---|---|---|---|
+| ss, wcs, 1.14 V, −40 C | 12.77 | 151 | signoff sim, ss_hot with temp −40 |
+| ff, bcs, 1.14 V, 125 C | 33.37 | 195 | signoff sim, ff_cold with temp 125 and vdd 1.14 |
+| tt, wcs passives | 17.57 | 180 | scratch |
+| tt, bcs passives | 23.30 | 184 | scratch |
+| ss, bcs passives, 1.14 V, 125 C | 32.77 | 215 | scratch |
+| ff, wcs passives, 1.26 V, −40 C | 13.88 | 100 | scratch |
+| sf and fs, typical passives | 19.9 to 20.3 | 175 to 188 | scratch |
+
+The output current spreads 2.6 to 1 over all of these, mostly with temperature. Every start succeeded.
+
+## Pump and preset (benches pump, preset)
+
+| Crossing | Up/down mismatch (%) | Preset error at 2 µs (%) | Run |
+|---|---|---|---|
+| ss, 1.14 V, −40 C | 0.017 | 0.60 | scratch |
+| ff, 1.14 V, 125 C | 0.069 | 0.26 | scratch |
+
+## Start from off (bench startup)
+
+| Crossing | vref error (%) | Frequency error (%) | First edge (ns) | Run |
+|---|---|---|---|---|
+| ss, wcs, 1.14 V, −40 C | 0.096 | 0.028 | 66.0 | signoff sim, ss_hot with temp −40 |
+| ff, bcs, 1.14 V, 125 C | 0.219 | 0.070 | 27.2 | signoff sim, ff_cold with temp 125 and vdd 1.14 |
+
+## Not run yet
+
+The oscillator, divider and PFD benches at the crossings, and every block with ss transistors and bcs passives or ff
+transistors and wcs passives, except the bias.

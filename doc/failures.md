@@ -1,0 +1,78 @@
+# Design failures
+
+Each entry says what failed, in which run, why, and what was changed. All runs are schematic unless they say
+otherwise. Attempts at a missed limit are listed under their row at the end.
+
+## Oscillator core
+
+- Band 0 centred at 215 MHz instead of 240 MHz (osc_run, tt, code 0, vref 0.6 V). R1 draws up to 10 % of the branch
+  current near the top of the ramp, and node parasitics with the idle bank capacitors added about 100 fF to C0.
+  C0 was cut from 637 fF to 542 fF and Cu raised from 164 fF to 172 fF, giving 246 MHz at code 0 and 90 MHz at code 7.
+- The first comparator (mirror-loaded pair into a PMOS gain stage) took 0.50 ns at tt and 0.62 ns at ss_hot from the
+  branch crossing vc to its output. The mirror node had to slew from near vdd with the input ramping at about
+  0.3 V/ns. Diode loads on the pair and one PMOS gain stage against a fixed sink brought it to 0.37 ns at tt and
+  0.49 ns at ss_hot. This is still above the 0.35 ns design target; the integrator absorbs it, but vc falls to
+  0.53·VDD at ss_hot.
+- A half-size cross-coupled PMOS pair on the diode loads made the comparator slower (0.57 ns against 0.33 ns alone,
+  tt), since the idle side's load node was pulled to vdd and the swing grew. Not kept.
+- Duty is 47 to 48 % at every corner. In the NAND latch, phi rises three gate delays after a set trip and falls two
+  after a reset trip. Open.
+- The tuning curve flattens at the slow codes near vref = 0.58·VDD, where vc must rise above about 0.9·VDD and the
+  comparator pair runs out of headroom (ss_hot code 7: 72.4 MHz at 0.50·VDD, 70.6 MHz at 0.58·VDD). A wider OTA
+  output device raised vc without restoring the slope and was taken out. Open.
+
+## Charge pump and loop filter
+
+- Preset 0.97 % from 0.5·VDD at 2 µs (preset, ss_hot, first cut). A 1.5 kOhm Thevenin divider with wcs passives and
+  about 250 Ohm of mid-rail transmission gate gave τ = 0.43 µs. The divider was cut to 2.75 k + 2.75 k and the vz gate
+  doubled (0.47 %).
+- Settled preset tap 0.33 % low (preset, tt). The PMOS series switch drops more than the NMOS one, and the upper
+  rppd sits higher above its substrate. The upper resistor was shortened by 0.3 µm.
+- Preset 0.98 % at ss, wcs passives, 1.14 V, −40 C (scratch deck). The mid-rail gate is weakest cold. The vz gate was
+  widened to 80 µm NMOS and 160 µm PMOS (0.60 %).
+- The preset overshoot figure counted the divider's own static offset (0.164 % at ff_cold) as overshoot. It is now
+  measured past each node's settled level (0.0005 %).
+
+## PFD, divider and output buffer
+
+- PFD reset overlap of 792 ps at tt. The four-stage long-channel reset chain was far too slow on top of the NAND
+  latches. Two minimum-length stages remain.
+- PFD gain of 1.3 near zero error and 26 ps between up and dn widths. The reset stack had the reference at the top and
+  the divider near the bottom, and the output NAND3 fell too slowly. The pull-down was split into two mirrored half
+  stacks with second NAND3 and set legs. Gain is now 1.16 with equal up and dn widths.
+- up against upb skew of 19.5 ps at ss_hot. The pass gate was faster than the inverter that it balances; it is now
+  0.4/0.8 µm, with skew under 10 ps at every corner.
+- The reset overlap is 252 ps at tt but 359 ps at ss_hot and 177 ps at ff_cold, since gate delays move two to one
+  between those corners. An RC delay would move the same way. Open; the loop model will take the measured width.
+
+## Bias
+
+- The first core cut gave a 10 µA unit instead of 5 µA and left 0.47 V on the mirror devices. The core runs in
+  moderate inversion, where the current falls more like 1/R than 1/R². rppd was lengthened to 76 µm and the cascode
+  diode widened.
+- 7.7 nA of output current with en low at tt. The supply ramp couples charge onto each output through the PMOS drain
+  junctions and the load diode bleeds it slowly. NMOS clamps gated by enb hold the outputs at vss while off.
+- Sizing notes after a device line with `*` were read as part of the device line. Inline notes use `$`.
+
+## Closed loop
+
+- The behavioural PFD of the bring-up loop never converged at its operating point. Its flip-flops had the set input
+  tied high. Set is now tied low.
+- The first search runs of the transistor loop sat more than four minutes in the operating point with en high
+  (loop, tt, code 0, vref 0.6 V). A running oscillator has no DC solution, and its latch sat at the metastable point.
+  The first run now presets the latch and both branch capacitors, and later runs start from the previous run's state.
+- The vref search read the frequency with a spread of about ±0.25 % between 8-cycle blocks and could not settle to
+  100 kHz. The reference kept running during the search with the pump off, and the PFD's edges, beating with the
+  divider, kicked vref through the pump's switches. The reference is now held low during the search.
+- The search kept the slowest code that reaches 200 MHz at α0 (code 0 at tt), and the loop locked at α = 0.57, at the
+  edge of the window. The control logic's CHECK state takes the next slower code when it comes nearer, and the search
+  of the loop bench now does the same (code 1, α near 0.5 at tt).
+- Noiseless search runs at tt gave oscillator periods spreading 19 ps rms from cycle to cycle (5 ns period), which
+  would have shown in the loop as about 50 ps of wander inside the loop bandwidth. ngspice's default reltol of 1e-3
+  lets the comparator trip instants move by that much from step to step on a ramp of 0.3 V/ns. With reltol 3e-4 the
+  spread is 2.7 ps rms, mostly the integrator's remaining drift, for 1.5 times the run time; a 20 ps step limit gave
+  2.6 ps for 2 times. Every bench now runs with reltol 3e-4.
+
+## Attempts at missed limits
+
+None yet: no limit of the specification has been missed after a recorded attempt.
