@@ -24,10 +24,10 @@ Xdrive_b2 band2 stim_b2 vdd_logic 0 sg13g2_inv_1
 Vtune tune 0 {vref}
 Xrtune tune vref 0 rppd w=1u l=2u b=0
 
-* BIAS CURRENTS
-* Ideal sources stand for the bias cell's outputs, off until en rises
-Icmp vdd ib_cmp PWL(0 0 5n 0 6n 20u)
-Iota vdd ib_ota PWL(0 0 5n 0 6n 10u)
+* BIAS
+Xbias en ib_cmp ib_ota ib_cp vdd 0 bias
+Xload_cp ib_cp ib_cp 0 0 sg13_lv_nmos w=4u l=1u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u
+Xw_ib_ota ib_ota 0 cparasitic c=10f
 
 * CORE
 Xosc vref band0 band1 band2 en ib_cmp ib_ota phi phib vdd 0 osc_core

@@ -1,21 +1,26 @@
 .subckt comparator inp inn nbias en outb vdd vss
 
 * PREAMPLIFIER
-* Diode loads hold d1 and d2 near their balance level, so the input ramp only has to move them a little
+* Resistor loads drop only about 0.3 V, so the input pair stays saturated with inn close to vdd
 Xtail tail nbias vss vss sg13_lv_nmos w=24u l=1u ng=4 ad=3.48p as=7.5p pd=25.2u ps=38.5u  ; 6x the 4u/1u bias diode, 120 uA
 Xm1 d1 inp tail vss sg13_lv_nmos w=8u l=0.26u ng=2 ad=1.16p as=3.84p pd=8.58u ps=17.9u  ; 2x min L for flicker
 Xm2 d2 inn tail vss sg13_lv_nmos w=8u l=0.26u ng=2 ad=1.16p as=3.84p pd=8.58u ps=17.9u  ; matches Xm1
-Xl1 d1 d1 vdd vdd sg13_lv_pmos w=6u l=0.26u ng=2 ad=0.87p as=2.88p pd=6.58u ps=13.9u  ; Vsg near 0.6 V leaves Xm1 headroom at vc = 0.9 VDD
-Xl2 d2 d2 vdd vdd sg13_lv_pmos w=6u l=0.26u ng=2 ad=0.87p as=2.88p pd=6.58u ps=13.9u  ; matches Xl1
+Xr1 vdd d1 vss rppd w=1u l=15u b=0  ; 4.5 kohm, 0.27 V at 60 uA, gain near 4
+Xr2 vdd d2 vss rppd w=1u l=15u b=0  ; matches Xr1
 Xw_tail tail vss cparasitic c=2f
 Xw_d1 d1 vss cparasitic c=2f
 Xw_d2 d2 vss cparasitic c=2f
 
-* GAIN STAGE
-* y rises when inp passes inn. Xp2a is wider than its mirror share, so y trips shortly before balance and
-* the integrator takes up the offset in vc
-Xp2a y d1 vdd vdd sg13_lv_pmos w=9u l=0.26u ng=2 ad=1.3p as=4.32p pd=9.58u ps=19.9u  ; 1.5x Xl1, 90 uA at balance against a 50 uA sink
-Xn4 y nbias vss vss sg13_lv_nmos w=10u l=1u ng=2 ad=1.45p as=4.8p pd=10.6u ps=21.9u  ; 2.5x the bias diode, 50 uA
+* SECOND STAGE
+* y rises when inp passes inn. Xp3 is 1.5x its mirror diode, so y trips a few mV before balance and the
+* integrator takes up the offset in vc
+Xtail2 tail2 nbias vss vss sg13_lv_nmos w=12u l=1u ng=2 ad=1.74p as=5.76p pd=12.6u ps=25.9u  ; 3x the bias diode, 60 uA
+Xm3 y d1 tail2 vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.58p as=1.92p pd=4.58u ps=9.92u  ; min L, gates load d1 lightly
+Xm4 m d2 tail2 vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.58p as=1.92p pd=4.58u ps=9.92u  ; matches Xm3
+Xp3 y m vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=0.87p as=2.88p pd=6.58u ps=13.9u  ; 1.5x Xp4
+Xp4 m m vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.58p as=1.92p pd=4.58u ps=9.92u  ; mirror diode, 30 uA at balance
+Xw_tail2 tail2 vss cparasitic c=1f
+Xw_m m vss cparasitic c=1f
 Xw_y y vss cparasitic c=2f
 
 * GATED OUTPUT

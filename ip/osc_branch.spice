@@ -19,9 +19,9 @@ Xnr cap reset vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.16p as=3.84p pd=8.58u 
 
 * CAPACITOR AND BANK
 Xc0 cap vss cap_cmim w=19u l=19u  ; 542 fF, about 700 fF with the node and the idle bank
-Xc1 cap bank1 cap_cmim w=10.7u l=10.7u  ; Cu = 172 fF
-Xc2 cap bank2 cap_cmim w=15.13u l=15.13u  ; 2 Cu
-Xc4 cap bank4 cap_cmim w=21.4u l=21.4u  ; 4 Cu
+Xc1 cap bank1 cap_cmim w=11.07u l=11.07u  ; Cu = 184 fF, band 7 low end 15 % under 100 MHz at ff_cold
+Xc2 cap bank2 cap_cmim w=15.65u l=15.65u  ; 2 Cu
+Xc4 cap bank4 cap_cmim w=22.13u l=22.13u  ; 4 Cu
 Xs1 bank1 band0 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u  ; 125 ohm, 20 ps with Cu
 Xs2 bank2 band1 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.16p as=3.84p pd=8.58u ps=17.9u  ; scaled with the capacitor
 Xs4 bank4 band2 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.32p as=5p pd=17.2u ps=26.5u  ; scaled with the capacitor

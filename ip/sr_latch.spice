@@ -22,8 +22,45 @@ Xw_nb1 nb1 vss cparasitic c=1f
 Xw_nb2 nb2 vss cparasitic c=1f
 
 * OUTPUT BUFFERS
-Xpphi phi qb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=0.87p as=2.88p pd=6.58u ps=13.9u  ; drives two switch drivers, two TGs and 15 fF outside
-Xnphi phi qb vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.44p as=1.44p pd=6.96u ps=6.96u  ; half the pmos
-Xpphib phib q vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=0.87p as=2.88p pd=6.58u ps=13.9u  ; same as Xpphi
-Xnphib phib q vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.44p as=1.44p pd=6.96u ps=6.96u  ; same as Xnphi
+* Each output is driven by two shorted halves, one from each side of the latch. A set trip reaches
+* both halves of phi after three gates and a reset trip after two and four, so both edges of phi and
+* phib land three gates after their trip and the duty stays at 50 %
+Xpqi1 qi q vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u  ; drives one half driver
+Xpqi2 qi resetd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u  ; same as Xpqi1
+Xnqi1 qi q nqi vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u  ; stack of 2, as fast as a 1u inverter
+Xnqi2 nqi resetd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u  ; same as Xnqi1
+Xpqbi1 qbi qb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u  ; same as Xpqi1
+Xpqbi2 qbi setd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u  ; same as Xpqi1
+Xnqbi1 qbi qb nqbi vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u  ; same as Xnqi1
+Xnqbi2 nqbi setd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u  ; same as Xnqi1
+Xpphi1 phi qb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.44p as=1.44p pd=6.96u ps=6.96u  ; half of 6u, phi drives two switch drivers, two TGs and 15 fF outside
+Xnphi1 phi qb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.72p as=0.72p pd=3.96u ps=3.96u  ; half the pmos
+Xpphi2 phi qi vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.44p as=1.44p pd=6.96u ps=6.96u  ; same as Xpphi1
+Xnphi2 phi qi vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.72p as=0.72p pd=3.96u ps=3.96u  ; same as Xnphi1
+Xpphib1 phib q vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.44p as=1.44p pd=6.96u ps=6.96u  ; same as Xpphi1
+Xnphib1 phib q vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.72p as=0.72p pd=3.96u ps=3.96u  ; same as Xnphi1
+Xpphib2 phib qbi vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.44p as=1.44p pd=6.96u ps=6.96u  ; same as Xpphi1
+Xnphib2 phib qbi vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.72p as=0.72p pd=3.96u ps=3.96u  ; same as Xnphi1
+Xw_qi qi vss cparasitic c=2f
+Xw_qbi qbi vss cparasitic c=2f
+Xw_nqi nqi vss cparasitic c=1f
+Xw_nqbi nqbi vss cparasitic c=1f
+
+* STUCK-STATE RELEASE
+* With both comparators tripped (vc pulled to the floor at start-up) q and qb are both high and the two
+* halves of each output would fight at mid-rail, with both branches half charged. Delayed copies of
+* setb and resetb then force qi and qbi high, so phi and phib go low and both branches are emptied.
+* The delay keeps the normal reset edge on q, since the copies arrive after q has already switched.
+Xprd1 resetm resetb vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.24p as=0.24p pd=1.96u ps=1.96u  ; long L, slow on purpose
+Xnrd1 resetm resetb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.24p as=0.24p pd=1.96u ps=1.96u  ; same as Xprd1
+Xprd2 resetd resetm vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.24p as=0.24p pd=1.96u ps=1.96u  ; same as Xprd1
+Xnrd2 resetd resetm vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.24p as=0.24p pd=1.96u ps=1.96u  ; same as Xprd1
+Xpsd1 setm setb vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.24p as=0.24p pd=1.96u ps=1.96u  ; same as Xprd1
+Xnsd1 setm setb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.24p as=0.24p pd=1.96u ps=1.96u  ; same as Xprd1
+Xpsd2 setd setm vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.24p as=0.24p pd=1.96u ps=1.96u  ; same as Xprd1
+Xnsd2 setd setm vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.24p as=0.24p pd=1.96u ps=1.96u  ; same as Xprd1
+Xw_resetm resetm vss cparasitic c=1f
+Xw_resetd resetd vss cparasitic c=1f
+Xw_setm setm vss cparasitic c=1f
+Xw_setd setd vss cparasitic c=1f
 .ends sr_latch

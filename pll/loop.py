@@ -1,6 +1,7 @@
 """Closed-loop transistor run: preset search, warm-up in lock, 1 ns reference step."""
 
 import argparse
+import resource
 import os
 import re
 import sys
@@ -24,6 +25,8 @@ ALPHA0 = 0.5
 OSC_RUN = 240e-9            # long enough for the integrator to settle from a near state
 OSC_WINDOW = 120e-9         # frequency read over the last part of each run
 FREQ_TOLERANCE = 100e3
+EN_AT = 2e-9
+START_UP = 400e-9           # bias start-up takes up to 220 ns at ss_hot
 MOST_VREF_RUNS = 8
 
 # CLOSED LOOP
@@ -87,7 +90,7 @@ def reference_source(rising, vdd, stop):
             "Xref_second ref ref_mid vdd_drive 0 sg13g2_inv_1"]
 
 
-def deck(corner, band, vref, stop, rising, pump_on_at=None, initial=None, probes=None, behavioural=()):
+def deck(corner, band, vref, stop, rising, pump_on_at=None, initial=None, probes=None, behavioural=(), en_at=None):
     vdd = corner.vdd
     lines = [f"* PLL at {corner.name}", f'.include "{corner.header}"']
     lines += [f'.include "{ROOT / "bench/behavioural" / name}.spice"' for name in behavioural]
@@ -98,7 +101,12 @@ def deck(corner, band, vref, stop, rising, pump_on_at=None, initial=None, probes
     for bit in range(3):
         lines += driven(f"ratio{bit}", (RATIO - 1) >> bit & 1, vdd)
         lines += driven(f"band{bit}", band >> bit & 1, vdd)
-    lines += driven("en", True, vdd) + driven("preset", False, vdd)
+    if en_at is None:
+        lines += driven("en", True, vdd)
+    else:
+        lines += [f"Vset_en en_n 0 {pwl([(0, vdd), (en_at, vdd), (en_at + EDGE, 0), (stop, 0)])}",
+                  "Xdrive_en en en_n vdd_drive 0 sg13g2_inv_1"]
+    lines += driven("preset", False, vdd)
     if pump_on_at is None:
         lines += driven("cp_en", False, vdd)
     else:
@@ -134,29 +142,28 @@ def snapshot(names, data, index):
     return state
 
 
-# A running oscillator has no DC solution, so the first run starts with its latch set and both branches reset.
-LATCH_SET = {"xpll.xosc.xlatch.q": 1.0, "xpll.xosc.xlatch.qb": 0.0, "xpll.xosc.capa": 0.0, "xpll.xosc.capb": 0.0,
-             "xpll.phi": 1.0, "xpll.phib": 0.0}
-
-
 class Search:
     """Open-loop runs of the whole PLL with the pump off and vref held on the filter."""
 
     def __init__(self, corner, behavioural):
         self.corner, self.behavioural, self.runs = corner, behavioural, 0
-        self.initial = {node: level * corner.vdd for node, level in LATCH_SET.items()}
+        self.initial = {}
 
     def run(self, band, vref):
         self.runs += 1
         folder = self.corner.folder / f"osc{self.runs:02d}"
+        # A running oscillator has no DC solution, so the first run starts from the off state and raises en,
+        # as the logic does, and later runs start from the state where the last one ended.
         # The reference stays low, since PFD edges beating with the divider would move vref through the
         # pump's switches and spread the reading by about 0.2 %.
-        simulate(deck(self.corner, band, vref, OSC_RUN, [], initial=self.initial,
-                      behavioural=self.behavioural), folder, "osc")
+        first = not self.initial
+        stop = OSC_RUN + (START_UP if first else 0)
+        simulate(deck(self.corner, band, vref, stop, [], initial=self.initial, behavioural=self.behavioural,
+                      en_at=EN_AT if first else None), folder, "osc")
         names, data = read_raw(folder / "run.raw")
         time = data[:, 0]
         edges = measure.crossings(time, column(names, data, "clk_out"), self.corner.vdd / 2)
-        late = edges[edges > OSC_RUN - OSC_WINDOW]
+        late = edges[edges > stop - OSC_WINDOW]
         if len(late) < 4:
             raise SystemExit(f"band {band}, vref {vref:.4f} V: the oscillator gave {len(late)} edges late in the run")
         frequency = (len(late) - 1) / (late[-1] - late[0])
@@ -235,6 +242,12 @@ def figures(names, data, first, vdd):
     return result, ref, errors
 
 
+def cpu_seconds():
+    """CPU time of this command and the simulations it ran."""
+    return sum(getattr(resource.getrusage(who), field) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
+               for field in ("ru_utime", "ru_stime"))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--behavioural", default="", help="bring-up only: blocks to take from bench/behavioural")
@@ -267,6 +280,7 @@ def main(argv=None):
                header="time_s,vref_v", comments="")
 
     print(f"# band {band}, preset vref {vref:.5f} V, {search.runs} search runs")
+    print(f"# cpu time {cpu_seconds():.0f} s")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -3,7 +3,7 @@
 import sys
 
 from . import tuning
-from .loop import ALPHA0, F_OUT, Corner, Search
+from .loop import ALPHA0, F_OUT, Corner, Search, cpu_seconds
 
 WINDOW = (0.42, 0.50, 0.58)
 
@@ -27,6 +27,7 @@ def main():
     print(f"overlap_pct = {tuning.overlap_pct(curves):.6g}")
     print(f"kvco200_mhz_v = {tuning.gain_at(curves[code], F_OUT) / 1e6:.6g}")
     print(f"# code {code} at the 200 MHz setting")
+    print(f"# cpu time {cpu_seconds():.0f} s")
     return 0
 
 

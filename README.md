@@ -18,7 +18,8 @@ hand-written SPICE subcircuit on the kit's devices in `ip/`.
 
 ## Results
 
-RESULTS_TABLE
+<!-- rows: written by scripts/rows_table.py -->
+<!-- end of rows -->
 
 The whole list of rows not met yet, with reasons, is `signoff/pending`. The datasheet is `doc/datasheet.md`.
 

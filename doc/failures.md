@@ -11,15 +11,25 @@ otherwise. Attempts at a missed limit are listed under their row at the end.
 - The first comparator (mirror-loaded pair into a PMOS gain stage) took 0.50 ns at tt and 0.62 ns at ss_hot from the
   branch crossing vc to its output. The mirror node had to slew from near vdd with the input ramping at about
   0.3 V/ns. Diode loads on the pair and one PMOS gain stage against a fixed sink brought it to 0.37 ns at tt and
-  0.49 ns at ss_hot. This is still above the 0.35 ns design target; the integrator absorbs it, but vc falls to
-  0.53·VDD at ss_hot.
+  0.49 ns at ss_hot, still above the 0.35 ns design target.
 - A half-size cross-coupled PMOS pair on the diode loads made the comparator slower (0.57 ns against 0.33 ns alone,
   tt), since the idle side's load node was pulled to vdd and the swing grew. Not kept.
-- Duty is 47 to 48 % at every corner. In the NAND latch, phi rises three gate delays after a set trip and falls two
-  after a reset trip. Open.
-- The tuning curve flattens at the slow codes near vref = 0.58·VDD, where vc must rise above about 0.9·VDD and the
-  comparator pair runs out of headroom (ss_hot code 7: 72.4 MHz at 0.50·VDD, 70.6 MHz at 0.58·VDD). A wider OTA
-  output device raised vc without restoring the slope and was taken out. Open.
+- The tuning curve flattened at the slow codes near vref = 0.58·VDD (ss_hot code 7: 72.4 MHz at 0.50·VDD, 70.6 MHz at
+  0.58·VDD). The PMOS diode loads of the comparator pair sit a Vsg below vdd, so the pair left saturation once vc
+  passed about 0.9·VDD. The pair now has 4.5 kOhm rppd loads (0.27 V drop) and a second NMOS pair with a PMOS mirror
+  follows it. The slope at 0.58·VDD is now 0.78 to 0.84 of the slope at 0.5·VDD at every corner.
+- With a 1:1 mirror in the second stage the comparator took 0.33 ns at ss_hot, and 0.53 ns with the slow code 7
+  ramp. The first stage lags the ramp by its load time constant and the output still had to slew after the inputs
+  balanced; a larger second-stage tail gained only 20 ps. The mirror output is now 1.5 times its diode, so the
+  comparator trips a few mV early and the integrator takes the offset up in vc (at most 0.33 ns at ss_hot).
+- Band 7 ended at 89 MHz at ff_cold and 0.58·VDD, 11 % under 100 MHz. Cu was raised from 172 fF to 184 fF (86 MHz).
+- Duty was 47 to 48 % at every corner. In the NAND latch, phi rose three gate delays after a set trip and fell two
+  after a reset trip. Each output is now driven by two shorted half drivers, one from each side of the latch (50.2 to
+  51.2 % at tt).
+- The first version of that output stage locked up at ff_cold, code 7, 0.58·VDD (0 MHz, 3.1 mW). vc fell to the floor
+  during start-up, both comparators tripped, q and qb were both high and the two halves of each output fought at mid
+  rail. The inner latch nodes are now NAND gates with delayed copies of resetb and setb, which force phi and phib low
+  in that state (86.0 MHz in the same run).
 
 ## Charge pump and loop filter
 
@@ -60,7 +70,10 @@ otherwise. Attempts at a missed limit are listed under their row at the end.
   tied high. Set is now tied low.
 - The first search runs of the transistor loop sat more than four minutes in the operating point with en high
   (loop, tt, code 0, vref 0.6 V). A running oscillator has no DC solution, and its latch sat at the metastable point.
-  The first run now presets the latch and both branch capacitors, and later runs start from the previous run's state.
+  The first run then preset the latch and both branch capacitors, and later runs started from the previous run's
+  state. With the second comparator and latch this preset no longer converged at ff_cold (the bias mirror went to
+  nan in the operating point). The first run now starts from the off state with en low and raises en at 2 ns, as the
+  control logic does, with 400 ns for the bias to start.
 - The vref search read the frequency with a spread of about ±0.25 % between 8-cycle blocks and could not settle to
   100 kHz. The reference kept running during the search with the pump off, and the PFD's edges, beating with the
   divider, kicked vref through the pump's switches. The reference is now held low during the search.

@@ -1,0 +1,102 @@
+# Datasheet: relaxation-oscillator PLL on IHP SG13G2
+
+The IP multiplies a 25 MHz reference by N = 4 to 8 and gives 100 to 200 MHz on `clk_out`. The oscillator is a
+two-branch RC relaxation oscillator with average-voltage feedback and a 3-bit capacitor bank in each branch, the loop is
+a type-2 charge-pump loop with a passive second-order filter, and every block is a transistor schematic on the kit's
+devices. The control logic and the loop model are not built yet, so the band and ratio pins are driven directly.
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Supply vdd | 1.14 to 1.26 V |
+| Temperature | −40 to 125 C |
+| Reference | 25 MHz, CMOS levels |
+| Output load | 100 fF |
+| Corners run in CI | tt (1.2 V, 27 C), ss_hot (ss, 1.14 V, 125 C, passives wcs), ff_cold (ff, 1.26 V, −40 C, passives bcs) |
+
+## Pins of `pll` (ip/pll.spice)
+
+| Pin | Direction | Function |
+|---|---|---|
+| ref | in | 25 MHz reference |
+| ratio0..2 | in | N − 1 in binary (N = 4 to 8) |
+| band0..2 | in | oscillator band code, 0 fastest, 7 slowest |
+| en | in | enables the bias and the oscillator |
+| cp_en | in | enables the charge pump |
+| preset | in | switches the passive preset divider (0.5·VDD) onto vref and vz |
+| clk_out | out | output clock, 100 fF load |
+| div | out | divided clock at the PFD input |
+| vdd, vss | supply | 1.2 V supply and ground |
+
+## Specification rows
+
+<!-- rows: written by scripts/rows_table.py -->
+<!-- end of rows -->
+
+## Blocks
+
+Figures in this section come from `signoff sim signoff/pll.toml BENCH --corner CORNER` on the schematic, run while
+the blocks were designed; the bench is named in each table. The closed-loop and oscillator rows above come from the
+full signoff run named there.
+
+### Oscillator core (bench osc, command `pll.osc`; bench osc_run)
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Code 0 at vref 0.42·VDD (MHz) | 320.0 | 253.6 | 407.5 |
+| Code 7 at vref 0.58·VDD (MHz) | 68.3 | 55.4 | 86.0 |
+| Gain at the 200 MHz setting (MHz/V) | 508 (code 1) | 484 (code 0) | 488 (code 2) |
+| Comparator delay, worst code (ns) | 0.26 | 0.33 | 0.20 |
+| Duty of phi, code 0, 0.5·VDD (%) | 50.8 | 50.9 | 50.9 |
+
+The first five lines come from a sweep of the osc_run deck over codes and vref at each corner. R is an rppd of about
+1.9 kOhm with its switch, C0 542 fF with parasitics, the bank unit 184 fF (binary 1:2:4), R1 19 kOhm and C1 530 fF.
+The core with the bias draws 1.07 mW at tt near 200 MHz.
+
+### Charge pump and loop filter (benches pump, preset)
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Icp up / down (µA) | 7.50 / 7.50 | 6.33 / 6.33 | 8.86 / 8.86 |
+| Up/down mismatch, vout 0.4 to 0.75·VDD (%) | 0.024 | 0.030 | 0.025 |
+| Pump power, preset off (µW) | 46.6 | 40.8 | 54.4 |
+| Preset error at 2 µs, from 0 V and from VDD (%) | 0.107 | 0.469 | 0.184 |
+
+The filter is Rz 8 kOhm, Cz 200 pF and Cp 3 pF, each capacitor split equally between vdd and vss. The preset divider
+(1.4 kOhm Thevenin) is switched onto vref and directly onto vz, and draws about 220 µA while preset is high.
+
+### PFD, divider and output buffer (benches pfd, divider, out_buffer)
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| PFD reset overlap (ps) | 252 | 359 | 177 |
+| PFD gain near zero error, against ideal | 1.16 | 1.16 | 1.17 |
+| up/upb and dn/dnb skew (ps) | 7.6 | 9.0 | 5.3 |
+| Divider counts wrong, N = 4 to 8 at 100 and 450 MHz | 0 | 0 | 0 |
+| Buffer rise / fall into 100 fF (ps) | 61 / 56 | 91 / 84 | 42 / 39 |
+| Buffer power at 200 MHz (µW) | 57.4 | 53.7 | 61.3 |
+
+### Bias (bench bias)
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| ib_cmp / ib_ota / ib_cp (µA) | 20.1 / 10.0 / 10.0 | 24.5 / 12.2 / 12.2 | 18.3 / 9.2 / 9.2 |
+| Start from en (ns) | 183 | 220 | 119 |
+| Own power (µW) | 18.4 | 21.0 | 18.0 |
+
+### Start from off (bench startup)
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| vref error 2 µs after en (%) | 0.015 | 0.060 | 0.183 |
+| Frequency 2 µs after en against settled (%) | 0.097 | 0.079 | 0.071 |
+| First phi edge after en (ns) | 48.1 | 49.9 | 41.3 |
+
+These start-up figures were taken with the first oscillator core; the full signoff run repeats them with the present
+one.
+
+## Plots
+
+- `doc/lock_transient.png`: phase error per reference cycle and vref in the closed loop at tt, schematic.
+- `doc/tuning_curves.png`: frequency against vref/VDD for every code, schematic.
