@@ -88,4 +88,16 @@ otherwise. Attempts at a missed limit are listed under their row at the end.
 
 ## Attempts at missed limits
 
-None yet: no limit of the specification has been missed after a recorded attempt.
+### lock_prestep (at most 30 ps over the 8 cycles before the step)
+
+| Attempt | Design | tt | ss_hot | ff_cold | Runs |
+|---|---|---|---|---|---|
+| 1 | first closed loop, first oscillator core | 47.7 | 7.4 | 24.0 | `signoff sim signoff/pll.toml loop` at each corner, schematic |
+| 2 | second oscillator core (rppd-loaded comparator, balanced latch outputs) | 12.9 | 75.3 | 52.6 | the same |
+
+The loop settles with a static phase offset that differs between corners and between the two cores: the divider
+edge sits about +44 ps after the reference at tt in attempt 1, and about +70 ps at ss_hot and −50 ps at ff_cold in
+attempt 2. A bench of the PFD, pump and filter at tt (scratch, schematic) found the up pulse 20.6 ps wider than dn at
+zero error and about +0.37 fC of net source charge a cycle from the pump at equal widths, with the pump's steering
+nodes 40 and 85 mV away from the replica level. After the 1 ns step the error also returns to its offset more slowly
+than the linear loop does, which points at a slow node in the pump. The fix is in work.
