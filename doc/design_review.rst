@@ -27,7 +27,8 @@ First review
        run (vc, vosc, integrator, latch and branch nodes) with the filter at that vref, and warms up in lock for 25
        reference cycles.
      - Row ``lock_prestep`` (every corner).
-     - Bench built. Model comparison not built (``model_agreement`` pending).
+     - Met at every corner after the third attempt (``doc/failures.md``). Model comparison not built
+       (``model_agreement`` pending).
    * - R2
      - Peaking reached 2.1 dB at ff_cold with 0.8 times the gain, since the zero follows the absolute rppd·cmim
        product.
@@ -139,4 +140,5 @@ Second review
      - Bench ``startup``: bias, core, pump, filter, divider and buffer from a discharged state with the supply
        ramping and en low, then en high.
      - Rows ``start_vref``, ``start_frequency`` (every corner) and ``start_cold`` (ss, 1.14 V, −40 C).
-     - Met in the start-up runs of this change (tt, ss_hot, ff_cold, ss cold, ff hot at 1.14 V).
+     - Met at tt, ss_hot, ff_cold and ss at −40 C with the present core; ff at 125 C and 1.14 V was run with the first
+       core.

@@ -30,12 +30,12 @@ Xmsink ns vn vss vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.16p as=3.84p pd=8.58u ps=1
 * Enables sit on the source side of each output switch so that the node between them stays held.
 * With cp_en low both currents go to vrep and none reaches vout.
 Xmsource_en psx cp_enb ps vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u ; series drop under 20 mV at 0.75 VDD
-Xmsource_out vout dnb psx vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u ; small to keep injection on vout low
-Xmsource_rep vrep dn ps vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u ; same as the output switch
+Xmsource_out vout dnb psx vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u ; with the 0.5 um sink switch, least net charge at zero phase error
+Xmsource_rep vrep dn ps vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u ; same as the output switch
 Xmsource_off vrep cp_en ps vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u ; static path, minimum size
 Xmsink_en nsx cp_en ns vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u
-Xmsink_out vout up nsx vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u ; small to keep injection on vout low
-Xmsink_rep vrep upb ns vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u ; same as the output switch
+Xmsink_out vout up nsx vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.24p as=0.24p pd=1.96u ps=1.96u ; a wider sink switch adds net source charge every cycle, 0.11 fC per um at tt
+Xmsink_rep vrep upb ns vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.24p as=0.24p pd=1.96u ps=1.96u ; same as the output switch
 Xmsink_off vrep cp_enb ns vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.24p as=0.24p pd=1.96u ps=1.96u ; static path, minimum size
 
 * MATCHING LEG
@@ -43,8 +43,8 @@ Xmsink_off vrep cp_enb ns vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.24p as=0.24p
 * equal the source at the present vout. The series devices copy the drops of the output path.
 Xmleg_p pm vpr vdd vdd sg13_lv_pmos w=8u l=2u ng=2 ad=1.16p as=3.84p pd=8.58u ps=17.92u ; copy of msource
 Xmleg_pen pm1 vss pm vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u ; copy of msource_en
-Xmleg_psw m vss pm1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u ; copy of msource_out
-Xmleg_nsw m vdd nm1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u ; copy of msink_out
+Xmleg_psw m vss pm1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u ; copy of msource_out
+Xmleg_nsw m vdd nm1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.24p as=0.24p pd=1.96u ps=1.96u ; copy of msink_out
 Xmleg_nen nm1 vdd nm vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u ; copy of msink_en
 Xmleg_n nm vn vss vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.16p as=3.84p pd=8.58u ps=17.92u ; copy of msink
 
@@ -78,9 +78,18 @@ Xrpreset_top ptop ptap vss rppd w=4u l=41.9u b=0 ; 2.75 kOhm less the PMOS switc
 Xrpreset_bottom ptap pbottom vss rppd w=4u l=42.2u b=0 ; 2.75 kOhm
 Xmpreset_bottom pbottom preset vss vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=2.9p as=6.25p pd=21.16u ps=32.5u ; about 20 Ohm
 Xmtz_n vz preset ptap vss sg13_lv_nmos w=80u l=0.13u ng=16 ad=11.6p as=14.95p pd=84.64u ps=95.98u ; about 200 Ohm at mid rail, 1.14 V and -40 C
-Xmtz_p vz presetb ptap vdd sg13_lv_pmos w=160u l=0.13u ng=32 ad=23.2p as=26.55p pd=169.3u ps=180.6u
+Xmtz_p vz presetb ptap tz_well sg13_lv_pmos w=160u l=0.13u ng=32 ad=23.2p as=26.55p pd=169.3u ps=180.6u ; own n-well, see the guard below
 Xmtout_n vout preset ptap vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u ; Cp is only 3 pF
 Xmtout_p vout presetb ptap vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u
+
+* PRESET GUARD
+* With preset off the drain junctions of the wide vz gate leak about 10 nA into vz at ss_hot, which
+* the loop cancels with some 60 ps of static phase error. Its n-well and the divider tap are held
+* at vrep while preset is off, so that no junction or channel of the open gate sees a voltage.
+Xmwell_on tz_well presetb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u ; well to vdd during preset, charges the well in a few ns
+Xmwell_off tz_well presetb vrep vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u ; well to vrep otherwise, carries only leakage
+Xmguard_n ptap presetb vrep vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u ; carries only the divider leakage
+Xmguard_p ptap preset vrep vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u
 
 * WIRE LOADS
 Xw_ib ib vss cparasitic c=5f
@@ -112,5 +121,6 @@ Xw_drep drep vss cparasitic c=1f
 Xw_ptop ptop vss cparasitic c=3f
 Xw_ptap ptap vss cparasitic c=10f
 Xw_pbottom pbottom vss cparasitic c=3f
+Xw_tz_well tz_well vss cparasitic c=5f
 
 .ends pump

@@ -145,8 +145,9 @@ def snapshot(names, data, index):
 class Search:
     """Open-loop runs of the whole PLL with the pump off and vref held on the filter."""
 
-    def __init__(self, corner, behavioural):
+    def __init__(self, corner, behavioural, run_time=OSC_RUN, window=OSC_WINDOW):
         self.corner, self.behavioural, self.runs = corner, behavioural, 0
+        self.run_time, self.window = run_time, window
         self.initial = {}
 
     def run(self, band, vref):
@@ -157,13 +158,13 @@ class Search:
         # The reference stays low, since PFD edges beating with the divider would move vref through the
         # pump's switches and spread the reading by about 0.2 %.
         first = not self.initial
-        stop = OSC_RUN + (START_UP if first else 0)
+        stop = self.run_time + (START_UP if first else 0)
         simulate(deck(self.corner, band, vref, stop, [], initial=self.initial, behavioural=self.behavioural,
                       en_at=EN_AT if first else None), folder, "osc")
         names, data = read_raw(folder / "run.raw")
         time = data[:, 0]
         edges = measure.crossings(time, column(names, data, "clk_out"), self.corner.vdd / 2)
-        late = edges[edges > stop - OSC_WINDOW]
+        late = edges[edges > stop - self.window]
         if len(late) < 4:
             raise SystemExit(f"band {band}, vref {vref:.4f} V: the oscillator gave {len(late)} edges late in the run")
         frequency = (len(late) - 1) / (late[-1] - late[0])

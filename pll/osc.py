@@ -6,11 +6,13 @@ from . import tuning
 from .loop import ALPHA0, F_OUT, Corner, Search, cpu_seconds
 
 WINDOW = (0.42, 0.50, 0.58)
+RUN = 160e-9                # the curves need 0.1 %, not the loop preset's 100 kHz
+READ = 80e-9
 
 
 def main():
     corner = Corner.from_environment()
-    search = Search(corner, [])
+    search = Search(corner, [], RUN, READ)
     curves = {}
     with open(corner.folder / "tuning.csv", "w") as table:
         table.write("code,alpha,vref_v,freq_hz\n")

@@ -14,7 +14,7 @@ def main(top):
         wall = max(path.stat().st_mtime for path in files) - min(path.stat().st_mtime for path in files)
         log = folder / "command.log"
         cpu = re.search(r"# cpu time (\d+) s", log.read_text()) if log.is_file() else None
-        rows.append((folder.parent.name, folder.name, f"{int(cpu.group(1)) / 60:.1f} CPU" if cpu else f"{wall / 60:.1f} wall"))
+        rows.append((folder.parent.name, folder.name, f"{int(cpu.group(1)) / 60:.1f} CPU" if cpu else f"{wall / 60:.2f} wall"))
     print("| Bench | Run | Minutes |")
     print("|---|---|---|")
     for bench, run, minutes in rows:

@@ -43,6 +43,17 @@ otherwise. Attempts at a missed limit are listed under their row at the end.
 - The preset overshoot figure counted the divider's own static offset (0.164 % at ff_cold) as overshoot. It is now
   measured past each node's settled level (0.0005 %).
 
+- The loop settled with the divider 44 ps behind the reference at tt and moved to about +100 ps after a step at
+  ss_hot. With preset off, the 160 µm PMOS of the vz preset gate leaked about 10 nA into the filter at ss_hot through
+  its drain junctions against an n-well at vdd, which needs 0.4 fC a cycle from the pump (about 60 ps of static error).
+  That device now has its own n-well, switched to vdd during preset and to vrep otherwise, and the divider tap is held
+  at vrep (0.61 nA at ss_hot).
+- Equal 250 ps up and dn pulses left +0.14 fC a cycle of source charge at tt (scratch pulse bench). The excess grows
+  with the sink switch width and falls with a wider source switch; dummy switches on vout moved it by only 0.012 fC. The
+  sink switches were cut to 0.5 µm and the source switches widened to 4 µm, halving the charge (0.107 fC). The
+  mechanism was not isolated. An always-on series switch in each replica path, tried first, changed the charge by
+  5 % and was taken out.
+
 ## PFD, divider and output buffer
 
 - PFD reset overlap of 792 ps at tt. The four-stage long-channel reset chain was far too slow on top of the NAND
@@ -94,10 +105,14 @@ otherwise. Attempts at a missed limit are listed under their row at the end.
 |---|---|---|---|---|---|
 | 1 | first closed loop, first oscillator core | 47.7 | 7.4 | 24.0 | `signoff sim signoff/pll.toml loop` at each corner, schematic |
 | 2 | second oscillator core (rppd-loaded comparator, balanced latch outputs) | 12.9 | 75.3 | 52.6 | the same |
+| 3 | pump with its own n-well on the vz preset gate and resized steering switches | 16.0 | 27.4 | 8.9 | the same |
 
 The loop settles with a static phase offset that differs between corners and between the two cores: the divider
 edge sits about +44 ps after the reference at tt in attempt 1, and about +70 ps at ss_hot and −50 ps at ff_cold in
 attempt 2. A bench of the PFD, pump and filter at tt (scratch, schematic) found the up pulse 20.6 ps wider than dn at
 zero error and about +0.37 fC of net source charge a cycle from the pump at equal widths, with the pump's steering
 nodes 40 and 85 mV away from the replica level. After the 1 ns step the error also returns to its offset more slowly
-than the linear loop does, which points at a slow node in the pump. The fix is in work.
+than the linear loop does. The larger part was leakage: with preset off, the vz preset gate's PMOS leaked about 10 nA
+into the filter at ss_hot through its drain junctions. Attempt 3 gives that device its own switched n-well and
+resizes the steering switches (see the pump entries above), and the row is met at every corner. The same change
+brought the last-10-cycle error (row lock) from 90 to 103 ps at ss_hot down to 18 to 21 ps at every corner.
