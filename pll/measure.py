@@ -19,19 +19,24 @@ def _increasing(times, label):
         raise ValueError(f"{label} does not increase")
 
 
+def _waveform(time, value, label):
+    """A sampled signal: equal lengths, two samples or more, finite, on an increasing time axis."""
+    time, value = _finite_array(time, "time"), _finite_array(value, label)
+    if len(time) != len(value):
+        raise ValueError(f"time has {len(time)} samples and {label} has {len(value)}")
+    if len(time) < 2:
+        raise ValueError("fewer than 2 samples")
+    _increasing(time, "time")
+    return time, value
+
+
 # EDGES
 
 def crossings(time, value, level, rising=True):
     """Times where value crosses level in one direction, interpolated linearly."""
-    time = _finite_array(time, "time")
-    value = _finite_array(value, "value")
-    if len(time) != len(value):
-        raise ValueError(f"time has {len(time)} samples and value has {len(value)}")
-    if len(time) < 2:
-        raise ValueError("fewer than 2 samples")
+    time, value = _waveform(time, value, "value")
     if not math.isfinite(level):
         raise ValueError("level is not a finite number")
-    _increasing(time, "time")
 
     before, after = value[:-1], value[1:]
     if rising:
@@ -119,13 +124,7 @@ def spur_dbc(edges, f_ref, f_out):
 
 def mean_power(time, current, vdd, start, stop):
     """Mean of vdd*current over [start, stop], current drawn from the supply taken positive."""
-    time = _finite_array(time, "time")
-    current = _finite_array(current, "current")
-    if len(time) != len(current):
-        raise ValueError(f"time has {len(time)} samples and current has {len(current)}")
-    if len(time) < 2:
-        raise ValueError("fewer than 2 samples")
-    _increasing(time, "time")
+    time, current = _waveform(time, current, "current")
     if not math.isfinite(vdd):
         raise ValueError("vdd is not a finite number")
     if not (start < stop):

@@ -64,7 +64,11 @@ The core with the bias draws 1.07 mW at tt near 200 MHz.
 | Preset error at 2 µs, from 0 V and from VDD (%) | 0.107 | 0.469 | 0.184 |
 
 The filter is Rz 8 kOhm, Cz 200 pF and Cp 3 pF, each capacitor split equally between vdd and vss. The preset divider
-(1.4 kOhm Thevenin) is switched onto vref and directly onto vz, and draws about 220 µA while preset is high.
+(1.4 kOhm Thevenin) is switched onto vref and directly onto vz, and draws about 220 µA while preset is high. The
+PMOS of the vz preset gate sits in its own n-well, held at vrep while preset is off, so that its drain junctions do
+not leak into the filter (10 nA at ss_hot before, 0.6 nA after, scratch leakage deck). The table was measured before
+that change and before the steering switches were resized; the pump was rechecked afterwards with the same Icp and
+matching to the figures shown.
 
 ### PFD, divider and output buffer (benches pfd, divider, out_buffer)
 
