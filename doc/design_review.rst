@@ -92,7 +92,7 @@ First review
      - minor
      - The loop bench has ``minutes = 45``.
      - Bench times of the full CI run in ``doc/bench_times.md``.
-     - Recorded from the CI run of this change.
+     - Recorded in ``doc/bench_times.md`` from the full CI run of this change.
    * - R12
      - A drawn core's configuration of kind analog was thought to fail the lock check.
      - none

@@ -26,7 +26,7 @@ def main(top, output):
     axes.axhline(200, color="grey", linewidth=0.8)
     axes.set_xlabel("vref / VDD")
     axes.set_ylabel("frequency (MHz)")
-    axes.set_title("Oscillator tuning curves, tt solid, ss_hot dashed, ff_cold dotted (transistor schematic)")
+    axes.set_title("Tuning curves, schematic: tt solid, ss_hot dashed, ff_cold dotted")
     axes.legend(fontsize=7, ncol=2)
     figure.tight_layout()
     figure.savefig(output, dpi=90)

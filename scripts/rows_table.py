@@ -44,7 +44,7 @@ def table(values_path, run_name):
             corner = next((name for name in CORNERS if entry["where"].startswith(name)), entry["where"])
             values.setdefault(entry["row"], {}).setdefault(corner, []).append((float(entry["value"]), entry["netlist"]))
     pending = Path("signoff/pending").read_text()
-    lines = [f"Figures of `{run_name}`. \"schematic\" is the transistor schematic with estimated wire loads.", "",
+    lines = [f"Figures from {run_name}. \"schematic\" is the transistor schematic with estimated wire loads.", "",
              "| Row | Limit | tt | ss_hot | ff_cold | From | Status |", "|---|---|---|---|---|---|---|"]
     for row in rows():
         found = values.get(row["name"], {})
@@ -54,9 +54,12 @@ def table(values_path, run_name):
             if not numbers:
                 cells.append("")
                 continue
-            worst = max(numbers) if "max" in row else min(numbers)
-            met &= ("max" not in row or worst <= row["max"]) and ("min" not in row or worst >= row["min"])
-            cells.append(f"{worst:.4g}")
+            low, high = min(numbers), max(numbers)
+            met &= ("max" not in row or high <= row["max"]) and ("min" not in row or low >= row["min"])
+            if "max" in row and "min" in row and low != high:
+                cells.append(f"{low:.4g} to {high:.4g}")
+            else:
+                cells.append(f"{high if 'max' in row else low:.4g}")
         if row.get("stretch"):
             status = "stretch, gates nothing"
         elif re.search(rf"(?m)^pll:spec:{re.escape(row['name'])}\s", pending):

@@ -19,9 +19,53 @@ hand-written SPICE subcircuit on the kit's devices in `ip/`.
 ## Results
 
 <!-- rows: written by scripts/rows_table.py -->
+Figures from the full CI run of this change (`signoff run signoff/pll.toml`). "schematic" is the transistor schematic with estimated wire loads.
+
+| Row | Limit | tt | ss_hot | ff_cold | From | Status |
+|---|---|---|---|---|---|---|
+| range_low | ≤ 100 MHz | 68.2 | 55.44 | 85.94 | schematic | met |
+| range_high | ≥ 200 MHz | 319.7 | 252.9 | 407.3 | schematic | met |
+| band_overlap | ≥ 15 % | 55.27 | 52.74 | 57.09 | schematic | met |
+| kvco_200_high | ≤ 5000 MHz/V | 503.1 | 490.8 | 498.3 | schematic | stretch, gates nothing |
+| kvco_200_low | ≥ 100 MHz/V | 503.1 | 490.8 | 498.3 | schematic | stretch, gates nothing |
+| duty | ≥ 48 and ≤ 52 % | 49.33 to 51.04 |  |  | schematic | stretch, gates nothing |
+| bandwidth_ratio8 | ≥ 0.6 and ≤ 1.6 MHz |  |  |  | model | pending |
+| bandwidth_ratio4 | ≤ 2.5 MHz |  |  |  | model | pending |
+| peaking | ≤ 2 dB |  |  |  | model | pending |
+| lock_time | ≤ 30 us |  |  |  | model | pending |
+| random_jitter | ≤ 30 ps |  |  |  | model | pending |
+| lock_start | ≥ 900 ps | 1013 | 992.8 | 984.3 | schematic | met |
+| lock_prestep | ≤ 30 ps | 16.04 | 27.38 | 8.937 | schematic | met |
+| lock_tt | ≤ 100 ps | 18.54 |  |  | schematic | met |
+| lock | ≤ 100 ps | 18.54 | 17.55 | 21.26 | schematic | met |
+| reference_spur | ≤ -32 dBc | -59.22 | -67.49 | -66.39 | schematic | met |
+| power | ≤ 6 mW | 1.259 |  |  | schematic | met |
+| model_agreement | ≤ 20 % |  |  |  | model and schematic | pending |
+| logic_failures | ≤ 0 |  |  |  | logic | pending |
+| logic_cases | ≥ 8 |  |  |  | logic | pending |
+| logic_reset | ≤ 0 |  |  |  | logic | pending |
+| flow_setup_slow | ≥ 0 ns |  |  |  | logic | pending |
+| flow_hold_slow | ≥ 0 ns |  |  |  | logic | pending |
+| flow_setup_fast | ≥ 0 ns |  |  |  | logic | pending |
+| flow_hold_fast | ≥ 0 ns |  |  |  | logic | pending |
+| flow_violations | ≤ 0 |  |  |  | logic | pending |
+| preset_settle | ≤ 1 % | 0.1068 | 0.4688 | 0.1841 | schematic | met |
+| preset_overshoot | ≤ 0.1 % | 0.003647 | 0.01574 | 0.0005122 | schematic | met |
+| divider_counts | ≤ 0 | 0 | 0 | 0 | schematic | met |
+| start_vref | ≤ 1 % | 0.01576 | 0.06189 | 0.1353 | schematic | met |
+| start_frequency | ≤ 1 % | 0.006502 | 0.01248 | 0.002049 | schematic | met |
+| start_cold | ≤ 1 % |  | 0.00421 |  | schematic | met |
 <!-- end of rows -->
 
-The whole list of rows not met yet, with reasons, is `signoff/pending`. The datasheet is `doc/datasheet.md`.
+The goal kvco_spread (greatest over least oscillator gain at the 200 MHz setting, at most 2) is 1.025 in the same
+run. start_cold runs at ss with 1.14 V and −40 C.
+
+The closed-loop rows come from the bench `loop`: it finds the band and vref for 200 MHz with short open-loop runs, starts
+the whole transistor loop from the state of the last one, warms up for 25 reference cycles, delays the reference by
+1 ns and runs on for 3.6 µs (`doc/lock_transient.png`). The control logic and the loop model are not built yet, so the
+band and ratio pins are driven by the benches and the model rows are pending. The whole list of rows not met yet, with
+reasons, is `signoff/pending`. The datasheet is `doc/datasheet.md`, design failures are in `doc/failures.md` and the
+review of the plan is `doc/design_review.rst`.
 
 ## Set-up and use
 

@@ -32,27 +32,66 @@ devices. The control logic and the loop model are not built yet, so the band and
 ## Specification rows
 
 <!-- rows: written by scripts/rows_table.py -->
+Figures from the full CI run of this change (`signoff run signoff/pll.toml`). "schematic" is the transistor schematic with estimated wire loads.
+
+| Row | Limit | tt | ss_hot | ff_cold | From | Status |
+|---|---|---|---|---|---|---|
+| range_low | ≤ 100 MHz | 68.2 | 55.44 | 85.94 | schematic | met |
+| range_high | ≥ 200 MHz | 319.7 | 252.9 | 407.3 | schematic | met |
+| band_overlap | ≥ 15 % | 55.27 | 52.74 | 57.09 | schematic | met |
+| kvco_200_high | ≤ 5000 MHz/V | 503.1 | 490.8 | 498.3 | schematic | stretch, gates nothing |
+| kvco_200_low | ≥ 100 MHz/V | 503.1 | 490.8 | 498.3 | schematic | stretch, gates nothing |
+| duty | ≥ 48 and ≤ 52 % | 49.33 to 51.04 |  |  | schematic | stretch, gates nothing |
+| bandwidth_ratio8 | ≥ 0.6 and ≤ 1.6 MHz |  |  |  | model | pending |
+| bandwidth_ratio4 | ≤ 2.5 MHz |  |  |  | model | pending |
+| peaking | ≤ 2 dB |  |  |  | model | pending |
+| lock_time | ≤ 30 us |  |  |  | model | pending |
+| random_jitter | ≤ 30 ps |  |  |  | model | pending |
+| lock_start | ≥ 900 ps | 1013 | 992.8 | 984.3 | schematic | met |
+| lock_prestep | ≤ 30 ps | 16.04 | 27.38 | 8.937 | schematic | met |
+| lock_tt | ≤ 100 ps | 18.54 |  |  | schematic | met |
+| lock | ≤ 100 ps | 18.54 | 17.55 | 21.26 | schematic | met |
+| reference_spur | ≤ -32 dBc | -59.22 | -67.49 | -66.39 | schematic | met |
+| power | ≤ 6 mW | 1.259 |  |  | schematic | met |
+| model_agreement | ≤ 20 % |  |  |  | model and schematic | pending |
+| logic_failures | ≤ 0 |  |  |  | logic | pending |
+| logic_cases | ≥ 8 |  |  |  | logic | pending |
+| logic_reset | ≤ 0 |  |  |  | logic | pending |
+| flow_setup_slow | ≥ 0 ns |  |  |  | logic | pending |
+| flow_hold_slow | ≥ 0 ns |  |  |  | logic | pending |
+| flow_setup_fast | ≥ 0 ns |  |  |  | logic | pending |
+| flow_hold_fast | ≥ 0 ns |  |  |  | logic | pending |
+| flow_violations | ≤ 0 |  |  |  | logic | pending |
+| preset_settle | ≤ 1 % | 0.1068 | 0.4688 | 0.1841 | schematic | met |
+| preset_overshoot | ≤ 0.1 % | 0.003647 | 0.01574 | 0.0005122 | schematic | met |
+| divider_counts | ≤ 0 | 0 | 0 | 0 | schematic | met |
+| start_vref | ≤ 1 % | 0.01576 | 0.06189 | 0.1353 | schematic | met |
+| start_frequency | ≤ 1 % | 0.006502 | 0.01248 | 0.002049 | schematic | met |
+| start_cold | ≤ 1 % |  | 0.00421 |  | schematic | met |
 <!-- end of rows -->
+
+The goal kvco_spread (greatest over least oscillator gain at the 200 MHz setting, at most 2) is 1.025 in the same
+run. start_cold runs at ss with 1.14 V and −40 C.
 
 ## Blocks
 
 Figures in this section come from `signoff sim signoff/pll.toml BENCH --corner CORNER` on the schematic, run while
-the blocks were designed; the bench is named in each table. The closed-loop and oscillator rows above come from the
-full signoff run named there.
+the blocks were designed, unless a line names the full signoff run of this change; the bench is named in each table.
 
 ### Oscillator core (bench osc, command `pll.osc`; bench osc_run)
 
-| Figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| Code 0 at vref 0.42·VDD (MHz) | 320.0 | 253.6 | 407.5 |
-| Code 7 at vref 0.58·VDD (MHz) | 68.3 | 55.4 | 86.0 |
-| Gain at the 200 MHz setting (MHz/V) | 508 (code 1) | 484 (code 0) | 488 (code 2) |
-| Comparator delay, worst code (ns) | 0.26 | 0.33 | 0.20 |
-| Duty of phi, code 0, 0.5·VDD (%) | 50.8 | 50.9 | 50.9 |
+| Figure | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|
+| Code 0 at vref 0.42·VDD (MHz) | 319.7 | 252.9 | 407.3 | osc, full signoff run |
+| Code 7 at vref 0.58·VDD (MHz) | 68.2 | 55.4 | 85.9 | osc, full signoff run |
+| Least overlap of adjacent codes (%) | 55.3 | 52.7 | 57.1 | osc, full signoff run |
+| Gain at the 200 MHz setting (MHz/V) | 503 (code 1) | 491 (code 0) | 498 (code 2) | osc, full signoff run |
+| Comparator delay, worst code (ns) | 0.26 | 0.33 | 0.20 | osc_run sweep |
+| Duty of phi, code 0, 0.5·VDD (%) | 50.8 | 50.9 | 50.9 | osc_run |
 
-The first five lines come from a sweep of the osc_run deck over codes and vref at each corner. R is an rppd of about
-1.9 kOhm with its switch, C0 542 fF with parasitics, the bank unit 184 fF (binary 1:2:4), R1 19 kOhm and C1 530 fF.
-The core with the bias draws 1.07 mW at tt near 200 MHz.
+R is an rppd of about 1.9 kOhm with its switch, C0 542 fF with parasitics, the bank unit 184 fF (binary 1:2:4), R1
+19 kOhm and C1 530 fF. The core with the bias draws 1.07 mW at tt near 200 MHz (osc_run sweep). The output duty at the
+200 MHz setting over 20 mismatch samples is 49.3 to 51.0 % (bench duty, full signoff run).
 
 ### Charge pump and loop filter (benches pump, preset)
 
@@ -89,18 +128,17 @@ matching to the figures shown.
 | Start from en (ns) | 183 | 220 | 119 |
 | Own power (µW) | 18.4 | 21.0 | 18.0 |
 
-### Start from off (bench startup)
+### Start from off (bench startup, full signoff run)
 
-| Figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| vref error 2 µs after en (%) | 0.015 | 0.060 | 0.183 |
-| Frequency 2 µs after en against settled (%) | 0.097 | 0.079 | 0.071 |
-| First phi edge after en (ns) | 48.1 | 49.9 | 41.3 |
-
-These start-up figures were taken with the first oscillator core; the full signoff run repeats them with the present
-one.
+| Figure | tt | ss_hot | ff_cold | ss, 1.14 V, −40 C |
+|---|---|---|---|---|
+| vref error 2 µs after en (%) | 0.016 | 0.062 | 0.135 | 0.078 |
+| Frequency 2 µs after en against settled (%) | 0.007 | 0.012 | 0.002 | 0.004 |
+| First phi edge after en (ns) | 47.0 | 51.3 | 40.5 | 83.2 |
 
 ## Plots
 
-- `doc/lock_transient.png`: phase error per reference cycle and vref in the closed loop at tt, schematic.
-- `doc/tuning_curves.png`: frequency against vref/VDD for every code, schematic.
+- `doc/lock_transient.png`: phase error per reference cycle and vref in the closed loop at tt, schematic, from the
+  full signoff run.
+- `doc/tuning_curves.png`: frequency against vref/VDD for every code at the three corners, schematic, from the full
+  signoff run.
