@@ -20,12 +20,17 @@ The output current spreads 2.6 to 1 over all of these, mostly with temperature. 
 
 ## Pump and preset (benches pump, preset)
 
+Run with the pump as it was before its steering switches were resized and the vz preset gate got its own n-well.
+
 | Crossing | Up/down mismatch (%) | Preset error at 2 µs (%) | Run |
 |---|---|---|---|
 | ss, 1.14 V, −40 C | 0.017 | 0.60 | scratch |
 | ff, 1.14 V, 125 C | 0.069 | 0.26 | scratch |
 
 ## Start from off (bench startup)
+
+Run with the first oscillator core and the first pump; the full signoff run repeats the ss, 1.14 V, −40 C case with the
+present blocks (row start_cold).
 
 | Crossing | vref error (%) | Frequency error (%) | First edge (ns) | Run |
 |---|---|---|---|---|
