@@ -1,31 +1,57 @@
-"""Rewrite the table of specification rows in README.md and doc/datasheet.md from a signoff run's values.csv."""
+"""Rewrite the table of specification rows in README.md and doc/datasheet.md from a signoff run's report."""
 
 import csv
-import re
+import json
 import sys
 import tomllib
 from pathlib import Path
 
 CORNERS = ["tt", "ss_hot", "ff_cold"]
 START, END = "<!-- rows: written by scripts/rows_table.py -->", "<!-- end of rows -->"
+MODEL_BENCHES = {"model", "jitter"}
+LOGIC_BENCHES = {"logic", "flow"}
+STATUS = {"pass": "met", "fail": "missed"}
 
 
-def rows():
+def rows(configuration):
     found = []
-    for path in ("signoff/pll.limits.toml", "signoff/pll.toml"):
-        found += tomllib.loads(Path(path).read_text()).get("spec", [])
+    text = tomllib.loads(Path(configuration).read_text())
+    if "include" in text:
+        found += tomllib.loads(Path(text["include"]).read_text()).get("spec", [])
+    return found + text.get("spec", [])
+
+
+def verdicts(report_path):
+    """Status and pending reason of each spec item, as signoff's report gives them."""
+    report = json.loads(Path(report_path).read_text())
+    try:
+        items = report["checks"]["spec"]["items"]
+    except (KeyError, TypeError):
+        raise ValueError(f"{report_path}: no spec check in the report") from None
+    return {item["name"]: item for item in items}
+
+
+def values(values_path):
+    """{row: {corner: [(value, netlist)]}} from signoff's values.csv."""
+    found = {}
+    with open(values_path) as handle:
+        for entry in csv.DictReader(handle):
+            corner = next((name for name in CORNERS if entry["where"].startswith(name)), entry["where"])
+            found.setdefault(entry["row"], {}).setdefault(corner, []).append(
+                (float(entry["value"]), entry["netlist"]))
     return found
 
 
-def source(row):
-    about = row.get("about", "")
-    if row["name"].startswith(("logic", "flow")):
+def source(row, netlists):
+    bench = row["figure"].split(".")[0]
+    if bench in LOGIC_BENCHES:
         return "logic"
-    if "(model" in about:
+    if bench in MODEL_BENCHES:
         return "model"
-    if row["name"] == "model_agreement":
-        return "model and schematic"
-    return "schematic"
+    kinds = sorted(netlists) or ["not measured"]
+    if row["figure"] == "loop.step_error_pct":
+        return "model and " + " and ".join(kinds)
+    return " and ".join(kinds)
 
 
 def limit(row):
@@ -37,43 +63,42 @@ def limit(row):
     return " and ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
 
 
-def table(values_path, run_name):
-    values = {}
-    with open(values_path) as handle:
-        for entry in csv.DictReader(handle):
-            corner = next((name for name in CORNERS if entry["where"].startswith(name)), entry["where"])
-            values.setdefault(entry["row"], {}).setdefault(corner, []).append((float(entry["value"]), entry["netlist"]))
-    pending = Path("signoff/pending").read_text()
+def status(row, item):
+    if row.get("stretch"):
+        return "stretch, gates nothing"
+    if item is None:
+        raise ValueError(f"the report has no item for row {row['name']}")
+    if item["status"] not in STATUS:
+        raise ValueError(f"row {row['name']}: unknown status {item['status']!r} in the report")
+    if item.get("pending"):
+        return "pending" if item["status"] == "fail" else "met, still listed"
+    return STATUS[item["status"]]
+
+
+def table(configuration, report_path, values_path, run_name):
+    items, measured = verdicts(report_path), values(values_path)
     lines = [f"Figures from {run_name}. \"schematic\" is the transistor schematic with estimated wire loads.", "",
              "| Row | Limit | tt | ss_hot | ff_cold | From | Status |", "|---|---|---|---|---|---|---|"]
-    for row in rows():
-        found = values.get(row["name"], {})
-        cells, met = [], True
+    for row in rows(configuration):
+        found = measured.get(row["name"], {})
+        cells = []
         for corner in CORNERS:
             numbers = [value for value, _ in found.get(corner, [])]
             if not numbers:
                 cells.append("")
-                continue
-            low, high = min(numbers), max(numbers)
-            met &= ("max" not in row or high <= row["max"]) and ("min" not in row or low >= row["min"])
-            if "max" in row and "min" in row and low != high:
-                cells.append(f"{low:.4g} to {high:.4g}")
+            elif len(numbers) > 1:
+                cells.append(f"{min(numbers):.4g} to {max(numbers):.4g}")
             else:
-                cells.append(f"{high if 'max' in row else low:.4g}")
-        if row.get("stretch"):
-            status = "stretch, gates nothing"
-        elif re.search(rf"(?m)^pll:spec:{re.escape(row['name'])}\s", pending):
-            status = "pending" if not found else ("met, still listed" if met else "missed, pending")
-        elif not found:
-            status = "not measured"
-        else:
-            status = "met" if met else "missed"
-        lines.append(f"| {row['name']} | {limit(row)} | " + " | ".join(cells) + f" | {source(row)} | {status} |")
+                cells.append(f"{numbers[0]:.4g}")
+        netlists = {netlist for entries in found.values() for _, netlist in entries}
+        lines.append(f"| {row['name']} | {limit(row)} | " + " | ".join(cells) +
+                     f" | {source(row, netlists)} | {status(row, items.get(row['name']))} |")
     return "\n".join(lines)
 
 
-def main(values_path, run_name, *sheets):
-    written = table(values_path, run_name)
+def main(top, run_name, *sheets):
+    folder = Path(top)
+    written = table("signoff/pll.toml", folder / "report.json", folder / "spec/values.csv", run_name)
     for sheet in sheets or ("README.md", "doc/datasheet.md"):
         text = Path(sheet).read_text()
         if START not in text or END not in text:
