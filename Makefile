@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup loop plots test signoff check clean
+.PHONY: setup loop plots test signoff check clean crossings
 
 # SET-UP
 setup: $(VENV)/.installed
@@ -37,3 +37,17 @@ clean:
 
 plots: setup
 	$(PY) scripts/plot_tuning.py build/signoff doc/tuning_curves.png
+
+# CROSSINGS
+# Each block's shortest bench at every crossing corner, outside CI, logs in build/crossings. Benches run side by
+# side and the corners of one bench one after another, since signoff sim reuses one folder a bench.
+CROSSING_CORNERS := ss_cold ff_hot_low tt_wcs tt_bcs ss_bcs ff_wcs
+CROSSING_BENCHES := bias pump preset pfd divider out_buffer osc startup
+JOBS ?= 4
+
+crossings: setup
+	mkdir -p build/crossings
+	printf '%s\n' $(CROSSING_BENCHES) | xargs -P $(JOBS) -I BENCH sh -c \
+	  'for corner in $(CROSSING_CORNERS); do \
+	     signoff sim crossings/crossings.toml BENCH --corner $$corner > build/crossings/BENCH.$$corner.log 2>&1; \
+	     echo "BENCH $$corner exit $$?"; done'
