@@ -214,6 +214,8 @@ class Bench:
 
     async def until(self, predicate, limit, what):
         """Cycle at which predicate first holds, or a failed assertion after limit cycles."""
+        if self.history and predicate(self.history[-1]):
+            return self.history[-1].index
         event = Event()
         self.waiters.append((predicate, event))
         await First(event.wait(), Timer(limit * REF_PERIOD_PS, unit="ps"))

@@ -2,7 +2,7 @@ import cocotb
 from cocotb.triggers import ReadOnly, Timer
 
 from .bench import (
-    ACQUIRE, AUTO_RECAL, BAND, BAND_OVERRIDE, BIAS, CAL_DONE_BIT, CHECK, CTRL, ENABLE, ERROR_BIT, FAIL,
+    ACQUIRE, AUTO_RECAL, BAND, BAND_OVERRIDE, BIAS, CAL_DONE_BIT, CAL_FAIL_BIT, CHECK, CTRL, ENABLE, ERROR_BIT, FAIL,
     FF_COLD_PARAMS, LOCKED, LOL_BIT, OFF, OUTPUTS, PRESET, RATIO, REF_PERIOD_PS, SEARCH, STATE_NAMES, STATUS,
     Bench, make_plant, result_folder, unknown_bits,
 )
@@ -57,33 +57,384 @@ async def reset_outputs(dut):
     assert unknown == 0, f"{unknown} unknown output bits after reset"
 
 
-# COLD START
-async def lock_from_cold(dut, ratio, params=None):
-    plant = make_plant(params) if params else make_plant()
-    bench = Bench(dut, plant)
+# HELPERS
+async def started(dut, plant=None):
+    bench = Bench(dut, plant or make_plant())
     await bench.start()
+    return bench
+
+
+async def lock_from_cold(dut, ratio, params=None, control=ENABLE):
+    bench = await started(dut, make_plant(params) if params else None)
     await bench.write(RATIO, ratio)
-    await bench.write(CTRL, ENABLE)
+    await bench.write(CTRL, control)
     locked_at = await bench.until_state(LOCKED, LOCK_LIMIT)
     dut._log.info(f"ratio {ratio}: {bench.visits()}")
     dut._log.info(f"locked {bench.microseconds_since_reset(locked_at):.2f} us after reset")
     return bench, locked_at
 
 
+async def hold_lock(bench, windows):
+    start = len(bench.history)
+    await bench.cycles(windows * 32)
+    states = {cycle.state for cycle in bench.history[start:]}
+    assert states == {LOCKED}, f"lock not held for {windows} windows: {bench.visits(start)}"
+
+
+def visited(bench, start=0):
+    return [name for name, _, _ in bench.visits(start)]
+
+
+def centre_frequency(params, band, ratio_code=7, cycles=150):
+    """Divided-clock rate times N with preset on, over the last 100 cycles of a fresh model."""
+    plant = make_plant(params) if params else make_plant()
+    edges = 0
+    for cycle in range(cycles):
+        count = len(plant.cycle(True, band, ratio_code, True, False))
+        if cycle >= cycles - 100:
+            edges += count
+    return edges * (ratio_code + 1) / (100 * REF_PERIOD_PS * 1e-12)
+
+
+class SlowEdges:
+    """Div edges of an oscillator running a fixed fraction low, with nothing pulling it back."""
+
+    def __init__(self, after_ps, fraction):
+        self.period_ps = REF_PERIOD_PS / (1 - fraction)
+        self.next_ps = after_ps + self.period_ps
+
+    def __call__(self, now_ps):
+        edges = []
+        while self.next_ps < now_ps + REF_PERIOD_PS:
+            if self.next_ps > now_ps:
+                edges.append(round(self.next_ps))
+            self.next_ps += self.period_ps
+        return edges
+
+
+def name_case(function, name, doc):
+    function.__name__ = function.__qualname__ = name
+    function.__doc__ = doc
+    return cocotb.test()(function)
+
+
+# COLD START
 def lock_case(ratio):
     async def case(dut):
         bench, locked_at = await lock_from_cold(dut, ratio)
-        await bench.cycles(20 * 32)
-        names = [name for name, _, _ in bench.visits()]
-        assert names == ["OFF", "BIAS", "SEARCH", "CHECK", "ACQUIRE", "LOCKED"], names
-        assert bench.history[-1].state == LOCKED, "lock not held for 20 windows"
+        await hold_lock(bench, 20)
+        assert visited(bench) == ["OFF", "BIAS", "SEARCH", "CHECK", "ACQUIRE", "LOCKED"], bench.visits()
         status = await bench.read(STATUS)
         assert status & CAL_DONE_BIT and not status & LOL_BIT, f"STATUS {status:#x}"
         bench.assert_clean()
-    case.__name__ = case.__qualname__ = f"lock_ratio_{ratio}"
-    case.__doc__ = f"Cold start to LOCKED at ratio {ratio}, typical parameters"
-    return cocotb.test()(case)
+    return name_case(case, f"lock_ratio_{ratio}", f"Cold start to LOCKED at ratio {ratio}, typical parameters")
 
 
 for _ratio in range(4, 9):
     globals()[f"lock_ratio_{_ratio}"] = lock_case(_ratio)
+
+
+# TARGET OUTSIDE EVERY BAND
+async def unreachable(dut, ratio, band, factor):
+    """The model scaled so that N times 25 MHz is factor times the centre of band."""
+    centre = centre_frequency(None, band)
+    scale = ratio * 25e6 / (factor * centre)
+    dut._log.info(f"band {band} centre {centre / 1e6:.1f} MHz, model scaled by {scale:.3f}")
+    bench = await started(dut, make_plant(scale=scale))
+    await bench.write(RATIO, ratio)
+    await bench.write(CTRL, ENABLE)
+    failed_at = await bench.until_state(FAIL, LOCK_LIMIT)
+    await bench.cycles(100)
+    dut._log.info(f"{bench.visits()}")
+    assert visited(bench) == ["OFF", "BIAS", "SEARCH", "CHECK", "FAIL"], bench.visits()
+    assert bench.history[-1].band == band, f"ended at code {bench.history[-1].band}"
+    status = await bench.read(STATUS)
+    assert status & CAL_FAIL_BIT and not status & CAL_DONE_BIT, f"STATUS {status:#x}"
+    bench.assert_clean()
+
+
+@cocotb.test()
+async def target_above_bands(dut):
+    """200 MHz is 1.35 times the centre of band 0: the search ends at code 0 and CHECK fails"""
+    await unreachable(dut, 8, 0, 1.35)
+
+
+@cocotb.test()
+async def target_below_bands(dut):
+    """100 MHz is the centre of band 7 over 1.35: the search ends at code 7 and CHECK fails"""
+    await unreachable(dut, 4, 7, 1 / 1.35)
+
+
+# LOSS OF LOCK
+@cocotb.test()
+async def lol_frequency_low(dut):
+    """Div 2 % low in LOCKED: no window is off by 2, the accumulated difference sets lol"""
+    bench, locked_at = await lock_from_cold(dut, 8)
+    await hold_lock(bench, 4)
+    band = bench.history[-1].band
+
+    start = len(bench.history)
+    bench.edge_source = SlowEdges(bench.last_edge_ps, 0.02)
+    lost_at = await bench.until(lambda cycle: cycle.status & LOL_BIT, 6 * 32, "STATUS.lol")
+    assert bench.history[lost_at].state == PRESET, bench.visits(start)
+    dut._log.info(f"lol {lost_at - start} cycles after the oscillator fell 2 % low")
+
+    bench.edge_source = None
+    await bench.until_state(LOCKED, LOCK_LIMIT)
+    await hold_lock(bench, 4)
+    assert visited(bench, start) == ["LOCKED", "PRESET", "ACQUIRE", "LOCKED"], bench.visits(start)
+    assert bench.history[-1].band == band
+    assert bench.history[-1].status & LOL_BIT, "lol is not sticky"
+    await bench.write(STATUS, LOL_BIT)
+    assert not await bench.read(STATUS) & LOL_BIT, "lol not cleared by writing 1"
+    bench.assert_clean()
+
+
+@cocotb.test()
+async def recal_search(dut):
+    """With auto_recal a loss of lock re-enters SEARCH, which waits 50 cycles with preset on first"""
+    bench, locked_at = await lock_from_cold(dut, 6, control=ENABLE | AUTO_RECAL)
+    await hold_lock(bench, 4)
+    band = bench.history[-1].band
+
+    start = len(bench.history)
+    bench.edge_source = SlowEdges(bench.last_edge_ps, 0.02)
+    search_at = await bench.until_state(SEARCH, 6 * 32)
+    bench.edge_source = None
+    assert bench.history[-1].status & LOL_BIT
+    check_at = await bench.until_state(CHECK, SEARCH_TO_CHECK + 10)
+    assert check_at - search_at == SEARCH_TO_CHECK, f"SEARCH took {check_at - search_at} cycles"
+
+    # The first trial code stays on the pins through the wait and its own count.
+    first = bench.history[search_at:search_at + 50 + 40]
+    assert all(cycle.band == 4 and cycle.preset for cycle in first), "band or preset moved during the wait"
+
+    await bench.until_state(LOCKED, LOCK_LIMIT)
+    await hold_lock(bench, 4)
+    assert visited(bench, start) == ["LOCKED", "SEARCH", "CHECK", "ACQUIRE", "LOCKED"], bench.visits(start)
+
+    # Near a band edge the two CHECK counts can tie at one search and not at the other.
+    assert abs(bench.history[-1].band - band) <= 1, f"code {bench.history[-1].band} after recalibration, {band} before"
+    bench.assert_clean()
+
+
+# REGISTER WRITES
+@cocotb.test()
+async def writes_before_search(dut):
+    """RATIO before enable, RATIO and BAND in BIAS only update; from SEARCH on a write restarts SEARCH"""
+    bench = await started(dut)
+    await bench.write(RATIO, 5)
+    assert bench.history[-1].state == OFF and bench.history[-1].ratio == 4
+    assert await bench.read(RATIO) == 5
+
+    await bench.write(CTRL, ENABLE)
+    bias_at = await bench.until_state(BIAS, 5)
+    await bench.cycles(10)
+    await bench.write(RATIO, 6)
+    await bench.write(BAND, 3)
+    search_at = await bench.until_state(SEARCH, 60)
+    assert search_at - bias_at == 50, f"BIAS took {search_at - bias_at} cycles"
+    assert await bench.read(BAND) == 3
+
+    # A BAND write in the second trial restarts the search.
+    await bench.cycles(100)
+    await bench.write(BAND, 2)
+    restart_at = bench.history[-1].index
+    check_at = await bench.until_state(CHECK, SEARCH_TO_CHECK + 10)
+    assert check_at - restart_at == SEARCH_TO_CHECK, f"CHECK {check_at - restart_at} cycles after the restart"
+
+    # A RATIO write in ACQUIRE restarts too.
+    await bench.until_state(ACQUIRE, 100)
+    await bench.cycles(5)
+    start = len(bench.history)
+    await bench.write(RATIO, 7)
+    assert bench.history[-1].state == SEARCH, bench.visits(start)
+    await bench.until_state(LOCKED, LOCK_LIMIT)
+    await hold_lock(bench, 4)
+    assert visited(bench, start) == ["ACQUIRE", "SEARCH", "CHECK", "ACQUIRE", "LOCKED"], bench.visits(start)
+    assert await bench.read(RATIO) == 7 and bench.history[-1].ratio == 6
+    bench.assert_clean()
+
+
+@cocotb.test()
+async def enable_cleared(dut):
+    """Clearing CTRL.enable in every state returns to OFF with en, preset and pump off"""
+    bench = await started(dut)
+    await bench.write(RATIO, 8)
+    targets = [BIAS, SEARCH, CHECK, ACQUIRE, LOCKED]
+    band = None
+    for target in targets + [PRESET, FAIL]:
+        control = ENABLE
+        if target == PRESET:
+            await bench.write(BAND, band)
+            control = ENABLE | BAND_OVERRIDE
+        if target == FAIL:
+            bench.plant = make_plant(scale=0.6)
+        await bench.write(CTRL, control)
+        await bench.until_state(target, LOCK_LIMIT)
+        await bench.cycles(3)
+        if target == LOCKED:
+            band = bench.history[-1].band
+        await bench.write(CTRL, 0)
+        assert bench.history[-1].state == OFF, f"{STATE_NAMES[target]}: {bench.visits(len(bench.history) - 5)}"
+        await bench.cycles(10)
+        assert bench.history[-1].state == OFF
+        assert sum(cycle.edges for cycle in bench.history[-5:]) == 0, "div edges with en low"
+        dut._log.info(f"{STATE_NAMES[target]} to OFF at cycle {bench.history[-1].index}")
+    bench.assert_clean()
+
+
+# BAND OVERRIDE
+@cocotb.test()
+async def band_override(dut):
+    """Override skips the search; an unreachable code ends in FAIL, and a good one written next locks"""
+    bench, locked_at = await lock_from_cold(dut, 8)
+    band = bench.history[-1].band
+    await bench.write(CTRL, 0)
+    await bench.write(BAND, band)
+
+    start = len(bench.history)
+    await bench.write(CTRL, ENABLE | BAND_OVERRIDE)
+    await bench.until_state(LOCKED, LOCK_LIMIT)
+    await hold_lock(bench, 4)
+    runs = bench.visits(start)
+    assert [name for name, _, _ in runs] == ["OFF", "BIAS", "PRESET", "ACQUIRE", "LOCKED"], runs
+    assert runs[2][2] == 50, f"preset step of {runs[2][2]} cycles"
+    assert all(cycle.band == band for cycle in bench.history[runs[2][1]:])
+
+    # Code 7 cannot reach 200 MHz.
+    start = len(bench.history)
+    await bench.write(BAND, 7)
+    await bench.until_state(FAIL, 16 * 32 + 16 * 50 + 50)
+    dut._log.info(f"code 7: {bench.visits(start)}")
+    assert bench.history[-1].band == 7
+    acquire = sum(length for name, _, length in bench.visits(start) if name == "ACQUIRE")
+    assert acquire == 16 * 32, f"{acquire} cycles in ACQUIRE before FAIL"
+
+    start = len(bench.history)
+    await bench.write(BAND, band)
+    await bench.until_state(LOCKED, LOCK_LIMIT)
+    await hold_lock(bench, 4)
+    runs = bench.visits(start - 1)
+    dut._log.info(f"code {band} after FAIL: {runs}")
+    assert [name for name, _, _ in runs] == ["FAIL", "PRESET", "ACQUIRE", "LOCKED"], runs
+    assert runs[1][2] == 50, f"preset step of {runs[1][2]} cycles"
+    bench.assert_clean()
+
+
+# REFUSED RATIO
+@cocotb.test()
+async def ratio_refused(dut):
+    """RATIO outside 4 to 8 is refused and sets STATUS.error, in OFF and in SEARCH without a restart"""
+    bench = await started(dut)
+    for value in (3, 9, 0, 255):
+        await bench.write(RATIO, value)
+        assert await bench.read(RATIO) == 8, f"RATIO took {value}"
+        assert await bench.read(STATUS) & ERROR_BIT, f"no error after {value}"
+        await bench.write(STATUS, ERROR_BIT)
+        assert not await bench.read(STATUS) & ERROR_BIT, "error not cleared by writing 1"
+    assert bench.history[-1].ratio == 7
+
+    await bench.write(CTRL, ENABLE)
+    search_at = await bench.until_state(SEARCH, 60)
+    await bench.cycles(70)
+    await bench.write(RATIO, 12)
+    assert await bench.read(STATUS) & ERROR_BIT, "no error after 12"
+    check_at = await bench.until_state(CHECK, SEARCH_TO_CHECK)
+    assert check_at - search_at == SEARCH_TO_CHECK, "the refused write restarted SEARCH"
+
+    await bench.until_state(ACQUIRE, 100)
+    await bench.write(RATIO, 5)
+    assert bench.history[-1].state == SEARCH, "a good RATIO write in ACQUIRE did not restart SEARCH"
+    assert await bench.read(STATUS) & ERROR_BIT, "error is not sticky"
+    await bench.until_state(LOCKED, LOCK_LIMIT)
+    assert bench.history[-1].ratio == 4
+    bench.assert_clean()
+
+
+# FAST COLD CORNER
+@cocotb.test()
+async def ff_cold_ratio_4(dut):
+    """Ratio 4 with the ff_cold parameters: the search ends at code 7, CHECK stops there and the loop locks"""
+    bench, locked_at = await lock_from_cold(dut, 4, params=FF_COLD_PARAMS)
+    await hold_lock(bench, 20)
+    assert bench.history[-1].band == 7, f"code {bench.history[-1].band}"
+    check = [cycle for cycle in bench.history if cycle.state == CHECK]
+    assert len(check) == 40, f"CHECK took {len(check)} cycles at code 7"
+    bench.assert_clean()
+
+
+# DIV EDGES STOPPING
+async def stall(bench, cycles):
+    bench.stalled = True
+    await bench.cycles(cycles)
+    bench.stalled = False
+
+
+@cocotb.test()
+async def div_stops_acquire(dut):
+    """The core stops for 60 cycles in ACQUIRE, auto_recal clear and then set: preset step, ACQUIRE, LOCKED"""
+    bench = await started(dut)
+    for control in (ENABLE, ENABLE | AUTO_RECAL):
+        await bench.write(CTRL, control)
+        if control & AUTO_RECAL:
+            await bench.write(RATIO, 8)
+        acquire_at = await bench.until_state(ACQUIRE, LOCK_LIMIT)
+        await bench.cycles(5)
+        await stall(bench, 60)
+        await bench.until_state(LOCKED, LOCK_LIMIT)
+        await hold_lock(bench, 4)
+        runs = bench.visits(acquire_at)
+        dut._log.info(f"CTRL {control}: {runs}")
+        assert [name for name, _, _ in runs] == ["ACQUIRE", "PRESET", "ACQUIRE", "LOCKED"], runs
+        assert runs[0][2] == 64 and runs[1][2] == 50, runs
+        assert not bench.history[-1].status & LOL_BIT, "lol set outside LOCKED"
+    bench.assert_clean()
+
+
+@cocotb.test()
+async def div_stops_locked(dut):
+    """The core stops for 60 cycles in LOCKED with auto_recal clear: lol, preset step, LOCKED again"""
+    bench, locked_at = await lock_from_cold(dut, 8)
+    await hold_lock(bench, 2)
+    start = len(bench.history)
+    await stall(bench, 60)
+    await bench.until_state(LOCKED, LOCK_LIMIT)
+    await hold_lock(bench, 4)
+    runs = bench.visits(start)
+    dut._log.info(f"{runs}")
+    assert [name for name, _, _ in runs] == ["LOCKED", "PRESET", "ACQUIRE", "LOCKED"], runs
+    assert runs[1][2] == 50, runs
+    assert bench.history[-1].status & LOL_BIT
+    bench.assert_clean()
+
+
+@cocotb.test()
+async def div_stops_for_good(dut):
+    """The core never restarts: preset steps do not reset the window count, so ACQUIRE ends in FAIL"""
+    bench = await started(dut)
+    await bench.write(CTRL, ENABLE)
+    acquire_at = await bench.until_state(ACQUIRE, LOCK_LIMIT)
+    bench.stalled = True
+    await bench.until_state(FAIL, 16 * 32 + 16 * 50)
+    runs = bench.visits(acquire_at)
+    dut._log.info(f"{runs}")
+    acquire = sum(length for name, _, length in runs if name == "ACQUIRE")
+    assert acquire == 16 * 32, f"{acquire} cycles in ACQUIRE before FAIL"
+    bench.assert_clean()
+
+
+CASES = [f"lock_ratio_{ratio}" for ratio in range(4, 9)] + [
+    "target_above_bands",
+    "target_below_bands",
+    "lol_frequency_low",
+    "recal_search",
+    "writes_before_search",
+    "enable_cleared",
+    "band_override",
+    "ratio_refused",
+    "ff_cold_ratio_4",
+    "div_stops_acquire",
+    "div_stops_locked",
+    "div_stops_for_good",
+]
