@@ -106,7 +106,7 @@ class SlowEdges:
     def __call__(self, now_ps):
         edges = []
         while self.next_ps < now_ps + REF_PERIOD_PS:
-            if self.next_ps > now_ps:
+            if self.next_ps >= now_ps:
                 edges.append(round(self.next_ps))
             self.next_ps += self.period_ps
         return edges
