@@ -1,0 +1,141 @@
+"""The analog side of the loop as the control logic sees it, one reference period a call."""
+
+import math
+
+from .filter import Filter
+from .oscillator import Oscillator
+
+INFINITY = math.inf
+
+
+class Plant:
+    def __init__(self, params, frequency_scale=1.0):
+        if not frequency_scale > 0:
+            raise ValueError(f"frequency scale {frequency_scale} must be positive")
+        self.params = params
+        self.frequency_scale = frequency_scale
+        self.period = 1 / params.f_ref_hz
+        self.now = 0.0
+        self.filter = Filter(params)
+        self.oscillator = Oscillator(params, 1 / frequency_scale)
+        self.pins = dict(en=False, band=0, ratio_code=7, preset=False, cp_en=False)
+
+        # BIAS AND CORE
+        self.start_at = None        # bias started and first half-period due
+        self.started = False
+
+        # DIVIDER
+        self.count = 0
+        self.div_edges = []
+
+        # PFD
+        self.up = self.down = False
+        self.reset_at = None
+
+    def scaled(self, factor):
+        """A fresh plant on the same parameters with the oscillator frequency multiplied by factor."""
+        return Plant(self.params, self.frequency_scale * factor)
+
+    # PINS
+    def cycle(self, en, band, ratio_code, preset, cp_en):
+        """One reference period from a rising reference edge. Returns the rising div edges in it."""
+        start = self.now
+        self.set_pins(en, band, ratio_code, preset, cp_en)
+        self.pfd_edge("up")
+        return [edge - start for edge in self.advance(start + self.period)]
+
+    def set_pins(self, en, band, ratio_code, preset, cp_en):
+        band, ratio_code = int(band), int(ratio_code)
+        if not 0 <= band <= 7 or not 0 <= ratio_code <= 7:
+            raise ValueError(f"band {band} or ratio code {ratio_code} outside 0 to 7")
+        self.pins = dict(en=bool(en), band=band, ratio_code=ratio_code, preset=bool(preset), cp_en=bool(cp_en))
+        if not en:
+            self.oscillator.stop()
+            self.start_at, self.started = None, False
+            self.count, self.div_edges = 0, []
+        elif self.start_at is None:
+            self.start_at = self.now + self.params.start_s
+        elif self.started and self.oscillator.stopped():
+            self.oscillator.resume(self.now, band, self.filter.vout)
+
+    @property
+    def ratio(self):
+        return self.pins["ratio_code"] + 1
+
+    # PFD AND PUMP
+    def pfd_edge(self, which):
+        if self.reset_at is not None:
+            return
+        if which == "up":
+            self.up = True
+        else:
+            self.down = True
+        if self.up and self.down:
+            self.reset_at = self.now + self.params.pfd_reset_s
+
+    def pump_current(self):
+        """Current into vref. The pump sinks on up, since the oscillator curve falls."""
+        p = self.params
+        if not self.pins["cp_en"]:
+            return 0.0
+        if self.up and self.down:
+            return p.icp_down_a - p.icp_up_a + p.pump_offset_c / p.pfd_reset_s
+        if self.up:
+            return -p.icp_up_a * p.pfd_gain_ratio
+        if self.down:
+            return p.icp_down_a * p.pfd_gain_ratio
+        return 0.0
+
+    # EVENTS
+    def next_oscillator_event(self):
+        if not self.pins["en"]:
+            return INFINITY
+        if not self.started:
+            return self.start_at
+        return INFINITY if self.oscillator.stopped() else self.oscillator.end
+
+    def advance(self, until):
+        """Run to the time until and return the absolute times of the div edges on the way."""
+        edges = []
+        while True:
+            t_oscillator = self.next_oscillator_event()
+            t_div = self.div_edges[0] if self.div_edges else INFINITY
+            t_reset = INFINITY if self.reset_at is None else self.reset_at
+            t = min(t_oscillator, t_div, t_reset)
+            if t >= until:
+                self.filter.advance(until - self.now, self.pump_current(), self.pins["preset"])
+                self.now = until
+                return edges
+            self.filter.advance(t - self.now, self.pump_current(), self.pins["preset"])
+            self.now = t
+            if t == t_reset:
+                self.up = self.down = False
+                self.reset_at = None
+            elif t == t_div:
+                self.div_edges.pop(0)
+                edges.append(t)
+                self.pfd_edge("down")
+            else:
+                self.half_period_end()
+
+    def half_period_end(self):
+        if not self.started:
+            self.started = True
+        else:
+            self.oscillator.phi = not self.oscillator.phi
+            if self.oscillator.phi:
+                self.count += 1
+                if self.count >= self.ratio:
+                    self.count = 0
+                    self.div_edges.append(self.now + self.params.div_delay_s)
+        self.oscillator.begin(self.now, self.pins["band"], self.filter.vout)
+
+    # STATES FOR THE LOOP RUNS
+    def hold_running(self, band, vref, ratio_code):
+        """Enabled, biased and running on the periodic state at vref, with the filter charged to vref."""
+        self.set_pins(True, band, ratio_code, False, True)
+        self.filter.set(vref, vref)
+        self.started = True
+        self.oscillator.stop()
+        if not self.oscillator.resume(self.now, band, vref):
+            raise ValueError(f"the core does not run at band {band} and vref {vref:.4f} V")
