@@ -18,7 +18,7 @@ class Branch:
     """Charging of the active branch, with R1 loading it towards vint (held at vref)."""
 
     def __init__(self, params, band, vref, scale=1.0):
-        loading = params.r_branch_ohm / params.r1_ohm
+        loading = params.r_over_r1_ratio
         self.tau = params.rc_s(band) * scale / (1 + loading)
         self.v_final = (params.vdd_v + loading * vref) / (1 + loading)
         self.delay = params.td_ramp_s * scale

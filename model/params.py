@@ -15,9 +15,8 @@ class Params:
     # OSCILLATOR
     rc_band0_s: float           # branch R times C at code 0
     rc_unit_s: float            # branch R times one bank unit
-    r_branch_ohm: float
-    r1_ohm: float
-    c1_f: float
+    r_over_r1_ratio: float      # branch R over R1, which loads the active branch
+    tau1_s: float               # integrator R1*C1
     td_comparator_s: float      # trip to latch flip, cancelled by vc
     td_ramp_s: float            # latch flip to charging, not cancelled
     vc_min_v: float
@@ -48,10 +47,6 @@ class Params:
     @property
     def icp_down_a(self):
         return self.icp_a * (1 + self.icp_mismatch_pct / 200)
-
-    @property
-    def tau1_s(self):
-        return self.r1_ohm * self.c1_f
 
     def rc_s(self, band):
         return self.rc_band0_s + band * self.rc_unit_s

@@ -5,9 +5,8 @@ f_ref_hz = 25000000.0
 vdd_v = 1.26
 rc_band0_s = 9.241484383593334e-10
 rc_unit_s = 2.63009514060595e-10
-r_branch_ohm = 1698.6
-r1_ohm = 16986.0
-c1_f = 4.73891073e-13
+r_over_r1_ratio = 0.1
+tau1_s = 8.049513765978e-09
 td_comparator_s = 2e-10
 td_ramp_s = 5e-11
 vc_min_v = 0.7955493149417917
