@@ -22,7 +22,7 @@ class Branch:
         self.tau = params.rc_s(band) * scale / (1 + loading)
         self.v_final = (params.vdd_v + loading * vref) / (1 + loading)
         self.delay = params.td_ramp_s * scale
-        self.vref = vref
+        self.held = params.vref_offset_v + params.vref_gain_ratio * vref
         self.tau1 = params.tau1_s
 
     def voltage(self, t):
@@ -38,8 +38,8 @@ class Branch:
         return self.v_final * self.tau * (u - 1 + math.exp(-u))
 
     def threshold(self, vc_start, t):
-        """vc from the inverting integrator of vosc against vref."""
-        return vc_start + (self.vref * t - self.area(t)) / self.tau1
+        """vc from the inverting integrator of the branch against the level it holds."""
+        return vc_start + (self.held * t - self.area(t)) / self.tau1
 
 
 def half_period(params, band, vref, vc_start, scale=1.0):
@@ -65,13 +65,14 @@ def steady_state(params, band, vref, scale=1.0):
     """Half-period, vc at the trip and vc at the start of a half-period in the periodic state."""
     branch = Branch(params, band, vref, scale)
     ratio = branch.delay / branch.tau
-    excess = branch.v_final - vref
-    if excess <= 0:
+    held = branch.held
+    excess = branch.v_final - held
+    if excess <= 0 or held <= 0:
         return None
 
-    # mean of vosc equals vref: (v_final - vref)*y - v_final*(1 - exp(-y)) = vref*delay/tau
+    # branch mean equals the held level: (v_final - held)*y - v_final*(1 - exp(-y)) = held*delay/tau
     def balance(y):
-        return excess * y - branch.v_final * (1 - math.exp(-y)) - vref * ratio
+        return excess * y - branch.v_final * (1 - math.exp(-y)) - held * ratio
 
     y = brentq(balance, 1e-9, 100 * branch.v_final / excess + ratio)
     duration = branch.delay + branch.tau * y
@@ -79,7 +80,7 @@ def steady_state(params, band, vref, scale=1.0):
     if trip <= branch.delay:
         return None
     vc_trip = branch.voltage(trip)
-    vc_start = vc_trip - (vref * trip - branch.area(trip)) / branch.tau1
+    vc_start = vc_trip - (held * trip - branch.area(trip)) / branch.tau1
     return duration, vc_trip, vc_start
 
 

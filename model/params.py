@@ -17,6 +17,8 @@ class Params:
     rc_unit_s: float            # branch R times one bank unit
     r_over_r1_ratio: float      # branch R over R1, which loads the active branch
     tau1_s: float               # integrator R1*C1
+    vref_gain_ratio: float      # branch mean held at vref_offset_v + vref_gain_ratio*vref
+    vref_offset_v: float
     td_comparator_s: float      # trip to latch flip, cancelled by vc
     td_ramp_s: float            # latch flip to charging, not cancelled
     vc_min_v: float
@@ -56,7 +58,7 @@ class Params:
 
 
 FIELDS = [field.name for field in dataclasses.fields(Params)]
-SIGNED = {"icp_mismatch_pct", "pump_offset_c"}
+SIGNED = {"icp_mismatch_pct", "pump_offset_c", "vref_offset_v"}
 
 
 def check(values, source="parameters"):

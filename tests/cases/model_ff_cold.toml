@@ -7,6 +7,8 @@ rc_band0_s = 9.241484383593334e-10
 rc_unit_s = 2.63009514060595e-10
 r_over_r1_ratio = 0.1
 tau1_s = 8.049513765978e-09
+vref_gain_ratio = 1.0
+vref_offset_v = 0.0
 td_comparator_s = 2e-10
 td_ramp_s = 5e-11
 vc_min_v = 0.7955493149417917

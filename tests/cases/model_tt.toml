@@ -6,6 +6,8 @@ rc_band0_s = 1.2053105111188026e-09
 rc_unit_s = 3.281136102618842e-10
 r_over_r1_ratio = 0.1
 tau1_s = 1.0071510499999999e-08
+vref_gain_ratio = 1.0
+vref_offset_v = 0.0
 td_comparator_s = 2.6e-10
 td_ramp_s = 5e-11
 vc_min_v = 0.7507780101295927
