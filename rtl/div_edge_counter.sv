@@ -10,8 +10,8 @@ module div_edge_counter #(
 
     // DIV DOMAIN
     logic             div_rst_n;
-    logic [WIDTH-1:0] binary;
     logic [WIDTH-1:0] gray;
+    logic [WIDTH-1:0] gray_binary_div;
     logic [WIDTH-1:0] binary_next;
 
     reset_sync div_reset (
@@ -20,20 +20,20 @@ module div_edge_counter #(
         .sync_rst_n (div_rst_n)
     );
 
-    assign binary_next = binary + 1'b1;
+    always_comb begin
+        for (int i = 0; i < WIDTH; i++)
+            gray_binary_div[i] = ^(gray >> i);
+    end
+
+    assign binary_next = gray_binary_div + 1'b1;
 
     always_ff @(posedge div_clk or negedge div_rst_n) begin
-        if (!div_rst_n) begin
-            binary <= '0;
-            gray   <= '0;
-        end else begin
-            binary <= binary_next;
-            gray   <= binary_next ^ (binary_next >> 1);
-        end
+        if (!div_rst_n) gray <= '0;
+        else            gray <= binary_next ^ (binary_next >> 1);
     end
 
     // CROSSING
-    // Only gray leaves the div domain, so a sample taken during a change is off by one count at most.
+    // One bit of gray changes for each edge, so a sample taken during a change is off by one count at most.
     logic [WIDTH-1:0] gray_meta;
     logic [WIDTH-1:0] gray_sync;
     logic [WIDTH-1:0] gray_binary;
