@@ -279,7 +279,7 @@ async def enable_cleared(dut):
         assert bench.history[-1].state == OFF, f"{STATE_NAMES[target]}: {bench.visits(len(bench.history) - 5)}"
         await bench.cycles(10)
         assert bench.history[-1].state == OFF
-        assert sum(cycle.edges for cycle in bench.history[-5:]) == 0, "div edges with en low"
+        assert sum(cycle.edges for cycle in bench.history[-10:]) == 0, "div edges with en low"
         dut._log.info(f"{STATE_NAMES[target]} to OFF at cycle {bench.history[-1].index}")
     bench.assert_clean()
 

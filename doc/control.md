@@ -1,39 +1,148 @@
 # Control logic
 
-The control logic is SystemVerilog clocked by the 25 MHz reference. It is not built yet. This note holds the rules that
-it must follow, including two that came out of the second review of the plan. The logic bench and the flow rows stay
-on the pending list until it lands.
+The control logic in `rtl/` is synthesisable SystemVerilog clocked by the 25 MHz reference. It starts the bias,
+picks a band by counting div edges against the reference, closes the loop, watches lock and holds four registers.
+Every flop is on ref_clk except one 8-bit Gray-coded counter of div edges on div_clk, which ref_clk reads through a
+two-flop synchroniser. Reset is asserted asynchronously and released through two flops on ref_clk. The div-side
+counter gets its own two-flop release on div_clk, so the first two div edges after reset are not counted.
+
+| File | Contents |
+|---|---|
+| `rtl/pll_ctrl.sv` | Top level: sequencer, band search, lock detector, registers |
+| `rtl/div_edge_counter.sv` | Gray counter on div_clk, synchroniser and conversion to binary on ref_clk |
+| `rtl/reset_sync.sv` | Asynchronous assertion, release on the second clock edge |
+
+## Ports
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| ref_clk | in | 1 | 25 MHz reference |
+| rst_n | in | 1 | Reset, active low, asynchronous assertion |
+| div_clk | in | 1 | Divider output |
+| reg_addr | in | 2 | Register address |
+| reg_wdata | in | 8 | Write data |
+| reg_we | in | 1 | Write strobe, sampled on the rising edge of ref_clk |
+| reg_rdata | out | 8 | Read data of the addressed register (combinational) |
+| en | out | 1 | Bias and core enable |
+| band | out | 3 | Bank code, 0 is the fastest band |
+| ratio | out | 3 | Divide ratio N − 1 |
+| preset | out | 1 | Switches the preset divider onto vref and vz |
+| cp_en | out | 1 | Pump enable |
+| status | out | 8 | The STATUS register |
+
+en, preset and cp_en come straight from flops, so they do not glitch when the state changes. Writes are lost until
+the reset synchroniser has released the registers, which takes two reference cycles after rst_n rises.
 
 ## States
 
-| State | Outputs | Leaves when |
+| State | en | preset | cp_en | Action | Leaves when |
+|---|---|---|---|---|---|
+| OFF | 0 | 0 | 0 | Nothing runs | CTRL.enable is set |
+| BIAS | 1 | 1 | 0 | Waits 50 cycles | The wait is over, to SEARCH, or to the preset step with band_override |
+| SEARCH | 1 | 1 | 0 | On every entry puts code 4 on the pins and waits 50 cycles, then makes three trials from the MSB | The third trial is decided |
+| CHECK | 1 | 1 | 0 | Counts the chosen code and, below code 7, code + 1 | The count kept is outside 26 to 40 (FAIL), else ACQUIRE |
+| PRESET | 1 | 1 | 0 | The preset step, 50 cycles with the pump off | The step is over, to ACQUIRE |
+| ACQUIRE | 1 | 0 | 1 | Judges back-to-back windows of 32 cycles | 4 good windows in a row (LOCKED), 16 windows (FAIL), a window without edges (PRESET) |
+| LOCKED | 1 | 0 | 1 | STATUS.locked, accumulates the window differences from the moment of lock | Loss of lock, to SEARCH with auto_recal, else to PRESET. A window without edges always goes to PRESET |
+| FAIL | 1 | 0 | 0 | STATUS.cal_fail | A write to RATIO, BAND or CTRL |
+
+The preset is on only while the oscillator runs unlocked, so OFF and FAIL draw no preset current. en stays high in
+FAIL so that a write that leaves FAIL finds the core biased. Every entry to ACQUIRE that does not come from CHECK goes
+through PRESET first, so the pump never starts from a filter that has drifted with the core stopped.
+
+## Counting
+
+Every count is the difference of two samples of the synchronised counter, so the three-cycle lag of the crossing
+cancels. A div edge that falls on a sampling edge moves one count from one window to the next, which is why the
+acquisition and lock rules work on sums over windows rather than on single counts.
+
+- A search trial sets the bit under test, waits 8 cycles and counts over 32 cycles (40 cycles a trial). The bit is
+  kept when the count is at least 32, since a higher code is a slower band.
+- CHECK counts the chosen code and, below code 7, the next slower one, and keeps the count nearer 32. On a tie it keeps
+  the chosen code. Code 7 is never followed by code 0.
+- In ACQUIRE a window is good when it is off by at most 1 and the sum of the current run of good windows stays within
+  ±1. A bad window starts the run again. The window count towards FAIL is cleared on entry from CHECK, on a restart
+  and on a loss of lock in LOCKED. A window without edges does not clear it, so a core that never restarts ends in
+  FAIL after 16 windows in all.
+- In LOCKED the differences are summed from the moment of lock. lol is set when the sum reaches ±2 or one window is
+  off by 2 or more. A lasting 2 % error gives 31 or 32 in every window and is only caught by the sum.
+
+## Register writes
+
+Clearing CTRL.enable sends every state to OFF at the next edge. In OFF and BIAS a write to RATIO or BAND only updates
+the register. From SEARCH on, an accepted RATIO write, a BAND write, or a CTRL write that changes band_override
+restarts the sequence at SEARCH, or at PRESET with the override code when band_override is set. In FAIL any CTRL write
+that keeps enable set restarts it too. A RATIO value outside 4 to 8 is refused, leaves RATIO and the ratio pins as
+they were, sets STATUS.error and restarts nothing.
+
+| Address | Register | Bits | Reset |
+|---|---|---|---|
+| 0 | CTRL | 0 enable, 1 auto_recal, 2 band_override | 0 |
+| 1 | RATIO | 3:0 N, 4 to 8 | 8 |
+| 2 | BAND | 2:0 override code | 0 |
+| 3 | STATUS | 0 locked, 1 cal_done, 2 cal_fail, 3 lol, 4 error, 7:5 band pins | 0 |
+
+lol and error are sticky and are cleared by writing 1 to their bit of STATUS. A new event in the same cycle wins over
+the clear. lol is set only from LOCKED. cal_done is set on every entry to ACQUIRE and cleared in OFF, SEARCH and FAIL.
+
+## Special cases
+
+- A stopped oscillator counts zero, so the search walks to code 0 and CHECK ends in FAIL rather than hanging.
+- A core that stops in the middle of a LOCKED window gives a short window first, which is an ordinary loss of lock.
+  With auto_recal set it goes to SEARCH, whose 50-cycle wait presets the filter in the same way as PRESET. A core that
+  stays stopped then fails at CHECK.
+- With band_override set the sequence is BIAS, PRESET, ACQUIRE. An override that cannot reach the target ends in FAIL
+  through the 16-window limit, and a good code written next starts again from PRESET.
+
+## Testbench
+
+The testbench (`tb/`) runs the RTL in Icarus Verilog 13 under cocotb 2.1 around the loop model `model.plant.Plant`.
+At every rising reference edge it reads en, band, ratio, preset and cp_en, advances the model by one reference period
+and drives div_clk high at the edge times that the model returns, for 2 ns each. Every cycle of every case is checked
+against the state table above (en, preset and cp_en for the state, STATUS.locked and cal_fail, the band field, the
+ratio pins against the last accepted write, no wrap in CHECK, no unknown output).
+
+| Case | Stimulus | Passes when |
 |---|---|---|
-| OFF | en low, preset on, pump off | CTRL.enable is set |
-| BIAS | en high, preset on, wait 50 cycles | the wait is over |
-| SEARCH | preset on, pump off. Wait 50 cycles with preset on on every entry, then a binary search from the MSB of band: set the bit, wait 8 cycles, count div edges over 32 cycles, keep the bit when the count is at least 32 | three bits are decided |
-| CHECK | count the chosen code and, below code 7, the next slower one, and keep the count nearer 32 | FAIL when that count is outside 26 to 40, else ACQUIRE |
-| ACQUIRE | preset off, pump on | LOCKED when the running count difference stays within ±1 over 4 windows of 32 cycles, FAIL after 16 windows |
-| LOCKED | locked high. The difference between div and reference counts is accumulated from the moment of lock, across windows | the accumulated difference reaches ±2, or one window is off by 2 or more: lol is set, and the logic goes to SEARCH if auto_recal, else to ACQUIRE |
-| FAIL | cal_fail high, pump off, preset on | a write to RATIO, BAND or CTRL |
+| lock_ratio_4 to lock_ratio_8 | Cold start with the typical parameters at each ratio | LOCKED through BIAS, SEARCH, CHECK and ACQUIRE, held for 20 windows, cal_done set and lol clear |
+| target_above_bands | The model scaled so that 200 MHz is 1.35 times the centre of band 0 | FAIL from CHECK at code 0, cal_fail set and cal_done clear |
+| target_below_bands | The model scaled so that 100 MHz is the centre of band 7 over 1.35 | FAIL from CHECK at code 7 after one count |
+| lol_frequency_low | Once locked, div edges from a clock 2 % low replace the model's edges | lol within 6 windows, PRESET (auto_recal clear), LOCKED again on the model, lol sticky and cleared by writing 1 |
+| recal_search | As above with auto_recal set | SEARCH again, code 4 and preset held through the 50-cycle wait, CHECK 170 cycles after entry, LOCKED again within one code of the first lock |
+| writes_before_search | RATIO before enable, RATIO and BAND in BIAS, BAND in SEARCH, RATIO in ACQUIRE | OFF and BIAS are not disturbed (BIAS lasts 50 cycles), later writes restart SEARCH, LOCKED at the new ratio |
+| enable_cleared | enable cleared in BIAS, SEARCH, CHECK, ACQUIRE, LOCKED, PRESET and FAIL | OFF at the next edge, no div edges in the next 10 cycles |
+| band_override | Override with the searched code, then code 7 at ratio 8, then the searched code again | BIAS, PRESET (50 cycles), ACQUIRE, LOCKED, then FAIL after 16 windows, then PRESET and LOCKED |
+| ratio_refused | RATIO 3, 9, 0, 255 in OFF and 12 in SEARCH | RATIO and pins unchanged, STATUS.error set and cleared by writing 1, SEARCH not restarted |
+| ff_cold_ratio_4 | Cold start at ratio 4 with the ff_cold parameters | Code 7, a single CHECK count, LOCKED held for 20 windows |
+| div_stops_acquire | The model's core held off for 60 cycles in ACQUIRE, with auto_recal clear and then set | PRESET for 50 cycles after the first window without edges, then LOCKED, lol clear |
+| div_stops_locked | The same in LOCKED with auto_recal clear | lol, PRESET for 50 cycles, LOCKED again |
+| div_stops_for_good | The core held off from the start of ACQUIRE | FAIL after exactly 16 windows of ACQUIRE between the preset steps |
 
-Clearing CTRL.enable sends every state to OFF. In OFF and BIAS a write to RATIO or BAND only updates the register.
-From SEARCH on, such a write restarts at SEARCH. With band_override the sequence skips SEARCH and CHECK and goes to
-ACQUIRE with the override code.
+The core is held off by giving the model en low while the logic keeps en high. The model then returns no edges, its
+PFD sees only reference edges and the pump pulls vref towards the rail, which is the drift that the preset step must
+undo. A reset test holds rst_n low with div_clk idle, releases it, and counts x and z bits on every output and every
+register address.
 
-## Why the two added rules
+`.venv/bin/python -m tb.logic` builds once, runs each case and the reset test in its own folder under $SIGNOFF_DIR
+(build/logic by hand), two simulations at a time, and prints `failures`, `cases` and `unknown_outputs`. It exits
+non-zero when a simulation cannot run or the reset test leaves no result. `tb.lock.lock_time_us` runs the same testbench
+from reset through the RATIO and CTRL writes to STATUS.locked and gives the time from the release of reset.
 
-- The 50-cycle wait applies on every entry to SEARCH, not only after BIAS. The preset reaches Cz directly now (the pump
-  switches its divider onto both vref and vz), and the filter then settles within 1 % in 2 µs at every corner
-  (bench preset). A re-entry from LOCKED with vref far from the preset would otherwise count 0.32 µs after the preset
-  is applied and can choose a code one step too fast.
-- LOCKED accumulates the count difference because a lasting frequency error of 2 % reads 31 or 32 in every window and
-  is never off by 2 in one window, although the PFD slips one cycle every 50 reference cycles.
+## Results
 
-## Registers
+All figures come from the loop model around the RTL, with the parameter files `tests/cases/model_tt.toml` and
+`tests/cases/model_ff_cold.toml`, which are filled by hand from the plan and the block figures, not from an extraction
+run.
 
-| Address | Register | Fields |
-|---|---|---|
-| 0 | CTRL | enable, auto_recal, band_override |
-| 1 | RATIO | N, 4 to 8, reset 8. Other values are refused and set STATUS.error. The divider gets N−1 |
-| 2 | BAND | override code |
-| 3 | STATUS | locked, cal_done, cal_fail, lol (sticky, write 1 to clear), error, band[2:0] |
+| Run | Result |
+|---|---|
+| `.venv/bin/python -m tb.logic` | failures 0, cases 17, unknown_outputs 0, 73 to 86 CPU s and 35 to 43 s wall over four runs |
+| `signoff sim signoff/pll.toml logic` | rows logic_failures, logic_cases and logic_reset met |
+| `tb.lock.lock_time_us`, typical, ratios 4 to 8 | 17.35 µs at every ratio |
+| `tb.lock.lock_time_us`, ff_cold, ratios 4 to 8 | 15.75 µs at ratio 4 (code 7, one CHECK count), 17.35 µs at the others |
+
+Every lock took the shortest acquisition, four windows, because the preset leaves the loop within one count of the
+target. Lock time is then BIAS (2 µs), SEARCH (6.8 µs), CHECK (3.2 µs, 1.6 µs at code 7) and 5.12 µs of ACQUIRE after
+the two register writes. The fault `tests/faults/lock_window_alone.patch` (LOCKED judging each window alone) gives
+failures 2 (lol_frequency_low and recal_search). `yosys -p "read_slang rtl/*.sv; synth -top pll_ctrl"` maps the RTL
+to 113 flops and no latches.
