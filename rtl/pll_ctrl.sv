@@ -26,11 +26,12 @@ module pll_ctrl (
     localparam int WAIT_CYCLES     = 50;   // BIAS, SEARCH entry and preset step
     localparam int SETTLE_CYCLES   = 8;
     localparam int COUNT_CYCLES    = 32;
-    localparam int TARGET          = 32;
     localparam int CHECK_LOW       = 26;
     localparam int CHECK_HIGH      = 40;
     localparam int LOCK_WINDOWS    = 4;
     localparam int ACQUIRE_WINDOWS = 16;
+
+    localparam logic signed [9:0] TARGET = 10'sd32;   // div edges in COUNT_CYCLES on target
 
     typedef enum logic [2:0] {
         OFF, BIAS, SEARCH, CHECK, PRESET, ACQUIRE, LOCKED, FAIL
@@ -108,10 +109,10 @@ module pll_ctrl (
     endfunction
 
     assign window_count  = edge_count - start_count;
-    assign window_diff   = $signed({2'b00, window_count}) - 10'sd32;
+    assign window_diff   = $signed({2'b00, window_count}) - TARGET;
     assign run_sum       = run_diff + window_diff;
     assign lock_sum      = lock_diff + window_diff;
-    assign best_distance = magnitude($signed({2'b00, best_count}) - 10'sd32);
+    assign best_distance = magnitude($signed({2'b00, best_count}) - TARGET);
     assign next_distance = magnitude(window_diff);
 
     // SETTINGS CHANGED FROM SEARCH ON
@@ -176,7 +177,7 @@ module pll_ctrl (
                         start_count_next = edge_count;
                     end else if (timer == SETTLE_CYCLES + COUNT_CYCLES - 1) begin
                         timer_next = '0;
-                        if (window_count < TARGET)
+                        if (window_diff < 0)
                             code_next[bit_index] = 1'b0;
                         if (bit_index == 2'd0) begin
                             state_next      = CHECK;

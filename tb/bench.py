@@ -253,7 +253,8 @@ class Bench:
 
 
 def make_plant(path=TT_PARAMS, scale=1.0):
-    return Plant(load(path), scale)
+    plant = Plant(load(path))
+    return plant if scale == 1.0 else plant.scaled(scale)
 
 
 def result_folder():

@@ -119,8 +119,8 @@ ratio pins against the last accepted write, no wrap in CHECK, no unknown output)
 | div_stops_for_good | The core held off from the start of ACQUIRE | FAIL after exactly 16 windows of ACQUIRE between the preset steps |
 
 The core is held off by giving the model en low while the logic keeps en high. The model then returns no edges, its
-PFD sees only reference edges and the pump pulls vref towards the rail, which is the drift that the preset step must
-undo. A reset test holds rst_n low with div_clk idle, releases it, and counts x and z bits on every output and every
+PFD sees only reference edges and the pump pulls vref down for as long as the core is off, which is the drift that
+the preset step must undo. A reset test holds rst_n low with div_clk idle, releases it, and counts x and z bits on every output and every
 register address.
 
 `.venv/bin/python -m tb.logic` builds once, runs each case and the reset test in its own folder under $SIGNOFF_DIR
@@ -136,7 +136,7 @@ run.
 
 | Run | Result |
 |---|---|
-| `.venv/bin/python -m tb.logic` | failures 0, cases 17, unknown_outputs 0, 73 to 86 CPU s and 35 to 43 s wall over four runs |
+| `.venv/bin/python -m tb.logic` | failures 0, cases 17, unknown_outputs 0, 67 to 86 CPU s and 35 to 43 s wall over four runs |
 | `signoff sim signoff/pll.toml logic` | rows logic_failures, logic_cases and logic_reset met |
 | `tb.lock.lock_time_us`, typical, ratios 4 to 8 | 17.35 µs at every ratio |
 | `tb.lock.lock_time_us`, ff_cold, ratios 4 to 8 | 15.75 µs at ratio 4 (code 7, one CHECK count), 17.35 µs at the others |
