@@ -5,10 +5,12 @@ import resource
 import sys
 from pathlib import Path
 
-from . import extract, linear
-from .params import dump
+from tb.lock import lock_time_us
 
-RATIOS = range(4, 9)
+from . import extract, figures
+from .params import FIELDS, dump
+
+UNITS = {"hz": "Hz", "v": "V", "s": "s", "ratio": "", "ohm": "Ohm", "f": "F", "a": "A", "pct": "%", "c": "C"}
 
 
 def cpu_seconds():
@@ -17,22 +19,34 @@ def cpu_seconds():
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
     if not os.environ.get("SIGNOFF_DIR"):
         raise SystemExit("not run by signoff: SIGNOFF_DIR unset")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+
+    # PARAMETERS
     params = extract.parameters(folder)
     path = folder / "model_params.toml"
-    dump(params, path, f"Extracted at corner {os.environ.get('SIGNOFF_CORNER', '?')} by the model bench")
-    for name, unit, value in params_table(params):
-        print(f"# {name} = {value:.6g} {unit}")
-    print(f"# cpu time of the extraction {cpu_seconds():.0f} s", flush=True)
-    return 0
-
-
-def params_table(params):
-    from .params import FIELDS
+    dump(params, path, f"Extracted by the model bench at corner {corner}")
     for name in FIELDS:
-        yield name, name.rsplit("_", 1)[-1], getattr(params, name)
+        print(f"# {name} = {getattr(params, name):.6g} {UNITS[name.rsplit('_', 1)[-1]]}".rstrip())
+    print(f"# cpu time of the extraction {cpu_seconds():.0f} s", flush=True)
+
+    # LOOP FIGURES
+    result, worst = figures.loop_figures(params)
+    print(f"# peaking worst at ratio {worst}")
+    figures.step_check(params)
+
+    # LOCK FROM RESET
+    locks = {ratio: lock_time_us(path, ratio, folder / "lock") for ratio in figures.RATIOS}
+    for ratio, microseconds in locks.items():
+        print(f"# lock at ratio {ratio}: {microseconds:.2f} us")
+    result["lock_us"] = max(locks.values())
+
+    print(f"# cpu time {cpu_seconds():.0f} s")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
 
 
 if __name__ == "__main__":
