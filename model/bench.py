@@ -41,7 +41,7 @@ def main():
     locks = {ratio: lock_time_us(path, ratio, folder / "lock") for ratio in figures.RATIOS}
     for ratio, microseconds in locks.items():
         print(f"# lock at ratio {ratio}: {microseconds:.2f} us")
-    result["lock_us"] = max(locks.values())
+    result["lock_us"] = locks[figures.worst(locks)]
 
     print(f"# cpu time {cpu_seconds():.0f} s")
     for name, value in result.items():

@@ -9,6 +9,13 @@ STEP_S = 1e-9
 STEP_CYCLES = 500
 
 
+def worst(values):
+    """Key of the largest value."""
+    if not values:
+        raise ValueError("nothing to pick from")
+    return max(values, key=lambda key: values[key])
+
+
 def edge_model_response(params, ratio, cycles=STEP_CYCLES):
     """Bandwidth and peaking of the edge model, from its unit step response to a reference delay."""
     offset = loop.settled_offset(params, ratio)
@@ -29,8 +36,8 @@ def loop_figures(params, report=print):
         report(f"# ratio {ratio}: band {form.band}, vref {form.vref:.4f} V, |Kvco| {form.kvco_hz_v / 1e6:.1f} MHz/V, "
                f"inner loop {form.inner_s * 1e9:.2f} ns, bandwidth {bandwidths[ratio] / 1e6:.3f} MHz, "
                f"peaking {peaks[ratio]:.3f} dB")
-    worst = max(peaks, key=peaks.get)
-    return dict(bw8_mhz=bandwidths[8] / 1e6, bw4_mhz=bandwidths[4] / 1e6, peaking_db=peaks[worst]), worst
+    highest = worst(peaks)
+    return dict(bw8_mhz=bandwidths[8] / 1e6, bw4_mhz=bandwidths[4] / 1e6, peaking_db=peaks[highest]), highest
 
 
 def step_check(params, report=print, ratios=(8, 4)):
