@@ -1,13 +1,17 @@
 import cocotb
 from cocotb.triggers import ReadOnly, Timer
 
+from model.params import load
+from model.predict import search_band
+
 from .bench import (
     ACQUIRE, AUTO_RECAL, BAND, BAND_OVERRIDE, BIAS, CAL_DONE_BIT, CAL_FAIL_BIT, CHECK, CTRL, ENABLE, ERROR_BIT, FAIL,
-    FF_COLD_PARAMS, LOCKED, LOL_BIT, OFF, OUTPUTS, PRESET, RATIO, REF_PERIOD_PS, SEARCH, STATE_NAMES, STATUS,
+    FF_COLD_PARAMS, LOCKED, LOL_BIT, OFF, OUTPUTS, PRESET, RATIO, REF_PERIOD_PS, SEARCH, STATE_NAMES, STATUS, TT_PARAMS,
     Bench, make_plant, result_folder, unknown_bits,
 )
 
 LOCK_LIMIT = 1500              # cycles from enable to LOCKED
+REFERENCE_HZ = 25e6
 SEARCH_TO_CHECK = 50 + 3 * 40  # entry wait and three trial counts
 
 
@@ -124,6 +128,8 @@ def lock_case(ratio):
         bench, locked_at = await lock_from_cold(dut, ratio)
         await hold_lock(bench, 20)
         assert visited(bench) == ["OFF", "BIAS", "SEARCH", "CHECK", "ACQUIRE", "LOCKED"], bench.visits()
+        predicted = search_band(load(TT_PARAMS), ratio * REFERENCE_HZ)
+        assert bench.history[-1].band == predicted, f"code {bench.history[-1].band}, model predicts {predicted}"
         status = await bench.read(STATUS)
         assert status & CAL_DONE_BIT and not status & LOL_BIT, f"STATUS {status:#x}"
         bench.assert_clean()
@@ -138,7 +144,7 @@ for _ratio in range(4, 9):
 async def unreachable(dut, ratio, band, factor):
     """The model scaled so that N times 25 MHz is factor times the centre of band."""
     centre = centre_frequency(None, band)
-    scale = ratio * 25e6 / (factor * centre)
+    scale = ratio * REFERENCE_HZ / (factor * centre)
     dut._log.info(f"band {band} centre {centre / 1e6:.1f} MHz, model scaled by {scale:.3f}")
     bench = await started(dut, make_plant(scale=scale))
     await bench.write(RATIO, ratio)
@@ -359,6 +365,7 @@ async def ff_cold_ratio_4(dut):
     bench, locked_at = await lock_from_cold(dut, 4, params=FF_COLD_PARAMS)
     await hold_lock(bench, 20)
     assert bench.history[-1].band == 7, f"code {bench.history[-1].band}"
+    assert search_band(load(FF_COLD_PARAMS), 4 * REFERENCE_HZ) == 7, "the model predicts another code"
     check = [cycle for cycle in bench.history if cycle.state == CHECK]
     assert len(check) == 40, f"CHECK took {len(check)} cycles at code 7"
     bench.assert_clean()

@@ -104,7 +104,7 @@ ratio pins against the last accepted write, no wrap in CHECK, no unknown output)
 
 | Case | Stimulus | Passes when |
 |---|---|---|
-| lock_ratio_4 to lock_ratio_8 | Cold start with the typical parameters at each ratio | LOCKED through BIAS, SEARCH, CHECK and ACQUIRE, held for 20 windows, cal_done set and lol clear |
+| lock_ratio_4 to lock_ratio_8 | Cold start with the typical parameters at each ratio | LOCKED through BIAS, SEARCH, CHECK and ACQUIRE at the code that `model.predict.search_band` gives, held for 20 windows, cal_done set and lol clear |
 | target_above_bands | The model scaled so that 200 MHz is 1.35 times the centre of band 0 | FAIL from CHECK at code 0, cal_fail set and cal_done clear |
 | target_below_bands | The model scaled so that 100 MHz is the centre of band 7 over 1.35 | FAIL from CHECK at code 7 after one count |
 | lol_frequency_low | Once locked, div edges from a clock 2 % low replace the model's edges | lol within 6 windows, PRESET (auto_recal clear), LOCKED again on the model, lol sticky and cleared by writing 1 |
@@ -113,7 +113,7 @@ ratio pins against the last accepted write, no wrap in CHECK, no unknown output)
 | enable_cleared | enable cleared in BIAS, SEARCH, CHECK, ACQUIRE, LOCKED, PRESET and FAIL | OFF at the next edge, no div edges in the next 10 cycles |
 | band_override | Override with the searched code, then code 7 at ratio 8, then the searched code again | BIAS, PRESET (50 cycles), ACQUIRE, LOCKED, then FAIL after 16 windows, then PRESET and LOCKED |
 | ratio_refused | RATIO 3, 9, 0, 255 in OFF and 12 in SEARCH | RATIO and pins unchanged, STATUS.error set and cleared by writing 1, SEARCH not restarted |
-| ff_cold_ratio_4 | Cold start at ratio 4 with the ff_cold parameters | Code 7, a single CHECK count, LOCKED held for 20 windows |
+| ff_cold_ratio_4 | Cold start at ratio 4 with the ff_cold parameters | Code 7 (as `model.predict.search_band` gives), a single CHECK count, LOCKED held for 20 windows |
 | div_stops_acquire | The model's core held off for 60 cycles in ACQUIRE, with auto_recal clear and then set | PRESET for 50 cycles after the first window without edges, then LOCKED, lol clear |
 | div_stops_locked | The same in LOCKED with auto_recal clear | lol, PRESET for 50 cycles, LOCKED again |
 | div_stops_for_good | The core held off from the start of ACQUIRE | FAIL after exactly 16 windows of ACQUIRE between the preset steps |
