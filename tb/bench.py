@@ -49,6 +49,7 @@ def unknown_bits(value):
 @dataclass
 class Cycle:
     index: int
+    time_ps: int                  # rising reference edge
     state: int
     en: int
     band: int
@@ -104,7 +105,7 @@ class Bench:
             await RisingEdge(dut.ref_clk)
             await ReadOnly()
             now = round(get_sim_time("ps"))
-            cycle = self.observe()
+            cycle = self.observe(now)
 
             # A stalled core gives no edges and its model restarts from off afterwards.
             edges_s = self.plant.cycle(
@@ -143,16 +144,16 @@ class Bench:
             self.pending.append((at + DIV_HIGH_PS, 0))
             self.last_edge_ps = at
 
-    def observe(self):
+    def observe(self, now):
         dut = self.dut
         values = {name: getattr(dut, name).value for name in OUTPUTS}
         state = dut.state.value
         unknown = sum(unknown_bits(value) for value in values.values()) + unknown_bits(state)
         if unknown:
             self.violations.append(f"cycle {len(self.history)}: {unknown} unknown output bits")
-            return self.record(OFF, 0, 0, 0, 0, 0, 0)
+            return self.record(now, OFF, 0, 0, 0, 0, 0, 0)
         return self.record(
-            int(state), int(values["en"]), int(values["band"]), int(values["ratio"]),
+            now, int(state), int(values["en"]), int(values["band"]), int(values["ratio"]),
             int(values["preset"]), int(values["cp_en"]), int(values["status"]),
         )
 
@@ -188,12 +189,9 @@ class Bench:
         dut.reg_addr.value = address
         dut.reg_wdata.value = data
         dut.reg_we.value = 1
-        if address == RATIO and 4 <= data <= 8:
-            self.expected_ratio_code_next = data - 1
-        else:
-            self.expected_ratio_code_next = self.expected_ratio_code
         await RisingEdge(dut.ref_clk)
-        self.expected_ratio_code = self.expected_ratio_code_next
+        if address == RATIO and 4 <= data <= 8:
+            self.expected_ratio_code = data - 1
         await FallingEdge(dut.ref_clk)
         dut.reg_we.value = 0
 
@@ -240,11 +238,7 @@ class Bench:
 
     def microseconds_since_reset(self, cycle_index):
         """Time of a cycle's rising reference edge after the release of reset."""
-        return (self.cycle_time_ps(cycle_index) - self.reset_release_ps) / 1e6
-
-    def cycle_time_ps(self, cycle_index):
-        first = RESET_CYCLES * REF_PERIOD_PS + REF_PERIOD_PS
-        return first + cycle_index * REF_PERIOD_PS
+        return (self.history[cycle_index].time_ps - self.reset_release_ps) / 1e6
 
     def assert_clean(self):
         if self.violations:

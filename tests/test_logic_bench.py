@@ -38,7 +38,7 @@ def record(states):
     bench = Bench(None, None)
     bench.reset_release_ps = 170_000
     for index, state in enumerate(states):
-        bench.history.append(Cycle(index, state, 1, 0, 7, 1, 0, 0, 0))
+        bench.history.append(Cycle(index, 200_000 + index * PERIOD_PS, state, 1, 0, 7, 1, 0, 0, 0))
     return bench
 
 
@@ -47,7 +47,7 @@ def test_visits_and_times():
     assert bench.visits() == [("OFF", 0, 2), ("SEARCH", 2, 3), ("LOCKED", 5, 4)]
     assert bench.visits(3) == [("SEARCH", 3, 2), ("LOCKED", 5, 4)]
     assert bench.microseconds_since_reset(0) == pytest.approx(0.03)
-    assert bench.microseconds_since_reset(100) == pytest.approx(4.03)
+    assert bench.microseconds_since_reset(8) == pytest.approx(0.35)
 
 
 # RESULTS FILE
