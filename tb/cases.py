@@ -18,7 +18,7 @@ SEARCH_TO_CHECK = 50 + 3 * 40  # entry wait and three trial counts
 # RESET
 @cocotb.test()
 async def reset_outputs(dut):
-    """Every output known while reset is held and after its release, with div_clk idle."""
+    """Every output known while reset is held, after its release and after a reset asserted between clock edges"""
     unknown = 0
     dut.rst_n.value = 0
     dut.ref_clk.value = 0
@@ -36,29 +36,46 @@ async def reset_outputs(dut):
                 dut._log.error(f"{where}: {name} = {getattr(dut, name).value}")
             unknown += bits
 
+    async def clock(cycles, release_at=None):
+        for cycle in range(cycles):
+            await Timer(REF_PERIOD_PS // 2, unit="ps")
+            dut.ref_clk.value = 1
+            await Timer(REF_PERIOD_PS // 8, unit="ps")
+            if cycle == release_at:
+                dut.rst_n.value = 1
+            await Timer(REF_PERIOD_PS // 4, unit="ps")
+            await count(f"cycle {cycle}")
+            await Timer(REF_PERIOD_PS // 8, unit="ps")
+            dut.ref_clk.value = 0
+
     # Asserted before any clock edge
     await Timer(1, unit="ns")
     await count("reset, no clock")
-
-    for cycle in range(6):
-        await Timer(REF_PERIOD_PS // 2, unit="ps")
-        dut.ref_clk.value = 1
-        if cycle == 3:
-            await Timer(REF_PERIOD_PS // 8, unit="ps")
-            dut.rst_n.value = 1
-        await Timer(REF_PERIOD_PS // 4, unit="ps")
-        await count(f"cycle {cycle}")
-        await Timer(REF_PERIOD_PS // 8, unit="ps")
-        dut.ref_clk.value = 0
-
+    await clock(6, release_at=3)
     for address in range(4):
         dut.reg_addr.value = address
         await Timer(1, unit="ns")
         await count(f"address {address}")
         await Timer(1, unit="ns")
 
+    # Reset asserted in BIAS, half a cycle from any clock edge
+    dut.reg_addr.value = CTRL
+    dut.reg_wdata.value = ENABLE
+    dut.reg_we.value = 1
+    await clock(1)
+    dut.reg_we.value = 0
+    await clock(4)
+    in_bias = str(dut.en.value) == "1" and str(dut.preset.value) == "1"
+    await Timer(REF_PERIOD_PS // 4, unit="ps")
+    dut.rst_n.value = 0
+    await Timer(1, unit="ns")
+    await count("reset asserted in BIAS")
+    cleared = str(dut.en.value) == "0" and str(dut.preset.value) == "0"
+
     (result_folder() / "unknown_outputs").write_text(f"{unknown}\n")
     assert unknown == 0, f"{unknown} unknown output bits after reset"
+    assert in_bias, "BIAS not reached"
+    assert cleared, "en or preset still high with reset asserted"
 
 
 # HELPERS
