@@ -119,9 +119,12 @@ ratio pins against the last accepted write, no wrap in CHECK, no unknown output)
 | div_stops_for_good | The core held off from the start of ACQUIRE | FAIL after exactly 16 windows of ACQUIRE between the preset steps |
 
 The core is held off by giving the model en low while the logic keeps en high. The model then returns no edges, its
-PFD sees only reference edges and the pump pulls vref down for as long as the core is off, which is the drift that
-the preset step must undo. A reset test holds rst_n low with div_clk idle, releases it, and counts x and z bits on every output and every
-register address.
+PFD sees only reference edges and the pump pulls vref down for as long as the core is off, which is the drift that the
+preset step must undo.
+
+A reset test holds rst_n low with div_clk idle, releases it, and counts x and z bits on every output and every
+register address. It then asserts reset again in BIAS, half a cycle from any clock edge, where en and preset must fall
+at once.
 
 `.venv/bin/python -m tb.logic` builds once, runs each case and the reset test in its own folder under $SIGNOFF_DIR
 (build/logic by hand), two simulations at a time, and prints `failures`, `cases` and `unknown_outputs`. It exits
