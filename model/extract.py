@@ -25,8 +25,8 @@ EN_AT = 5e-9
 CORE_POINTS = [             # band, vref/VDD, segment end, window read at its end
     (0, 0.42, 170e-9, 45e-9),
     (0, 0.58, 290e-9, 45e-9),
-    (7, 0.58, 430e-9, 62e-9),
-    (7, 0.42, 560e-9, 50e-9),
+    (7, 0.58, 450e-9, 80e-9),
+    (7, 0.42, 580e-9, 60e-9),
 ]
 STEP_SEGMENTS = (1, 3)      # vref steps, read for the inner loop's time constant
 STEP_SPAN = 100e-9

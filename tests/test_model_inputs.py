@@ -1,0 +1,212 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import extract, figures, linear, loop
+from model.params import FIELDS, dump, load
+
+TT = "tests/cases/model_tt.toml"
+
+
+# PARAMETER FILES
+
+def test_round_trip(tmp_path):
+    params = load(TT)
+    dump(params, tmp_path / "copy.toml", "copy")
+    assert load(tmp_path / "copy.toml") == params
+
+
+def rewrite(tmp_path, change):
+    text = "\n".join(change(line) for line in open(TT).read().splitlines())
+    path = tmp_path / "changed.toml"
+    path.write_text(text + "\n")
+    return path
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(ValueError):
+        load(tmp_path / "absent.toml")
+
+
+def test_missing_key_fails(tmp_path):
+    path = rewrite(tmp_path, lambda line: "" if line.startswith("icp_a") else line)
+    with pytest.raises(ValueError, match="icp_a"):
+        load(path)
+
+
+@pytest.mark.parametrize("value", ['"7.5u"', "true", "-7.5e-6", "0.0", "nan", "inf", "[7.5e-6]"])
+def test_bad_value_fails(tmp_path, value):
+    path = rewrite(tmp_path, lambda line: f"icp_a = {value}" if line.startswith("icp_a") else line)
+    with pytest.raises(ValueError, match="icp_a"):
+        load(path)
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "garbled.toml"
+    path.write_text(open(TT).read()[:200] + " = = \n")
+    with pytest.raises(ValueError):
+        load(path)
+
+
+def test_unknown_key_fails(tmp_path):
+    path = rewrite(tmp_path, lambda line: line.replace("rz_ohm", "rz_kohm"))
+    with pytest.raises(ValueError):
+        load(path)
+
+
+def test_signed_keys_may_be_negative(tmp_path):
+    path = rewrite(tmp_path, lambda line: "icp_mismatch_pct = -0.5" if line.startswith("icp_mismatch_pct") else line)
+    assert load(path).icp_mismatch_pct == -0.5
+
+
+def test_every_key_carries_a_unit():
+    assert all(name.rsplit("_", 1)[-1] in {"hz", "v", "s", "ratio", "ohm", "f", "a", "pct", "c"} for name in FIELDS)
+
+
+# WORST PICKS
+
+def test_worst_picks_the_largest_in_both_orders():
+    assert figures.worst({4: 0.9, 8: 1.4}) == 8
+    assert figures.worst({4: 1.4, 8: 0.9}) == 4
+    with pytest.raises(ValueError):
+        figures.worst({})
+
+
+def test_step_error_is_the_largest_gap_in_both_orders():
+    transistor = np.array([-1000.0, -600.0, -200.0, 100.0, 50.0]) * 1e-12
+    early = transistor + np.array([150, 0, 20, 0, 0]) * 1e-12
+    late = transistor + np.array([0, 0, 20, 0, -150]) * 1e-12
+    assert loop.step_error_pct(early, transistor) == pytest.approx(15.0)
+    assert loop.step_error_pct(late, transistor) == pytest.approx(15.0)
+    assert loop.step_error_pct(transistor + np.array([0, 80, 0, 0, 0]) * 1e-12, transistor) == pytest.approx(8.0)
+
+
+def test_step_error_is_a_share_of_the_transistor_peak():
+    transistor = np.array([-1000.0, -500.0, 0.0]) * 1e-12
+    assert loop.step_error_pct(transistor * 0.5, transistor) == pytest.approx(50.0)
+    assert loop.step_error_pct(transistor, transistor * 0.5) == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("model, transistor", [
+    ([1.0, 2.0], [1.0, 2.0, 3.0]),
+    ([1.0, float("nan")], [1.0, 2.0]),
+    ([1.0, 2.0], [0.0, 0.0]),
+    ([], []),
+])
+def test_step_error_refuses_bad_records(model, transistor):
+    with pytest.raises(ValueError):
+        loop.step_error_pct(model, transistor)
+
+
+def test_step_to_response_refuses_a_short_or_unsettled_record():
+    with pytest.raises(ValueError):
+        linear.step_to_response(np.ones(5), 40e-9)
+    with pytest.raises(ValueError):
+        linear.step_to_response(np.linspace(0, 0.5, 100), 40e-9)
+    with pytest.raises(ValueError):
+        linear.step_to_response(np.array([0.5] * 50 + [float("nan")] + [1.0] * 50), 40e-9)
+
+
+# EXTRACTION MEASUREMENTS
+
+def test_branch_fit_recovers_a_known_ramp():
+    time = np.linspace(0, 3e-9, 3001)
+    start, tau, final = 60e-12, 1.1e-9, 1.15
+    ramp = np.where(time > start, final * (1 - np.exp(-(time - start) / tau)), 0.0)
+    fitted = extract.branch_fit(time, ramp, 0.0, 2.2e-9)
+    assert fitted[0] == pytest.approx(start, abs=1e-12)
+    assert fitted[1] == pytest.approx(tau, rel=1e-3)
+    assert fitted[2] == pytest.approx(final, rel=1e-3)
+    fixed = extract.branch_fit(time, ramp, 0.0, 2.2e-9, final)
+    assert fixed[0] == pytest.approx(start, abs=1e-12)
+
+
+def test_branch_fit_refuses_a_flat_record():
+    time = np.linspace(0, 3e-9, 3001)
+    with pytest.raises(ValueError):
+        extract.branch_fit(time, np.zeros_like(time), 0.0, 2.2e-9)
+
+
+def impedance_table(path, rz, cz, cp, garble=False):
+    frequency = extract.FILTER_FREQUENCIES
+    s = 2j * math.pi * frequency
+    z = 1 / (s * cp + 1 / (rz + 1 / (s * cz)))
+    rows = np.column_stack([frequency, z.real, frequency, z.imag])
+    np.savetxt(path, rows)
+    if garble:
+        path.write_text(path.read_text()[:120])
+
+
+def test_filter_fit_recovers_known_elements(tmp_path):
+    impedance_table(tmp_path / "filter.txt", 6.4e3, 160e-12, 2.4e-12)
+    elements = extract.read_filter(tmp_path / "filter.txt")
+    assert elements["rz_ohm"] == pytest.approx(6.4e3, rel=1e-3)
+    assert elements["cz_f"] == pytest.approx(160e-12, rel=1e-3)
+    assert elements["cp_f"] == pytest.approx(2.4e-12, rel=1e-3)
+
+
+def test_filter_fit_refuses_a_garbled_or_missing_table(tmp_path):
+    impedance_table(tmp_path / "filter.txt", 6.4e3, 160e-12, 2.4e-12, garble=True)
+    with pytest.raises(ValueError):
+        extract.read_filter(tmp_path / "filter.txt")
+    with pytest.raises((ValueError, OSError)):
+        extract.read_filter(tmp_path / "absent.txt")
+
+
+def test_filter_fit_refuses_an_impedance_of_another_shape(tmp_path):
+    frequency = extract.FILTER_FREQUENCIES
+    z = 1e3 / (1 + 1j * frequency / 1e6)
+    np.savetxt(tmp_path / "filter.txt", np.column_stack([frequency, z.real, frequency, z.imag]))
+    with pytest.raises(ValueError):
+        extract.read_filter(tmp_path / "filter.txt")
+
+
+def test_ports_follow_the_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt pump up upb dn dnb cp_en preset en ib vout\n+ vz vdd vss\n.ends\n")
+    nodes = {port: f"n_{port}" for port in "up upb dn dnb cp_en preset en ib vout vz vdd vss".split()}
+    line = extract.instance(netlist, "pump", "pump", nodes)
+    assert line == "Xpump n_up n_upb n_dn n_dnb n_cp_en n_preset n_en n_ib n_vout n_vz n_vdd n_vss pump"
+    with pytest.raises(ValueError):
+        extract.instance(netlist, "pump", "pump", {k: v for k, v in nodes.items() if k != "en"})
+    with pytest.raises(ValueError):
+        extract.subckt_ports(netlist, "nokit_cell")
+
+
+def test_half_periods_between_toggles():
+    toggles = np.array([1.0, 2.5, 4.0, 5.5, 7.0]) * 1e-9
+    times, durations = extract.half_periods(toggles, 2e-9, 6e-9)
+    assert list(times) == pytest.approx([2.5e-9, 4.0e-9])
+    assert list(durations) == pytest.approx([1.5e-9, 1.5e-9])
+
+
+def test_missing_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(ValueError):
+        extract.Corner.from_environment("/tmp")
+
+
+def test_core_record_without_a_vector_fails():
+    time = np.linspace(0, 600e-9, 1000)
+    names = ["time", "v(phi)", "v(clk_out)", "v(en)", "v(vref)", "v(xosc.vc)", "v(xosc.vosc)"]
+    data = np.column_stack([time] + [np.zeros_like(time)] * (len(names) - 1))
+    with pytest.raises(ValueError):
+        extract.read_core(names, data, 1.2)
+
+
+def test_core_record_with_a_stopped_core_fails():
+    time = np.linspace(0, 600e-9, 1000)
+    names = ["time", "v(phi)", "v(clk_out)", "v(en)", "v(vref)", "v(xosc.capa)", "v(xosc.vc)", "v(xosc.vosc)"]
+    en = np.where(time > 5e-9, 1.2, 0.0)
+    data = np.column_stack([time, np.zeros_like(time), np.zeros_like(time), en] + [np.zeros_like(time)] * 4)
+    with pytest.raises(ValueError, match="phi never toggled"):
+        extract.read_core(names, data, 1.2)
+
+
+def test_pump_record_without_current_fails():
+    time = np.linspace(0, 700e-9, 20000)
+    names = ["time", "v(up)", "v(dn)", "i(vsense)"]
+    data = np.column_stack([time, np.zeros_like(time), np.zeros_like(time), np.zeros_like(time)])
+    with pytest.raises(ValueError):
+        extract.read_pump(names, data, 1.2)
