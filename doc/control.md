@@ -139,7 +139,7 @@ run.
 
 | Run | Result |
 |---|---|
-| `.venv/bin/python -m tb.logic` | failures 0, cases 17, unknown_outputs 0, 66 to 86 CPU s and 35 to 52 s wall over seven runs |
+| `.venv/bin/python -m tb.logic` | failures 0, cases 17, unknown_outputs 0, 66 to 86 CPU s and 35 to 52 s wall over eight runs |
 | `signoff sim signoff/pll.toml logic` | rows logic_failures, logic_cases and logic_reset met |
 | `tb.lock.lock_time_us`, typical, ratios 4 to 8 | 17.35 µs at every ratio |
 | `tb.lock.lock_time_us`, ff_cold, ratios 4 to 8 | 15.75 µs at ratio 4 (code 7, one CHECK count), 17.35 µs at the others |
