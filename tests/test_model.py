@@ -242,15 +242,19 @@ def test_lock_from_preset(tt):
     plant.hold_running(band, vref + 0.01, 7)
     edges = run(plant, 400, band=band, cp_en=True)
     assert all(len(cycle) == 1 for cycle in edges[-20:])
-    assert max(abs(cycle[0] - 40e-9 if cycle[0] > 20e-9 else cycle[0]) for cycle in edges[-20:]) < 20e-12
+    errors = [cycle[0] - 40e-9 if cycle[0] > 20e-9 else cycle[0] for cycle in edges[-20:]]
+    offset = tt.pump_offset_c / (tt.icp_a * tt.pfd_gain_ratio)
+    assert np.mean(errors) == pytest.approx(offset, abs=5e-12)
+    assert np.ptp(errors) < 1e-12
 
 
 # STEP RESPONSE
 
 def test_step_response_starts_at_minus_the_step_and_settles(tt):
-    errors = loop.step_response(tt, 8, 1e-9, 400)
+    offset = loop.settled_offset(tt, 8)
+    errors = loop.step_response(tt, 8, 1e-9, 400) - offset
     assert errors[0] == pytest.approx(-1e-9, abs=30e-12)
-    assert abs(errors[-1]) < 20e-12
+    assert abs(errors[-1]) < 5e-12
     assert np.max(errors) > 0
 
 

@@ -1,27 +1,26 @@
 # Fast-cold parameter set for tests (ff, 1.26 V, -40 C, passives bcs).
-# Filled by hand from the plan and the block figures of doc/datasheet.md, not from an extraction run.
-# The filter's RC product is 0.8 of typical, as the plan gives for bcs passives.
+# Extracted by the model bench at ff_cold (signoff sim signoff/pll.toml model --corner ff_cold, commit 484d133) from the schematic blocks.
 f_ref_hz = 25000000.0
 vdd_v = 1.26
-rc_band0_s = 9.241484383593334e-10
-rc_unit_s = 2.63009514060595e-10
-r_over_r1_ratio = 0.1
-tau1_s = 8.049513765978e-09
-vref_gain_ratio = 1.0
-vref_offset_v = 0.0
-td_comparator_s = 2e-10
-td_ramp_s = 5e-11
-vc_min_v = 0.7955493149417917
-vc_max_v = 1.1049446735995576
-start_s = 4e-08
-icp_a = 8.86e-06
-icp_mismatch_pct = 0.025
-pfd_gain_ratio = 1.17
-pfd_reset_s = 1.77e-10
-pump_offset_c = 0.0
-rz_ohm = 7152.0
-cz_f = 1.7882682000000002e-10
-cp_f = 2.7088199999999998e-12
+rc_band0_s = 9.486094437931908e-10
+rc_unit_s = 2.7492965268515487e-10
+r_over_r1_ratio = 0.09313308930734872
+tau1_s = 2.4127640284472366e-09
+vref_gain_ratio = 0.9359358667187775
+vref_offset_v = 0.03429128578905483
+td_comparator_s = 3.894318061748269e-10
+td_ramp_s = 3.7832199929451204e-11
+vc_min_v = 0.6967263486460594
+vc_max_v = 1.0830314266613459
+start_s = 5.199651037390388e-08
+icp_a = 8.839924095208255e-06
+icp_mismatch_pct = 0.5150983639367384
+pfd_gain_ratio = 1.1631647485073033
+pfd_reset_s = 1.7337070449421951e-10
+pump_offset_c = 2.4268963911479386e-16
+rz_ohm = 7132.684105104573
+cz_f = 1.8025832965424325e-10
+cp_f = 2.7217904169755674e-12
 preset_v = 0.63
 preset_ohm = 1400.0
 div_delay_s = 1.5e-10

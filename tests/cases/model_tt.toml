@@ -1,26 +1,26 @@
-# Typical-corner parameter set for tests (tt, 1.2 V, 27 C).
-# Filled by hand from the plan and the block figures of doc/datasheet.md, not from an extraction run.
+# Typical-corner parameter set for tests.
+# Extracted by the model bench at tt (signoff sim signoff/pll.toml model --corner tt, commit 484d133) from the schematic blocks.
 f_ref_hz = 25000000.0
 vdd_v = 1.2
-rc_band0_s = 1.2053105111188026e-09
-rc_unit_s = 3.281136102618842e-10
-r_over_r1_ratio = 0.1
-tau1_s = 1.0071510499999999e-08
-vref_gain_ratio = 1.0
-vref_offset_v = 0.0
-td_comparator_s = 2.6e-10
-td_ramp_s = 5e-11
-vc_min_v = 0.7507780101295927
-vc_max_v = 1.0509825402166988
-start_s = 4e-08
-icp_a = 7.5e-06
-icp_mismatch_pct = 0.024
-pfd_gain_ratio = 1.16
-pfd_reset_s = 2.52e-10
-pump_offset_c = 0.0
-rz_ohm = 8000.0
-cz_f = 2.0003e-10
-cp_f = 3.03e-12
+rc_band0_s = 1.1861215278669543e-09
+rc_unit_s = 3.464395315089272e-10
+r_over_r1_ratio = 0.0913100952956248
+tau1_s = 2.556316311571734e-09
+vref_gain_ratio = 0.9153644997695872
+vref_offset_v = 0.04661137236978973
+td_comparator_s = 5.189117634631523e-10
+td_ramp_s = 5.144319512571666e-11
+vc_min_v = 0.6596554902519318
+vc_max_v = 1.0304439948878001
+start_s = 4.317046628688837e-08
+icp_a = 7.500629446584508e-06
+icp_mismatch_pct = 0.12031234714308588
+pfd_gain_ratio = 1.2519836213919597
+pfd_reset_s = 2.4692634470364295e-10
+pump_offset_c = 2.046477457938553e-16
+rz_ohm = 7995.216597695168
+cz_f = 2.0029838802872317e-10
+cp_f = 3.0229929013404937e-12
 preset_v = 0.6
 preset_ohm = 1400.0
 div_delay_s = 1.5e-10
