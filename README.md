@@ -89,6 +89,7 @@ On a fresh machine two commands do all the set-up:
 | `ip/` | One subcircuit a file; `ip/pll.spice` is the top level |
 | `bench/` | ngspice decks of the block benches; `bench/behavioural/` holds the bring-up stand-ins, which no signoff row uses |
 | `pll/` | Python package: closed-loop and oscillator bench commands, measurements |
+| `model/` | Python loop model: oscillator, pump, filter and divider edge by edge, s-domain form, parameter extraction (bench `model`, `python -m model PARAMS.toml`); described in `doc/model.md` |
 | `signoff/` | `pll.toml`, the locked limits copy `pll.limits.toml`, and `pending` |
 | `doc/` | Datasheet, design review, failures, crossings, bench times, control logic rules, plots |
 | `tests/` | pytest tests; `tests/cases/` for inputs written here, `tests/fixtures/` for files from elsewhere |
