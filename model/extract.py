@@ -33,7 +33,8 @@ STEP_SPAN = 100e-9
 VC_MARGIN = 0.02            # of VDD, either side of the vc span of the fitted points
 
 # PUMP AND PFD RUN SCHEDULE
-BIAS_SETTLE = 300e-9        # bias start-up takes up to 220 ns at ss_hot
+BIAS_SETTLE = 400e-9        # bias start-up takes up to 220 ns at ss_hot, and the pump reference follows it
+SETTLED_CHARGE = 0.1e-15    # most change of the zero-error charge between the first and last cycle
 LONG_PULSE = 30e-9
 PULSE_HIGH = 8e-9           # reference and div high time, shorter than any gap between edges
 PHASE_ERRORS = [0.0, 30e-12, -30e-12, 100e-12, -100e-12, 300e-12, -300e-12, 0.0]
@@ -323,17 +324,19 @@ def fit_oscillator(points, toggles, en_at, vdd):
 # PUMP AND PFD
 
 def pump_schedule():
-    """Reference and div rising edges: a long up, a long down, then cycles at the listed phase errors."""
+    """Reference and div rising edges: cycles at the listed phase errors, then a long up and a long down."""
     period = 1 / F_REF
     first = BIAS_SETTLE
-    ref = [first, first + period + LONG_PULSE]
-    div = [first + LONG_PULSE, first + period]
-    cycles = []
+    ref, div, cycles = [], [], []
     for k, error in enumerate(PHASE_ERRORS):
-        at = first + (k + 3) * period
+        at = first + k * period
         ref.append(at)
         div.append(at + error)
         cycles.append((at, error))
+    up_at = first + len(PHASE_ERRORS) * period
+    down_at = up_at + period
+    ref += [up_at, down_at + LONG_PULSE]
+    div += [up_at + LONG_PULSE, down_at]
     return ref, div, cycles
 
 
@@ -341,7 +344,7 @@ def pump_deck(corner):
     vdd = corner.vdd
     period = 1 / F_REF
     ref, div, cycles = pump_schedule()
-    stop = cycles[-1][0] + period
+    stop = ref[-1] + period / 2
     lines = corner.preamble("PFD and pump with the bias cell, phase errors in one run")
     lines += [f"Vip vdd 0 {vdd}", f"Vdrive vdd_drive 0 {vdd}"]
     lines += driven("en", [(0, 0), (EN_AT, 1)], vdd)
@@ -385,10 +388,17 @@ def read_pump(names, data, vdd):
             raise ValueError("too few samples on a held pump pulse")
         return float(np.trapezoid(current[pick], time[pick]) / (time[pick][-1] - time[pick][0]))
 
-    sink = -mean_current(ref[0] + LONG_PULSE / 2, ref[0] + LONG_PULSE - 2e-9)
-    source = mean_current(div[1] + LONG_PULSE / 2, div[1] + LONG_PULSE - 2e-9)
+    # held pulses, read over their second half, with the drift between its quarters
+    up_at, down_at = ref[-2], div[-1]
+    quarter = LONG_PULSE / 4
+    sink_parts = [-mean_current(up_at + 2 * quarter, up_at + 3 * quarter),
+                  -mean_current(up_at + 3 * quarter, up_at + 4 * quarter - 1e-9)]
+    source_parts = [mean_current(down_at + 2 * quarter, down_at + 3 * quarter),
+                    mean_current(down_at + 3 * quarter, down_at + 4 * quarter - 1e-9)]
+    sink, source = float(np.mean(sink_parts)), float(np.mean(source_parts))
     if sink <= 0 or source <= 0:
         raise ValueError(f"pump currents of the wrong sign: sink {sink}, source {source}")
+    drift = max(abs(sink_parts[1] / sink_parts[0] - 1), abs(source_parts[1] / source_parts[0] - 1))
 
     charges, overlaps = [], []
     for at, error in cycles:
@@ -409,7 +419,9 @@ def read_pump(names, data, vdd):
     slope = np.polyfit(errors[small], charges[small], 1)[0]
     large_slope = np.polyfit(errors, charges, 1)[0]
     zero = errors == 0
-    return dict(sink_a=sink, source_a=source, slope_a=float(-slope), large_slope_a=float(-large_slope),
+    if np.ptp(charges[zero]) > SETTLED_CHARGE:
+        raise ValueError(f"the pump had not settled: zero-error charges {charges[zero] * 1e15} fC")
+    return dict(sink_a=sink, source_a=source, drift=drift, slope_a=float(-slope), large_slope_a=float(-large_slope),
                 offset_c=float(np.mean(charges[zero])),
                 reset_s=float(np.mean(np.array(overlaps)[zero])), charges_c=charges.tolist(),
                 errors_s=errors.tolist())
@@ -500,7 +512,8 @@ def parameters(folder=None, report=print):
                f"{point['td_comparator_s'] * 1e12:.1f} ps, ramp tau {point['tau_s'] * 1e12:.1f} ps, "
                f"branch mean {point['held_v']:.4f} V")
     report(f"# inner-loop step: model half-periods within {step_error * 100:.2f} % rms of the core's")
-    report(f"# pump sink {pump['sink_a'] * 1e6:.3f} uA, source {pump['source_a'] * 1e6:.3f} uA, "
+    report(f"# pump sink {pump['sink_a'] * 1e6:.3f} uA, source {pump['source_a'] * 1e6:.3f} uA "
+           f"(drift {pump['drift'] * 100:.2f} % over the last quarters of the held pulses), "
            f"charge slope {pump['slope_a'] * 1e6:.3f} uA up to {SMALL_ERROR * 1e12:.0f} ps and "
            f"{pump['large_slope_a'] * 1e6:.3f} uA up to {max(PHASE_ERRORS) * 1e12:.0f} ps, "
            f"charge per cycle at errors (ps) {[round(e * 1e12) for e in pump['errors_s']]}: "

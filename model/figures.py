@@ -45,4 +45,4 @@ def step_check(params, report=print, ratios=(8, 4)):
         bandwidth, peaking, errors = edge_model_response(params, ratio)
         report(f"# edge model, ratio {ratio}: 1 ns reference step gives bandwidth {bandwidth / 1e6:.3f} MHz, "
                f"peaking {peaking:.3f} dB, first errors (ps) "
-               f"{' '.join(f'{e * 1e12:.0f}' for e in errors[:12])}")
+               f"{' '.join(f'{e * 1e12:.0f}' for e in errors[:24])}")

@@ -210,3 +210,37 @@ def test_pump_record_without_current_fails():
     data = np.column_stack([time, np.zeros_like(time), np.zeros_like(time), np.zeros_like(time)])
     with pytest.raises(ValueError):
         extract.read_pump(names, data, 1.2)
+
+
+def synthetic_pump(sink, source, reset, offset_charge, swap=False):
+    """up, dn and vsense of an ideal PFD and pump on the bench's schedule."""
+    ref, div, cycles = extract.pump_schedule()
+    time = np.arange(0, ref[-1] + 20e-9, 2e-12)
+    up, dn, output = np.zeros_like(time), np.zeros_like(time), np.zeros_like(time)
+    for first, second in zip(ref, div):
+        end = max(first, second) + reset
+        up[(time >= first) & (time < end)] = 1.2
+        dn[(time >= second) & (time < end)] = 1.2
+        both = (time >= max(first, second)) & (time < end)
+        output[both] += offset_charge / reset
+    output += np.where((up > 0) & (dn == 0), -sink, 0.0) + np.where((dn > 0) & (up == 0), source, 0.0)
+    output += np.where((up > 0) & (dn > 0), source - sink, 0.0)
+    if swap:
+        up, dn = dn, up
+    return ["time", "v(up)", "v(dn)", "i(vsense)"], np.column_stack([time, up, dn, -output])
+
+
+def test_pump_reading_recovers_a_known_pump():
+    names, data = synthetic_pump(7.5e-6, 7.6e-6, 250e-12, 0.2e-15)
+    pump = extract.read_pump(names, data, 1.2)
+    assert pump["sink_a"] == pytest.approx(7.5e-6, rel=1e-3)
+    assert pump["source_a"] == pytest.approx(7.6e-6, rel=1e-3)
+    assert pump["slope_a"] == pytest.approx(7.55e-6, rel=0.01)
+    assert pump["reset_s"] == pytest.approx(250e-12, abs=3e-12)
+    assert pump["offset_c"] == pytest.approx(0.2e-15 + 0.1e-6 * 250e-12, rel=0.05)
+
+
+def test_pump_reading_refuses_a_pump_that_sources_on_up():
+    names, data = synthetic_pump(-7.5e-6, -7.5e-6, 250e-12, 0.0)
+    with pytest.raises(ValueError):
+        extract.read_pump(names, data, 1.2)
