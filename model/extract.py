@@ -131,7 +131,7 @@ def core_deck(corner):
               "Xload_out clk_out 0 cparasitic c=100f",
               "Xload_phib phib_load phib vdd_drive 0 sg13g2_inv_2",
               "Xload_div phi_load phi vdd_drive 0 sg13g2_inv_2"]
-    probes = ["phi", "clk_out", "en", "vref", "xosc.capa", "xosc.vc", "xosc.vosc"]
+    probes = ["phi", "clk_out", "en", "vref", "xosc.capa", "xosc.vc"]
     stop = CORE_POINTS[-1][2]
     lines += [".control", "set num_threads=1", "set filetype=binary", f"save {' '.join(probes)}",
               f"tran 10p {stop:.4e} 0 25p", f"write core.raw {' '.join(probes)}", "quit", ".endc", ".end"]
@@ -155,11 +155,14 @@ def branch_fit(time, capa, phi_rise, trip, final=None):
     # fitted in nanoseconds, so that the solver's steps suit the start time
     t = (t - phi_rise) * 1e9
     tau_guess = (t[-1] - t[0]) / 1.5
-    if final is None:
-        (start, tau, final), _ = curve_fit(ramp, t, v, p0=(0.0, tau_guess, 1.2 * top), maxfev=4000)
-    else:
-        (start, tau), _ = curve_fit(lambda t, start, tau: ramp(t, start, tau, final), t, v,
-                                    p0=(0.0, tau_guess), maxfev=4000)
+    try:
+        if final is None:
+            (start, tau, final), _ = curve_fit(ramp, t, v, p0=(0.0, tau_guess, 1.2 * top), maxfev=4000)
+        else:
+            (start, tau), _ = curve_fit(lambda t, start, tau: ramp(t, start, tau, final), t, v,
+                                        p0=(0.0, tau_guess), maxfev=4000)
+    except RuntimeError as error:
+        raise ValueError(f"a branch ramp does not fit an exponential: {error}") from None
     start, tau = start * 1e-9, tau * 1e-9
     return start, tau, final
 
@@ -246,6 +249,8 @@ def half_periods(toggles, lo, hi):
 def model_step(params, band, vref_before, vref_after, span):
     """Half-periods of the model after a vref step from the periodic state."""
     state = oscillator.steady_state(params, band, vref_before)
+    if state is None:
+        raise ValueError("the model does not run before a vref step")
     vc, now, times, durations = state[2], 0.0, [], []
     while now < span:
         solved = oscillator.half_period(params, band, vref_after, vc)
@@ -276,14 +281,20 @@ def fit_tau1(params, points, toggles):
         trial = params.replace(tau1_s=tau1)
         total = 0.0
         for band, before, after, times, measured in steps:
-            model_times, model_durations = model_step(trial, band, before, after, STEP_SPAN)
+            try:
+                model_times, model_durations = model_step(trial, band, before, after, STEP_SPAN)
+            except ValueError:
+                return math.inf
             settled = 2 * len(model_durations) // 3
             predicted = np.interp(times, model_times, model_durations / np.mean(model_durations[settled:]))
             total += float(np.sum((predicted - measured) ** 2))
         return total
 
     grid = np.geomspace(1e-9, 100e-9, 25)
-    best = grid[int(np.argmin([mismatch(tau1) for tau1 in grid]))]
+    errors = [mismatch(tau1) for tau1 in grid]
+    if not np.isfinite(min(errors)):
+        raise ValueError("the model does not follow the vref steps at any integrator time constant")
+    best = grid[int(np.argmin(errors))]
     solved = minimize_scalar(mismatch, bounds=(best / 1.25, best * 1.25), method="bounded",
                              options=dict(xatol=best * 1e-3))
     return float(solved.x), math.sqrt(solved.fun / sum(len(step[4]) for step in steps))
@@ -304,7 +315,8 @@ def fit_oscillator(points, toggles, en_at, vdd):
 
     def residuals(x, tau1):
         trial = fitted(x[0] * 1e-9, x[1] * 1e-9, tau1)
-        return [math.log(oscillator.frequency_hz(trial, p["band"], p["vref_v"]) / p["frequency_hz"]) for p in points]
+        frequencies = [oscillator.frequency_hz(trial, p["band"], p["vref_v"]) for p in points]
+        return [math.log(f / p["frequency_hz"]) if f else 10.0 for f, p in zip(frequencies, points)]
 
     rc_guess = [p["tau_s"] * (1 + base["r_over_r1_ratio"]) for p in points]
     guess = [min(rc_guess) * 1e9, max((max(rc_guess) - min(rc_guess)) / 7 * 1e9, 1e-3)]
@@ -313,7 +325,10 @@ def fit_oscillator(points, toggles, en_at, vdd):
     tau1, step_error = fit_tau1(params, points, toggles)
     params = params.replace(tau1_s=tau1)
 
-    vc_trips = [oscillator.steady_state(params, p["band"], p["vref_v"])[1] for p in points]
+    states = [oscillator.steady_state(params, p["band"], p["vref_v"]) for p in points]
+    if None in states:
+        raise ValueError("the fitted core does not run at every fitted point")
+    vc_trips = [state[1] for state in states]
     first = oscillator.half_period(params, CORE_POINTS[0][0], points[0]["vref_v"], vdd)
     start = toggles[0] - en_at - (first[0] if first else 0.0)
     params = params.replace(start_s=max(start, 1e-12), vc_min_v=min(vc_trips) - VC_MARGIN * vdd,

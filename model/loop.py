@@ -35,26 +35,30 @@ def run(plant, band, ratio, cycles):
 
 
 def step_response(params, ratio, step_s, cycles, start_error_s=0.0, start_freq_error=0.0):
-    """Phase error (div minus reference) of each reference cycle after the reference is delayed by step_s."""
+    """Phase error (div minus reference) of each reference cycle after the reference is delayed by step_s.
+
+    The loop is first warmed up in lock, then set to the phase error start_error_s and the fractional
+    oscillator frequency error start_freq_error (positive when fast), as measured just before the step."""
     if cycles < 1 or step_s < 0:
         raise ValueError("a step response needs one cycle or more and a delay step of 0 or more")
     plant, band, ref, div = locked_plant(params, ratio)
+    present = phase_errors(np.array(ref[-1:]), np.array(div), 1 / params.f_ref_hz)[0]
 
     # measured state at the step
     if start_freq_error:
         gain = oscillator.gain_hz_per_v(params, band, plant.filter.vout)
         shift = start_freq_error * ratio * params.f_ref_hz / gain
         plant.filter.set(plant.filter.vout - shift, plant.filter.vz - shift)
-    if start_error_s > 0:
-        plant.oscillator.end += start_error_s
-        plant.div_edges = [edge + start_error_s for edge in plant.div_edges]
-    delay = step_s - min(start_error_s, 0.0)
+    lag = start_error_s - present
+    if lag > 0:
+        plant.oscillator.end += lag
+        plant.div_edges = [edge + lag for edge in plant.div_edges]
+    delay = step_s - min(lag, 0.0)
     if delay > 0:
         div += plant.advance(plant.now + delay)
 
     after, late_div = run(plant, band, ratio, cycles)
-    errors = phase_errors(np.array(after), np.array(div + late_div), 1 / params.f_ref_hz)
-    return errors
+    return phase_errors(np.array(after), np.array(div + late_div), 1 / params.f_ref_hz)
 
 
 def settled_offset(params, ratio):

@@ -252,10 +252,23 @@ def test_lock_from_preset(tt):
 
 def test_step_response_starts_at_minus_the_step_and_settles(tt):
     offset = loop.settled_offset(tt, 8)
-    errors = loop.step_response(tt, 8, 1e-9, 400) - offset
+    errors = loop.step_response(tt, 8, 1e-9, 400, start_error_s=offset) - offset
     assert errors[0] == pytest.approx(-1e-9, abs=30e-12)
     assert abs(errors[-1]) < 5e-12
     assert np.max(errors) > 0
+
+
+@pytest.mark.parametrize("start", [-150e-12, 150e-12])
+def test_step_response_starts_from_the_measured_error(tt, start):
+    errors = loop.step_response(tt, 8, 1e-9, 3, start_error_s=start)
+    assert errors[0] == pytest.approx(start - 1e-9, abs=30e-12)
+
+
+def test_step_response_starts_from_the_measured_frequency_error(tt):
+    still = loop.step_response(tt, 8, 0.0, 6)
+    fast = loop.step_response(tt, 8, 0.0, 6, start_freq_error=1e-3)
+    drift = np.diff(fast[:3]).mean() - np.diff(still[:3]).mean()
+    assert drift == pytest.approx(-1e-3 * 40e-9, rel=0.3)
 
 
 def test_edge_model_and_s_domain_agree_on_peaking(tt):
