@@ -244,3 +244,19 @@ def test_pump_reading_refuses_a_pump_that_sources_on_up():
     names, data = synthetic_pump(-7.5e-6, -7.5e-6, 250e-12, 0.0)
     with pytest.raises(ValueError):
         extract.read_pump(names, data, 1.2)
+
+
+def test_standalone_command_prints_the_figures(capsys):
+    from model.__main__ import main
+    assert main([TT, "--no-step"]) == 0
+    printed = capsys.readouterr().out
+    for name in ("bw8_mhz", "bw4_mhz", "peaking_db"):
+        assert f"\n{name} = " in printed
+
+
+def test_standalone_command_refuses_a_garbled_file(tmp_path, capsys):
+    from model.__main__ import main
+    path = tmp_path / "garbled.toml"
+    path.write_text("icp_a = \n")
+    assert main([str(path)]) != 0
+    assert main([str(tmp_path / "absent.toml")]) != 0
