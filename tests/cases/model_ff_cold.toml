@@ -1,5 +1,5 @@
 # Fast-cold parameter set for tests (ff, 1.26 V, -40 C, passives bcs).
-# Extracted by the model bench at ff_cold (signoff sim signoff/pll.toml model --corner ff_cold, commit 484d133) from the schematic blocks.
+# Extracted by the model bench at ff_cold (signoff sim signoff/pll.toml model --corner ff_cold, commit 64132db) from the schematic blocks.
 f_ref_hz = 25000000.0
 vdd_v = 1.26
 rc_band0_s = 9.486094437931908e-10
@@ -13,11 +13,11 @@ td_ramp_s = 3.7832199929451204e-11
 vc_min_v = 0.6967263486460594
 vc_max_v = 1.0830314266613459
 start_s = 5.199651037390388e-08
-icp_a = 8.839924095208255e-06
-icp_mismatch_pct = 0.5150983639367384
-pfd_gain_ratio = 1.1631647485073033
-pfd_reset_s = 1.7337070449421951e-10
-pump_offset_c = 2.4268963911479386e-16
+icp_a = 8.857384430583294e-06
+icp_mismatch_pct = 0.07795809798971902
+pfd_gain_ratio = 1.1605162505555169
+pfd_reset_s = 1.7230207259595811e-10
+pump_offset_c = 2.291125083346652e-16
 rz_ohm = 7132.684105104573
 cz_f = 1.8025832965424325e-10
 cp_f = 2.7217904169755674e-12

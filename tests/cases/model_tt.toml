@@ -1,5 +1,5 @@
 # Typical-corner parameter set for tests.
-# Extracted by the model bench at tt (signoff sim signoff/pll.toml model --corner tt, commit 484d133) from the schematic blocks.
+# Extracted by the model bench at tt (signoff sim signoff/pll.toml model --corner tt, commit fb974dc) from the schematic blocks.
 f_ref_hz = 25000000.0
 vdd_v = 1.2
 rc_band0_s = 1.1861215278669543e-09
@@ -13,11 +13,11 @@ td_ramp_s = 5.144319512571666e-11
 vc_min_v = 0.6596554902519318
 vc_max_v = 1.0304439948878001
 start_s = 4.317046628688837e-08
-icp_a = 7.500629446584508e-06
-icp_mismatch_pct = 0.12031234714308588
-pfd_gain_ratio = 1.2519836213919597
-pfd_reset_s = 2.4692634470364295e-10
-pump_offset_c = 2.046477457938553e-16
+icp_a = 7.501499564807994e-06
+icp_mismatch_pct = 0.10662377947720453
+pfd_gain_ratio = 1.2518978997783698
+pfd_reset_s = 2.4677715028275657e-10
+pump_offset_c = 1.9676194442027335e-16
 rz_ohm = 7995.216597695168
 cz_f = 2.0029838802872317e-10
 cp_f = 3.0229929013404937e-12

@@ -54,18 +54,19 @@ preset_ohm (1.4 kOhm) and div_delay_s (150 ps) are not extracted. Neither moves 
 
 ## Results
 
-Each corner was run with `signoff sim signoff/pll.toml model --corner CORNER` at commit 484d133, schematic blocks.
-The CPU time is the command's own count with its simulations and Icarus runs.
+Each corner was run once with `signoff sim signoff/pll.toml model --corner CORNER` on the schematic blocks, tt at
+commit fb974dc and ss_hot and ff_cold at commit 64132db (the same model code). The CPU time is the command's own
+count, with its simulations and the Icarus runs of the lock time.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
 | bw8_mhz | 1.055 | 1.152 | 1.003 | 0.6 to 1.6 |
 | bw4_mhz | 1.080 | 1.189 | 1.012 | at most 2.5 |
-| peaking_db (worst of ratios 4 to 8, at ratio 8) | 0.891 | 0.719 | 1.095 | at most 2 |
+| peaking_db (worst of ratios 4 to 8, at ratio 8) | 0.891 | 0.719 | 1.096 | at most 2 |
 | lock_us (worst of ratios 4 to 8) | 17.35 | 17.35 | 17.35 | at most 30 |
-| Edge model, bandwidth at ratio 8 (MHz) | 0.927 | 1.000 | 0.890 | |
-| Edge model, peaking at ratio 8 (dB) | 0.908 | 0.724 | 1.135 | |
-| CPU time of the bench (s) | 99 | 93 | 120 | |
+| Edge model, bandwidth at ratio 8 (MHz) | 0.927 | 1.000 | 0.889 | |
+| Edge model, peaking at ratio 8 (dB) | 0.907 | 0.724 | 1.132 | |
+| CPU time of the bench (s) | 83 | 78 | 97 | |
 
 | Parameter | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -79,11 +80,11 @@ The CPU time is the command's own count with its simulations and Icarus runs.
 | td_ramp_s (ps) | 51.4 | 70.6 | 37.8 |
 | vc range (V) | 0.660 to 1.030 | 0.624 to 0.974 | 0.697 to 1.083 |
 | start_s (ns) | 43.2 | 46.5 | 52.0 |
-| icp_a (µA) | 7.501 | 6.337 | 8.840 |
-| icp_mismatch_pct | 0.120 | 0.088 | 0.515 |
-| pfd_gain_ratio | 1.252 | 1.424 | 1.163 |
-| pfd_reset_s (ps) | 246.9 | 350.6 | 173.4 |
-| pump_offset_c (fC) | 0.205 | 0.239 | 0.243 |
+| icp_a (µA) | 7.502 | 6.337 | 8.857 |
+| icp_mismatch_pct | 0.107 | 0.120 | 0.078 |
+| pfd_gain_ratio | 1.252 | 1.425 | 1.161 |
+| pfd_reset_s (ps) | 246.8 | 349.0 | 172.3 |
+| pump_offset_c (fC) | 0.197 | 0.228 | 0.229 |
 | rz_ohm (kOhm) | 7.995 | 8.968 | 7.133 |
 | cz_f (pF) | 200.3 | 220.4 | 180.3 |
 | cp_f (pF) | 3.023 | 3.325 | 2.722 |
@@ -95,6 +96,9 @@ and 481.4 MHz/V (tt, ss_hot, ff_cold), against 503, 491 and 498 MHz/V from the o
 Lock takes the same 17.35 µs at every ratio and corner but ratio 4 at ff_cold (15.75 µs, where CHECK counts code 7
 alone). ACQUIRE passes after its first four windows each time, so the figure is the sequence's own length.
 
+The parameter files `tests/cases/model_tt.toml` and `tests/cases/model_ff_cold.toml` are the files written by the
+tt and ff_cold runs above.
+
 ## Known limits
 
 - The edge model's bandwidth at ratio 8 is 11 to 13 % under the s-domain figure at every corner, with peaking within
@@ -104,10 +108,12 @@ alone). ACQUIRE passes after its first four windows each time, so the figure is 
 - The PFD and pump give more charge per picosecond near zero error (1.25 times icp at tt up to ±100 ps) than at
   ±300 ps (1.08 times). The model uses the small-error slope, which sets bandwidth and peaking in lock. Large steps
   in the edge model move slightly more charge than the transistors.
-- The pump offset charge (0.2 fC a cycle) leaves a static phase error of about 22 ps in the model at tt.
+- The pump offset charge (0.2 fC a cycle) leaves a static phase error of about 21 ps in the model at tt.
+- The pump deck holds vout at 0.5·VDD, so icp_a and the mismatch are those of the lock point alone.
 
 ## Circuit fault
 
-`tests/faults/pump_rp_half.patch` sizes the pump's V/R resistor Rp for twice the current. On a scratch copy with the
-patch applied, `signoff sim signoff/pll.toml model --corner tt` gave icp_a 14.82 µA and bw8_mhz 2.438 (row
-bandwidth_ratio8 missed), bw4_mhz 2.499, peaking_db 0.569 and lock_us 17.35.
+`tests/faults/pump_rp_half.patch` sizes the pump's V/R resistor Rp for twice the current. On a scratch copy of commit
+89d8d48 with the patch applied, `signoff sim signoff/pll.toml model --corner tt` gave icp_a 14.82 µA and bw8_mhz 2.438
+(row bandwidth_ratio8 missed), bw4_mhz 2.499, peaking_db 0.569 and lock_us 17.35. The patch has no context lines, so
+that it applies both to this pump and to the pump with the en port.
