@@ -35,7 +35,8 @@ First review
      - serious
      - Icp 7.5 µA, Rz 8 kOhm, Cz 200 pF, Cp 3 pF, as built in ``pump`` and ``loop_filter``.
      - Row ``peaking`` and its pytest; pump-current sweep as a make target.
-     - Not built (model pending).
+     - Row ``peaking`` met at tt, ss_hot and ff_cold (0.89, 0.72 and 1.10 dB, model bench runs in ``doc/model.md``).
+       The pytest with the filter's RC and the gain at 0.8 gives under 2 dB. Pump-current sweep not made yet.
    * - R3
      - The jitter budget left out R1's noise.
      - serious
@@ -74,7 +75,7 @@ First review
      - minor
      - Restated near 20 µs.
      - Row ``lock_time``.
-     - Not built (model pending).
+     - Met at tt, ss_hot and ff_cold, 17.35 µs worst over ratios 4 to 8 (model bench runs in ``doc/model.md``).
    * - R9
      - With the filter on ground, 5 mV of supply ripple gave a −31 dBc spur.
      - minor
