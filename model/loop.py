@@ -17,9 +17,8 @@ def locked_plant(params, ratio, warm_cycles=WARM_CYCLES):
     plant = Plant(params)
     plant.hold_running(band, vref, ratio - 1)
     plant.count = ratio - 1
-    first_div = plant.oscillator.end + params.div_delay_s
-    plant.advance(first_div)
-    plant.div_edges = [plant.now]
+    # run to the first div edge, so that the first reference edge meets it
+    plant.advance(plant.oscillator.end + params.div_delay_s)
     ref, div = run(plant, band, ratio, warm_cycles)
     return plant, band, ref, div
 
