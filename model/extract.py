@@ -13,7 +13,7 @@ from pll import measure
 from pll.ngspice import read_raw, simulate
 
 from . import oscillator
-from .params import Params, check
+from .params import check
 
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 F_REF = 25e6
