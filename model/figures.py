@@ -1,6 +1,5 @@
 """Loop figures of one parameter set, from the s-domain form and again from the edge model."""
 
-
 from . import linear, loop
 
 RATIOS = range(4, 9)
