@@ -96,6 +96,11 @@ and 481.4 MHz/V (tt, ss_hot, ff_cold), against 503, 491 and 498 MHz/V from the o
 Lock takes the same 17.35 µs at every ratio and corner but ratio 4 at ff_cold (15.75 µs, where CHECK counts code 7
 alone). ACQUIRE passes after its first four windows each time, so the figure is the sequence's own length.
 
+At the crossing ss, 1.14 V, −40 C with wcs passives (`signoff sim signoff/pll.toml model --corner ss_hot --at
+temp=-40`, commit 3956d10) the bench gave bw8_mhz 0.774, bw4_mhz 0.797, peaking_db 0.944 and lock_us 17.35, with
+|Kvco| 431.3 MHz/V at the 200 MHz setting, icp_a 6.51 µA and the edge model's bandwidth at 0.701 MHz. This is the
+corner nearest the lower bandwidth limit.
+
 The parameter files `tests/cases/model_tt.toml` and `tests/cases/model_ff_cold.toml` are the files written by the
 tt and ff_cold runs above.
 
