@@ -13,7 +13,7 @@ from pll import measure
 from pll.ngspice import read_raw, simulate
 
 from . import oscillator
-from .params import Params, check
+from .params import check
 
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 F_REF = 25e6
@@ -33,7 +33,8 @@ STEP_SPAN = 100e-9
 VC_MARGIN = 0.02            # of VDD, either side of the vc span of the fitted points
 
 # PUMP AND PFD RUN SCHEDULE
-BIAS_SETTLE = 300e-9        # bias start-up takes up to 220 ns at ss_hot
+BIAS_SETTLE = 400e-9        # bias start-up takes up to 220 ns at ss_hot, and the pump reference follows it
+SETTLED_CHARGE = 0.1e-15    # most change of the zero-error charge between the first and last cycle
 LONG_PULSE = 30e-9
 PULSE_HIGH = 8e-9           # reference and div high time, shorter than any gap between edges
 PHASE_ERRORS = [0.0, 30e-12, -30e-12, 100e-12, -100e-12, 300e-12, -300e-12, 0.0]
@@ -130,7 +131,7 @@ def core_deck(corner):
               "Xload_out clk_out 0 cparasitic c=100f",
               "Xload_phib phib_load phib vdd_drive 0 sg13g2_inv_2",
               "Xload_div phi_load phi vdd_drive 0 sg13g2_inv_2"]
-    probes = ["phi", "clk_out", "en", "vref", "xosc.capa", "xosc.vc", "xosc.vosc"]
+    probes = ["phi", "clk_out", "en", "vref", "xosc.capa", "xosc.vc"]
     stop = CORE_POINTS[-1][2]
     lines += [".control", "set num_threads=1", "set filetype=binary", f"save {' '.join(probes)}",
               f"tran 10p {stop:.4e} 0 25p", f"write core.raw {' '.join(probes)}", "quit", ".endc", ".end"]
@@ -154,11 +155,14 @@ def branch_fit(time, capa, phi_rise, trip, final=None):
     # fitted in nanoseconds, so that the solver's steps suit the start time
     t = (t - phi_rise) * 1e9
     tau_guess = (t[-1] - t[0]) / 1.5
-    if final is None:
-        (start, tau, final), _ = curve_fit(ramp, t, v, p0=(0.0, tau_guess, 1.2 * top), maxfev=4000)
-    else:
-        (start, tau), _ = curve_fit(lambda t, start, tau: ramp(t, start, tau, final), t, v,
-                                    p0=(0.0, tau_guess), maxfev=4000)
+    try:
+        if final is None:
+            (start, tau, final), _ = curve_fit(ramp, t, v, p0=(0.0, tau_guess, 1.2 * top), maxfev=4000)
+        else:
+            (start, tau), _ = curve_fit(lambda t, start, tau: ramp(t, start, tau, final), t, v,
+                                        p0=(0.0, tau_guess), maxfev=4000)
+    except RuntimeError as error:
+        raise ValueError(f"a branch ramp does not fit an exponential: {error}") from None
     start, tau = start * 1e-9, tau * 1e-9
     return start, tau, final
 
@@ -245,6 +249,8 @@ def half_periods(toggles, lo, hi):
 def model_step(params, band, vref_before, vref_after, span):
     """Half-periods of the model after a vref step from the periodic state."""
     state = oscillator.steady_state(params, band, vref_before)
+    if state is None:
+        raise ValueError("the model does not run before a vref step")
     vc, now, times, durations = state[2], 0.0, [], []
     while now < span:
         solved = oscillator.half_period(params, band, vref_after, vc)
@@ -275,14 +281,20 @@ def fit_tau1(params, points, toggles):
         trial = params.replace(tau1_s=tau1)
         total = 0.0
         for band, before, after, times, measured in steps:
-            model_times, model_durations = model_step(trial, band, before, after, STEP_SPAN)
+            try:
+                model_times, model_durations = model_step(trial, band, before, after, STEP_SPAN)
+            except ValueError:
+                return math.inf
             settled = 2 * len(model_durations) // 3
             predicted = np.interp(times, model_times, model_durations / np.mean(model_durations[settled:]))
             total += float(np.sum((predicted - measured) ** 2))
         return total
 
     grid = np.geomspace(1e-9, 100e-9, 25)
-    best = grid[int(np.argmin([mismatch(tau1) for tau1 in grid]))]
+    errors = [mismatch(tau1) for tau1 in grid]
+    if not np.isfinite(min(errors)):
+        raise ValueError("the model does not follow the vref steps at any integrator time constant")
+    best = grid[int(np.argmin(errors))]
     solved = minimize_scalar(mismatch, bounds=(best / 1.25, best * 1.25), method="bounded",
                              options=dict(xatol=best * 1e-3))
     return float(solved.x), math.sqrt(solved.fun / sum(len(step[4]) for step in steps))
@@ -303,7 +315,8 @@ def fit_oscillator(points, toggles, en_at, vdd):
 
     def residuals(x, tau1):
         trial = fitted(x[0] * 1e-9, x[1] * 1e-9, tau1)
-        return [math.log(oscillator.frequency_hz(trial, p["band"], p["vref_v"]) / p["frequency_hz"]) for p in points]
+        frequencies = [oscillator.frequency_hz(trial, p["band"], p["vref_v"]) for p in points]
+        return [math.log(f / p["frequency_hz"]) if f else 10.0 for f, p in zip(frequencies, points)]
 
     rc_guess = [p["tau_s"] * (1 + base["r_over_r1_ratio"]) for p in points]
     guess = [min(rc_guess) * 1e9, max((max(rc_guess) - min(rc_guess)) / 7 * 1e9, 1e-3)]
@@ -312,7 +325,10 @@ def fit_oscillator(points, toggles, en_at, vdd):
     tau1, step_error = fit_tau1(params, points, toggles)
     params = params.replace(tau1_s=tau1)
 
-    vc_trips = [oscillator.steady_state(params, p["band"], p["vref_v"])[1] for p in points]
+    states = [oscillator.steady_state(params, p["band"], p["vref_v"]) for p in points]
+    if None in states:
+        raise ValueError("the fitted core does not run at every fitted point")
+    vc_trips = [state[1] for state in states]
     first = oscillator.half_period(params, CORE_POINTS[0][0], points[0]["vref_v"], vdd)
     start = toggles[0] - en_at - (first[0] if first else 0.0)
     params = params.replace(start_s=max(start, 1e-12), vc_min_v=min(vc_trips) - VC_MARGIN * vdd,
@@ -323,17 +339,19 @@ def fit_oscillator(points, toggles, en_at, vdd):
 # PUMP AND PFD
 
 def pump_schedule():
-    """Reference and div rising edges: a long up, a long down, then cycles at the listed phase errors."""
+    """Reference and div rising edges: cycles at the listed phase errors, then a long up and a long down."""
     period = 1 / F_REF
     first = BIAS_SETTLE
-    ref = [first, first + period + LONG_PULSE]
-    div = [first + LONG_PULSE, first + period]
-    cycles = []
+    ref, div, cycles = [], [], []
     for k, error in enumerate(PHASE_ERRORS):
-        at = first + (k + 3) * period
+        at = first + k * period
         ref.append(at)
         div.append(at + error)
         cycles.append((at, error))
+    up_at = first + len(PHASE_ERRORS) * period
+    down_at = up_at + period
+    ref += [up_at, down_at + LONG_PULSE]
+    div += [up_at + LONG_PULSE, down_at]
     return ref, div, cycles
 
 
@@ -341,7 +359,7 @@ def pump_deck(corner):
     vdd = corner.vdd
     period = 1 / F_REF
     ref, div, cycles = pump_schedule()
-    stop = cycles[-1][0] + period
+    stop = ref[-1] + period / 2
     lines = corner.preamble("PFD and pump with the bias cell, phase errors in one run")
     lines += [f"Vip vdd 0 {vdd}", f"Vdrive vdd_drive 0 {vdd}"]
     lines += driven("en", [(0, 0), (EN_AT, 1)], vdd)
@@ -385,10 +403,17 @@ def read_pump(names, data, vdd):
             raise ValueError("too few samples on a held pump pulse")
         return float(np.trapezoid(current[pick], time[pick]) / (time[pick][-1] - time[pick][0]))
 
-    sink = -mean_current(ref[0] + LONG_PULSE / 2, ref[0] + LONG_PULSE - 2e-9)
-    source = mean_current(div[1] + LONG_PULSE / 2, div[1] + LONG_PULSE - 2e-9)
+    # held pulses, read over their second half, with the drift between its quarters
+    up_at, down_at = ref[-2], div[-1]
+    quarter = LONG_PULSE / 4
+    sink_parts = [-mean_current(up_at + 2 * quarter, up_at + 3 * quarter),
+                  -mean_current(up_at + 3 * quarter, up_at + 4 * quarter - 1e-9)]
+    source_parts = [mean_current(down_at + 2 * quarter, down_at + 3 * quarter),
+                    mean_current(down_at + 3 * quarter, down_at + 4 * quarter - 1e-9)]
+    sink, source = float(np.mean(sink_parts)), float(np.mean(source_parts))
     if sink <= 0 or source <= 0:
         raise ValueError(f"pump currents of the wrong sign: sink {sink}, source {source}")
+    drift = max(abs(sink_parts[1] / sink_parts[0] - 1), abs(source_parts[1] / source_parts[0] - 1))
 
     charges, overlaps = [], []
     for at, error in cycles:
@@ -409,7 +434,9 @@ def read_pump(names, data, vdd):
     slope = np.polyfit(errors[small], charges[small], 1)[0]
     large_slope = np.polyfit(errors, charges, 1)[0]
     zero = errors == 0
-    return dict(sink_a=sink, source_a=source, slope_a=float(-slope), large_slope_a=float(-large_slope),
+    if np.ptp(charges[zero]) > SETTLED_CHARGE:
+        raise ValueError(f"the pump had not settled: zero-error charges {charges[zero] * 1e15} fC")
+    return dict(sink_a=sink, source_a=source, drift=drift, slope_a=float(-slope), large_slope_a=float(-large_slope),
                 offset_c=float(np.mean(charges[zero])),
                 reset_s=float(np.mean(np.array(overlaps)[zero])), charges_c=charges.tolist(),
                 errors_s=errors.tolist())
@@ -500,7 +527,8 @@ def parameters(folder=None, report=print):
                f"{point['td_comparator_s'] * 1e12:.1f} ps, ramp tau {point['tau_s'] * 1e12:.1f} ps, "
                f"branch mean {point['held_v']:.4f} V")
     report(f"# inner-loop step: model half-periods within {step_error * 100:.2f} % rms of the core's")
-    report(f"# pump sink {pump['sink_a'] * 1e6:.3f} uA, source {pump['source_a'] * 1e6:.3f} uA, "
+    report(f"# pump sink {pump['sink_a'] * 1e6:.3f} uA, source {pump['source_a'] * 1e6:.3f} uA "
+           f"(drift {pump['drift'] * 100:.2f} % over the last quarters of the held pulses), "
            f"charge slope {pump['slope_a'] * 1e6:.3f} uA up to {SMALL_ERROR * 1e12:.0f} ps and "
            f"{pump['large_slope_a'] * 1e6:.3f} uA up to {max(PHASE_ERRORS) * 1e12:.0f} ps, "
            f"charge per cycle at errors (ps) {[round(e * 1e12) for e in pump['errors_s']]}: "
