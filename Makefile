@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup loop plots test signoff check clean crossings
+.PHONY: setup loop plots test signoff check clean crossings icp-sweep
 
 # SET-UP
 setup: $(VENV)/.installed
@@ -51,3 +51,11 @@ crossings: setup
 	  'for corner in $(CROSSING_CORNERS); do \
 	     signoff sim crossings/crossings.toml BENCH --corner $$corner > build/crossings/BENCH.$$corner.log 2>&1; \
 	     echo "BENCH $$corner exit $$?"; done'
+
+# PUMP CURRENT SWEEP
+# The loop figures with the pump current at 0.7 to 1.3 times its extracted value, from the model's parameter files.
+icp-sweep: setup
+	mkdir -p build
+	for params in tests/cases/model_*.toml; do for scale in 0.7 0.85 1.0 1.15 1.3; do \
+	  echo "# $$params, pump current x $$scale"; $(PY) -m model $$params --no-step --icp-scale $$scale | grep -v '^#'; \
+	done; done | tee build/icp_sweep.txt

@@ -11,12 +11,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m model", description=__doc__)
     parser.add_argument("params", help="TOML parameter file")
     parser.add_argument("--no-step", action="store_true", help="skip the edge model's step response")
+    parser.add_argument("--icp-scale", type=float, default=1.0, help="pump current as a multiple of the file's")
     args = parser.parse_args(argv)
     try:
         params = load(args.params)
     except ValueError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
+    if not args.icp_scale > 0:
+        print("error: --icp-scale must be positive", file=sys.stderr)
+        return 2
+    params = params.replace(icp_a=params.icp_a * args.icp_scale)
     result, worst = figures.loop_figures(params)
     if not args.no_step:
         figures.step_check(params)

@@ -260,3 +260,17 @@ def test_standalone_command_refuses_a_garbled_file(tmp_path, capsys):
     path.write_text("icp_a = \n")
     assert main([str(path)]) != 0
     assert main([str(tmp_path / "absent.toml")]) != 0
+
+
+def figure(printed, name):
+    return float(printed.split(f"\n{name} = ")[1].split()[0])
+
+
+def test_standalone_command_scales_the_pump_current(capsys):
+    from model.__main__ import main
+    assert main([TT, "--no-step"]) == 0
+    nominal = figure(capsys.readouterr().out, "bw8_mhz")
+    assert main([TT, "--no-step", "--icp-scale", "2"]) == 0
+    doubled = figure(capsys.readouterr().out, "bw8_mhz")
+    assert 1.5 * nominal < doubled < 2.5 * nominal
+    assert main([TT, "--no-step", "--icp-scale", "-1"]) != 0
