@@ -1,7 +1,6 @@
 Output duty at the 200 MHz setting, oscillator core and output buffer
 .param vdd=1.2
 .param code=1
-.param vref=0.6
 .param bit0={code-2*floor(code/2)}
 .param bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)}
@@ -21,12 +20,16 @@ Xdrive_b1 band1 stim_b1 vdd_logic 0 sg13g2_inv_1
 Xdrive_b2 band2 stim_b2 vdd_logic 0 sg13g2_inv_1
 
 * TUNING VOLTAGE
-Vtune tune 0 {vref}
-Xrtune tune vref 0 rppd w=1u l=2u b=0
+* A divider like the pump's preset holds the filter at 0.5 VDD, the preset of the band search
+Xr_top vdd vz 0 rppd w=4u l=41.9u b=0
+Xr_bottom vz 0 0 rppd w=4u l=42.2u b=0
+Xfilter vref vz vdd 0 loop_filter
+Xw_vref vref 0 cparasitic c=20f
 
 * BIAS
 Xbias en ib_cmp ib_ota ib_cp vdd 0 bias
 Xload_cp ib_cp ib_cp 0 0 sg13_lv_nmos w=4u l=1u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u
+Xw_ib_cmp ib_cmp 0 cparasitic c=10f
 Xw_ib_ota ib_ota 0 cparasitic c=10f
 
 * CORE
@@ -35,14 +38,13 @@ Xosc vref band0 band1 band2 en ib_cmp ib_ota phi phib vdd 0 osc_core
 * OUTPUT BUFFER AND NEXT STAGES
 Xbuffer phi clk_out vdd 0 out_buffer
 Xload_out clk_out 0 cparasitic c=100f
-Xload_phi phi_load phi vdd_logic 0 sg13g2_inv_2
-Xload_phib phib_load phib vdd_logic 0 sg13g2_inv_2
-Xw_phi phi 0 cparasitic c=5f
-Xw_phib phib 0 cparasitic c=5f
+Xload_clock clock_n phi vdd_logic 0 sg13g2_inv_1
+Xw_phi phi 0 cparasitic c=6f
 
 .control
 set num_threads=1
-tran 10p 305n 0 20p
+save clk_out vdd
+tran 10p 200n 0 50p
 
 * RISING AND FALLING CROSSINGS OF CLK_OUT
 let t = time
@@ -53,7 +55,7 @@ let ta = t[0,n-2]
 let tb = t[1,n-1]
 let pa = p[0,n-2]
 let pb = p[1,n-1]
-let window = ta ge 205e-9
+let window = ta ge 140e-9
 let rise = (pa lt half) and (pb ge half) and window
 let fall = (pa ge half) and (pb lt half) and window
 let slope = pb - pa + 1e-12
@@ -67,11 +69,16 @@ let tlast = vecmax(tx*rise)
 let span = tlast - tfirst + 1e-15
 let inside = (tx gt tfirst) and (tx lt tlast)
 let high = mean(tx*fall*inside)*length(tx) - mean(tx*rise)*length(tx) + tlast
-let freq_mhz = (rises gt 1.5)*(rises - 1)/span*1e-6
-let duty_pct = (rises gt 1.5)*100*high/span
+let freq_mhz = (rises - 1)/span*1e-6
+let duty_pct = 100*high/span
 
-echo "freq_mhz = $&freq_mhz"
-echo "duty_pct = $&duty_pct"
+* A stopped oscillator prints no figures, so the row fails
+if rises > 4.5
+  echo "freq_mhz = $&freq_mhz"
+  echo "duty_pct = $&duty_pct"
+else
+  echo "oscillator stopped: $&rises rising edges of clk_out in the window"
+end
 .endc
 
 .end

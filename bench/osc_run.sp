@@ -1,7 +1,8 @@
 Relaxation oscillator core, free running from enable
 .param vdd=1.2
 .param code=0
-.param vref=0.6
+.param alpha=0.5
+.param vref={alpha*vdd}
 .param bit0={code-2*floor(code/2)}
 .param bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)}
@@ -23,23 +24,27 @@ Xdrive_b2 band2 stim_b2 vdd_logic 0 sg13g2_inv_1
 * TUNING VOLTAGE
 Vtune tune 0 {vref}
 Xrtune tune vref 0 rppd w=1u l=2u b=0
+Xw_vref vref 0 cparasitic c=20f
 
 * BIAS
 Xbias en ib_cmp ib_ota ib_cp vdd 0 bias
 Xload_cp ib_cp ib_cp 0 0 sg13_lv_nmos w=4u l=1u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u
+Xw_ib_cmp ib_cmp 0 cparasitic c=10f
 Xw_ib_ota ib_ota 0 cparasitic c=10f
 
 * CORE
 Xosc vref band0 band1 band2 en ib_cmp ib_ota phi phib vdd 0 osc_core
 
 * NEXT STAGES
-Xload_phi phi_load phi vdd_logic 0 sg13g2_inv_2
-Xload_phib phib_load phib vdd_logic 0 sg13g2_inv_2
-Xw_phi phi 0 cparasitic c=5f
-Xw_phib phib 0 cparasitic c=5f
+* phi carries the output buffer and the divider's clock input, as in the PLL, and phib carries nothing
+Xbuffer phi clk_out vdd 0 out_buffer
+Xload_out clk_out 0 cparasitic c=100f
+Xload_clock clock_n phi vdd_logic 0 sg13g2_inv_1
+Xw_phi phi 0 cparasitic c=6f
 
 .control
 set num_threads=1
+save phi xosc.vc xosc.xcomp_a.tail xosc.xcomp_b.tail xosc.xota.tail vcore#branch vdd
 tran 10p 305n 0 20p
 
 * RISING AND FALLING CROSSINGS OF PHI
@@ -65,20 +70,33 @@ let tlast = vecmax(tx*rise)
 let span = tlast - tfirst + 1e-15
 let inside = (tx gt tfirst) and (tx lt tlast)
 let high = mean(tx*fall*inside)*length(tx) - mean(tx*rise)*length(tx) + tlast
-let freq_mhz = (rises gt 1.5)*(rises - 1)/span*1e-6
-let duty_pct = (rises gt 1.5)*100*high/span
+let freq_mhz = (rises - 1)/span*1e-6
+let duty_pct = 100*high/span
 
-* LEVELS AND POWER OVER THE WINDOW
+* LEVELS, TAIL HEADROOM AND POWER OVER THE WINDOW
+* The tails' least drain voltage is read where the window holds, and 1 V elsewhere so that it drops out of the minimum
 let weight = (tb - ta)*window
 let vc_all = v(xosc.vc)
 let vc_v = mean(vc_all[1,n-1]*weight)/mean(weight)
+let tail_a = v(xosc.xcomp_a.tail)
+let tail_b = v(xosc.xcomp_b.tail)
+let tail_ota = v(xosc.xota.tail)
+let tails = (tail_a lt tail_b)*tail_a + (tail_a ge tail_b)*tail_b
+let tails = (tails lt tail_ota)*tails + (tails ge tail_ota)*tail_ota
+let tail_vds_mv = vecmin(tails[1,n-1]*window + 1 - window)*1e3
 let supply_all = i(vcore)
 let power_mw = -mean(supply_all[1,n-1]*weight)/mean(weight)*mean(v(vdd))*1e3
 
-echo "freq_mhz = $&freq_mhz"
-echo "vc_v = $&vc_v"
-echo "duty_pct = $&duty_pct"
-echo "power_mw = $&power_mw"
+* A stopped oscillator prints no figures, so every row on this deck fails
+if rises > 4.5
+  echo "freq_mhz = $&freq_mhz"
+  echo "vc_v = $&vc_v"
+  echo "duty_pct = $&duty_pct"
+  echo "power_mw = $&power_mw"
+  echo "tail_vds_mv = $&tail_vds_mv"
+else
+  echo "oscillator stopped: $&rises rising edges of phi in the window"
+end
 .endc
 
 .end

@@ -1,12 +1,14 @@
 .subckt comparator inp inn nbias en outb vdd vss
 
 * PREAMPLIFIER
-* Resistor loads drop only about 0.3 V, so the input pair stays saturated with inn close to vdd
-Xtail tail nbias vss vss sg13_lv_nmos w=24u l=1u ng=4 ad=3.48p as=7.5p pd=25.2u ps=38.5u  ; 6x the 4u/1u bias diode, 120 uA
-Xm1 d1 inp tail vss sg13_lv_nmos w=8u l=0.26u ng=2 ad=1.16p as=3.84p pd=8.58u ps=17.9u  ; 2x min L for flicker
-Xm2 d2 inn tail vss sg13_lv_nmos w=8u l=0.26u ng=2 ad=1.16p as=3.84p pd=8.58u ps=17.9u  ; matches Xm1
-Xr1 vdd d1 vss rppd w=1u l=15u b=0  ; 4.5 kohm, 0.27 V at 60 uA, gain near 4
-Xr2 vdd d2 vss rppd w=1u l=15u b=0  ; matches Xr1
+* vc runs from 0.53 VDD (code 0, 0.42 VDD, slow corners) to 0.85 VDD (code 7, 0.58 VDD). The pair and its tail
+* are wide, so that the tail keeps its saturation voltage below vc less Vgs at the low end, and the loads drop
+* only 0.1 V at balance, so that the pair stays saturated at the high end with the low Vth of hot, fast corners.
+Xtail tail nbias vss vss sg13_lv_nmos w=96u l=0.5u ng=16 ad=13.9p as=17.9p pd=101u ps=114u  ; 6x the bias diode, 120 uA at a low saturation voltage
+Xm1 d1 inp tail vss sg13_lv_nmos w=32u l=0.5u ng=8 ad=4.64p as=7.32p pd=34.3u ps=43.7u  ; low Vgs, L=0.5u sits below the reverse short-channel Vth bump
+Xm2 d2 inn tail vss sg13_lv_nmos w=32u l=0.5u ng=8 ad=4.64p as=7.32p pd=34.3u ps=43.7u  ; matches Xm1
+Xr1 vdd d1 vss rppd w=1u l=6u b=0  ; 1.8 kohm, 0.11 V at 60 uA
+Xr2 vdd d2 vss rppd w=1u l=6u b=0  ; matches Xr1
 Xw_tail tail vss cparasitic c=2f
 Xw_d1 d1 vss cparasitic c=2f
 Xw_d2 d2 vss cparasitic c=2f
@@ -14,9 +16,9 @@ Xw_d2 d2 vss cparasitic c=2f
 * SECOND STAGE
 * y rises when inp passes inn. Xp3 is 1.5x its mirror diode, so y trips a few mV before balance and the
 * integrator takes up the offset in vc
-Xtail2 tail2 nbias vss vss sg13_lv_nmos w=12u l=1u ng=2 ad=1.74p as=5.76p pd=12.6u ps=25.9u  ; 3x the bias diode, 60 uA
-Xm3 y d1 tail2 vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.58p as=1.92p pd=4.58u ps=9.92u  ; min L, gates load d1 lightly
-Xm4 m d2 tail2 vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.58p as=1.92p pd=4.58u ps=9.92u  ; matches Xm3
+Xtail2 tail2 nbias vss vss sg13_lv_nmos w=48u l=0.5u ng=8 ad=6.96p as=11p pd=50.3u ps=63.7u  ; 3x the bias diode, 60 uA
+Xm3 y d1 tail2 vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.16p as=3.84p pd=8.58u ps=17.9u  ; min L, low Vgs keeps tail2 saturated
+Xm4 m d2 tail2 vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.16p as=3.84p pd=8.58u ps=17.9u  ; matches Xm3
 Xp3 y m vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=0.87p as=2.88p pd=6.58u ps=13.9u  ; 1.5x Xp4
 Xp4 m m vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.58p as=1.92p pd=4.58u ps=9.92u  ; mirror diode, 30 uA at balance
 Xw_tail2 tail2 vss cparasitic c=1f

@@ -4,8 +4,8 @@
 * reset is high unless phase and en are both high
 Xpd1 reset phase vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=0.87p as=2.88p pd=6.58u ps=13.9u  ; drives 30 fF of switch gates in 40 ps
 Xpd2 reset en vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=0.87p as=2.88p pd=6.58u ps=13.9u  ; same as Xpd1
-Xnd1 reset phase stack vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=0.87p as=2.88p pd=6.58u ps=13.9u  ; stacked pair, 2x a single pull-down
-Xnd2 stack en vss vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=0.87p as=2.88p pd=6.58u ps=13.9u  ; same as Xnd1
+Xnd1 reset phase stack vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.45p as=4.8p pd=10.6u ps=21.9u  ; switch-on edge, the time from phi to the ramp is not cancelled
+Xnd2 stack en vss vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=2.9p as=6.25p pd=21.2u ps=32.5u  ; 2x Xnd1, en is static so its gate load costs no delay
 Xw_reset reset vss cparasitic c=3f
 Xw_stack stack vss cparasitic c=1f
 

@@ -1,23 +1,24 @@
 .subckt ota_miller inp inn ib out vdd vss
 
 * BIAS
-Xdiode ib ib vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u  ; takes the 10 uA input, long L for matching
-Xtail tail ib vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u  ; 1:1, 10 uA
+Xdiode ib ib vss vss sg13_lv_nmos w=16u l=1u ng=4 ad=2.32p as=5p pd=17.2u ps=26.5u  ; takes the 10 uA input, long L for matching
+Xtail tail ib vss vss sg13_lv_nmos w=16u l=1u ng=4 ad=2.32p as=5p pd=17.2u ps=26.5u  ; 1:1, 10 uA, wide for a low saturation voltage
 Xw_ib ib vss cparasitic c=3f
 Xw_tail tail vss cparasitic c=2f
 
 * INPUT STAGE
-* inn is on the diode side, so out rises with inp
-Xma da inn tail vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.45p as=4.8p pd=10.6u ps=21.9u  ; weak inversion for gm at 5 uA, 4x min L for flicker
-Xmb o1 inp tail vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.45p as=4.8p pd=10.6u ps=21.9u  ; matches Xma
-Xla da da vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u  ; long L, low load noise
-Xlb o1 da vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u  ; matches Xla
+* inn is on the diode side, so out rises with inp. The inputs sit at 0.42 to 0.58 VDD. The wide pair keeps the
+* tail saturated at 0.42 VDD when cold, and the wide loads keep da and o1 high enough for the pair at 0.58 VDD when hot.
+Xma da inn tail vss sg13_lv_nmos w=32u l=0.5u ng=8 ad=4.64p as=7.32p pd=34.3u ps=43.7u  ; weak inversion at 5 uA, 4x min L for flicker
+Xmb o1 inp tail vss sg13_lv_nmos w=32u l=0.5u ng=8 ad=4.64p as=7.32p pd=34.3u ps=43.7u  ; matches Xma
+Xla da da vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ad=2.32p as=5p pd=17.2u ps=26.5u  ; long L, low load noise, low Vsg
+Xlb o1 da vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ad=2.32p as=5p pd=17.2u ps=26.5u  ; matches Xla
 Xw_da da vss cparasitic c=2f
 Xw_o1 o1 vss cparasitic c=2f
 
 * OUTPUT STAGE
-Xp2 out o1 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.16p as=3.84p pd=8.58u ps=17.9u  ; about 30 uA at the first stage's balance
-Xn2 out ib vss vss sg13_lv_nmos w=12u l=1u ng=2 ad=1.74p as=5.76p pd=12.6u ps=25.9u  ; 3x the diode, 30 uA
+Xp2 out o1 vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8 ad=6.96p as=11p pd=50.3u ps=63.7u  ; 6x the W/L of Xla, 30 uA at the first stage's balance
+Xn2 out ib vss vss sg13_lv_nmos w=48u l=1u ng=8 ad=6.96p as=11p pd=50.3u ps=63.7u  ; 3x the diode, 30 uA
 Xw_out out vss cparasitic c=3f
 
 * MILLER COMPENSATION

@@ -1,33 +1,64 @@
-"""Oscillator bench: tuning curves of every band over the vref window, in the whole PLL with the pump off."""
+"""Oscillator bench: tuning curves of every band over the vref window, on the core with its bias and buffer."""
 
 import sys
 
 from . import tuning
-from .loop import ALPHA0, F_OUT, Corner, Search, cpu_seconds
+from .core import Corner, cpu_seconds, sweep
 
+F_OUT = 200e6
+ALPHA0 = 0.5
 WINDOW = (0.42, 0.50, 0.58)
-RUN = 160e-9                # the curves need 0.1 %, not the loop preset's 100 kHz
-READ = 80e-9
+START_UP = 240e-9           # bias start-up takes up to 220 ns at ss_hot
+SETTLE = 60e-9              # vc within 0.1 % of its end value after a step of vref or code
+READ = 45e-9
+READ_PER_CODE = 10e-9       # five periods or more at code 7
+MOST_DRIFT = 0.005
+
+
+def points(vdd):
+    """Every code over the window, the window walked up and down in turn so that vref moves by one step."""
+    order = []
+    for code in range(8):
+        alphas = WINDOW if code % 2 == 0 else WINDOW[::-1]
+        order += [(code, alpha * vdd) for alpha in alphas]
+    return order
 
 
 def main():
     corner = Corner.from_environment()
-    search = Search(corner, [], RUN, READ)
+    order = points(corner.vdd)
+    reads = [READ + READ_PER_CODE * code for code, _ in order]
+    lengths = [SETTLE + read for read in reads]
+    lengths[0] += START_UP
+    results = sweep(corner, order, lengths, reads, "osc")
+
     curves = {}
     with open(corner.folder / "tuning.csv", "w") as table:
-        table.write("code,alpha,vref_v,freq_hz\n")
-        for code in range(8):
-            vrefs = [alpha * corner.vdd for alpha in WINDOW]
-            freqs = [search.run(code, vref) for vref in vrefs]
-            curves[code] = (vrefs, freqs)
-            for alpha, vref, freq in zip(WINDOW, vrefs, freqs):
-                table.write(f"{code},{alpha},{vref:.5f},{freq:.6e}\n")
+        table.write("code,alpha,vref_v,freq_hz,drift,vc_low_v,vc_high_v\n")
+        for row in sorted(results, key=lambda row: (row["code"], row["vref"])):
+            vrefs, freqs = curves.setdefault(row["code"], ([], []))
+            vrefs.append(row["vref"])
+            freqs.append(row["freq"])
+            table.write(f"{row['code']},{row['vref'] / corner.vdd:.3f},{row['vref']:.5f},{row['freq']:.6e},"
+                        f"{row['drift']:.2e},{row['vc_low']:.4f},{row['vc_high']:.4f}\n")
+            print(f"# code {row['code']} vref {row['vref']:.4f} V: {row['freq'] / 1e6:.3f} MHz, "
+                  f"vc {row['vc_low']:.3f} to {row['vc_high']:.3f} V")
+
+    unsettled = [row for row in results if abs(row["drift"]) > MOST_DRIFT]
+    if unsettled:
+        row = unsettled[0]
+        raise SystemExit(f"code {row['code']}, vref {row['vref']:.4f} V: the frequency still moves by "
+                         f"{100 * row['drift']:.2f} % within its reading")
+
     curves = tuning.checked(curves)
     code = tuning.search_code(curves, F_OUT, ALPHA0 * corner.vdd)
+    ends = [row for row in results if row["code"] in (0, 7)]
     print(f"fmin_mhz = {tuning.band_range(curves[7])[0] / 1e6:.6g}")
     print(f"fmax_mhz = {tuning.band_range(curves[0])[1] / 1e6:.6g}")
     print(f"overlap_pct = {tuning.overlap_pct(curves):.6g}")
     print(f"kvco200_mhz_v = {tuning.gain_at(curves[code], F_OUT) / 1e6:.6g}")
+    print(f"vc_low_v = {min(row['vc_low'] for row in ends):.6g}")
+    print(f"vc_high_v = {max(row['vc_high'] for row in ends):.6g}")
     print(f"# code {code} at the 200 MHz setting")
     print(f"# cpu time {cpu_seconds():.0f} s")
     return 0

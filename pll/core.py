@@ -1,0 +1,148 @@
+"""Oscillator core runs: the core with its bias, output buffer and the loads that it sees in the PLL."""
+
+import os
+import resource
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .ngspice import read_raw, simulate
+
+ROOT = Path(__file__).resolve().parent.parent
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+EDGE = 100e-12              # rise and fall time of the stimulus sources
+EN_AT = 2e-9
+MAX_STEP = 50e-12
+
+
+class Corner:
+    def __init__(self, header, netlist, folder, vdd, name):
+        self.header, self.netlist, self.folder = Path(header), Path(netlist), Path(folder)
+        self.vdd, self.name = float(vdd), name
+
+    @classmethod
+    def from_environment(cls):
+        missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+                   if not os.environ.get(key)]
+        if missing:
+            raise SystemExit(f"not run by signoff: {', '.join(missing)} unset")
+        return cls(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"],
+                   os.environ["SIGNOFF_VDD"], os.environ.get("SIGNOFF_CORNER", "?"))
+
+
+def pwl(points):
+    pairs = " ".join(f"{time:.6e} {value:g}" for time, value in points)
+    return "PWL(" + pairs + ")"
+
+
+def steps(levels, starts):
+    """A PWL that holds each level from its start time, with EDGE-long ramps between levels."""
+    points = [(0.0, levels[0])]
+    for level, start in zip(levels[1:], starts[1:]):
+        points += [(start, points[-1][1]), (start + EDGE, level)]
+    return pwl(points)
+
+
+def schedule(lengths):
+    """Start and end time of each point of one continuous run, from the length of each."""
+    times = []
+    start = 0.0
+    for length in lengths:
+        times.append((start, start + length))
+        start += length
+    return times
+
+
+def deck(corner, points, spans, probes):
+    """One transient that steps the band pins and the vref source through points, from the off state.
+
+    The band pins and en are driven by kit inverters, vref comes from its source through a kit resistor, phi
+    carries the output buffer with 100 fF and a kit inverter in place of the divider's clock input.
+    """
+    vdd = corner.vdd
+    starts = [start for start, _ in spans]
+    stop = spans[-1][1]
+    lines = [f"* Oscillator core at {corner.name}", f'.include "{corner.header}"', f'.include "{corner.netlist}"',
+             f'.include "{Path(os.environ["PDK_ROOT"]) / STDCELLS}"',
+             f"Vcore vdd 0 {vdd}", f"Vdrive vdd_drive 0 {vdd}"]
+
+    # CONTROL PINS
+    lines += [f"Vset_en en_n 0 {pwl([(0, vdd), (EN_AT, vdd), (EN_AT + EDGE, 0)])}",
+              "Xdrive_en en en_n vdd_drive 0 sg13g2_inv_1"]
+    for bit in range(3):
+        levels = [0 if code >> bit & 1 else vdd for code, _ in points]
+        lines += [f"Vset_band{bit} band{bit}_n 0 {steps(levels, starts)}",
+                  f"Xdrive_band{bit} band{bit} band{bit}_n vdd_drive 0 sg13g2_inv_1"]
+
+    # TUNING VOLTAGE
+    lines += [f"Vtune tune 0 {steps([vref for _, vref in points], starts)}",
+              "Xr_tune tune vref 0 rppd w=1u l=2u b=0",
+              "Xw_vref vref 0 cparasitic c=20f"]
+
+    # BIAS, CORE AND NEXT STAGES
+    lines += ["Xbias en ib_cmp ib_ota ib_cp vdd 0 bias",
+              "Xload_cp ib_cp ib_cp 0 0 sg13_lv_nmos w=4u l=1u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u",
+              "Xw_ib_cmp ib_cmp 0 cparasitic c=10f",
+              "Xw_ib_ota ib_ota 0 cparasitic c=10f",
+              "Xosc vref band0 band1 band2 en ib_cmp ib_ota phi phib vdd 0 osc_core",
+              "Xbuffer phi clk_out vdd 0 out_buffer",
+              "Xload_out clk_out 0 cparasitic c=100f",
+              "Xload_clock clock_n phi vdd 0 sg13g2_inv_1",
+              "Xw_phi phi 0 cparasitic c=6f"]
+
+    lines += [f".tran 10p {stop:.6e} 0 {MAX_STEP:.0e}",
+              ".control", "set filetype=binary", "save " + " ".join(probes), "run",
+              "write run.raw " + " ".join(probes), "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def column(names, data, name):
+    for key in (name, f"v({name})", f"i({name})"):
+        if key in names:
+            return data[:, names.index(key)]
+    raise ValueError(f"the run wrote no vector {name}")
+
+
+def reading(time, wave, level, start, stop, least_edges=4):
+    """Mean frequency from the rising crossings of level inside (start, stop], and the drift of the last
+    period over the first. Fewer than least_edges crossings raise."""
+    edges = measure.crossings(time, wave, level)
+    edges = edges[(edges > start) & (edges <= stop)]
+    if len(edges) < max(least_edges, 3):
+        raise ValueError(f"{len(edges)} rising edges between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    periods = np.diff(edges)
+    return (len(edges) - 1) / (edges[-1] - edges[0]), periods[-1] / periods[0] - 1
+
+
+def sweep(corner, points, lengths, reads, name="core"):
+    """Frequency, drift and vc range at each (code, vref) point, read over the last part of its span.
+
+    The run starts with en low, so its operating point is that of the stopped core. Every later point starts
+    from the state in which the one before it ended.
+    """
+    spans = schedule(lengths)
+    folder = corner.folder / name
+    simulate(deck(corner, points, spans, ["clk_out", "xosc.vc"]), folder, name)
+    names, data = read_raw(folder / "run.raw")
+    time = data[:, 0]
+    clock, vc = column(names, data, "clk_out"), column(names, data, "xosc.vc")
+    if time[-1] < spans[-1][1] * (1 - 1e-9):
+        raise ValueError(f"the run ended at {time[-1] * 1e9:.1f} ns, before {spans[-1][1] * 1e9:.1f} ns")
+    results = []
+    for (code, vref), (_, stop), read in zip(points, spans, reads):
+        try:
+            freq, drift = reading(time, clock, corner.vdd / 2, stop - read, stop)
+        except ValueError as error:
+            raise ValueError(f"code {code}, vref {vref:.4f} V: {error}") from None
+        inside = (time >= stop - read) & (time <= stop)
+        results.append({"code": code, "vref": vref, "freq": freq, "drift": drift,
+                        "vc_low": float(np.min(vc[inside])), "vc_high": float(np.max(vc[inside]))})
+    return results
+
+
+def cpu_seconds():
+    """CPU time of this command and the simulations it ran."""
+    return sum(getattr(resource.getrusage(who), field) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
+               for field in ("ru_utime", "ru_stime"))

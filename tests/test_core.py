@@ -1,0 +1,62 @@
+import numpy as np
+import pytest
+
+from pll import core, osc
+
+
+def square(frequency, stop, step=5e-12, chirp=0.0):
+    """A 0 to 1.2 V square wave whose frequency grows by chirp (a share) over the record."""
+    time = np.arange(0, stop, step)
+    phase = frequency * (time + chirp * time ** 2 / (2 * stop))
+    return time, 1.2 * (np.sin(2 * np.pi * phase) > 0)
+
+
+def test_reading_known_frequency():
+    time, wave = square(200e6, 100e-9)
+    freq, drift = core.reading(time, wave, 0.6, 40e-9, 100e-9)
+    assert freq == pytest.approx(200e6, rel=1e-3)
+    assert abs(drift) < 1e-3
+
+
+def test_reading_sees_the_window_only():
+    slow, wave_slow = square(100e6, 50e-9)
+    fast, wave_fast = square(300e6, 50e-9)
+    time = np.concatenate([slow, fast[1:] + 50e-9])
+    wave = np.concatenate([wave_slow, wave_fast[1:]])
+    assert core.reading(time, wave, 0.6, 55e-9, 100e-9)[0] == pytest.approx(300e6, rel=2e-3)
+    assert core.reading(time, wave, 0.6, 0, 45e-9)[0] == pytest.approx(100e6, rel=2e-3)
+
+
+@pytest.mark.parametrize("chirp", [0.2, -0.2])
+def test_drift_has_the_sign_of_the_period_change(chirp):
+    time, wave = square(200e6, 100e-9, chirp=chirp)
+    drift = core.reading(time, wave, 0.6, 0, 100e-9)[1]
+    assert np.sign(drift) == -np.sign(chirp)
+    assert abs(drift) > 0.05
+
+
+def test_too_few_edges_fail():
+    time, wave = square(50e6, 100e-9)
+    with pytest.raises(ValueError):
+        core.reading(time, wave, 0.6, 60e-9, 100e-9)
+
+
+def test_stopped_or_garbled_wave_fails():
+    time = np.arange(0, 100e-9, 5e-12)
+    with pytest.raises(ValueError):
+        core.reading(time, np.zeros_like(time), 0.6, 0, 100e-9)
+    with pytest.raises(ValueError):
+        core.reading(time, np.full_like(time, np.nan), 0.6, 0, 100e-9)
+    with pytest.raises(ValueError):
+        core.reading(time[:10], np.zeros(11), 0.6, 0, 100e-9)
+
+
+def test_schedule_follows_the_lengths():
+    assert core.schedule([3.0, 1.0, 2.0]) == [(0.0, 3.0), (3.0, 4.0), (4.0, 6.0)]
+
+
+def test_points_cover_every_code_and_step_by_one_window_step():
+    order = osc.points(1.2)
+    assert sorted(order) == sorted((code, alpha * 1.2) for code in range(8) for alpha in osc.WINDOW)
+    steps = [abs(b[1] - a[1]) for a, b in zip(order, order[1:])]
+    assert max(steps) <= 0.08 * 1.2 + 1e-9
