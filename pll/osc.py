@@ -9,9 +9,9 @@ F_OUT = 200e6
 ALPHA0 = 0.5
 WINDOW = (0.42, 0.50, 0.58)
 START_UP = 240e-9           # bias start-up takes up to 220 ns at ss_hot
-SETTLE = 60e-9              # vc within 0.1 % of its end value after a step of vref or code
-READ = 45e-9
-READ_PER_CODE = 10e-9       # five periods or more at code 7
+SETTLE = 55e-9              # frequency within about 0.1 % of its end value after a step of vref or code
+READ = 35e-9
+READ_PER_CODE = 11e-9       # five periods or more at code 7 and ss_hot
 MOST_DRIFT = 0.005
 
 

@@ -30,6 +30,25 @@ otherwise. Attempts at a missed limit are listed under their row at the end.
   during start-up, both comparators tripped, q and qb were both high and the two halves of each output fought at mid
   rail. The inner latch nodes are now NAND gates with delayed copies of resetb and setb, which force phi and phib low
   in that state (86.0 MHz in the same run).
+- At ss, 1.14 V and −40 C (passives wcs), code 0 and vref 0.42·VDD the core ran at 244 MHz with vc at 0.674 V
+  (0.622 V at its lowest). The comparator tail sat 32 mV inside triode (drain 103 mV against a saturation voltage of
+  138 mV) and the integrator OTA's tail 8 mV from it, before any layout (scratch deck of the core with its bias and
+  buffer, saturation voltage from the PSP operating point). At ss_hot, code 1, 0.5·VDD the comparator tail was 80 mV
+  and the second-stage tail 192 mV inside triode. A longer comparator delay after layout lowers vc further, and a
+  dead OTA pulls vc to 0 and stops the loop. The input devices at L = 0.26 µm sit on the reverse short-channel Vth
+  bump (about 40 mV above L = 0.5 µm), the 4.5 kOhm loads dropped 0.54 V at full current, and the tails were
+  narrow. The pairs are now wide at L = 0.5 µm, the tails four times wider at half the length, the comparator loads
+  1.8 kOhm, the second-stage pair twice as wide, and the OTA's loads and output PMOS wider so that the pair keeps its
+  drain voltage at 0.58·VDD when hot. The same run gives 237 MHz, vc 0.671 V (0.638 V lowest), 111 mV of margin on
+  the comparator tail and 57 mV on the OTA tail. The project row cold_headroom now holds the least tail drain voltage
+  there above 100 mV.
+- Upsizing the latch by 1.5 times and its output drivers by 2 times moved the trip-to-phi delay only from 371 to
+  366 ps (ss_hot, code 0, 0.42·VDD, scratch deck). The two shorted output halves, which keep the duty at 50 %, set
+  most of that delay. Not kept.
+- The lag from a phi edge to the branch's charge switch turning on is not cancelled by the integrator, since it
+  passes at 0 V on vosc. It was 46 ps at tt and 63 ps at ss_hot (phi at VDD/2 to the switch gate at VDD/2, code 1,
+  0.5·VDD, scratch deck). The stacked pull-down of the switch driver is now 10 µm on phi and 20 µm on the static en,
+  which gives 32 ps at tt and 45 ps at ss_hot. The branch reaches 50 mV 99 ps (tt) and 127 ps (ss_hot) after phi.
 
 ## Charge pump and loop filter
 
