@@ -37,7 +37,22 @@ present blocks (row start_cold).
 | ss, wcs, 1.14 V, −40 C | 0.096 | 0.028 | 66.0 | signoff sim, ss_hot with temp −40 |
 | ff, bcs, 1.14 V, 125 C | 0.219 | 0.070 | 27.2 | signoff sim, ff_cold with temp 125 and vdd 1.14 |
 
+## Oscillator core (scratch deck of the core with its bias and output buffer)
+
+The deck is the one used for the saturation margins in the datasheet: the core with its bias, the output buffer into
+100 fF and a kit inverter on phi, vref from a source through an rppd, 300 ns from en. ff at 125 C and 1.14 V keeps the
+bcs passives of ff_cold. The margin is the least drain voltage over saturation voltage of the comparator and OTA tails.
+
+| Crossing | Code, vref | Frequency (MHz) | vc lowest to mean (V) | Least tail margin (mV) |
+|---|---|---|---|---|
+| ss, wcs, 1.14 V, −40 C | 0, 0.42·VDD | 239.0 | 0.615 to 0.654 | 57 (OTA) |
+| ss, wcs, 1.14 V, −40 C | 7, 0.58·VDD | 55.6 | 0.839 to 0.905 | 207 (OTA) |
+| ff, bcs, 1.14 V, 125 C | 0, 0.42·VDD | 371.1 | 0.619 to 0.659 | 101 (comparator) |
+| ff, bcs, 1.14 V, 125 C | 7, 0.58·VDD | 80.0 | 0.864 to 0.937 | 178 (second stage) |
+
+The project row cold_headroom repeats the first line on osc_run at every CI run.
+
 ## Not run yet
 
-The oscillator, divider and PFD benches at the crossings, and every block with ss transistors and bcs passives or ff
-transistors and wcs passives, except the bias.
+The oscillator bench (osc) and the divider and PFD benches at the crossings, and every block with ss transistors and
+bcs passives or ff transistors and wcs passives, except the bias.

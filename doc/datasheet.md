@@ -82,42 +82,44 @@ the blocks were designed, unless a line names the full signoff run of this chang
 
 | Figure | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
-| Code 0 at vref 0.42·VDD (MHz) | 307.8 | 244.5 | 390.0 | osc |
+| Code 0 at vref 0.42·VDD (MHz) | 308.0 | 244.7 | 391.3 | osc |
 | Code 7 at vref 0.58·VDD (MHz) | 66.4 | 53.4 | 83.5 | osc |
-| Least overlap of adjacent codes (%) | 57.6 | 55.8 | 59.5 | osc |
-| Gain at the 200 MHz setting (MHz/V) | 510 (code 1) | 507 (code 0) | 507 (code 2) | osc |
-| vc over codes 0 and 7 and the window (V) | 0.663 to 1.020 | 0.610 to 0.969 | 0.713 to 1.073 | osc |
-| Comparator delay, code 0 at 0.42·VDD (ns) | 0.23 | 0.31 | 0.15 | scratch deck |
-| phi to charge switch on (ps) | 32 | 45 | 24 | scratch deck |
+| Least overlap of adjacent codes (%) | 57.6 | 55.7 | 59.5 | osc |
+| Gain at the 200 MHz setting (MHz/V) | 510 (code 1) | 506 (code 0) | 507 (code 2) | osc |
+| vc over codes 0 and 7 and the window (V) | 0.666 to 1.022 | 0.611 to 0.970 | 0.718 to 1.080 | osc |
+| Branch crossing vc to phi, code 0 at 0.42·VDD (ns) | 0.50 | 0.69 | 0.36 | scratch deck |
+| phi to charge switch on, code 0 at 0.42·VDD (ps) | 32 | 45 | 25 | scratch deck |
 
 The osc rows come from `signoff sim signoff/pll.toml osc --corner CORNER` on this change. The bench runs the core with
 its bias, the output buffer into 100 fF and a kit inverter as the divider's clock input, in one transient per corner
-that steps the band pins and vref through all 24 points. The gain spread over the three corners is 1.006. The scratch
-deck is the same core with the PSP operating point of each device saved. It measures the comparator delay from the
-branch crossing vc to the comparator output at VDD/2, and the switch lag from phi at VDD/2 to the switch gate at VDD/2
-(code 1, 0.5·VDD at tt and ss_hot; code 0, 0.42·VDD at ff_cold). The lag passes with the selected branch still at
-0 V, so the integrator does not cancel it.
+that steps the band pins and vref through all 24 points. The gain spread over the three corners is 1.007. The
+scratch deck is the same core with the PSP operating point of each device saved. The switch lag is taken from phi at
+VDD/2 to the switch gate at VDD/2. It passes with the selected branch still at 0 V, so the integrator does not cancel
+it.
 
 Every tail of the comparators and the integrator OTA stays saturated at codes 0 and 7 and vref 0.42 and 0.58·VDD at
 tt, ss_hot, ff_cold, ss with 1.14 V and −40 C, and ff with 1.14 V and 125 C (scratch deck). The least margins of
-drain voltage over saturation voltage are listed below. The comparator figures are taken while the branch is within
-50 mV of vc, and the "idle" line is the least margin of the vc-side input device while its own branch is held in reset.
+drain voltage over saturation voltage are listed below. Trip figures are taken while the branch is within 50 mV of vc,
+and the idle line is the vc-side input device while its own branch is held in reset.
 
 | Device | Least margin (mV) | Where |
 |---|---|---|
-| Comparator tail, at all times | 46 | ss_hot, code 0, 0.42·VDD |
-| Comparator tail, at the trip | 113 | ss_hot, code 0, 0.42·VDD |
-| Comparator second-stage tail | 126 | ss_hot, code 0, 0.58·VDD |
-| Comparator input pair, at the trip | 68 | ff, 1.14 V, 125 C, code 0, 0.58·VDD |
-| Comparator vc-side input, idle | −52 | ff, 1.14 V, 125 C, code 7, 0.58·VDD |
+| Comparator tail, at all times | 61 | ss_hot, code 0, 0.42·VDD |
+| Comparator tail, at the trip | 123 | ss_hot, code 0, 0.42·VDD |
+| Comparator second-stage tail | 165 | ss_hot, code 0, 0.58·VDD |
+| Comparator input pair, at the trip | 85 | ff, 1.14 V, 125 C, code 0, 0.58·VDD |
+| Comparator vc-side input, idle | −27 | ff, 1.14 V, 125 C, code 7, 0.58·VDD |
 | OTA tail | 56 | ss, 1.14 V, −40 C, code 7, 0.42·VDD |
 | OTA input pair | 89 | ff, 1.14 V, 125 C, code 7, 0.58·VDD |
 
 R is an rppd of about 1.9 kOhm with its switch, C0 542 fF with parasitics, the bank unit 184 fF (binary 1:2:4), R1
-19 kOhm and C1 530 fF. The core with the bias and the output buffer draws 1.29 mW at tt, code 1, 0.5·VDD (197.7 MHz,
-scratch deck). The row cold_headroom reads the least tail drain voltage at ss, 1.14 V, −40 C, code 0 and 0.42·VDD from
-osc_run (149.9 mV, `signoff sim signoff/pll.toml osc_run`). With 1.5 times the wire loads on the comparator, latch and
-switch-driver nodes that case gives 237.0 MHz against 237.3 MHz and vc 0.663 V against 0.671 V (scratch copy).
+19 kOhm and C1 530 fF. At tt, code 1 and 0.5·VDD (192.7 MHz) the comparator tails carry 131 and 68 µA and the core
+with the bias and the output buffer draws 1.32 mW (scratch deck). The row cold_headroom reads the least tail drain
+voltage at ss, 1.14 V, −40 C, code 0 and 0.42·VDD from osc_run (150.1 mV, `signoff sim signoff/pll.toml osc_run`).
+With 1.5 times the wire loads on the comparator, latch and switch-driver nodes, that case gives 239.1 MHz against
+239.0 MHz, vc 0.631 V against 0.654 V, and 87 mV against 107 mV of comparator tail margin (scratch copy of the cells).
+The output duty at the 200 MHz setting (code 1, filter held at 0.5·VDD by a divider like the pump's preset,
+188 to 193 MHz) is 49.4 to 51.4 % over 20 mismatch samples (`signoff sim signoff/pll.toml duty`, tt).
 
 ### Charge pump and loop filter (benches pump, preset)
 

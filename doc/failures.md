@@ -39,16 +39,20 @@ otherwise. Attempts at a missed limit are listed under their row at the end.
   bump (about 40 mV above L = 0.5 µm), the 4.5 kOhm loads dropped 0.54 V at full current, and the tails were
   narrow. The pairs are now wide at L = 0.5 µm, the tails four times wider at half the length, the comparator loads
   1.8 kOhm, the second-stage pair twice as wide, and the OTA's loads and output PMOS wider so that the pair keeps its
-  drain voltage at 0.58·VDD when hot. The same run gives 237 MHz, vc 0.671 V (0.638 V lowest), 111 mV of margin on
+  drain voltage at 0.58·VDD when hot. The same run gives 239 MHz, vc 0.654 V (0.615 V lowest), 107 mV of margin on
   the comparator tail and 57 mV on the OTA tail. The project row cold_headroom now holds the least tail drain voltage
   there above 100 mV.
+- The widened comparator tails, in 6 µm fingers against the bias diode's 4 µm, drew 152 and 78 µA instead of 120 and
+  60 µA (tt, code 1, 0.5·VDD, scratch deck), which put the two comparators 0.07 mW over their budget. In 4 µm
+  fingers like the diode they draw 131 and 68 µA. The rest of the excess comes from the tails' higher drain voltage.
 - Upsizing the latch by 1.5 times and its output drivers by 2 times moved the trip-to-phi delay only from 371 to
   366 ps (ss_hot, code 0, 0.42·VDD, scratch deck). The two shorted output halves, which keep the duty at 50 %, set
   most of that delay. Not kept.
 - The lag from a phi edge to the branch's charge switch turning on is not cancelled by the integrator, since it
   passes at 0 V on vosc. It was 46 ps at tt and 63 ps at ss_hot (phi at VDD/2 to the switch gate at VDD/2, code 1,
   0.5·VDD, scratch deck). The stacked pull-down of the switch driver is now 10 µm on phi and 20 µm on the static en,
-  which gives 32 ps at tt and 45 ps at ss_hot. The branch reaches 50 mV 99 ps (tt) and 127 ps (ss_hot) after phi.
+  which gives 32 ps at tt and 45 ps at ss_hot. The branch now reaches 50 mV 99 ps (tt) and 136 ps (ss_hot) after
+  phi, against 115 and 155 ps before.
 
 ## Charge pump and loop filter
 
