@@ -45,6 +45,11 @@ otherwise. Attempts at a missed limit are listed under their row at the end.
 - The widened comparator tails, in 6 µm fingers against the bias diode's 4 µm, drew 152 and 78 µA instead of 120 and
   60 µA (tt, code 1, 0.5·VDD, scratch deck), which put the two comparators 0.07 mW over their budget. In 4 µm
   fingers like the diode they draw 131 and 68 µA. The rest of the excess comes from the tails' higher drain voltage.
+- The vc-side input device of the idle comparator (its own branch in reset, the whole tail current on that side)
+  sits 27 mV inside triode at ff, 1.14 V, 125 C, code 7, 0.58·VDD, and 86 mV inside saturation at the trip (scratch
+  deck). Loads of 1.4 kOhm gave it 35 mV of margin, but at ff_cold, code 0, 0.42·VDD the comparator outputs no longer
+  swung to the rails and the period wandered from 2.7 to 3.8 ns (324 MHz against 391 MHz). Not kept, and the idle
+  case stays open.
 - Upsizing the latch by 1.5 times and its output drivers by 2 times moved the trip-to-phi delay only from 371 to
   366 ps (ss_hot, code 0, 0.42·VDD, scratch deck). The two shorted output halves, which keep the duty at 50 %, set
   most of that delay. Not kept.
