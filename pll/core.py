@@ -9,7 +9,6 @@ import numpy as np
 from . import measure
 from .ngspice import read_raw, simulate
 
-ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 EDGE = 100e-12              # rise and fall time of the stimulus sources
