@@ -17,8 +17,8 @@ Xw_da da vss cparasitic c=2f
 Xw_o1 o1 vss cparasitic c=2f
 
 * OUTPUT STAGE
-Xp2 out o1 vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8 ad=6.96p as=11p pd=50.3u ps=63.7u  ; 6x the W/L of Xla, 30 uA at the first stage's balance
-Xn2 out ib vss vss sg13_lv_nmos w=48u l=1u ng=8 ad=6.96p as=11p pd=50.3u ps=63.7u  ; 3x the diode, 30 uA
+Xp2 out o1 vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8 ad=6.96p as=11p pd=50.3u ps=63.7u  ; 6x the W/L of Xla, carries what Xn2 sinks
+Xn2 out ib vss vss sg13_lv_nmos w=48u l=1u ng=12 ad=6.96p as=9.64p pd=51.5u ps=60.8u  ; 3x the diode in 4 um fingers like it, about 40 uA with its drain at vc
 Xw_out out vss cparasitic c=3f
 
 * MILLER COMPENSATION
