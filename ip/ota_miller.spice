@@ -22,7 +22,7 @@ Xn2 out ib vss vss sg13_lv_nmos w=48u l=1u ng=12 ad=6.96p as=9.64p pd=51.5u ps=6
 Xw_out out vss cparasitic c=3f
 
 * MILLER COMPENSATION
-Xrz o1 zc vss rppd w=0.5u l=7u b=0  ; 3.7 kohm, about 1/gm of Xp2, puts the zero in the left half-plane
+Xrz o1 zc vss rppd w=0.5u l=7u b=0  ; 3.7 kohm, above 1/gm of Xp2, so the zero sits in the left half-plane
 Xcc zc out cap_cmim w=10u l=10u  ; 150 fF, GBW near 120 MHz
 Xw_zc zc vss cparasitic c=1f
 .ends ota_miller
