@@ -8,7 +8,7 @@ from .core import Corner, cpu_seconds, sweep
 F_OUT = 200e6
 ALPHA0 = 0.5
 WINDOW = (0.42, 0.50, 0.58)
-START_UP = 240e-9           # bias start-up takes up to 220 ns at ss_hot
+START_UP = 340e-9           # bias start-up takes up to 220 ns at ss_hot, and vc then rings down from vdd
 SETTLE = 55e-9              # frequency within about 0.1 % of its end value after a step of vref or code
 READ = 35e-9
 READ_PER_CODE = 11e-9       # five periods or more at code 7 and ss_hot

@@ -45,10 +45,10 @@ bcs passives of ff_cold. The margin is the least drain voltage over saturation v
 
 | Crossing | Code, vref | Frequency (MHz) | vc lowest to mean (V) | Least tail margin (mV) |
 |---|---|---|---|---|
-| ss, wcs, 1.14 V, −40 C | 0, 0.42·VDD | 239.0 | 0.615 to 0.654 | 57 (OTA) |
-| ss, wcs, 1.14 V, −40 C | 7, 0.58·VDD | 55.6 | 0.839 to 0.905 | 207 (OTA) |
-| ff, bcs, 1.14 V, 125 C | 0, 0.42·VDD | 371.1 | 0.619 to 0.659 | 101 (comparator) |
-| ff, bcs, 1.14 V, 125 C | 7, 0.58·VDD | 80.0 | 0.864 to 0.937 | 178 (second stage) |
+| ss, wcs, 1.14 V, −40 C | 0, 0.42·VDD | 238.8 | 0.616 to 0.656 | 58 (OTA) |
+| ss, wcs, 1.14 V, −40 C | 7, 0.58·VDD | 55.5 | 0.835 to 0.900 | 207 (OTA) |
+| ff, bcs, 1.14 V, 125 C | 0, 0.42·VDD | 370.7 | 0.620 to 0.661 | 103 (comparator) |
+| ff, bcs, 1.14 V, 125 C | 7, 0.58·VDD | 79.8 | 0.861 to 0.935 | 177 (second stage) |
 
 The project row cold_headroom repeats the first line on osc_run at every CI run.
 

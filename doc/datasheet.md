@@ -104,20 +104,20 @@ and the idle line is the vc-side input device while its own branch is held in re
 
 | Device | Least margin (mV) | Where |
 |---|---|---|
-| Comparator tail, at all times | 61 | ss_hot, code 0, 0.42·VDD |
-| Comparator tail, at the trip | 123 | ss_hot, code 0, 0.42·VDD |
-| Comparator second-stage tail | 165 | ss_hot, code 0, 0.58·VDD |
-| Comparator input pair, at the trip | 85 | ff, 1.14 V, 125 C, code 0, 0.58·VDD |
-| Comparator vc-side input, idle | −27 | ff, 1.14 V, 125 C, code 7, 0.58·VDD |
-| OTA tail | 56 | ss, 1.14 V, −40 C, code 7, 0.42·VDD |
-| OTA input pair | 89 | ff, 1.14 V, 125 C, code 7, 0.58·VDD |
+| Comparator tail, at all times | 63 | ss_hot, code 0, 0.42·VDD |
+| Comparator tail, at the trip | 125 | ss_hot, code 0, 0.42·VDD |
+| Comparator second-stage tail | 164 | ss_hot, code 0, 0.58·VDD |
+| Comparator input pair, at the trip | 86 | ff, 1.14 V, 125 C, code 7, 0.58·VDD |
+| Comparator vc-side input, idle | −28 | ff, 1.14 V, 125 C, code 7, 0.58·VDD |
+| OTA tail | 55 | ss, 1.14 V, −40 C, code 7, 0.42·VDD |
+| OTA input pair | 86 | ff, 1.14 V, 125 C, code 7, 0.58·VDD |
 
 R is an rppd of about 1.9 kOhm with its switch, C0 542 fF with parasitics, the bank unit 184 fF (binary 1:2:4), R1
-19 kOhm and C1 530 fF. At tt, code 1 and 0.5·VDD (192.7 MHz) the comparator tails carry 131 and 68 µA and the core
-with the bias and the output buffer draws 1.32 mW (scratch deck). The row cold_headroom reads the least tail drain
-voltage at ss, 1.14 V, −40 C, code 0 and 0.42·VDD from osc_run (150.1 mV, `signoff sim signoff/pll.toml osc_run`).
+19 kOhm and C1 530 fF. At tt, code 1 and 0.5·VDD (192.5 MHz) the comparator tails carry 131 and 68 µA, the OTA's output
+stage 41 µA, and the core with the bias and the output buffer draws 1.31 mW (scratch deck). The row cold_headroom reads the least tail drain
+voltage at ss, 1.14 V, −40 C, code 0 and 0.42·VDD from osc_run (150.6 mV, `signoff sim signoff/pll.toml osc_run`).
 With 1.5 times the wire loads on the comparator, latch and switch-driver nodes, that case gives 239.1 MHz against
-239.0 MHz, vc 0.631 V against 0.654 V, and 87 mV against 107 mV of comparator tail margin (scratch copy of the cells).
+238.8 MHz, vc 0.632 V against 0.656 V, and 88 mV against 108 mV of comparator tail margin (scratch copy of the cells).
 The output duty at the 200 MHz setting (code 1, filter held at 0.5·VDD by a divider like the pump's preset,
 188 to 193 MHz) is 49.4 to 51.4 % over 20 mismatch samples (`signoff sim signoff/pll.toml duty`, tt).
 

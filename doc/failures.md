@@ -39,14 +39,16 @@ otherwise. Attempts at a missed limit are listed under their row at the end.
   bump (about 40 mV above L = 0.5 µm), the 4.5 kOhm loads dropped 0.54 V at full current, and the tails were
   narrow. The pairs are now wide at L = 0.5 µm, the tails four times wider at half the length, the comparator loads
   1.8 kOhm, the second-stage pair twice as wide, and the OTA's loads and output PMOS wider so that the pair keeps its
-  drain voltage at 0.58·VDD when hot. The same run gives 239 MHz, vc 0.654 V (0.615 V lowest), 107 mV of margin on
-  the comparator tail and 57 mV on the OTA tail. The project row cold_headroom now holds the least tail drain voltage
+  drain voltage at 0.58·VDD when hot. The same run gives 239 MHz, vc 0.656 V (0.616 V lowest), 108 mV of margin on
+  the comparator tail and 58 mV on the OTA tail. The project row cold_headroom now holds the least tail drain voltage
   there above 100 mV.
 - The widened comparator tails, in 6 µm fingers against the bias diode's 4 µm, drew 152 and 78 µA instead of 120 and
   60 µA (tt, code 1, 0.5·VDD, scratch deck), which put the two comparators 0.07 mW over their budget. In 4 µm
   fingers like the diode they draw 131 and 68 µA. The rest of the excess comes from the tails' higher drain voltage.
+  The OTA's output sink had the same fault (48 µA for 30 µA). In 4 µm fingers it carries 41 µA with its drain at vc,
+  and the OTA stays within its 0.1 mW.
 - The vc-side input device of the idle comparator (its own branch in reset, the whole tail current on that side)
-  sits 27 mV inside triode at ff, 1.14 V, 125 C, code 7, 0.58·VDD, and 86 mV inside saturation at the trip (scratch
+  sits 28 mV inside triode at ff, 1.14 V, 125 C, code 7, 0.58·VDD, and 86 mV inside saturation at the trip (scratch
   deck). Loads of 1.4 kOhm gave it 35 mV of margin, but at ff_cold, code 0, 0.42·VDD the comparator outputs no longer
   swung to the rails and the period wandered from 2.7 to 3.8 ns (324 MHz against 391 MHz). Not kept, and the idle
   case stays open.
