@@ -82,17 +82,18 @@ the blocks were designed, unless a line names the full signoff run of this chang
 
 | Figure | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
-| Code 0 at vref 0.42·VDD (MHz) | 308.0 | 244.7 | 391.3 | osc |
-| Code 7 at vref 0.58·VDD (MHz) | 66.4 | 53.4 | 83.5 | osc |
+| Code 0 at vref 0.42·VDD (MHz) | 307.6 | 244.2 | 389.8 | osc |
+| Code 7 at vref 0.58·VDD (MHz) | 66.3 | 53.3 | 83.4 | osc |
 | Least overlap of adjacent codes (%) | 57.6 | 55.7 | 59.5 | osc |
-| Gain at the 200 MHz setting (MHz/V) | 510 (code 1) | 506 (code 0) | 507 (code 2) | osc |
-| vc over codes 0 and 7 and the window (V) | 0.666 to 1.022 | 0.611 to 0.970 | 0.718 to 1.080 | osc |
+| Gain at the 200 MHz setting (MHz/V) | 510 (code 1) | 507 (code 0) | 507 (code 2) | osc |
+| vc over codes 0 and 7 and the window (V) | 0.668 to 1.021 | 0.613 to 0.970 | 0.725 to 1.079 | osc |
 | Branch crossing vc to phi, code 0 at 0.42·VDD (ns) | 0.50 | 0.69 | 0.36 | scratch deck |
 | phi to charge switch on, code 0 at 0.42·VDD (ps) | 32 | 45 | 25 | scratch deck |
 
 The osc rows come from `signoff sim signoff/pll.toml osc --corner CORNER` on this change. The bench runs the core with
 its bias, the output buffer into 100 fF and a kit inverter as the divider's clock input, in one transient per corner
-that steps the band pins and vref through all 24 points. The gain spread over the three corners is 1.007. The
+that steps the band pins and vref through all 24 points. The gain spread over the three corners is 1.006. The runs took 232, 199 and 271 CPU
+seconds at tt, ss_hot and ff_cold. The
 scratch deck is the same core with the PSP operating point of each device saved. The switch lag is taken from phi at
 VDD/2 to the switch gate at VDD/2. It passes with the selected branch still at 0 V, so the integrator does not cancel
 it.
@@ -119,7 +120,7 @@ voltage at ss, 1.14 V, −40 C, code 0 and 0.42·VDD from osc_run (150.6 mV, `si
 With 1.5 times the wire loads on the comparator, latch and switch-driver nodes, that case gives 239.1 MHz against
 238.8 MHz, vc 0.632 V against 0.656 V, and 88 mV against 108 mV of comparator tail margin (scratch copy of the cells).
 The output duty at the 200 MHz setting (code 1, filter held at 0.5·VDD by a divider like the pump's preset,
-188 to 193 MHz) is 49.4 to 51.4 % over 20 mismatch samples (`signoff sim signoff/pll.toml duty`, tt).
+188 to 193 MHz) is 49.4 to 51.4 % over 20 mismatch samples, 0.3 CPU minutes a sample (`signoff sim signoff/pll.toml duty`, tt).
 
 ### Charge pump and loop filter (benches pump, preset)
 
