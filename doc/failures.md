@@ -58,7 +58,7 @@ otherwise. Attempts at a missed limit are listed under their row at the end.
 - The lag from a phi edge to the branch's charge switch turning on is not cancelled by the integrator, since it
   passes at 0 V on vosc. It was 46 ps at tt and 63 ps at ss_hot (phi at VDD/2 to the switch gate at VDD/2, code 1,
   0.5·VDD, scratch deck). The stacked pull-down of the switch driver is now 10 µm on phi and 20 µm on the static en,
-  which gives 32 ps at tt and 45 ps at ss_hot. The branch now reaches 50 mV 99 ps (tt) and 136 ps (ss_hot) after
+  which gives 32 ps at tt and 45 ps at ss_hot. The branch now reaches 50 mV 102 ps (tt) and 136 ps (ss_hot) after
   phi, against 115 and 155 ps before.
 
 ## Charge pump and loop filter
