@@ -78,20 +78,49 @@ run. start_cold runs at ss with 1.14 V and −40 C.
 Figures in this section come from `signoff sim signoff/pll.toml BENCH --corner CORNER` on the schematic, run while
 the blocks were designed, unless a line names the full signoff run of this change; the bench is named in each table.
 
-### Oscillator core (bench osc, command `pll.osc`; bench osc_run)
+### Oscillator core (bench osc, command `pll.osc`; benches osc_run, duty)
 
 | Figure | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
-| Code 0 at vref 0.42·VDD (MHz) | 319.7 | 252.9 | 407.3 | osc, full signoff run |
-| Code 7 at vref 0.58·VDD (MHz) | 68.2 | 55.4 | 85.9 | osc, full signoff run |
-| Least overlap of adjacent codes (%) | 55.3 | 52.7 | 57.1 | osc, full signoff run |
-| Gain at the 200 MHz setting (MHz/V) | 503 (code 1) | 491 (code 0) | 498 (code 2) | osc, full signoff run |
-| Comparator delay, worst code (ns) | 0.26 | 0.33 | 0.20 | osc_run sweep |
-| Duty of phi, code 0, 0.5·VDD (%) | 50.8 | 50.9 | 50.9 | osc_run |
+| Code 0 at vref 0.42·VDD (MHz) | 307.6 | 244.2 | 389.8 | osc |
+| Code 7 at vref 0.58·VDD (MHz) | 66.3 | 53.3 | 83.4 | osc |
+| Least overlap of adjacent codes (%) | 57.6 | 55.7 | 59.5 | osc |
+| Gain at the 200 MHz setting (MHz/V) | 510 (code 1) | 507 (code 0) | 507 (code 2) | osc |
+| vc over codes 0 and 7 and the window (V) | 0.668 to 1.021 | 0.613 to 0.970 | 0.725 to 1.079 | osc |
+| Branch crossing vc to phi, code 0 at 0.42·VDD (ns) | 0.50 | 0.69 | 0.36 | scratch deck |
+| phi to charge switch on, code 0 at 0.42·VDD (ps) | 32 | 45 | 25 | scratch deck |
+
+The osc rows come from `signoff sim signoff/pll.toml osc --corner CORNER` on this change. The bench runs the core with
+its bias, the output buffer into 100 fF and a kit inverter as the divider's clock input, in one transient per corner
+that steps the band pins and vref through all 24 points. The gain spread over the three corners is 1.006. The runs took 232, 199 and 271 CPU
+seconds at tt, ss_hot and ff_cold. The
+scratch deck is the same core with the PSP operating point of each device saved. The switch lag is taken from phi at
+VDD/2 to the switch gate at VDD/2. It passes with the selected branch still at 0 V, so the integrator does not cancel
+it.
+
+Every tail of the comparators and the integrator OTA stays saturated at codes 0 and 7 and vref 0.42 and 0.58·VDD at
+tt, ss_hot, ff_cold, ss with 1.14 V and −40 C, and ff with 1.14 V and 125 C (scratch deck). The least margins of
+drain voltage over saturation voltage are listed below. Trip figures are taken while the branch is within 50 mV of vc,
+and the idle line is the vc-side input device while its own branch is held in reset.
+
+| Device | Least margin (mV) | Where |
+|---|---|---|
+| Comparator tail, at all times | 63 | ss_hot, code 0, 0.42·VDD |
+| Comparator tail, at the trip | 125 | ss_hot, code 0, 0.42·VDD |
+| Comparator second-stage tail | 164 | ss_hot, code 0, 0.58·VDD |
+| Comparator input pair, at the trip | 86 | ff, 1.14 V, 125 C, code 7, 0.58·VDD |
+| Comparator vc-side input, idle | −28 | ff, 1.14 V, 125 C, code 7, 0.58·VDD |
+| OTA tail | 55 | ss, 1.14 V, −40 C, code 7, 0.42·VDD |
+| OTA input pair | 86 | ff, 1.14 V, 125 C, code 7, 0.58·VDD |
 
 R is an rppd of about 1.9 kOhm with its switch, C0 542 fF with parasitics, the bank unit 184 fF (binary 1:2:4), R1
-19 kOhm and C1 530 fF. The core with the bias draws 1.07 mW at tt near 200 MHz (osc_run sweep). The output duty at the
-200 MHz setting over 20 mismatch samples is 49.3 to 51.0 % (bench duty, full signoff run).
+19 kOhm and C1 530 fF. At tt, code 1 and 0.5·VDD (192.5 MHz) the comparator tails carry 131 and 68 µA, the OTA's output
+stage 41 µA, and the core with the bias and the output buffer draws 1.31 mW (scratch deck). The row cold_headroom reads the least tail drain
+voltage at ss, 1.14 V, −40 C, code 0 and 0.42·VDD from osc_run (150.6 mV, `signoff sim signoff/pll.toml osc_run`).
+With 1.5 times the wire loads on the comparator, latch and switch-driver nodes, that case gives 239.1 MHz against
+238.8 MHz, vc 0.632 V against 0.656 V, and 88 mV against 108 mV of comparator tail margin (scratch copy of the cells).
+The output duty at the 200 MHz setting (code 1, filter held at 0.5·VDD by a divider like the pump's preset,
+188 to 193 MHz) is 49.4 to 51.4 % over 20 mismatch samples, 0.3 CPU minutes a sample (`signoff sim signoff/pll.toml duty`, tt).
 
 ### Charge pump and loop filter (benches pump, preset)
 
