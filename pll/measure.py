@@ -32,25 +32,39 @@ def _waveform(time, value, label):
 
 # EDGES
 
-def crossings(time, value, level, rising=True):
-    """Times where value crosses level in one direction, interpolated linearly."""
+def crossings(time, value, level, rising=True, band=0.0):
+    """Times where value passes through level in one direction, interpolated linearly.
+
+    A pass must go from below level - band to above level + band (the reverse when falling), so a
+    waveform that touches the level, or rings inside the band, gives no edge.
+    """
     time, value = _waveform(time, value, "value")
     if not math.isfinite(level):
         raise ValueError("level is not a finite number")
+    if not (math.isfinite(band) and band >= 0):
+        raise ValueError("band must be a finite number, zero or more")
 
-    before, after = value[:-1], value[1:]
-    if rising:
-        index = np.flatnonzero((before < level) & (after >= level))
-    else:
-        index = np.flatnonzero((before > level) & (after <= level))
-    fraction = (level - value[index]) / (value[index + 1] - value[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    sign = 1.0 if rising else -1.0
+    above = sign * (value - level) > band
+    below = sign * (value - level) < -band
+    outside = np.flatnonzero(above | below)
+    passes = np.flatnonzero(below[outside[:-1]] & above[outside[1:]])
+    edges = []
+    for start, stop in zip(outside[passes], outside[passes + 1]):
+        # last crossing of the level itself between the last sample below and the first above
+        segment = sign * (value[start:stop + 1] - level)
+        index = start + np.flatnonzero((segment[:-1] < 0) & (segment[1:] >= 0))[-1]
+        fraction = (level - value[index]) / (value[index + 1] - value[index])
+        edges.append(time[index] + fraction * (time[index + 1] - time[index]))
+    return np.array(edges)
 
 
 def phase_errors(ref_edges, div_edges, period):
-    """Divided-clock edge minus nearest reference edge, one per reference edge.
+    """Divided-clock edge minus reference edge, one per reference edge.
 
-    A positive error means the divided clock lags the reference.
+    Each reference edge owns the time from half-way to the previous edge to half-way to the next
+    (half a period at the two ends), and must hold exactly one divider edge there. A positive error
+    means the divided clock lags the reference.
     """
     ref_edges = _finite_array(ref_edges, "reference edges")
     div_edges = _finite_array(div_edges, "divider edges")
@@ -60,19 +74,17 @@ def phase_errors(ref_edges, div_edges, period):
         raise ValueError("no reference or no divider edges")
     _increasing(ref_edges, "reference edges")
     _increasing(div_edges, "divider edges")
+    if np.any(np.diff(ref_edges) < period / 2) or np.any(np.diff(ref_edges) > 3 * period / 2):
+        raise ValueError("reference edges are not about one period apart")
 
-    after = np.minimum(np.searchsorted(div_edges, ref_edges), len(div_edges) - 1)
-    before = np.maximum(after - 1, 0)
-    later_is_nearer = np.abs(div_edges[after] - ref_edges) < np.abs(div_edges[before] - ref_edges)
-    nearest = np.where(later_is_nearer, after, before)
-    errors = div_edges[nearest] - ref_edges
-
-    unpaired = np.flatnonzero(np.abs(errors) >= period / 2)
-    if len(unpaired):
-        raise ValueError(f"no divider edge within half a period of the reference edge at {ref_edges[unpaired[0]]:.6g} s")
-    if len(np.unique(nearest)) != len(nearest):
-        raise ValueError("a divider edge is paired with two reference edges")
-    return errors
+    middles = (ref_edges[:-1] + ref_edges[1:]) / 2
+    bounds = np.concatenate([[ref_edges[0] - period / 2], middles, [ref_edges[-1] + period / 2]])
+    counts = np.diff(np.searchsorted(div_edges, bounds))
+    wrong = np.flatnonzero(counts != 1)
+    if len(wrong):
+        raise ValueError(f"{counts[wrong[0]]} divider edges in the reference cycle of the edge at "
+                         f"{ref_edges[wrong[0]]:.6g} s, where exactly one belongs")
+    return div_edges[np.searchsorted(div_edges, bounds[:-1])] - ref_edges
 
 
 def worst_abs(values):

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -16,19 +17,34 @@ class SimulationError(RuntimeError):
 
 
 def simulate(deck, folder, name):
-    """Run one deck in batch mode in folder and return its log. Any error or a non-zero exit raises."""
+    """Run one deck in batch mode in folder and return its log, which ends with its CPU time.
+
+    Any error or a non-zero exit raises.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(deck)
+    before = _children()
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
                           env=os.environ | {"OMP_NUM_THREADS": "1"})
-    log = done.stdout + done.stderr
+    log = done.stdout + done.stderr + f"\n# cpu {_children() - before:.1f}\n"
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0 or FAILURE.search(log):
         first = FAILURE.search(log)
         raise SimulationError(f"ngspice failed on {folder / name}.sp: "
                               f"{first.group(0).strip() if first else 'exit code ' + str(done.returncode)}")
     return log
+
+
+def _children():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def cpu_seconds():
+    """CPU time of this process and the simulations it ran."""
+    return sum(getattr(resource.getrusage(who), field) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
+               for field in ("ru_utime", "ru_stime"))
 
 
 def read_raw(path):

@@ -40,6 +40,26 @@ def test_crossings_sample_on_level_counted_once():
     assert crossings([0, 1, 2, 3], [0, 1, 2, 3], 1.0) == pytest.approx([1.0])
 
 
+def test_crossings_touch_is_no_edge():
+    time = np.arange(7.0)
+    value = np.array([0, 1, 0, 0.5, 1.5, 2, 0])
+    assert crossings(time, value, 1.0) == pytest.approx([3.5])
+    assert crossings(time, value, 1.0, rising=False) == pytest.approx([5.5])
+
+
+def test_crossings_ringing_inside_band():
+    time = np.arange(8.0)
+    value = np.array([0, 0.55, 0.45, 0.58, 0.42, 1.2, 1.1, 1.2])
+    assert len(crossings(time, value, 0.5)) == 3
+    assert crossings(time, value, 0.5, band=0.1) == pytest.approx([4 + 0.08 / 0.78])
+
+
+@pytest.mark.parametrize("band", [-0.1, math.nan])
+def test_crossings_bad_band(band):
+    with pytest.raises(ValueError):
+        crossings(np.arange(3.0), np.arange(3.0), 1.0, band=band)
+
+
 @pytest.mark.parametrize("time, value", [
     ([0, 1, 2], [0, 1]),
     ([0], [0]),
@@ -77,12 +97,26 @@ def test_phase_errors_picks_nearest_edge():
 def test_phase_errors_missing_divider_edge():
     ref = np.arange(10) * 40e-9
     div = np.delete(ref + 100e-12, 4)
-    with pytest.raises(ValueError, match="half a period"):
+    with pytest.raises(ValueError, match="0 divider edges"):
         phase_errors(ref, div, 40e-9)
 
 
-def test_phase_errors_edge_paired_twice():
-    with pytest.raises(ValueError, match="paired"):
+@pytest.mark.parametrize("extra", [41.5e-9, 58e-9, 62e-9, 375e-9])
+def test_phase_errors_extra_divider_edge(extra):
+    ref = np.arange(10) * 40e-9
+    div = np.sort(np.append(ref + 100e-12, extra))
+    with pytest.raises(ValueError, match="2 divider edges"):
+        phase_errors(ref, div, 40e-9)
+
+
+def test_phase_errors_edges_outside_the_record_ignored():
+    ref = 100e-9 + np.arange(5) * 40e-9
+    div = np.concatenate([[10e-9, 40e-9], ref - 50e-12, [330e-9]])
+    assert phase_errors(ref, div, 40e-9) == pytest.approx(np.full(5, -50e-12), abs=1e-15)
+
+
+def test_phase_errors_reference_edges_too_close():
+    with pytest.raises(ValueError, match="period apart"):
         phase_errors([0.0, 10e-9], [5e-9, 100e-9], 40e-9)
 
 
@@ -169,6 +203,17 @@ def test_mean_power_square_current():
     time = np.array([0, 1, 1.000001, 2, 2.000001, 3, 3.000001, 4]) * 1e-9
     current = np.array([4, 4, 0, 0, 4, 4, 0, 0]) * 1e-3
     assert mean_power(time, current, 1.2, 0.0, 4e-9) == pytest.approx(2.4e-3, rel=1e-5)
+
+
+def test_mean_power_clustered_samples():
+    # 8 mA for the first 1 ns of every 10 ns, with 101 samples on each pulse and 10 off it, as a
+    # simulator clusters its steps at edges; a plain mean of the samples would give about 8.8 mW
+    pulse = np.linspace(0, 1e-9, 101)
+    period = np.concatenate([pulse, [1.001e-9], np.arange(2, 10) * 1e-9, [9.999e-9]])
+    level = np.concatenate([np.full(101, 8e-3), np.zeros(10)])
+    time = np.concatenate([period + k * 10e-9 for k in range(4)])
+    current = np.concatenate([level] * 4)
+    assert mean_power(time, current, 1.2, 0.0, 39.999e-9) == pytest.approx(0.96e-3, rel=1e-3)
 
 
 @pytest.mark.parametrize("start, stop", [(-1e-9, 5e-9), (1e-9, 11e-9), (5e-9, 5e-9), (6e-9, 5e-9)])
