@@ -1,0 +1,53 @@
+"""Model bench: block decks at the corner, the fitted parameter file, and the loop figures."""
+
+import os
+import resource
+import sys
+from pathlib import Path
+
+from tb.lock import lock_time_us
+
+from . import extract, figures
+from .params import FIELDS, dump
+
+UNITS = {"hz": "Hz", "v": "V", "s": "s", "ratio": "", "ohm": "Ohm", "f": "F", "a": "A", "pct": "%", "c": "C"}
+
+
+def cpu_seconds():
+    return sum(getattr(resource.getrusage(who), field) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
+               for field in ("ru_utime", "ru_stime"))
+
+
+def main():
+    if not os.environ.get("SIGNOFF_DIR"):
+        raise SystemExit("not run by signoff: SIGNOFF_DIR unset")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+
+    # PARAMETERS
+    params = extract.parameters(folder)
+    path = folder / "model_params.toml"
+    dump(params, path, f"Extracted by the model bench at corner {corner}")
+    for name in FIELDS:
+        print(f"# {name} = {getattr(params, name):.6g} {UNITS[name.rsplit('_', 1)[-1]]}".rstrip())
+    print(f"# cpu time of the extraction {cpu_seconds():.0f} s", flush=True)
+
+    # LOOP FIGURES
+    result, worst = figures.loop_figures(params)
+    print(f"# peaking worst at ratio {worst}")
+    figures.step_check(params)
+
+    # LOCK FROM RESET
+    locks = {ratio: lock_time_us(path, ratio, folder / "lock") for ratio in figures.RATIOS}
+    for ratio, microseconds in locks.items():
+        print(f"# lock at ratio {ratio}: {microseconds:.2f} us")
+    result["lock_us"] = locks[figures.worst(locks)]
+
+    print(f"# cpu time {cpu_seconds():.0f} s")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
