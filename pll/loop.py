@@ -1,16 +1,16 @@
-"""Closed-loop transistor run: preset search, warm-up in lock, 1 ns reference step."""
+"""Closed-loop bench: preset search, a settling run through a 1 ns reference step, and a short run on transistors."""
 
 import argparse
-import resource
 import os
 import re
 import sys
+import time as clock
 from pathlib import Path
 
 import numpy as np
 
 from . import measure
-from .ngspice import read_raw, simulate
+from .ngspice import cpu_seconds, read_raw, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -22,12 +22,16 @@ F_OUT = RATIO * F_REF
 ALPHA0 = 0.5
 
 # PRESET SEARCH
-OSC_RUN = 240e-9            # long enough for the integrator to settle from a near state
-OSC_WINDOW = 120e-9         # frequency read over the last part of each run
-FREQ_TOLERANCE = 100e3
-EN_AT = 2e-9
+RAMP = 2e-9                 # supply ramp of the first run, from the discharged state
+EN_AT = 5e-9
 START_UP = 400e-9           # bias start-up takes up to 220 ns at ss_hot
-MOST_VREF_RUNS = 8
+OSC_RUN = 200e-9
+OSC_WINDOW = 120e-9         # frequency read over the last part of each run, in two halves
+BAND_RUN = 120e-9           # band choice needs about 1 %, so no settling
+SETTLED = 100e3             # the two halves must agree this well
+FREQ_TOLERANCE = 100e3
+VREF_STEP = 0.005
+MOST_VREF_RUNS = 6
 
 # CLOSED LOOP
 WARM_CYCLES = 25
@@ -39,8 +43,17 @@ SETTLED_CYCLES = 10
 SPUR_CYCLES = 16
 EDGE = 100e-12              # reference source rise and fall time
 SOURCE_OHMS = 50
+LOOP_PROBES = ["ref", "div", "clk_out", "xpll.vref"]
 
-PROBES = ["ref", "div", "clk_out", "xpll.vref"]
+# SHORT RUN ON TRANSISTORS
+SHORT_CYCLES = 10
+SHORT_OFFSET = 300e-12      # reference delay against the divider at the start
+POWER_CYCLES = 8
+
+SEARCH_PROBES = ["clk_out", "div", "xpll.phi", "xpll.vref"]
+FULL_RUN = "settling run, transistor schematic"
+FITTED_RUN = "settling run, fitted oscillator, divider and output follower, other blocks transistor schematic"
+SHORT_RUN = "short run, transistor schematic"
 
 
 def top_cell():
@@ -67,22 +80,25 @@ class Corner:
                    os.environ["SIGNOFF_VDD"], os.environ.get("SIGNOFF_CORNER", "?"))
 
 
-def driven(name, high, vdd):
-    """A digital input through a kit inverter from a stiff source."""
-    return [f"Vset_{name} {name}_n 0 {0 if high else vdd}",
-            f"Xdrive_{name} {name} {name}_n vdd_drive 0 sg13g2_inv_1"]
-
+# DECK
 
 def pwl(points):
     pairs = " ".join(f"{time:.6e} {value:g}" for time, value in points)
     return "PWL(" + pairs + ")"
 
 
-def reference_source(rising, vdd, stop):
-    """Rising edges at the given times, high for half a period, through a source impedance and two kit inverters."""
+def step_wave(vdd, at, stop, rise):
+    """Low until at, then high, as the inverted level that a kit inverter turns round."""
+    if at is None:
+        return f"{vdd if rise else 0}"
+    return pwl([(0, vdd if rise else 0), (at, vdd if rise else 0), (at + EDGE, 0 if rise else vdd), (stop, 0 if rise else vdd)])
+
+
+def reference_source(pulses, vdd, stop):
+    """Pulses (rise, high time) through a source impedance and two kit inverters."""
     points = [(0.0, 0.0)]
-    for time in rising:
-        points += [(time, 0.0), (time + EDGE, vdd), (time + T_REF / 2, vdd), (time + T_REF / 2 + EDGE, 0.0)]
+    for time, high in pulses:
+        points += [(time, 0.0), (time + EDGE, vdd), (time + high, vdd), (time + high + EDGE, 0.0)]
     points.append((max(stop, points[-1][0] + EDGE), 0.0))
     return [f"Vref_source ref_source 0 {pwl(points)}",
             f"Rref_source ref_source ref_in {SOURCE_OHMS}",
@@ -90,38 +106,62 @@ def reference_source(rising, vdd, stop):
             "Xref_second ref ref_mid vdd_drive 0 sg13g2_inv_1"]
 
 
-def deck(corner, band, vref, stop, rising, pump_on_at=None, initial=None, probes=None, behavioural=(), en_at=None):
+def deck(corner, band, stop, pulses=(), state=None, vref=None, en_at=None, pump_on_at=None, models=(),
+         probes=LOOP_PROBES, state_at=None):
+    """One run of the whole PLL, from the discharged state when no state is given, otherwise from that state."""
     vdd = corner.vdd
+    first = state is None
     lines = [f"* PLL at {corner.name}", f'.include "{corner.header}"']
-    lines += [f'.include "{ROOT / "bench/behavioural" / name}.spice"' for name in behavioural]
+    lines += [f'.include "{path}"' for path in models]
     lines += [f'.include "{corner.netlist}"', f'.include "{Path(os.environ["PDK_ROOT"]) / STDCELLS}"', top_cell()]
-    lines += [f"Vip vdd_ip 0 {vdd}", f"Vdrive vdd_drive 0 {vdd}",
+
+    # supplies, ramped from zero on the first run
+    supply = pwl([(0, 0), (RAMP, vdd), (stop, vdd)]) if first else f"{vdd}"
+    lines += [f"Vip vdd_ip 0 {supply}", f"Vdrive vdd_drive 0 {supply}",
               "Xpll ref ratio0 ratio1 ratio2 band0 band1 band2 en cp_en preset clk_out div vdd_ip 0 pll",
               "Xload clk_out 0 cparasitic c=100f"]
-    for bit in range(3):
-        lines += driven(f"ratio{bit}", (RATIO - 1) >> bit & 1, vdd)
-        lines += driven(f"band{bit}", band >> bit & 1, vdd)
+
+    # pins, each through a kit inverter; one inverter serves every pin that sits at the same level
+    levels = {f"ratio{bit}": (RATIO - 1) >> bit & 1 for bit in range(3)}
+    levels |= {f"band{bit}": band >> bit & 1 for bit in range(3)}
+    levels["preset"] = 0
     if en_at is None:
-        lines += driven("en", True, vdd)
+        levels["en"] = 1
+    for level in (0, 1):
+        pins = [pin for pin, value in levels.items() if value == level]
+        lines.append(f"Vset_{level} set_{level}_n 0 {0 if level else vdd}")
+        lines += [f"Xdrive_{pin} {pin} set_{level}_n vdd_drive 0 sg13g2_inv_1" for pin in pins]
+    if en_at is not None:
+        lines += [f"Vset_en en_n 0 {step_wave(vdd, en_at, stop, True)}", "Xdrive_en en en_n vdd_drive 0 sg13g2_inv_1"]
+    lines += [f"Vset_cp_en cp_en_n 0 {step_wave(vdd, pump_on_at, stop, True)}",
+              "Xdrive_cp_en cp_en cp_en_n vdd_drive 0 sg13g2_inv_1"]
+    lines += reference_source(pulses, vdd, stop)
+
+    # start state
+    # The first run starts discharged with uic, so it needs no operating point. Later runs give every
+    # node its voltage from the last run and let the operating point hold them: with uic the PSP
+    # devices would start with no charge and kick vref by about 13 mV in the first step.
+    if not first:
+        start = dict(state)
+        start |= {pin: value * vdd for pin, value in levels.items()}
+        start |= {f"set_{level}_n": (1 - level) * vdd for level in (0, 1)}
+        start |= {"vdd_ip": vdd, "vdd_drive": vdd, "ref_source": 0, "ref_in": 0, "ref_mid": vdd, "ref": 0,
+                  "cp_en": 0, "cp_en_n": vdd}
+        if vref is not None:
+            start = {node: value for node, value in start.items() if not node.startswith("xpll.xfilter.")}
+            start["xpll.vref"] = start["xpll.vz"] = vref
+        lines.append(".ic " + " ".join(f"v({node})={value:.9g}" for node, value in sorted(start.items())))
+
+    # KLU takes about a tenth off a transistor run, but refuses .ic on the nodes of the XSPICE bridges
+    if not models:
+        lines.append(".options klu")
+    lines += [f".tran 10p {stop:.6e} 0 {MAX_STEP:.0e}" + (" uic" if first else ""), ".control", "set filetype=binary",
+              "save " + " ".join(probes) + " vip#branch"]
+    if state_at is not None:
+        lines += [f"stop when time > {state_at:.6e}", "run", "wrnodev state.ic", "resume"]
     else:
-        lines += [f"Vset_en en_n 0 {pwl([(0, vdd), (en_at, vdd), (en_at + EDGE, 0), (stop, 0)])}",
-                  "Xdrive_en en en_n vdd_drive 0 sg13g2_inv_1"]
-    lines += driven("preset", False, vdd)
-    if pump_on_at is None:
-        lines += driven("cp_en", False, vdd)
-    else:
-        lines += [f"Vset_cp_en cp_en_n 0 {pwl([(0, vdd), (pump_on_at, vdd), (pump_on_at + EDGE, 0), (stop, 0)])}",
-                  "Xdrive_cp_en cp_en cp_en_n vdd_drive 0 sg13g2_inv_1"]
-    lines += reference_source(rising, vdd, stop)
-    state = dict(initial or {})
-    state["xpll.vref"] = state["xpll.vz"] = vref
-    lines.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(state.items())))
-    lines += [f".tran 10p {stop:.6e} 0 {MAX_STEP:.0e}", ".control", "set filetype=binary"]
-    if probes:
-        lines += ["save " + " ".join(probes) + " vip#branch", "run", "write run.raw " + " ".join(probes) + " vip#branch"]
-    else:
-        lines += ["run", "write run.raw all"]
-    lines += ["quit", ".endc", ".end"]
+        lines.append("run")
+    lines += ["write run.raw", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -132,110 +172,231 @@ def column(names, data, name):
     raise ValueError(f"the run wrote no vector {name}")
 
 
-def snapshot(names, data, index):
-    """Node voltages of the PLL at one solved time point, for .ic. The pump, the filter and the PFD restart from DC."""
+def read_state(path):
+    """Node voltages of the PLL from a file that wrnodev wrote, and the time they were taken at."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no state file")
+    text = path.read_text()
+    taken = re.search(r"(?m)^\* Recorded at simulation time: (\S+)$", text)
     state = {}
-    for number, name in enumerate(names):
-        node = re.fullmatch(r"v\((xpll\.[^()#]+)\)", name)
-        if node and not re.match(r"xpll\.(xpump|xpfd|xfilter)\.|xpll\.(up|upb|dn|dnb)$", node.group(1)):
-            state[node.group(1)] = data[index, number]
-    return state
+    for line in text.splitlines():
+        found = re.fullmatch(r"\.ic v\((xpll\.[^()\s]+|div|clk_out)\) = (\S+)", line.strip())
+        if found:
+            state[found.group(1)] = float(found.group(2))
+    if not taken or "xpll.vref" not in state:
+        raise ValueError(f"{path}: no time or no vref in the state")
+    return state, float(taken.group(1))
 
+
+def edges(names, data, name, vdd):
+    return measure.crossings(data[:, 0], column(names, data, name), vdd / 2, band=0.1 * vdd)
+
+
+def reference_pulses(first_ref, cycles, step_at=None):
+    """Reference edges one period apart from first_ref, delayed by STEP from cycle step_at on.
+
+    An extra edge half a period before the first clears the dn latch that the divider set while the
+    reference was held low. It comes while the pump is still off and away from any divider edge.
+    """
+    pulses = [(first_ref - T_REF / 2, T_REF / 4)]
+    for cycle in range(cycles):
+        delay = STEP if step_at is not None and cycle >= step_at else 0.0
+        pulses.append((first_ref + cycle * T_REF + delay, T_REF / 2))
+    return pulses
+
+
+# PRESET SEARCH
 
 class Search:
     """Open-loop runs of the whole PLL with the pump off and vref held on the filter."""
 
-    def __init__(self, corner, behavioural, run_time=OSC_RUN, window=OSC_WINDOW):
-        self.corner, self.behavioural, self.runs = corner, behavioural, 0
-        self.run_time, self.window = run_time, window
-        self.initial = {}
+    def __init__(self, corner):
+        self.corner, self.runs = corner, 0
+        self.state = None
+        self.points = {}           # band: [(vref, frequency)]
+        self.cpu = []
 
-    def run(self, band, vref):
+    def run(self, band, vref, settle=True, again=2):
         self.runs += 1
         folder = self.corner.folder / f"osc{self.runs:02d}"
-        # A running oscillator has no DC solution, so the first run starts from the off state and raises en,
-        # as the logic does, and later runs start from the state where the last one ended.
-        # The reference stays low, since PFD edges beating with the divider would move vref through the
-        # pump's switches and spread the reading by about 0.2 %.
-        first = not self.initial
-        stop = self.run_time + (START_UP if first else 0)
-        simulate(deck(self.corner, band, vref, stop, [], initial=self.initial, behavioural=self.behavioural,
-                      en_at=EN_AT if first else None), folder, "osc")
+        # The first run ramps the supply from the discharged state and raises en, as the logic does,
+        # and later runs start from the state where the last one ended, since a running oscillator has
+        # no operating point. The reference stays low, since PFD edges beating with the divider would
+        # move vref through the pump's switches.
+        first = self.state is None
+        window = OSC_WINDOW if settle else BAND_RUN / 2
+        stop = (OSC_RUN if settle else BAND_RUN) + (START_UP if first else 0)
+        log = simulate(deck(self.corner, band, stop, state=self.state, vref=vref, en_at=EN_AT if first else None,
+                            probes=SEARCH_PROBES, state_at=stop - 2 * MAX_STEP), folder, "osc")
         names, data = read_raw(folder / "run.raw")
+        out = edges(names, data, "clk_out", self.corner.vdd)
+        late_all = out[out > stop - window]
+        if len(late_all) < 4:
+            raise SystemExit(f"band {band}, vref {vref:.4f} V: the oscillator gave {len(late_all)} edges late in the run")
+        frequency = (len(late_all) - 1) / (late_all[-1] - late_all[0])
+
+        # vref as it was over the window, since the pump's leakage moves it a little in each run
         time = data[:, 0]
-        edges = measure.crossings(time, column(names, data, "clk_out"), self.corner.vdd / 2)
-        late = edges[edges > stop - self.window]
-        if len(late) < 4:
-            raise SystemExit(f"band {band}, vref {vref:.4f} V: the oscillator gave {len(late)} edges late in the run")
-        frequency = (len(late) - 1) / (late[-1] - late[0])
-        self.initial = snapshot(names, data, -1)
-        print(f"# band {band} vref {vref:.5f} V: {frequency / 1e6:.4f} MHz", flush=True)
+        inside = (time >= late_all[0]) & (time <= late_all[-1])
+        held = float(np.trapezoid(column(names, data, "xpll.vref")[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+        self.state, taken = read_state(folder / "state.ic")
+        self.last = (names, data, taken)
+        self.cpu.append(seconds_of(log))
+        print(f"# search run {self.runs}: band {band} vref {held:.5f} V: {frequency / 1e6:.4f} MHz, "
+              f"{self.cpu[-1]:.0f} s", flush=True)
+        if not settle:
+            return frequency
+        halves = [late_all[late_all <= stop - window / 2], late_all[late_all > stop - window / 2]]
+        early, late = ((len(half) - 1) / (half[-1] - half[0]) for half in halves)
+        print(f"#   halves {early / 1e6:.4f} and {late / 1e6:.4f} MHz", flush=True)
+        if abs(late - early) > SETTLED:
+            if not again:
+                raise SystemExit(f"band {band}, vref {vref:.4f} V: the frequency has not settled")
+            return self.run(band, vref, again=again - 1)
+        self.points.setdefault(band, []).append((held, frequency))
         return frequency
 
-    def preset(self):
+    def preset(self, band=None, vref=None):
         """Band as the logic's search and check find it at alpha0, then vref for F_OUT within FREQ_TOLERANCE."""
-        vref = ALPHA0 * self.corner.vdd
-        band = 0
-        found = {}
-        for bit in (4, 2, 1):
-            found[band | bit] = self.run(band | bit, vref)
-            if found[band | bit] >= F_OUT:
-                band |= bit
-        for code in (band, band + 1):
-            if code <= 7 and code not in found:
-                found[code] = self.run(code, vref)
-        if band < 7 and abs(found[band + 1] - F_OUT) < abs(found[band] - F_OUT):
-            band += 1
+        if band is None:
+            vref = ALPHA0 * self.corner.vdd
+            band = 0
+            found = {}
+            for bit in (4, 2, 1):
+                found[band | bit] = self.run(band | bit, vref, settle=False)
+                if found[band | bit] >= F_OUT:
+                    band |= bit
+            for code in (band, band + 1):
+                if code <= 7 and code not in found:
+                    found[code] = self.run(code, vref, settle=False)
+            if band < 7 and abs(found[band + 1] - F_OUT) < abs(found[band] - F_OUT):
+                band += 1
         frequency = self.run(band, vref)
-        points = [(vref, frequency)]
+        vref = self.points[band][-1][0]
         for _ in range(MOST_VREF_RUNS):
             if abs(frequency - F_OUT) <= FREQ_TOLERANCE:
-                return band, vref
+                break
+            points = self.points[band]
             if len(points) == 1:
-                vref += 0.005 if frequency > F_OUT else -0.005
+                vref = points[-1][0] + (VREF_STEP if frequency > F_OUT else -VREF_STEP)
             else:
                 (v1, f1), (v2, f2) = points[-2:]
                 vref = v2 + (F_OUT - f2) * (v2 - v1) / (f2 - f1)
             frequency = self.run(band, vref)
-            points.append((vref, frequency))
         if abs(frequency - F_OUT) > FREQ_TOLERANCE:
-            raise SystemExit(f"vref search missed {F_OUT / 1e6:g} MHz by {(frequency - F_OUT) / 1e3:.0f} kHz "
-                             f"after {MOST_VREF_RUNS} runs")
+            raise SystemExit(f"vref search missed {F_OUT / 1e6:g} MHz by {(frequency - F_OUT) / 1e3:.0f} kHz")
         return band, vref
 
+    def gain(self, band, vref, model_gain):
+        """Oscillator gain at the band and the frequency at vref, from a straight line through the settled
+        points within 2 % of F_OUT where they span half a VREF_STEP or more, otherwise from the nearest point
+        and model_gain (the model's, fitted to the core bench at this corner)."""
+        near = [(v, f) for v, f in self.points[band] if abs(f - F_OUT) < 0.02 * F_OUT]
+        voltages, frequencies = zip(*near)
+        if max(voltages) - min(voltages) >= VREF_STEP / 2:
+            slope, intercept = np.polyfit(voltages, frequencies, 1)
+            return float(slope), float(intercept + slope * vref), "search runs"
+        nearest_v, nearest_f = min(near, key=lambda point: abs(point[0] - vref))
+        return model_gain, nearest_f + model_gain * (vref - nearest_v), "model"
 
-def start_point(corner, band, vref, initial, behavioural):
-    """A short run from the loop's own start state: its first divider edge and the reference path's delay."""
-    stop = 2 * T_REF
-    rising = [T_REF / 8]
-    folder = corner.folder / "align"
-    simulate(deck(corner, band, vref, stop, rising, initial=initial, probes=PROBES, behavioural=behavioural),
-             folder, "align")
-    names, data = read_raw(folder / "run.raw")
+    def divider_delay(self):
+        """Delay from the oscillator's rising phi edge to the divider's rising edge in the last run."""
+        names, data, taken = self.last
+        phi = edges(names, data, "xpll.phi", self.corner.vdd)
+        div = edges(names, data, "div", self.corner.vdd)
+        div = div[div > taken - OSC_WINDOW]
+        if len(div) < 2:
+            raise SystemExit("the last search run gave too few divider edges")
+        before = phi[np.searchsorted(phi, div) - 1]
+        return float(np.median(div - before))
+
+    def next_divider_edge(self):
+        """Time of the first divider edge of a run that starts from the last run's end state."""
+        names, data, taken = self.last
+        div = edges(names, data, "div", self.corner.vdd)
+        div = div[(div > taken - OSC_WINDOW) & (div < taken)]
+        if len(div) < 2:
+            raise SystemExit("the last search run gave too few divider edges")
+        period = np.mean(np.diff(div))
+        after = div[-1] + period - taken
+        while after < 0.75 * T_REF:
+            after += period
+        return after
+
+
+def seconds_of(log):
+    found = re.search(r"^# cpu ([0-9.]+)", log, re.M)
+    return float(found.group(1)) if found else float("nan")
+
+
+# FITTED OSCILLATOR AND DIVIDER
+
+def fitted_models(folder, vdd, band, vref, frequency, gain, delay):
+    """Behavioural oscillator and divider fitted at this corner: frequency against vref at the band, and the
+    divider's delay, both from the transistor search runs."""
+    folder.mkdir(parents=True, exist_ok=True)
+    osc = folder / "osc_core_fitted.spice"
+    divider = folder / "divider_fitted.spice"
+    osc.write_text(f"""* Oscillator at band {band}, fitted from the transistor search runs: {frequency / 1e6:.6f} MHz at {vref:.6f} V, {gain / 1e6:.3f} MHz/V
+.subckt osc_core vref band0 band1 band2 en ib_cmp ib_ota phi phib vdd vss
+Bcontrol control 0 V = max({frequency / 1e6:.9g} + {gain / 1e6:.9g} * (v(vref) - {vref:.9g}), 1)
+Rcontrol control 0 1meg
+Aosc control phi_d osc
+.model osc d_osc(cntl_array=[0 1000] freq_array=[0 1e9] duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p)
+Ainv phi_d phib_d inv
+.model inv d_inverter(rise_delay=1p fall_delay=1p)
+Adac [phi_d phib_d] [phi phib] dac
+.model dac dac_bridge(out_low=0 out_high={vdd} t_rise=60p t_fall=60p)
+Xdiode ib_cmp ib_cmp vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u
+Rota ib_ota vss 60k
+.ends osc_core
+""")
+    # the dac crosses mid-supply half its edge after the event
+    event_delay = max(delay - 30e-12, 1e-12)
+    divider.write_text(f"""* Divide by {RATIO}, with the transistor divider's delay of {delay * 1e12:.1f} ps from phi
+.subckt divider clk ratio0 ratio1 ratio2 en div vdd vss
+Aadc [clk] [clk_d] adc
+.model adc adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)
+Adiv clk_d div_d divide
+.model divide d_fdiv(div_factor={RATIO} high_cycles={RATIO // 2} i_count=0 rise_delay={event_delay:.4e} fall_delay={event_delay:.4e})
+Adac [div_d] [div] dac
+.model dac dac_bridge(out_low=0 out_high={vdd} t_rise=60p t_fall=60p)
+.ends divider
+""")
+    # the output's edges feed only the spur reading here, so a follower stands in for the buffer's transistors,
+    # which took two thirds of the run's time
+    buffer = folder / "out_buffer_fitted.spice"
+    buffer.write_text("""* Follower into the output load, for the edge times of the spur reading
+.subckt out_buffer in out vdd vss
+Bout drive vss V = v(in)
+Rout drive out 200
+.ends out_buffer
+""")
+    return [osc, divider, buffer]
+
+
+# FIGURES
+
+def figures(names, data, first, vdd, stop, cycles):
+    """Figures of a settling run with the step at WARM_CYCLES; the record must reach stop and hold cycles reference edges."""
     time = data[:, 0]
-    div = measure.crossings(time, column(names, data, "div"), corner.vdd / 2)
-    ref = measure.crossings(time, column(names, data, "ref"), corner.vdd / 2)
-    div = div[div > 5e-9]
-    if len(div) < 1 or len(ref) < 1:
-        raise SystemExit("the start state gave no divider edge, or the reference none, within two reference cycles")
-    return div[0], ref[0] - rising[0]
-
-
-def figures(names, data, first, vdd):
-    time = data[:, 0]
-    ref = measure.crossings(time, column(names, data, "ref"), vdd / 2)
-    div = measure.crossings(time, column(names, data, "div"), vdd / 2)
-    out = measure.crossings(time, column(names, data, "clk_out"), vdd / 2)
+    if time[-1] < stop * (1 - 1e-6):
+        raise ValueError(f"the record ends at {time[-1]:.6g} s, short of {stop:.6g} s")
+    ref = edges(names, data, "ref", vdd)
+    div = edges(names, data, "div", vdd)
+    out = edges(names, data, "clk_out", vdd)
     ref = ref[ref > first - T_REF / 4]
+    if len(ref) != cycles:
+        raise ValueError(f"{len(ref)} reference edges where {cycles} were planned")
     errors = measure.phase_errors(ref, div, T_REF)
     step_at = WARM_CYCLES
-    stop = time[-1]
     window = (stop - SPUR_CYCLES * T_REF, stop)
     late = out[-(SPUR_CYCLES * RATIO + 1):]
     current = -column(names, data, "vip")
     result = {
         "prestep_error_ps": measure.worst_abs(errors[step_at - PRESTEP_CYCLES:step_at]) * 1e12,
-        "start_error_ps": abs(errors[step_at]) * 1e12,
+        "start_error_ps": -np.sign(STEP) * errors[step_at] * 1e12,
         "phase_error_ps": measure.worst_abs(errors[-SETTLED_CYCLES:]) * 1e12,
         "spur_dbc": measure.spur_dbc(late, F_REF, F_OUT),
         "power_mw": measure.mean_power(time, current, vdd, *window) * 1e3,
@@ -243,46 +404,171 @@ def figures(names, data, first, vdd):
     return result, ref, errors
 
 
-def cpu_seconds():
-    """CPU time of this command and the simulations it ran."""
-    return sum(getattr(resource.getrusage(who), field) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
-               for field in ("ru_utime", "ru_stime"))
+def short_figures(names, data, first, vdd, stop):
+    """Edge counts, the sign of the correction and the power of the short run started in lock."""
+    time = data[:, 0]
+    if time[-1] < stop * (1 - 1e-6):
+        raise ValueError(f"the record ends at {time[-1]:.6g} s, short of {stop:.6g} s")
+    ref = edges(names, data, "ref", vdd)
+    div = edges(names, data, "div", vdd)
+    out = edges(names, data, "clk_out", vdd)
+    ref = ref[ref > first - T_REF / 4]
+    if len(ref) != SHORT_CYCLES:
+        raise ValueError(f"{len(ref)} reference edges where {SHORT_CYCLES} were planned")
+    errors = measure.phase_errors(ref, div, T_REF)
+
+    # output edges counted between marks half an output period before each one that follows a divider edge
+    div = div[(div > ref[0] - T_REF / 2) & (div < ref[-1] + T_REF / 2)]
+    following = np.searchsorted(out, div)
+    if following[-1] >= len(out):
+        raise ValueError("no output edge after the last divider edge")
+    lag = np.median(out[following] - div)
+    counts = np.diff(np.searchsorted(out, div + lag - 1 / F_OUT / 2))
+    current = -column(names, data, "vip")
+    window = (ref[-1] - POWER_CYCLES * T_REF, ref[-1])
+    return {
+        "short_count_errors": int(np.sum(counts != RATIO)),
+        "short_correction_pct": (errors[0] - errors[-1]) / errors[0] * 100,
+        "power_mw": measure.mean_power(time, current, vdd, *window) * 1e3,
+    }, ref, errors
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--behavioural", default="", help="bring-up only: blocks to take from bench/behavioural")
-    args = parser.parse_args(argv)
-    behavioural = [name for name in args.behavioural.split(",") if name]
-    corner = Corner.from_environment()
+def step_response(params, errors):
+    """The model's answer to the step, started from the phase and frequency error measured before it."""
+    import model.loop
+    before = errors[WARM_CYCLES - PRESTEP_CYCLES:WARM_CYCLES]
+    cycles = np.arange(-PRESTEP_CYCLES, 0)
+    slope, at_step = np.polyfit(cycles, before, 1)
+    # a divider that gains on the reference means an oscillator that runs fast
+    return model.loop.step_response(params, RATIO, STEP, len(errors) - WARM_CYCLES, start_error_s=at_step,
+                                    start_freq_error=-slope / T_REF)
 
-    search = Search(corner, behavioural)
-    band, vref = search.preset()
-    initial = search.initial
-    first_div, source_delay = start_point(corner, band, vref, initial, behavioural)
 
-    first = first_div
-    rising = [first - source_delay + k * T_REF + (STEP if k >= WARM_CYCLES else 0)
-              for k in range(WARM_CYCLES + int(AFTER_STEP / T_REF) + 2)]
-    stop = first + (WARM_CYCLES - 0.5) * T_REF + AFTER_STEP
-    folder = corner.folder / "loop"
-    simulate(deck(corner, band, vref, stop, rising, pump_on_at=first + 2e-9, initial=initial,
-                  probes=PROBES, behavioural=behavioural), folder, "loop")
+# RUNS
+
+def settling_run(corner, band, state, models, folder_name, first_div, source_delay, title):
+    """Warm-up in lock, the 1 ns step, and the settling that follows."""
+    cycles = WARM_CYCLES + int(round(AFTER_STEP / T_REF))
+    first_ref = first_div - source_delay
+    stop = first_div + (cycles - 0.5) * T_REF
+    folder = corner.folder / folder_name
+    log = simulate(deck(corner, band, stop, reference_pulses(first_ref, cycles, WARM_CYCLES), state=state,
+                        pump_on_at=first_div + 2e-9, models=models), folder, folder_name)
     names, data = read_raw(folder / "run.raw")
-    result, ref, errors = figures(names, data, first, corner.vdd)
+    result, ref, errors = figures(names, data, first_div, corner.vdd, stop, cycles)
+    write_traces(folder, names, data, ref, errors, title)
+    return result, seconds_of(log)
 
+
+def align(corner, band, state, models):
+    """First divider edge and the reference path's delay, from a two-cycle run with a fitted oscillator."""
+    folder = corner.folder / "align"
+    stop = 2 * T_REF
+    log = simulate(deck(corner, band, stop, [(T_REF / 8, T_REF / 2)], state=state, models=models), folder, "align")
+    names, data = read_raw(folder / "run.raw")
+    div = edges(names, data, "div", corner.vdd)
+    ref = edges(names, data, "ref", corner.vdd)
+    div = div[div > 0.75 * T_REF]
+    if len(div) < 1 or len(ref) < 1:
+        raise SystemExit("the fitted oscillator gave no divider edge, or the reference none, within two cycles")
+    return div[0], ref[0] - T_REF / 8, seconds_of(log)
+
+
+def write_traces(folder, names, data, ref, errors, title):
+    (folder / "run.txt").write_text(title + "\n")
     with open(folder / "phase.csv", "w") as table:
         table.write("cycle,ref_s,error_ps\n")
         for cycle, (time, error) in enumerate(zip(ref, errors)):
             table.write(f"{cycle},{time:.6e},{error * 1e12:.3f}\n")
-    vref_trace = column(names, data, "xpll.vref")
-    pick = np.linspace(0, len(vref_trace) - 1, 2000).astype(int)
-    np.savetxt(folder / "vref.csv", np.column_stack([data[pick, 0], vref_trace[pick]]), delimiter=",",
+    vref = column(names, data, "xpll.vref")
+    pick = np.linspace(0, len(vref) - 1, 2000).astype(int)
+    np.savetxt(folder / "vref.csv", np.column_stack([data[pick, 0], vref[pick]]), delimiter=",",
                header="time_s,vref_v", comments="")
 
-    print(f"# band {band}, preset vref {vref:.5f} V, {search.runs} search runs")
+
+def short_run(corner, band, state, first_div, source_delay):
+    """Ten reference cycles on transistors from the search's end state, the reference SHORT_OFFSET late."""
+    folder = corner.folder / "short"
+    first_ref = first_div - source_delay + SHORT_OFFSET
+    stop = first_div + (SHORT_CYCLES - 0.5) * T_REF
+    log = simulate(deck(corner, band, stop, reference_pulses(first_ref, SHORT_CYCLES), state=state,
+                        pump_on_at=first_div + 2e-9), folder, "short")
+    names, data = read_raw(folder / "run.raw")
+    result, ref, errors = short_figures(names, data, first_div, corner.vdd, stop)
+    write_traces(folder, names, data, ref, errors, SHORT_RUN)
+    return result, errors, seconds_of(log)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--full", action="store_true",
+                        help="settle on transistors alone, in place of the fitted oscillator and divider "
+                             "(also set by PLL_LOOP_RUN=full, for signoff sim)")
+    args = parser.parse_args(argv)
+    args.full |= os.environ.get("PLL_LOOP_RUN", "") == "full"
+    corner = Corner.from_environment()
+
+    # model at this corner, and its preset
+    import model.extract
+    import model.loop
+    import model.oscillator
+    import model.predict
+    params = model.extract.parameters(corner.folder / "model", report=lambda line: print(line, flush=True))
+    band, vref = model.predict.preset(params, F_OUT)
+    print(f"# model preset: band {band}, vref {vref:.5f} V; {cpu_seconds():.0f} s so far", flush=True)
+
+    # preset and fit on transistors
+    search = Search(corner)
+    band, vref = search.preset(band, vref)
+    state = search.state
+    vref = state["xpll.vref"]
+    model_gain = -model.oscillator.gain_hz_per_v(params, band, vref)
+    gain, frequency, gain_from = search.gain(band, vref, model_gain)
+    delay = search.divider_delay()
+    first_div = search.next_divider_edge()
+    models = fitted_models(corner.folder / "fitted", corner.vdd, band, vref, frequency, gain, delay)
+    print(f"# band {band}, preset vref {vref:.5f} V, {frequency / 1e6:.4f} MHz, gain {gain / 1e6:.1f} MHz/V from the "
+          f"{gain_from} (model {model_gain / 1e6:.1f}), divider delay {delay * 1e12:.1f} ps; {search.runs} search runs, "
+          f"{sum(search.cpu):.0f} s")
+    fitted_state = {node: value for node, value in state.items()
+                    if not re.match(r"xpll\.(xosc|xdivider|xbuffer)\.", node)}
+    fitted_div, source_delay, seconds = align(corner, band, fitted_state, models)
+    print(f"# align run with the fitted oscillator: reference path {source_delay * 1e12:.1f} ps, {seconds:.0f} s")
+
+    if args.full:
+        result, seconds = settling_run(corner, band, state, [], "loop", first_div, source_delay, FULL_RUN)
+        print(f"# {FULL_RUN}: {seconds:.0f} s")
+        run_of = {name: FULL_RUN for name in result}
+    else:
+        short, errors, seconds = short_run(corner, band, state, first_div, source_delay)
+        print(f"# {SHORT_RUN}: errors " + " ".join(f"{error * 1e12:.1f}" for error in errors)
+              + f" ps, {seconds:.0f} s")
+        result, seconds = settling_run(corner, band, fitted_state, models, "loop", fitted_div, source_delay,
+                                       FITTED_RUN)
+        print(f"# {FITTED_RUN}: {seconds:.0f} s")
+        run_of = {name: FITTED_RUN for name in result}
+        result["power_mw"] = short.pop("power_mw")
+        result |= short
+        run_of |= {name: SHORT_RUN for name in short}
+        run_of["power_mw"] = SHORT_RUN
+        if short["short_count_errors"] or short["short_correction_pct"] <= 0:
+            for name, value in result.items():
+                print(f"# {name} = {value:.6g}")
+            raise SystemExit("the short run on transistors gave a wrong edge count or a correction of the wrong sign")
+
+    # model from the measured state at the step
+    errors = np.loadtxt(corner.folder / "loop" / "phase.csv", delimiter=",", skiprows=1)[:, 2] * 1e-12
+    started = clock.process_time()
+    modelled = step_response(params, errors)
+    model_seconds = clock.process_time() - started
+    result["step_error_pct"] = model.loop.step_error_pct(modelled, errors[WARM_CYCLES:])
+    run_of["step_error_pct"] = run_of["phase_error_ps"] + ", against the model"
+    print(f"# model step response: {model_seconds:.2f} s of CPU for {len(modelled)} reference cycles, against "
+          f"{seconds:.0f} s for the {run_of['phase_error_ps']}")
+
     print(f"# cpu time {cpu_seconds():.0f} s")
     for name, value in result.items():
+        print(f"# {name}: {run_of[name]}")
         print(f"{name} = {value:.6g}")
     return 0
 
