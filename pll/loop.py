@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .ngspice import cpu_seconds, read_raw, simulate
+from .ngspice import SimulationError, cpu_seconds, read_raw, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -121,7 +121,7 @@ def deck(corner, band, stop, pulses=(), state=None, vref=None, en_at=None, pump_
               "Xpll ref ratio0 ratio1 ratio2 band0 band1 band2 en cp_en preset clk_out div vdd_ip 0 pll",
               "Xload clk_out 0 cparasitic c=100f"]
 
-    # pins, each through a kit inverter; one inverter serves every pin that sits at the same level
+    # pins, each through its own kit inverter
     levels = {f"ratio{bit}": (RATIO - 1) >> bit & 1 for bit in range(3)}
     levels |= {f"band{bit}": band >> bit & 1 for bit in range(3)}
     levels["preset"] = 0
@@ -258,7 +258,11 @@ class Search:
         return frequency
 
     def preset(self, band=None, vref=None):
-        """Band as the logic's search and check find it at alpha0, then vref for F_OUT within FREQ_TOLERANCE."""
+        """Band as the logic's search and check find it at alpha0, then vref for F_OUT within FREQ_TOLERANCE.
+
+        A band and vref given (the model's) replace the band search and the first step of the vref search.
+        """
+        predicted = vref
         if band is None:
             vref = ALPHA0 * self.corner.vdd
             band = 0
@@ -278,7 +282,9 @@ class Search:
             if abs(frequency - F_OUT) <= FREQ_TOLERANCE:
                 break
             points = self.points[band]
-            if len(points) == 1:
+            if len(points) == 1 and predicted is not None and abs(predicted - points[0][0]) > 1e-4:
+                vref = predicted
+            elif len(points) == 1:
                 vref = points[-1][0] + (VREF_STEP if frequency > F_OUT else -VREF_STEP)
             else:
                 (v1, f1), (v2, f2) = points[-2:]
@@ -294,7 +300,9 @@ class Search:
         and model_gain (the model's, fitted to the core bench at this corner)."""
         near = [(v, f) for v, f in self.points[band] if abs(f - F_OUT) < 0.02 * F_OUT]
         voltages, frequencies = zip(*near)
-        if max(voltages) - min(voltages) >= VREF_STEP / 2:
+        if max(voltages) - min(voltages) >= VREF_STEP / 2 or model_gain is None:
+            if len(near) < 2:
+                raise SystemExit("one search point near F_OUT and no model gain")
             slope, intercept = np.polyfit(voltages, frequencies, 1)
             return float(slope), float(intercept + slope * vref), "search runs"
         nearest_v, nearest_f = min(near, key=lambda point: abs(point[0] - vref))
@@ -513,22 +521,28 @@ def main(argv=None):
     import model.loop
     import model.oscillator
     import model.predict
-    params = model.extract.parameters(corner.folder / "model", report=lambda line: print(line, flush=True))
-    band, vref = model.predict.preset(params, F_OUT)
-    print(f"# model preset: band {band}, vref {vref:.5f} V; {cpu_seconds():.0f} s so far", flush=True)
+    # A model that cannot be fitted costs the preset and step_error_pct, which then goes unprinted and fails
+    # its row, but leaves the transistor figures standing.
+    try:
+        params = model.extract.parameters(corner.folder / "model", report=lambda line: print(line, flush=True))
+        band, vref = model.predict.preset(params, F_OUT)
+        print(f"# model preset: band {band}, vref {vref:.5f} V; {cpu_seconds():.0f} s so far", flush=True)
+    except (ValueError, SimulationError) as error:
+        print(f"# no model at this corner: {error}", flush=True)
+        params = band = vref = None
 
     # preset and fit on transistors
     search = Search(corner)
     band, vref = search.preset(band, vref)
     state = search.state
     vref = state["xpll.vref"]
-    model_gain = -model.oscillator.gain_hz_per_v(params, band, vref)
+    model_gain = -model.oscillator.gain_hz_per_v(params, band, vref) if params else None
     gain, frequency, gain_from = search.gain(band, vref, model_gain)
     delay = search.divider_delay()
     first_div = search.next_divider_edge()
     models = fitted_models(corner.folder / "fitted", corner.vdd, band, vref, frequency, gain, delay)
     print(f"# band {band}, preset vref {vref:.5f} V, {frequency / 1e6:.4f} MHz, gain {gain / 1e6:.1f} MHz/V from the "
-          f"{gain_from} (model {model_gain / 1e6:.1f}), divider delay {delay * 1e12:.1f} ps; {search.runs} search runs, "
+          f"{gain_from} (model {model_gain / 1e6 if model_gain else float('nan'):.1f}), divider delay {delay * 1e12:.1f} ps; {search.runs} search runs, "
           f"{sum(search.cpu):.0f} s")
     fitted_state = {node: value for node, value in state.items()
                     if not re.match(r"xpll\.(xosc|xdivider|xbuffer)\.", node)}
@@ -557,14 +571,15 @@ def main(argv=None):
             raise SystemExit("the short run on transistors gave a wrong edge count or a correction of the wrong sign")
 
     # model from the measured state at the step
-    errors = np.loadtxt(corner.folder / "loop" / "phase.csv", delimiter=",", skiprows=1)[:, 2] * 1e-12
-    started = clock.process_time()
-    modelled = step_response(params, errors)
-    model_seconds = clock.process_time() - started
-    result["step_error_pct"] = model.loop.step_error_pct(modelled, errors[WARM_CYCLES:])
-    run_of["step_error_pct"] = run_of["phase_error_ps"] + ", against the model"
-    print(f"# model step response: {model_seconds:.2f} s of CPU for {len(modelled)} reference cycles, against "
-          f"{seconds:.0f} s for the {run_of['phase_error_ps']}")
+    if params:
+        errors = np.loadtxt(corner.folder / "loop" / "phase.csv", delimiter=",", skiprows=1)[:, 2] * 1e-12
+        started = clock.process_time()
+        modelled = step_response(params, errors)
+        model_seconds = clock.process_time() - started
+        result["step_error_pct"] = model.loop.step_error_pct(modelled, errors[WARM_CYCLES:])
+        run_of["step_error_pct"] = run_of["phase_error_ps"] + ", against the model"
+        print(f"# model step response: {model_seconds:.2f} s of CPU for {len(modelled)} reference cycles, against "
+              f"{seconds:.0f} s for the {run_of['phase_error_ps']}")
 
     print(f"# cpu time {cpu_seconds():.0f} s")
     for name, value in result.items():
