@@ -47,8 +47,7 @@ LOOP_PROBES = ["ref", "div", "clk_out", "xpll.vref"]
 
 # SHORT RUN ON TRANSISTORS
 SHORT_CYCLES = 10
-SHORT_OFFSET = 300e-12      # reference delay against the divider at the start
-POWER_CYCLES = 8
+SHORT_STEP_AT = PRESTEP_CYCLES
 
 SEARCH_PROBES = ["clk_out", "div", "xpll.phi", "xpll.vref"]
 FULL_RUN = "settling run, transistor schematic"
@@ -309,15 +308,22 @@ class Search:
         return model_gain, nearest_f + model_gain * (vref - nearest_v), "model"
 
     def divider_delay(self):
-        """Delay from the oscillator's rising phi edge to the divider's rising edge in the last run."""
+        """Delay from the oscillator's rising phi edge to the divider's rising edge in the last run, and the
+        div edge's full swing time (its 20 to 80 % time over 0.6)."""
         names, data, taken = self.last
-        phi = edges(names, data, "xpll.phi", self.corner.vdd)
-        div = edges(names, data, "div", self.corner.vdd)
+        vdd = self.corner.vdd
+        phi = edges(names, data, "xpll.phi", vdd)
+        div = edges(names, data, "div", vdd)
         div = div[div > taken - OSC_WINDOW]
         if len(div) < 2:
             raise SystemExit("the last search run gave too few divider edges")
         before = phi[np.searchsorted(phi, div) - 1]
-        return float(np.median(div - before))
+        time, level = data[:, 0], column(names, data, "div")
+        low = measure.crossings(time, level, 0.2 * vdd)
+        high = measure.crossings(time, level, 0.8 * vdd)
+        low = low[(low > taken - OSC_WINDOW) & (low < high[-1])]
+        swing = high[np.searchsorted(high, low)] - low
+        return float(np.median(div - before)), float(np.median(swing)) / 0.6
 
     def next_divider_edge(self):
         """Time of the first divider edge of a run that starts from the last run's end state."""
@@ -340,7 +346,7 @@ def seconds_of(log):
 
 # FITTED OSCILLATOR AND DIVIDER
 
-def fitted_models(folder, vdd, band, vref, frequency, gain, delay):
+def fitted_models(folder, vdd, band, vref, frequency, gain, delay, swing):
     """Behavioural oscillator and divider fitted at this corner: frequency against vref at the band, and the
     divider's delay, both from the transistor search runs."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -361,15 +367,15 @@ Rota ib_ota vss 60k
 .ends osc_core
 """)
     # the dac crosses mid-supply half its edge after the event
-    event_delay = max(delay - 30e-12, 1e-12)
-    divider.write_text(f"""* Divide by {RATIO}, with the transistor divider's delay of {delay * 1e12:.1f} ps from phi
+    event_delay = max(delay - swing / 2, 1e-12)
+    divider.write_text(f"""* Divide by {RATIO}, with the transistor divider's delay of {delay * 1e12:.1f} ps from phi and its edges
 .subckt divider clk ratio0 ratio1 ratio2 en div vdd vss
 Aadc [clk] [clk_d] adc
 .model adc adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)
 Adiv clk_d div_d divide
 .model divide d_fdiv(div_factor={RATIO} high_cycles={RATIO // 2} i_count=0 rise_delay={event_delay:.4e} fall_delay={event_delay:.4e})
 Adac [div_d] [div] dac
-.model dac dac_bridge(out_low=0 out_high={vdd} t_rise=60p t_fall=60p)
+.model dac dac_bridge(out_low=0 out_high={vdd} t_rise={swing:.4e} t_fall={swing:.4e})
 .ends divider
 """)
     # the output's edges feed only the spur reading here, so a follower stands in for the buffer's transistors,
@@ -413,7 +419,8 @@ def figures(names, data, first, vdd, stop, cycles):
 
 
 def short_figures(names, data, first, vdd, stop):
-    """Edge counts, the sign of the correction and the power of the short run started in lock."""
+    """Figures of the short run: the 8 cycles in lock before the step, the first cycle after it, the
+    correction that the next cycle shows, and the edge counts."""
     time = data[:, 0]
     if time[-1] < stop * (1 - 1e-6):
         raise ValueError(f"the record ends at {time[-1]:.6g} s, short of {stop:.6g} s")
@@ -432,11 +439,15 @@ def short_figures(names, data, first, vdd, stop):
         raise ValueError("no output edge after the last divider edge")
     lag = np.median(out[following] - div)
     counts = np.diff(np.searchsorted(out, div + lag - 1 / F_OUT / 2))
+
     current = -column(names, data, "vip")
-    window = (ref[-1] - POWER_CYCLES * T_REF, ref[-1])
+    window = (ref[0], ref[0] + SHORT_STEP_AT * T_REF)
+    step = errors[SHORT_STEP_AT]
     return {
+        "prestep_error_ps": measure.worst_abs(errors[:SHORT_STEP_AT]) * 1e12,
+        "start_error_ps": -np.sign(STEP) * step * 1e12,
         "short_count_errors": int(np.sum(counts != RATIO)),
-        "short_correction_pct": (errors[0] - errors[-1]) / errors[0] * 100,
+        "short_correction_pct": (step - errors[SHORT_STEP_AT + 1]) / step * 100,
         "power_mw": measure.mean_power(time, current, vdd, *window) * 1e3,
     }, ref, errors
 
@@ -495,11 +506,12 @@ def write_traces(folder, names, data, ref, errors, title):
 
 
 def short_run(corner, band, state, first_div, source_delay):
-    """Ten reference cycles on transistors from the search's end state, the reference SHORT_OFFSET late."""
+    """Ten reference cycles on transistors from the search's end state, in lock, with the 1 ns step at the
+    ninth."""
     folder = corner.folder / "short"
-    first_ref = first_div - source_delay + SHORT_OFFSET
+    first_ref = first_div - source_delay
     stop = first_div + (SHORT_CYCLES - 0.5) * T_REF
-    log = simulate(deck(corner, band, stop, reference_pulses(first_ref, SHORT_CYCLES), state=state,
+    log = simulate(deck(corner, band, stop, reference_pulses(first_ref, SHORT_CYCLES, SHORT_STEP_AT), state=state,
                         pump_on_at=first_div + 2e-9), folder, "short")
     names, data = read_raw(folder / "run.raw")
     result, ref, errors = short_figures(names, data, first_div, corner.vdd, stop)
@@ -538,12 +550,12 @@ def main(argv=None):
     vref = state["xpll.vref"]
     model_gain = -model.oscillator.gain_hz_per_v(params, band, vref) if params else None
     gain, frequency, gain_from = search.gain(band, vref, model_gain)
-    delay = search.divider_delay()
+    delay, swing = search.divider_delay()
     first_div = search.next_divider_edge()
-    models = fitted_models(corner.folder / "fitted", corner.vdd, band, vref, frequency, gain, delay)
+    models = fitted_models(corner.folder / "fitted", corner.vdd, band, vref, frequency, gain, delay, swing)
     print(f"# band {band}, preset vref {vref:.5f} V, {frequency / 1e6:.4f} MHz, gain {gain / 1e6:.1f} MHz/V from the "
-          f"{gain_from} (model {model_gain / 1e6 if model_gain else float('nan'):.1f}), divider delay {delay * 1e12:.1f} ps; {search.runs} search runs, "
-          f"{sum(search.cpu):.0f} s")
+          f"{gain_from} (model {model_gain / 1e6 if model_gain else float('nan'):.1f}), divider delay "
+          f"{delay * 1e12:.1f} ps, div edge {swing * 1e12:.0f} ps; {search.runs} search runs, {sum(search.cpu):.0f} s")
     fitted_state = {node: value for node, value in state.items()
                     if not re.match(r"xpll\.(xosc|xdivider|xbuffer)\.", node)}
     fitted_div, source_delay, seconds = align(corner, band, fitted_state, models)
@@ -559,12 +571,12 @@ def main(argv=None):
               + f" ps, {seconds:.0f} s")
         result, seconds = settling_run(corner, band, fitted_state, models, "loop", fitted_div, source_delay,
                                        FITTED_RUN)
-        print(f"# {FITTED_RUN}: {seconds:.0f} s")
-        run_of = {name: FITTED_RUN for name in result}
-        result["power_mw"] = short.pop("power_mw")
+        print(f"# {FITTED_RUN}: {seconds:.0f} s; before the step {result['prestep_error_ps']:.2f} ps, "
+              f"after it {result['start_error_ps']:.1f} ps, power of the fitted blocks {result['power_mw']:.3f} mW")
+
+        # the cycles in lock before the step, the step itself and the power come from the transistors
         result |= short
-        run_of |= {name: SHORT_RUN for name in short}
-        run_of["power_mw"] = SHORT_RUN
+        run_of = {name: FITTED_RUN for name in result} | {name: SHORT_RUN for name in short}
         if short["short_count_errors"] or short["short_correction_pct"] <= 0:
             for name, value in result.items():
                 print(f"# {name} = {value:.6g}")

@@ -126,7 +126,8 @@ def test_figures_missing_probe():
 
 def short_record(errors, extra_out=(), current=1e-3):
     first = 30e-9
-    ref = first + np.arange(len(errors)) * loop.T_REF
+    ref = first + np.arange(len(errors)) * loop.T_REF + np.where(np.arange(len(errors)) >= loop.SHORT_STEP_AT,
+                                                                loop.STEP, 0)
     div = ref + np.asarray(errors)
     stop = ref[-1] + loop.T_REF / 2
     out = np.sort(np.concatenate([div[0] - loop.T_REF + 1e-9 + np.arange(int(loop.F_OUT * (stop - div[0]) + loop.RATIO))
@@ -135,27 +136,47 @@ def short_record(errors, extra_out=(), current=1e-3):
     return record(ref, div, out, current, stop), first, stop
 
 
-@pytest.mark.parametrize("start, end, correction", [(-300e-12, -75e-12, 75.0), (300e-12, 150e-12, 50.0),
-                                                    (-100e-12, -150e-12, -50.0)])
-def test_short_figures_correction(start, end, correction):
-    errors = np.linspace(start, end, loop.SHORT_CYCLES)
+def short_errors(prestep_worst, step, after):
+    errors = np.full(loop.SHORT_CYCLES, 10e-12)
+    errors[3] = prestep_worst
+    errors[loop.SHORT_STEP_AT - 1] = -5e-12
+    errors[loop.SHORT_STEP_AT] = step
+    errors[loop.SHORT_STEP_AT + 1] = after
+    return errors
+
+
+@pytest.mark.parametrize("step, after, start, correction", [(-990e-12, -870e-12, 990, 12.121),
+                                                            (990e-12, 870e-12, -990, 12.121),
+                                                            (-990e-12, -1050e-12, 990, -6.061)])
+def test_short_figures_known(step, after, start, correction):
+    errors = short_errors(-22e-12, step, after)
     (names, data), first, stop = short_record(errors, current=2e-3)
     result, _, measured = loop.short_figures(names, data, first, VDD, stop)
     assert np.allclose(measured, errors, atol=0.2e-12)
-    assert result["short_correction_pct"] == pytest.approx(correction, abs=0.2)
+    assert result["prestep_error_ps"] == pytest.approx(22, abs=0.2)
+    assert result["start_error_ps"] == pytest.approx(start, abs=0.3)
+    assert result["short_correction_pct"] == pytest.approx(correction, abs=0.05)
     assert result["short_count_errors"] == 0
     assert result["power_mw"] == pytest.approx(2.4, rel=1e-6)
 
 
+def test_short_figures_power_before_the_step():
+    (names, data), first, stop = short_record(short_errors(0.0, -990e-12, -870e-12), current=1e-3)
+    late = data[:, 0] > first + loop.SHORT_STEP_AT * loop.T_REF + 3e-9
+    data[late, names.index("i(vip)")] = -5e-3
+    result, _, _ = loop.short_figures(names, data, first, VDD, stop)
+    assert result["power_mw"] == pytest.approx(1.2, rel=1e-3)
+
+
 def test_short_figures_extra_clock_edge():
-    errors = np.full(loop.SHORT_CYCLES, -100e-12)
-    (names, data), first, stop = short_record(errors, extra_out=[30e-9 - 100e-12 + 4 * loop.T_REF + 1e-9 + 3e-9])
+    errors = short_errors(0.0, -990e-12, -870e-12)
+    (names, data), first, stop = short_record(errors, extra_out=[30e-9 + 4 * loop.T_REF + 1e-9 + 3e-9])
     result, _, _ = loop.short_figures(names, data, first, VDD, stop)
     assert result["short_count_errors"] == 1
 
 
 def test_short_figures_short_record():
-    (names, data), first, stop = short_record(np.full(loop.SHORT_CYCLES, -100e-12))
+    (names, data), first, stop = short_record(short_errors(0.0, -990e-12, -870e-12))
     with pytest.raises(ValueError):
         loop.short_figures(names, data[data[:, 0] < stop - 30e-9], first, VDD, stop)
 
