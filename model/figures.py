@@ -1,7 +1,5 @@
 """Loop figures of one parameter set, from the s-domain form and again from the edge model."""
 
-import numpy as np
-
 from . import linear, loop
 
 RATIOS = range(4, 9)
@@ -19,7 +17,7 @@ def worst(values):
 def edge_model_response(params, ratio, cycles=STEP_CYCLES):
     """Bandwidth and peaking of the edge model, from its unit step response to a reference delay."""
     offset = loop.settled_offset(params, ratio)
-    errors = loop.step_response(params, ratio, STEP_S, cycles)
+    errors = loop.step_response(params, ratio, STEP_S, cycles, start_error_s=offset)
     step = 1 + (errors - offset) / STEP_S
     response = linear.step_to_response(step, 1 / params.f_ref_hz)
     return linear.bandwidth_of(response), linear.peaking_of(response), errors
@@ -45,4 +43,4 @@ def step_check(params, report=print, ratios=(8, 4)):
         bandwidth, peaking, errors = edge_model_response(params, ratio)
         report(f"# edge model, ratio {ratio}: 1 ns reference step gives bandwidth {bandwidth / 1e6:.3f} MHz, "
                f"peaking {peaking:.3f} dB, first errors (ps) "
-               f"{' '.join(f'{e * 1e12:.0f}' for e in errors[:12])}")
+               f"{' '.join(f'{e * 1e12:.0f}' for e in errors[:24])}")
