@@ -332,7 +332,7 @@ class Search:
         div = div[(div > taken - OSC_WINDOW) & (div < taken)]
         if len(div) < 2:
             raise SystemExit("the last search run gave too few divider edges")
-        period = np.mean(np.diff(div))
+        period = np.mean(np.diff(div[-3:]))
         after = div[-1] + period - taken
         while after < 0.75 * T_REF:
             after += period
@@ -556,6 +556,12 @@ def main(argv=None):
     print(f"# band {band}, preset vref {vref:.5f} V, {frequency / 1e6:.4f} MHz, gain {gain / 1e6:.1f} MHz/V from the "
           f"{gain_from} (model {model_gain / 1e6 if model_gain else float('nan'):.1f}), divider delay "
           f"{delay * 1e12:.1f} ps, div edge {swing * 1e12:.0f} ps; {search.runs} search runs, {sum(search.cpu):.0f} s")
+    # vref drifts by about 0.1 mV in a search run with the pump off, some 50 kHz, so every run that follows
+    # starts from the vref where the line gives F_OUT, to start in lock
+    lock_vref = vref + (F_OUT - frequency) / gain
+    state = {node: value for node, value in state.items() if not node.startswith("xpll.xfilter.")}
+    state["xpll.vref"] = state["xpll.vz"] = lock_vref
+    print(f"# runs in lock start at vref {lock_vref:.5f} V", flush=True)
     fitted_state = {node: value for node, value in state.items()
                     if not re.match(r"xpll\.(xosc|xdivider|xbuffer)\.", node)}
     fitted_div, source_delay, seconds = align(corner, band, fitted_state, models)
