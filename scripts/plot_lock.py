@@ -26,7 +26,7 @@ def main(top, output):
     upper.axhline(100, color="grey", linestyle=":")
     upper.axhline(-100, color="grey", linestyle=":")
     upper.set_ylabel("phase error (ps)")
-    upper.set_title(f"Closed loop at tt, 200 MHz, 1 ns reference step ({(folder / 'run.txt').read_text().strip()})",
+    upper.set_title(f"Closed loop at tt, 200 MHz, 1 ns reference step\n{(folder / 'run.txt').read_text().strip()}",
                     fontsize=9)
     lower.plot(vref["time_s"] * 1e6, vref["vref_v"] * 1e3)
     lower.set_ylabel("vref (mV)")
