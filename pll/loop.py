@@ -596,8 +596,9 @@ def main(argv=None):
         model_seconds = clock.process_time() - started
         result["step_error_pct"] = model.loop.step_error_pct(modelled, errors[WARM_CYCLES:])
         run_of["step_error_pct"] = run_of["phase_error_ps"] + ", against the model"
-        print(f"# model step response: {model_seconds:.2f} s of CPU for {len(modelled)} reference cycles, against "
-              f"{seconds:.0f} s for the {run_of['phase_error_ps']}")
+        print(f"# model step response: {model_seconds:.2f} s of CPU for its {model.loop.WARM_CYCLES} cycles of warm-up "
+              f"and {len(modelled)} after the step, against {seconds:.0f} s for the {WARM_CYCLES} and "
+              f"{len(modelled)} cycles of the {run_of['phase_error_ps']}")
 
     print(f"# cpu time {cpu_seconds():.0f} s")
     for name, value in result.items():
