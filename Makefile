@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup loop plots test signoff check clean crossings icp-sweep
+.PHONY: setup loop loop-full plots test signoff check clean crossings icp-sweep
 
 # SET-UP
 setup: $(VENV)/.installed
@@ -19,6 +19,15 @@ $(VENV)/.installed: requirements.txt
 loop: setup
 	signoff sim signoff/pll.toml loop --corner tt
 	$(PY) scripts/plot_lock.py build/signoff doc/lock_transient.png
+
+# FULL CLOSED LOOP
+# The settling run on transistors alone at every corner, about 25 CPU minutes each, outside CI.
+loop-full: setup
+	for corner in tt ss_hot ff_cold; do \
+	  PLL_LOOP_RUN=full signoff sim signoff/pll.toml loop --corner $$corner --out build/signoff/loop_full_$$corner \
+	    > build/loop_full_$$corner.log 2>&1 || exit 1; \
+	done
+	$(PY) scripts/plot_lock.py build/signoff/loop_full_tt doc/lock_transient.png
 
 # TESTS
 test: setup
