@@ -96,6 +96,11 @@ otherwise. Attempts at a missed limit are listed under their row at the end.
 - The reset overlap is 252 ps at tt but 359 ps at ss_hot and 177 ps at ff_cold, since gate delays move two to one
   between those corners. An RC delay would move the same way. Open; the loop model will take the measured width.
 
+- With en low the oscillator holds phi low, and the state node of each TSPC flip-flop floated, since its precharged
+  stage is high and the clocked NMOS is off (bench off_state, ff_cold). Each node settled near 0.83 V and drew about
+  2.4 µA through its output inverter, 9.8 µA in all against the 2 µA bound of row off_current. An en-gated PMOS now
+  holds each state node at the cleared level while en is low (3.3 nA at ff_cold, about 3 ps more clk-to-div delay).
+
 ## Bias
 
 - The first core cut gave a 10 µA unit instead of 5 µA and left 0.47 V on the mirror devices. The core runs in
@@ -126,6 +131,41 @@ otherwise. Attempts at a missed limit are listed under their row at the end.
   lets the comparator trip instants move by that much from step to step on a ramp of 0.3 V/ns. With reltol 3e-4 the
   spread is 2.7 ps rms, mostly the integrator's remaining drift, for 1.5 times the run time; a 20 ps step limit gave
   2.6 ps for 2 times. Every bench now runs with reltol 3e-4.
+
+- Restarting a search run from a saved state with uic gave the PSP devices no charge. The first step drew 0.5 A and
+  moved vref by 13 mV, so the search never settled. Later runs now put `.ic` on every node without uic, and only the
+  first run starts from the discharged supply with uic.
+- KLU refuses `.ic` on the nodes of XSPICE bridges ("needed element doesn't exist in the matrix"), so the fitted
+  settling deck runs on the default solver. The transistor decks use KLU (about 9 % faster on a 640 ns search run,
+  frequency within 7 ppm).
+- The fitted settling deck with the output buffer on transistors cost 0.21 CPU s a simulated ns, about as much as
+  the whole PLL, since the buffer's 100 fF edges set the time step. A follower stands for the buffer there, whose
+  output feeds only the spur reading.
+- With 60 ps edges the fitted divider gave a 64 ps static offset at ss_hot. Its edge time now matches the transistor
+  divider's (150 ps at ss_hot), which brought the offset to 12 ps.
+- vref drifts about 0.1 mV per 200 ns search run with the pump off (50 to 70 kHz), which pushed the pre-step error of
+  the ten-cycle transistor run to 53 ps at ss_hot. The runs in lock now start from the vref at which the line fitted
+  through the search points gives 200 MHz.
+
+## Control logic
+
+- The first logic bench wrote RATIO right after rst_n rose, inside the two cycles of the reset synchroniser. The write
+  was lost and the ratio pins stayed at 7, which the per-cycle ratio check caught. The bench now waits three cycles,
+  and doc/control.md states that writes are lost for two reference cycles after rst_n rises.
+- The re-entry search of case recal_search at ratio 6 chose code 2 where the first search chose 3. The counts of the
+  two codes were 35 and 29 against 35 and 30, a tie that the rule keeps. The case now accepts a band within one code
+  of the first lock.
+
+## Loop model
+
+- The model's tuning curve was 6 % steeper than the core's. The core holds the branch mean 5 to 12 mV away from
+  vref, by an amount that grows with vref. The model now holds the branch at a gain and offset on vref fitted from
+  the ramps, and model and core frequencies agree within 0.7 %.
+- An early model bench run at ss_hot failed because the band 7 window held only 3 output edges. The band 7 windows
+  are longer now.
+- With the pump gated by en, the held-pulse currents read 300 ns after en were still moving (sink 6.40 µA against
+  source 7.77 µA). The held pulses now come after the phase-error cycles, at 620 ns, with settling and drift checks
+  (7.499 and 7.507 µA at tt).
 
 ## Attempts at missed limits
 
