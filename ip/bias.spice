@@ -16,12 +16,15 @@ Xoff_ota ib_ota enb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.24p as=0.24p pd
 Xoff_cp ib_cp enb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.24p as=0.24p pd=1.96u ps=1.96u     $ as off_cmp
 
 * START-UP
-* The start node is discharged while off and left floating low when en rises. Once the core runs,
-* start_sense lifts it to vdd and the leg carries no current, since start_sense then has no Vds.
-Xstart_enable kick enb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u   $ series switch, blocks the leg while off
-Xstart nbias start kick vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u        $ kick well above the 5 uA unit
-Xstart_sense start pbias vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u     $ a tenth of a core leg
-Xstart_reset start enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.24p as=0.24p pd=1.96u ps=1.96u   $ switch only
+* detect is an inverter on nbias supplied from pcasc, which sits only 0.05 to 0.35 V above nbias
+* while the core runs, so the sensing draws leakage alone then. Whenever the core current falls far
+* below its value, detect rises, release pulls start low and the start leg lifts nbias again.
+Xdetect_up detect nbias pcasc pcasc sg13_lv_pmos w=0.15u l=10u ng=1 ad=0.072p as=0.072p pd=1.26u ps=1.26u   $ own n-well at pcasc, 7 nA at ff_cold when running
+Xdetect_down detect nbias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u        $ far stronger than detect_up at nbias
+Xrelease start detect vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u           $ switch only
+Xstart_enable kick enb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u          $ series switch, blocks the leg while off
+Xstart nbias start kick vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u               $ kick well above the 5 uA unit
+Xstart_sense start pbias vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u            $ a tenth of a core leg, no Vds once start is high
 
 * CONSTANT-GM CORE
 Xcore_n1 nbias nbias vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u          $ unit, 2 um L against Vds mismatch
@@ -48,6 +51,7 @@ Xcp_c ib_cp pcasc cp_mid vdd sg13_lv_pmos w=20u l=0.5u ng=4 ad=2.9p as=6.25p pd=
 Xw_enb enb vss cparasitic c=3f
 Xw_kick kick vss cparasitic c=1f
 Xw_start start vss cparasitic c=1f
+Xw_detect detect vss cparasitic c=1f
 Xw_nbias nbias vss cparasitic c=5f
 Xw_pbias pbias vss cparasitic c=15f     $ runs along every mirror
 Xw_pcasc pcasc vss cparasitic c=15f

@@ -11,7 +11,7 @@
 
 * PHASE DETECTOR AND PUMP
 Xpfd ref div up upb dn dnb vdd vss pfd
-Xpump up upb dn dnb cp_en preset ib_cp vref vz vdd vss pump
+Xpump up upb dn dnb cp_en preset en ib_cp vref vz vdd vss pump
 Xfilter vref vz vdd vss loop_filter
 
 * OSCILLATOR

@@ -1,4 +1,4 @@
-.subckt pump up upb dn dnb cp_en preset ib vout vz vdd vss
+.subckt pump up upb dn dnb cp_en preset en ib vout vz vdd vss
 
 * BIAS INPUT
 Xmbias ib ib vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u ; 10 uA diode, 1 um long for tail matching
@@ -12,7 +12,8 @@ Xmenable_n cp_enb cp_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.24p as=0.2
 * V/R REFERENCE
 * Icp = 0.5*VDD/Rp, with the half-supply tap on two equal resistors
 Xrtop vdd vhalf vss rppd w=0.5u l=393.6u b=0 ; 200 kOhm, 3 uA divider
-Xrbottom vhalf vss vss rppd w=0.5u l=393.6u b=0 ; 200 kOhm
+Xrbottom vhalf vfoot vss rppd w=0.5u l=393.45u b=0 ; 200 kOhm less the enable switch
+Xmdivider_en vfoot en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u ; divider off with en low
 Xrp vr vss vss rppd w=0.5u l=155.3u b=0 ; 79 kOhm, 7.5 uA at 1.2 V after the mirror loss
 Xmref vr vpr vdd vdd sg13_lv_pmos w=8u l=2u ng=2 ad=1.16p as=3.84p pd=8.58u ps=17.92u ; 2 um long, same as every source it mirrors to
 Xmref_tail tref ib vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u ; quarter of ib, 2.5 uA
@@ -21,6 +22,7 @@ Xmref_b vpr vhalf tref vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.92p as=1.92p pd=8.96
 Xmref_la dref dref vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u
 Xmref_lb vpr dref vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u
 Xcref vpr vr cap_cmim w=18u l=18u ; 0.5 pF Miller, splits the Rp pole from the amplifier pole
+Xmref_off vpr en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u ; holds every copy of mref off with en low
 
 * CURRENT SOURCE AND SINK
 Xmsource ps vpr vdd vdd sg13_lv_pmos w=8u l=2u ng=2 ad=1.16p as=3.84p pd=8.58u ps=17.92u ; copy of mref
@@ -96,6 +98,7 @@ Xw_ib ib vss cparasitic c=5f
 Xw_presetb presetb vss cparasitic c=5f
 Xw_cp_enb cp_enb vss cparasitic c=3f
 Xw_vhalf vhalf vss cparasitic c=2f
+Xw_vfoot vfoot vss cparasitic c=1f
 Xw_vr vr vss cparasitic c=3f
 Xw_vpr vpr vss cparasitic c=5f
 Xw_tref tref vss cparasitic c=1f
