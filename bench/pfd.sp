@@ -15,15 +15,25 @@ Xdiv_driver div div_source vdd 0 sg13g2_inv_1
 
 Xdut ref div up upb dn dnb vdd 0 pfd
 
-* PUMP SWITCH LOADS
-Xw_up up 0 cparasitic c=5f
-Xw_upb upb 0 cparasitic c=5f
-Xw_dn dn 0 cparasitic c=5f
-Xw_dnb dnb 0 cparasitic c=5f
-Xload_up up_load up vdd 0 sg13g2_inv_1
-Xload_upb upb_load upb vdd 0 sg13g2_inv_1
-Xload_dn dn_load dn vdd 0 sg13g2_inv_1
-Xload_dnb dnb_load dnb vdd 0 sg13g2_inv_1
+* PUMP AND FILTER
+* The outputs drive the pump's steering switches, with the pump running from its own bias cell into
+* the loop filter at mid rail.
+Vhigh drive_high 0 {vdd}
+Vlow drive_low 0 0
+Xenable cp_en drive_low vdd 0 sg13g2_inv_1
+Xpreset preset drive_high vdd 0 sg13g2_inv_1
+Xen en drive_low vdd 0 sg13g2_inv_1
+Xbias en ib_cmp ib_ota ib_cp vdd 0 bias
+Xload_cmp ib_cmp ib_cmp 0 0 sg13_lv_nmos w=4u l=1u ad=1.92p as=1.92p pd=8.96u ps=8.96u
+Xload_ota ib_ota ib_ota 0 0 sg13_lv_nmos w=4u l=1u ad=1.92p as=1.92p pd=8.96u ps=8.96u
+Xpump up upb dn dnb cp_en preset en ib_cp vout vz vdd 0 pump
+Xfilter vout vz vdd 0 loop_filter
+Xw_up up 0 cparasitic c=4f
+Xw_upb upb 0 cparasitic c=4f
+Xw_dn dn 0 cparasitic c=4f
+Xw_dnb dnb 0 cparasitic c=4f
+Xw_ib_cp ib_cp 0 cparasitic c=15f
+.ic v(vout)={0.5*vdd} v(vz)={0.5*vdd}
 
 .control
 set num_threads=1

@@ -1,0 +1,55 @@
+Off-state supply current of the whole PLL
+.param vdd=1.2
+
+* SUPPLIES
+* The operating point is the off state long after the supply has come up. Every node that the
+* off state leaves floating settles where its leakage balances.
+Vsupply vdd 0 {vdd}
+Vlogic vdd_logic 0 {vdd}
+
+* OFF STATE
+Xdrive_en en vdd_logic vdd_logic 0 sg13g2_inv_1
+Xdrive_preset preset vdd_logic vdd_logic 0 sg13g2_inv_1
+Xdrive_cp_en cp_en vdd_logic vdd_logic 0 sg13g2_inv_1
+Xdrive_ref ref vdd_logic vdd_logic 0 sg13g2_inv_1
+
+* BAND 3
+Xdrive_band0 band0 0 vdd_logic 0 sg13g2_inv_1
+Xdrive_band1 band1 0 vdd_logic 0 sg13g2_inv_1
+Xdrive_band2 band2 vdd_logic vdd_logic 0 sg13g2_inv_1
+
+* RATIO 7, DIVIDE BY 8
+Xdrive_ratio0 ratio0 0 vdd_logic 0 sg13g2_inv_1
+Xdrive_ratio1 ratio1 0 vdd_logic 0 sg13g2_inv_1
+Xdrive_ratio2 ratio2 0 vdd_logic 0 sg13g2_inv_1
+
+* PLL
+Xpfd ref div up upb dn dnb vdd 0 pfd
+Xpump up upb dn dnb cp_en preset en ib_cp vref vz vdd 0 pump
+Xfilter vref vz vdd 0 loop_filter
+Xosc vref band0 band1 band2 en ib_cmp ib_ota phi phib vdd 0 osc_core
+Xbias en ib_cmp ib_ota ib_cp vdd 0 bias
+Xdivider phi ratio0 ratio1 ratio2 en div vdd 0 divider
+Xbuffer phi clk_out vdd 0 out_buffer
+Xload_out clk_out 0 cparasitic c=100f
+
+* WIRE LOADS
+Xw_up up 0 cparasitic c=4f
+Xw_upb upb 0 cparasitic c=4f
+Xw_dn dn 0 cparasitic c=4f
+Xw_dnb dnb 0 cparasitic c=4f
+Xw_vref vref 0 cparasitic c=20f
+Xw_vz vz 0 cparasitic c=10f
+Xw_phi phi 0 cparasitic c=6f
+Xw_div div 0 cparasitic c=8f
+Xw_ib_cmp ib_cmp 0 cparasitic c=10f
+Xw_ib_ota ib_ota 0 cparasitic c=10f
+Xw_ib_cp ib_cp 0 cparasitic c=15f
+
+.control
+set num_threads=1
+op
+let off_current_ua = -i(Vsupply)*1e6
+echo "off_current_ua = $&off_current_ua"
+.endc
+.end
