@@ -24,14 +24,21 @@ Xdrive_ratio1 ratio1 0 vdd_logic 0 sg13g2_inv_1
 Xdrive_ratio2 ratio2 0 vdd_logic 0 sg13g2_inv_1
 
 * PLL
-Xpfd ref div up upb dn dnb vdd 0 pfd
-Xpump up upb dn dnb cp_en preset en ib_cp vref vz vdd 0 pump
+* Each block has its own sense source on vdd, so that the leakage of every block is printed.
+Xpfd ref div up upb dn dnb vdd_pfd 0 pfd
+Xpump up upb dn dnb cp_en preset en ib_cp vref vz vdd_pump 0 pump
 Xfilter vref vz vdd 0 loop_filter
-Xosc vref band0 band1 band2 en ib_cmp ib_ota phi phib vdd 0 osc_core
-Xbias en ib_cmp ib_ota ib_cp vdd 0 bias
-Xdivider phi ratio0 ratio1 ratio2 en div vdd 0 divider
-Xbuffer phi clk_out vdd 0 out_buffer
+Xosc vref band0 band1 band2 en ib_cmp ib_ota phi phib vdd_osc 0 osc_core
+Xbias en ib_cmp ib_ota ib_cp vdd_bias 0 bias
+Xdivider phi ratio0 ratio1 ratio2 en div vdd_divider 0 divider
+Xbuffer phi clk_out vdd_buffer 0 out_buffer
 Xload_out clk_out 0 cparasitic c=100f
+Vsense_pfd vdd vdd_pfd 0
+Vsense_pump vdd vdd_pump 0
+Vsense_osc vdd vdd_osc 0
+Vsense_bias vdd vdd_bias 0
+Vsense_divider vdd vdd_divider 0
+Vsense_buffer vdd vdd_buffer 0
 
 * WIRE LOADS
 Xw_up up 0 cparasitic c=4f
@@ -50,6 +57,18 @@ Xw_ib_cp ib_cp 0 cparasitic c=15f
 set num_threads=1
 op
 let off_current_ua = -i(Vsupply)*1e6
+let pfd_na = i(Vsense_pfd)*1e9
+let pump_na = i(Vsense_pump)*1e9
+let osc_na = i(Vsense_osc)*1e9
+let bias_na = i(Vsense_bias)*1e9
+let divider_na = i(Vsense_divider)*1e9
+let buffer_na = i(Vsense_buffer)*1e9
 echo "off_current_ua = $&off_current_ua"
+echo "pfd_na = $&pfd_na"
+echo "pump_na = $&pump_na"
+echo "osc_na = $&osc_na"
+echo "bias_na = $&bias_na"
+echo "divider_na = $&divider_na"
+echo "buffer_na = $&buffer_na"
 .endc
 .end
