@@ -78,13 +78,13 @@ let settled = rise and (ta ge 250e-9) and (tb le 350e-9)
 let settled_edges = mean(settled)*length(settled)
 let settled_first = vecmin(tx*settled + 1 - settled)
 let settled_last = vecmax(tx*settled)
-let settled_mhz = (settled_edges - 1)/(settled_last - settled_first + 1e-15)*1e-6
+let settled_mhz = (settled_edges ge min_edges)*(settled_edges - 1)/(settled_last - settled_first + 1e-15)*1e-6
 
 let restart = rise and (ta ge 1.0e-6) and (tb le 1.1e-6)
 let restart_edges = mean(restart)*length(restart)
 let restart_first = vecmin(tx*restart + 1 - restart)
 let restart_last = vecmax(tx*restart)
-let restart_mhz = (restart_edges - 1)/(restart_last - restart_first + 1e-15)*1e-6
+let restart_mhz = (restart_edges ge min_edges)*(restart_edges - 1)/(restart_last - restart_first + 1e-15)*1e-6
 
 let counted = (settled_edges ge min_edges) and (restart_edges ge min_edges)
 let restart_error_pct = counted*100*abs(restart_mhz - settled_mhz)/(settled_mhz + 1 - counted) + 100*(1 - counted)

@@ -96,13 +96,13 @@ let early = rise and (ta ge check_time - 100e-9) and (tb le check_time)
 let early_edges = mean(early)*length(early)
 let early_first = vecmin(tx*early + 1 - early)
 let early_last = vecmax(tx*early)
-let freq_mhz = (early_edges - 1)/(early_last - early_first + 1e-15)*1e-6
+let freq_mhz = (early_edges ge min_edges)*(early_edges - 1)/(early_last - early_first + 1e-15)*1e-6
 
 let settled = rise and (ta ge check_time) and (tb le check_time + 100e-9)
 let settled_edges = mean(settled)*length(settled)
 let settled_first = vecmin(tx*settled + 1 - settled)
 let settled_last = vecmax(tx*settled)
-let settled_mhz = (settled_edges - 1)/(settled_last - settled_first + 1e-15)*1e-6
+let settled_mhz = (settled_edges ge min_edges)*(settled_edges - 1)/(settled_last - settled_first + 1e-15)*1e-6
 
 let counted = (early_edges ge min_edges) and (settled_edges ge min_edges)
 let freq_error_pct = counted*100*abs(freq_mhz - settled_mhz)/(settled_mhz + 1 - counted) + 100*(1 - counted)
