@@ -86,9 +86,9 @@ let first = rise and (ta ge en_time)
 let first_edge_ns = (vecmin(tx*first + 1 - first) - en_time)*1e9
 
 * FREQUENCY 2 US AFTER EN AND SETTLED
-* The oscillator settles within 0.2 us of en, so the settled value is read in the 100 ns after
-* the check. Each window must hold at least 8 rising edges of phi (about 14 at tt); one with
-* fewer gives an error of 100 %, so that a stopped or stalled oscillator fails its rows.
+* The frequency settles a few hundred ns after en, long before the check, so the settled value
+* is read in the 100 ns after it. Each window must hold at least 8 rising edges of phi (about 14
+* at tt); one with fewer gives an error of 100 %, so that a stopped oscillator fails its rows.
 let min_edges = 8
 let check_time = en_time + 2e-6
 
