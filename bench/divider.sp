@@ -3,13 +3,13 @@ Divider count for ratios 4 to 8 at 100 and 450 MHz
 .param vdd=1.2
 .param period=10n
 .param bit0=1 bit1=1 bit2=1
-.param start=8n
+.param start=5.2n
 
 Vsupply vdd 0 {vdd}
 
 * INPUT DRIVERS
 * Each source is the inverse of the wanted level, since a kit inverter drives every input.
-Vclk_source clk_source 0 PULSE({vdd} 0 1n 80p 80p {period/2-80p} {period})
+Vclk_source clk_source 0 PULSE({vdd} 0 0.2n 80p 80p {period/2-80p} {period})
 Xclk_driver clk clk_source vdd 0 sg13g2_inv_1
 Vratio0_source ratio0_source 0 {vdd*(1-bit0)}
 Vratio1_source ratio1_source 0 {vdd*(1-bit1)}
@@ -44,17 +44,25 @@ foreach f 100 450
     let b1 = floor(ratio/2) - 2*floor(ratio/4)
     let b2 = floor(ratio/4)
     let clock = 1/($f*1e6)
+    let start_time = 0.2e-9 + clock/2
     alterparam period = $&clock
+    alterparam start = $&start_time
     alterparam bit0 = $&b0
     alterparam bit1 = $&b1
     alterparam bit2 = $&b2
     reset
-    let stop = 8e-9 + (5*$n + 3)*clock
-    let step_max = clock/100
+
+    * RUN FROM THE CLEARED COUNTER
+    * en rises half a clk period before the first rising edge. That edge loads the counter from
+    * zero, which is the second half of the high time of div, so the first div period is one clk
+    * period short and the count starts at the second div edge. The run ends half a clk period
+    * after the fourth div edge is due, so a late edge is a missing edge.
+    let stop = start_time + 3*$n*clock
+    let step_max = clock/10
     tran 5p $&stop 0 $&step_max
 
     * RISING EDGES OF DIV AFTER THE FIRST
-    meas tran supply find v(vdd) at=1n
+    meas tran supply find v(vdd) at=0.1n
     let half = supply/2
     let first = -1
     let second = -1
@@ -64,11 +72,11 @@ foreach f 100 450
     meas tran second when v(div)=$&half rise=3
     meas tran third when v(div)=$&half rise=4
     meas tran fall when v(div)=$&half fall=3
-    meas tran held max v(div) from=0 to=8n
-    meas tran top max v(div) from=$&first to=$&third
-    meas tran bottom min v(div) from=$&first to=$&third
+    meas tran held max v(div) from=0 to=$&start_time
+    meas tran top max v(div) from=$&start_time to=$&stop
+    meas tran bottom min v(div) from=$&start_time to=$&stop
 
-    * CLK EDGES BETWEEN DIV EDGES
+    * CLK EDGES IN EACH OF TWO DIV PERIODS
     let count = floor((second - first)/clock + 0.5)
     let count_next = floor((third - second)/clock + 0.5)
     if first < 0 | second < 0 | third < 0 | count <> $n | count_next <> $n

@@ -16,9 +16,9 @@ Xratio1_in ratio1 ratio1_n vdd vss inverter
 Xratio2_in ratio2 ratio2_n vdd vss inverter
 
 * STATE
-Xbit0 next0 clk_buf count0 vdd vss tspc_dff
-Xbit1 next1 clk_buf count1 vdd vss tspc_dff
-Xbit2 next2 clk_buf count2 vdd vss tspc_dff
+Xbit0 next0 clk_buf count0 en vdd vss tspc_dff
+Xbit1 next1 clk_buf count1 en vdd vss tspc_dff
+Xbit2 next2 clk_buf count2 en vdd vss tspc_dff
 Xcount0_inv count0 count0_n vdd vss inverter
 Xcount1_inv count1 count1_n vdd vss inverter
 Xcount2_inv count2 count2_n vdd vss inverter
@@ -53,13 +53,14 @@ Xnext2_inv next2_n next2 vdd vss inverter
 Xhigh_zero count2 count1 high_zero vdd vss nor2
 Xnext_div_nand high_zero en next_div_n vdd vss nand2
 Xnext_div_inv next_div_n next_div vdd vss inverter
-Xbit_div next_div clk_buf div_state vdd vss tspc_dff
+Xbit_div next_div clk_buf div_state en vdd vss tspc_dff
 Xdiv_gate div_state en div_n vdd vss nand2
 Xdiv_out div_n div vdd vss inverter
 
 * WIRE LOADS
 Xw_clk_n clk_n vss cparasitic c=1f
 Xw_clk_buf clk_buf vss cparasitic c=5f         ; runs past four flip-flops
+Xw_en en vss cparasitic c=4f                  ; runs past four flip-flops and the next-state gates
 Xw_ratio0_n ratio0_n vss cparasitic c=1f
 Xw_ratio1_n ratio1_n vss cparasitic c=1f
 Xw_ratio2_n ratio2_n vss cparasitic c=1f
