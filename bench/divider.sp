@@ -79,6 +79,9 @@ foreach f 100 450
     * CLK EDGES IN EACH OF TWO DIV PERIODS
     let count = floor((second - first)/clock + 0.5)
     let count_next = floor((third - second)/clock + 0.5)
+    if first < 0 | second < 0
+      let count = -1
+    end
     if first < 0 | second < 0 | third < 0 | count <> $n | count_next <> $n
       let count_errors = count_errors + 1
     end
