@@ -143,3 +143,124 @@ Second review
      - Rows ``start_vref``, ``start_frequency`` (every corner) and ``start_cold`` (ss, 1.14 V, −40 C).
      - Met at tt, ss_hot, ff_cold and ss at −40 C with the present core; ff at 125 C and 1.14 V was run with the first
        core.
+
+Review of the first loop
+------------------------
+
+The first transistor loop was read as a design review: netlists, benches, measurement code, the loop's waveforms at
+three corners and a clean-clone CI run. The figures of the status column come from the full CI run named in
+``doc/bench_times.md`` unless the column names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 18 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Status
+   * - F0
+     - A clean-clone CI run took 72 min and 362 CPU-min on an 8-core machine and ended in SIGNOFF FAIL, with the loop
+       bench timed out at 45 min at every corner. A 2-core machine could not finish inside 120 min.
+     - serious
+     - Every first run starts from the discharged supply with uic and later runs from the last state, with no gmin
+       stepping. Runs write only their probes and the end state. The osc bench runs the core with its bias and
+       buffer in one transient. The model predicts band and vref, so the loop search takes three runs. The
+       start-up, duty and divider benches are shorter. The loop bench uses the specification's two-run fallback,
+       since the full transistor settling run costs 25 to 27 CPU-min a corner here (``make loop-full``).
+     - The CPU sum of the CI run in ``doc/bench_times.md``.
+     - See ``doc/bench_times.md``.
+   * - F1
+     - bench/startup.sp gave freq_error_pct = 0 when phi never toggled, so a bias stuck at zero passed start_frequency
+       and start_cold.
+     - serious
+     - A window with too few edges gives 0 MHz and a frequency error that fails the row.
+     - ``tests/faults/bias_startup_cut.patch`` run once on a copy (``doc/failures.md``); pytest of the start-up
+       measurement on synthetic signals.
+     - Done.
+   * - F2
+     - At ss, 1.14 V, −40 C, code 0 and 0.42·VDD the OTA tail had 8 mV of saturation margin and the comparator tail was
+       32 mV in triode. A dead OTA pulls vc to 0 and the loop sticks with no div edges.
+     - serious
+     - Comparator input pair 32 µm at L = 0.5 µm with 1.8 kOhm loads and wider tails, OTA input pair, tail and load
+       resized. The logic treats a window with no div edges in ACQUIRE or LOCKED as a loss of lock, and the model
+       gives no edges when vc leaves its fitted range.
+     - Row ``cold_headroom`` (least tail drain voltage at ss, −40 C, code 0, 0.42·VDD, at least 100 mV); a scratch run
+       with 1.5 times the wire loads on comparator, latch and switch-driver nodes (comparator tail margin 108 to
+       88 mV, OTA 58 mV); cocotb cases of div edges stopping in ACQUIRE and LOCKED.
+     - Met. The idle comparator's vc-side input sits 28 mV in triode at ff, 125 C, 1.14 V, code 7, 0.58·VDD, with
+       86 mV of margin at the trip (``doc/failures.md``).
+   * - F3
+     - The latch-to-ramp delay is not cancelled by the integrator and adds about 2.7 times itself to the half-period.
+     - medium
+     - Switch-driver pull-down widened (phi to switch gate 46 to 32 ps at tt, 63 to 45 ps at ss_hot). The model takes
+       the delay (td_ramp_s) into each half-period.
+     - The model bench's fitted td_ramp_s at each corner, and its tuning curve against the core runs (within 0.7 %).
+     - Done.
+   * - F4
+     - Preset on in OFF and FAIL drew 217 µA with nothing running, and the pump's V/R divider was never gated.
+     - medium
+     - The logic asserts preset only in BIAS, SEARCH, CHECK and the 50-cycle preset step. The pump has an en port
+       that gates its V/R divider and reference. The divider's flip-flops hold their state nodes while en is low.
+     - Row ``off_current`` (bench off_state, at most 2 µA, every corner); cocotb case enable_cleared (en, preset and pump off in OFF).
+     - Met.
+   * - F5
+     - The bias start-up was reset only by en, so a core that dropped to zero current with en high never restarted.
+     - medium
+     - Level-sensing start-up leg in ``bias``.
+     - Row ``restart_frequency`` (bench restart, supply dip from 1.14 V to 0.5 V and back with en high, every
+       corner).
+     - Met.
+   * - F6
+     - Pump and preset benches used an ideal 10 µA bias, the PFD bench loaded its outputs with inverters, and the duty
+       bench fed vref from an ideal source.
+     - medium
+     - Pump and preset benches take ib_cp from a bias cell; the PFD drives a pump; the duty bench feeds vref through
+       the loop filter from a preset-like divider.
+     - Benches pump, preset, pfd and duty, rerun at every corner.
+     - Done.
+   * - F7
+     - scripts/rows_table.py judged rows itself and passed a missing corner or a negative figure under a lone max.
+     - medium
+     - The table copies each verdict from signoff's report.json and fails on a missing item.
+     - ``tests/test_rows_table.py``.
+     - Done.
+   * - F8
+     - mean_power's trapezoid and the pre-step window could be broken without a failing test.
+     - medium
+     - Tests with a clustered, unevenly sampled current and with an error placed just before the pre-step window.
+     - ``tests/test_measure.py``, ``tests/test_loop_figures.py``.
+     - Done.
+   * - F9
+     - Extra divider edges, a touched level and a short record passed, and start_error_ps had no sign.
+     - medium
+     - A crossing needs a pass through a band around the level, each reference cycle needs exactly one divider edge,
+       a record must reach its planned end, and start_error_ps is signed along the step.
+     - pytest cases for each in ``tests/test_measure.py`` and ``tests/test_loop_figures.py``; rows ``short_counts``
+       and ``short_correction`` on the ten-cycle transistor run.
+     - Done.
+   * - F10
+     - Figures that named no commit, and figures from uncommitted scratch decks.
+     - minor
+     - Figures name their command and commit. The PFD and pump transfer deck is the model's ``model_pump`` deck.
+       The crossing runs come from ``crossings/crossings.toml`` behind ``make crossings``.
+     - Reading ``doc/``.
+     - Done for the documents written with this change.
+   * - F11
+     - .ci/run installed nothing.
+     - minor
+     - .ci/run installs make, iverilog, ngspice, patch and python3-venv with apt-get where missing.
+     - The clean-clone CI run with an empty HOME.
+     - Done.
+   * - F12
+     - With preset gated and band_override skipping SEARCH, an unreachable override held up until the core stopped,
+       and FAIL kept pump and preset off, so a good override went to ACQUIRE with the core dead. Div edges stopping in
+       LOCKED without auto_recal did the same.
+     - serious
+     - 50 cycles with pump off and preset on before every entry to ACQUIRE that does not come from CHECK. A window
+       with no div edges goes there whatever auto_recal is. The model gives no edges outside the fitted vc range.
+     - cocotb cases: unreachable override, FAIL, good override reaching LOCKED; div edges stopping in LOCKED with
+       auto_recal clear.
+     - Met (rows ``logic_failures``, ``logic_cases``).

@@ -66,7 +66,7 @@ Xmmatch_lb vn dmatch vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.96p as=0.96p pd=4.
 Xcmatch vn m cap_cmim w=14u l=14u ; 0.3 pF Miller across the leg
 
 * REPLICA BUFFER
-Xmrep_tail trep ib vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u ; 10 uA, above the 7.5 uA it must absorb
+Xmrep_tail trep ib vss vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.16p as=3.84p pd=8.58u ps=17.92u ; 20 uA, twice ib, so that it still carries the whole pump current where ib_cp runs low (6.4 uA at ss, -40 C)
 Xmrep_a drep vout trep vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.45p as=4.8p pd=10.58u ps=21.92u ; weak inversion, low Vgs for 0.4 VDD
 Xmrep_b vrep vrep trep vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.45p as=4.8p pd=10.58u ps=21.92u
 Xmrep_la drep drep vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.16p as=3.84p pd=8.58u ps=17.92u ; low Vsg for 0.75 VDD

@@ -84,6 +84,16 @@ otherwise. Attempts at a missed limit are listed under their row at the end.
   mechanism was not isolated. An always-on series switch in each replica path, tried first, changed the charge by
   5 % and was taken out.
 
+- The pump's replica buffer had a 10 µA tail, one times ib_cp. At ss, 1.14 V and −40 C ib_cp is 6.39 µA against an Icp
+  of 6.52 µA (bench pump, fed from the bias cell), so with a current held on vrep sat +245 and −354 mV from vout. The
+  tail is now twice ib_cp (+45 and −40 mV there, +44 and −30 mV at tt, 58 µW at tt). Rows replica_up, replica_down
+  and their cold twins keep the case.
+- With en gating the pump, its 400 kOhm V/R divider (3 µA) and a floating vpr (7.6 µA at tt) still drew current with
+  en low. The divider has a switch at its foot and vpr is held at vdd while en is low.
+- A bias core forced to zero with en high never restarted, since start was reset only while en was low (scratch run
+  with the core's gates held at their off levels for 50 ns). The start-up now senses the core's level and kicks
+  whenever nbias collapses.
+
 ## PFD, divider and output buffer
 
 - PFD reset overlap of 792 ps at tt. The four-stage long-channel reset chain was far too slow on top of the NAND
