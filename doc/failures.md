@@ -90,9 +90,6 @@ otherwise. Attempts at a missed limit are listed under their row at the end.
   and their cold twins keep the case.
 - With en gating the pump, its 400 kOhm V/R divider (3 µA) and a floating vpr (7.6 µA at tt) still drew current with
   en low. The divider has a switch at its foot and vpr is held at vdd while en is low.
-- A bias core forced to zero with en high never restarted, since start was reset only while en was low (scratch run
-  with the core's gates held at their off levels for 50 ns). The start-up now senses the core's level and kicks
-  whenever nbias collapses.
 
 ## PFD, divider and output buffer
 
@@ -113,6 +110,9 @@ otherwise. Attempts at a missed limit are listed under their row at the end.
 
 ## Bias
 
+- A bias core forced to zero with en high never restarted, since start was reset only while en was low (scratch run
+  with the core's gates held at their off levels for 50 ns). The start-up now senses the core's level and kicks
+  whenever nbias collapses.
 - The first core cut gave a 10 µA unit instead of 5 µA and left 0.47 V on the mirror devices. The core runs in
   moderate inversion, where the current falls more like 1/R than 1/R². rppd was lengthened to 76 µm and the cascode
   diode widened.
