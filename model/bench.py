@@ -1,10 +1,10 @@
 """Model bench: block decks at the corner, the fitted parameter file, and the loop figures."""
 
 import os
-import resource
 import sys
 from pathlib import Path
 
+from pll.ngspice import cpu_seconds
 from tb.lock import lock_time_us
 
 from . import extract, figures
@@ -12,10 +12,6 @@ from .params import FIELDS, dump
 
 UNITS = {"hz": "Hz", "v": "V", "s": "s", "ratio": "", "ohm": "Ohm", "f": "F", "a": "A", "pct": "%", "c": "C"}
 
-
-def cpu_seconds():
-    return sum(getattr(resource.getrusage(who), field) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
-               for field in ("ru_utime", "ru_stime"))
 
 
 def main():

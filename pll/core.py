@@ -1,13 +1,12 @@
 """Oscillator core runs: the core with its bias, output buffer and the loads that it sees in the PLL."""
 
 import os
-import resource
 from pathlib import Path
 
 import numpy as np
 
 from . import measure
-from .ngspice import read_raw, simulate
+from .ngspice import cpu_seconds, read_raw, simulate
 
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -140,8 +139,3 @@ def sweep(corner, points, lengths, reads, name="core"):
                         "vc_low": float(np.min(vc[inside])), "vc_high": float(np.max(vc[inside]))})
     return results
 
-
-def cpu_seconds():
-    """CPU time of this command and the simulations it ran."""
-    return sum(getattr(resource.getrusage(who), field) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
-               for field in ("ru_utime", "ru_stime"))

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
+from .core import Corner, pwl
 from .ngspice import SimulationError, cpu_seconds, read_raw, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -64,27 +65,7 @@ def top_cell():
     return found.group(0)
 
 
-class Corner:
-    def __init__(self, header, netlist, folder, vdd, name):
-        self.header, self.netlist, self.folder = Path(header), Path(netlist), Path(folder)
-        self.vdd, self.name = float(vdd), name
-
-    @classmethod
-    def from_environment(cls):
-        missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-                   if not os.environ.get(key)]
-        if missing:
-            raise SystemExit(f"not run by signoff: {', '.join(missing)} unset")
-        return cls(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"],
-                   os.environ["SIGNOFF_VDD"], os.environ.get("SIGNOFF_CORNER", "?"))
-
-
 # DECK
-
-def pwl(points):
-    pairs = " ".join(f"{time:.6e} {value:g}" for time, value in points)
-    return "PWL(" + pairs + ")"
-
 
 def step_wave(vdd, at, stop, rise):
     """Low until at, then high, as the inverted level that a kit inverter turns round."""
@@ -392,17 +373,21 @@ Rout drive out 200
 
 # FIGURES
 
-def figures(names, data, first, vdd, stop, cycles):
-    """Figures of a settling run with the step at WARM_CYCLES; the record must reach stop and hold cycles reference edges."""
+def record_edges(names, data, first, vdd, stop, cycles):
+    """Reference, divider and output edges of a record that must reach stop and hold cycles reference edges."""
     time = data[:, 0]
     if time[-1] < stop * (1 - 1e-6):
         raise ValueError(f"the record ends at {time[-1]:.6g} s, short of {stop:.6g} s")
     ref = edges(names, data, "ref", vdd)
-    div = edges(names, data, "div", vdd)
-    out = edges(names, data, "clk_out", vdd)
     ref = ref[ref > first - T_REF / 4]
     if len(ref) != cycles:
         raise ValueError(f"{len(ref)} reference edges where {cycles} were planned")
+    return time, ref, edges(names, data, "div", vdd), edges(names, data, "clk_out", vdd)
+
+
+def figures(names, data, first, vdd, stop, cycles):
+    """Figures of a settling run with the step at WARM_CYCLES; the record must reach stop and hold cycles reference edges."""
+    time, ref, div, out = record_edges(names, data, first, vdd, stop, cycles)
     errors = measure.phase_errors(ref, div, T_REF)
     step_at = WARM_CYCLES
     window = (stop - SPUR_CYCLES * T_REF, stop)
@@ -421,15 +406,7 @@ def figures(names, data, first, vdd, stop, cycles):
 def short_figures(names, data, first, vdd, stop):
     """Figures of the short run: the 8 cycles in lock before the step, the first cycle after it, the
     correction that the next cycle shows, and the edge counts."""
-    time = data[:, 0]
-    if time[-1] < stop * (1 - 1e-6):
-        raise ValueError(f"the record ends at {time[-1]:.6g} s, short of {stop:.6g} s")
-    ref = edges(names, data, "ref", vdd)
-    div = edges(names, data, "div", vdd)
-    out = edges(names, data, "clk_out", vdd)
-    ref = ref[ref > first - T_REF / 4]
-    if len(ref) != SHORT_CYCLES:
-        raise ValueError(f"{len(ref)} reference edges where {SHORT_CYCLES} were planned")
+    time, ref, div, out = record_edges(names, data, first, vdd, stop, SHORT_CYCLES)
     errors = measure.phase_errors(ref, div, T_REF)
 
     # output edges counted between marks half an output period before each one that follows a divider edge

@@ -57,15 +57,23 @@ Figures from the full CI run of this change (`signoff run signoff/pll.toml`). "s
 | start_cold | ≤ 1 % |  | 0.00421 |  | schematic | met |
 <!-- end of rows -->
 
-The goal kvco_spread (greatest over least oscillator gain at the 200 MHz setting, at most 2) is 1.025 in the same
-run. start_cold runs at ss with 1.14 V and −40 C.
+KVCO_SPREAD_LINE
 
-The closed-loop rows come from the bench `loop`: it finds the band and vref for 200 MHz with short open-loop runs, starts
-the whole transistor loop from the state of the last one, warms up for 25 reference cycles, delays the reference by
-1 ns and runs on for 3.6 µs (`doc/lock_transient.png`). The control logic and the loop model are not built yet, so the
-band and ratio pins are driven by the benches and the model rows are pending. The whole list of rows not met yet, with
-reasons, is `signoff/pending`. The datasheet is `doc/datasheet.md`, design failures are in `doc/failures.md` and the
-review of the plan is `doc/design_review.rst`.
+The closed-loop rows come from the bench `loop`, which uses the specification's two-run fallback because the whole
+transistor settling run costs 25 to 27 CPU minutes a corner here. The command fits the loop model at its corner, takes
+the band and vref for 200 MHz from the model, and confirms them with three short open-loop runs of the whole PLL on
+transistors. Two runs then start from the state of the last one:
+- ten reference cycles on transistors alone, in lock for eight cycles and then with the reference delayed by 1 ns,
+  which give lock_prestep, lock_start, power, the divider count of every cycle and the sign of the first correction;
+- a settling run with the oscillator and divider fitted to those transistor runs and the PFD, pump, filter and bias
+  on transistors, which warms up for 25 cycles, takes the same 1 ns step and runs on for 3.6 µs. It gives lock,
+  lock_tt, reference_spur and model_agreement (`doc/lock_transient.png`).
+
+`make loop-full` runs the settling run on transistors alone at each corner, and its recorded figures are in
+`doc/datasheet.md`. The control logic (`rtl/`) runs around the loop model in the cocotb bench `logic`, and the model
+bench gives the bandwidth, peaking and lock-time rows. The list of rows not met yet, with reasons, is
+`signoff/pending`. The datasheet is `doc/datasheet.md`, design failures are in `doc/failures.md`, the design review
+is `doc/design_review.rst` and the model is described in `doc/model.md`.
 
 ## Set-up and use
 
@@ -77,10 +85,19 @@ On a fresh machine two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make loop` | Main job: the closed loop at typical on transistors (`signoff sim signoff/pll.toml loop --corner tt`), then the lock-transient plot `doc/lock_transient.png` |
+| `make loop` | Main job: the closed-loop bench at typical (`signoff sim signoff/pll.toml loop --corner tt`), then the lock-transient plot `doc/lock_transient.png` |
 | `make check` | Tests: creates `.venv` from `requirements.txt`, runs pytest, then `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
 
-`.ci/run` calls `make check`. `make plots` redraws the tuning curves from the last oscillator bench run.
+`.ci/run` installs the system packages that it finds missing and calls `make check`. Longer runs stay outside CI:
+
+| Command | What it does |
+|---|---|
+| `make loop-full` | The transistor settling run at tt, ss_hot and ff_cold, about 25 CPU minutes each |
+| `make crossings` | Each block's shortest bench at the crossing corners of `crossings/crossings.toml`, logs in `build/crossings` |
+| `make icp-sweep` | The model's loop figures with the pump current at 0.7 to 1.3 times, from the parameter files in `tests/cases` |
+| `make plots` | The tuning curves from the last oscillator bench run |
+
+`python -m model tests/cases/model_tt.toml` prints the loop figures of a parameter file without the kit.
 
 ## Layout of the tree
 
@@ -89,6 +106,9 @@ On a fresh machine two commands do all the set-up:
 | `ip/` | One subcircuit a file; `ip/pll.spice` is the top level |
 | `bench/` | ngspice decks of the block benches; `bench/behavioural/` holds the bring-up stand-ins, which no signoff row uses |
 | `pll/` | Python package: closed-loop and oscillator bench commands, measurements |
+| `rtl/` | SystemVerilog control logic: sequencer, band search, lock detection, registers (`doc/control.md`) |
+| `tb/` | cocotb bench of the logic around the loop model (bench `logic`) and the lock-time runs of the model bench |
+| `crossings/` | Configuration of the crossing corners, outside CI |
 | `model/` | Python loop model: oscillator, pump, filter and divider edge by edge, s-domain form, parameter extraction (bench `model`, `python -m model PARAMS.toml`); described in `doc/model.md` |
 | `signoff/` | `pll.toml`, the locked limits copy `pll.limits.toml`, and `pending` |
 | `doc/` | Datasheet, design review, failures, crossings, bench times, control logic rules, plots |
