@@ -33,7 +33,7 @@ STEP_SPAN = 100e-9
 VC_MARGIN = 0.02            # of VDD, either side of the vc span of the fitted points
 
 # PUMP AND PFD RUN SCHEDULE
-BIAS_SETTLE = 400e-9        # bias start-up takes up to 220 ns at ss_hot, and the pump reference follows it
+BIAS_SETTLE = 800e-9        # the pump's V/R reference restarts with en and is within 1 % some 440 ns later
 SETTLED_CHARGE = 0.1e-15    # most change of the zero-error charge between the first and last cycle
 LONG_PULSE = 30e-9
 PULSE_HIGH = 8e-9           # reference and div high time, shorter than any gap between edges

@@ -390,7 +390,8 @@ def figures(names, data, first, vdd, stop, cycles):
     time, ref, div, out = record_edges(names, data, first, vdd, stop, cycles)
     errors = measure.phase_errors(ref, div, T_REF)
     step_at = WARM_CYCLES
-    window = (stop - SPUR_CYCLES * T_REF, stop)
+    # the record's last point is the stop time as ngspice rounded it
+    window = (time[-1] - SPUR_CYCLES * T_REF, time[-1])
     late = out[-(SPUR_CYCLES * RATIO + 1):]
     current = -column(names, data, "vip")
     result = {

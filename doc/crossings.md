@@ -1,58 +1,92 @@
 # Crossing corners
 
-Each block's shortest bench runs once, outside CI, at the crossings of the specification's ranges. The table lists
-what has been run so far and what has not. All figures are from the schematic. Runs marked "scratch" used a copy of
-the bench deck with the kit's model sections set by hand; the others used `signoff sim ... --at`.
+Each block's shortest bench ran once at the crossings of the specification's ranges, outside CI, with `make crossings`
+(`signoff sim crossings/crossings.toml BENCH --corner CORNER` for every bench and corner). The blocks and benches are
+those of commit e1c6416, and ip/ and bench/ did not change up to 5bae2ba. All figures are from the schematic.
 
-## Bias (bench bias)
+| Corner | Transistors | Supply | Temperature | Passives |
+|---|---|---|---|---|
+| ss_cold | ss | 1.14 V | −40 C | wcs |
+| ff_hot_low | ff | 1.14 V | 125 C | bcs |
+| tt_wcs | tt | 1.2 V | 27 C | wcs |
+| tt_bcs | tt | 1.2 V | 27 C | bcs |
+| ss_bcs | ss | 1.14 V | 125 C | bcs |
+| ff_wcs | ff | 1.26 V | −40 C | wcs |
 
-| Crossing | ib_cmp (µA) | start (ns) | Run |
-|---|---|---|---|
-| ss, wcs, 1.14 V, −40 C | 12.77 | 151 | signoff sim, ss_hot with temp −40 |
-| ff, bcs, 1.14 V, 125 C | 33.37 | 195 | signoff sim, ff_cold with temp 125 and vdd 1.14 |
-| tt, wcs passives | 17.57 | 180 | scratch |
-| tt, bcs passives | 23.30 | 184 | scratch |
-| ss, bcs passives, 1.14 V, 125 C | 32.77 | 215 | scratch |
-| ff, wcs passives, 1.26 V, −40 C | 13.88 | 100 | scratch |
-| sf and fs, typical passives | 19.9 to 20.3 | 175 to 188 | scratch |
+Every bench ran to the end at every crossing, and every figure that a CI row bounds holds there too. The pump's
+replica tail was widened after an earlier run at ss, 1.14 V, −40 C, which the rows replica_cold_up and
+replica_cold_down now keep (`doc/failures.md`).
 
-The output current spreads 2.6 to 1 over all of these, mostly with temperature. Every start succeeded.
+## Oscillator (bench osc)
 
-## Pump and preset (benches pump, preset)
+| Corner | Code 7 at 0.58·VDD (MHz) | Code 0 at 0.42·VDD (MHz) | Overlap (%) | Gain at 200 MHz (MHz/V) | vc (V) |
+|---|---|---|---|---|---|
+| ss_cold | 55.4 | 236.3 | 47.5 | 431 | 0.637 to 0.946 |
+| ff_hot_low | 79.9 | 370.5 | 60.3 | 565 | 0.618 to 0.981 |
+| tt_wcs | 55.6 | 262.7 | 57.3 | 510 | 0.685 to 1.028 |
+| tt_bcs | 80.4 | 364.5 | 57.8 | 510 | 0.645 to 1.014 |
+| ss_bcs | 76.7 | 333.5 | 56.0 | 504 | 0.568 to 0.954 |
+| ff_wcs | 57.4 | 277.6 | 58.8 | 504 | 0.770 to 1.095 |
 
-Run with the pump as it was before its steering switches were resized and the vz preset gate got its own n-well.
-
-| Crossing | Up/down mismatch (%) | Preset error at 2 µs (%) | Run |
-|---|---|---|---|
-| ss, 1.14 V, −40 C | 0.017 | 0.60 | scratch |
-| ff, 1.14 V, 125 C | 0.069 | 0.26 | scratch |
+The range holds at every crossing. The least margin at the top is ss_cold (236 MHz against 200), and at the bottom
+ff_hot_low (79.9 MHz against 100). The gain at the 200 MHz setting spreads 1.31 to 1 over the crossings. ss
+transistors with bcs passives put vc lowest (0.568 V), since the comparator delay is longest against the shortest RC,
+as the design review expected there. The comparator and OTA tail margins were not printed by this bench, so row
+cold_headroom covers only ss at −40 C.
 
 ## Start from off (bench startup)
 
-Run with the first oscillator core and the first pump; the full signoff run repeats the ss, 1.14 V, −40 C case with the
-present blocks (row start_cold).
+| Corner | vref error at 2 µs (%) | Frequency error at 2 µs (%) | First phi edge after en (ns) |
+|---|---|---|---|
+| ss_cold | 0.094 | 0.003 | 57.1 |
+| ff_hot_low | 0.195 | 0.009 | 30.0 |
+| tt_wcs | 0.005 | 0.001 | 39.2 |
+| tt_bcs | 0.010 | 0.003 | 35.4 |
+| ss_bcs | 0.183 | 0.013 | 38.3 |
+| ff_wcs | 0.201 | 0.007 | 35.0 |
 
-| Crossing | vref error (%) | Frequency error (%) | First edge (ns) | Run |
+## Bias (bench bias)
+
+| Corner | ib_cmp (µA) | ib_cp (µA) | Start from en (ns) | Off-state supply (nA) |
 |---|---|---|---|---|
-| ss, wcs, 1.14 V, −40 C | 0.096 | 0.028 | 66.0 | signoff sim, ss_hot with temp −40 |
-| ff, bcs, 1.14 V, 125 C | 0.219 | 0.070 | 27.2 | signoff sim, ff_cold with temp 125 and vdd 1.14 |
+| ss_cold | 12.77 | 6.39 | 35.5 | 0.7 |
+| ff_hot_low | 33.37 | 16.68 | 127.2 | 386.7 |
+| tt_wcs | 17.57 | 8.79 | 32.1 | 5.1 |
+| tt_bcs | 23.30 | 11.65 | 31.4 | 5.0 |
+| ss_bcs | 32.78 | 16.40 | 137.8 | 65.8 |
+| ff_wcs | 13.88 | 6.94 | 22.2 | 2.6 |
 
-## Oscillator core (scratch deck of the core with its bias and output buffer)
+The bias currents spread 2.6 to 1, mostly with temperature. The pump current does not follow them, since it comes
+from the V/R reference.
 
-The deck is the one used for the saturation margins in the datasheet: the core with its bias, the output buffer into
-100 fF and a kit inverter on phi, vref from a source through an rppd, 300 ns from en. ff at 125 C and 1.14 V keeps the
-bcs passives of ff_cold. The margin is the least drain voltage over saturation voltage of the comparator and OTA tails.
+## Pump and preset (benches pump, preset)
 
-| Crossing | Code, vref | Frequency (MHz) | vc lowest to mean (V) | Least tail margin (mV) |
-|---|---|---|---|---|
-| ss, wcs, 1.14 V, −40 C | 0, 0.42·VDD | 238.8 | 0.616 to 0.656 | 58 (OTA) |
-| ss, wcs, 1.14 V, −40 C | 7, 0.58·VDD | 55.5 | 0.835 to 0.900 | 207 (OTA) |
-| ff, bcs, 1.14 V, 125 C | 0, 0.42·VDD | 370.7 | 0.620 to 0.661 | 103 (comparator) |
-| ff, bcs, 1.14 V, 125 C | 7, 0.58·VDD | 79.8 | 0.861 to 0.935 | 177 (second stage) |
+| Corner | Icp (µA) | Up/down mismatch (%) | Replica offset, up / down held (mV) | Preset error at 2 µs (%) | Preset overshoot (%) |
+|---|---|---|---|---|---|
+| ss_cold | 6.52 | 0.027 | +45 / −40 | 0.598 | 0.024 |
+| ff_hot_low | 7.78 | 0.029 | +43 / −20 | 0.259 | 0.0007 |
+| tt_wcs | 6.83 | 0.023 | +44 / −29 | 0.372 | 0.013 |
+| tt_bcs | 8.34 | 0.019 | +43 / −30 | 0.063 | 0.0007 |
+| ss_bcs | 7.75 | 0.007 | +39 / −30 | 0.184 | 0.001 |
+| ff_wcs | 7.26 | 0.031 | +47 / −28 | 0.498 | 0.011 |
 
-The project row cold_headroom repeats the first line on osc_run at every CI run.
+## PFD, divider and output buffer (benches pfd, divider, out_buffer)
 
-## Not run yet
+| Corner | PFD reset (ps) | PFD gain | up/upb skew (ps) | Divider counts wrong | Buffer rise / fall (ps) | Buffer power (µW) |
+|---|---|---|---|---|---|---|
+| ss_cold | 336 | 1.16 | 6.7 | 0 | 79 / 73 | 53.9 |
+| ff_hot_low | 214 | 1.18 | 9.5 | 0 | 56 / 55 | 50.7 |
+| tt_wcs | 246 | 1.16 | 8.9 | 0 | 65 / 59 | 60.5 |
+| tt_bcs | 240 | 1.17 | 9.0 | 0 | 57 / 53 | 54.4 |
+| ss_bcs | 338 | 1.17 | 11.8 | 0 | 80 / 74 | 48.2 |
+| ff_wcs | 174 | 1.17 | 6.4 | 0 | 47 / 45 | 68.1 |
 
-The oscillator bench (osc) and the divider and PFD benches at the crossings, and every block with ss transistors and
-bcs passives or ff transistors and wcs passives, except the bias.
+The divider counted N = 4 to 8 at 100 and 450 MHz correctly at every crossing. The PFD's reset width moves two to one
+with the gate delays, and the loop model takes the width measured at each CI corner.
+
+## Not run
+
+The closed loop and the model bench were not run at these crossings, apart from the loop and model benches at ss,
+1.14 V, −40 C (`signoff sim signoff/pll.toml loop --corner ss_hot --at temp=-40` and the same for `model`), which met
+every loop row (pre-step error 28.2 ps against 30) and gave a loop bandwidth of 0.77 MHz at ratio 8. Those two runs
+were made on the loop and model branches before the blocks of e1c6416 were merged.
