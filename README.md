@@ -57,7 +57,7 @@ Figures from the full CI run of this change (`signoff run signoff/pll.toml`). "s
 | start_cold | ≤ 1 % |  | 0.00421 |  | schematic | met |
 <!-- end of rows -->
 
-KVCO_SPREAD_LINE
+The goal kvco_spread (greatest over least oscillator gain at the 200 MHz setting, at most 2) was 1.007 in the CI run of commit 5bae2ba.
 
 The closed-loop rows come from the bench `loop`, which uses the specification's two-run fallback because the whole
 transistor settling run costs 25 to 27 CPU minutes a corner here. The command fits the loop model at its corner, takes
