@@ -90,3 +90,18 @@ The closed loop and the model bench were not run at these crossings, apart from 
 1.14 V, −40 C (`signoff sim signoff/pll.toml loop --corner ss_hot --at temp=-40` and the same for `model`), which met
 every loop row (pre-step error 28.2 ps against 30) and gave a loop bandwidth of 0.77 MHz at ratio 8. Those two runs
 were made on the loop and model branches before the blocks of e1c6416 were merged.
+
+## Off-state current (bench off_state)
+
+| Corner | Whole IP (µA) | Oscillator core (nA) |
+|---|---|---|
+| ff_hot_low | 19.3 | 17122 |
+| tt_wcs | 0.146 | 129 |
+| tt_bcs | 0.146 | 129 |
+| ss_bcs | 1.81 | 1633 |
+| ff_wcs | 0.036 | 23 |
+| ss_cold | no value: the operating point does not converge | |
+
+Two cases fail here and are open. At ff, 1.14 V, 125 C the widened comparator tails leak 17 µA with en low, against
+the 2 µA bound that row off_current sets at the CI corners. At ss, 1.14 V, −40 C the deck's operating point fails in
+gmin and source stepping, so the bench gives no figure there.
