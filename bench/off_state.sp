@@ -53,6 +53,13 @@ Xw_ib_cmp ib_cmp 0 cparasitic c=10f
 Xw_ib_ota ib_ota 0 cparasitic c=10f
 Xw_ib_cp ib_cp 0 cparasitic c=15f
 
+* OPERATING POINT AIDS
+* Nodes that only leakage holds have almost no conductance at ss, -40 C, and the PFD's set latches also have
+* a balanced point at mid-rail, which the solver finds there. 1 Tohm to ground on every node adds 1 pA a volt, and
+* the nodesets start the latches in the cleared state that the logic leaves them in.
+.option rshunt=1e12
+.nodeset v(xpfd.up_set)=0 v(xpfd.up_raw_n)={vdd} v(xpfd.dn_set)=0 v(xpfd.dn_raw_n)={vdd}
+
 .control
 set num_threads=1
 op

@@ -44,7 +44,7 @@ Xw_phi phi 0 cparasitic c=6f
 
 .control
 set num_threads=1
-save phi xosc.vc xosc.xcomp_a.tail xosc.xcomp_b.tail xosc.xota.tail vcore#branch vdd
+save phi xosc.vc xosc.xcomp_a.tail xosc.xcomp_b.tail xosc.xota.tail xosc.xcomp_a.foot xosc.xcomp_b.foot xosc.xota.foot vcore#branch vdd
 tran 10p 305n 0 20p
 
 * RISING AND FALLING CROSSINGS OF PHI
@@ -78,9 +78,9 @@ let duty_pct = 100*high/span
 let weight = (tb - ta)*window
 let vc_all = v(xosc.vc)
 let vc_v = mean(vc_all[1,n-1]*weight)/mean(weight)
-let tail_a = v(xosc.xcomp_a.tail)
-let tail_b = v(xosc.xcomp_b.tail)
-let tail_ota = v(xosc.xota.tail)
+let tail_a = v(xosc.xcomp_a.tail) - v(xosc.xcomp_a.foot)
+let tail_b = v(xosc.xcomp_b.tail) - v(xosc.xcomp_b.foot)
+let tail_ota = v(xosc.xota.tail) - v(xosc.xota.foot)
 let tails = (tail_a lt tail_b)*tail_a + (tail_a ge tail_b)*tail_b
 let tails = (tails lt tail_ota)*tails + (tails ge tail_ota)*tail_ota
 let tail_vds_mv = vecmin(tails[1,n-1]*window + 1 - window)*1e3

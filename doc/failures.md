@@ -60,6 +60,18 @@ otherwise. Attempts at a missed limit are listed under their row at the end.
   0.5·VDD, scratch deck). The stacked pull-down of the switch driver is now 10 µm on phi and 20 µm on the static en,
   which gives 32 ps at tt and 45 ps at ss_hot. The branch now reaches 50 mV 102 ps (tt) and 136 ps (ss_hot) after
   phi, against 115 and 155 ps before.
+- With en low the comparator tails (144 µm each at a gate of 0 V with the whole supply across them) and the OTA's
+  output sink leaked 17.1 µA and 2.2 µA at ff, 1.14 V, 125 C (`make crossings`, bench off_state, 19.3 µA for the
+  whole IP against the 2 µA bound of row off_current). Each comparator now has an en-gated footer under both tails,
+  and the OTA one under its tail and output sink, with a footer of a ninth (fifth) of the width under each bias
+  diode for equal drops. A first OTA footer shared with its diode leaked back through the diode into the bias's
+  pull-down on ib_ota; the diode has its own now. The whole IP draws 3.37 µA there (row off_current_hot), 0.218 µA
+  at ss_hot and 0.025 µA at tt (`signoff sim signoff/pll.toml off_state`, schematic). The least tail drain-source
+  voltage at ss, 1.14 V, −40 C moved from 149.8 to 148.8 mV (row cold_headroom).
+- The output duty under mismatch (stretch row duty, 20 samples at tt) read 49.684 to 52.012 % after the footers,
+  one sample 0.012 % over, against 49.611 to 51.797 % before. The footers add devices to the netlist, which may
+  change each sample's draw; that was not checked. The nominal duty is 50.61 % at clk_out and 50.75 % at phi; loading phib like phi (buffer and inverter)
+  moved one sample by only 0.1 %, so the offset is not the outside load. Open.
 
 ## Charge pump and loop filter
 
@@ -107,6 +119,11 @@ otherwise. Attempts at a missed limit are listed under their row at the end.
   stage is high and the clocked NMOS is off (bench off_state, ff_cold). Each node settled near 0.83 V and drew about
   2.4 µA through its output inverter, 9.8 µA in all against the 2 µA bound of row off_current. An en-gated PMOS now
   holds each state node at the cleared level while en is low (3.3 nA at ff_cold, about 3 ps more clk-to-div delay).
+- The off-state operating point did not converge at ss, 1.14 V, −40 C (gmin and source stepping failed, "trouble
+  with node en"). With 1 TOhm from every node to ground (rshunt) it converged, but to 18 µA in the PFD: the set
+  latch of the divider side sat at its balanced point, 0.55 V on both nodes. The off_state bench now starts the
+  PFD's set latches at the cleared state the logic leaves them in (nodesets), with rshunt kept; ss, −40 C gives
+  1.3 nA and the CI corners are unchanged.
 
 ## Bias
 
