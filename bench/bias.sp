@@ -64,5 +64,6 @@ echo "start_ns = $&start_ns"
 echo "off_na = $&off_na"
 echo "off_supply_na = $&off_supply_na"
 echo "power_uw = $&power_uw"
+rusage time
 .endc
 .end

@@ -107,6 +107,7 @@ echo "count_errors = $&count_errors"
 echo "hold_errors = $&hold_errors"
 echo "swing_errors = $&swing_errors"
 echo "high_periods_least = $&high_least"
+rusage time
 .endc
 
 .end

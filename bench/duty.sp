@@ -79,6 +79,7 @@ if rises > 4.5
 else
   echo "oscillator stopped: $&rises rising edges of clk_out in the window"
 end
+rusage time
 .endc
 
 .end

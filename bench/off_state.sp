@@ -77,5 +77,6 @@ echo "osc_na = $&osc_na"
 echo "bias_na = $&bias_na"
 echo "divider_na = $&divider_na"
 echo "buffer_na = $&buffer_na"
+rusage time
 .endc
 .end

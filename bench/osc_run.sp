@@ -97,6 +97,7 @@ if rises > 4.5
 else
   echo "oscillator stopped: $&rises rising edges of phi in the window"
 end
+rusage time
 .endc
 
 .end

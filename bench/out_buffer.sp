@@ -39,6 +39,7 @@ echo "rise_ps = $&rise_ps"
 echo "fall_ps = $&fall_ps"
 echo "delay_ps = $&delay_ps"
 echo "power_uw = $&power_uw"
+rusage time
 .endc
 
 .end

@@ -117,6 +117,7 @@ echo "net_m20_ps = $&net_m20_ps"
 echo "gain_small = $&gain_small"
 echo "skew_ps = $&skew_worst"
 echo "failed_measures = $&failed"
+rusage time
 .endc
 
 .end

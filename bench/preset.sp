@@ -73,6 +73,7 @@ let past = 0.5 * (past + abs(past))
 let preset_overshoot_pct = 100 * past / target
 
 print preset_error_pct preset_overshoot_pct
+rusage time
 .endc
 
 .end

@@ -73,6 +73,7 @@ let power_uw = 1e6 * v(vdd)[2] * (-i(Vpump_up)[2])
 let replica_up_mv = 1e3 * (v(xpump_up.vrep)[2] - v(out)[2])
 let replica_dn_mv = 1e3 * (v(xpump_dn.vrep)[2] - v(out)[2])
 print icp_up_ua icp_dn_ua mismatch_pct power_uw replica_up_mv replica_dn_mv
+rusage time
 .endc
 
 .end

@@ -51,7 +51,7 @@ def main():
 
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     cpu = sum(use.ru_utime + use.ru_stime for use in usage)
-    print(f"CPU time {cpu:.1f} s")
+    print(f"# cpu time {cpu:.0f} s")
 
     print(f"failures = {failures}")
     print(f"cases = {len(CASES)}")
