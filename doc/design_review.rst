@@ -205,6 +205,8 @@ three corners and a clean-clone CI run. The figures of the status column come fr
      - The logic asserts preset only in BIAS, SEARCH, CHECK and the 50-cycle preset step. The pump has an en port
        that gates its V/R divider and reference. The divider's flip-flops hold their state nodes while en is low.
      - Row ``off_current`` (bench off_state, at most 2 µA, every corner); cocotb case enable_cleared (en, preset and pump off in OFF).
+       At the crossings the comparator and OTA tails leaked 19.3 µA at ff, 1.14 V, 125 C. They now sit on
+       en-gated footers, and row ``off_current_hot`` (at most 5 µA) keeps that case.
      - Met.
    * - F5
      - The bias start-up was reset only by en, so a core that dropped to zero current with en high never restarted.

@@ -1,8 +1,9 @@
 # Crossing corners
 
 Each block's shortest bench ran once at the crossings of the specification's ranges, outside CI, with `make crossings`
-(`signoff sim crossings/crossings.toml BENCH --corner CORNER` for every bench and corner). The blocks and benches are
-those of commit e1c6416, and ip/ and bench/ did not change up to 5bae2ba. All figures are from the schematic.
+(`signoff sim crossings/crossings.toml BENCH --corner CORNER` for every bench and corner). Every bench ran again at
+commit 66493ec, which added the en-gated footers under the comparator and OTA tails. The bias, pump, preset, PFD,
+divider and buffer figures came out as at commit e1c6416. All figures are from the schematic.
 
 | Corner | Transistors | Supply | Temperature | Passives |
 |---|---|---|---|---|
@@ -21,16 +22,16 @@ replica_cold_down now keep (`doc/failures.md`).
 
 | Corner | Code 7 at 0.58·VDD (MHz) | Code 0 at 0.42·VDD (MHz) | Overlap (%) | Gain at 200 MHz (MHz/V) | vc (V) |
 |---|---|---|---|---|---|
-| ss_cold | 55.4 | 236.3 | 47.5 | 431 | 0.637 to 0.946 |
-| ff_hot_low | 79.9 | 370.5 | 60.3 | 565 | 0.618 to 0.981 |
-| tt_wcs | 55.6 | 262.7 | 57.3 | 510 | 0.685 to 1.028 |
-| tt_bcs | 80.4 | 364.5 | 57.8 | 510 | 0.645 to 1.014 |
-| ss_bcs | 76.7 | 333.5 | 56.0 | 504 | 0.568 to 0.954 |
-| ff_wcs | 57.4 | 277.6 | 58.8 | 504 | 0.770 to 1.095 |
+| ss_cold | 55.4 | 236.4 | 47.5 | 431 | 0.637 to 0.946 |
+| ff_hot_low | 79.9 | 370.6 | 60.3 | 565 | 0.619 to 0.982 |
+| tt_wcs | 55.6 | 262.7 | 57.4 | 510 | 0.685 to 1.029 |
+| tt_bcs | 80.4 | 364.6 | 57.8 | 509 | 0.645 to 1.015 |
+| ss_bcs | 76.7 | 333.6 | 56.0 | 504 | 0.567 to 0.954 |
+| ff_wcs | 57.4 | 277.7 | 58.8 | 504 | 0.773 to 1.096 |
 
 The range holds at every crossing. The least margin at the top is ss_cold (236 MHz against 200), and at the bottom
 ff_hot_low (79.9 MHz against 100). The gain at the 200 MHz setting spreads 1.31 to 1 over the crossings. ss
-transistors with bcs passives put vc lowest (0.568 V), since the comparator delay is longest against the shortest RC,
+transistors with bcs passives put vc lowest (0.567 V), since the comparator delay is longest against the shortest RC,
 as the design review expected there. The comparator and OTA tail margins were not printed by this bench, so row
 cold_headroom covers only ss at −40 C.
 
@@ -38,12 +39,12 @@ cold_headroom covers only ss at −40 C.
 
 | Corner | vref error at 2 µs (%) | Frequency error at 2 µs (%) | First phi edge after en (ns) |
 |---|---|---|---|
-| ss_cold | 0.094 | 0.003 | 57.1 |
-| ff_hot_low | 0.195 | 0.009 | 30.0 |
-| tt_wcs | 0.005 | 0.001 | 39.2 |
-| tt_bcs | 0.010 | 0.003 | 35.4 |
-| ss_bcs | 0.183 | 0.013 | 38.3 |
-| ff_wcs | 0.201 | 0.007 | 35.0 |
+| ss_cold | 0.099 | 0.000 | 57.6 |
+| ff_hot_low | 0.290 | 0.018 | 31.1 |
+| tt_wcs | 0.005 | 0.007 | 39.5 |
+| tt_bcs | 0.018 | 0.000 | 35.6 |
+| ss_bcs | 0.193 | 0.005 | 38.9 |
+| ff_wcs | 0.201 | 0.003 | 35.1 |
 
 ## Bias (bench bias)
 
@@ -93,15 +94,18 @@ were made on the loop and model branches before the blocks of e1c6416 were merge
 
 ## Off-state current (bench off_state)
 
-| Corner | Whole IP (µA) | Oscillator core (nA) |
-|---|---|---|
-| ff_hot_low | 19.3 | 17122 |
-| tt_wcs | 0.146 | 129 |
-| tt_bcs | 0.146 | 129 |
-| ss_bcs | 1.81 | 1633 |
-| ff_wcs | 0.036 | 23 |
-| ss_cold | no value: the operating point does not converge | |
+| Corner | Whole IP (µA) | Oscillator core (nA) | Pump (nA) | PFD, divider, buffer and bias (nA) |
+|---|---|---|---|---|
+| ss_cold | 0.0013 | 0.42 | 0.14 | 0.74 |
+| ff_hot_low | 3.37 | 1148 | 935 | 1290 |
+| tt_wcs | 0.025 | 7.0 | 7.5 | 10.3 |
+| tt_bcs | 0.025 | 7.0 | 7.5 | 10.3 |
+| ss_bcs | 0.218 | 42.7 | 88.2 | 87.1 |
+| ff_wcs | 0.022 | 8.7 | 2.1 | 11.6 |
 
-Two cases fail here and are open. At ff, 1.14 V, 125 C the widened comparator tails leak 17 µA with en low, against
-the 2 µA bound that row off_current sets at the CI corners. At ss, 1.14 V, −40 C the deck's operating point fails in
-gmin and source stepping, so the bench gives no figure there.
+The first run of this bench, at commit 1ae5937, found two faults. At ff, 1.14 V, 125 C the comparator tails, sized for
+headroom at the cold end, leaked 17 µA with en low (19.3 µA for the whole IP). The comparator and OTA tails now sit
+on en-gated footers, which cut that to 3.37 µA, and row off_current_hot (at most 5 µA, ff_cold with 125 C and 1.14 V,
+the same passives) keeps the case in CI. About 1.3 µA of it is the leakage of the logic that en does not gate. At ss,
+1.14 V, −40 C the operating point did not converge, and with a shunt on every node it settled on the balanced point
+of a PFD set latch (18 µA). The bench now starts those latches in their cleared state, and gives 1.3 nA there.
