@@ -27,8 +27,8 @@ First review
        run (vc, vosc, integrator, latch and branch nodes) with the filter at that vref, and warms up in lock for 25
        reference cycles.
      - Row ``lock_prestep`` (every corner).
-     - Met at every corner after the third attempt (``doc/failures.md``). Model comparison not built
-       (``model_agreement`` pending).
+     - Met at every corner after the third attempt (``doc/failures.md``). Row ``model_agreement`` met at tt
+       (6.44 % in the CI run of 5443e1c).
    * - R2
      - Peaking reached 2.1 dB at ff_cold with 0.8 times the gain, since the zero follows the absolute rppd·cmim
        product.
@@ -36,7 +36,9 @@ First review
      - Icp 7.5 µA, Rz 8 kOhm, Cz 200 pF, Cp 3 pF, as built in ``pump`` and ``loop_filter``.
      - Row ``peaking`` and its pytest; pump-current sweep as a make target.
      - Row ``peaking`` met at tt, ss_hot and ff_cold (0.89, 0.72 and 1.10 dB, model bench runs in ``doc/model.md``).
-       The pytest with the filter's RC and the gain at 0.8 gives under 2 dB. Pump-current sweep not made yet.
+       The pytest with the filter's RC and the gain at 0.8 gives under 2 dB. ``make icp-sweep`` at 0.7 to 1.3 times
+       the pump current (model, parameter files of tt and ff_cold in ``tests/cases``) gives 0.69 to 1.46 MHz at ratio
+       8 and at most 1.42 dB of peaking (ff_cold, 0.7 times).
    * - R3
      - The jitter budget left out R1's noise.
      - serious
@@ -63,13 +65,14 @@ First review
      - serious
      - Rules in ``doc/control.md``.
      - cocotb cases of the logic bench.
-     - Not built (logic pending).
+     - Met. Cases writes_before_search, enable_cleared and lol_frequency_low pass (row ``logic_failures``, CI run
+       of 5443e1c).
    * - R7
      - At ff_cold and ratio 4 the check wrapped to band 0 and ACQUIRE could hang.
      - serious
      - Rules in ``doc/control.md``.
      - cocotb cases of the logic bench.
-     - Not built (logic pending).
+     - Met. Case ff_cold_ratio_4 passes (row ``logic_failures``, CI run of 5443e1c).
    * - R8
      - The lock time counted four searches where there are five.
      - minor
@@ -87,7 +90,8 @@ First review
      - minor
      - Both in the crossing set.
      - The osc and divider benches at every crossing, recorded.
-     - Bias, pump and start-up crossings run (``doc/crossings.md``); osc and divider crossings not run yet.
+     - Met. Every block's bench, osc and divider included, ran at every crossing at commit 66493ec
+       (``doc/crossings.md``).
    * - R11
      - The loop command also runs its search decks, and the default time-out of a run is 30 minutes.
      - minor
@@ -126,7 +130,7 @@ Second review
      - serious
      - LOCKED accumulates the count difference from the moment of lock and sets lol at ±2 (``doc/control.md``).
      - A cocotb case with the oscillator 2 % low in LOCKED.
-     - Not built (logic pending).
+     - Met. Case lol_frequency_low passes (CI run of 5443e1c).
    * - S3
      - The preset reached Cz only through Rz (τ near 2 µs), and a re-entry to SEARCH waited 0.32 µs, so a count
        could pick a code one step fast.
@@ -134,7 +138,7 @@ Second review
      - The pump switches its divider onto vz as well as vref (new port ``vz`` of ``pump`` and ``loop_filter``), and
        every entry to SEARCH waits 50 cycles with preset on (``doc/control.md``).
      - Row ``preset_settle`` from 0 V and from VDD; the wait in the logic bench.
-     - Circuit part met at every corner; logic part not built.
+     - Met. Circuit part at every corner; case recal_search passes (CI run of 5443e1c).
    * - S4
      - No run started the bias and oscillator from the off state, so a weak start-up leg could pass every row.
      - serious

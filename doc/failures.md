@@ -111,9 +111,11 @@ otherwise. Attempts at a missed limit are listed under their row at the end.
   the divider near the bottom, and the output NAND3 fell too slowly. The pull-down was split into two mirrored half
   stacks with second NAND3 and set legs. Gain is now 1.16 with equal up and dn widths.
 - up against upb skew of 19.5 ps at ss_hot. The pass gate was faster than the inverter that it balances; it is now
-  0.4/0.8 µm, with skew under 10 ps at every corner.
+  0.4/0.8 µm, with skew under 10 ps at every corner into kit inverters. Into the pump's switches it reads 11.5 ps at
+  ss_hot (`signoff sim signoff/pll.toml pfd` at commit daa4be8).
 - The reset overlap is 252 ps at tt but 359 ps at ss_hot and 177 ps at ff_cold, since gate delays move two to one
-  between those corners. An RC delay would move the same way. Open; the loop model will take the measured width.
+  between those corners (243, 347 and 170 ps into the pump's switches). An RC delay would move the same way. The
+  loop model takes the width measured at each corner.
 
 - With en low the oscillator holds phi low, and the state node of each TSPC flip-flop floated, since its precharged
   stage is high and the clocked NMOS is off (bench off_state, ff_cold). Each node settled near 0.83 V and drew about
