@@ -24,7 +24,8 @@ Xw_nb2 nb2 vss cparasitic c=1f
 * OUTPUT BUFFERS
 * Each output is driven by two shorted halves, one from each side of the latch. A set trip reaches
 * both halves of phi after three gates and a reset trip after two and four, so both edges of phi and
-* phib land three gates after their trip and the duty stays at 50 %
+* phib land three gates after their trip. With half-size pull-downs phi still fell 36 ps later after its trip
+* than it rose, and phi and phib overlapped, which put the duty at 50.7 %.
 Xpqi1 qi q vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u  ; drives one half driver
 Xpqi2 qi resetd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u  ; same as Xpqi1
 Xnqi1 qi q nqi vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u  ; stack of 2, as fast as a 1u inverter
@@ -34,13 +35,13 @@ Xpqbi2 qbi setd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.96p as=0.96p pd=4.96
 Xnqbi1 qbi qb nqbi vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u  ; same as Xnqi1
 Xnqbi2 nqbi setd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u  ; same as Xnqi1
 Xpphi1 phi qb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.44p as=1.44p pd=6.96u ps=6.96u  ; half of 6u, phi drives two switch drivers, two TGs and 15 fF outside
-Xnphi1 phi qb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.72p as=0.72p pd=3.96u ps=3.96u  ; half the pmos
+Xnphi1 phi qb vss vss sg13_lv_nmos w=2.25u l=0.13u ng=1 ad=1.08p as=1.08p pd=5.46u ps=5.46u  ; 3/4 of the pmos, so phi falls as soon after its trip as it rises
 Xpphi2 phi qi vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.44p as=1.44p pd=6.96u ps=6.96u  ; same as Xpphi1
-Xnphi2 phi qi vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.72p as=0.72p pd=3.96u ps=3.96u  ; same as Xnphi1
+Xnphi2 phi qi vss vss sg13_lv_nmos w=2.25u l=0.13u ng=1 ad=1.08p as=1.08p pd=5.46u ps=5.46u  ; same as Xnphi1
 Xpphib1 phib q vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.44p as=1.44p pd=6.96u ps=6.96u  ; same as Xpphi1
-Xnphib1 phib q vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.72p as=0.72p pd=3.96u ps=3.96u  ; same as Xnphi1
+Xnphib1 phib q vss vss sg13_lv_nmos w=2.25u l=0.13u ng=1 ad=1.08p as=1.08p pd=5.46u ps=5.46u  ; same as Xnphi1
 Xpphib2 phib qbi vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.44p as=1.44p pd=6.96u ps=6.96u  ; same as Xpphi1
-Xnphib2 phib qbi vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.72p as=0.72p pd=3.96u ps=3.96u  ; same as Xnphi1
+Xnphib2 phib qbi vss vss sg13_lv_nmos w=2.25u l=0.13u ng=1 ad=1.08p as=1.08p pd=5.46u ps=5.46u  ; same as Xnphi1
 Xw_qi qi vss cparasitic c=2f
 Xw_qbi qbi vss cparasitic c=2f
 Xw_nqi nqi vss cparasitic c=1f

@@ -71,7 +71,11 @@ otherwise. Attempts at a missed limit are listed under their row at the end.
 - The output duty under mismatch (stretch row duty, 20 samples at tt) read 49.684 to 52.012 % after the footers,
   one sample 0.012 % over, against 49.611 to 51.797 % before. The footers add devices to the netlist, which may
   change each sample's draw; that was not checked. The nominal duty is 50.61 % at clk_out and 50.75 % at phi; loading phib like phi (buffer and inverter)
-  moved one sample by only 0.1 %, so the offset is not the outside load. Open.
+  moved one sample by only 0.1 %, so the offset is not the outside load. A probe run at tt showed each phase's ramp
+  and comparator delay within 7 ps of the other's, but phi fell 501 ps after its own trip and rose 465 ps after the
+  other's, and phi and phib overlapped by 74 ps a period. The pull-downs of the four output drivers went from half
+  to three quarters of their PMOS, which gives 49.995 % nominal and 49.08 to 51.41 % over the 20 samples
+  (`signoff sim signoff/pll.toml duty --corner tt`, schematic).
 
 ## Charge pump and loop filter
 
