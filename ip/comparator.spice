@@ -9,9 +9,6 @@ Xm1 d1 inp tail vss sg13_lv_nmos w=32u l=0.5u ng=8 ad=4.64p as=7.32p pd=34.3u ps
 Xm2 d2 inn tail vss sg13_lv_nmos w=32u l=0.5u ng=8 ad=4.64p as=7.32p pd=34.3u ps=43.7u  ; matches Xm1
 Xr1 vdd d1 vss rppd w=1u l=6u b=0  ; 1.8 kohm, 0.11 V at 60 uA
 Xr2 vdd d2 vss rppd w=1u l=6u b=0  ; matches Xr1
-Xw_tail tail vss cparasitic c=2f
-Xw_d1 d1 vss cparasitic c=2f
-Xw_d2 d2 vss cparasitic c=2f
 
 * SECOND STAGE
 * y rises when inp passes inn. Xp3 is 1.5x its mirror diode, so y trips a few mV before balance and the
@@ -21,16 +18,12 @@ Xm3 y d1 tail2 vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.16p as=3.84p pd=8.58u ps=
 Xm4 m d2 tail2 vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.16p as=3.84p pd=8.58u ps=17.9u  ; matches Xm3
 Xp3 y m vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=0.87p as=2.88p pd=6.58u ps=13.9u  ; 1.5x Xp4
 Xp4 m m vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.58p as=1.92p pd=4.58u ps=9.92u  ; mirror diode, 30 uA at balance
-Xw_tail2 tail2 vss cparasitic c=1f
-Xw_m m vss cparasitic c=1f
-Xw_y y vss cparasitic c=2f
 
 * FOOTER
 * With en low the tails see no gate drive but the whole supply across them, and their width leaks 17 uA at ff,
 * 1.14 V, 125 C. The footer stacks an off device under them. The bias diode in osc_core has a footer of a ninth of
 * this width for a ninth of the current, so the mirror sees the same drop on both sides.
 Xfoot foot en vss vss sg13_lv_nmos w=36u l=0.13u ng=9 ad=6.56p as=6.56p pd=43.3u ps=43.3u  ; about 3 mV at 180 uA, leaks only through the stack when off
-Xw_foot foot vss cparasitic c=2f
 
 * GATED OUTPUT
 * outb stays high while en is low, when the bias is off and y is undefined
@@ -38,5 +31,4 @@ Xpo1 outb y vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.96p as=0.96p pd=4.96u ps
 Xpo2 outb en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u  ; same as Xpo1
 Xno1 outb y mid vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u  ; stacked pair, fast fall sets the latch
 Xno2 mid en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u  ; same as Xno1
-Xw_mid mid vss cparasitic c=1f
 .ends comparator

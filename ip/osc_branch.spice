@@ -6,13 +6,10 @@ Xpd1 reset phase vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=0.87p as=2.88p pd=6.5
 Xpd2 reset en vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=0.87p as=2.88p pd=6.58u ps=13.9u  ; same as Xpd1
 Xnd1 reset phase stack vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.45p as=4.8p pd=10.6u ps=21.9u  ; switch-on edge, the time from phi to the ramp is not cancelled
 Xnd2 stack en vss vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=2.9p as=6.25p pd=21.2u ps=32.5u  ; 2x Xnd1, en is static so its gate load costs no delay
-Xw_reset reset vss cparasitic c=3f
-Xw_stack stack vss cparasitic c=1f
 
 * CHARGE PATH
 Xps top reset vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=2.32p as=5p pd=17.2u ps=26.5u  ; about 100 ohm, small share of R so corners move R little
 Xr top cap vss rppd w=2u l=13.6u b=0  ; 1.8 kohm, with the switch R = 1.9 kohm
-Xw_top top vss cparasitic c=2f
 
 * RESET
 Xnr cap reset vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.16p as=3.84p pd=8.58u ps=17.9u  ; 60 ohm, empties the code 7 bank well inside a half-period
@@ -25,8 +22,4 @@ Xc4 cap bank4 cap_cmim w=22.13u l=22.13u  ; 4 Cu
 Xs1 bank1 band0 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u  ; 125 ohm, 20 ps with Cu
 Xs2 bank2 band1 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.16p as=3.84p pd=8.58u ps=17.9u  ; scaled with the capacitor
 Xs4 bank4 band2 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.32p as=5p pd=17.2u ps=26.5u  ; scaled with the capacitor
-Xw_cap cap vss cparasitic c=10f
-Xw_bank1 bank1 vss cparasitic c=2f
-Xw_bank2 bank2 vss cparasitic c=2f
-Xw_bank4 bank4 vss cparasitic c=3f
 .ends osc_branch

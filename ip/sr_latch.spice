@@ -14,12 +14,6 @@ Xpb3 qb en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.96p as=0.96p pd=4.96u ps=
 Xnb1 qb resetb nb1 vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.44p as=1.44p pd=6.96u ps=6.96u  ; mirror of Xnq1
 Xnb2 nb1 q nb2 vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.44p as=1.44p pd=6.96u ps=6.96u  ; mirror of Xnq2
 Xnb3 nb2 en vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.44p as=1.44p pd=6.96u ps=6.96u  ; mirror of Xnq3
-Xw_q q vss cparasitic c=2f
-Xw_qb qb vss cparasitic c=2f
-Xw_nq1 nq1 vss cparasitic c=1f
-Xw_nq2 nq2 vss cparasitic c=1f
-Xw_nb1 nb1 vss cparasitic c=1f
-Xw_nb2 nb2 vss cparasitic c=1f
 
 * OUTPUT BUFFERS
 * Each output is driven by two shorted halves, one from each side of the latch. A set trip reaches
@@ -41,10 +35,6 @@ Xpphib1 phib q vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.44p as=1.44p pd=6.96u
 Xnphib1 phib q vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.72p as=0.72p pd=3.96u ps=3.96u  ; same as Xnphi1
 Xpphib2 phib qbi vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.44p as=1.44p pd=6.96u ps=6.96u  ; same as Xpphi1
 Xnphib2 phib qbi vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.72p as=0.72p pd=3.96u ps=3.96u  ; same as Xnphi1
-Xw_qi qi vss cparasitic c=2f
-Xw_qbi qbi vss cparasitic c=2f
-Xw_nqi nqi vss cparasitic c=1f
-Xw_nqbi nqbi vss cparasitic c=1f
 
 * STUCK-STATE RELEASE
 * With both comparators tripped (vc pulled to the floor at start-up) q and qb are both high and the two
@@ -59,8 +49,4 @@ Xpsd1 setm setb vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.24p as=0.24p pd=1.9
 Xnsd1 setm setb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.24p as=0.24p pd=1.96u ps=1.96u  ; same as Xprd1
 Xpsd2 setd setm vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.24p as=0.24p pd=1.96u ps=1.96u  ; same as Xprd1
 Xnsd2 setd setm vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.24p as=0.24p pd=1.96u ps=1.96u  ; same as Xprd1
-Xw_resetm resetm vss cparasitic c=1f
-Xw_resetd resetd vss cparasitic c=1f
-Xw_setm setm vss cparasitic c=1f
-Xw_setd setd vss cparasitic c=1f
 .ends sr_latch
