@@ -68,10 +68,11 @@ proc put {cell bbox x y} {
     if {$::side < 0} {getcell $cell h} else {getcell $cell}
 }
 
-# mos NAME nmos|pmos W L NF ROW U NETS
-# W is the finger width and U the distance of the inner edge from the axis. NETS gives s, d and g, or
-# c (one net for each contact) and g (one net for each finger), both counted from the inner edge.
-proc mos {name kind w l nf row u nets} {
+# mos NAME nmos|pmos W L NF ROW U NETS ?centred?
+# W is the finger width and U the distance of the inner edge, or with centred = 1 of the centre, from the
+# axis. NETS gives s, d and g, or c (one net for each contact) and g (one net for each finger), both
+# counted from the inner edge.
+proc mos {name kind w l nf row u nets {centred 0}} {
     global strips gates
     set dir [dict get $row dir]
     if {[dict exists $nets c]} {
@@ -102,19 +103,19 @@ proc mos {name kind w l nf row u nets} {
 
     # place with the diffusion edge on the row edge
     set width [expr {$bx2 - $bx1}]
+    if {$centred} {set u [expr {$u - $width / 2.0}]}
     set edge [dict get $row edge]
     set y0 [expr {$dir > 0 ? $edge - ($cy - $w / 2.0 - $by1) : $edge - ($cy + $w / 2.0 - $by1)}]
     set x0 [expr {$::side > 0 ? $u : -$u - $width}]
     put $cell $bbox $x0 $y0
 
-    # contacts and gates from the inner edge
+    # contacts and gates from the inner edge, where the mirrored cell has its left edge
     set xs {}
     for {set k 0} {$k <= $nf} {incr k} {
         set v [expr {[lindex $gx 0] + ($k - 0.5) * $pitch}]
         lappend xs [expr {$::side > 0 ? $x0 + $v - $bx1 : $x0 + $bx2 - $v}]
     }
     set gs [lmap v $gx {expr {$::side > 0 ? $x0 + $v - $bx1 : $x0 + $bx2 - $v}}]
-    if {$::side < 0} {set xs [lreverse $xs]; set gs [lreverse $gs]}
 
     # strip and gate pad extents, as the generator draws them
     set cdw [expr {$w - 0.14}]
@@ -124,6 +125,8 @@ proc mos {name kind w l nf row u nets} {
     set ygate [expr {$y0 + $gy - $by1}]
     foreach net $cnets x $xs {
         lappend strips [list $net $x [expr {$ymid - $half}] [expr {$ymid + $half}]]
+        # short strips grow toward the rail to reach the minimum metal2 area
+        if {$half < 0.36} {rect m2 [expr {$x - 0.1}] $ymid [expr {$x + 0.1}] [expr {$ymid - ($half + 0.3) * $dir}]}
     }
     if {$shared} {
         lappend gates [list [lindex $gnets 0] [lindex $gs [expr {($nf - 1) / 2}]] $ygate $dir]
@@ -205,7 +208,7 @@ proc track {net y u1 u2 {gates 0}} {
     if {!$gates} return
     foreach g $::gates {
         lassign $g n x gy dir
-        if {$n eq $net && $x >= $lo - 0.01 && $x <= $hi + 0.01 && ($y - $gy) * $dir > 0 && abs($y - $gy) < 8} {
+        if {$n eq $net && $x >= $lo - 0.01 && $x <= $hi + 0.01 && ($y - $gy) * $dir > 0 && abs($y - $gy) < 14.5} {
             vwire m2 $x [expr {$gy - 0.05 * $dir}] [expr {$y + 0.05 * $dir}] 0.2
             cut 2 $x $y
         }
@@ -228,6 +231,33 @@ proc at {net {kind strips}} {
     lsort -real $us
 }
 
+# the same within one row, by the height of the strips or pads
+proc near {net row {kind strips}} {
+    set edge [dict get $row edge]
+    set lo [expr {[dict get $row dir] > 0 ? $edge - 0.5 : $edge - 7.0}]
+    set hi [expr {[dict get $row dir] > 0 ? $edge + 7.0 : $edge + 0.5}]
+    set us {}
+    foreach item [set ::$kind] {
+        lassign $item n x y
+        if {$n eq $net && $x * $::side >= 0 && $y >= $lo && $y <= $hi} {lappend us [expr {abs($x)}]}
+    }
+    lsort -real $us
+}
+
+# leftmost and rightmost strip or gate pad of a net in one row, on both sides
+proc extent {net row {kinds {strips gates}}} {
+    set xs {}
+    set current $::side
+    foreach ::side {-1 1} {
+        foreach kind $kinds {lappend xs {*}[lmap u [near $net $row $kind] {expr {$::side * $u}}]}
+    }
+    set ::side $current
+    set xs [lsort -real $xs]
+    list [lindex $xs 0] [lindex $xs end]
+}
+
+proc ends {values} {list [lindex $values 0] [lindex $values end]}
+
 # nearest and farthest strip or gate pad of a net on this side
 proc span {net} {
     set us [lsort -real [concat [at $net] [at $net gates]]]
@@ -248,7 +278,7 @@ load $top -force
 drc off
 
 # ROW N1: COMPARATOR NMOS AND THE BIAS DIODE
-array set out {a resetb b setb}
+array set trip {a resetb b setb}
 set n1 [dict create edge 0.75 dir 1 rail 0 net vss]
 set side 1
 mos Xdiode nmos 4 0.5 4 $n1 -1.91 {s dfoot d ib_cmp g ib_cmp}
@@ -264,7 +294,7 @@ foreach side {-1 1} {
     set u [mos Xtail2 nmos 4 0.5 12 $n1 [expr {$u + 0.5}] "s foot$c d tail2$c g ib_cmp"]
     set u [mos Xfoot nmos 4 0.13 9 $n1 [expr {$u + 0.5}] "s vss d foot$c g en"]
     set no($c) [expr {$u + 0.5}]
-    set u [mos Xno nmos 2 0.13 2 $n1 $no($c) "c {vss mid$c $out($c)} g {en y$c}"]
+    set u [mos Xno nmos 2 0.13 2 $n1 $no($c) "c {vss mid$c $trip($c)} g {en y$c}"]
     set edge($c) $u
 }
 set width [expr {max($edge(a), $edge(b)) + 1.5}]
@@ -280,7 +310,7 @@ foreach side {-1 1} {
     # each PMOS sits over its NMOS partner with the same contact pitch, so their drops line up
     mos Xp3 pmos 3 0.13 2 $p1 [expr {$m3($c) - 0.31}] "s vdd d y$c g m$c"
     mos Xp4 pmos 2 0.13 2 $p1 [expr {$m4($c) - 0.31}] "s vdd d m$c g m$c"
-    set u [mos Xpo pmos 2 0.13 2 $p1 [expr {$no($c) - 0.31}] "c {vdd $out($c) vdd} g {en y$c}"]
+    set u [mos Xpo pmos 2 0.13 2 $p1 [expr {$no($c) - 0.31}] "c {vdd $trip($c) vdd} g {en y$c}"]
     rect nwell [X [expr {$m3($c) - 0.31}]] 10.49 [X $u] 14.55
 }
 rail vdd 14.55 -$width $width
@@ -303,16 +333,16 @@ foreach side {-1 1} {
     # drains of the second stage and the output stack up to the PMOS row
     set yd [lindex [at y$c] 0]
     set md [lindex [at m$c] 0]
-    set od [lindex [at $out($c)] 0]
+    set od [lindex [at $trip($c)] 0]
     track y$c 3.6 $yd [expr {$yd + 0.3}]
     track m$c 3.6 $md [expr {$md + 0.3}]
-    track $out($c) 1.8 $od [expr {$od + 0.3}]
+    track $trip($c) 1.8 $od [expr {$od + 0.3}]
     track y$c 12.7 [lindex [at y$c] 1] $yd
     track m$c 12.7 [lindex [at m$c] 1] $md
-    track $out($c) 12.7 [lindex [at $out($c)] 1] $od
+    track $trip($c) 12.7 [lindex [at $trip($c)] 1] $od
     link $yd 3.6 9.4 12.7
     link $md 3.6 10.0 12.7
-    link $od 1.8 12.7
+    link $od 1.8 12.7 27.1
 
     # loads
     set r1 [lindex [at d1$c] 0]
@@ -331,9 +361,177 @@ foreach side {-1 1} {
     track m$c 10.0 {*}[span m$c] 1
 }
 set side 1
-track ib_cmp 5.8 -$tail2 $tail2 1
+track ib_cmp 5.8 [expr {-$width + 0.3}] $tail2 1
 track vc 6.4 -[lindex [at vc gates] end] [lindex [at vc gates] end] 1
-track en 7.0 -$edge(b) $edge(b) 1
+track en 7.0 [expr {-$width + 0.3}] [expr {$width - 0.3}] 1
+
+# ROW P2: LATCH, OUTPUT SELECT AND BRANCH PMOS
+# ROW N2: LATCH, OUTPUT SELECT AND BRANCH NMOS
+# Both halves of the latch, the output select and the branches are mirror images. Each PMOS is centred
+# over its NMOS partner and takes its gate order, so the drops of a pair land on one track.
+set p2 [dict create edge 15.3 dir 1 rail 14.55 net vdd]
+set n2 [dict create edge 36.0 dir -1 rail 36.75 net vss]
+array set half {
+    a {in resetb self qb other q third en inner qi phase phi delayed resetd mid resetm on phi off phib}
+    b {in setb self q other qb third vdd inner qbi phase phib delayed setd mid setm on phib off phi}
+}
+proc cellwidth {kind w l nf} {
+    lassign [lindex [kitcell sg13_lv_$kind [list w $w l $l nf $nf guard 0]] 1] x1 y1 x2 y2
+    expr {$x2 - $x1}
+}
+proc pair {name l w nf wp nfp u nets pnets} {
+    set wn [cellwidth nmos $w $l $nf]
+    set overhang [expr {max(0.0, ([cellwidth pmos $wp $l $nfp] - $wn) / 2.0)}]
+    mos ${name}n nmos $w $l $nf $::n2 [expr {$u + $overhang}] $nets
+    mos ${name}p pmos $wp $l $nfp $::p2 [expr {$u + $overhang + $wn / 2.0}] $pnets 1
+    return [expr {$u + 2.0 * $overhang + $wn}]
+}
+foreach side {-1 1} {
+    set c [expr {$side < 0 ? "a" : "b"}]
+    dict with half($c) {
+        set u 29.8
+        set tg($c) $u
+        set u [mos Xtgn nmos 1 0.13 1 $n2 $u "s cap$c d vosc g $on"]
+        mos Xtgp pmos 2 0.13 1 $p2 [expr {$tg($c) + 0.3}] "s cap$c d vosc g $off"
+        set u [expr {$u + 1.4}]
+        set u [pair Xdrv 0.13 1.5 2 3 2 $u "c {vss $phase vss} g {$self $inner}" "c {vdd $phase vdd} g {$self $inner}"]
+        set u [pair Xnand2 0.13 2 2 2 2 [expr {$u + 0.6}] "c {vss n$inner $inner} g {$delayed $other}" \
+            "c {vdd $inner vdd} g {$delayed $other}"]
+        set u [pair Xnand3 0.13 3 3 2 3 [expr {$u + 0.6}] "c {vss n2$self n1$self $self} g {$third $other $in}" \
+            "c {vdd $self vdd $self} g {$third $other $in}"]
+        set u [pair Xdelay 0.5 0.5 2 0.5 2 [expr {$u + 0.6}] "c {$mid vss $delayed} g {$in $mid}" \
+            "c {$mid vdd $delayed} g {$in $mid}"]
+        set branch($c) [expr {$u + 1.0}]
+        set u [pair Xreset 0.13 4 2 4 4 $branch($c) "s vss d cap$c g rst$c" "s vdd d top$c g rst$c"]
+        set u [pair Xnd1 0.13 5 2 3 2 [expr {$u + 0.6}] "s stack$c d rst$c g $on" "s vdd d rst$c g $on"]
+        set u [pair Xnd2 0.13 5 4 3 2 [expr {$u + 0.6}] "s vss d stack$c g en" "s vdd d rst$c g en"]
+        set u [mos Xs1 nmos 4 0.13 1 $n2 [expr {$u + 0.6}] "s vss d bank1$c g band0"]
+        set u [mos Xs2 nmos 4 0.13 2 $n2 [expr {$u + 0.6}] "s vss d bank2$c g band1"]
+        set u [mos Xs4 nmos 4 0.13 4 $n2 [expr {$u + 0.6}] "s vss d bank4$c g band2"]
+        set edge2($c) $u
+    }
+}
+
+# OTA AND ITS BIAS, INTEGRATOR HOLD AND COMPARATOR BIAS FOOTER
+set side 1
+set u [mos Xpair nmos 4 0.5 16 $n2 0 [pairnets abbaabba otail da o1 vint vref] 1]
+set u [mos Xofoot nmos 4 0.13 5 $n2 [expr {$u + 0.5}] "s vss d ofoot g en"]
+set u [mos Xn2 nmos 4 1 12 $n2 [expr {$u + 0.5}] "s ofoot d vc g ib_ota"]
+mos Xdfoot nmos 4 0.13 1 $n2 [expr {$u + 0.5}] "s vss d dfoot g en"
+set side -1
+set u [mos Xotail nmos 4 1 4 $n2 7.69 "s ofoot d otail g ib_ota"]
+set u [mos Xodiode nmos 4 1 4 $n2 [expr {$u + 0.5}] "s odfoot d ib_ota g ib_ota"]
+mos Xodfoot nmos 4 0.13 1 $n2 [expr {$u + 0.5}] "s vss d odfoot g en"
+set side 1
+set u [mos Xload pmos 4 1 8 $p2 0 [pairnets abba vdd da o1 da da] 1]
+set u [mos Xp2 pmos 6 0.5 8 $p2 [expr {$u + 0.5}] "s vdd d vc g o1"]
+mos Xpvc pmos 1 0.13 1 $p2 [expr {$u + 0.5}] "s vdd d vc g en"
+
+set width2 [expr {max($edge2(a), $edge2(b)) + 1.5}]
+rail vss 36.75 -$width2 $width2
+rect nwell [expr {-$width2 - 0.3}] 14.1 [expr {$width2 + 0.3}] 21.7
+
+# LATCH, OUTPUT SELECT AND BRANCH WIRING
+# Gate tracks between the rows P2 and N2, lowest first. The first eight run the whole width, the
+# others serve one half, or the OTA between the halves.
+set g2 {en 22.3 band0 22.9 band1 23.5 band2 24.1 phi 24.7 phib 25.3 q 25.9 qb 26.5}
+set g2half {in 27.1 delayed 27.7 mid 28.3 inner 28.9 rst 29.5 vdd 30.1}
+set side 1
+dict for {net y} $g2 {track $net $y [expr {-$width + 0.3}] [expr {$width - 0.3}] 1}
+link [expr {$width - 0.6}] 7.0 22.3
+
+foreach side {-1 1} {
+    set c [expr {$side < 0 ? "a" : "b"}]
+    dict with half($c) {
+        # output select, with the capacitor node and vosc taken up to the capacitor channel
+        lassign [near cap$c $n2] tgn reset
+        set tgp [lindex [near cap$c $p2] 0]
+        lassign [near vosc $n2] von
+        lassign [near vosc $p2] vop
+        track cap$c 35.7 $tgn [expr {$tgn - 0.5}]
+        track cap$c 15.6 $tgn $tgp
+        track cap$c 33.9 $tgn $reset
+        track vosc 35.7 $von [expr {$von + 0.5}]
+        track vosc 16.2 $von $vop
+        link $tgn 7.6 15.6 33.9 35.7
+        link $von 16.2 35.7
+
+        # latch half: phase output, inner NAND, state NAND and the delay pair
+        set x [lindex [near $phase $n2] 0]
+        track $phase 35.7 $x [expr {$x + 0.5}]
+        track $phase 15.6 $x [expr {$x + 0.5}]
+        link $x 15.6 [dict get $g2 $phase] 35.7
+        set x [lindex [near $inner $n2] 0]
+        track $inner 35.7 $x [expr {$x + 0.5}]
+        track $inner 15.6 [lindex [near $inner $p2] 0] $x
+        link $x 15.6 [dict get $g2half inner] 35.7
+        set x [lindex [near $self $n2] 0]
+        track $self 35.7 $x [expr {$x + 0.5}]
+        track $self 15.6 {*}[ends [near $self $p2]]
+        link $x 15.6 [dict get $g2 $self] 35.7
+        set x [lindex [near $mid $n2] 0]
+        track $mid 35.7 $x [expr {$x - 0.5}]
+        track $mid 15.6 $x [expr {$x - 0.5}]
+        link $x 15.6 [dict get $g2half mid] 35.7
+        set x [lindex [near $delayed $n2] 0]
+        track $delayed 35.7 $x [expr {$x + 0.5}]
+        track $delayed 15.6 $x [expr {$x + 0.5}]
+        link $x 15.6 [dict get $g2half delayed] 35.7
+
+        # branch switch drive and the charge switch drain, which goes up to its resistor
+        set x [lindex [near rst$c $n2] 0]
+        track rst$c 35.7 $x [expr {$x + 0.5}]
+        track rst$c 15.6 {*}[ends [near rst$c $p2]]
+        link $x 15.6 [dict get $g2half rst] 35.7
+        track stack$c 35.1 {*}[ends [near stack$c $n2]]
+        track top$c 15.6 {*}[ends [near top$c $p2]]
+        link [lindex [near top$c $p2] end] 15.6
+
+        # bank switch drains go up to their capacitors
+        track bank1$c 35.7 {*}[near bank1$c $n2] [expr {[near bank1$c $n2] + 0.5}]
+        track bank2$c 35.7 {*}[near bank2$c $n2] [expr {[near bank2$c $n2] + 0.5}]
+        track bank4$c 35.7 {*}[ends [near bank4$c $n2]]
+
+        # gate tracks of this half
+        track $in [dict get $g2half in] [lindex [near $in $n2 gates] 0] [lindex [at $trip($c)] 0] 1
+        dict for {key y} $g2half {
+            if {$key in {in vdd}} continue
+            set net [expr {$key eq "rst" ? "rst$c" : [set $key]}]
+            track $net $y {*}[span $net] 1
+        }
+        if {$third eq "vdd"} {
+            set x [lindex [near vdd $n2 gates] 0]
+            track vdd [dict get $g2half vdd] $x [expr {$x - 0.6}] 1
+            link [expr {$x - 0.6}] 14.55 [dict get $g2half vdd]
+            stack 1 4 [X [expr {$x - 0.6}]] 14.55
+        }
+    }
+}
+
+# OTA WIRING
+set side 1
+track otail 35.7 {*}[extent otail $n2]
+track odfoot 35.7 {*}[extent odfoot $n2]
+track da 35.1 {*}[extent da $n2]
+track ib_ota 35.1 {*}[extent ib_ota $n2 strips]
+track o1 34.5 {*}[extent o1 $n2]
+track ofoot 33.9 {*}[extent ofoot $n2]
+track vc 33.3 7.82 [lindex [extent vc $n2] 1]
+track dfoot 32.7 1.76 [lindex [extent dfoot $n2] 1]
+track da 15.6 {*}[extent da $p2]
+track o1 16.2 [lindex [extent o1 $p2] 0] 2.64
+track vc 15.6 7.82 [lindex [extent vc $p2] 1]
+link -0.88 15.6 27.1 35.1
+link 2.64 16.2 27.7 34.5
+link 7.82 6.4 15.6 33.3
+link 1.76 1.2 32.7
+link [lindex [extent ib_ota $n2 strips] 1] 28.3 35.1
+link -2.64 28.9
+track da 27.1 -0.88 {*}[lindex [extent da $p2 gates] 1] 1
+track o1 27.7 2.64 [lindex [extent o1 $p2 gates] 1] 1
+track ib_ota 28.3 {*}[extent ib_ota $n2 gates] 1
+track vint 28.9 {*}[extent vint $n2 gates] 1
+track vref 29.5 {*}[extent vref $n2 gates] 1
 
 # OUTPUT
 select top cell
