@@ -164,7 +164,8 @@ proc pairnets {pattern s da db ga gb} {
 }
 
 # res NAME W L ROW U INNER OUTER
-# A horizontal rppd hanging from the row edge, with the nets of its inner and outer ends.
+# A horizontal rppd hanging from the row edge, with the nets of its inner and outer ends, which it
+# returns the positions of.
 proc res {name w l row u inner outer} {
     lassign [kitcell rppd [list w $w l $l bar 0 guard 0]] cell bbox labels
     lassign $bbox bx1 by1 bx2 by2
@@ -186,7 +187,43 @@ proc res {name w l row u inner outer} {
             rect m1 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [dict get $row rail]
         }
     }
-    return [expr {$u + $length}]
+    list [expr {$u + $length / 2.0 - $reach}] [expr {$u + $length / 2.0 + $reach}]
+}
+
+# vres NAME W L X Y BOTTOM TOP
+# A vertical rppd at x whose lower terminal pad is centred at y. Returns the height of the upper pad.
+proc vres {name w l x y bottom top} {
+    lassign [kitcell rppd [list w $w l $l bar 0 guard 0]] cell bbox labels
+    lassign $bbox bx1 by1 bx2 by2
+    set reach [tcl::mathfunc::max {*}[lmap label $labels {expr {abs([lindex $label 2])}}]]
+    set y0 [expr {$y + $reach - ($by2 - $by1) / 2.0}]
+    area [expr {$x - ($bx2 - $bx1) / 2.0}] $y0 [expr {$x - ($bx2 - $bx1) / 2.0}] $y0
+    getcell $cell
+    set ytop [expr {$y + 2.0 * $reach}]
+    foreach net [list $bottom $top] yp [list $y $ytop] {
+        rect m2 [expr {$x - 0.2}] [expr {$yp - 0.2}] [expr {$x + 0.2}] [expr {$yp + 0.2}]
+        lappend ::strips [list $net $x [expr {$yp - 0.145}] [expr {$yp + 0.145}]]
+    }
+    return $ytop
+}
+
+# mim NAME SIDE U Y: a cap_cmim of side SIDE with its inner edge at u and its lower edge at y.
+# Returns the plate box {x1 y1 x2 y2}, metal5 bottom plate included.
+proc mim {name size u y} {
+    lassign [kitcell cap_cmim [list w $size l $size]] cell bbox labels
+    lassign $bbox bx1 by1 bx2 by2
+    set width [expr {$bx2 - $bx1}]
+    set x0 [expr {$::side > 0 ? $u : -$u - $width}]
+    area $x0 $y $x0 $y
+    getcell $cell
+    list $x0 $y [expr {$x0 + $width}] [expr {$y + $width}]
+}
+
+# metal5 pad, TopVia1 and a TopMetal1 pad
+proc topvia {x y} {
+    rect m5 [expr {$x - 0.41}] [expr {$y - 0.41}] [expr {$x + 0.41}] [expr {$y + 0.41}]
+    cut 5 $x $y
+    rect m6 [expr {$x - 0.85}] [expr {$y - 0.85}] [expr {$x + 0.85}] [expr {$y + 0.85}]
 }
 
 # WIRING
@@ -297,15 +334,15 @@ foreach side {-1 1} {
     set u [mos Xno nmos 2 0.13 2 $n1 $no($c) "c {vss mid$c $trip($c)} g {en y$c}"]
     set edge($c) $u
 }
-set width [expr {max($edge(a), $edge(b)) + 1.5}]
+set width [expr {max($edge(a), $edge(b)) + 2.5}]
 rail vss 0 -$width $width
 
 # ROW P1: COMPARATOR PMOS AND LOADS
 set p1 [dict create edge 13.8 dir -1 rail 14.55 net vdd]
 foreach side {-1 1} {
     set c [expr {$side < 0 ? "a" : "b"}]
-    set u [res Xr1 1 6 $p1 [expr {$pair($c) - 1.0}] d1$c vdd]
-    res Xr2 1 6 $p1 [expr {$u + 1.0}] vdd d2$c
+    res Xr1 1 6 $p1 [expr {$pair($c) - 1.0}] d1$c vdd
+    res Xr2 1 6 $p1 [expr {$pair($c) + 6.86}] vdd d2$c
 
     # each PMOS sits over its NMOS partner with the same contact pitch, so their drops line up
     mos Xp3 pmos 3 0.13 2 $p1 [expr {$m3($c) - 0.31}] "s vdd d y$c g m$c"
@@ -330,19 +367,13 @@ foreach side {-1 1} {
     track d1$c 2.4 {*}[span d1$c]
     track d2$c 3.0 {*}[span d2$c]
 
-    # drains of the second stage and the output stack up to the PMOS row
-    set yd [lindex [at y$c] 0]
-    set md [lindex [at m$c] 0]
-    set od [lindex [at $trip($c)] 0]
-    track y$c 3.6 $yd [expr {$yd + 0.3}]
-    track m$c 3.6 $md [expr {$md + 0.3}]
-    track $trip($c) 1.8 $od [expr {$od + 0.3}]
-    track y$c 12.7 [lindex [at y$c] 1] $yd
-    track m$c 12.7 [lindex [at m$c] 1] $md
-    track $trip($c) 12.7 [lindex [at $trip($c)] 1] $od
-    link $yd 3.6 9.4 12.7
-    link $md 3.6 10.0 12.7
-    link $od 1.8 12.7 27.1
+    # drains of the second stage and the output stack up to the PMOS row; the output goes on to the latch
+    foreach net [list y$c m$c $trip($c)] y [list 3.6 3.6 1.8] gate [list 9.4 10.0 27.1] {
+        set n [lindex [near $net $n1] end]
+        track $net $y $n [expr {$n + 0.3}]
+        track $net 12.7 [lindex [near $net $p1] 0] $n
+        link $n $y $gate 12.7
+    }
 
     # loads
     set r1 [lindex [at d1$c] 0]
@@ -353,7 +384,6 @@ foreach side {-1 1} {
     link $r2 3.0 8.8 13.3
 
     # gates
-    set cap [expr {$pair($c) + 7.0}]
     track cap$c 7.6 $pair($c) [expr {$pair($c) + 14.4}] 1
     track d1$c 8.2 {*}[span d1$c] 1
     track d2$c 8.8 {*}[span d2$c] 1
@@ -405,8 +435,8 @@ foreach side {-1 1} {
         set u [pair Xreset 0.13 4 2 4 4 $branch($c) "s vss d cap$c g rst$c" "s vdd d top$c g rst$c"]
         set u [pair Xnd1 0.13 5 2 3 2 [expr {$u + 0.6}] "s stack$c d rst$c g $on" "s vdd d rst$c g $on"]
         set u [pair Xnd2 0.13 5 4 3 2 [expr {$u + 0.6}] "s vss d stack$c g en" "s vdd d rst$c g en"]
-        set u [mos Xs1 nmos 4 0.13 1 $n2 [expr {$u + 0.6}] "s vss d bank1$c g band0"]
         set u [mos Xs2 nmos 4 0.13 2 $n2 [expr {$u + 0.6}] "s vss d bank2$c g band1"]
+        set u [mos Xs1 nmos 4 0.13 1 $n2 [expr {$u + 0.6}] "s vss d bank1$c g band0"]
         set u [mos Xs4 nmos 4 0.13 4 $n2 [expr {$u + 0.6}] "s vss d bank4$c g band2"]
         set edge2($c) $u
     }
@@ -428,7 +458,7 @@ set u [mos Xp2 pmos 6 0.5 8 $p2 [expr {$u + 0.5}] "s vdd d vc g o1"]
 mos Xpvc pmos 1 0.13 1 $p2 [expr {$u + 0.5}] "s vdd d vc g en"
 
 set width2 [expr {max($edge2(a), $edge2(b)) + 1.5}]
-rail vss 36.75 -$width2 $width2
+rail vss 36.75 -$width $width
 rect nwell [expr {-$width2 - 0.3}] 14.1 [expr {$width2 + 0.3}] 21.7
 
 # LATCH, OUTPUT SELECT AND BRANCH WIRING
@@ -493,7 +523,7 @@ foreach side {-1 1} {
         track bank4$c 35.7 {*}[ends [near bank4$c $n2]]
 
         # gate tracks of this half
-        track $in [dict get $g2half in] [lindex [near $in $n2 gates] 0] [lindex [at $trip($c)] 0] 1
+        track $in [dict get $g2half in] [lindex [near $in $n2 gates] 0] [lindex [near $in $n1] end] 1
         dict for {key y} $g2half {
             if {$key in {in vdd}} continue
             set net [expr {$key eq "rst" ? "rst$c" : [set $key]}]
@@ -532,6 +562,117 @@ track o1 27.7 2.64 [lindex [extent o1 $p2 gates] 1] 1
 track ib_ota 28.3 {*}[extent ib_ota $n2 gates] 1
 track vint 28.9 {*}[extent vint $n2 gates] 1
 track vref 29.5 {*}[extent vref $n2 gates] 1
+
+# CAPACITOR CHANNEL
+# Above the rail of row N2: the charge resistors, vosc, the integrator resistor and the Miller zero
+# resistor, with their metal3 tracks, and the drops from the links to the plates.
+set side 1
+set r1top [vres Xr1 0.5 36 12.0 37.7 vosc vint]
+set rztop [vres Xrz 0.5 7 -12.0 38.6 o1 zc]
+track vosc 37.7 -[lindex [at vosc] end] [lindex [at vosc] end]
+track o1 38.6 -12.0 2.64
+link 2.64 34.5 38.6
+link 30.46 35.7 37.7
+set side -1
+link 30.46 35.7 37.7
+set side 1
+foreach side {-1 1} {
+    set c [expr {$side < 0 ? "a" : "b"}]
+    set drain [lindex [near top$c $p2] end]
+    lassign [res Xr 2 13.6 [dict create edge 37.6 dir 1] [expr {$drain - 14.27}] cap$c top$c] rcap rtop
+    track cap$c 38.6 [lindex [near cap$c $n2] 0] $rcap
+    track top$c 38.6 $rtop [expr {$rtop + 0.5}]
+    link $drain 15.6 38.6
+    set x [X [lindex [near cap$c $n2] 0]]
+    link [lindex [near cap$c $n2] 0] 35.7 38.6
+    vwire m4 $x 38.6 39.4
+    cut 4 $x 39.4
+    topvia $x 39.4
+}
+
+# BANKS
+# Per half: C0 and C4 in the lower row, C2 and C1 above, top plates joined on TopMetal1.
+set ylow 40.4
+foreach side {-1 1} {
+    set c [expr {$side < 0 ? "a" : "b"}]
+    set c0 [mim Xc0 19 14.0 $ylow]
+    set c4 [mim Xc4 22.13 35.7 $ylow]
+    set yhigh [expr {[lindex $c4 3] + 1.9}]
+    set c2 [mim Xc2 15.65 14.0 $yhigh]
+    set c1 [mim Xc1 11.07 [expr {59.03 - 12.27}] $yhigh]
+
+    # top plates and their drop from the capacitor node
+    set x [X [lindex [near cap$c $n2] 0]]
+    vwire m6 $x 39.4 [expr {$ylow + 2.0}] 1.7
+    hwire m6 [X 33.0] [X 37.2] [expr {$ylow + 5.0}] 1.7
+    vwire m6 [X 21.0] [expr {[lindex $c0 3] - 1.5}] [expr {$yhigh + 1.5}] 1.7
+    vwire m6 [X 51.0] [expr {[lindex $c4 3] - 1.5}] [expr {$yhigh + 1.5}] 1.7
+
+    # bottom plates: C0 to the rail, the others to their switches
+    set x [X 16.0]
+    stack 1 5 $x 36.75
+    vwire m5 $x 36.75 $ylow 0.8
+    set x [X [lindex [near bank4$c $n2] end]]
+    link [lindex [near bank4$c $n2] end] 35.7
+    vwire m4 $x 35.7 39.9
+    cut 4 $x 39.9
+    vwire m5 $x 39.9 $ylow 0.8
+    set u1 [lindex [near bank1$c $n2] 0]
+    link $u1 35.7
+    vwire m4 [X $u1] 35.7 [expr {$yhigh - 0.3}]
+    cut 4 [X $u1] [expr {$yhigh - 0.3}]
+    vwire m5 [X $u1] [expr {$yhigh - 0.3}] $yhigh 0.8
+    set u2 [lindex [near bank2$c $n2] 0]
+    set ybar [expr {$yhigh - 1.05}]
+    link $u2 35.7
+    vwire m4 [X $u2] 35.7 $ybar
+    cut 4 [X $u2] $ybar
+    hwire m5 [X $u2] [X 21.0] $ybar 0.4
+    vwire m5 [X 21.0] $ybar $yhigh 0.8
+}
+
+# INTEGRATOR
+set side 1
+set cint [mim Xc1int 18.8 -10.0 $ylow]
+set cc [mim Xcc 10 -5.6 [expr {[lindex $cint 3] + 1.6}]]
+rect m5 -2.0 [lindex $cint 3] 2.0 [lindex $cc 1]
+link 7.82 33.3
+vwire m4 7.82 33.3 39.6
+cut 4 7.82 39.6
+vwire m5 7.82 39.6 $ylow 0.8
+link -2.64 28.9
+vwire m4 -2.64 28.9 39.4
+cut 4 -2.64 39.4
+topvia -2.64 39.4
+vwire m6 -2.64 39.4 [expr {$ylow + 2.0}] 1.7
+stack 2 5 12.0 $r1top
+topvia 12.0 $r1top
+vwire m6 12.0 [expr {[lindex $cint 3] - 2.0}] $r1top 1.7
+hwire m6 9.0 12.0 [expr {[lindex $cint 3] - 2.0}] 1.7
+stack 2 5 -12.0 $rztop
+topvia -12.0 $rztop
+set yzc [expr {([lindex $cc 1] + [lindex $cc 3]) / 2.0}]
+vwire m6 -12.0 $rztop $yzc 1.7
+hwire m6 -12.0 -4.0 $yzc 1.7
+
+# SUPPLY TIES
+# The two ground rails meet at both ends, so the substrate is not their only path.
+foreach side {-1 1} {
+    set x [X [expr {$width - 1.3}]]
+    stack 1 4 $x 0
+    stack 1 4 $x 36.75
+    vwire m4 $x 0 36.75
+}
+
+# PORTS
+set side 1
+set left [expr {-$width + 0.3}]
+foreach net {en band0 band1 band2 phi phib} {pin $net metal3 $left [dict get $g2 $net]}
+pin ib_cmp metal3 $left 5.8
+pin ib_ota metal3 0 28.3
+pin vref metal3 0 29.5
+pin vdd metal1 $left 14.55
+pin vss metal1 $left 0
 
 # OUTPUT
 select top cell
