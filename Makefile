@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup loop loop-full plots test signoff check clean crossings icp-sweep
+.PHONY: setup loop loop-full plots test signoff check clean crossings icp-sweep layout
 
 # SET-UP
 setup: $(VENV)/.installed
@@ -33,7 +33,7 @@ loop-full: setup
 test: setup
 	$(PY) -m pytest -q tests
 
-signoff: setup
+signoff: setup $(CORE_GDS)
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; \
@@ -46,6 +46,21 @@ clean:
 
 plots: setup
 	$(PY) scripts/plot_tuning.py build/signoff doc/tuning_curves.png
+
+# LAYOUT
+# The oscillator core from its Magic script, with EXTBlock added over the rppd resistors, which Magic leaves
+# out of its GDS. The target layout also draws doc/osc_core_layout.png.
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_GDS := build/layout/osc_core.gds
+
+$(CORE_GDS): layout/osc_core.tcl layout/extblock.py
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/osc_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	klayout -zz -r layout/extblock.py -rd gds=$@
+
+layout: $(CORE_GDS)
+	klayout -zz -r layout/picture.py -rd gds=$(CORE_GDS) -rd png=doc/osc_core_layout.png
 
 # CROSSINGS
 # Each block's shortest bench at every crossing corner, outside CI, logs in build/crossings. Benches run side by
