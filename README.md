@@ -86,7 +86,7 @@ On a fresh machine two commands do all the set-up:
 | Command | What it does |
 |---|---|
 | `make loop` | Main job: the closed-loop bench at typical (`signoff sim signoff/pll.toml loop --corner tt`), then the lock-transient plot `doc/lock_transient.png` |
-| `make check` | Tests: creates `.venv` from `requirements.txt`, runs pytest, then `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
+| `make check` | Tests: creates `.venv` from `requirements.txt`, runs pytest, builds the oscillator core's GDS, then `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
 
 `.ci/run` installs the system packages that it finds missing and calls `make check`. Longer runs stay outside CI:
 
@@ -96,6 +96,7 @@ On a fresh machine two commands do all the set-up:
 | `make crossings` | Each block's shortest bench at the crossing corners of `crossings/crossings.toml`, logs in `build/crossings` |
 | `make icp-sweep` | The model's loop figures with the pump current at 0.7 to 1.3 times, from the parameter files in `tests/cases` |
 | `make plots` | The tuning curves from the last oscillator bench run |
+| `make layout` | The oscillator core's GDS from `layout/osc_core.tcl` in `build/layout/`, and its picture `doc/osc_core_layout.png` |
 
 `python -m model tests/cases/model_tt.toml` prints the loop figures of a parameter file without the kit.
 
@@ -110,6 +111,7 @@ On a fresh machine two commands do all the set-up:
 | `tb/` | cocotb bench of the logic around the loop model (bench `logic`) and the lock-time runs of the model bench |
 | `crossings/` | Configuration of the crossing corners, outside CI |
 | `model/` | Python loop model: oscillator, pump, filter and divider edge by edge, s-domain form, parameter extraction (bench `model`, `python -m model PARAMS.toml`); described in `doc/model.md` |
+| `layout/` | Magic script of the oscillator core on the kit's device generators, and the KLayout steps that add EXTBlock to its GDS and draw its picture |
 | `signoff/` | `pll.toml`, the locked limits copy `pll.limits.toml`, and `pending` |
 | `doc/` | Datasheet, design review, failures, crossings, bench times, control logic rules, plots |
 | `tests/` | pytest tests; `tests/cases/` for inputs written here, `tests/fixtures/` for files from elsewhere |
