@@ -57,6 +57,7 @@ $(CORE_GDS): layout/osc_core.tcl layout/extblock.py
 	mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/osc_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -f $@ || { tail -20 build/layout/magic.log; echo "Magic wrote no $@"; exit 1; }
 	klayout -zz -r layout/extblock.py -rd gds=$@
 
 layout: $(CORE_GDS)
