@@ -66,7 +66,7 @@ proc kitcell {gen params} {
     return [list $cell $bbox $labels]
 }
 
-# a kit cell with its lower left corner at x y, mirrored in half a, named after the schematic
+# a kit cell with its lower left corner at x y, mirrored in half a and named with its half
 proc put {name cell x y {orient 0}} {
     area $x $y $x $y
     getcell $cell [expr {$::side < 0 && $orient == 0 ? "h" : $orient}]
