@@ -53,7 +53,7 @@ def schedule(lengths):
     return times
 
 
-def deck(corner, points, spans, probes):
+def deck(corner, points, spans, probes, includes=()):
     """One transient that steps the band pins and the vref source through points, from the off state.
 
     The band pins and en are driven by kit inverters, vref comes from its source through a kit resistor, phi
@@ -63,8 +63,9 @@ def deck(corner, points, spans, probes):
     starts = [start for start, _ in spans]
     stop = spans[-1][1]
     lines = [f"* Oscillator core at {corner.name}", f'.include "{corner.header}"', f'.include "{corner.netlist}"',
-             f'.include "{Path(os.environ["PDK_ROOT"]) / STDCELLS}"',
-             f"Vcore vdd 0 {vdd}", f"Vdrive vdd_drive 0 {vdd}"]
+             f'.include "{Path(os.environ["PDK_ROOT"]) / STDCELLS}"']
+    lines += [f'.include "{path}"' for path in includes]
+    lines += [f"Vcore vdd 0 {vdd}", f"Vdrive vdd_drive 0 {vdd}"]
 
     # CONTROL PINS
     lines += [f"Vset_en en_n 0 {pwl([(0, vdd), (EN_AT, vdd), (EN_AT + EDGE, 0)])}",
@@ -114,7 +115,7 @@ def reading(time, wave, level, start, stop, least_edges=4):
     return (len(edges) - 1) / (edges[-1] - edges[0]), periods[-1] / periods[0] - 1
 
 
-def sweep(corner, points, lengths, reads, name="core"):
+def sweep(corner, points, lengths, reads, name="core", includes=()):
     """Frequency, drift and vc range at each (code, vref) point, read over the last part of its span.
 
     The run starts with en low, so its operating point is that of the stopped core. Every later point starts
@@ -122,7 +123,7 @@ def sweep(corner, points, lengths, reads, name="core"):
     """
     spans = schedule(lengths)
     folder = corner.folder / name
-    simulate(deck(corner, points, spans, ["clk_out", "xosc.vc"]), folder, name)
+    simulate(deck(corner, points, spans, ["clk_out", "xosc.vc"], includes), folder, name)
     names, data = read_raw(folder / "run.raw")
     time = data[:, 0]
     clock, vc = column(names, data, "clk_out"), column(names, data, "xosc.vc")
