@@ -483,6 +483,27 @@ def write_traces(folder, names, data, ref, errors, title):
                header="time_s,vref_v", comments="")
 
 
+def lock_run(corner, band, state, first_div, source_delay):
+    """Vref at which the transistor loop holds lock, from its mean over the second half of ten cycles in lock.
+
+    The open-loop search reads vref and frequency with the pump off, and the pump's edges move the mean of
+    vref in lock by a few tenths of a millivolt, which the filter's zero would take some 40 cycles to absorb.
+    """
+    folder = corner.folder / "lock"
+    first_ref = first_div - source_delay
+    stop = first_div + (SHORT_CYCLES - 0.5) * T_REF
+    log = simulate(deck(corner, band, stop, reference_pulses(first_ref, SHORT_CYCLES), state=state,
+                        pump_on_at=first_div + 2e-9), folder, "lock")
+    names, data = read_raw(folder / "run.raw")
+    if data[-1, 0] < stop * (1 - 1e-9):
+        raise SystemExit(f"the lock run ended at {data[-1, 0] * 1e9:.1f} ns, before {stop * 1e9:.1f} ns")
+    time = data[:, 0]
+    inside = time >= first_div + SHORT_CYCLES / 2 * T_REF
+    vref = column(names, data, "xpll.vref")
+    held = float(np.trapezoid(vref[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+    return held, seconds_of(log)
+
+
 def short_run(corner, band, state, first_div, source_delay):
     """Ten reference cycles on transistors from the search's end state, in lock, with the 1 ns step at the
     ninth."""
@@ -550,6 +571,10 @@ def main(argv=None):
         print(f"# {FULL_RUN}: {seconds:.0f} s")
         run_of = {name: FULL_RUN for name in result}
     else:
+        held, seconds = lock_run(corner, band, state, first_div, source_delay)
+        print(f"# lock run, transistor schematic: vref {held:.5f} V over the second half of ten cycles in lock, "
+              f"{seconds:.0f} s", flush=True)
+        state = state | {"xpll.vref": held, "xpll.vz": held}
         short, errors, seconds = short_run(corner, band, state, first_div, source_delay)
         print(f"# {SHORT_RUN}: errors " + " ".join(f"{error * 1e12:.1f}" for error in errors)
               + f" ps, {seconds:.0f} s")

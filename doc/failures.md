@@ -200,6 +200,29 @@ otherwise. Attempts at a missed limit are listed under their row at the end.
   source 7.77 µA). The held pulses now come after the phase-error cycles, at 620 ns, with settling and drift checks
   (7.499 and 7.507 µA at tt).
 
+## Oscillator core layout
+
+- LVS refused the schematic's estimated wire loads as ideal elements that cannot be drawn. They were removed from
+  osc_core and its sub-blocks, and every bench now reads the capacitance extracted from the layout instead.
+- The kit's FET generator at L = 0.5 and 1 µm with a shared gate bar put the gate-via metal2 0.15 µm from the
+  drain and source strips (M2.b, 81 errors). The script now asks for 0.35 µm from gate to poly contact there.
+- At L = 0.13 µm with separate gates the generator's minimum gate-via pads broke M1.b. The script draws those
+  devices without gate vias and adds its own metal1 risers and via1.
+- Drain and source strips of the 0.5 µm devices were below the metal2 minimum area (M2.d). They are extended
+  towards the rail.
+- Magic writes rppd without EXTBlock (111/0), and its bounding box of the resistor is 0.18 µm smaller than the GDS,
+  so two resistors 0.6 µm apart broke EXTB.b once the layer was added. `layout/extblock.py` copies each resistor's
+  pSD outline to EXTBlock, and the resistors sit 1.0 µm apart.
+- The bank2 bottom-plate bar ran 0.39 µm from the plate of C4 (M5.f, wide metal). The row gap is 1.9 µm now.
+- Slips in the script that DRC or LVS caught before sign-off: the branch's reset net on side b named like the
+  latch input resetb, a wide PMOS centred over a narrow NMOS that overlapped its neighbour, the comparator output
+  link landing on the PMOS strip, the contact order reversed on the mirrored half, and a metal5 crossing stack that
+  shorted phi to phib through the capacitor-node link.
+- The first routing ran phi, phib, q and qb side by side over full width, with 18.7 fF from phi to phib, 18.8 fF from
+  q to qb and unequal loads on phi and phib. They now cross the OTA on metal5, and metal3 alternates switching and
+  static lines. Extraction gives capa 35.0 and capb 34.9 fF, phi 30.1 and phib 29.0 fF, q 29.4 and qb 28.3 fF, and
+  vc 61.6 fF (the OTA output), against 10 fF estimated for vc in the schematic.
+
 ## Attempts at missed limits
 
 ### lock_prestep (at most 30 ps over the 8 cycles before the step)
