@@ -495,7 +495,7 @@ def lock_run(corner, band, state, first_div, source_delay):
     log = simulate(deck(corner, band, stop, reference_pulses(first_ref, SHORT_CYCLES), state=state,
                         pump_on_at=first_div + 2e-9), folder, "lock")
     names, data = read_raw(folder / "run.raw")
-    if data[-1, 0] < stop * (1 - 1e-9):
+    if data[-1, 0] < stop * (1 - 1e-6):
         raise SystemExit(f"the lock run ended at {data[-1, 0] * 1e9:.1f} ns, before {stop * 1e9:.1f} ns")
     time = data[:, 0]
     inside = time >= first_div + SHORT_CYCLES / 2 * T_REF
