@@ -483,11 +483,13 @@ def write_traces(folder, names, data, ref, errors, title):
                header="time_s,vref_v", comments="")
 
 
-def lock_run(corner, band, state, first_div, source_delay):
-    """Vref at which the transistor loop holds lock, from its mean over the second half of ten cycles in lock.
+def lock_run(corner, band, state, first_div, source_delay, gain):
+    """Vref at which the transistor loop runs at F_OUT, from the mean vref and the divider's mean rate over the
+    second half of ten cycles in lock, moved along the oscillator's gain.
 
-    The open-loop search reads vref and frequency with the pump off, and the pump's edges move the mean of
-    vref in lock by a few tenths of a millivolt, which the filter's zero would take some 40 cycles to absorb.
+    The open-loop search reads vref and frequency with the pump off, and the pump's edges shift the frequency
+    that a given mean vref gives in lock by a few hundredths of a percent. The filter's zero would take some 40
+    cycles to absorb that, so the short run starts where the loop would end.
     """
     folder = corner.folder / "lock"
     first_ref = first_div - source_delay
@@ -497,11 +499,16 @@ def lock_run(corner, band, state, first_div, source_delay):
     names, data = read_raw(folder / "run.raw")
     if data[-1, 0] < stop * (1 - 1e-6):
         raise SystemExit(f"the lock run ended at {data[-1, 0] * 1e9:.1f} ns, before {stop * 1e9:.1f} ns")
+    div = edges(names, data, "div", corner.vdd)
+    div = div[div >= first_div + SHORT_CYCLES / 2 * T_REF - T_REF / 2]
+    if len(div) < 4:
+        raise SystemExit(f"the lock run gave {len(div)} divider edges in its second half")
+    frequency = RATIO * (len(div) - 1) / (div[-1] - div[0])
     time = data[:, 0]
-    inside = time >= first_div + SHORT_CYCLES / 2 * T_REF
+    inside = (time >= div[0]) & (time <= div[-1])
     vref = column(names, data, "xpll.vref")
     held = float(np.trapezoid(vref[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
-    return held, seconds_of(log)
+    return held + (F_OUT - frequency) / gain, held, frequency, seconds_of(log)
 
 
 def short_run(corner, band, state, first_div, source_delay):
@@ -571,10 +578,11 @@ def main(argv=None):
         print(f"# {FULL_RUN}: {seconds:.0f} s")
         run_of = {name: FULL_RUN for name in result}
     else:
-        held, seconds = lock_run(corner, band, state, first_div, source_delay)
-        print(f"# lock run, transistor schematic: vref {held:.5f} V over the second half of ten cycles in lock, "
-              f"{seconds:.0f} s", flush=True)
-        state = state | {"xpll.vref": held, "xpll.vz": held}
+        lock_vref, held, frequency, seconds = lock_run(corner, band, state, first_div, source_delay, gain)
+        print(f"# lock run, transistor schematic: {frequency / 1e6:.4f} MHz at a mean vref of {held:.5f} V over the "
+              f"second half of ten cycles in lock, so the short run starts at {lock_vref:.5f} V; {seconds:.0f} s",
+              flush=True)
+        state = state | {"xpll.vref": lock_vref, "xpll.vz": lock_vref}
         short, errors, seconds = short_run(corner, band, state, first_div, source_delay)
         print(f"# {SHORT_RUN}: errors " + " ".join(f"{error * 1e12:.1f}" for error in errors)
               + f" ps, {seconds:.0f} s")

@@ -232,6 +232,8 @@ otherwise. Attempts at a missed limit are listed under their row at the end.
 | 1 | first closed loop, first oscillator core | 47.7 | 7.4 | 24.0 | `signoff sim signoff/pll.toml loop` at each corner, schematic |
 | 2 | second oscillator core (rppd-loaded comparator, balanced latch outputs) | 12.9 | 75.3 | 52.6 | the same |
 | 3 | pump with its own n-well on the vz preset gate and resized steering switches | 16.0 | 27.4 | 8.9 | the same |
+| 4 | drawn oscillator core, extracted, in every bench | 43.4 | 34.9 | 32.3 | `signoff run signoff/pll.toml` at commit 474ea94, extracted core |
+| 5 | short run started at the vref of a ten-cycle lock run on transistors | 9.6 | TBD_SS | TBD_FF | `signoff sim signoff/pll.toml loop` at each corner, extracted core |
 
 The loop settles with a static phase offset that differs between corners and between the two cores: the divider
 edge sits about +44 ps after the reference at tt in attempt 1, and about +70 ps at ss_hot and −50 ps at ff_cold in
@@ -242,3 +244,9 @@ than the linear loop does. The larger part was leakage: with preset off, the vz 
 into the filter at ss_hot through its drain junctions. Attempt 3 gives that device its own switched n-well and
 resizes the steering switches (see the pump entries above), and the row is met at every corner. The same change
 brought the last-10-cycle error (row lock) from 90 to 103 ps at ss_hot down to 18 to 21 ps at every corner.
+
+With the extracted core the short run started 0.2 mV off the vref at which the transistor loop holds lock, which is
+0.03 to 0.05 % in frequency. The open-loop search reads frequency and vref with the pump off, and the pump's edges
+shift the mean of vref in lock. Such an error grows into 24 to 43 ps over the eight cycles, and the filter's zero
+(Rz·Cz = 1.6 µs) takes some 40 cycles to absorb it. Attempt 5 adds a ten-cycle run in lock on transistors, with no
+step, and starts the short run with vref and vz at the mean vref of its second half.
