@@ -42,13 +42,25 @@ def values(values_path):
     return found
 
 
-def source(row, netlists):
+def extracted_benches(folder):
+    """Benches whose runs simulated a netlist that Magic extracted from a layout.
+
+    signoff's values.csv names the netlist of such a run "schematic" when only some of its blocks are drawn, so
+    the run folders' netlists are read instead.
+    """
+    return {cells.parent.parent.name for cells in Path(folder).glob("spec/*/*/cells.spice")
+            if "extracted by Magic" in cells.read_text(errors="replace")}
+
+
+def source(row, netlists, extracted=frozenset()):
     bench = row["figure"].split(".")[0]
     if bench in LOGIC_BENCHES:
         return "logic"
     if bench in MODEL_BENCHES:
         return "model"
     kinds = sorted(netlists) or ["not measured"]
+    if bench in extracted:
+        kinds = ["extracted core" if kind == "schematic" else kind for kind in kinds]
     if row["figure"] == "loop.step_error_pct":
         return "model and " + " and ".join(kinds)
     return " and ".join(kinds)
@@ -75,9 +87,11 @@ def status(row, item):
     return STATUS[item["status"]]
 
 
-def table(configuration, report_path, values_path, run_name):
+def table(configuration, report_path, values_path, run_name, extracted=frozenset()):
     items, measured = verdicts(report_path), values(values_path)
-    lines = [f"Figures from {run_name}. \"schematic\" is the transistor schematic with estimated wire loads.", "",
+    lines = [f"Figures from {run_name}. \"schematic\" is the transistor schematic with estimated wire loads, and "
+             "\"extracted core\" the oscillator core extracted from its layout (capacitance) with the other blocks "
+             "as schematics.", "",
              "| Row | Limit | tt | ss_hot | ff_cold | From | Status |", "|---|---|---|---|---|---|---|"]
     for row in rows(configuration):
         found = measured.get(row["name"], {})
@@ -92,13 +106,14 @@ def table(configuration, report_path, values_path, run_name):
                 cells.append(f"{numbers[0]:.4g}")
         netlists = {netlist for entries in found.values() for _, netlist in entries}
         lines.append(f"| {row['name']} | {limit(row)} | " + " | ".join(cells) +
-                     f" | {source(row, netlists)} | {status(row, items.get(row['name']))} |")
+                     f" | {source(row, netlists, extracted)} | {status(row, items.get(row['name']))} |")
     return "\n".join(lines)
 
 
 def main(top, run_name, *sheets):
     folder = Path(top)
-    written = table("signoff/pll.toml", folder / "report.json", folder / "spec/values.csv", run_name)
+    written = table("signoff/pll.toml", folder / "report.json", folder / "spec/values.csv", run_name,
+                    extracted_benches(folder))
     for sheet in sheets or ("README.md", "doc/datasheet.md"):
         text = Path(sheet).read_text()
         if START not in text or END not in text:

@@ -65,3 +65,14 @@ def test_report_without_spec_check_fails(tmp_path):
     paths[1].write_text(json.dumps({"checks": {}}))
     with pytest.raises(ValueError, match="no spec check"):
         rows_table.table(*paths, "run")
+
+
+def test_extracted_core_named(tmp_path):
+    for bench, text in (("loop", "* osc_core, extracted by Magic\n"), ("pump", "* pump schematic\n")):
+        folder = tmp_path / "spec" / bench / "tt"
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text(text)
+    extracted = rows_table.extracted_benches(tmp_path)
+    assert extracted == {"loop"}
+    assert rows_table.source({"figure": "loop.power_mw"}, {"schematic"}, extracted) == "extracted core"
+    assert rows_table.source({"figure": "pump.icp_ua"}, {"schematic"}, extracted) == "schematic"
