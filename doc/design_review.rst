@@ -103,7 +103,8 @@ First review
      - none
      - None needed.
      - Lock check of ``signoff/osc_core.toml`` when the layout lands.
-     - Not built (layout pending).
+     - Met. ``signoff run signoff/osc_core.toml`` passes lock, DRC, LVS, pex, core_range_high and its layout fault
+       at commit 474ea94.
 
 Second review
 -------------
