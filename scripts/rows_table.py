@@ -89,7 +89,8 @@ def status(row, item):
 
 def table(configuration, report_path, values_path, run_name, extracted=frozenset()):
     items, measured = verdicts(report_path), values(values_path)
-    lines = [f"Figures from {run_name}. \"schematic\" is the transistor schematic with estimated wire loads, and "
+    lines = [f"Figures from {run_name}. \"schematic\" is the transistor schematic, with estimated wire loads on "
+             "every block but the oscillator core, whose schematic is the netlist that its layout matches, and "
              "\"extracted core\" the oscillator core extracted from its layout (capacitance) with the other blocks "
              "as schematics.", "",
              "| Row | Limit | tt | ss_hot | ff_cold | From | Status |", "|---|---|---|---|---|---|---|"]

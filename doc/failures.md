@@ -233,7 +233,8 @@ otherwise. Attempts at a missed limit are listed under their row at the end.
 | 2 | second oscillator core (rppd-loaded comparator, balanced latch outputs) | 12.9 | 75.3 | 52.6 | the same |
 | 3 | pump with its own n-well on the vz preset gate and resized steering switches | 16.0 | 27.4 | 8.9 | the same |
 | 4 | drawn oscillator core, extracted, in every bench | 43.4 | 34.9 | 32.3 | `signoff run signoff/pll.toml` at commit 474ea94, extracted core |
-| 5 | short run started at the vref of a ten-cycle lock run on transistors | 9.6 | TBD_SS | TBD_FF | `signoff sim signoff/pll.toml loop` at each corner, extracted core |
+| 5 | short run started at the mean vref of a ten-cycle lock run on transistors | 9.6 | 59.6 | not run | `signoff sim signoff/pll.toml loop` at commit ac7b7bd, extracted core |
+| 6 | short run started at the vref where the lock run's divider rate gives 200 MHz | 23.5 | 46.2 | 10.2 | the same at commit 28002d7, extracted core |
 
 The loop settles with a static phase offset that differs between corners and between the two cores: the divider
 edge sits about +44 ps after the reference at tt in attempt 1, and about +70 ps at ss_hot and −50 ps at ff_cold in
@@ -250,3 +251,10 @@ With the extracted core the short run started 0.2 mV off the vref at which the t
 shift the mean of vref in lock. Such an error grows into 24 to 43 ps over the eight cycles, and the filter's zero
 (Rz·Cz = 1.6 µs) takes some 40 cycles to absorb it. Attempt 5 adds a ten-cycle run in lock on transistors, with no
 step, and starts the short run with vref and vz at the mean vref of its second half.
+
+The lock run showed that the start vref was not the cause at ss_hot: its divider ran at 200.0074 MHz over the second
+half of its ten cycles, yet the short run's error fell by about 10 ps a cycle to −46 ps. With the schematic core the
+same corner settled at −16 to −19 ps. The extracted core therefore adds a phase offset or a slow drift at ss_hot that
+these runs do not explain. After three attempts the drawn core stays out of signoff/pll.toml (listed in
+signoff/pending), and the loop's rows run on the core's schematic, which is the netlist that LVS matches to the
+layout and carries no wire loads.
