@@ -196,14 +196,16 @@ three corners and a clean-clone CI run. The figures of the status column come fr
        with 1.5 times the wire loads on comparator, latch and switch-driver nodes (comparator tail margin 108 to
        88 mV, OTA 58 mV); cocotb cases of div edges stopping in ACQUIRE and LOCKED.
      - Met. The idle comparator's vc-side input sits 28 mV in triode at ff, 125 C, 1.14 V, code 7, 0.58·VDD, with
-       86 mV of margin at the trip (``doc/failures.md``).
+       86 mV of margin at the trip (``doc/failures.md``). With the extracted core in every bench (``signoff run
+       signoff/pll.toml`` at commit 474ea94) ``cold_headroom`` reads 149.7 mV.
    * - F3
      - The latch-to-ramp delay is not cancelled by the integrator and adds about 2.7 times itself to the half-period.
      - medium
      - Switch-driver pull-down widened (phi to switch gate 46 to 32 ps at tt, 63 to 45 ps at ss_hot). The model takes
        the delay (td_ramp_s) into each half-period.
      - The model bench's fitted td_ramp_s at each corner, and its tuning curve against the core runs (within 0.7 %).
-     - Done.
+     - Done. On the extracted core (run of commit 474ea94) the fitted td_ramp_s is 36.3, 56.6 and 23.5 ps at tt,
+       ss_hot and ff_cold, against 38.4 ps at tt on the schematic (CI run of 5443e1c).
    * - F4
      - Preset on in OFF and FAIL drew 217 µA with nothing running, and the pump's V/R divider was never gated.
      - medium
