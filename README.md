@@ -72,12 +72,20 @@ The goal kvco_spread (greatest over least oscillator gain at the 200 MHz setting
 The closed-loop rows come from the bench `loop`, which uses the specification's two-run fallback because the whole
 transistor settling run costs 25 to 27 CPU minutes a corner here. The command fits the loop model at its corner, takes
 the band and vref for 200 MHz from the model, and confirms them with three short open-loop runs of the whole PLL on
-transistors. Two runs then start from the state of the last one:
+transistors. A ten-cycle run in lock on transistors then reads the divider's rate, and the short run starts at the vref
+that gives 200 MHz in lock. Two runs start from the state of the last search run:
 - ten reference cycles on transistors alone, in lock for eight cycles and then with the reference delayed by 1 ns,
   which give lock_prestep, lock_start, power, the divider count of every cycle and the sign of the first correction;
 - a settling run with the oscillator and divider fitted to those transistor runs and the PFD, pump, filter and bias
   on transistors, which warms up for 25 cycles, takes the same 1 ns step and runs on for 3.6 µs. It gives lock,
   lock_tt, reference_spur and model_agreement (`doc/lock_transient.png`).
+
+The oscillator core is drawn in `layout/osc_core.tcl` (10614 µm², `doc/osc_core_layout.png`), and
+`signoff/osc_core.toml` signs it off alone: DRC, LVS, the extracted netlist, the fastest band on the extracted core
+(row core_range_high) and a layout fault. The loop's configuration does not read the drawn core yet. With the
+extracted core in every bench every row held except lock_prestep at ss_hot (46.2 ps against 30 after three attempts,
+`doc/failures.md`), so `signoff/pll.toml` simulates the core's schematic, which is the netlist that the layout
+matches and has no estimated wire loads.
 
 `make loop-full` runs the settling run on transistors alone at each corner, and its recorded figures are in
 `doc/datasheet.md`. The control logic (`rtl/`) runs around the loop model in the cocotb bench `logic`, and the model
