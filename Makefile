@@ -3,6 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CORE_GDS := build/layout/osc_core.gds
 
 .PHONY: setup loop loop-full plots test signoff check clean crossings icp-sweep layout
 
@@ -51,7 +52,6 @@ plots: setup
 # The oscillator core from its Magic script, with EXTBlock added over the rppd resistors, which Magic leaves
 # out of its GDS. The target layout also draws doc/osc_core_layout.png.
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CORE_GDS := build/layout/osc_core.gds
 
 $(CORE_GDS): layout/osc_core.tcl layout/extblock.py
 	mkdir -p build/layout
