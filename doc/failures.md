@@ -222,6 +222,9 @@ otherwise. Attempts at a missed limit are listed under their row at the end.
   q to qb and unequal loads on phi and phib. They now cross the OTA on metal5, and metal3 alternates switching and
   static lines. Extraction gives capa 35.0 and capb 34.9 fF, phi 30.1 and phib 29.0 fF, q 29.4 and qb 28.3 fF, and
   vc 61.6 fF (the OTA output), against 10 fF estimated for vc in the schematic.
+- The clean-clone CI run of 71a3aa4 judged the core with no GDS (DRC, LVS, pex and core_range_high gave no
+  value, and the layout fault caught nothing). The Makefile named the GDS as a prerequisite of signoff before it
+  defined the variable, so the prerequisite was empty. The variable is defined at the top now.
 
 ## Attempts at missed limits
 
