@@ -9,12 +9,15 @@ rppd resistor, a passive second-order filter and a TSPC divider, fed by a consta
 `pll_ctrl` in `rtl/` runs on the reference clock. It starts the bias, picks the band by counting div edges, presets
 the filter, closes the loop and watches lock.
 
-Every analog block is a transistor schematic on the kit's devices with estimated wire loads. Nothing is drawn yet,
-so each figure below is from the schematic or from the loop model fitted to it, and each names its run. Most come
-from the CI run of 5443e1c, the clean-clone run of `bash .ci/run` at commit 5443e1c, whose circuits and benches are
-those of daa4be8. The benches pfd, bias and out_buffer feed no row, so CI does not run them. We ran them with
-`signoff sim signoff/pll.toml BENCH --corner CORNER` at tt, ss_hot and ff_cold, and osc_run at the 200 MHz code of
-each corner, on the schematic at commit daa4be8 (signoff sim at commit daa4be8 below).
+Every analog block is a transistor schematic on the kit's devices. The oscillator core is also drawn and passes
+DRC and LVS (see Drawn oscillator core). Its schematic, the netlist that LVS matches, carries no estimated wire
+loads, since the extraction replaces them, while the other blocks keep theirs. The loop's rows still run on the
+core's schematic. Each figure below names its run and says whether it comes from the schematic, the extracted
+layout or the loop model fitted to the schematic. Most come from the CI run of 71a3aa4, the clean-clone run of
+`bash .ci/run` at commit 71a3aa4 (`signoff run signoff/pll.toml`), whose circuits are those of the commit
+described here. The benches pfd, bias and out_buffer feed no row, so CI does not run them. Their blocks have not
+changed since we ran them with `signoff sim signoff/pll.toml BENCH --corner CORNER` at tt, ss_hot and ff_cold on
+the schematic at commit daa4be8 (signoff sim at commit daa4be8 below).
 
 ## Operating conditions
 
@@ -135,55 +138,63 @@ Figures from the clean-clone CI run of commit 5443e1c (`bash .ci/run`, `signoff 
 | replica_cold_down | ≥ -100 mV |  | -40.42 |  | schematic | met |
 <!-- end of rows -->
 
-The goal kvco_spread, the greatest over the least oscillator gain at the 200 MHz setting (at most 2), is 1.006 in the
-CI run of 5443e1c. That run ended SIGNOFF OPEN, with every row met but those listed under Open items.
+The goal kvco_spread, the greatest over the least oscillator gain at the 200 MHz setting (at most 2), is 1.011 in the
+CI run of 71a3aa4. In that run every row was met but those listed under Open items. Its verdict is nevertheless
+SIGNOFF FAIL, since the fault run pump_rp_half was ended with exit status 143 before it gave a result (Open items).
 
 Rows from preset_settle down are the project's own, set in `signoff/pll.toml` for block checks that the closed loop
-alone would not show. start_cold, replica_cold_up and replica_cold_down run at ss with 1.14 V and −40 C, cold_headroom
-at the same point with code 0 and vref 0.42·VDD, and off_current_hot at ff with 1.14 V and 125 C. The bandwidth and
-peaking rows come from the loop model fitted at each corner, lock_time from the model around the RTL in Icarus, and
-model_agreement compares the model's step response with the settling run.
+alone would not show. start_cold, replica_cold_up and replica_cold_down run at ss with 1.14 V and −40 C,
+cold_headroom at the same point with code 0 and vref 0.42·VDD, and off_current_hot at ff with 1.14 V and 125 C. The
+bandwidth and peaking rows come from the loop model fitted at each corner, lock_time from the model around the RTL in
+Icarus, and model_agreement compares the model's step response with the settling run.
 
 ## Closed loop
 
 The closed-loop rows come from the bench `loop`, which uses the specification's two-run fallback. The command fits
 the loop model at its corner, takes the band and vref for 200 MHz from it, and confirms them with three short
-open-loop runs of the whole PLL on transistors. In the CI run of 5443e1c these gave band 1, 0 and 2 with the runs in
-lock starting at vref 0.5846, 0.5582 and 0.6301 V (tt, ss_hot, ff_cold). Ten reference cycles on transistors alone
-follow, eight in lock and two after the reference is delayed by 1 ns, which give lock_prestep, lock_start, power,
-short_counts and short_correction. A settling run then holds the oscillator and divider fitted to those transistor
-runs, a follower in place of the output buffer, and the PFD, pump, filter and bias on transistors. It warms up for 25
-cycles, takes the same 1 ns step and runs on for 3.6 µs, and gives lock, lock_tt, reference_spur and model_agreement.
-The command took 653, 630 and 674 CPU seconds at tt, ss_hot and ff_cold.
+open-loop runs of the whole PLL on transistors. In the CI run of 71a3aa4 these gave band 1, 0 and 2 with the runs in
+lock starting at vref 0.5940, 0.5719 and 0.6374 V (tt, ss_hot, ff_cold). Since the pump's edges shift the mean vref
+in lock a little from what the open-loop search reads, a lock run of ten reference cycles on transistors follows.
+The short run then starts at the vref where the lock run's divider rate gives 200 MHz, 0.5940, 0.5719 and 0.6373 V.
 
-`make loop-full` runs the settling run on transistors alone, 25 to 27 CPU minutes a corner, outside CI. Its figures
-below were recorded before commit 66493ec. They predate the en-gated footers of the comparator and OTA tails, and
-the full run has not been repeated since.
+The short run is ten reference cycles on transistors alone, eight in lock and two after the reference is delayed by
+1 ns, and gives lock_prestep, lock_start, power, short_counts and short_correction. A settling run then holds the
+oscillator and divider fitted to those transistor runs, a follower in place of the output buffer, and the PFD, pump,
+filter and bias on transistors. It warms up for 25 cycles, takes the same 1 ns step and runs on for 3.6 µs, and
+gives lock, lock_tt, reference_spur and model_agreement. The command took 888, 854 and 888 CPU seconds at tt, ss_hot
+and ff_cold.
 
-| Figure (full transistor settling run, schematic) | tt | ss_hot | ff_cold |
+`PLL_LOOP_RUN=full` (`make loop-full`) runs the settling run on transistors alone, outside CI. The specification
+allows the two-run fallback when that run takes more than 30 minutes a corner. We last ran it at tt with
+the extracted core in every bench, at commit cab2fa1, where it took 38.2 CPU minutes, so the condition holds with
+the drawn core. The older figures at ss_hot and ff_cold were recorded with the wire-loaded core schematic before
+commit 66493ec, ahead of the en-gated footers of the comparator and OTA tails, and have not been repeated since.
+
+| Figure (full transistor settling run) | tt, extracted core, commit cab2fa1 | ss_hot, schematic, before 66493ec | ff_cold, schematic, before 66493ec |
 |---|---|---|---|
-| Greatest error over the 8 cycles before the step, as lock_prestep (ps) | 14.5 | 20.5 | 24.7 |
-| Error that the step starts from, as lock_start (ps) | 1002 | 986 | 972 |
-| Greatest error over the last 10 cycles, as lock (ps) | 25.6 | 47.1 | 24.6 |
-| Reference spur, as reference_spur (dBc) | −66.4 | −68.9 | −72.2 |
-| Power of the whole PLL, as power (mW) | 1.259 | 1.154 | 1.40 |
-| Gap to the model's step response, as model_agreement (%) | 10.6 | not recorded | 3.53 |
+| Greatest error over the 8 cycles before the step, as lock_prestep (ps) | 15.4 | 20.5 | 24.7 |
+| Error that the step starts from, as lock_start (ps) | 990.7 | 986 | 972 |
+| Greatest error over the last 10 cycles, as lock (ps) | 15.7 | 47.1 | 24.6 |
+| Reference spur, as reference_spur (dBc) | −56.0 | −68.9 | −72.2 |
+| Power of the whole PLL, as power (mW) | 1.394 | 1.154 | 1.40 |
+| Gap to the model's step response, as model_agreement (%) | 16.3 | not recorded | 3.53 |
+| CPU time (min) | 38.2 | 25 to 27 | 25 to 27 |
 
 ## Loop model
 
 The bench `model` fits the parameters below at each corner from three decks on the schematic (the core with its
 bias and buffer, the PFD driving the pump, and an AC run of the filter), and the loop bench fits the same ones again.
-Figures are from the model command log of each corner in the CI run of 5443e1c, model fitted to the schematic. The
-model's frequencies at the four fitted points are within 1.0 % of the core's, and its half-periods after two vref
-steps within 2.8 % rms.
+Figures are from the model command log of each corner in the CI run of 71a3aa4, model fitted to the schematic. The
+model's frequencies at the four fitted points are within 0.7 % of the core's, and its half-periods after two vref
+steps within 2.5 % rms.
 
 | Parameter | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| rc_band0_s (ns) | 1.251 | 1.551 | 1.004 |
-| rc_unit_s (ns) | 0.3472 | 0.4316 | 0.2754 |
-| tau1_s (ns) | 2.237 | 2.216 | 1.963 |
-| td_comparator_s (ps) | 460.4 | 680.2 | 251.0 |
-| td_ramp_s (ps) | 38.43 | 54.45 | 27.98 |
+| rc_band0_s (ns) | 1.216 | 1.509 | 0.9764 |
+| rc_unit_s (ns) | 0.3523 | 0.4384 | 0.2793 |
+| tau1_s (ns) | 2.056 | 2.179 | 1.942 |
+| td_comparator_s (ps) | 395.2 | 584.1 | 203.5 |
+| td_ramp_s (ps) | 41.21 | 56.62 | 30.42 |
 | icp_a (µA) | 7.510 | 6.344 | 8.869 |
 | icp_mismatch_pct (%) | 0.0039 | 0.0389 | −0.0356 |
 | pfd_gain_ratio | 1.248 | 1.385 | 1.159 |
@@ -191,13 +202,13 @@ steps within 2.8 % rms.
 | rz_ohm (kOhm) | 7.995 | 8.968 | 7.133 |
 | cz_f (pF) | 200.3 | 220.4 | 180.3 |
 | cp_f (pF) | 3.023 | 3.325 | 2.722 |
-| Band and \|Kvco\| at ratio 8 (MHz/V) | 1, 498.3 | 0, 499.0 | 2, 489.6 |
-| Bandwidth at ratio 4 (MHz) | 1.072 | 1.180 | 1.022 |
-| Peaking at ratio 4 (dB) | 0.875 | 0.702 | 1.074 |
-| Bandwidth at ratio 8 (MHz) | 1.068 | 1.152 | 1.017 |
-| Peaking at ratio 8 (dB) | 0.880 | 0.715 | 1.079 |
-| Worst peaking over ratios 4 to 8 (dB) | 0.883, ratio 7 | 0.716, ratio 7 | 1.079, ratio 8 |
-| Edge model at ratio 8, bandwidth (MHz) and peaking (dB) | 0.938, 0.896 | 1.002, 0.720 | 0.902, 1.114 |
+| Band and \|Kvco\| at ratio 8 (MHz/V) | 1, 502.8 | 0, 504.2 | 2, 495.3 |
+| Bandwidth at ratio 4 (MHz) | 1.085 | 1.199 | 1.036 |
+| Peaking at ratio 4 (dB) | 0.867 | 0.695 | 1.063 |
+| Bandwidth at ratio 8 (MHz) | 1.077 | 1.165 | 1.030 |
+| Peaking at ratio 8 (dB) | 0.873 | 0.709 | 1.070 |
+| Worst peaking over ratios 4 to 8 (dB) | 0.873, ratio 8 | 0.709, ratio 8 | 1.070, ratio 8 |
+| Edge model at ratio 8, bandwidth (MHz) and peaking (dB) | 0.946, 0.889 | 1.013, 0.714 | 0.912, 1.104 |
 
 Bandwidth and peaking come from the s-domain form of the model, and the edge model's response to a 1 ns step gives
 them again as a check. The model is described in the loop model notes (`doc/model.md`).
@@ -208,37 +219,40 @@ them again as a check. The model is described in the loop model notes (`doc/mode
 
 | Figure | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
-| Code 0 at vref 0.42·VDD (MHz) | 307.7 | 244.2 | 389.8 | osc, CI |
-| Code 7 at vref 0.58·VDD (MHz) | 66.32 | 53.30 | 83.42 | osc, CI |
-| Least overlap of adjacent codes (%) | 57.62 | 55.77 | 59.53 | osc, CI |
+| Code 0 at vref 0.42·VDD (MHz) | 318.0 | 253.0 | 401.5 | osc, CI |
+| Code 7 at vref 0.58·VDD (MHz) | 66.84 | 53.73 | 84.04 | osc, CI |
+| Least overlap of adjacent codes (%) | 55.88 | 54.02 | 57.86 | osc, CI |
 | Code at the 200 MHz setting | 1 | 0 | 2 | osc, CI |
-| Gain there (MHz/V) | 510.2 | 506.9 | 507.3 | osc, CI |
-| vc over codes 0 and 7 and the window (V) | 0.668 to 1.022 | 0.613 to 0.970 | 0.724 to 1.080 | osc, CI |
-| Frequency at that code and 0.5·VDD (MHz) | 192.5 | 194.5 | 200.1 | osc_run, signoff sim |
-| vc there (V) | 0.843 | 0.774 | 0.908 | osc_run, signoff sim |
-| Duty at clk_out there (%) | 50.77 | 51.15 | 50.68 | osc_run, signoff sim |
-| Least tail drain voltage there (mV) | 330.4 | 306.0 | 353.5 | osc_run, signoff sim |
+| Gain there (MHz/V) | 511.9 | 511.9 | 506.6 | osc, CI |
+| vc over codes 0 and 7 and the window (V) | 0.670 to 1.025 | 0.615 to 0.974 | 0.734 to 1.083 | osc, CI |
+| Frequency at that code and 0.5·VDD (MHz) | 197.1 | 201.2 | 203.7 | osc_run, signoff sim |
+| vc there (V) | 0.845 | 0.777 | 0.910 | osc_run, signoff sim |
+| Duty at clk_out there (%) | 50.17 | 50.33 | 50.18 | osc_run, signoff sim |
+| Least tail drain voltage there (mV) | 330.0 | 305.9 | 353.2 | osc_run, signoff sim |
 
-All figures are from the schematic. "CI" is the CI run of 5443e1c and "signoff sim" is signoff sim at commit daa4be8
-with `--at code=C --at alpha=0.5` and the corner's own temperature. The osc bench runs the core with its bias, the
-output buffer into 100 fF and a kit inverter on phi for the divider's clock input, in one transient per corner that
-steps the band pins and vref through all 24 points. It took 231, 196 and 268 CPU seconds. The tuning gain that the
-model takes at ratio 8 is 1.6 to 3.5 % below these (loop model table).
+All figures are from the core's schematic, which carries no estimated wire loads. "CI" is the CI run of 71a3aa4
+and "signoff sim" is `signoff sim signoff/pll.toml osc_run --corner CORNER --at code=C --at alpha=0.5 --at temp=T`
+at commit a6571cd with the corner's own temperature. The osc bench runs the core with its bias, the output buffer
+into 100 fF and a kit inverter on phi for the divider's clock input, in one transient per corner that steps the
+band pins and vref through all 24 points. It took 263, 220 and 310 CPU seconds. The tuning gain that the model takes
+at ratio 8 is 1.5 to 2.2 % below these (loop model table). The figures of the drawn core are under Drawn oscillator core.
 
-At ss with 1.14 V and −40 C, code 0 and vref 0.42·VDD, osc_run in the CI run of 5443e1c gave 236.6 MHz with vc at
-0.665 V and 148.8 mV of least tail drain voltage (row cold_headroom). The output duty at the 200 MHz setting (code 1,
-filter held at 0.5·VDD by a divider like the pump's preset) is 49.68 to 52.01 % at 188.8 to 192.3 MHz over 20
-mismatch samples at tt (bench duty, CI run of 5443e1c).
+At ss with 1.14 V and −40 C, code 0 and vref 0.42·VDD, osc_run in the CI run of 71a3aa4 gave 247.1 MHz with vc at
+0.667 V and 148.3 mV of least tail drain voltage (row cold_headroom). The output duty at the 200 MHz setting (code 1,
+filter held at 0.5·VDD by a divider like the pump's preset) is 49.14 to 51.47 % at 193.3 to 196.9 MHz over 20
+mismatch samples at tt (bench duty, CI run of 71a3aa4). The four output pull-downs of the SR latch are three
+quarters of the width of their PMOS, which centres the duty. With half the width and the wire-loaded schematic it
+was 49.68 to 52.01 %, one sample over the limit (CI run of 5443e1c).
 
 R is an rppd of 1.8 kOhm with a switch of about 100 Ohm, C0 is 542 fF, and the bank unit is 184 fF in binary steps
 of 1, 2 and 4. The integrator has R1 of 19 kOhm and C1 of 530 fF. The comparator and OTA tails sit on footers gated
 by en, so that they draw only leakage in the off state.
 
 The saturation margins below come from a scratch deck of the core with the PSP operating point of every device, run
-at commit 96c3493 before the footers of 66493ec were added, and have not been rerun. Every tail of the comparators
-and the integrator OTA stayed saturated at codes 0 and 7 and vref 0.42 and 0.58·VDD at tt, ss_hot, ff_cold, ss with
-1.14 V and −40 C, and ff with 1.14 V and 125 C. Trip figures are taken while the branch is within 50 mV of vc, and the
-idle line is the vc-side input device while its own branch is held in reset.
+at commit 96c3493 on the wire-loaded schematic, before the footers of 66493ec were added, and have not been rerun.
+Every tail of the comparators and the integrator OTA stayed saturated at codes 0 and 7 and vref 0.42 and 0.58·VDD at
+tt, ss_hot, ff_cold, ss with 1.14 V and −40 C, and ff with 1.14 V and 125 C. Trip figures are taken while the branch
+is within 50 mV of vc, and the idle line is the vc-side input device while its own branch is held in reset.
 
 | Device (scratch deck, commit 96c3493) | Least margin of drain over saturation voltage (mV) | Where |
 |---|---|---|
@@ -267,7 +281,7 @@ commit 314eeba).
 | Preset error at 2 µs, from 0 V and from VDD (%) | 0.1068 | 0.4689 | 0.1841 | |
 | Preset overshoot past the settled level (%) | 0.00364 | 0.0157 | 0.000512 | |
 
-Figures are from the CI run of 5443e1c, schematic. The filter is Rz 8 kOhm, Cz 200 pF and Cp 3 pF, each capacitor
+Figures are from the CI run of 71a3aa4, schematic. The filter is Rz 8 kOhm, Cz 200 pF and Cp 3 pF, each capacitor
 split equally between vdd and vss, and the model's AC fit finds them within 0.05 % of the impedance (loop model
 table). The preset divider is 2.75 plus 2.75 kOhm (1.4 kOhm Thevenin), switched onto vref and directly onto vz, so it
 draws about 220 µA while preset is high. The PMOS of the vz preset gate sits in its own n-well, which is held at vrep
@@ -281,12 +295,13 @@ with the divider tap while preset is off, so that its drain junctions do not lea
 | PFD gain over ±20 ps, against ideal | 1.165 | 1.159 | 1.172 | pfd, signoff sim |
 | Worst skew of up/upb and dn/dnb (ps) | 8.95 | 11.53 | 6.51 | pfd, signoff sim |
 | Divider counts wrong, N = 4 to 8 at 100 and 450 MHz | 0 | 0 | 0 | divider, CI |
-| phi to div delay at N = 8 (ps) | 355.9 | 509.0 | 251.8 | loop search run, CI |
+| phi to div delay at N = 8 (ps) | 354.5 | 505.7 | 250.5 | loop search run, CI |
 | Buffer rise / fall into 100 fF (ps) | 61.5 / 55.7 | 90.8 / 83.7 | 41.8 / 39.2 | out_buffer, signoff sim |
 | Buffer delay (ps) | 206.0 | 292.6 | 148.0 | out_buffer, signoff sim |
 | Buffer power at 200 MHz (µW) | 57.45 | 53.70 | 61.33 | out_buffer, signoff sim |
 
-All figures are from the schematic. The pfd bench drives the PFD from kit inverters into the pump and filter. Its
+All figures are from the schematic. "CI" is the CI run of 71a3aa4 and "signoff sim" is signoff sim at commit
+daa4be8. The pfd bench drives the PFD from kit inverters into the pump and filter. Its
 gain is the change of net pulse width over ±20 ps of error. The model's pfd_gain_ratio is higher, since it is the
 charge slope of PFD and pump within ±100 ps.
 
@@ -306,10 +321,10 @@ later and loads each output with an NMOS diode.
 
 | Figure | tt | ss_hot | ff_cold | ss, 1.14 V, −40 C |
 |---|---|---|---|---|
-| vref error 2 µs after en (%) | 0.0261 | 0.0598 | 0.1368 | 0.0985 |
-| Frequency 2 µs after en against settled (%) | 0.00200 | 0.00157 | 0.00591 | 0.000138 |
-| First phi edge after en (ns) | 37.52 | 42.59 | 44.47 | 57.61 |
-| Frequency 0.5 µs after a supply dip to 0.5 V, against before (%) | 0.3745 | 0.4449 | 0.2047 | |
+| vref error 2 µs after en (%) | 0.0300 | 0.0751 | 0.1685 | 0.0451 |
+| Frequency 2 µs after en against settled (%) | 0.00986 | 0.000193 | 0.00278 | 0.00866 |
+| First phi edge after en (ns) | 37.43 | 42.34 | 44.08 | 56.33 |
+| Frequency 0.5 µs after a supply dip to 0.5 V, against before (%) | 0.3640 | 0.4207 | 0.2054 | |
 
 The start-up bench starts bias, core, pump, filter, divider and buffer from a discharged state with the supply
 ramping and en low, then raises en. The off-state bench holds en, preset and cp_en low. The currents with en low
@@ -317,50 +332,112 @@ are below, per block and for the whole IP.
 
 | Supply current with en low | tt | ss_hot | ff_cold | ff, 1.14 V, 125 C |
 |---|---|---|---|---|
-| Whole IP (µA) | 0.0247 | 0.2179 | 0.0224 | 3.373 |
-| Oscillator core (nA) | 6.98 | 42.7 | 8.70 | 1148 |
+| Whole IP (µA) | 0.0248 | 0.2184 | 0.0227 | 3.387 |
+| Oscillator core (nA) | 7.10 | 43.2 | 8.90 | 1162 |
 | Pump (nA) | 7.45 | 88.2 | 2.13 | 935 |
 | Bias (nA) | 4.16 | 58.2 | 2.23 | 382 |
 | PFD (nA) | 2.44 | 10.2 | 4.37 | 322 |
 | Divider (nA) | 2.50 | 10.9 | 3.46 | 362 |
 | Output buffer (nA) | 1.16 | 7.74 | 1.55 | 224 |
 
-All figures in this section are from the CI run of 5443e1c, schematic. The last column is row off_current_hot
+All figures in this section are from the CI run of 71a3aa4, schematic. The last column is row off_current_hot
 (at most 5 µA). There the logic that en does not gate, in the PFD, divider, output buffer and bias, leaks 1.3 µA
 together, and the core and pump leak through their footer and switch stacks.
+
+## Drawn oscillator core
+
+The core is drawn by `layout/osc_core.tcl` (`make layout`), which writes the GDS and `doc/osc_core_layout.png`. Each
+half of the core is drawn once as a function of its distance from the mirror axis, so the phi and phib halves are
+mirror images. Rows of comparator, latch, output select and branch switch devices run along the bottom with their
+gate tracks on metal3 between the rows, and the OTA sits between the halves. The cap_cmim banks stand above, C0 and
+C4 in the lower row and C2 and C1 above, their top plates joined on TopMetal1. Switching tracks alternate with static
+lines, so that no two of them run side by side and both halves see the same neighbours.
+
+`signoff run signoff/osc_core.toml` at commit 474ea94 passes DRC, LVS and extraction, and its layout fault, a bank
+unit capacitor drawn at the size of the 2-unit capacitor, is caught by LVS. Row core_range_high runs the extracted
+core in the bench of the schematic's row range_high (code 0 at vref 0.42·VDD with the schematic's bias and output
+buffer). The layout has not changed since that run.
+
+| Figure (`signoff run signoff/osc_core.toml`, commit 474ea94, extracted layout) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Area (µm²) | 10614 (128.2 × 82.8 µm) | | |
+| Extracted wiring capacitance (fF) | 813.7 | | |
+| core_range_high, code 0 at 0.42·VDD (MHz) | 292.1 | 232.7 | 342.1 |
+| range_high of the schematic, for comparison (MHz, CI run of 71a3aa4) | 318.0 | 253.0 | 401.5 |
+
+![Drawn oscillator core](osc_core_layout.png)
+
+### The loop with the extracted core
+
+`signoff run signoff/pll.toml` at commit 474ea94, with the extracted core in every bench and the other blocks on
+their schematics, gave the figures below. The model rows come from the loop model fitted to that core.
+
+| Figure (commit 474ea94, extracted core) | tt | ss_hot | ff_cold | From |
+|---|---|---|---|---|
+| range_low (MHz) | 65.65 | 52.78 | 82.62 | extracted core |
+| range_high (MHz) | 291.95 | 232.76 | 342.43 | extracted core |
+| band_overlap (%) | 58.6 | 56.5 | 61.0 | extracted core |
+| Gain at the 200 MHz setting (MHz/V) | 503.7 | 494.3 | 503.9 | extracted core |
+| bandwidth_ratio8 (MHz) | 1.098 | 1.173 | 1.111 | model |
+| peaking (dB) | 0.875 | 0.713 | 1.027 | model |
+| Fitted comparator delay (ps) | 558 | 813 | 316 | model |
+| Fitted ramp delay (ps) | 36.3 | 56.6 | 23.5 | model |
+| lock_start (ps) | 985.6 | 1027.0 | 1027.5 | extracted core |
+| lock_prestep (ps, at most 30) | 43.4 | 34.9 | 32.3 | extracted core |
+| lock, last 10 cycles (ps) | 17.5 | 22.8 | 27.3 | extracted core |
+| reference_spur (dBc) | −75.0 | −73.5 | −76.6 | extracted core |
+| power (mW) | 1.394 | | | extracted core |
+| duty, 20 mismatch samples (%) | 49.29 to 50.22 | | | extracted core |
+| cold_headroom, ss, 1.14 V, −40 C (mV) | | 149.7 | | extracted core |
+
+The wire-loaded schematic gave 460 ps of comparator delay and 38.4 ps of ramp delay at tt in the CI run of 5443e1c.
+The 200 MHz setting sits at vref/VDD of 0.473 at tt (band 1), 0.474 at ss_hot (band 0) and about 0.49 at ff_cold
+(band 2), within half a band step of 0.5, and the bank was left as it is. Every row held but lock_prestep. Two
+changes to the start of the loop bench's short run, both built on the lock run described under Closed loop, brought
+tt and ff_cold within the limit, but ss_hot still read 46.2 ps (commit 28002d7). The attempts and what they showed
+are in the failure notes (`doc/failures.md`, lock_prestep). Until the cause is found, `signoff/pll.toml` runs the
+loop's rows on the core's schematic, the netlist that LVS matches to the layout, and the drawn core in the loop is
+listed in `signoff/pending`.
 
 ## Power
 
 | Figure | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
-| Whole PLL locked at 200 MHz (mW) | 1.356 | 1.281 | 1.572 | loop, ten-cycle transistor run, CI |
-| Core with bias and output buffer, 200 MHz code at 0.5·VDD (mW) | 1.217 | 1.143 | 1.440 | osc_run, signoff sim |
+| Whole PLL locked at 200 MHz (mW) | 1.350 | 1.272 | 1.568 | loop, ten-cycle transistor run, CI |
+| Core with bias and output buffer, 200 MHz code at 0.5·VDD (mW) | 1.226 | 1.148 | 1.448 | osc_run, signoff sim |
 | Pump, sink on, preset off (µW) | 58.09 | 58.84 | 63.49 | pump, CI |
-| Output buffer at 200 MHz into 100 fF (µW) | 57.45 | 53.70 | 61.33 | out_buffer, signoff sim |
-| Bias cell's own (µW) | 18.42 | 20.99 | 17.99 | bias, signoff sim |
+| Output buffer at 200 MHz into 100 fF (µW) | 57.45 | 53.70 | 61.33 | out_buffer, signoff sim at daa4be8 |
+| Bias cell's own (µW) | 18.42 | 20.99 | 17.99 | bias, signoff sim at daa4be8 |
 
-All figures are from the schematic. Only tt of the first line is a row (power, at most 6 mW). The second line holds
-the bias and the buffer as well, at 192.5, 194.5 and 200.1 MHz, so the lines do not add up. At ss with 1.14 V and
-−40 C, code 0 and 0.42·VDD (236.6 MHz) the core with bias and buffer draws 0.876 mW (osc_run, CI run of 5443e1c).
-The preset divider adds about 220 µA while preset is high, which is never the case in lock.
+All figures are from the schematic. "CI" is the CI run of 71a3aa4, and osc_run is signoff sim at commit a6571cd as
+in the oscillator core table. Only tt of the first line is a row (power, at most 6 mW). The second line holds the
+bias and the buffer as well, at 197.1, 201.2 and 203.7 MHz, so the lines do not add up. At ss with 1.14 V and −40 C,
+code 0 and 0.42·VDD (247.1 MHz) the core with bias and buffer draws 0.881 mW (osc_run, CI run of 71a3aa4). The
+preset divider adds about 220 µA while preset is high, which is never the case in lock. With the extracted core the
+whole PLL drew 1.394 mW at tt (loop, commit 474ea94).
 
 ## Plots
 
 - `doc/lock_transient.png`: phase error per reference cycle and vref at tt around the 1 ns reference step, from the
-  loop bench of the CI run of 5443e1c. It is the settling run, with the oscillator and divider fitted to the
+  loop bench of the CI run of 71a3aa4. It is the settling run, with the oscillator and divider fitted to the
   schematic and the other blocks on the transistor schematic.
 - `doc/tuning_curves.png`: frequency against vref/VDD for every code at tt, ss_hot and ff_cold, from the osc bench of
-  the CI run of 5443e1c, schematic.
+  the CI run of 71a3aa4, schematic.
+- `doc/osc_core_layout.png`: the drawn oscillator core, written by `layout/osc_core.tcl` with the GDS.
+
+Both plots of CI runs are drawn by `scripts/plot_lock.py` and `scripts/plot_tuning.py` from the run folder.
 
 ## Open items
 
 - random_jitter is pending. The jitter estimate (impulse sensitivity and noise through the loop model) is not built.
 - flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast and flow_violations are pending. The flow that
   takes the control logic through the kit's OpenROAD flow is not built.
-- The oscillator core is not drawn. Row core_range_high of `signoff/osc_core.toml`, the extracted core in the loop
-  and the layout fault are pending.
-- The stretch row duty misses in one of 20 mismatch samples at tt, 52.012 % against at most 52 %. The nominal duty
-  at tt is 50.77 % (osc_run, signoff sim at commit daa4be8). The row gates nothing.
+- `signoff/pll.toml` does not read the drawn core. With the extracted core, lock_prestep reads 46.2 ps against at
+  most 30 at ss_hot after the changes to the short run's start (see Drawn oscillator core), so the loop's rows run on
+  the core's schematic.
+- The fault run pump_rp_half ended with exit status 143 before it gave a result in the CI run of 71a3aa4, which
+  makes that run's verdict SIGNOFF FAIL. The other two faults were caught.
 - The idle comparator's vc-side input device sits 28 mV inside triode at ff, 1.14 V, 125 C, code 7 and 0.58·VDD in the
   scratch deck above, with 86 mV of margin at the trip.
-- The full transistor settling run has not been repeated since the footers of 66493ec.
+- The full transistor settling run has been repeated since the footers of 66493ec only at tt, with the extracted
+  core (commit cab2fa1). ss_hot and ff_cold have not been rerun.
