@@ -176,7 +176,7 @@ three corners and a clean-clone CI run. The figures of the status column come fr
        start-up, duty and divider benches are shorter. The loop bench uses the specification's two-run fallback,
        since the full transistor settling run costs 25 to 27 CPU-min a corner here (``make loop-full``).
      - The CPU sum of the CI run in ``doc/bench_times.md``.
-     - Met. The clean-clone CI run of commit 5443e1c took 80 CPU minutes and 17 minutes of wall time on 8 cores.
+     - Met. The clean-clone CI run of commit a6571cd took 102 CPU minutes and 22 minutes of wall time on 8 cores.
    * - F1
      - bench/startup.sp gave freq_error_pct = 0 when phi never toggled, so a bias stuck at zero passed start_frequency
        and start_cold.

@@ -33,8 +33,10 @@ def runs(top):
         found.append((folder.parent.name, folder.name, *minutes(folder)))
     for fault in sorted(top.glob("faults/*/")):
         folders = sorted(fault.glob("run/spec/*/*/"))
+        if not folders and not (fault / "run.log").is_file():
+            raise SystemExit(f"{fault}: no run folders and no log")
         if not folders:
-            raise SystemExit(f"{fault}: no run folders")
+            found.append((f"fault {fault.name}", "no simulation", 0.0, "CPU"))
         for folder in folders:
             found.append((f"fault {fault.name}", f"{folder.parent.name} {folder.name}", *minutes(folder)))
     if not found:

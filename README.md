@@ -19,28 +19,28 @@ hand-written SPICE subcircuit on the kit's devices in `ip/`.
 ## Results
 
 <!-- rows: written by scripts/rows_table.py -->
-Figures from the clean-clone CI run of commit 5443e1c (`bash .ci/run`, `signoff run signoff/pll.toml`). "schematic" is the transistor schematic with estimated wire loads.
+Figures from the clean-clone CI run of commit a6571cd (`bash .ci/run`, `signoff run signoff/pll.toml`). "schematic" is the transistor schematic, with estimated wire loads on every block but the oscillator core, whose schematic is the netlist that its layout matches, and "extracted core" the oscillator core extracted from its layout (capacitance) with the other blocks as schematics.
 
 | Row | Limit | tt | ss_hot | ff_cold | From | Status |
 |---|---|---|---|---|---|---|
-| range_low | ≤ 100 MHz | 66.32 | 53.3 | 83.42 | schematic | met |
-| range_high | ≥ 200 MHz | 307.7 | 244.2 | 389.8 | schematic | met |
-| band_overlap | ≥ 15 % | 57.62 | 55.77 | 59.53 | schematic | met |
-| kvco_200_high | ≤ 5000 MHz/V | 510.2 | 506.9 | 507.3 | schematic | stretch, gates nothing |
-| kvco_200_low | ≥ 100 MHz/V | 510.2 | 506.9 | 507.3 | schematic | stretch, gates nothing |
-| duty | ≥ 48 and ≤ 52 % | 49.68 to 52.01 |  |  | schematic | stretch, gates nothing |
-| bandwidth_ratio8 | ≥ 0.6 and ≤ 1.6 MHz | 1.068 | 1.152 | 1.017 | model | met |
-| bandwidth_ratio4 | ≤ 2.5 MHz | 1.072 | 1.18 | 1.022 | model | met |
-| peaking | ≤ 2 dB | 0.8832 | 0.7158 | 1.079 | model | met |
+| range_low | ≤ 100 MHz | 66.84 | 53.73 | 84.04 | schematic | met |
+| range_high | ≥ 200 MHz | 318 | 252.9 | 401.5 | schematic | met |
+| band_overlap | ≥ 15 % | 55.88 | 54.02 | 57.86 | schematic | met |
+| kvco_200_high | ≤ 5000 MHz/V | 511.9 | 511.9 | 506.6 | schematic | stretch, gates nothing |
+| kvco_200_low | ≥ 100 MHz/V | 511.9 | 511.9 | 506.6 | schematic | stretch, gates nothing |
+| duty | ≥ 48 and ≤ 52 % | 49.14 to 51.47 |  |  | schematic | stretch, gates nothing |
+| bandwidth_ratio8 | ≥ 0.6 and ≤ 1.6 MHz | 1.077 | 1.165 | 1.03 | model | met |
+| bandwidth_ratio4 | ≤ 2.5 MHz | 1.085 | 1.199 | 1.036 | model | met |
+| peaking | ≤ 2 dB | 0.8734 | 0.7089 | 1.07 | model | met |
 | lock_time | ≤ 30 us | 17.35 | 17.35 | 17.35 | model | met |
 | random_jitter | ≤ 30 ps |  |  |  | model | pending |
-| lock_start | ≥ 900 ps | 1009 | 1016 | 971.9 | schematic | met |
-| lock_prestep | ≤ 30 ps | 14.38 | 19.63 | 24.49 | schematic | met |
-| lock_tt | ≤ 100 ps | 22.82 |  |  | schematic | met |
-| lock | ≤ 100 ps | 22.82 | 24.23 | 30.34 | schematic | met |
-| reference_spur | ≤ -32 dBc | -75.02 | -73.66 | -76.61 | schematic | met |
-| power | ≤ 6 mW | 1.356 |  |  | schematic | met |
-| model_agreement | ≤ 20 % | 6.443 |  |  | model and schematic | met |
+| lock_start | ≥ 900 ps | 1006 | 1004 | 994.3 | schematic | met |
+| lock_prestep | ≤ 30 ps | 8.758 | 9.013 | 4.981 | schematic | met |
+| lock_tt | ≤ 100 ps | 25.02 |  |  | schematic | met |
+| lock | ≤ 100 ps | 25.02 | 28.07 | 30.75 | schematic | met |
+| reference_spur | ≤ -32 dBc | -74.96 | -73.71 | -76.8 | schematic | met |
+| power | ≤ 6 mW | 1.35 |  |  | schematic | met |
+| model_agreement | ≤ 20 % | 7.19 |  |  | model and schematic | met |
 | logic_failures | ≤ 0 | 0 |  |  | logic | met |
 | logic_cases | ≥ 8 | 17 |  |  | logic | met |
 | logic_reset | ≤ 0 | 0 |  |  | logic | met |
@@ -52,22 +52,22 @@ Figures from the clean-clone CI run of commit 5443e1c (`bash .ci/run`, `signoff 
 | preset_settle | ≤ 1 % | 0.1068 | 0.4689 | 0.1841 | schematic | met |
 | preset_overshoot | ≤ 0.1 % | 0.003644 | 0.01574 | 0.0005124 | schematic | met |
 | divider_counts | ≤ 0 | 0 | 0 | 0 | schematic | met |
-| start_vref | ≤ 1 % | 0.02609 | 0.05977 | 0.1368 | schematic | met |
-| start_frequency | ≤ 1 % | 0.001995 | 0.001571 | 0.005912 | schematic | met |
-| start_cold | ≤ 1 % |  | 0.0001384 |  | schematic | met |
-| cold_headroom | ≥ 100 mV |  | 148.8 |  | schematic | met |
+| start_vref | ≤ 1 % | 0.02999 | 0.07513 | 0.1685 | schematic | met |
+| start_frequency | ≤ 1 % | 0.009858 | 0.0001929 | 0.002784 | schematic | met |
+| start_cold | ≤ 1 % |  | 0.008662 |  | schematic | met |
+| cold_headroom | ≥ 100 mV |  | 148.3 |  | schematic | met |
 | short_counts | ≤ 0 | 0 | 0 | 0 | schematic | met |
-| short_correction | ≥ 0 % | 11.12 | 8.768 | 13.97 | schematic | met |
-| restart_frequency | ≤ 1 % | 0.3745 | 0.4449 | 0.2047 | schematic | met |
-| off_current | ≤ 2 uA | 0.02471 | 0.2179 | 0.02245 | schematic | met |
-| off_current_hot | ≤ 5 uA |  |  | 3.373 | schematic | met |
+| short_correction | ≥ 0 % | 11.37 | 9.385 | 13.34 | schematic | met |
+| restart_frequency | ≤ 1 % | 0.364 | 0.4207 | 0.2054 | schematic | met |
+| off_current | ≤ 2 uA | 0.02482 | 0.2184 | 0.02265 | schematic | met |
+| off_current_hot | ≤ 5 uA |  |  | 3.387 | schematic | met |
 | replica_up | ≤ 100 mV | 43.97 | 40.78 | 46.17 | schematic | met |
 | replica_down | ≥ -100 mV | -29.53 | -28.5 | -28.69 | schematic | met |
 | replica_cold_up | ≤ 100 mV |  | 45.34 |  | schematic | met |
 | replica_cold_down | ≥ -100 mV |  | -40.42 |  | schematic | met |
 <!-- end of rows -->
 
-The goal kvco_spread (greatest over least oscillator gain at the 200 MHz setting, at most 2) was 1.006 in the same run.
+The goal kvco_spread (greatest over least oscillator gain at the 200 MHz setting, at most 2) was 1.011 in the same run.
 
 The closed-loop rows come from the bench `loop`, which uses the specification's two-run fallback because the whole
 transistor settling run costs 25 to 27 CPU minutes a corner here. The command fits the loop model at its corner, takes

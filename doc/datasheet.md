@@ -13,8 +13,8 @@ Every analog block is a transistor schematic on the kit's devices. The oscillato
 DRC and LVS (see Drawn oscillator core). Its schematic, the netlist that LVS matches, carries no estimated wire
 loads, since the extraction replaces them, while the other blocks keep theirs. The loop's rows still run on the
 core's schematic. Each figure below names its run and says whether it comes from the schematic, the extracted
-layout or the loop model fitted to the schematic. Most come from the CI run of 71a3aa4, the clean-clone run of
-`bash .ci/run` at commit 71a3aa4 (`signoff run signoff/pll.toml`), whose circuits are those of the commit
+layout or the loop model fitted to the schematic. Most come from the CI run of a6571cd, the clean-clone run of
+`bash .ci/run` at commit a6571cd (`signoff run signoff/pll.toml`), whose circuits are those of the commit
 described here. The benches pfd, bias and out_buffer feed no row, so CI does not run them. Their blocks have not
 changed since we ran them with `signoff sim signoff/pll.toml BENCH --corner CORNER` at tt, ss_hot and ff_cold on
 the schematic at commit daa4be8 (signoff sim at commit daa4be8 below).
@@ -90,28 +90,28 @@ notes (`doc/control.md`).
 ## Specification rows
 
 <!-- rows: written by scripts/rows_table.py -->
-Figures from the clean-clone CI run of commit 5443e1c (`bash .ci/run`, `signoff run signoff/pll.toml`). "schematic" is the transistor schematic with estimated wire loads.
+Figures from the clean-clone CI run of commit a6571cd (`bash .ci/run`, `signoff run signoff/pll.toml`). "schematic" is the transistor schematic, with estimated wire loads on every block but the oscillator core, whose schematic is the netlist that its layout matches, and "extracted core" the oscillator core extracted from its layout (capacitance) with the other blocks as schematics.
 
 | Row | Limit | tt | ss_hot | ff_cold | From | Status |
 |---|---|---|---|---|---|---|
-| range_low | ≤ 100 MHz | 66.32 | 53.3 | 83.42 | schematic | met |
-| range_high | ≥ 200 MHz | 307.7 | 244.2 | 389.8 | schematic | met |
-| band_overlap | ≥ 15 % | 57.62 | 55.77 | 59.53 | schematic | met |
-| kvco_200_high | ≤ 5000 MHz/V | 510.2 | 506.9 | 507.3 | schematic | stretch, gates nothing |
-| kvco_200_low | ≥ 100 MHz/V | 510.2 | 506.9 | 507.3 | schematic | stretch, gates nothing |
-| duty | ≥ 48 and ≤ 52 % | 49.68 to 52.01 |  |  | schematic | stretch, gates nothing |
-| bandwidth_ratio8 | ≥ 0.6 and ≤ 1.6 MHz | 1.068 | 1.152 | 1.017 | model | met |
-| bandwidth_ratio4 | ≤ 2.5 MHz | 1.072 | 1.18 | 1.022 | model | met |
-| peaking | ≤ 2 dB | 0.8832 | 0.7158 | 1.079 | model | met |
+| range_low | ≤ 100 MHz | 66.84 | 53.73 | 84.04 | schematic | met |
+| range_high | ≥ 200 MHz | 318 | 252.9 | 401.5 | schematic | met |
+| band_overlap | ≥ 15 % | 55.88 | 54.02 | 57.86 | schematic | met |
+| kvco_200_high | ≤ 5000 MHz/V | 511.9 | 511.9 | 506.6 | schematic | stretch, gates nothing |
+| kvco_200_low | ≥ 100 MHz/V | 511.9 | 511.9 | 506.6 | schematic | stretch, gates nothing |
+| duty | ≥ 48 and ≤ 52 % | 49.14 to 51.47 |  |  | schematic | stretch, gates nothing |
+| bandwidth_ratio8 | ≥ 0.6 and ≤ 1.6 MHz | 1.077 | 1.165 | 1.03 | model | met |
+| bandwidth_ratio4 | ≤ 2.5 MHz | 1.085 | 1.199 | 1.036 | model | met |
+| peaking | ≤ 2 dB | 0.8734 | 0.7089 | 1.07 | model | met |
 | lock_time | ≤ 30 us | 17.35 | 17.35 | 17.35 | model | met |
 | random_jitter | ≤ 30 ps |  |  |  | model | pending |
-| lock_start | ≥ 900 ps | 1009 | 1016 | 971.9 | schematic | met |
-| lock_prestep | ≤ 30 ps | 14.38 | 19.63 | 24.49 | schematic | met |
-| lock_tt | ≤ 100 ps | 22.82 |  |  | schematic | met |
-| lock | ≤ 100 ps | 22.82 | 24.23 | 30.34 | schematic | met |
-| reference_spur | ≤ -32 dBc | -75.02 | -73.66 | -76.61 | schematic | met |
-| power | ≤ 6 mW | 1.356 |  |  | schematic | met |
-| model_agreement | ≤ 20 % | 6.443 |  |  | model and schematic | met |
+| lock_start | ≥ 900 ps | 1006 | 1004 | 994.3 | schematic | met |
+| lock_prestep | ≤ 30 ps | 8.758 | 9.013 | 4.981 | schematic | met |
+| lock_tt | ≤ 100 ps | 25.02 |  |  | schematic | met |
+| lock | ≤ 100 ps | 25.02 | 28.07 | 30.75 | schematic | met |
+| reference_spur | ≤ -32 dBc | -74.96 | -73.71 | -76.8 | schematic | met |
+| power | ≤ 6 mW | 1.35 |  |  | schematic | met |
+| model_agreement | ≤ 20 % | 7.19 |  |  | model and schematic | met |
 | logic_failures | ≤ 0 | 0 |  |  | logic | met |
 | logic_cases | ≥ 8 | 17 |  |  | logic | met |
 | logic_reset | ≤ 0 | 0 |  |  | logic | met |
@@ -123,15 +123,15 @@ Figures from the clean-clone CI run of commit 5443e1c (`bash .ci/run`, `signoff 
 | preset_settle | ≤ 1 % | 0.1068 | 0.4689 | 0.1841 | schematic | met |
 | preset_overshoot | ≤ 0.1 % | 0.003644 | 0.01574 | 0.0005124 | schematic | met |
 | divider_counts | ≤ 0 | 0 | 0 | 0 | schematic | met |
-| start_vref | ≤ 1 % | 0.02609 | 0.05977 | 0.1368 | schematic | met |
-| start_frequency | ≤ 1 % | 0.001995 | 0.001571 | 0.005912 | schematic | met |
-| start_cold | ≤ 1 % |  | 0.0001384 |  | schematic | met |
-| cold_headroom | ≥ 100 mV |  | 148.8 |  | schematic | met |
+| start_vref | ≤ 1 % | 0.02999 | 0.07513 | 0.1685 | schematic | met |
+| start_frequency | ≤ 1 % | 0.009858 | 0.0001929 | 0.002784 | schematic | met |
+| start_cold | ≤ 1 % |  | 0.008662 |  | schematic | met |
+| cold_headroom | ≥ 100 mV |  | 148.3 |  | schematic | met |
 | short_counts | ≤ 0 | 0 | 0 | 0 | schematic | met |
-| short_correction | ≥ 0 % | 11.12 | 8.768 | 13.97 | schematic | met |
-| restart_frequency | ≤ 1 % | 0.3745 | 0.4449 | 0.2047 | schematic | met |
-| off_current | ≤ 2 uA | 0.02471 | 0.2179 | 0.02245 | schematic | met |
-| off_current_hot | ≤ 5 uA |  |  | 3.373 | schematic | met |
+| short_correction | ≥ 0 % | 11.37 | 9.385 | 13.34 | schematic | met |
+| restart_frequency | ≤ 1 % | 0.364 | 0.4207 | 0.2054 | schematic | met |
+| off_current | ≤ 2 uA | 0.02482 | 0.2184 | 0.02265 | schematic | met |
+| off_current_hot | ≤ 5 uA |  |  | 3.387 | schematic | met |
 | replica_up | ≤ 100 mV | 43.97 | 40.78 | 46.17 | schematic | met |
 | replica_down | ≥ -100 mV | -29.53 | -28.5 | -28.69 | schematic | met |
 | replica_cold_up | ≤ 100 mV |  | 45.34 |  | schematic | met |
@@ -139,8 +139,8 @@ Figures from the clean-clone CI run of commit 5443e1c (`bash .ci/run`, `signoff 
 <!-- end of rows -->
 
 The goal kvco_spread, the greatest over the least oscillator gain at the 200 MHz setting (at most 2), is 1.011 in the
-CI run of 71a3aa4. In that run every row was met but those listed under Open items. Its verdict is nevertheless
-SIGNOFF FAIL, since the fault run pump_rp_half was ended with exit status 143 before it gave a result (Open items).
+CI run of a6571cd. In that run every row was met but those listed under Open items, every fault was caught, and
+the verdicts were SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the loop.
 
 Rows from preset_settle down are the project's own, set in `signoff/pll.toml` for block checks that the closed loop
 alone would not show. start_cold, replica_cold_up and replica_cold_down run at ss with 1.14 V and −40 C,
@@ -152,7 +152,7 @@ Icarus, and model_agreement compares the model's step response with the settling
 
 The closed-loop rows come from the bench `loop`, which uses the specification's two-run fallback. The command fits
 the loop model at its corner, takes the band and vref for 200 MHz from it, and confirms them with three short
-open-loop runs of the whole PLL on transistors. In the CI run of 71a3aa4 these gave band 1, 0 and 2 with the runs in
+open-loop runs of the whole PLL on transistors. In the CI run of a6571cd these gave band 1, 0 and 2 with the runs in
 lock starting at vref 0.5940, 0.5719 and 0.6374 V (tt, ss_hot, ff_cold). Since the pump's edges shift the mean vref
 in lock a little from what the open-loop search reads, a lock run of ten reference cycles on transistors follows.
 The short run then starts at the vref where the lock run's divider rate gives 200 MHz, 0.5940, 0.5719 and 0.6373 V.
@@ -184,7 +184,7 @@ commit 66493ec, ahead of the en-gated footers of the comparator and OTA tails, a
 
 The bench `model` fits the parameters below at each corner from three decks on the schematic (the core with its
 bias and buffer, the PFD driving the pump, and an AC run of the filter), and the loop bench fits the same ones again.
-Figures are from the model command log of each corner in the CI run of 71a3aa4, model fitted to the schematic. The
+Figures are from the model command log of each corner in the CI run of a6571cd, model fitted to the schematic. The
 model's frequencies at the four fitted points are within 0.7 % of the core's, and its half-periods after two vref
 steps within 2.5 % rms.
 
@@ -230,17 +230,17 @@ them again as a check. The model is described in the loop model notes (`doc/mode
 | Duty at clk_out there (%) | 50.17 | 50.33 | 50.18 | osc_run, signoff sim |
 | Least tail drain voltage there (mV) | 330.0 | 305.9 | 353.2 | osc_run, signoff sim |
 
-All figures are from the core's schematic, which carries no estimated wire loads. "CI" is the CI run of 71a3aa4
+All figures are from the core's schematic, which carries no estimated wire loads. "CI" is the CI run of a6571cd
 and "signoff sim" is `signoff sim signoff/pll.toml osc_run --corner CORNER --at code=C --at alpha=0.5 --at temp=T`
 at commit a6571cd with the corner's own temperature. The osc bench runs the core with its bias, the output buffer
 into 100 fF and a kit inverter on phi for the divider's clock input, in one transient per corner that steps the
 band pins and vref through all 24 points. It took 263, 220 and 310 CPU seconds. The tuning gain that the model takes
 at ratio 8 is 1.5 to 2.2 % below these (loop model table). The figures of the drawn core are under Drawn oscillator core.
 
-At ss with 1.14 V and −40 C, code 0 and vref 0.42·VDD, osc_run in the CI run of 71a3aa4 gave 247.1 MHz with vc at
+At ss with 1.14 V and −40 C, code 0 and vref 0.42·VDD, osc_run in the CI run of a6571cd gave 247.1 MHz with vc at
 0.667 V and 148.3 mV of least tail drain voltage (row cold_headroom). The output duty at the 200 MHz setting (code 1,
 filter held at 0.5·VDD by a divider like the pump's preset) is 49.14 to 51.47 % at 193.3 to 196.9 MHz over 20
-mismatch samples at tt (bench duty, CI run of 71a3aa4). The four output pull-downs of the SR latch are three
+mismatch samples at tt (bench duty, CI run of a6571cd). The four output pull-downs of the SR latch are three
 quarters of the width of their PMOS, which centres the duty. With half the width and the wire-loaded schematic it
 was 49.68 to 52.01 %, one sample over the limit (CI run of 5443e1c).
 
@@ -281,7 +281,7 @@ commit 314eeba).
 | Preset error at 2 µs, from 0 V and from VDD (%) | 0.1068 | 0.4689 | 0.1841 | |
 | Preset overshoot past the settled level (%) | 0.00364 | 0.0157 | 0.000512 | |
 
-Figures are from the CI run of 71a3aa4, schematic. The filter is Rz 8 kOhm, Cz 200 pF and Cp 3 pF, each capacitor
+Figures are from the CI run of a6571cd, schematic. The filter is Rz 8 kOhm, Cz 200 pF and Cp 3 pF, each capacitor
 split equally between vdd and vss, and the model's AC fit finds them within 0.05 % of the impedance (loop model
 table). The preset divider is 2.75 plus 2.75 kOhm (1.4 kOhm Thevenin), switched onto vref and directly onto vz, so it
 draws about 220 µA while preset is high. The PMOS of the vz preset gate sits in its own n-well, which is held at vrep
@@ -300,7 +300,7 @@ with the divider tap while preset is off, so that its drain junctions do not lea
 | Buffer delay (ps) | 206.0 | 292.6 | 148.0 | out_buffer, signoff sim |
 | Buffer power at 200 MHz (µW) | 57.45 | 53.70 | 61.33 | out_buffer, signoff sim |
 
-All figures are from the schematic. "CI" is the CI run of 71a3aa4 and "signoff sim" is signoff sim at commit
+All figures are from the schematic. "CI" is the CI run of a6571cd and "signoff sim" is signoff sim at commit
 daa4be8. The pfd bench drives the PFD from kit inverters into the pump and filter. Its
 gain is the change of net pulse width over ±20 ps of error. The model's pfd_gain_ratio is higher, since it is the
 charge slope of PFD and pump within ±100 ps.
@@ -340,7 +340,7 @@ are below, per block and for the whole IP.
 | Divider (nA) | 2.50 | 10.9 | 3.46 | 362 |
 | Output buffer (nA) | 1.16 | 7.74 | 1.55 | 224 |
 
-All figures in this section are from the CI run of 71a3aa4, schematic. The last column is row off_current_hot
+All figures in this section are from the CI run of a6571cd, schematic. The last column is row off_current_hot
 (at most 5 µA). There the logic that en does not gate, in the PFD, divider, output buffer and bias, leaks 1.3 µA
 together, and the core and pump leak through their footer and switch stacks.
 
@@ -363,7 +363,7 @@ buffer). The layout has not changed since that run.
 | Area (µm²) | 10614 (128.2 × 82.8 µm) | | |
 | Extracted wiring capacitance (fF) | 813.7 | | |
 | core_range_high, code 0 at 0.42·VDD (MHz) | 292.1 | 232.7 | 342.1 |
-| range_high of the schematic, for comparison (MHz, CI run of 71a3aa4) | 318.0 | 253.0 | 401.5 |
+| range_high of the schematic, for comparison (MHz, CI run of a6571cd) | 318.0 | 253.0 | 401.5 |
 
 ![Drawn oscillator core](osc_core_layout.png)
 
@@ -409,20 +409,20 @@ listed in `signoff/pending`.
 | Output buffer at 200 MHz into 100 fF (µW) | 57.45 | 53.70 | 61.33 | out_buffer, signoff sim at daa4be8 |
 | Bias cell's own (µW) | 18.42 | 20.99 | 17.99 | bias, signoff sim at daa4be8 |
 
-All figures are from the schematic. "CI" is the CI run of 71a3aa4, and osc_run is signoff sim at commit a6571cd as
+All figures are from the schematic. "CI" is the CI run of a6571cd, and osc_run is signoff sim at commit a6571cd as
 in the oscillator core table. Only tt of the first line is a row (power, at most 6 mW). The second line holds the
 bias and the buffer as well, at 197.1, 201.2 and 203.7 MHz, so the lines do not add up. At ss with 1.14 V and −40 C,
-code 0 and 0.42·VDD (247.1 MHz) the core with bias and buffer draws 0.881 mW (osc_run, CI run of 71a3aa4). The
+code 0 and 0.42·VDD (247.1 MHz) the core with bias and buffer draws 0.881 mW (osc_run, CI run of a6571cd). The
 preset divider adds about 220 µA while preset is high, which is never the case in lock. With the extracted core the
 whole PLL drew 1.394 mW at tt (loop, commit 474ea94).
 
 ## Plots
 
 - `doc/lock_transient.png`: phase error per reference cycle and vref at tt around the 1 ns reference step, from the
-  loop bench of the CI run of 71a3aa4. It is the settling run, with the oscillator and divider fitted to the
+  loop bench of the CI run of a6571cd. It is the settling run, with the oscillator and divider fitted to the
   schematic and the other blocks on the transistor schematic.
 - `doc/tuning_curves.png`: frequency against vref/VDD for every code at tt, ss_hot and ff_cold, from the osc bench of
-  the CI run of 71a3aa4, schematic.
+  the CI run of a6571cd, schematic.
 - `doc/osc_core_layout.png`: the drawn oscillator core, written by `layout/osc_core.tcl` with the GDS.
 
 Both plots of CI runs are drawn by `scripts/plot_lock.py` and `scripts/plot_tuning.py` from the run folder.
@@ -435,8 +435,6 @@ Both plots of CI runs are drawn by `scripts/plot_lock.py` and `scripts/plot_tuni
 - `signoff/pll.toml` does not read the drawn core. With the extracted core, lock_prestep reads 46.2 ps against at
   most 30 at ss_hot after the changes to the short run's start (see Drawn oscillator core), so the loop's rows run on
   the core's schematic.
-- The fault run pump_rp_half ended with exit status 143 before it gave a result in the CI run of 71a3aa4, which
-  makes that run's verdict SIGNOFF FAIL. The other two faults were caught.
 - The idle comparator's vc-side input device sits 28 mV inside triode at ff, 1.14 V, 125 C, code 7 and 0.58·VDD in the
   scratch deck above, with 86 mV of margin at the trip.
 - The full transistor settling run has been repeated since the footers of 66493ec only at tt, with the extracted
