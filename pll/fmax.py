@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from .core import Corner, cpu_seconds, sweep
-from .osc import READ, SETTLE, START_UP, WINDOW
+from .osc import MOST_DRIFT, READ, SETTLE, START_UP, WINDOW
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -16,7 +16,7 @@ def main():
     corner = Corner.from_environment()
     point = (0, WINDOW[0] * corner.vdd)
     [row] = sweep(corner, [point], [START_UP + SETTLE + READ], [READ], "core", NEIGHBOURS)
-    if abs(row["drift"]) > 0.005:
+    if abs(row["drift"]) > MOST_DRIFT:
         raise SystemExit(f"the frequency still moves by {100 * row['drift']:.2f} % within its reading")
     print(f"fmax_mhz = {row['freq'] / 1e6:.6g}")
     print(f"# code 0 at vref {point[1]:.4f} V, vc {row['vc_low']:.3f} to {row['vc_high']:.3f} V")
