@@ -83,8 +83,8 @@ that gives 200 MHz in lock. Two runs start from the state of the last search run
 The oscillator core is drawn in `layout/osc_core.tcl` (10614 µm², `doc/osc_core_layout.png`), and
 `signoff/osc_core.toml` signs it off alone: DRC, LVS, the extracted netlist, the fastest band on the extracted core
 (row core_range_high) and a layout fault. The loop's configuration does not read the drawn core yet. With the
-extracted core in every bench every row held except lock_prestep at ss_hot (46.2 ps against 30 after three attempts,
-`doc/failures.md`), so `signoff/pll.toml` simulates the core's schematic, which is the netlist that the layout
+extracted core in every bench every row held except lock_prestep, which after three attempts still reads 46.2 ps
+against 30 at ss_hot (`doc/failures.md`), so `signoff/pll.toml` simulates the core's schematic, which is the netlist that the layout
 matches and has no estimated wire loads.
 
 `make loop-full` runs the settling run on transistors alone at each corner, and its recorded figures are in
