@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORE_GDS := build/layout/osc_core.gds
 
-.PHONY: setup loop loop-full plots test signoff check clean crossings icp-sweep layout
+.PHONY: setup loop loop-full plots test signoff check clean crossings icp-sweep layout flow
 
 # SET-UP
 setup: $(VENV)/.installed
@@ -62,6 +62,12 @@ $(CORE_GDS): layout/osc_core.tcl layout/extblock.py
 
 layout: $(CORE_GDS)
 	klayout -zz -r layout/picture.py -rd gds=$(CORE_GDS) -rd png=doc/osc_core_layout.png
+
+# LOGIC FLOW
+# The control logic through the kit's OpenROAD flow to the routed design in build/flow. The signoff run
+# takes it through the bench flow.bench instead, in its own folder.
+flow:
+	flow/run.sh
 
 # CROSSINGS
 # Each block's shortest bench at every crossing corner, outside CI, logs in build/crossings. Benches run side by
