@@ -95,8 +95,9 @@ is `doc/design_review.rst` and the model is described in `doc/model.md`.
 
 ## Set-up and use
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 and the
-IHP SG13G2 kit under `PDK_ROOT`. Only a run of `signoff run` that ends in `SIGNOFF PASS` is signed off. While rows
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, the
+IHP SG13G2 kit under `PDK_ROOT`, and OpenROAD-flow-scripts under `FLOW_HOME` with `openroad`, `yosys` and `sta` on
+the path. Only a run of `signoff run` that ends in `SIGNOFF PASS` is signed off. While rows
 stand in `signoff/pending` the verdict is `SIGNOFF OPEN`.
 
 On a fresh machine two commands do all the set-up:
@@ -115,6 +116,7 @@ On a fresh machine two commands do all the set-up:
 | `make icp-sweep` | The model's loop figures with the pump current at 0.7 to 1.3 times, from the parameter files in `tests/cases` |
 | `make plots` | The tuning curves from the last oscillator bench run |
 | `make layout` | The oscillator core's GDS from `layout/osc_core.tcl` in `build/layout/`, and its picture `doc/osc_core_layout.png` |
+| `make flow` | The control logic through the kit's OpenROAD flow to the routed design in `build/flow` (`doc/flow.md`), about 4 CPU minutes |
 
 `python -m model tests/cases/model_tt.toml` prints the loop figures of a parameter file without the kit.
 
@@ -127,6 +129,7 @@ On a fresh machine two commands do all the set-up:
 | `pll/` | Python package: closed-loop and oscillator bench commands, measurements |
 | `rtl/` | SystemVerilog control logic: sequencer, band search, lock detection, registers (`doc/control.md`) |
 | `tb/` | cocotb bench of the logic around the loop model (bench `logic`) and the lock-time runs of the model bench |
+| `flow/` | Configuration, constraints and run script of the logic's OpenROAD flow, and the bench `flow` that times and checks its routed design (`doc/flow.md`) |
 | `crossings/` | Configuration of the crossing corners, outside CI |
 | `model/` | Python loop model: oscillator, pump, filter and divider edge by edge, s-domain form, parameter extraction (bench `model`, `python -m model PARAMS.toml`); described in `doc/model.md` |
 | `layout/` | Magic script of the oscillator core on the kit's device generators, and the KLayout steps that add EXTBlock to its GDS and draw its picture |

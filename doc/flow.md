@@ -1,0 +1,84 @@
+# Logic flow
+
+The control logic (`rtl/pll_ctrl.sv` with `reset_sync.sv` and `div_edge_counter.sv`) goes through the stock
+OpenROAD-flow-scripts flow of the ihp-sg13g2 platform, from synthesis to the routed, filled and streamed design
+(`6_final.odb`, `6_final.gds`). `flow/run.sh` calls the flow where it is installed (`$FLOW_HOME`) with
+`flow/config.mk` as the design configuration, and the whole run stays in `build/flow`. Nothing of the flow is copied
+into the project. `make flow` runs the script alone.
+
+The bench `flow` (`.venv/bin/python -m flow.bench`) runs the same script in its own folder, then times the routed
+netlist with OpenSTA at the slow and the fast Liberty, one corner a session, with the flow's final SPEF and
+`flow/constraint.sdc`. Its violation count is the sum of the detailed router's DRC report, the antenna check after
+routing and the unrouted nets. A missing report or an unreadable line stops the bench with an error.
+
+## Settings
+
+| Setting | Value | Reason |
+|---|---|---|
+| SYNTH_HDL_FRONTEND | slang | SystemVerilog read by Yosys's read_slang |
+| ABC_CLOCK_PERIOD_IN_PS | 8889 | ABC maps for the faster clock, div_clk |
+| CORNERS | slow fast | Timing repair sees both Liberty corners of the platform |
+| HOLD_SLACK_MARGIN | 0.1 ns | Hold repair aims above zero |
+| CORE_UTILIZATION, PLACE_DENSITY | 45 %, 0.6 | Small die with an easy route; the platform's 17.5 µm core margin holds the rings |
+| MAKE_TRACKS | 0.48 µm in x, 0.42 µm in y on Metal1 to Metal5 | Tracks on the cells' site grid |
+| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 µm | Liberty's fanout limit of 8 holds on the clock tree |
+| FASTROUTE_TCL | layer adjustment 0.3 on Metal2 to Metal5 | Room for the detailed router |
+| FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | The fill follows detailed routing, and decap cells carry Metal1 inside the row |
+| POST_DETAIL_ROUTE_TCL | `flow/unrouted.tcl` | Writes `5_route_unrouted.rpt`, the count of nets without wires |
+| NUM_CORES | 2 | A CI machine may have only two cores |
+
+The slow Liberty is 1.08 V and 125 C and the fast one 1.32 V and −40 C, so both lie outside the specification's
+1.14 to 1.26 V. The SPEF comes from the flow's one extraction with the platform's RC rules and serves both corners.
+The flow repairs timing after the clock tree itself. The port budgets count from the ideal clock edge, so the
+SKIP_CTS_REPAIR_TIMING recipe is not needed.
+
+## Clocks and budgets
+
+| Clock | Period | Setup uncertainty | Hold uncertainty |
+|---|---|---|---|
+| ref_clk | 40 ns (25 MHz) | 0.5 ns | 0.1 ns |
+| div_clk | 8.889 ns (450 MHz / 4) | 0.2 ns | 0.1 ns |
+
+div_clk runs at the highest rate that the band search can meet, band 0 at 450 MHz divided by 4. The setup
+uncertainty of ref_clk covers the reference's jitter and the skew of its distribution outside the block. Hold
+compares an edge with itself, so jitter drops out and 0.1 ns is left for skew. The clocks are asynchronous
+(set_clock_groups). The Gray count crosses into ref_clk through the two-flop synchroniser, and reset_n reaches the
+div_clk side through that side's own reset synchroniser. The groups leave the skew between the Gray bits unchecked,
+since OpenSTA lets clock groups win over a set_max_delay on the same paths.
+
+Every cell and net delay carries a 5 % derate, 0.95 early and 1.05 late, at both corners. Inputs are driven by
+sg13g2_buf_4 and outputs load 10 fF.
+
+| Ports | Budget against ref_clk |
+|---|---|
+| reg_addr, reg_wdata, reg_we | Arrive from 1 ns to 10 ns after the edge |
+| reg_rdata, status | Leave 10 ns before the next edge, hold from the edge on |
+| en, band, ratio, preset, cp_en | As the register outputs; the analog blocks take them as levels |
+| rst_n | Reaches the reset synchroniser within 5 ns, with no removal check |
+
+## Results
+
+From `signoff sim signoff/pll.toml flow` at commit 9648889 (routed layout, OpenSTA on the flow's extraction).
+
+| Figure | Slow | Fast |
+|---|---|---|
+| Worst setup slack | 4.641 ns | 4.854 ns |
+| Worst hold slack | 0.369 ns | 0.097 ns |
+| Worst setup slack, div_clk registers | 6.31 ns | 7.70 ns |
+| Worst setup slack, ref_clk paths | 18.30 ns | 19.00 ns |
+
+The worst setup slack at both corners is the 5 ns bound on rst_n less the recovery time of the synchroniser's
+flops. At the fast corner the register paths of both clocks hold by 0.10 ns and the removal check of the
+synchronised reset by 0.12 ns, close to the 0.1 ns margin of the flow's hold repair.
+
+| Item | Value |
+|---|---|
+| Cells after synthesis | 1194 |
+| Cells in the routed design, without fill | 1255 (113 flops, 35 clock buffers and inverters, 129 repair buffers) |
+| Cell area | 17484 µm² |
+| Die | 225.5 µm × 225.5 µm (50837 µm²), core 35925 µm² |
+| Routing DRC, antenna and unrouted nets | 0, 0, 0 |
+| CPU time of the flow and both timing runs | 253 s |
+| Wall time, two threads | 167 s |
+
+Detailed routing takes about 170 of the 253 CPU seconds.
