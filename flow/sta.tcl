@@ -1,4 +1,3 @@
-# Worst setup and hold slack of the routed design at one Liberty corner.
 read_liberty $::env(FLOW_LIBERTY)
 read_verilog $::env(FLOW_NETLIST)
 link_design pll_ctrl
