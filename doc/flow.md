@@ -58,7 +58,7 @@ sg13g2_buf_4 and outputs load 10 fF.
 
 ## Results
 
-From `signoff sim signoff/pll.toml flow` at commit 9648889 (routed layout, OpenSTA on the flow's extraction).
+From `signoff sim signoff/pll.toml flow` at commit 4a321aa (routed layout, OpenSTA on the flow's extraction).
 
 | Figure | Slow | Fast |
 |---|---|---|
@@ -78,7 +78,7 @@ synchronised reset by 0.12 ns, close to the 0.1 ns margin of the flow's hold rep
 | Cell area | 17484 µm² |
 | Die | 225.5 µm × 225.5 µm (50837 µm²), core 35925 µm² |
 | Routing DRC, antenna and unrouted nets | 0, 0, 0 |
-| CPU time of the flow and both timing runs | 253 s |
-| Wall time, two threads | 167 s |
+| CPU time of the flow and both timing runs | 227 s |
+| Wall time, two threads | 149 s |
 
-Detailed routing takes about 170 of the 253 CPU seconds.
+Detailed routing takes 154 of the 227 CPU seconds.
