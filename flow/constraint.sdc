@@ -12,9 +12,14 @@ set_clock_uncertainty -hold 0.1 [get_clocks ref_clk]
 set_clock_uncertainty -setup 0.2 [get_clocks div_clk]
 set_clock_uncertainty -hold 0.1 [get_clocks div_clk]
 
-# The Gray count reaches ref_clk only through the two-flop synchroniser in div_edge_counter,
-# and the div_clk reset is released by its own synchroniser.
-set_clock_groups -asynchronous -group [get_clocks ref_clk] -group [get_clocks div_clk]
+# CLOCK CROSSINGS
+# The Gray count reaches ref_clk only through the two-flop synchroniser in div_edge_counter, and the
+# div_clk reset is released by its own synchroniser. Each crossing is held to one div_clk period of
+# data path, with no hold check, so that the Gray bits land within one count of each other.
+set_max_delay -ignore_clock_latency 8.889 -from [get_clocks div_clk] -to [get_clocks ref_clk]
+set_max_delay -ignore_clock_latency 8.889 -from [get_clocks ref_clk] -to [get_clocks div_clk]
+set_false_path -hold -from [get_clocks div_clk] -to [get_clocks ref_clk]
+set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks div_clk]
 
 # DERATE
 set_timing_derate -early 0.95
