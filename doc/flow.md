@@ -41,10 +41,14 @@ SKIP_CTS_REPAIR_TIMING recipe is not needed.
 
 div_clk runs at the highest rate that the band search can meet, band 0 at 450 MHz divided by 4. The setup
 uncertainty of ref_clk covers the reference's jitter and the skew of its distribution outside the block. Hold
-compares an edge with itself, so jitter drops out and 0.1 ns is left for skew. The clocks are asynchronous
-(set_clock_groups). The Gray count crosses into ref_clk through the two-flop synchroniser, and reset_n reaches the
-div_clk side through that side's own reset synchroniser. The groups leave the skew between the Gray bits unchecked,
-since OpenSTA lets clock groups win over a set_max_delay on the same paths.
+compares an edge with itself, so jitter drops out and 0.1 ns is left for skew. The clocks are asynchronous. The
+Gray count crosses into ref_clk through the two-flop synchroniser, and reset_n reaches the div_clk side through that
+side's own reset synchroniser. Each crossing is held to one div_clk period of data path (set_max_delay
+-ignore_clock_latency 8.889 ns, with no hold check), so that the Gray bits reach the synchroniser within one count
+of each other. We did not use set_clock_groups, since OpenSTA lets clock groups win over a set_max_delay on the
+same paths and the Gray bits would go unchecked. In the run of the routed design the worst crossing had 8.31 ns of
+slack at the slow corner (div_clk to the synchroniser's first stage) and 8.29 ns from ref_clk to the div_clk reset
+synchroniser.
 
 Every cell and net delay carries a 5 % derate, 0.95 early and 1.05 late, at both corners. Inputs are driven by
 sg13g2_buf_4 and outputs load 10 fF.
@@ -58,14 +62,16 @@ sg13g2_buf_4 and outputs load 10 fF.
 
 ## Results
 
-From `signoff sim signoff/pll.toml flow` at commit 4a321aa (routed layout, OpenSTA on the flow's extraction).
+From `signoff sim signoff/pll.toml flow` at commit 6745246 (routed layout, OpenSTA on the flow's extraction). The
+two lines by clock domain are from the run at commit 4a321aa, before the crossings were bounded, and were not read
+again.
 
 | Figure | Slow | Fast |
 |---|---|---|
-| Worst setup slack | 4.641 ns | 4.854 ns |
-| Worst hold slack | 0.369 ns | 0.097 ns |
-| Worst setup slack, div_clk registers | 6.31 ns | 7.70 ns |
-| Worst setup slack, ref_clk paths | 18.30 ns | 19.00 ns |
+| Worst setup slack | 4.642 ns | 4.854 ns |
+| Worst hold slack | 0.364 ns | 0.096 ns |
+| Worst setup slack, div_clk registers (4a321aa) | 6.31 ns | 7.70 ns |
+| Worst setup slack, ref_clk paths (4a321aa) | 18.30 ns | 19.00 ns |
 
 The worst setup slack at both corners is the 5 ns bound on rst_n less the recovery time of the synchroniser's
 flops. At the fast corner the register paths of both clocks hold by 0.10 ns and the removal check of the
