@@ -188,6 +188,14 @@ otherwise. Attempts at a missed limit are listed under their row at the end.
 - The re-entry search of case recal_search at ratio 6 chose code 2 where the first search chose 3. The counts of the
   two codes were 35 and 29 against 35 and 30, a tie that the rule keeps. The case now accepts a band within one code
   of the first lock.
+- The first flow run (`make flow`) gave ref_clk a plain 0.5 ns uncertainty, which applies to hold too. At the clock
+  tree step the flow found 169 hold misses (worst −0.386 ns), added 247 hold buffers and stopped on its buffer
+  limit (RSZ-0060). Uncertainty is now set apart for setup and hold (ref_clk 0.5 and 0.1 ns, div_clk 0.2 and 0.1 ns).
+- rst_n first went in as a plain false path, and OpenSTA's check_setup found it with no input delay. It has an input
+  delay of 0, a 5 ns bound on the wire and no hold check now.
+- The clock crossings were first declared with set_clock_groups, which in OpenSTA wins over a set_max_delay on the
+  same paths, so the skew between the Gray bits went unchecked. Each crossing is bounded to one div_clk period of
+  data path now, with no hold check (8.31 ns of slack at the slow corner).
 
 ## Loop model
 
