@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORE_GDS := build/layout/osc_core.gds
 
-.PHONY: setup loop loop-full plots test signoff check clean crossings icp-sweep layout
+.PHONY: setup loop loop-full ripple plots test signoff check clean crossings icp-sweep layout
 
 # SET-UP
 setup: $(VENV)/.installed
@@ -29,6 +29,14 @@ loop-full: setup
 	    > build/loop_full_$$corner.log 2>&1 || exit 1; \
 	done
 	$(PY) scripts/plot_lock.py build/signoff/loop_full_tt doc/lock_transient.png
+
+# SUPPLY RIPPLE
+# The settling run on transistors at tt with 5 mV of 25 MHz on the IP's supply, for its spur.
+# signoff sim fails the short-run rows that a full run does not print, so its status is not the test here.
+ripple: setup
+	-PLL_LOOP_RUN=full PLL_LOOP_RIPPLE_MV=5 signoff sim signoff/pll.toml loop --corner tt --out build/signoff/loop_ripple \
+	  > build/loop_ripple.log 2>&1
+	grep -E "^(spur_dbc|phase_error_ps|power_mw) =" build/signoff/loop_ripple/spec/loop/tt/command.log
 
 # TESTS
 test: setup

@@ -87,8 +87,9 @@ def reference_source(pulses, vdd, stop):
 
 
 def deck(corner, band, stop, pulses=(), state=None, vref=None, en_at=None, pump_on_at=None, models=(),
-         probes=LOOP_PROBES, state_at=None):
-    """One run of the whole PLL, from the discharged state when no state is given, otherwise from that state."""
+         probes=LOOP_PROBES, state_at=None, ripple=0.0):
+    """One run of the whole PLL, from the discharged state when no state is given, otherwise from that state.
+    A ripple (V) adds a sine at F_REF to the IP's supply, in phase with the reference's first edge."""
     vdd = corner.vdd
     first = state is None
     lines = [f"* PLL at {corner.name}", f'.include "{corner.header}"']
@@ -97,7 +98,8 @@ def deck(corner, band, stop, pulses=(), state=None, vref=None, en_at=None, pump_
 
     # supplies, ramped from zero on the first run
     supply = pwl([(0, 0), (RAMP, vdd), (stop, vdd)]) if first else f"{vdd}"
-    lines += [f"Vip vdd_ip 0 {supply}", f"Vdrive vdd_drive 0 {supply}",
+    ip_supply = f"SIN({vdd} {ripple:g} {F_REF:g})" if ripple and not first else supply
+    lines += [f"Vip vdd_ip 0 {ip_supply}", f"Vdrive vdd_drive 0 {supply}",
               "Xpll ref ratio0 ratio1 ratio2 band0 band1 band2 en cp_en preset clk_out div vdd_ip 0 pll",
               "Xload clk_out 0 cparasitic c=100f"]
 
@@ -443,14 +445,14 @@ def step_response(params, errors):
 
 # RUNS
 
-def settling_run(corner, band, state, models, folder_name, first_div, source_delay, title):
+def settling_run(corner, band, state, models, folder_name, first_div, source_delay, title, ripple=0.0):
     """Warm-up in lock, the 1 ns step, and the settling that follows."""
     cycles = WARM_CYCLES + int(round(AFTER_STEP / T_REF))
     first_ref = first_div - source_delay
     stop = first_div + (cycles - 0.5) * T_REF
     folder = corner.folder / folder_name
     log = simulate(deck(corner, band, stop, reference_pulses(first_ref, cycles, WARM_CYCLES), state=state,
-                        pump_on_at=first_div + 2e-9, models=models), folder, folder_name)
+                        pump_on_at=first_div + 2e-9, models=models, ripple=ripple), folder, folder_name)
     names, data = read_raw(folder / "run.raw")
     result, ref, errors = figures(names, data, first_div, corner.vdd, stop, cycles)
     write_traces(folder, names, data, ref, errors, title)
@@ -530,8 +532,14 @@ def main(argv=None):
     parser.add_argument("--full", action="store_true",
                         help="settle on transistors alone, in place of the fitted oscillator and divider "
                              "(also set by PLL_LOOP_RUN=full, for signoff sim)")
+    parser.add_argument("--ripple-mv", type=float, default=float(os.environ.get("PLL_LOOP_RIPPLE_MV", "0")),
+                        help="amplitude of a sine at the reference frequency on the IP's supply in the settling "
+                             "run on transistors (also PLL_LOOP_RIPPLE_MV)")
     args = parser.parse_args(argv)
     args.full |= os.environ.get("PLL_LOOP_RUN", "") == "full"
+    if args.ripple_mv and not args.full:
+        raise SystemExit("supply ripple needs the settling run on transistors (--full), since the fitted "
+                         "oscillator does not see its supply")
     corner = Corner.from_environment()
 
     # model at this corner, and its preset
@@ -574,9 +582,11 @@ def main(argv=None):
     print(f"# align run with the fitted oscillator: reference path {source_delay * 1e12:.1f} ps, {seconds:.0f} s")
 
     if args.full:
-        result, seconds = settling_run(corner, band, state, [], "loop", first_div, source_delay, FULL_RUN)
-        print(f"# {FULL_RUN}: {seconds:.0f} s")
-        run_of = {name: FULL_RUN for name in result}
+        title = FULL_RUN + (f", {args.ripple_mv:g} mV of {F_REF / 1e6:g} MHz ripple on vdd" if args.ripple_mv else "")
+        result, seconds = settling_run(corner, band, state, [], "loop", first_div, source_delay, title,
+                                       args.ripple_mv * 1e-3)
+        print(f"# {title}: {seconds:.0f} s")
+        run_of = {name: title for name in result}
     else:
         lock_vref, held, frequency, seconds = lock_run(corner, band, state, first_div, source_delay, gain)
         print(f"# lock run, transistor schematic: {frequency / 1e6:.4f} MHz at a mean vref of {held:.5f} V over the "

@@ -111,6 +111,7 @@ On a fresh machine two commands do all the set-up:
 | Command | What it does |
 |---|---|
 | `make loop-full` | The transistor settling run at tt, ss_hot and ff_cold, about 25 CPU minutes each |
+| `make ripple` | The transistor settling run at tt with 5 mV of 25 MHz ripple on vdd, for its spur (design review R9), about 27 CPU minutes |
 | `make crossings` | Each block's shortest bench at the crossing corners of `crossings/crossings.toml`, logs in `build/crossings` |
 | `make icp-sweep` | The model's loop figures with the pump current at 0.7 to 1.3 times, from the parameter files in `tests/cases` |
 | `make plots` | The tuning curves from the last oscillator bench run |
