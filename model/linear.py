@@ -40,15 +40,24 @@ class Loop:
         self.kvco_hz_v = oscillator.gain_hz_per_v(params, self.band, self.vref)
         self.inner_s = inner_time_constant_s(params, self.band, self.vref)
 
+    def impedance(self, frequency_hz):
+        """Loop filter impedance at vref, in ohms."""
+        p = self.params
+        s = 2j * math.pi * np.asarray(frequency_hz, dtype=float)
+        series = p.cp_f * p.cz_f / (p.cp_f + p.cz_f)
+        return (1 + s * p.rz_ohm * p.cz_f) / (s * (p.cp_f + p.cz_f) * (1 + s * p.rz_ohm * series))
+
+    def core(self, frequency_hz):
+        """Output phase per volt at vref, in rad/V, through the inner loop's pole."""
+        s = 2j * math.pi * np.asarray(frequency_hz, dtype=float)
+        return 2 * math.pi * self.kvco_hz_v / (1 + s * self.inner_s) / s
+
     def open_loop(self, frequency_hz):
         p = self.params
         s = 2j * math.pi * np.asarray(frequency_hz, dtype=float)
         detector = p.icp_a * p.pfd_gain_ratio / (2 * math.pi)
-        series = p.cp_f * p.cz_f / (p.cp_f + p.cz_f)
-        impedance = (1 + s * p.rz_ohm * p.cz_f) / (s * (p.cp_f + p.cz_f) * (1 + s * p.rz_ohm * series))
-        core = 2 * math.pi * self.kvco_hz_v / (1 + s * self.inner_s) / s
         hold = np.exp(-s / (2 * p.f_ref_hz))
-        return detector * impedance * core * hold / self.ratio
+        return detector * self.impedance(frequency_hz) * self.core(frequency_hz) * hold / self.ratio
 
     def closed_loop(self, frequency_hz):
         gain = self.open_loop(frequency_hz)
