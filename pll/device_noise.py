@@ -1,0 +1,435 @@
+import dataclasses
+import itertools
+import math
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+from model.extract import instance
+from model.noise import power_law_area
+
+from . import measure
+from .ngspice import read_raw, simulate
+
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+NODES = ("capa", "capb", "vint", "vc")          # the nodes that carry an ISF
+HELD = dict(capa="xosc.capa", capb="xosc.capb", vint="xosc.vint", vc="xosc.vc", phi="phi", phib="phib")
+PAIRS = tuple(itertools.combinations(NODES, 2))
+OTA_O1 = "xosc.xota.o1"
+COMPARATORS = dict(capa="xosc.resetb", capb="xosc.setb")     # output of the comparator on each branch
+
+PHASES = 16                 # bias points of the cycle
+CORE_SWEEP = (3, 1e3, 1e9)  # points a decade, first and last frequency
+TRIP_SWEEP = (5, 1e3, 1e11)
+FILTER_SWEEP = (10, 1e3, 1e8)
+CHOKE_H = 1e9               # holds a node's bias but leaves it free from 1 kHz up
+OTA_SPAN = (0.3, 1.1)       # gate of the OTA's output PMOS, searched for its balance
+OTA_STEP = 1e-3
+TRIP_SPAN = 0.08            # held branch voltage searched either side of vc for the trip
+TRIP_STEP = 0.2e-3
+WHITE_FROM = 10e6           # comparator noise above this is taken as white
+
+# SOURCES
+# Each device goes to the first source whose pattern matches its instance path.
+CORE_SOURCES = [
+    ("branch rppd", r"\.xosc\.xbranch_[ab]\.xr\."),
+    ("branch PMOS switch", r"\.xosc\.xbranch_[ab]\.xps\."),
+    ("branch reset, bank and drivers", r"\.xosc\.xbranch_[ab]\."),
+    ("R1", r"\.xosc\.xr1\."),
+    ("integrator OTA", r"\.xosc\.xota\."),
+    ("comparator kickback", r"\.xosc\.xcomp_[ab]\."),
+    ("output select", r"\.xosc\.xtg_[ab]\."),
+    ("bias", r"\.xbias\.|\.xosc\.xd(iode|foot)\."),
+    ("other core devices", r"."),
+]
+FILTER_SOURCES = [
+    ("Rz", r"\.xfilter\."),
+    ("pump", r"."),
+]
+
+
+def source_of(device, table):
+    for name, pattern in table:
+        if re.search(pattern, device):
+            return name
+    raise ValueError(f"device {device} belongs to no source")
+
+
+# RESULTS
+
+@dataclasses.dataclass
+class CoreNoise:
+    phase: np.ndarray           # bias points, fraction of the period from phi's rising crossing
+    frequency_hz: np.ndarray
+    devices: list
+    cross: np.ndarray           # (device, phase, frequency, node, node): real cross spectra into NODES, A^2/Hz
+
+
+@dataclasses.dataclass
+class IntegratorNoise:
+    frequency_hz: np.ndarray
+    devices: list
+    vref_v2_hz: np.ndarray      # (device, frequency): current into vc referred to the OTA's vref input
+    gm_a_v: np.ndarray          # (frequency): current into vc per volt at vref
+    o1_v: float                 # bias of the first-stage output
+
+
+@dataclasses.dataclass
+class TripNoise:
+    node: str
+    phase: float                # the branch rising through vc plus the comparator's static offset
+    trip_v: float               # held branch voltage where the comparator output crosses VDD/2
+    gain: float                 # low-frequency gain from the branch to the comparator output
+    white_v2: float             # input-referred variance of the white part over the comparator's band
+    frequency_hz: np.ndarray
+    flicker_v2_hz: np.ndarray   # input-referred density above the white level
+
+
+@dataclasses.dataclass
+class FilterNoise:
+    frequency_hz: np.ndarray
+    devices: list
+    on_a2_hz: np.ndarray        # (device, frequency): current into held vref, both steering switches on
+    off_a2_hz: np.ndarray       # the same with both off
+
+
+@dataclasses.dataclass
+class DeviceNoise:
+    core: CoreNoise
+    integrator: IntegratorNoise
+    trips: list
+    filter: FilterNoise
+
+
+# RAW NOISE PLOTS
+
+def read_noise(path):
+    """Frequency, each device's total density and the summed spectra from a binary raw file of a noise1
+    plot written under sqrnoise. Names may hold spaces."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no raw file")
+    blob = path.read_bytes()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise ValueError(f"{path}: not a binary raw file")
+    header = blob[:marker].decode(errors="replace")
+    fields = dict(re.findall(r"(?m)^(No\. Variables|No\. Points|Flags|Plotname):\s*(.*)$", header))
+    if "Noise Spectral Density" not in fields.get("Plotname", "") or "complex" in fields.get("Flags", ""):
+        raise ValueError(f"{path}: not a real noise spectrum")
+    count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    listing = header.split("Variables:\n", 1)[1].strip("\n").split("\n")
+    names = [line.split("\t")[2] for line in listing if line.count("\t") >= 3]
+    body = np.frombuffer(blob, dtype="<f8", offset=marker + len(b"Binary:\n"))
+    if len(names) != count or body.size != count * points:
+        raise ValueError(f"{path}: {len(names)} names and {body.size} values for {count} x {points}")
+    data = body.reshape(points, count)
+    if names[0] != "frequency" or not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise ValueError(f"{path}: no increasing finite frequency axis")
+
+    # a device's total comes before its parts, which carry its name and a suffix
+    totals = {}
+    for k, name in enumerate(names):
+        if not name.startswith("onoise_") or name == "onoise_spectrum":
+            continue
+        device = name[len("onoise_"):]
+        if not any(device.startswith(total + "_") for total in totals):
+            totals[device] = data[:, k]
+    spectrum = {name: data[:, names.index(name)] for name in ("onoise_spectrum", "inoise_spectrum") if name in names}
+    return data[:, 0], totals, spectrum
+
+
+def sweep_text(sweep):
+    points, first, last = sweep
+    return f"dec {points} {first:g} {last:g}"
+
+
+# DECKS
+
+def preamble(corner, title):
+    return [f"* {title} at {corner.name}", f'.include "{corner.header}"', f'.include "{corner.netlist}"',
+            f'.include "{Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS}"']
+
+
+def core_lines(corner, band, vref_v, title, vref_input=True):
+    """The core with its schematic bias, output buffer and loads, en high, band pins driven by kit inverters,
+    and vref held by a source, which is the input of the noise runs unless vref_input is false."""
+    vdd = corner.vdd
+    lines = preamble(corner, title)
+    lines += [f"Vcore vdd 0 {vdd}", f"Vdrive vdd_drive 0 {vdd}",
+              "Vset_en en_n 0 0", "Xdrive_en en en_n vdd_drive 0 sg13g2_inv_1"]
+    for bit in range(3):
+        lines += [f"Vset_band{bit} band{bit}_n 0 {0 if band >> bit & 1 else vdd}",
+                  f"Xdrive_band{bit} band{bit} band{bit}_n vdd_drive 0 sg13g2_inv_1"]
+    lines += [f"Vhold_vref vref 0 dc {vref_v:.6f}" + (" ac 1" if vref_input else ""),
+              instance(corner.netlist, "bias", "bias", dict(en="en", ib_cmp="ib_cmp", ib_ota="ib_ota",
+                                                             ib_cp="ib_cp", vdd="vdd", vss="0")),
+              "Xload_cp ib_cp ib_cp 0 0 sg13_lv_nmos w=4u l=1u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u",
+              "Xw_ib_cmp ib_cmp 0 cparasitic c=10f",
+              "Xw_ib_ota ib_ota 0 cparasitic c=10f",
+              instance(corner.netlist, "osc_core", "osc", dict(vref="vref", band0="band0", band1="band1",
+                       band2="band2", en="en", ib_cmp="ib_cmp", ib_ota="ib_ota", phi="phi", phib="phib",
+                       vdd="vdd", vss="0")),
+              instance(corner.netlist, "out_buffer", "buffer", dict({"in": "phi"}, out="clk_out", vdd="vdd", vss="0")),
+              "Xload_out clk_out 0 cparasitic c=100f",
+              "Xload_clock clock_n phi vdd 0 sg13g2_inv_1",
+              "Xw_phi phi 0 cparasitic c=6f"]
+    return lines
+
+
+def held(state, o1_v, ac=None):
+    """Sources that hold the state nodes at a bias point, and the OTA's first-stage output at its bias
+    through a choke, since that node moves little within a cycle but must stay free for the noise."""
+    lines = [f"Vhold_{name} {node} 0 dc {state[name]:.6f}" + (" ac 1" if name == ac else "")
+             for name, node in HELD.items()]
+    return lines + [f"Vhold_o1 o1_bias 0 dc {o1_v:.6f}", f"Lchoke_o1 o1_bias {OTA_O1} {CHOKE_H:g}"]
+
+
+def alter(state):
+    return [f"alter vhold_{name} dc = {state[name]:.6f}" for name in list(HELD) + ["vref"]]
+
+
+def control(body, sqrnoise=True):
+    head = [".control", "set num_threads=1", "set filetype=binary"] + (["set sqrnoise"] if sqrnoise else [])
+    return head + body + ["quit", ".endc", ".end"]
+
+
+# BIAS POINTS
+
+def check_cycle(phase, waves):
+    phase = np.asarray(phase, dtype=float)
+    missing = [name for name in list(HELD) + ["vref"] if name not in waves]
+    if missing:
+        raise ValueError(f"the cycle lacks {', '.join(missing)}")
+    if phase.ndim != 1 or len(phase) < 4 * PHASES or np.any(np.diff(phase) <= 0) or phase[0] < 0 or phase[-1] >= 1:
+        raise ValueError(f"the cycle's phase axis must rise within 0 to 1 in {4 * PHASES} or more samples")
+    for name in list(HELD) + ["vref"]:
+        wave = np.asarray(waves[name], dtype=float)
+        if wave.shape != phase.shape or not np.all(np.isfinite(wave)):
+            raise ValueError(f"the cycle's {name} is not a finite wave on its phase axis")
+    return phase
+
+
+def state_at(phase, waves, at):
+    return {name: float(np.interp(at, phase, np.asarray(waves[name], dtype=float), period=1.0))
+            for name in list(HELD) + ["vref"]}
+
+
+def mean_state(phase, waves):
+    """Every held node at its mean over the cycle."""
+    closed = np.concatenate([phase, [phase[0] + 1]])
+    means = {}
+    for name in list(HELD) + ["vref"]:
+        wave = np.asarray(waves[name], dtype=float)
+        means[name] = float(np.trapezoid(np.concatenate([wave, wave[:1]]), closed))
+    return means
+
+
+# INTEGRATOR AT ITS MEAN BIAS
+
+def integrator_noise(corner, band, phase, waves, folder):
+    """Bias of the OTA's first-stage output, and the noise current into vc at the integrator's mean bias
+    referred to vref.
+
+    In the cycle vc's capacitive load takes no mean current, so the first-stage output sits where the
+    output stage sources what its sink takes at vc's mean. The current noise into vc is then taken with
+    vint held at vref, where the integrator holds it on average, and divided by the gain from vref. Below
+    the cycle rate this is how the OTA and its bias move the frequency: the integrator cancels a slow
+    current into vc by an offset at its input."""
+    folder = Path(folder) / "noise_integrator"
+    state = mean_state(phase, waves)
+    lines = core_lines(corner, band, state["vref"], "OTA output stage balance", vref_input=False)
+    lines += held(state, 0.5 * corner.vdd)
+    lines += control([f"dc vhold_o1 {OTA_SPAN[0]:g} {OTA_SPAN[1]:g} {OTA_STEP:g}", "write balance.raw i(vhold_vc)"],
+                     sqrnoise=False)
+    simulate("\n".join(lines) + "\n", folder, "balance")
+    names, data = read_raw(folder / "balance.raw")
+    current = data[:, 1]
+    zeros = np.concatenate([measure.crossings(data[:, 0], current, 0.0),
+                            measure.crossings(data[:, 0], current, 0.0, rising=False)])
+    if len(zeros) != 1:
+        raise ValueError(f"the OTA's output current crosses zero {len(zeros)} times over its gate span")
+    o1 = float(zeros[0])
+
+    state["vint"] = state["vref"]
+    lines = core_lines(corner, band, state["vref"], "Integrator noise at its mean bias")
+    lines += held(state, o1) + ["Hsense sense 0 Vhold_vc 1"]
+    lines += control([f"noise v(sense) vhold_vref {sweep_text(CORE_SWEEP)} 1", "setplot noise1",
+                      "write integrator.raw"])
+    simulate("\n".join(lines) + "\n", folder, "integrator_noise")
+    frequency, totals, spectrum = read_noise(folder / "integrator.raw")
+    gain = spectrum["onoise_spectrum"] / spectrum["inoise_spectrum"]
+    devices = sorted(totals)
+    return IntegratorNoise(frequency, devices, np.array([totals[d] / gain for d in devices]), np.sqrt(gain), o1)
+
+
+# CORE AT BIAS POINTS
+
+def core_noise(corner, band, phase, waves, o1_v, folder):
+    """Short-circuit current noise into the held nodes at bias points of the cycle.
+
+    Every state node is held by a source at its voltage at that phase, so the operating point is the bias
+    of that phase and every held node is an AC ground. The current that a device's noise drives into a
+    held node is then its Norton current there, the charge per unit time that the ISF of that node turns
+    into phase. One run per output, each node alone and each pair summed, gives the real part of the cross
+    spectrum of every pair."""
+    folder = Path(folder) / "noise_core"
+    points = np.arange(PHASES) / PHASES
+    states = [state_at(phase, waves, at) for at in points]
+    outputs = {node: [node] for node in NODES} | {f"{a}_{b}": [a, b] for a, b in PAIRS}
+    lines = core_lines(corner, band, states[0]["vref"], "Core held at bias points of its cycle")
+    lines += held(states[0], o1_v)
+    for name, nodes in outputs.items():
+        lower = "0"
+        for k, node in enumerate(nodes):
+            upper = f"sense_{name}" if k == len(nodes) - 1 else f"sense_{name}_{k}"
+            lines.append(f"Hsense_{name}_{node} {upper} {lower} Vhold_{node} 1")
+            lower = upper
+    body, plot = [], 0
+    for k, state in enumerate(states):
+        body += alter(state)
+        for name in outputs:
+            plot += 2
+            body += [f"noise v(sense_{name}) vhold_vref {sweep_text(CORE_SWEEP)} 1",
+                     f"setplot noise{plot - 1}", f"write p{k:02d}_{name}.raw"]
+    simulate("\n".join(lines + control(body)) + "\n", folder, "noise_core")
+
+    # raw files are read and removed, since they hold every noise source of every device
+    spectra = {}
+    for k in range(len(states)):
+        for name in outputs:
+            path = folder / f"p{k:02d}_{name}.raw"
+            spectra[k, name] = read_noise(path)
+            path.unlink()
+    frequency = spectra[0, NODES[0]][0]
+    devices = sorted(spectra[0, NODES[0]][1])
+    for (k, name), (found, totals, _) in spectra.items():
+        if len(found) != len(frequency) or not np.allclose(found, frequency) or sorted(totals) != devices:
+            raise ValueError(f"bias point {k}, output {name}: a different frequency axis or device list")
+    cross = np.zeros((len(devices), len(states), len(frequency), len(NODES), len(NODES)))
+    for d, device in enumerate(devices):
+        for k in range(len(states)):
+            for i, node in enumerate(NODES):
+                cross[d, k, :, i, i] = spectra[k, node][1][device]
+            for a, b in PAIRS:
+                i, j = NODES.index(a), NODES.index(b)
+                both = spectra[k, f"{a}_{b}"][1][device]
+                cross[d, k, :, i, j] = cross[d, k, :, j, i] = (both - cross[d, k, :, i, i] - cross[d, k, :, j, j]) / 2
+    return CoreNoise(points, frequency, devices, cross)
+
+
+# COMPARATORS AT THE TRIP
+
+def crossing_phase(phase, branch, vc):
+    """Phase where the branch rises through vc, which must happen once a cycle."""
+    gap = np.asarray(branch, dtype=float) - np.asarray(vc, dtype=float)
+    found = measure.crossings(np.concatenate([phase - 1, phase, phase + 1]), np.tile(gap, 3), 0.0)
+    found = found[(found >= phase[0]) & (found < phase[0] + 1)] % 1.0
+    if len(found) != 1:
+        raise ValueError(f"the branch rises through vc {len(found)} times in a cycle")
+    return float(found[0])
+
+
+def trip_noise(corner, band, phase, waves, o1_v, folder):
+    """Input-referred noise of each comparator at its trip. The held branch voltage that puts the
+    comparator's output at VDD/2 is found first, with the rest held as at the crossing."""
+    folder = Path(folder) / "noise_trip"
+    states = {}
+    for node in COMPARATORS:
+        at = crossing_phase(phase, waves[node], waves["vc"])
+        states[node] = (at, state_at(phase, waves, at))
+
+    first = next(iter(states.values()))[1]
+    lines = core_lines(corner, band, first["vref"], "Comparator trip search", vref_input=False)
+    lines += held(first, o1_v)
+    body = []
+    for node, (_, state) in states.items():
+        body += alter(state) + [
+            f"dc vhold_{node} {state['vc'] - TRIP_SPAN:.6f} {state['vc'] + TRIP_SPAN:.6f} {TRIP_STEP:g}",
+            f"write sweep_{node}.raw v({COMPARATORS[node]})"]
+    simulate("\n".join(lines + control(body, sqrnoise=False)) + "\n", folder, "trip_search")
+
+    # The comparator decides where the branch passes vc plus its static offset, so its trip phase is there
+    results = []
+    for node, (at, state) in states.items():
+        names, data = read_raw(folder / f"sweep_{node}.raw")
+        edges = measure.crossings(data[:, 0], data[:, 1], corner.vdd / 2, rising=False)
+        if len(edges) != 1:
+            raise ValueError(f"the comparator on {node} crosses VDD/2 {len(edges)} times in the held sweep")
+        offset = float(edges[0]) - state["vc"]
+        at = crossing_phase(phase, np.asarray(waves[node], dtype=float) - offset, waves["vc"])
+        state = dict(state_at(phase, waves, at), **{node: float(np.interp(at, phase, waves["vc"], period=1.0) + offset)})
+
+        # one run a comparator, so that its branch source is the only AC input
+        lines = core_lines(corner, band, state["vref"], "Comparator noise at its trip", vref_input=False)
+        lines += held(state, o1_v, ac=node)
+        body = [f"noise v({COMPARATORS[node]}) vhold_{node} {sweep_text(TRIP_SWEEP)} 1", "setplot noise1",
+                f"write trip_{node}.raw"]
+        simulate("\n".join(lines + control(body)) + "\n", folder, f"trip_{node}")
+        frequency, _, spectrum = read_noise(folder / f"trip_{node}.raw")
+        results.append(trip_figures(node, at, state[node], frequency, spectrum["onoise_spectrum"],
+                                    spectrum["inoise_spectrum"]))
+    return results
+
+
+def trip_figures(node, at, trip_v, frequency, output_v2_hz, input_v2_hz):
+    """White variance and flicker excess, input-referred through the low-frequency gain.
+
+    Above the comparator's own band the input-referred density grows as the gain falls, so the output
+    density over the low-frequency gain is integrated instead, which band-limits the noise as the
+    comparator does."""
+    frequency, output, referred = (np.asarray(values, dtype=float) for values in (frequency, output_v2_hz, input_v2_hz))
+    if not (np.all(np.isfinite(output)) and np.all(np.isfinite(referred))) or np.any(output < 0) or np.any(referred <= 0):
+        raise ValueError(f"comparator on {node}: a negative or non-finite noise density")
+    gain2 = output[0] / referred[0]
+    white_out = np.interp(WHITE_FROM, frequency, output)
+    white = np.where(frequency < WHITE_FROM, white_out, output)
+    variance = (white_out * frequency[0] + power_law_area(frequency, white)) / gain2
+    excess = np.maximum(output - white_out, 0.0) / gain2
+    return TripNoise(node, at, trip_v, math.sqrt(gain2), variance, frequency, excess)
+
+
+# FILTER SIDE
+
+def filter_noise(corner, vref_v, folder):
+    """Short-circuit current noise into vref held at the lock point, from the pump with its bias and the
+    loop filter, once with both steering switches on, as in the PFD's reset overlap, and once with both off."""
+    folder = Path(folder) / "noise_filter"
+    vdd = corner.vdd
+    levels = dict(en=1, cp_en=1, preset=0, up=0, upb=1, dn=0, dnb=1)
+    lines = preamble(corner, "Pump and loop filter with vref held") + [f"Vip vdd 0 {vdd}", f"Vdrive vdd_drive 0 {vdd}"]
+    for pin, level in levels.items():
+        lines += [f"Vset_{pin} {pin}_n 0 {vdd * (1 - level)}", f"Xdrive_{pin} {pin} {pin}_n vdd_drive 0 sg13g2_inv_1"]
+    lines += [instance(corner.netlist, "bias", "bias", dict(en="en", ib_cmp="ib_cmp", ib_ota="ib_ota",
+                                                             ib_cp="ib_cp", vdd="vdd", vss="0")),
+              "Xload_cmp ib_cmp ib_cmp 0 0 sg13_lv_nmos w=4u l=1u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u",
+              "Xload_ota ib_ota ib_ota 0 0 sg13_lv_nmos w=4u l=1u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u",
+              instance(corner.netlist, "pump", "pump", dict(up="up", upb="upb", dn="dn", dnb="dnb", cp_en="cp_en",
+                       preset="preset", en="en", ib="ib_cp", vout="vref", vz="vz", vdd="vdd", vss="0")),
+              instance(corner.netlist, "loop_filter", "filter", dict(vout="vref", vz="vz", vdd="vdd", vss="0")),
+              f"Vhold_vref vref 0 dc {vref_v:.6f} ac 1",
+              "Hsense sense 0 Vhold_vref 1"]
+    analysis = f"noise v(sense) vhold_vref {sweep_text(FILTER_SWEEP)} 1"
+    body = [analysis, "setplot noise1", "write off.raw"]
+    body += [f"alter vset_{pin} dc = {vdd * levels[pin]}" for pin in ("up", "upb", "dn", "dnb")]
+    body += [analysis, "setplot noise3", "write on.raw"]
+    simulate("\n".join(lines + control(body)) + "\n", folder, "noise_filter")
+    frequency, off, _ = read_noise(folder / "off.raw")
+    found, on, _ = read_noise(folder / "on.raw")
+    if len(found) != len(frequency) or not np.allclose(found, frequency) or sorted(on) != sorted(off):
+        raise ValueError("the two filter-side runs differ in frequencies or devices")
+    devices = sorted(on)
+    return FilterNoise(frequency, devices, np.array([on[d] for d in devices]), np.array([off[d] for d in devices]))
+
+
+# ALL SOURCES
+
+def measure_all(corner, band, vref_v, phase, waves, folder):
+    phase = check_cycle(phase, waves)
+    integrator = integrator_noise(corner, band, phase, waves, folder)
+    core = core_noise(corner, band, phase, waves, integrator.o1_v, folder)
+    trips = trip_noise(corner, band, phase, waves, integrator.o1_v, folder)
+    return DeviceNoise(core, integrator, trips, filter_noise(corner, vref_v, folder))
