@@ -1,0 +1,359 @@
+import dataclasses
+import math
+import os
+import sys
+
+import numpy as np
+
+from pll import device_noise
+from pll.device_noise import CORE_SOURCES, FILTER_SOURCES, NODES, source_of
+from pll.ngspice import cpu_seconds
+
+from . import extract, linear
+from .noise import phase_noise_dbc_hz, power_law_area
+
+F_OUT = 200e6
+RATIO = 8
+BAND_HZ = (10e3, 12.5e6)
+POINTS_PER_DECADE = 40
+CHECK_PER_DECADE = 10       # a coarser grid, to show that the integral has converged
+BOLTZMANN = 1.380649e-23
+COMPARATORS = "comparators"
+REQUIRED = ["branch rppd", "branch PMOS switch", "R1", "integrator OTA", "bias", COMPARATORS, "pump", "Rz"]
+
+
+# CHECKS
+
+def checked_psd(values, label):
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError(f"{label}: a noise density is missing or not finite")
+    if np.any(values < 0):
+        raise ValueError(f"{label}: a noise density is negative")
+    return values
+
+
+def checked_axis(frequency, label):
+    frequency = np.asarray(frequency, dtype=float)
+    if frequency.ndim != 1 or len(frequency) < 2 or not np.all(np.isfinite(frequency)) or np.any(frequency <= 0) \
+            or np.any(np.diff(frequency) <= 0):
+        raise ValueError(f"{label}: the frequency axis must be two or more positive rising values")
+    return frequency
+
+
+def log_interp(target, frequency, values):
+    """Log-log interpolation of a density, and linear in log f next to a zero."""
+    values = np.asarray(values, dtype=float)
+    target, frequency = np.log(target), np.log(frequency)
+    positive = values > 0
+    loglog = np.exp(np.interp(target, frequency, np.log(np.where(positive, values, 1.0))))
+    both = np.interp(target, frequency, positive.astype(float)) > 1 - 1e-9
+    return np.where(both, loglog, np.interp(target, frequency, values))
+
+
+# OFFSET GRID AND INTEGRATION
+
+def offsets(span=BAND_HZ, per_decade=POINTS_PER_DECADE):
+    low, high = span
+    if not (math.isfinite(low) and math.isfinite(high) and 0 < low < high):
+        raise ValueError(f"the band {low} to {high} Hz is empty")
+    return np.geomspace(low, high, math.ceil(per_decade * math.log10(high / low)) + 1)
+
+
+def rj_ps(offset_hz, l_dbc_hz, carrier_hz=F_OUT):
+    """sqrt(2*integral of L df)/(2*pi*carrier), L as a power density taken as a power law between offsets."""
+    offset_hz = checked_axis(offset_hz, "integration")
+    level = np.asarray(l_dbc_hz, dtype=float)
+    if level.shape != offset_hz.shape or np.any(np.isnan(level)) or np.any(level == np.inf):
+        raise ValueError("the phase noise must be a finite level (or no noise) at every offset")
+    return math.sqrt(2 * power_law_area(offset_hz, 10 ** (level / 10))) / (2 * math.pi * carrier_hz) * 1e12
+
+
+# CORE SOURCES THROUGH THE ISF
+
+def isf_weights(isf, phase):
+    """Gamma/q_max of each ISF node at the bias phases, in 1/C, as (phase, node)."""
+    missing = [node for node in NODES if node not in isf]
+    if missing:
+        raise ValueError(f"no ISF for {', '.join(missing)}")
+    columns = []
+    for node in NODES:
+        entry = isf[node]
+        at, gamma = np.asarray(entry.phase, dtype=float), np.asarray(entry.gamma, dtype=float)
+        if at.shape != gamma.shape or len(at) < 2 or not (np.all(np.isfinite(at)) and np.all(np.isfinite(gamma))):
+            raise ValueError(f"ISF of {node}: phase and gamma must be finite and of one length")
+        if not (math.isfinite(entry.q_max_c) and entry.q_max_c > 0):
+            raise ValueError(f"ISF of {node}: q_max must be positive")
+        order = np.argsort(at)
+        columns.append(np.interp(phase, at[order] % 1.0, gamma[order], period=1.0) / entry.q_max_c)
+    return np.array(columns).T
+
+
+@dataclasses.dataclass
+class Cyclostationary:
+    white: float                # mean over the cycle of (sum of weighted currents)^2 at the carrier
+    baseband: np.ndarray        # (frequency): squared mean over the cycle, the part that reaches dc
+
+
+def cyclostationary(weights, cross, frequency, carrier_hz=F_OUT):
+    """Frequency noise of one device from its cross spectra into the ISF nodes.
+
+    At each bias phase the weighted sum of its currents, sum of Gamma_n/q_n * i_n, has the density
+    w'Rw. Its mean over the cycle is what white noise gives through Gamma_rms, and the square of the
+    mean of its signed amplitude is the part that reaches dc, where flicker acts through Gamma_dc.
+    The sign is taken against the device's current into its main node, which keeps its direction
+    along the cycle."""
+    weights = np.asarray(weights, dtype=float)
+    cross = np.asarray(cross, dtype=float)
+    frequency = checked_axis(frequency, "device noise")
+    if cross.shape != (weights.shape[0], len(frequency), weights.shape[1], weights.shape[1]):
+        raise ValueError("cross spectra and ISF weights do not match in phases or nodes")
+    if not np.all(np.isfinite(cross)):
+        raise ValueError("a cross spectrum is not finite")
+    checked_psd(np.einsum("pfnn->pfn", cross), "current noise into a node")
+    power = np.maximum(np.einsum("pn,pfnm,pm->pf", weights, cross, weights), 0.0)
+    main = int(np.argmax(np.einsum("pfnn->n", cross)))
+    sign = np.sign(np.einsum("pn,pfn->pf", weights, cross[:, :, :, main]))
+    baseband = np.mean(sign * np.sqrt(power), axis=0) ** 2
+    white = float(log_interp(carrier_hz, frequency, np.mean(power, axis=0)))
+    return Cyclostationary(white, baseband)
+
+
+def core_frequency_noise(parts, frequency, offset_hz, carrier_hz=F_OUT, dc=True):
+    """Single-sided density of d(phi)/dt, rad^2/s^2/Hz, of a group of devices: the white level through the
+    cycle, less its dc part, plus the dc part at each offset (left out where dc is false)."""
+    total = np.zeros(len(offset_hz))
+    for part in parts:
+        at_carrier = float(log_interp(carrier_hz, frequency, part.baseband))
+        total += max(part.white - at_carrier, 0.0)
+        if dc:
+            total += log_interp(offset_hz, frequency, part.baseband)
+    return total
+
+
+def free_running_dbc_hz(frequency_noise, offset_hz, psd_ref, q_ref):
+    """L of a core source from Hajimiri-Lee, with Gamma_eff,rms = sqrt(S_phidot)*q_max/sqrt(S_i) at its main node,
+    which folds the cycle, the other nodes and flicker into the effective ISF."""
+    levels = []
+    for density, offset in zip(frequency_noise, offset_hz):
+        if density <= 0:
+            levels.append(-np.inf)
+            continue
+        gamma_eff = math.sqrt(density) * q_ref / math.sqrt(psd_ref)
+        levels.append(phase_noise_dbc_hz(gamma_eff, psd_ref, q_ref, float(offset)))
+    return np.array(levels)
+
+
+def trip_frequency_noise(trip, isf, offset_hz, carrier_hz=F_OUT):
+    """A comparator's input noise taken once a period at its trip, as a charge C_node*v_n through the ISF there:
+    white samples give 2*f0*g^2*var(v_n), and flicker g^2*f0^2*S_v at the offset, with g = Gamma/V_swing."""
+    entry = isf[trip.node]
+    order = np.argsort(np.asarray(entry.phase, dtype=float))
+    gamma = np.interp(trip.phase, np.asarray(entry.phase)[order] % 1.0, np.asarray(entry.gamma)[order], period=1.0)
+    if not (math.isfinite(trip.white_v2) and trip.white_v2 >= 0):
+        raise ValueError(f"comparator on {trip.node}: the white variance is negative or not finite")
+    flicker = checked_psd(trip.flicker_v2_hz, f"comparator on {trip.node}")
+    per_charge = gamma * entry.c_node_f / entry.q_max_c
+    flicker_at = log_interp(offset_hz, checked_axis(trip.frequency_hz, "comparator noise"), flicker)
+    return per_charge ** 2 * (2 * carrier_hz * trip.white_v2 + carrier_hz ** 2 * flicker_at)
+
+
+# VREF-SIDE SOURCES
+
+def vref_dbc_hz(loop, offset_hz, vref_v2_hz):
+    """L in lock of a noise voltage at vref: |Kvco| through the inner loop and 1/s, closed by the loop."""
+    transfer = loop.core(offset_hz) / (1 + loop.open_loop(offset_hz))
+    density = np.abs(transfer) ** 2 * checked_psd(vref_v2_hz, "noise at vref") / 2
+    with np.errstate(divide="ignore"):
+        return 10 * np.log10(density)
+
+
+def in_lock_dbc_hz(loop, offset_hz, free_dbc_hz):
+    """The oscillator's own noise high-passed by the loop, 1/(1 + G)."""
+    return free_dbc_hz + 20 * np.log10(np.abs(1 / (1 + loop.open_loop(offset_hz))))
+
+
+# ESTIMATE
+
+def main_node(core, members, carrier_hz=F_OUT):
+    """The node that takes most of a group's white current noise, and that noise averaged over the cycle."""
+    carrier = int(np.argmin(abs(np.log(core.frequency_hz / carrier_hz))))
+    into = np.einsum("dpnn->n", core.cross[members, :, carrier]) / len(core.phase)
+    return NODES[int(np.argmax(into))], float(np.max(into))
+
+
+def r1_check(isf, core, loop, params, temperature_c, carrier_hz=F_OUT):
+    """R1's dc frequency noise through the ISF over its thermal noise as a voltage at vref through |Kvco|.
+
+    The integrator holds the branch mean, vref_offset + vref_gain*vref, at vint, so R1's noise voltage
+    4kT*R1 moves it like a vref change of that voltage over vref_gain. R1 follows from its white current
+    noise into the held vint, 4kT/R1."""
+    weights = isf_weights(isf, core.phase)
+    members = [d for d, device in enumerate(core.devices) if source_of(device, CORE_SOURCES) == "R1"]
+    if not members:
+        raise ValueError("no R1 among the core's devices")
+    white = int(np.argmin(abs(np.log(core.frequency_hz / 1e6))))
+    through_isf = sum(cyclostationary(weights, core.cross[d], core.frequency_hz, carrier_hz).baseband[white]
+                      for d in members)
+    current = np.mean(np.sum(core.cross[members, :, white, NODES.index("vint"), NODES.index("vint")], axis=0))
+    four_kt = 4 * BOLTZMANN * (temperature_c + 273.15)
+    at_vref = (2 * math.pi * loop.kvco_hz_v / params.vref_gain_ratio) ** 2 * four_kt ** 2 / current
+    return through_isf / at_vref
+
+
+@dataclasses.dataclass
+class Source:
+    name: str
+    route: str
+    in_lock_dbc_hz: np.ndarray
+    free_dbc_hz: np.ndarray
+
+
+def add_dbc(*levels):
+    with np.errstate(divide="ignore"):
+        return 10 * np.log10(sum(10 ** (np.asarray(level) / 10) for level in levels))
+
+
+def core_source(name, members, isf, noise, loop, weights, offset_hz, carrier_hz=F_OUT):
+    """A core source through the ISF of the node it mostly meets. Below the cycle rate a source at vc
+    goes in as its noise at vref from the integrator at its mean bias, and only its upconverted part
+    through the ISF, since the sign of its current into vc turns over the cycle where the OTA's input
+    swings."""
+    core = noise.core
+    main, psd_ref = main_node(core, members, carrier_hz)
+    at_dc = main != "vc"
+    parts = [cyclostationary(weights, core.cross[d], core.frequency_hz, carrier_hz) for d in members]
+    density = core_frequency_noise(parts, core.frequency_hz, offset_hz, carrier_hz, dc=at_dc)
+    free = free_running_dbc_hz(density, offset_hz, psd_ref, isf[main].q_max_c) if psd_ref > 0 \
+        else np.full(len(offset_hz), -np.inf)
+    source = Source(name, f"ISF at {main}", in_lock_dbc_hz(loop, offset_hz, free), free)
+    if at_dc:
+        return source
+    integrator = noise.integrator
+    rows = [integrator.devices.index(core.devices[d]) for d in members if core.devices[d] in integrator.devices]
+    if len(rows) != len(members):
+        raise ValueError(f"{name}: devices missing from the integrator's noise run")
+    voltage = log_interp(offset_hz, integrator.frequency_hz, checked_psd(integrator.vref_v2_hz[rows].sum(axis=0), name))
+    with np.errstate(divide="ignore"):
+        free_vref = 10 * np.log10(np.abs(loop.core(offset_hz)) ** 2 * voltage / 2)
+    return Source(name, f"ISF at {main} above dc, at vref through the integrator at dc",
+                  add_dbc(source.in_lock_dbc_hz, vref_dbc_hz(loop, offset_hz, voltage)), add_dbc(free, free_vref))
+
+
+def comparator_source(isf, noise, loop, weights, offset_hz, carrier_hz=F_OUT):
+    """The comparators' decisions at their trips, with their kickback into the held nodes."""
+    trips = noise.trips
+    if sorted(trip.node for trip in trips) != ["capa", "capb"]:
+        raise ValueError("a comparator's trip noise is missing")
+    density = sum(trip_frequency_noise(trip, isf, offset_hz, carrier_hz) for trip in trips)
+    core = noise.core
+    members = [d for d, device in enumerate(core.devices) if source_of(device, CORE_SOURCES) == "comparator kickback"]
+    parts = [cyclostationary(weights, core.cross[d], core.frequency_hz, carrier_hz) for d in members]
+    density = density + core_frequency_noise(parts, core.frequency_hz, offset_hz, carrier_hz)
+    with np.errstate(divide="ignore"):
+        free = 10 * np.log10(density / (2 * (2 * math.pi * offset_hz) ** 2))
+    return Source(COMPARATORS, "trip noise through the ISF at capa and capb", in_lock_dbc_hz(loop, offset_hz, free),
+                  free)
+
+
+def estimate(params, isf, noise, offset_hz, carrier_hz=F_OUT):
+    """Every source's phase noise at the output in lock, at ratio 8."""
+    loop = linear.Loop(params, RATIO)
+    weights = isf_weights(isf, noise.core.phase)
+    groups = {}
+    for d, device in enumerate(noise.core.devices):
+        groups.setdefault(source_of(device, CORE_SOURCES), []).append(d)
+    sources = [core_source(name, members, isf, noise, loop, weights, offset_hz, carrier_hz)
+               for name, members in groups.items() if name != "comparator kickback"]
+    sources.append(comparator_source(isf, noise, loop, weights, offset_hz, carrier_hz))
+
+    duty = params.pfd_reset_s * params.f_ref_hz
+    impedance2 = np.abs(loop.impedance(offset_hz)) ** 2
+    groups = {}
+    for d, device in enumerate(noise.filter.devices):
+        groups.setdefault(source_of(device, FILTER_SOURCES), []).append(d)
+    for name, members in groups.items():
+        on = checked_psd(noise.filter.on_a2_hz[members].sum(axis=0), name)
+        off = checked_psd(noise.filter.off_a2_hz[members].sum(axis=0), name)
+        voltage = impedance2 * log_interp(offset_hz, noise.filter.frequency_hz, duty * on + (1 - duty) * off)
+        with np.errstate(divide="ignore"):
+            free = 10 * np.log10(np.abs(loop.core(offset_hz)) ** 2 * voltage / 2)
+        sources.append(Source(name, "current into vref through the filter", vref_dbc_hz(loop, offset_hz, voltage), free))
+
+    missing = [name for name in REQUIRED if name not in {source.name for source in sources}]
+    if missing:
+        raise ValueError(f"no noise from {', '.join(missing)}")
+    return loop, duty, sources
+
+
+def total_dbc_hz(sources):
+    return add_dbc(*(source.in_lock_dbc_hz for source in sources))
+
+
+# BENCH
+
+def write_table(path, offset_hz, sources):
+    names = [source.name for source in sources] + ["total"]
+    levels = [source.in_lock_dbc_hz for source in sources] + [total_dbc_hz(sources)]
+    with open(path, "w") as table:
+        table.write("offset_hz," + ",".join(f'"{name}"' for name in names) + "\n")
+        for k, offset in enumerate(offset_hz):
+            table.write(f"{offset:.6e}," + ",".join(f"{level[k]:.3f}" for level in levels) + "\n")
+
+
+def main():
+    from pll import isf as sensitivity
+    from pll.core import Corner
+
+    corner = Corner.from_environment()
+    folder = corner.folder
+
+    # MODEL AND OPERATING POINT
+    params = extract.parameters(folder)
+    band, vref, frequency = sensitivity.operating_point(corner)
+    print(f"# core at band {band}, vref {vref:.5f} V: {frequency / 1e6:.3f} MHz", flush=True)
+
+    # SENSITIVITIES AND DEVICE NOISE
+    isf = sensitivity.measure(corner, band, vref, folder)
+    for node in NODES:
+        entry = isf[node]
+        print(f"# ISF {node}: Gamma_rms {entry.gamma_rms:.4f}, Gamma_dc {entry.gamma_dc:+.4f}, "
+              f"q_max {entry.q_max_c * 1e15:.1f} fC ({entry.c_node_f * 1e15:.0f} fF, {entry.swing_v:.3f} V)")
+    phase, waves = sensitivity.cycle(corner, band, vref, folder)
+    noise = device_noise.measure_all(corner, band, vref, phase, waves, folder)
+    print(f"# OTA first stage held at {noise.integrator.o1_v:.4f} V, its output balanced at vc's mean; "
+          f"{noise.integrator.gm_a_v[0] * 1e3:.2f} mA/V from vref to vc")
+    for trip in noise.trips:
+        print(f"# comparator on {trip.node}: trip at phase {trip.phase:.3f}, {trip.trip_v:.4f} V held, gain "
+              f"{trip.gain:.1f}, input noise {math.sqrt(trip.white_v2) * 1e6:.0f} uV rms over its band")
+
+    # PHASE NOISE AND JITTER
+    grid = offsets()
+    loop, duty, sources = estimate(params, isf, noise, grid)
+    print(f"# loop at ratio {RATIO}: |Kvco| {loop.kvco_hz_v / 1e6:.1f} MHz/V, inner loop {loop.inner_s * 1e9:.2f} ns, "
+          f"bandwidth {linear.bandwidth_of(loop.closed_loop) / 1e6:.3f} MHz, pump on for {duty * 100:.2f} % of "
+          f"a reference period (model at {corner.name})")
+    total = total_dbc_hz(sources)
+    result = rj_ps(grid, total)
+    at_1mhz = np.argmin(abs(grid - 1e6))
+    for source in sorted(sources, key=lambda source: -rj_ps(grid, source.in_lock_dbc_hz)):
+        own = rj_ps(grid, source.in_lock_dbc_hz)
+        print(f"# source {source.name}: {own:.2f} ps rms, {100 * (own / result) ** 2:.1f} % of the variance, "
+              f"L(1 MHz) {source.in_lock_dbc_hz[at_1mhz]:.1f} dBc/Hz in lock, {source.free_dbc_hz[at_1mhz]:.1f} "
+              f"free running, {source.route}")
+    ratio = r1_check(isf, noise.core, loop, params, float(os.environ.get("SIGNOFF_TEMP", "27")))
+    print(f"# check: R1's dc frequency noise through the ISF is {ratio:.2f} times its 4kT*R1 at vref through |Kvco|")
+    coarse = offsets(per_decade=CHECK_PER_DECADE)
+    _, _, check = estimate(params, isf, noise, coarse)
+    print(f"# integrated from {BAND_HZ[0] / 1e3:g} kHz to {BAND_HZ[1] / 1e6:g} MHz on {POINTS_PER_DECADE} points a "
+          f"decade; {CHECK_PER_DECADE} a decade gives {rj_ps(coarse, total_dbc_hz(check)):.3f} ps")
+    print("# reference ideal: its phase noise reaches the output through N*G/(1+G) and is not in rj_ps")
+    print("# estimate from simulated sensitivities (ISF) and device noise (.noise), not from a noiseless run")
+    write_table(folder / "phase_noise.csv", grid, sources)
+    print(f"# cpu time {cpu_seconds():.0f} s")
+    print(f"rj_ps = {result:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,388 @@
+import dataclasses
+import math
+
+import numpy as np
+import pytest
+from scipy.integrate import quad
+
+from model import jitter, linear
+from model.noise import phase_noise_dbc_hz
+from model.params import load
+from pll import device_noise
+from pll.device_noise import NODES, CoreNoise, DeviceNoise, FilterNoise, IntegratorNoise, TripNoise
+
+TT = "tests/cases/model_tt.toml"
+F0 = 200e6
+
+
+@dataclasses.dataclass
+class NodeIsf:
+    phase: np.ndarray
+    gamma: np.ndarray
+    c_node_f: float
+    swing_v: float
+    q_max_c: float
+    gamma_rms: float
+    gamma_dc: float
+
+
+def node_isf(gamma, c_node_f=700e-15, swing_v=0.9, phase=None):
+    phase = np.arange(len(gamma)) / len(gamma) if phase is None else phase
+    gamma = np.asarray(gamma, dtype=float)
+    return NodeIsf(phase, gamma, c_node_f, swing_v, c_node_f * swing_v, float(np.sqrt(np.mean(gamma ** 2))),
+                   float(np.mean(gamma)))
+
+
+def cosine(mean, amplitude, count=64):
+    return mean + amplitude * np.cos(2 * np.pi * np.arange(count) / count)
+
+
+@pytest.fixture(scope="module")
+def tt():
+    return load(TT)
+
+
+# INTEGRATION
+
+def test_rj_of_l_falling_as_one_over_f_squared():
+    # L = C/f^2 integrates to C*(1/f1 - 1/f2)
+    c = 1e-2
+    grid = jitter.offsets()
+    expected = math.sqrt(2 * c * (1 / 10e3 - 1 / 12.5e6)) / (2 * math.pi * F0) * 1e12
+    assert jitter.rj_ps(grid, 10 * np.log10(c / grid ** 2)) == pytest.approx(expected, rel=1e-3)
+    coarse = jitter.offsets(per_decade=jitter.CHECK_PER_DECADE)
+    assert jitter.rj_ps(coarse, 10 * np.log10(c / coarse ** 2)) == pytest.approx(expected, rel=5e-3)
+
+
+def test_rj_of_a_flat_spectrum():
+    grid = jitter.offsets((1e4, 1e6))
+    expected = math.sqrt(2 * 1e-12 * (1e6 - 1e4)) / (2 * math.pi * F0) * 1e12
+    assert jitter.rj_ps(grid, np.full(len(grid), -120.0)) == pytest.approx(expected, rel=1e-9)
+
+
+def test_white_noise_at_vref_through_the_nominal_loop(tt):
+    # 17.7 nV/rtHz at vref, the thermal noise of 19 kOhm, written out against the loop's s-domain form
+    density = 17.7e-9 ** 2
+    loop = linear.Loop(tt, 8)
+    grid = jitter.offsets()
+    estimate = jitter.rj_ps(grid, jitter.vref_dbc_hz(loop, grid, np.full(len(grid), density)))
+
+    def phase_density(f):
+        s = 2j * math.pi * f
+        series = tt.cp_f * tt.cz_f / (tt.cp_f + tt.cz_f)
+        impedance = (1 + s * tt.rz_ohm * tt.cz_f) / (s * (tt.cp_f + tt.cz_f) * (1 + s * tt.rz_ohm * series))
+        core = 2 * math.pi * loop.kvco_hz_v / ((1 + s * loop.inner_s) * s)
+        gain = tt.icp_a * tt.pfd_gain_ratio / (2 * math.pi) * impedance * core * np.exp(-s / (2 * tt.f_ref_hz)) / 8
+        return abs(core / (1 + gain)) ** 2 * density
+
+    area = sum(quad(phase_density, low, high, limit=200)[0]
+               for low, high in zip(np.geomspace(10e3, 12.5e6, 7)[:-1], np.geomspace(10e3, 12.5e6, 7)[1:]))
+    expected = math.sqrt(area) / (2 * math.pi * F0) * 1e12
+    assert estimate == pytest.approx(expected, rel=2e-3)
+    assert 5 < estimate < 40
+
+
+class FirstOrderLoop:
+    """Kvco/s closed by a loop gain wc/s, for which the jitter of white vref noise has a closed form."""
+
+    def __init__(self, kvco_hz_v, crossover_hz):
+        self.kvco_hz_v, self.crossover_hz = kvco_hz_v, crossover_hz
+
+    def core(self, frequency_hz):
+        return 2 * math.pi * self.kvco_hz_v / (2j * math.pi * np.asarray(frequency_hz))
+
+    def open_loop(self, frequency_hz):
+        return self.crossover_hz / (1j * np.asarray(frequency_hz))
+
+
+def test_white_noise_at_vref_through_a_first_order_loop():
+    kvco, crossover, density = 500e6, 1e6, 1e-16
+    low, high = 10e3, 12.5e6
+    grid = jitter.offsets()
+    estimate = jitter.rj_ps(grid, jitter.vref_dbc_hz(FirstOrderLoop(kvco, crossover), grid, np.full(len(grid), density)))
+    area = kvco ** 2 * density / crossover * (math.atan(high / crossover) - math.atan(low / crossover))
+    assert estimate == pytest.approx(math.sqrt(area) / (2 * math.pi * F0) * 1e12, rel=1e-3)
+
+
+# HAJIMIRI-LEE AND THE CYCLE
+
+def single_node(powers):
+    """Cross spectra of a current into capa alone: (phase, frequency, node, node)."""
+    powers = np.asarray(powers, dtype=float)
+    cross = np.zeros(powers.shape + (len(NODES), len(NODES)))
+    cross[..., 0, 0] = powers
+    return cross
+
+
+def test_white_noise_on_one_node_is_hajimiri_lee():
+    q, gamma, density = 1e-12, cosine(0.0, 0.5 * math.sqrt(2)), 1e-24
+    frequency = np.array([1e3, 1e9])
+    weights = np.zeros((len(gamma), len(NODES)))
+    weights[:, 0] = gamma / q
+    part = jitter.cyclostationary(weights, single_node(np.full((len(gamma), 2), density)), frequency)
+    offset = np.array([1e6])
+    noise = jitter.core_frequency_noise([part], frequency, offset)
+    level = jitter.free_running_dbc_hz(noise, offset, density, q)
+    assert level[0] == pytest.approx(phase_noise_dbc_hz(0.5, density, q, 1e6), abs=1e-6)
+    assert level[0] == pytest.approx(-145.0, abs=0.05)
+
+
+def test_cyclostationary_weighting_of_a_known_isf_and_noise():
+    # Gamma = g0 + g1*cos, S_i = S0*(1 + m*cos)^2 with flicker S0*(1 + fc/f)
+    g0, g1, m, s0, fc, q = 0.1, 0.4, 0.6, 2e-24, 1e6, 0.5e-12
+    count = 256
+    phase = np.arange(count) / count
+    gamma = g0 + g1 * np.cos(2 * np.pi * phase)
+    shape = (1 + m * np.cos(2 * np.pi * phase)) ** 2
+    frequency = np.geomspace(1e3, 1e9, 19)
+    powers = s0 * np.outer(shape, 1 + fc / frequency)
+    weights = np.zeros((count, len(NODES)))
+    weights[:, 0] = gamma / q
+    part = jitter.cyclostationary(weights, single_node(powers), frequency, carrier_hz=1e9)
+
+    mean_product = g0 + g1 * m / 2
+    mean_square = g0 ** 2 + (g1 + g0 * m) ** 2 / 2 + 3 * g1 ** 2 * m ** 2 / 8 + g0 * g1 * m
+    white = s0 * (1 + fc / 1e9) / q ** 2
+    assert part.white == pytest.approx(white * mean_square, rel=1e-9)
+    assert part.baseband == pytest.approx(s0 * (1 + fc / frequency) * mean_product ** 2 / q ** 2, rel=1e-9)
+
+    offset = np.array([1e4, 1e5])
+    noise = jitter.core_frequency_noise([part], frequency, offset, carrier_hz=1e9)
+    expected = white * (mean_square - mean_product ** 2) + s0 * (1 + fc / offset) * mean_product ** 2 / q ** 2
+    assert noise == pytest.approx(expected, rel=1e-6)
+
+
+def test_a_source_between_two_nodes_adds_coherently():
+    # +i into capa and -i into vint, as R1 with its transmission gate on
+    density, count = 1e-24, 32
+    frequency = np.array([1e3, 1e9])
+    cross = np.zeros((count, 2, len(NODES), len(NODES)))
+    a, b = NODES.index("capa"), NODES.index("vint")
+    cross[..., a, a] = cross[..., b, b] = density
+    cross[..., a, b] = cross[..., b, a] = -density
+    weights = np.zeros((count, len(NODES)))
+    weights[:, a], weights[:, b] = 3e11, 1e11
+    part = jitter.cyclostationary(weights, cross, frequency)
+    assert part.white == pytest.approx((3e11 - 1e11) ** 2 * density, rel=1e-12)
+    assert part.baseband == pytest.approx(np.full(2, (3e11 - 1e11) ** 2 * density), rel=1e-12)
+    weights[:, b] = -1e11
+    assert jitter.cyclostationary(weights, cross, frequency).white == pytest.approx((4e11) ** 2 * density, rel=1e-12)
+
+
+def test_isf_weights_interpolate_over_the_period():
+    isf = {node: node_isf(cosine(0.0, 1.0, 8)) for node in NODES}
+    weights = jitter.isf_weights(isf, np.array([0.0, 0.9375]))
+    q = isf["capa"].q_max_c
+    assert weights[0, 0] == pytest.approx(1 / q)
+    # halfway between the last point (0.875) and the first (1.0)
+    assert weights[1, 0] == pytest.approx((math.cos(2 * math.pi * 0.875) + 1) / 2 / q)
+
+
+def test_comparator_trip_noise_as_a_charge_through_the_isf():
+    gamma, c_node, swing, variance = 0.3, 700e-15, 0.9, (0.2e-3) ** 2
+    isf = {"capa": node_isf(np.full(16, gamma), c_node, swing)}
+    frequency = np.array([1e3, 1e9])
+    trip = TripNoise("capa", 0.4, 0.84, 45.0, variance, frequency, np.zeros(2))
+    noise = jitter.trip_frequency_noise(trip, isf, np.array([1e6]))
+    assert noise[0] == pytest.approx((gamma / swing) ** 2 * 2 * F0 * variance, rel=1e-12)
+
+
+def test_trip_figures_band_limit_the_output_noise():
+    # white output noise behind one pole, with flicker below 100 kHz
+    frequency = np.geomspace(1e3, 1e11, 41)
+    corner, white, flicker_corner, gain = 1e9, 1e-12, 1e5, 40.0
+    output = white * (1 + flicker_corner / frequency) / (1 + (frequency / corner) ** 2)
+    trip = device_noise.trip_figures("capa", 0.4, 0.84, frequency, output, output / gain ** 2)
+    assert trip.gain == pytest.approx(gain)
+    assert trip.white_v2 == pytest.approx(white * math.pi / 2 * corner / gain ** 2, rel=0.02)
+    low = frequency < 1e5
+    assert trip.flicker_v2_hz[low] == pytest.approx(white * flicker_corner / frequency[low] / gain ** 2, rel=0.02)
+
+
+def test_trip_figures_refuse_bad_noise():
+    frequency = np.geomspace(1e3, 1e11, 41)
+    output = np.full(len(frequency), 1e-12)
+    for bad in (-1e-12, math.nan):
+        garbled = output.copy()
+        garbled[7] = bad
+        with pytest.raises(ValueError):
+            device_noise.trip_figures("capa", 0.4, 0.84, frequency, garbled, output / 1600)
+
+
+# THE WHOLE ESTIMATE
+
+def synthetic_noise(filter_devices=("n.xpump.xmsource.nsg13_lv_pmos", "r.xfilter.xrz.nr1")):
+    frequency = np.geomspace(1e3, 1e9, 19)
+    devices = ["n.xosc.xbranch_a.xr.nr1", "n.xosc.xbranch_b.xps.nsg13_lv_pmos", "n.xosc.xr1.nr1",
+               "n.xosc.xota.xmb.nsg13_lv_nmos", "n.xbias.xcore_n1.nsg13_lv_nmos", "n.xosc.xcomp_a.xm1.nsg13_lv_nmos"]
+    cross = np.zeros((len(devices), 8, len(frequency), len(NODES), len(NODES)))
+    cross[0, ..., 0, 0] = 4e-24
+    cross[1, ..., 1, 1] = 1e-24
+    cross[2, ..., 2, 2] = cross[2, ..., 0, 0] = 6e-25
+    cross[2, ..., 0, 2] = cross[2, ..., 2, 0] = -6e-25
+    cross[3, ..., 3, 3] = 1e-23
+    cross[4, ..., 3, 3] = 1e-24
+    cross[5, ..., 3, 3] = 1e-26
+    core = CoreNoise(np.arange(8) / 8, frequency, devices, cross)
+    integrator = IntegratorNoise(frequency, devices, np.full((len(devices), len(frequency)), 1e-16),
+                                 np.full(len(frequency), 12e-3), 0.75)
+    trips = [TripNoise(node, at, 0.84, 45.0, 4e-8, frequency, np.zeros(len(frequency)))
+             for node, at in (("capa", 0.41), ("capb", 0.91))]
+    on = np.full((len(filter_devices), len(frequency)), 2e-24)
+    return DeviceNoise(core, integrator, trips, FilterNoise(frequency, list(filter_devices), on, on / 10))
+
+
+def synthetic_isf():
+    return dict(capa=node_isf(cosine(0.05, 0.3)), capb=node_isf(cosine(0.05, -0.3)),
+                vint=node_isf(cosine(2.0, 0.5), 550e-15, 0.09), vc=node_isf(cosine(0.0, 0.2), 600e-15, 0.08))
+
+
+def test_estimate_gives_every_source_and_a_finite_total(tt):
+    grid = jitter.offsets(per_decade=10)
+    loop, duty, sources = jitter.estimate(tt, synthetic_isf(), synthetic_noise(), grid)
+    names = {source.name for source in sources}
+    assert set(jitter.REQUIRED) <= names
+    assert duty == pytest.approx(tt.pfd_reset_s * tt.f_ref_hz)
+    total = jitter.rj_ps(grid, jitter.total_dbc_hz(sources))
+    shares = [jitter.rj_ps(grid, source.in_lock_dbc_hz) ** 2 for source in sources]
+    assert math.isfinite(total) and total > 0
+    assert sum(shares) == pytest.approx(total ** 2, rel=1e-4)
+
+
+def test_missing_sources_fail(tt):
+    grid = jitter.offsets(per_decade=10)
+    with pytest.raises(ValueError, match="Rz"):
+        jitter.estimate(tt, synthetic_isf(), synthetic_noise(filter_devices=("n.xpump.xmsource.nsg13_lv_pmos",)), grid)
+    isf = synthetic_isf()
+    del isf["vint"]
+    with pytest.raises(ValueError, match="vint"):
+        jitter.estimate(tt, isf, synthetic_noise(), grid)
+    noise = synthetic_noise()
+    noise.trips = noise.trips[:1]
+    with pytest.raises(ValueError, match="comparator"):
+        jitter.estimate(tt, synthetic_isf(), noise, grid)
+
+
+# BAD INPUTS
+
+@pytest.mark.parametrize("bad", [-1e-24, math.nan, math.inf])
+def test_bad_densities_fail(tt, bad):
+    grid = jitter.offsets(per_decade=10)
+    noise = synthetic_noise()
+    noise.core.cross[0, 3, 5, 0, 0] = bad
+    with pytest.raises(ValueError):
+        jitter.estimate(tt, synthetic_isf(), noise, grid)
+    noise = synthetic_noise()
+    noise.filter.on_a2_hz[1, 4] = bad
+    with pytest.raises(ValueError):
+        jitter.estimate(tt, synthetic_isf(), noise, grid)
+    with pytest.raises(ValueError):
+        jitter.vref_dbc_hz(linear.Loop(tt, 8), grid, np.where(grid > 1e5, bad, 1e-16))
+
+
+@pytest.mark.parametrize("span", [(1e6, 1e6), (12.5e6, 10e3), (0.0, 1e6), (1e4, math.inf)])
+def test_an_empty_band_fails(span):
+    with pytest.raises(ValueError):
+        jitter.offsets(span)
+
+
+def test_garbled_integration_inputs_fail():
+    grid = jitter.offsets()
+    with pytest.raises(ValueError):
+        jitter.rj_ps(grid[:1], [-100.0])
+    with pytest.raises(ValueError):
+        jitter.rj_ps(grid[::-1], np.full(len(grid), -100.0))
+    with pytest.raises(ValueError):
+        jitter.rj_ps(grid, np.full(len(grid) - 1, -100.0))
+    with pytest.raises(ValueError):
+        jitter.rj_ps(grid, np.where(grid > 1e6, math.nan, -100.0))
+
+
+def test_bad_isf_fails():
+    isf = synthetic_isf()
+    isf["vc"].gamma[3] = math.nan
+    with pytest.raises(ValueError):
+        jitter.isf_weights(isf, np.arange(8) / 8)
+    isf = synthetic_isf()
+    isf["capa"].q_max_c = 0.0
+    with pytest.raises(ValueError):
+        jitter.isf_weights(isf, np.arange(8) / 8)
+
+
+# DEVICE NOISE RUNS
+
+def write_noise_raw(path, names, data, plotname="Noise Spectral Density Curves - (V^2 or A^2)/Hz"):
+    header = [f"Title: * test", f"Plotname: {plotname}", "Flags: real", f"No. Variables: {len(names)}",
+              f"No. Points: {len(data)}", "Variables:"]
+    header += [f"\t{k}\t{name}\tvoltage^2-density" for k, name in enumerate(names)]
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + np.asarray(data, dtype="<f8").tobytes())
+
+
+def test_noise_runs_give_each_device_total(tmp_path):
+    names = ["frequency", "inoise_spectrum", "onoise_n.xosc.xr1.nr1", "onoise_n.xosc.xr1.nr1_body 1/f noise",
+             "onoise_n.xosc.xr1.nr1_body thermal noise", "onoise_n.xosc.xr1_b.nr1", "onoise_spectrum"]
+    data = [[1e3, 4.0, 3.0, 1.0, 2.0, 5.0, 8.0], [1e6, 2.0, 2.0, 0.0, 2.0, 1.0, 3.0]]
+    write_noise_raw(tmp_path / "n.raw", names, data)
+    frequency, totals, spectrum = device_noise.read_noise(tmp_path / "n.raw")
+    assert list(frequency) == [1e3, 1e6]
+    assert sorted(totals) == ["n.xosc.xr1.nr1", "n.xosc.xr1_b.nr1"]
+    assert list(totals["n.xosc.xr1.nr1"]) == [3.0, 2.0]
+    assert list(spectrum["onoise_spectrum"]) == [8.0, 3.0]
+
+
+def test_garbled_noise_runs_fail(tmp_path):
+    names = ["frequency", "onoise_n.xosc.xr1.nr1", "onoise_spectrum"]
+    write_noise_raw(tmp_path / "short.raw", names, [[1e3, 1.0, 1.0], [1e6, 1.0, 1.0]])
+    blob = (tmp_path / "short.raw").read_bytes()
+    (tmp_path / "short.raw").write_bytes(blob[:-8])
+    write_noise_raw(tmp_path / "falling.raw", names, [[1e6, 1.0, 1.0], [1e3, 1.0, 1.0]])
+    write_noise_raw(tmp_path / "plot.raw", names, [[1e3, 1.0, 1.0], [1e6, 1.0, 1.0]], plotname="Integrated Noise")
+    write_noise_raw(tmp_path / "nan.raw", names, [[1e3, math.nan, 1.0], [1e6, 1.0, 1.0]])
+    for name in ("short", "falling", "plot", "nan", "absent"):
+        with pytest.raises(ValueError):
+            device_noise.read_noise(tmp_path / f"{name}.raw")
+
+
+def test_crossing_phase_of_a_branch_through_vc():
+    phase = np.arange(400) / 400
+    branch = 0.5 + 0.4 * np.sin(2 * np.pi * (phase - 0.3))
+    at = device_noise.crossing_phase(phase, branch, np.full(400, 0.5))
+    assert at == pytest.approx(0.3, abs=1e-4)
+    # the crossing just before the period's end wraps round
+    assert device_noise.crossing_phase(phase, np.roll(branch, -125), np.full(400, 0.5)) == pytest.approx(0.9875, abs=1e-3)
+    with pytest.raises(ValueError):
+        device_noise.crossing_phase(phase, 0.5 + 0.4 * np.sin(4 * np.pi * phase), np.full(400, 0.5))
+    with pytest.raises(ValueError):
+        device_noise.crossing_phase(phase, np.full(400, 0.2), np.full(400, 0.5))
+
+
+def test_cycle_without_a_held_node_fails():
+    phase = np.arange(200) / 200
+    waves = {name: np.full(200, 0.6) for name in list(device_noise.HELD) + ["vref"]}
+    assert device_noise.check_cycle(phase, waves) is not None
+    del waves["vint"]
+    with pytest.raises(ValueError, match="vint"):
+        device_noise.check_cycle(phase, waves)
+    waves["vint"] = np.full(199, 0.6)
+    with pytest.raises(ValueError):
+        device_noise.check_cycle(phase, waves)
+
+
+@pytest.mark.parametrize("device, source", [
+    ("n.xosc.xbranch_a.xr.nr1", "branch rppd"),
+    ("n.xosc.xbranch_b.xps.nsg13_lv_pmos", "branch PMOS switch"),
+    ("n.xosc.xbranch_a.xnr.nsg13_lv_nmos", "branch reset, bank and drivers"),
+    ("n.xosc.xr1.nr1", "R1"),
+    ("n.xosc.xota.xmb.nsg13_lv_nmos", "integrator OTA"),
+    ("n.xosc.xcomp_b.xm1.nsg13_lv_nmos", "comparator kickback"),
+    ("n.xosc.xdiode.nsg13_lv_nmos", "bias"),
+    ("n.xbias.xcore_n1.nsg13_lv_nmos", "bias"),
+    ("n.xosc.xlatch.xpq1.nsg13_lv_pmos", "other core devices"),
+])
+def test_devices_go_to_their_sources(device, source):
+    assert device_noise.source_of(device, device_noise.CORE_SOURCES) == source
+
+
+def test_filter_devices_go_to_their_sources():
+    assert device_noise.source_of("n.xfilter.xrz.nr1", device_noise.FILTER_SOURCES) == "Rz"
+    assert device_noise.source_of("n.xpump.xmsink.nsg13_lv_nmos", device_noise.FILTER_SOURCES) == "pump"
