@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORE_GDS := build/layout/osc_core.gds
 
-.PHONY: setup loop loop-full plots test signoff check clean crossings icp-sweep layout
+.PHONY: setup loop loop-full jitter plots test signoff check clean crossings icp-sweep layout
 
 # SET-UP
 setup: $(VENV)/.installed
@@ -29,6 +29,12 @@ loop-full: setup
 	    > build/loop_full_$$corner.log 2>&1 || exit 1; \
 	done
 	$(PY) scripts/plot_lock.py build/signoff/loop_full_tt doc/lock_transient.png
+
+# RANDOM JITTER
+# The jitter estimate at typical, then the phase-noise plot doc/phase_noise.png from its table.
+jitter: setup
+	signoff sim signoff/pll.toml jitter --corner tt
+	$(PY) scripts/plot_phase_noise.py build/signoff doc/phase_noise.png
 
 # TESTS
 test: setup

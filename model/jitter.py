@@ -350,6 +350,9 @@ def main():
     print("# reference ideal: its phase noise reaches the output through N*G/(1+G) and is not in rj_ps")
     print("# estimate from simulated sensitivities (ISF) and device noise (.noise), not from a noiseless run")
     write_table(folder / "phase_noise.csv", grid, sources)
+    netlist = "extracted core" if "extracted by Magic" in corner.netlist.read_text(errors="replace") else "schematic"
+    (folder / "run.txt").write_text(f"{corner.name}, {netlist}, ratio {RATIO}, rj {result:.2f} ps from "
+                                    f"{BAND_HZ[0] / 1e3:g} kHz to {BAND_HZ[1] / 1e6:g} MHz\n")
     print(f"# cpu time {cpu_seconds():.0f} s")
     print(f"rj_ps = {result:.6g}")
     return 0
