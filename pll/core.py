@@ -1,6 +1,7 @@
 """Oscillator core runs: the core with its bias, output buffer and the loads that it sees in the PLL."""
 
 import os
+import re
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +14,7 @@ STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 EDGE = 100e-12              # rise and fall time of the stimulus sources
 EN_AT = 2e-9
 MAX_STEP = 50e-12
+DRIVEN = {"vdd", "vdd_drive", "en_n", "en", "tune", "vref"}
 
 
 class Corner:
@@ -53,11 +55,13 @@ def schedule(lengths):
     return times
 
 
-def deck(corner, points, spans, probes, includes=()):
+def deck(corner, points, spans, probes, includes=(), state=None, extra=(), max_step=MAX_STEP, state_at=None):
     """One transient that steps the band pins and the vref source through points, from the off state.
 
     The band pins and en are driven by kit inverters, vref comes from its source through a kit resistor, phi
     carries the output buffer with 100 fF and a kit inverter in place of the divider's clock input.
+    With state (node voltages from read_state) the run begins with en high from that state instead, and with
+    state_at it writes its own state to state.ic at that time. Extra lines go in ahead of the analysis.
     """
     vdd = corner.vdd
     starts = [start for start, _ in spans]
@@ -68,8 +72,8 @@ def deck(corner, points, spans, probes, includes=()):
     lines += [f"Vcore vdd 0 {vdd}", f"Vdrive vdd_drive 0 {vdd}"]
 
     # CONTROL PINS
-    lines += [f"Vset_en en_n 0 {pwl([(0, vdd), (EN_AT, vdd), (EN_AT + EDGE, 0)])}",
-              "Xdrive_en en en_n vdd_drive 0 sg13g2_inv_1"]
+    enable = "0" if state else pwl([(0, vdd), (EN_AT, vdd), (EN_AT + EDGE, 0)])
+    lines += [f"Vset_en en_n 0 {enable}", "Xdrive_en en en_n vdd_drive 0 sg13g2_inv_1"]
     for bit in range(3):
         levels = [0 if code >> bit & 1 else vdd for code, _ in points]
         lines += [f"Vset_band{bit} band{bit}_n 0 {steps(levels, starts)}",
@@ -91,10 +95,34 @@ def deck(corner, points, spans, probes, includes=()):
               "Xload_clock clock_n phi vdd 0 sg13g2_inv_1",
               "Xw_phi phi 0 cparasitic c=6f"]
 
-    lines += [f".tran 10p {stop:.6e} 0 {MAX_STEP:.0e}",
-              ".control", "set filetype=binary", "save " + " ".join(probes), "run",
+    # START STATE
+    # Pins and the tuning voltage are left to their sources, since a later run may change them. The operating
+    # point then holds every other node at its voltage, which gives the devices their charge as well.
+    if state:
+        held = {node: value for node, value in state.items() if node not in DRIVEN and not node.startswith("band")}
+        lines.append(".ic " + " ".join(f"v({node})={value:.9g}" for node, value in sorted(held.items())))
+    lines += list(extra)
+
+    run = ["run"] if state_at is None else [f"stop when time > {state_at:.6e}", "run", "wrnodev state.ic", "resume"]
+    lines += [f".tran 10p {stop:.6e} 0 {max_step:.0e}",
+              ".control", "set filetype=binary", "save " + " ".join(probes), *run,
               "write run.raw " + " ".join(probes), "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def read_state(path):
+    """Node voltages that wrnodev wrote, as {node: volts}."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no state file")
+    state = {}
+    for line in path.read_text().splitlines():
+        found = re.fullmatch(r"\.ic v\(([^()\s]+)\) = (\S+)", line.strip())
+        if found:
+            state[found.group(1)] = float(found.group(2))
+    if "xosc.vc" not in state:
+        raise ValueError(f"{path}: the state holds no xosc.vc")
+    return state
 
 
 def column(names, data, name):
