@@ -1,0 +1,197 @@
+import math
+
+import numpy as np
+import pytest
+
+from pll import isf
+
+PERIOD = 5e-9
+FIRST = 0.3e-9
+Q_MAX = 0.8e-12
+CHARGE = 8e-15
+
+
+def sine_gamma(phase):
+    return 0.2 + 1.5 * np.sin(2 * np.pi * phase + 0.7)
+
+
+def synthesise(gamma, kicks=20, repeats=(), window=isf.WINDOW, first_window=isf.FIRST_WINDOW, rho=0.7, share=0.5,
+               spread=1.0, detune=0.0):
+    """Edges of an oscillator kicked once a window, each kick advancing it by Gamma * q / q_max of a cycle,
+    and of the same oscillator unkicked.
+
+    Kicks alternate in sign and cover spread of the cycle, and the kicks in repeats come again at the end
+    with twice the charge. A share of each advance comes late, decaying by rho a period as the inner loop
+    does, and the first period after a kick overshoots as a threshold kick does. Both records carry the
+    same slow drift and wiggle, as two runs with the same time steps would. With detune, every kick also
+    moves the frequency for good by that share per coulomb, as a kick on vref would.
+    """
+    phases = (np.arange(kicks) + 0.5) / kicks * spread
+    phases = np.concatenate([phases, phases[list(repeats)]])
+    charges = CHARGE * (-1.0) ** np.arange(kicks)
+    charges = np.concatenate([charges, 2 * charges[list(repeats)]])
+    windows = np.full(len(phases), window)
+    windows[0] = first_window
+    starts = isf.LEAD + np.concatenate([[0], np.cumsum(windows)])
+    centres = FIRST + (starts[:-1] + phases) * PERIOD
+
+    index = np.arange(starts[-1] + 1)
+    nominal = FIRST + index * PERIOD
+    reference = nominal + 2e-12 * np.sin(0.37 * index) + 1e-16 * index ** 2
+    edges = reference.copy()
+    true_phases, true_gamma = [], []
+    for centre, charge in zip(centres, charges):
+        before = edges[edges < centre][-1]
+        phase = (centre - before) / PERIOD
+        value = gamma(phase)
+        advance = value * charge / Q_MAX * PERIOD / (2 * np.pi)
+        later = nominal > centre
+        elapsed = (nominal[later] - centre) / PERIOD
+        edges[later] -= advance * (1 - share * rho ** elapsed + 0.8 * np.exp(-4 * elapsed))
+        edges[later] -= detune * charge * (nominal[later] - centre)
+        true_phases.append(phase)
+        true_gamma.append(value)
+    return edges, reference, centres, charges, np.array(true_phases), np.array(true_gamma)
+
+
+# KNOWN ANSWERS
+
+def test_sinusoidal_gamma_recovered():
+    edges, reference, centres, charges, phases, gamma = synthesise(sine_gamma)
+    shifts = isf.kick_response(edges, reference, centres)
+    assert shifts.period == pytest.approx(PERIOD, rel=1e-4)
+    assert shifts.ratio == pytest.approx(0.7, abs=0.005)
+    assert shifts.phase == pytest.approx(phases, abs=1e-4)
+    found = isf.gamma_values(shifts.advance, charges, shifts.period, Q_MAX)
+    assert found == pytest.approx(gamma, abs=2e-3 * np.max(np.abs(gamma)))
+    isf.check_settled(shifts)
+
+
+def test_node_isf_of_a_sine_with_its_linearity_kicks():
+    edges, reference, centres, charges, _, _ = synthesise(sine_gamma, repeats=isf.LINEARITY_KICKS)
+    shifts = isf.kick_response(edges, reference, centres)
+    node, checks = isf.node_isf(shifts, charges, 1e-12, 0.8)
+    assert node.q_max_c == pytest.approx(Q_MAX)
+    assert node.gamma_rms == pytest.approx(math.sqrt(0.2 ** 2 + 1.5 ** 2 / 2), rel=0.01)
+    assert node.gamma_dc == pytest.approx(0.2, abs=0.01)
+    assert np.all(np.diff(node.phase) > 0)
+    assert node.gamma == pytest.approx(sine_gamma(node.phase), abs=0.01)
+    assert checks["linearity"] == pytest.approx([1, 1], abs=0.01)
+
+
+def test_advance_has_the_sign_of_the_charge_times_gamma():
+    edges, reference, centres, charges, _, _ = synthesise(lambda phase: 1.0 + 0 * phase)
+    shifts = isf.kick_response(edges, reference, centres)
+    assert np.all(np.sign(shifts.advance) == np.sign(charges))
+    assert np.all(isf.gamma_values(shifts.advance, charges, shifts.period, Q_MAX) > 0.99)
+
+
+def test_figures_of_a_sine():
+    phase = (np.arange(40) + 0.5) / 40
+    rms, dc = isf.isf_figures(phase, sine_gamma(phase))
+    assert dc == pytest.approx(0.2, abs=1e-9)
+    assert rms == pytest.approx(math.sqrt(0.2 ** 2 + 1.5 ** 2 / 2), rel=5e-3)
+
+
+def test_figures_of_a_half_cycle_step_on_unequal_phases():
+    phase = np.sort(np.concatenate([(np.arange(10) + 0.5) / 20, 0.5 + (np.arange(30) + 0.5) / 60]))
+    gamma = np.where(phase < 0.5, 2.0, 0.0)
+    rms, dc = isf.isf_figures(phase, gamma)
+
+    # flat at 2 over 0.45 of the cycle, and two ramps of 1/30 between the levels
+    assert dc == pytest.approx(2 * (0.45 + 1 / 30), rel=1e-9)
+    assert rms == pytest.approx(math.sqrt(4 * (0.45 + 2 / 90)), rel=1e-9)
+
+
+def test_figures_ignore_sample_order():
+    phase = (np.arange(20) + 0.5) / 20
+    order = np.random.default_rng(1).permutation(20)
+    assert isf.isf_figures(phase[order], sine_gamma(phase)[order]) == pytest.approx(
+        isf.isf_figures(phase, sine_gamma(phase)))
+
+
+def test_linearity_ratios():
+    single = np.array([10e-12, -4e-12])
+    ratios = isf.check_linearity(single, 2 * single * np.array([1.05, 0.97]))
+    assert ratios == pytest.approx([1.05, 0.97])
+
+
+# BAD INPUTS
+
+def test_too_few_kicks_refused():
+    phase = (np.arange(19) + 0.5) / 19
+    with pytest.raises(ValueError, match="fewer than"):
+        isf.isf_figures(phase, sine_gamma(phase))
+
+
+def test_kicks_not_covering_the_cycle_refused():
+    edges, reference, centres, charges, _, _ = synthesise(sine_gamma, spread=0.6)
+    shifts = isf.kick_response(edges, reference, centres)
+    with pytest.raises(ValueError, match="uncovered"):
+        isf.isf_figures(shifts.phase, isf.gamma_values(shifts.advance, charges, shifts.period, Q_MAX))
+
+
+def test_slow_settling_refused():
+    edges, reference, centres, _, _, _ = synthesise(sine_gamma, rho=0.93, share=1.0)
+    with pytest.raises(ValueError, match="not settled"):
+        isf.check_settled(isf.kick_response(edges, reference, centres))
+
+
+def test_drifting_phase_refused():
+    """A kick that moves the frequency for good, as one on vref would, never settles."""
+    edges, reference, centres, _, _, _ = synthesise(sine_gamma, detune=1e-4 / CHARGE)
+    with pytest.raises(ValueError, match="not settled"):
+        isf.check_settled(isf.kick_response(edges, reference, centres))
+
+
+def test_first_window_against_its_fit():
+    edges, reference, centres, _, _, _ = synthesise(sine_gamma)
+    shifts = isf.kick_response(edges, reference, centres)
+    assert shifts.first_read == pytest.approx(shifts.advance[0], rel=0.01)
+    shifts.first_read *= 1.2
+    with pytest.raises(ValueError, match="first, long window"):
+        isf.check_settled(shifts)
+
+
+@pytest.mark.parametrize("where", ["edges", "reference", "kicks"])
+def test_non_finite_values_refused(where):
+    edges, reference, centres, _, _, _ = synthesise(sine_gamma)
+    {"edges": edges, "reference": reference, "kicks": centres}[where][7] = np.nan
+    with pytest.raises(ValueError, match="finite"):
+        isf.kick_response(edges, reference, centres)
+
+
+def test_non_finite_gamma_refused():
+    phase = (np.arange(20) + 0.5) / 20
+    gamma = sine_gamma(phase)
+    gamma[4] = np.nan
+    with pytest.raises(ValueError):
+        isf.isf_figures(phase, gamma)
+
+
+def test_record_ending_before_the_last_kick_settles_refused():
+    edges, reference, centres, _, _, _ = synthesise(sine_gamma)
+    keep = reference < centres[-1] + 2.5 * PERIOD
+    with pytest.raises(ValueError, match="settled edges"):
+        isf.kick_response(edges[keep], reference[keep], centres)
+
+
+def test_edges_that_do_not_pair_refused():
+    edges, reference, centres, _, _, _ = synthesise(sine_gamma)
+    with pytest.raises(ValueError, match="pair"):
+        isf.kick_response(edges[1:], reference[:-1], centres)
+
+
+def test_zero_charge_refused():
+    with pytest.raises(ValueError):
+        isf.gamma_values([1e-12, 2e-12], [1e-15, 0.0], PERIOD, Q_MAX)
+
+
+def test_nonlinear_shift_refused():
+    with pytest.raises(ValueError, match="not linear"):
+        isf.check_linearity([10e-12], [25e-12])
+
+
+def test_linearity_needs_a_pair_large_enough_to_judge():
+    with pytest.raises(ValueError, match="enough to judge"):
+        isf.check_linearity([0.1e-12, -0.2e-12], [0.2e-12, -0.4e-12], scale=10e-12, least=2.5e-12)
