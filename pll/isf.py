@@ -513,8 +513,8 @@ def main():
         print(f"{node}_gamma_dc = {isf.gamma_dc:.6g}")
         print(f"{node}_q_max_fc = {isf.q_max_c * 1e15:.6g}")
         print(f"# {node}: {isf.c_node_f * 1e15:.1f} fF, swing {isf.swing_v:.4f} V, "
-              f"kicks of {info['kick'] * 1e15:.4g} fC, rms advance {info['rms_advance'] * 1e12:.3f} ps, decay {info['ratio']:.3f} a period, "
-              f"fit residual {info['scatter'] * 1e12:.3f} ps")
+              f"kicks of {info['kick'] * 1e15:.4g} fC, rms advance {info['rms_advance'] * 1e12:.3f} ps, "
+              f"decay {info['ratio']:.3f} a period, fit residual {info['scatter'] * 1e12:.3f} ps")
         print(f"# {node}: first window {info['first_read'] * 1e12:.3f} ps against {info['first_fit'] * 1e12:.3f} ps "
               f"fitted, settling share {info['settling']:.3f}, linearity "
               + " ".join(f"{ratio:.3f}" for ratio in info["linearity"]))
