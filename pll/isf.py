@@ -38,9 +38,9 @@ LEAD = 2                    # periods ahead of the first kick
 FAST = 2                    # periods after a kick left out of the fit
 RATIOS = np.arange(0.30, 0.951, 0.005)
 MOST_RATIO = 0.9
-# A kick on vc leaves a tenth of the advance that it makes on its way, so it takes five times the charge to
-# stand as far above the numerical noise. Twice that charge again fails the linearity check.
-KICK_SHARE = {"capa": 0.01, "capb": 0.01, "vint": 0.01, "vc": 0.05}      # kick charge over the node's q_max
+# A kick on vc leaves a tenth of the advance that it makes on its way, so it takes twice the charge to stand
+# well above the numerical noise. At five times the charge its advance is no longer linear in it.
+KICK_SHARE = {"capa": 0.01, "capb": 0.01, "vint": 0.01, "vc": 0.02}      # kick charge over the node's q_max
 KICK_WIDTH = 10e-12
 KICK_EDGE = 2e-12
 LINEARITY_KICKS = (5, 15)   # phases of these kicks again at twice the charge, one in each half of the cycle
@@ -79,6 +79,7 @@ class Shifts:
     phase: np.ndarray           # of each kick, from the last rising edge of phi before it
     advance: np.ndarray         # settled advance of each kick, s, positive when the edges come earlier
     tail: np.ndarray            # amplitude of the slow part of each kick's advance, s
+    excursion: np.ndarray       # largest advance of each kick on its way, s
     last_move: np.ndarray       # what the slow part still moved over the last period of each kick's window, s
     first_read: float           # the advance read directly at the end of the first window, s
     ratio: float                # decay of the slow part over one period
@@ -148,18 +149,22 @@ def kick_response(edges, reference, kick_times, fast=FAST, ratios=RATIOS):
     phases = (kick_times - edges[before]) / period
     if np.any(phases >= 1):
         raise ValueError("a kick lies more than a period after the edge before it")
+    excursions = []
+    for kick in range(len(kick_times)):
+        window = np.flatnonzero(latest == kick)
+        excursions.append(np.max(np.abs(advance[window] - advance[window[0] - 1])) if window[0] else 0.0)
     first_window = used[latest[used] == 0]
-    return Shifts(phases, levels, tails, tails * ratio ** (last - 1) * (1 - ratio),
+    return Shifts(phases, levels, tails, np.array(excursions), tails * ratio ** (last - 1) * (1 - ratio),
                   float(np.mean(advance[first_window[-2:]])), ratio, scatter, period)
 
 
 def _scale(shifts):
-    """The larger of the rms advance and the rms slow part of a node's kicks.
+    """The larger of the rms advance and the rms excursion of a node's kicks.
 
     A kick on vc moves the phase by ten times more on its way than it leaves, so its settled advance is read
-    to a share of the recovery rather than of itself.
+    to a share of that movement rather than of itself.
     """
-    return float(max(np.sqrt(np.mean(shifts.advance ** 2)), np.sqrt(np.mean(shifts.tail ** 2))))
+    return float(max(np.sqrt(np.mean(shifts.advance ** 2)), np.sqrt(np.mean(shifts.excursion ** 2))))
 
 
 def check_settled(shifts, share=SETTLE_SHARE, move_share=MOVE_SHARE, floor=NOISE_FLOOR, most_ratio=MOST_RATIO):
