@@ -38,9 +38,9 @@ LEAD = 2                    # periods ahead of the first kick
 FAST = 2                    # periods after a kick left out of the fit
 RATIOS = np.arange(0.30, 0.951, 0.005)
 MOST_RATIO = 0.9
-# A kick on vc leaves a tenth of the advance that it makes on its way, so it takes twice the charge to stand
-# well above the numerical noise. At five times the charge its advance is no longer linear in it.
-KICK_SHARE = {"capa": 0.01, "capb": 0.01, "vint": 0.01, "vc": 0.02}      # kick charge over the node's q_max
+# A kick on vc leaves a tenth of the advance that it makes on its way, so it takes five times the charge, 4 mV
+# on vc, to stand above the numerical noise of a kick. Its advance is still linear in it within that noise.
+KICK_SHARE = {"capa": 0.01, "capb": 0.01, "vint": 0.01, "vc": 0.05}      # kick charge over the node's q_max
 KICK_WIDTH = 10e-12
 KICK_EDGE = 2e-12
 LINEARITY_KICKS = (5, 15)   # phases of these kicks again at twice the charge, one in each half of the cycle
@@ -228,17 +228,34 @@ def isf_figures(phase, gamma, least=MIN_KICKS, most_gap=MOST_GAP):
     return math.sqrt(square), mean
 
 
-def check_linearity(single, double, share=LINEARITY, scale=0.0, least=0.0):
+def kick_noise(phase, advance, charges):
+    """Numerical noise of one kick's advance, from how far each advance per charge lies off the line through
+    its two neighbours in phase. The median keeps the steep stretches of Gamma out of it."""
+    phase, advance, charges = (_finite(values, label) for values, label in
+                               ((phase, "phase"), (advance, "advances"), (charges, "charges")))
+    if not len(phase) == len(advance) == len(charges) or len(phase) < 3 or np.any(charges == 0):
+        raise ValueError("the noise estimate needs three kicks or more, each with a charge")
+    order = np.argsort(phase)
+    phase, per_charge, size = phase[order], (advance / charges)[order], np.abs(charges[order])
+    wrapped = np.concatenate([[phase[-1] - 1], phase, [phase[0] + 1]])
+    before, after = wrapped[:-2], wrapped[2:]
+    weight = (phase - before) / (after - before)
+    line = np.roll(per_charge, 1) * (1 - weight) + np.roll(per_charge, -1) * weight
+    spread = np.sqrt(1 + weight ** 2 + (1 - weight) ** 2)
+    return float(1.4826 * np.median(np.abs(per_charge - line) * size / spread))
+
+
+def check_linearity(single, double, share=LINEARITY, scale=0.0, least=0.0, noise=0.0):
     """Shifts of kicks of twice the charge against the shifts of one charge at the same phase, within share
-    of the larger of the single shift and scale. One single shift at least must reach least. Returns each
-    pair's ratio of half the double shift to the single one."""
+    of the larger of the single shift and scale, plus three times the noise of one kick. One single shift at
+    least must reach least. Returns each pair's ratio of half the double shift to the single one."""
     single, double = _finite(single, "single shifts"), _finite(double, "double shifts")
     if len(single) != len(double) or len(single) == 0:
         raise ValueError("the linearity check needs pairs of shifts")
     if not np.any(np.abs(single) >= least):
         raise ValueError("no kick of the linearity check shifts the phase enough to judge it")
     errors = np.abs(double / 2 - single)
-    limits = share * np.maximum(np.abs(single), scale)
+    limits = share * np.maximum(np.abs(single), scale) + 3 * noise
     if np.any(errors > limits):
         worst = int(np.argmax(errors / limits))
         raise ValueError(f"kick shift not linear in charge: {single[worst] * 1e12:.3f} ps for one charge and "
@@ -267,10 +284,13 @@ def node_isf(shifts, charges, capacitance, swing, kicks=KICKS):
     expected = np.interp(shifts.phase[kicks:], wrapped, np.tile(gamma, 3)) * charges[kicks:] / q_max
     expected *= shifts.period / (2 * np.pi)
     rms_advance = float(np.sqrt(np.mean(shifts.advance[regular] ** 2)))
-    linearity = check_linearity(expected / 2, shifts.advance[kicks:], scale=_scale(shifts), least=rms_advance / 4)
+    noise = kick_noise(shifts.phase[regular], shifts.advance[regular], charges[regular])
+    linearity = check_linearity(expected / 2, shifts.advance[kicks:], scale=_scale(shifts), least=rms_advance / 4,
+                                noise=noise)
 
     isf = NodeIsf(phase, gamma, capacitance, swing, q_max, rms, dc)
-    return isf, {"settling": settling, "linearity": linearity, "rms_advance": rms_advance, "period": shifts.period,
+    return isf, {"settling": settling, "linearity": linearity, "rms_advance": rms_advance, "noise": noise,
+                 "period": shifts.period,
                  "scatter": shifts.scatter, "ratio": shifts.ratio, "first_read": shifts.first_read,
                  "first_fit": shifts.advance[0]}
 
@@ -496,12 +516,13 @@ def _measure(corner, band, vref_v, folder):
             for phase, value in zip(isf.phase, isf.gamma):
                 table.write(f"{node},{phase:.5f},{value:.6g}\n")
     with open(folder / "isf_nodes.csv", "w") as table:
-        table.write("node,c_node_f,swing_v,q_max_c,gamma_rms,gamma_dc,kick_c,rms_advance_s,fit_residual_s,"
-                    "decay_ratio,settling_share,linearity_ratios\n")
+        table.write("node,c_node_f,swing_v,q_max_c,gamma_rms,gamma_dc,kick_c,rms_advance_s,kick_noise_s,"
+                    "fit_residual_s,decay_ratio,settling_share,linearity_ratios\n")
         for node, isf in results.items():
             info = report[node]
             table.write(f"{node},{isf.c_node_f:.5g},{isf.swing_v:.5g},{isf.q_max_c:.5g},{isf.gamma_rms:.5g},"
-                        f"{isf.gamma_dc:.5g},{info['kick']:.4g},{info['rms_advance']:.4g},{info['scatter']:.3g},"
+                        f"{isf.gamma_dc:.5g},{info['kick']:.4g},{info['rms_advance']:.4g},{info['noise']:.3g},"
+                        f"{info['scatter']:.3g},"
                         f"{info['ratio']:.3f},{info['settling']:.3g},"
                         f"{' '.join(f'{ratio:.4f}' for ratio in info['linearity'])}\n")
     return results, report
@@ -519,6 +540,7 @@ def main():
         print(f"{node}_q_max_fc = {isf.q_max_c * 1e15:.6g}")
         print(f"# {node}: {isf.c_node_f * 1e15:.1f} fF, swing {isf.swing_v:.4f} V, "
               f"kicks of {info['kick'] * 1e15:.4g} fC, rms advance {info['rms_advance'] * 1e12:.3f} ps, "
+              f"noise of a kick {info['noise'] * 1e12:.3f} ps, "
               f"decay {info['ratio']:.3f} a period, fit residual {info['scatter'] * 1e12:.3f} ps")
         print(f"# {node}: first window {info['first_read'] * 1e12:.3f} ps against {info['first_fit'] * 1e12:.3f} ps "
               f"fitted, settling share {info['settling']:.3f}, linearity "

@@ -195,3 +195,19 @@ def test_nonlinear_shift_refused():
 def test_linearity_needs_a_pair_large_enough_to_judge():
     with pytest.raises(ValueError, match="enough to judge"):
         isf.check_linearity([0.1e-12, -0.2e-12], [0.2e-12, -0.4e-12], scale=10e-12, least=2.5e-12)
+
+
+def test_kick_noise_of_a_known_scatter():
+    rng = np.random.default_rng(7)
+    phase = np.sort(rng.uniform(0, 1, 400))
+    charges = CHARGE * (-1.0) ** np.arange(400)
+    advance = sine_gamma(phase) * charges / Q_MAX * PERIOD / (2 * np.pi) + rng.normal(0, 0.3e-12, 400)
+    assert isf.kick_noise(phase, advance, charges) == pytest.approx(0.3e-12, rel=0.15)
+    assert isf.kick_noise(phase, advance - rng.normal(0, 0.3e-12, 400), charges) > 0.35e-12
+
+
+def test_linearity_allows_three_times_the_noise_of_a_kick():
+    single, double = np.array([10e-12]), np.array([22.5e-12])
+    with pytest.raises(ValueError, match="not linear"):
+        isf.check_linearity(single, double)
+    assert isf.check_linearity(single, double, noise=0.1e-12) == pytest.approx([1.125])
