@@ -1,6 +1,5 @@
 import dataclasses
 import math
-import os
 import sys
 
 import numpy as np
@@ -17,7 +16,6 @@ RATIO = 8
 BAND_HZ = (10e3, 12.5e6)
 POINTS_PER_DECADE = 40
 CHECK_PER_DECADE = 10       # a coarser grid, to show that the integral has converged
-BOLTZMANN = 1.380649e-23
 COMPARATORS = "comparators"
 REQUIRED = ["branch rppd", "branch PMOS switch", "R1", "integrator OTA", "bias", COMPARATORS, "pump", "Rz"]
 
@@ -182,23 +180,14 @@ def main_node(core, members, carrier_hz=F_OUT):
     return NODES[int(np.argmax(into))], float(np.max(into))
 
 
-def r1_check(isf, core, loop, params, temperature_c, carrier_hz=F_OUT):
-    """R1's dc frequency noise through the ISF over its thermal noise as a voltage at vref through |Kvco|.
+def vint_path_ohm(isf, loop, params):
+    """Resistance from the active branch to vint that vint's Gamma_dc stands for.
 
-    The integrator holds the branch mean, vref_offset + vref_gain*vref, at vint, so R1's noise voltage
-    4kT*R1 moves it like a vref change of that voltage over vref_gain. R1 follows from its white current
-    noise into the held vint, 4kT/R1."""
-    weights = isf_weights(isf, core.phase)
-    members = [d for d, device in enumerate(core.devices) if source_of(device, CORE_SOURCES) == "R1"]
-    if not members:
-        raise ValueError("no R1 among the core's devices")
-    white = int(np.argmin(abs(np.log(core.frequency_hz / 1e6))))
-    through_isf = sum(cyclostationary(weights, core.cross[d], core.frequency_hz, carrier_hz).baseband[white]
-                      for d in members)
-    current = np.mean(np.sum(core.cross[members, :, white, NODES.index("vint"), NODES.index("vint")], axis=0))
-    four_kt = 4 * BOLTZMANN * (temperature_c + 273.15)
-    at_vref = (2 * math.pi * loop.kvco_hz_v / params.vref_gain_ratio) ** 2 * four_kt ** 2 / current
-    return through_isf / at_vref
+    A dc current into vint must flow back through that path, so the integrator moves the branch mean,
+    vref_offset + vref_gain*vref, by the current times the path, and the frequency by |Kvco|/vref_gain
+    times that. Gamma_dc/q_max is 2*pi times the frequency per ampere."""
+    entry = isf["vint"]
+    return entry.gamma_dc * params.vref_gain_ratio / (entry.q_max_c * 2 * math.pi * loop.kvco_hz_v)
 
 
 @dataclasses.dataclass
@@ -341,8 +330,8 @@ def main():
         print(f"# source {source.name}: {own:.2f} ps rms, {100 * (own / result) ** 2:.1f} % of the variance, "
               f"L(1 MHz) {source.in_lock_dbc_hz[at_1mhz]:.1f} dBc/Hz in lock, {source.free_dbc_hz[at_1mhz]:.1f} "
               f"free running, {source.route}")
-    ratio = r1_check(isf, noise.core, loop, params, float(os.environ.get("SIGNOFF_TEMP", "27")))
-    print(f"# check: R1's dc frequency noise through the ISF is {ratio:.2f} times its 4kT*R1 at vref through |Kvco|")
+    print(f"# check: vint's Gamma_dc stands for {vint_path_ohm(isf, loop, params) / 1e3:.1f} kOhm from the active "
+          f"branch to vint, R1 and a transmission gate")
     coarse = offsets(per_decade=CHECK_PER_DECADE)
     _, _, check = estimate(params, isf, noise, coarse)
     print(f"# integrated from {BAND_HZ[0] / 1e3:g} kHz to {BAND_HZ[1] / 1e6:g} MHz on {POINTS_PER_DECADE} points a "

@@ -386,3 +386,12 @@ def test_devices_go_to_their_sources(device, source):
 def test_filter_devices_go_to_their_sources():
     assert device_noise.source_of("n.xfilter.xrz.nr1", device_noise.FILTER_SOURCES) == "Rz"
     assert device_noise.source_of("n.xpump.xmsink.nsg13_lv_nmos", device_noise.FILTER_SOURCES) == "pump"
+
+
+def test_vint_dc_sensitivity_as_a_path_resistance(tt):
+    # 20 kOhm at |Kvco| and vref_gain: Gamma_dc = 2*pi*|Kvco|*R*q_max/vref_gain
+    loop = linear.Loop(tt, 8)
+    q = 17.6e-15
+    gamma_dc = 2 * math.pi * loop.kvco_hz_v * 20e3 * q / tt.vref_gain_ratio
+    isf = {"vint": node_isf(np.full(20, gamma_dc), 190e-15, q / 190e-15)}
+    assert jitter.vint_path_ohm(isf, loop, tt) == pytest.approx(20e3, rel=1e-9)
