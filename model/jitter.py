@@ -310,8 +310,12 @@ def main():
               f"q_max {entry.q_max_c * 1e15:.1f} fC ({entry.c_node_f * 1e15:.0f} fF, {entry.swing_v:.3f} V)")
     phase, waves = sensitivity.cycle(corner, band, vref, folder)
     noise = device_noise.measure_all(corner, band, vref, phase, waves, folder)
-    print(f"# OTA first stage held at {noise.integrator.o1_v:.4f} V, its output balanced at vc's mean; "
-          f"{noise.integrator.gm_a_v[0] * 1e3:.2f} mA/V from vref to vc")
+    integrator = noise.integrator
+    ota = [d for d, device in enumerate(integrator.devices) if source_of(device, CORE_SOURCES) == "integrator OTA"]
+    density = np.sqrt(log_interp(np.array([10e3, 1e6]), integrator.frequency_hz, integrator.vref_v2_hz[ota].sum(axis=0)))
+    print(f"# OTA first stage held at {integrator.o1_v:.4f} V, its output balanced at vc's mean; "
+          f"{integrator.gm_a_v[0] * 1e3:.2f} mA/V from vref to vc; input noise {density[0] * 1e9:.1f} nV/rtHz at "
+          f"10 kHz and {density[1] * 1e9:.1f} at 1 MHz")
     for trip in noise.trips:
         print(f"# comparator on {trip.node}: trip at phase {trip.phase:.3f}, {trip.trip_v:.4f} V held, gain "
               f"{trip.gain:.1f}, input noise {math.sqrt(trip.white_v2) * 1e6:.0f} uV rms over its band")
