@@ -61,6 +61,7 @@ MOST_GAP = 0.1              # largest stretch of the cycle without a kick
 SETTLE_SHARE = 0.03         # fit residual, and the first window against its fit
 MOVE_SHARE = 0.1            # slow part still moving in the last period of a window
 NOISE_FLOOR = 0.05e-12      # numerical noise, whatever the node's advances
+LEAST_SIGNAL = 10           # rms movement of the kicks over the noise of one kick
 
 
 @dataclass
@@ -285,6 +286,9 @@ def node_isf(shifts, charges, capacitance, swing, kicks=KICKS):
     expected *= shifts.period / (2 * np.pi)
     rms_advance = float(np.sqrt(np.mean(shifts.advance[regular] ** 2)))
     noise = kick_noise(shifts.phase[regular], shifts.advance[regular], charges[regular])
+    if _scale(shifts) < LEAST_SIGNAL * noise:
+        raise ValueError(f"the kicks move the phase by {_scale(shifts) * 1e12:.3f} ps rms, only "
+                         f"{_scale(shifts) / noise:.1f} times the numerical noise of a kick")
     linearity = check_linearity(expected / 2, shifts.advance[kicks:], scale=_scale(shifts), least=rms_advance / 4,
                                 noise=noise)
 

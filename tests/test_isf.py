@@ -211,3 +211,13 @@ def test_linearity_allows_three_times_the_noise_of_a_kick():
     with pytest.raises(ValueError, match="not linear"):
         isf.check_linearity(single, double)
     assert isf.check_linearity(single, double, noise=0.1e-12) == pytest.approx([1.125])
+
+
+def test_advances_lost_in_numerical_noise_refused():
+    edges, reference, centres, charges, _, _ = synthesise(sine_gamma, repeats=isf.LINEARITY_KICKS)
+    isf.node_isf(isf.kick_response(edges, reference, centres), charges, 1e-12, 0.8)
+    # numerical errors of the runs come as a step after each kick, not as scatter of single edges
+    steps = np.random.default_rng(3).normal(0, 2e-12, len(centres))
+    noisy = edges - np.sum(steps[None, :] * (reference[:, None] > centres[None, :]), axis=1)
+    with pytest.raises(ValueError, match="numerical noise"):
+        isf.node_isf(isf.kick_response(noisy, reference, centres), charges, 1e-12, 0.8)
