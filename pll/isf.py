@@ -294,9 +294,8 @@ def node_isf(shifts, charges, capacitance, swing, kicks=KICKS):
 
     isf = NodeIsf(phase, gamma, capacitance, swing, q_max, rms, dc)
     return isf, {"settling": settling, "linearity": linearity, "rms_advance": rms_advance, "noise": noise,
-                 "period": shifts.period,
-                 "scatter": shifts.scatter, "ratio": shifts.ratio, "first_read": shifts.first_read,
-                 "first_fit": shifts.advance[0]}
+                 "period": shifts.period, "scatter": shifts.scatter, "ratio": shifts.ratio,
+                 "first_read": shifts.first_read, "first_fit": shifts.advance[0]}
 
 
 # RUNS
@@ -439,7 +438,7 @@ def measure_nodes(corner, band, vref_v, folder):
     """Period, first rising edge, swing and capacitance of each kicked node, from one short run with a sizing
     kick a node after a clean cycle."""
     folder = Path(folder)
-    names, data, edges = _short_run(corner, band, vref_v, folder / "sizing", 3)
+    _, _, edges = _short_run(corner, band, vref_v, folder / "clean", 3)
     period = float(np.mean(np.diff(edges)))
     first = float(edges[0])
 
