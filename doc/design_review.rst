@@ -44,7 +44,10 @@ First review
      - serious
      - Oscillator impedance lowered (R near 1.9 kOhm, R1 19 kOhm as built).
      - Jitter bench with a line per source, unit test of a known white source.
-     - Not built (``random_jitter`` pending).
+     - Met at tt: 22.26 ps against 30, R1 at 10.87 ps (bench ``jitter``, commit a9de3e1, schematic core,
+       ``doc/jitter.md``). ``tests/test_jitter.py`` integrates 17.7 nV/√Hz at vref through the loop of
+       ``tests/cases/model_tt.toml`` against a quadrature of the loop's s-domain form, and white noise through a
+       first-order loop against its closed form.
    * - R4
      - A signed oscillator gain made the spread goal pass any spread.
      - serious

@@ -91,7 +91,8 @@ matches and has no estimated wire loads.
 `doc/datasheet.md`. The control logic (`rtl/`) runs around the loop model in the cocotb bench `logic`, and the model
 bench gives the bandwidth, peaking and lock-time rows. The list of rows not met yet, with reasons, is
 `signoff/pending`. The datasheet is `doc/datasheet.md`, design failures are in `doc/failures.md`, the design review
-is `doc/design_review.rst` and the model is described in `doc/model.md`.
+is `doc/design_review.rst` and the model is described in `doc/model.md`. The bench `jitter` estimates random jitter at typical from the core's
+impulse sensitivity and `.noise` of its devices, the pump and the filter, through the loop model (`doc/jitter.md`).
 
 ## Set-up and use
 
@@ -112,6 +113,7 @@ On a fresh machine two commands do all the set-up:
 |---|---|
 | `make loop-full` | The transistor settling run at tt, ss_hot and ff_cold, about 25 CPU minutes each |
 | `make crossings` | Each block's shortest bench at the crossing corners of `crossings/crossings.toml`, logs in `build/crossings` |
+| `make jitter` | The random-jitter estimate at typical (`signoff sim signoff/pll.toml jitter --corner tt`, about 14 CPU minutes), then `doc/phase_noise.png` |
 | `make icp-sweep` | The model's loop figures with the pump current at 0.7 to 1.3 times, from the parameter files in `tests/cases` |
 | `make plots` | The tuning curves from the last oscillator bench run |
 | `make layout` | The oscillator core's GDS from `layout/osc_core.tcl` in `build/layout/`, and its picture `doc/osc_core_layout.png` |
