@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORE_GDS := build/layout/osc_core.gds
 
-.PHONY: setup loop loop-full ripple plots test signoff check clean crossings icp-sweep layout flow
+.PHONY: setup loop loop-full ripple jitter plots test signoff check clean crossings icp-sweep layout flow
 
 # SET-UP
 setup: $(VENV)/.installed
@@ -37,6 +37,12 @@ ripple: setup
 	-PLL_LOOP_RUN=full PLL_LOOP_RIPPLE_MV=5 signoff sim signoff/pll.toml loop --corner tt --out build/signoff/loop_ripple \
 	  > build/loop_ripple.log 2>&1
 	grep -E "^(spur_dbc|phase_error_ps|power_mw) =" build/signoff/loop_ripple/spec/loop/tt/command.log
+
+# RANDOM JITTER
+# The jitter estimate at typical, then the phase-noise plot doc/phase_noise.png from its table.
+jitter: setup
+	signoff sim signoff/pll.toml jitter --corner tt
+	$(PY) scripts/plot_phase_noise.py build/signoff doc/phase_noise.png
 
 # TESTS
 test: setup
