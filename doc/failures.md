@@ -246,6 +246,7 @@ otherwise. Attempts at a missed limit are listed under their row at the end.
 | 4 | drawn oscillator core, extracted, in every bench | 43.4 | 34.9 | 32.3 | `signoff run signoff/pll.toml` at commit 474ea94, extracted core |
 | 5 | short run started at the mean vref of a ten-cycle lock run on transistors | 9.6 | 59.6 | not run | `signoff sim signoff/pll.toml loop` at commit ac7b7bd, extracted core |
 | 6 | short run started at the vref where the lock run's divider rate gives 200 MHz | 23.5 | 46.2 | 10.2 | the same at commit 28002d7, extracted core |
+| 7 | PMOS keepers from each idle bank plate to its cap node (branch `keeper`, not merged) | 28.8 | 10.7 | 51.3 | `signoff sim signoff/pll.toml loop` at each corner, commit e44ce0f with the keeper branch at 331382e merged, extracted core |
 
 The loop settles with a static phase offset that differs between corners and between the two cores: the divider
 edge sits about +44 ps after the reference at tt in attempt 1, and about +70 ps at ss_hot and −50 ps at ff_cold in
@@ -269,3 +270,24 @@ same corner settled at −16 to −19 ps. The extracted core therefore adds a ph
 these runs do not explain. After three attempts the drawn core stays out of signoff/pll.toml (listed in
 signoff/pending), and the loop's rows run on the core's schematic, which is the netlist that LVS matches to the
 layout and carries no wire loads.
+
+Runs made after attempt 6 found the cause at ss_hot. Read over its whole settling run on transistors (`PLL_LOOP_RUN=full`,
+commit 77d49e5 with the layout key added, extracted core), the loop at ss_hot sat 41 to 71 ps off in the eight cycles before the step, but
+settled to within 19.5 ps (mean about −7 ps) over its last ten cycles, 3.6 µs after the step. The lock run's phase
+error moved the same way as the short run's, so the start vref was not the cause. A run of the core alone at ss_hot,
+code 0 and a fixed vref (scratch bench, extracted core) showed the frequency falling by 53 kHz in 1.6 µs (0.03 %),
+while the only nodes that moved were the bottom plates of the idle bank capacitors: switch leakage at 125 °C walks
+them down by about 4 mV in 1.6 µs, and their troughs sit in the switch drain's forward region. The same run with a
+1 MΩ bench resistor from each plate to its cap node (a probe, not a design) held the frequency to within 3 kHz. On
+the schematic the plates walk the same way but the frequency moved by only 10 kHz in 3.4 µs. The full settling run
+at tt on the schematic also read 32.5 ps before its step (commit e44ce0f, `make ripple`'s reference run), against
+8.8 ps in the short run of CI, so the drift after the band search shows on the schematic too once the loop has run
+for a microsecond.
+
+Attempt 7 adds a keeper per bank bit, a 0.15 µm by 2 µm PMOS from the plate to the cap node gated by the same band
+bit, and draws the six of them under the bank switches. It brings ss_hot to 10.7 ps, but ff_cold to 51.3 ps, where
+the error rises to +51 ps in the first three cycles and then decays (29.6, 47.9, 51.3, 42.7, 27.8, 21.5, 17.1 and 14.2
+ps). At ff_cold and −40 °C the keepers are at their strongest (about 0.15 MΩ) and their time constant with Cu falls to
+some 30 ns. We suspect that the start state, which the search sets with the pump off, is what the first cycles now
+answer, but no run has shown it yet. After four attempts on the drawn core the loop rows stay on the core's schematic, listed in signoff/pending, and the
+keepers stay on their branch until the start state at ff_cold is understood.
