@@ -13,7 +13,9 @@ Every analog block is a transistor schematic on the kit's devices. The oscillato
 DRC and LVS (see Drawn oscillator core). Its schematic, the netlist that LVS matches, carries no estimated wire
 loads, since the extraction replaces them, while the other blocks keep theirs. The loop's rows still run on the
 core's schematic. Each figure below names its run and says whether it comes from the schematic, the extracted
-layout or the loop model fitted to the schematic. Most come from the CI run of a6571cd, the clean-clone run of
+layout or the loop model fitted to the schematic. Random jitter and phase noise are estimates from simulated
+sensitivities and device noise on the core's schematic, and the control logic's timing comes from its routed layout.
+Most come from the CI run of a6571cd, the clean-clone run of
 `bash .ci/run` at commit a6571cd (`signoff run signoff/pll.toml`), whose circuits are those of the commit
 described here. The benches pfd, bias and out_buffer feed no row, so CI does not run them. Their blocks have not
 changed since we ran them with `signoff sim signoff/pll.toml BENCH --corner CORNER` at tt, ss_hot and ff_cold on
@@ -165,10 +167,12 @@ gives lock, lock_tt, reference_spur and model_agreement. The command took 888, 8
 and ff_cold.
 
 `PLL_LOOP_RUN=full` (`make loop-full`) runs the settling run on transistors alone, outside CI. The specification
-allows the two-run fallback when that run takes more than 30 minutes a corner. We last ran it at tt with
-the extracted core in every bench, at commit cab2fa1, where it took 38.2 CPU minutes, so the condition holds with
-the drawn core. The older figures at ss_hot and ff_cold were recorded with the wire-loaded core schematic before
-commit 66493ec, ahead of the en-gated footers of the comparator and OTA tails, and have not been repeated since.
+allows the two-run fallback when that run takes more than 30 minutes a corner. With the extracted core in every
+bench it took 38.2 CPU minutes at tt (commit cab2fa1) and 40.0 at ss_hot (commit 77d49e5 with the core's layout key,
+under The loop with the extracted core), so the condition holds with the drawn core. On the core's schematic the
+same run took 24.9 CPU minutes at tt (commit e44ce0f, below). The older figures at ss_hot and ff_cold were recorded
+with the wire-loaded core schematic before commit 66493ec, ahead of the en-gated footers of the comparator and OTA
+tails, and have not been repeated on the schematic since.
 
 | Figure (full transistor settling run) | tt, extracted core, commit cab2fa1 | ss_hot, schematic, before 66493ec | ff_cold, schematic, before 66493ec |
 |---|---|---|---|
@@ -179,6 +183,32 @@ commit 66493ec, ahead of the en-gated footers of the comparator and OTA tails, a
 | Power of the whole PLL, as power (mW) | 1.394 | 1.154 | 1.40 |
 | Gap to the model's step response, as model_agreement (%) | 16.3 | not recorded | 3.53 |
 | CPU time (min) | 38.2 | 25 to 27 | 25 to 27 |
+
+### Supply ripple
+
+`make ripple` repeats the full settling run at tt on the schematic with a 5 mV sine at 25 MHz on the IP's supply, in
+phase with the reference's first edge (design review R9). The reference run is the same command without the
+ripple. Both ran at commit e44ce0f.
+
+| Figure (full transistor settling run, tt, schematic, commit e44ce0f) | 5 mV of 25 MHz on vdd | No ripple |
+|---|---|---|
+| Reference spur, as reference_spur (dBc) | −36.1 | −59.8 |
+| Greatest error over the last 10 cycles, as lock (ps) | 31.2 | 20.8 |
+| Greatest error over the 8 cycles before the step, as lock_prestep (ps) | 27.1 | 32.5 |
+| Power of the whole PLL, as power (mW) | 1.350 | 1.350 |
+| CPU time (s) | 1600 | 1492 |
+
+The ripple run is `make ripple`, which calls `PLL_LOOP_RUN=full PLL_LOOP_RIPPLE_MV=5 signoff sim signoff/pll.toml
+loop --corner tt --out build/signoff/loop_ripple`, and the reference run is `PLL_LOOP_RUN=full signoff sim
+signoff/pll.toml loop --corner tt --out build/signoff/loop_noripple`. The spur with ripple is 4 dB inside the limit
+of reference_spur (at most −32 dBc). The design review had predicted −31 dBc with the filter capacitors on ground,
+and Cz and Cp are now split equally between vdd and vss. The supply regulation of the comparators is not built yet
+(Open items).
+
+The reference run read 32.5 ps before its step, over lock_prestep's 30 ps. That row is judged on the ten-cycle
+short run, which read 8.8 ps at tt in the CI run of a6571cd. In the full run the loop has run for a microsecond
+when the step comes, and the bottom plates of the idle bank capacitors drift after the band search on the
+schematic too, as the failure notes describe (`doc/failures.md`, lock_prestep).
 
 ## Loop model
 
@@ -212,6 +242,66 @@ steps within 2.5 % rms.
 
 Bandwidth and peaking come from the s-domain form of the model, and the edge model's response to a 1 ns step gives
 them again as a check. The model is described in the loop model notes (`doc/model.md`).
+
+## Random jitter (estimate)
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so random jitter is an estimate
+from simulated sensitivities and device noise. The bench `jitter` kicks the core's state nodes capa, capb, vint and
+vc with charge in one transient for their impulse sensitivity function (ISF), and takes the noise current of every
+device into those nodes from `.noise` at 16 bias points of the cycle. Hajimiri and Lee's relation turns the two into
+phase noise, with the cross spectra of devices that meet two nodes. Sources at vref (pump, Rz, and the slow part of
+the OTA and the bias) pass through the filter, |Kvco| and the inner loop's pole, the core's own sources are
+high-passed by 1/(1 + G), with G the open loop of the loop model fitted at the corner at ratio 8, and rj_ps
+integrates the result from 10 kHz to 12.5 MHz. The method is in the random-jitter notes (`doc/jitter.md`).
+
+`signoff sim signoff/pll.toml jitter --corner tt` at commit a9de3e1 on the core's schematic gave an estimated rj_ps
+of 22.26 ps at 200 MHz, against at most 30 ps (row random_jitter). The core ran at band 1 and vref 0.59388 V
+(200.010 MHz), and the loop model had |Kvco| 502.8 MHz/V and 1.077 MHz of bandwidth at ratio 8. The run took 830
+CPU seconds.
+
+| Source (estimate, tt, schematic, commit a9de3e1) | Route | Jitter (ps rms) | Share of the variance | L(1 MHz) in lock (dBc/Hz) |
+|---|---|---|---|---|
+| Integrator OTA | input noise at vref (dc), ISF at vc above dc | 12.96 | 33.9 % | −103.3 |
+| R1 | ISF at vint and the active branch | 10.87 | 23.9 % | −104.4 |
+| Output select (transmission gates) | ISF at vint and the active branch | 10.71 | 23.1 % | −105.6 |
+| Rz | current into vref through the filter | 7.09 | 10.1 % | −107.9 |
+| Comparators | trip noise through the ISF at capa and capb | 5.69 | 6.5 % | −111.2 |
+| Branch rppd | ISF at capa and capb | 2.22 | 1.0 % | −118.3 |
+| Branch PMOS switch | ISF at capa and capb | 2.00 | 0.8 % | −121.2 |
+| Pump | current into vref through the filter | 1.19 | 0.3 % | −124.9 |
+| Bias | input noise at vref (dc), ISF at vc above dc | 1.16 | 0.3 % | −123.9 |
+| Branch reset, bank switches and drivers | ISF at capa and capb | 0.29 | 0.0 % | −136.0 |
+| Other core devices | ISF | 0.01 | 0.0 % | −162.3 |
+| Total (root sum of squares) | | 22.26 | | |
+
+The reference is ideal in this total. Its phase noise is the customer's, and it reaches the output through
+N·G/(1 + G), flat at N = 8 (18 dB) inside the loop bandwidth. The ISF of the same run, from 20 kicks a node, is
+below.
+
+| Node (same run) | C_node (fF) | Swing (V) | q_max (fC) | Γ_rms | Γ_dc |
+|---|---|---|---|---|---|
+| capa | 826 | 0.955 | 788.6 | 2.044 | 1.398 |
+| capb | 827 | 0.956 | 791.0 | 2.102 | 1.426 |
+| vint | 190 | 0.093 | 17.6 | 1.256 | 1.256 |
+| vc | 238 | 0.082 | 19.6 | 0.022 | −0.002 |
+
+![Phase noise in lock at tt, estimate](phase_noise.png)
+
+The estimate has these limits:
+- `.noise` does not show the sign of a current along the cycle. The dc part assumes that each device's current into
+  its main node keeps its direction, which holds for the branch devices, R1 and the gates. Sources at vc take their
+  dc part from the integrator at its mean bias instead.
+- The OTA's input noise is taken at its balanced bias, where its gain is highest, while vint swings by 93 mV about
+  vref in the cycle, so its line may read low by a dB or two.
+- The comparators trip where the branch passes vc plus the static offset of the held sweep. At the crossing of vc
+  itself they would give about 4.3 ps instead of 5.7 ps.
+- The latch, the switch drivers' edges, the output buffer, the PFD and the divider are not counted as edge noise.
+  The OTA's part above dc is taken at the carrier for every harmonic, which overstates it.
+- Γ is taken as linear between 20 kicks a node, and the device noise at 16 phases.
+- The figures are those of the core's schematic. The ISF of the extracted core (314 devices and 725 capacitors, 22
+  CPU minutes) was refused by the ISF's own noise check, since the numerical noise of a kick was 3 to 5 ps, ten
+  times the schematic's. The estimate on the extracted core is open.
+- The bench took 830 CPU seconds against a target of 10 minutes.
 
 ## Blocks
 
@@ -394,10 +484,64 @@ The wire-loaded schematic gave 460 ps of comparator delay and 38.4 ps of ramp de
 The 200 MHz setting sits at vref/VDD of 0.473 at tt (band 1), 0.474 at ss_hot (band 0) and about 0.49 at ff_cold
 (band 2), within half a band step of 0.5, and the bank was left as it is. Every row held but lock_prestep. Two
 changes to the start of the loop bench's short run, both built on the lock run described under Closed loop, brought
-tt and ff_cold within the limit, but ss_hot still read 46.2 ps (commit 28002d7). The attempts and what they showed
-are in the failure notes (`doc/failures.md`, lock_prestep). Until the cause is found, `signoff/pll.toml` runs the
-loop's rows on the core's schematic, the netlist that LVS matches to the layout, and the drawn core in the loop is
-listed in `signoff/pending`.
+tt and ff_cold within the limit, but ss_hot still read 46.2 ps (commit 28002d7).
+
+A full settling run on transistors at ss_hot with the extracted core (`PLL_LOOP_RUN=full`, `signoff/pll.toml` at
+commit 77d49e5 with the core's layout key added) showed that the loop is still drifting before its step and settles
+afterwards.
+
+| Figure (full transistor settling run, ss_hot, extracted core, commit 77d49e5 with the core's layout key) | Value |
+|---|---|
+| Greatest error over the 8 cycles before the step, as lock_prestep (ps) | 66.7 |
+| Greatest error over the last 10 cycles, as lock (ps) | 19.5 |
+| Reference spur, as reference_spur (dBc) | −62.1 |
+| Power of the whole PLL, as power (mW) | 1.310 |
+| Gap to the model's step response, as model_agreement (%) | 13.0 |
+| CPU time (s) | 2398 |
+
+The cause found is the drift of the bottom plates of the idle bank capacitors, which switch leakage walks down at
+125 C. A run of
+the extracted core alone at ss_hot, code 0 and a fixed vref (scratch bench) showed the frequency falling by 53 kHz
+in 1.6 µs while only those plates moved. A PMOS keeper from each idle plate to its cap node (attempt 7, branch
+`keeper`, not merged) brought lock_prestep to 10.7 ps at ss_hot and 28.8 ps at tt, but to 51.3 ps at ff_cold, where
+the error rises over the first three cycles and then decays (`signoff sim signoff/pll.toml loop` at each corner,
+commit e44ce0f with the keeper branch at 331382e merged, extracted core). The attempts are in the failure notes
+(`doc/failures.md`, lock_prestep). Until the start state at ff_cold is understood the keepers stay on their branch,
+`signoff/pll.toml` runs the loop's rows on the core's schematic, the netlist that LVS matches to the layout, and the
+drawn core in the loop is listed in `signoff/pending`.
+
+## Control logic layout
+
+`pll_ctrl` with its reset synchroniser and div edge counter goes through the kit's stock OpenROAD flow from
+synthesis to the routed, filled and streamed design (`flow/`, `make flow`). The bench `flow` runs the same flow in
+its own folder and times the routed netlist with OpenSTA on the flow's extraction at the slow Liberty (1.08 V,
+125 C) and the fast one (1.32 V, −40 C), with a 5 % derate on every cell and net delay. Its violation count adds
+the detailed router's DRC, the antenna check and the unrouted nets. The four slack rows are met in the run of
+6745246 and flow_violations in the run of 4a321aa.
+
+| Slack (`signoff sim signoff/pll.toml flow` at commit 6745246, routed layout) | Slow | Fast |
+|---|---|---|
+| Worst setup slack (ns) | 4.642 | 4.854 |
+| Worst hold slack (ns) | 0.364 | 0.096 |
+
+| Item (`signoff sim signoff/pll.toml flow` at commit 4a321aa, routed layout) | Value |
+|---|---|
+| Routing DRC, antenna and unrouted nets | 0, 0, 0 |
+| Cells after synthesis | 1194 |
+| Cells routed, without fill | 1255 (113 flops, 35 clock buffers and inverters, 129 repair buffers) |
+| Cell area | 17484 µm² |
+| Die | 225.5 µm × 225.5 µm (50837 µm²), core 35925 µm² |
+| CPU time of the flow and both timing runs | 227 s (149 s wall on two threads) |
+
+ref_clk has a period of 40 ns and div_clk of 8.889 ns, the band search's fastest rate (450 MHz divided by 4). The
+two clocks are asynchronous. The Gray count crosses into ref_clk through a two-flop synchroniser, and the reset
+reaches the div_clk side through that side's own reset synchroniser. Each crossing is bounded to one div_clk period
+of data path with no hold check, so that the Gray bits reach the synchroniser within one count of each other. In
+the run of 6745246 the crossings had 8.31 ns of slack at the slow corner from div_clk to the synchroniser's first
+stage and 8.29 ns from ref_clk to the div_clk reset synchroniser. The worst setup slack at both corners is the 5 ns
+bound on rst_n less the recovery time of the synchroniser's flops. The run of 4a321aa came before the crossings were
+bounded, and its cell count, area and violations were not read again. The settings, clock budgets and port budgets
+are in the logic flow notes (`doc/flow.md`).
 
 ## Power
 
@@ -424,18 +568,25 @@ whole PLL drew 1.394 mW at tt (loop, commit 474ea94).
 - `doc/tuning_curves.png`: frequency against vref/VDD for every code at tt, ss_hot and ff_cold, from the osc bench of
   the CI run of a6571cd, schematic.
 - `doc/osc_core_layout.png`: the drawn oscillator core, written by `layout/osc_core.tcl` with the GDS.
+- `doc/phase_noise.png`: phase noise in lock at tt of the seven largest sources and the total, an estimate from
+  simulated sensitivities and device noise on the core's schematic. `scripts/plot_phase_noise.py` draws it from the
+  `phase_noise.csv` of the jitter run at commit a9de3e1 (`make jitter` runs both).
 
 Both plots of CI runs are drawn by `scripts/plot_lock.py` and `scripts/plot_tuning.py` from the run folder.
 
 ## Open items
 
-- random_jitter is pending. The jitter estimate (impulse sensitivity and noise through the loop model) is not built.
-- flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast and flow_violations are pending. The flow that
-  takes the control logic through the kit's OpenROAD flow is not built.
-- `signoff/pll.toml` does not read the drawn core. With the extracted core, lock_prestep reads 46.2 ps against at
-  most 30 at ss_hot after the changes to the short run's start (see Drawn oscillator core), so the loop's rows run on
-  the core's schematic.
+- `signoff/pll.toml` does not read the drawn core. With the extracted core lock_prestep reads 46.2 ps against at
+  most 30 at ss_hot in the short run (commit 28002d7), and the full settling run at ss_hot reads 66.7 ps before its
+  step and 19.5 ps over its last ten cycles (commit 77d49e5). The idle bank plates walk down at 125 C, and keepers
+  on them (branch `keeper`, not merged) give 10.7 ps at ss_hot and 28.8 at tt but 51.3 at ff_cold. The loop's rows
+  run on the core's schematic (see The loop with the extracted core).
+- Random jitter on the extracted core is not estimated. The ISF's noise check refused the extracted core, whose
+  numerical noise per kick was 3 to 5 ps, ten times the schematic's.
+- The comparators' supply is not regulated. With 5 mV of 25 MHz ripple on vdd the reference spur is −36.1 dBc at tt
+  (`make ripple`, commit e44ce0f, schematic), against −59.8 dBc without it.
 - The idle comparator's vc-side input device sits 28 mV inside triode at ff, 1.14 V, 125 C, code 7 and 0.58·VDD in the
   scratch deck above, with 86 mV of margin at the trip.
-- The full transistor settling run has been repeated since the footers of 66493ec only at tt, with the extracted
-  core (commit cab2fa1). ss_hot and ff_cold have not been rerun.
+- Since the footers of 66493ec the full transistor settling run has been repeated at tt with the extracted core
+  (commit cab2fa1) and on the schematic (commit e44ce0f), and at ss_hot with the extracted core (commit 77d49e5).
+  ss_hot on the schematic and ff_cold have not been rerun.
