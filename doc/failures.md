@@ -272,7 +272,7 @@ signoff/pending), and the loop's rows run on the core's schematic, which is the 
 layout and carries no wire loads.
 
 Runs made after attempt 6 found the cause at ss_hot. Read over its whole settling run on transistors (`PLL_LOOP_RUN=full`,
-commit 77d49e5 with the layout key added, extracted core), the loop at ss_hot sat 41 to 71 ps off in the eight cycles before the step, but
+commit 77d49e5 with the layout key added, extracted core), the loop at ss_hot sat 41 to 67 ps off in the eight cycles before the step, but
 settled to within 19.5 ps (mean about −7 ps) over its last ten cycles, 3.6 µs after the step. The lock run's phase
 error moved the same way as the short run's, so the start vref was not the cause. A run of the core alone at ss_hot,
 code 0 and a fixed vref (scratch bench, extracted core) showed the frequency falling by 53 kHz in 1.6 µs (0.03 %),
