@@ -69,8 +69,11 @@ Figures from the clean-clone CI run of commit a6571cd (`bash .ci/run`, `signoff 
 
 The goal kvco_spread (greatest over least oscillator gain at the 200 MHz setting, at most 2) was 1.011 in the same run.
 
-The closed-loop rows come from the bench `loop`, which uses the specification's two-run fallback because the whole
-transistor settling run costs 25 to 27 CPU minutes a corner here. The command fits the loop model at its corner, takes
+The closed-loop rows come from the bench `loop`, which uses the specification's two-run fallback. The specification
+allows it where the whole transistor settling run takes over 30 minutes a corner. That holds with the drawn core
+(38.2 CPU minutes at tt, 40.0 at ss_hot), but the loop's configuration still simulates the core's schematic, on which
+the whole run takes 25 to 27 CPU minutes a corner, so until the drawn core is in the loop the fallback is used outside
+the specification's condition (an open item, `signoff/pending`). The command fits the loop model at its corner, takes
 the band and vref for 200 MHz from the model, and confirms them with three short open-loop runs of the whole PLL on
 transistors. A ten-cycle run in lock on transistors then reads the divider's rate, and the short run starts at the vref
 that gives 200 MHz in lock. Two runs start from the state of the last search run:
@@ -83,8 +86,10 @@ that gives 200 MHz in lock. Two runs start from the state of the last search run
 The oscillator core is drawn in `layout/osc_core.tcl` (10614 µm², `doc/osc_core_layout.png`), and
 `signoff/osc_core.toml` signs it off alone: DRC, LVS, the extracted netlist, the fastest band on the extracted core
 (row core_range_high) and a layout fault. The loop's configuration does not read the drawn core yet. With the
-extracted core in every bench every row held except lock_prestep, which after three attempts still reads 46.2 ps
-against 30 at ss_hot (`doc/failures.md`), so `signoff/pll.toml` simulates the core's schematic, which is the netlist that the layout
+extracted core in every bench every row held except lock_prestep, which read 46.2 ps against 30 at ss_hot. The cause
+is the idle bank plates, which walk down at 125 C and pull the frequency for microseconds after the band search.
+Keepers on those plates (attempt 7, branch `keeper`) bring ss_hot to 10.7 ps but ff_cold to 51.3 ps
+(`doc/failures.md`), so `signoff/pll.toml` simulates the core's schematic, which is the netlist that the layout
 matches and has no estimated wire loads.
 
 `make loop-full` runs the settling run on transistors alone at each corner, and its recorded figures are in
