@@ -109,26 +109,9 @@ class DeviceNoise:
 def read_noise(path):
     """Frequency, each device's total density and the summed spectra from a binary raw file of a noise1
     plot written under sqrnoise. Names may hold spaces."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: no raw file")
-    blob = path.read_bytes()
-    marker = blob.find(b"Binary:\n")
-    if marker < 0:
-        raise ValueError(f"{path}: not a binary raw file")
-    header = blob[:marker].decode(errors="replace")
-    fields = dict(re.findall(r"(?m)^(No\. Variables|No\. Points|Flags|Plotname):\s*(.*)$", header))
-    if "Noise Spectral Density" not in fields.get("Plotname", "") or "complex" in fields.get("Flags", ""):
-        raise ValueError(f"{path}: not a real noise spectrum")
-    count, points = int(fields["No. Variables"]), int(fields["No. Points"])
-    listing = header.split("Variables:\n", 1)[1].strip("\n").split("\n")
-    names = [line.split("\t")[2] for line in listing if line.count("\t") >= 3]
-    body = np.frombuffer(blob, dtype="<f8", offset=marker + len(b"Binary:\n"))
-    if len(names) != count or body.size != count * points:
-        raise ValueError(f"{path}: {len(names)} names and {body.size} values for {count} x {points}")
-    data = body.reshape(points, count)
-    if names[0] != "frequency" or not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise ValueError(f"{path}: no increasing finite frequency axis")
+    names, data = read_raw(path, plot="Noise Spectral Density")
+    if names[0] != "frequency":
+        raise ValueError(f"{path}: no frequency axis")
 
     # a device's total comes before its parts, which carry its name and a suffix
     totals = {}

@@ -47,8 +47,9 @@ def cpu_seconds():
                for field in ("ru_utime", "ru_stime"))
 
 
-def read_raw(path):
-    """Names and data (points by vectors) of a real-valued binary raw file with one plot."""
+def read_raw(path, plot=None):
+    """Names and data (points by vectors) of a real-valued binary raw file with one plot, whose name must hold plot
+    when that is given. Vector names may hold spaces."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no raw file")
@@ -57,15 +58,17 @@ def read_raw(path):
     if marker < 0:
         raise ValueError(f"{path}: not a binary raw file")
     header = blob[:marker].decode(errors="replace")
-    fields = dict(re.findall(r"(?m)^(No\. Variables|No\. Points|Flags):\s*(.*)$", header))
+    fields = dict(re.findall(r"(?m)^(No\. Variables|No\. Points|Flags|Plotname):\s*(.*)$", header))
     if "complex" in fields.get("Flags", ""):
         raise ValueError(f"{path}: complex data")
+    if plot is not None and plot not in fields.get("Plotname", ""):
+        raise ValueError(f"{path}: the plot is not a {plot}")
     try:
         count, points = int(fields["No. Variables"]), int(fields["No. Points"])
     except (KeyError, ValueError):
         raise ValueError(f"{path}: header lacks the counts of variables and points") from None
     listing = header.split("Variables:\n", 1)
-    rows = [line.split() for line in listing[1].strip().split("\n")] if len(listing) == 2 else []
+    rows = [line.strip("\t").split("\t") for line in listing[1].strip("\n").split("\n")] if len(listing) == 2 else []
     if len(rows) != count or any(len(row) < 3 or row[0] != str(index) for index, row in enumerate(rows)):
         raise ValueError(f"{path}: the variable list does not hold {count} entries")
     body = np.frombuffer(blob, dtype="<f8", offset=marker + len(b"Binary:\n"))

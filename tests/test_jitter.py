@@ -1,4 +1,3 @@
-import dataclasses
 import math
 
 import numpy as np
@@ -9,21 +8,11 @@ from model import jitter, linear
 from model.noise import phase_noise_dbc_hz
 from model.params import load
 from pll import device_noise
+from pll.isf import NodeIsf
 from pll.device_noise import NODES, CoreNoise, DeviceNoise, FilterNoise, IntegratorNoise, TripNoise
 
 TT = "tests/cases/model_tt.toml"
 F0 = 200e6
-
-
-@dataclasses.dataclass
-class NodeIsf:
-    phase: np.ndarray
-    gamma: np.ndarray
-    c_node_f: float
-    swing_v: float
-    q_max_c: float
-    gamma_rms: float
-    gamma_dc: float
 
 
 def node_isf(gamma, c_node_f=700e-15, swing_v=0.9, phase=None):
