@@ -8,8 +8,9 @@ from pathlib import Path
 
 CORNERS = ["tt", "ss_hot", "ff_cold"]
 START, END = "<!-- rows: written by scripts/rows_table.py -->", "<!-- end of rows -->"
-MODEL_BENCHES = {"model", "jitter"}
-LOGIC_BENCHES = {"logic", "flow"}
+MODEL_BENCHES = {"model"}
+LOGIC_BENCHES = {"logic": "logic", "flow": "routed logic"}
+ESTIMATE_BENCHES = {"jitter"}
 STATUS = {"pass": "met", "fail": "missed"}
 
 
@@ -55,12 +56,14 @@ def extracted_benches(folder):
 def source(row, netlists, extracted=frozenset()):
     bench = row["figure"].split(".")[0]
     if bench in LOGIC_BENCHES:
-        return "logic"
+        return LOGIC_BENCHES[bench]
     if bench in MODEL_BENCHES:
         return "model"
     kinds = sorted(netlists) or ["not measured"]
     if bench in extracted:
         kinds = ["extracted core" if kind == "schematic" else kind for kind in kinds]
+    if bench in ESTIMATE_BENCHES:
+        return "model estimate from the " + " and ".join(kinds)
     if row["figure"] == "loop.step_error_pct":
         return "model and " + " and ".join(kinds)
     return " and ".join(kinds)

@@ -76,3 +76,11 @@ def test_extracted_core_named(tmp_path):
     assert extracted == {"loop"}
     assert rows_table.source({"figure": "loop.power_mw"}, {"schematic"}, extracted) == "extracted core"
     assert rows_table.source({"figure": "pump.icp_ua"}, {"schematic"}, extracted) == "schematic"
+
+
+def test_sources_of_the_flow_and_the_jitter_estimate():
+    assert rows_table.source({"figure": "flow.violations"}, set()) == "routed logic"
+    assert rows_table.source({"figure": "logic.failures"}, set()) == "logic"
+    assert rows_table.source({"figure": "jitter.rj_ps"}, {"schematic"}) == "model estimate from the schematic"
+    assert (rows_table.source({"figure": "jitter.rj_ps"}, {"schematic"}, frozenset({"jitter"}))
+            == "model estimate from the extracted core")

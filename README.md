@@ -19,7 +19,7 @@ hand-written SPICE subcircuit on the kit's devices in `ip/`.
 ## Results
 
 <!-- rows: written by scripts/rows_table.py -->
-Figures from the clean-clone CI run of commit a6571cd (`bash .ci/run`, `signoff run signoff/pll.toml`). "schematic" is the transistor schematic, with estimated wire loads on every block but the oscillator core, whose schematic is the netlist that its layout matches, and "extracted core" the oscillator core extracted from its layout (capacitance) with the other blocks as schematics.
+Figures from the clean-clone CI run of commit 19e4891 (`bash .ci/run`, `signoff run signoff/pll.toml`). "schematic" is the transistor schematic, with estimated wire loads on every block but the oscillator core, whose schematic is the netlist that its layout matches, and "extracted core" the oscillator core extracted from its layout (capacitance) with the other blocks as schematics.
 
 | Row | Limit | tt | ss_hot | ff_cold | From | Status |
 |---|---|---|---|---|---|---|
@@ -33,7 +33,7 @@ Figures from the clean-clone CI run of commit a6571cd (`bash .ci/run`, `signoff 
 | bandwidth_ratio4 | ≤ 2.5 MHz | 1.085 | 1.199 | 1.036 | model | met |
 | peaking | ≤ 2 dB | 0.8734 | 0.7089 | 1.07 | model | met |
 | lock_time | ≤ 30 us | 17.35 | 17.35 | 17.35 | model | met |
-| random_jitter | ≤ 30 ps |  |  |  | model | pending |
+| random_jitter | ≤ 30 ps | 22.26 |  |  | model estimate from the schematic | met |
 | lock_start | ≥ 900 ps | 1006 | 1004 | 994.3 | schematic | met |
 | lock_prestep | ≤ 30 ps | 8.758 | 9.013 | 4.981 | schematic | met |
 | lock_tt | ≤ 100 ps | 25.02 |  |  | schematic | met |
@@ -44,11 +44,11 @@ Figures from the clean-clone CI run of commit a6571cd (`bash .ci/run`, `signoff 
 | logic_failures | ≤ 0 | 0 |  |  | logic | met |
 | logic_cases | ≥ 8 | 17 |  |  | logic | met |
 | logic_reset | ≤ 0 | 0 |  |  | logic | met |
-| flow_setup_slow | ≥ 0 ns |  |  |  | logic | pending |
-| flow_hold_slow | ≥ 0 ns |  |  |  | logic | pending |
-| flow_setup_fast | ≥ 0 ns |  |  |  | logic | pending |
-| flow_hold_fast | ≥ 0 ns |  |  |  | logic | pending |
-| flow_violations | ≤ 0 |  |  |  | logic | pending |
+| flow_setup_slow | ≥ 0 ns | 4.642 |  |  | routed logic | met |
+| flow_hold_slow | ≥ 0 ns | 0.364 |  |  | routed logic | met |
+| flow_setup_fast | ≥ 0 ns | 4.854 |  |  | routed logic | met |
+| flow_hold_fast | ≥ 0 ns | 0.0957 |  |  | routed logic | met |
+| flow_violations | ≤ 0 | 0 |  |  | routed logic | met |
 | preset_settle | ≤ 1 % | 0.1068 | 0.4689 | 0.1841 | schematic | met |
 | preset_overshoot | ≤ 0.1 % | 0.003644 | 0.01574 | 0.0005124 | schematic | met |
 | divider_counts | ≤ 0 | 0 | 0 | 0 | schematic | met |

@@ -17,7 +17,9 @@ layout or the loop model fitted to the schematic. Random jitter and phase noise 
 sensitivities and device noise on the core's schematic, and the control logic's timing comes from its routed layout.
 Most come from the CI run of a6571cd, the clean-clone run of
 `bash .ci/run` at commit a6571cd (`signoff run signoff/pll.toml`), whose circuits are those of the commit
-described here. The benches pfd, bias and out_buffer feed no row, so CI does not run them. Their blocks have not
+described here. The latest clean-clone CI run, of commit 19e4891, gave the same value for every row that both runs
+judged (their spec/values.csv compared line by line), and added the flow rows and random_jitter, so the figures named
+after the run of a6571cd stand for both. The benches pfd, bias and out_buffer feed no row, so CI does not run them. Their blocks have not
 changed since we ran them with `signoff sim signoff/pll.toml BENCH --corner CORNER` at tt, ss_hot and ff_cold on
 the schematic at commit daa4be8 (signoff sim at commit daa4be8 below).
 
@@ -92,7 +94,7 @@ notes (`doc/control.md`).
 ## Specification rows
 
 <!-- rows: written by scripts/rows_table.py -->
-Figures from the clean-clone CI run of commit a6571cd (`bash .ci/run`, `signoff run signoff/pll.toml`). "schematic" is the transistor schematic, with estimated wire loads on every block but the oscillator core, whose schematic is the netlist that its layout matches, and "extracted core" the oscillator core extracted from its layout (capacitance) with the other blocks as schematics.
+Figures from the clean-clone CI run of commit 19e4891 (`bash .ci/run`, `signoff run signoff/pll.toml`). "schematic" is the transistor schematic, with estimated wire loads on every block but the oscillator core, whose schematic is the netlist that its layout matches, and "extracted core" the oscillator core extracted from its layout (capacitance) with the other blocks as schematics.
 
 | Row | Limit | tt | ss_hot | ff_cold | From | Status |
 |---|---|---|---|---|---|---|
@@ -106,7 +108,7 @@ Figures from the clean-clone CI run of commit a6571cd (`bash .ci/run`, `signoff 
 | bandwidth_ratio4 | ≤ 2.5 MHz | 1.085 | 1.199 | 1.036 | model | met |
 | peaking | ≤ 2 dB | 0.8734 | 0.7089 | 1.07 | model | met |
 | lock_time | ≤ 30 us | 17.35 | 17.35 | 17.35 | model | met |
-| random_jitter | ≤ 30 ps |  |  |  | model | pending |
+| random_jitter | ≤ 30 ps | 22.26 |  |  | model estimate from the schematic | met |
 | lock_start | ≥ 900 ps | 1006 | 1004 | 994.3 | schematic | met |
 | lock_prestep | ≤ 30 ps | 8.758 | 9.013 | 4.981 | schematic | met |
 | lock_tt | ≤ 100 ps | 25.02 |  |  | schematic | met |
@@ -117,11 +119,11 @@ Figures from the clean-clone CI run of commit a6571cd (`bash .ci/run`, `signoff 
 | logic_failures | ≤ 0 | 0 |  |  | logic | met |
 | logic_cases | ≥ 8 | 17 |  |  | logic | met |
 | logic_reset | ≤ 0 | 0 |  |  | logic | met |
-| flow_setup_slow | ≥ 0 ns |  |  |  | logic | pending |
-| flow_hold_slow | ≥ 0 ns |  |  |  | logic | pending |
-| flow_setup_fast | ≥ 0 ns |  |  |  | logic | pending |
-| flow_hold_fast | ≥ 0 ns |  |  |  | logic | pending |
-| flow_violations | ≤ 0 |  |  |  | logic | pending |
+| flow_setup_slow | ≥ 0 ns | 4.642 |  |  | routed logic | met |
+| flow_hold_slow | ≥ 0 ns | 0.364 |  |  | routed logic | met |
+| flow_setup_fast | ≥ 0 ns | 4.854 |  |  | routed logic | met |
+| flow_hold_fast | ≥ 0 ns | 0.0957 |  |  | routed logic | met |
+| flow_violations | ≤ 0 | 0 |  |  | routed logic | met |
 | preset_settle | ≤ 1 % | 0.1068 | 0.4689 | 0.1841 | schematic | met |
 | preset_overshoot | ≤ 0.1 % | 0.003644 | 0.01574 | 0.0005124 | schematic | met |
 | divider_counts | ≤ 0 | 0 | 0 | 0 | schematic | met |
@@ -299,7 +301,7 @@ The estimate has these limits:
   The OTA's part above dc is taken at the carrier for every harmonic, which overstates it.
 - Γ is taken as linear between 20 kicks a node, and the device noise at 16 phases.
 - The figures are those of the core's schematic. The ISF of the extracted core (314 devices and 725 capacitors, 22
-  CPU minutes) was refused by the ISF's own noise check, since the numerical noise of a kick was 3 to 5 ps, ten
+  CPU minutes, `python -m pll.isf` under a temporary bench at commit 091ecc9 with the layout key added) was refused by the ISF's own noise check, since the numerical noise of a kick was 3 to 5 ps, ten
   times the schematic's. The estimate on the extracted core is open.
 - The bench took 830 CPU seconds against a target of 10 minutes.
 

@@ -141,6 +141,9 @@ power law between points. The bench repeats the sum on 10 points a decade to sho
   their currents end in the held phi and phib. The OTA's part above dc is taken at the carrier for every harmonic,
   which overstates it, since its gain falls above the carrier.
 - Γ is taken as linear between 20 kicks a node and the device noise at 16 phases.
-- The figures are those of the core's schematic. The extracted core has not been run through this bench.
+- The figures are those of the core's schematic. The whole bench has not run on the extracted core. The impulse
+  sensitivity alone (`python -m pll.isf` under a temporary bench, commit 091ecc9 with the layout key added, tt) took
+  about 22 CPU minutes there and refused the extracted core: its numerical noise per kick was 3 to 5 ps, ten times
+  the schematic's, against a 21.9 ps rms movement at capa. The extracted netlist has 314 devices and 725 capacitors.
 - The bench took 830 CPU seconds at tt, of which the kicked runs of the ISF take most, against a target of
   10 minutes. The model's block decks take about 90 seconds and the noise runs about 75.
