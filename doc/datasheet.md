@@ -572,7 +572,8 @@ whole PLL drew 1.394 mW at tt (loop, commit 474ea94).
 - `doc/osc_core_layout.png`: the drawn oscillator core, written by `layout/osc_core.tcl` with the GDS.
 - `doc/phase_noise.png`: phase noise in lock at tt of the seven largest sources and the total, an estimate from
   simulated sensitivities and device noise on the core's schematic. `scripts/plot_phase_noise.py` draws it from the
-  `phase_noise.csv` of the jitter run at commit a9de3e1 (`make jitter` runs both).
+  `phase_noise.csv` of the jitter bench in the clean-clone CI run of 19e4891, which gave the same 22.26 ps as the run
+  at commit a9de3e1 (`make jitter` runs both).
 
 Both plots of CI runs are drawn by `scripts/plot_lock.py` and `scripts/plot_tuning.py` from the run folder.
 

@@ -33,7 +33,8 @@ figure below is an estimate from simulated sensitivities and device noise. The c
 | Total (root sum of squares) | | 22.26 | | |
 
 The reference is ideal in this total. `doc/phase_noise.png` shows the seven largest sources and the total in lock,
-drawn by `scripts/plot_phase_noise.py` from the run's `phase_noise.csv` (`make jitter` runs both).
+drawn by `scripts/plot_phase_noise.py` from the `phase_noise.csv` of the jitter bench in the clean-clone CI run of
+commit 19e4891, which gave the same rj_ps of 22.26 ps (`make jitter` runs both).
 
 The ISF of that run (20 kicks a node, `pll/isf.py`):
 
