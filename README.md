@@ -69,6 +69,10 @@ Figures from the clean-clone CI run of commit 19e4891 (`bash .ci/run`, `signoff 
 
 The goal kvco_spread (greatest over least oscillator gain at the 200 MHz setting, at most 2) was 1.011 in the same run.
 
+`signoff run --release` on a clean clone of commit 19e4891 gave SIGNOFF PASS for both `signoff/osc_core.toml` and
+`signoff/pll.toml`. The project's own row osc_core_in_loop still stands in `signoff/pending` (the loop's rows run on
+the core's schematic, not the drawn core), so no release is cut.
+
 The closed-loop rows come from the bench `loop`, which uses the specification's two-run fallback. The specification
 allows it where the whole transistor settling run takes over 30 minutes a corner. That holds with the drawn core
 (38.2 CPU minutes at tt, 40.0 at ss_hot), but the loop's configuration still simulates the core's schematic, on which

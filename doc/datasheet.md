@@ -143,8 +143,10 @@ Figures from the clean-clone CI run of commit 19e4891 (`bash .ci/run`, `signoff 
 <!-- end of rows -->
 
 The goal kvco_spread, the greatest over the least oscillator gain at the 200 MHz setting (at most 2), is 1.011 in the
-CI run of a6571cd. In that run every row was met but those listed under Open items, every fault was caught, and
-the verdicts were SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the loop.
+CI run of 19e4891. In that run every row was met, every fault was caught, and the verdicts were SIGNOFF PASS for the
+drawn core and for the loop. `signoff run --release` on a clean clone of the same commit also gave SIGNOFF PASS for
+both. The project's own row osc_core_in_loop still stands in `signoff/pending`, since the loop's rows run on the core's
+schematic and not on the drawn core (see Open items), so no release is cut.
 
 Rows from preset_settle down are the project's own, set in `signoff/pll.toml` for block checks that the closed loop
 alone would not show. start_cold, replica_cold_up and replica_cold_down run at ss with 1.14 V and −40 C,
