@@ -197,6 +197,26 @@ otherwise. Attempts at a missed limit are listed under their row at the end.
   same paths, so the skew between the Gray bits went unchecked. Each crossing is bounded to one div_clk period of
   data path now, with no hold check (8.31 ns of slack at the slow corner).
 
+## Jitter estimate
+
+- With 50 ps steps and reltol 3e-4 two runs of the core with no kick drifted about 3 ps apart, and the kick sources'
+  breakpoints alone moved the phase by 0.2 to 2 ps. Every kicked run is now read against a run with the same
+  sources at zero charge, 20 ps steps and reltol 1e-4.
+- Kicks placed from the period of a 10 ps run drifted 14 % of a cycle by the end of a 20 ps run, since the time step
+  moves the period by parts in 10^4. Every run of one measurement uses the same step.
+- The integrator's recovery leaves 0.7 of itself each period, so vint was still 5 % short after 12 periods. The
+  recovery is fitted over all edges, with a first window of 16 periods as its check.
+- Five copies of the core in one netlist, to share time steps, drifted in proportion to the kick size, and were
+  dropped. vc kicked at 2 % of its q_max sat at the noise floor and at 10 % failed its linearity pairs; 5 % is used.
+- The extracted core gave ten times the schematic's numerical noise per kick (3 to 5 ps), and its impulse
+  sensitivity is refused. Not fixed.
+- Holding vint and vc for .noise drove the OTA's first-stage output to a rail, since vint sits up to 50 mV off vref
+  within the cycle. That node is held at its bias through a choke in the noise bench, so it stays free for the noise.
+- The OTA and bias noise into vc read about 20 times too high at low frequency, because the OTA input's imbalance
+  reverses along the cycle and .noise cannot show it. Their low-frequency part is taken from the integrator at its
+  mean bias.
+- Comparator noise read at its internal node y saw a gain of only 2.7. It is read at the comparator output (gain 45).
+
 ## Loop model
 
 - The model's tuning curve was 6 % steeper than the core's. The core holds the branch mean 5 to 12 mV away from
