@@ -87,7 +87,7 @@ First review
      - minor
      - Cz and Cp are split equally between vdd and vss in ``loop_filter``.
      - A loop run with 5 mV of 25 MHz ripple, as a make target.
-     - Split built. ``make ripple`` (full transistor settling run at tt, schematic core, commit of the target):
+     - Split built. ``make ripple`` (full transistor settling run at tt, schematic core, commit e44ce0f):
        reference spur −36.1 dBc with 5 mV of 25 MHz on vdd against −59.8 dBc in the same run without it, and
        31.2 against 20.8 ps over the last ten cycles. The comparators' supply regulation is still to come.
    * - R10

@@ -520,8 +520,8 @@ drawn core in the loop is listed in `signoff/pending`.
 synthesis to the routed, filled and streamed design (`flow/`, `make flow`). The bench `flow` runs the same flow in
 its own folder and times the routed netlist with OpenSTA on the flow's extraction at the slow Liberty (1.08 V,
 125 C) and the fast one (1.32 V, −40 C), with a 5 % derate on every cell and net delay. Its violation count adds
-the detailed router's DRC, the antenna check and the unrouted nets. The four slack rows are met in the run of
-6745246 and flow_violations in the run of 4a321aa.
+the detailed router's DRC, the antenna check and the unrouted nets. All five flow rows are met in the run of
+6745246 and in the CI run of 19e4891, and the cell count, area and CPU time below are from the run of 4a321aa.
 
 | Slack (`signoff sim signoff/pll.toml flow` at commit 6745246, routed layout) | Slow | Fast |
 |---|---|---|
