@@ -254,6 +254,13 @@ otherwise. Attempts at a missed limit are listed under their row at the end.
   value, and the layout fault caught nothing). The Makefile named the GDS as a prerequisite of signoff before it
   defined the variable, so the prerequisite was empty. The variable is defined at the top now.
 
+- Drawing the bank keepers (branch `keeper`, attempt 7 below): the outer bank4 keeper's metal4 link first ran 0.10 µm
+  from the comparator output's link, seen in the metal4 layer before DRC, so the keepers start at the last PMOS of
+  row P2. The kit's contacts on a 0.15 µm finger broke M1.d and M2.d (10 each), so `mos` grows their metal1 and
+  metal2 pads. A keeper's band1 gate drop landed 0.315 µm beside the bank switch's drop to the same track (M2.b,
+  V2.b), so the two-finger keeper takes its band0 finger first. `signoff run signoff/osc_core.toml` passes on that
+  branch (commit ca49505).
+
 ## Attempts at missed limits
 
 ### lock_prestep (at most 30 ps over the 8 cycles before the step)
