@@ -1,6 +1,9 @@
 import dataclasses
 import math
+import os
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -290,11 +293,48 @@ def write_table(path, offset_hz, sources):
             table.write(f"{offset:.6e}," + ",".join(f"{level[k]:.3f}" for level in levels) + "\n")
 
 
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def with_core_schematic(netlist, folder):
+    """The bench's netlist with the core's schematic added, where the configuration leaves the core out.
+
+    The impulse sensitivity of the extracted core does not yet stand ten times above its numerical noise,
+    so the bench runs the whole estimate, model included, on the core's schematic.
+    """
+    netlist = Path(netlist)
+    if re.search(r"(?im)^\.subckt\s+osc_core\b", netlist.read_text(errors="replace")):
+        return netlist, "extracted core" if "extracted by Magic" in netlist.read_text(errors="replace") else "schematic"
+    text = netlist.read_text(errors="replace") + "\n* CORE SCHEMATIC\n"
+    text += inlined(ROOT / "ip/osc_core.spice", {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", text)})
+    combined = Path(folder) / "cells_with_core.spice"
+    combined.write_text(text)
+    return combined, "schematic core"
+
+
+def inlined(path, defined):
+    """A schematic's text with its includes in place, leaving out subcircuits already defined."""
+    own = path.read_text()
+    for name in re.findall(r"(?im)^\.subckt\s+(\S+)", own):
+        if name.lower() in defined:
+            own = re.sub(rf"(?ims)^\.subckt\s+{re.escape(name)}\b.*?^\.ends\b[^\n]*\n?", "", own)
+        defined.add(name.lower())
+    lines = []
+    for line in own.splitlines():
+        found = re.match(r'(?i)\.include\s+"?([^"\s]+)"?', line.strip())
+        lines.append(inlined(path.parent / found.group(1), defined) if found else line)
+    return "\n".join(lines) + "\n"
+
+
 def main():
     from pll import isf as sensitivity
     from pll.core import Corner
 
+    # every deck of the bench, the model's too, reads the netlist from the environment
+    netlist, core_view = with_core_schematic(os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"])
+    os.environ["SIGNOFF_NETLIST"] = str(netlist)
     corner = Corner.from_environment()
+    print(f"# oscillator core: {core_view}", flush=True)
     folder = corner.folder
 
     # MODEL AND OPERATING POINT
@@ -343,10 +383,10 @@ def main():
     print("# reference ideal: its phase noise reaches the output through N*G/(1+G) and is not in rj_ps")
     print("# estimate from simulated sensitivities (ISF) and device noise (.noise), not from a noiseless run")
     write_table(folder / "phase_noise.csv", grid, sources)
-    netlist = "extracted core" if "extracted by Magic" in corner.netlist.read_text(errors="replace") else "schematic"
-    (folder / "run.txt").write_text(f"{corner.name}, {netlist}, ratio {RATIO}, rj {result:.2f} ps from "
+    (folder / "run.txt").write_text(f"{corner.name}, {core_view}, ratio {RATIO}, rj {result:.2f} ps from "
                                     f"{BAND_HZ[0] / 1e3:g} kHz to {BAND_HZ[1] / 1e6:g} MHz\n")
     print(f"# cpu time {cpu_seconds():.0f} s")
+    print(f"# rj_ps: model estimate from the {core_view}'s impulse sensitivity and device noise")
     print(f"rj_ps = {result:.6g}")
     return 0
 
