@@ -32,7 +32,7 @@ loop-full: setup
 
 # SUPPLY RIPPLE
 # The settling run on transistors at tt with 5 mV of 25 MHz on the IP's supply, for its spur.
-# signoff sim fails the short-run rows that a full run does not print, so its status is not the test here.
+# signoff sim judges every loop row of the run, so its status is not the test here.
 ripple: setup
 	-PLL_LOOP_RUN=full PLL_LOOP_RIPPLE_MV=5 signoff sim signoff/pll.toml loop --corner tt --out build/signoff/loop_ripple \
 	  > build/loop_ripple.log 2>&1

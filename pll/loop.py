@@ -1,10 +1,12 @@
-"""Closed-loop bench: preset search, a settling run through a 1 ns reference step, and a short run on transistors."""
+"""Closed-loop bench: preset search, a lock run and a short run through a 1 ns reference step on transistors, and a
+settling run with the oscillator and divider fitted at the corner."""
 
 import argparse
 import os
 import re
 import sys
 import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -35,42 +37,64 @@ VREF_STEP = 0.005
 MOST_VREF_RUNS = 6
 
 # CLOSED LOOP
-WARM_CYCLES = 25
 STEP = 1e-9
-AFTER_STEP = 3.6e-6
 MAX_STEP = 100e-12
 PRESTEP_CYCLES = 8
-SETTLED_CYCLES = 10
-SPUR_CYCLES = 16
 EDGE = 100e-12              # reference source rise and fall time
 SOURCE_OHMS = 50
+PUMP_ON_DELAY = 2e-9        # after the first aligned divider edge
 LOOP_PROBES = ["ref", "div", "clk_out", "xpll.vref"]
-
-# SHORT RUN ON TRANSISTORS
-SHORT_CYCLES = 10
-SHORT_STEP_AT = PRESTEP_CYCLES
-
+FITTED_PROBES = ["ref", "div", "xpll.vref"]
 SEARCH_PROBES = ["clk_out", "div", "xpll.phi", "xpll.vref"]
-FULL_RUN = "settling run, transistor schematic"
-FITTED_RUN = "settling run, fitted oscillator, divider and output follower, other blocks transistor schematic"
-SHORT_RUN = "short run, transistor schematic"
+
+# LOCK AND SHORT RUNS ON TRANSISTORS
+LOCK_CYCLES = 10
+STATE_PHASE = 0.75          # of a period after the last reference edge, with the reference low and no edge near
+AFTER_STEP_TT = 12          # cycles that the model is compared with
+AFTER_STEP = 2              # elsewhere the step's cycle and the first correction
+
+# SETTLING RUN
+WARM_CYCLES = 25
+SETTLING = 3.6e-6
+SETTLED_CYCLES = 10
+SPUR_CYCLES = 16
+
+# RUN NAMES
+LOCK_RUN = "lock run on transistors"
+SHORT_RUN = "short run on transistors"
+FULL_RUN = "settling run on transistors"
+FITTED_RUN = "settling run with the fitted oscillator and divider and no output buffer"
+FITTED = "fitted run"
 
 
-def top_cell():
+def netlist_kind(corner):
+    """How the oscillator core of the simulated netlist was made."""
+    return "extracted core" if "extracted by Magic" in corner.netlist.read_text(errors="replace") else "schematic"
+
+
+def top_cell(buffer=True):
     """The pll subcircuit alone, since the leaf cells come from the netlist that is simulated."""
     text = (ROOT / "ip/pll.spice").read_text()
     found = re.search(r"(?ims)^\.subckt\s+pll\b.*?^\.ends\b.*?$", text)
     if not found:
         raise SystemExit("ip/pll.spice holds no .subckt pll")
-    return found.group(0)
+    cell = found.group(0)
+    if not buffer:
+        cell, removed = re.subn(r"(?im)^xbuffer\s.*\n", "", cell)
+        if removed != 1:
+            raise SystemExit("ip/pll.spice holds no single Xbuffer instance")
+    return cell
 
 
 # DECK
 
 def step_wave(vdd, at, stop, rise):
-    """Low until at, then high, as the inverted level that a kit inverter turns round."""
+    """Low until at, then high, as the inverted level that a kit inverter turns round. No time means low
+    throughout, and a time of zero or less high throughout."""
     if at is None:
         return f"{vdd if rise else 0}"
+    if at <= 0:
+        return f"{0 if rise else vdd}"
     return pwl([(0, vdd if rise else 0), (at, vdd if rise else 0), (at + EDGE, 0 if rise else vdd), (stop, 0 if rise else vdd)])
 
 
@@ -87,21 +111,27 @@ def reference_source(pulses, vdd, stop):
 
 
 def deck(corner, band, stop, pulses=(), state=None, vref=None, en_at=None, pump_on_at=None, models=(),
-         probes=LOOP_PROBES, state_at=None, ripple=0.0):
+         probes=LOOP_PROBES, state_at=None, ripple=0.0, buffer=True):
     """One run of the whole PLL, from the discharged state when no state is given, otherwise from that state.
-    A ripple (V) adds a sine at F_REF to the IP's supply, in phase with the reference's first edge."""
+
+    pump_on_at None keeps the pump off, zero or less has it on from the start, and a time turns it on then. Without
+    buffer the output buffer's instance and its load are left out. A ripple (V) adds a sine at F_REF to the IP's
+    supply.
+    """
     vdd = corner.vdd
     first = state is None
     lines = [f"* PLL at {corner.name}", f'.include "{corner.header}"']
     lines += [f'.include "{path}"' for path in models]
-    lines += [f'.include "{corner.netlist}"', f'.include "{Path(os.environ["PDK_ROOT"]) / STDCELLS}"', top_cell()]
+    lines += [f'.include "{corner.netlist}"', f'.include "{Path(os.environ["PDK_ROOT"]) / STDCELLS}"',
+              top_cell(buffer)]
 
     # supplies, ramped from zero on the first run
     supply = pwl([(0, 0), (RAMP, vdd), (stop, vdd)]) if first else f"{vdd}"
     ip_supply = f"SIN({vdd} {ripple:g} {F_REF:g})" if ripple and not first else supply
     lines += [f"Vip vdd_ip 0 {ip_supply}", f"Vdrive vdd_drive 0 {supply}",
-              "Xpll ref ratio0 ratio1 ratio2 band0 band1 band2 en cp_en preset clk_out div vdd_ip 0 pll",
-              "Xload clk_out 0 cparasitic c=100f"]
+              "Xpll ref ratio0 ratio1 ratio2 band0 band1 band2 en cp_en preset clk_out div vdd_ip 0 pll"]
+    if buffer:
+        lines.append("Xload clk_out 0 cparasitic c=100f")
 
     # pins, each through its own kit inverter
     levels = {f"ratio{bit}": (RATIO - 1) >> bit & 1 for bit in range(3)}
@@ -121,22 +151,23 @@ def deck(corner, band, stop, pulses=(), state=None, vref=None, en_at=None, pump_
 
     # start state
     # The first run starts discharged with uic, so it needs no operating point. Later runs give every
-    # node its voltage from the last run and let the operating point hold them: with uic the PSP
+    # node of the PLL its voltage from the last run and let the operating point hold them: with uic the PSP
     # devices would start with no charge and kick vref by about 13 mV in the first step.
     if not first:
-        start = dict(state)
+        pump_on = pump_on_at is not None and pump_on_at <= 0
+        start = {node: value for node, value in state.items()
+                 if node.startswith("xpll.") or node == "div" or (buffer and node == "clk_out")}
         start |= {pin: value * vdd for pin, value in levels.items()}
         start |= {f"set_{level}_n": (1 - level) * vdd for level in (0, 1)}
         start |= {"vdd_ip": vdd, "vdd_drive": vdd, "ref_source": 0, "ref_in": 0, "ref_mid": vdd, "ref": 0,
-                  "cp_en": 0, "cp_en_n": vdd}
+                  "cp_en": vdd if pump_on else 0, "cp_en_n": 0 if pump_on else vdd}
         if vref is not None:
             start = {node: value for node, value in start.items() if not node.startswith("xpll.xfilter.")}
             start["xpll.vref"] = start["xpll.vz"] = vref
         lines.append(".ic " + " ".join(f"v({node})={value:.9g}" for node, value in sorted(start.items())))
 
-    # KLU takes about a tenth off a transistor run, but refuses .ic on the nodes of the XSPICE bridges
-    if not models:
-        lines.append(".options klu")
+    # KLU takes about a tenth off a run, but refuses .ic on the nodes of the XSPICE bridges
+    lines.append(".options klu")
     lines += [f".tran 10p {stop:.6e} 0 {MAX_STEP:.0e}" + (" uic" if first else ""), ".control", "set filetype=binary",
               "save " + " ".join(probes) + " vip#branch"]
     if state_at is not None:
@@ -155,7 +186,7 @@ def column(names, data, name):
 
 
 def read_state(path):
-    """Node voltages of the PLL from a file that wrnodev wrote, and the time they were taken at."""
+    """Every node voltage in a file that wrnodev wrote, and the time they were taken at."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no state file")
@@ -163,7 +194,7 @@ def read_state(path):
     taken = re.search(r"(?m)^\* Recorded at simulation time: (\S+)$", text)
     state = {}
     for line in text.splitlines():
-        found = re.fullmatch(r"\.ic v\((xpll\.[^()\s]+|div|clk_out)\) = (\S+)", line.strip())
+        found = re.fullmatch(r"\.ic v\(([^()\s]+)\) = (\S+)", line.strip())
         if found:
             state[found.group(1)] = float(found.group(2))
     if not taken or "xpll.vref" not in state:
@@ -171,21 +202,37 @@ def read_state(path):
     return state, float(taken.group(1))
 
 
+def continued_state(state, vdd):
+    """A lock run's end state, checked for a low reference and a running pump, as the next run starts them."""
+    for node, level in (("ref", 0), ("ref_mid", 1), ("cp_en", 1)):
+        if node not in state or abs(state[node] - level * vdd) > 0.1 * vdd:
+            raise ValueError(f"the end state holds {node} at {state.get(node, float('nan')):.3f} V, where "
+                             f"{level * vdd:g} V continues the reference low and the pump on")
+    return state
+
+
 def edges(names, data, name, vdd):
     return measure.crossings(data[:, 0], column(names, data, name), vdd / 2, band=0.1 * vdd)
 
 
-def reference_pulses(first_ref, cycles, step_at=None):
+def reference_pulses(first_ref, cycles, step_at=None, clear=True):
     """Reference edges one period apart from first_ref, delayed by STEP from cycle step_at on.
 
-    An extra edge half a period before the first clears the dn latch that the divider set while the
+    With clear, an extra edge half a period before the first clears the dn latch that the divider set while the
     reference was held low. It comes while the pump is still off and away from any divider edge.
     """
-    pulses = [(first_ref - T_REF / 2, T_REF / 4)]
+    pulses = [(first_ref - T_REF / 2, T_REF / 4)] if clear else []
     for cycle in range(cycles):
         delay = STEP if step_at is not None and cycle >= step_at else 0.0
         pulses.append((first_ref + cycle * T_REF + delay, T_REF / 2))
     return pulses
+
+
+def seconds_of(log):
+    found = re.search(r"^# cpu ([0-9.]+)", log, re.M)
+    if not found:
+        raise ValueError("the run's log holds no CPU time")
+    return float(found.group(1))
 
 
 # PRESET SEARCH
@@ -226,7 +273,7 @@ class Search:
         self.last = (names, data, taken)
         self.cpu.append(seconds_of(log))
         print(f"# search run {self.runs}: band {band} vref {held:.5f} V: {frequency / 1e6:.4f} MHz, "
-              f"{self.cpu[-1]:.0f} s", flush=True)
+              f"{self.cpu[-1]:.0f} s CPU", flush=True)
         if not settle:
             return frequency
         halves = [late_all[late_all <= stop - window / 2], late_all[late_all > stop - window / 2]]
@@ -239,14 +286,16 @@ class Search:
         self.points.setdefault(band, []).append((held, frequency))
         return frequency
 
-    def preset(self, band=None, vref=None):
-        """Band as the logic's search and check find it at alpha0, then vref for F_OUT within FREQ_TOLERANCE.
+    def preset(self, band=None, aim=None):
+        """Band and vref for F_OUT within FREQ_TOLERANCE.
 
-        A band and vref given (the model's) replace the band search and the first step of the vref search.
+        The first run ramps the supply, which leaves vref near ALPHA0·VDD, the level that the logic presets. With the
+        model's band, aim(vref, frequency) gives the model's vref for F_OUT with its curve moved through that first
+        point, and later runs take the line through the last two points. Without the model the band comes from a
+        search at ALPHA0, as the logic's.
         """
-        predicted = vref
+        vref = ALPHA0 * self.corner.vdd
         if band is None:
-            vref = ALPHA0 * self.corner.vdd
             band = 0
             found = {}
             for bit in (4, 2, 1):
@@ -264,8 +313,9 @@ class Search:
             if abs(frequency - F_OUT) <= FREQ_TOLERANCE:
                 break
             points = self.points[band]
-            if len(points) == 1 and predicted is not None and abs(predicted - points[0][0]) > 1e-4:
-                vref = predicted
+            aimed = aim(*points[-1]) if aim is not None and len(points) == 1 else None
+            if aimed is not None:
+                vref = aimed
             elif len(points) == 1:
                 vref = points[-1][0] + (VREF_STEP if frequency > F_OUT else -VREF_STEP)
             else:
@@ -274,7 +324,7 @@ class Search:
             frequency = self.run(band, vref)
         if abs(frequency - F_OUT) > FREQ_TOLERANCE:
             raise SystemExit(f"vref search missed {F_OUT / 1e6:g} MHz by {(frequency - F_OUT) / 1e3:.0f} kHz")
-        return band, vref
+        return band, frequency
 
     def gain(self, band, vref, model_gain):
         """Oscillator gain at the band and the frequency at vref, from a straight line through the settled
@@ -322,12 +372,17 @@ class Search:
         return after
 
 
-def seconds_of(log):
-    found = re.search(r"^# cpu ([0-9.]+)", log, re.M)
-    return float(found.group(1)) if found else float("nan")
-
-
 # FITTED OSCILLATOR AND DIVIDER
+
+def control_line(vdd, vref, frequency, gain):
+    """Breakpoints of the d_osc control characteristic: the fitted line over vref ± 0.2 V, or over a narrower span
+    that keeps it above a quarter of the frequency, and flat beyond, since d_osc extrapolates its last segments."""
+    span = min(0.2, 0.75 * frequency / abs(gain)) if gain else 0.2
+    low, high = vref - span, vref + span
+    voltages = [low - vdd, low, high, high + vdd]
+    frequencies = [frequency + gain * (low - vref)] * 2 + [frequency + gain * (high - vref)] * 2
+    return voltages, frequencies
+
 
 def fitted_models(folder, vdd, band, vref, frequency, gain, delay, swing):
     """Behavioural oscillator and divider fitted at this corner: frequency against vref at the band, and the
@@ -335,18 +390,22 @@ def fitted_models(folder, vdd, band, vref, frequency, gain, delay, swing):
     folder.mkdir(parents=True, exist_ok=True)
     osc = folder / "osc_core_fitted.spice"
     divider = folder / "divider_fitted.spice"
+    voltages, frequencies = control_line(vdd, vref, frequency, gain)
+    # The bias outputs carry the diodes and footers of the core's comparator and integrator mirrors, so that the
+    # bias cell sees the load that it has in the PLL.
     osc.write_text(f"""* Oscillator at band {band}, fitted from the transistor search runs: {frequency / 1e6:.6f} MHz at {vref:.6f} V, {gain / 1e6:.3f} MHz/V
 .subckt osc_core vref band0 band1 band2 en ib_cmp ib_ota phi phib vdd vss
-Bcontrol control 0 V = max({frequency / 1e6:.9g} + {gain / 1e6:.9g} * (v(vref) - {vref:.9g}), 1)
-Rcontrol control 0 1meg
-Aosc control phi_d osc
-.model osc d_osc(cntl_array=[0 1000] freq_array=[0 1e9] duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p)
+Aosc vref phi_d osc
+.model osc d_osc(cntl_array=[{" ".join(f"{v:.9g}" for v in voltages)}] freq_array=[{" ".join(f"{f:.9g}" for f in frequencies)}]
++ duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p)
 Ainv phi_d phib_d inv
 .model inv d_inverter(rise_delay=1p fall_delay=1p)
 Adac [phi_d phib_d] [phi phib] dac
 .model dac dac_bridge(out_low=0 out_high={vdd} t_rise=60p t_fall=60p)
-Xdiode ib_cmp ib_cmp vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u
-Rota ib_ota vss 60k
+Xdiode_cmp ib_cmp ib_cmp dfoot_cmp vss sg13_lv_nmos w=16u l=0.5u ng=4 ad=2.32p as=5p pd=17.2u ps=26.5u  ; the core's comparator bias diode
+Xdfoot_cmp dfoot_cmp en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u  ; and its footer
+Xdiode_ota ib_ota ib_ota dfoot_ota vss sg13_lv_nmos w=16u l=1u ng=4 ad=2.32p as=5p pd=17.2u ps=26.5u  ; the integrator's bias diode
+Xdfoot_ota dfoot_ota en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u  ; and its footer
 .ends osc_core
 """)
     # the dac crosses mid-supply half its edge after the event
@@ -361,22 +420,14 @@ Adac [div_d] [div] dac
 .model dac dac_bridge(out_low=0 out_high={vdd} t_rise={swing:.4e} t_fall={swing:.4e})
 .ends divider
 """)
-    # the output's edges feed only the spur reading here, so a follower stands in for the buffer's transistors,
-    # which took two thirds of the run's time
-    buffer = folder / "out_buffer_fitted.spice"
-    buffer.write_text("""* Follower into the output load, for the edge times of the spur reading
-.subckt out_buffer in out vdd vss
-Bout drive vss V = v(in)
-Rout drive out 200
-.ends out_buffer
-""")
-    return [osc, divider, buffer]
+    return [osc, divider]
 
 
 # FIGURES
 
-def record_edges(names, data, first, vdd, stop, cycles):
-    """Reference, divider and output edges of a record that must reach stop and hold cycles reference edges."""
+def record_edges(names, data, first, vdd, stop, cycles, output=True):
+    """Reference, divider and, with output, output edges of a record that must reach stop and hold cycles
+    reference edges from first on."""
     time = data[:, 0]
     if time[-1] < stop * (1 - 1e-6):
         raise ValueError(f"the record ends at {time[-1]:.6g} s, short of {stop:.6g} s")
@@ -384,94 +435,112 @@ def record_edges(names, data, first, vdd, stop, cycles):
     ref = ref[ref > first - T_REF / 4]
     if len(ref) != cycles:
         raise ValueError(f"{len(ref)} reference edges where {cycles} were planned")
-    return time, ref, edges(names, data, "div", vdd), edges(names, data, "clk_out", vdd)
+    return time, ref, edges(names, data, "div", vdd), edges(names, data, "clk_out", vdd) if output else None
 
 
-def figures(names, data, first, vdd, stop, cycles):
-    """Figures of a settling run with the step at WARM_CYCLES; the record must reach stop and hold cycles reference edges."""
-    time, ref, div, out = record_edges(names, data, first, vdd, stop, cycles)
-    errors = measure.phase_errors(ref, div, T_REF)
-    step_at = WARM_CYCLES
-    # the record's last point is the stop time as ngspice rounded it
-    window = (time[-1] - SPUR_CYCLES * T_REF, time[-1])
-    late = out[-(SPUR_CYCLES * RATIO + 1):]
-    current = -column(names, data, "vip")
-    result = {
-        "prestep_error_ps": measure.worst_abs(errors[step_at - PRESTEP_CYCLES:step_at]) * 1e12,
-        "start_error_ps": -np.sign(STEP) * errors[step_at] * 1e12,
-        "phase_error_ps": measure.worst_abs(errors[-SETTLED_CYCLES:]) * 1e12,
-        "spur_dbc": measure.spur_dbc(late, F_REF, F_OUT),
-        "power_mw": measure.mean_power(time, current, vdd, *window) * 1e3,
-    }
-    return result, ref, errors
-
-
-def short_figures(names, data, first, vdd, stop):
-    """Figures of the short run: the 8 cycles in lock before the step, the first cycle after it, the
-    correction that the next cycle shows, and the edge counts."""
-    time, ref, div, out = record_edges(names, data, first, vdd, stop, SHORT_CYCLES)
-    errors = measure.phase_errors(ref, div, T_REF)
-
-    # output edges counted between marks half an output period before each one that follows a divider edge
+def count_errors(ref, div, out):
+    """Reference cycles whose divider period holds other than RATIO output edges, counted between marks half an
+    output period before each output edge that follows a divider edge."""
     div = div[(div > ref[0] - T_REF / 2) & (div < ref[-1] + T_REF / 2)]
+    if len(div) < 2:
+        raise ValueError(f"{len(div)} divider edges to count between")
     following = np.searchsorted(out, div)
     if following[-1] >= len(out):
         raise ValueError("no output edge after the last divider edge")
     lag = np.median(out[following] - div)
     counts = np.diff(np.searchsorted(out, div + lag - 1 / F_OUT / 2))
+    return int(np.sum(counts != RATIO))
 
+
+def prestep_line(errors, step_at):
+    """Slope per cycle and value at the step's cycle of a straight line through the PRESTEP_CYCLES errors before it."""
+    if step_at < PRESTEP_CYCLES or len(errors) <= step_at:
+        raise ValueError(f"{len(errors)} cycles with the step at {step_at}: too few before or none after")
+    slope, at_step = np.polyfit(np.arange(-PRESTEP_CYCLES, 0), errors[step_at - PRESTEP_CYCLES:step_at], 1)
+    return float(slope), float(at_step)
+
+
+def correction_pct(errors, step_at):
+    """Share of the step that the cycle after it corrects, each error taken from the line that the cycles before
+    the step continue. Positive for a correction of the right sign."""
+    if len(errors) < step_at + 2:
+        raise ValueError(f"{len(errors)} cycles: no cycle after the step's")
+    slope, at_step = prestep_line(errors, step_at)
+    step = errors[step_at] - at_step
+    if abs(step) < STEP / 2:
+        raise ValueError(f"the step moved the error by {step * 1e12:.0f} ps, where {STEP * 1e12:.0f} ps was applied")
+    return float((step - (errors[step_at + 1] - at_step - slope)) / step * 100)
+
+
+def settling_figures(names, data, first, vdd, stop, cycles, output=True):
+    """Figures of a settling run with the step at WARM_CYCLES; the record must reach stop and hold cycles reference
+    edges. Without output only the phase figures are read."""
+    time, ref, div, out = record_edges(names, data, first, vdd, stop, cycles, output)
+    errors = measure.phase_errors(ref, div, T_REF)
+    result = {
+        "prestep_error_ps": measure.worst_abs(errors[WARM_CYCLES - PRESTEP_CYCLES:WARM_CYCLES]) * 1e12,
+        "start_error_ps": -np.sign(STEP) * errors[WARM_CYCLES] * 1e12,
+        "phase_error_ps": measure.worst_abs(errors[-SETTLED_CYCLES:]) * 1e12,
+        "short_correction_pct": correction_pct(errors, WARM_CYCLES),
+    }
+    if output:
+        # the record's last point is the stop time as ngspice rounded it
+        window = (time[-1] - SPUR_CYCLES * T_REF, time[-1])
+        current = -column(names, data, "vip")
+        result |= {
+            "spur_dbc": measure.spur_dbc(out[-(SPUR_CYCLES * RATIO + 1):], F_REF, F_OUT),
+            "power_mw": measure.mean_power(time, current, vdd, *window) * 1e3,
+            "short_count_errors": count_errors(ref, div, out),
+        }
+    return result, ref, errors
+
+
+def short_figures(names, data, first, vdd, stop, cycles):
+    """Figures of the short run: PRESTEP_CYCLES cycles in lock, then the step. The phase error, spur and power come
+    from the cycles before the step, the edge counts from every cycle, and the correction from the cycle after it."""
+    time, ref, div, out = record_edges(names, data, first, vdd, stop, cycles)
+    errors = measure.phase_errors(ref, div, T_REF)
+    step_at = PRESTEP_CYCLES
+
+    # output edges of the whole cycles before the divider edge that meets the step
+    before = out[(out > time[0]) & (out < ref[step_at] + errors[step_at])][-(step_at * RATIO + 1):]
+    if len(before) < step_at * RATIO + 1 or before[0] < ref[0] - T_REF / 2:
+        raise ValueError(f"{len(before)} output edges before the step, where {step_at * RATIO + 1} belong")
     current = -column(names, data, "vip")
-    window = (ref[0], ref[0] + SHORT_STEP_AT * T_REF)
-    step = errors[SHORT_STEP_AT]
     return {
-        "prestep_error_ps": measure.worst_abs(errors[:SHORT_STEP_AT]) * 1e12,
-        "start_error_ps": -np.sign(STEP) * step * 1e12,
-        "short_count_errors": int(np.sum(counts != RATIO)),
-        "short_correction_pct": (step - errors[SHORT_STEP_AT + 1]) / step * 100,
-        "power_mw": measure.mean_power(time, current, vdd, *window) * 1e3,
+        "prestep_error_ps": measure.worst_abs(errors[:step_at]) * 1e12,
+        "spur_dbc": measure.spur_dbc(before, F_REF, F_OUT),
+        "power_mw": measure.mean_power(time, current, vdd, ref[0], ref[0] + step_at * T_REF) * 1e3,
+        "short_count_errors": count_errors(ref, div, out),
+        "short_correction_pct": correction_pct(errors, step_at),
     }, ref, errors
 
 
-def step_response(params, errors):
-    """The model's answer to the step, started from the phase and frequency error measured before it."""
+def lock_reading(names, data, ref, errors):
+    """Divider rate and mean vref over the second half of a lock run's whole reference cycles."""
+    half = len(ref) // 2
+    div = ref[half:] + errors[half:]
+    if len(div) < 3:
+        raise ValueError(f"{len(div)} divider edges in the second half of the lock run")
+    rate = RATIO * (len(div) - 1) / (div[-1] - div[0])
+    time = data[:, 0]
+    inside = (time >= ref[half]) & (time <= ref[-1])
+    vref = column(names, data, "xpll.vref")
+    held = float(np.trapezoid(vref[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+    return float(rate), held
+
+
+def step_response(params, errors, step_at):
+    """The model's answer to the step, started from the phase and frequency error of the line through the cycles
+    before it."""
     import model.loop
-    before = errors[WARM_CYCLES - PRESTEP_CYCLES:WARM_CYCLES]
-    cycles = np.arange(-PRESTEP_CYCLES, 0)
-    slope, at_step = np.polyfit(cycles, before, 1)
+    slope, at_step = prestep_line(errors, step_at)
     # a divider that gains on the reference means an oscillator that runs fast
-    return model.loop.step_response(params, RATIO, STEP, len(errors) - WARM_CYCLES, start_error_s=at_step,
+    return model.loop.step_response(params, RATIO, STEP, len(errors) - step_at, start_error_s=at_step,
                                     start_freq_error=-slope / T_REF)
 
 
 # RUNS
-
-def settling_run(corner, band, state, models, folder_name, first_div, source_delay, title, ripple=0.0):
-    """Warm-up in lock, the 1 ns step, and the settling that follows."""
-    cycles = WARM_CYCLES + int(round(AFTER_STEP / T_REF))
-    first_ref = first_div - source_delay
-    stop = first_div + (cycles - 0.5) * T_REF
-    folder = corner.folder / folder_name
-    log = simulate(deck(corner, band, stop, reference_pulses(first_ref, cycles, WARM_CYCLES), state=state,
-                        pump_on_at=first_div + 2e-9, models=models, ripple=ripple), folder, folder_name)
-    names, data = read_raw(folder / "run.raw")
-    result, ref, errors = figures(names, data, first_div, corner.vdd, stop, cycles)
-    write_traces(folder, names, data, ref, errors, title)
-    return result, seconds_of(log)
-
-
-def align(corner, band, state, models):
-    """First divider edge and the reference path's delay, from a two-cycle run with a fitted oscillator."""
-    folder = corner.folder / "align"
-    stop = 2 * T_REF
-    log = simulate(deck(corner, band, stop, [(T_REF / 8, T_REF / 2)], state=state, models=models), folder, "align")
-    names, data = read_raw(folder / "run.raw")
-    div = edges(names, data, "div", corner.vdd)
-    ref = edges(names, data, "ref", corner.vdd)
-    div = div[div > 0.75 * T_REF]
-    if len(div) < 1 or len(ref) < 1:
-        raise SystemExit("the fitted oscillator gave no divider edge, or the reference none, within two cycles")
-    return div[0], ref[0] - T_REF / 8, seconds_of(log)
-
 
 def write_traces(folder, names, data, ref, errors, title):
     (folder / "run.txt").write_text(title + "\n")
@@ -485,46 +554,81 @@ def write_traces(folder, names, data, ref, errors, title):
                header="time_s,vref_v", comments="")
 
 
-def lock_run(corner, band, state, first_div, source_delay, gain):
-    """Vref at which the transistor loop runs at F_OUT, from the mean vref and the divider's mean rate over the
-    second half of ten cycles in lock, moved along the oscillator's gain.
+def picoseconds(errors):
+    return " ".join(f"{error * 1e12:.1f}" for error in errors)
 
-    The open-loop search reads vref and frequency with the pump off, and the pump's edges shift the frequency
-    that a given mean vref gives in lock by a few hundredths of a percent. The filter's zero would take some 40
-    cycles to absorb that, so the short run starts where the loop would end.
-    """
+
+def align(corner, band, state, models):
+    """First divider edge and the reference path's delay, from a two-cycle run with a fitted oscillator."""
+    folder = corner.folder / "align"
+    stop = 2 * T_REF
+    log = simulate(deck(corner, band, stop, [(T_REF / 8, T_REF / 2)], state=state, models=models, probes=FITTED_PROBES,
+                        buffer=False), folder, "align")
+    names, data = read_raw(folder / "run.raw")
+    div = edges(names, data, "div", corner.vdd)
+    ref = edges(names, data, "ref", corner.vdd)
+    div = div[div > 0.75 * T_REF]
+    if len(div) < 1 or len(ref) < 1:
+        raise SystemExit("the fitted oscillator gave no divider edge, or the reference none, within two cycles")
+    return div[0], ref[0] - T_REF / 8, seconds_of(log)
+
+
+def settling_run(corner, band, state, vref, first_div, source_delay, title, models=(), ripple=0.0):
+    """Warm-up in lock from vref, the 1 ns step, and the settling that follows, on transistors or, with models,
+    with the fitted oscillator and divider and no output buffer."""
+    cycles = WARM_CYCLES + int(round(SETTLING / T_REF))
+    first_ref = first_div - source_delay
+    stop = first_div + (cycles - 0.5) * T_REF
+    folder = corner.folder / "loop"
+    output = not models
+    log = simulate(deck(corner, band, stop, reference_pulses(first_ref, cycles, WARM_CYCLES), state=state, vref=vref,
+                        pump_on_at=first_div + PUMP_ON_DELAY, models=models, ripple=ripple, buffer=output,
+                        probes=LOOP_PROBES if output else FITTED_PROBES), folder, "loop")
+    names, data = read_raw(folder / "run.raw")
+    result, ref, errors = settling_figures(names, data, first_div, corner.vdd, stop, cycles, output)
+    write_traces(folder, names, data, ref, errors, title)
+    return result, errors, seconds_of(log)
+
+
+def lock_run(corner, band, state, first_div, source_delay):
+    """LOCK_CYCLES whole reference cycles on transistors from the search's end state, the reference aligned to the
+    divider's next edge and the pump on from just after it. The end state is written STATE_PHASE of a period
+    after the last reference edge."""
     folder = corner.folder / "lock"
     first_ref = first_div - source_delay
-    stop = first_div + (SHORT_CYCLES - 0.5) * T_REF
-    log = simulate(deck(corner, band, stop, reference_pulses(first_ref, SHORT_CYCLES), state=state,
-                        pump_on_at=first_div + 2e-9), folder, "lock")
+    state_at = first_ref + (LOCK_CYCLES + STATE_PHASE) * T_REF
+    stop = state_at + 2 * MAX_STEP
+    log = simulate(deck(corner, band, stop, reference_pulses(first_ref, LOCK_CYCLES + 1), state=state,
+                        pump_on_at=first_div + PUMP_ON_DELAY, state_at=state_at), folder, "lock")
     names, data = read_raw(folder / "run.raw")
-    if data[-1, 0] < stop * (1 - 1e-6):
-        raise SystemExit(f"the lock run ended at {data[-1, 0] * 1e9:.1f} ns, before {stop * 1e9:.1f} ns")
-    div = edges(names, data, "div", corner.vdd)
-    div = div[div >= first_div + SHORT_CYCLES / 2 * T_REF - T_REF / 2]
-    if len(div) < 4:
-        raise SystemExit(f"the lock run gave {len(div)} divider edges in its second half")
-    frequency = RATIO * (len(div) - 1) / (div[-1] - div[0])
-    time = data[:, 0]
-    inside = (time >= div[0]) & (time <= div[-1])
-    vref = column(names, data, "xpll.vref")
-    held = float(np.trapezoid(vref[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
-    return held + (F_OUT - frequency) / gain, held, frequency, seconds_of(log)
+    _, ref, div, _ = record_edges(names, data, first_div, corner.vdd, stop, LOCK_CYCLES + 1, output=False)
+    errors = measure.phase_errors(ref, div, T_REF)
+    rate, held = lock_reading(names, data, ref, errors)
+    write_traces(folder, names, data, ref, errors, LOCK_RUN)
+    end_state, taken = read_state(folder / "state.ic")
+    return {"state": continued_state(end_state, corner.vdd), "taken": taken, "first_ref": first_ref, "rate": rate,
+            "vref": held, "errors": errors, "cpu": seconds_of(log)}
 
 
-def short_run(corner, band, state, first_div, source_delay):
-    """Ten reference cycles on transistors from the search's end state, in lock, with the 1 ns step at the
-    ninth."""
+def short_run(corner, band, lock, after):
+    """PRESTEP_CYCLES reference cycles from the lock run's end state, with vref and vz at its mean vref and the
+    reference going on in its phase, then the step and after more cycles."""
     folder = corner.folder / "short"
-    first_ref = first_div - source_delay
-    stop = first_div + (SHORT_CYCLES - 0.5) * T_REF
-    log = simulate(deck(corner, band, stop, reference_pulses(first_ref, SHORT_CYCLES, SHORT_STEP_AT), state=state,
-                        pump_on_at=first_div + 2e-9), folder, "short")
+    cycles = PRESTEP_CYCLES + after
+    first_ref = lock["first_ref"] + (LOCK_CYCLES + 1) * T_REF - lock["taken"]
+    stop = first_ref + (cycles - 0.5) * T_REF + STEP
+    log = simulate(deck(corner, band, stop, reference_pulses(first_ref, cycles, PRESTEP_CYCLES, clear=False),
+                        state=lock["state"], vref=lock["vref"], pump_on_at=0), folder, "short")
     names, data = read_raw(folder / "run.raw")
-    result, ref, errors = short_figures(names, data, first_div, corner.vdd, stop)
+    result, ref, errors = short_figures(names, data, first_ref, corner.vdd, stop, cycles)
     write_traces(folder, names, data, ref, errors, SHORT_RUN)
     return result, errors, seconds_of(log)
+
+
+def report(result, run_of):
+    for name, value in result.items():
+        print(f"# {name}: {run_of[name]}")
+        print(f"{name} = {value:.6g}")
 
 
 def main(argv=None):
@@ -541,6 +645,7 @@ def main(argv=None):
         raise SystemExit("supply ripple needs the settling run on transistors (--full), since the fitted "
                          "oscillator does not see its supply")
     corner = Corner.from_environment()
+    netlist = netlist_kind(corner)
 
     # model at this corner, and its preset
     import model.extract
@@ -549,17 +654,27 @@ def main(argv=None):
     import model.predict
     # A model that cannot be fitted costs the preset and step_error_pct, which then goes unprinted and fails
     # its row, but leaves the transistor figures standing.
+    started = cpu_seconds()
     try:
         params = model.extract.parameters(corner.folder / "model", report=lambda line: print(line, flush=True))
         band, vref = model.predict.preset(params, F_OUT)
-        print(f"# model preset: band {band}, vref {vref:.5f} V; {cpu_seconds():.0f} s so far", flush=True)
+        print(f"# model preset: band {band}, vref {vref:.5f} V", flush=True)
     except (ValueError, SimulationError) as error:
         print(f"# no model at this corner: {error}", flush=True)
-        params = band = vref = None
+        params = band = None
+    run_cpu = {"model fit": cpu_seconds() - started}
+
+    def aim(held, frequency):
+        """The model's vref for F_OUT, with its curve moved through the measured point."""
+        try:
+            modelled = model.oscillator.frequency_hz(params, band, held)
+            return model.predict.vref_for(params, band, F_OUT + modelled - frequency) if modelled else None
+        except ValueError:
+            return None
 
     # preset and fit on transistors
     search = Search(corner)
-    band, vref = search.preset(band, vref)
+    band, frequency = search.preset(band, aim if params else None)
     state = search.state
     vref = state["xpll.vref"]
     model_gain = -model.oscillator.gain_hz_per_v(params, band, vref) if params else None
@@ -567,64 +682,74 @@ def main(argv=None):
     delay, swing = search.divider_delay()
     first_div = search.next_divider_edge()
     models = fitted_models(corner.folder / "fitted", corner.vdd, band, vref, frequency, gain, delay, swing)
-    print(f"# band {band}, preset vref {vref:.5f} V, {frequency / 1e6:.4f} MHz, gain {gain / 1e6:.1f} MHz/V from the "
-          f"{gain_from} (model {model_gain / 1e6 if model_gain else float('nan'):.1f}), divider delay "
-          f"{delay * 1e12:.1f} ps, div edge {swing * 1e12:.0f} ps; {search.runs} search runs, {sum(search.cpu):.0f} s")
-    # vref drifts by about 0.1 mV in a search run with the pump off, some 50 kHz, so every run that follows
-    # starts from the vref where the line gives F_OUT, to start in lock
-    lock_vref = vref + (F_OUT - frequency) / gain
-    state = {node: value for node, value in state.items() if not node.startswith("xpll.xfilter.")}
-    state["xpll.vref"] = state["xpll.vz"] = lock_vref
-    print(f"# runs in lock start at vref {lock_vref:.5f} V", flush=True)
-    fitted_state = {node: value for node, value in state.items()
-                    if not re.match(r"xpll\.(xosc|xdivider|xbuffer)\.", node)}
+    print(f"# band {band}, vref {vref:.5f} V at the search's end, {frequency / 1e6:.4f} MHz, gain {gain / 1e6:.1f} "
+          f"MHz/V from the {gain_from} (model {model_gain / 1e6 if model_gain else float('nan'):.1f}), divider "
+          f"delay {delay * 1e12:.1f} ps, div edge {swing * 1e12:.0f} ps; {search.runs} search runs, "
+          f"{sum(search.cpu):.0f} s CPU", flush=True)
+
+    # The settling run starts at the vref where the fitted line gives F_OUT, since vref drifts by about 0.1 mV in a
+    # search run with the pump off, some 50 kHz.
+    settling_vref = vref + (F_OUT - frequency) / gain
+    fitted_state = {node: value for node, value in state.items() if node.startswith("xpll.")
+                    and not re.match(r"xpll\.(xosc\.|xdivider\.|xbuffer\.|xfilter\.|phi$|phib$)", node)}
+    fitted_state["xpll.vref"] = fitted_state["xpll.vz"] = settling_vref
     fitted_div, source_delay, seconds = align(corner, band, fitted_state, models)
-    print(f"# align run with the fitted oscillator: reference path {source_delay * 1e12:.1f} ps, {seconds:.0f} s")
+    print(f"# align run with the fitted oscillator: reference path {source_delay * 1e12:.1f} ps, {seconds:.0f} s CPU",
+          flush=True)
+    run_cpu |= {"search runs": sum(search.cpu), "align run": seconds}
 
     if args.full:
         title = FULL_RUN + (f", {args.ripple_mv:g} mV of {F_REF / 1e6:g} MHz ripple on vdd" if args.ripple_mv else "")
-        result, seconds = settling_run(corner, band, state, [], "loop", first_div, source_delay, title,
-                                       args.ripple_mv * 1e-3)
-        print(f"# {title}: {seconds:.0f} s")
-        run_of = {name: title for name in result}
+        result, errors, seconds = settling_run(corner, band, state, settling_vref, first_div, source_delay, title,
+                                               ripple=args.ripple_mv * 1e-3)
+        run_cpu[title] = seconds
+        print(f"# {title}: errors {picoseconds(errors)} ps; {seconds:.0f} s CPU", flush=True)
+        run_of = {name: f"{title} ({netlist})" for name in result}
+        compared, step_at, compared_run = errors, WARM_CYCLES, title
     else:
-        lock_vref, held, frequency, seconds = lock_run(corner, band, state, first_div, source_delay, gain)
-        print(f"# lock run, transistor schematic: {frequency / 1e6:.4f} MHz at a mean vref of {held:.5f} V over the "
-              f"second half of ten cycles in lock, so the short run starts at {lock_vref:.5f} V; {seconds:.0f} s",
+        # the fitted settling run goes side by side with the transistor runs, each ngspice on one thread
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            fitted = pool.submit(settling_run, corner, band, fitted_state, settling_vref, fitted_div, source_delay,
+                                 FITTED_RUN, models)
+            lock = lock_run(corner, band, state, first_div, source_delay)
+            run_cpu[LOCK_RUN] = lock["cpu"]
+            print(f"# {LOCK_RUN}: errors {picoseconds(lock['errors'])} ps; divider at {lock['rate'] / 1e6:.4f} MHz "
+                  f"({(lock['rate'] - F_OUT) / 1e3:+.1f} kHz) and mean vref {lock['vref']:.5f} V over the second half; "
+                  f"end state at {lock['taken'] * 1e9:.2f} ns; {lock['cpu']:.0f} s CPU", flush=True)
+            after = AFTER_STEP_TT if corner.name == "tt" else AFTER_STEP
+            result, errors, seconds = short_run(corner, band, lock, after)
+            run_cpu[SHORT_RUN] = seconds
+            print(f"# {SHORT_RUN}: errors {picoseconds(errors[:PRESTEP_CYCLES])} ps before the step and "
+                  f"{picoseconds(errors[PRESTEP_CYCLES:])} ps from it; {seconds:.0f} s CPU", flush=True)
+            run_of = {name: f"{SHORT_RUN} ({netlist})" for name in result}
+            settled, fitted_errors, seconds = fitted.result()
+        run_cpu[FITTED_RUN] = seconds
+        print(f"# {FITTED_RUN}: {fitted_errors[WARM_CYCLES - PRESTEP_CYCLES:WARM_CYCLES].size} cycles before the step "
+              f"within {settled['prestep_error_ps']:.1f} ps, first correction {settled['short_correction_pct']:.1f} %, "
+              f"last {SETTLED_CYCLES} cycles {picoseconds(fitted_errors[-SETTLED_CYCLES:])} ps; {seconds:.0f} s CPU",
               flush=True)
-        state = state | {"xpll.vref": lock_vref, "xpll.vz": lock_vref}
-        short, errors, seconds = short_run(corner, band, state, first_div, source_delay)
-        print(f"# {SHORT_RUN}: errors " + " ".join(f"{error * 1e12:.1f}" for error in errors)
-              + f" ps, {seconds:.0f} s")
-        result, seconds = settling_run(corner, band, fitted_state, models, "loop", fitted_div, source_delay,
-                                       FITTED_RUN)
-        print(f"# {FITTED_RUN}: {seconds:.0f} s; before the step {result['prestep_error_ps']:.2f} ps, "
-              f"after it {result['start_error_ps']:.1f} ps, power of the fitted blocks {result['power_mw']:.3f} mW")
-
-        # the cycles in lock before the step, the step itself and the power come from the transistors
-        result |= short
-        run_of = {name: FITTED_RUN for name in result} | {name: SHORT_RUN for name in short}
-        if short["short_count_errors"] or short["short_correction_pct"] <= 0:
-            for name, value in result.items():
-                print(f"# {name} = {value:.6g}")
-            raise SystemExit("the short run on transistors gave a wrong edge count or a correction of the wrong sign")
+        for name in ("start_error_ps", "phase_error_ps"):
+            result[name] = settled[name]
+            run_of[name] = f"{FITTED_RUN} ({FITTED})"
+        compared, step_at, compared_run = errors, PRESTEP_CYCLES, SHORT_RUN
+        if after < AFTER_STEP_TT:
+            compared = None
 
     # model from the measured state at the step
-    if params:
-        errors = np.loadtxt(corner.folder / "loop" / "phase.csv", delimiter=",", skiprows=1)[:, 2] * 1e-12
+    if params and compared is not None:
         started = clock.process_time()
-        modelled = step_response(params, errors)
-        model_seconds = clock.process_time() - started
-        result["step_error_pct"] = model.loop.step_error_pct(modelled, errors[WARM_CYCLES:])
-        run_of["step_error_pct"] = run_of["phase_error_ps"] + ", against the model"
-        print(f"# model step response: {model_seconds:.2f} s of CPU for its {model.loop.WARM_CYCLES} cycles of warm-up "
-              f"and {len(modelled)} after the step, against {seconds:.0f} s for the {WARM_CYCLES} and "
-              f"{len(modelled)} cycles of the {run_of['phase_error_ps']}")
+        modelled = step_response(params, compared, step_at)
+        result["step_error_pct"] = model.loop.step_error_pct(modelled, compared[step_at:])
+        run_of["step_error_pct"] = f"{compared_run} against the model ({netlist})"
+        print(f"# model step response: {clock.process_time() - started:.2f} s CPU for {model.loop.WARM_CYCLES} cycles "
+              f"of warm-up and {len(modelled)} after the step; errors {picoseconds(modelled)} ps", flush=True)
 
+    for name, seconds in run_cpu.items():
+        print(f"# cpu of the {name}: {seconds:.0f} s")
     print(f"# cpu time {cpu_seconds():.0f} s")
-    for name, value in result.items():
-        print(f"# {name}: {run_of[name]}")
-        print(f"{name} = {value:.6g}")
+    report(result, run_of)
+    if result["short_count_errors"] or result["short_correction_pct"] <= 0:
+        raise SystemExit("the run on transistors gave a wrong edge count or a correction of the wrong sign")
     return 0
 
 

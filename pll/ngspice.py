@@ -19,26 +19,26 @@ class SimulationError(RuntimeError):
 def simulate(deck, folder, name):
     """Run one deck in batch mode in folder and return its log, which ends with its CPU time.
 
-    Any error or a non-zero exit raises.
+    Any error or a non-zero exit raises. The CPU time is that of this ngspice process alone, so runs may go
+    side by side in threads.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(deck)
-    before = _children()
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"OMP_NUM_THREADS": "1"})
-    log = done.stdout + done.stderr + f"\n# cpu {_children() - before:.1f}\n"
+    output = folder / f"{name}.out"
+    with open(output, "w") as sink:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=sink, stderr=subprocess.STDOUT,
+                                   text=True, env=os.environ | {"OMP_NUM_THREADS": "1"})
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    log = output.read_text(errors="replace") + f"\n# cpu {usage.ru_utime + usage.ru_stime:.1f}\n"
+    output.unlink()
     (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or FAILURE.search(log):
+    if process.returncode != 0 or FAILURE.search(log):
         first = FAILURE.search(log)
         raise SimulationError(f"ngspice failed on {folder / name}.sp: "
-                              f"{first.group(0).strip() if first else 'exit code ' + str(done.returncode)}")
+                              f"{first.group(0).strip() if first else 'exit code ' + str(process.returncode)}")
     return log
-
-
-def _children():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def cpu_seconds():

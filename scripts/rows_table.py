@@ -2,6 +2,7 @@
 
 import csv
 import json
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -11,6 +12,8 @@ START, END = "<!-- rows: written by scripts/rows_table.py -->", "<!-- end of row
 MODEL_BENCHES = {"model"}
 LOGIC_BENCHES = {"logic": "logic", "flow": "routed logic"}
 ESTIMATE_BENCHES = {"jitter"}
+RUN_LINE_BENCHES = {"loop"}
+RUN_NETLISTS = ("schematic", "extracted core", "fitted run")
 STATUS = {"pass": "met", "fail": "missed"}
 
 
@@ -53,12 +56,49 @@ def extracted_benches(folder):
             if "extracted by Magic" in cells.read_text(errors="replace")}
 
 
-def source(row, netlists, extracted=frozenset()):
+def run_lines(folder, benches=RUN_LINE_BENCHES):
+    """{figure: {corner: netlist}} from the run line ("# NAME: RUN (NETLIST)") that a command bench prints ahead of
+    each figure. A figure printed with no run line ahead of it, or a run line naming no known netlist, fails."""
+    found = {}
+    for bench in sorted(benches):
+        for log in sorted(Path(folder).glob(f"spec/{bench}/*/command.log")):
+            corner = log.parent.name
+            runs = {}
+            for line in log.read_text(errors="replace").splitlines():
+                named = re.fullmatch(r"# (\w+): (.*)", line)
+                if named:
+                    runs[named.group(1)] = named.group(2)
+                    continue
+                figure = re.fullmatch(r"(\w+) = \S+", line.strip())
+                if not figure:
+                    continue
+                name = figure.group(1)
+                if name not in runs:
+                    raise ValueError(f"{log}: figure {name} has no run line ahead of it")
+                netlist = re.search(r"\(([^()]*)\)$", runs[name])
+                if not netlist or netlist.group(1) not in RUN_NETLISTS:
+                    raise ValueError(f"{log}: the run line of {name} names no netlist: {runs[name]!r}")
+                found.setdefault(f"{bench}.{name}", {})[corner] = netlist.group(1)
+    return found
+
+
+def source(row, netlists, extracted=frozenset(), runs=None, corners=()):
+    """The From column: for a bench that prints run lines, the netlists that its run lines name at the corners
+    where the row has values, else the netlists that values.csv gives."""
     bench = row["figure"].split(".")[0]
     if bench in LOGIC_BENCHES:
         return LOGIC_BENCHES[bench]
     if bench in MODEL_BENCHES:
         return "model"
+    if bench in RUN_LINE_BENCHES and corners:
+        if runs is None:
+            raise ValueError(f"row {row.get('name', row['figure'])}: no run lines were read")
+        named = runs.get(row["figure"], {})
+        missing = sorted(set(corners) - set(named))
+        if missing:
+            raise ValueError(f"row {row.get('name', row['figure'])}: no run line at {', '.join(missing)}")
+        netlists = {named[corner] for corner in corners}
+        extracted = frozenset()
     kinds = sorted(netlists) or ["not measured"]
     if bench in extracted:
         kinds = ["extracted core" if kind == "schematic" else kind for kind in kinds]
@@ -90,7 +130,7 @@ def status(row, item):
     return STATUS[item["status"]]
 
 
-def table(configuration, report_path, values_path, run_name, extracted=frozenset()):
+def table(configuration, report_path, values_path, run_name, extracted=frozenset(), runs=None):
     items, measured = verdicts(report_path), values(values_path)
     lines = [f"Figures from {run_name}. \"schematic\" is the transistor schematic, with estimated wire loads on "
              "every block but the oscillator core, whose schematic is the netlist that its layout matches, and "
@@ -110,14 +150,15 @@ def table(configuration, report_path, values_path, run_name, extracted=frozenset
                 cells.append(f"{numbers[0]:.4g}")
         netlists = {netlist for entries in found.values() for _, netlist in entries}
         lines.append(f"| {row['name']} | {limit(row)} | " + " | ".join(cells) +
-                     f" | {source(row, netlists, extracted)} | {status(row, items.get(row['name']))} |")
+                     f" | {source(row, netlists, extracted, runs, list(found))} | "
+                     f"{status(row, items.get(row['name']))} |")
     return "\n".join(lines)
 
 
 def main(top, run_name, *sheets):
     folder = Path(top)
     written = table("signoff/pll.toml", folder / "report.json", folder / "spec/values.csv", run_name,
-                    extracted_benches(folder))
+                    extracted_benches(folder), run_lines(folder))
     for sheet in sheets or ("README.md", "doc/datasheet.md"):
         text = Path(sheet).read_text()
         if START not in text or END not in text:

@@ -32,6 +32,13 @@ def record(ref_rising, div_rising, out_rising, current, stop):
     return ["time", *waves, "v(xpll.vref)", "i(vip)"], np.column_stack(columns)
 
 
+def clock_edges(start, stop, beta=0.0):
+    """Output clock edges at F_OUT from start, with a phase modulation of beta (rad) at F_REF."""
+    index = np.arange(int((stop - start) * loop.F_OUT))
+    phase = beta * np.sin(2 * np.pi * loop.F_REF * index / loop.F_OUT)
+    return start + index / loop.F_OUT + phase / (2 * np.pi * loop.F_OUT)
+
+
 def run_record(errors, beta=0.0, current=1e-3, step_at=loop.WARM_CYCLES, extra_div=()):
     """Reference with the 1 ns step, divider edges at the given errors, output clock with a 25 MHz PM."""
     first = 30e-9
@@ -40,10 +47,7 @@ def run_record(errors, beta=0.0, current=1e-3, step_at=loop.WARM_CYCLES, extra_d
                     for k in range(cycles)])
     div = np.sort(np.concatenate([ref + np.asarray(errors), extra_div]))
     stop = ref[-1] + loop.T_REF / 2
-    count = int((stop - 1e-9) * loop.F_OUT)
-    index = np.arange(count)
-    phase = beta * np.sin(2 * np.pi * loop.F_REF * index / loop.F_OUT)
-    out = 1e-9 + index / loop.F_OUT + phase / (2 * np.pi * loop.F_OUT)
+    out = clock_edges(1e-9, stop - 1e-9, beta)
     return record(ref, div, out, current, stop), first, stop
 
 
@@ -60,125 +64,209 @@ def step_errors():
     return errors
 
 
-def test_figures_known_step():
+def test_settling_figures_known_step():
     errors = step_errors()
     (names, data), first, stop = run_record(errors, beta=0.01, current=2e-3)
-    result, _, measured = loop.figures(names, data, first, VDD, stop, len(errors))
+    result, _, measured = loop.settling_figures(names, data, first, VDD, stop, len(errors))
     assert np.allclose(measured, errors, atol=0.2e-12)
     assert result["prestep_error_ps"] == pytest.approx(12, abs=0.2)
     assert result["start_error_ps"] == pytest.approx(1000, abs=0.5)
     assert result["phase_error_ps"] == pytest.approx(35, abs=0.2)
     assert result["spur_dbc"] == pytest.approx(-46.0, abs=0.2)
     assert result["power_mw"] == pytest.approx(2.4, rel=1e-6)
+    assert result["short_count_errors"] == 0
+    slope, at_step = np.polyfit(np.arange(-8, 0), errors[loop.WARM_CYCLES - 8:loop.WARM_CYCLES], 1)
+    step = -1e-9 - at_step
+    assert result["short_correction_pct"] == pytest.approx((step - (-600e-12 - at_step - slope)) / step * 100, abs=0.05)
+    assert 38 < result["short_correction_pct"] < 42
 
 
-def test_figures_step_the_wrong_way():
+def test_settling_figures_step_the_wrong_way():
     errors = step_errors()
     errors[loop.WARM_CYCLES:] *= -1
     (names, data), first, stop = run_record(errors, step_at=None)
-    result, _, _ = loop.figures(names, data, first, VDD, stop, len(errors))
+    result, _, _ = loop.settling_figures(names, data, first, VDD, stop, len(errors))
     assert result["start_error_ps"] == pytest.approx(-1000, abs=0.5)
 
 
-def test_figures_power_over_last_cycles():
-    (names, data), first, stop = run_record(np.zeros(120), current=1e-3)
+def test_settling_figures_fitted_run_reads_no_output():
+    errors = step_errors()
+    (names, data), first, stop = run_record(errors)
+    keep = [index for index, name in enumerate(names) if name not in ("v(clk_out)", "i(vip)")]
+    result, _, _ = loop.settling_figures([names[index] for index in keep], data[:, keep], first, VDD, stop,
+                                         len(errors), output=False)
+    assert set(result) == {"prestep_error_ps", "start_error_ps", "phase_error_ps", "short_correction_pct"}
+    assert result["phase_error_ps"] == pytest.approx(35, abs=0.2)
+
+
+def test_settling_figures_power_over_last_cycles():
+    (names, data), first, stop = run_record(step_errors(), current=1e-3)
     late = data[:, 0] > stop - loop.SPUR_CYCLES * loop.T_REF
     data[late, names.index("i(vip)")] = -3e-3
-    result, _, _ = loop.figures(names, data, first, VDD, stop, 120)
+    result, _, _ = loop.settling_figures(names, data, first, VDD, stop, 120)
     assert result["power_mw"] == pytest.approx(3.6, rel=1e-3)
 
 
-def test_figures_missing_divider_edge():
-    errors = np.zeros(120)
+def test_settling_figures_missing_divider_edge():
+    errors = step_errors()
     errors[60] = 30e-9                            # no divider edge near reference edge 60
     (names, data), first, stop = run_record(errors)
     with pytest.raises(ValueError):
-        loop.figures(names, data, first, VDD, stop, 120)
+        loop.settling_figures(names, data, first, VDD, stop, 120)
 
 
-def test_figures_extra_divider_edge():
-    (names, data), first, stop = run_record(np.zeros(120), extra_div=[30e-9 + 60.5 * loop.T_REF])
+def test_settling_figures_extra_divider_edge():
+    (names, data), first, stop = run_record(step_errors(), extra_div=[30e-9 + 60.5 * loop.T_REF])
     with pytest.raises(ValueError, match="divider edges"):
-        loop.figures(names, data, first, VDD, stop, 120)
+        loop.settling_figures(names, data, first, VDD, stop, 120)
 
 
-def test_figures_short_record():
-    (names, data), first, stop = run_record(np.zeros(120))
+def test_settling_figures_short_record():
+    (names, data), first, stop = run_record(step_errors())
     cut = data[:, 0] < stop - 5e-9
     with pytest.raises(ValueError, match="short of"):
-        loop.figures(names, data[cut], first, VDD, stop, 120)
+        loop.settling_figures(names, data[cut], first, VDD, stop, 120)
 
 
-def test_figures_wrong_cycle_count():
-    (names, data), first, stop = run_record(np.zeros(120))
+def test_settling_figures_wrong_cycle_count():
+    (names, data), first, stop = run_record(step_errors())
     with pytest.raises(ValueError, match="planned"):
-        loop.figures(names, data, first, VDD, stop, 121)
+        loop.settling_figures(names, data, first, VDD, stop, 121)
 
 
-def test_figures_missing_probe():
-    (names, data), first, stop = run_record(np.zeros(120))
+def test_settling_figures_missing_probe():
+    (names, data), first, stop = run_record(step_errors())
     names[names.index("i(vip)")] = "i(vother)"
+    with pytest.raises(ValueError, match="vip"):
+        loop.settling_figures(names, data, first, VDD, stop, 120)
+
+
+# CORRECTION AFTER THE STEP
+
+@pytest.mark.parametrize("offset, slope", [(0.0, 0.0), (40e-12, 0.0), (-25e-12, 3e-12)])
+@pytest.mark.parametrize("after, correction", [(-880e-12, 12.0), (-1060e-12, -6.0)])
+def test_correction_from_the_line_before_the_step(offset, slope, after, correction):
+    line = offset + slope * np.arange(-8, 3)
+    errors = line + np.array([0.0] * 8 + [-1e-9, after, -700e-12])
+    assert loop.correction_pct(errors, 8) == pytest.approx(correction, abs=1e-6)
+
+
+def test_correction_step_the_other_way():
+    errors = np.array([10e-12] * 8 + [1010e-12, 890e-12])
+    assert loop.correction_pct(errors, 8) == pytest.approx(12.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("errors", [np.zeros(9), np.zeros(10), np.concatenate([np.zeros(5), [-1e-9, -0.9e-9]])])
+def test_correction_needs_a_step_and_its_neighbours(errors):
     with pytest.raises(ValueError):
-        loop.figures(names, data, first, VDD, stop, 120)
+        loop.correction_pct(errors, 8 if len(errors) != 7 else 5)
 
 
 # SHORT RUN
 
-def short_record(errors, extra_out=(), current=1e-3):
-    first = 30e-9
-    ref = first + np.arange(len(errors)) * loop.T_REF + np.where(np.arange(len(errors)) >= loop.SHORT_STEP_AT,
-                                                                loop.STEP, 0)
+def short_record(errors, extra_out=(), current=1e-3, beta=0.0):
+    first = 10e-9
+    cycles = len(errors)
+    ref = first + np.arange(cycles) * loop.T_REF + np.where(np.arange(cycles) >= loop.PRESTEP_CYCLES, loop.STEP, 0)
     div = ref + np.asarray(errors)
-    stop = ref[-1] + loop.T_REF / 2
-    out = np.sort(np.concatenate([div[0] - loop.T_REF + 1e-9 + np.arange(int(loop.F_OUT * (stop - div[0]) + loop.RATIO))
-                                  / loop.F_OUT, extra_out]))
-    out = out[(out > 1e-9) & (out < stop - 1e-9)]
-    return record(ref, div, out, current, stop), first, stop
+    stop = first + (cycles - 0.5) * loop.T_REF + loop.STEP
+    out = np.sort(np.concatenate([clock_edges(div[0] - 6 / loop.F_OUT + 0.7e-9, stop - 1e-9, beta), extra_out]))
+    return record(ref, div, out, current, stop), first, stop, cycles
 
 
-def short_errors(prestep_worst, step, after):
-    errors = np.full(loop.SHORT_CYCLES, 10e-12)
+def short_errors(prestep_worst, step, after, offset=0.0, cycles=20):
+    errors = np.full(cycles, offset)
     errors[3] = prestep_worst
-    errors[loop.SHORT_STEP_AT - 1] = -5e-12
-    errors[loop.SHORT_STEP_AT] = step
-    errors[loop.SHORT_STEP_AT + 1] = after
+    errors[loop.PRESTEP_CYCLES - 1] = offset - 5e-12
+    errors[loop.PRESTEP_CYCLES] = step
+    errors[loop.PRESTEP_CYCLES + 1] = after
+    errors[loop.PRESTEP_CYCLES + 2:] = after / 2
     return errors
 
 
-@pytest.mark.parametrize("step, after, start, correction", [(-990e-12, -870e-12, 990, 12.121),
-                                                            (990e-12, 870e-12, -990, 12.121),
-                                                            (-990e-12, -1050e-12, 990, -6.061)])
-def test_short_figures_known(step, after, start, correction):
+@pytest.mark.parametrize("step, after, correction", [(-990e-12, -870e-12, 12.121), (990e-12, 870e-12, 12.121),
+                                                     (-990e-12, -1050e-12, -6.061)])
+def test_short_figures_known(step, after, correction):
     errors = short_errors(-22e-12, step, after)
-    (names, data), first, stop = short_record(errors, current=2e-3)
-    result, _, measured = loop.short_figures(names, data, first, VDD, stop)
+    (names, data), first, stop, cycles = short_record(errors, current=2e-3, beta=0.01)
+    result, _, measured = loop.short_figures(names, data, first, VDD, stop, cycles)
     assert np.allclose(measured, errors, atol=0.2e-12)
     assert result["prestep_error_ps"] == pytest.approx(22, abs=0.2)
-    assert result["start_error_ps"] == pytest.approx(start, abs=0.3)
-    assert result["short_correction_pct"] == pytest.approx(correction, abs=0.05)
+    assert result["spur_dbc"] == pytest.approx(-46.0, abs=0.2)
+    slope, at_step = np.polyfit(np.arange(-8, 0), errors[:8], 1)
+    expected = (step - at_step - (after - at_step - slope)) / (step - at_step) * 100
+    assert result["short_correction_pct"] == pytest.approx(expected, abs=0.01)
+    assert result["short_correction_pct"] == pytest.approx(correction, abs=0.3)
     assert result["short_count_errors"] == 0
     assert result["power_mw"] == pytest.approx(2.4, rel=1e-6)
+    assert "start_error_ps" not in result and "phase_error_ps" not in result
 
 
-def test_short_figures_power_before_the_step():
-    (names, data), first, stop = short_record(short_errors(0.0, -990e-12, -870e-12), current=1e-3)
-    late = data[:, 0] > first + loop.SHORT_STEP_AT * loop.T_REF + 3e-9
+def test_short_figures_prestep_offset():
+    # a loop 40 ps late before the step: the offset is the pre-step error, and the correction is read from it
+    errors = short_errors(46e-12, 40e-12 - 1e-9, 40e-12 - 880e-12, offset=40e-12)
+    errors[loop.PRESTEP_CYCLES - 1] = 40e-12
+    (names, data), first, stop, cycles = short_record(errors)
+    result, _, _ = loop.short_figures(names, data, first, VDD, stop, cycles)
+    assert result["prestep_error_ps"] == pytest.approx(46, abs=0.2)
+    assert result["short_correction_pct"] == pytest.approx(12.0, abs=0.3)
+
+
+def test_short_figures_spur_and_power_before_the_step():
+    errors = short_errors(0.0, -990e-12, -870e-12)
+    (names, data), first, stop, cycles = short_record(errors, current=1e-3)
+    late = data[:, 0] > first + loop.PRESTEP_CYCLES * loop.T_REF + 3e-9
     data[late, names.index("i(vip)")] = -5e-3
-    result, _, _ = loop.short_figures(names, data, first, VDD, stop)
+    result, _, _ = loop.short_figures(names, data, first, VDD, stop, cycles)
     assert result["power_mw"] == pytest.approx(1.2, rel=1e-3)
+    assert result["spur_dbc"] < -100
 
 
 def test_short_figures_extra_clock_edge():
     errors = short_errors(0.0, -990e-12, -870e-12)
-    (names, data), first, stop = short_record(errors, extra_out=[30e-9 + 4 * loop.T_REF + 1e-9 + 3e-9])
-    result, _, _ = loop.short_figures(names, data, first, VDD, stop)
+    (names, data), first, stop, cycles = short_record(errors, extra_out=[10e-9 + 12 * loop.T_REF + 3e-9])
+    result, _, _ = loop.short_figures(names, data, first, VDD, stop, cycles)
     assert result["short_count_errors"] == 1
 
 
 def test_short_figures_short_record():
-    (names, data), first, stop = short_record(short_errors(0.0, -990e-12, -870e-12))
+    (names, data), first, stop, cycles = short_record(short_errors(0.0, -990e-12, -870e-12))
+    with pytest.raises(ValueError, match="short of"):
+        loop.short_figures(names, data[data[:, 0] < stop - 30e-9], first, VDD, stop, cycles)
+
+
+def test_short_figures_missing_vector():
+    (names, data), first, stop, cycles = short_record(short_errors(0.0, -990e-12, -870e-12))
+    keep = [index for index, name in enumerate(names) if name != "v(clk_out)"]
+    with pytest.raises(ValueError, match="clk_out"):
+        loop.short_figures([names[index] for index in keep], data[:, keep], first, VDD, stop, cycles)
+
+
+def test_short_figures_no_step():
+    errors = np.full(11, 5e-12)
+    (names, data), first, stop, cycles = short_record(errors)
     with pytest.raises(ValueError):
-        loop.short_figures(names, data[data[:, 0] < stop - 30e-9], first, VDD, stop)
+        loop.short_figures(names, data, first, VDD, stop, cycles)
+
+
+# LOCK RUN
+
+def test_lock_reading():
+    # the divider gains 0.1 ps a cycle on the reference and vref rises 1 mV a microsecond
+    first = 30e-9
+    ref = first + np.arange(11) * loop.T_REF
+    errors = 5e-12 - 0.1e-12 * np.arange(11)
+    time = np.linspace(0, ref[-1] + 20e-9, 5001)
+    names, data = ["time", "v(xpll.vref)"], np.column_stack([time, 0.6 + 1e3 * time])
+    rate, held = loop.lock_reading(names, data, ref, errors)
+    assert rate == pytest.approx(loop.F_OUT / (1 - 0.1e-12 / loop.T_REF), rel=1e-9)
+    assert held == pytest.approx(0.6 + 1e3 * (ref[5] + ref[10]) / 2, abs=1e-7)
+
+
+def test_lock_reading_missing_vref():
+    ref = 30e-9 + np.arange(11) * loop.T_REF
+    with pytest.raises(ValueError, match="vref"):
+        loop.lock_reading(["time", "v(div)"], np.column_stack([[0, 1e-6], [0, 0]]), ref, np.zeros(11))
 
 
 # MODEL AGREEMENT
@@ -190,23 +278,25 @@ def tt():
 
 def test_model_started_from_prestep_offset(tt):
     # a record whose loop sits 60 ps late before the step, as the model itself answers from there
-    after = model.loop.step_response(tt, loop.RATIO, loop.STEP, 60, start_error_s=60e-12)
-    errors = np.concatenate([np.full(loop.WARM_CYCLES, 60e-12), after])
-    modelled = loop.step_response(tt, errors)
+    after = model.loop.step_response(tt, loop.RATIO, loop.STEP, 12, start_error_s=60e-12)
+    errors = np.concatenate([np.full(loop.PRESTEP_CYCLES, 60e-12), after])
+    modelled = loop.step_response(tt, errors, loop.PRESTEP_CYCLES)
+    assert len(modelled) == 12
     assert model.loop.step_error_pct(modelled, after) < 1
-    clean = model.loop.step_response(tt, loop.RATIO, loop.STEP, 60)
+    clean = model.loop.step_response(tt, loop.RATIO, loop.STEP, 12)
     assert model.loop.step_error_pct(clean, after) > 4
 
 
-# STATE FILES
+# STATE FILES AND DECKS
 
 def test_read_state(tmp_path):
     path = tmp_path / "state.ic"
     path.write_text("* Intermediate Transient Solution\n* Recorded at simulation time: 6.3901e-07\n"
-                    ".ic v(vdd_ip) = 1.2\n.ic v(div) = 1.19\n.ic v(xpll.vref) = 0.6003\n.ic v(xpll.xosc.capa) = 0.89\n")
+                    ".ic v(vdd_ip) = 1.2\n.ic v(div) = 1.19\n.ic v(xpll.vref) = 0.6003\n"
+                    ".ic v(xpll.xosc.xbranch_a.bank1) = 0.01\n")
     state, taken = loop.read_state(path)
     assert taken == pytest.approx(639.01e-9)
-    assert state == {"div": 1.19, "xpll.vref": 0.6003, "xpll.xosc.capa": 0.89}
+    assert state == {"vdd_ip": 1.2, "div": 1.19, "xpll.vref": 0.6003, "xpll.xosc.xbranch_a.bank1": 0.01}
 
 
 @pytest.mark.parametrize("text", ["", ".ic v(xpll.vref) = 0.6\n", "* Recorded at simulation time: 1e-9\n"])
@@ -217,10 +307,66 @@ def test_read_state_garbled(tmp_path, text):
         loop.read_state(path)
 
 
+def test_continued_state():
+    state = {"ref": 0.001, "ref_mid": 1.199, "cp_en": 1.2, "xpll.vref": 0.6}
+    assert loop.continued_state(state, VDD) is state
+    for node, value in (("ref", 1.2), ("ref_mid", 0.0), ("cp_en", 0.0)):
+        with pytest.raises(ValueError, match=node):
+            loop.continued_state(state | {node: value}, VDD)
+    with pytest.raises(ValueError, match="cp_en"):
+        loop.continued_state({"ref": 0.0, "ref_mid": 1.2}, VDD)
+
+
 def test_reference_pulses_step():
     pulses = loop.reference_pulses(100e-9, 4, step_at=2)
     rising = [time for time, _ in pulses]
     assert rising == pytest.approx([80e-9, 100e-9, 140e-9, 181e-9, 221e-9], abs=1e-15)
+    continued = loop.reference_pulses(10e-9, 3, step_at=1, clear=False)
+    assert [time for time, _ in continued] == pytest.approx([10e-9, 51e-9, 91e-9], abs=1e-15)
+
+
+@pytest.mark.parametrize("gain, ends", [(-500e6, (300e6, 100e6)), (500e6, (100e6, 300e6)),
+                                        (-2000e6, (350e6, 50e6))])
+def test_control_line(gain, ends):
+    voltages, frequencies = loop.control_line(1.2, 0.6, 200e6, gain)
+    assert np.interp(0.6, voltages, frequencies) == pytest.approx(200e6)
+    assert np.interp(0.61, voltages, frequencies) == pytest.approx(200e6 + gain * 0.01)
+    assert (frequencies[0], frequencies[-1]) == pytest.approx(ends)
+    assert frequencies[0] == frequencies[1] and frequencies[2] == frequencies[3]
+
+
+def test_top_cell_without_buffer():
+    whole, bare = loop.top_cell(), loop.top_cell(buffer=False)
+    assert "Xbuffer" in whole and "Xbuffer" not in bare
+    assert bare.count("\n") == whole.count("\n") - 1 and "Xosc" in bare
+
+
+@pytest.fixture
+def corner(tmp_path, monkeypatch):
+    from pll.core import Corner
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    return Corner(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.2, "tt")
+
+
+def test_deck_continues_with_the_pump_on(corner):
+    state = {"xpll.vref": 0.6, "xpll.vz": 0.6, "xpll.xfilter.xrz.dt": 0.6, "xpll.xosc.xbranch_a.bank1": 0.01,
+             "div": 0.0, "clk_out": 1.2, "ref": 0.0, "en_n": 0.0, "cp_en": 1.2}
+    text = loop.deck(corner, 1, 400e-9, loop.reference_pulses(10e-9, 8, 4, clear=False), state=state, vref=0.601,
+                     pump_on_at=0)
+    assert "Vset_cp_en cp_en_n 0 0\n" in text
+    ic = next(line for line in text.splitlines() if line.startswith(".ic "))
+    assert "v(cp_en)=1.2 " in ic and "v(cp_en_n)=0 " in ic and "v(ref)=0 " in ic
+    assert "v(xpll.vref)=0.601" in ic and "v(xpll.vz)=0.601" in ic and "xfilter" not in ic
+    assert "v(xpll.xosc.xbranch_a.bank1)=0.01" in ic and "v(clk_out)=1.2" in ic and "v(en_n)" not in ic
+    assert "Xbuffer" in text and "Xload clk_out" in text
+
+
+def test_deck_without_buffer(corner):
+    state = {"xpll.vref": 0.6, "xpll.vz": 0.6, "clk_out": 1.2, "div": 0.0}
+    text = loop.deck(corner, 1, 400e-9, [(10e-9, 20e-9)], state=state, pump_on_at=5e-9, buffer=False,
+                     probes=loop.FITTED_PROBES, models=["osc.spice"])
+    assert "Xbuffer" not in text and "Xload" not in text and "clk_out)" not in text
+    assert "Vset_cp_en cp_en_n 0 PWL(" in text and "v(cp_en)=0 " in text
 
 
 # RAW FILES
