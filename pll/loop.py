@@ -166,12 +166,12 @@ def deck(corner, band, stop, pulses=(), state=None, vref=None, en_at=None, pump_
             start["xpll.vref"] = start["xpll.vz"] = vref
         lines.append(".ic " + " ".join(f"v({node})={value:.9g}" for node, value in sorted(start.items())))
 
-    # KLU takes about a tenth off a run, but refuses .ic on the nodes of the XSPICE bridges
     lines.append(".options klu")
     lines += [f".tran 10p {stop:.6e} 0 {MAX_STEP:.0e}" + (" uic" if first else ""), ".control", "set filetype=binary",
               "save " + " ".join(probes) + " vip#branch"]
+    # A run that writes its state ends there, since the stop condition would halt it again at every step.
     if state_at is not None:
-        lines += [f"stop when time > {state_at:.6e}", "run", "wrnodev state.ic", "resume"]
+        lines += [f"stop when time > {state_at:.6e}", "run", "wrnodev state.ic"]
     else:
         lines.append("run")
     lines += ["write run.raw", "quit", ".endc", ".end"]
@@ -597,11 +597,10 @@ def lock_run(corner, band, state, first_div, source_delay):
     folder = corner.folder / "lock"
     first_ref = first_div - source_delay
     state_at = first_ref + (LOCK_CYCLES + STATE_PHASE) * T_REF
-    stop = state_at + 2 * MAX_STEP
-    log = simulate(deck(corner, band, stop, reference_pulses(first_ref, LOCK_CYCLES + 1), state=state,
-                        pump_on_at=first_div + PUMP_ON_DELAY, state_at=state_at), folder, "lock")
+    log = simulate(deck(corner, band, state_at + 2 * MAX_STEP, reference_pulses(first_ref, LOCK_CYCLES + 1),
+                        state=state, pump_on_at=first_div + PUMP_ON_DELAY, state_at=state_at), folder, "lock")
     names, data = read_raw(folder / "run.raw")
-    _, ref, div, _ = record_edges(names, data, first_div, corner.vdd, stop, LOCK_CYCLES + 1, output=False)
+    _, ref, div, _ = record_edges(names, data, first_div, corner.vdd, state_at, LOCK_CYCLES + 1, output=False)
     errors = measure.phase_errors(ref, div, T_REF)
     rate, held = lock_reading(names, data, ref, errors)
     write_traces(folder, names, data, ref, errors, LOCK_RUN)
@@ -690,6 +689,7 @@ def main(argv=None):
     # The settling run starts at the vref where the fitted line gives F_OUT, since vref drifts by about 0.1 mV in a
     # search run with the pump off, some 50 kHz.
     settling_vref = vref + (F_OUT - frequency) / gain
+    # KLU refuses .ic on the nodes that the XSPICE bridges drive, so phi and phib start free
     fitted_state = {node: value for node, value in state.items() if node.startswith("xpll.")
                     and not re.match(r"xpll\.(xosc\.|xdivider\.|xbuffer\.|xfilter\.|phi$|phib$)", node)}
     fitted_state["xpll.vref"] = fitted_state["xpll.vz"] = settling_vref
