@@ -50,7 +50,7 @@ SEARCH_PROBES = ["clk_out", "div", "xpll.phi", "xpll.vref"]
 # LOCK AND SHORT RUNS ON TRANSISTORS
 LOCK_CYCLES = 10
 STATE_PHASE = 0.75          # of a period after the last reference edge, with the reference low and no edge near
-AFTER_STEP_TT = 12          # cycles that the model is compared with
+AFTER_STEP_TT = 16          # cycles that the model is compared with
 AFTER_STEP = 2              # elsewhere the step's cycle and the first correction
 
 # SETTLING RUN
