@@ -27,12 +27,12 @@ Xs4 bank4 band2 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.32p as=5p pd=17.2u 
 * Each idle plate is shorted to the cap node, so no plate floats on the off switch's leakage. The PMOS takes the
 * bit itself, so the short closes as the bank switch opens. Sized at ss, 1.14 V, -40 C with the node at mid-rail,
 * where the NMOS does most of the work: Ron times the bit's capacitor 0.67 ns.
-Xi0p band0b band0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u  ; static, as ip/inverter
-Xi0n band0b band0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.24p as=0.24p pd=1.96u ps=1.96u  ; static, as ip/inverter
-Xi1p band1b band1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u  ; same as Xi0p
-Xi1n band1b band1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.24p as=0.24p pd=1.96u ps=1.96u  ; same as Xi0n
-Xi2p band2b band2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u  ; same as Xi0p
-Xi2n band2b band2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.24p as=0.24p pd=1.96u ps=1.96u  ; same as Xi0n
+Xi0p band0b band0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u  ; static, 2x n as in ip/inverter
+Xi0n band0b band0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u  ; static, 1 um keeps its gate drop clear of its strips
+Xi1p band1b band1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u  ; same as Xi0p
+Xi1n band1b band1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u  ; same as Xi0n
+Xi2p band2b band2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u  ; same as Xi0p
+Xi2n band2b band2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u  ; same as Xi0n
 Xt1n bank1 band0b cap vss sg13_lv_nmos w=12u l=0.13u ng=3 ad=3.08p as=3.08p pd=17.5u ps=17.5u  ; 3.7 kohm with Xt1p, 0.67 ns with Cu
 Xt1p bank1 band0 cap vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u  ; a third of Xt1n, for the top of the ramp
 Xt2n bank2 band1b cap vss sg13_lv_nmos w=24u l=0.13u ng=6 ad=3.48p as=6.16p pd=25.7u ps=35.1u  ; 2x Xt1n for 2 Cu
