@@ -262,10 +262,14 @@ proc track {net y u1 u2 {gates 0}} {
 }
 
 # metal4 link between tracks, with a via3 at each listed height
+set links {}
 proc link {u args} {
     set x [X $u]
-    vwire m4 $x [tcl::mathfunc::min {*}$args] [tcl::mathfunc::max {*}$args]
+    set lo [tcl::mathfunc::min {*}$args]
+    set hi [tcl::mathfunc::max {*}$args]
+    vwire m4 $x $lo $hi
     foreach y $args {cut 3 $x $y}
+    lappend ::links [list $x $lo $hi]
 }
 
 # metal4 from a track up to a via4 at y
@@ -273,6 +277,20 @@ proc rise {u from y} {
     cut 3 [X $u] $from
     vwire m4 [X $u] $from $y
     cut 4 [X $u] $y
+    lappend ::links [list [X $u] $from $y]
+}
+
+# the first of the distances us whose metal4 link from y1 to y2 keeps the metal4 spacing to every link so far
+proc clear {us y1 y2} {
+    foreach u $us {
+        set free 1
+        foreach item $::links {
+            lassign $item x lo hi
+            if {abs([X $u] - $x) < 0.6 && $lo < max($y1, $y2) + 0.5 && $hi > min($y1, $y2) - 0.5} {set free 0}
+        }
+        if {$free} {return $u}
+    }
+    error "no place clear of the metal4 links for a link from $y1 to $y2 among $us"
 }
 
 # distances from the axis of the strips or gate pads of a net in this half, nearest first
@@ -435,7 +453,19 @@ foreach side {-1 1} {
         set u [stacked Xd2 0.13 5 4 3 2 [expr {$u + 0.6}] "s vss d stack$c g en" "s vdd d rst$c g en"]
         set u [mos Xs2 nmos 4 0.13 2 $n2 [expr {$u + 0.6}] "s vss d bank2$c g band1"]
         set u [mos Xs1 nmos 4 0.13 1 $n2 [expr {$u + 0.6}] "s vss d bank1$c g band0"]
-        set edge2($c) [mos Xs4 nmos 4 0.13 4 $n2 [expr {$u + 0.6}] "s vss d bank4$c g band2"]
+        set u [mos Xs4 nmos 4 0.13 4 $n2 [expr {$u + 0.6}] "s vss d bank4$c g band2"]
+        set drop4($c) [lindex [near bank4$c $n2] end]
+
+        # Idle plate shorts and the inverters of their bits. The NMOS gates take the inverted bits on tracks
+        # above the band tracks, so no drop of a PMOS gate meets one of an NMOS gate in the same column.
+        set u [stacked Xt4 0.13 4 12 4 4 [expr {$u + 0.6}] "s cap$c d bank4$c g band2b$c" "s cap$c d bank4$c g band2"]
+        set u [stacked Xt2 0.13 4 6 4 2 [expr {$u + 0.6}] "s cap$c d bank2$c g band1b$c" "s cap$c d bank2$c g band1"]
+        set u [stacked Xt1 0.13 4 3 4 1 [expr {$u + 0.6}] "s cap$c d bank1$c g band0b$c" "s cap$c d bank1$c g band0"]
+        foreach bit {2 1 0} {
+            set u [stacked Xi$bit 0.13 1 1 2 1 [expr {$u + 0.6}] "s vss d band${bit}b$c g band$bit" \
+                "s vdd d band${bit}b$c g band$bit"]
+        }
+        set edge2($c) $u
     }
 }
 set half ""
@@ -456,8 +486,16 @@ set u [mos Xp2 pmos 6 0.5 8 $p2 [expr {$u + 0.5}] "s vdd d vc g o1"]
 mos Xpvc pmos 1 0.13 1 $p2 [expr {$u + 0.5}] "s vdd d vc g en"
 
 set width2 [expr {max($edge2(a), $edge2(b)) + 1.8}]
-rail vss 36.75 -$width $width
+set wide [expr {max($width, $width2 + 0.7)}]
+set left2 [expr {-$wide + 0.3}]
+set right2 [expr {$wide - 0.3}]
+rail vss 36.75 -$wide $wide
 rect nwell -$width2 14.1 $width2 21.7
+
+# rows N1 and P1 are narrower, so their rails are carried out to the edge of rows P2 and N2
+rail vss 0 -$wide $wide
+rail vdd 14.55 -$wide $wide
+rect nwell [expr {-$wide - 0.3}] 14.1 [expr {$wide + 0.3}] 15.0
 
 # LATCH, OUTPUT SELECT AND BRANCH WIRING
 # Gate tracks between rows P2 and N2, lowest first. The first eight cross the axis, the others serve
@@ -465,7 +503,7 @@ rect nwell -$width2 14.1 $width2 21.7
 # so that no two switching tracks run side by side and each pair sees the same neighbours.
 set g2 {q 22.3 band0 22.9 phi 23.5 band1 24.1 phib 24.7 band2 25.3 en 25.9 qb 26.5}
 set g2half {in 27.1 delayed 27.7 mid 28.3 inner 28.9 rst 29.5 vdd 30.1}
-foreach net {band0 band1 band2 en} {track $net [dict get $g2 $net] $left $right 1}
+foreach net {band0 band1 band2 en} {track $net [dict get $g2 $net] $left2 $right2 1}
 link [expr {$width - 0.6}] 6.4 [dict get $g2 en]
 
 # The phases and latch states cross the OTA on metal5 and keep metal3 beside it, where their gates
@@ -474,7 +512,7 @@ foreach net {phi phib q qb} {
     set y [dict get $g2 $net]
     foreach side {-1 1} {
         set u [lindex [lsort -real [concat [near $net $n2] [near $net $p2] [near $net $n2 gates] [near $net $p2 gates]]] end]
-        if {($net eq "phi" && $side < 0) || ($net eq "phib" && $side > 0)} {set u $right}
+        if {($net eq "phi" && $side < 0) || ($net eq "phib" && $side > 0)} {set u $right2}
         track $net $y 28.5 $u 1
         stack 3 5 [X 28.5] $y
     }
@@ -528,6 +566,27 @@ foreach side {-1 1} {
             track $bank$c 35.7 $x [expr {$x + 0.5}]
         }
         track bank4$c 35.7 {*}[ends [near bank4$c $n2]]
+
+        # idle plate shorts, each net on a track in both rows and a link between them
+        track bank2$c 35.1 {*}[ends [near bank2$c $n2]]
+        track bank1$c 34.5 {*}[ends [near bank1$c $n2]]
+        track cap$c 33.9 $reset [lindex [near cap$c $n2] end]
+        foreach {net y} [list bank4$c 15.6 bank2$c 16.2 bank1$c 16.8 cap$c 17.4] n {35.7 35.1 34.5 33.9} {
+            set us [lmap u [lsort -real [concat [near $net $p2] [near $net $n2]]] {
+                if {$u < $drop4($c) + 1.0} continue
+                set u
+            }]
+            set u [clear $us $y $n]
+            track $net $y {*}[ends [lsort -real [concat [near $net $p2] $u]]]
+            link $u $y $n
+        }
+        foreach bit {0 1 2} y {28.3 28.9 29.5} {
+            set x [lindex [near band${bit}b$c $n2] 0]
+            track band${bit}b$c 35.7 $x [expr {$x - 0.5}]
+            track band${bit}b$c 15.6 $x [expr {$x - 0.5}]
+            link [clear [list $x] 15.6 35.7] 15.6 $y 35.7
+            track band${bit}b$c $y {*}[span band${bit}b$c] 1
+        }
 
         # gate tracks of this half
         track $in [dict get $g2half in] [lindex [near $in $n2 gates] 0] [lindex [near $in $n1] end] 1
@@ -592,7 +651,7 @@ set half ""
 set ylow 40.4
 foreach side {-1 1} {
     set c [set half [expr {$side < 0 ? "a" : "b"}]]
-    set c0 [mim Xc0 19 14.0 $ylow]
+    set c0 [mim Xc0 15.5 14.0 $ylow]
     set c4 [mim Xc4 22.13 35.7 $ylow]
     set yhigh [expr {[lindex $c4 3] + 1.9}]
     mim Xc2 15.65 14.0 $yhigh
@@ -600,14 +659,14 @@ foreach side {-1 1} {
 
     # top plates
     vwire m6 [X [lindex [near cap$c $n2] 0]] 39.4 [expr {$ylow + 2.0}] 1.7
-    hwire m6 [X 33.0] [X 37.2] [expr {$ylow + 5.0}] 1.7
+    hwire m6 [X 28.0] [X 37.2] [expr {$ylow + 2.0}] 1.7
     vwire m6 [X 21.0] [expr {[lindex $c0 3] - 1.5}] [expr {$yhigh + 1.5}] 1.7
     vwire m6 [X 51.0] [expr {[lindex $c4 3] - 1.5}] [expr {$yhigh + 1.5}] 1.7
 
     # bottom plates, C0 to the rail and the others to their switches
     stack 1 5 [X 16.0] 36.75
     vwire m5 [X 16.0] 36.75 $ylow 0.8
-    set u [lindex [near bank4$c $n2] end]
+    set u $drop4($c)
     rise $u 35.7 39.9
     vwire m5 [X $u] 39.9 $ylow 0.8
     set u [lindex [near bank1$c $n2] 0]
@@ -644,7 +703,7 @@ hwire m6 -12.0 -4.0 $yzc 1.7
 # SUPPLY TIES
 # The ground rails meet at both ends, so the substrate is not their only path.
 foreach side {-1 1} {
-    set x [X [expr {$width - 1.3}]]
+    set x [X [expr {$wide - 1.3}]]
     stack 1 4 $x 0
     stack 1 4 $x 36.75
     vwire m4 $x 0 36.75
@@ -654,13 +713,13 @@ foreach side {-1 1} {
 # In the order of the subcircuit; the tracks that reach an edge are labelled there.
 set side 1
 set ports [dict create vref {metal3 0 29.5}]
-foreach net {band0 band1 band2 en} {dict set ports $net [list metal3 $left [dict get $g2 $net]]}
+foreach net {band0 band1 band2 en} {dict set ports $net [list metal3 $left2 [dict get $g2 $net]]}
 dict set ports ib_cmp [list metal3 $left 5.8]
 dict set ports ib_ota {metal3 0 28.3}
-dict set ports phi [list metal3 $left [dict get $g2 phi]]
-dict set ports phib [list metal3 $right [dict get $g2 phib]]
-dict set ports vdd [list metal1 $left 14.55]
-dict set ports vss [list metal1 $left 0]
+dict set ports phi [list metal3 $left2 [dict get $g2 phi]]
+dict set ports phib [list metal3 $right2 [dict get $g2 phib]]
+dict set ports vdd [list metal1 $left2 14.55]
+dict set ports vss [list metal1 $left2 0]
 dict for {net place} $ports {pin $net {*}$place}
 
 # OUTPUT
