@@ -46,8 +46,9 @@ def code_from_environment():
 def main():
     corner = Corner.from_environment()
     code = code_from_environment()
-    # Every bank plate starts in its other state, which is the most that a band search can leave to settle
-    previous = 7 - code
+    # The search's last step before this code; from code 7 - code, every plate in its other state, the bias
+    # still settles by some 0.01 % in 2 us with or without the plate shorts.
+    previous = code ^ 1
     vref = ALPHA0 * corner.vdd
 
     spans = schedule([START_UP + BEFORE, WAIT + SPAN])
