@@ -274,6 +274,7 @@ otherwise. Attempts at a missed limit are listed under their row at the end.
 | 5 | short run started at the mean vref of a ten-cycle lock run on transistors | 9.6 | 59.6 | not run | `signoff sim signoff/pll.toml loop` at commit ac7b7bd, extracted core |
 | 6 | short run started at the vref where the lock run's divider rate gives 200 MHz | 23.5 | 46.2 | 10.2 | the same at commit 28002d7, extracted core |
 | 7 | PMOS keepers from each idle bank plate to its cap node (branch `keeper`, not merged) | 28.8 | 10.7 | 51.3 | `signoff sim signoff/pll.toml loop` at each corner, commit e44ce0f with the keeper branch at 331382e merged, extracted core |
+| 8 | no design change, the bench reads the short run that continues a ten-cycle lock run on transistors, with no re-alignment | 46.2 | 18.5 | 23.2 | `signoff sim signoff/pll.toml loop` at each corner, commit 0f688e3, schematic |
 
 The loop settles with a static phase offset that differs between corners and between the two cores: the divider
 edge sits about +44 ps after the reference at tt in attempt 1, and about +70 ps at ss_hot and −50 ps at ff_cold in
@@ -318,3 +319,20 @@ ps). At ff_cold and −40 °C the keepers are at their strongest (about 0.15 MΩ
 some 30 ns. We suspect that the start state, which the search sets with the pump off, is what the first cycles now
 answer, but no run has shown it yet. After four attempts on the drawn core the loop rows stay on the core's schematic, listed in signoff/pending, and the
 keepers stay on their branch until the start state at ff_cold is understood.
+
+Attempt 8 changes the reading, not the design. The short run now goes on from the end state of the lock run, whose
+reference is aligned once to the divider of the last search run, and only vref and vz are set to the lock run's mean.
+The lock run starts from the search's end state, where vref has drifted for a whole run with the pump off, and the
+search's line puts the oscillator there 109 kHz fast at tt, 131 kHz slow at ss_hot and 72 kHz slow at ff_cold. In the ten cycles the
+error moves from its aligned start towards the sign of that offset, and the second half still runs 11.3, 4.2 and 1.0
+kHz fast. The short run's first eight cycles then read (ps):
+
+| Corner | Lock run, 11 edges | Short run, 8 cycles before the step |
+|---|---|---|
+| tt | 6.8 −4.7 −9.6 −14.7 −26.7 −36.5 −41.4 −47.9 −42.1 −41.5 −48.0 | −46.2 −38.6 −40.8 −35.6 −29.5 −26.7 −29.8 −27.9 |
+| ss_hot | 7.6 20.7 29.2 26.8 22.5 23.5 24.5 23.2 25.5 18.8 19.2 | 18.5 18.2 9.8 2.8 −0.4 −3.4 −4.5 −7.7 |
+| ff_cold | 8.5 16.4 20.6 25.3 24.5 25.6 26.5 26.3 24.7 24.8 24.5 | 23.2 16.8 14.6 13.9 9.8 8.0 6.9 5.2 |
+
+At tt the loop is still taking up the search's frequency offset when the step comes, so lock_prestep is missed there.
+A repeat of the tt lock and short runs from the same search state, with the reference path delay rounded by 0.03 ps,
+moved single cycles by up to 7 ps and read 53.4 ps, so the reading also carries a few picoseconds of numerical spread.
