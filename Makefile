@@ -86,7 +86,7 @@ flow:
 # CROSSINGS
 # Each block's shortest bench at every crossing corner, outside CI, logs in build/crossings. Benches run side by
 # side and the corners of one bench one after another, since signoff sim reuses one folder a bench.
-CROSSING_CORNERS := ss_cold ff_hot_low tt_wcs tt_bcs ss_bcs ff_wcs
+CROSSING_CORNERS := ss_cold ff_hot_low tt_wcs tt_bcs ss_bcs ff_wcs ss_bcs_cold
 CROSSING_BENCHES := bias pump preset pfd divider out_buffer off_state osc startup
 JOBS ?= 4
 

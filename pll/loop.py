@@ -590,15 +590,16 @@ def settling_run(corner, band, state, vref, first_div, source_delay, title, mode
     return result, errors, seconds_of(log)
 
 
-def lock_run(corner, band, state, first_div, source_delay):
-    """LOCK_CYCLES whole reference cycles on transistors from the search's end state, the reference aligned to the
-    divider's next edge and the pump on from just after it. The end state is written STATE_PHASE of a period
-    after the last reference edge."""
+def lock_run(corner, band, state, vref, first_div, source_delay):
+    """LOCK_CYCLES whole reference cycles on transistors from the search's end state with vref and vz at vref, the
+    reference aligned to the divider's next edge and the pump on from just after it. The end state is written
+    STATE_PHASE of a period after the last reference edge."""
     folder = corner.folder / "lock"
     first_ref = first_div - source_delay
     state_at = first_ref + (LOCK_CYCLES + STATE_PHASE) * T_REF
     log = simulate(deck(corner, band, state_at + 2 * MAX_STEP, reference_pulses(first_ref, LOCK_CYCLES + 1),
-                        state=state, pump_on_at=first_div + PUMP_ON_DELAY, state_at=state_at), folder, "lock")
+                        state=state, vref=vref, pump_on_at=first_div + PUMP_ON_DELAY, state_at=state_at), folder,
+                        "lock")
     names, data = read_raw(folder / "run.raw")
     _, ref, div, _ = record_edges(names, data, first_div, corner.vdd, state_at, LOCK_CYCLES + 1, output=False)
     errors = measure.phase_errors(ref, div, T_REF)
@@ -711,7 +712,9 @@ def main(argv=None):
         with ThreadPoolExecutor(max_workers=1) as pool:
             fitted = pool.submit(settling_run, corner, band, fitted_state, settling_vref, fitted_div, source_delay,
                                  FITTED_RUN, models)
-            lock = lock_run(corner, band, state, first_div, source_delay)
+            # the search's last run leaves the oscillator up to 0.07 % off F_OUT as vref drifts with the pump off,
+            # which the lock run would still be absorbing at its end, so it starts where the line gives F_OUT
+            lock = lock_run(corner, band, state, settling_vref, first_div, source_delay)
             run_cpu[LOCK_RUN] = lock["cpu"]
             print(f"# {LOCK_RUN}: errors {picoseconds(lock['errors'])} ps; divider at {lock['rate'] / 1e6:.4f} MHz "
                   f"({(lock['rate'] - F_OUT) / 1e3:+.1f} kHz) and mean vref {lock['vref']:.5f} V over the second half; "
