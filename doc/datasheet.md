@@ -338,8 +338,10 @@ mismatch samples at tt (bench duty, CI run of a6571cd). The four output pull-dow
 quarters of the width of their PMOS, which centres the duty. With half the width and the wire-loaded schematic it
 was 49.68 to 52.01 %, one sample over the limit (CI run of 5443e1c).
 
-R is an rppd of 1.8 kOhm with a switch of about 100 Ohm, C0 is 542 fF, and the bank unit is 184 fF in binary steps
-of 1, 2 and 4. The integrator has R1 of 19 kOhm and C1 of 530 fF. The comparator and OTA tails sit on footers gated
+R is an rppd of 1.8 kOhm with a switch of about 100 Ohm, C0 is 360 fF, and the bank unit is 184 fF in binary steps
+of 1, 2 and 4. Each idle bank plate is shorted to its cap node by a transmission gate, whose channel stands in for
+the rest of C0 at code 0. The schematic figures above were taken with C0 at 542 fF and floating idle plates, before
+the gates (commit a6571cd), and have not been rerun on the schematic. The integrator has R1 of 19 kOhm and C1 of 530 fF. The comparator and OTA tails sit on footers gated
 by en, so that they draw only leakage in the off state.
 
 The saturation margins below come from a scratch deck of the core with the PSP operating point of every device, run
@@ -447,17 +449,28 @@ gate tracks on metal3 between the rows, and the OTA sits between the halves. The
 C4 in the lower row and C2 and C1 above, their top plates joined on TopMetal1. Switching tracks alternate with static
 lines, so that no two of them run side by side and both halves see the same neighbours.
 
-`signoff run signoff/osc_core.toml` at commit 474ea94 passes DRC, LVS and extraction, and its layout fault, a bank
+The idle plate gates and the inverters of their bits sit beyond the bank switches at the outer ends of the two
+lower rows, which makes the core 33 µm wider than before.
+
+`signoff run signoff/osc_core.toml` at commit b5b1659 passes DRC, LVS and extraction, and its layout fault, a bank
 unit capacitor drawn at the size of the 2-unit capacitor, is caught by LVS. Row core_range_high runs the extracted
 core in the bench of the schematic's row range_high (code 0 at vref 0.42·VDD with the schematic's bias and output
-buffer). The layout has not changed since that run.
+buffer). Row plate_drift runs the same core at vref 0.5·VDD for 2 µs after the band search's last step (code 1 to
+code 0, code 6 to code 7) and compares whole periods in 250 ns windows at the two ends. It misses at two of its four
+points and stands in `signoff/pending`, so the run ends in SIGNOFF FAIL.
 
-| Figure (`signoff run signoff/osc_core.toml`, commit 474ea94, extracted layout) | tt | ss_hot | ff_cold |
+| Figure (`signoff run signoff/osc_core.toml`, commit b5b1659, extracted layout) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Area (µm²) | 10614 (128.2 × 82.8 µm) | | |
-| Extracted wiring capacitance (fF) | 813.7 | | |
-| core_range_high, code 0 at 0.42·VDD (MHz) | 292.1 | 232.7 | 342.1 |
-| range_high of the schematic, for comparison (MHz, CI run of a6571cd) | 318.0 | 253.0 | 401.5 |
+| Area (µm²) | 13382 (161.7 × 82.8 µm) | | |
+| Extracted wiring capacitance (fF) | 985.2 | | |
+| core_range_high, code 0 at 0.42·VDD (MHz) | 282.6 | 231.3 | 332.5 |
+| plate_drift, code 0 (%, at most 0.005) | | 0.0017 | 0.0163 |
+| plate_drift, code 7 (%, at most 0.005) | | 0.0075 | 0.0003 |
+| CPU time of the drift runs, code 0 and code 7 (s) | | 491, 369 | 644, 429 |
+
+Before the plate gates (commit 474ea94, C0 at 542 fF) the same run gave 10614 µm², 813.7 fF and 292.1, 232.7 and
+342.1 MHz. The floating plates drifted 0.0060 % in plate_drift at ss_hot code 0 (commit 12c4504 with the drift
+bench of b5b1659).
 
 ![Drawn oscillator core](osc_core_layout.png)
 

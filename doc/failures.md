@@ -77,6 +77,29 @@ otherwise. Attempts at a missed limit are listed under their row at the end.
   to three quarters of their PMOS, which gives 49.995 % nominal and 49.08 to 51.41 % over the 20 samples
   (`signoff sim signoff/pll.toml duty --corner tt`, schematic).
 
+- The idle bank plates floated on their off switches, and at 125 C the leakage walked them into the drain
+  junction's forward region (lock_prestep, attempt 7). The keepers of that attempt are replaced by a transmission gate
+  per bank bit from the plate to the cap node, its PMOS on the bit and its NMOS on the bit's inverse from a small
+  inverter in each branch. At ss, 1.14 V, −40 C and mid-rail a 4 µm PMOS alone gives 47 kOhm against 11.8 kOhm for
+  the NMOS, so the NMOS is three times wider. The gates give 3.66, 1.83 and 0.92 kOhm, 0.67 ns with 1, 2 and 4 Cu
+  (scratch DC deck). With the plate's extracted wiring and the junctions of the switch and the gate (19.8, 23.9 and
+  31.9 fF), Ron times the plate capacitance is 72.5, 43.9 and 29.2 ps, so the 1 Cu gate misses its 50 ps.
+- The gates' channels load the cap node while they are on. The fastest band at ss_hot on the schematic fell from
+  253.5 to 200.0 MHz (`signoff sim signoff/osc_core.toml core --corner ss_hot --schematic` at 12c4504 and with the
+  gates of ccb449a at the old C0). C0 was cut from 542 to 360 fF (255.6 MHz), and the extracted core gives
+  231.3 MHz against 232.7 MHz before (row core_range_high, `signoff run signoff/osc_core.toml` at b5b1659).
+- With the gates an idle plate follows its cap node within −6 to +31 mV over a cycle (mean within 1.5 mV), and an
+  active plate averages 0.1 mV at ss_hot and −6.3 mV at ff_cold, down to −111 mV for a moment at the reset edge
+  (scratch deck of the schematic core, code 2, 0.5·VDD, ss_hot and ff_cold).
+- Row plate_drift (2 µs at 0.5·VDD after the change from code 1 to code 0, extracted core) read 0.0060 % at ss_hot on
+  the floating plates (12c4504 with the bench of b5b1659) and 0.0017 % with the gates. At the other points of the
+  row the gates give 0.0075 % at ss_hot code 7 and 0.0163 % at ff_cold code 0, both over the 0.005 % limit (`signoff
+  run signoff/osc_core.toml` at b5b1659). No plate floats at code 7, so that drift is not the plates'. Started from
+  code 7 instead of code 1, ss_hot code 0 drifted 0.0295 % on the floating plates and 0.0189 % with the gates
+  (bench of ee576d2), and the schematic core's bias nodes still moved by 20 µV over those 2 µs. The cause of the
+  remaining drift is not isolated. On the schematic at ss_hot, block means of 50 periods scatter by about 0.3 ps at
+  reltol 3e-4, some 0.006 % of a period, which is as large as the limit. The row stands in signoff/pending.
+
 ## Charge pump and loop filter
 
 - Preset 0.97 % from 0.5·VDD at 2 µs (preset, ss_hot, first cut). A 1.5 kOhm Thevenin divider with wcs passives and
@@ -260,6 +283,10 @@ otherwise. Attempts at a missed limit are listed under their row at the end.
   metal2 pads. A keeper's band1 gate drop landed 0.315 µm beside the bank switch's drop to the same track (M2.b,
   V2.b), so the two-finger keeper takes its band0 finger first. `signoff run signoff/osc_core.toml` passes on that
   branch (commit ca49505).
+
+- Drawing the plate gates (the layout of 2bee61e): the first inverters had 0.5 µm NMOS, whose gate drops ended
+  0.1 µm from their own strips (M2.b, 24 errors), and are 1 µm now. The smaller C0 left a TopMetal1 notch between
+  the cap node's riser and the C0 to C4 bar (TM1.b, 2), and the bar now runs level with the riser's top.
 
 ## Attempts at missed limits
 
