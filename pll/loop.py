@@ -358,8 +358,9 @@ class Search:
         swing = high[np.searchsorted(high, low)] - low
         return float(np.median(div - before)), float(np.median(swing)) / 0.6
 
-    def next_divider_edge(self):
-        """Time of the first divider edge of a run that starts from the last run's end state."""
+    def next_divider_edge(self, scale=1.0):
+        """Time of the first divider edge of a run that starts from the last run's end state, with the divider's
+        period from that state on scaled by scale, for a run that starts at another vref."""
         names, data, taken = self.last
         div = edges(names, data, "div", self.corner.vdd)
         div = div[(div > taken - OSC_WINDOW) & (div < taken)]
@@ -369,7 +370,8 @@ class Search:
         after = div[-1] + period - taken
         while after < 0.75 * T_REF:
             after += period
-        return after
+        # all of that time runs after the state was taken, at the new rate
+        return after * scale
 
 
 # FITTED OSCILLATOR AND DIVIDER
@@ -680,7 +682,8 @@ def main(argv=None):
     model_gain = -model.oscillator.gain_hz_per_v(params, band, vref) if params else None
     gain, frequency, gain_from = search.gain(band, vref, model_gain)
     delay, swing = search.divider_delay()
-    first_div = search.next_divider_edge()
+    # the runs in lock start at the vref where the line gives F_OUT, so the divider edge comes at that rate
+    first_div = search.next_divider_edge(frequency / F_OUT)
     models = fitted_models(corner.folder / "fitted", corner.vdd, band, vref, frequency, gain, delay, swing)
     print(f"# band {band}, vref {vref:.5f} V at the search's end, {frequency / 1e6:.4f} MHz, gain {gain / 1e6:.1f} "
           f"MHz/V from the {gain_from} (model {model_gain / 1e6 if model_gain else float('nan'):.1f}), divider "

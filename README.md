@@ -69,32 +69,34 @@ Figures from the clean-clone CI run of commit 19e4891 (`bash .ci/run`, `signoff 
 
 The goal kvco_spread (greatest over least oscillator gain at the 200 MHz setting, at most 2) was 1.011 in the same run.
 
-`signoff run --release` on a clean clone of commit 19e4891 gave SIGNOFF PASS for both `signoff/osc_core.toml` and
-`signoff/pll.toml`. The project's own row osc_core_in_loop still stands in `signoff/pending` (the loop's rows run on
-the core's schematic, not the drawn core), so no release is cut.
+RELEASE_PARAGRAPH
 
-The closed-loop rows come from the bench `loop`, which uses the specification's two-run fallback. The specification
-allows it where the whole transistor settling run takes over 30 minutes a corner. That holds with the drawn core
-(38.2 CPU minutes at tt, 40.0 at ss_hot), but the loop's configuration still simulates the core's schematic, on which
-the whole run takes 25 to 27 CPU minutes a corner, so until the drawn core is in the loop the fallback is used outside
-the specification's condition (an open item, `signoff/pending`). The command fits the loop model at its corner, takes
-the band and vref for 200 MHz from the model, and confirms them with three short open-loop runs of the whole PLL on
-transistors. A ten-cycle run in lock on transistors then reads the divider's rate, and the short run starts at the vref
-that gives 200 MHz in lock. Two runs start from the state of the last search run:
-- ten reference cycles on transistors alone, in lock for eight cycles and then with the reference delayed by 1 ns,
-  which give lock_prestep, lock_start, power, the divider count of every cycle and the sign of the first correction;
-- a settling run with the oscillator and divider fitted to those transistor runs and the PFD, pump, filter and bias
-  on transistors, which warms up for 25 cycles, takes the same 1 ns step and runs on for 3.6 µs. It gives lock,
-  lock_tt, reference_spur and model_agreement (`doc/lock_transient.png`).
+The closed-loop rows come from the bench `loop`, which uses the specification's two-run fallback, since the whole
+transistor settling run with the drawn core takes FULL_CPU CPU minutes a corner (`make loop-full`). Every bench of
+`signoff/pll.toml` but `jitter` simulates the drawn core, extracted from its layout (capacitance), with the other
+blocks as schematics with estimated wire loads. The command fits the loop model at its corner, takes the band and vref
+for 200 MHz from it, and confirms them with open-loop runs of the whole PLL on transistors until the frequency is
+within 0.05 %. Then:
+- a lock run on transistors starts from the confirmed state at the vref where the search gives 200 MHz, with the
+  reference aligned to the divider and the pump on, and runs ten reference cycles. Its second half gives the
+  divider's rate and the mean vref in lock;
+- a short run on transistors starts from the lock run's end state, every node of the core and its bank plates
+  included, with only vref and vz set to that mean, and the reference going on in the lock run's phase. Its first
+  8 cycles give lock_prestep, reference_spur (the edges of the output buffer into 100 fF) and power. The reference
+  then steps by 1 ns, and the cycles after it give the divider count of every cycle and the first correction. At tt
+  it runs 16 cycles after the step, and the model, started from the same phase and frequency error, gives
+  model_agreement against them;
+- a settling run with the oscillator and divider fitted at the corner, the PFD, pump, filter and bias on
+  transistors and no output buffer, warms up for 25 cycles, takes the same step and runs on for 3.6 µs. It gives
+  lock_start, lock and lock_tt.
 
-The oscillator core is drawn in `layout/osc_core.tcl` (10614 µm², `doc/osc_core_layout.png`), and
+The command prints a run line before each figure, and the From column of the table above comes from it.
+
+The oscillator core is drawn in `layout/osc_core.tcl` (CORE_AREA µm², `doc/osc_core_layout.png`), and
 `signoff/osc_core.toml` signs it off alone: DRC, LVS, the extracted netlist, the fastest band on the extracted core
-(row core_range_high) and a layout fault. The loop's configuration does not read the drawn core yet. With the
-extracted core in every bench every row held except lock_prestep, which read 46.2 ps against 30 at ss_hot. The cause
-is the idle bank plates, which walk down at 125 C and pull the frequency for microseconds after the band search.
-Keepers on those plates (attempt 7, branch `keeper`) bring ss_hot to 10.7 ps but ff_cold to 51.3 ps
-(`doc/failures.md`), so `signoff/pll.toml` simulates the core's schematic, which is the netlist that the layout
-matches and has no estimated wire loads.
+(row core_range_high), the frequency drift after a band change (row plate_drift) and a layout fault. Each idle bank
+plate is shorted to its cap node by a transmission gate, so no plate floats on its switch's leakage
+(`doc/failures.md`).
 
 `make loop-full` runs the settling run on transistors alone at each corner, and its recorded figures are in
 `doc/datasheet.md`. The control logic (`rtl/`) runs around the loop model in the cocotb bench `logic`, and the model
@@ -107,8 +109,11 @@ impulse sensitivity and `.noise` of its devices, the pump and the filter, throug
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, the
 IHP SG13G2 kit under `PDK_ROOT`, and OpenROAD-flow-scripts under `FLOW_HOME` with `openroad`, `yosys` and `sta` on
-the path. Only a run of `signoff run` that ends in `SIGNOFF PASS` is signed off. While rows
-stand in `signoff/pending` the verdict is `SIGNOFF OPEN`.
+the path. Only a run of `signoff run` that ends in `SIGNOFF PASS` is signed off. `signoff/pending` lists what is
+not met or not built. signoff judges the rows whose key names a configuration (`pll:spec:lock_prestep`), and a failure
+under such a row gives `SIGNOFF OPEN` in place of `SIGNOFF FAIL`. A key with no colon is the project's own item, which
+signoff does not judge, so it can stand beside `SIGNOFF PASS`. No release is cut while any row of `signoff/pending`
+stands.
 
 On a fresh machine two commands do all the set-up:
 

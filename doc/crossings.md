@@ -85,6 +85,24 @@ from the V/R reference.
 The divider counted N = 4 to 8 at 100 and 450 MHz correctly at every crossing. The PFD's reset width moves two to one
 with the gate delays, and the loop model takes the width measured at each CI corner.
 
+## Slow transistors, fast passives, cold (drawn core)
+
+ss transistors at 1.14 V and −40 C with bcs passives is the corner where the comparator delay is longest against the
+shortest RC, so vc and with it the comparator and integrator tails sit lowest. It ran on the extracted core
+(`signoff sim crossings/crossings.toml osc_run --corner ss_bcs_cold --at code=0 --at alpha=0.42` and `startup
+--corner ss_bcs_cold`, commit fe76f6b, corner ss_bcs_cold of `crossings/crossings.toml`).
+
+| Bench | Case | Figures |
+|---|---|---|
+| osc_run | code 0, vref 0.42·VDD | 245.9 MHz, vc 0.468 V, duty 38.0 %, 1.06 mW, least tail drain voltage 52.0 mV |
+| startup | from off, 2 µs after en | vref 0.20 % from its preset, frequency 0.038 % from its settled value, first phi edge 47.7 ns after en |
+
+The core runs and starts there, but at the fastest band and the bottom of the window the least tail drain voltage is
+52 mV, under the 100 mV that row cold_headroom asks of ss at −40 C with wcs passives. The tail leaves saturation, the
+comparator slows, and vc falls further, which also shows in the 38 % duty of phi. The core is not mended yet (the
+comparator tails fed from a V/R current, as the design review proposes, is the planned fix), and the case stands in
+`signoff/pending` as cold_headroom_bcs.
+
 ## Not run
 
 The closed loop and the model bench were not run at these crossings, apart from the loop and model benches at ss,
