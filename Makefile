@@ -17,13 +17,13 @@ $(VENV)/.installed: requirements.txt
 
 # MAIN JOB
 # The typical closed loop on transistors, then its lock-transient plot.
-loop: setup
+loop: setup $(CORE_GDS)
 	signoff sim signoff/pll.toml loop --corner tt
 	$(PY) scripts/plot_lock.py build/signoff doc/lock_transient.png
 
 # FULL CLOSED LOOP
 # The settling run on transistors alone at every corner, about 25 CPU minutes each, outside CI.
-loop-full: setup
+loop-full: setup $(CORE_GDS)
 	for corner in tt ss_hot ff_cold; do \
 	  PLL_LOOP_RUN=full signoff sim signoff/pll.toml loop --corner $$corner --out build/signoff/loop_full_$$corner \
 	    > build/loop_full_$$corner.log 2>&1 || exit 1; \
@@ -33,7 +33,7 @@ loop-full: setup
 # SUPPLY RIPPLE
 # The settling run on transistors at tt with 5 mV of 25 MHz on the IP's supply, for its spur.
 # signoff sim judges every loop row of the run, so its status is not the test here.
-ripple: setup
+ripple: setup $(CORE_GDS)
 	-PLL_LOOP_RUN=full PLL_LOOP_RIPPLE_MV=5 signoff sim signoff/pll.toml loop --corner tt --out build/signoff/loop_ripple \
 	  > build/loop_ripple.log 2>&1
 	grep -E "^(spur_dbc|phase_error_ps|power_mw) =" build/signoff/loop_ripple/spec/loop/tt/command.log
@@ -90,7 +90,7 @@ CROSSING_CORNERS := ss_cold ff_hot_low tt_wcs tt_bcs ss_bcs ff_wcs ss_bcs_cold
 CROSSING_BENCHES := bias pump preset pfd divider out_buffer off_state osc startup
 JOBS ?= 4
 
-crossings: setup
+crossings: setup $(CORE_GDS)
 	mkdir -p build/crossings
 	printf '%s\n' $(CROSSING_BENCHES) | xargs -P $(JOBS) -I BENCH sh -c \
 	  'for corner in $(CROSSING_CORNERS); do \

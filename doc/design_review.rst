@@ -278,3 +278,91 @@ three corners and a clean-clone CI run. The figures of the status column come fr
      - cocotb cases: unreachable override, FAIL, good override reaching LOCKED; div edges stopping in LOCKED with
        auto_recal clear.
      - Met (rows ``logic_failures``, ``logic_cases``).
+
+Review of the landed specification
+----------------------------------
+
+Main at 12c4504 was read as a design review, with a clean-clone CI run on a slower 8-core machine and runs of its
+own. The findings on the oscillator core, the loop bench, the figures and the cost are below. The status column
+names the run behind each figure, and the clean-clone CI run is the one of ``doc/bench_times.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 18 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Status
+   * - V1
+     - The idle bank plates had no DC path but their off switch. At 125 C leakage walked them into the drain
+       junction's forward region, and the drawn core drifted 53 kHz in 1.6 µs at ss_hot. PMOS keepers fixed ss_hot
+       but left a 30 to 120 ns memory that broke ff_cold.
+     - serious
+     - A transmission gate per bank bit shorts each idle plate to its cap node, PMOS on the bit and NMOS on its
+       inverse, sized at ss, 1.14 V, −40 C (0.67 ns with its capacitor). Its channel loads the cap node, so C0 went
+       from 542 to 360 fF. The 1 Cu gate gives 72.5 ps with its plate against the 50 ps aimed at.
+     - Row ``osc_core:spec:plate_drift`` (bench ``drift``, extracted core, 2 µs after a band change, codes 0 and 7,
+       ss_hot and ff_cold).
+     - Open. 0.0017 % at ss_hot code 0 against 0.0060 % on the floating plates, but 0.0075 % at ss_hot code 7 and
+       0.0163 % at ff_cold code 0 (``signoff run signoff/osc_core.toml`` at b5b1659). In ``signoff/pending``.
+   * - V2
+     - ``signoff/pll.toml`` simulated the core's schematic, so no loop row ran on the drawn core.
+     - serious
+     - The core's layout key is in ``signoff/pll.toml``, and every bench but ``jitter`` simulates the extracted
+       core. The 200 MHz setting sits at 0.470, 0.475 and 0.483 of VDD (tt, ss_hot, ff_cold), so the bank was not
+       re-centred.
+     - The clean-clone CI run; ``make loop-full`` at three corners.
+     - V2_STATUS
+   * - V3
+     - lock_prestep was read from a run whose reference was aligned to extrapolated divider edges at a tuned vref.
+     - serious
+     - A ten-cycle lock run on transistors starts from the confirmed search state at the vref where the search's
+       line gives 200 MHz, with the reference aligned to the divider edge at that rate. The short run starts from
+       its end state, every node included, with only vref and vz set to its mean, and the reference going on in its
+       phase.
+     - Bench ``loop`` at three corners.
+     - V3_STATUS
+   * - V4
+     - The settling run put a B-source follower in place of out_buffer, and reference_spur came from a behavioural
+       oscillator.
+     - serious
+     - The spur comes from the transistor buffer's edges into 100 fF in the short run's eight cycles before the
+       step. The fitted run has no output buffer and nothing in its place, and its oscillator's d_osc takes vref
+       directly, with kit transistors as the bias load.
+     - Bench ``loop`` at three corners.
+     - V4_STATUS
+   * - V5
+     - model_agreement compared the model with the fitted run, whose oscillator has the model's own gain.
+     - serious
+     - At tt the short run on transistors goes on for 16 cycles after the step, and the model, started from the
+       phase and frequency error of the eight cycles before it, is compared with those cycles.
+     - Bench ``loop`` at tt; the full runs' own figure.
+     - V5_STATUS
+   * - V6
+     - The From column called every loop row schematic, pending lacked items, and the README said that any pending
+       row gives SIGNOFF OPEN.
+     - medium
+     - The loop command prints a run line before each figure, and ``scripts/rows_table.py`` takes the From column
+       from it and fails on a figure without one. ``signoff/pending`` lists the drift row, the jitter estimate on
+       the drawn core and the crossing below. The README says which pending rows signoff judges.
+     - ``tests/test_rows_table.py``; reading README, datasheet and pending.
+     - Done.
+   * - V15
+     - ss transistors at 1.14 V and −40 C with bcs passives had never run on the extracted core.
+     - medium
+     - Run. At code 0 and 0.42·VDD the least tail drain voltage is 52.0 mV, under row cold_headroom's 100 mV, and
+       the core still starts and runs. Feeding the comparator tails from a V/R current is the planned fix.
+     - ``signoff sim crossings/crossings.toml osc_run --corner ss_bcs_cold --at code=0 --at alpha=0.42`` and
+       ``startup`` (commit fe76f6b, ``doc/crossings.md``).
+     - Open, in ``signoff/pending``.
+   * - V17
+     - CI took 231 CPU-min on a slower machine, and the loop command 30.7 to 33.1 min of wall time a corner against
+       its 45-minute time-out.
+     - medium
+     - The search takes as many open-loop runs as it needs to reach 0.05 % from the model's vref, the fitted run goes
+       side by side with the transistor runs, and every run prints its CPU time.
+     - ``doc/bench_times.md`` from the clean-clone run.
+     - V17_STATUS
