@@ -302,6 +302,9 @@ otherwise. Attempts at a missed limit are listed under their row at the end.
 | 6 | short run started at the vref where the lock run's divider rate gives 200 MHz | 23.5 | 46.2 | 10.2 | the same at commit 28002d7, extracted core |
 | 7 | PMOS keepers from each idle bank plate to its cap node (branch `keeper`, not merged) | 28.8 | 10.7 | 51.3 | `signoff sim signoff/pll.toml loop` at each corner, commit e44ce0f with the keeper branch at 331382e merged, extracted core |
 | 8 | no design change, the bench reads the short run that continues a ten-cycle lock run on transistors, with no re-alignment | 46.2 | 18.5 | 23.2 | `signoff sim signoff/pll.toml loop` at each corner, commit 0f688e3, schematic |
+| 8, drawn core | the reading of attempt 8 on the core with the idle plate gates | 39.0 | 18.0 | 38.5 | the same at commit e9ac7c6 with the core's layout key, extracted core |
+| 9 | the lock run starts at the vref where the search's line gives 200 MHz, not at the search's end state | 11.8 | 54.7 | 25.5 | the same at commit c1af5dc, extracted core |
+| 10 | the lock run's reference is aligned to the divider edge at the rate of that vref | TT10 | 27.7 | 35.9 | the same at commit ae593f4, extracted core |
 
 The loop settles with a static phase offset that differs between corners and between the two cores: the divider
 edge sits about +44 ps after the reference at tt in attempt 1, and about +70 ps at ss_hot and −50 ps at ff_cold in
@@ -363,3 +366,22 @@ kHz fast. The short run's first eight cycles then read (ps):
 At tt the loop is still taking up the search's frequency offset when the step comes, so lock_prestep is missed there.
 A repeat of the tt lock and short runs from the same search state, with the reference path delay rounded by 0.03 ps,
 moved single cycles by up to 7 ps and read 53.4 ps, so the reading also carries a few picoseconds of numerical spread.
+
+With the plate gates in the drawn core and the layout key in `signoff/pll.toml`, attempt 8's reading gave 39.0, 18.0
+and 38.5 ps on the extracted core. On the gated core's schematic the same bench gave 79.9 ps at tt and 26.2 at
+ff_cold, where the search ended 197 kHz slow by its own line and the lock run walked from 16 to 81 ps. The lock run
+started from the search's end state, whose oscillator is up to 0.1 % off 200 MHz, so attempt 9 starts it with vref
+and vz at the vref where the search's line gives 200 MHz, as the fitted settling run already did. The first cycle of
+the lock run then read −25 ps at ss_hot, where that vref moved the oscillator by 100 kHz: the divider edge that the
+reference is aligned to was extrapolated at the search's rate. Attempt 10 scales the time to that edge by the ratio of
+the two rates. It moved the first error of the lock run by +35, +8 and −6 ps (ss_hot, tt, ff_cold), as expected
+from the rate change within a few picoseconds.
+
+What is left is the loop's own static phase error and the tail of the lock run's start. At ff_cold the short run's
+errors climb from 6 to 36 ps over the eight cycles (attempt 10), towards the +20 to +25 ps at which the fitted
+settling run sits 3.6 µs after its step. The model's pump deck gives 0.20 fC a cycle at zero phase error there
+(0.14 fC at tt), which the loop must cancel with about 19 ps of phase error. Attempts 9 and 10 differ only in a
+6 ps shift of the reference at ff_cold and read 25.5 and 35.9 ps, so a reading within 10 ps of the limit is not
+settled either way. The next step is a design change, the pump's charge at zero phase error (up pulse about 20 ps
+wider than dn, attempt 3's bench), not the bench. The row stands in `signoff/pending`.
+
