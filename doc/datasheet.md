@@ -10,18 +10,22 @@ rppd resistor, a passive second-order filter and a TSPC divider, fed by a consta
 the filter, closes the loop and watches lock.
 
 Every analog block is a transistor schematic on the kit's devices. The oscillator core is also drawn and passes
-DRC and LVS (see Drawn oscillator core). Its schematic, the netlist that LVS matches, carries no estimated wire
-loads, since the extraction replaces them, while the other blocks keep theirs. The loop's rows still run on the
-core's schematic. Each figure below names its run and says whether it comes from the schematic, the extracted
-layout or the loop model fitted to the schematic. Random jitter and phase noise are estimates from simulated
-sensitivities and device noise on the core's schematic, and the control logic's timing comes from its routed layout.
-Most come from the CI run of a6571cd, the clean-clone run of
-`bash .ci/run` at commit a6571cd (`signoff run signoff/pll.toml`), whose circuits are those of the commit
-described here. The latest clean-clone CI run, of commit 19e4891, gave the same value for every row that both runs
-judged (their spec/values.csv compared line by line), and added the flow rows and random_jitter, so the figures named
-after the run of a6571cd stand for both. The benches pfd, bias and out_buffer feed no row, so CI does not run them. Their blocks have not
-changed since we ran them with `signoff sim signoff/pll.toml BENCH --corner CORNER` at tt, ss_hot and ff_cold on
-the schematic at commit daa4be8 (signoff sim at commit daa4be8 below).
+DRC and LVS (see Drawn oscillator core). Every bench of `signoff/pll.toml` but `jitter`, the loop's included,
+simulates the drawn core, extracted from its layout (capacitance only), with the other blocks as schematics with
+estimated wire loads. The jitter bench adds the core's schematic, the netlist that LVS matches, which carries no
+estimated wire loads since the extraction replaces them. Random jitter and phase noise are estimates from simulated
+sensitivities and device noise on the core's schematic, and the control logic's timing comes from its routed
+layout. Each figure below names its run and says whether it comes from the schematic,
+the extracted core or the loop model fitted to one of them.
+
+The rows come from the clean-clone CI run of CI_COMMIT (`bash .ci/run`, `signoff run signoff/pll.toml`). Most block
+figures come from the CI run of a6571cd, the clean-clone run of `bash .ci/run` at commit a6571cd, on the schematics.
+Since that commit only the oscillator branch has changed (the idle plate gates and C0). Its figures stand for
+every block but the oscillator core, whose figures of that run predate the gates and are marked so. The clean-clone
+CI run of 19e4891, on the circuits of a6571cd, gave the same value for every row that both runs judged and added the
+flow rows and random_jitter. The benches pfd, bias and out_buffer feed no row, so CI does not run them. Their blocks
+have not changed since we ran them with `signoff sim signoff/pll.toml BENCH --corner CORNER` at tt, ss_hot and
+ff_cold on the schematic at commit daa4be8 (signoff sim at commit daa4be8 below).
 
 ## Operating conditions
 
@@ -142,57 +146,100 @@ Figures from the clean-clone CI run of commit 19e4891 (`bash .ci/run`, `signoff 
 | replica_cold_down | ≥ -100 mV |  | -40.42 |  | schematic | met |
 <!-- end of rows -->
 
-The goal kvco_spread, the greatest over the least oscillator gain at the 200 MHz setting (at most 2), is 1.011 in the
-CI run of 19e4891. In that run every row was met, every fault was caught, and the verdicts were SIGNOFF PASS for the
-drawn core and for the loop. `signoff run --release` on a clean clone of the same commit also gave SIGNOFF PASS for
-both. The project's own row osc_core_in_loop still stands in `signoff/pending`, since the loop's rows run on the core's
-schematic and not on the drawn core (see Open items), so no release is cut.
+The goal kvco_spread, the greatest over the least oscillator gain at the 200 MHz setting (at most 2), is
+CI_KVCO_SPREAD in the clean-clone CI run of CI_COMMIT. The rows and items that stand in `signoff/pending` are listed
+under Open items, and no release is cut while any of them stands.
 
 Rows from preset_settle down are the project's own, set in `signoff/pll.toml` for block checks that the closed loop
 alone would not show. start_cold, replica_cold_up and replica_cold_down run at ss with 1.14 V and −40 C,
 cold_headroom at the same point with code 0 and vref 0.42·VDD, and off_current_hot at ff with 1.14 V and 125 C. The
 bandwidth and peaking rows come from the loop model fitted at each corner, lock_time from the model around the RTL in
-Icarus, and model_agreement compares the model's step response with the settling run.
+Icarus, and model_agreement compares the model's step response with the 16 cycles after the step of the short
+run on transistors at tt (Closed loop).
 
 ## Closed loop
 
-The closed-loop rows come from the bench `loop`, which uses the specification's two-run fallback. The command fits
-the loop model at its corner, takes the band and vref for 200 MHz from it, and confirms them with three short
-open-loop runs of the whole PLL on transistors. In the CI run of a6571cd these gave band 1, 0 and 2 with the runs in
-lock starting at vref 0.5940, 0.5719 and 0.6374 V (tt, ss_hot, ff_cold). Since the pump's edges shift the mean vref
-in lock a little from what the open-loop search reads, a lock run of ten reference cycles on transistors follows.
-The short run then starts at the vref where the lock run's divider rate gives 200 MHz, 0.5940, 0.5719 and 0.6373 V.
+The closed-loop rows come from the bench `loop`, which uses the specification's two-run fallback: runs on
+transistors alone around a 1 ns reference step, and a settling run with the oscillator and divider fitted at the
+corner. The command fits the loop model at its corner and takes the band and vref for 200 MHz from it. Open-loop
+runs of the whole PLL on transistors then start from that preset and move vref until the oscillator is within
+0.05 % of 200 MHz, and the line through the search's points gives the vref for 200 MHz. Three runs follow.
 
-The short run is ten reference cycles on transistors alone, eight in lock and two after the reference is delayed by
-1 ns, and gives lock_prestep, lock_start, power, short_counts and short_correction. A settling run then holds the
-oscillator and divider fitted to those transistor runs, a follower in place of the output buffer, and the PFD, pump,
-filter and bias on transistors. It warms up for 25 cycles, takes the same 1 ns step and runs on for 3.6 µs, and
-gives lock, lock_tt, reference_spur and model_agreement. The command took 888, 854 and 888 CPU seconds at tt, ss_hot
-and ff_cold.
+- The lock run, on transistors, starts from the search's last state with vref and vz at that vref, and runs ten
+  reference cycles with the pump on. The reference is aligned to the divider edge at the rate that this vref gives.
+  The second half of the run gives the divider's rate and the mean vref in lock.
+- The short run, on transistors, starts from the lock run's end state, every node included (the bank plates too),
+  with only vref and vz set to the lock run's second-half mean, and the reference goes on in the lock run's phase.
+  Its 8 cycles in lock give lock_prestep, reference_spur (the edges of the output buffer into 100 fF) and power.
+  The reference is then delayed by 1 ns. The divider count of every cycle gives short_counts and the cycle after
+  the step short_correction. At tt the run goes on for 16 cycles after the step, and the model, started from the
+  phase and frequency error before the step, gives model_agreement against them.
+- The fitted settling run holds a behavioural oscillator and divider fitted at the corner, the PFD, pump, filter
+  and bias on transistors, and no output buffer, with nothing in its place. It warms up for 25 cycles, takes the
+  same step and runs on for 3.6 µs. It gives lock_start, and lock and lock_tt over its last 10 cycles.
 
-`PLL_LOOP_RUN=full` (`make loop-full`) runs the settling run on transistors alone, outside CI. The specification
-allows the two-run fallback when that run takes more than 30 minutes a corner. With the extracted core in every
-bench it took 38.2 CPU minutes at tt (commit cab2fa1) and 40.0 at ss_hot (commit 77d49e5 with the core's layout key,
-under The loop with the extracted core), so the condition holds with the drawn core. On the core's schematic the
-same run took 24.9 CPU minutes at tt (commit e44ce0f, below). The older figures at ss_hot and ff_cold were recorded
-with the wire-loaded core schematic before commit 66493ec, ahead of the en-gated footers of the comparator and OTA
-tails, and have not been repeated on the schematic since.
+Ahead of each figure the command prints a run line that names the run and its netlist, and the From column of the
+row table is taken from it.
 
-| Figure (full transistor settling run) | tt, extracted core, commit cab2fa1 | ss_hot, schematic, before 66493ec | ff_cold, schematic, before 66493ec |
+`signoff sim signoff/pll.toml loop --corner CORNER` at commit ae593f4 on the extracted core gave the figures below.
+The search ended in band 1, 0 and 2 (tt, ss_hot, ff_cold), at the vref given under The loop with the extracted
+core.
+
+| Figure (`signoff sim signoff/pll.toml loop`, commit ae593f4, extracted core) | Row | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|---|
+| Open-loop runs to 0.05 % of 200 MHz | | 3 | 5 | 3 | search |
+| Divider rate over the second half (MHz) | | 200.0067 | 200.0081 | 199.9899 | lock run |
+| Greatest error over the 8 cycles before the step (ps) | lock_prestep | TT_PRESTEP | 27.7 | 35.9, missed | short run |
+| Reference spur (dBc) | reference_spur | TT_SPUR | −66.3 | −68.6 | short run |
+| Power of the whole PLL (mW) | power | TT_POWER | 1.313 | 1.621 | short run |
+| Share of the step corrected in the cycle after it (%) | short_correction | TT_CORR | 8.33 | 13.51 | short run |
+| Error that the step starts from (ps) | lock_start | TT_START | 1005.2 | 986.1 | fitted settling run |
+| Greatest error over the last 10 cycles (ps) | lock, lock_tt | TT_PHASE | 19.8 | 24.9 | fitted settling run |
+| CPU time of the command (s) | | TT_CPU | 1298 | 1285 | |
+
+The phase errors of the two transistor runs, in ps, are these (same runs).
+
+| Corner | Lock run, 11 edges | Short run, 8 cycles before the step |
+|---|---|---|
+| tt | 18.7 26.2 25.6 20.1 20.2 18.9 19.3 17.3 9.9 11.8 12.7 | TT_SHORT |
+| ss_hot | 9.7 29.0 8.1 3.2 −5.9 −19.1 −24.0 −20.5 −26.7 −30.0 −25.9 | −16.9 −19.8 −18.3 −25.9 −27.7 −23.9 −13.6 −8.4 |
+| ff_cold | −3.2 4.1 1.2 3.3 0.5 2.0 −2.6 −6.2 −2.9 −1.3 10.3 | 6.4 12.3 6.5 16.9 15.4 24.3 35.9 33.9 |
+
+At ss_hot the error walks from +29 to −30 ps over the lock run and comes back to −8 ps by the end of the short
+run's eight cycles. At
+ff_cold the short run's error climbs from 6 to 36 ps, towards the +20 to +25 ps at which the fitted settling run
+sits at its end. The loop model as these runs fit it on the extracted core gives the pump's charge at zero phase
+error as 0.14, 0.16 and 0.20 fC a cycle at tt, ss_hot and ff_cold, which the loop cancels with a static phase error near +19 ps at
+ff_cold. That leaves little of lock_prestep's 30 ps for the tail of the lock run's start. lock_prestep is missed at
+ff_cold and stands in `signoff/pending`. The attempts at it are in the failure notes (`doc/failures.md`,
+lock_prestep).
+
+### Full settling run on transistors
+
+`PLL_LOOP_RUN=full` (`make loop-full`) replaces the fitted settling run by the same run on transistors alone, with
+the output buffer into 100 fF, outside CI. It starts like the lock run, from the search's last state at the vref
+where the search's line gives 200 MHz. Its lock_prestep comes from the 8 cycles before the step, reference_spur and
+power from its last 16 cycles, and model_agreement from the model against its own cycles after the step. The
+specification allows the two-run fallback where this run takes more than 30 minutes a corner, and the last line of
+the table below gives its CPU time on the drawn core with the plate gates. Before the gates the extracted core
+took 38.2 CPU minutes at tt (commit cab2fa1) and 40.0 at ss_hot (commit 77d49e5 with the core's layout key).
+
+| Figure (`make loop-full`, full transistor settling run, commit FULL_COMMIT, extracted core) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Greatest error over the 8 cycles before the step, as lock_prestep (ps) | 15.4 | 20.5 | 24.7 |
-| Error that the step starts from, as lock_start (ps) | 990.7 | 986 | 972 |
-| Greatest error over the last 10 cycles, as lock (ps) | 15.7 | 47.1 | 24.6 |
-| Reference spur, as reference_spur (dBc) | −56.0 | −68.9 | −72.2 |
-| Power of the whole PLL, as power (mW) | 1.394 | 1.154 | 1.40 |
-| Gap to the model's step response, as model_agreement (%) | 16.3 | not recorded | 3.53 |
-| CPU time (min) | 38.2 | 25 to 27 | 25 to 27 |
+| Greatest error over the 8 cycles before the step, as lock_prestep (ps) | FULL_TT_prestep | FULL_SS_prestep | FULL_FF_prestep |
+| Error that the step starts from, as lock_start (ps) | FULL_TT_start | FULL_SS_start | FULL_FF_start |
+| Greatest error over the last 10 cycles, as lock (ps) | FULL_TT_lock | FULL_SS_lock | FULL_FF_lock |
+| Reference spur, as reference_spur (dBc) | FULL_TT_spur | FULL_SS_spur | FULL_FF_spur |
+| Power of the whole PLL, as power (mW) | FULL_TT_power | FULL_SS_power | FULL_FF_power |
+| Gap to the model's step response, as model_agreement (%) | FULL_TT_agree | FULL_SS_agree | FULL_FF_agree |
+| CPU time (min) | FULL_TT_cpu | FULL_SS_cpu | FULL_FF_cpu |
 
 ### Supply ripple
 
-`make ripple` repeats the full settling run at tt on the schematic with a 5 mV sine at 25 MHz on the IP's supply, in
-phase with the reference's first edge (design review R9). The reference run is the same command without the
-ripple. Both ran at commit e44ce0f.
+`make ripple` repeats the full settling run at tt with a 5 mV sine at 25 MHz on the IP's supply, in phase with the
+reference's first edge (design review R9). The reference run is the same command without the ripple. Both ran at
+commit e44ce0f, on the core's schematic before the idle plate gates (C0 at 542 fF), when `signoff/pll.toml` did not
+yet read the drawn core, and have not been repeated since.
 
 | Figure (full transistor settling run, tt, schematic, commit e44ce0f) | 5 mV of 25 MHz on vdd | No ripple |
 |---|---|---|
@@ -206,21 +253,20 @@ The ripple run is `make ripple`, which calls `PLL_LOOP_RUN=full PLL_LOOP_RIPPLE_
 loop --corner tt --out build/signoff/loop_ripple`, and the reference run is `PLL_LOOP_RUN=full signoff sim
 signoff/pll.toml loop --corner tt --out build/signoff/loop_noripple`. The spur with ripple is 4 dB inside the limit
 of reference_spur (at most −32 dBc). The design review had predicted −31 dBc with the filter capacitors on ground,
-and Cz and Cp are now split equally between vdd and vss. The supply regulation of the comparators is not built yet
-(Open items).
+and Cz and Cp are now split equally between vdd and vss. The supply regulation of the comparators is not built yet.
 
-The reference run read 32.5 ps before its step, over lock_prestep's 30 ps. That row is judged on the ten-cycle
-short run, which read 8.8 ps at tt in the CI run of a6571cd. In the full run the loop has run for a microsecond
-when the step comes, and the bottom plates of the idle bank capacitors drift after the band search on the
-schematic too, as the failure notes describe (`doc/failures.md`, lock_prestep).
+The reference run read 32.5 ps before its step, over lock_prestep's 30 ps. That row was then judged on the
+ten-cycle short run, which read 8.8 ps at tt in the CI run of a6571cd. In the full run the loop has run for a
+microsecond when the step comes, and the bottom plates of the idle bank capacitors, still floating then, drifted
+after the band search on the schematic too, as the failure notes describe (`doc/failures.md`, lock_prestep).
 
 ## Loop model
 
-The bench `model` fits the parameters below at each corner from three decks on the schematic (the core with its
-bias and buffer, the PFD driving the pump, and an AC run of the filter), and the loop bench fits the same ones again.
-Figures are from the model command log of each corner in the CI run of a6571cd, model fitted to the schematic. The
-model's frequencies at the four fitted points are within 0.7 % of the core's, and its half-periods after two vref
-steps within 2.5 % rms.
+The bench `model` fits the parameters below at each corner from three decks (the core with its bias and buffer, the
+PFD driving the pump, and an AC run of the filter), and the loop bench fits the same ones again. The figures are
+from the model command log of each corner in the CI run of a6571cd, model fitted to the schematic before the plate
+gates. The model's frequencies at the four fitted points are within 0.7 % of the core's, and its half-periods after
+two vref steps within 2.5 % rms. The model rows of the row table are fitted to the extracted core.
 
 | Parameter | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -258,10 +304,10 @@ the OTA and the bias) pass through the filter, |Kvco| and the inner loop's pole,
 high-passed by 1/(1 + G), with G the open loop of the loop model fitted at the corner at ratio 8, and rj_ps
 integrates the result from 10 kHz to 12.5 MHz. The method is in the random-jitter notes (`doc/jitter.md`).
 
-`signoff sim signoff/pll.toml jitter --corner tt` at commit a9de3e1 on the core's schematic gave an estimated rj_ps
-of 22.26 ps at 200 MHz, against at most 30 ps (row random_jitter). The core ran at band 1 and vref 0.59388 V
-(200.010 MHz), and the loop model had |Kvco| 502.8 MHz/V and 1.077 MHz of bandwidth at ratio 8. The run took 830
-CPU seconds.
+`signoff sim signoff/pll.toml jitter --corner tt` at commit a9de3e1 on the core's schematic, before the plate
+gates, gave an estimated rj_ps of 22.26 ps at 200 MHz, against at most 30 ps (row random_jitter). The core ran at
+band 1 and vref 0.59388 V (200.010 MHz), and the loop model had |Kvco| 502.8 MHz/V and 1.077 MHz of bandwidth at
+ratio 8. The run took 830 CPU seconds.
 
 | Source (estimate, tt, schematic, commit a9de3e1) | Route | Jitter (ps rms) | Share of the variance | L(1 MHz) in lock (dBc/Hz) |
 |---|---|---|---|---|
@@ -311,7 +357,15 @@ The estimate has these limits:
 
 ### Oscillator core (benches osc, osc_run, duty)
 
-| Figure | tt | ss_hot | ff_cold | Run |
+R is an rppd of 1.8 kOhm with a switch of about 100 Ohm, C0 is 360 fF, and the bank unit is 184 fF in binary steps
+of 1, 2 and 4. Each idle bank plate is shorted to its cap node by a transmission gate, whose channel stands in for
+the rest of C0 at code 0. The integrator has R1 of 19 kOhm and C1 of 530 fF. The comparator and OTA tails sit on
+footers gated by en, so that they draw only leakage in the off state.
+
+The schematic figures of this section predate the plate gates. They were taken at commit a6571cd with C0 at 542 fF
+and floating idle plates, and have not been rerun on the schematic.
+
+| Figure (schematic before the plate gates, commit a6571cd) | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
 | Code 0 at vref 0.42·VDD (MHz) | 318.0 | 253.0 | 401.5 | osc, CI |
 | Code 7 at vref 0.58·VDD (MHz) | 66.84 | 53.73 | 84.04 | osc, CI |
@@ -324,25 +378,42 @@ The estimate has these limits:
 | Duty at clk_out there (%) | 50.17 | 50.33 | 50.18 | osc_run, signoff sim |
 | Least tail drain voltage there (mV) | 330.0 | 305.9 | 353.2 | osc_run, signoff sim |
 
-All figures are from the core's schematic, which carries no estimated wire loads. "CI" is the CI run of a6571cd
-and "signoff sim" is `signoff sim signoff/pll.toml osc_run --corner CORNER --at code=C --at alpha=0.5 --at temp=T`
-at commit a6571cd with the corner's own temperature. The osc bench runs the core with its bias, the output buffer
-into 100 fF and a kit inverter on phi for the divider's clock input, in one transient per corner that steps the
-band pins and vref through all 24 points. It took 263, 220 and 310 CPU seconds. The tuning gain that the model takes
-at ratio 8 is 1.5 to 2.2 % below these (loop model table). The figures of the drawn core are under Drawn oscillator core.
+The core's schematic carries no estimated wire loads. "CI" is the CI run of a6571cd and "signoff sim" is `signoff
+sim signoff/pll.toml osc_run --corner CORNER --at code=C --at alpha=0.5 --at temp=T` at commit a6571cd with the
+corner's own temperature. The osc bench runs the core with its bias, the output buffer into 100 fF and a kit
+inverter on phi for the divider's clock input, in one transient per corner that steps the band pins and vref through
+all 24 points. It took 263, 220 and 310 CPU seconds. The tuning gain that the model takes at ratio 8 is 1.5 to 2.2 %
+below these (loop model table).
 
-At ss with 1.14 V and −40 C, code 0 and vref 0.42·VDD, osc_run in the CI run of a6571cd gave 247.1 MHz with vc at
-0.667 V and 148.3 mV of least tail drain voltage (row cold_headroom). The output duty at the 200 MHz setting (code 1,
-filter held at 0.5·VDD by a divider like the pump's preset) is 49.14 to 51.47 % at 193.3 to 196.9 MHz over 20
-mismatch samples at tt (bench duty, CI run of a6571cd). The four output pull-downs of the SR latch are three
-quarters of the width of their PMOS, which centres the duty. With half the width and the wire-loaded schematic it
-was 49.68 to 52.01 %, one sample over the limit (CI run of 5443e1c).
+At ss with 1.14 V and −40 C, code 0 and vref 0.42·VDD, osc_run in the CI run of a6571cd, also before the gates, gave
+247.1 MHz with vc at 0.667 V and 148.3 mV of least tail drain voltage (row cold_headroom). The output duty at the
+200 MHz setting (code 1, filter held at 0.5·VDD by a divider like the pump's preset) was 49.14 to 51.47 % at 193.3
+to 196.9 MHz over 20 mismatch samples at tt (bench duty, same run). The four output pull-downs of the SR latch are
+three quarters of the width of their PMOS, which centres the duty. With half the width and the wire-loaded
+schematic it was 49.68 to 52.01 %, one sample over the limit (CI run of 5443e1c).
 
-R is an rppd of 1.8 kOhm with a switch of about 100 Ohm, C0 is 360 fF, and the bank unit is 184 fF in binary steps
-of 1, 2 and 4. Each idle bank plate is shorted to its cap node by a transmission gate, whose channel stands in for
-the rest of C0 at code 0. The schematic figures above were taken with C0 at 542 fF and floating idle plates, before
-the gates (commit a6571cd), and have not been rerun on the schematic. The integrator has R1 of 19 kOhm and C1 of 530 fF. The comparator and OTA tails sit on footers gated
-by en, so that they draw only leakage in the off state.
+#### Extracted core with the plate gates
+
+The rows range_low, range_high, band_overlap, kvco_200_high, kvco_200_low, duty and cold_headroom ran on the
+extracted core in the clean-clone CI run of CI_COMMIT, and their figures are in the row table. The fastest band
+alone (row core_range_high) and the drift after a band change (row plate_drift) are under Drawn oscillator core,
+and the 200 MHz settings under The loop with the extracted core. At ss with 1.14 V and −40 C and bcs passives, a
+crossing that CI does not run, the extracted core gave the figures below (`signoff sim crossings/crossings.toml
+osc_run --corner ss_bcs_cold --at code=0 --at alpha=0.42` and `startup --corner ss_bcs_cold`, commit fe76f6b).
+
+| Figure (ss, 1.14 V, −40 C, bcs passives, commit fe76f6b, extracted core) | Value |
+|---|---|
+| Code 0 at vref 0.42·VDD (MHz) | 245.9 |
+| vc there (V) | 0.468 |
+| Duty of phi there (%) | 38.0 |
+| Power of the core with bias and output buffer there (mW) | 1.06 |
+| Least tail drain voltage there (mV) | 52.0 |
+| vref error 2 µs after en, from its preset (%) | 0.20 |
+| Frequency 2 µs after en against settled (%) | 0.038 |
+| First phi edge after en (ns) | 47.7 |
+
+The least tail drain voltage there is under the 100 mV that row cold_headroom asks at wcs passives, and the case
+stands in `signoff/pending` (Open items, `doc/crossings.md`).
 
 The saturation margins below come from a scratch deck of the core with the PSP operating point of every device, run
 at commit 96c3493 on the wire-loaded schematic, before the footers of 66493ec were added, and have not been rerun.
@@ -457,7 +528,7 @@ unit capacitor drawn at the size of the 2-unit capacitor, is caught by LVS. Row 
 core in the bench of the schematic's row range_high (code 0 at vref 0.42·VDD with the schematic's bias and output
 buffer). Row plate_drift runs the same core at vref 0.5·VDD for 2 µs after the band search's last step (code 1 to
 code 0, code 6 to code 7) and compares whole periods in 250 ns windows at the two ends. It misses at two of its four
-points and stands in `signoff/pending`, so the run ends in SIGNOFF FAIL.
+points. That run ended in SIGNOFF FAIL, and the row now stands in `signoff/pending`.
 
 | Figure (`signoff run signoff/osc_core.toml`, commit b5b1659, extracted layout) | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -476,56 +547,23 @@ bench of b5b1659).
 
 ### The loop with the extracted core
 
-`signoff run signoff/pll.toml` at commit 474ea94, with the extracted core in every bench and the other blocks on
-their schematics, gave the figures below. The model rows come from the loop model fitted to that core.
+`signoff/pll.toml` first simulated the drawn core in every bench at commit 474ea94, with C0 at 542 fF and floating
+idle bank plates, and every row held there but lock_prestep (43.4, 34.9 and 32.3 ps at tt, ss_hot and ff_cold,
+`signoff run signoff/pll.toml`, extracted core). The error at ss_hot was traced to the idle plates, which switch
+leakage walked down at 125 C after the band search. PMOS keepers on them (branch `keeper`, not merged) mended
+ss_hot but not ff_cold. The loop's rows then ran on the core's schematic until the plate gates of ccb449a took the
+keepers' place and the core's layout key went into `signoff/pll.toml`. The attempts and their runs are in the failure notes
+(`doc/failures.md`, oscillator core and lock_prestep).
 
-| Figure (commit 474ea94, extracted core) | tt | ss_hot | ff_cold | From |
-|---|---|---|---|---|
-| range_low (MHz) | 65.65 | 52.78 | 82.62 | extracted core |
-| range_high (MHz) | 291.95 | 232.76 | 342.43 | extracted core |
-| band_overlap (%) | 58.6 | 56.5 | 61.0 | extracted core |
-| Gain at the 200 MHz setting (MHz/V) | 503.7 | 494.3 | 503.9 | extracted core |
-| bandwidth_ratio8 (MHz) | 1.098 | 1.173 | 1.111 | model |
-| peaking (dB) | 0.875 | 0.713 | 1.027 | model |
-| Fitted comparator delay (ps) | 558 | 813 | 316 | model |
-| Fitted ramp delay (ps) | 36.3 | 56.6 | 23.5 | model |
-| lock_start (ps) | 985.6 | 1027.0 | 1027.5 | extracted core |
-| lock_prestep (ps, at most 30) | 43.4 | 34.9 | 32.3 | extracted core |
-| lock, last 10 cycles (ps) | 17.5 | 22.8 | 27.3 | extracted core |
-| reference_spur (dBc) | −75.0 | −73.5 | −76.6 | extracted core |
-| power (mW) | 1.394 | | | extracted core |
-| duty, 20 mismatch samples (%) | 49.29 to 50.22 | | | extracted core |
-| cold_headroom, ss, 1.14 V, −40 C (mV) | | 149.7 | | extracted core |
+With the plate gates and C0 at 360 fF the loop bench (`signoff sim signoff/pll.toml loop --corner CORNER` at commit
+ae593f4, extracted core) sets 200 MHz at these points. All lie in the middle of the window of 0.42 to 0.58·VDD, and
+the bank was not re-centred.
 
-The wire-loaded schematic gave 460 ps of comparator delay and 38.4 ps of ramp delay at tt in the CI run of 5443e1c.
-The 200 MHz setting sits at vref/VDD of 0.473 at tt (band 1), 0.474 at ss_hot (band 0) and about 0.49 at ff_cold
-(band 2), within half a band step of 0.5, and the bank was left as it is. Every row held but lock_prestep. Two
-changes to the start of the loop bench's short run, both built on the lock run described under Closed loop, brought
-tt and ff_cold within the limit, but ss_hot still read 46.2 ps (commit 28002d7).
-
-A full settling run on transistors at ss_hot with the extracted core (`PLL_LOOP_RUN=full`, `signoff/pll.toml` at
-commit 77d49e5 with the core's layout key added) showed that the loop is still drifting before its step and settles
-afterwards.
-
-| Figure (full transistor settling run, ss_hot, extracted core, commit 77d49e5 with the core's layout key) | Value |
-|---|---|
-| Greatest error over the 8 cycles before the step, as lock_prestep (ps) | 66.7 |
-| Greatest error over the last 10 cycles, as lock (ps) | 19.5 |
-| Reference spur, as reference_spur (dBc) | −62.1 |
-| Power of the whole PLL, as power (mW) | 1.310 |
-| Gap to the model's step response, as model_agreement (%) | 13.0 |
-| CPU time (s) | 2398 |
-
-The cause found is the drift of the bottom plates of the idle bank capacitors, which switch leakage walks down at
-125 C. A run of
-the extracted core alone at ss_hot, code 0 and a fixed vref (scratch bench) showed the frequency falling by 53 kHz
-in 1.6 µs while only those plates moved. A PMOS keeper from each idle plate to its cap node (attempt 7, branch
-`keeper`, not merged) brought lock_prestep to 10.7 ps at ss_hot and 28.8 ps at tt, but to 51.3 ps at ff_cold, where
-the error rises over the first three cycles and then decays (`signoff sim signoff/pll.toml loop` at each corner,
-commit e44ce0f with the keeper branch at 331382e merged, extracted core). The attempts are in the failure notes
-(`doc/failures.md`, lock_prestep). Until the start state at ff_cold is understood the keepers stay on their branch,
-`signoff/pll.toml` runs the loop's rows on the core's schematic, the netlist that LVS matches to the layout, and the
-drawn core in the loop is listed in `signoff/pending`.
+| 200 MHz setting (loop, commit ae593f4, extracted core) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Band | 1 | 0 | 2 |
+| vref (V) | 0.56134 | 0.53823 | 0.60618 |
+| vref/VDD | 0.468 | 0.472 | 0.481 |
 
 ## Control logic layout
 
@@ -570,12 +608,12 @@ are in the logic flow notes (`doc/flow.md`).
 | Output buffer at 200 MHz into 100 fF (µW) | 57.45 | 53.70 | 61.33 | out_buffer, signoff sim at daa4be8 |
 | Bias cell's own (µW) | 18.42 | 20.99 | 17.99 | bias, signoff sim at daa4be8 |
 
-All figures are from the schematic. "CI" is the CI run of a6571cd, and osc_run is signoff sim at commit a6571cd as
-in the oscillator core table. Only tt of the first line is a row (power, at most 6 mW). The second line holds the
-bias and the buffer as well, at 197.1, 201.2 and 203.7 MHz, so the lines do not add up. At ss with 1.14 V and −40 C,
-code 0 and 0.42·VDD (247.1 MHz) the core with bias and buffer draws 0.881 mW (osc_run, CI run of a6571cd). The
-preset divider adds about 220 µA while preset is high, which is never the case in lock. With the extracted core the
-whole PLL drew 1.394 mW at tt (loop, commit 474ea94).
+All figures are from the schematic, the core's before the plate gates. "CI" is the CI run of a6571cd, and osc_run
+is signoff sim at commit a6571cd as in the oscillator core table. Only tt of the first line is a row (power, at most
+6 mW). The second line holds the bias and the buffer as well, at 197.1, 201.2 and 203.7 MHz, so the lines do not add
+up. At ss with 1.14 V and −40 C, code 0 and 0.42·VDD (247.1 MHz) the core with bias and buffer draws 0.881 mW
+(osc_run, CI run of a6571cd). The preset divider adds about 220 µA while preset is high, which is never the case in
+lock. The whole PLL on the extracted core with the plate gates is under Closed loop.
 
 ## Plots
 
@@ -594,17 +632,23 @@ Both plots of CI runs are drawn by `scripts/plot_lock.py` and `scripts/plot_tuni
 
 ## Open items
 
-- `signoff/pll.toml` does not read the drawn core. With the extracted core lock_prestep reads 46.2 ps against at
-  most 30 at ss_hot in the short run (commit 28002d7), and the full settling run at ss_hot reads 66.7 ps before its
-  step and 19.5 ps over its last ten cycles (commit 77d49e5). The idle bank plates walk down at 125 C, and keepers
-  on them (branch `keeper`, not merged) give 10.7 ps at ss_hot and 28.8 at tt but 51.3 at ff_cold. The loop's rows
-  run on the core's schematic (see The loop with the extracted core).
-- Random jitter on the extracted core is not estimated. The ISF's noise check refused the extracted core, whose
-  numerical noise per kick was 3 to 5 ps, ten times the schematic's.
-- The comparators' supply is not regulated. With 5 mV of 25 MHz ripple on vdd the reference spur is −36.1 dBc at tt
-  (`make ripple`, commit e44ce0f, schematic), against −59.8 dBc without it.
-- The idle comparator's vc-side input device sits 28 mV inside triode at ff, 1.14 V, 125 C, code 7 and 0.58·VDD in the
-  scratch deck above, with 86 mV of margin at the trip.
-- Since the footers of 66493ec the full transistor settling run has been repeated at tt with the extracted core
-  (commit cab2fa1) and on the schematic (commit e44ce0f), and at ss_hot with the extracted core (commit 77d49e5).
-  ss_hot on the schematic and ff_cold have not been rerun.
+`signoff/pending` lists four items. Rows whose key names a configuration are judged by signoff, and a failure under
+them gives SIGNOFF OPEN in place of SIGNOFF FAIL. The others are the project's own.
+
+- `pll:spec:lock_prestep`: read from the short run that goes on from the ten-cycle lock run on transistors
+  (extracted core), lock_prestep is 35.9 ps at ff_cold against at most 30, and 27.7 ps at ss_hot (`signoff sim
+  signoff/pll.toml loop` at commit ae593f4). On the core's schematic with the plate gates the same reading gave
+  79.9 ps at tt and 26.2 ps at ff_cold (the bench of 032b5d0). The loop's static phase error at ff_cold, near
+  +19 ps from the pump's 0.20 fC a cycle at zero error, leaves little room for the tail of the lock run's start
+  (Closed loop, and attempts 8 to 10 in `doc/failures.md`).
+- `osc_core:spec:plate_drift`: with the plate gates the extracted core drifts 0.0017 % at ss_hot code 0, against
+  0.0060 % on the floating plates, but 0.0075 % at ss_hot code 7 and 0.0163 % at ff_cold code 0, against at most
+  0.005 % (`signoff run signoff/osc_core.toml` at commit b5b1659). No plate floats at code 7, and the cause is not
+  isolated. On the schematic at ss_hot, means of 50 periods scatter by about 0.006 % at reltol 3e-4, as much as
+  the limit (`doc/failures.md`, oscillator core).
+- `jitter_drawn_core`: the impulse sensitivity of the extracted core is refused by the ISF's noise check (3 to 5 ps
+  a kick, ten times the schematic's). The jitter bench runs on the core's schematic (22.26 ps at tt at commit
+  a9de3e1, Random jitter), and no estimate on the drawn core is made.
+- `cold_headroom_bcs`: at ss, 1.14 V, −40 C with bcs passives the extracted core's least comparator or integrator
+  tail drain voltage is 52.0 mV at code 0 and 0.42·VDD, under the 100 mV of row cold_headroom. The core still starts
+  and runs there (Oscillator core, `doc/crossings.md`), and the comparator tails are not yet fed from a V/R current.
