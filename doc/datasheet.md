@@ -209,8 +209,8 @@ At ss_hot the error walks from +29 to −30 ps over the lock run and comes back 
 run's eight cycles. At
 ff_cold the short run's error climbs from 6 to 36 ps, towards the +20 to +25 ps at which the fitted settling run
 sits at its end. The loop model as these runs fit it on the extracted core gives the pump's charge at zero phase
-error as 0.14, 0.16 and 0.20 fC a cycle at tt, ss_hot and ff_cold, which the loop cancels with a static phase error near +19 ps at
-ff_cold. That leaves little of lock_prestep's 30 ps for the tail of the lock run's start. lock_prestep is missed at
+error as 0.14, 0.16 and 0.20 fC a cycle at tt, ss_hot and ff_cold, which the loop cancels with a static phase error
+near +19 ps at ff_cold. That leaves little of lock_prestep's 30 ps for the tail of the lock run's start. lock_prestep is missed at
 ff_cold and stands in `signoff/pending`. The attempts at it are in the failure notes (`doc/failures.md`,
 lock_prestep).
 
@@ -551,9 +551,9 @@ bench of b5b1659).
 idle bank plates, and every row held there but lock_prestep (43.4, 34.9 and 32.3 ps at tt, ss_hot and ff_cold,
 `signoff run signoff/pll.toml`, extracted core). The error at ss_hot was traced to the idle plates, which switch
 leakage walked down at 125 C after the band search. PMOS keepers on them (branch `keeper`, not merged) mended
-ss_hot but not ff_cold. The loop's rows then ran on the core's schematic until the plate gates of ccb449a took the
-keepers' place and the core's layout key went into `signoff/pll.toml`. The attempts and their runs are in the failure notes
-(`doc/failures.md`, oscillator core and lock_prestep).
+ss_hot but not ff_cold. The loop's rows then ran on the core's schematic until the plate gates of ccb449a took
+the keepers' place and the core's layout key went into `signoff/pll.toml`. The attempts and their runs are in the
+failure notes (`doc/failures.md`, oscillator core and lock_prestep).
 
 With the plate gates and C0 at 360 fF the loop bench (`signoff sim signoff/pll.toml loop --corner CORNER` at commit
 ae593f4, extracted core) sets 200 MHz at these points. All lie in the middle of the window of 0.42 to 0.58·VDD, and
