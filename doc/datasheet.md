@@ -206,13 +206,12 @@ The phase errors of the two transistor runs, in ps, are these (same runs).
 | ff_cold | −3.2 4.1 1.2 3.3 0.5 2.0 −2.6 −6.2 −2.9 −1.3 10.3 | 6.4 12.3 6.5 16.9 15.4 24.3 35.9 33.9 |
 
 At ss_hot the error walks from +29 to −30 ps over the lock run and comes back to −8 ps by the end of the short
-run's eight cycles. At
-ff_cold the short run's error climbs from 6 to 36 ps, towards the +20 to +25 ps at which the fitted settling run
-sits at its end. The loop model as these runs fit it on the extracted core gives the pump's charge at zero phase
-error as 0.14, 0.16 and 0.20 fC a cycle at tt, ss_hot and ff_cold, which the loop cancels with a static phase error
-near +19 ps at ff_cold. That leaves little of lock_prestep's 30 ps for the tail of the lock run's start. lock_prestep is missed at
-ff_cold and stands in `signoff/pending`. The attempts at it are in the failure notes (`doc/failures.md`,
-lock_prestep).
+run's eight cycles. At ff_cold the short run's error climbs from 6 to 36 ps, towards the +20 to +25 ps at which the
+fitted settling run sits at its end. The loop model as these runs fit it on the extracted core gives the pump's
+charge at zero phase error as 0.14, 0.16 and 0.20 fC a cycle at tt, ss_hot and ff_cold, which the loop cancels with
+a static phase error near +19 ps at ff_cold. That leaves little of lock_prestep's 30 ps for the tail of the lock
+run's start. lock_prestep is missed at ff_cold and stands in `signoff/pending`. The attempts at it are in the
+failure notes (`doc/failures.md`, lock_prestep).
 
 ### Full settling run on transistors
 
