@@ -312,7 +312,7 @@ names the run behind each figure, and the clean-clone CI run is the one of ``doc
      - ``signoff/pll.toml`` simulated the core's schematic, so no loop row ran on the drawn core.
      - serious
      - The core's layout key is in ``signoff/pll.toml``, and every bench but ``jitter`` simulates the extracted
-       core. The 200 MHz setting sits at 0.470, 0.475 and 0.483 of VDD (tt, ss_hot, ff_cold), so the bank was not
+       core. The 200 MHz setting sits at 0.468, 0.472 and 0.481 of VDD (tt, ss_hot, ff_cold, bench loop at commit ae593f4), so the bank was not
        re-centred.
      - The clean-clone CI run; ``make loop-full`` at three corners.
      - V2_STATUS

@@ -92,7 +92,7 @@ within 0.05 %. Then:
 
 The command prints a run line before each figure, and the From column of the table above comes from it.
 
-The oscillator core is drawn in `layout/osc_core.tcl` (CORE_AREA µm², `doc/osc_core_layout.png`), and
+The oscillator core is drawn in `layout/osc_core.tcl` (13382 µm², `doc/osc_core_layout.png`), and
 `signoff/osc_core.toml` signs it off alone: DRC, LVS, the extracted netlist, the fastest band on the extracted core
 (row core_range_high), the frequency drift after a band change (row plate_drift) and a layout fault. Each idle bank
 plate is shorted to its cap node by a transmission gate, so no plate floats on its switch's leakage
