@@ -189,19 +189,20 @@ core.
 |---|---|---|---|---|---|
 | Open-loop runs to 0.05 % of 200 MHz | | 3 | 5 | 3 | search |
 | Divider rate over the second half (MHz) | | 200.0067 | 200.0081 | 199.9899 | lock run |
-| Greatest error over the 8 cycles before the step (ps) | lock_prestep | TT_PRESTEP | 27.7 | 35.9, missed | short run |
-| Reference spur (dBc) | reference_spur | TT_SPUR | −66.3 | −68.6 | short run |
-| Power of the whole PLL (mW) | power | TT_POWER | 1.313 | 1.621 | short run |
-| Share of the step corrected in the cycle after it (%) | short_correction | TT_CORR | 8.33 | 13.51 | short run |
-| Error that the step starts from (ps) | lock_start | TT_START | 1005.2 | 986.1 | fitted settling run |
-| Greatest error over the last 10 cycles (ps) | lock, lock_tt | TT_PHASE | 19.8 | 24.9 | fitted settling run |
-| CPU time of the command (s) | | TT_CPU | 1298 | 1285 | |
+| Greatest error over the 8 cycles before the step (ps) | lock_prestep | 19.6 | 27.7 | 35.9, missed | short run |
+| Reference spur (dBc) | reference_spur | −68.0 | −66.3 | −68.6 | short run |
+| Power of the whole PLL (mW) | power | 1.398 | 1.313 | 1.621 | short run |
+| Share of the step corrected in the cycle after it (%) | short_correction | 10.33 | 8.33 | 13.51 | short run |
+| Largest gap to the model's step response, 16 cycles after the step (%) | model_agreement | 14.50 | | | short run against the model |
+| Error that the step starts from (ps) | lock_start | 1002.9 | 1005.2 | 986.1 | fitted settling run |
+| Greatest error over the last 10 cycles (ps) | lock, lock_tt | 15.9 | 19.8 | 24.9 | fitted settling run |
+| CPU time of the command (s) | | 1493 | 1298 | 1285 | |
 
 The phase errors of the two transistor runs, in ps, are these (same runs).
 
 | Corner | Lock run, 11 edges | Short run, 8 cycles before the step |
 |---|---|---|
-| tt | 18.7 26.2 25.6 20.1 20.2 18.9 19.3 17.3 9.9 11.8 12.7 | TT_SHORT |
+| tt | 18.7 26.2 25.6 20.1 20.2 18.9 19.3 17.3 9.9 11.8 12.7 | 19.6 13.3 2.8 1.0 1.1 −7.0 −7.6 −2.4 |
 | ss_hot | 9.7 29.0 8.1 3.2 −5.9 −19.1 −24.0 −20.5 −26.7 −30.0 −25.9 | −16.9 −19.8 −18.3 −25.9 −27.7 −23.9 −13.6 −8.4 |
 | ff_cold | −3.2 4.1 1.2 3.3 0.5 2.0 −2.6 −6.2 −2.9 −1.3 10.3 | 6.4 12.3 6.5 16.9 15.4 24.3 35.9 33.9 |
 

@@ -304,7 +304,7 @@ otherwise. Attempts at a missed limit are listed under their row at the end.
 | 8 | no design change, the bench reads the short run that continues a ten-cycle lock run on transistors, with no re-alignment | 46.2 | 18.5 | 23.2 | `signoff sim signoff/pll.toml loop` at each corner, commit 0f688e3, schematic |
 | 8, drawn core | the reading of attempt 8 on the core with the idle plate gates | 39.0 | 18.0 | 38.5 | the same at commit e9ac7c6 with the core's layout key, extracted core |
 | 9 | the lock run starts at the vref where the search's line gives 200 MHz, not at the search's end state | 11.8 | 54.7 | 25.5 | the same at commit c1af5dc, extracted core |
-| 10 | the lock run's reference is aligned to the divider edge at the rate of that vref | TT10 | 27.7 | 35.9 | the same at commit ae593f4, extracted core |
+| 10 | the lock run's reference is aligned to the divider edge at the rate of that vref | 19.6 | 27.7 | 35.9 | the same at commit ae593f4, extracted core |
 
 The loop settles with a static phase offset that differs between corners and between the two cores: the divider
 edge sits about +44 ps after the reference at tt in attempt 1, and about +70 ps at ss_hot and −50 ps at ff_cold in
