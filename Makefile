@@ -22,7 +22,7 @@ loop: setup $(CORE_GDS)
 	$(PY) scripts/plot_lock.py build/signoff doc/lock_transient.png
 
 # FULL CLOSED LOOP
-# The settling run on transistors alone at every corner, about 25 CPU minutes each, outside CI.
+# The settling run on transistors alone at every corner, about 41 CPU minutes each on the drawn core, outside CI.
 loop-full: setup $(CORE_GDS)
 	for corner in tt ss_hot ff_cold; do \
 	  PLL_LOOP_RUN=full signoff sim signoff/pll.toml loop --corner $$corner --out build/signoff/loop_full_$$corner \

@@ -312,10 +312,10 @@ names the run behind each figure, and the clean-clone CI run is the one of ``doc
      - ``signoff/pll.toml`` simulated the core's schematic, so no loop row ran on the drawn core.
      - serious
      - The core's layout key is in ``signoff/pll.toml``, and every bench but ``jitter`` simulates the extracted
-       core. The 200 MHz setting sits at 0.468, 0.472 and 0.481 of VDD (tt, ss_hot, ff_cold, bench loop at commit ae593f4), so the bank was not
-       re-centred.
+       core. The 200 MHz setting sits at 0.468, 0.472 and 0.481 of VDD (tt, ss_hot, ff_cold, bench ``loop`` at
+       ae593f4), so the bank was not re-centred.
      - The clean-clone CI run; ``make loop-full`` at three corners.
-     - V2_STATUS
+     - Done in ``signoff/pll.toml``. The full runs' figures are in ``doc/datasheet.md`` (Closed loop).
    * - V3
      - lock_prestep was read from a run whose reference was aligned to extrapolated divider edges at a tuned vref.
      - serious
@@ -324,7 +324,8 @@ names the run behind each figure, and the clean-clone CI run is the one of ``doc
        its end state, every node included, with only vref and vz set to its mean, and the reference going on in its
        phase.
      - Bench ``loop`` at three corners.
-     - V3_STATUS
+     - Built. 19.6, 27.7 and 35.9 ps (tt, ss_hot, ff_cold, bench ``loop`` at ae593f4, extracted core), missed at
+       ff_cold and in ``signoff/pending`` (``doc/failures.md``, attempts 8 to 10).
    * - V4
      - The settling run put a B-source follower in place of out_buffer, and reference_spur came from a behavioural
        oscillator.
@@ -333,14 +334,14 @@ names the run behind each figure, and the clean-clone CI run is the one of ``doc
        step. The fitted run has no output buffer and nothing in its place, and its oscillator's d_osc takes vref
        directly, with kit transistors as the bias load.
      - Bench ``loop`` at three corners.
-     - V4_STATUS
+     - Done. −68.0, −66.3 and −68.6 dBc (bench ``loop`` at ae593f4, extracted core).
    * - V5
      - model_agreement compared the model with the fitted run, whose oscillator has the model's own gain.
      - serious
      - At tt the short run on transistors goes on for 16 cycles after the step, and the model, started from the
        phase and frequency error of the eight cycles before it, is compared with those cycles.
      - Bench ``loop`` at tt; the full runs' own figure.
-     - V5_STATUS
+     - Done. 14.50 % at tt (bench ``loop`` at ae593f4, extracted core).
    * - V6
      - The From column called every loop row schematic, pending lacked items, and the README said that any pending
        row gives SIGNOFF OPEN.

@@ -72,7 +72,7 @@ The goal kvco_spread (greatest over least oscillator gain at the 200 MHz setting
 RELEASE_PARAGRAPH
 
 The closed-loop rows come from the bench `loop`, which uses the specification's two-run fallback, since the whole
-transistor settling run with the drawn core takes FULL_CPU CPU minutes a corner (`make loop-full`). Every bench of
+transistor settling run with the drawn core takes about 41 CPU minutes a corner (`make loop-full`). Every bench of
 `signoff/pll.toml` but `jitter` simulates the drawn core, extracted from its layout (capacitance), with the other
 blocks as schematics with estimated wire loads. The command fits the loop model at its corner, takes the band and vref
 for 200 MHz from it, and confirms them with open-loop runs of the whole PLL on transistors until the frequency is
@@ -126,7 +126,7 @@ On a fresh machine two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make loop-full` | The transistor settling run at tt, ss_hot and ff_cold, about 25 CPU minutes each |
+| `make loop-full` | The transistor settling run at tt, ss_hot and ff_cold on the drawn core, about 41 CPU minutes each, close to the bench's 45-minute time-out |
 | `make ripple` | The transistor settling run at tt with 5 mV of 25 MHz ripple on vdd, for its spur (design review R9), about 27 CPU minutes |
 | `make crossings` | Each block's shortest bench at the crossing corners of `crossings/crossings.toml`, logs in `build/crossings` |
 | `make jitter` | The random-jitter estimate at typical (`signoff sim signoff/pll.toml jitter --corner tt`, about 14 CPU minutes), then `doc/phase_noise.png` |

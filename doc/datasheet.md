@@ -226,13 +226,13 @@ took 38.2 CPU minutes at tt (commit cab2fa1) and 40.0 at ss_hot (commit 77d49e5 
 
 | Figure (`make loop-full`, full transistor settling run, commit FULL_COMMIT, extracted core) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Greatest error over the 8 cycles before the step, as lock_prestep (ps) | FULL_TT_prestep | FULL_SS_prestep | FULL_FF_prestep |
-| Error that the step starts from, as lock_start (ps) | FULL_TT_start | FULL_SS_start | FULL_FF_start |
-| Greatest error over the last 10 cycles, as lock (ps) | FULL_TT_lock | FULL_SS_lock | FULL_FF_lock |
-| Reference spur, as reference_spur (dBc) | FULL_TT_spur | FULL_SS_spur | FULL_FF_spur |
-| Power of the whole PLL, as power (mW) | FULL_TT_power | FULL_SS_power | FULL_FF_power |
-| Gap to the model's step response, as model_agreement (%) | FULL_TT_agree | FULL_SS_agree | FULL_FF_agree |
-| CPU time (min) | FULL_TT_cpu | FULL_SS_cpu | FULL_FF_cpu |
+| Greatest error over the 8 cycles before the step, as lock_prestep (ps) | 7.09 | 30.4 | FULL_FF_prestep |
+| Error that the step starts from, as lock_start (ps) | 1003.1 | 1027.7 | FULL_FF_start |
+| Greatest error over the last 10 cycles, as lock (ps) | 12.6 | 26.9 | FULL_FF_lock |
+| Reference spur, as reference_spur (dBc) | −68.6 | −63.8 | FULL_FF_spur |
+| Power of the whole PLL, as power (mW) | 1.398 | 1.313 | FULL_FF_power |
+| Gap to the model's step response, as model_agreement (%) | 13.77 | 10.57 | FULL_FF_agree |
+| CPU time (min) | 41.9 | 40.8 | FULL_FF_cpu |
 
 ### Supply ripple
 
