@@ -40,7 +40,9 @@ RATIOS = np.arange(0.30, 0.951, 0.005)
 MOST_RATIO = 0.9
 # A kick on vc leaves a tenth of the advance that it makes on its way, so it takes five times the charge, 4 mV
 # on vc, to stand above the numerical noise of a kick. Its advance is still linear in it within that noise.
-KICK_SHARE = {"capa": 0.01, "capb": 0.01, "vint": 0.01, "vc": 0.05}      # kick charge over the node's q_max
+# vint takes twice the charge of the branches: with the plate gates its kicks at 1 % stood only 7.3 times above
+# their numerical noise on the core's schematic.
+KICK_SHARE = {"capa": 0.01, "capb": 0.01, "vint": 0.02, "vc": 0.05}      # kick charge over the node's q_max
 KICK_WIDTH = 10e-12
 KICK_EDGE = 2e-12
 LINEARITY_KICKS = (5, 15)   # phases of these kicks again at twice the charge, one in each half of the cycle

@@ -15,11 +15,16 @@ READ_PER_CODE = 11e-9       # five periods or more at code 7 and ss_hot
 MOST_DRIFT = 0.005
 
 
+MIDDLE_CODES = range(3)     # the 200 MHz setting lies in bands 0 to 2 at every corner
+
+
 def points(vdd):
-    """Every code over the window, the window walked up and down in turn so that vref moves by one step."""
+    """Every code at the ends of the window, and the codes of the 200 MHz setting at its middle too, the window
+    walked up and down in turn so that vref moves by one step."""
     order = []
     for code in range(8):
-        alphas = WINDOW if code % 2 == 0 else WINDOW[::-1]
+        window = WINDOW if code in MIDDLE_CODES else (WINDOW[0], WINDOW[-1])
+        alphas = window if code % 2 == 0 else window[::-1]
         order += [(code, alpha * vdd) for alpha in alphas]
     return order
 
@@ -52,6 +57,8 @@ def main():
 
     curves = tuning.checked(curves)
     code = tuning.search_code(curves, F_OUT, ALPHA0 * corner.vdd)
+    if code not in MIDDLE_CODES:
+        raise SystemExit(f"the 200 MHz setting lies in code {code}, whose curve has only the window's ends")
     ends = [row for row in results if row["code"] in (0, 7)]
     print(f"fmin_mhz = {tuning.band_range(curves[7])[0] / 1e6:.6g}")
     print(f"fmax_mhz = {tuning.band_range(curves[0])[1] / 1e6:.6g}")

@@ -57,6 +57,10 @@ def test_schedule_follows_the_lengths():
 
 def test_points_cover_every_code_and_step_by_one_window_step():
     order = osc.points(1.2)
-    assert sorted(order) == sorted((code, alpha * 1.2) for code in range(8) for alpha in osc.WINDOW)
+    ends = (osc.WINDOW[0], osc.WINDOW[-1])
+    expected = [(code, alpha * 1.2) for code in range(8)
+                for alpha in (osc.WINDOW if code in osc.MIDDLE_CODES else ends)]
+    assert sorted(order) == sorted(expected)
+    assert {code for code, vref in order if abs(vref - osc.WINDOW[1] * 1.2) < 1e-9} == set(osc.MIDDLE_CODES)
     steps = [abs(b[1] - a[1]) for a, b in zip(order, order[1:])]
-    assert max(steps) <= 0.08 * 1.2 + 1e-9
+    assert max(steps) <= (ends[1] - ends[0]) * 1.2 + 1e-9

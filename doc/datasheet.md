@@ -18,7 +18,7 @@ sensitivities and device noise on the core's schematic, and the control logic's 
 layout. Each figure below names its run and says whether it comes from the schematic,
 the extracted core or the loop model fitted to one of them.
 
-The rows come from the clean-clone CI run of CI_COMMIT (`bash .ci/run`, `signoff run signoff/pll.toml`). Most block
+The rows come from the clean-clone CI run of 717b7b7 (`bash .ci/run`, `signoff run signoff/pll.toml`). Most block
 figures come from the CI run of a6571cd, the clean-clone run of `bash .ci/run` at commit a6571cd, on the schematics.
 Since that commit only the oscillator branch has changed (the idle plate gates and C0). Its figures stand for
 every block but the oscillator core, whose figures of that run predate the gates and are marked so. The clean-clone
@@ -147,7 +147,7 @@ Figures from the clean-clone CI run of commit 19e4891 (`bash .ci/run`, `signoff 
 <!-- end of rows -->
 
 The goal kvco_spread, the greatest over the least oscillator gain at the 200 MHz setting (at most 2), is
-CI_KVCO_SPREAD in the clean-clone CI run of CI_COMMIT. The rows and items that stand in `signoff/pending` are listed
+CI_KVCO_SPREAD in the clean-clone CI run of 717b7b7. The rows and items that stand in `signoff/pending` are listed
 under Open items, and no release is cut while any of them stands.
 
 Rows from preset_settle down are the project's own, set in `signoff/pll.toml` for block checks that the closed loop
@@ -395,7 +395,7 @@ schematic it was 49.68 to 52.01 %, one sample over the limit (CI run of 5443e1c)
 #### Extracted core with the plate gates
 
 The rows range_low, range_high, band_overlap, kvco_200_high, kvco_200_low, duty and cold_headroom ran on the
-extracted core in the clean-clone CI run of CI_COMMIT, and their figures are in the row table. The fastest band
+extracted core in the clean-clone CI run of 717b7b7, and their figures are in the row table. The fastest band
 alone (row core_range_high) and the drift after a band change (row plate_drift) are under Drawn oscillator core,
 and the 200 MHz settings under The loop with the extracted core. At ss with 1.14 V and −40 C and bcs passives, a
 crossing that CI does not run, the extracted core gave the figures below (`signoff sim crossings/crossings.toml

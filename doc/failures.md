@@ -203,6 +203,13 @@ otherwise. Attempts at a missed limit are listed under their row at the end.
   the ten-cycle transistor run to 53 ps at ss_hot. The runs in lock now start from the vref at which the line fitted
   through the search points gives 200 MHz.
 
+- A clean-clone CI run of 717b7b7, made while three full settling runs and two loop runs of our own shared the
+  machine (about 14 ngspice processes on 8 cores), ended in SIGNOFF ERROR. The osc bench passed its 15-minute
+  time-out at tt and ff_cold (it took 12.7 CPU minutes at ss_hot on the extracted core, against 4 on the schematic
+  before the plate gates), and the loop command at tt and ss_hot was stopped at its 45 minutes. The osc bench now
+  reads the middle of the window only for codes 0 to 2, where the 200 MHz setting lies at every corner, and fails if
+  it falls elsewhere. The later clean-clone run had the machine to itself (`doc/bench_times.md`).
+
 ## Control logic
 
 - The first logic bench wrote RATIO right after rst_n rose, inside the two cycles of the reset synchroniser. The write
@@ -239,6 +246,11 @@ otherwise. Attempts at a missed limit are listed under their row at the end.
   reverses along the cycle and .noise cannot show it. Their low-frequency part is taken from the integrator at its
   mean bias.
 - Comparator noise read at its internal node y saw a gain of only 2.7. It is read at the comparator output (gain 45).
+
+- In the same CI run the jitter bench refused the core's schematic with the plate gates: the kicks on vint moved the
+  phase by 12.4 ps rms, only 7.3 times the numerical noise of a kick, against the ten times that the bench asks.
+  The smaller C0 and the gates' load change the branch, and vint's kick at 1 % of its q_max no longer stood clear.
+  vint now takes 2 % of its q_max, within the linearity check.
 
 ## Loop model
 
