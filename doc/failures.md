@@ -250,7 +250,9 @@ otherwise. Attempts at a missed limit are listed under their row at the end.
 - In the same CI run the jitter bench refused the core's schematic with the plate gates: the kicks on vint moved the
   phase by 12.4 ps rms, only 7.3 times the numerical noise of a kick, against the ten times that the bench asks.
   The smaller C0 and the gates' load change the branch, and vint's kick at 1 % of its q_max no longer stood clear.
-  vint now takes 2 % of its q_max, within the linearity check.
+  vint now takes 2 % of its q_max. The bench then passed vint but refused vc, whose phase settled by only 0.925 a
+  period against at most 0.9 (`signoff sim signoff/pll.toml jitter --corner tt` at 4288dc6). The ISF on the gated
+  core is not repaired yet, and random_jitter stands in `signoff/pending` with its figure from before the gates.
 
 ## Loop model
 
