@@ -224,15 +224,20 @@ specification allows the two-run fallback where this run takes more than 30 minu
 the table below gives its CPU time on the drawn core with the plate gates. Before the gates the extracted core
 took 38.2 CPU minutes at tt (commit cab2fa1) and 40.0 at ss_hot (commit 77d49e5 with the core's layout key).
 
-| Figure (`make loop-full`, full transistor settling run, commit FULL_COMMIT, extracted core) | tt | ss_hot | ff_cold |
+| Figure (`make loop-full`, full transistor settling run, commit 1a8a903, extracted core) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Greatest error over the 8 cycles before the step, as lock_prestep (ps) | 7.09 | 30.4 | FULL_FF_prestep |
-| Error that the step starts from, as lock_start (ps) | 1003.1 | 1027.7 | FULL_FF_start |
-| Greatest error over the last 10 cycles, as lock (ps) | 12.6 | 26.9 | FULL_FF_lock |
-| Reference spur, as reference_spur (dBc) | −68.6 | −63.8 | FULL_FF_spur |
-| Power of the whole PLL, as power (mW) | 1.398 | 1.313 | FULL_FF_power |
-| Gap to the model's step response, as model_agreement (%) | 13.77 | 10.57 | FULL_FF_agree |
-| CPU time (min) | 41.9 | 40.8 | FULL_FF_cpu |
+| Greatest error over the 8 cycles before the step, as lock_prestep (ps) | 7.09 | 30.4 | not finished |
+| Error that the step starts from, as lock_start (ps) | 1003.1 | 1027.7 | not finished |
+| Greatest error over the last 10 cycles, as lock (ps) | 12.6 | 26.9 | not finished |
+| Reference spur, as reference_spur (dBc) | −68.6 | −63.8 | not finished |
+| Power of the whole PLL, as power (mW) | 1.398 | 1.313 | not finished |
+| Gap to the model's step response, as model_agreement (%) | 13.77 | 10.57 | not finished |
+| CPU time (min) | 41.9 | 40.8 | not finished |
+
+The tt and ss_hot runs ran side by side with other simulations on the development machine. The ff_cold run passed
+the bench's 45-minute time-out there, and a repeat outside signoff was stopped unfinished to leave the machine to the
+clean-clone CI run, so the full run at ff_cold stays to be recorded. At ss_hot the full run reads 30.4 ps before its
+step, against 27.7 in the short run (Open items).
 
 ### Supply ripple
 
@@ -304,7 +309,8 @@ the OTA and the bias) pass through the filter, |Kvco| and the inner loop's pole,
 high-passed by 1/(1 + G), with G the open loop of the loop model fitted at the corner at ratio 8, and rj_ps
 integrates the result from 10 kHz to 12.5 MHz. The method is in the random-jitter notes (`doc/jitter.md`).
 
-`signoff sim signoff/pll.toml jitter --corner tt` at commit a9de3e1 on the core's schematic, before the plate
+On the core's schematic with the plate gates the bench gives no figure yet, since the ISF refuses vc's kicks (Open
+items). `signoff sim signoff/pll.toml jitter --corner tt` at commit a9de3e1 on the core's schematic, before the plate
 gates, gave an estimated rj_ps of 22.26 ps at 200 MHz, against at most 30 ps (row random_jitter). The core ran at
 band 1 and vref 0.59388 V (200.010 MHz), and the loop model had |Kvco| 502.8 MHz/V and 1.077 MHz of bandwidth at
 ratio 8. The run took 830 CPU seconds.
@@ -632,7 +638,7 @@ Both plots of CI runs are drawn by `scripts/plot_lock.py` and `scripts/plot_tuni
 
 ## Open items
 
-`signoff/pending` lists four items. Rows whose key names a configuration are judged by signoff, and a failure under
+`signoff/pending` lists five items. Rows whose key names a configuration are judged by signoff, and a failure under
 them gives SIGNOFF OPEN in place of SIGNOFF FAIL. The others are the project's own.
 
 - `pll:spec:lock_prestep`: read from the short run that goes on from the ten-cycle lock run on transistors
@@ -646,6 +652,11 @@ them gives SIGNOFF OPEN in place of SIGNOFF FAIL. The others are the project's o
   0.005 % (`signoff run signoff/osc_core.toml` at commit b5b1659). No plate floats at code 7, and the cause is not
   isolated. On the schematic at ss_hot, means of 50 periods scatter by about 0.006 % at reltol 3e-4, as much as
   the limit (`doc/failures.md`, oscillator core).
+- `pll:spec:random_jitter`: met at 22.26 ps on the core's schematic before the plate gates (commit 6e6e0c5), but the
+  impulse sensitivity refuses the schematic with the gates. At 1 % of q_max the kicks on vint stood only 7.3 times
+  above their numerical noise, and at 2 % vc's phase settles by only 0.925 a period against at most 0.9
+  (`signoff sim signoff/pll.toml jitter --corner tt` at commit 4288dc6). The jitter bench gives no figure until the
+  ISF is repaired for the gated core.
 - `jitter_drawn_core`: the impulse sensitivity of the extracted core is refused by the ISF's noise check (3 to 5 ps
   a kick, ten times the schematic's). The jitter bench runs on the core's schematic (22.26 ps at tt at commit
   a9de3e1, Random jitter), and no estimate on the drawn core is made.
