@@ -104,6 +104,8 @@ bench gives the bandwidth, peaking and lock-time rows. The list of rows not met 
 `signoff/pending`. The datasheet is `doc/datasheet.md`, design failures are in `doc/failures.md`, the design review
 is `doc/design_review.rst` and the model is described in `doc/model.md`. The bench `jitter` estimates random jitter at typical from the core's
 impulse sensitivity and `.noise` of its devices, the pump and the filter, through the loop model (`doc/jitter.md`).
+It runs on the core's schematic, where its impulse sensitivity refuses the core with the plate gates for now
+(`signoff/pending`).
 
 ## Set-up and use
 
