@@ -366,4 +366,5 @@ names the run behind each figure, and the clean-clone CI run is the one of ``doc
      - The search takes as many open-loop runs as it needs to reach 0.05 % from the model's vref, the fitted run goes
        side by side with the transistor runs, and every run prints its CPU time.
      - ``doc/bench_times.md`` from the clean-clone run.
-     - V17_STATUS
+     - Open. The clean-clone run of 09bae5e took 260 CPU minutes (15514 s user, 60 s system) and 49.5 minutes
+       of wall time, with the loop command at 22 to 25 CPU minutes a corner, over the budget of 150 and 20.

@@ -14,7 +14,7 @@ LOGIC_BENCHES = {"logic": "logic", "flow": "routed logic"}
 ESTIMATE_BENCHES = {"jitter"}
 RUN_LINE_BENCHES = {"loop"}
 RUN_NETLISTS = ("schematic", "extracted core", "fitted run")
-STATUS = {"pass": "met", "fail": "missed"}
+STATUS = {"pass": "met", "fail": "missed", "error": "no figure"}
 
 
 def rows(configuration):

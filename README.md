@@ -19,28 +19,28 @@ hand-written SPICE subcircuit on the kit's devices in `ip/`.
 ## Results
 
 <!-- rows: written by scripts/rows_table.py -->
-Figures from the clean-clone CI run of commit 19e4891 (`bash .ci/run`, `signoff run signoff/pll.toml`). "schematic" is the transistor schematic, with estimated wire loads on every block but the oscillator core, whose schematic is the netlist that its layout matches, and "extracted core" the oscillator core extracted from its layout (capacitance) with the other blocks as schematics.
+Figures from the clean-clone CI run of commit 09bae5e. "schematic" is the transistor schematic, with estimated wire loads on every block but the oscillator core, whose schematic is the netlist that its layout matches, and "extracted core" the oscillator core extracted from its layout (capacitance) with the other blocks as schematics.
 
 | Row | Limit | tt | ss_hot | ff_cold | From | Status |
 |---|---|---|---|---|---|---|
-| range_low | ≤ 100 MHz | 66.84 | 53.73 | 84.04 | schematic | met |
-| range_high | ≥ 200 MHz | 318 | 252.9 | 401.5 | schematic | met |
-| band_overlap | ≥ 15 % | 55.88 | 54.02 | 57.86 | schematic | met |
-| kvco_200_high | ≤ 5000 MHz/V | 511.9 | 511.9 | 506.6 | schematic | stretch, gates nothing |
-| kvco_200_low | ≥ 100 MHz/V | 511.9 | 511.9 | 506.6 | schematic | stretch, gates nothing |
-| duty | ≥ 48 and ≤ 52 % | 49.14 to 51.47 |  |  | schematic | stretch, gates nothing |
-| bandwidth_ratio8 | ≥ 0.6 and ≤ 1.6 MHz | 1.077 | 1.165 | 1.03 | model | met |
-| bandwidth_ratio4 | ≤ 2.5 MHz | 1.085 | 1.199 | 1.036 | model | met |
-| peaking | ≤ 2 dB | 0.8734 | 0.7089 | 1.07 | model | met |
+| range_low | ≤ 100 MHz | 67.75 | 54.73 | 84.71 | extracted core | met |
+| range_high | ≥ 200 MHz | 282.6 | 231.3 | 332.5 | extracted core | met |
+| band_overlap | ≥ 15 % | 61.36 | 57.96 | 65.1 | extracted core | met |
+| kvco_200_high | ≤ 5000 MHz/V | 497.3 | 490 | 500.2 | extracted core | stretch, gates nothing |
+| kvco_200_low | ≥ 100 MHz/V | 497.3 | 490 | 500.2 | extracted core | stretch, gates nothing |
+| duty | ≥ 48 and ≤ 52 % | 48.95 to 50.57 |  |  | extracted core | stretch, gates nothing |
+| bandwidth_ratio8 | ≥ 0.6 and ≤ 1.6 MHz | 1.111 | 1.2 | 1.102 | model | met |
+| bandwidth_ratio4 | ≤ 2.5 MHz | 1.095 | 1.207 | 1.085 | model | met |
+| peaking | ≤ 2 dB | 0.8685 | 0.7042 | 1.037 | model | met |
 | lock_time | ≤ 30 us | 17.35 | 17.35 | 17.35 | model | met |
-| random_jitter | ≤ 30 ps | 22.26 |  |  | model estimate from the schematic | met |
-| lock_start | ≥ 900 ps | 1006 | 1004 | 994.3 | schematic | met |
-| lock_prestep | ≤ 30 ps | 8.758 | 9.013 | 4.981 | schematic | met |
-| lock_tt | ≤ 100 ps | 25.02 |  |  | schematic | met |
-| lock | ≤ 100 ps | 25.02 | 28.07 | 30.75 | schematic | met |
-| reference_spur | ≤ -32 dBc | -74.96 | -73.71 | -76.8 | schematic | met |
-| power | ≤ 6 mW | 1.35 |  |  | schematic | met |
-| model_agreement | ≤ 20 % | 7.19 |  |  | model and schematic | met |
+| random_jitter | ≤ 30 ps | no figure |  |  | model estimate from the schematic core | pending |
+| lock_start | ≥ 900 ps | 1003 | 1005 | 986.1 | fitted run | met |
+| lock_prestep | ≤ 30 ps | 19.57 | 27.69 | 35.92 | extracted core | pending |
+| lock_tt | ≤ 100 ps | 15.87 |  |  | fitted run | met |
+| lock | ≤ 100 ps | 15.87 | 19.85 | 24.85 | fitted run | met |
+| reference_spur | ≤ -32 dBc | -67.97 | -66.27 | -68.59 | extracted core | met |
+| power | ≤ 6 mW | 1.398 |  |  | extracted core | met |
+| model_agreement | ≤ 20 % | 14.5 |  |  | model and extracted core | met |
 | logic_failures | ≤ 0 | 0 |  |  | logic | met |
 | logic_cases | ≥ 8 | 17 |  |  | logic | met |
 | logic_reset | ≤ 0 | 0 |  |  | logic | met |
@@ -52,15 +52,15 @@ Figures from the clean-clone CI run of commit 19e4891 (`bash .ci/run`, `signoff 
 | preset_settle | ≤ 1 % | 0.1068 | 0.4689 | 0.1841 | schematic | met |
 | preset_overshoot | ≤ 0.1 % | 0.003644 | 0.01574 | 0.0005124 | schematic | met |
 | divider_counts | ≤ 0 | 0 | 0 | 0 | schematic | met |
-| start_vref | ≤ 1 % | 0.02999 | 0.07513 | 0.1685 | schematic | met |
-| start_frequency | ≤ 1 % | 0.009858 | 0.0001929 | 0.002784 | schematic | met |
-| start_cold | ≤ 1 % |  | 0.008662 |  | schematic | met |
-| cold_headroom | ≥ 100 mV |  | 148.3 |  | schematic | met |
-| short_counts | ≤ 0 | 0 | 0 | 0 | schematic | met |
-| short_correction | ≥ 0 % | 11.37 | 9.385 | 13.34 | schematic | met |
-| restart_frequency | ≤ 1 % | 0.364 | 0.4207 | 0.2054 | schematic | met |
-| off_current | ≤ 2 uA | 0.02482 | 0.2184 | 0.02265 | schematic | met |
-| off_current_hot | ≤ 5 uA |  |  | 3.387 | schematic | met |
+| start_vref | ≤ 1 % | 0.01834 | 0.04523 | 0.1511 | extracted core | met |
+| start_frequency | ≤ 1 % | 0.001095 | 0.01359 | 0.001914 | extracted core | met |
+| start_cold | ≤ 1 % |  | 0.01314 |  | extracted core | met |
+| cold_headroom | ≥ 100 mV |  | 149.8 |  | extracted core | met |
+| short_counts | ≤ 0 | 0 | 0 | 0 | extracted core | met |
+| short_correction | ≥ 0 % | 10.33 | 8.328 | 13.51 | extracted core | met |
+| restart_frequency | ≤ 1 % | 0.3738 | 0.5113 | 0.2191 | extracted core | met |
+| off_current | ≤ 2 uA | 0.02826 | 0.2349 | 0.03382 | extracted core | met |
+| off_current_hot | ≤ 5 uA |  |  | 3.524 | extracted core | met |
 | replica_up | ≤ 100 mV | 43.97 | 40.78 | 46.17 | schematic | met |
 | replica_down | ≥ -100 mV | -29.53 | -28.5 | -28.69 | schematic | met |
 | replica_cold_up | ≤ 100 mV |  | 45.34 |  | schematic | met |
@@ -69,7 +69,10 @@ Figures from the clean-clone CI run of commit 19e4891 (`bash .ci/run`, `signoff 
 
 The goal kvco_spread (greatest over least oscillator gain at the 200 MHz setting, at most 2) was 1.011 in the same run.
 
-RELEASE_PARAGRAPH
+The clean-clone CI run of commit 09bae5e (`bash .ci/run` with an empty HOME) ended in SIGNOFF OPEN for both (260 CPU minutes, `doc/bench_times.md`)
+`signoff/osc_core.toml` and `signoff/pll.toml`. What fails there stands in `signoff/pending` (lock_prestep at
+ff_cold, random_jitter, plate_drift), so no release is cut. random_jitter was hand-edited into the table above, since
+the script that writes it had no word for a row without a figure when that run was made.
 
 The closed-loop rows come from the bench `loop`, which uses the specification's two-run fallback, since the whole
 transistor settling run with the drawn core takes about 41 CPU minutes a corner (`make loop-full`). Every bench of
