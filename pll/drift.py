@@ -4,31 +4,45 @@ import os
 import sys
 
 from . import measure
-from .core import Corner, column, cpu_seconds, deck, schedule
+from .core import Corner, column, cpu_seconds, deck, read_state, schedule
 from .fmax import NEIGHBOURS
 from .ngspice import read_raw, simulate
-from .osc import ALPHA0, START_UP
+from .osc import ALPHA0
 
-BEFORE = 60e-9              # at the code that the band search left, after start-up
-WAIT = 100e-9               # from the band change to the first window
+SEARCH = 700e-9             # start-up and the previous code; nbias is within 2 uV of its end by 0.8 us at ss_hot
+WAIT = 8 / 25e6             # the search's own wait of 8 reference cycles from the band change to its count
 SPAN = 2e-6
-WINDOW = 250e-9             # at each end of the span, cut to whole periods
+WINDOW = 100e-9             # at each end of the span, cut to whole periods
+
+# NUMERICS
+# The windows run at tight tolerances. At the project's reltol of 3e-4 the period moves by parts in 10^4 when the
+# pattern of time steps changes, which is as much as the limit. The rest of the run only carries the slow nodes
+# (bias, plates) from one window to the next and runs at a loose truncation limit, about 1 % off in frequency.
+# The integrator takes up that error by a factor 0.42 a period at code 7 and 0.75 at code 0, so the first window
+# follows 200 ns of tight steps, and the last 35 periods or 200 ns, whichever is shorter.
+TIGHT = (".options klu reltol=1e-4 trtol=1", 200e-12)
+LOOSE = (".options klu trtol=20", 100e-12)    # at 200 ps the middle of ff_cold code 0 stopped on its step
+RESETTLE_PERIODS = 35
+RESETTLE_MOST = 200e-9
 
 
-def window_drift(time, wave, level, start, stop, window):
-    """Frequency over whole periods in the first and in the last window of (start, stop), and the change of the
-    last over the first in percent. A window with fewer than three rising edges raises."""
-    if not (stop > start and window > 0 and 2 * window <= stop - start):
-        raise ValueError(f"windows of {window * 1e9:g} ns do not fit between {start * 1e9:g} and {stop * 1e9:g} ns")
+def window_frequency(time, wave, level, start, stop):
+    """Frequency over whole periods from the rising crossings of level inside (start, stop). Fewer than three
+    crossings raise."""
+    if not stop > start:
+        raise ValueError(f"the window from {start * 1e9:g} to {stop * 1e9:g} ns is empty")
     edges = measure.crossings(time, wave, level)
-    frequencies = []
-    for low, high in ((start, start + window), (stop - window, stop)):
-        inside = edges[(edges >= low) & (edges <= high)]
-        if len(inside) < 3:
-            raise ValueError(f"{len(inside)} rising edges between {low * 1e9:.1f} and {high * 1e9:.1f} ns")
-        frequencies.append((len(inside) - 1) / (inside[-1] - inside[0]))
-    first, last = frequencies
-    return first, last, 100 * (last / first - 1)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if len(inside) < 3:
+        raise ValueError(f"{len(inside)} rising edges between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    return (len(inside) - 1) / (inside[-1] - inside[0])
+
+
+def drift_pct(first, last):
+    """Change of the last frequency over the first, in percent."""
+    if not (first > 0 and last > 0):
+        raise ValueError(f"frequencies {first!r} and {last!r} are not both positive")
+    return 100 * (last / first - 1)
 
 
 def code_from_environment():
@@ -43,27 +57,63 @@ def code_from_environment():
     return int(value)
 
 
+def run(corner, name, points, lengths, numerics, state=None, keep=True):
+    """One run of the core through points, from state or from the off state. It returns the time and clk_out,
+    and with keep the state at its end, which is the last time point."""
+    options, step = numerics
+    spans = schedule(lengths)
+    end = spans[-1][1]
+    # The analysis reaches a little past end. A run that keeps its state halts at the first step past end and
+    # writes it there.
+    spans[-1] = (spans[-1][0], end + 4 * step)
+    folder = corner.folder / "drift" / name
+    simulate(deck(corner, points, spans, ["clk_out"], NEIGHBOURS, state=state, extra=[options], max_step=step,
+                  state_at=end if keep else None), folder, name)
+    names, data = read_raw(folder / "run.raw")
+    time = data[:, 0]
+    if time[-1] < end * (1 - 1e-9):
+        raise ValueError(f"run {name} ended at {time[-1] * 1e9:.1f} ns, before {end * 1e9:.1f} ns")
+    return time, column(names, data, "clk_out"), read_state(folder / "state.ic") if keep else None
+
+
+def span_drift(corner, code, previous):
+    """Frequency at the start and at the end of the span at code after previous, at vref ALPHA0 * VDD."""
+    vref = ALPHA0 * corner.vdd
+    level = corner.vdd / 2
+    before, after = (previous, vref), (code, vref)
+
+    # SEARCH AND BAND CHANGE
+    time, clock, state = run(corner, "search", [before, after], [SEARCH, WAIT - RESETTLE_MOST], LOOSE)
+    rate = window_frequency(time, clock, level, time[-1] - WINDOW, time[-1])
+    elapsed = time[-1] - SEARCH
+
+    # FIRST WINDOW
+    time, clock, state = run(corner, "first", [after], [WAIT - elapsed + WINDOW], TIGHT, state)
+    first = window_frequency(time, clock, level, time[-1] - WINDOW, time[-1])
+    elapsed += time[-1]
+
+    # MIDDLE OF THE SPAN
+    resettle = min(RESETTLE_PERIODS / rate, RESETTLE_MOST)
+    time, clock, state = run(corner, "middle", [after], [WAIT + SPAN - WINDOW - resettle - elapsed], LOOSE, state)
+    elapsed += time[-1]
+
+    # LAST WINDOW
+    rest = WAIT + SPAN - elapsed
+    time, clock, _ = run(corner, "last", [after], [rest], TIGHT, state, keep=False)
+    last = window_frequency(time, clock, level, rest - WINDOW, rest)
+    return first, last
+
+
 def main():
     corner = Corner.from_environment()
     code = code_from_environment()
-    # The search's last step before this code; from code 7 - code, every plate in its other state, the bias
-    # still settles by some 0.01 % in 2 us with or without the plate shorts.
+    # The search's last step before this code
     previous = code ^ 1
-    vref = ALPHA0 * corner.vdd
-
-    spans = schedule([START_UP + BEFORE, WAIT + SPAN])
-    folder = corner.folder / "drift"
-    simulate(deck(corner, [(previous, vref), (code, vref)], spans, ["clk_out"], NEIGHBOURS), folder, "drift")
-    names, data = read_raw(folder / "run.raw")
-    time = data[:, 0]
-    if time[-1] < spans[-1][1] * (1 - 1e-9):
-        raise ValueError(f"the run ended at {time[-1] * 1e9:.1f} ns, before {spans[-1][1] * 1e9:.1f} ns")
-
-    start, stop = spans[1][0] + WAIT, spans[1][1]
-    first, last, drift = window_drift(time, column(names, data, "clk_out"), corner.vdd / 2, start, stop, WINDOW)
-    print(f"drift_pct = {abs(drift):.6g}")
-    print(f"# code {code} after code {previous} at vref {vref:.4f} V: {first / 1e6:.5f} MHz at the start, "
-          f"{last / 1e6:.5f} MHz at the end of {SPAN * 1e6:g} us ({drift:+.5f} %)")
+    first, last = span_drift(corner, code, previous)
+    change = drift_pct(first, last)
+    print(f"drift_pct = {abs(change):.6g}")
+    print(f"# code {code} after code {previous} at vref {ALPHA0 * corner.vdd:.4f} V: {first / 1e6:.6f} MHz at the "
+          f"start, {last / 1e6:.6f} MHz at the end of {SPAN * 1e6:g} us ({change:+.6f} %)")
     print(f"# cpu time {cpu_seconds():.0f} s")
     return 0
 
