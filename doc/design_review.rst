@@ -306,8 +306,9 @@ names the run behind each figure, and the clean-clone CI run is the one of ``doc
        from 542 to 360 fF. The 1 Cu gate gives 72.5 ps with its plate against the 50 ps aimed at.
      - Row ``osc_core:spec:plate_drift`` (bench ``drift``, extracted core, 2 µs after a band change, codes 0 and 7,
        ss_hot and ff_cold).
-     - Open. 0.0017 % at ss_hot code 0 against 0.0060 % on the floating plates, but 0.0075 % at ss_hot code 7 and
-       0.0163 % at ff_cold code 0 (``signoff run signoff/osc_core.toml`` at b5b1659). In ``signoff/pending``.
+     - Met. At most 0.00049 % at the four points, after the drift bench started from a settled search state and
+       read its windows at tight tolerances (``signoff run signoff/osc_core.toml`` at cffbd4e). The old bench's
+       0.0075 and 0.0163 % came from the bias's start-up and the time step, not from the plates.
    * - V2
      - ``signoff/pll.toml`` simulated the core's schematic, so no loop row ran on the drawn core.
      - serious

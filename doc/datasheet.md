@@ -529,21 +529,28 @@ lines, so that no two of them run side by side and both halves see the same neig
 The idle plate gates and the inverters of their bits sit beyond the bank switches at the outer ends of the two
 lower rows, which makes the core 33 µm wider than before.
 
-`signoff run signoff/osc_core.toml` at commit b5b1659 passes DRC, LVS and extraction, and its layout fault, a bank
+`signoff run signoff/osc_core.toml` at commit cffbd4e passes DRC, LVS and extraction, and its layout fault, a bank
 unit capacitor drawn at the size of the 2-unit capacitor, is caught by LVS. Row core_range_high runs the extracted
 core in the bench of the schematic's row range_high (code 0 at vref 0.42·VDD with the schematic's bias and output
-buffer). Row plate_drift runs the same core at vref 0.5·VDD for 2 µs after the band search's last step (code 1 to
-code 0, code 6 to code 7) and compares whole periods in 250 ns windows at the two ends. It misses at two of its four
-points. That run ended in SIGNOFF FAIL, and the row now stands in `signoff/pending`.
+buffer). Row plate_drift runs the same core at vref 0.5·VDD after the band search's last step (code 1 to code 0,
+code 6 to code 7). A 0.7 µs search run at the previous code lets the bias settle, and whole periods are compared in
+100 ns windows that start 320 ns after the change (the search's 8-cycle wait) and 2 µs later, at reltol 1e-4 and
+trtol 1. The middle of the span runs at a loose truncation limit (`doc/failures.md`, attempts for plate_drift).
+Every row is met. That run ended in SIGNOFF FAIL only because plate_drift still stood in `signoff/pending`, and the
+row has been taken out since.
 
-| Figure (`signoff run signoff/osc_core.toml`, commit b5b1659, extracted layout) | tt | ss_hot | ff_cold |
+| Figure (`signoff run signoff/osc_core.toml`, commit cffbd4e, extracted layout) | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | Area (µm²) | 13382 (161.7 × 82.8 µm) | | |
 | Extracted wiring capacitance (fF) | 985.2 | | |
 | core_range_high, code 0 at 0.42·VDD (MHz) | 282.6 | 231.3 | 332.5 |
-| plate_drift, code 0 (%, at most 0.005) | | 0.0017 | 0.0163 |
-| plate_drift, code 7 (%, at most 0.005) | | 0.0075 | 0.0003 |
-| CPU time of the drift runs, code 0 and code 7 (s) | | 491, 369 | 644, 429 |
+| plate_drift, code 0 (%, at most 0.005) | | 0.00049 | 0.00047 |
+| plate_drift, code 7 (%, at most 0.005) | | 0.00038 | 0.000001 |
+| CPU time of the drift runs, code 0 and code 7 (s) | | 541, 310 | 631, 361 |
+
+The old drift bench, with the change 60 ns after start-up and 250 ns windows at reltol 3e-4, read 0.0017 and
+0.0075 % at ss_hot and 0.0163 and 0.0003 % at ff_cold (codes 0 and 7, commit b5b1659), mostly the bias's start-up
+and jumps of the time-step pattern.
 
 Before the plate gates (commit 474ea94, C0 at 542 fF) the same run gave 10614 µm², 813.7 fF and 292.1, 232.7 and
 342.1 MHz. The floating plates drifted 0.0060 % in plate_drift at ss_hot code 0 (commit 12c4504 with the drift
@@ -638,7 +645,7 @@ Both plots of CI runs are drawn by `scripts/plot_lock.py` and `scripts/plot_tuni
 
 ## Open items
 
-`signoff/pending` lists five items. Rows whose key names a configuration are judged by signoff, and a failure under
+`signoff/pending` lists six items. Rows whose key names a configuration are judged by signoff, and a failure under
 them gives SIGNOFF OPEN in place of SIGNOFF FAIL. The others are the project's own.
 
 - `pll:spec:lock_prestep`: read from the short run that goes on from the ten-cycle lock run on transistors
@@ -647,11 +654,6 @@ them gives SIGNOFF OPEN in place of SIGNOFF FAIL. The others are the project's o
   79.9 ps at tt and 26.2 ps at ff_cold (the bench of 032b5d0). The loop's static phase error at ff_cold, near
   +19 ps from the pump's 0.20 fC a cycle at zero error, leaves little room for the tail of the lock run's start
   (Closed loop, and attempts 8 to 10 in `doc/failures.md`).
-- `osc_core:spec:plate_drift`: with the plate gates the extracted core drifts 0.0017 % at ss_hot code 0, against
-  0.0060 % on the floating plates, but 0.0075 % at ss_hot code 7 and 0.0163 % at ff_cold code 0, against at most
-  0.005 % (`signoff run signoff/osc_core.toml` at commit b5b1659). No plate floats at code 7, and the cause is not
-  isolated. On the schematic at ss_hot, means of 50 periods scatter by about 0.006 % at reltol 3e-4, as much as
-  the limit (`doc/failures.md`, oscillator core).
 - `pll:spec:random_jitter`: met at 22.26 ps on the core's schematic before the plate gates (commit 6e6e0c5), but the
   impulse sensitivity refuses the schematic with the gates. At 1 % of q_max the kicks on vint stood only 7.3 times
   above their numerical noise, and at 2 % vc's phase settles by only 0.925 a period against at most 0.9
