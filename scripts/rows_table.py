@@ -99,7 +99,9 @@ def source(row, netlists, extracted=frozenset(), runs=None, corners=()):
             raise ValueError(f"row {row.get('name', row['figure'])}: no run line at {', '.join(missing)}")
         netlists = {named[corner] for corner in corners}
         extracted = frozenset()
-    kinds = sorted(netlists) or ["not measured"]
+    if not netlists:
+        return "no run gave a figure"
+    kinds = sorted(netlists)
     if bench in extracted:
         kinds = ["extracted core" if kind == "schematic" else kind for kind in kinds]
     if bench in ESTIMATE_BENCHES:
@@ -126,7 +128,7 @@ def status(row, item):
     if item["status"] not in STATUS:
         raise ValueError(f"row {row['name']}: unknown status {item['status']!r} in the report")
     if item.get("pending"):
-        return "pending" if item["status"] == "fail" else "met, still listed"
+        return "met, still listed" if item["status"] == "pass" else "pending"
     return STATUS[item["status"]]
 
 

@@ -142,3 +142,15 @@ def test_loop_row_without_run_line_at_a_corner_fails(tmp_path):
         rows_table.source({"figure": "loop.spur_dbc"}, {"schematic"}, frozenset(), runs, ["tt", "ss_hot"])
     with pytest.raises(ValueError, match="no run lines"):
         rows_table.source({"figure": "loop.spur_dbc"}, {"schematic"}, frozenset(), None, ["tt"])
+
+
+def test_row_without_figure_says_so():
+    assert rows_table.source({"figure": "jitter.rj_ps"}, set()) == "no run gave a figure"
+    assert rows_table.source({"figure": "osc.fmax_mhz"}, set(), frozenset({"osc"})) == "no run gave a figure"
+
+
+def test_pending_row_that_did_not_run_is_pending():
+    assert rows_table.status({"name": "random_jitter"}, {"status": "error", "pending": True}) == "pending"
+    assert rows_table.status({"name": "random_jitter"}, {"status": "fail", "pending": True}) == "pending"
+    assert rows_table.status({"name": "lock"}, {"status": "pass", "pending": True}) == "met, still listed"
+    assert rows_table.status({"name": "random_jitter"}, {"status": "error"}) == "no figure"
