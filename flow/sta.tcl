@@ -5,8 +5,8 @@ read_spef $::env(FLOW_SPEF)
 read_sdc $::env(FLOW_SDC)
 set_propagated_clock [all_clocks]
 
-check_setup -verbose
-report_parasitic_annotation
+source [file join [file dirname [info script]] checks.tcl]
+
 report_checks -path_delay max -format full_clock_expanded
 report_checks -path_delay min -format full_clock_expanded
 

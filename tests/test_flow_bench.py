@@ -2,8 +2,9 @@ from pathlib import Path
 
 import pytest
 
-from flow.bench import (ReportError, check_route_log, count_antenna, count_drc, count_unrouted, parse_slack,
-                        read_report)
+from flow.bench import (ReportError, check_route_log, count_antenna, count_drc, count_drc_items, count_drc_log,
+                        count_final, count_unrouted, parse_annotation, parse_check_setup, parse_power, parse_slack,
+                        read_report, setup_problems)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -88,3 +89,188 @@ def test_unrouted_known_count():
 def test_unrouted_garbled_raises(text):
     with pytest.raises(ReportError):
         count_unrouted(text, "unrouted")
+
+
+# SETUP CHECKS
+def test_setup_clean_with_floating_dummy_loads():
+    text = case("flow_typical.rpt")
+    assert parse_check_setup(text, "typical") == {}
+    unannotated, partly, floating = parse_annotation(text, "typical")
+    assert (unannotated, partly) == ([], [])
+    assert floating == [f"clkload{index}/Y" for index in range(7)]
+    assert setup_problems(text, "typical") == []
+
+
+def test_setup_each_finding_fails():
+    text = case("flow_checks_failing.rpt")
+    findings = parse_check_setup(text, "sta")
+    assert len(findings["unclocked register/latch pins"]) == 10
+    assert len(findings["unconstrained endpoints"]) == 17
+    assert findings["input port missing set_input_delay"] == ["div_clk"]
+    unannotated, partly, _ = parse_annotation(text, "sta")
+    assert unannotated == ["_1789_/Y", "_1814_/X"]
+    assert partly == ["_1861_/X"]
+    problems = " ".join(setup_problems(text, "sta"))
+    for finding in ("10 unclocked", "17 unconstrained", "2 unannotated", "1 partially"):
+        assert finding in problems
+
+
+@pytest.mark.parametrize("finding", ["unclocked register/latch pins", "unconstrained endpoints"])
+def test_setup_one_kind_alone_fails(finding):
+    lines = case("flow_typical.rpt").splitlines()
+    at = lines.index("check_setup end")
+    lines[at:at] = [f"Warning: There is 1 {finding}.", "  gray[0]$_DFF_PN0_/CLK"]
+    assert setup_problems("\n".join(lines), "typical") == [f"1 {finding}"]
+
+
+def test_unannotated_driver_on_a_net_fails():
+    text = case("flow_typical.rpt").replace("Found 7 unannotated drivers.\n", "Found 8 unannotated drivers.\n _1789_/Y\n")
+    assert setup_problems(text, "typical") == ["1 unannotated drivers (_1789_/Y)"]
+
+
+@pytest.mark.parametrize("old, new", [
+    ("check_setup end\n", ""),                                          # section cut short
+    ("check_setup begin\n", "check_setup begin\nWarning: something odd\n"),
+    ("Found 7 unannotated drivers.", "Found 8 unannotated drivers."),   # list shorter than its count
+    ("Found 0 partially unannotated drivers.\n", ""),
+    ("floating outputs 7", "floating outputs 6"),
+    ("floating outputs 7\n", ""),
+])
+def test_setup_garbled_or_missing_raises(old, new):
+    text = case("flow_typical.rpt")
+    assert old in text
+    with pytest.raises(ReportError):
+        setup_problems(text.replace(old, new), "typical")
+
+
+def test_setup_count_against_list_raises():
+    text = case("flow_checks_failing.rpt").replace("There are 17 unconstrained", "There are 18 unconstrained")
+    with pytest.raises(ReportError):
+        parse_check_setup(text, "sta")
+
+
+# POWER
+def test_power_known_totals():
+    text = case("flow_typical.rpt")
+    assert parse_power(text, "at the constraint clocks", "typical") == pytest.approx(529e-6)
+    assert parse_power(text, "in lock", "typical") == pytest.approx(458e-6)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("power in lock\n", ""),
+    ("4.58e-04 100.0%", "4.58e-04"),
+    ("4.58e-04 100.0%", "nan 100.0%"),
+])
+def test_power_missing_or_garbled_raises(old, new):
+    text = case("flow_typical.rpt")
+    assert old in text
+    with pytest.raises(ReportError):
+        parse_power(text.replace(old, new), "in lock", "typical")
+
+
+# FINAL REPORT
+def test_final_clean_report():
+    counts, worst = count_final(case("flow_finish.rpt"), "finish")
+    assert counts == {"slew": 0, "capacitance": 0, "fanout": 0}
+    assert worst == pytest.approx(4.64)
+
+
+def test_final_violators_counted():
+    counts, _ = count_final(case("flow_finish_violators.rpt"), "finish")
+    assert counts == {"slew": 2, "capacitance": 2, "fanout": 2}
+
+
+@pytest.mark.parametrize("kind, line", [
+    ("slew", "max slew violation count"),
+    ("capacitance", "max cap violation count"),
+    ("fanout", "max fanout violation count"),
+])
+def test_final_each_count_alone(kind, line):
+    text = case("flow_finish.rpt").replace(f"{line} 0", f"{line} 3")
+    counts, _ = count_final(text, "finish")
+    assert counts[kind] == 3
+    assert sum(counts.values()) == 3
+
+
+def test_final_violators_against_zero_counts_raise():
+    text = case("flow_finish_violators.rpt")
+    for line in ("max slew", "max fanout", "max cap"):
+        text = text.replace(f"{line} violation count 2", f"{line} violation count 0")
+    with pytest.raises(ReportError, match="violators"):
+        count_final(text, "finish")
+
+
+def without_section(text, title):
+    rule = "=" * 74
+    blocks = text.split(f"\n{rule}\n")
+    return f"\n{rule}\n".join(block for block in blocks if not block.startswith(title + "\n"))
+
+
+@pytest.mark.parametrize("title", [
+    "finish max_slew_violation_count",
+    "finish max_cap_violation_count",
+    "finish max_fanout_violation_count",
+    "finish report_check_types -max_slew -max_cap -max_fanout -violators",
+    "finish report_worst_slack",
+])
+def test_final_section_missing_raises(title):
+    text = without_section(case("flow_finish.rpt"), title)
+    assert title not in text
+    with pytest.raises(ReportError, match="no section"):
+        count_final(text, "finish")
+
+
+@pytest.mark.parametrize("old, new", [
+    ("max cap violation count 0", "max cap violation count none"),
+    ("max slew violation count 0", "max slew violations 0"),
+    ("max fanout violation count 0", "max fanout violation count 0\nmax fanout violation count 4"),
+    ("worst slack max 4.64", "worst slack max INF"),
+    ("finish report_wns\n", "finish report_tns\n"),                     # a section twice
+    ("\n--------------------------------------------------------------------------\nmax cap", "\nmax cap"),
+])
+def test_final_garbled_raises(old, new):
+    text = case("flow_finish.rpt")
+    assert old in text
+    with pytest.raises(ReportError):
+        count_final(text.replace(old, new, 1), "finish")
+
+
+# DRC AFTER FILL
+def test_drc_after_fill_clean():
+    assert count_drc_log(case("flow_drc_clean.log"), "drc.log") == (0, {})
+    assert count_drc_items(case("flow_drc_clean.lyrdb"), "drc.lyrdb") == 0
+
+
+def test_drc_after_fill_counts_each_rule():
+    assert count_drc_log(case("flow_drc.log"), "drc.log") == (2, {"M2.a": 1, "M2.b": 1})
+    assert count_drc_items(case("flow_drc.lyrdb"), "drc.lyrdb") == 2
+
+
+@pytest.mark.parametrize("old, new", [
+    ("Number of DRC errors: 2\n", ""),                                  # the deck stopped early
+    ("Number of DRC errors: 2", "Number of DRC errors: 3"),
+    ("M2.b: 1", "M2.b: one"),
+    ("DRC: batch mode", "ERROR: In sg13g2_minimal.lydrc: no such layer"),
+])
+def test_drc_after_fill_garbled_log_raises(old, new):
+    text = case("flow_drc.log")
+    assert old in text
+    with pytest.raises(ReportError):
+        count_drc_log(text.replace(old, new), "drc.log")
+
+
+def test_drc_after_fill_empty_log_raises():
+    with pytest.raises(ReportError):
+        count_drc_log("DRC: batch mode\nNumber of DRC errors: 0\n", "drc.log")
+
+
+@pytest.mark.parametrize("old, new", [
+    ("</report-database>", ""),                                         # cut short
+    ("<top-cell>pll_ctrl</top-cell>", "<top-cell>osc_core</top-cell>"),
+    (" <items>", " <markers>"),
+])
+def test_drc_after_fill_garbled_database_raises(old, new):
+    text = case("flow_drc.lyrdb")
+    assert old in text
+    with pytest.raises(ReportError):
+        count_drc_items(text.replace(old, new), "drc.lyrdb")
