@@ -351,6 +351,21 @@ names the run behind each figure, and the clean-clone CI run is the one of ``doc
        the drawn core and the crossing below. The README says which pending rows signoff judges.
      - ``tests/test_rows_table.py``; reading README, datasheet and pending.
      - Done.
+   * - V14
+     - The flow bench ignored check_setup (unannotated drivers, unclocked registers, unconstrained endpoints), the
+       slew, capacitance and fanout violation counts of the final report, and DRC after fill.
+     - medium
+     - Every timing session (OpenSTA at the slow and fast Liberty, OpenROAD at the typical one) runs check_setup and
+       the annotation report, and the bench fails on any warning or unannotated driver but the clock tree's seven
+       dummy loads, whose outputs have no net. The final report's three counts and KLayout's minimal deck on the
+       filled GDS, without density rules, count in ``violations``. The flow's fill is filler cells; its metal
+       density fill is off (``doc/flow.md``). The logic's power at the typical Liberty is printed and is in the
+       datasheet's power table.
+     - ``tests/test_flow_bench.py`` on real reports in ``tests/cases/flow_*``: each check_setup finding, an
+       unannotated and a partly annotated driver, each final count alone, a DRC marker in the GDS, and a missing
+       or garbled section of each report. Bench ``flow`` (``signoff sim signoff/pll.toml flow``, commit a9c73ff).
+     - Done. check_setup clean at all three Liberty files, ``violations`` 0 (slew, capacitance and fanout 0 and
+       0 KLayout errors), 458 µW in lock and 529 µW at the constraint clocks, 314 CPU seconds (routed layout).
    * - V15
      - ss transistors at 1.14 V and −40 C with bcs passives had never run on the extracted core.
      - medium

@@ -613,6 +613,7 @@ are in the logic flow notes (`doc/flow.md`).
 | Pump, sink on, preset off (µW) | 58.09 | 58.84 | 63.49 | pump, CI |
 | Output buffer at 200 MHz into 100 fF (µW) | 57.45 | 53.70 | 61.33 | out_buffer, signoff sim at daa4be8 |
 | Bias cell's own (µW) | 18.42 | 20.99 | 17.99 | bias, signoff sim at daa4be8 |
+| Control logic in lock, div_clk at 25 MHz (µW) | 458 | — | — | flow, signoff sim at a9c73ff, OpenROAD report_power on the routed layout at the typical Liberty (1.2 V, 25 C), default activity |
 
 All figures are from the schematic, the core's before the plate gates. "CI" is the CI run of a6571cd, and osc_run
 is signoff sim at commit a6571cd as in the oscillator core table. Only tt of the first line is a row (power, at most

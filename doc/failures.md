@@ -226,6 +226,12 @@ otherwise. Attempts at a missed limit are listed under their row at the end.
 - The clock crossings were first declared with set_clock_groups, which in OpenSTA wins over a set_max_delay on the
   same paths, so the skew between the Gray bits went unchecked. Each crossing is bounded to one div_clk period of
   data path now, with no hold check (8.31 ns of slack at the slow corner).
+- The annotation check of the routed design lists seven unannotated drivers, the clkload inverters that the clock
+  tree adds as dummy loads. Their outputs have no net, so nothing is missing from the SPEF. The flow bench lists
+  outputs without a net and leaves only those out, and any other unannotated driver fails it.
+- The platform's minimal DRC deck gives 15 errors on the filled block, every one a global density or coverage rule
+  over the block's outline, since the block has no metal fill and no TopMetal. The flow bench runs the deck without
+  density rules, which belong to the chip's fill.
 
 ## Jitter estimate
 

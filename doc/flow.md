@@ -8,8 +8,24 @@ into the project. `make flow` runs the script alone.
 
 The bench `flow` (`.venv/bin/python -m flow.bench`) runs the same script in its own folder, then times the routed
 netlist with OpenSTA at the slow and the fast Liberty, one corner a session, with the flow's final SPEF and
-`flow/constraint.sdc`. Its violation count is the sum of the detailed router's DRC report, the antenna check after
-routing and the unrouted nets. A missing report or an unreadable line stops the bench with an error.
+`flow/constraint.sdc`. A third session, in OpenROAD on `6_final.odb` with the same SPEF and constraints, reports the
+logic's power at the typical Liberty. Last, KLayout checks the final GDS with the platform's minimal DRC deck.
+
+Every session runs check_setup and the parasitic annotation report (`flow/checks.tcl`) before anything else. The
+bench fails on any check_setup warning, such as unclocked registers, unconstrained endpoints or ports without a
+delay, and on any driver whose net is not annotated or only partly annotated. The clock tree adds seven clkload
+inverters as dummy loads, and their outputs have no net. OpenSTA lists them as unannotated drivers, so each session
+also lists the outputs without a net, and only those are left out of the count.
+
+The figure `violations` is the sum of:
+- the detailed router's DRC report (`5_route_drc.rpt`);
+- the antenna check after routing;
+- the unrouted nets (`5_route_unrouted.rpt`);
+- the max slew, max capacitance and max fanout violation counts of the final report (`6_finish.rpt`);
+- the KLayout DRC of the filled GDS (`6_final.gds`).
+
+A missing report, a missing or repeated section, a count that disagrees with its list and an unreadable line each
+stop the bench with an error.
 
 ## Settings
 
@@ -60,11 +76,36 @@ sg13g2_buf_4 and outputs load 10 fF.
 | en, band, ratio, preset, cp_en | As the register outputs; the analog blocks take them as levels |
 | rst_n | Reaches the reset synchroniser within 5 ns, with no removal check |
 
+## Fill and DRC
+
+The flow's fill is the filler cells placed after detailed routing (`5_3_fillcell`, FILL_CELLS). Its metal density
+fill (`6_1_fill`) is off, since USE_FILL keeps the flow's default of 0, and that step only copies the routed
+database. The GDS that KLayout reads holds the filler cells, so the DRC runs after fill.
+
+The deck's density rules (global Activ, GatPoly, Metal1 to Metal5 and TopMetal densities, and coverage in 800 µm
+windows) hold for a whole chip with its fill, so the bench runs `sg13g2_minimal.lydrc` with densityRules=false.
+Two runs by hand on the GDS of `signoff sim signoff/pll.toml flow` at commit 84c8179, whose DEF is the same as the
+one at a9c73ff, show what is left out and what a wider deck finds:
+
+| Deck (klayout -b on 6_final.gds) | Errors | CPU time |
+|---|---|---|
+| sg13g2_minimal.lydrc with density rules | 15, every one a density or coverage rule over the whole block | 10 s |
+| sg13g2_maximal.lydrc, densityRules=false | 0 | 136 s |
+
+The maximal deck is too slow for the CI's budget, so the bench runs the minimal one.
+
+## Power
+
+OpenROAD's report_power at the typical Liberty (1.2 V, 25 C) gives two figures. `logic_power_uw` keeps the clocks of
+the constraints, with div_clk at 112.5 MHz, the band search's fastest rate. `logic_power_lock_uw` sets div_clk to
+40 ns, since in lock the divided clock runs at the reference rate. No simulated activity is read. Inputs keep
+OpenSTA's default activity of 0.1, so both figures are estimates.
+
 ## Results
 
-From `signoff sim signoff/pll.toml flow` at commit 6745246 (routed layout, OpenSTA on the flow's extraction). The
-two lines by clock domain are from the run at commit 4a321aa, before the crossings were bounded, and were not read
-again.
+From `signoff sim signoff/pll.toml flow` at commit a9c73ff (routed layout, OpenSTA and OpenROAD on the flow's
+extraction). The two lines by clock domain are from the run at commit 4a321aa, before the crossings were bounded,
+and were not read again.
 
 | Figure | Slow | Fast |
 |---|---|---|
@@ -79,12 +120,19 @@ synchronised reset by 0.12 ns, close to the 0.1 ns margin of the flow's hold rep
 
 | Item | Value |
 |---|---|
-| Cells after synthesis | 1194 |
-| Cells in the routed design, without fill | 1255 (113 flops, 35 clock buffers and inverters, 129 repair buffers) |
-| Cell area | 17484 µm² |
-| Die | 225.5 µm × 225.5 µm (50837 µm²), core 35925 µm² |
+| check_setup at the slow, fast and typical Liberty | No warning; the only unannotated drivers are the 7 clkload outputs |
 | Routing DRC, antenna and unrouted nets | 0, 0, 0 |
-| CPU time of the flow and both timing runs | 227 s |
-| Wall time, two threads | 149 s |
+| Slew, capacitance and fanout violations of the final report | 0, 0, 0 |
+| KLayout DRC of the filled GDS (minimal deck, no density rules) | 0 |
+| violations | 0 |
+| Logic power, typical Liberty, clocks of the constraints | 529 µW |
+| Logic power, typical Liberty, div_clk at 25 MHz as in lock | 458 µW |
+| Cells in the routed design, without fill | 1251 |
+| Cell area | 17427 µm² |
+| Die | 225.5 µm × 225.5 µm (50837 µm²), core 35925 µm² |
+| CPU time of the bench | 314 s |
+| Wall time, two threads on a shared machine | 318 s |
 
-Detailed routing takes 154 of the 227 CPU seconds.
+Detailed routing takes 176 of the 314 CPU seconds. In runs by hand the KLayout DRC took 8 to 10 CPU seconds and the
+OpenROAD session about 1. At the constraint clocks the power splits into 42 % sequential, 34 % combinational
+and 24 % clock network, and leakage is 0.2 µW.
