@@ -576,9 +576,11 @@ the bank was not re-centred.
 `pll_ctrl` with its reset synchroniser and div edge counter goes through the kit's stock OpenROAD flow from
 synthesis to the routed, filled and streamed design (`flow/`, `make flow`). The bench `flow` runs the same flow in
 its own folder and times the routed netlist with OpenSTA on the flow's extraction at the slow Liberty (1.08 V,
-125 C) and the fast one (1.32 V, −40 C), with a 5 % derate on every cell and net delay. Its violation count adds
-the detailed router's DRC, the antenna check and the unrouted nets. All five flow rows are met in the run of
-6745246 and in the CI run of 19e4891, and the cell count, area and CPU time below are from the run of 4a321aa.
+125 C) and the fast one (1.32 V, −40 C), with a 5 % derate on every cell and net delay. It fails on any check_setup
+warning and on any unannotated driver. Its violation count adds the detailed router's DRC, the antenna check, the
+unrouted nets, the slew, capacitance and fanout violations of the final report and the KLayout DRC of the GDS with
+its filler cells. In `signoff sim signoff/pll.toml flow` at commit a9c73ff every one of these was zero and the
+slacks were those below. The cell count, area and CPU time below are from the run of 4a321aa.
 
 | Slack (`signoff sim signoff/pll.toml flow` at commit 6745246, routed layout) | Slow | Fast |
 |---|---|---|
@@ -615,7 +617,8 @@ are in the logic flow notes (`doc/flow.md`).
 | Bias cell's own (µW) | 18.42 | 20.99 | 17.99 | bias, signoff sim at daa4be8 |
 | Control logic in lock, div_clk at 25 MHz (µW) | 458 | — | — | flow, signoff sim at a9c73ff, OpenROAD report_power on the routed layout at the typical Liberty (1.2 V, 25 C), default activity |
 
-All figures are from the schematic, the core's before the plate gates. "CI" is the CI run of a6571cd, and osc_run
+All figures but the control logic's are from the schematic, the core's before the plate gates. The control logic's
+is an estimate at OpenSTA's default activity, from its routed layout. "CI" is the CI run of a6571cd, and osc_run
 is signoff sim at commit a6571cd as in the oscillator core table. Only tt of the first line is a row (power, at most
 6 mW). The second line holds the bias and the buffer as well, at 197.1, 201.2 and 203.7 MHz, so the lines do not add
 up. At ss with 1.14 V and −40 C, code 0 and 0.42·VDD (247.1 MHz) the core with bias and buffer draws 0.881 mW
