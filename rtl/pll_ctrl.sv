@@ -80,6 +80,8 @@ module pll_ctrl (
 
     logic       write_ctrl, write_ratio, write_band, write_status;
     logic       ratio_valid, ratio_taken;
+    logic [2:0] ratio_written;            // N - 1
+    logic       ratio_changed, band_changed;
     logic       enable_next, override_next;
     logic [2:0] band_reg_next;
     logic       lol_set;
@@ -89,8 +91,11 @@ module pll_ctrl (
     assign write_band   = reg_we && reg_addr == ADDR_BAND;
     assign write_status = reg_we && reg_addr == ADDR_STATUS;
 
-    assign ratio_valid = reg_wdata >= 8'd4 && reg_wdata <= 8'd8;
-    assign ratio_taken = write_ratio && ratio_valid;
+    assign ratio_valid   = reg_wdata >= 8'd4 && reg_wdata <= 8'd8;
+    assign ratio_taken   = write_ratio && ratio_valid;
+    assign ratio_written = reg_wdata[2:0] - 3'd1;
+    assign ratio_changed = ratio_taken && ratio_written != ratio_code;
+    assign band_changed  = write_band && reg_wdata[2:0] != band_reg;
 
     assign enable_next   = write_ctrl ? reg_wdata[0] : enable;
     assign override_next = write_ctrl ? reg_wdata[2] : band_override;
@@ -116,12 +121,15 @@ module pll_ctrl (
     assign next_distance = magnitude(window_diff);
 
     // SETTINGS CHANGED FROM SEARCH ON
+    // BAND only matters with the override set, and a write of the value already held changes nothing. In FAIL
+    // every write that could matter is taken as a retry.
     logic restart;
 
     assign restart = state != OFF && state != BIAS
-                  && (ratio_taken || write_band
+                  && (ratio_changed
+                      || (band_override && band_changed)
                       || (write_ctrl && override_next != band_override)
-                      || (write_ctrl && state == FAIL));
+                      || (state == FAIL && (ratio_taken || (band_override && write_band) || write_ctrl)));
 
     // NEXT STATE
     always_comb begin
@@ -260,7 +268,9 @@ module pll_ctrl (
                             windows_next = '0;
                         end else if (magnitude(window_diff) >= 2 || magnitude(lock_sum) >= 2) begin
                             lol_set = 1'b1;
-                            if (auto_recal) begin
+
+                            // A search would replace the override code, so the override always takes the preset step.
+                            if (auto_recal && !band_override) begin
                                 state_next = SEARCH;
                             end else begin
                                 state_next   = PRESET;
@@ -357,7 +367,7 @@ module pll_ctrl (
                 band_override <= reg_wdata[2];
             end
             if (ratio_taken)
-                ratio_code <= reg_wdata[2:0] - 3'd1;
+                ratio_code <= ratio_written;
             band_reg <= band_reg_next;
 
             // Sticky flags are cleared by writing 1, and a new event in the same cycle wins.

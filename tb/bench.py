@@ -98,6 +98,21 @@ class Bench:
         # Writes are lost until the reset synchroniser has released the registers.
         await Timer(3 * REF_PERIOD_PS, unit="ps")
 
+    # RESET IN A RUN
+    async def assert_reset(self):
+        """rst_n low a quarter cycle before a rising edge, so that only its asynchronous path can act at once."""
+        await FallingEdge(self.dut.ref_clk)
+        await Timer(REF_PERIOD_PS // 4, unit="ps")
+        self.dut.rst_n.value = 0
+        self.expected_ratio_code = 7
+
+    async def release_reset(self):
+        await RisingEdge(self.dut.ref_clk)
+        await Timer(REF_PERIOD_PS // 4, unit="ps")
+        self.dut.rst_n.value = 1
+        self.reset_release_ps = get_sim_time("ps")
+        await Timer(3 * REF_PERIOD_PS, unit="ps")
+
     # LOOP MODEL DRIVE
     async def drive(self):
         dut = self.dut

@@ -106,6 +106,12 @@ def visited(bench, start=0):
     return [name for name, _, _ in bench.visits(start)]
 
 
+def assert_short_acquire(bench, start=0):
+    """The last ACQUIRE before LOCKED took the four windows of the shortest lock."""
+    acquire = [length for name, _, length in bench.visits(start) if name == "ACQUIRE"]
+    assert acquire and acquire[-1] == 4 * 32, f"ACQUIRE took {acquire} cycles"
+
+
 def centre_frequency(params, band, ratio_code=7, cycles=150):
     """Divided-clock rate times N with preset on, over the last 100 cycles of a fresh model."""
     plant = make_plant(params) if params else make_plant()
@@ -117,11 +123,11 @@ def centre_frequency(params, band, ratio_code=7, cycles=150):
     return edges * (ratio_code + 1) / (100 * REF_PERIOD_PS * 1e-12)
 
 
-class SlowEdges:
-    """Div edges of an oscillator running a fixed fraction low, with nothing pulling it back."""
+class SteadyEdges:
+    """Div edges at a fixed fractional offset from the reference rate (negative is slow), with nothing pulling back."""
 
-    def __init__(self, after_ps, fraction):
-        self.period_ps = REF_PERIOD_PS / (1 - fraction)
+    def __init__(self, after_ps, offset):
+        self.period_ps = REF_PERIOD_PS / (1 + offset)
         self.next_ps = after_ps + self.period_ps
 
     def __call__(self, now_ps):
@@ -145,6 +151,7 @@ def lock_case(ratio):
         bench, locked_at = await lock_from_cold(dut, ratio)
         await hold_lock(bench, 20)
         assert visited(bench) == ["OFF", "BIAS", "SEARCH", "CHECK", "ACQUIRE", "LOCKED"], bench.visits()
+        assert_short_acquire(bench)
         predicted = search_band(load(TT_PARAMS), ratio * REFERENCE_HZ)
         assert bench.history[-1].band == predicted, f"code {bench.history[-1].band}, model predicts {predicted}"
         status = await bench.read(STATUS)
@@ -197,7 +204,7 @@ async def lol_frequency_low(dut):
     band = bench.history[-1].band
 
     start = len(bench.history)
-    bench.edge_source = SlowEdges(bench.last_edge_ps, 0.02)
+    bench.edge_source = SteadyEdges(bench.last_edge_ps, -0.02)
     lost_at = await bench.until(lambda cycle: cycle.status & LOL_BIT, 6 * 32, "STATUS.lol")
     assert bench.history[lost_at].state == PRESET, bench.visits(start)
     dut._log.info(f"lol {lost_at - start} cycles after the oscillator fell 2 % low")
@@ -221,7 +228,7 @@ async def recal_search(dut):
     band = bench.history[-1].band
 
     start = len(bench.history)
-    bench.edge_source = SlowEdges(bench.last_edge_ps, 0.02)
+    bench.edge_source = SteadyEdges(bench.last_edge_ps, -0.02)
     search_at = await bench.until_state(SEARCH, 6 * 32)
     bench.edge_source = None
     assert bench.history[-1].status & LOL_BIT
@@ -244,7 +251,7 @@ async def recal_search(dut):
 # REGISTER WRITES
 @cocotb.test()
 async def writes_before_search(dut):
-    """RATIO before enable, RATIO and BAND in BIAS only update; from SEARCH on a write restarts SEARCH"""
+    """RATIO before enable, RATIO and BAND in BIAS and BAND in SEARCH only update; a new RATIO in ACQUIRE restarts SEARCH"""
     bench = await started(dut)
     await bench.write(RATIO, 5)
     assert bench.history[-1].state == OFF and bench.history[-1].ratio == 4
@@ -259,14 +266,14 @@ async def writes_before_search(dut):
     assert search_at - bias_at == 50, f"BIAS took {search_at - bias_at} cycles"
     assert await bench.read(BAND) == 3
 
-    # A BAND write in the second trial restarts the search.
+    # With the override clear a BAND write in the second trial leaves the search alone.
     await bench.cycles(100)
     await bench.write(BAND, 2)
-    restart_at = bench.history[-1].index
-    check_at = await bench.until_state(CHECK, SEARCH_TO_CHECK + 10)
-    assert check_at - restart_at == SEARCH_TO_CHECK, f"CHECK {check_at - restart_at} cycles after the restart"
+    check_at = await bench.until_state(CHECK, SEARCH_TO_CHECK)
+    assert check_at - search_at == SEARCH_TO_CHECK, f"CHECK {check_at - search_at} cycles after SEARCH began"
+    assert await bench.read(BAND) == 2
 
-    # A RATIO write in ACQUIRE restarts too.
+    # A new RATIO in ACQUIRE restarts.
     await bench.until_state(ACQUIRE, 100)
     await bench.cycles(5)
     start = len(bench.history)
@@ -375,6 +382,219 @@ async def ratio_refused(dut):
     bench.assert_clean()
 
 
+# ACQUISITION RULE
+@cocotb.test()
+async def acquire_one_fast(dut):
+    """Div one count fast in every window from ACQUIRE on: every window is within 1 but no run sum of two is, so FAIL"""
+    bench = await started(dut)
+    await bench.write(CTRL, ENABLE)
+    acquire_at = await bench.until_state(ACQUIRE, LOCK_LIMIT)
+    bench.edge_source = SteadyEdges(bench.last_edge_ps, 1 / 32)
+    await bench.until_state(FAIL, 16 * 32 + 10)
+    await bench.cycles(40)
+
+    runs = bench.visits(acquire_at)
+    dut._log.info(f"{runs}")
+    assert [name for name, _, _ in runs] == ["ACQUIRE", "FAIL"], runs
+    assert runs[0][2] == 16 * 32, f"{runs[0][2]} cycles in ACQUIRE before FAIL"
+
+    # The first window still holds the model's edges of the synchroniser's lag.
+    counts = [sum(cycle.edges for cycle in bench.history[start:start + 32])
+              for start in range(acquire_at + 32, acquire_at + 16 * 32, 32)]
+    assert set(counts) == {33}, f"window counts {counts}"
+    status = await bench.read(STATUS)
+    assert status & CAL_FAIL_BIT and not status & LOL_BIT, f"STATUS {status:#x}"
+    bench.assert_clean()
+
+
+# MODE CHANGES IN LOCKED
+def neighbour(band):
+    return band + 1 if band < 7 else band - 1
+
+
+@cocotb.test()
+async def override_in_locked(dut):
+    """BAND with the override clear changes no pin; setting the override or a new override code restarts at PRESET,
+    the same code does not, and clearing the override restarts SEARCH"""
+    bench, locked_at = await lock_from_cold(dut, 8)
+    band = bench.history[-1].band
+
+    start = len(bench.history)
+    await bench.write(BAND, neighbour(band))
+    await hold_lock(bench, 4)
+    assert all(cycle.band == band for cycle in bench.history[start:]), "band pins moved"
+    assert await bench.read(BAND) == neighbour(band)
+    await bench.write(BAND, band)
+    await hold_lock(bench, 1)
+
+    # Override set
+    start = bench.history[-1].index
+    await bench.write(CTRL, ENABLE | BAND_OVERRIDE)
+    assert bench.history[-1].state == PRESET, bench.visits(start)
+    await bench.until_state(LOCKED, LOCK_LIMIT)
+    await hold_lock(bench, 4)
+    runs = bench.visits(start)
+    assert [name for name, _, _ in runs] == ["LOCKED", "PRESET", "ACQUIRE", "LOCKED"], runs
+    assert runs[1][2] == 50, f"preset step of {runs[1][2]} cycles"
+    assert all(cycle.band == band for cycle in bench.history[start:])
+
+    await bench.write(BAND, band)
+    await hold_lock(bench, 4)
+
+    # New override code, and the locked code written back in the preset step
+    start = bench.history[-1].index
+    await bench.write(BAND, neighbour(band))
+    assert bench.history[-1].state == PRESET and bench.history[-1].band == neighbour(band), bench.visits(start)
+    await bench.cycles(20)
+    await bench.write(BAND, band)
+    back_at = bench.history[-1].index
+    assert bench.history[back_at].band == band
+    await bench.until_state(LOCKED, LOCK_LIMIT)
+    await hold_lock(bench, 4)
+    assert visited(bench, start) == ["LOCKED", "PRESET", "ACQUIRE", "LOCKED"], bench.visits(start)
+    preset = [cycle for cycle in bench.history[back_at:] if cycle.state == PRESET]
+    assert len(preset) == 50, f"preset step of {len(preset)} cycles after the second code"
+
+    # Override cleared
+    start = bench.history[-1].index
+    await bench.write(CTRL, ENABLE)
+    assert bench.history[-1].state == SEARCH, bench.visits(start)
+    await bench.until_state(LOCKED, LOCK_LIMIT)
+    await hold_lock(bench, 4)
+    runs = bench.visits(start)
+    dut._log.info(f"override cleared: {runs}, code {bench.history[-1].band}, {band} before")
+    assert [name for name, _, _ in runs] == ["LOCKED", "SEARCH", "CHECK", "ACQUIRE", "LOCKED"], runs
+    assert runs[1][2] == SEARCH_TO_CHECK, f"SEARCH took {runs[1][2]} cycles"
+    assert abs(bench.history[-1].band - band) <= 1, f"code {bench.history[-1].band} after the search, {band} before"
+
+    # A restart asked for by a write is no loss of lock.
+    assert not await bench.read(STATUS) & LOL_BIT, "lol set by a write"
+    bench.assert_clean()
+
+
+@cocotb.test()
+async def override_recal(dut):
+    """With the override and auto_recal set, a loss of lock keeps the override code and goes through PRESET"""
+    bench, locked_at = await lock_from_cold(dut, 8)
+    band = bench.history[-1].band
+    await bench.write(BAND, band)
+    await bench.write(CTRL, ENABLE | AUTO_RECAL | BAND_OVERRIDE)
+    await bench.until_state(LOCKED, LOCK_LIMIT)
+    await hold_lock(bench, 4)
+
+    start = len(bench.history)
+    bench.edge_source = SteadyEdges(bench.last_edge_ps, -0.02)
+    lost_at = await bench.until(lambda cycle: cycle.status & LOL_BIT, 6 * 32, "STATUS.lol")
+    assert bench.history[lost_at].state == PRESET, bench.visits(start)
+    bench.edge_source = None
+    await bench.until_state(LOCKED, LOCK_LIMIT)
+    await hold_lock(bench, 4)
+    assert visited(bench, start) == ["LOCKED", "PRESET", "ACQUIRE", "LOCKED"], bench.visits(start)
+    assert all(cycle.band == band for cycle in bench.history[start:]), "the override code was not kept"
+    bench.assert_clean()
+
+
+@cocotb.test()
+async def ratio_write_locked(dut):
+    """In LOCKED a RATIO write of the ratio in use changes nothing, and a new ratio restarts the search"""
+    bench, locked_at = await lock_from_cold(dut, 8)
+    await bench.write(RATIO, 8)
+    await hold_lock(bench, 4)
+
+    start = bench.history[-1].index
+    await bench.write(RATIO, 5)
+    assert bench.history[-1].state == SEARCH, bench.visits(start)
+    await bench.until_state(LOCKED, LOCK_LIMIT)
+    await hold_lock(bench, 4)
+    assert visited(bench, start) == ["LOCKED", "SEARCH", "CHECK", "ACQUIRE", "LOCKED"], bench.visits(start)
+    assert bench.history[-1].ratio == 4
+    predicted = search_band(load(TT_PARAMS), 5 * REFERENCE_HZ)
+    dut._log.info(f"ratio 5: {bench.visits(start)}, code {bench.history[-1].band}, model predicts {predicted}")
+    assert abs(bench.history[-1].band - predicted) <= 1, f"code {bench.history[-1].band}, model predicts {predicted}"
+    assert not await bench.read(STATUS) & LOL_BIT, "lol set by a write"
+    bench.assert_clean()
+
+
+# WRITES IN FAIL
+@cocotb.test()
+async def fail_writes(dut):
+    """In FAIL the ratio in use written again retries, a BAND write with the override clear leaves FAIL as it is,
+    and a CTRL write that keeps enable set starts the search again"""
+    bench = await started(dut, make_plant(scale=0.6))
+    await bench.write(CTRL, ENABLE)
+    await bench.until_state(FAIL, LOCK_LIMIT)
+    await bench.cycles(10)
+
+    start = bench.history[-1].index
+    await bench.write(RATIO, 8)
+    assert bench.history[-1].state == SEARCH, bench.visits(start)
+    await bench.until_state(FAIL, LOCK_LIMIT)
+    assert visited(bench, start) == ["FAIL", "SEARCH", "CHECK", "FAIL"], bench.visits(start)
+
+    start = len(bench.history)
+    await bench.write(BAND, 3)
+    await bench.cycles(64)
+    assert visited(bench, start) == ["FAIL"], bench.visits(start)
+
+    bench.plant = make_plant()
+    start = bench.history[-1].index
+    await bench.write(CTRL, ENABLE)
+    assert bench.history[-1].state == SEARCH, bench.visits(start)
+    await bench.until_state(LOCKED, LOCK_LIMIT)
+    await hold_lock(bench, 4)
+    assert visited(bench, start) == ["FAIL", "SEARCH", "CHECK", "ACQUIRE", "LOCKED"], bench.visits(start)
+    predicted = search_band(load(TT_PARAMS), 8 * REFERENCE_HZ)
+    assert bench.history[-1].band == predicted, f"code {bench.history[-1].band}, model predicts {predicted}"
+    status = await bench.read(STATUS)
+    assert status & CAL_DONE_BIT and not status & CAL_FAIL_BIT, f"STATUS {status:#x}"
+    bench.assert_clean()
+
+
+# RESET IN A RUN
+@cocotb.test()
+async def reset_in_search(dut):
+    """Reset in SEARCH with div running on: en and preset fall at once, registers return to their reset values, OFF
+    holds while div runs, and a new start locks"""
+    bench = await started(dut)
+    await bench.write(RATIO, 6)
+    await bench.write(CTRL, ENABLE)
+    await bench.until_state(SEARCH, 60)
+    await bench.cycles(70)
+
+    # Div edges go on whatever en does, as from a core that is slow to stop.
+    bench.edge_source = SteadyEdges(bench.last_edge_ps, 0.05)
+    await bench.cycles(5)
+    await bench.assert_reset()
+    await Timer(1, unit="ns")
+    await ReadOnly()
+    pins = [str(getattr(dut, name).value) for name in ("en", "preset", "cp_en")]
+    state = str(dut.state.value)
+    await Timer(1, unit="ns")
+    assert pins == ["0", "0", "0"], f"en, preset, cp_en = {pins} with reset asserted"
+    assert int(state, 2) == OFF, f"state {state} with reset asserted"
+
+    await bench.cycles(10)
+    await bench.release_reset()
+    released = len(bench.history)
+    await bench.cycles(20)
+    assert visited(bench, released) == ["OFF"], bench.visits(released)
+    assert sum(cycle.edges for cycle in bench.history[released:]) > 0, "div stopped"
+    registers = [await bench.read(address) for address in (CTRL, RATIO, BAND, STATUS)]
+    assert registers == [0, 8, 0, 0], f"CTRL, RATIO, BAND, STATUS = {registers} after reset"
+
+    bench.edge_source = None
+    start = len(bench.history)
+    await bench.write(RATIO, 6)
+    await bench.write(CTRL, ENABLE)
+    await bench.until_state(LOCKED, LOCK_LIMIT)
+    await hold_lock(bench, 4)
+    assert visited(bench, start) == ["OFF", "BIAS", "SEARCH", "CHECK", "ACQUIRE", "LOCKED"], bench.visits(start)
+    assert_short_acquire(bench, start)
+    predicted = search_band(load(TT_PARAMS), 6 * REFERENCE_HZ)
+    assert bench.history[-1].band == predicted, f"code {bench.history[-1].band}, model predicts {predicted}"
+    bench.assert_clean()
+
+
 # FAST COLD CORNER
 @cocotb.test()
 async def ff_cold_ratio_4(dut):
@@ -385,6 +605,7 @@ async def ff_cold_ratio_4(dut):
     assert search_band(load(FF_COLD_PARAMS), 4 * REFERENCE_HZ) == 7, "the model predicts another code"
     check = [cycle for cycle in bench.history if cycle.state == CHECK]
     assert len(check) == 40, f"CHECK took {len(check)} cycles at code 7"
+    assert_short_acquire(bench)
     bench.assert_clean()
 
 
@@ -402,7 +623,7 @@ async def div_stops_acquire(dut):
     for control in (ENABLE, ENABLE | AUTO_RECAL):
         await bench.write(CTRL, control)
         if control & AUTO_RECAL:
-            await bench.write(RATIO, 8)
+            await bench.write(RATIO, 7)
         acquire_at = await bench.until_state(ACQUIRE, LOCK_LIMIT)
         await bench.cycles(5)
         await stall(bench, 60)
@@ -461,4 +682,10 @@ CASES = [f"lock_ratio_{ratio}" for ratio in range(4, 9)] + [
     "div_stops_acquire",
     "div_stops_locked",
     "div_stops_for_good",
+    "acquire_one_fast",
+    "override_in_locked",
+    "override_recal",
+    "ratio_write_locked",
+    "fail_writes",
+    "reset_in_search",
 ]

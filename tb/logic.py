@@ -23,6 +23,13 @@ def run_case(build_dir, folder, case):
     return case, outcome, time.time() - started
 
 
+def tally(results):
+    """Failed and unrunnable simulations among (case, outcome, seconds), the reset test counted like any case."""
+    failures = sum(1 for case, outcome, seconds in results if outcome != "pass")
+    errors = sum(1 for case, outcome, seconds in results if outcome.startswith("error"))
+    return failures, errors
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build")) / "logic"
     build_dir = sim.build(folder)
@@ -32,14 +39,9 @@ def main():
         results = [job.result() for job in jobs]
 
     # RESULTS
-    errors = 0
-    failures = 0
     for case, outcome, seconds in results:
         print(f"{case:24s} {outcome} ({seconds:.1f} s)")
-        if outcome.startswith("error"):
-            errors += 1
-        if case != RESET_TEST and outcome != "pass":
-            failures += 1
+    failures, errors = tally(results)
 
     unknown_file = folder / RESET_TEST / "unknown_outputs"
     if unknown_file.exists():
@@ -54,7 +56,7 @@ def main():
     print(f"# cpu time {cpu:.0f} s")
 
     print(f"failures = {failures}")
-    print(f"cases = {len(CASES)}")
+    print(f"cases = {len(results)}")
     if unknown is not None:
         print(f"unknown_outputs = {unknown}")
     return 1 if errors else 0

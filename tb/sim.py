@@ -10,15 +10,15 @@ TOP = "pll_ctrl"
 TIMESCALE = ("1ps", "1ps")
 
 
-def build(folder):
+def build(folder, sources=RTL):
     """Compile the RTL for Icarus once into folder/sim_build."""
-    if not RTL:
-        raise FileNotFoundError(f"no SystemVerilog in {ROOT / 'rtl'}")
+    if not sources:
+        raise FileNotFoundError("no SystemVerilog to build")
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     runner = get_runner("icarus")
     runner.build(
-        sources=RTL,
+        sources=sources,
         hdl_toplevel=TOP,
         build_dir=folder / "sim_build",
         timescale=TIMESCALE,
