@@ -351,6 +351,34 @@ names the run behind each figure, and the clean-clone CI run is the one of ``doc
        the drawn core and the crossing below. The README says which pending rows signoff judges.
      - ``tests/test_rows_table.py``; reading README, datasheet and pending.
      - Done.
+   * - V11
+     - The ACQUIRE lock rule was never exercised: without the test of the run sum every case ran as before.
+     - serious
+     - Case acquire_one_fast gives div edges one count fast in every window from the entry to ACQUIRE, which must end
+       in FAIL after 16 windows without LOCKED. The lock cases check that ACQUIRE lasts its four windows. Fault
+       ``tests/faults/acquire_window_alone.patch`` drops the run sum from the lock rule.
+     - Case acquire_one_fast; the fault, which must fail ``pll:spec:logic_failures``.
+     - Done. The case passes (``signoff sim signoff/pll.toml logic`` at 0daa793). With the fault planted in a copy,
+       the same run gives failures 1 (acquire_one_fast), the clock reaching LOCKED after four windows.
+   * - V12
+     - The reset test's result was left out of the bench's failures, so a reset that left en or preset high gave
+       failures 0.
+     - medium
+     - ``tb/logic.py`` counts the reset test among the failures and the cases.
+     - ``tests/test_logic_bench.py``: a copy of ``rtl/`` with en reset to 1 fails the reset test with no unknown bit,
+       and the count gives one failure.
+     - Done (pytest at 0daa793).
+   * - V13
+     - A BAND write with band_override clear restarted a locked loop, 14 µs with locked low and no lol. Override
+       changes were made only from OFF, RATIO was never written in LOCKED, and reset never came with div running.
+     - medium
+     - From SEARCH on a write restarts only when it changes a setting in use: a new N, a new BAND code with the
+       override set, or a change of band_override. FAIL takes those writes as a retry. With the override set a loss
+       of lock keeps the code and goes through PRESET even with auto_recal set. Rules in ``doc/control.md``.
+     - Cases override_in_locked, override_recal, ratio_write_locked, fail_writes and reset_in_search;
+       writes_before_search now expects no restart from BAND in SEARCH.
+     - Done. Every case passes (``signoff sim signoff/pll.toml logic`` at 0daa793). On the RTL before the change the
+       first four and writes_before_search fail (the RTL of 84c8179 with the new cases).
    * - V15
      - ss transistors at 1.14 V and −40 C with bcs passives had never run on the extracted core.
      - medium

@@ -385,7 +385,7 @@ async def ratio_refused(dut):
 # ACQUISITION RULE
 @cocotb.test()
 async def acquire_one_fast(dut):
-    """Div one count fast in every window from ACQUIRE on: every window is within 1 but no run sum of two is, so FAIL"""
+    """Div one count fast in every window from ACQUIRE on: each window is within 1, the run sum is not, and ACQUIRE fails"""
     bench = await started(dut)
     await bench.write(CTRL, ENABLE)
     acquire_at = await bench.until_state(ACQUIRE, LOCK_LIMIT)

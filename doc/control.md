@@ -43,8 +43,8 @@ the reset synchroniser has released the registers, which takes two reference cyc
 | CHECK | 1 | 1 | 0 | Counts the chosen code and, below code 7, code + 1 | The count kept is outside 26 to 40 (FAIL), else ACQUIRE |
 | PRESET | 1 | 1 | 0 | The preset step, 50 cycles with the pump off | The step is over, to ACQUIRE |
 | ACQUIRE | 1 | 0 | 1 | Judges back-to-back windows of 32 cycles | 4 good windows in a row (LOCKED), 16 windows (FAIL), a window without edges (PRESET) |
-| LOCKED | 1 | 0 | 1 | STATUS.locked, accumulates the window differences from the moment of lock | Loss of lock, to SEARCH with auto_recal, else to PRESET. A window without edges always goes to PRESET |
-| FAIL | 1 | 0 | 0 | STATUS.cal_fail | A write to RATIO, BAND or CTRL |
+| LOCKED | 1 | 0 | 1 | STATUS.locked, accumulates the window differences from the moment of lock | Loss of lock, to SEARCH with auto_recal and the override clear, else to PRESET. A window without edges always goes to PRESET |
+| FAIL | 1 | 0 | 0 | STATUS.cal_fail | An accepted RATIO write, a BAND write with band_override set, or a CTRL write that keeps enable set |
 
 The preset is on only while the oscillator runs unlocked, so OFF and FAIL draw no preset current. en stays high in
 FAIL so that a write that leaves FAIL finds the core biased. Every entry to ACQUIRE that does not come from CHECK goes
@@ -70,10 +70,24 @@ acquisition and lock rules work on sums over windows rather than on single count
 ## Register writes
 
 Clearing CTRL.enable sends every state to OFF at the next edge. In OFF and BIAS a write to RATIO or BAND only updates
-the register. From SEARCH on, an accepted RATIO write, a BAND write, or a CTRL write that changes band_override
-restarts the sequence at SEARCH, or at PRESET with the override code when band_override is set. In FAIL any CTRL write
-that keeps enable set restarts it too. A RATIO value outside 4 to 8 is refused, leaves RATIO and the ratio pins as
-they were, sets STATUS.error and restarts nothing.
+the register. From SEARCH on, a write restarts the sequence only when it changes a setting in use:
+
+- a RATIO write of a new N
+- a BAND write of a new code while band_override is set
+- a CTRL write that sets or clears band_override
+
+The restart goes to SEARCH, or to PRESET with the BAND code when band_override is set. A restart by a write leaves
+lol clear, although STATUS.locked falls. In FAIL an accepted RATIO write, a BAND write with the override set and a
+CTRL write that keeps enable set are each taken as a retry. A RATIO value outside 4 to 8 is refused, leaves RATIO and
+the ratio pins as they were, sets STATUS.error and restarts nothing.
+
+The architecture leaves some of these cases open, and the logic does what an integrator would expect there:
+
+- With band_override clear the BAND register is not in use, so writing it never disturbs the loop, in FAIL too.
+- A write of the value a register already holds changes nothing outside FAIL, so software may rewrite its settings.
+- With band_override set, a loss of lock goes through PRESET even when auto_recal is set, because a search would
+  replace the override code.
+- Outside FAIL a CTRL write that only changes auto_recal restarts nothing.
 
 | Address | Register | Bits | Reset |
 |---|---|---|---|
@@ -93,6 +107,8 @@ the clear. lol is set only from LOCKED. cal_done is set on every entry to ACQUIR
   stays stopped then fails at CHECK.
 - With band_override set the sequence is BIAS, PRESET, ACQUIRE. An override that cannot reach the target ends in FAIL
   through the 16-window limit, and a good code written next starts again from PRESET.
+- Reset clears en and preset at once through the asynchronous path and returns every register to its reset value.
+  Div edges that go on during reset or after its release start nothing while CTRL.enable is clear.
 
 ## Testbench
 
@@ -104,48 +120,70 @@ ratio pins against the last accepted write, no wrap in CHECK, no unknown output)
 
 | Case | Stimulus | Passes when |
 |---|---|---|
-| lock_ratio_4 to lock_ratio_8 | Cold start with the typical parameters at each ratio | LOCKED through BIAS, SEARCH, CHECK and ACQUIRE at the code that `model.predict.search_band` gives, held for 20 windows, cal_done set and lol clear |
+| lock_ratio_4 to lock_ratio_8 | Cold start with the typical parameters at each ratio | LOCKED through BIAS, SEARCH, CHECK and ACQUIRE (four windows, 128 cycles) at the code that `model.predict.search_band` gives, held for 20 windows, cal_done set and lol clear |
 | target_above_bands | The model scaled so that 200 MHz is 1.35 times the centre of band 0 | FAIL from CHECK at code 0, cal_fail set and cal_done clear |
 | target_below_bands | The model scaled so that 100 MHz is the centre of band 7 over 1.35 | FAIL from CHECK at code 7 after one count |
 | lol_frequency_low | Once locked, div edges from a clock 2 % low replace the model's edges | lol within 6 windows, PRESET (auto_recal clear), LOCKED again on the model, lol sticky and cleared by writing 1 |
 | recal_search | As above with auto_recal set | SEARCH again, code 4 and preset held through the 50-cycle wait, CHECK 170 cycles after entry, LOCKED again within one code of the first lock |
-| writes_before_search | RATIO before enable, RATIO and BAND in BIAS, BAND in SEARCH, RATIO in ACQUIRE | OFF and BIAS are not disturbed (BIAS lasts 50 cycles), later writes restart SEARCH, LOCKED at the new ratio |
+| writes_before_search | RATIO before enable, RATIO and BAND in BIAS, BAND in SEARCH with the override clear, a new RATIO in ACQUIRE | OFF, BIAS and SEARCH are not disturbed (BIAS lasts 50 cycles, CHECK comes 170 cycles after SEARCH began), the RATIO write restarts SEARCH, LOCKED at the new ratio |
 | enable_cleared | enable cleared in BIAS, SEARCH, CHECK, ACQUIRE, LOCKED, PRESET and FAIL | OFF at the next edge, no div edges in the next 10 cycles |
 | band_override | Override with the searched code, then code 7 at ratio 8, then the searched code again | BIAS, PRESET (50 cycles), ACQUIRE, LOCKED, then FAIL after 16 windows, then PRESET and LOCKED |
 | ratio_refused | RATIO 3, 9, 0, 255 in OFF and 12 in SEARCH | RATIO and pins unchanged, STATUS.error set and cleared by writing 1, SEARCH not restarted |
-| ff_cold_ratio_4 | Cold start at ratio 4 with the ff_cold parameters | Code 7 (as `model.predict.search_band` gives), a single CHECK count, LOCKED held for 20 windows |
-| div_stops_acquire | The model's core held off for 60 cycles in ACQUIRE, with auto_recal clear and then set | PRESET for 50 cycles after the first window without edges, then LOCKED, lol clear |
+| ff_cold_ratio_4 | Cold start at ratio 4 with the ff_cold parameters | Code 7 (as `model.predict.search_band` gives), a single CHECK count, four windows of ACQUIRE, LOCKED held for 20 windows |
+| div_stops_acquire | The model's core held off for 60 cycles in ACQUIRE, with auto_recal clear, then set with RATIO 7 written to restart | PRESET for 50 cycles after the first window without edges, then LOCKED, lol clear |
 | div_stops_locked | The same in LOCKED with auto_recal clear | lol, PRESET for 50 cycles, LOCKED again |
 | div_stops_for_good | The core held off from the start of ACQUIRE | FAIL after exactly 16 windows of ACQUIRE between the preset steps |
+| acquire_one_fast | From the entry to ACQUIRE, div edges 1/32 fast replace the model's (33 in every window after the first) | FAIL after 16 windows without LOCKED, since the run sum reaches 2 before any run has three good windows |
+| override_in_locked | In LOCKED at ratio 8: BAND written with the override clear, the override set, BAND rewritten with the same code, a new code and the locked code again in the preset step, the override cleared | BAND alone moves no pin and holds the lock, setting the override gives a 50-cycle PRESET at the BAND code, the same code holds the lock, the second code restarts the preset step, clearing the override gives SEARCH (170 cycles), lol stays clear |
+| override_recal | Override and auto_recal set at the searched code, then div edges 2 % low | lol, PRESET rather than SEARCH, LOCKED again with the override code on the pins throughout |
+| ratio_write_locked | In LOCKED at ratio 8, RATIO 8 and then RATIO 5 | The same ratio holds the lock for 4 windows, the new one restarts SEARCH and locks within one code of the model's, lol clear |
+| fail_writes | The model scaled by 0.6 so that CHECK fails, then RATIO 8 rewritten, BAND 3 with the override clear, and CTRL enable with the typical model | The RATIO write retries and fails again, the BAND write leaves FAIL for 64 cycles, the CTRL write searches and locks at the model's code |
+| reset_in_search | Reset asserted 75 cycles into SEARCH at ratio 6, with div edges 5 % fast going on through reset, its release and the register reads after it | en, preset and cp_en low and the state OFF 1 ns after rst_n falls, OFF held with div running, CTRL, RATIO, BAND and STATUS at 0, 8, 0, 0, then a new start locks at the model's code after four windows |
 
-The core is held off by giving the model en low while the logic keeps en high. The model then returns no edges, its
-PFD sees only reference edges and the pump pulls vref down for as long as the core is off, which is the drift that the
-preset step must undo.
+Stimulus that the model cannot give comes from a steady edge source at a fixed offset from the reference rate, which
+replaces the model's edges while the model goes on running underneath. The core is held off by giving the model en low
+while the logic keeps en high. The model then returns no edges, its PFD sees only reference edges and the pump pulls
+vref down for as long as the core is off, which is the drift that the preset step must undo.
 
 A reset test holds rst_n low with div_clk idle, releases it, and counts x and z bits on every output and every
 register address. It then asserts reset again in BIAS, half a cycle from any clock edge, where en and preset must fall
-at once.
+at once. The reset test counts among the failures like any case, and its count of unknown bits is printed as well.
 
 `.venv/bin/python -m tb.logic` builds once, runs each case and the reset test in its own folder under $SIGNOFF_DIR
-(build/logic by hand), two simulations at a time, and prints `failures`, `cases` and `unknown_outputs`. It exits
-non-zero when a simulation cannot run or the reset test leaves no result. `tb.lock.lock_time_us` runs the same testbench
+(build/logic by hand), two simulations at a time, and prints `failures` and `cases` over all of them, and
+`unknown_outputs`. It exits non-zero when a simulation cannot run or the reset test leaves no result. `tb.lock.lock_time_us` runs the same testbench
 from reset through the RATIO and CTRL writes to STATUS.locked and gives the time from the release of reset.
 
 ## Results
 
-All figures come from the loop model around the RTL, with the parameter files `tests/cases/model_tt.toml` and
-`tests/cases/model_ff_cold.toml`, which are filled by hand from the plan and the block figures, not from an extraction
-run.
+All figures come from the loop model around the RTL. The parameter files `tests/cases/model_tt.toml` and
+`tests/cases/model_ff_cold.toml` were extracted from the schematic blocks by the model bench
+(`signoff sim signoff/pll.toml model`, at tt at commit fb974dc and at ff_cold at commit 64132db), as their first lines
+record.
 
-| Run | Result |
+| Run, commit 0daa793 | Result |
 |---|---|
-| `.venv/bin/python -m tb.logic` | failures 0, cases 17, unknown_outputs 0, 66 to 86 CPU s and 35 to 52 s wall over eight runs |
-| `signoff sim signoff/pll.toml logic` | rows logic_failures, logic_cases and logic_reset met |
+| `signoff sim signoff/pll.toml logic` | failures 0, cases 24 (the reset test among them), unknown_outputs 0, rows logic_failures, logic_cases and logic_reset met, 72 CPU s and 42 s wall |
 | `tb.lock.lock_time_us`, typical, ratios 4 to 8 | 17.35 µs at every ratio |
 | `tb.lock.lock_time_us`, ff_cold, ratios 4 to 8 | 15.75 µs at ratio 4 (code 7, one CHECK count), 17.35 µs at the others |
 
 Every lock took the shortest acquisition, four windows, because the preset leaves the loop within one count of the
 target. Lock time is then BIAS (2 µs), SEARCH (6.8 µs), CHECK (3.2 µs, 1.6 µs at code 7) and 5.12 µs of ACQUIRE after
-the two register writes. The fault `tests/faults/lock_window_alone.patch` (LOCKED judging each window alone) gives
-failures 2 (lol_frequency_low and recal_search). `yosys -p "read_slang rtl/*.sv; synth -top pll_ctrl"` maps the RTL
-to 113 flops and no latches.
+the two register writes.
+
+Each logic fault was planted with `patch -p1` in a copy of `rtl/`, `tb/`, `model/`, `tests/`, `signoff/` and `ip/` at
+0daa793 and run with `signoff sim signoff/pll.toml logic`:
+
+| Fault | failures | Cases that fail |
+|---|---|---|
+| `tests/faults/lock_window_alone.patch` (LOCKED judges each window alone) | 3 | lol_frequency_low, recal_search, override_recal |
+| `tests/faults/acquire_window_alone.patch` (ACQUIRE judges each window alone) | 1 | acquire_one_fast |
+
+With the second fault the clock one count fast locks after four windows, loses lock two windows later when the lock
+sum reaches 2, and goes round PRESET, ACQUIRE and LOCKED again. A reset value of 1 on en, planted in a copy of `rtl/` by
+`tests/test_logic_bench.py`, fails the reset test with no unknown output bit and counts as one failure.
+
+`yosys -p "read_slang rtl/*.sv; synth -top pll_ctrl"` at 0daa793 maps the RTL to 113 flops and no latches. The flow
+bench at the same commit (`signoff sim signoff/pll.toml flow`, routed layout) gives 1206 cells without fill and
+17034 µm² of cells on a 49916 µm² die, setup slack 4.641 ns (slow) and 4.854 ns (fast), hold slack 0.375 ns and
+0.096 ns, no routing, antenna or unrouted-net violation, in 422 CPU s.

@@ -226,6 +226,18 @@ otherwise. Attempts at a missed limit are listed under their row at the end.
 - The clock crossings were first declared with set_clock_groups, which in OpenSTA wins over a set_max_delay on the
   same paths, so the skew between the Gray bits went unchecked. Each crossing is bounded to one div_clk period of
   data path now, with no hold check (8.31 ns of slack at the slow corner).
+- A BAND write restarted the sequence from SEARCH on whatever band_override was, so writing the unused BAND
+  register took a locked loop down for 14 µs with locked low and no lol. Any accepted RATIO write restarted too,
+  even of the N in use. A write now restarts only when it changes a setting in use. In FAIL an accepted RATIO
+  write, a BAND write with the override set and a CTRL write are each a retry.
+- With band_override and auto_recal set, a loss of lock went to SEARCH and replaced the override code. It now goes
+  through PRESET with the code kept.
+- The lock rule of ACQUIRE could lose its run sum without any case noticing, because no case gave windows within 1
+  of 32 whose sum drifted further. Case acquire_one_fast now needs the run sum to reach FAIL.
+- The bench left the reset test out of its failures, so a reset that left en high passed the logic_failures row.
+  It counts now.
+- Case div_stops_acquire restarted its second run by writing RATIO 8, the N already in use, which no longer restarts.
+  It writes RATIO 7 now.
 
 ## Jitter estimate
 
