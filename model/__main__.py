@@ -3,14 +3,14 @@
 import argparse
 import sys
 
-from . import figures
+from . import figures, loop
 from .params import load
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m model", description=__doc__)
     parser.add_argument("params", help="TOML parameter file")
-    parser.add_argument("--no-step", action="store_true", help="skip the edge model's step response")
+    parser.add_argument("--no-step", action="store_true", help="leave out the edge model's errors after the step")
     parser.add_argument("--icp-scale", type=float, default=1.0, help="pump current as a multiple of the file's")
     args = parser.parse_args(argv)
     try:
@@ -22,10 +22,9 @@ def main(argv=None):
         print("error: --icp-scale must be positive", file=sys.stderr)
         return 2
     params = params.replace(icp_a=params.icp_a * args.icp_scale)
-    result, worst = figures.loop_figures(params)
-    if not args.no_step:
-        figures.step_check(params)
+    result, worst = figures.loop_figures(params, errors=not args.no_step)
     print(f"# peaking worst at ratio {worst}")
+    result["first_correction_pct"] = loop.first_correction_pct(params, 8, figures.STEP_S)
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0

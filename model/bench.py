@@ -7,7 +7,7 @@ from pathlib import Path
 from pll.ngspice import cpu_seconds
 from tb.lock import lock_time_us
 
-from . import extract, figures
+from . import extract, figures, loop
 from .params import FIELDS, dump
 
 UNITS = {"hz": "Hz", "v": "V", "s": "s", "ratio": "", "ohm": "Ohm", "f": "F", "a": "A", "pct": "%", "c": "C"}
@@ -31,7 +31,7 @@ def main():
     # LOOP FIGURES
     result, worst = figures.loop_figures(params)
     print(f"# peaking worst at ratio {worst}")
-    figures.step_check(params)
+    result["first_correction_pct"] = loop.first_correction_pct(params, 8, figures.STEP_S)
 
     # LOCK FROM RESET
     locks = {ratio: lock_time_us(path, ratio, folder / "lock") for ratio in figures.RATIOS}

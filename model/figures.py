@@ -1,4 +1,4 @@
-"""Loop figures of one parameter set, from the s-domain form and again from the edge model."""
+"""Loop figures of one parameter set from the edge model, with the sampled s-domain form beside them."""
 
 from . import linear, loop
 
@@ -23,24 +23,23 @@ def edge_model_response(params, ratio, cycles=STEP_CYCLES):
     return linear.bandwidth_of(response), linear.peaking_of(response), errors
 
 
-def loop_figures(params, report=print):
-    """bw8_mhz, bw4_mhz and peaking_db (worst over ratios 4 to 8) from the s-domain form."""
-    peaks = {}
-    bandwidths = {}
+def sampled_form(params, ratio):
+    """Bandwidth and peaking of the s-domain form with the pump as an impulse sampler."""
+    form = linear.Loop(params, ratio)
+    return linear.bandwidth_of(form.sampled_closed_loop), linear.peaking_of(form.sampled_closed_loop), form
+
+
+def loop_figures(params, report=print, errors=True):
+    """bw8_mhz, bw4_mhz and peaking_db (worst over ratios 4 to 8) from the edge model's step response."""
+    bandwidths, peaks = {}, {}
     for ratio in RATIOS:
-        form = linear.Loop(params, ratio)
-        bandwidths[ratio] = linear.bandwidth_of(form.closed_loop)
-        peaks[ratio] = linear.peaking_of(form.closed_loop)
+        bandwidths[ratio], peaks[ratio], response = edge_model_response(params, ratio)
+        bandwidth, peaking, form = sampled_form(params, ratio)
         report(f"# ratio {ratio}: band {form.band}, vref {form.vref:.4f} V, |Kvco| {form.kvco_hz_v / 1e6:.1f} MHz/V, "
-               f"inner loop {form.inner_s * 1e9:.2f} ns, bandwidth {bandwidths[ratio] / 1e6:.3f} MHz, "
-               f"peaking {peaks[ratio]:.3f} dB")
+               f"inner loop {form.inner_s * 1e9:.2f} ns; edge model {bandwidths[ratio] / 1e6:.3f} MHz and "
+               f"{peaks[ratio]:.3f} dB, sampled form {bandwidth / 1e6:.3f} MHz and {peaking:.3f} dB")
+        if errors:
+            report(f"# ratio {ratio}: first errors after the 1 ns step (ps) "
+                   f"{' '.join(f'{error * 1e12:.0f}' for error in response[:24])}")
     highest = worst(peaks)
     return dict(bw8_mhz=bandwidths[8] / 1e6, bw4_mhz=bandwidths[4] / 1e6, peaking_db=peaks[highest]), highest
-
-
-def step_check(params, report=print, ratios=(8, 4)):
-    for ratio in ratios:
-        bandwidth, peaking, errors = edge_model_response(params, ratio)
-        report(f"# edge model, ratio {ratio}: 1 ns reference step gives bandwidth {bandwidth / 1e6:.3f} MHz, "
-               f"peaking {peaking:.3f} dB, first errors (ps) "
-               f"{' '.join(f'{e * 1e12:.0f}' for e in errors[:24])}")

@@ -44,3 +44,19 @@ class Filter:
         d_final = current * p.rz_ohm * p.cz_f / self.total_f
         self.q += current * dt
         self.d = d_final + (self.d - d_final) * math.exp(-dt / tau)
+
+    def mean_vout(self, dt, current, preset=False):
+        """Mean of vout over the next dt under the same current, with the state left as it is."""
+        if dt <= 0:
+            return self.vout
+        p = self.params
+        if preset:
+            tau = p.preset_ohm * self.total_f
+            final = self.total_f * (p.preset_v + current * p.preset_ohm)
+            q = final + (self.q - final) * tau / dt * (1 - math.exp(-dt / tau))
+            return q / self.total_f
+        tau = p.rz_ohm * p.cp_f * p.cz_f / self.total_f
+        d_final = current * p.rz_ohm * p.cz_f / self.total_f
+        q = self.q + current * dt / 2
+        d = d_final + (self.d - d_final) * tau / dt * (1 - math.exp(-dt / tau))
+        return (q + p.cz_f * d) / self.total_f

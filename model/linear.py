@@ -1,4 +1,4 @@
-"""s-domain form of the loop, and bandwidth and peaking of any closed-loop response."""
+"""s-domain form of the loop, its sampled form, and bandwidth and peaking of any closed-loop response."""
 
 import math
 
@@ -61,6 +61,27 @@ class Loop:
 
     def closed_loop(self, frequency_hz):
         gain = self.open_loop(frequency_hz)
+        return gain / (1 + gain)
+
+    def sampled_open_loop(self, frequency_hz):
+        """Open loop with the pump as an impulse sampler at the reference edge and no hold: the impulse response
+        g(t) of the loop above without its delay, taken once a reference period, L(z) = T * sum of g(kT) z^-k."""
+        p = self.params
+        period = 1 / p.f_ref_hz
+        zero = p.rz_ohm * p.cz_f
+        pole = p.rz_ohm * p.cp_f * p.cz_f / (p.cp_f + p.cz_f)
+        inner = self.inner_s
+        gain = p.icp_a * p.pfd_gain_ratio * self.kvco_hz_v / (self.ratio * (p.cp_f + p.cz_f))
+
+        # g(t)/gain = t + (zero - pole - inner) + two decaying terms, which start g at 0
+        delay = np.exp(-2j * math.pi * np.asarray(frequency_hz, dtype=float) * period)
+        total = period * delay / (1 - delay) ** 2 + (zero - pole - inner) / (1 - delay)
+        for tau, other in ((pole, inner), (inner, pole)):
+            total = total + tau * (tau - zero) / (tau - other) / (1 - math.exp(-period / tau) * delay)
+        return gain * period * total
+
+    def sampled_closed_loop(self, frequency_hz):
+        gain = self.sampled_open_loop(frequency_hz)
         return gain / (1 + gain)
 
 

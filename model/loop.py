@@ -50,7 +50,7 @@ def step_response(params, ratio, step_s, cycles, start_error_s=0.0, start_freq_e
         plant.filter.set(plant.filter.vout - shift, plant.filter.vz - shift)
     lag = start_error_s - present
     if lag > 0:
-        plant.oscillator.end += lag
+        plant.oscillator.shift(lag)
         plant.div_edges = [edge + lag for edge in plant.div_edges]
     delay = step_s - min(lag, 0.0)
     if delay > 0:
@@ -65,6 +65,19 @@ def settled_offset(params, ratio):
     plant, band, ref, div = locked_plant(params, ratio)
     more_ref, more_div = run(plant, band, ratio, 16)
     return float(np.mean(phase_errors(np.array(more_ref), np.array(div + more_div), 1 / params.f_ref_hz)))
+
+
+def first_correction_pct(params, ratio, step_s):
+    """Share of a reference delay step that the loop in lock corrects in the cycle after the step's, as the loop
+    bench reads the transistor runs. Positive for a correction of the right sign."""
+    if not step_s > 0:
+        raise ValueError(f"a delay step of {step_s} s corrects nothing")
+    offset = settled_offset(params, ratio)
+    errors = step_response(params, ratio, step_s, 2, start_error_s=offset)
+    step = errors[0] - offset
+    if abs(step) < step_s / 2:
+        raise ValueError(f"the step moved the error by {step * 1e12:.0f} ps, where {step_s * 1e12:.0f} ps was applied")
+    return float((step - (errors[1] - offset)) / step * 100)
 
 
 def step_error_pct(model_errors, transistor_errors):

@@ -6,6 +6,7 @@ from .filter import Filter
 from .oscillator import Oscillator
 
 INFINITY = math.inf
+RETUNE_V = 1e-6              # about 0.5 kHz of core frequency
 
 
 class Plant:
@@ -101,13 +102,14 @@ class Plant:
             t_oscillator = self.next_oscillator_event()
             t_div = self.div_edges[0] if self.div_edges else INFINITY
             t_reset = INFINITY if self.reset_at is None else self.reset_at
-            t = min(t_oscillator, t_div, t_reset)
-            if t >= until:
-                self.filter.advance(until - self.now, self.pump_current(), self.pins["preset"])
-                self.now = until
-                return edges
+            t = min(t_oscillator, t_div, t_reset, until)
+            if self.retune(t):
+                t_oscillator = self.next_oscillator_event()
+                t = min(t, t_oscillator)
             self.filter.advance(t - self.now, self.pump_current(), self.pins["preset"])
             self.now = t
+            if t == until:
+                return edges
             if t == t_reset:
                 self.up = self.down = False
                 self.reset_at = None
@@ -115,8 +117,21 @@ class Plant:
                 self.div_edges.pop(0)
                 edges.append(t)
                 self.pfd_edge("down")
-            else:
+            elif t == t_oscillator:
                 self.half_period_end()
+
+    def retune(self, until):
+        """Hand the core the mean of vref up to the next event. True when its half-period was solved again.
+
+        The pump's charge lands just after a phi edge, so a core that read vref only at its half-period
+        starts would miss part of the step on Cp and put the loop's bandwidth 3 to 8 % low."""
+        if not self.started or self.oscillator.stopped() or until <= self.now:
+            return False
+        vref = self.filter.mean_vout(until - self.now, self.pump_current(), self.pins["preset"])
+        if abs(vref - self.oscillator.vref) <= RETUNE_V:
+            return False
+        self.oscillator.retune(self.now, vref)
+        return True
 
     def half_period_end(self):
         if not self.started:

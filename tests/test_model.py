@@ -2,6 +2,7 @@ import math
 
 import numpy as np
 import pytest
+from scipy import signal
 
 from model import figures, linear, loop, oscillator, predict
 from model.filter import Filter
@@ -75,6 +76,54 @@ def test_gain_is_a_magnitude_of_a_falling_curve(tt):
     assert gain == pytest.approx(secant, rel=0.01)
 
 
+def running_core(params, band, vref):
+    core = oscillator.Oscillator(params)
+    assert core.resume(0.0, band, vref)
+    return core
+
+
+def edges_after(core, count, vref, changes=()):
+    """Half-period ends of a free-running core, with (time, vref) changes handed to it on the way."""
+    changes, ends = list(changes), []
+    while len(ends) < count:
+        while changes and changes[0][0] < core.end:
+            core.retune(*changes.pop(0))
+        ends.append(core.end)
+        held = core.vref
+        core.begin(core.end, core.band, held)
+    return np.array(ends)
+
+
+def test_retune_at_the_start_is_a_new_half_period(tt):
+    core = running_core(tt, 1, 0.6)
+    core.retune(0.0, 0.61)
+    assert core.end == pytest.approx(oscillator.half_period(tt, 1, 0.61, oscillator.steady_state(tt, 1, 0.6)[2])[0],
+                                     rel=1e-9)
+    same = running_core(tt, 1, 0.6)
+    end = same.end
+    same.retune(0.3 * end, 0.6)
+    assert same.end == end
+
+
+@pytest.mark.parametrize("share", [0.1, 0.5, 0.9])
+def test_vref_pulse_within_a_half_period_moves_the_phase_by_its_area(tt, share):
+    band, vref = predict.preset(tt, 200e6)
+    half = 1 / 400e6
+    start, width, step = 20 * half + share * half, 0.2e-9, 2e-3
+    base = edges_after(running_core(tt, band, vref), 120, vref)
+    pulsed = edges_after(running_core(tt, band, vref), 120, vref, [(start, vref + step), (start + width, vref)])
+    expected = oscillator.gain_hz_per_v(tt, band, vref) * step * width / 200e6
+    assert pulsed[-1] - base[-1] == pytest.approx(expected, rel=0.06)
+
+
+def test_retune_after_the_trip_keeps_the_flip(tt):
+    core = running_core(tt, 1, 0.6)
+    end, vc = core.end, core.vc
+    core.retune(core.start + core.trip + 0.5 * tt.td_comparator_s, 0.62)
+    assert core.end == end
+    assert core.vc != pytest.approx(vc, abs=1e-6)
+
+
 # FILTER
 
 def test_filter_matches_its_own_step_solution(tt):
@@ -94,6 +143,22 @@ def test_preset_pulls_both_nodes_to_the_divider(tt):
     network.advance(2e-6, 0.0, preset=True)
     assert network.vout == pytest.approx(tt.preset_v, rel=0.01)
     assert network.vz == pytest.approx(tt.preset_v, rel=0.01)
+
+
+# The preset ties vz to vout at once, so its case starts with the two equal.
+@pytest.mark.parametrize("current, preset, vz", [(7.5e-6, False, 0.58), (-7.5e-6, False, 0.58), (2e-6, True, 0.6)])
+def test_mean_vout_is_the_mean_of_the_solved_trajectory(tt, current, preset, vz):
+    network = Filter(tt, 0.6, vz)
+    mean = network.mean_vout(30e-9, current, preset)
+    assert network.vout == pytest.approx(0.6, abs=1e-12)
+    steps = 3000
+    walker, values = Filter(tt, 0.6, vz), []
+    for _ in range(steps):
+        before = walker.vout
+        walker.advance(30e-9 / steps, current, preset)
+        values.append((before + walker.vout) / 2)
+    assert mean == pytest.approx(np.mean(values), abs=1e-8)
+    assert (mean - 0.6) * (walker.vout - 0.6) > 0
 
 
 # LINEAR FORM AND RESPONSE FIGURES
@@ -135,22 +200,72 @@ def test_sampled_step_response_gives_the_same_figures(damping):
     assert linear.peaking_of(response) == pytest.approx(peak, abs=0.1)
 
 
-def test_typical_loop_figures(tt):
-    assert 0.6e6 < linear.bandwidth_hz(tt, 8) < 1.6e6
-    assert linear.bandwidth_hz(tt, 4) < 2.5e6
-    assert 0.3 < linear.peaking_db(tt, 8) < 2
+def loop_impulse(form, t):
+    """Impulse response of the open loop without its delay, from scipy's inverse of the s-domain polynomials."""
+    p = form.params
+    total = p.cp_f + p.cz_f
+    numerator = np.array([p.rz_ohm * p.cz_f, 1.0]) * p.icp_a * p.pfd_gain_ratio * form.kvco_hz_v / (form.ratio * total)
+    denominator = np.polymul([p.rz_ohm * p.cp_f * p.cz_f / total, 1.0, 0.0], [form.inner_s, 1.0, 0.0])
+    return signal.impulse((numerator, denominator), T=t)[1]
+
+
+@pytest.mark.parametrize("ratio", [4, 8])
+def test_sampled_form_is_the_sum_of_the_sampled_impulse_response(tt, ratio):
+    form = linear.Loop(tt, ratio)
+    period = 1 / tt.f_ref_hz
+    k = np.arange(1, 4001)
+    samples = loop_impulse(form, k * period)
+    for frequency in (30e3, 1e6, 5e6):
+        z = np.exp(-2j * math.pi * frequency * period)
+        direct = period * np.sum(samples * z ** k)
+        # the ramp of the double pole at zero is summed in closed form past the last sample
+        last = k[-1]
+        tail = period * (samples[-1] * z ** (last + 1) / (1 - z)
+                         + (samples[-1] - samples[-2]) * z ** (last + 1) / (1 - z) ** 2)
+        assert form.sampled_open_loop(frequency) == pytest.approx(direct + tail, rel=1e-4)
+
+
+def test_sampled_form_meets_the_continuous_form_at_low_frequency(tt):
+    form = linear.Loop(tt, 8)
+    s = 2j * math.pi * 10e3
+    continuous = form.open_loop(10e3) * np.exp(s / (2 * tt.f_ref_hz))
+    assert form.sampled_open_loop(10e3) == pytest.approx(continuous, rel=1e-3)
+    assert abs(form.sampled_closed_loop(10e3)) == pytest.approx(1, abs=0.01)
+
+
+@pytest.mark.parametrize("path", [TT, FF_COLD])
+def test_edge_model_rows_agree_with_the_sampled_form(path):
+    params = load(path)
+    result, worst = figures.loop_figures(params, report=lambda line: None, errors=False)
+    sampled = {ratio: figures.sampled_form(params, ratio) for ratio in figures.RATIOS}
+    assert result["bw8_mhz"] * 1e6 == pytest.approx(sampled[8][0], rel=0.03)
+    assert result["bw4_mhz"] * 1e6 == pytest.approx(sampled[4][0], rel=0.03)
+    assert result["peaking_db"] == pytest.approx(max(entry[1] for entry in sampled.values()), abs=0.15)
+    assert 0.6 < result["bw8_mhz"] < 1.6 and result["bw4_mhz"] < 2.5 and result["peaking_db"] < 2
+    assert worst in figures.RATIOS
+
+
+def test_worst_picks_the_largest_in_either_order():
+    assert figures.worst({4: 0.8, 8: 1.1}) == 8
+    assert figures.worst({8: 1.1, 4: 0.8}) == 8
+    assert figures.worst({4: 1.1, 8: 0.8}) == 4
+    with pytest.raises(ValueError):
+        figures.worst({})
 
 
 def test_bandwidth_follows_pump_current(tt):
-    base = linear.bandwidth_hz(tt, 8)
-    doubled = linear.bandwidth_hz(tt.replace(icp_a=2 * tt.icp_a), 8)
+    base = figures.edge_model_response(tt, 8)[0]
+    doubled = figures.edge_model_response(tt.replace(icp_a=2 * tt.icp_a), 8)[0]
     assert 1.7 < doubled / base < 2.8
 
 
-def test_filter_at_0_8_rc_and_0_8_gain_keeps_peaking_under_2_db(tt):
-    corner = tt.replace(rz_ohm=0.8 * tt.rz_ohm, icp_a=0.8 * tt.icp_a)
-    assert linear.peaking_db(corner, 8) < 2
-    assert linear.peaking_db(corner, 8) > linear.peaking_db(tt, 8)
+@pytest.mark.parametrize("path", [TT, FF_COLD])
+def test_filter_at_0_8_rc_and_0_8_gain_keeps_peaking_under_2_db(path):
+    params = load(path)
+    corner = params.replace(rz_ohm=0.8 * params.rz_ohm, icp_a=0.8 * params.icp_a)
+    for ratio in (4, 8):
+        peaking = figures.edge_model_response(corner, ratio)[1]
+        assert figures.edge_model_response(params, ratio)[1] < peaking < 2
 
 
 def test_hajimiri_lee_relation():
@@ -236,6 +351,33 @@ def test_pump_sinks_on_up(tt):
     assert plant.pump_current() > 0
 
 
+@pytest.mark.parametrize("ratio", [4, 8])
+def test_charge_on_vref_moves_the_divider_by_its_area(tt, ratio):
+    """Charge put on vout just after a div edge shifts later div edges as |Kvco| times the area under vout."""
+    band, vref = predict.preset(tt, ratio * 25e6)
+    charge = 10e-15
+    runs = []
+    for added in (0.0, charge):
+        plant = Plant(tt)
+        plant.hold_running(band, vref, ratio - 1)
+        plant.count = ratio - 1
+        plant.advance(plant.oscillator.end + tt.div_delay_s)
+        plant.filter.q += added
+        plant.filter.d += added / tt.cp_f
+        edges = []
+        for _ in range(30):
+            start = plant.now
+            edges += [start + edge for edge in plant.cycle(True, band, ratio - 1, False, False)]
+        runs.append(np.array(edges))
+    total = tt.cp_f + tt.cz_f
+    pole = tt.rz_ohm * tt.cp_f * tt.cz_f / total
+    last = min(len(run) for run in runs) - 1
+    elapsed = runs[0][last] - runs[0][0]
+    area = charge / total * elapsed + (charge / tt.cp_f - charge / total) * pole * (1 - math.exp(-elapsed / pole))
+    expected = oscillator.gain_hz_per_v(tt, band, vref) * area / (ratio * 25e6)
+    assert runs[1][last] - runs[0][last] == pytest.approx(expected, rel=0.01)
+
+
 def test_lock_from_preset(tt):
     band, vref = predict.preset(tt, 200e6)
     plant = Plant(tt)
@@ -271,12 +413,24 @@ def test_step_response_starts_from_the_measured_frequency_error(tt):
     assert drift == pytest.approx(-1e-3 * 40e-9, rel=0.3)
 
 
-def test_edge_model_and_s_domain_agree_on_peaking(tt):
-    bandwidth, peaking, _ = figures.edge_model_response(tt, 8)
-    assert peaking == pytest.approx(linear.peaking_db(tt, 8), abs=0.3)
-    assert bandwidth == pytest.approx(linear.bandwidth_hz(tt, 8), rel=0.2)
+# FIRST CORRECTION
+
+@pytest.mark.parametrize("path", [TT, FF_COLD])
+def test_first_correction_is_the_sampled_loops_first_step(path):
+    params = load(path)
+    form = linear.Loop(params, 8)
+    first = loop_impulse(form, np.array([0.0, 1 / params.f_ref_hz]))[1] / params.f_ref_hz
+    assert loop.first_correction_pct(params, 8, 1e-9) == pytest.approx(first * 100, rel=0.05)
 
 
-def test_ff_cold_file_loads_and_locks_in_range():
-    params = load(FF_COLD)
-    assert 0.6e6 < linear.bandwidth_hz(params, 8) < 1.6e6
+def test_first_correction_follows_the_pump(tt):
+    full = loop.first_correction_pct(tt, 8, 1e-9)
+    tenth = loop.first_correction_pct(tt.replace(icp_a=tt.icp_a / 10), 8, 1e-9)
+    assert 10 < full < 20
+    assert tenth / full == pytest.approx(0.1, rel=0.1)
+
+
+@pytest.mark.parametrize("step", [0.0, -1e-9])
+def test_first_correction_refuses_a_step_that_is_no_delay(tt, step):
+    with pytest.raises(ValueError):
+        loop.first_correction_pct(tt, 8, step)
