@@ -35,10 +35,11 @@ First review
      - serious
      - Icp 7.5 µA, Rz 8 kOhm, Cz 200 pF, Cp 3 pF, as built in ``pump`` and ``loop_filter``.
      - Row ``peaking`` and its pytest; pump-current sweep as a make target.
-     - Row ``peaking`` met at tt, ss_hot and ff_cold (0.89, 0.72 and 1.10 dB, model bench runs in ``doc/model.md``).
-       The pytest with the filter's RC and the gain at 0.8 gives under 2 dB. ``make icp-sweep`` at 0.7 to 1.3 times
-       the pump current (model, parameter files of tt and ff_cold in ``tests/cases``) gives 0.69 to 1.46 MHz at ratio
-       8 and at most 1.42 dB of peaking (ff_cold, 0.7 times).
+     - Row ``peaking`` met at tt, ss_hot and ff_cold (0.82, 0.67 and 0.98 dB from the edge model, bench ``model`` at
+       cbf65b2, ``doc/model.md``). The pytest with the filter's RC and the gain at 0.8 gives 1.71 dB at most, on the
+       edge model. The sweep of ``make icp-sweep`` at 0.7 to 1.3 times the pump current (edge model of cbf65b2,
+       parameter files of tt and ff_cold in ``tests/cases``) gives 0.66 to 1.27 MHz at ratio 8 and at most 1.36 dB
+       of peaking (ff_cold, 0.7 times).
    * - R3
      - The jitter budget left out R1's noise.
      - serious
@@ -351,6 +352,18 @@ names the run behind each figure, and the clean-clone CI run is the one of ``doc
        the drawn core and the crossing below. The README says which pending rows signoff judges.
      - ``tests/test_rows_table.py``; reading README, datasheet and pending.
      - Done.
+   * - V7
+     - The bandwidth and peaking rows came from an s-domain form with a half-period delay, which read about 13 %
+       above the edge model.
+     - medium
+     - The rows come from the edge model's response to a 1 ns reference step. The edge model also read vref only at
+       the start of each half-period, which missed part of the pump's charge on Cp, and now solves a half-period
+       again when vref moves within it. The s-domain form with the pump as an impulse sampler and no hold is the
+       check.
+     - A pytest holds the edge model's bw8_mhz and bw4_mhz within 3 % and peaking_db within 0.15 dB of the sampled
+       form at the tt and ff_cold parameter files; bench ``model`` at three corners.
+     - Done. 1.002, 1.065 and 1.006 MHz at ratio 8 (tt, ss_hot, ff_cold), peaking at most 0.979 dB, within 0.2 %
+       and 0.005 dB of the sampled form (bench ``model`` at cbf65b2, extracted core, ``doc/model.md``).
    * - V15
      - ss transistors at 1.14 V and −40 C with bcs passives had never run on the extracted core.
      - medium
@@ -359,6 +372,17 @@ names the run behind each figure, and the clean-clone CI run is the one of ``doc
      - ``signoff sim crossings/crossings.toml osc_run --corner ss_bcs_cold --at code=0 --at alpha=0.42`` and
        ``startup`` (commit fe76f6b, ``doc/crossings.md``).
      - Open, in ``signoff/pending``.
+   * - V16
+     - short_correction's bound of 0 passed a pump at a tenth of its current, and bias_startup_cut.patch stood in
+       no fault entry.
+     - minor
+     - Row ``correction_model`` bounds the short run's first correction to between 0.5 and 2 times the model's for
+       the same step, the model fitted at the corner (``model.loop.first_correction_pct``). Row ``bias_current``
+       (comparator bias at least 10 µA) fails the cut start-up leg, which the fault entry names.
+     - signoff's fault stage; ``tests/test_model.py``.
+     - Open. The loop bench does not yet print the ratio; the model reads 14.94, 14.15 and 16.26 % against 10.33,
+       8.33 and 13.51 % on transistors (bench ``model`` at cbf65b2, bench ``loop`` at ae593f4). The cut leg gives
+       −9.7e-5 µA at tt (``signoff sim signoff/pll.toml bias`` on a patched copy of 84c8179).
    * - V17
      - CI took 231 CPU-min on a slower machine, and the loop command 30.7 to 33.1 min of wall time a corner against
        its 45-minute time-out.

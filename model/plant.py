@@ -124,7 +124,7 @@ class Plant:
         """Hand the core the mean of vref up to the next event. True when its half-period was solved again.
 
         The pump's charge lands just after a phi edge, so a core that read vref only at its half-period
-        starts would miss part of the step on Cp and put the loop's bandwidth 3 to 8 % low."""
+        starts would miss part of the step on Cp and put the loop's bandwidth 3 to 9 % low."""
         if not self.started or self.oscillator.stopped() or until <= self.now:
             return False
         vref = self.filter.mean_vout(until - self.now, self.pump_current(), self.pins["preset"])

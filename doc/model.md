@@ -2,7 +2,8 @@
 
 The loop model in `model/` is a Python edge-by-edge model of the PLL with its parameters fitted at each corner from
 short transistor runs of the blocks. It gives the loop's bandwidth and peaking, runs the control logic in cocotb for
-the lock time, and answers the reference step of the loop bench. The figures below come from the schematic blocks.
+the lock time, and answers the reference step of the loop bench. The figures below come from the blocks' schematics
+with the drawn oscillator core extracted, as signoff/pll.toml simulates them.
 
 ## Oscillator
 
@@ -19,9 +20,14 @@ start. With no ramp delay and no loading the periodic state reduces to (1 − α
 ramp delay counts as time at 0 V on vosc and adds 1 + α/(1 − α − exp(−x)) times itself (2.68 at α = 0.5) to the
 half-period.
 
-The core runs showed the branch mean held about 10 mV off vref, by an amount that grows with vref, so the model holds
-the branch at v_held = vref_offset_v + vref_gain_ratio·vref, fitted from the ramps. Without it the model's tuning
-curve was 6 % steeper than the core's. The core stops when vc at the trip leaves the range of the fitted points
+When the loop moves vref within a half-period, the rest of it is solved again from the branch voltage and vc of that
+moment, with the mean of vref up to the loop's next event (PFD edge, pump reset, div edge or phi edge). A change after
+the trip moves only vc at the half-period's end. The pump's charge lands just after a phi edge, and a core that read
+vref only at the start of each half-period would miss part of the step on Cp and put the loop's bandwidth 3 to 9 %
+low.
+
+The core holds the branch mean a few millivolts off vref, by an amount that grows with vref, so the model holds the
+branch at v_held = vref_offset_v + vref_gain_ratio·vref, fitted from the ramps. The core stops when vc at the trip leaves the range of the fitted points
 widened by 0.02·VDD, and then gives no div edges until vref is back inside.
 
 ## Loop
@@ -34,10 +40,26 @@ widened by 0.02·VDD, and then gives no div edges until vref is back inside.
 | Divider | One div edge every N rising phi edges, div_delay_s after the phi edge |
 | Bias | No half-periods until start_s after en rises |
 
-`model.linear` is the s-domain form of the same parameters: PFD gain icp·gain/2π, the filter impedance, |Kvco|/s from
-the oscillator equations at the preset band and vref, the inner-loop pole from the edge model's response to a small
-vref step, and a delay of half a reference period. Bandwidth and peaking of the bench rows come from this form. The
-edge model's response to a 1 ns reference step gives them again as a check.
+The rows bandwidth_ratio8, bandwidth_ratio4 and peaking come from the edge model. At each ratio the loop is warmed
+up in lock at the preset band and vref for 150 cycles, the reference is delayed by 1 ns, and the phase error of the
+next 500 reference cycles, less the static offset, gives the sampled step response. Its discrete-time Fourier
+transform is the closed-loop response, whose −3 dB point is the bandwidth and whose highest gain over the
+low-frequency value is the peaking. Peaking is the worst of ratios 4 to 8.
+
+`model.linear` holds the s-domain form of the same parameters as a check: PFD gain icp·gain/2π, the filter impedance,
+|Kvco|/s from the oscillator equations at the preset band and vref, and the inner-loop pole from the edge model's
+response to a small vref step. The pump is an impulse sampler at the reference edge with no hold, so the open loop is
+L(z) = T·Σ g(kT)·z^−k, where g is the impulse response of the continuous open loop and T the reference period. A
+pytest holds the edge model's bw8_mhz and bw4_mhz within 3 % of this form and its peaking_db within 0.15 dB, at the
+tt and ff_cold parameter files of `tests/cases`.
+
+The continuous form with a delay of half a reference period (`Loop.open_loop`) is kept for the jitter bench's noise
+transfer. It reads the bandwidth 9 to 13 % above the edge model (tables below).
+
+The model bench also prints first_correction_pct, the share of the 1 ns step that the model corrects in the cycle
+after the step's at ratio 8, read as the loop bench reads its short run on transistors.
+`model.loop.first_correction_pct` gives it from any parameter set, so that the loop bench can set its own
+short_correction against the model fitted at its corner.
 
 ## Parameters and their decks
 
@@ -54,67 +76,73 @@ preset_ohm (1.4 kOhm) and div_delay_s (150 ps) are not extracted. Neither moves 
 
 ## Results
 
-Each corner was run once with `signoff sim signoff/pll.toml model --corner CORNER` on the schematic blocks, tt at
-commit fb974dc and ss_hot and ff_cold at commit 64132db (the same model code). The CPU time is the command's own
-count, with its simulations and the Icarus runs of the lock time.
+Each corner was run once with `signoff sim signoff/pll.toml model --corner CORNER` at commit cbf65b2, one corner at a
+time. The CPU time is the command's own count, with its simulations and the Icarus runs of the lock time.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| bw8_mhz | 1.055 | 1.152 | 1.003 | 0.6 to 1.6 |
-| bw4_mhz | 1.080 | 1.189 | 1.012 | at most 2.5 |
-| peaking_db (worst of ratios 4 to 8, at ratio 8) | 0.891 | 0.719 | 1.096 | at most 2 |
+| bw8_mhz | 1.002 | 1.065 | 1.006 | 0.6 to 1.6 |
+| bw4_mhz | 0.993 | 1.074 | 0.994 | at most 2.5 |
+| peaking_db (worst of ratios 4 to 8) | 0.824 (ratio 7) | 0.670 (ratio 7) | 0.979 (ratio 4) | at most 2 |
 | lock_us (worst of ratios 4 to 8) | 17.35 | 17.35 | 17.35 | at most 30 |
-| Edge model, bandwidth at ratio 8 (MHz) | 0.927 | 1.000 | 0.889 | |
-| Edge model, peaking at ratio 8 (dB) | 0.907 | 0.724 | 1.132 | |
-| CPU time of the bench (s) | 83 | 78 | 97 | |
+| first_correction_pct | 14.94 | 14.15 | 16.26 | |
+| Sampled form, bandwidth at ratio 8 and 4 (MHz) | 1.002, 0.992 | 1.064, 1.073 | 1.006, 0.994 | |
+| Sampled form, peaking at ratio 8 and 4 (dB) | 0.812, 0.817 | 0.660, 0.654 | 0.970, 0.977 | |
+| CPU time of the bench (s) | 243 | 204 | 233 | |
+
+The edge model and the sampled form agree within 0.2 % in bandwidth and 0.005 dB in peaking at every ratio and
+corner. The former readings compare as follows on the parameter files of these runs: the continuous form with the
+half-period delay, and the edge model that read vref only at half-period starts. Both were computed from the three
+parameter files with the code of commit 84c8179.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| bw8_mhz, bw4_mhz, peaking_db from the delayed continuous form | 1.111, 1.095, 0.868 | 1.200, 1.207, 0.704 | 1.102, 1.085, 1.037 |
+| The same from the edge model that read vref at half-period starts | 0.971, 0.921, 0.963 | 1.038, 1.010, 0.752 | 0.966, 0.907, 1.194 |
 
 | Parameter | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| rc_band0_s (ns) | 1.186 | 1.477 | 0.949 |
-| rc_unit_s (ns) | 0.3464 | 0.4295 | 0.2749 |
-| r_over_r1_ratio | 0.0913 | 0.0900 | 0.0931 |
-| tau1_s (ns) | 2.56 | 2.64 | 2.41 |
-| vref_gain_ratio | 0.915 | 0.872 | 0.936 |
-| vref_offset_v (mV) | 46.6 | 68.2 | 34.3 |
-| td_comparator_s (ps) | 519 | 682 | 389 |
-| td_ramp_s (ps) | 51.4 | 70.6 | 37.8 |
-| vc range (V) | 0.660 to 1.030 | 0.624 to 0.974 | 0.697 to 1.083 |
-| start_s (ns) | 43.2 | 46.5 | 52.0 |
-| icp_a (µA) | 7.502 | 6.337 | 8.857 |
-| icp_mismatch_pct | 0.107 | 0.120 | 0.078 |
-| pfd_gain_ratio | 1.252 | 1.425 | 1.161 |
-| pfd_reset_s (ps) | 246.8 | 349.0 | 172.3 |
-| pump_offset_c (fC) | 0.197 | 0.228 | 0.229 |
-| rz_ohm (kOhm) | 7.995 | 8.968 | 7.133 |
+| rc_band0_s (ns) | 1.399 | 1.677 | 1.212 |
+| rc_unit_s (ns) | 0.3227 | 0.4041 | 0.2530 |
+| r_over_r1_ratio | 0.0537 | 0.0608 | 0.0544 |
+| tau1_s (ns) | 2.21 | 2.15 | 2.35 |
+| vref_gain_ratio | 0.925 | 0.894 | 0.981 |
+| vref_offset_v (mV) | 40.1 | 58.3 | −0.5 |
+| td_comparator_s (ps) | 565 | 821 | 322 |
+| td_ramp_s (ps) | 24.4 | 42.5 | 12.5 |
+| vc range (V) | 0.656 to 1.032 | 0.596 to 0.975 | 0.731 to 1.089 |
+| start_s (ns) | 38.6 | 43.3 | 33.0 |
+| icp_a (µA) | 7.510 | 6.344 | 8.869 |
+| icp_mismatch_pct | 0.004 | 0.039 | −0.036 |
+| pfd_gain_ratio | 1.248 | 1.385 | 1.159 |
+| pfd_reset_s (ps) | 246.5 | 349.0 | 171.5 |
+| pump_offset_c (fC) | 0.149 | 0.165 | 0.205 |
+| rz_ohm (kOhm) | 7.995 | 8.967 | 7.133 |
 | cz_f (pF) | 200.3 | 220.4 | 180.3 |
 | cp_f (pF) | 3.023 | 3.325 | 2.722 |
 
-The model's frequencies at the four fitted points are within 0.7 % of the core's at every corner, and its
-half-periods follow the core's after the vref steps within 2.4 % rms. |Kvco| at the 200 MHz setting is 490.8, 483.7
-and 481.4 MHz/V (tt, ss_hot, ff_cold), against 503, 491 and 498 MHz/V from the osc bench.
+The model's frequencies at the four fitted points are within 1.4, 1.9 and 4.0 % of the extracted core's (tt,
+ss_hot, ff_cold), the largest gap at band 0 and the bottom of the window. Its half-periods follow the core's after
+the vref steps within 2.67, 2.89 and 3.13 % rms. |Kvco| at the 200 MHz setting is 514.6, 515.0 and 523.6 MHz/V.
 
 Lock takes the same 17.35 µs at every ratio and corner but ratio 4 at ff_cold (15.75 µs, where CHECK counts code 7
 alone). ACQUIRE passes after its first four windows each time, so the figure is the sequence's own length.
 
-At the crossing ss, 1.14 V, −40 C with wcs passives (`signoff sim signoff/pll.toml model --corner ss_hot --at
-temp=-40`, commit 3956d10) the bench gave bw8_mhz 0.774, bw4_mhz 0.797, peaking_db 0.944 and lock_us 17.35, with
-|Kvco| 431.3 MHz/V at the 200 MHz setting, icp_a 6.51 µA and the edge model's bandwidth at 0.701 MHz. This is the
-corner nearest the lower bandwidth limit.
-
-The parameter files `tests/cases/model_tt.toml` and `tests/cases/model_ff_cold.toml` are the files written by the
-tt and ff_cold runs above.
+The parameter files `tests/cases/model_tt.toml` and `tests/cases/model_ff_cold.toml` are older, written by the model
+bench on the core's schematic (tt at commit fb974dc, ff_cold at 64132db). The pytests use them as fixed inputs.
 
 ## Known limits
 
-- The edge model's bandwidth at ratio 8 is 11 to 13 % under the s-domain figure at every corner, with peaking within
-  0.05 dB of it. The two step responses differ most in the first cycles (at tt the edge model has moved 13 % of the
-  step after one cycle, the s-domain form 2 %), which points at the half-period delay standing in for the sampling of
-  the PFD. Both sets of figures sit inside the limits at every corner.
-- The PFD and pump give more charge per picosecond near zero error (1.25 times icp at tt up to ±100 ps) than at
-  ±300 ps (1.08 times). The model uses the small-error slope, which sets bandwidth and peaking in lock. Large steps
-  in the edge model move slightly more charge than the transistors.
-- The pump offset charge (0.2 fC a cycle) leaves a static phase error of about 21 ps in the model at tt.
+- The PFD and pump give more charge per picosecond near zero error than for larger errors (at tt 9.37 µA up to
+  ±100 ps and 8.07 µA up to ±300 ps, against 7.51 µA held). The model uses the small-error slope, which sets
+  bandwidth and peaking in lock, so a large step moves more charge in the model than on transistors.
+- For that reason, and since the core answers vref with a lag that the model lacks, the model's first correction of
+  the 1 ns step (14.94, 14.15 and 16.26 % at tt, ss_hot and ff_cold) is 1.2 to 1.7 times the short run's on
+  transistors (10.33, 8.33 and 13.51 % from the loop bench at ae593f4, with no circuit changed since). The row
+  correction_model bounds the ratio to a factor of 2 either way.
+- The pump offset charge (0.15 to 0.2 fC a cycle) leaves a static phase error of 16 to 20 ps in the model.
 - The pump deck holds vout at 0.5·VDD, so icp_a and the mismatch are those of the lock point alone.
+- The jitter bench still takes its noise transfer from the delayed continuous form.
 
 ## Circuit fault
 
