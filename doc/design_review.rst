@@ -380,9 +380,11 @@ names the run behind each figure, and the clean-clone CI run is the one of ``doc
        the same step, the model fitted at the corner (``model.loop.first_correction_pct``). Row ``bias_current``
        (comparator bias at least 10 µA) fails the cut start-up leg, which the fault entry names.
      - signoff's fault stage; ``tests/test_model.py``.
-     - Open. The loop bench does not yet print the ratio; the model reads 14.94, 14.15 and 16.26 % against 10.33,
-       8.33 and 13.51 % on transistors (bench ``model`` at cbf65b2, bench ``loop`` at ae593f4). The cut leg gives
-       −9.7e-5 µA at tt (``signoff sim signoff/pll.toml bias`` on a patched copy of 84c8179).
+     - Open until ``pll/loop.py`` prints ``correction_ratio``. A scratch run with the ratio added gave 0.692 at tt
+       (bench ``loop`` on a copy of cbf65b2, extracted core). From the model's 14.15 and 16.26 % (bench ``model`` at
+       cbf65b2) and the short runs' 8.33 and 13.51 % (bench ``loop`` at ae593f4) it reads 0.59 at ss_hot and 0.83 at
+       ff_cold. With the cut leg ``ib_cmp_ua`` reads −9.7e-5, 0.012 and −1.1e-5 µA at tt, ss_hot and ff_cold
+       (bench ``bias`` on a patched copy of 84c8179), against 20.07, 24.46 and 18.32 µA without it.
    * - V17
      - CI took 231 CPU-min on a slower machine, and the loop command 30.7 to 33.1 min of wall time a corner against
        its 45-minute time-out.

@@ -15,10 +15,14 @@ def worst(values):
 
 
 def edge_model_response(params, ratio, cycles=STEP_CYCLES):
-    """Bandwidth and peaking of the edge model, from its unit step response to a reference delay."""
+    """Bandwidth and peaking of the edge model, from its unit step response to a reference delay.
+
+    The same run without the step is taken off, since a slow loop (a pump at a tenth of its current) is still
+    settling its static offset when the step comes."""
     offset = loop.settled_offset(params, ratio)
     errors = loop.step_response(params, ratio, STEP_S, cycles, start_error_s=offset)
-    step = 1 + (errors - offset) / STEP_S
+    still = loop.step_response(params, ratio, 0.0, cycles, start_error_s=offset)
+    step = 1 + (errors - still) / STEP_S
     response = linear.step_to_response(step, 1 / params.f_ref_hz)
     return linear.bandwidth_of(response), linear.peaking_of(response), errors
 

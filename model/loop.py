@@ -73,11 +73,13 @@ def first_correction_pct(params, ratio, step_s):
     if not step_s > 0:
         raise ValueError(f"a delay step of {step_s} s corrects nothing")
     offset = settled_offset(params, ratio)
-    errors = step_response(params, ratio, step_s, 2, start_error_s=offset)
-    step = errors[0] - offset
-    if abs(step) < step_s / 2:
-        raise ValueError(f"the step moved the error by {step * 1e12:.0f} ps, where {step_s * 1e12:.0f} ps was applied")
-    return float((step - (errors[1] - offset)) / step * 100)
+    # the same cycles without the step stand for the loop bench's line through the cycles before it
+    moved = (step_response(params, ratio, step_s, 2, start_error_s=offset)
+             - step_response(params, ratio, 0.0, 2, start_error_s=offset))
+    if abs(moved[0]) < step_s / 2:
+        raise ValueError(f"the step moved the error by {moved[0] * 1e12:.0f} ps, where {step_s * 1e12:.0f} ps "
+                         "was applied")
+    return float((moved[0] - moved[1]) / moved[0] * 100)
 
 
 def step_error_pct(model_errors, transistor_errors):

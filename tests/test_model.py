@@ -259,6 +259,12 @@ def test_bandwidth_follows_pump_current(tt):
     assert 1.7 < doubled / base < 2.8
 
 
+def test_a_pump_at_a_tenth_reads_a_low_bandwidth(tt):
+    bandwidth, peaking, _ = figures.edge_model_response(tt.replace(icp_a=tt.icp_a / 10), 8)
+    assert 0.1e6 < bandwidth < 0.25e6
+    assert peaking > 2
+
+
 @pytest.mark.parametrize("path", [TT, FF_COLD])
 def test_filter_at_0_8_rc_and_0_8_gain_keeps_peaking_under_2_db(path):
     params = load(path)

@@ -139,7 +139,10 @@ bench on the core's schematic (tt at commit fb974dc, ff_cold at 64132db). The py
 - For that reason, and since the core answers vref with a lag that the model lacks, the model's first correction of
   the 1 ns step (14.94, 14.15 and 16.26 % at tt, ss_hot and ff_cold) is 1.2 to 1.7 times the short run's on
   transistors (10.33, 8.33 and 13.51 % from the loop bench at ae593f4, with no circuit changed since). The row
-  correction_model bounds the ratio to a factor of 2 either way.
+  correction_model bounds the ratio to a factor of 2 either way. A scratch run of the loop bench at tt on a copy of
+  cbf65b2, with the ratio added to `pll/loop.py`, gave 0.692 (`signoff sim signoff/pll.toml loop --corner tt`,
+  extracted core, 1482 s of CPU), and model_agreement read 15.61 % there against 14.50 % with the edge model of
+  ae593f4.
 - The pump offset charge (0.15 to 0.2 fC a cycle) leaves a static phase error of 16 to 20 ps in the model.
 - The pump deck holds vout at 0.5·VDD, so icp_a and the mismatch are those of the lock point alone.
 - The jitter bench still takes its noise transfer from the delayed continuous form.
@@ -147,6 +150,7 @@ bench on the core's schematic (tt at commit fb974dc, ff_cold at 64132db). The py
 ## Circuit fault
 
 `tests/faults/pump_rp_half.patch` sizes the pump's V/R resistor Rp for twice the current. On a scratch copy of commit
-89d8d48 with the patch applied, `signoff sim signoff/pll.toml model --corner tt` gave icp_a 14.82 µA and bw8_mhz 2.438
-(row bandwidth_ratio8 missed), bw4_mhz 2.499, peaking_db 0.569 and lock_us 17.35. The patch has no context lines, so
-that it applies both to this pump and to the pump with the en port.
+cbf65b2 with the patch applied, `signoff sim signoff/pll.toml model --corner tt` gave icp_a 14.86 µA and bw8_mhz
+2.114 (row bandwidth_ratio8 missed), bw4_mhz 2.089, peaking_db 0.500, first_correction_pct 28.34 and lock_us 17.35,
+in 232 s of CPU. The patch has no context lines, so that it applies both to this pump and to the pump with the en
+port.
