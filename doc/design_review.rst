@@ -36,8 +36,8 @@ First review
      - Icp 7.5 µA, Rz 8 kOhm, Cz 200 pF, Cp 3 pF, as built in ``pump`` and ``loop_filter``.
      - Row ``peaking`` and its pytest; pump-current sweep as a make target.
      - Row ``peaking`` met at tt, ss_hot and ff_cold (0.82, 0.67 and 0.98 dB from the edge model, bench ``model`` at
-       cbf65b2, ``doc/model.md``). The pytest with the filter's RC and the gain at 0.8 gives 1.71 dB at most, on the
-       edge model. The sweep of ``make icp-sweep`` at 0.7 to 1.3 times the pump current (edge model of cbf65b2,
+       a05cb8d, ``doc/model.md``). The pytest with the filter's RC and the gain at 0.8 gives 1.71 dB at most, on the
+       edge model. The sweep of ``make icp-sweep`` at 0.7 to 1.3 times the pump current (edge model of a05cb8d,
        parameter files of tt and ff_cold in ``tests/cases``) gives 0.66 to 1.27 MHz at ratio 8 and at most 1.36 dB
        of peaking (ff_cold, 0.7 times).
    * - R3
@@ -363,7 +363,7 @@ names the run behind each figure, and the clean-clone CI run is the one of ``doc
      - A pytest holds the edge model's bw8_mhz and bw4_mhz within 3 % and peaking_db within 0.15 dB of the sampled
        form at the tt and ff_cold parameter files; bench ``model`` at three corners.
      - Done. 1.002, 1.065 and 1.006 MHz at ratio 8 (tt, ss_hot, ff_cold), peaking at most 0.979 dB, within 0.2 %
-       and 0.005 dB of the sampled form (bench ``model`` at cbf65b2, extracted core, ``doc/model.md``).
+       and 0.005 dB of the sampled form (bench ``model`` at a05cb8d, extracted core, ``doc/model.md``).
    * - V15
      - ss transistors at 1.14 V and −40 C with bcs passives had never run on the extracted core.
      - medium
@@ -382,7 +382,7 @@ names the run behind each figure, and the clean-clone CI run is the one of ``doc
      - signoff's fault stage; ``tests/test_model.py``.
      - Open until ``pll/loop.py`` prints ``correction_ratio``. A scratch run with the ratio added gave 0.692 at tt
        (bench ``loop`` on a copy of cbf65b2, extracted core). From the model's 14.15 and 16.26 % (bench ``model`` at
-       cbf65b2) and the short runs' 8.33 and 13.51 % (bench ``loop`` at ae593f4) it reads 0.59 at ss_hot and 0.83 at
+       a05cb8d) and the short runs' 8.33 and 13.51 % (bench ``loop`` at ae593f4) it reads 0.59 at ss_hot and 0.83 at
        ff_cold. With the cut leg ``ib_cmp_ua`` reads −9.7e-5, 0.012 and −1.1e-5 µA at tt, ss_hot and ff_cold
        (bench ``bias`` on a patched copy of 84c8179), against 20.07, 24.46 and 18.32 µA without it.
    * - V17

@@ -266,13 +266,13 @@ otherwise. Attempts at a missed limit are listed under their row at the end.
   (7.499 and 7.507 µA at tt).
 - The bandwidth and peaking rows came from the continuous s-domain form with a delay of half a reference period,
   which read the bandwidth at ratio 8 14 to 16 % above the edge model of the time (1.111 against 0.971 MHz at tt,
-  on the parameters of the model bench at cbf65b2). The rows now come from the edge model's step response, and the check
-  is the s-domain form with the pump as an impulse sampler and no hold.
+  on the parameters of the model bench at a05cb8d). The rows now come from the edge model's step response, and the
+  check is the s-domain form with the pump as an impulse sampler and no hold.
 - The edge model read vref only at the start of each half-period. The pump's charge lands just after a phi edge, so
   the core missed the first half-period of the step on Cp. Charge put on vout moved the later div edges 2.6 % (ratio
-  8) to 5.1 % (ratio 4) less than |Kvco| times the area under vout (tt file of tests/cases), and the bandwidth read 3 to 9 % under the
-  sampled form. The core now solves the rest of a half-period again when vref moves, on the mean vref up to the
-  loop's next event, and the two agree within 0.2 % (pytest and the model bench at cbf65b2).
+  8) to 5.1 % (ratio 4) less than |Kvco| times the area under vout (tt file of tests/cases), and the bandwidth read
+  3 to 9 % under the sampled form. The core now solves the rest of a half-period again when vref moves, on the mean
+  vref up to the loop's next event, and the two agree within 0.2 % (pytest and the model bench at a05cb8d).
 
 ## Oscillator core layout
 

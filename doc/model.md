@@ -27,8 +27,8 @@ vref only at the start of each half-period would miss part of the step on Cp and
 low.
 
 The core holds the branch mean a few millivolts off vref, by an amount that grows with vref, so the model holds the
-branch at v_held = vref_offset_v + vref_gain_ratio·vref, fitted from the ramps. The core stops when vc at the trip leaves the range of the fitted points
-widened by 0.02·VDD, and then gives no div edges until vref is back inside.
+branch at v_held = vref_offset_v + vref_gain_ratio·vref, fitted from the ramps. The core stops when vc at the trip
+leaves the range of the fitted points widened by 0.02·VDD, and then gives no div edges until vref is back inside.
 
 ## Loop
 
@@ -76,19 +76,19 @@ preset_ohm (1.4 kOhm) and div_delay_s (150 ps) are not extracted. Neither moves 
 
 ## Results
 
-Each corner was run once with `signoff sim signoff/pll.toml model --corner CORNER` at commit cbf65b2, one corner at a
+Each corner was run once with `signoff sim signoff/pll.toml model --corner CORNER` at commit a05cb8d, one corner at a
 time. The CPU time is the command's own count, with its simulations and the Icarus runs of the lock time.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
 | bw8_mhz | 1.002 | 1.065 | 1.006 | 0.6 to 1.6 |
 | bw4_mhz | 0.993 | 1.074 | 0.994 | at most 2.5 |
-| peaking_db (worst of ratios 4 to 8) | 0.824 (ratio 7) | 0.670 (ratio 7) | 0.979 (ratio 4) | at most 2 |
+| peaking_db (worst of ratios 4 to 8) | 0.824 (ratio 7) | 0.669 (ratio 7) | 0.979 (ratio 4) | at most 2 |
 | lock_us (worst of ratios 4 to 8) | 17.35 | 17.35 | 17.35 | at most 30 |
 | first_correction_pct | 14.94 | 14.15 | 16.26 | |
 | Sampled form, bandwidth at ratio 8 and 4 (MHz) | 1.002, 0.992 | 1.064, 1.073 | 1.006, 0.994 | |
 | Sampled form, peaking at ratio 8 and 4 (dB) | 0.812, 0.817 | 0.660, 0.654 | 0.970, 0.977 | |
-| CPU time of the bench (s) | 243 | 204 | 233 | |
+| CPU time of the bench (s) | 217 | 199 | 265 | |
 
 The edge model and the sampled form agree within 0.2 % in bandwidth and 0.005 dB in peaking at every ratio and
 corner. The former readings compare as follows on the parameter files of these runs: the continuous form with the
@@ -137,12 +137,10 @@ bench on the core's schematic (tt at commit fb974dc, ff_cold at 64132db). The py
   ±100 ps and 8.07 µA up to ±300 ps, against 7.51 µA held). The model uses the small-error slope, which sets
   bandwidth and peaking in lock, so a large step moves more charge in the model than on transistors.
 - For that reason, and since the core answers vref with a lag that the model lacks, the model's first correction of
-  the 1 ns step (14.94, 14.15 and 16.26 % at tt, ss_hot and ff_cold) is 1.2 to 1.7 times the short run's on
-  transistors (10.33, 8.33 and 13.51 % from the loop bench at ae593f4, with no circuit changed since). The row
-  correction_model bounds the ratio to a factor of 2 either way. A scratch run of the loop bench at tt on a copy of
-  cbf65b2, with the ratio added to `pll/loop.py`, gave 0.692 (`signoff sim signoff/pll.toml loop --corner tt`,
-  extracted core, 1482 s of CPU), and model_agreement read 15.61 % there against 14.50 % with the edge model of
-  ae593f4.
+  the 1 ns step (14.94, 14.15 and 16.26 % at tt, ss_hot and ff_cold) is larger than the transistors'. A scratch run
+  of the loop bench at tt on a copy of cbf65b2 with the ratio added to `pll/loop.py` (`signoff sim signoff/pll.toml
+  loop --corner tt`, extracted core, 1482 s of CPU) read short_correction 10.33 %, correction_ratio 0.692 and
+  model_agreement 15.61 %. The row correction_model bounds the ratio to a factor of 2 either way.
 - The pump offset charge (0.15 to 0.2 fC a cycle) leaves a static phase error of 16 to 20 ps in the model.
 - The pump deck holds vout at 0.5·VDD, so icp_a and the mismatch are those of the lock point alone.
 - The jitter bench still takes its noise transfer from the delayed continuous form.
