@@ -40,8 +40,8 @@ Xcasc_n pcasc nbias vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.96p as=0.96p pd=4.9
 Xcasc_p pcasc pcasc vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u   $ weak diode, leaves 0.11 to 0.22 V on the mirrors
 
 * OUTPUTS
-Xcmp_p cmp_mid pbias vdd vdd sg13_lv_pmos w=40u l=2u ng=8 ad=5.8p as=9.15p pd=42.3u ps=53.7u      $ 4 units, 20 uA
-Xcmp_c ib_cmp pcasc cmp_mid vdd sg13_lv_pmos w=40u l=0.5u ng=8 ad=5.8p as=9.15p pd=42.3u ps=53.7u
+Xcmp_p cmp_mid pbias vdd vdd sg13_lv_pmos w=60u l=2u ng=12 ad=8.7p as=12.05p pd=63.5u ps=74.8u     $ 6 units, 30 uA, so that the comparators keep up with the bcs RC at -40 C
+Xcmp_c ib_cmp pcasc cmp_mid vdd sg13_lv_pmos w=60u l=0.5u ng=12 ad=8.7p as=12.05p pd=63.5u ps=74.8u
 Xota_p ota_mid pbias vdd vdd sg13_lv_pmos w=20u l=2u ng=4 ad=2.9p as=6.25p pd=21.2u ps=32.5u      $ 2 units, 10 uA
 Xota_c ib_ota pcasc ota_mid vdd sg13_lv_pmos w=20u l=0.5u ng=4 ad=2.9p as=6.25p pd=21.2u ps=32.5u
 Xcp_p cp_mid pbias vdd vdd sg13_lv_pmos w=20u l=2u ng=4 ad=2.9p as=6.25p pd=21.2u ps=32.5u        $ 2 units, 10 uA

@@ -7,7 +7,7 @@
 .subckt osc_core vref band0 band1 band2 en ib_cmp ib_ota phi phib vdd vss
 
 * COMPARATOR BIAS
-Xdiode ib_cmp ib_cmp dfoot vss sg13_lv_nmos w=16u l=0.5u ng=4 ad=2.32p as=5p pd=17.2u ps=26.5u  ; takes the 20 uA input, sized with the comparator tails
+Xdiode ib_cmp ib_cmp dfoot vss sg13_lv_nmos w=16u l=0.5u ng=4 ad=2.32p as=5p pd=17.2u ps=26.5u  ; takes the 30 uA input, sized with the comparator tails
 Xdfoot dfoot en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u  ; a ninth of each comparator footer, so the mirror sees equal drops
 
 * BRANCHES
