@@ -90,18 +90,20 @@ with the gate delays, and the loop model takes the width measured at each CI cor
 ss transistors at 1.14 V and −40 C with bcs passives is the corner where the comparator delay is longest against the
 shortest RC, so vc and with it the comparator and integrator tails sit lowest. It ran on the extracted core
 (`signoff sim crossings/crossings.toml osc_run --corner ss_bcs_cold --at code=0 --at alpha=0.42` and `startup
---corner ss_bcs_cold`, commit fe76f6b, corner ss_bcs_cold of `crossings/crossings.toml`).
+--corner ss_bcs_cold`, corner ss_bcs_cold of `crossings/crossings.toml`), first at commit fe76f6b and again at commit
+b3f1fc2, which raised the bias's comparator output from 4 to 6 units (20 to 30 µA at tt).
 
-| Bench | Case | Figures |
-|---|---|---|
-| osc_run | code 0, vref 0.42·VDD | 245.9 MHz, vc 0.468 V, duty 38.0 %, 1.06 mW, least tail drain voltage 52.0 mV |
-| startup | from off, 2 µs after en | vref 0.20 % from its preset, frequency 0.038 % from its settled value, first phi edge 47.7 ns after en |
+| Bench | Case | Commit fe76f6b | Commit b3f1fc2 |
+|---|---|---|---|
+| osc_run | code 0, vref 0.42·VDD | 245.9 MHz, vc 0.468 V, duty 38.0 %, 1.06 mW, least tail drain voltage 52.0 mV | 285.1 MHz, vc 0.586 V, duty 48.1 %, 1.24 mW, least tail drain voltage 119.7 mV |
+| startup | from off, 2 µs after en | vref 0.20 % from its preset, frequency 0.038 % from its settled value, first phi edge 47.7 ns after en | vref 0.13 %, frequency 0.053 %, first phi edge 45.3 ns after en |
 
-The core runs and starts there, but at the fastest band and the bottom of the window the least tail drain voltage is
-52 mV, under the 100 mV that row cold_headroom asks of ss at −40 C with wcs passives. The tail leaves saturation, the
-comparator slows, and vc falls further, which also shows in the 38 % duty of phi. The core is not mended yet (the
-comparator tails fed from a V/R current, as the design review proposes, is the planned fix), and the case stands in
-`signoff/pending` as cold_headroom_bcs.
+At fe76f6b the first-stage comparator tails were lowest (52.0 and 53.8 mV) and the OTA tail held 143 mV (scratch
+copy of the same deck). The comparators lagged the short RC, the integrator took vc down to hold the mean of vosc,
+and the tails went into triode, which cut their current and slowed the comparators further. Less comparator current
+makes this worse and more makes it better, so the crossing now holds 119.7 mV against the 100 mV of row
+cold_headroom (doc/failures.md). The bias, oscillator, pump and off-state tables above predate b3f1fc2, and ib_cmp is
+now half as large again at every corner.
 
 ## Not run
 

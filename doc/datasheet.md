@@ -405,21 +405,24 @@ extracted core in the clean-clone CI run of 717b7b7, and their figures are in th
 alone (row core_range_high) and the drift after a band change (row plate_drift) are under Drawn oscillator core,
 and the 200 MHz settings under The loop with the extracted core. At ss with 1.14 V and −40 C and bcs passives, a
 crossing that CI does not run, the extracted core gave the figures below (`signoff sim crossings/crossings.toml
-osc_run --corner ss_bcs_cold --at code=0 --at alpha=0.42` and `startup --corner ss_bcs_cold`, commit fe76f6b).
+osc_run --corner ss_bcs_cold --at code=0 --at alpha=0.42` and `startup --corner ss_bcs_cold`, commit b3f1fc2).
 
-| Figure (ss, 1.14 V, −40 C, bcs passives, commit fe76f6b, extracted core) | Value |
+| Figure (ss, 1.14 V, −40 C, bcs passives, commit b3f1fc2, extracted core) | Value |
 |---|---|
-| Code 0 at vref 0.42·VDD (MHz) | 245.9 |
-| vc there (V) | 0.468 |
-| Duty of phi there (%) | 38.0 |
-| Power of the core with bias and output buffer there (mW) | 1.06 |
-| Least tail drain voltage there (mV) | 52.0 |
-| vref error 2 µs after en, from its preset (%) | 0.20 |
-| Frequency 2 µs after en against settled (%) | 0.038 |
-| First phi edge after en (ns) | 47.7 |
+| Code 0 at vref 0.42·VDD (MHz) | 285.1 |
+| vc there (V) | 0.586 |
+| Duty of phi there (%) | 48.1 |
+| Power of the core with bias and output buffer there (mW) | 1.24 |
+| Least tail drain voltage there (mV) | 119.7 |
+| vref error 2 µs after en, from its preset (%) | 0.13 |
+| Frequency 2 µs after en against settled (%) | 0.053 |
+| First phi edge after en (ns) | 45.3 |
 
-The least tail drain voltage there is under the 100 mV that row cold_headroom asks at wcs passives, and the case
-stands in `signoff/pending` (Open items, `doc/crossings.md`).
+With the bias's comparator output at 4 units (commit fe76f6b) the least tail drain voltage there was 52.0 mV
+(`doc/crossings.md`).
+
+The least tail drain voltage there holds the 100 mV that row cold_headroom asks at wcs passives. The row table's
+figures predate b3f1fc2, which raised ib_cmp by half.
 
 The saturation margins below come from a scratch deck of the core with the PSP operating point of every device, run
 at commit 96c3493 on the wire-loaded schematic, before the footers of 66493ec were added, and have not been rerun.
@@ -660,6 +663,3 @@ them gives SIGNOFF OPEN in place of SIGNOFF FAIL. The others are the project's o
 - `jitter_drawn_core`: the impulse sensitivity of the extracted core is refused by the ISF's noise check (3 to 5 ps
   a kick, ten times the schematic's). The jitter bench runs on the core's schematic (22.26 ps at tt at commit
   a9de3e1, Random jitter), and no estimate on the drawn core is made.
-- `cold_headroom_bcs`: at ss, 1.14 V, −40 C with bcs passives the extracted core's least comparator or integrator
-  tail drain voltage is 52.0 mV at code 0 and 0.42·VDD, under the 100 mV of row cold_headroom. The core still starts
-  and runs there (Oscillator core, `doc/crossings.md`), and the comparator tails are not yet fed from a V/R current.

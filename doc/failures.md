@@ -100,6 +100,17 @@ otherwise. Attempts at a missed limit are listed under their row at the end.
   remaining drift is not isolated. On the schematic at ss_hot, block means of 50 periods scatter by about 0.3 ps at
   reltol 3e-4, some 0.006 % of a period, which is as large as the limit. The row stands in signoff/pending.
 
+- At ss, 1.14 V, −40 C with bcs passives, code 0 and vref 0.42·VDD, the extracted core's comparator tails held only
+  52.0 mV of drain voltage against the 100 mV of row cold_headroom, with vc at 0.468 V and phi at 38 % duty (`signoff
+  sim crossings/crossings.toml osc_run --corner ss_bcs_cold --at code=0 --at alpha=0.42`, commit fe76f6b). The OTA
+  tail kept 143 mV. The comparators were slow against the short bcs RC, so the integrator pulled vc down, the tails
+  went into triode and the comparators slowed further. A comparator current that falls with low resistance would not
+  help: scratch copies of the deck with the bias's comparator output at 2, 3, 5, 6 and 8 units (10 to 40 µA at tt)
+  gave 26, 19, 105, 120 and 129 mV, and vc of 0.386, 0.387, 0.552, 0.586 and 0.622 V. The output is now 6 units,
+  30 µA at tt, which gives 119.7 mV at the crossing and 149.1 mV at the row's own point (ss_hot at −40 C, wcs
+  passives) on the extracted core at b3f1fc2. The comparators draw half as much again, and ib_cmp takes longer to
+  reach 90 % of its end value after en (98.6 ns against 31.0 ns at tt, 177.8 against 122.6 ns at ss_hot, bench bias).
+
 ## Charge pump and loop filter
 
 - Preset 0.97 % from 0.5·VDD at 2 µs (preset, ss_hot, first cut). A 1.5 kOhm Thevenin divider with wcs passives and
