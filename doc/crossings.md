@@ -101,8 +101,8 @@ b3f1fc2, which raised the bias's comparator output from 4 to 6 units (20 to 30 Â
 At fe76f6b the first-stage comparator tails were lowest (52.0 and 53.8 mV) and the OTA tail held 143 mV (scratch
 copy of the same deck). The comparators lagged the short RC, the integrator took vc down to hold the mean of vosc,
 and the tails went into triode, which cut their current and slowed the comparators further. Less comparator current
-makes this worse and more makes it better, so the crossing now holds 119.7 mV against the 100 mV of row
-cold_headroom (doc/failures.md). The bias, oscillator, pump and off-state tables above predate b3f1fc2, and ib_cmp is
+makes this worse and more makes it better (doc/failures.md). With 30 ÂµA at tt the crossing holds 119.7 mV against the
+100 mV of row cold_headroom. The bias, oscillator, pump and off-state tables above predate b3f1fc2, and ib_cmp is
 now half as large again at every corner.
 
 ## Not run

@@ -110,6 +110,9 @@ otherwise. Attempts at a missed limit are listed under their row at the end.
   30 µA at tt, which gives 119.7 mV at the crossing and 149.1 mV at the row's own point (ss_hot at −40 C, wcs
   passives) on the extracted core at b3f1fc2. The comparators draw half as much again, and ib_cmp takes longer to
   reach 90 % of its end value after en (98.6 ns against 31.0 ns at tt, 177.8 against 122.6 ns at ss_hot, bench bias).
+  The range, start, restart, off-state and duty rows still hold (`signoff sim` of osc at tt, ss_hot and ff_cold, core
+  at ss_hot, startup at ss_hot and −40 C, restart at ss_hot, off_state at ff_cold, 125 C and 1.14 V, duty at tt, all
+  at b3f1fc2). The loop was not run again.
 
 ## Charge pump and loop filter
 
