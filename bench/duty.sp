@@ -41,12 +41,16 @@ Xload_out clk_out 0 cparasitic c=100f
 Xload_clock clock_n phi vdd_logic 0 sg13g2_inv_1
 Xw_phi phi 0 cparasitic c=6f
 
+.options klu
+
 .control
 set num_threads=1
 save clk_out vdd
-tran 10p 200n 0 50p
+tran 10p 150n 0 50p
 
 * RISING AND FALLING CROSSINGS OF CLK_OUT
+* The duty is read from 90 ns on. It is within 0.01 % of its later value from 80 ns, while the frequency
+* still creeps up by some 0.5 % as vref settles.
 let t = time
 let p = v(clk_out)
 let n = length(t)
@@ -55,7 +59,7 @@ let ta = t[0,n-2]
 let tb = t[1,n-1]
 let pa = p[0,n-2]
 let pb = p[1,n-1]
-let window = ta ge 140e-9
+let window = ta ge 90e-9
 let rise = (pa lt half) and (pb ge half) and window
 let fall = (pa ge half) and (pb lt half) and window
 let slope = pb - pa + 1e-12

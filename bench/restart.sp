@@ -50,6 +50,8 @@ Xw_ib_cmp ib_cmp 0 cparasitic c=10f
 Xw_ib_ota ib_ota 0 cparasitic c=10f
 Xw_ib_cp ib_cp 0 cparasitic c=15f
 
+.options klu
+
 .control
 set num_threads=1
 save vdd en phi vref

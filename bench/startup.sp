@@ -56,6 +56,8 @@ Xw_ib_cp ib_cp 0 cparasitic c=15f
 + v(xosc.vc)=0 v(xosc.vint)=0 v(xosc.vosc)=0 v(xosc.capa)=0 v(xosc.capb)=0
 + v(xosc.setb)=0 v(xosc.resetb)=0
 
+.options klu
+
 .control
 set num_threads=1
 save vdd en phi vref

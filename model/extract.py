@@ -29,6 +29,7 @@ CORE_POINTS = [             # band, vref/VDD, segment end, window read at its en
     (7, 0.42, 580e-9, 60e-9),
 ]
 STEP_SEGMENTS = (1, 3)      # vref steps, read for the inner loop's time constant
+CORE_STEP = 50e-12          # moves the fitted loop by under 1 % of bandwidth against 25 ps
 STEP_SPAN = 100e-9
 VC_MARGIN = 0.02            # of VDD, either side of the vc span of the fitted points
 
@@ -133,8 +134,8 @@ def core_deck(corner):
               "Xload_div phi_load phi vdd_drive 0 sg13g2_inv_2"]
     probes = ["phi", "clk_out", "en", "vref", "xosc.capa", "xosc.vc"]
     stop = CORE_POINTS[-1][2]
-    lines += [".control", "set num_threads=1", "set filetype=binary", f"save {' '.join(probes)}",
-              f"tran 10p {stop:.4e} 0 25p", f"write core.raw {' '.join(probes)}", "quit", ".endc", ".end"]
+    lines += [".options klu", ".control", "set num_threads=1", "set filetype=binary", f"save {' '.join(probes)}",
+              f"tran 10p {stop:.4e} 0 {CORE_STEP:.0e}", f"write core.raw {' '.join(probes)}", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

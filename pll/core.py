@@ -143,15 +143,23 @@ def reading(time, wave, level, start, stop, least_edges=4):
     return (len(edges) - 1) / (edges[-1] - edges[0]), periods[-1] / periods[0] - 1
 
 
-def sweep(corner, points, lengths, reads, name="core", includes=()):
+def sweep(corner, points, lengths, reads, name="core", includes=(), options=(), max_step=MAX_STEP, state=None,
+          end_state=False):
     """Frequency, drift and vc range at each (code, vref) point, read over the last part of its span.
 
-    The run starts with en low, so its operating point is that of the stopped core. Every later point starts
-    from the state in which the one before it ended.
+    The run starts with en low, so its operating point is that of the stopped core, or with a state from
+    read_state, with en high. Every later point starts from the state in which the one before it ended. Options are
+    ngspice options of this run alone. With end_state the run's end state comes back beside the results.
     """
     spans = schedule(lengths)
     folder = corner.folder / name
-    simulate(deck(corner, points, spans, ["clk_out", "xosc.vc"], includes), folder, name)
+    extra = [".options " + " ".join(options)] if options else []
+    # The stop condition that takes the state halts the run again at every later step, so the run goes on at
+    # the last point for a few steps and its state is taken there.
+    end = spans[-1][1]
+    tail = ([points[-1]], [(end, end + 4 * max_step)]) if end_state else ([], [])
+    simulate(deck(corner, points + tail[0], spans + tail[1], ["clk_out", "xosc.vc"], includes, state, extra, max_step,
+                  end + 2 * max_step if end_state else None), folder, name)
     names, data = read_raw(folder / "run.raw")
     time = data[:, 0]
     clock, vc = column(names, data, "clk_out"), column(names, data, "xosc.vc")
@@ -166,5 +174,5 @@ def sweep(corner, points, lengths, reads, name="core", includes=()):
         inside = (time >= stop - read) & (time <= stop)
         results.append({"code": code, "vref": vref, "freq": freq, "drift": drift,
                         "vc_low": float(np.min(vc[inside])), "vc_high": float(np.max(vc[inside]))})
-    return results
+    return (results, read_state(folder / "state.ic")) if end_state else results
 

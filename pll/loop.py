@@ -25,9 +25,10 @@ F_OUT = RATIO * F_REF
 ALPHA0 = 0.5
 
 # PRESET SEARCH
-RAMP = 2e-9                 # supply ramp of the first run, from the discharged state
+RAMP = 2e-9                 # supply ramp of the start-up run, from the discharged state
 EN_AT = 5e-9
 START_UP = 400e-9           # bias start-up takes up to 220 ns at ss_hot
+START_OPTIONS = ("reltol=1e-3",)
 OSC_RUN = 200e-9
 OSC_WINDOW = 120e-9         # frequency read over the last part of each run, in two halves
 BAND_RUN = 120e-9           # band choice needs about 1 %, so no settling
@@ -39,6 +40,7 @@ MOST_VREF_RUNS = 6
 # CLOSED LOOP
 STEP = 1e-9
 MAX_STEP = 100e-12
+FITTED_STEP = 500e-12       # phase errors within 0.4 ps of those at 100 ps, for 80 % of the CPU
 PRESTEP_CYCLES = 8
 EDGE = 100e-12              # reference source rise and fall time
 SOURCE_OHMS = 50
@@ -111,12 +113,12 @@ def reference_source(pulses, vdd, stop):
 
 
 def deck(corner, band, stop, pulses=(), state=None, vref=None, en_at=None, pump_on_at=None, models=(),
-         probes=LOOP_PROBES, state_at=None, ripple=0.0, buffer=True):
+         probes=LOOP_PROBES, state_at=None, ripple=0.0, buffer=True, max_step=MAX_STEP, options=()):
     """One run of the whole PLL, from the discharged state when no state is given, otherwise from that state.
 
     pump_on_at None keeps the pump off, zero or less has it on from the start, and a time turns it on then. Without
     buffer the output buffer's instance and its load are left out. A ripple (V) adds a sine at F_REF to the IP's
-    supply.
+    supply. Options are ngspice options of this run alone.
     """
     vdd = corner.vdd
     first = state is None
@@ -166,8 +168,8 @@ def deck(corner, band, stop, pulses=(), state=None, vref=None, en_at=None, pump_
             start["xpll.vref"] = start["xpll.vz"] = vref
         lines.append(".ic " + " ".join(f"v({node})={value:.9g}" for node, value in sorted(start.items())))
 
-    lines.append(".options klu")
-    lines += [f".tran 10p {stop:.6e} 0 {MAX_STEP:.0e}" + (" uic" if first else ""), ".control", "set filetype=binary",
+    lines.append(" ".join([".options klu", *options]))
+    lines += [f".tran 10p {stop:.6e} 0 {max_step:.0e}" + (" uic" if first else ""), ".control", "set filetype=binary",
               "save " + " ".join(probes) + " vip#branch"]
     # A run that writes its state ends there, since the stop condition would halt it again at every step.
     if state_at is not None:
@@ -246,18 +248,31 @@ class Search:
         self.points = {}           # band: [(vref, frequency)]
         self.cpu = []
 
+    def start_up(self, band):
+        """Supply ramp from the discharged state and en, as the logic does, up to a running oscillator at band.
+
+        Nothing is read from this run but its end state, which the first search run settles from like any other, so
+        it runs at a looser tolerance, at about half the CPU.
+        """
+        folder = self.corner.folder / "start_up"
+        log = simulate(deck(self.corner, band, START_UP, en_at=EN_AT, probes=["clk_out", "xpll.vref"],
+                            state_at=START_UP - 2 * MAX_STEP, options=START_OPTIONS), folder, "start_up")
+        self.state, _ = read_state(folder / "state.ic")
+        self.cpu.append(seconds_of(log))
+        print(f"# search start-up: band {band}, {self.cpu[-1]:.0f} s CPU", flush=True)
+
     def run(self, band, vref, settle=True, again=2):
+        # Every run starts from the state where the last one ended, since a running oscillator has no operating
+        # point. The reference stays low, since PFD edges beating with the divider would move vref through the
+        # pump's switches.
+        if self.state is None:
+            self.start_up(band)
         self.runs += 1
         folder = self.corner.folder / f"osc{self.runs:02d}"
-        # The first run ramps the supply from the discharged state and raises en, as the logic does,
-        # and later runs start from the state where the last one ended, since a running oscillator has
-        # no operating point. The reference stays low, since PFD edges beating with the divider would
-        # move vref through the pump's switches.
-        first = self.state is None
         window = OSC_WINDOW if settle else BAND_RUN / 2
-        stop = (OSC_RUN if settle else BAND_RUN) + (START_UP if first else 0)
-        log = simulate(deck(self.corner, band, stop, state=self.state, vref=vref, en_at=EN_AT if first else None,
-                            probes=SEARCH_PROBES, state_at=stop - 2 * MAX_STEP), folder, "osc")
+        stop = OSC_RUN if settle else BAND_RUN
+        log = simulate(deck(self.corner, band, stop, state=self.state, vref=vref, probes=SEARCH_PROBES,
+                            state_at=stop - 2 * MAX_STEP), folder, "osc")
         names, data = read_raw(folder / "run.raw")
         out = edges(names, data, "clk_out", self.corner.vdd)
         late_all = out[out > stop - window]
@@ -289,9 +304,9 @@ class Search:
     def preset(self, band=None, aim=None):
         """Band and vref for F_OUT within FREQ_TOLERANCE.
 
-        The first run ramps the supply, which leaves vref near ALPHA0·VDD, the level that the logic presets. With the
-        model's band, aim(vref, frequency) gives the model's vref for F_OUT with its curve moved through that first
-        point, and later runs take the line through the last two points. Without the model the band comes from a
+        The first run starts with vref at ALPHA0·VDD, the level that the logic presets. With the model's band,
+        aim(vref, frequency) gives the model's vref for F_OUT with its curve moved through that first point, and later
+        runs take the line through the last two points. Without the model the band comes from a
         search at ALPHA0, as the logic's.
         """
         vref = ALPHA0 * self.corner.vdd
@@ -585,7 +600,8 @@ def settling_run(corner, band, state, vref, first_div, source_delay, title, mode
     output = not models
     log = simulate(deck(corner, band, stop, reference_pulses(first_ref, cycles, WARM_CYCLES), state=state, vref=vref,
                         pump_on_at=first_div + PUMP_ON_DELAY, models=models, ripple=ripple, buffer=output,
-                        probes=LOOP_PROBES if output else FITTED_PROBES), folder, "loop")
+                        probes=LOOP_PROBES if output else FITTED_PROBES,
+                        max_step=MAX_STEP if output else FITTED_STEP), folder, "loop")
     names, data = read_raw(folder / "run.raw")
     result, ref, errors = settling_figures(names, data, first_div, corner.vdd, stop, cycles, output)
     write_traces(folder, names, data, ref, errors, title)

@@ -3,7 +3,8 @@
 import sys
 
 from . import tuning
-from .core import Corner, cpu_seconds, sweep
+from .core import Corner, cpu_seconds, deck, read_state, sweep
+from .ngspice import simulate
 
 F_OUT = 200e6
 ALPHA0 = 0.5
@@ -13,6 +14,10 @@ SETTLE = 55e-9              # frequency within about 0.1 % of its end value afte
 READ = 35e-9
 READ_PER_CODE = 11e-9       # five periods or more at code 7 and ss_hot
 MOST_DRIFT = 0.005
+MAX_STEP = 100e-12          # frequencies within 0.2 % of those at 50 ps, for two thirds of the CPU
+FAST_STEP = 50e-12          # code 0, whose periods scatter by 0.3 % at 100 ps and ff_cold
+OPTIONS = ("klu",)
+START_OPTIONS = ("klu", "reltol=1e-3")
 
 
 MIDDLE_CODES = range(3)     # the 200 MHz setting lies in bands 0 to 2 at every corner
@@ -29,13 +34,30 @@ def points(vdd):
     return order
 
 
+def start_up(corner, point):
+    """The core's state START_UP after en rises from the off state, at the first point.
+
+    Nothing is read from this run but its end state, which the first point then settles from like any later one, so
+    it runs at a looser tolerance, at about half the CPU.
+    """
+    folder = corner.folder / "start_up"
+    extra = [".options " + " ".join(START_OPTIONS)]
+    simulate(deck(corner, [point], [(0.0, START_UP)], ["clk_out"], extra=extra, max_step=MAX_STEP,
+                  state_at=START_UP - 2 * MAX_STEP), folder, "start_up")
+    return read_state(folder / "state.ic")
+
+
 def main():
     corner = Corner.from_environment()
     order = points(corner.vdd)
     reads = [READ + READ_PER_CODE * code for code, _ in order]
     lengths = [SETTLE + read for read in reads]
-    lengths[0] += START_UP
-    results = sweep(corner, order, lengths, reads, "osc")
+    state = start_up(corner, order[0])
+    split = next(index for index, (code, _) in enumerate(order) if code)
+    results, state = sweep(corner, order[:split], lengths[:split], reads[:split], "osc_fast", options=OPTIONS,
+                           max_step=FAST_STEP, state=state, end_state=True)
+    results += sweep(corner, order[split:], lengths[split:], reads[split:], "osc", options=OPTIONS, max_step=MAX_STEP,
+                     state=state)
 
     curves = {}
     with open(corner.folder / "tuning.csv", "w") as table:

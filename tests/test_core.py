@@ -64,3 +64,20 @@ def test_points_cover_every_code_and_step_by_one_window_step():
     assert {code for code, vref in order if abs(vref - osc.WINDOW[1] * 1.2) < 1e-9} == set(osc.MIDDLE_CODES)
     steps = [abs(b[1] - a[1]) for a, b in zip(order, order[1:])]
     assert max(steps) <= (ends[1] - ends[0]) * 1.2 + 1e-9
+
+
+def test_start_up_runs_loose_and_the_sweep_continues_from_its_state(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    corner = core.Corner(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.2, "tt")
+    decks = []
+    monkeypatch.setattr(osc, "simulate", lambda text, folder, name: decks.append(text))
+    monkeypatch.setattr(osc, "read_state", lambda path: {"xosc.vc": 0.7})
+    assert osc.start_up(corner, (0, 0.504)) == {"xosc.vc": 0.7}
+    [text] = decks
+    assert ".options klu reltol=1e-3" in text and "wrnodev state.ic" in text
+    assert f"0 {osc.MAX_STEP:.0e}" in text and "Vset_en en_n 0 PWL(" in text
+
+    text = core.deck(corner, [(0, 0.504)], [(0.0, 50e-9)], ["clk_out"], state={"xosc.vc": 0.7, "vref": 0.5},
+                     extra=[".options klu"], max_step=1e-10)
+    assert "Vset_en en_n 0 0\n" in text and ".ic v(xosc.vc)=0.7\n" in text and "reltol" not in text
+    assert ".options klu\n.tran 10p 5.000000e-08 0 1e-10" in text

@@ -405,3 +405,11 @@ def test_read_raw_garbled(tmp_path, fault):
         path.write_text("Values:\n0 0.0 1.0\n")
     with pytest.raises(ValueError):
         read_raw(path)
+
+
+def test_deck_takes_its_own_step_and_options(corner):
+    state = {"xpll.vref": 0.6, "xpll.vz": 0.6, "clk_out": 1.2, "div": 0.0}
+    plain = loop.deck(corner, 1, 400e-9, state=state)
+    assert ".options klu\n" in plain and f" 0 {loop.MAX_STEP:.0e}\n" in plain
+    text = loop.deck(corner, 1, 400e-9, state=state, max_step=loop.FITTED_STEP, options=loop.START_OPTIONS)
+    assert ".options klu reltol=1e-3\n" in text and ".tran 10p 4.000000e-07 0 5e-10\n" in text

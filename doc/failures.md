@@ -210,6 +210,25 @@ otherwise. Attempts at a missed limit are listed under their row at the end.
   reads the middle of the window only for codes 0 to 2, where the 200 MHz setting lies at every corner, and fails if
   it falls elsewhere. The later clean-clone run had the machine to itself (`doc/bench_times.md`).
 
+## Simulation cost
+
+With the drawn core in every bench the CI run of 09bae5e took 260 CPU minutes. These trials to cut it failed. They
+ran at tt on the extracted core, as ngspice decks copied from that CI run or as `signoff sim signoff/pll.toml osc`
+on trial edits of the osc bench:
+
+- reltol 1e-3 on runs that read the core. The osc bench failed its drift check (0.56 % within the reading at code 6,
+  0.504 V), the startup deck read a 0.33 % frequency error where reltol 3e-4 reads 0.001 %, and the second search run
+  of the loop read 201.26 MHz with halves 1.2 MHz apart, where reltol 3e-4 reads 199.45 MHz. The trip instants
+  scatter, as in the search runs above. Only the start-up runs of the osc bench and of the loop's search, which are
+  read for nothing but their end state, now run at 1e-3.
+- A 100 ps step for the whole osc sweep scattered code 0's periods by 0.3 % at ff_cold, and the first point read a
+  drift of 0.38 % against the 0.5 % check. Code 0 runs at 50 ps in a run of its own and hands its state on.
+- KLU on the model's pump deck took 48230 Newton iterations where the default solver takes 29489 for the same 12640
+  time points, so that deck stays on the default solver. On the core decks KLU took 13 % less CPU.
+- A 200 ps step in the startup deck saved only 7 % of its Newton iterations and was dropped, and trtol 14 saved 12 %
+  on the duty deck for a 0.025 % shift of its duty. At reltol 3e-4 every deck that runs the core costs about 500
+  Newton iterations an oscillator period, whatever its step limit.
+
 ## Control logic
 
 - The first logic bench wrote RATIO right after rst_n rose, inside the two cycles of the reset synchroniser. The write
