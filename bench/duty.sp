@@ -49,8 +49,8 @@ save clk_out vdd
 tran 10p 150n 0 50p
 
 * RISING AND FALLING CROSSINGS OF CLK_OUT
-* The duty is read from 90 ns on. It is within 0.01 % of its later value from 80 ns, while the frequency
-* still creeps up by some 0.5 % as vref settles.
+* The duty is read from 90 ns on, where it reads 0.01 to 0.05 % above its reading from 140 ns over the 20
+* samples at tt, while the frequency still creeps up by some 0.5 % as vref settles.
 let t = time
 let p = v(clk_out)
 let n = length(t)

@@ -40,7 +40,6 @@ MOST_VREF_RUNS = 6
 # CLOSED LOOP
 STEP = 1e-9
 MAX_STEP = 100e-12
-FITTED_STEP = 500e-12       # phase errors within 0.4 ps of those at 100 ps, for 80 % of the CPU
 PRESTEP_CYCLES = 8
 EDGE = 100e-12              # reference source rise and fall time
 SOURCE_OHMS = 50
@@ -600,8 +599,7 @@ def settling_run(corner, band, state, vref, first_div, source_delay, title, mode
     output = not models
     log = simulate(deck(corner, band, stop, reference_pulses(first_ref, cycles, WARM_CYCLES), state=state, vref=vref,
                         pump_on_at=first_div + PUMP_ON_DELAY, models=models, ripple=ripple, buffer=output,
-                        probes=LOOP_PROBES if output else FITTED_PROBES,
-                        max_step=MAX_STEP if output else FITTED_STEP), folder, "loop")
+                        probes=LOOP_PROBES if output else FITTED_PROBES), folder, "loop")
     names, data = read_raw(folder / "run.raw")
     result, ref, errors = settling_figures(names, data, first_div, corner.vdd, stop, cycles, output)
     write_traces(folder, names, data, ref, errors, title)

@@ -411,5 +411,5 @@ def test_deck_takes_its_own_step_and_options(corner):
     state = {"xpll.vref": 0.6, "xpll.vz": 0.6, "clk_out": 1.2, "div": 0.0}
     plain = loop.deck(corner, 1, 400e-9, state=state)
     assert ".options klu\n" in plain and f" 0 {loop.MAX_STEP:.0e}\n" in plain
-    text = loop.deck(corner, 1, 400e-9, state=state, max_step=loop.FITTED_STEP, options=loop.START_OPTIONS)
+    text = loop.deck(corner, 1, 400e-9, state=state, max_step=5e-10, options=loop.START_OPTIONS)
     assert ".options klu reltol=1e-3\n" in text and ".tran 10p 4.000000e-07 0 5e-10\n" in text

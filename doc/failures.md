@@ -225,6 +225,9 @@ on trial edits of the osc bench:
   drift of 0.38 % against the 0.5 % check. Code 0 runs at 50 ps in a run of its own and hands its state on.
 - KLU on the model's pump deck took 48230 Newton iterations where the default solver takes 29489 for the same 12640
   time points, so that deck stays on the default solver. On the core decks KLU took 13 % less CPU.
+- A 500 ps step in the loop's fitted settling run kept its phase errors within 0.4 ps at tt, but at ff_cold every
+  third or fourth cycle of the settled tail read about 33 ps below its neighbours (28.4 ps worst against 24.8 at
+  100 ps from the same state). The run keeps the 100 ps step.
 - A 200 ps step in the startup deck saved only 7 % of its Newton iterations and was dropped, and trtol 14 saved 12 %
   on the duty deck for a 0.025 % shift of its duty. At reltol 3e-4 every deck that runs the core costs about 500
   Newton iterations an oscillator period, whatever its step limit.
