@@ -755,6 +755,12 @@ def main(argv=None):
         if after < AFTER_STEP_TT:
             compared = None
 
+    # first correction against the model's
+    if params:
+        result["correction_ratio"] = (result["short_correction_pct"]
+                                      / model.loop.first_correction_pct(params, RATIO, STEP))
+        run_of["correction_ratio"] = f"{compared_run} against the model ({netlist})"
+
     # model from the measured state at the step
     if params and compared is not None:
         started = clock.process_time()

@@ -106,7 +106,7 @@ def source(row, netlists, extracted=frozenset(), runs=None, corners=()):
         kinds = ["extracted core" if kind == "schematic" else kind for kind in kinds]
     if bench in ESTIMATE_BENCHES:
         return "model estimate from the " + " and ".join(kinds)
-    if row["figure"] == "loop.step_error_pct":
+    if row["figure"] in ("loop.step_error_pct", "loop.correction_ratio"):
         return "model and " + " and ".join(kinds)
     return " and ".join(kinds)
 
