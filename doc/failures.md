@@ -245,6 +245,12 @@ on trial edits of the osc bench:
 - A 200 ps step in the startup deck saved only 7 % of its Newton iterations and was dropped, and trtol 14 saved 12 %
   on the duty deck for a 0.025 % shift of its duty. At reltol 3e-4 every deck that runs the core costs about 500
   Newton iterations an oscillator period, whatever its step limit.
+- The drawn core's 364 fingers merged into its 121 devices (each group of parallel fingers as one device with
+  ng fingers, the junction areas and Magic's capacitors kept) halved the core bench's CPU (51 against 106 s at tt)
+  but read 302.98 MHz where Magic's netlist reads 281.86. A single check showed why: four 4 µm fingers and one
+  16 µm device with ng=4 carry the same current, but the merged device's drain reads 24 % less capacitance at 1 GHz
+  (7.8 against 10.2 fF), since the kit's model treats the given junction areas differently with ng. The merge is not
+  the drawn core, so the benches keep Magic's netlist.
 
 ## Control logic
 
