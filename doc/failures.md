@@ -249,8 +249,8 @@ on trial edits of the osc bench:
   ng fingers, the junction areas and Magic's capacitors kept) halved the core bench's CPU (51 against 106 s at tt)
   but read 302.98 MHz where Magic's netlist reads 281.86. A single check showed why: four 4 µm fingers and one
   16 µm device with ng=4 carry the same current, but the merged device's drain reads 24 % less capacitance at 1 GHz
-  (7.8 against 10.2 fF), since the kit's model treats the given junction areas differently with ng. The merge is not
-  the drawn core, so the benches keep Magic's netlist.
+  (7.8 against 10.2 fF), with the same total junction areas given. The cause inside the kit's model was not traced.
+  The merge is not the drawn core, so the benches keep Magic's netlist.
 
 ## Control logic
 
