@@ -20,6 +20,7 @@ BAND_HZ = (10e3, 12.5e6)
 POINTS_PER_DECADE = 40
 CHECK_PER_DECADE = 10       # a coarser grid, to show that the integral has converged
 COMPARATORS = "comparators"
+REVERSING = ("R1", "output select")        # sources whose bias current turns over each half-period
 REQUIRED = ["branch rppd", "branch PMOS switch", "R1", "integrator OTA", "bias", COMPARATORS, "pump", "Rz"]
 
 
@@ -96,26 +97,39 @@ class Cyclostationary:
     baseband: np.ndarray        # (frequency): squared mean over the cycle, the part that reaches dc
 
 
-def cyclostationary(weights, cross, frequency, carrier_hz=F_OUT):
+def cyclostationary(weights, cross, frequency, carrier_hz=F_OUT, flicker=None, direction=None):
     """Frequency noise of one device from its cross spectra into the ISF nodes.
 
     At each bias phase the weighted sum of its currents, sum of Gamma_n/q_n * i_n, has the density
     w'Rw. Its mean over the cycle is what white noise gives through Gamma_rms, and the square of the
     mean of its signed amplitude is the part that reaches dc, where flicker acts through Gamma_dc.
-    The sign is taken against the device's current into its main node, which keeps its direction
-    along the cycle."""
+    The thermal part keeps its sign against the device's current into its main node. The flicker part,
+    a slow change of the device's conductance, drives a current in the direction of its bias current, so
+    its sign also turns with direction, (phase, node), the sign of that bias current into each node."""
     weights = np.asarray(weights, dtype=float)
     cross = np.asarray(cross, dtype=float)
     frequency = checked_axis(frequency, "device noise")
     if cross.shape != (weights.shape[0], len(frequency), weights.shape[1], weights.shape[1]):
         raise ValueError("cross spectra and ISF weights do not match in phases or nodes")
-    if not np.all(np.isfinite(cross)):
+    flicker = np.zeros_like(cross) if flicker is None else np.asarray(flicker, dtype=float)
+    direction = np.ones(weights.shape) if direction is None else np.asarray(direction, dtype=float)
+    if flicker.shape != cross.shape or direction.shape != weights.shape:
+        raise ValueError("the flicker parts or the current's direction do not match the cross spectra")
+    if not (np.all(np.isfinite(cross)) and np.all(np.isfinite(flicker)) and np.all(np.isfinite(direction))):
         raise ValueError("a cross spectrum is not finite")
     checked_psd(np.einsum("pfnn->pfn", cross), "current noise into a node")
-    power = np.maximum(np.einsum("pn,pfnm,pm->pf", weights, cross, weights), 0.0)
+    checked_psd(np.einsum("pfnn->pfn", flicker), "flicker into a node")
+    if np.any(np.einsum("pfnn->pfn", flicker) > np.einsum("pfnn->pfn", cross) * (1 + 1e-9)):
+        raise ValueError("the flicker into a node exceeds its total noise")
     main = int(np.argmax(np.einsum("pfnn->n", cross)))
-    sign = np.sign(np.einsum("pn,pfn->pf", weights, cross[:, :, :, main]))
-    baseband = np.mean(sign * np.sqrt(power), axis=0) ** 2
+
+    def signed_mean(part, turn):
+        power = np.maximum(np.einsum("pn,pfnm,pm->pf", weights, part, weights), 0.0)
+        sign = np.sign(np.einsum("pn,pfn->pf", weights, part[:, :, :, main])) * turn[:, None]
+        return np.mean(sign * np.sqrt(power), axis=0) ** 2
+
+    baseband = signed_mean(cross - flicker, np.ones(len(weights))) + signed_mean(flicker, direction[:, main])
+    power = np.maximum(np.einsum("pn,pfnm,pm->pf", weights, cross, weights), 0.0)
     white = float(log_interp(carrier_hz, frequency, np.mean(power, axis=0)))
     return Cyclostationary(white, baseband)
 
@@ -145,18 +159,29 @@ def free_running_dbc_hz(frequency_noise, offset_hz, psd_ref, q_ref):
     return np.array(levels)
 
 
-def trip_frequency_noise(trip, isf, offset_hz, carrier_hz=F_OUT):
-    """A comparator's input noise taken once a period at its trip, as a charge C_node*v_n through the ISF there:
-    white samples give 2*f0*g^2*var(v_n), and flicker g^2*f0^2*S_v at the offset, with g = Gamma/V_swing."""
-    entry = isf[trip.node]
-    order = np.argsort(np.asarray(entry.phase, dtype=float))
-    gamma = np.interp(trip.phase, np.asarray(entry.phase)[order] % 1.0, np.asarray(entry.gamma)[order], period=1.0)
+def threshold_dbc_hz(trip, response, offset_hz, carrier_hz=F_OUT):
+    """L of a comparator's input noise, taken once a period as a threshold error of that trip.
+
+    The trip's error moves the edges by the response h[m] at the m-th edge after it, and the integrator takes
+    back all but its settled part. Over one sample a period, H(f) = sum of (h[m] - h_settled) z^m plus
+    h_settled/(1 - z), z = exp(-j*2*pi*f*T), and the edge times take 2*T*var(v_n)*|H|^2 from the white part of
+    the noise and S_v*|H|^2 from its flicker excess."""
+    if trip.node != response.node:
+        raise ValueError(f"the response of the comparator on {response.node} given for the one on {trip.node}")
+    advance = np.asarray(response.advance, dtype=float)
+    if advance.ndim != 1 or len(advance) < 2 or not np.all(np.isfinite(advance)) or not math.isfinite(response.settled):
+        raise ValueError(f"comparator on {trip.node}: the threshold response is missing or not finite")
+    if not (math.isfinite(response.period) and response.period > 0):
+        raise ValueError(f"comparator on {trip.node}: the period must be positive")
     if not (math.isfinite(trip.white_v2) and trip.white_v2 >= 0):
         raise ValueError(f"comparator on {trip.node}: the white variance is negative or not finite")
-    flicker = checked_psd(trip.flicker_v2_hz, f"comparator on {trip.node}")
-    per_charge = gamma * entry.c_node_f / entry.q_max_c
-    flicker_at = log_interp(offset_hz, checked_axis(trip.frequency_hz, "comparator noise"), flicker)
-    return per_charge ** 2 * (2 * carrier_hz * trip.white_v2 + carrier_hz ** 2 * flicker_at)
+    flicker = log_interp(offset_hz, checked_axis(trip.frequency_hz, "comparator noise"),
+                         checked_psd(trip.flicker_v2_hz, f"comparator on {trip.node}"))
+    z = np.exp(-2j * math.pi * np.asarray(offset_hz)[:, None] * response.period * np.arange(len(advance)))
+    transfer = np.abs((z * (advance - response.settled)).sum(axis=1) + response.settled / (1 - z[:, 1])) ** 2
+    edge_time = (2 * response.period * trip.white_v2 + flicker) * transfer
+    with np.errstate(divide="ignore"):
+        return 10 * np.log10((2 * math.pi * carrier_hz) ** 2 * edge_time / 2)
 
 
 # VREF-SIDE SOURCES
@@ -206,6 +231,18 @@ def add_dbc(*levels):
         return 10 * np.log10(sum(10 ** (np.asarray(level) / 10) for level in levels))
 
 
+def bias_direction(core, name):
+    """(phase, node) sign of a source's bias current into each node. The current of R1 and of the conducting
+    output gate turns over with vosc about vint, and every other source's keeps its direction."""
+    direction = np.asarray(core.direction, dtype=float)
+    if direction.shape != (len(core.phase),) or not np.all(np.isin(direction, (-1.0, 0.0, 1.0))):
+        raise ValueError("the direction of the current through R1 is missing or not a sign at each bias phase")
+    if name not in REVERSING:
+        return np.ones((len(core.phase), len(NODES)))
+    into = {"vint": direction, "vc": direction, "capa": -direction, "capb": -direction}
+    return np.array([into[node] for node in NODES]).T
+
+
 def core_source(name, members, isf, noise, loop, weights, offset_hz, carrier_hz=F_OUT):
     """A core source through the ISF of the node it mostly meets. Below the cycle rate a source at vc
     goes in as its noise at vref from the integrator at its mean bias, and only its upconverted part
@@ -214,7 +251,9 @@ def core_source(name, members, isf, noise, loop, weights, offset_hz, carrier_hz=
     core = noise.core
     main, psd_ref = main_node(core, members, carrier_hz)
     at_dc = main != "vc"
-    parts = [cyclostationary(weights, core.cross[d], core.frequency_hz, carrier_hz) for d in members]
+    direction = bias_direction(core, name)
+    parts = [cyclostationary(weights, core.cross[d], core.frequency_hz, carrier_hz, core.flicker[d], direction)
+             for d in members]
     density = core_frequency_noise(parts, core.frequency_hz, offset_hz, carrier_hz, dc=at_dc)
     free = free_running_dbc_hz(density, offset_hz, psd_ref, isf[main].q_max_c) if psd_ref > 0 \
         else np.full(len(offset_hz), -np.inf)
@@ -232,23 +271,24 @@ def core_source(name, members, isf, noise, loop, weights, offset_hz, carrier_hz=
                   add_dbc(source.in_lock_dbc_hz, vref_dbc_hz(loop, offset_hz, voltage)), add_dbc(free, free_vref))
 
 
-def comparator_source(isf, noise, loop, weights, offset_hz, carrier_hz=F_OUT):
-    """The comparators' decisions at their trips, with their kickback into the held nodes."""
+def comparator_source(isf, noise, loop, weights, offset_hz, thresholds, carrier_hz=F_OUT):
+    """The comparators' input noise as threshold errors of their trips, with their kickback into the held
+    nodes."""
     trips = noise.trips
-    if sorted(trip.node for trip in trips) != ["capa", "capb"]:
-        raise ValueError("a comparator's trip noise is missing")
-    density = sum(trip_frequency_noise(trip, isf, offset_hz, carrier_hz) for trip in trips)
+    if sorted(trip.node for trip in trips) != ["capa", "capb"] or sorted(thresholds) != ["capa", "capb"]:
+        raise ValueError("a comparator's trip noise or threshold response is missing")
+    free = add_dbc(*(threshold_dbc_hz(trip, thresholds[trip.node], offset_hz, carrier_hz) for trip in trips))
     core = noise.core
     members = [d for d, device in enumerate(core.devices) if source_of(device, CORE_SOURCES) == "comparator kickback"]
-    parts = [cyclostationary(weights, core.cross[d], core.frequency_hz, carrier_hz) for d in members]
-    density = density + core_frequency_noise(parts, core.frequency_hz, offset_hz, carrier_hz)
+    parts = [cyclostationary(weights, core.cross[d], core.frequency_hz, carrier_hz, core.flicker[d]) for d in members]
+    kickback = core_frequency_noise(parts, core.frequency_hz, offset_hz, carrier_hz)
     with np.errstate(divide="ignore"):
-        free = 10 * np.log10(density / (2 * (2 * math.pi * offset_hz) ** 2))
-    return Source(COMPARATORS, "trip noise through the ISF at capa and capb", in_lock_dbc_hz(loop, offset_hz, free),
-                  free)
+        free = add_dbc(free, 10 * np.log10(kickback / (2 * (2 * math.pi * offset_hz) ** 2)))
+    return Source(COMPARATORS, "threshold error of each trip, and kickback through the ISF",
+                  in_lock_dbc_hz(loop, offset_hz, free), free)
 
 
-def estimate(params, isf, noise, offset_hz, carrier_hz=F_OUT):
+def estimate(params, isf, noise, thresholds, offset_hz, carrier_hz=F_OUT):
     """Every source's phase noise at the output in lock, at ratio 8."""
     loop = linear.Loop(params, RATIO)
     weights = isf_weights(isf, noise.core.phase)
@@ -257,7 +297,7 @@ def estimate(params, isf, noise, offset_hz, carrier_hz=F_OUT):
         groups.setdefault(source_of(device, CORE_SOURCES), []).append(d)
     sources = [core_source(name, members, isf, noise, loop, weights, offset_hz, carrier_hz)
                for name, members in groups.items() if name != "comparator kickback"]
-    sources.append(comparator_source(isf, noise, loop, weights, offset_hz, carrier_hz))
+    sources.append(comparator_source(isf, noise, loop, weights, offset_hz, thresholds, carrier_hz))
 
     duty = params.pfd_reset_s * params.f_ref_hz
     impedance2 = np.abs(loop.impedance(offset_hz)) ** 2
@@ -343,11 +383,20 @@ def main():
     print(f"# core at band {band}, vref {vref:.5f} V: {frequency / 1e6:.3f} MHz", flush=True)
 
     # SENSITIVITIES AND DEVICE NOISE
-    isf = sensitivity.measure(corner, band, vref, folder)
+    isf, report, thresholds, floor = sensitivity.measure(corner, band, vref, folder)
+    print(f"# numerical floor of a kick, from two runs with no charge: {floor * 1e12:.3f} ps")
     for node in NODES:
-        entry = isf[node]
+        entry, info = isf[node], report[node]
         print(f"# ISF {node}: Gamma_rms {entry.gamma_rms:.4f}, Gamma_dc {entry.gamma_dc:+.4f}, "
-              f"q_max {entry.q_max_c * 1e15:.1f} fC ({entry.c_node_f * 1e15:.0f} fF, {entry.swing_v:.3f} V)")
+              f"q_max {entry.q_max_c * 1e15:.1f} fC ({entry.c_node_f * 1e15:.0f} fF, {entry.swing_v:.3f} V), kicks of "
+              f"{info['kick'] / entry.q_max_c * 100:.1f} % of q_max moving the phase {info['rms_advance'] * 1e12:.3f} ps "
+              f"rms, scatter of a kick {info['noise'] * 1e12:.3f} ps, recovery {info['ratio']:.3f} a period, "
+              f"settling share {info['settling']:.3f}, linearity "
+              + " ".join(f"{ratio:.3f}" for ratio in info["linearity"]))
+    for node, response in thresholds.items():
+        print(f"# threshold of the comparator on {node}: {response.advance[0] * 1e9:+.3f} ps/mV at the first edge, "
+              f"{response.advance[5] * 1e9:+.3f} at the sixth, {response.settled * 1e9:+.4f} settled, recovery "
+              f"{response.ratio:.3f} a period")
     phase, waves = sensitivity.cycle(corner, band, vref, folder)
     noise = device_noise.measure_all(corner, band, vref, phase, waves, folder)
     integrator = noise.integrator
@@ -362,7 +411,7 @@ def main():
 
     # PHASE NOISE AND JITTER
     grid = offsets()
-    loop, duty, sources = estimate(params, isf, noise, grid)
+    loop, duty, sources = estimate(params, isf, noise, thresholds, grid)
     print(f"# loop at ratio {RATIO}: |Kvco| {loop.kvco_hz_v / 1e6:.1f} MHz/V, inner loop {loop.inner_s * 1e9:.2f} ns, "
           f"bandwidth {linear.bandwidth_of(loop.closed_loop) / 1e6:.3f} MHz, pump on for {duty * 100:.2f} % of "
           f"a reference period (model at {corner.name})")
@@ -377,7 +426,7 @@ def main():
     print(f"# check: vint's Gamma_dc stands for {vint_path_ohm(isf, loop, params) / 1e3:.1f} kOhm from the active "
           f"branch to vint, R1 and a transmission gate")
     coarse = offsets(per_decade=CHECK_PER_DECADE)
-    _, _, check = estimate(params, isf, noise, coarse)
+    _, _, check = estimate(params, isf, noise, thresholds, coarse)
     print(f"# integrated from {BAND_HZ[0] / 1e3:g} kHz to {BAND_HZ[1] / 1e6:g} MHz on {POINTS_PER_DECADE} points a "
           f"decade; {CHECK_PER_DECADE} a decade gives {rj_ps(coarse, total_dbc_hz(check)):.3f} ps")
     print("# reference ideal: its phase noise reaches the output through N*G/(1+G) and is not in rj_ps")

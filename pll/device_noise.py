@@ -20,6 +20,7 @@ HELD = dict(capa="xosc.capa", capb="xosc.capb", vint="xosc.vint", vc="xosc.vc", 
 PAIRS = tuple(itertools.combinations(NODES, 2))
 OTA_O1 = "xosc.xota.o1"
 COMPARATORS = dict(capa="xosc.resetb", capb="xosc.setb")     # output of the comparator on each branch
+FLICKER = re.compile(r"flicker|1/f")                           # parts of a device's noise that are flicker
 
 PHASES = 16                 # bias points of the cycle
 CORE_SWEEP = (3, 1e3, 1e9)  # points a decade, first and last frequency
@@ -66,6 +67,8 @@ class CoreNoise:
     frequency_hz: np.ndarray
     devices: list
     cross: np.ndarray           # (device, phase, frequency, node, node): real cross spectra into NODES, A^2/Hz
+    flicker: np.ndarray         # the flicker parts of cross
+    direction: np.ndarray       # (phase): sign of the current through R1 from vosc to vint
 
 
 @dataclasses.dataclass
@@ -109,20 +112,33 @@ class DeviceNoise:
 def read_noise(path):
     """Frequency, each device's total density and the summed spectra from a binary raw file of a noise1
     plot written under sqrnoise. Names may hold spaces."""
+    frequency, totals, _, spectrum = read_noise_parts(path)
+    return frequency, totals, spectrum
+
+
+def read_noise_parts(path):
+    """As read_noise, with each device's flicker parts summed as a third item."""
     names, data = read_raw(path, plot="Noise Spectral Density")
     if names[0] != "frequency":
         raise ValueError(f"{path}: no frequency axis")
 
     # a device's total comes before its parts, which carry its name and a suffix
-    totals = {}
+    totals, flicker = {}, {}
     for k, name in enumerate(names):
         if not name.startswith("onoise_") or name == "onoise_spectrum":
             continue
         device = name[len("onoise_"):]
-        if not any(device.startswith(total + "_") for total in totals):
+        owner = next((total for total in totals if device.startswith(total + "_")), None)
+        if owner is None:
             totals[device] = data[:, k]
+            flicker[device] = np.zeros(len(data))
+        elif FLICKER.search(device[len(owner) + 1:]):
+            flicker[owner] = flicker[owner] + data[:, k]
+    for device, part in flicker.items():
+        if np.any(part < 0) or np.any(part > totals[device] * (1 + 1e-9) + 1e-300):
+            raise ValueError(f"{path}: the flicker of {device} is negative or exceeds its total")
     spectrum = {name: data[:, names.index(name)] for name in ("onoise_spectrum", "inoise_spectrum") if name in names}
-    return data[:, 0], totals, spectrum
+    return data[:, 0], totals, flicker, spectrum
 
 
 def sweep_text(sweep):
@@ -285,23 +301,43 @@ def core_noise(corner, band, phase, waves, o1_v, folder):
     for k in range(len(states)):
         for name in outputs:
             path = folder / f"p{k:02d}_{name}.raw"
-            spectra[k, name] = read_noise(path)
+            spectra[k, name] = read_noise_parts(path)
             path.unlink()
     frequency = spectra[0, NODES[0]][0]
     devices = sorted(spectra[0, NODES[0]][1])
-    for (k, name), (found, totals, _) in spectra.items():
+    for (k, name), (found, totals, _, _) in spectra.items():
         if len(found) != len(frequency) or not np.allclose(found, frequency) or sorted(totals) != devices:
             raise ValueError(f"bias point {k}, output {name}: a different frequency axis or device list")
-    cross = np.zeros((len(devices), len(states), len(frequency), len(NODES), len(NODES)))
+    cross, flicker = (cross_spectra(spectra, devices, len(states), len(frequency), part) for part in (1, 2))
+    return CoreNoise(points, frequency, devices, cross, flicker, current_direction(phase, waves, points))
+
+
+def cross_spectra(spectra, devices, phases, points, part):
+    """(device, phase, frequency, node, node) from the runs of each node and each pair summed."""
+    cross = np.zeros((len(devices), phases, points, len(NODES), len(NODES)))
     for d, device in enumerate(devices):
-        for k in range(len(states)):
+        for k in range(phases):
             for i, node in enumerate(NODES):
-                cross[d, k, :, i, i] = spectra[k, node][1][device]
+                cross[d, k, :, i, i] = spectra[k, node][part][device]
             for a, b in PAIRS:
                 i, j = NODES.index(a), NODES.index(b)
-                both = spectra[k, f"{a}_{b}"][1][device]
+                both = spectra[k, f"{a}_{b}"][part][device]
                 cross[d, k, :, i, j] = cross[d, k, :, j, i] = (both - cross[d, k, :, i, i] - cross[d, k, :, j, j]) / 2
-    return CoreNoise(points, frequency, devices, cross)
+    return cross
+
+
+def current_direction(phase, waves, points):
+    """Sign of the current through R1 from vosc to vint at each bias point. The conducting output gate
+    carries the same current from its branch to vosc."""
+    if "vosc" not in waves:
+        raise ValueError("the cycle lacks vosc")
+    gap = np.asarray(waves["vosc"], dtype=float) - np.asarray(waves["vint"], dtype=float)
+    if gap.shape != np.shape(phase) or not np.all(np.isfinite(gap)):
+        raise ValueError("the cycle's vosc is not a finite wave on its phase axis")
+    direction = np.sign(np.interp(points, phase, gap, period=1.0))
+    if np.all(direction >= 0) or np.all(direction <= 0):
+        raise ValueError("the current through R1 keeps one direction over the cycle")
+    return direction
 
 
 # COMPARATORS AT THE TRIP

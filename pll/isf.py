@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -29,7 +30,10 @@ MOST_VREF_RUNS = 4
 # parts in 10^4 and the kicks are placed from the period of the first run. At 50 ps the phase walks by
 # picoseconds between runs.
 STEP = 20e-12
-TOLERANCE = "reltol=1e-4"   # advances within 3 % of a run at reltol=1e-5, at the CPU time of 3e-4
+# At reltol=1e-4 a kicked run and its reference fall into periods that differ by up to 6e-5 for tens of periods
+# (0.3 ps a period) and back, which the fit of vc's small settled advance took for a decay of 0.925 a period. At
+# 1e-5 vc recovers by the inner loop's 0.7 a period, as the other nodes do, at 1.5 times the CPU time.
+TOLERANCE = "reltol=1e-5"
 KICKS = 20
 KICK_OFFSET = 0.5           # kicks sit half a step off phi's edge
 WINDOW = 6                  # periods from one kick to the next
@@ -47,7 +51,22 @@ KICK_WIDTH = 10e-12
 KICK_EDGE = 2e-12
 LINEARITY_KICKS = (5, 15)   # phases of these kicks again at twice the charge, one in each half of the cycle
 LINEARITY = 0.1
-RUNS_AT_ONCE = 5
+RESIZE_MARGIN = 1.5
+MOST_SHARE = 0.2            # largest kick charge over the node's q_max when a kick is sized again
+RUNS_AT_ONCE = 2
+
+# THRESHOLD PULSES
+# A pulse in series with one comparator's threshold input spans exactly one trip of that comparator. It rises and
+# falls while the branch is held in reset, far below the threshold, so its edges move nothing but the charge of the
+# comparator's input gates.
+THRESHOLD_V = 4e-3          # some 15 ps of trip time on the branch's ramp
+THRESHOLD_START = -0.25     # from phi's rising edge, for the comparator on capa; capb's half a period later
+THRESHOLD_STOP = 0.75
+THRESHOLD_EDGE = 50e-12
+THRESHOLD_PULSES = 8        # alternately on capa and capb, each sign twice
+THRESHOLD_WINDOW = WINDOW   # periods from one pulse to the next after the first
+THRESHOLD_LENGTH = 400      # periods of the response, the fitted recovery beyond its window
+COMPARATOR_INPUTS = {"capa": "xcomp_a", "capb": "xcomp_b"}
 
 # NODE CAPACITANCE
 # One kick a node, two periods apart, of a charge that steps the node by some 25 mV
@@ -75,6 +94,15 @@ class NodeIsf:
     q_max_c: float
     gamma_rms: float
     gamma_dc: float
+
+
+@dataclass
+class ThresholdResponse:
+    node: str                   # branch of the comparator
+    period: float
+    advance: np.ndarray         # per volt of threshold error at one trip, s, at each rising edge of phi after it
+    settled: float              # what the trip leaves for good, s per volt
+    ratio: float                # decay of the recovery over one period
 
 
 @dataclass
@@ -267,7 +295,7 @@ def check_linearity(single, double, share=LINEARITY, scale=0.0, least=0.0, noise
         return double / (2 * single)
 
 
-def node_isf(shifts, charges, capacitance, swing, kicks=KICKS):
+def node_isf(shifts, charges, capacitance, swing, kicks=KICKS, floor=0.0):
     """NodeIsf of a node from the shifts of its run, with its settling and linearity checks, and the
     figures of those checks.
 
@@ -288,9 +316,10 @@ def node_isf(shifts, charges, capacitance, swing, kicks=KICKS):
     expected *= shifts.period / (2 * np.pi)
     rms_advance = float(np.sqrt(np.mean(shifts.advance[regular] ** 2)))
     noise = kick_noise(shifts.phase[regular], shifts.advance[regular], charges[regular])
-    if _scale(shifts) < LEAST_SIGNAL * noise:
+    if _scale(shifts) < LEAST_SIGNAL * max(noise, floor):
         raise ValueError(f"the kicks move the phase by {_scale(shifts) * 1e12:.3f} ps rms, only "
-                         f"{_scale(shifts) / noise:.1f} times the numerical noise of a kick")
+                         f"{_scale(shifts) / max(noise, floor):.1f} times the numerical noise of a kick "
+                         f"({noise * 1e12:.3f} ps from their scatter, {floor * 1e12:.3f} ps from two runs with no charge)")
     linearity = check_linearity(expected / 2, shifts.advance[kicks:], scale=_scale(shifts), least=rms_advance / 4,
                                 noise=noise)
 
@@ -298,6 +327,54 @@ def node_isf(shifts, charges, capacitance, swing, kicks=KICKS):
     return isf, {"settling": settling, "linearity": linearity, "rms_advance": rms_advance, "noise": noise,
                  "period": shifts.period, "scatter": shifts.scatter, "ratio": shifts.ratio,
                  "first_read": shifts.first_read, "first_fit": shifts.advance[0]}
+
+
+def threshold_response(shifts, edges, reference, times, volts, nodes, length=THRESHOLD_LENGTH, share=LINEARITY):
+    """Each comparator's response to a threshold error of one trip, from pulses at times of volts on the
+    comparators of nodes, with shifts from kick_response of the same records.
+
+    The advance at each edge after a pulse is read less what the fit leaves of the pulses before it, per volt,
+    and averaged over the comparator's pulses. Beyond its window the response goes on as its fitted recovery.
+    The first edge's response of every pulse, per volt, must agree within share of their mean, plus three times
+    the fit's scatter over the pulse."""
+    check_settled(shifts)
+    edges, reference = _finite(edges, "edges"), _finite(reference, "reference edges")
+    times, volts = _finite(times, "pulse times"), _finite(volts, "pulse voltages")
+    if not len(times) == len(volts) == len(nodes) == len(shifts.advance) or np.any(volts == 0):
+        raise ValueError("each pulse needs a time, a non-zero voltage and a comparator")
+    count = min(len(edges), len(reference))
+    advance = reference[:count] - edges[:count]
+    reference = reference[:count]
+
+    def earlier(k, at):
+        elapsed = (at - times[:k]) / shifts.period
+        return np.sum(shifts.advance[:k] - shifts.tail[:k] * shifts.ratio ** elapsed)
+
+    windows, offsets = [], []
+    for k, time in enumerate(times):
+        end = times[k + 1] if k + 1 < len(times) else reference[-1] + shifts.period / 2
+        inside = np.flatnonzero((reference > time) & (reference < end))
+        if len(inside) < FAST + 2:
+            raise ValueError(f"{len(inside)} edges after threshold pulse {k}")
+        windows.append(np.array([advance[i] - earlier(k, reference[i]) for i in inside]) / volts[k])
+        offsets.append((reference[inside[0]] - time) / shifts.period)
+
+    responses = {}
+    for node in dict.fromkeys(nodes):
+        mine = [k for k in range(len(times)) if nodes[k] == node]
+        read = min(len(windows[k]) for k in mine)
+        first = np.array([windows[k][0] for k in mine])
+        spread = share * abs(np.mean(first)) + 3 * shifts.scatter / np.min(np.abs(volts[mine]))
+        if np.max(np.abs(first - np.mean(first))) > spread:
+            raise ValueError(f"the comparator on {node}: threshold pulses of either sign give "
+                             + ", ".join(f"{value * 1e9:.3f}" for value in first) + " ps/mV at the first edge")
+        settled = float(np.mean(shifts.advance[mine] / volts[mine]))
+        tail = float(np.mean(shifts.tail[mine] / volts[mine]))
+        elapsed = np.arange(read, length) + float(np.mean([offsets[k] for k in mine]))
+        measured = np.mean([windows[k][:read] for k in mine], axis=0)
+        response = np.concatenate([measured, settled - tail * shifts.ratio ** elapsed])
+        responses[node] = ThresholdResponse(node, shifts.period, response, settled, shifts.ratio)
+    return responses
 
 
 # RUNS
@@ -482,38 +559,152 @@ def _kicked_edges(corner, band, vref_v, folder, node, kicks, stop):
     return crossings(data[:, 0], column(names, data, "phi"), corner.vdd / 2, band=0.1 * corner.vdd)
 
 
+def threshold_netlist(text, sources):
+    """The netlist text with a source, from sources {node: PWL}, in series with the threshold input of the
+    comparator on each node. The source sits between vc and that comparator's input alone. In an extracted
+    core the comparator's pair is found as the devices gated by vc with a channel on that comparator's nets."""
+    found = re.search(r"(?ims)^\.subckt\s+osc_core\b.*?^\.ends\b", text)
+    if not found:
+        raise ValueError("the netlist has no osc_core to pulse a comparator's threshold in")
+    block = found.group(0)
+    for node, pwl in sources.items():
+        instance = COMPARATOR_INPUTS[node]
+        moved = f"vthreshold_{node}"
+        line = re.search(rf"(?im)^{instance}\s+\S+\s+(\S+)\b", block)
+        if line and line.group(1).lower() == "vc":
+            block = block[:line.start(1)] + moved + block[line.end(1):]
+        else:
+            pair = re.compile(rf"(?im)^(x\S*\s+{instance}_\S+\s+)vc(\s+{instance}_\S+\s)")
+            block, count = pair.subn(rf"\g<1>{moved}\g<2>", block)
+            if not count:
+                raise ValueError(f"the core's netlist has no comparator {instance} with its threshold at vc")
+        block = re.sub(r"(?im)^\.ends\b", f"Vthreshold_{node} {moved} vc {pwl}\n.ends", block)
+    return text[:found.start()] + block + text[found.end():]
+
+
+def _threshold_pwl(pulses):
+    """PWL of voltage pulses (start, stop, volts), each with THRESHOLD_EDGE ramps."""
+    points = [(0.0, 0.0)]
+    for start, stop, volts in pulses:
+        points += [(start, 0.0), (start + THRESHOLD_EDGE, volts), (stop, volts), (stop + THRESHOLD_EDGE, 0.0)]
+    return "PWL(" + " ".join(f"{time:.9e} {value:.6e}" for time, value in points) + ")"
+
+
+def _threshold_edges(corner, band, vref_v, folder, pulses, stop):
+    """phi's rising edges with threshold pulses {node: [(start, stop, volts)]}."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "cells_threshold.spice"
+    netlist.write_text(threshold_netlist(corner.netlist.read_text(errors="replace"),
+                                         {node: _threshold_pwl(spans) for node, spans in pulses.items()}))
+    pulsed = Corner(corner.header, netlist, corner.folder, corner.vdd, corner.name)
+    state = _state(corner, band, vref_v, folder)
+    simulate(deck(pulsed, [(band, vref_v)], schedule([stop]), ["phi"], state=state,
+                  extra=[f".options {TOLERANCE}"], max_step=STEP), folder, "pulses")
+    names, data = read_raw(folder / "run.raw")
+    if data[-1, 0] < stop * (1 - 1e-6):
+        raise ValueError(f"the threshold run ended at {data[-1, 0] * 1e9:.1f} ns")
+    return crossings(data[:, 0], column(names, data, "phi"), corner.vdd / 2, band=0.1 * corner.vdd)
+
+
+def _threshold_schedule(first, period):
+    """Comparator, voltage and time of each threshold pulse, the end of the run, and the pulses' (start, stop,
+    volts) spans per comparator at a scale of their voltage."""
+    index = np.arange(THRESHOLD_PULSES)
+    nodes = [("capa", "capb")[k % 2] for k in index]
+    volts = THRESHOLD_V * np.where(index % 4 < 2, 1.0, -1.0)
+    cycles = LEAD + np.concatenate([[0], FIRST_WINDOW + THRESHOLD_WINDOW * index[:-1]])
+    starts = first + (cycles + 0.5 * (index % 2)) * period
+    times = starts + (THRESHOLD_START + THRESHOLD_STOP) / 2 * period
+    stop = first + (cycles[-1] + THRESHOLD_WINDOW + 1) * period
+
+    def spans(scale):
+        return {node: [(start + THRESHOLD_START * period, start + THRESHOLD_STOP * period, scale * value)
+                       for start, value, owner in zip(starts, volts, nodes) if owner == node]
+                for node in COMPARATOR_INPUTS}
+    return nodes, volts, times, stop, spans
+
+
+def numerical_floor(edges, reference, centres, fast=FAST):
+    """Rms of the advances that the kick fit reads at centres between two runs with no charge, whose sources
+    differ only in their breakpoints. The longer record is cut to the shorter, and the centres to those with
+    settled edges in both."""
+    edges, reference = _finite(edges, "edges"), _finite(reference, "reference edges")
+    count = min(len(edges), len(reference))
+    edges, reference = edges[:count], reference[:count]
+    if np.array_equal(edges, reference):
+        raise ValueError("the two runs with no charge gave the same edges, so they cannot show a noise floor")
+    period = float(np.mean(np.diff(reference)))
+    centres = _finite(centres, "kick times")
+    centres = centres[centres < reference[-1] - (fast + 1.5) * period]
+    if len(centres) < 3:
+        raise ValueError(f"{len(centres)} kick times within both runs with no charge, where the floor needs 3")
+    shifts = kick_response(edges, reference, centres)
+    return float(np.sqrt(np.mean(shifts.advance ** 2)))
+
+
+def _node_fit(node, edges, reference, centres, charges, size, floor):
+    try:
+        isf, info = node_isf(kick_response(edges, reference, centres), charges, *size, floor=floor)
+    except ValueError as error:
+        raise ValueError(f"{node}: {error}") from None
+    info["kick"] = abs(charges[0])
+    return isf, info
+
+
 def measure(corner, band, vref_v, folder):
     """Gamma of each node in NODES from KICKS settled kicks over the cycle, with the linearity and settling
-    checks. Writes isf.csv and isf_nodes.csv in folder."""
-    return _measure(corner, band, vref_v, folder)[0]
-
-
-def _measure(corner, band, vref_v, folder):
+    checks, each comparator's ThresholdResponse, and the numerical floor of a kick. Returns (NodeIsf by node,
+    the checks' figures by node, ThresholdResponse by node, floor) and writes isf.csv and isf_nodes.csv in
+    folder."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     period, first, sizes = measure_nodes(corner, band, vref_v, folder)
     centres, stop = _schedule(first, period)
     partners = list(LINEARITY_KICKS)
-    regular = slice(0, KICKS)
+    nodes, volts, times, threshold_stop, spans = _threshold_schedule(first, period)
 
     # Kicks alternate in sign, so the phase that they leave behind stays within one shift of the plan
     signs = np.array([(-1) ** index for index in range(KICKS)] + [(-1) ** partner for partner in partners])
     scales = np.array([1.0] * KICKS + [2.0] * len(partners))
     charges = {node: KICK_SHARE[node] * sizes[node][0] * sizes[node][1] * signs * scales for node in NODES}
-    with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
-        futures = {node: pool.submit(_kicked_edges, corner, band, vref_v, folder / (node or "reference"), node,
-                                     list(zip(centres, charges[node or NODES[0]])), stop)
-                   for node in (None, *NODES)}
-        edges = {node: future.result() for node, future in futures.items()}
 
+    # ZERO-CHARGE PAIR, THRESHOLD PULSES AND KICKS
+    # The threshold run at zero volts is the second run with no charge, beside the kicks' reference.
+    with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
+        futures = {"reference": pool.submit(_kicked_edges, corner, band, vref_v, folder / "reference", None,
+                                            list(zip(centres, charges[NODES[0]])), stop),
+                   "still": pool.submit(_threshold_edges, corner, band, vref_v, folder / "threshold_reference",
+                                        spans(0.0), threshold_stop),
+                   "pulsed": pool.submit(_threshold_edges, corner, band, vref_v, folder / "threshold", spans(1.0),
+                                         threshold_stop)}
+        futures |= {node: pool.submit(_kicked_edges, corner, band, vref_v, folder / node, node,
+                                      list(zip(centres, charges[node])), stop) for node in NODES}
+        edges = {name: future.result() for name, future in futures.items()}
+    floor = numerical_floor(edges["still"], edges["reference"], centres)
+    thresholds = threshold_response(kick_response(edges["pulsed"], edges["still"], times), edges["pulsed"],
+                                    edges["still"], times, volts, nodes)
+
+    # A node whose kicks do not stand LEAST_SIGNAL times above the floor and the scatter of its kicks is
+    # kicked again once, harder by the missing factor and a margin, up to MOST_SHARE of its q_max.
     results, report = {}, {}
     for node in NODES:
         try:
-            shifts = kick_response(edges[node], edges[None], centres)
-            results[node], report[node] = node_isf(shifts, charges[node], *sizes[node])
+            results[node], report[node] = _node_fit(node, edges[node], edges["reference"], centres, charges[node],
+                                                    sizes[node], floor)
         except ValueError as error:
-            raise ValueError(f"{node}: {error}") from None
-        report[node]["kick"] = abs(charges[node][0])
+            shifts = kick_response(edges[node], edges["reference"], centres)
+            noise = kick_noise(shifts.phase[:KICKS], shifts.advance[:KICKS], charges[node][:KICKS])
+            factor = RESIZE_MARGIN * LEAST_SIGNAL * max(noise, floor) / _scale(shifts)
+            share = KICK_SHARE[node] * factor
+            if "numerical noise" not in str(error) or factor <= 1 or share > MOST_SHARE:
+                raise
+            print(f"# {node}: {error}; kicked again at {share * 100:.1f} % of q_max", flush=True)
+            charges[node] = charges[node] * factor
+            again = _kicked_edges(corner, band, vref_v, folder / f"{node}_again", node,
+                                  list(zip(centres, charges[node])), stop)
+            results[node], report[node] = _node_fit(node, again, edges["reference"], centres, charges[node],
+                                                    sizes[node], floor)
 
     with open(folder / "isf.csv", "w") as table:
         table.write("node,phase,gamma\n")
@@ -521,23 +712,27 @@ def _measure(corner, band, vref_v, folder):
             for phase, value in zip(isf.phase, isf.gamma):
                 table.write(f"{node},{phase:.5f},{value:.6g}\n")
     with open(folder / "isf_nodes.csv", "w") as table:
-        table.write("node,c_node_f,swing_v,q_max_c,gamma_rms,gamma_dc,kick_c,rms_advance_s,kick_noise_s,"
+        table.write("node,c_node_f,swing_v,q_max_c,gamma_rms,gamma_dc,kick_c,rms_advance_s,kick_noise_s,floor_s,"
                     "fit_residual_s,decay_ratio,settling_share,linearity_ratios\n")
         for node, isf in results.items():
             info = report[node]
             table.write(f"{node},{isf.c_node_f:.5g},{isf.swing_v:.5g},{isf.q_max_c:.5g},{isf.gamma_rms:.5g},"
                         f"{isf.gamma_dc:.5g},{info['kick']:.4g},{info['rms_advance']:.4g},{info['noise']:.3g},"
-                        f"{info['scatter']:.3g},"
+                        f"{floor:.3g},{info['scatter']:.3g},"
                         f"{info['ratio']:.3f},{info['settling']:.3g},"
                         f"{' '.join(f'{ratio:.4f}' for ratio in info['linearity'])}\n")
-    return results, report
+    return results, report, thresholds, floor
 
 
 def main():
     corner = Corner.from_environment()
     band, vref, frequency = operating_point(corner)
     print(f"# code {band} at vref {vref:.5f} V: {frequency / 1e6:.4f} MHz")
-    results, report = _measure(corner, band, vref, corner.folder / "isf")
+    results, report, thresholds, floor = measure(corner, band, vref, corner.folder / "isf")
+    print(f"# numerical floor of a kick, from two runs with no charge: {floor * 1e12:.3f} ps")
+    for node, response in thresholds.items():
+        print(f"# threshold of the comparator on {node}: {response.advance[0] * 1e9:+.3f} ps/mV at the first edge, "
+              f"{response.settled * 1e9:+.4f} settled")
     for node, isf in results.items():
         info = report[node]
         print(f"{node}_gamma_rms = {isf.gamma_rms:.6g}")

@@ -221,3 +221,99 @@ def test_advances_lost_in_numerical_noise_refused():
     noisy = edges - np.sum(steps[None, :] * (reference[:, None] > centres[None, :]), axis=1)
     with pytest.raises(ValueError, match="numerical noise"):
         isf.node_isf(isf.kick_response(noisy, reference, centres), charges, 1e-12, 0.8)
+
+
+# THRESHOLD PULSES
+
+def threshold_records(first_edge, rho, settled):
+    """Edges with the threshold pulses of isf's schedule, whose error of one trip moves the edges by
+    volts*(first_edge - settled)*rho**m at the m-th edge after it, on top of settled*volts, and half that
+    for the comparator on capb."""
+    nodes, signs, times, stop, _ = isf._threshold_schedule(FIRST, PERIOD)
+    index = np.arange(int((stop - FIRST) / PERIOD) + 1)
+    reference = FIRST + index * PERIOD + 2e-12 * np.sin(0.37 * index)
+    edges = reference.copy()
+    for time, node, value in zip(times, nodes, signs):
+        later = reference > time
+        m = np.cumsum(later) - 1
+        scale = 1.0 if node == "capa" else 0.5
+        edges[later] -= scale * value * (settled + (first_edge - settled) * rho ** m[later])
+    return edges, reference, times, signs, nodes
+
+
+def test_threshold_response_of_a_known_recovery():
+    edges, reference, times, volts, nodes = threshold_records(-4e-9, 0.7, 0.05e-9)
+    shifts = isf.kick_response(edges, reference, times)
+    found = isf.threshold_response(shifts, edges, reference, times, volts, nodes)
+    m = np.arange(isf.THRESHOLD_LENGTH)
+    expected = 0.05e-9 + (-4e-9 - 0.05e-9) * 0.7 ** m
+    assert found["capa"].advance == pytest.approx(expected, abs=1e-13)
+    assert found["capb"].advance == pytest.approx(expected / 2, abs=1e-13)
+    assert found["capa"].settled == pytest.approx(0.05e-9, abs=1e-13)
+    assert found["capa"].ratio == pytest.approx(0.7, abs=0.005)
+
+
+def test_threshold_response_that_differs_by_sign_refused():
+    edges, reference, times, volts, nodes = threshold_records(-4e-9, 0.7, 0.0)
+    bent = edges.copy()
+    later = reference > times[2]
+    bent[later] -= 4e-12 * 0.7 ** (np.cumsum(later)[later] - 1)
+    with pytest.raises(ValueError, match="either sign"):
+        isf.threshold_response(isf.kick_response(bent, reference, times), bent, reference, times, volts, nodes)
+
+
+def test_threshold_response_needs_a_voltage_for_every_pulse():
+    edges, reference, times, volts, nodes = threshold_records(-4e-9, 0.7, 0.0)
+    shifts = isf.kick_response(edges, reference, times)
+    with pytest.raises(ValueError, match="non-zero voltage"):
+        isf.threshold_response(shifts, edges, reference, times, np.where(np.arange(len(volts)) == 3, 0.0, volts), nodes)
+    with pytest.raises(ValueError):
+        isf.threshold_response(shifts, edges, reference, times, volts[:-1], nodes)
+
+
+def test_threshold_source_in_series_with_one_comparator():
+    text = ".subckt osc_core vref vdd vss\nXcomp_a capa vc ib en resetb vdd vss comparator\n" \
+           "Xcomp_b capb vc ib en setb vdd vss comparator\nXota vref vint ib en vc vdd vss ota\n.ends osc_core\n"
+    pulsed = isf.threshold_netlist(text, {"capa": "PWL(0 0 1n 1m)"})
+    assert "Xcomp_a capa vthreshold_capa ib" in pulsed
+    assert "Xcomp_b capb vc ib" in pulsed
+    assert "Xota vref vint ib en vc" in pulsed
+    assert "Vthreshold_capa vthreshold_capa vc PWL(0 0 1n 1m)\n.ends" in pulsed
+    with pytest.raises(ValueError, match="xcomp_b"):
+        isf.threshold_netlist(text.replace("capb vc", "capb vref"), {"capb": "PWL(0 0)"})
+    with pytest.raises(ValueError, match="osc_core"):
+        isf.threshold_netlist("* extracted, flat\nM1 capa vc 0 0 nmos\n", {"capa": "PWL(0 0)"})
+
+
+# NUMERICAL FLOOR
+
+def test_floor_of_two_runs_with_no_charge():
+    # each breakpoint leaves a step of 0.4 ps rms on the second run's phase
+    _, reference, centres, _, _, _ = synthesise(sine_gamma)
+    steps = np.random.default_rng(5).normal(0, 0.4e-12, len(centres))
+    other = reference - np.sum(steps[None, :] * (reference[:, None] > centres[None, :]), axis=1)
+    assert isf.numerical_floor(other, reference, centres) == pytest.approx(np.sqrt(np.mean(steps ** 2)), rel=0.02)
+    # against a shorter run, over the kicks that it covers
+    short = other[:60]
+    inside = centres < reference[59] - (isf.FAST + 1.5) * PERIOD
+    assert isf.numerical_floor(short, reference, centres) == pytest.approx(np.sqrt(np.mean(steps[inside] ** 2)),
+                                                                           rel=0.02)
+    with pytest.raises(ValueError, match="same edges"):
+        isf.numerical_floor(reference, reference.copy(), centres)
+
+
+def test_kicks_under_ten_times_the_floor_refused():
+    edges, reference, centres, charges, _, _ = synthesise(sine_gamma, repeats=isf.LINEARITY_KICKS)
+    shifts = isf.kick_response(edges, reference, centres)
+    scale = isf._scale(shifts)
+    isf.node_isf(shifts, charges, 1e-12, 0.8, floor=scale / 12)
+    with pytest.raises(ValueError, match="two runs with no charge"):
+        isf.node_isf(shifts, charges, 1e-12, 0.8, floor=scale / 8)
+
+
+def test_threshold_source_on_the_pair_of_an_extracted_comparator():
+    text = ".subckt osc_core vref vdd vss\nX7 xcomp_a_tail vc xcomp_a_d2 vss nmos w=4u\n" \
+           "X8 xcomp_b_d2 vc xcomp_b_tail vss nmos w=4u\nX9 vc xota_o1 vdd vdd pmos w=6u\n.ends osc_core\n"
+    pulsed = isf.threshold_netlist(text, {"capb": "PWL(0 0)"})
+    assert "X8 xcomp_b_d2 vthreshold_capb xcomp_b_tail vss" in pulsed
+    assert "X7 xcomp_a_tail vc xcomp_a_d2" in pulsed and "X9 vc xota_o1" in pulsed

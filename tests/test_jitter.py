@@ -8,7 +8,7 @@ from model import jitter, linear
 from model.noise import phase_noise_dbc_hz
 from model.params import load
 from pll import device_noise
-from pll.isf import NodeIsf
+from pll.isf import NodeIsf, ThresholdResponse
 from pll.device_noise import NODES, CoreNoise, DeviceNoise, FilterNoise, IntegratorNoise, TripNoise
 
 TT = "tests/cases/model_tt.toml"
@@ -93,6 +93,24 @@ def test_white_noise_at_vref_through_a_first_order_loop():
     assert estimate == pytest.approx(math.sqrt(area) / (2 * math.pi * F0) * 1e12, rel=1e-3)
 
 
+def test_white_frequency_noise_of_the_core_through_a_first_order_loop():
+    # L_free = S/(2 w^2) high-passed by 1/(1 + wc/s): 2*integral of L = S/(4 pi^2 fc) * (atan(f2/fc) - atan(f1/fc))
+    q, density, crossover = 1e-12, 1e-24, 1e6
+    gamma = cosine(0.0, 0.5 * math.sqrt(2))
+    frequency = np.array([1e3, 1e9])
+    weights = np.zeros((len(gamma), len(NODES)))
+    weights[:, 0] = gamma / q
+    part = jitter.cyclostationary(weights, single_node(np.full((len(gamma), 2), density)), frequency)
+    grid = jitter.offsets()
+    free = jitter.free_running_dbc_hz(jitter.core_frequency_noise([part], frequency, grid), grid, density, q)
+    in_lock = jitter.in_lock_dbc_hz(FirstOrderLoop(500e6, crossover), grid, free)
+    s_phidot = 0.25 * density / q ** 2
+    area = s_phidot / (4 * math.pi ** 2 * crossover) * (math.atan(12.5e6 / crossover) - math.atan(10e3 / crossover))
+    assert jitter.rj_ps(grid, in_lock) == pytest.approx(math.sqrt(area) / (2 * math.pi * F0) * 1e12, rel=1e-3)
+    # by hand: 0.25/(4 pi^2 * 1e6) * (1.49097 - 0.01000) = 9.378e-9, sqrt over 2 pi * 200 MHz is 0.0771 ps
+    assert jitter.rj_ps(grid, in_lock) == pytest.approx(0.0771, abs=0.0002)
+
+
 # HAJIMIRI-LEE AND THE CYCLE
 
 def single_node(powers):
@@ -158,6 +176,49 @@ def test_a_source_between_two_nodes_adds_coherently():
     assert jitter.cyclostationary(weights, cross, frequency).white == pytest.approx((4e11) ** 2 * density, rel=1e-12)
 
 
+def r1_flicker(direction, thermal=1e-24, flicker=3e-24):
+    """Baseband of a device between capa and vint, as R1 with its gate on, whose flicker follows its current."""
+    count = len(direction)
+    frequency = np.array([1e3, 1e9])
+    a, b = NODES.index("capa"), NODES.index("vint")
+    cross, parts = np.zeros((count, 2, len(NODES), len(NODES))), np.zeros((count, 2, len(NODES), len(NODES)))
+    for part, density in ((cross, thermal + flicker), (parts, flicker)):
+        part[..., a, a] = part[..., b, b] = density
+        part[..., a, b] = part[..., b, a] = -density
+    weights = np.zeros((count, len(NODES)))
+    weights[:, a], weights[:, b] = 3e11, 1e11
+    turn = np.ones((count, len(NODES)))
+    turn[:, b], turn[:, a] = direction, -np.asarray(direction)
+    return jitter.cyclostationary(weights, cross, frequency, flicker=parts, direction=turn).baseband[0]
+
+
+def test_flicker_follows_the_signed_current():
+    # (w_capa - w_vint)^2 * (thermal + flicker * mean(direction)^2)
+    scale = (3e11 - 1e11) ** 2
+    assert r1_flicker(np.ones(16)) == pytest.approx(scale * 4e-24, rel=1e-12)
+    assert r1_flicker(np.array([1.0, -1.0] * 8)) == pytest.approx(scale * 1e-24, rel=1e-12)
+    assert r1_flicker(np.array([1.0, 1.0, 1.0, -1.0] * 4)) == pytest.approx(scale * (1e-24 + 3e-24 / 4), rel=1e-12)
+    assert r1_flicker(-np.array([1.0, 1.0, 1.0, -1.0] * 4)) == pytest.approx(scale * (1e-24 + 3e-24 / 4), rel=1e-12)
+
+
+def test_flicker_above_its_total_refused():
+    with pytest.raises(ValueError, match="exceeds"):
+        r1_flicker(np.ones(8), thermal=-2e-24, flicker=3e-24)
+
+
+def test_reversing_sources_turn_with_the_current_through_r1():
+    direction = np.array([1.0, 1.0, -1.0, -1.0])
+    core = CoreNoise(np.arange(4) / 4, np.array([1e3, 1e9]), [], np.zeros((0, 4, 2, 4, 4)), np.zeros((0, 4, 2, 4, 4)),
+                     direction)
+    turn = jitter.bias_direction(core, "R1")
+    assert list(turn[:, NODES.index("vint")]) == list(direction)
+    assert list(turn[:, NODES.index("capa")]) == list(-direction)
+    assert np.all(jitter.bias_direction(core, "branch rppd") == 1)
+    core.direction = np.array([1.0, 0.5, -1.0, -1.0])
+    with pytest.raises(ValueError, match="direction"):
+        jitter.bias_direction(core, "R1")
+
+
 def test_isf_weights_interpolate_over_the_period():
     isf = {node: node_isf(cosine(0.0, 1.0, 8)) for node in NODES}
     weights = jitter.isf_weights(isf, np.array([0.0, 0.9375]))
@@ -167,13 +228,42 @@ def test_isf_weights_interpolate_over_the_period():
     assert weights[1, 0] == pytest.approx((math.cos(2 * math.pi * 0.875) + 1) / 2 / q)
 
 
-def test_comparator_trip_noise_as_a_charge_through_the_isf():
-    gamma, c_node, swing, variance = 0.3, 700e-15, 0.9, (0.2e-3) ** 2
-    isf = {"capa": node_isf(np.full(16, gamma), c_node, swing)}
+def threshold(node, advance, settled, period=1 / F0):
+    return ThresholdResponse(node, period, np.asarray(advance, dtype=float), settled, 0.7)
+
+
+def test_threshold_error_that_stays_is_white_frequency_noise():
+    # h = A for good: L = (2*pi*f0*A)^2 * f0 * var / w^2, and f0^2*S_v/2 in place of f0*var for flicker
+    settled, variance, flicker = -3e-9, (0.2e-3) ** 2, 1e-12
     frequency = np.array([1e3, 1e9])
-    trip = TripNoise("capa", 0.4, 0.84, 45.0, variance, frequency, np.zeros(2))
-    noise = jitter.trip_frequency_noise(trip, isf, np.array([1e6]))
-    assert noise[0] == pytest.approx((gamma / swing) ** 2 * 2 * F0 * variance, rel=1e-12)
+    offset = np.array([1e5, 1e6])
+    trip = TripNoise("capa", 0.4, 0.84, 45.0, variance, frequency, np.full(2, flicker))
+    level = jitter.threshold_dbc_hz(trip, threshold("capa", np.full(50, settled), settled), offset)
+    omega = 2 * math.pi * offset
+    expected = (2 * math.pi * F0 * settled) ** 2 * (F0 * variance + F0 ** 2 * flicker / 2) / omega ** 2
+    assert 10 ** (level / 10) == pytest.approx(expected, rel=1e-3)
+
+
+def test_threshold_error_that_the_integrator_cancels_is_white_phase_noise():
+    # h = b*rho^m and nothing left: below the recovery's corner L = (2*pi*f0)^2 * T * var * (b/(1 - rho))^2
+    first, rho, variance = -3e-9, 0.7, (0.2e-3) ** 2
+    trip = TripNoise("capb", 0.9, 0.84, 45.0, variance, np.array([1e3, 1e9]), np.zeros(2))
+    response = threshold("capb", first * rho ** np.arange(200), 0.0)
+    level = jitter.threshold_dbc_hz(trip, response, np.array([1e4]))
+    expected = (2 * math.pi * F0) ** 2 * variance / F0 * (first / (1 - rho)) ** 2
+    assert 10 ** (level[0] / 10) == pytest.approx(expected, rel=1e-4)
+    # at the Nyquist rate of the trips the sum alternates: b/(1 + rho)
+    level = jitter.threshold_dbc_hz(trip, response, np.array([F0 / 2]))
+    assert 10 ** (level[0] / 10) == pytest.approx((2 * math.pi * F0) ** 2 * variance / F0 * (first / (1 + rho)) ** 2,
+                                                 rel=1e-4)
+
+
+def test_threshold_response_of_the_other_comparator_refused():
+    trip = TripNoise("capa", 0.4, 0.84, 45.0, 1e-8, np.array([1e3, 1e9]), np.zeros(2))
+    with pytest.raises(ValueError, match="capb"):
+        jitter.threshold_dbc_hz(trip, threshold("capb", np.zeros(10), 0.0), np.array([1e6]))
+    with pytest.raises(ValueError, match="not finite"):
+        jitter.threshold_dbc_hz(trip, threshold("capa", [1e-9, math.nan], 0.0), np.array([1e6]))
 
 
 def test_trip_figures_band_limit_the_output_noise():
@@ -212,7 +302,7 @@ def synthetic_noise(filter_devices=("n.xpump.xmsource.nsg13_lv_pmos", "r.xfilter
     cross[3, ..., 3, 3] = 1e-23
     cross[4, ..., 3, 3] = 1e-24
     cross[5, ..., 3, 3] = 1e-26
-    core = CoreNoise(np.arange(8) / 8, frequency, devices, cross)
+    core = CoreNoise(np.arange(8) / 8, frequency, devices, cross, np.zeros_like(cross), np.array([1.0, -1.0] * 4))
     integrator = IntegratorNoise(frequency, devices, np.full((len(devices), len(frequency)), 1e-16),
                                  np.full(len(frequency), 12e-3), 0.75)
     trips = [TripNoise(node, at, 0.84, 45.0, 4e-8, frequency, np.zeros(len(frequency)))
@@ -221,14 +311,18 @@ def synthetic_noise(filter_devices=("n.xpump.xmsource.nsg13_lv_pmos", "r.xfilter
     return DeviceNoise(core, integrator, trips, FilterNoise(frequency, list(filter_devices), on, on / 10))
 
 
+def synthetic_thresholds():
+    return {node: threshold(node, -3e-9 * 0.7 ** np.arange(100), 0.0) for node in ("capa", "capb")}
+
+
 def synthetic_isf():
     return dict(capa=node_isf(cosine(0.05, 0.3)), capb=node_isf(cosine(0.05, -0.3)),
                 vint=node_isf(cosine(2.0, 0.5), 550e-15, 0.09), vc=node_isf(cosine(0.0, 0.2), 600e-15, 0.08))
 
 
 def test_estimate_gives_every_source_and_a_finite_total(tt):
-    grid = jitter.offsets(per_decade=10)
-    loop, duty, sources = jitter.estimate(tt, synthetic_isf(), synthetic_noise(), grid)
+    grid = jitter.offsets()
+    loop, duty, sources = jitter.estimate(tt, synthetic_isf(), synthetic_noise(), synthetic_thresholds(), grid)
     names = {source.name for source in sources}
     assert set(jitter.REQUIRED) <= names
     assert duty == pytest.approx(tt.pfd_reset_s * tt.f_ref_hz)
@@ -238,18 +332,58 @@ def test_estimate_gives_every_source_and_a_finite_total(tt):
     assert sum(shares) == pytest.approx(total ** 2, rel=1e-4)
 
 
+def test_synthetic_total_against_the_loop_written_out(tt):
+    # One white source at capa and Rz's white current, every other source silent. By hand:
+    # S_phidot = 4e-20 * (0.05^2 + 0.3^2/2) / (630 fC)^2 = 4787 rad^2/s^2/Hz, and Rz's 2e-24 A^2/Hz at vref
+    # through Z(s); both through the loop written out from its parts.
+    noise = synthetic_noise()
+    noise.core.cross[0] *= 1e4
+    noise.core.cross[1:] = 0.0
+    noise.integrator.vref_v2_hz[:] = 0.0
+    noise.filter.on_a2_hz[0] = noise.filter.off_a2_hz[0] = 0.0
+    noise.filter.on_a2_hz[1] = noise.filter.off_a2_hz[1] = 2e-24
+    for trip in noise.trips:
+        trip.white_v2 = 0.0
+    grid = jitter.offsets()
+    _, _, sources = jitter.estimate(tt, synthetic_isf(), noise, synthetic_thresholds(), grid)
+    estimate = jitter.rj_ps(grid, jitter.total_dbc_hz(sources))
+
+    loop = linear.Loop(tt, 8)
+    s_phidot = 4e-20 * (0.05 ** 2 + 0.3 ** 2 / 2) / (700e-15 * 0.9) ** 2
+    assert s_phidot == pytest.approx(4787, rel=1e-3)
+
+    def level(f):
+        s = 2j * math.pi * f
+        series = tt.cp_f * tt.cz_f / (tt.cp_f + tt.cz_f)
+        impedance = (1 + s * tt.rz_ohm * tt.cz_f) / (s * (tt.cp_f + tt.cz_f) * (1 + s * tt.rz_ohm * series))
+        core = 2 * math.pi * loop.kvco_hz_v / ((1 + s * loop.inner_s) * s)
+        gain = tt.icp_a * tt.pfd_gain_ratio / (2 * math.pi) * impedance * core * np.exp(-s / (2 * tt.f_ref_hz)) / 8
+        free = s_phidot / (2 * (2 * math.pi * f) ** 2) + abs(core * impedance) ** 2 * 2e-24 / 2
+        return free / abs(1 + gain) ** 2
+
+    edges = np.geomspace(10e3, 12.5e6, 7)
+    area = sum(quad(level, low, high, limit=200)[0] for low, high in zip(edges[:-1], edges[1:]))
+    assert estimate == pytest.approx(math.sqrt(2 * area) / (2 * math.pi * F0) * 1e12, rel=2e-3)
+    assert estimate == pytest.approx(16.10, abs=0.02)
+
+
 def test_missing_sources_fail(tt):
     grid = jitter.offsets(per_decade=10)
     with pytest.raises(ValueError, match="Rz"):
-        jitter.estimate(tt, synthetic_isf(), synthetic_noise(filter_devices=("n.xpump.xmsource.nsg13_lv_pmos",)), grid)
+        jitter.estimate(tt, synthetic_isf(), synthetic_noise(filter_devices=("n.xpump.xmsource.nsg13_lv_pmos",)),
+                        synthetic_thresholds(), grid)
     isf = synthetic_isf()
     del isf["vint"]
     with pytest.raises(ValueError, match="vint"):
-        jitter.estimate(tt, isf, synthetic_noise(), grid)
+        jitter.estimate(tt, isf, synthetic_noise(), synthetic_thresholds(), grid)
     noise = synthetic_noise()
     noise.trips = noise.trips[:1]
     with pytest.raises(ValueError, match="comparator"):
-        jitter.estimate(tt, synthetic_isf(), noise, grid)
+        jitter.estimate(tt, synthetic_isf(), noise, synthetic_thresholds(), grid)
+    thresholds = synthetic_thresholds()
+    del thresholds["capb"]
+    with pytest.raises(ValueError, match="threshold"):
+        jitter.estimate(tt, synthetic_isf(), synthetic_noise(), thresholds, grid)
 
 
 # BAD INPUTS
@@ -260,11 +394,11 @@ def test_bad_densities_fail(tt, bad):
     noise = synthetic_noise()
     noise.core.cross[0, 3, 5, 0, 0] = bad
     with pytest.raises(ValueError):
-        jitter.estimate(tt, synthetic_isf(), noise, grid)
+        jitter.estimate(tt, synthetic_isf(), noise, synthetic_thresholds(), grid)
     noise = synthetic_noise()
     noise.filter.on_a2_hz[1, 4] = bad
     with pytest.raises(ValueError):
-        jitter.estimate(tt, synthetic_isf(), noise, grid)
+        jitter.estimate(tt, synthetic_isf(), noise, synthetic_thresholds(), grid)
     with pytest.raises(ValueError):
         jitter.vref_dbc_hz(linear.Loop(tt, 8), grid, np.where(grid > 1e5, bad, 1e-16))
 
@@ -317,6 +451,35 @@ def test_noise_runs_give_each_device_total(tmp_path):
     assert sorted(totals) == ["n.xosc.xr1.nr1", "n.xosc.xr1_b.nr1"]
     assert list(totals["n.xosc.xr1.nr1"]) == [3.0, 2.0]
     assert list(spectrum["onoise_spectrum"]) == [8.0, 3.0]
+
+
+def test_noise_runs_give_each_device_flicker(tmp_path):
+    # PSP writes two parts named flicker, r3_cmc one named body 1/f noise
+    names = ["frequency", "onoise_n.xosc.xm1.nsg13_lv_nmos", "onoise_n.xosc.xm1.nsg13_lv_nmos_flicker",
+             "onoise_n.xosc.xm1.nsg13_lv_nmos_flicker", "onoise_n.xosc.xm1.nsg13_lv_nmos_idid",
+             "onoise_n.xosc.xr1.nr1", "onoise_n.xosc.xr1.nr1_body 1/f noise", "onoise_n.xosc.xr1.nr1_body thermal noise",
+             "onoise_spectrum"]
+    data = [[1e3, 10.0, 0.0, 7.0, 3.0, 5.0, 4.0, 1.0, 15.0], [1e6, 4.0, 0.0, 1.0, 3.0, 1.5, 0.5, 1.0, 5.5]]
+    write_noise_raw(tmp_path / "n.raw", names, data)
+    _, totals, flicker, _ = device_noise.read_noise_parts(tmp_path / "n.raw")
+    assert list(flicker["n.xosc.xm1.nsg13_lv_nmos"]) == [7.0, 1.0]
+    assert list(flicker["n.xosc.xr1.nr1"]) == [4.0, 0.5]
+    assert list(totals["n.xosc.xr1.nr1"]) == [5.0, 1.5]
+    data[0][6] = 6.0
+    write_noise_raw(tmp_path / "over.raw", names, data)
+    with pytest.raises(ValueError, match="exceeds"):
+        device_noise.read_noise_parts(tmp_path / "over.raw")
+
+
+def test_current_through_r1_from_the_cycle():
+    phase = np.arange(200) / 200
+    waves = {"vosc": 0.6 + 0.3 * np.sin(2 * np.pi * (phase - 0.1)), "vint": np.full(200, 0.6)}
+    direction = device_noise.current_direction(phase, waves, np.arange(8) / 8)
+    assert list(direction) == [-1, 1, 1, 1, 1, -1, -1, -1]
+    with pytest.raises(ValueError, match="one direction"):
+        device_noise.current_direction(phase, dict(waves, vint=np.full(200, 0.2)), np.arange(8) / 8)
+    with pytest.raises(ValueError, match="vosc"):
+        device_noise.current_direction(phase, {"vint": waves["vint"]}, np.arange(8) / 8)
 
 
 def test_garbled_noise_runs_fail(tmp_path):
