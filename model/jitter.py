@@ -333,21 +333,48 @@ def write_table(path, offset_hz, sources):
             table.write(f"{offset:.6e}," + ",".join(f"{level[k]:.3f}" for level in levels) + "\n")
 
 
-def core_view(netlist):
-    """The view of the core in the bench's netlist, which must hold it."""
-    text = Path(netlist).read_text(errors="replace")
-    if not re.search(r"(?im)^\.subckt\s+osc_core\b", text):
-        raise ValueError(f"{netlist} holds no osc_core")
-    return "extracted core" if "extracted by Magic" in text else "core's schematic"
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def with_core_schematic(netlist, folder):
+    """The bench's netlist with the core's schematic added, where the configuration leaves the core out.
+
+    The device noise runs find the core's devices and inner nodes by their schematic names, which the flat
+    extracted netlist does not keep, so the bench runs the whole estimate, model included, on the core's schematic.
+    """
+    netlist = Path(netlist)
+    if re.search(r"(?im)^\.subckt\s+osc_core\b", netlist.read_text(errors="replace")):
+        return netlist, "extracted core" if "extracted by Magic" in netlist.read_text(errors="replace") else "schematic"
+    text = netlist.read_text(errors="replace") + "\n* CORE SCHEMATIC\n"
+    text += inlined(ROOT / "ip/osc_core.spice", {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", text)})
+    combined = Path(folder) / "cells_with_core.spice"
+    combined.write_text(text)
+    return combined, "schematic core"
+
+
+def inlined(path, defined):
+    """A schematic's text with its includes in place, leaving out subcircuits already defined."""
+    own = path.read_text()
+    for name in re.findall(r"(?im)^\.subckt\s+(\S+)", own):
+        if name.lower() in defined:
+            own = re.sub(rf"(?ims)^\.subckt\s+{re.escape(name)}\b.*?^\.ends\b[^\n]*\n?", "", own)
+        defined.add(name.lower())
+    lines = []
+    for line in own.splitlines():
+        found = re.match(r'(?i)\.include\s+"?([^"\s]+)"?', line.strip())
+        lines.append(inlined(path.parent / found.group(1), defined) if found else line)
+    return "\n".join(lines) + "\n"
 
 
 def main():
     from pll import isf as sensitivity
     from pll.core import Corner
 
-    view = core_view(os.environ["SIGNOFF_NETLIST"])
+    # every deck of the bench, the model's too, reads the netlist from the environment
+    netlist, core_view = with_core_schematic(os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"])
+    os.environ["SIGNOFF_NETLIST"] = str(netlist)
     corner = Corner.from_environment()
-    print(f"# oscillator core: {view}", flush=True)
+    print(f"# oscillator core: {core_view}", flush=True)
     folder = corner.folder
 
     # MODEL AND OPERATING POINT
@@ -411,10 +438,10 @@ def main():
     print("# reference ideal: its phase noise reaches the output through N*G/(1+G) and is not in rj_ps")
     print("# estimate from simulated sensitivities (ISF) and device noise (.noise), not from a noiseless run")
     write_table(folder / "phase_noise.csv", grid, sources)
-    (folder / "run.txt").write_text(f"{corner.name}, {view}, ratio {RATIO}, rj {result:.2f} ps from "
+    (folder / "run.txt").write_text(f"{corner.name}, {core_view}, ratio {RATIO}, rj {result:.2f} ps from "
                                     f"{BAND_HZ[0] / 1e3:g} kHz to {BAND_HZ[1] / 1e6:g} MHz\n")
     print(f"# cpu time {cpu_seconds():.0f} s")
-    print(f"# rj_ps: model estimate from the impulse sensitivity and device noise of the {view}")
+    print(f"# rj_ps: model estimate from the {core_view}'s impulse sensitivity and device noise")
     print(f"rj_ps = {result:.6g}")
     return 0
 

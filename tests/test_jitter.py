@@ -549,20 +549,31 @@ def test_vint_dc_sensitivity_as_a_path_resistance(tt):
     assert jitter.vint_path_ohm(isf, loop, tt) == pytest.approx(20e3, rel=1e-9)
 
 
-# VIEW OF THE CORE
+# CORE SCHEMATIC FOR THE ESTIMATE
 
-def test_view_of_the_core_in_the_netlist(tmp_path):
+def test_core_schematic_added_once(tmp_path):
+    from model.jitter import ROOT, with_core_schematic
     netlist = tmp_path / "cells.spice"
-    netlist.write_text("* osc_core, extracted by Magic\n.subckt osc_core vref vdd vss\n.ends osc_core\n")
-    assert jitter.core_view(netlist) == "extracted core"
+    netlist.write_text((ROOT / "ip/tgate.spice").read_text() + ".subckt bias en ib_cmp ib_ota ib_cp vdd vss\n.ends bias\n")
+    combined, view = with_core_schematic(netlist, tmp_path)
+    text = combined.read_text()
+    names = [line.split()[1] for line in text.splitlines() if line.lower().startswith(".subckt")]
+    assert view == "schematic core"
+    assert sorted(names) == sorted(set(names))
+    assert {"osc_core", "osc_branch", "comparator", "ota_miller", "tgate", "bias"} <= set(names)
+    assert ".include" not in text
+
+
+def test_core_in_netlist_kept(tmp_path):
+    from model.jitter import with_core_schematic
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* extracted by Magic\n.subckt osc_core vref vdd vss\n.ends osc_core\n")
+    assert with_core_schematic(netlist, tmp_path) == (netlist, "extracted core")
     netlist.write_text(".subckt osc_core vref vdd vss\n.ends osc_core\n")
-    assert jitter.core_view(netlist) == "core's schematic"
+    assert with_core_schematic(netlist, tmp_path) == (netlist, "schematic")
 
 
-def test_netlist_without_the_core_fails(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt bias en ib_cmp ib_ota ib_cp vdd vss\n.ends bias\n")
-    with pytest.raises(ValueError, match="osc_core"):
-        jitter.core_view(netlist)
+def test_core_schematic_missing_netlist_fails(tmp_path):
+    from model.jitter import with_core_schematic
     with pytest.raises(FileNotFoundError):
-        jitter.core_view(tmp_path / "none.spice")
+        with_core_schematic(tmp_path / "none.spice", tmp_path)
