@@ -351,6 +351,39 @@ names the run behind each figure, and the clean-clone CI run is the one of ``doc
        the drawn core and the crossing below. The README says which pending rows signoff judges.
      - ``tests/test_rows_table.py``; reading README, datasheet and pending.
      - Done.
+   * - V8
+     - Comparator noise was put on the branch through its Γ, although the integrator takes back a threshold error,
+       and the flicker of R1 and the output gates was weighted by the mean of abs(I), where their current turns
+       over each half-period.
+     - medium
+     - Each comparator's response to a threshold error of one trip is measured by 4 mV pulses from a bench-only
+       source in series with its threshold input, and its input noise goes through that response. The flicker
+       parts of R1 and the gates, read apart from their thermal parts, take the sign of the current through R1
+       at each bias phase.
+     - ``tests/test_isf.py`` and ``tests/test_jitter.py`` (threshold response, flicker sign); the jitter bench.
+     - Done. The comparators give 2.24 ps (5.7 ps as a charge at commit a9de3e1), and R1 and the gates 10.54 and
+       9.83 ps with their flicker signed (10.55 and 10.33 unsigned), rj_ps 21.06 ps in ``signoff sim
+       signoff/pll.toml jitter --corner tt`` at 713aa92, estimate on the core's schematic.
+   * - V9
+     - No known-answer test covered the jitter path, so 1/(1+G/2) in place of 1/(1+G) went unnoticed.
+     - medium
+     - A white-FM core source through a first-order loop against its closed form (0.0771 ps), and a synthetic
+       total through the loop at tt against the loop written out in the test (16.10 ps).
+     - pytest. The mutation, applied to a scratch copy of ``model/jitter.py``, fails both tests (0.1101 against
+       0.0771 ps, and 20.73 against 16.10 ps).
+     - Done.
+   * - V10
+     - The impulse sensitivity of the extracted core was refused for 3 to 5 ps of numerical noise per kick, so the
+       jitter row stayed on the core's schematic.
+     - medium
+     - The floor of a kick is read from two runs with no charge that differ only in their sources' breakpoints,
+       the kicked runs use reltol 1e-5, and a node whose kicks stand less than ten times above the floor or
+       their own scatter is kicked again harder, up to 20 % of its q_max.
+     - The jitter bench on the extracted core.
+     - Open. On the extracted core the floor is 0.151 ps and every node passes (capa 16.0, capb 17.4 and vint
+       22.0 ps rms), in ``signoff sim signoff/pll.toml jitter --corner tt`` at 8057214 with osc_core in the
+       bench's cells. The device noise runs then fail on the flat extracted netlist, so the bench stays on the
+       core's schematic and the drawn core's estimate is in ``signoff/pending`` (``jitter_drawn_core``).
    * - V15
      - ss transistors at 1.14 V and −40 C with bcs passives had never run on the extracted core.
      - medium

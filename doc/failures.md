@@ -239,7 +239,7 @@ otherwise. Attempts at a missed limit are listed under their row at the end.
 - Five copies of the core in one netlist, to share time steps, drifted in proportion to the kick size, and were
   dropped. vc kicked at 2 % of its q_max sat at the noise floor and at 10 % failed its linearity pairs; 5 % is used.
 - The extracted core gave ten times the schematic's numerical noise per kick (3 to 5 ps), and its impulse
-  sensitivity is refused. Not fixed.
+  sensitivity is refused. At reltol 1e-5 it passes (jitter_drawn_core, attempt 1).
 - Holding vint and vc for .noise drove the OTA's first-stage output to a rail, since vint sits up to 50 mV off vref
   within the cycle. That node is held at its bias through a choke in the noise bench, so it stays free for the noise.
 - The OTA and bias noise into vc read about 20 times too high at low frequency, because the OTA input's imbalance
@@ -253,6 +253,20 @@ otherwise. Attempts at a missed limit are listed under their row at the end.
   vint now takes 2 % of its q_max. The bench then passed vint but refused vc, whose phase settled by only 0.925 a
   period against at most 0.9 (`signoff sim signoff/pll.toml jitter --corner tt` at 4288dc6). The ISF on the gated
   core is not repaired yet, and random_jitter stands in `signoff/pending` with its figure from before the gates.
+
+- vc's slow settling on the gated core was numerical. At reltol 1e-4 a kicked run and its reference fell into
+  periods that differed by up to 6e-5 (0.3 ps a period) for tens of periods and then back, and vc's settled advance,
+  a tenth of its excursion, let the fit read these stretches as a recovery of 0.925 (0.950 over 40-period windows).
+  In scratch runs of four vc kicks 40 periods apart (core's schematic, tt) the drift was gone at reltol 1e-5, where
+  vc recovers by 0.695 a period like the other nodes. Every kicked run now uses reltol 1e-5, at 1.5 times the CPU
+  time, and MOST_RATIO stays at 0.9. At 1e-4 with trtol 1000 the drift went, but each kick kept about 1 ps of error.
+- At reltol 1e-5 the bench takes 22 to 24 CPU minutes on the core's schematic and 13.6 to 16.6 minutes of wall time
+  against its 20-minute time-out, where it should take 10 CPU minutes. The kicked and threshold runs take about 20
+  (commits be12b32 and 713aa92). Not fixed.
+- With the drawn core in the bench's cells the impulse sensitivity passed every check (attempt 1 for
+  jitter_drawn_core below), but the device noise stage failed: the flat extracted netlist has no `xosc.xota.o1` for
+  the OTA's bias choke, and its devices (X0 to X368) carry no block names for the sources. The bench went back to the
+  core's schematic. Not fixed.
 
 ## Loop model
 
@@ -398,4 +412,15 @@ settling run sits 3.6 µs after its step. The model's pump deck gives 0.20 fC a 
 6 ps shift of the reference at ff_cold and read 25.5 and 35.9 ps, so a reading within 10 ps of the limit is not
 settled either way. The next step is a design change, the pump's charge at zero phase error (up pulse about 20 ps
 wider than dn, attempt 3's bench), not the bench. The row stands in `signoff/pending`.
+
+### jitter_drawn_core (impulse sensitivity of the extracted core at least ten times its numerical floor)
+
+| Attempt | Kicked runs | Floor of a kick | Kicks over the floor and their scatter | Runs |
+|---|---|---|---|---|
+| 0 | reltol 1e-4, 20 ps largest step | not measured, 3 to 5 ps of scatter a kick | refused (capa's 21.9 ps rms movement) | `python -m pll.isf` under a temporary bench at 091ecc9, extracted core |
+| 1 | reltol 1e-5, 20 ps largest step, kicks of 1 % (capa, capb), 2 % (vint) and 5 % (vc) of q_max | 0.151 ps | capa 16.0 ps rms (scatter 0.15 ps), capb 17.4 (0.44), vint 22.0 (0.07), vc 0.66 ps advance with its excursion as the scale (0.22); every settling and linearity check passed | scratch pair of runs with no charge, then `signoff sim signoff/pll.toml jitter --corner tt` at 8057214, extracted core |
+
+The floor came down in the first attempt, so no second one was made. The estimate on the drawn core is still not
+made, since the device noise runs cannot read the flat extracted netlist (see Jitter estimate above), and that run
+took 51 CPU minutes and 30 minutes of wall time.
 

@@ -3,58 +3,85 @@
 The integrated random jitter of the clock at typical and 200 MHz (row random_jitter, at most 30 ps rms from 10 kHz to
 12.5 MHz) is an estimate from simulated sensitivities and device noise. ngspice has no periodic noise analysis and its
 devices are silent in transient, so no figure here comes from a noiseless run. The bench `jitter`
-(`.venv/bin/python -m model.jitter`, tt only) joins three parts:
-- the impulse sensitivity function (ISF) of the core's state nodes capa, capb, vint and vc, from charge kicks in one
-  transient (`pll/isf.py`);
+(`.venv/bin/python -m model.jitter`, tt only) joins four parts:
+- the impulse sensitivity function (ISF) of the core's state nodes capa, capb, vint and vc, from charge kicks in
+  transient runs (`pll/isf.py`);
+- the response of the edges to a threshold error of one comparator trip, from voltage pulses in the same way;
 - the device noise of every source, from `.noise` at bias points of the cycle (`pll/device_noise.py`);
 - the loop model's transfer at ratio 8 with the parameters that `model.extract` fits at the corner (`model/jitter.py`).
 
 ## Result at typical
 
-`signoff sim signoff/pll.toml jitter --corner tt` at commit a9de3e1, on the core's schematic (the loop's
-configuration has no layout key for the core yet), gave rj_ps = 22.26 ps against the specification's 30 ps. Every
-figure below is an estimate from simulated sensitivities and device noise. The core ran at band 1 and vref
-0.59388 V (200.010 MHz), and the loop model at ratio 8 had |Kvco| 502.8 MHz/V, an inner-loop time constant of
-2.85 ns and a bandwidth of 1.077 MHz. The run took 830 CPU seconds.
+`signoff sim signoff/pll.toml jitter --corner tt` at commit 713aa92, on the core's schematic (the bench adds it to
+its cells), gave rj_ps = 21.06 ps against the specification's 30 ps. Every figure in this section is an estimate from
+simulated sensitivities and device noise on the core's schematic with its idle-plate gates. The core ran at band 1
+and vref 0.59485 V (200.048 MHz), and the loop model at ratio 8 had |Kvco| 515.1 MHz/V, an inner-loop time constant
+of 2.77 ns and a bandwidth of 1.107 MHz. The run took 1334 CPU seconds and 13.6 minutes of wall time.
 
 | Source | Route | Jitter (ps rms) | Share of the variance | L(1 MHz) in lock (dBc/Hz) |
 |---|---|---|---|---|
-| Integrator OTA | input noise at vref (dc), ISF at vc above dc | 12.96 | 33.9 % | −103.3 |
-| R1 | ISF at vint and the active branch | 10.87 | 23.9 % | −104.4 |
-| Output select (transmission gates) | ISF at vint and the active branch | 10.71 | 23.1 % | −105.6 |
-| Rz | current into vref through the filter | 7.09 | 10.1 % | −107.9 |
-| Comparators | trip noise through the ISF at capa and capb | 5.69 | 6.5 % | −111.2 |
-| Branch rppd | ISF at capa and capb | 2.22 | 1.0 % | −118.3 |
-| Branch PMOS switch | ISF at capa and capb | 2.00 | 0.8 % | −121.2 |
-| Pump | current into vref through the filter | 1.19 | 0.3 % | −124.9 |
-| Bias | input noise at vref (dc), ISF at vc above dc | 1.16 | 0.3 % | −123.9 |
-| Branch reset, bank switches and drivers | ISF at capa and capb | 0.29 | 0.0 % | −136.0 |
-| Other core devices | ISF | 0.01 | 0.0 % | −162.3 |
-| Total (root sum of squares) | | 22.26 | | |
+| Integrator OTA | input noise at vref (dc), ISF at vc above dc | 12.99 | 38.1 % | −103.2 |
+| R1 | ISF at vint and the active branch | 10.54 | 25.0 % | −104.6 |
+| Output select (transmission gates) | ISF at vint and the active branch | 9.83 | 21.8 % | −106.2 |
+| Rz | current into vref through the filter | 7.18 | 11.6 % | −107.7 |
+| Comparators | threshold error of each trip, kickback through the ISF | 2.24 | 1.1 % | −120.3 |
+| Branch rppd | ISF at capa and capb | 2.14 | 1.0 % | −118.6 |
+| Branch PMOS switch | ISF at capa and capb | 1.86 | 0.8 % | −121.8 |
+| Pump | current into vref through the filter | 1.20 | 0.3 % | −124.7 |
+| Bias | input noise at vref (dc), ISF at vc above dc | 0.90 | 0.2 % | −126.1 |
+| Branch reset, bank switches and drivers | ISF at capa and capb | 0.43 | 0.0 % | −132.4 |
+| Other core devices | ISF | 0.03 | 0.0 % | −157.0 |
+| Total (root sum of squares) | | 21.06 | | |
 
 The reference is ideal in this total. `doc/phase_noise.png` shows the seven largest sources and the total in lock,
-drawn by `scripts/plot_phase_noise.py` from the `phase_noise.csv` of the jitter bench in the clean-clone CI run of
-commit 19e4891, which gave the same rj_ps of 22.26 ps (`make jitter` runs both).
+drawn by `scripts/plot_phase_noise.py` from the `phase_noise.csv` of that run.
 
-The ISF of that run (20 kicks a node, `pll/isf.py`):
+The ISF of that run (20 kicks a node and two linearity kicks):
 
-| Node | C_node (fF) | Swing (V) | q_max (fC) | Γ_rms | Γ_dc |
-|---|---|---|---|---|---|
-| capa | 826 | 0.955 | 788.6 | 2.044 | 1.398 |
-| capb | 827 | 0.956 | 791.0 | 2.102 | 1.426 |
-| vint | 190 | 0.093 | 17.6 | 1.256 | 1.256 |
-| vc | 238 | 0.082 | 19.6 | 0.022 | −0.002 |
+| Node | C_node (fF) | Swing (V) | q_max (fC) | Γ_rms | Γ_dc | Kick (% of q_max) | Movement (ps rms) | Scatter of a kick (ps) |
+|---|---|---|---|---|---|---|---|---|
+| capa | 794 | 0.962 | 763.5 | 1.974 | 1.350 | 1 | 15.86 | 0.238 |
+| capb | 793 | 0.962 | 762.7 | 1.989 | 1.339 | 1 | 15.93 | 0.173 |
+| vint | 189 | 0.093 | 17.6 | 1.237 | 1.237 | 2 | 19.68 | 0.129 |
+| vc | 237 | 0.082 | 19.6 | 0.012 | 0.000 | 5 | 0.52 | 0.269 |
 
-As a check, vint's Γ_dc stands for 21.0 kOhm from the active branch to vint, since a dc current into vint must
-return through that path and the integrator moves the branch mean by its drop. R1 is 19 kOhm and the conducting
-transmission gate makes up the rest, so the kicks and the loop model's |Kvco| agree. The sum on 10 points a
-decade was 22.22 ps.
+The numerical floor of a kick was 0.097 ps, and every node recovered by 0.69 to 0.74 a period. vc's movement is its
+settled advance, and its checks take its excursion as the scale. A threshold error of one trip moved the next edge by
+−5.17 and −5.93 ps/mV (comparators on capa and capb) and left −0.16 and −0.21 ps/mV after the integrator's recovery
+of 0.705 a period. The comparators' input noise was 206 and 159 µV rms over their band. Put on the branch as a charge
+through Γ, as before, the same noise gave 5.7 ps in the run of commit a9de3e1.
 
-Two lines are larger than the design's jitter budget expected:
-- The integrator's OTA showed 18.6 nV/√Hz of input noise at 1 MHz and 65.0 nV/√Hz at 10 kHz at its mean bias,
-  where the budget assumed 12 nV/√Hz of white noise.
-- The transmission gates carry R1's current, and their channel noise and flicker add about as much as R1 itself.
-  The budget had no line for them.
+As checks, vint's Γ_dc stands for 20.2 kOhm from the active branch to vint, since a dc current into vint must return
+through that path and the integrator moves the branch mean by its drop. R1 is 19 kOhm and the conducting gate makes up
+the rest. With their flicker unsigned, as if their current kept its direction, R1 would give 10.55 ps and the gates
+10.33 ps, so both lines are mostly thermal. The sum on 10 points a decade was 21.03 ps.
+
+The integrator's OTA showed 18.6 nV/√Hz of input noise at 1 MHz and 65.0 nV/√Hz at 10 kHz at its mean bias, where
+the design's budget assumed 12 nV/√Hz of white noise, and the budget had no line for the gates.
+
+## Impulse sensitivity
+
+Each node takes 20 kicks of alternating sign spread over the cycle, plus two kicks of twice the charge at the phases
+of kicks 5 and 15 to check linearity. A kick is a 10 ps current pulse of 1 % of q_max on capa and capb, 2 % on vint
+and 5 % on vc, whose settled advance is a tenth of its excursion. Kicks are 6 periods apart after a first window of
+16. The advance of each kick is read against a run with the same sources at zero charge, from one least-squares fit
+over every edge, in which each kick leaves a level and a tail that decays by one common ratio a period.
+
+Every kicked run uses reltol 1e-5 and a largest step of 20 ps. At reltol 1e-4 a kicked run and its reference fall
+into periods that differ by up to 6e-5 for tens of periods and then back, about 0.3 ps a period, which the fit on
+vc took for a recovery of 0.925 a period on the core with the idle-plate gates. At 1e-5 every node recovers by
+0.69 to 0.74 a period, the inner loop's own rate, and MOST_RATIO stays at 0.9.
+
+The numerical floor of a kick comes from two runs with no charge whose sources differ only in their breakpoints,
+the kicks' reference and the threshold run below at zero volts. The fit reads their difference at the kick times,
+and its rms is the floor. A node's kicks must move the phase ten times the larger of that floor and their own
+scatter about Γ. A node that falls short is kicked once more, harder by the missing factor and half as much again,
+up to 20 % of its q_max, and must then pass the same checks.
+
+The comparators' thresholds are pulsed the same way. A bench-only source in series with one comparator's threshold
+input, between vc and that comparator's pair, steps by ±4 mV for one trip, rising and falling while the branch is in
+reset. Eight pulses alternate between the comparators, each sign twice, and the response of each comparator is read
+per volt at every edge after its trip, with the fitted recovery beyond its window.
 
 ## Device noise at the core's state nodes
 
@@ -87,8 +114,12 @@ drives. Its density w'Rw (R the cross spectra, w the ISF weights) gives
 - the part at dc, the square of the mean of its signed amplitude over the cycle at each offset, which is
   Γ_dc²·S_i/q_max² for one node and carries the flicker.
 
-The sign is taken against the device's current into its main node, whose direction holds along the cycle for the
-branch devices, R1 and the gates. The frequency noise S_φ̇ is the white part less its dc share at the carrier, plus
+The thermal part's sign is taken against the device's current into its main node. The flicker part, read apart
+from ngspice's per-device parts (`flicker` in PSP, `body 1/f noise` in rppd), is a slow change of the device's
+conductance, so the noise current that it drives at each phase follows the device's bias current. The current of R1
+and of the conducting gate turns over with vosc about vint in every half-period, so their flicker takes that sign
+at each bias phase, and a flicker that the cycle averages to zero leaves no dc part. Every other device's bias
+current keeps its direction. The frequency noise S_φ̇ is the white part less its dc share at the carrier, plus
 the dc part at the offset, and L(Δf) = S_φ̇/(2·(2πΔf)²). We pass it to `model.noise.phase_noise_dbc_hz` as
 Hajimiri and Lee's relation (A. Hajimiri and T. H. Lee, "A General Theory of Phase Noise in Electrical Oscillators",
 eq. 21 in its single-sided form) with Γ_eff,rms² = S_φ̇·q_max²/S_i at the source's main node, which folds the
@@ -101,11 +132,16 @@ integrator at its mean bias (vint held at vref, o1 at its bias): the current noi
 which is the OTA's input-referred noise. Only the part above dc goes through the ISF of vc.
 
 The comparators act at their trips. For each comparator the held branch is swept to find where its output crosses
-VDD/2, a few tens of millivolts below vc, and `.noise` at that point gives its output noise over its low-frequency gain as the
-input noise that moves the trip. Its white variance over the comparator's own band, σ_v², becomes a charge
-C_node·v_n once a period at the phase where the branch passes vc plus that offset, through Γ there:
-S_φ̇ = 2·f0·(Γ/V_swing)²·σ_v², with the flicker excess added as f0²·(Γ/V_swing)²·S_v at the offset. Their small
-kickback currents into the held nodes join the same line.
+VDD/2, and `.noise` at that point gives its output noise over its low-frequency gain as the input noise that moves
+the trip, a white variance σ_v² over the comparator's own band and a flicker excess S_v. That noise is a threshold
+error of one trip, which the integrator mostly takes back, so it goes through the measured response h[m] of the
+edges to a threshold error, once a period T:
+
+    H(f) = Σ (h[m] − h_settled)·z^m + h_settled/(1 − z),   z = exp(−j2πfT)
+    L(f) = (2π·f0)²·(2·T·σ_v² + S_v(f))·|H(f)|² / 2
+
+Below the recovery's corner the transient part is white phase noise, and only h_settled adds frequency noise. The
+comparators' small kickback currents into the held nodes still go through the ISF.
 
 ## Sources at vref
 
@@ -130,21 +166,37 @@ power law between points. The bench repeats the sum on 10 points a decade to sho
 
 ## Known limits
 
-- Signs of the currents along the cycle are not observable in `.noise`. The dc part assumes that each device's
-  current into its main node keeps its direction, which holds for the branch devices, R1 and the gates. Sources at
-  vc, where it does not hold, take their dc part from the integrator at its mean bias instead.
+- Signs of the currents along the cycle are not observable in `.noise`. The thermal part assumes that each device's
+  current into its main node keeps its direction, and the flicker of R1 and the gates takes the sign of vosc − vint
+  from the cycle. Sources at vc take their dc part from the integrator at its mean bias instead.
 - In the cycle vint swings by 93 mV about vref at the OTA's input. Its input noise is taken at its balanced bias,
   where its gain is highest, so its line may read low by a dB or two.
-- The comparators' trip phase is where the branch passes vc plus the static offset found in the held sweep (0.376).
-  Γ of the branch falls from 2.5 to 0.7 between phases 0.32 and 0.47, so at the crossing of vc itself (0.414) the
-  comparators would give about 4.3 ps instead of 5.7 ps.
+- A threshold error leaves 3 to 4 % of its first-edge effect after 6 periods (h_settled), which the estimate
+  takes as lasting. If it decays over longer times, the comparators' line is an upper bound.
 - The latch, the switch drivers' edges, the output buffer, the PFD and the divider are not counted as edge noise:
   their currents end in the held phi and phib. The OTA's part above dc is taken at the carrier for every harmonic,
   which overstates it, since its gain falls above the carrier.
 - Γ is taken as linear between 20 kicks a node and the device noise at 16 phases.
-- The figures are those of the core's schematic. The whole bench has not run on the extracted core. The impulse
-  sensitivity alone (`python -m pll.isf` under a temporary bench, commit 091ecc9 with the layout key added, tt) took
-  about 22 CPU minutes there and refused the extracted core: its numerical noise per kick was 3 to 5 ps, ten times
-  the schematic's, against a 21.9 ps rms movement at capa. The extracted netlist has 314 devices and 725 capacitors.
-- The bench took 830 CPU seconds at tt, of which the kicked runs of the ISF take most, against a target of
-  10 minutes. The model's block decks take about 90 seconds and the noise runs about 75.
+- The figures are those of the core's schematic. On the extracted core the impulse sensitivity passes at reltol 1e-5
+  (below), but the device noise runs do not, since the flat extracted netlist keeps neither the OTA's inner node
+  `xosc.xota.o1` nor the block names by which devices are grouped into sources.
+- The bench takes about 22 CPU minutes at tt against a target of 10, and 13.6 to 16.6 minutes of wall time against
+  its 20-minute time-out, two runs at a time. The kicked and threshold runs take about 20 CPU minutes of it.
+
+## Impulse sensitivity of the drawn core
+
+`signoff sim signoff/pll.toml jitter --corner tt` at commit 8057214, with osc_core in the bench's cells, measured the
+extracted core's impulse sensitivity at band 1 and vref 0.56131 V (200.144 MHz) and then stopped in the device noise
+runs. These figures are measurements of the extracted core's sensitivity, not a jitter estimate. The floor of a
+kick was 0.151 ps, and every node passed its checks:
+
+| Node | C_node (fF) | Swing (V) | q_max (fC) | Γ_rms | Γ_dc | Movement (ps rms) | Scatter of a kick (ps) | Recovery a period |
+|---|---|---|---|---|---|---|---|---|
+| capa | 857 | 0.921 | 789.3 | 1.995 | 1.375 | 16.02 | 0.147 | 0.730 |
+| capb | 859 | 0.918 | 788.9 | 2.127 | 1.440 | 17.35 | 0.440 | 0.810 |
+| vint | 245 | 0.078 | 19.2 | 1.384 | 1.384 | 22.04 | 0.072 | 0.750 |
+| vc | 322 | 0.068 | 21.8 | 0.016 | 0.000 | 0.66 | 0.222 | 0.760 |
+
+vc's movement is its settled advance, and its checks take its excursion as the scale. A threshold error gave
+−4.95 and −5.10 ps/mV at the first edge (capa, capb) and −0.34 and −0.33 ps/mV settled. The kicked and threshold
+runs took 2620 CPU seconds, and the run 51 CPU minutes and 30 minutes of wall time.
