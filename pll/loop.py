@@ -53,6 +53,7 @@ LOCK_CYCLES = 10
 STATE_PHASE = 0.75          # of a period after the last reference edge, with the reference low and no edge near
 AFTER_STEP_TT = 16          # cycles that the model is compared with
 AFTER_STEP = 2              # elsewhere the step's cycle and the first correction
+LOCK_OPTIONS = ()
 
 # SETTLING RUN
 WARM_CYCLES = 25
@@ -614,7 +615,8 @@ def lock_run(corner, band, state, vref, first_div, source_delay):
     first_ref = first_div - source_delay
     state_at = first_ref + (LOCK_CYCLES + STATE_PHASE) * T_REF
     log = simulate(deck(corner, band, state_at + 2 * MAX_STEP, reference_pulses(first_ref, LOCK_CYCLES + 1),
-                        state=state, vref=vref, pump_on_at=first_div + PUMP_ON_DELAY, state_at=state_at), folder,
+                        state=state, vref=vref, pump_on_at=first_div + PUMP_ON_DELAY, state_at=state_at,
+                        options=LOCK_OPTIONS), folder,
                         "lock")
     names, data = read_raw(folder / "run.raw")
     _, ref, div, _ = record_edges(names, data, first_div, corner.vdd, state_at, LOCK_CYCLES + 1, output=False)
@@ -634,7 +636,7 @@ def short_run(corner, band, lock, after):
     first_ref = lock["first_ref"] + (LOCK_CYCLES + 1) * T_REF - lock["taken"]
     stop = first_ref + (cycles - 0.5) * T_REF + STEP
     log = simulate(deck(corner, band, stop, reference_pulses(first_ref, cycles, PRESTEP_CYCLES, clear=False),
-                        state=lock["state"], vref=lock["vref"], pump_on_at=0), folder, "short")
+                        state=lock["state"], vref=lock["vref"], pump_on_at=0, options=LOCK_OPTIONS), folder, "short")
     names, data = read_raw(folder / "run.raw")
     result, ref, errors = short_figures(names, data, first_ref, corner.vdd, stop, cycles)
     write_traces(folder, names, data, ref, errors, SHORT_RUN)
