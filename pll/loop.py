@@ -53,7 +53,10 @@ LOCK_CYCLES = 10
 STATE_PHASE = 0.75          # of a period after the last reference edge, with the reference low and no edge near
 AFTER_STEP_TT = 16          # cycles that the model is compared with
 AFTER_STEP = 2              # elsewhere the step's cycle and the first correction
-LOCK_OPTIONS = ()
+# At reltol 3e-4 the extracted core's phase wanders by 15 to 25 ps from one reference cycle to the next, which a
+# run at 1e-4 does not show, and its frequency reads about 0.02 % high. The search, lock and short runs all run at
+# 1e-4, so the lock run starts at the frequency that the search found.
+PHASE_OPTIONS = ("reltol=1e-4",)
 
 # SETTLING RUN
 WARM_CYCLES = 25
@@ -242,8 +245,8 @@ def seconds_of(log):
 class Search:
     """Open-loop runs of the whole PLL with the pump off and vref held on the filter."""
 
-    def __init__(self, corner):
-        self.corner, self.runs = corner, 0
+    def __init__(self, corner, options=()):
+        self.corner, self.runs, self.options = corner, 0, tuple(options)
         self.state = None
         self.points = {}           # band: [(vref, frequency)]
         self.cpu = []
@@ -272,7 +275,7 @@ class Search:
         window = OSC_WINDOW if settle else BAND_RUN / 2
         stop = OSC_RUN if settle else BAND_RUN
         log = simulate(deck(self.corner, band, stop, state=self.state, vref=vref, probes=SEARCH_PROBES,
-                            state_at=stop - 2 * MAX_STEP), folder, "osc")
+                            state_at=stop - 2 * MAX_STEP, options=self.options), folder, "osc")
         names, data = read_raw(folder / "run.raw")
         out = edges(names, data, "clk_out", self.corner.vdd)
         late_all = out[out > stop - window]
@@ -607,7 +610,7 @@ def settling_run(corner, band, state, vref, first_div, source_delay, title, mode
     return result, errors, seconds_of(log)
 
 
-def lock_run(corner, band, state, vref, first_div, source_delay):
+def lock_run(corner, band, state, vref, first_div, source_delay, options=PHASE_OPTIONS):
     """LOCK_CYCLES whole reference cycles on transistors from the search's end state with vref and vz at vref, the
     reference aligned to the divider's next edge and the pump on from just after it. The end state is written
     STATE_PHASE of a period after the last reference edge."""
@@ -616,7 +619,7 @@ def lock_run(corner, band, state, vref, first_div, source_delay):
     state_at = first_ref + (LOCK_CYCLES + STATE_PHASE) * T_REF
     log = simulate(deck(corner, band, state_at + 2 * MAX_STEP, reference_pulses(first_ref, LOCK_CYCLES + 1),
                         state=state, vref=vref, pump_on_at=first_div + PUMP_ON_DELAY, state_at=state_at,
-                        options=LOCK_OPTIONS), folder,
+                        options=options), folder,
                         "lock")
     names, data = read_raw(folder / "run.raw")
     _, ref, div, _ = record_edges(names, data, first_div, corner.vdd, state_at, LOCK_CYCLES + 1, output=False)
@@ -628,7 +631,7 @@ def lock_run(corner, band, state, vref, first_div, source_delay):
             "vref": held, "errors": errors, "cpu": seconds_of(log)}
 
 
-def short_run(corner, band, lock, after):
+def short_run(corner, band, lock, after, options=PHASE_OPTIONS):
     """PRESTEP_CYCLES reference cycles from the lock run's end state, with vref and vz at its mean vref and the
     reference going on in its phase, then the step and after more cycles."""
     folder = corner.folder / "short"
@@ -636,7 +639,7 @@ def short_run(corner, band, lock, after):
     first_ref = lock["first_ref"] + (LOCK_CYCLES + 1) * T_REF - lock["taken"]
     stop = first_ref + (cycles - 0.5) * T_REF + STEP
     log = simulate(deck(corner, band, stop, reference_pulses(first_ref, cycles, PRESTEP_CYCLES, clear=False),
-                        state=lock["state"], vref=lock["vref"], pump_on_at=0, options=LOCK_OPTIONS), folder, "short")
+                        state=lock["state"], vref=lock["vref"], pump_on_at=0, options=options), folder, "short")
     names, data = read_raw(folder / "run.raw")
     result, ref, errors = short_figures(names, data, first_ref, corner.vdd, stop, cycles)
     write_traces(folder, names, data, ref, errors, SHORT_RUN)
@@ -691,7 +694,9 @@ def main(argv=None):
             return None
 
     # preset and fit on transistors
-    search = Search(corner)
+    # The full settling run stays at the configuration's tolerance, within the bench's time-out, and its search
+    # with it, so that it starts at the frequency that the search found.
+    search = Search(corner, () if args.full else PHASE_OPTIONS)
     band, frequency = search.preset(band, aim if params else None)
     state = search.state
     vref = state["xpll.vref"]
