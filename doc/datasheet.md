@@ -224,22 +224,25 @@ specification allows the two-run fallback where this run takes more than 30 minu
 the table below gives its CPU time on the drawn core with the plate gates. Before the gates the extracted core
 took 38.2 CPU minutes at tt (commit cab2fa1) and 40.0 at ss_hot (commit 77d49e5 with the core's layout key).
 
-| Figure (`make loop-full`, full transistor settling run, extracted core; tt and ss_hot at commit 1a8a903, ff_cold at 84c8179) | tt | ss_hot | ff_cold |
+| Figure (`make loop-full`, full transistor settling run at reltol 3e-4, extracted core; tt and ss_hot at commit 3bf3679, ff_cold at b05ead8) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Greatest error over the 8 cycles before the step, as lock_prestep (ps) | 7.09 | 30.4 | 42.2 |
-| Error that the step starts from, as lock_start (ps) | 1003.1 | 1027.7 | 941.7 |
-| Greatest error over the last 10 cycles, as lock (ps) | 12.6 | 26.9 | 48.9 |
-| Reference spur, as reference_spur (dBc) | −68.6 | −63.8 | −64.5 |
-| Power of the whole PLL, as power (mW) | 1.398 | 1.313 | 1.621 |
-| Gap to the model's step response, as model_agreement (%) | 13.77 | 10.57 | 9.04 |
-| CPU time (min) | 41.9 | 40.8 | 44.8 |
+| Greatest error over the 8 cycles before the step, as lock_prestep (ps) | 27.4 | 70.7 | 7.2 |
+| Error that the step starts from, as lock_start (ps) | 1012.7 | 990.7 | 1004.4 |
+| Greatest error over the last 10 cycles, as lock (ps) | 5.2 | 52.4 | 7.9 |
+| Reference spur, as reference_spur (dBc) | −62.2 | −60.5 | −67.5 |
+| Power of the whole PLL, as power (mW) | 1.586 | 1.533 | 1.788 |
+| Gap to the model's step response, as model_agreement (%) | 14.88 | 8.44 | 3.69 |
+| CPU time (min) | 36.2 | 35.0 | 37.6 |
 
-Every run shared the development machine with other simulations. The ff_cold run (`PLL_LOOP_RUN=full signoff sim
-signoff/pll.toml loop --corner ff_cold`) ran at raised priority and ended just inside the bench's 45-minute
-time-out, so a full run at ff_cold on a slower machine needs the command outside signoff. Its settling run alone
-took 33.7 CPU minutes. Before the step its error climbs from about 0 to 42 ps over 25 cycles, as the loop walks to
-its static phase error, and after the step it settles towards about 30 ps. The full runs read 30.4 ps before the
-step at ss_hot and 42.2 at ff_cold, against 27.7 and 35.9 in the short run (Open items).
+These runs have the comparators at 30 µA of bias (6 units), after the change for the cold crossing with bcs
+passives (Oscillator core). Every run shared the development machine with other simulations and ran at raised
+priority. The ss_hot run's errors move by up to about 30 ps from one reference cycle to the next, before and after the
+step. The loop bench found the same wander in its short run at reltol 3e-4 and none at 1e-4 (Open items, and
+attempt 12 of lock_prestep in `doc/failures.md`), so at ss_hot these figures carry numerical error of that size. At
+1e-4 the full run would take about 1.7 times the CPU, beyond the bench's 45-minute time-out, so it stays at the
+configuration's 3e-4. Before the comparator change the same target read 7.09, 30.4 and 42.2 ps before the step and
+12.6, 26.9 and 48.9 ps over the last ten cycles (tt and ss_hot at commit 1a8a903, ff_cold at 84c8179, 41.9, 40.8
+and 44.8 CPU minutes).
 
 ### Supply ripple
 

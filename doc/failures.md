@@ -402,6 +402,8 @@ on trial edits of the osc bench:
 | 8, drawn core | the reading of attempt 8 on the core with the idle plate gates | 39.0 | 18.0 | 38.5 | the same at commit e9ac7c6 with the core's layout key, extracted core |
 | 9 | the lock run starts at the vref where the search's line gives 200 MHz, not at the search's end state | 11.8 | 54.7 | 25.5 | the same at commit c1af5dc, extracted core |
 | 10 | the lock run's reference is aligned to the divider edge at the rate of that vref | 19.6 | 27.7 | 35.9 | the same at commit ae593f4, extracted core |
+| 11 | comparators at 30 µA of bias for the cold crossing; the search settles from a start-up run of its own | not run | 42.6 | 15.4 | the same at commit 6d14861, extracted core |
+| 12 | search, lock and short runs at reltol 1e-4 in place of the configuration's 3e-4 | 22.3 | 31.2 | 8.9 | the same at commit 91cd576, extracted core |
 
 The loop settles with a static phase offset that differs between corners and between the two cores: the divider
 edge sits about +44 ps after the reference at tt in attempt 1, and about +70 ps at ss_hot and −50 ps at ff_cold in
@@ -481,6 +483,19 @@ settling run sits 3.6 µs after its step. The model's pump deck gives 0.20 fC a 
 6 ps shift of the reference at ff_cold and read 25.5 and 35.9 ps, so a reading within 10 ps of the limit is not
 settled either way. The next step is a design change, the pump's charge at zero phase error (up pulse about 20 ps
 wider than dn, attempt 3's bench), not the bench. The row stands in `signoff/pending`.
+
+Attempt 11 followed the comparator change and the cheaper search (a start-up run of its own at reltol 1e-3). It read
+19.7 ps at ff_cold with the old comparators and 15.4 with the new, but 42.6 at ss_hot, where the lock run's errors
+(24.5 38.4 38.6 44.6 31.5 42.7 37.6 31.9 20.8 5.6 1.0 ps) and the short run's (−8.8 −31.9 −38.2 ... −36.1 ps) jump
+by up to 25 ps from one cycle to the next. The same lock run at reltol 1e-4 and 1e-5 (scratch copies of the bench
+at that commit, ss_hot) moved smoothly, by at most 40 ps a cycle in one direction and never back, and its divider
+ran 31.7 and 46.9 kHz slow of the rate that the search had found at 3e-4. So at 3e-4 the extracted core's phase
+wanders numerically by tens of picoseconds in a few cycles, and its frequency reads about 0.02 % high. Attempt 12
+runs the search, the lock run and the short run at 1e-4, so that the lock run starts at the search's own frequency.
+The errors then move smoothly at every corner (tt short run −11.4 to −22.3 ps, ss_hot −4.8 to −31.2, ff_cold 8.9 to
+−5.0), the spur reads −69.6, −67.5 and −82.0 dBc where it read −65 to −59, and the loop command takes 25.2, 19.4
+and 20.0 CPU minutes. At ss_hot the error still falls by about 5 ps a cycle through the short run, 25 kHz fast of
+lock, and the row is missed by 1.2 ps there. The pump's charge at zero error remains the design step to take.
 
 ### jitter_drawn_core (impulse sensitivity of the extracted core at least ten times its numerical floor)
 
