@@ -33,6 +33,16 @@ def tt():
 
 # INTEGRATION
 
+def open_loop(tt, loop, f):
+    """Filter impedance, core phase per volt and open-loop gain at ratio 8, written out from the loop's elements."""
+    s = 2j * math.pi * f
+    series = tt.cp_f * tt.cz_f / (tt.cp_f + tt.cz_f)
+    impedance = (1 + s * tt.rz_ohm * tt.cz_f) / (s * (tt.cp_f + tt.cz_f) * (1 + s * tt.rz_ohm * series))
+    core = 2 * math.pi * loop.kvco_hz_v / ((1 + s * loop.inner_s) * s)
+    gain = tt.icp_a * tt.pfd_gain_ratio / (2 * math.pi) * impedance * core * np.exp(-s / (2 * tt.f_ref_hz)) / 8
+    return impedance, core, gain
+
+
 def test_rj_of_l_falling_as_one_over_f_squared():
     # L = C/f^2 integrates to C*(1/f1 - 1/f2)
     c = 1e-2
@@ -57,11 +67,7 @@ def test_white_noise_at_vref_through_the_nominal_loop(tt):
     estimate = jitter.rj_ps(grid, jitter.vref_dbc_hz(loop, grid, np.full(len(grid), density)))
 
     def phase_density(f):
-        s = 2j * math.pi * f
-        series = tt.cp_f * tt.cz_f / (tt.cp_f + tt.cz_f)
-        impedance = (1 + s * tt.rz_ohm * tt.cz_f) / (s * (tt.cp_f + tt.cz_f) * (1 + s * tt.rz_ohm * series))
-        core = 2 * math.pi * loop.kvco_hz_v / ((1 + s * loop.inner_s) * s)
-        gain = tt.icp_a * tt.pfd_gain_ratio / (2 * math.pi) * impedance * core * np.exp(-s / (2 * tt.f_ref_hz)) / 8
+        impedance, core, gain = open_loop(tt, loop, f)
         return abs(core / (1 + gain)) ** 2 * density
 
     area = sum(quad(phase_density, low, high, limit=200)[0]
@@ -353,11 +359,7 @@ def test_synthetic_total_against_the_loop_written_out(tt):
     assert s_phidot == pytest.approx(4787, rel=1e-3)
 
     def level(f):
-        s = 2j * math.pi * f
-        series = tt.cp_f * tt.cz_f / (tt.cp_f + tt.cz_f)
-        impedance = (1 + s * tt.rz_ohm * tt.cz_f) / (s * (tt.cp_f + tt.cz_f) * (1 + s * tt.rz_ohm * series))
-        core = 2 * math.pi * loop.kvco_hz_v / ((1 + s * loop.inner_s) * s)
-        gain = tt.icp_a * tt.pfd_gain_ratio / (2 * math.pi) * impedance * core * np.exp(-s / (2 * tt.f_ref_hz)) / 8
+        impedance, core, gain = open_loop(tt, loop, f)
         free = s_phidot / (2 * (2 * math.pi * f) ** 2) + abs(core * impedance) ** 2 * 2e-24 / 2
         return free / abs(1 + gain) ** 2
 
