@@ -75,11 +75,12 @@ ff_cold, random_jitter, plate_drift), so no release is cut. random_jitter was ha
 the script that writes it had no word for a row without a figure when that run was made.
 
 The closed-loop rows come from the bench `loop`, which uses the specification's two-run fallback, since the whole
-transistor settling run with the drawn core takes about 41 CPU minutes a corner (`make loop-full`). Every bench of
+transistor settling run with the drawn core takes 35 to 38 CPU minutes a corner (`make loop-full`). Every bench of
 `signoff/pll.toml` but `jitter` simulates the drawn core, extracted from its layout (capacitance), with the other
 blocks as schematics with estimated wire loads. The command fits the loop model at its corner, takes the band and vref
 for 200 MHz from it, and confirms them with open-loop runs of the whole PLL on transistors until the frequency is
-within 0.05 %. Then:
+within 0.05 %. These search runs, the lock run and the short run run at reltol 1e-4, since at the configuration's
+3e-4 the extracted core's phase wanders by tens of picoseconds from cycle to cycle. Then:
 - a lock run on transistors starts from the confirmed state at the vref where the search gives 200 MHz, with the
   reference aligned to the divider and the pump on, and runs ten reference cycles. Its second half gives the
   divider's rate and the mean vref in lock;
@@ -107,8 +108,8 @@ bench gives the bandwidth, peaking and lock-time rows. The list of rows not met 
 `signoff/pending`. The datasheet is `doc/datasheet.md`, design failures are in `doc/failures.md`, the design review
 is `doc/design_review.rst` and the model is described in `doc/model.md`. The bench `jitter` estimates random jitter at typical from the core's
 impulse sensitivity and `.noise` of its devices, the pump and the filter, through the loop model (`doc/jitter.md`).
-It runs on the core's schematic, where its impulse sensitivity refuses the core with the plate gates for now
-(`signoff/pending`).
+It runs on the core's schematic, with its charge kicks at reltol 1e-5. The estimate on the drawn core waits for a map
+from the extracted netlist's devices to the noise sources of each block (`signoff/pending`).
 
 ## Set-up and use
 
