@@ -132,7 +132,7 @@ On a fresh machine two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make loop-full` | The transistor settling run at tt, ss_hot and ff_cold on the drawn core, about 41 CPU minutes each, close to the bench's 45-minute time-out |
+| `make loop-full` | The transistor settling run at tt, ss_hot and ff_cold on the drawn core, 35 to 38 CPU minutes each, within the bench's 45-minute time-out on an idle machine |
 | `make ripple` | The transistor settling run at tt with 5 mV of 25 MHz ripple on vdd, for its spur (design review R9), about 27 CPU minutes |
 | `make crossings` | Each block's shortest bench at the crossing corners of `crossings/crossings.toml`, logs in `build/crossings` |
 | `make jitter` | The random-jitter estimate at typical (`signoff sim signoff/pll.toml jitter --corner tt`, about 14 CPU minutes), then `doc/phase_noise.png` |
