@@ -18,14 +18,16 @@ sensitivities and device noise on the core's schematic, and the control logic's 
 layout. Each figure below names its run and says whether it comes from the schematic,
 the extracted core or the loop model fitted to one of them.
 
-The rows come from the clean-clone CI run of 717b7b7 (`bash .ci/run`, `signoff run signoff/pll.toml`). Most block
-figures come from the CI run of a6571cd, the clean-clone run of `bash .ci/run` at commit a6571cd, on the schematics.
-Since that commit only the oscillator branch has changed (the idle plate gates and C0). Its figures stand for
-every block but the oscillator core, whose figures of that run predate the gates and are marked so. The clean-clone
-CI run of 19e4891, on the circuits of a6571cd, gave the same value for every row that both runs judged and added the
-flow rows and random_jitter. The benches pfd, bias and out_buffer feed no row, so CI does not run them. Their blocks
-have not changed since we ran them with `signoff sim signoff/pll.toml BENCH --corner CORNER` at tt, ss_hot and
-ff_cold on the schematic at commit daa4be8 (signoff sim at commit daa4be8 below).
+The row table comes from the clean-clone CI run of 09bae5e (`bash .ci/run`, `signoff run signoff/pll.toml`). Most
+block figures come from the CI run of a6571cd, the clean-clone run of `bash .ci/run` at commit a6571cd, on the
+schematics. Since that commit the oscillator core has changed (the idle plate gates and C0), and commit b3f1fc2 raised
+the comparator bias from 4 to 6 units. The figures of a6571cd stand for every other block, and those of the core and
+the comparator bias predate these changes and are marked so. The clean-clone CI run of 19e4891, on the circuits of
+a6571cd, gave the same value for every row that both runs judged and added the flow rows and random_jitter. The
+benches pfd and out_buffer feed no row, so CI does not run them, and the bias bench feeds row bias_current from the
+next CI run on. These three blocks, but for the bias cell's comparator output, have not changed since we ran them
+with `signoff sim signoff/pll.toml BENCH --corner CORNER` at tt, ss_hot and ff_cold on the schematic at commit
+daa4be8 (signoff sim at commit daa4be8 below).
 
 ## Operating conditions
 
@@ -88,11 +90,13 @@ ff_cold on the schematic at commit daa4be8 (signoff sim at commit daa4be8 below)
 | CHECK | 1 | 1 | 0 | The count kept is within 26 to 40 (ACQUIRE), else FAIL |
 | PRESET | 1 | 1 | 0 | 50 cycles with the pump off, then ACQUIRE |
 | ACQUIRE | 1 | 0 | 1 | 4 good 32-cycle windows in a row (LOCKED), 16 windows (FAIL), a window without div edges (PRESET) |
-| LOCKED | 1 | 0 | 1 | Loss of lock, to SEARCH with auto_recal or else to PRESET |
-| FAIL | 1 | 0 | 0 | A write to RATIO, BAND or CTRL |
+| LOCKED | 1 | 0 | 1 | Loss of lock, to SEARCH with auto_recal and band_override clear, else to PRESET |
+| FAIL | 1 | 0 | 0 | An accepted RATIO write, a BAND write with band_override set, or a CTRL write that keeps enable set |
 
-Clearing CTRL.enable sends every state to OFF at the next edge. Writes are lost for two reference cycles after rst_n
-rises. The rules for counting, lock and loss of lock, register writes and the special cases are in the control logic
+Clearing CTRL.enable sends every state to OFF at the next edge. From SEARCH on, a write restarts the sequence only
+when it changes a setting in use: a new N in RATIO, a new BAND code while band_override is set, or a change of
+band_override. A write of the value a register already holds restarts nothing. Writes are lost for two reference
+cycles after rst_n rises. The rules for counting, lock and loss of lock, register writes and the special cases are in the control logic
 notes (`doc/control.md`).
 
 ## Specification rows
@@ -153,17 +157,40 @@ under Open items, and no release is cut while any of them stands.
 Rows from preset_settle down are the project's own, set in `signoff/pll.toml` for block checks that the closed loop
 alone would not show. start_cold, replica_cold_up and replica_cold_down run at ss with 1.14 V and −40 C,
 cold_headroom at the same point with code 0 and vref 0.42·VDD, and off_current_hot at ff with 1.14 V and 125 C. The
-bandwidth and peaking rows come from the loop model fitted at each corner, lock_time from the model around the RTL in
-Icarus, and model_agreement compares the model's step response with the 16 cycles after the step of the short
-run on transistors at tt (Closed loop).
+bandwidth and peaking rows come from the edge model's response to a 1 ns reference step at each corner, lock_time
+from the model around the RTL in Icarus, and model_agreement compares the model's step response with the 16 cycles
+after the step of the short run on transistors at tt (Closed loop).
+
+The run of 09bae5e predates several changes, so some of its figures are no longer those of the design:
+- Its bandwidth and peaking figures come from the continuous form with a delay of half a reference period, which
+  reads the bandwidth 9 to 13 % above the edge model. The model bench now gives 1.002, 1.065 and 1.006 MHz at ratio
+  8 and at most 0.979 dB of peaking (Loop model, commit a05cb8d, model fitted to the extracted core).
+- It ran with the comparators at 4 units of bias (20 µA at tt). After b3f1fc2 the loop bench gives lock_prestep
+  22.3, 31.2 and 8.9 ps, reference_spur −69.6, −67.5 and −82.0 dBc and power 1.585 mW at tt (Closed loop, commit
+  91cd576, extracted core), and cold_headroom reads 149.1 mV (`doc/failures.md`, oscillator core, commit b3f1fc2,
+  extracted core).
+- random_jitter had no figure there. `signoff sim signoff/pll.toml jitter --corner tt` at commit 713aa92 gives
+  21.06 ps, met, as an estimate on the core's schematic (Random jitter).
+- Rows bias_current and correction_model are newer and enter the row table with the next CI run. bias_current asks
+  at least 10 µA of comparator bias 2 µs after en rises (bench bias), so that a bias that never starts fails, and
+  the fault `tests/faults/bias_startup_cut.patch` must fail it. No figure of it at 6 units is recorded yet. At
+  4 units it read 20.07, 24.46 and 18.32 µA at tt, ss_hot and ff_cold (Bias, signoff sim at
+  daa4be8, schematic). correction_model bounds short_correction over the share that the loop model corrects in the
+  same cycle to 0.5 to 2, and reads 0.769, 0.668 and 0.885 (Closed loop, commit 91cd576, extracted core against the
+  model).
+- The logic fault `tests/faults/acquire_window_alone.patch` (ACQUIRE judging each window alone) is newer too, and
+  fails row logic_failures through the case acquire_one_fast (`signoff sim signoff/pll.toml logic` on a patched copy
+  of 0daa793). The logic bench at that commit counts 24 cases, the reset test among them (`doc/control.md`).
 
 ## Closed loop
 
 The closed-loop rows come from the bench `loop`, which uses the specification's two-run fallback: runs on
 transistors alone around a 1 ns reference step, and a settling run with the oscillator and divider fitted at the
-corner. The command fits the loop model at its corner and takes the band and vref for 200 MHz from it. Open-loop
-runs of the whole PLL on transistors then start from that preset and move vref until the oscillator is within
-0.05 % of 200 MHz, and the line through the search's points gives the vref for 200 MHz. Three runs follow.
+corner. The command fits the loop model at its corner and takes the band and vref for 200 MHz from it. A start-up run
+of the whole PLL on transistors ramps the supply from the discharged state and raises en, as the logic does. Only its
+end state is read, so it runs at reltol 1e-3. Open-loop runs then go on from that state with the pump off and move
+vref until the oscillator is within 0.05 % of 200 MHz, and the line through the search's points gives the vref for
+200 MHz. Three runs follow.
 
 - The lock run, on transistors, starts from the search's last state with vref and vz at that vref, and runs ten
   reference cycles with the pump on. The reference is aligned to the divider edge at the rate that this vref gives.
@@ -172,47 +199,61 @@ runs of the whole PLL on transistors then start from that preset and move vref u
   with only vref and vz set to the lock run's second-half mean, and the reference goes on in the lock run's phase.
   Its 8 cycles in lock give lock_prestep, reference_spur (the edges of the output buffer into 100 fF) and power.
   The reference is then delayed by 1 ns. The divider count of every cycle gives short_counts and the cycle after
-  the step short_correction. At tt the run goes on for 16 cycles after the step, and the model, started from the
+  the step short_correction, and short_correction over the model's share for the same step gives correction_ratio
+  (row correction_model). At tt the run goes on for 16 cycles after the step, and the model, started from the
   phase and frequency error before the step, gives model_agreement against them.
 - The fitted settling run holds a behavioural oscillator and divider fitted at the corner, the PFD, pump, filter
   and bias on transistors, and no output buffer, with nothing in its place. It warms up for 25 cycles, takes the
   same step and runs on for 3.6 µs. It gives lock_start, and lock and lock_tt over its last 10 cycles.
 
+The search runs, the lock run and the short run use reltol 1e-4 in place of the configuration's 3e-4. At 3e-4 the
+extracted core's phase wanders numerically by 15 to 25 ps from one reference cycle to the next, and its frequency
+reads about 0.02 % high. The lock run must run at the search's tolerance to start at the frequency that the search
+found (attempts 11 and 12 of lock_prestep in `doc/failures.md`). The fitted settling run stays at 3e-4.
+
 Ahead of each figure the command prints a run line that names the run and its netlist, and the From column of the
 row table is taken from it.
 
-`signoff sim signoff/pll.toml loop --corner CORNER` at commit ae593f4 on the extracted core gave the figures below.
-The search ended in band 1, 0 and 2 (tt, ss_hot, ff_cold), at the vref given under The loop with the extracted
-core.
+`signoff sim signoff/pll.toml loop --corner CORNER` at commit 91cd576 on the extracted core, with the comparators at
+6 units of bias, gave the figures below. The search ended in band 1, 0 and 2 (tt, ss_hot, ff_cold), at the vref given
+under The loop with the extracted core.
 
-| Figure (`signoff sim signoff/pll.toml loop`, commit ae593f4, extracted core) | Row | tt | ss_hot | ff_cold | Run |
+| Figure (`signoff sim signoff/pll.toml loop`, commit 91cd576, extracted core) | Row | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| Open-loop runs to 0.05 % of 200 MHz | | 3 | 5 | 3 | search |
-| Divider rate over the second half (MHz) | | 200.0067 | 200.0081 | 199.9899 | lock run |
-| Greatest error over the 8 cycles before the step (ps) | lock_prestep | 19.6 | 27.7 | 35.9, missed | short run |
-| Reference spur (dBc) | reference_spur | −68.0 | −66.3 | −68.6 | short run |
-| Power of the whole PLL (mW) | power | 1.398 | 1.313 | 1.621 | short run |
-| Share of the step corrected in the cycle after it (%) | short_correction | 10.33 | 8.33 | 13.51 | short run |
-| Largest gap to the model's step response, 16 cycles after the step (%) | model_agreement | 14.50 | | | short run against the model |
-| Error that the step starts from (ps) | lock_start | 1002.9 | 1005.2 | 986.1 | fitted settling run |
-| Greatest error over the last 10 cycles (ps) | lock, lock_tt | 15.9 | 19.8 | 24.9 | fitted settling run |
-| CPU time of the command (s) | | 1493 | 1298 | 1285 | |
+| Open-loop runs to 0.05 % of 200 MHz | | 3 | 3 | 2 | search |
+| Divider rate over the second half (MHz) | | 199.9978 | 200.0143 | 200.0088 | lock run |
+| Greatest error over the 8 cycles before the step (ps) | lock_prestep | 22.3 | 31.2, missed | 8.9 | short run |
+| Reference spur (dBc) | reference_spur | −69.6 | −67.5 | −82.0 | short run |
+| Power of the whole PLL (mW) | power | 1.585 | 1.532 | 1.786 | short run |
+| Share of the step corrected in the cycle after it (%) | short_correction | 11.38 | 9.44 | 13.57 | short run |
+| short_correction over the model's share | correction_model | 0.769 | 0.668 | 0.885 | short run against the model |
+| Largest gap to the model's step response, 16 cycles after the step (%) | model_agreement | 11.78 | | | short run against the model |
+| Error that the step starts from (ps) | lock_start | 1002.4 | 1006.2 | 985.7 | fitted settling run |
+| Greatest error over the last 10 cycles (ps) | lock, lock_tt | 16.9 | 19.4 | 26.9 | fitted settling run |
+| CPU time of the command (s) | | 1512 | 1161 | 1199 | |
 
 The phase errors of the two transistor runs, in ps, are these (same runs).
 
 | Corner | Lock run, 11 edges | Short run, 8 cycles before the step |
 |---|---|---|
-| tt | 18.7 26.2 25.6 20.1 20.2 18.9 19.3 17.3 9.9 11.8 12.7 | 19.6 13.3 2.8 1.0 1.1 −7.0 −7.6 −2.4 |
-| ss_hot | 9.7 29.0 8.1 3.2 −5.9 −19.1 −24.0 −20.5 −26.7 −30.0 −25.9 | −16.9 −19.8 −18.3 −25.9 −27.7 −23.9 −13.6 −8.4 |
-| ff_cold | −3.2 4.1 1.2 3.3 0.5 2.0 −2.6 −6.2 −2.9 −1.3 10.3 | 6.4 12.3 6.5 16.9 15.4 24.3 35.9 33.9 |
+| tt | −4.2 1.4 −4.5 −8.2 −11.4 −19.4 −21.5 −18.7 −21.7 −21.2 −17.1 | −11.4 −13.3 −17.8 −20.9 −22.3 −19.0 −19.5 −20.6 |
+| ss_hot | 13.1 20.6 21.1 17.9 12.2 8.6 4.1 1.2 −2.5 −4.8 −5.9 | −4.8 −6.1 −10.6 −15.9 −21.6 −25.0 −29.9 −31.2 |
+| ff_cold | 32.2 37.4 33.1 26.9 22.0 17.5 14.2 11.9 11.2 9.4 9.0 | 8.9 2.3 −0.6 −0.8 −1.6 −2.0 −3.8 −5.0 |
 
-At ss_hot the error walks from +29 to −30 ps over the lock run and comes back to −8 ps by the end of the short
-run's eight cycles. At ff_cold the short run's error climbs from 6 to 36 ps, towards the +20 to +25 ps at which the
-fitted settling run sits at its end. The loop model as these runs fit it on the extracted core gives the pump's
-charge at zero phase error as 0.14, 0.16 and 0.20 fC a cycle at tt, ss_hot and ff_cold, which the loop cancels with
-a static phase error near +19 ps at ff_cold. That leaves little of lock_prestep's 30 ps for the tail of the lock
-run's start. lock_prestep is missed at ff_cold and stands in `signoff/pending`. The attempts at it are in the
-failure notes (`doc/failures.md`, lock_prestep).
+The errors move smoothly from cycle to cycle at every corner. At ss_hot the error still falls by about 5 ps a cycle
+through the short run, about 25 kHz fast of lock, and lock_prestep is missed there by 1.2 ps. At ff_cold the short
+run settles within 9 ps, and the fitted settling run ends at +22 to +27 ps. The loop model as these runs fit it on
+the extracted core gives the pump's charge at zero phase error as 0.14, 0.16 and 0.20 fC a cycle at tt, ss_hot and
+ff_cold, which the loop cancels with a static phase error near +19 ps at ff_cold. lock_prestep stands in
+`signoff/pending`, and the attempts at it are in the failure notes (`doc/failures.md`, lock_prestep). The power is
+0.17 to 0.22 mW above that of the same command before the comparator change, most of it the comparators' larger
+current.
+
+Before the comparator change and at reltol 3e-4 throughout, the same command gave 19.6, 27.7 and 35.9 ps before the
+step, −68.0, −66.3 and −68.6 dBc, 1.398, 1.313 and 1.621 mW, short_correction 10.33, 8.33 and 13.51 %,
+model_agreement 14.50 % at tt, lock_start 1002.9, 1005.2 and 986.1 ps and lock 15.9, 19.8 and 24.9 ps (commit
+ae593f4, extracted core, 1493, 1298 and 1285 CPU seconds). With the new comparators and the search's own start-up
+run, still at 3e-4, it read 42.6 ps at ss_hot and 15.4 at ff_cold (commit 6d14861, extracted core).
 
 ### Full settling run on transistors
 
@@ -273,96 +314,128 @@ after the band search on the schematic too, as the failure notes describe (`doc/
 ## Loop model
 
 The bench `model` fits the parameters below at each corner from three decks (the core with its bias and buffer, the
-PFD driving the pump, and an AC run of the filter), and the loop bench fits the same ones again. The figures are
-from the model command log of each corner in the CI run of a6571cd, model fitted to the schematic before the plate
-gates. The model's frequencies at the four fitted points are within 0.7 % of the core's, and its half-periods after
-two vref steps within 2.5 % rms. The model rows of the row table are fitted to the extracted core.
+PFD driving the pump, and an AC run of the filter), and the loop bench fits the same ones again. Bandwidth and
+peaking come from the edge model. It is warmed up in lock at the preset band and vref, the reference is delayed by
+1 ns, and the discrete-time Fourier transform of the next 500 cycles of phase error is the closed-loop response.
+The core reads vref within a half-period, as the pump's charge lands. The sampled s-domain form of the same
+parameters is kept as a pytest check (within 3 % in bandwidth and 0.15 dB in peaking). The model is described in
+the loop model notes (`doc/model.md`).
+
+The figures are from `signoff sim signoff/pll.toml model --corner CORNER` at commit a05cb8d, one corner at a time,
+model fitted to the extracted core with the other blocks as schematics, before the comparator change of b3f1fc2.
+
+| Figure (model, commit a05cb8d, fitted to the extracted core) | tt | ss_hot | ff_cold | Row |
+|---|---|---|---|---|
+| Bandwidth at ratio 8 (MHz) | 1.002 | 1.065 | 1.006 | bandwidth_ratio8 |
+| Bandwidth at ratio 4 (MHz) | 0.993 | 1.074 | 0.994 | bandwidth_ratio4 |
+| Worst peaking over ratios 4 to 8 (dB) | 0.824, ratio 7 | 0.669, ratio 7 | 0.979, ratio 4 | peaking |
+| Lock time, worst over ratios 4 to 8 (µs) | 17.35 | 17.35 | 17.35 | lock_time |
+| Share of the 1 ns step corrected in the cycle after it (%) | 14.94 | 14.15 | 16.26 | |
+| Sampled form, bandwidth at ratio 8 and 4 (MHz) | 1.002, 0.992 | 1.064, 1.073 | 1.006, 0.994 | |
+| Sampled form, peaking at ratio 8 and 4 (dB) | 0.812, 0.817 | 0.660, 0.654 | 0.970, 0.977 | |
+| \|Kvco\| at the 200 MHz setting (MHz/V) | 514.6 | 515.0 | 523.6 | |
+| CPU time of the bench (s) | 217 | 199 | 265 | |
 
 | Parameter | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| rc_band0_s (ns) | 1.216 | 1.509 | 0.9764 |
-| rc_unit_s (ns) | 0.3523 | 0.4384 | 0.2793 |
-| tau1_s (ns) | 2.056 | 2.179 | 1.942 |
-| td_comparator_s (ps) | 395.2 | 584.1 | 203.5 |
-| td_ramp_s (ps) | 41.21 | 56.62 | 30.42 |
+| rc_band0_s (ns) | 1.399 | 1.677 | 1.212 |
+| rc_unit_s (ns) | 0.3227 | 0.4041 | 0.2530 |
+| r_over_r1_ratio | 0.0537 | 0.0608 | 0.0544 |
+| tau1_s (ns) | 2.21 | 2.15 | 2.35 |
+| vref_gain_ratio | 0.925 | 0.894 | 0.981 |
+| vref_offset_v (mV) | 40.1 | 58.3 | −0.5 |
+| td_comparator_s (ps) | 565 | 821 | 322 |
+| td_ramp_s (ps) | 24.4 | 42.5 | 12.5 |
+| vc range (V) | 0.656 to 1.032 | 0.596 to 0.975 | 0.731 to 1.089 |
+| start_s (ns) | 38.6 | 43.3 | 33.0 |
 | icp_a (µA) | 7.510 | 6.344 | 8.869 |
-| icp_mismatch_pct (%) | 0.0039 | 0.0389 | −0.0356 |
+| icp_mismatch_pct (%) | 0.004 | 0.039 | −0.036 |
 | pfd_gain_ratio | 1.248 | 1.385 | 1.159 |
 | pfd_reset_s (ps) | 246.5 | 349.0 | 171.5 |
-| rz_ohm (kOhm) | 7.995 | 8.968 | 7.133 |
+| pump_offset_c (fC) | 0.149 | 0.165 | 0.205 |
+| rz_ohm (kOhm) | 7.995 | 8.967 | 7.133 |
 | cz_f (pF) | 200.3 | 220.4 | 180.3 |
 | cp_f (pF) | 3.023 | 3.325 | 2.722 |
-| Band and \|Kvco\| at ratio 8 (MHz/V) | 1, 502.8 | 0, 504.2 | 2, 495.3 |
-| Bandwidth at ratio 4 (MHz) | 1.085 | 1.199 | 1.036 |
-| Peaking at ratio 4 (dB) | 0.867 | 0.695 | 1.063 |
-| Bandwidth at ratio 8 (MHz) | 1.077 | 1.165 | 1.030 |
-| Peaking at ratio 8 (dB) | 0.873 | 0.709 | 1.070 |
-| Worst peaking over ratios 4 to 8 (dB) | 0.873, ratio 8 | 0.709, ratio 8 | 1.070, ratio 8 |
-| Edge model at ratio 8, bandwidth (MHz) and peaking (dB) | 0.946, 0.889 | 1.013, 0.714 | 0.912, 1.104 |
 
-Bandwidth and peaking come from the s-domain form of the model, and the edge model's response to a 1 ns step gives
-them again as a check. The model is described in the loop model notes (`doc/model.md`).
+The model's frequencies at the four fitted points are within 1.4, 1.9 and 4.0 % of the extracted core's, and its
+half-periods after two vref steps within 2.67, 2.89 and 3.13 % rms. The edge model and the sampled form agree within
+0.2 % in bandwidth and 0.005 dB in peaking at every ratio and corner. The delayed continuous form, which gave the
+bandwidth and peaking figures of the row table's run, reads 1.111, 1.200 and 1.102 MHz at ratio 8 on these parameter
+files (code of commit 84c8179), 9 to 13 % above the edge model. The jitter bench still takes its noise transfer from
+that form.
+
+The model's first correction of the step is larger than the transistors', since the PFD and pump give more charge
+per picosecond near zero error than for a 1 ns error and the core answers vref with a lag that the model lacks.
+Row correction_model bounds the ratio of the two to a factor of 2 either way (Closed loop). The pump offset charge
+leaves a static phase error of 16 to 20 ps in the model.
 
 ## Random jitter (estimate)
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so random jitter is an estimate
 from simulated sensitivities and device noise. The bench `jitter` kicks the core's state nodes capa, capb, vint and
-vc with charge in one transient for their impulse sensitivity function (ISF), and takes the noise current of every
-device into those nodes from `.noise` at 16 bias points of the cycle. Hajimiri and Lee's relation turns the two into
-phase noise, with the cross spectra of devices that meet two nodes. Sources at vref (pump, Rz, and the slow part of
-the OTA and the bias) pass through the filter, |Kvco| and the inner loop's pole, the core's own sources are
-high-passed by 1/(1 + G), with G the open loop of the loop model fitted at the corner at ratio 8, and rj_ps
-integrates the result from 10 kHz to 12.5 MHz. The method is in the random-jitter notes (`doc/jitter.md`).
+vc with charge in transient runs at reltol 1e-5 for their impulse sensitivity function (ISF), pulses each
+comparator's threshold for one trip, and takes the noise current of every device into the state nodes from `.noise`
+at 16 bias points of the cycle. Hajimiri and Lee's relation turns the ISF and the device noise into phase noise,
+with the cross spectra of devices that meet two nodes. Comparator noise goes in as a threshold error of one trip
+through the measured response of the edges, which the integrator mostly takes back. Sources at vref (pump, Rz, and
+the slow part of the OTA and the bias) pass through the filter, |Kvco| and the inner loop's pole, the core's own
+sources are high-passed by 1/(1 + G), with G the open loop of the loop model fitted at the corner at ratio 8, and
+rj_ps integrates the result from 10 kHz to 12.5 MHz. The method is in the random-jitter notes (`doc/jitter.md`).
 
-On the core's schematic with the plate gates the bench gives no figure yet, since the ISF refuses vc's kicks (Open
-items). `signoff sim signoff/pll.toml jitter --corner tt` at commit a9de3e1 on the core's schematic, before the plate
-gates, gave an estimated rj_ps of 22.26 ps at 200 MHz, against at most 30 ps (row random_jitter). The core ran at
-band 1 and vref 0.59388 V (200.010 MHz), and the loop model had |Kvco| 502.8 MHz/V and 1.077 MHz of bandwidth at
-ratio 8. The run took 830 CPU seconds.
+`signoff sim signoff/pll.toml jitter --corner tt` at commit 713aa92, on the core's schematic with the idle plate
+gates and the comparators at 4 units of bias (before b3f1fc2), gave an estimated rj_ps of 21.06 ps at 200 MHz,
+against at most 30 ps (row random_jitter, met). The core ran at band 1 and vref 0.59485 V (200.048 MHz), and the
+loop model had |Kvco| 515.1 MHz/V, an inner-loop time constant of 2.77 ns and 1.107 MHz of bandwidth at ratio 8. The
+run took 1334 CPU seconds and 13.6 minutes of wall time.
 
-| Source (estimate, tt, schematic, commit a9de3e1) | Route | Jitter (ps rms) | Share of the variance | L(1 MHz) in lock (dBc/Hz) |
+| Source (estimate, tt, schematic, commit 713aa92) | Route | Jitter (ps rms) | Share of the variance | L(1 MHz) in lock (dBc/Hz) |
 |---|---|---|---|---|
-| Integrator OTA | input noise at vref (dc), ISF at vc above dc | 12.96 | 33.9 % | −103.3 |
-| R1 | ISF at vint and the active branch | 10.87 | 23.9 % | −104.4 |
-| Output select (transmission gates) | ISF at vint and the active branch | 10.71 | 23.1 % | −105.6 |
-| Rz | current into vref through the filter | 7.09 | 10.1 % | −107.9 |
-| Comparators | trip noise through the ISF at capa and capb | 5.69 | 6.5 % | −111.2 |
-| Branch rppd | ISF at capa and capb | 2.22 | 1.0 % | −118.3 |
-| Branch PMOS switch | ISF at capa and capb | 2.00 | 0.8 % | −121.2 |
-| Pump | current into vref through the filter | 1.19 | 0.3 % | −124.9 |
-| Bias | input noise at vref (dc), ISF at vc above dc | 1.16 | 0.3 % | −123.9 |
-| Branch reset, bank switches and drivers | ISF at capa and capb | 0.29 | 0.0 % | −136.0 |
-| Other core devices | ISF | 0.01 | 0.0 % | −162.3 |
-| Total (root sum of squares) | | 22.26 | | |
+| Integrator OTA | input noise at vref (dc), ISF at vc above dc | 12.99 | 38.1 % | −103.2 |
+| R1 | ISF at vint and the active branch | 10.54 | 25.0 % | −104.6 |
+| Output select (transmission gates) | ISF at vint and the active branch | 9.83 | 21.8 % | −106.2 |
+| Rz | current into vref through the filter | 7.18 | 11.6 % | −107.7 |
+| Comparators | threshold error of each trip, kickback through the ISF | 2.24 | 1.1 % | −120.3 |
+| Branch rppd | ISF at capa and capb | 2.14 | 1.0 % | −118.6 |
+| Branch PMOS switch | ISF at capa and capb | 1.86 | 0.8 % | −121.8 |
+| Pump | current into vref through the filter | 1.20 | 0.3 % | −124.7 |
+| Bias | input noise at vref (dc), ISF at vc above dc | 0.90 | 0.2 % | −126.1 |
+| Branch reset, bank switches and drivers | ISF at capa and capb | 0.43 | 0.0 % | −132.4 |
+| Other core devices | ISF | 0.03 | 0.0 % | −157.0 |
+| Total (root sum of squares) | | 21.06 | | |
 
 The reference is ideal in this total. Its phase noise is the customer's, and it reaches the output through
 N·G/(1 + G), flat at N = 8 (18 dB) inside the loop bandwidth. The ISF of the same run, from 20 kicks a node, is
-below.
+below. The numerical floor of a kick was 0.097 ps, and every node recovered by 0.69 to 0.74 a period.
 
-| Node (same run) | C_node (fF) | Swing (V) | q_max (fC) | Γ_rms | Γ_dc |
-|---|---|---|---|---|---|
-| capa | 826 | 0.955 | 788.6 | 2.044 | 1.398 |
-| capb | 827 | 0.956 | 791.0 | 2.102 | 1.426 |
-| vint | 190 | 0.093 | 17.6 | 1.256 | 1.256 |
-| vc | 238 | 0.082 | 19.6 | 0.022 | −0.002 |
+| Node (same run) | C_node (fF) | Swing (V) | q_max (fC) | Γ_rms | Γ_dc | Kick (% of q_max) |
+|---|---|---|---|---|---|---|
+| capa | 794 | 0.962 | 763.5 | 1.974 | 1.350 | 1 |
+| capb | 793 | 0.962 | 762.7 | 1.989 | 1.339 | 1 |
+| vint | 189 | 0.093 | 17.6 | 1.237 | 1.237 | 2 |
+| vc | 237 | 0.082 | 19.6 | 0.012 | 0.000 | 5 |
 
 ![Phase noise in lock at tt, estimate](phase_noise.png)
 
+Before the plate gates the same bench gave 22.26 ps (commit a9de3e1, schematic), with the comparators' noise put on
+the branch as a charge through Γ (5.69 ps against 2.24 ps as a threshold error).
+
 The estimate has these limits:
-- `.noise` does not show the sign of a current along the cycle. The dc part assumes that each device's current into
-  its main node keeps its direction, which holds for the branch devices, R1 and the gates. Sources at vc take their
-  dc part from the integrator at its mean bias instead.
+- `.noise` does not show the sign of a current along the cycle. The thermal part assumes that each device's current
+  into its main node keeps its direction, and the flicker of R1 and the gates takes the sign of vosc − vint from the
+  cycle. Sources at vc take their dc part from the integrator at its mean bias instead.
 - The OTA's input noise is taken at its balanced bias, where its gain is highest, while vint swings by 93 mV about
   vref in the cycle, so its line may read low by a dB or two.
-- The comparators trip where the branch passes vc plus the static offset of the held sweep. At the crossing of vc
-  itself they would give about 4.3 ps instead of 5.7 ps.
+- A threshold error leaves 3 to 4 % of its first-edge effect after 6 periods, which the estimate takes as lasting,
+  so the comparators' line may be an upper bound.
 - The latch, the switch drivers' edges, the output buffer, the PFD and the divider are not counted as edge noise.
   The OTA's part above dc is taken at the carrier for every harmonic, which overstates it.
 - Γ is taken as linear between 20 kicks a node, and the device noise at 16 phases.
-- The figures are those of the core's schematic. The ISF of the extracted core (314 devices and 725 capacitors, 22
-  CPU minutes, `python -m pll.isf` under a temporary bench at commit 091ecc9 with the layout key added) was refused by the ISF's own noise check, since the numerical noise of a kick was 3 to 5 ps, ten
-  times the schematic's. The estimate on the extracted core is open.
-- The bench took 830 CPU seconds against a target of 10 minutes.
+- The figures are those of the core's schematic, before the comparator change. On the extracted core the ISF
+  passes at reltol 1e-5 (floor 0.151 ps a kick, `signoff sim signoff/pll.toml jitter --corner tt` with osc_core in
+  the bench's cells at commit 8057214, 51 CPU minutes), but the device noise runs fail on the flat extracted
+  netlist, which keeps neither the OTA's inner node nor the block names by which devices are grouped into sources.
+  The estimate on the drawn core is open (Open items).
+- The bench took 1334 CPU seconds against a target of 10 minutes.
 
 ## Blocks
 
@@ -371,10 +444,12 @@ The estimate has these limits:
 R is an rppd of 1.8 kOhm with a switch of about 100 Ohm, C0 is 360 fF, and the bank unit is 184 fF in binary steps
 of 1, 2 and 4. Each idle bank plate is shorted to its cap node by a transmission gate, whose channel stands in for
 the rest of C0 at code 0. The integrator has R1 of 19 kOhm and C1 of 530 fF. The comparator and OTA tails sit on
-footers gated by en, so that they draw only leakage in the off state.
+footers gated by en, so that they draw only leakage in the off state. Since b3f1fc2 the bias cell's comparator
+output is sized at 6 units for 30 µA of ib_cmp at tt and the OTA's at 2 units for 10 µA (`ip/bias.spice`), and each
+comparator mirrors its input into its two tails at 6 and 3 times.
 
-The schematic figures of this section predate the plate gates. They were taken at commit a6571cd with C0 at 542 fF
-and floating idle plates, and have not been rerun on the schematic.
+The schematic figures of this section predate the plate gates and the comparator change. They were taken at commit
+a6571cd with C0 at 542 fF, floating idle plates and 20 µA of ib_cmp, and have not been rerun on the schematic.
 
 | Figure (schematic before the plate gates, commit a6571cd) | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
@@ -446,9 +521,9 @@ is within 50 mV of vc, and the idle line is the vc-side input device while its o
 | OTA input pair | 86 | ff, 1.14 V, 125 C, code 7, 0.58·VDD |
 
 The same deck gave 131 and 68 µA in the comparator tails and 41 µA in the OTA's output stage at tt, code 1 and
-0.5·VDD. With 1.5 times the wire loads on the comparator, latch and switch-driver nodes, the point of cold_headroom
-gave 239.1 MHz against 238.8 MHz and 88 mV against 108 mV of comparator tail margin (scratch copy of the cells at
-commit 314eeba).
+0.5·VDD, with 20 µA of ib_cmp. With 1.5 times the wire loads on the comparator, latch and switch-driver nodes, the
+point of cold_headroom gave 239.1 MHz against 238.8 MHz and 88 mV against 108 mV of comparator tail margin (scratch
+copy of the cells at commit 314eeba).
 
 ### Charge pump and loop filter (benches pump, preset)
 
@@ -488,15 +563,19 @@ charge slope of PFD and pump within ±100 ps.
 
 ### Bias (bench bias)
 
-| Figure | tt | ss_hot | ff_cold |
+| Figure (comparator output at 4 units) | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | ib_cmp / ib_ota / ib_cp (µA) | 20.07 / 10.04 / 10.04 | 24.46 / 12.23 / 12.23 | 18.32 / 9.160 / 9.160 |
 | Start from en to 90 % of ib_cmp (ns) | 30.96 | 122.6 | 21.02 |
 | Supply current with en low (nA) | 5.08 | 66.1 | 2.58 |
 | Own power (µW) | 18.42 | 20.99 | 17.99 |
 
-Figures are from signoff sim at commit daa4be8, schematic. The bench ramps the supply with en low, raises en 80 ns
-later and loads each output with an NMOS diode.
+Figures are from signoff sim at commit daa4be8, schematic, with the comparator output at 4 units. The bench ramps
+the supply with en low, raises en 80 ns later and loads each output with an NMOS diode. Commit b3f1fc2 widened the
+comparator output to 6 units, which makes ib_cmp half as large again (30 µA at tt) and leaves ib_ota and ib_cp as
+they were. ib_cmp then takes 98.6 ns to reach 90 % at tt and 177.8 ns at ss_hot (bench bias at b3f1fc2, schematic,
+`doc/failures.md`, oscillator core). The other figures of the table have not been read again at 6 units. Row
+bias_current asks at least 10 µA of ib_cmp 2 µs after en.
 
 ### Start-up, restart and off state (benches startup, restart, off_state)
 
@@ -569,15 +648,18 @@ ss_hot but not ff_cold. The loop's rows then ran on the core's schematic until t
 the keepers' place and the core's layout key went into `signoff/pll.toml`. The attempts and their runs are in the
 failure notes (`doc/failures.md`, oscillator core and lock_prestep).
 
-With the plate gates and C0 at 360 fF the loop bench (`signoff sim signoff/pll.toml loop --corner CORNER` at commit
-ae593f4, extracted core) sets 200 MHz at these points. All lie in the middle of the window of 0.42 to 0.58·VDD, and
-the bank was not re-centred.
+With the plate gates, C0 at 360 fF and the comparators at 6 units of bias, the loop bench's search (`signoff sim
+signoff/pll.toml loop --corner CORNER` at commit 91cd576, extracted core, search runs at reltol 1e-4) sets 200 MHz at
+these points. All lie in the middle of the window of 0.42 to 0.58·VDD, and the bank was not re-centred.
 
-| 200 MHz setting (loop, commit ae593f4, extracted core) | tt | ss_hot | ff_cold |
+| 200 MHz setting (loop, commit 91cd576, extracted core) | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | Band | 1 | 0 | 2 |
-| vref (V) | 0.56134 | 0.53823 | 0.60618 |
-| vref/VDD | 0.468 | 0.472 | 0.481 |
+| vref (V) | 0.56093 | 0.53651 | 0.60634 |
+| vref/VDD | 0.467 | 0.471 | 0.481 |
+
+Before the comparator change, at reltol 3e-4, the search gave 0.56134, 0.53823 and 0.60618 V in the same bands
+(commit ae593f4, extracted core).
 
 ## Control logic layout
 
@@ -587,22 +669,27 @@ its own folder and times the routed netlist with OpenSTA on the flow's extractio
 125 C) and the fast one (1.32 V, −40 C), with a 5 % derate on every cell and net delay. It fails on any check_setup
 warning and on any unannotated driver. Its violation count adds the detailed router's DRC, the antenna check, the
 unrouted nets, the slew, capacitance and fanout violations of the final report and the KLayout DRC of the GDS with
-its filler cells. In `signoff sim signoff/pll.toml flow` at commit a9c73ff every one of these was zero and the
-slacks were those below. The cell count, area and CPU time below are from the run of 4a321aa.
+its filler cells. In `signoff sim signoff/pll.toml flow` at commit a9c73ff every one of these was zero, and that
+run gave the figures below. The run of 6745246 gave the same slacks.
 
-| Slack (`signoff sim signoff/pll.toml flow` at commit 6745246, routed layout) | Slow | Fast |
+| Slack (`signoff sim signoff/pll.toml flow` at commit a9c73ff, routed layout) | Slow | Fast |
 |---|---|---|
 | Worst setup slack (ns) | 4.642 | 4.854 |
 | Worst hold slack (ns) | 0.364 | 0.096 |
 
-| Item (`signoff sim signoff/pll.toml flow` at commit 4a321aa, routed layout) | Value |
+| Item (`signoff sim signoff/pll.toml flow` at commit a9c73ff, routed layout) | Value |
 |---|---|
+| check_setup at the slow, fast and typical Liberty | No warning, the only unannotated drivers being the 7 clkload outputs |
 | Routing DRC, antenna and unrouted nets | 0, 0, 0 |
-| Cells after synthesis | 1194 |
-| Cells routed, without fill | 1255 (113 flops, 35 clock buffers and inverters, 129 repair buffers) |
-| Cell area | 17484 µm² |
+| Slew, capacitance and fanout violations of the final report | 0, 0, 0 |
+| KLayout DRC of the filled GDS (minimal deck, no density rules) | 0 |
+| Cells routed, without fill | 1251 |
+| Cell area | 17427 µm² |
 | Die | 225.5 µm × 225.5 µm (50837 µm²), core 35925 µm² |
-| CPU time of the flow and both timing runs | 227 s (149 s wall on two threads) |
+| CPU time of the bench | 314 s (318 s wall on two threads, shared machine) |
+
+The run of 4a321aa, before the crossings were bounded, counted 1194 cells after synthesis and 113 flops, 35 clock
+buffers and inverters and 129 repair buffers among its 1255 routed cells, and these were not read again.
 
 ref_clk has a period of 40 ns and div_clk of 8.889 ns, the band search's fastest rate (450 MHz divided by 4). The
 two clocks are asynchronous. The Gray count crosses into ref_clk through a two-flop synchroniser, and the reset
@@ -610,28 +697,33 @@ reaches the div_clk side through that side's own reset synchroniser. Each crossi
 of data path with no hold check, so that the Gray bits reach the synchroniser within one count of each other. In
 the run of 6745246 the crossings had 8.31 ns of slack at the slow corner from div_clk to the synchroniser's first
 stage and 8.29 ns from ref_clk to the div_clk reset synchroniser. The worst setup slack at both corners is the 5 ns
-bound on rst_n less the recovery time of the synchroniser's flops. The run of 4a321aa came before the crossings were
-bounded, and its cell count, area and violations were not read again. The settings, clock budgets and port budgets
+bound on rst_n less the recovery time of the synchroniser's flops. The settings, clock budgets and port budgets
 are in the logic flow notes (`doc/flow.md`).
 
 ## Power
 
 | Figure | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
-| Whole PLL locked at 200 MHz (mW) | 1.350 | 1.272 | 1.568 | loop, ten-cycle transistor run, CI |
-| Core with bias and output buffer, 200 MHz code at 0.5·VDD (mW) | 1.226 | 1.148 | 1.448 | osc_run, signoff sim |
-| Pump, sink on, preset off (µW) | 58.09 | 58.84 | 63.49 | pump, CI |
-| Output buffer at 200 MHz into 100 fF (µW) | 57.45 | 53.70 | 61.33 | out_buffer, signoff sim at daa4be8 |
-| Bias cell's own (µW) | 18.42 | 20.99 | 17.99 | bias, signoff sim at daa4be8 |
+| Whole PLL locked at 200 MHz (mW) | 1.585 | 1.532 | 1.786 | loop, short run, signoff sim at 91cd576, extracted core |
+| Core with bias and output buffer, 200 MHz code at 0.5·VDD (mW) | 1.226 | 1.148 | 1.448 | osc_run, signoff sim at a6571cd, schematic |
+| Pump, sink on, preset off (µW) | 58.09 | 58.84 | 63.49 | pump, CI, schematic |
+| Output buffer at 200 MHz into 100 fF (µW) | 57.45 | 53.70 | 61.33 | out_buffer, signoff sim at daa4be8, schematic |
+| Bias cell's own (µW) | 18.42 | 20.99 | 17.99 | bias, signoff sim at daa4be8, schematic |
 | Control logic in lock, div_clk at 25 MHz (µW) | 458 | — | — | flow, signoff sim at a9c73ff, OpenROAD report_power on the routed layout at the typical Liberty (1.2 V, 25 C), default activity |
 
-All figures but the control logic's are from the schematic, the core's before the plate gates. The control logic's
-is an estimate at OpenSTA's default activity, from its routed layout. "CI" is the CI run of a6571cd, and osc_run
-is signoff sim at commit a6571cd as in the oscillator core table. Only tt of the first line is a row (power, at most
-6 mW). The second line holds the bias and the buffer as well, at 197.1, 201.2 and 203.7 MHz, so the lines do not add
-up. At ss with 1.14 V and −40 C, code 0 and 0.42·VDD (247.1 MHz) the core with bias and buffer draws 0.881 mW
-(osc_run, CI run of a6571cd). The preset divider adds about 220 µA while preset is high, which is never the case in
-lock. The whole PLL on the extracted core with the plate gates is under Closed loop.
+The whole PLL's line is the short run of the loop bench on transistors, with the extracted core, the comparators at
+6 units of bias and the output buffer into 100 fF (Closed loop). Only tt of that line is a row (power, at most
+6 mW). The core's and the bias cell's lines predate the plate gates and the comparator change, with 20 µA of ib_cmp
+at tt. At 6 units the comparators take half as much current again, and the whole PLL draws 0.17 to 0.22 mW more than
+in the same command before the change (1.398, 1.313 and 1.621 mW at commit ae593f4, extracted core). "CI" is the CI
+run of a6571cd. The control logic's figure is an estimate at OpenSTA's default activity, from its routed layout.
+
+The core's line holds the bias and the buffer as well, at 197.1, 201.2 and 203.7 MHz, so the lines do not add up. At
+ss with 1.14 V and −40 C, code 0 and 0.42·VDD (247.1 MHz) the core with bias and buffer drew 0.881 mW (osc_run, CI
+run of a6571cd, schematic). At the same point with bcs passives the extracted core with bias and buffer draws
+1.24 mW at 285.1 MHz with the new comparator bias, against 1.06 mW at 245.9 MHz before it (Oscillator core,
+commits b3f1fc2 and fe76f6b). The
+preset divider adds about 220 µA while preset is high, which is never the case in lock.
 
 ## Plots
 
@@ -643,32 +735,35 @@ lock. The whole PLL on the extracted core with the plate gates is under Closed l
 - `doc/osc_core_layout.png`: the drawn oscillator core, written by `layout/osc_core.tcl` with the GDS.
 - `doc/phase_noise.png`: phase noise in lock at tt of the seven largest sources and the total, an estimate from
   simulated sensitivities and device noise on the core's schematic. `scripts/plot_phase_noise.py` draws it from the
-  `phase_noise.csv` of the jitter bench in the clean-clone CI run of 19e4891, which gave the same 22.26 ps as the run
-  at commit a9de3e1 (`make jitter` runs both).
+  `phase_noise.csv` of `signoff sim signoff/pll.toml jitter --corner tt` at commit 713aa92 (21.06 ps, Random jitter).
+  `make jitter` runs both.
 
 Both plots of CI runs are drawn by `scripts/plot_lock.py` and `scripts/plot_tuning.py` from the run folder.
 
 ## Open items
 
-`signoff/pending` lists five items. Rows whose key names a configuration are judged by signoff, and a failure under
+`signoff/pending` lists four items. Rows whose key names a configuration are judged by signoff, and a failure under
 them gives SIGNOFF OPEN in place of SIGNOFF FAIL. The others are the project's own.
 
 - `pll:spec:lock_prestep`: read from the short run that goes on from the ten-cycle lock run on transistors
-  (extracted core), lock_prestep is 35.9 ps at ff_cold against at most 30, and 27.7 ps at ss_hot (`signoff sim
-  signoff/pll.toml loop` at commit ae593f4). On the core's schematic with the plate gates the same reading gave
-  79.9 ps at tt and 26.2 ps at ff_cold (the bench of 032b5d0). The loop's static phase error at ff_cold, near
-  +19 ps from the pump's 0.20 fC a cycle at zero error, leaves little room for the tail of the lock run's start
-  (Closed loop, and attempts 8 to 10 in `doc/failures.md`).
+  (extracted core), with the search, lock and short runs at reltol 1e-4, lock_prestep is 31.2 ps at ss_hot against
+  at most 30, and 22.3 and 8.9 ps at tt and ff_cold (`signoff sim signoff/pll.toml loop` at commit 91cd576). At the
+  configuration's 3e-4 the same reading gave 42.6 ps at ss_hot and 15.4 ps at ff_cold (commit 6d14861), where the
+  extracted core's phase wanders numerically from cycle to cycle. At ss_hot the error still falls by about 5 ps a
+  cycle through the short run. The pump's charge at zero phase error (0.14 to 0.20 fC a cycle) is the design step
+  still to take (Closed loop, and attempts 8 to 12 in `doc/failures.md`).
 - `osc_core:spec:plate_drift`: with the plate gates the extracted core drifts 0.0017 % at ss_hot code 0, against
   0.0060 % on the floating plates, but 0.0075 % at ss_hot code 7 and 0.0163 % at ff_cold code 0, against at most
   0.005 % (`signoff run signoff/osc_core.toml` at commit b5b1659). No plate floats at code 7, and the cause is not
   isolated. On the schematic at ss_hot, means of 50 periods scatter by about 0.006 % at reltol 3e-4, as much as
   the limit (`doc/failures.md`, oscillator core).
-- `pll:spec:random_jitter`: met at 22.26 ps on the core's schematic before the plate gates (commit 6e6e0c5), but the
-  impulse sensitivity refuses the schematic with the gates. At 1 % of q_max the kicks on vint stood only 7.3 times
-  above their numerical noise, and at 2 % vc's phase settles by only 0.925 a period against at most 0.9
-  (`signoff sim signoff/pll.toml jitter --corner tt` at commit 4288dc6). The jitter bench gives no figure until the
-  ISF is repaired for the gated core.
-- `jitter_drawn_core`: the impulse sensitivity of the extracted core is refused by the ISF's noise check (3 to 5 ps
-  a kick, ten times the schematic's). The jitter bench runs on the core's schematic (22.26 ps at tt at commit
-  a9de3e1, Random jitter), and no estimate on the drawn core is made.
+- `jitter_drawn_core`: the extracted core's impulse sensitivity passes at reltol 1e-5 (floor 0.151 ps a kick, capa
+  16.0 ps rms, vint 22.0 ps rms, `signoff sim signoff/pll.toml jitter --corner tt` with osc_core in the bench's cells
+  at commit 8057214, 51 CPU minutes). The device noise runs fail on the flat extracted netlist, which has no
+  `xosc.xota.o1` and no block names for its devices, so the jitter bench runs on the core's schematic (21.06 ps at tt
+  at commit 713aa92, Random jitter) and no estimate on the drawn core is made.
+- `ci_cpu_budget`: the clean-clone CI run of 09bae5e took 260 CPU minutes against the budget of 150, and the loop
+  command 22 to 25 CPU minutes a corner against 20 at ss_hot and ff_cold. The osc bench (10 to 12 CPU minutes
+  against its 15-minute time-out) and the loop command (against 45) are over half their time-outs
+  (`doc/bench_times.md`). At commit 91cd576 the loop command took 25.2, 19.4 and 20.0 CPU minutes at tt, ss_hot and
+  ff_cold (Closed loop).
