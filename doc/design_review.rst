@@ -443,11 +443,13 @@ names the run behind each figure, and the clean-clone CI run is the one of ``doc
    * - V15
      - ss transistors at 1.14 V and −40 C with bcs passives had never run on the extracted core.
      - medium
-     - Run. At code 0 and 0.42·VDD the least tail drain voltage is 52.0 mV, under row cold_headroom's 100 mV, and
-       the core still starts and runs. Feeding the comparator tails from a V/R current is the planned fix.
+     - Run. At code 0 and 0.42·VDD the least tail drain voltage was 52.0 mV, under row cold_headroom's 100 mV. The
+       comparators were too slow for the short bcs RC, so the integrator pulled vc down to 0.468 V and the tails
+       into triode. A current that does not rise with low resistance made it worse (26 mV at half the current), so
+       the bias gives the comparators 6 units (30 µA at tt) in place of 4.
      - ``signoff sim crossings/crossings.toml osc_run --corner ss_bcs_cold --at code=0 --at alpha=0.42`` and
-       ``startup`` (commit fe76f6b, ``doc/crossings.md``).
-     - Open, in ``signoff/pending``.
+       ``startup`` (commits fe76f6b and b3f1fc2, ``doc/crossings.md``).
+     - Done. 119.7 mV at the crossing (vc 0.586 V), 149.1 mV at row cold_headroom's own point, start-up met.
    * - V16
      - short_correction's bound of 0 passed a pump at a tenth of its current, and bias_startup_cut.patch stood in
        no fault entry.
@@ -456,7 +458,10 @@ names the run behind each figure, and the clean-clone CI run is the one of ``doc
        the same step, the model fitted at the corner (``model.loop.first_correction_pct``). Row ``bias_current``
        (comparator bias at least 10 µA) fails the cut start-up leg, which the fault entry names.
      - signoff's fault stage; ``tests/test_model.py``.
-     - Open until ``pll/loop.py`` prints ``correction_ratio``. A scratch run with the ratio added gave 0.692 at tt
+     - Done. ``signoff sim signoff/pll.toml loop`` at commit 91cd576 (extracted core) reads 0.769, 0.668 and 0.885
+       at tt, ss_hot and ff_cold. The model is fitted from the same pump, so a pump at a tenth of its current moves
+       both and this row alone does not catch it; bandwidth_ratio8 does (about 0.15 MHz). Before the loop printed
+       the figure, a scratch run with the ratio added gave 0.692 at tt
        (bench ``loop`` on a copy of cbf65b2, extracted core). From the model's 14.15 and 16.26 % (bench ``model`` at
        a05cb8d) and the short runs' 8.33 and 13.51 % (bench ``loop`` at ae593f4) it reads 0.59 at ss_hot and 0.83 at
        ff_cold. With the cut leg ``ib_cmp_ua`` reads −9.7e-5, 0.012 and −1.1e-5 µA at tt, ss_hot and ff_cold
