@@ -235,15 +235,28 @@ def test_final_garbled_raises(old, new):
         count_final(text.replace(old, new, 1), "finish")
 
 
+def drc_database(rules, markers):
+    """A KLayout report database of the DRC on pll_ctrl, with one item for each rule in markers."""
+    categories = "".join(f"  <category>\n   <name>{rule}</name>\n  </category>\n" for rule in rules)
+    items = "".join(f"  <item>\n   <category>'{rule}'</category>\n   <cell>pll_ctrl</cell>\n"
+                    f"   <values>\n    <value>edge-pair: (5,5;5,8)|(5.099,8;5.099,5)</value>\n   </values>\n  </item>\n"
+                    for rule in markers)
+    return ('<?xml version="1.0" encoding="utf-8"?>\n<report-database>\n <top-cell>pll_ctrl</top-cell>\n'
+            f" <categories>\n{categories} </categories>\n <items>\n{items} </items>\n</report-database>\n")
+
+
+RULES = ["M1.b", "M2.a", "M2.b", "M3.a"]
+
+
 # DRC AFTER FILL
 def test_drc_after_fill_clean():
     assert count_drc_log(case("flow_drc_clean.log"), "drc.log") == (0, {})
-    assert count_drc_items(case("flow_drc_clean.lyrdb"), "drc.lyrdb") == 0
+    assert count_drc_items(drc_database(RULES, []), "drc.lyrdb") == 0
 
 
 def test_drc_after_fill_counts_each_rule():
     assert count_drc_log(case("flow_drc.log"), "drc.log") == (2, {"M2.a": 1, "M2.b": 1})
-    assert count_drc_items(case("flow_drc.lyrdb"), "drc.lyrdb") == 2
+    assert count_drc_items(drc_database(RULES, ["M2.a", "M2.b"]), "drc.lyrdb") == 2
 
 
 @pytest.mark.parametrize("old, new", [
@@ -270,7 +283,7 @@ def test_drc_after_fill_empty_log_raises():
     (" <items>", " <markers>"),
 ])
 def test_drc_after_fill_garbled_database_raises(old, new):
-    text = case("flow_drc.lyrdb")
+    text = drc_database(RULES, ["M2.a", "M2.b"])
     assert old in text
     with pytest.raises(ReportError):
         count_drc_items(text.replace(old, new), "drc.lyrdb")
