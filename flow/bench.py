@@ -150,42 +150,31 @@ def parse_power(text, label, source):
     raise ReportError(f"{source}: no total power {label}")
 
 
-def run_sta(corner, results, work):
+def run_timing_tool(command, script, files, report):
+    """Runs a timing script on the routed design, its inputs in FLOW_* variables, its output into report."""
     platform = Path(os.environ["FLOW_HOME"]) / "platforms/ihp-sg13g2/lib"
-    env = dict(os.environ,
-               FLOW_LIBERTY=str(platform / LIBERTY[corner]),
-               FLOW_NETLIST=str(results / "6_final.v"),
-               FLOW_SPEF=str(results / "6_final.spef"),
-               FLOW_SDC=str(ROOT / "flow/constraint.sdc"))
-    for name in ("FLOW_LIBERTY", "FLOW_NETLIST", "FLOW_SPEF"):
+    env = dict(os.environ, FLOW_SDC=str(ROOT / "flow/constraint.sdc"),
+               **{name: str(platform / path if name == "FLOW_LIBERTY" else path) for name, path in files.items()})
+    for name in files:
         if not Path(env[name]).is_file():
             raise ReportError(f"missing {env[name]}")
-    report = work / f"sta_{corner}.rpt"
     with open(report, "w") as output:
-        done = subprocess.run(["sta", "-no_init", "-exit", str(ROOT / "flow/sta.tcl")],
-                              stdout=output, stderr=subprocess.STDOUT, env=env)
+        done = subprocess.run([*command, str(ROOT / script)], stdout=output, stderr=subprocess.STDOUT, env=env)
     if done.returncode != 0:
-        raise ReportError(f"sta stopped with exit {done.returncode}, see {report}")
+        raise ReportError(f"{command[0]} stopped with exit {done.returncode}, see {report}")
     return report
+
+
+def run_sta(corner, results, work):
+    return run_timing_tool(["sta", "-no_init", "-exit"], "flow/sta.tcl",
+                           {"FLOW_LIBERTY": LIBERTY[corner], "FLOW_NETLIST": results / "6_final.v",
+                            "FLOW_SPEF": results / "6_final.spef"}, work / f"sta_{corner}.rpt")
 
 
 def run_typical(results, work):
-    platform = Path(os.environ["FLOW_HOME"]) / "platforms/ihp-sg13g2/lib"
-    env = dict(os.environ,
-               FLOW_LIBERTY=str(platform / TYPICAL_LIBERTY),
-               FLOW_DB=str(results / "6_final.odb"),
-               FLOW_SPEF=str(results / "6_final.spef"),
-               FLOW_SDC=str(ROOT / "flow/constraint.sdc"))
-    for name in ("FLOW_LIBERTY", "FLOW_DB", "FLOW_SPEF"):
-        if not Path(env[name]).is_file():
-            raise ReportError(f"missing {env[name]}")
-    report = work / "typical.rpt"
-    with open(report, "w") as output:
-        done = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(ROOT / "flow/typical.tcl")],
-                              stdout=output, stderr=subprocess.STDOUT, env=env)
-    if done.returncode != 0:
-        raise ReportError(f"openroad stopped with exit {done.returncode}, see {report}")
-    return report
+    return run_timing_tool(["openroad", "-no_init", "-no_splash", "-exit"], "flow/typical.tcl",
+                           {"FLOW_LIBERTY": TYPICAL_LIBERTY, "FLOW_DB": results / "6_final.odb",
+                            "FLOW_SPEF": results / "6_final.spef"}, work / "typical.rpt")
 
 
 # FINAL REPORT
