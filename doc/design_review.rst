@@ -35,10 +35,11 @@ First review
      - serious
      - Icp 7.5 µA, Rz 8 kOhm, Cz 200 pF, Cp 3 pF, as built in ``pump`` and ``loop_filter``.
      - Row ``peaking`` and its pytest; pump-current sweep as a make target.
-     - Row ``peaking`` met at tt, ss_hot and ff_cold (0.89, 0.72 and 1.10 dB, model bench runs in ``doc/model.md``).
-       The pytest with the filter's RC and the gain at 0.8 gives under 2 dB. ``make icp-sweep`` at 0.7 to 1.3 times
-       the pump current (model, parameter files of tt and ff_cold in ``tests/cases``) gives 0.69 to 1.46 MHz at ratio
-       8 and at most 1.42 dB of peaking (ff_cold, 0.7 times).
+     - Row ``peaking`` met at tt, ss_hot and ff_cold (0.82, 0.67 and 0.98 dB from the edge model, bench ``model`` at
+       a05cb8d, ``doc/model.md``). The pytest with the filter's RC and the gain at 0.8 gives 1.71 dB at most, on the
+       edge model. The sweep of ``make icp-sweep`` at 0.7 to 1.3 times the pump current (edge model of a05cb8d,
+       parameter files of tt and ff_cold in ``tests/cases``) gives 0.66 to 1.27 MHz at ratio 8 and at most 1.36 dB
+       of peaking (ff_cold, 0.7 times).
    * - R3
      - The jitter budget left out R1's noise.
      - serious
@@ -352,14 +353,120 @@ names the run behind each figure, and the clean-clone CI run is the one of ``doc
        the drawn core and the crossing below. The README says which pending rows signoff judges.
      - ``tests/test_rows_table.py``; reading README, datasheet and pending.
      - Done.
+   * - V7
+     - The bandwidth and peaking rows came from an s-domain form with a half-period delay, which read about 13 %
+       above the edge model.
+     - medium
+     - The rows come from the edge model's response to a 1 ns reference step. The edge model also read vref only at
+       the start of each half-period, which missed part of the pump's charge on Cp, and now solves a half-period
+       again when vref moves within it. The s-domain form with the pump as an impulse sampler and no hold is the
+       check.
+     - A pytest holds the edge model's bw8_mhz and bw4_mhz within 3 % and peaking_db within 0.15 dB of the sampled
+       form at the tt and ff_cold parameter files; bench ``model`` at three corners.
+     - Done. 1.002, 1.065 and 1.006 MHz at ratio 8 (tt, ss_hot, ff_cold), peaking at most 0.979 dB, within 0.2 %
+       and 0.005 dB of the sampled form (bench ``model`` at a05cb8d, extracted core, ``doc/model.md``).
+   * - V8
+     - Comparator noise was put on the branch through its Γ, although the integrator takes back a threshold error,
+       and the flicker of R1 and the output gates was weighted by the mean of abs(I), where their current turns
+       over each half-period.
+     - medium
+     - Each comparator's response to a threshold error of one trip is measured by 4 mV pulses from a bench-only
+       source in series with its threshold input, and its input noise goes through that response. The flicker
+       parts of R1 and the gates, read apart from their thermal parts, take the sign of the current through R1
+       at each bias phase.
+     - ``tests/test_isf.py`` and ``tests/test_jitter.py`` (threshold response, flicker sign); the jitter bench.
+     - Done. The comparators give 2.24 ps (5.7 ps as a charge at commit a9de3e1), and R1 and the gates 10.54 and
+       9.83 ps with their flicker signed (10.55 and 10.33 unsigned), rj_ps 21.06 ps in ``signoff sim
+       signoff/pll.toml jitter --corner tt`` at 713aa92, estimate on the core's schematic.
+   * - V9
+     - No known-answer test covered the jitter path, so 1/(1+G/2) in place of 1/(1+G) went unnoticed.
+     - medium
+     - A white-FM core source through a first-order loop against its closed form (0.0771 ps), and a synthetic
+       total through the loop at tt against the loop written out in the test (16.10 ps).
+     - pytest. The mutation, applied to a scratch copy of ``model/jitter.py``, fails both tests (0.1101 against
+       0.0771 ps, and 20.73 against 16.10 ps).
+     - Done.
+   * - V10
+     - The impulse sensitivity of the extracted core was refused for 3 to 5 ps of numerical noise per kick, so the
+       jitter row stayed on the core's schematic.
+     - medium
+     - The floor of a kick is read from two runs with no charge that differ only in their sources' breakpoints,
+       the kicked runs use reltol 1e-5, and a node whose kicks stand less than ten times above the floor or
+       their own scatter is kicked again harder, up to 20 % of its q_max.
+     - The jitter bench on the extracted core.
+     - Open. On the extracted core the floor is 0.151 ps and every node passes (capa 16.0, capb 17.4 and vint
+       22.0 ps rms), in ``signoff sim signoff/pll.toml jitter --corner tt`` at 8057214 with osc_core in the
+       bench's cells. The device noise runs then fail on the flat extracted netlist, so the bench stays on the
+       core's schematic and the drawn core's estimate is in ``signoff/pending`` (``jitter_drawn_core``).
+   * - V11
+     - The ACQUIRE lock rule was never exercised: without the test of the run sum every case ran as before.
+     - serious
+     - Case acquire_one_fast gives div edges one count fast in every window from the entry to ACQUIRE, which must end
+       in FAIL after 16 windows without LOCKED. The lock cases check that ACQUIRE lasts its four windows. Fault
+       ``tests/faults/acquire_window_alone.patch`` drops the run sum from the lock rule.
+     - Case acquire_one_fast; the fault, which must fail ``pll:spec:logic_failures``.
+     - Done. The case passes (``signoff sim signoff/pll.toml logic`` at 0daa793). With the fault planted in a copy,
+       the same run gives failures 1 (acquire_one_fast), the clock reaching LOCKED after four windows.
+   * - V12
+     - The reset test's result was left out of the bench's failures, so a reset that left en or preset high gave
+       failures 0.
+     - medium
+     - ``tb/logic.py`` counts the reset test among the failures and the cases.
+     - ``tests/test_logic_bench.py``: a copy of ``rtl/`` with en reset to 1 fails the reset test with no unknown bit,
+       and the count gives one failure.
+     - Done (pytest at 0daa793).
+   * - V13
+     - A BAND write with band_override clear restarted a locked loop, 14 µs with locked low and no lol. Override
+       changes were made only from OFF, RATIO was never written in LOCKED, and reset never came with div running.
+     - medium
+     - From SEARCH on a write restarts only when it changes a setting in use: a new N, a new BAND code with the
+       override set, or a change of band_override. FAIL takes those writes as a retry. With the override set a loss
+       of lock keeps the code and goes through PRESET even with auto_recal set. Rules in ``doc/control.md``.
+     - Cases override_in_locked, override_recal, ratio_write_locked, fail_writes and reset_in_search;
+       writes_before_search now expects no restart from BAND in SEARCH.
+     - Done. Every case passes (``signoff sim signoff/pll.toml logic`` at 0daa793). On the RTL before the change the
+       first four and writes_before_search fail (the RTL of 84c8179 with the new cases).
+   * - V14
+     - The flow bench ignored check_setup (unannotated drivers, unclocked registers, unconstrained endpoints), the
+       slew, capacitance and fanout violation counts of the final report, and DRC after fill.
+     - medium
+     - Every timing session (OpenSTA at the slow and fast Liberty, OpenROAD at the typical one) runs check_setup and
+       the annotation report, and the bench fails on any warning or unannotated driver but the clock tree's seven
+       dummy loads, whose outputs have no net. The final report's three counts and KLayout's minimal deck on the
+       filled GDS, without density rules, count in ``violations``. The flow's fill is filler cells; its metal
+       density fill is off (``doc/flow.md``). The logic's power at the typical Liberty is printed and is in the
+       datasheet's power table.
+     - ``tests/test_flow_bench.py`` on real reports in ``tests/cases/flow_*``: each check_setup finding, an
+       unannotated and a partly annotated driver, each final count alone, a DRC marker in the GDS, and a missing
+       or garbled section of each report. Bench ``flow`` (``signoff sim signoff/pll.toml flow``, commit a9c73ff).
+     - Done. check_setup clean at all three Liberty files, ``violations`` 0 (slew, capacitance and fanout 0 and
+       0 KLayout errors), 458 µW in lock and 529 µW at the constraint clocks, 314 CPU seconds (routed layout).
    * - V15
      - ss transistors at 1.14 V and −40 C with bcs passives had never run on the extracted core.
      - medium
-     - Run. At code 0 and 0.42·VDD the least tail drain voltage is 52.0 mV, under row cold_headroom's 100 mV, and
-       the core still starts and runs. Feeding the comparator tails from a V/R current is the planned fix.
+     - Run. At code 0 and 0.42·VDD the least tail drain voltage was 52.0 mV, under row cold_headroom's 100 mV. The
+       comparators were too slow for the short bcs RC, so the integrator pulled vc down to 0.468 V and the tails
+       into triode. A current that does not rise with low resistance made it worse (26 mV at half the current), so
+       the bias gives the comparators 6 units (30 µA at tt) in place of 4.
      - ``signoff sim crossings/crossings.toml osc_run --corner ss_bcs_cold --at code=0 --at alpha=0.42`` and
-       ``startup`` (commit fe76f6b, ``doc/crossings.md``).
-     - Open, in ``signoff/pending``.
+       ``startup`` (commits fe76f6b and b3f1fc2, ``doc/crossings.md``).
+     - Done. 119.7 mV at the crossing (vc 0.586 V), 149.1 mV at row cold_headroom's own point, start-up met.
+   * - V16
+     - short_correction's bound of 0 passed a pump at a tenth of its current, and bias_startup_cut.patch stood in
+       no fault entry.
+     - minor
+     - Row ``correction_model`` bounds the short run's first correction to between 0.5 and 2 times the model's for
+       the same step, the model fitted at the corner (``model.loop.first_correction_pct``). Row ``bias_current``
+       (comparator bias at least 10 µA) fails the cut start-up leg, which the fault entry names.
+     - signoff's fault stage; ``tests/test_model.py``.
+     - Done. ``signoff sim signoff/pll.toml loop`` at commit 91cd576 (extracted core) reads 0.769, 0.668 and 0.885
+       at tt, ss_hot and ff_cold. The model is fitted from the same pump, so a pump at a tenth of its current moves
+       both and this row alone does not catch it; bandwidth_ratio8 does (about 0.15 MHz). Before the loop printed
+       the figure, a scratch run with the ratio added gave 0.692 at tt
+       (bench ``loop`` on a copy of cbf65b2, extracted core). From the model's 14.15 and 16.26 % (bench ``model`` at
+       a05cb8d) and the short runs' 8.33 and 13.51 % (bench ``loop`` at ae593f4) it reads 0.59 at ss_hot and 0.83 at
+       ff_cold. With the cut leg ``ib_cmp_ua`` reads −9.7e-5, 0.012 and −1.1e-5 µA at tt, ss_hot and ff_cold
+       (bench ``bias`` on a patched copy of 84c8179), against 20.07, 24.46 and 18.32 µA without it.
    * - V17
      - CI took 231 CPU-min on a slower machine, and the loop command 30.7 to 33.1 min of wall time a corner against
        its 45-minute time-out.

@@ -121,6 +121,20 @@ otherwise. Attempts at a missed limit are listed under their row at the end.
   10.7 for the old bench. At code 0 the core's switching events cost about 0.14 CPU s a period even at trtol 20,
   so 2 µs there cannot come under some 4 CPU minutes.
 
+- At ss, 1.14 V, −40 C with bcs passives, code 0 and vref 0.42·VDD, the extracted core's comparator tails held only
+  52.0 mV of drain voltage against the 100 mV of row cold_headroom, with vc at 0.468 V and phi at 38 % duty (`signoff
+  sim crossings/crossings.toml osc_run --corner ss_bcs_cold --at code=0 --at alpha=0.42`, commit fe76f6b). The OTA
+  tail kept 143 mV. The comparators were slow against the short bcs RC, so the integrator pulled vc down, the tails
+  went into triode and the comparators slowed further. A comparator current that falls with low resistance would not
+  help: scratch copies of the deck with the bias's comparator output at 2, 3, 5, 6 and 8 units (10 to 40 µA at tt)
+  gave 26, 19, 105, 120 and 129 mV, and vc of 0.386, 0.387, 0.552, 0.586 and 0.622 V. The output is now 6 units,
+  30 µA at tt, which gives 119.7 mV at the crossing and 149.1 mV at the row's own point (ss_hot at −40 C, wcs
+  passives) on the extracted core at b3f1fc2. The comparators draw half as much again, and ib_cmp takes longer to
+  reach 90 % of its end value after en (98.6 ns against 31.0 ns at tt, 177.8 against 122.6 ns at ss_hot, bench bias).
+  The range, start, restart, off-state and duty rows still hold (`signoff sim` of osc at tt, ss_hot and ff_cold, core
+  at ss_hot, startup at ss_hot and −40 C, restart at ss_hot, off_state at ff_cold, 125 C and 1.14 V, duty at tt, all
+  at b3f1fc2). The loop was not run again.
+
 ## Charge pump and loop filter
 
 - Preset 0.97 % from 0.5·VDD at 2 µs (preset, ss_hot, first cut). A 1.5 kOhm Thevenin divider with wcs passives and
@@ -231,6 +245,34 @@ otherwise. Attempts at a missed limit are listed under their row at the end.
   reads the middle of the window only for codes 0 to 2, where the 200 MHz setting lies at every corner, and fails if
   it falls elsewhere. The later clean-clone run had the machine to itself (`doc/bench_times.md`).
 
+## Simulation cost
+
+With the drawn core in every bench the CI run of 09bae5e took 260 CPU minutes. These trials to cut it failed. They
+ran at tt on the extracted core, as ngspice decks copied from that CI run or as `signoff sim signoff/pll.toml osc`
+on trial edits of the osc bench:
+
+- reltol 1e-3 on runs that read the core. The osc bench failed its drift check (0.56 % within the reading at code 6,
+  0.504 V), the startup deck read a 0.33 % frequency error where reltol 3e-4 reads 0.001 %, and the second search run
+  of the loop read 201.26 MHz with halves 1.2 MHz apart, where reltol 3e-4 reads 199.45 MHz. The trip instants
+  scatter, as in the search runs above. Only the start-up runs of the osc bench and of the loop's search, which are
+  read for nothing but their end state, now run at 1e-3.
+- A 100 ps step for the whole osc sweep scattered code 0's periods by 0.3 % at ff_cold, and the first point read a
+  drift of 0.38 % against the 0.5 % check. Code 0 runs at 50 ps in a run of its own and hands its state on.
+- KLU on the model's pump deck took 48230 Newton iterations where the default solver takes 29489 for the same 12640
+  time points, so that deck stays on the default solver. On the core decks KLU took 13 % less CPU.
+- A 500 ps step in the loop's fitted settling run kept its phase errors within 0.4 ps at tt, but at ff_cold every
+  third or fourth cycle of the settled tail read about 33 ps below its neighbours (28.4 ps worst against 24.8 at
+  100 ps from the same state). The run keeps the 100 ps step.
+- A 200 ps step in the startup deck saved only 7 % of its Newton iterations and was dropped, and trtol 14 saved 12 %
+  on the duty deck for a 0.025 % shift of its duty. At reltol 3e-4 every deck that runs the core costs about 500
+  Newton iterations an oscillator period, whatever its step limit.
+- The drawn core's 364 fingers merged into its 121 devices (each group of parallel fingers as one device with
+  ng fingers, the junction areas and Magic's capacitors kept) halved the core bench's CPU (51 against 106 s at tt)
+  but read 302.98 MHz where Magic's netlist reads 281.86. A single check showed why: four 4 µm fingers and one
+  16 µm device with ng=4 carry the same current, but the merged device's drain reads 24 % less capacitance at 1 GHz
+  (7.8 against 10.2 fF), with the same total junction areas given. The cause inside the kit's model was not traced.
+  The merge is not the drawn core, so the benches keep Magic's netlist.
+
 ## Control logic
 
 - The first logic bench wrote RATIO right after rst_n rose, inside the two cycles of the reset synchroniser. The write
@@ -247,6 +289,24 @@ otherwise. Attempts at a missed limit are listed under their row at the end.
 - The clock crossings were first declared with set_clock_groups, which in OpenSTA wins over a set_max_delay on the
   same paths, so the skew between the Gray bits went unchecked. Each crossing is bounded to one div_clk period of
   data path now, with no hold check (8.31 ns of slack at the slow corner).
+- The annotation check of the routed design lists seven unannotated drivers, the clkload inverters that the clock
+  tree adds as dummy loads. Their outputs have no net, so nothing is missing from the SPEF. The flow bench lists
+  outputs without a net and leaves only those out, and any other unannotated driver fails it.
+- The platform's minimal DRC deck gives 15 errors on the filled block, every one a global density or coverage rule
+  over the block's outline, since the block has no metal fill and no TopMetal. The flow bench runs the deck without
+  density rules, which belong to the chip's fill.
+- A BAND write restarted the sequence from SEARCH on whatever band_override was, so writing the unused BAND
+  register took a locked loop down for 14 µs with locked low and no lol. Any accepted RATIO write restarted too,
+  even of the N in use. A write now restarts only when it changes a setting in use. In FAIL an accepted RATIO
+  write, a BAND write with the override set and a CTRL write are each a retry.
+- With band_override and auto_recal set, a loss of lock went to SEARCH and replaced the override code. It now goes
+  through PRESET with the code kept.
+- The lock rule of ACQUIRE could lose its run sum without any case noticing, because no case gave windows within 1
+  of 32 whose sum drifted further. Case acquire_one_fast now needs the run sum to reach FAIL.
+- The bench left the reset test out of its failures, so a reset that left en high passed the logic_failures row.
+  It counts now.
+- Case div_stops_acquire restarted its second run by writing RATIO 8, the N already in use, which no longer restarts.
+  It writes RATIO 7 now.
 
 ## Jitter estimate
 
@@ -260,7 +320,7 @@ otherwise. Attempts at a missed limit are listed under their row at the end.
 - Five copies of the core in one netlist, to share time steps, drifted in proportion to the kick size, and were
   dropped. vc kicked at 2 % of its q_max sat at the noise floor and at 10 % failed its linearity pairs; 5 % is used.
 - The extracted core gave ten times the schematic's numerical noise per kick (3 to 5 ps), and its impulse
-  sensitivity is refused. Not fixed.
+  sensitivity is refused. At reltol 1e-5 it passes (jitter_drawn_core, attempt 1).
 - Holding vint and vc for .noise drove the OTA's first-stage output to a rail, since vint sits up to 50 mV off vref
   within the cycle. That node is held at its bias through a choke in the noise bench, so it stays free for the noise.
 - The OTA and bias noise into vc read about 20 times too high at low frequency, because the OTA input's imbalance
@@ -275,6 +335,20 @@ otherwise. Attempts at a missed limit are listed under their row at the end.
   period against at most 0.9 (`signoff sim signoff/pll.toml jitter --corner tt` at 4288dc6). The ISF on the gated
   core is not repaired yet, and random_jitter stands in `signoff/pending` with its figure from before the gates.
 
+- vc's slow settling on the gated core was numerical. At reltol 1e-4 a kicked run and its reference fell into
+  periods that differed by up to 6e-5 (0.3 ps a period) for tens of periods and then back, and vc's settled advance,
+  a tenth of its excursion, let the fit read these stretches as a recovery of 0.925 (0.950 over 40-period windows).
+  In scratch runs of four vc kicks 40 periods apart (core's schematic, tt) the drift was gone at reltol 1e-5, where
+  vc recovers by 0.695 a period like the other nodes. Every kicked run now uses reltol 1e-5, at 1.5 times the CPU
+  time, and MOST_RATIO stays at 0.9. At 1e-4 with trtol 1000 the drift went, but each kick kept about 1 ps of error.
+- At reltol 1e-5 the bench takes 22 to 24 CPU minutes on the core's schematic and 13.6 to 16.6 minutes of wall time
+  against its 20-minute time-out, where it should take 10 CPU minutes. The kicked and threshold runs take about 20
+  (commits be12b32 and 713aa92). Not fixed.
+- With the drawn core in the bench's cells the impulse sensitivity passed every check (attempt 1 for
+  jitter_drawn_core below), but the device noise stage failed: the flat extracted netlist has no `xosc.xota.o1` for
+  the OTA's bias choke, and its devices (X0 to X368) carry no block names for the sources. The bench went back to the
+  core's schematic. Not fixed.
+
 ## Loop model
 
 - The model's tuning curve was 6 % steeper than the core's. The core holds the branch mean 5 to 12 mV away from
@@ -285,6 +359,15 @@ otherwise. Attempts at a missed limit are listed under their row at the end.
 - With the pump gated by en, the held-pulse currents read 300 ns after en were still moving (sink 6.40 µA against
   source 7.77 µA). The held pulses now come after the phase-error cycles, at 620 ns, with settling and drift checks
   (7.499 and 7.507 µA at tt).
+- The bandwidth and peaking rows came from the continuous s-domain form with a delay of half a reference period,
+  which read the bandwidth at ratio 8 14 to 16 % above the edge model of the time (1.111 against 0.971 MHz at tt,
+  on the parameters of the model bench at a05cb8d). The rows now come from the edge model's step response, and the
+  check is the s-domain form with the pump as an impulse sampler and no hold.
+- The edge model read vref only at the start of each half-period. The pump's charge lands just after a phi edge, so
+  the core missed the first half-period of the step on Cp. Charge put on vout moved the later div edges 2.6 % (ratio
+  8) to 5.1 % (ratio 4) less than |Kvco| times the area under vout (tt file of tests/cases), and the bandwidth read
+  3 to 9 % under the sampled form. The core now solves the rest of a half-period again when vref moves, on the mean
+  vref up to the loop's next event, and the two agree within 0.2 % (pytest and the model bench at a05cb8d).
 
 ## Oscillator core layout
 
@@ -340,6 +423,8 @@ otherwise. Attempts at a missed limit are listed under their row at the end.
 | 8, drawn core | the reading of attempt 8 on the core with the idle plate gates | 39.0 | 18.0 | 38.5 | the same at commit e9ac7c6 with the core's layout key, extracted core |
 | 9 | the lock run starts at the vref where the search's line gives 200 MHz, not at the search's end state | 11.8 | 54.7 | 25.5 | the same at commit c1af5dc, extracted core |
 | 10 | the lock run's reference is aligned to the divider edge at the rate of that vref | 19.6 | 27.7 | 35.9 | the same at commit ae593f4, extracted core |
+| 11 | comparators at 30 µA of bias for the cold crossing; the search settles from a start-up run of its own | not run | 42.6 | 15.4 | the same at commit 6d14861, extracted core |
+| 12 | search, lock and short runs at reltol 1e-4 in place of the configuration's 3e-4 | 22.3 | 31.2 | 8.9 | the same at commit 91cd576, extracted core |
 
 The loop settles with a static phase offset that differs between corners and between the two cores: the divider
 edge sits about +44 ps after the reference at tt in attempt 1, and about +70 ps at ss_hot and −50 ps at ff_cold in
@@ -420,6 +505,19 @@ settling run sits 3.6 µs after its step. The model's pump deck gives 0.20 fC a 
 settled either way. The next step is a design change, the pump's charge at zero phase error (up pulse about 20 ps
 wider than dn, attempt 3's bench), not the bench. The row stands in `signoff/pending`.
 
+Attempt 11 followed the comparator change and the cheaper search (a start-up run of its own at reltol 1e-3). It read
+19.7 ps at ff_cold with the old comparators and 15.4 with the new, but 42.6 at ss_hot, where the lock run's errors
+(24.5 38.4 38.6 44.6 31.5 42.7 37.6 31.9 20.8 5.6 1.0 ps) and the short run's (−8.8 −31.9 −38.2 ... −36.1 ps) jump
+by up to 25 ps from one cycle to the next. The same lock run at reltol 1e-4 and 1e-5 (scratch copies of the bench
+at that commit, ss_hot) moved smoothly, by at most 40 ps a cycle in one direction and never back, and its divider
+ran 31.7 and 46.9 kHz slow of the rate that the search had found at 3e-4. So at 3e-4 the extracted core's phase
+wanders numerically by tens of picoseconds in a few cycles, and its frequency reads about 0.02 % high. Attempt 12
+runs the search, the lock run and the short run at 1e-4, so that the lock run starts at the search's own frequency.
+The errors then move smoothly at every corner (tt short run −11.4 to −22.3 ps, ss_hot −4.8 to −31.2, ff_cold 8.9 to
+−5.0), the spur reads −69.6, −67.5 and −82.0 dBc where it read −65 to −59, and the loop command takes 25.2, 19.4
+and 20.0 CPU minutes. At ss_hot the error still falls by about 5 ps a cycle through the short run, 25 kHz fast of
+lock, and the row is missed by 1.2 ps there. The pump's charge at zero error remains the design step to take.
+
 ### plate_drift (at most 0.005 % over 2 µs at 0.5·VDD after a band change)
 
 | Attempt | Bench | ss_hot code 0 | ss_hot code 7 | ff_cold code 0 | ff_cold code 7 | CPU a run (min) | Runs |
@@ -437,3 +535,15 @@ Attempt 4 missed at ss_hot code 0 because its first window still held the integr
 ss_hot code 0 and by 2e-7 % at ss_hot code 7. Attempt 6's last window at ss_hot code 0 (184.8053 MHz) lies within
 the spread of those means (184.8042 to 184.8079 MHz), while attempt 4's, after only 15 periods of tight steps, lay
 0.005 % above them.
+
+### jitter_drawn_core (impulse sensitivity of the extracted core at least ten times its numerical floor)
+
+| Attempt | Kicked runs | Floor of a kick | Kicks over the floor and their scatter | Runs |
+|---|---|---|---|---|
+| 0 | reltol 1e-4, 20 ps largest step | not measured, 3 to 5 ps of scatter a kick | refused (capa's 21.9 ps rms movement) | `python -m pll.isf` under a temporary bench at 091ecc9, extracted core |
+| 1 | reltol 1e-5, 20 ps largest step, kicks of 1 % (capa, capb), 2 % (vint) and 5 % (vc) of q_max | 0.151 ps | capa 16.0 ps rms (scatter 0.15 ps), capb 17.4 (0.44), vint 22.0 (0.07), vc 0.66 ps advance with its excursion as the scale (0.22); every settling and linearity check passed | scratch pair of runs with no charge, then `signoff sim signoff/pll.toml jitter --corner tt` at 8057214, extracted core |
+
+The floor came down in the first attempt, so no second one was made. The estimate on the drawn core is still not
+made, since the device noise runs cannot read the flat extracted netlist (see Jitter estimate above), and that run
+took 51 CPU minutes and 30 minutes of wall time.
+
