@@ -309,7 +309,8 @@ names the run behind each figure, and the clean-clone CI run is the one of ``doc
        ss_hot and ff_cold).
      - Met. At most 0.00049 % at the four points, after the drift bench started from a settled search state and
        read its windows at tight tolerances (``signoff run signoff/osc_core.toml`` at cffbd4e). The old bench's
-       0.0075 and 0.0163 % came from the bias's start-up and the time step, not from the plates.
+       0.0075 and 0.0163 % came from the bias's start-up and the time step, not from the plates. With the
+       comparator bias of 6 units the four points read at most 0.00018 % (``signoff sim`` at merge 6ac8356).
    * - V2
      - ``signoff/pll.toml`` simulated the core's schematic, so no loop row ran on the drawn core.
      - serious

@@ -635,6 +635,10 @@ row has been taken out since.
 | plate_drift, code 7 (%, at most 0.005) | | 0.00038 | 0.000001 |
 | CPU time of the drift runs, code 0 and code 7 (s) | | 541, 310 | 631, 361 |
 
+With the comparator bias of 6 units (main's bias, merged at commit 6ac8356), `signoff sim signoff/osc_core.toml drift`
+at each point read 0.00018 and 0.00000015 % at ss_hot and 0.00017 and 0.000000004 % at ff_cold (codes 0 and 7),
+in 658, 472, 382 and 276 s of CPU.
+
 The old drift bench, with the change 60 ns after start-up and 250 ns windows at reltol 3e-4, read 0.0017 and
 0.0075 % at ss_hot and 0.0163 and 0.0003 % at ff_cold (codes 0 and 7, commit b5b1659), mostly the bias's start-up
 and jumps of the time-step pattern.

@@ -528,6 +528,7 @@ lock, and the row is missed by 1.2 ps there. The pump's charge at zero error rem
 | 4 | 1 µs search run, 100 ns windows 100 ns and 2.1 µs after the change at reltol 1e-4 and trtol 1, middle at trtol 20 | 0.0108 | 0.0003 | 0.0008 | not run | 3.9 to 10.7 | `signoff sim` at each point, uncommitted bench on 84c8179, extracted core |
 | 5 | tight tolerances over the whole span, first window 100 ns after the change | 0.0061 | 0.0005 | | | 16, 6.8 | scratch runs of attempt 4's bench, extracted core |
 | 6 | 0.7 µs search run, first window 320 ns after the change | 0.00049 | 0.00038 | 0.00047 | 0.000001 | 5.2 to 10.5 | `signoff run signoff/osc_core.toml` at cffbd4e, extracted core |
+| 6, main's bias | attempt 6's bench with the comparator bias of 6 units | 0.00018 | 0.00000015 | 0.00017 | 0.000000004 | 4.6 to 11.0 | `signoff sim signoff/osc_core.toml drift` at each point, merge 6ac8356, extracted core |
 | 6, no change | code 0 after code 0 | 0.00062 | | 0.00010 | | 8.4, 11.4 | scratch runs of the bench of cffbd4e, extracted core |
 
 Attempt 4 missed at ss_hot code 0 because its first window still held the integrator's settling after the change
