@@ -2,14 +2,14 @@ Restart of the bias and oscillator after a supply dip with en high
 .param vdd=1.2
 
 * SUPPLIES
-* The run starts with preset on and en low, en rises at 2 ns, and once the oscillator has settled
+* The run starts from the operating point with en and preset high, and once the oscillator has settled
 * the supply of the PLL dips to 0.5 V for 100 ns. The control logic stays on its own supply, so en
 * and preset stay high through the dip.
-Vsupply vdd 0 PWL(0 {vdd} 350n {vdd} 400n 0.5 500n 0.5 550n {vdd})
+Vsupply vdd 0 PWL(0 {vdd} 200n {vdd} 250n 0.5 350n 0.5 400n {vdd})
 Vlogic vdd_logic 0 {vdd}
 
 * CONTROL DRIVERS
-Vstim_en stim_en 0 PWL(0 {vdd} 2n {vdd} 2.07n 0)
+Vstim_en stim_en 0 0
 Xdrive_en en stim_en vdd_logic 0 sg13g2_inv_1
 Xdrive_preset preset 0 vdd_logic 0 sg13g2_inv_1
 Xdrive_cp_en cp_en vdd_logic vdd_logic 0 sg13g2_inv_1
@@ -55,7 +55,7 @@ Xw_ib_cp ib_cp 0 cparasitic c=15f
 .control
 set num_threads=1
 save vdd en phi vref
-tran 100p 1.1u 0 100p
+tran 100p 950n 0 100p
 
 let vdd_end = vecmax(v(vdd))
 let half = vdd_end/2
@@ -76,13 +76,13 @@ let tx = ta + (half - pa)/(pb - pa + 1e-12)*(tb - ta)
 * an error of 100 %, so that a bias or oscillator that does not restart fails the row.
 let min_edges = 8
 
-let settled = rise and (ta ge 250e-9) and (tb le 350e-9)
+let settled = rise and (ta ge 100e-9) and (tb le 200e-9)
 let settled_edges = mean(settled)*length(settled)
 let settled_first = vecmin(tx*settled + 1 - settled)
 let settled_last = vecmax(tx*settled)
 let settled_mhz = (settled_edges ge min_edges)*(settled_edges - 1)/(settled_last - settled_first + 1e-15)*1e-6
 
-let restart = rise and (ta ge 1.0e-6) and (tb le 1.1e-6)
+let restart = rise and (ta ge 850e-9) and (tb le 950e-9)
 let restart_edges = mean(restart)*length(restart)
 let restart_first = vecmin(tx*restart + 1 - restart)
 let restart_last = vecmax(tx*restart)
@@ -92,7 +92,7 @@ let counted = (settled_edges ge min_edges) and (restart_edges ge min_edges)
 let restart_error_pct = counted*100*abs(restart_mhz - settled_mhz)/(settled_mhz + 1 - counted) + 100*(1 - counted)
 
 * STOP DURING THE DIP
-let low = rise and (ta ge 420e-9) and (tb le 500e-9)
+let low = rise and (ta ge 270e-9) and (tb le 350e-9)
 let dip_edges = mean(low)*length(low)
 
 echo "settled_mhz = $&settled_mhz"

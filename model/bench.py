@@ -13,7 +13,6 @@ from .params import FIELDS, dump
 UNITS = {"hz": "Hz", "v": "V", "s": "s", "ratio": "", "ohm": "Ohm", "f": "F", "a": "A", "pct": "%", "c": "C"}
 
 
-
 def main():
     if not os.environ.get("SIGNOFF_DIR"):
         raise SystemExit("not run by signoff: SIGNOFF_DIR unset")
@@ -21,7 +20,8 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "?")
 
     # PARAMETERS
-    params = extract.parameters(folder)
+    # A fault planted outside the core's cells reruns this bench with the same core deck, which is then not run again
+    params = extract.parameters(folder, reuse=True, core_step=extract.BENCH_CORE_STEP)
     path = folder / "model_params.toml"
     dump(params, path, f"Extracted by the model bench at corner {corner}")
     for name in FIELDS:

@@ -1,9 +1,12 @@
 """Block decks of the loop model and the fit of its parameters at one corner."""
 
 import dataclasses
+import hashlib
+import json
 import math
 import os
 import re
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -16,6 +19,9 @@ from . import oscillator
 from .params import check
 
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+ROOT = Path(__file__).resolve().parent.parent
+CORE_RECORDS = ROOT / "build/model_core"
+CORE_CELLS = ("bias", "osc_core", "out_buffer")
 F_REF = 25e6
 ALPHA0 = 0.5
 EDGE = 70e-12               # source edges ahead of the kit inverters
@@ -30,6 +36,7 @@ CORE_POINTS = [             # band, vref/VDD, segment end, window read at its en
 ]
 STEP_SEGMENTS = (1, 3)      # vref steps, read for the inner loop's time constant
 CORE_STEP = 50e-12          # moves the fitted loop by under 1 % of bandwidth against 25 ps
+BENCH_CORE_STEP = 100e-12   # the model bench's, within 0.2 % of bandwidth and peaking of 50 ps at tt
 STEP_SPAN = 100e-9
 VC_MARGIN = 0.02            # of VDD, either side of the vc span of the fitted points
 
@@ -109,7 +116,7 @@ def segment_starts():
     return [0.0] + [point[2] for point in CORE_POINTS[:-1]]
 
 
-def core_deck(corner):
+def core_deck(corner, step=CORE_STEP):
     vdd = corner.vdd
     lines = corner.preamble("Oscillator core with bias and output buffer, band and vref steps")
     lines += [f"Vip vdd 0 {vdd}", f"Vdrive vdd_drive 0 {vdd}"]
@@ -135,7 +142,7 @@ def core_deck(corner):
     probes = ["phi", "clk_out", "en", "vref", "xosc.capa", "xosc.vc"]
     stop = CORE_POINTS[-1][2]
     lines += [".options klu", ".control", "set num_threads=1", "set filetype=binary", f"save {' '.join(probes)}",
-              f"tran 10p {stop:.4e} 0 {CORE_STEP:.0e}", f"write core.raw {' '.join(probes)}", "quit", ".endc", ".end"]
+              f"tran 10p {stop:.4e} 0 {step:.0e}", f"write core.raw {' '.join(probes)}", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -485,6 +492,88 @@ def read_filter(path):
     return dict(rz_ohm=solved.x[0] * 1e3, cz_f=solved.x[1] * 1e-12, cp_f=solved.x[2] * 1e-12, fit_error=worst)
 
 
+# CORE RECORDS
+# The core deck reads neither the pump nor the filter, so a fault planted there leaves it unchanged. Its readings
+# are kept under the key of everything that the run reads, and a later run of the same deck takes them from there.
+
+def reached_cells(netlist, tops):
+    """The netlist less the subcircuits that tops do not reach through their instances."""
+    text = Path(netlist).read_text()
+    blocks = list(re.finditer(r"(?ims)^[ \t]*\.subckt[ \t]+(\S+).*?^[ \t]*\.ends\b[^\n]*\n?", text))
+    if not blocks:
+        raise ValueError(f"{netlist}: no subcircuits")
+    bodies = {}
+    for block in blocks:
+        bodies.setdefault(block.group(1).lower(), []).append(block.group(0))
+    missing = [top for top in tops if top.lower() not in bodies]
+    if missing:
+        raise ValueError(f"{netlist}: no .subckt {', '.join(missing)}")
+    reached, waiting = set(), [top.lower() for top in tops]
+    while waiting:
+        name = waiting.pop()
+        if name in reached or name not in bodies:
+            continue
+        reached.add(name)
+        for body in bodies[name]:
+            for line in body.replace("\n+", " ").splitlines()[1:]:
+                words = [word for word in line.split() if "=" not in word]
+                if len(words) > 1 and words[0][0] in "xX":
+                    waiting.append(words[-1].lower())
+    kept, start = [], 0
+    for block in blocks:
+        kept.append(text[start:block.start()])
+        if block.group(1).lower() in reached:
+            kept.append(block.group(0))
+        start = block.end()
+    return "".join(kept) + text[start:]
+
+
+def _stamp(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    found = path.stat()
+    return f"{path} {found.st_size} {found.st_mtime_ns}"
+
+
+def core_key(corner, step=CORE_STEP):
+    """Digest of the core deck with the text of its header and reached cells, and the files that they load."""
+    header = corner.header.read_text()
+    deck = core_deck(corner, step).replace(str(corner.header), "HEADER").replace(str(corner.netlist), "NETLIST")
+    loaded = re.findall(r"(?im)^\s*\.(?:lib|include)\s+\"?([^\s\"]+)", header)
+    loaded.append(str(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS))
+    setup = Path(os.environ.get("SPICE_USERINIT_DIR", ".")) / ".spiceinit"
+    lines = [line for line in setup.read_text().splitlines() if not line.startswith("setcs")] if setup.is_file() else []
+    loaded += [line.split(None, 1)[1].strip("'\"") for line in lines if line.startswith("osdi ")]
+    simulator = shutil.which("ngspice")
+    if not simulator:
+        raise ValueError("no ngspice on PATH")
+    # every file beside a loaded one, since the kit's libraries include their neighbours
+    files = sorted({simulator} | {str(path) for name in loaded for path in Path(name).parent.glob("*") if path.is_file()})
+    parts = [deck, header, reached_cells(corner.netlist, CORE_CELLS), *lines, *map(_stamp, [*loaded, *files])]
+    return hashlib.sha256("\n\0".join(parts).encode()).hexdigest()[:24]
+
+
+def run_core(corner, step=CORE_STEP):
+    simulate(core_deck(corner, step), corner.folder / "model_core", "core")
+    return read_core(*read_raw(corner.folder / "model_core/core.raw"), corner.vdd)
+
+
+def core_record(corner, report=print, records=None, step=CORE_STEP):
+    """Readings of the core deck at the corner: kept ones under the same key, else those of a new run, kept."""
+    path = Path(records or CORE_RECORDS) / f"{corner.name}_{core_key(corner, step)}.json"
+    if path.is_file():
+        kept = json.loads(path.read_text())
+        report(f"# core deck unchanged since its run kept in {path.name}, readings taken from there")
+        return kept["points"], np.array(kept["toggles"]), kept["en_at"]
+    points, toggles, en_at = run_core(corner, step)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    draft = path.with_suffix(f".{os.getpid()}")
+    draft.write_text(json.dumps(dict(points=points, toggles=toggles.tolist(), en_at=float(en_at))))
+    draft.replace(path)
+    return points, toggles, en_at
+
+
 # WHOLE EXTRACTION
 
 TYPICAL = dict(f_ref_hz=F_REF, vdd_v=1.2, rc_band0_s=1.2e-9, rc_unit_s=0.33e-9, r_over_r1_ratio=0.1,
@@ -495,14 +584,17 @@ TYPICAL = dict(f_ref_hz=F_REF, vdd_v=1.2, rc_band0_s=1.2e-9, rc_unit_s=0.33e-9, 
                div_delay_s=PUMP_DIV_DELAY)
 
 
-def parameters(folder=None, report=print):
-    """Run the block decks at the corner of the environment and return the fitted Params."""
+def parameters(folder=None, report=print, reuse=False, core_step=CORE_STEP):
+    """Run the block decks at the corner of the environment and return the fitted Params.
+
+    With reuse, the core's readings come from an earlier run of exactly the same core deck where one is kept. The
+    core deck runs at most at core_step.
+    """
     corner = Corner.from_environment(folder)
     vdd = corner.vdd
     folder = corner.folder
 
-    simulate(core_deck(corner), folder / "model_core", "core")
-    points, toggles, en_at = read_core(*read_raw(folder / "model_core/core.raw"), vdd)
+    points, toggles, en_at = core_record(corner, report, step=core_step) if reuse else run_core(corner, core_step)
     core, step_error = fit_oscillator(points, toggles, en_at, vdd)
 
     simulate(pump_deck(corner), folder / "model_pump", "pump")

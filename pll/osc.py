@@ -10,9 +10,11 @@ F_OUT = 200e6
 ALPHA0 = 0.5
 WINDOW = (0.42, 0.50, 0.58)
 START_UP = 340e-9           # bias start-up takes up to 220 ns at ss_hot, and vc then rings down from vdd
+ENABLED_START = 150e-9      # from the enabled operating point, with the bias already up
 SETTLE = 55e-9              # frequency within about 0.1 % of its end value after a step of vref or code
 READ = 35e-9
 READ_PER_CODE = 11e-9       # five periods or more at code 7 and ss_hot
+READ_SHARE = (0.65, 0.8, 1.0)   # of the read at each vref of WINDOW, for about as many periods as at its top
 MOST_DRIFT = 0.005
 MAX_STEP = 100e-12          # frequencies within 0.2 % of those at 50 ps, for two thirds of the CPU
 FAST_STEP = 50e-12          # code 0, whose periods scatter by 0.3 % at 100 ps and ff_cold
@@ -35,22 +37,29 @@ def points(vdd):
 
 
 def start_up(corner, point):
-    """The core's state START_UP after en rises from the off state, at the first point.
+    """The core's state ENABLED_START after the operating point with en high, at the first point.
 
     Nothing is read from this run but its end state, which the first point then settles from like any later one, so
-    it runs at a looser tolerance, at about half the CPU.
+    it runs at a looser tolerance, at about half the CPU. The operating point has the bias up, which from the off
+    state takes up to START_UP.
     """
     folder = corner.folder / "start_up"
     extra = [".options " + " ".join(START_OPTIONS)]
-    simulate(deck(corner, [point], [(0.0, START_UP)], ["clk_out"], extra=extra, max_step=MAX_STEP,
-                  state_at=START_UP - 2 * MAX_STEP), folder, "start_up")
+    simulate(deck(corner, [point], [(0.0, ENABLED_START)], ["clk_out"], extra=extra, max_step=MAX_STEP,
+                  state_at=ENABLED_START - 2 * MAX_STEP, enabled=True), folder, "start_up")
     return read_state(folder / "state.ic")
+
+
+def read_time(code, vref, vdd):
+    """Length of a point's reading: longer for slower codes, shorter lower in the window where the core runs faster."""
+    share = READ_SHARE[min(range(len(WINDOW)), key=lambda index: abs(WINDOW[index] * vdd - vref))]
+    return (READ + READ_PER_CODE * code) * share
 
 
 def main():
     corner = Corner.from_environment()
     order = points(corner.vdd)
-    reads = [READ + READ_PER_CODE * code for code, _ in order]
+    reads = [read_time(code, vref, corner.vdd) for code, vref in order]
     lengths = [SETTLE + read for read in reads]
     state = start_up(corner, order[0])
     split = next(index for index, (code, _) in enumerate(order) if code)

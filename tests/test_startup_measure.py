@@ -86,12 +86,12 @@ def test_startup_too_few_edges_fails(tmp_path):
 # RESTART
 
 def restart_sources(edges):
-    supply = [(0, VDD), (350e-9, VDD), (400e-9, 0.5), (500e-9, 0.5), (550e-9, VDD)]
+    supply = [(0, VDD), (200e-9, VDD), (250e-9, 0.5), (350e-9, 0.5), (400e-9, VDD)]
     return [f"Vsupply vdd 0 {pwl(supply)}", f"Vphi phi 0 {clock(edges)}", "Rphi phi 0 1meg", "Rvdd vdd 0 1meg"]
 
 
 def test_restart_known_frequencies(tmp_path):
-    edges = edges_between(50e-9, 390e-9, 140e6) + edges_between(600e-9, 1.1e-6, 141.4e6)
+    edges = edges_between(20e-9, 240e-9, 140e6) + edges_between(450e-9, 950e-9, 141.4e6)
     figures = run(tmp_path, "restart.sp", restart_sources(edges))
     assert figures["settled_mhz"] == pytest.approx(140, rel=2e-3)
     assert figures["restart_mhz"] == pytest.approx(141.4, rel=2e-3)
@@ -100,6 +100,14 @@ def test_restart_known_frequencies(tmp_path):
 
 
 def test_restart_without_edges_after_the_dip_fails(tmp_path):
-    figures = run(tmp_path, "restart.sp", restart_sources(edges_between(50e-9, 390e-9, 140e6)))
+    figures = run(tmp_path, "restart.sp", restart_sources(edges_between(20e-9, 240e-9, 140e6)))
     assert figures["restart_edges"] == 0
     assert figures["restart_error_pct"] == 100
+
+
+def test_restart_reads_before_the_dip_after_the_start(tmp_path):
+    edges = edges_between(20e-9, 99e-9, 150e6) + edges_between(100e-9, 240e-9, 140e6) \
+        + edges_between(450e-9, 950e-9, 140e6)
+    figures = run(tmp_path, "restart.sp", restart_sources(edges))
+    assert figures["settled_mhz"] == pytest.approx(140, rel=2e-3)
+    assert figures["restart_error_pct"] < 0.2

@@ -251,6 +251,10 @@ on trial edits of the osc bench:
   16 µm device with ng=4 carry the same current, but the merged device's drain reads 24 % less capacitance at 1 GHz
   (7.8 against 10.2 fF), with the same total junction areas given. The cause inside the kit's model was not traced.
   The merge is not the drawn core, so the benches keep Magic's netlist.
+- trtol 14 in the startup deck took a quarter less CPU (253 and 266 s against 337 and 359 s at tt and at tt with
+  −40 C, `signoff sim signoff/pll.toml startup --corner tt` on a trial edit of c9ab4fd), but its frequency 2 µs after
+  en read 0.180 % and 0.096 % from the settled value, where the default trtol reads 0.003 % and 0.007 %. The periods
+  scatter from window to window as at reltol 1e-3, so the deck keeps the default.
 
 ## Control logic
 
