@@ -12,8 +12,7 @@ Vcore vdd 0 {vdd}
 Vlogic vdd_logic 0 {vdd}
 
 * CONTROL DRIVERS
-* en is high from the operating point, which holds the bias up and leaves the core to settle
-Vstim_en stim_en 0 0
+Vstim_en stim_en 0 PWL(0 {vdd} 5n {vdd} 5.07n 0)
 Xdrive_en en stim_en vdd_logic 0 sg13g2_inv_1
 Vstim_b0 stim_b0 0 {vdd*(1-bit0)}
 Vstim_b1 stim_b1 0 {vdd*(1-bit1)}
@@ -46,7 +45,7 @@ Xw_phi phi 0 cparasitic c=6f
 .control
 set num_threads=1
 save phi xosc.vc xosc.xcomp_a.tail xosc.xcomp_b.tail xosc.xota.tail xosc.xcomp_a.foot xosc.xcomp_b.foot xosc.xota.foot vcore#branch vdd
-tran 10p 220n 0 20p
+tran 10p 305n 0 20p
 
 * RISING AND FALLING CROSSINGS OF PHI
 let t = time
@@ -57,7 +56,7 @@ let ta = t[0,n-2]
 let tb = t[1,n-1]
 let pa = p[0,n-2]
 let pb = p[1,n-1]
-let window = ta ge 120e-9
+let window = ta ge 205e-9
 let rise = (pa lt half) and (pb ge half) and window
 let fall = (pa ge half) and (pb lt half) and window
 let slope = pb - pa + 1e-12

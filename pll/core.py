@@ -55,15 +55,13 @@ def schedule(lengths):
     return times
 
 
-def deck(corner, points, spans, probes, includes=(), state=None, extra=(), max_step=MAX_STEP, state_at=None,
-         enabled=False):
+def deck(corner, points, spans, probes, includes=(), state=None, extra=(), max_step=MAX_STEP, state_at=None):
     """One transient that steps the band pins and the vref source through points, from the off state.
 
     The band pins and en are driven by kit inverters, vref comes from its source through a kit resistor, phi
     carries the output buffer with 100 fF and a kit inverter in place of the divider's clock input.
     With state (node voltages from read_state) the run begins with en high from that state instead, and with
-    state_at it writes its own state to state.ic at that time. Extra lines go in ahead of the analysis. With enabled,
-    en is high from the start and the run begins from the operating point of the enabled circuit.
+    state_at it writes its own state to state.ic at that time. Extra lines go in ahead of the analysis.
     """
     vdd = corner.vdd
     starts = [start for start, _ in spans]
@@ -74,7 +72,7 @@ def deck(corner, points, spans, probes, includes=(), state=None, extra=(), max_s
     lines += [f"Vcore vdd 0 {vdd}", f"Vdrive vdd_drive 0 {vdd}"]
 
     # CONTROL PINS
-    enable = "0" if state or enabled else pwl([(0, vdd), (EN_AT, vdd), (EN_AT + EDGE, 0)])
+    enable = "0" if state else pwl([(0, vdd), (EN_AT, vdd), (EN_AT + EDGE, 0)])
     lines += [f"Vset_en en_n 0 {enable}", "Xdrive_en en en_n vdd_drive 0 sg13g2_inv_1"]
     for bit in range(3):
         levels = [0 if code >> bit & 1 else vdd for code, _ in points]

@@ -10,7 +10,6 @@ F_OUT = 200e6
 ALPHA0 = 0.5
 WINDOW = (0.42, 0.50, 0.58)
 START_UP = 340e-9           # bias start-up takes up to 220 ns at ss_hot, and vc then rings down from vdd
-ENABLED_START = 150e-9      # from the enabled operating point, with the bias already up
 SETTLE = 55e-9              # frequency within about 0.1 % of its end value after a step of vref or code
 READ = 35e-9
 READ_PER_CODE = 11e-9       # five periods or more at code 7 and ss_hot
@@ -37,16 +36,15 @@ def points(vdd):
 
 
 def start_up(corner, point):
-    """The core's state ENABLED_START after the operating point with en high, at the first point.
+    """The core's state START_UP after en rises from the off state, at the first point.
 
     Nothing is read from this run but its end state, which the first point then settles from like any later one, so
-    it runs at a looser tolerance, at about half the CPU. The operating point has the bias up, which from the off
-    state takes up to START_UP.
+    it runs at a looser tolerance, at about half the CPU.
     """
     folder = corner.folder / "start_up"
     extra = [".options " + " ".join(START_OPTIONS)]
-    simulate(deck(corner, [point], [(0.0, ENABLED_START)], ["clk_out"], extra=extra, max_step=MAX_STEP,
-                  state_at=ENABLED_START - 2 * MAX_STEP, enabled=True), folder, "start_up")
+    simulate(deck(corner, [point], [(0.0, START_UP)], ["clk_out"], extra=extra, max_step=MAX_STEP,
+                  state_at=START_UP - 2 * MAX_STEP), folder, "start_up")
     return read_state(folder / "state.ic")
 
 

@@ -75,20 +75,12 @@ def test_start_up_runs_loose_and_the_sweep_continues_from_its_state(tmp_path, mo
     assert osc.start_up(corner, (0, 0.504)) == {"xosc.vc": 0.7}
     [text] = decks
     assert ".options klu reltol=1e-3" in text and "wrnodev state.ic" in text
-    assert f"0 {osc.MAX_STEP:.0e}" in text and "Vset_en en_n 0 0\n" in text and ".ic " not in text
-    assert f".tran 10p {osc.ENABLED_START:.6e}" in text
+    assert f"0 {osc.MAX_STEP:.0e}" in text and "Vset_en en_n 0 PWL(" in text
 
     text = core.deck(corner, [(0, 0.504)], [(0.0, 50e-9)], ["clk_out"], state={"xosc.vc": 0.7, "vref": 0.5},
                      extra=[".options klu"], max_step=1e-10)
     assert "Vset_en en_n 0 0\n" in text and ".ic v(xosc.vc)=0.7\n" in text and "reltol" not in text
     assert ".options klu\n.tran 10p 5.000000e-08 0 1e-10" in text
-
-
-def test_deck_from_the_off_state_by_default(tmp_path, monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    corner = core.Corner(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.2, "tt")
-    text = core.deck(corner, [(0, 0.504)], [(0.0, 50e-9)], ["clk_out"])
-    assert "Vset_en en_n 0 PWL(" in text and ".ic " not in text
 
 
 def test_read_time_by_code_and_window():

@@ -255,6 +255,13 @@ on trial edits of the osc bench:
   −40 C, `signoff sim signoff/pll.toml startup --corner tt` on a trial edit of c9ab4fd), but its frequency 2 µs after
   en read 0.180 % and 0.096 % from the settled value, where the default trtol reads 0.003 % and 0.007 %. The periods
   scatter from window to window as at reltol 1e-3, so the deck keeps the default.
+- The osc bench's start-up run and the osc_run deck from the operating point with en high, where the bias needs
+  no start-up. The start-up run took 45 % less CPU at tt and ss_hot with the bench's figures within 0.3 %, and
+  osc_run 30 % less at ss, −40 C (148.98 against 149.10 mV of tail drain voltage). At ff_cold the operating point of
+  the core with its bias and buffer failed (gmin and source stepping, a singular matrix inside the core;
+  `signoff sim signoff/pll.toml osc --corner ff_cold` at bbde49c). osc_run holds the same circuit, so both start from
+  the off state again. The restart deck, whose operating point holds vref at the preset through the pump, converged
+  at tt, ss_hot and ff_cold and keeps it.
 
 ## Control logic
 
