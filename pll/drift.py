@@ -17,12 +17,14 @@ WINDOW = 100e-9             # at each end of the span, cut to whole periods
 # NUMERICS
 # The windows run at tight tolerances. At the project's reltol of 3e-4 the period moves by parts in 10^4 when the
 # pattern of time steps changes, which is as much as the limit. The rest of the run only carries the slow nodes
-# (bias, plates) from one window to the next and runs at a loose truncation limit, about 1 % off in frequency.
-# The integrator takes up that error by a factor 0.42 a period at code 7 and 0.75 at code 0, so the first window
-# follows 200 ns of tight steps, and the last 35 periods or 200 ns, whichever is shorter.
+# (bias, plates) from one window to the next. It runs at reltol 1e-3 and a truncation limit so loose that the
+# largest step sets the pace, about 4 % fast at ss_hot code 0, for half the CPU time of trtol 20 at 100 ps.
+# The integrator takes up that error by a factor 0.42 a period at code 7 and 0.77 at code 0, so each window
+# follows 32 periods at the search's rate or 200 ns of tight steps, whichever is shorter. At code 0 both windows
+# then start some 5 ppm fast, and that error cancels in the drift.
 TIGHT = (".options klu reltol=1e-4 trtol=1", 200e-12)
-LOOSE = (".options klu trtol=20", 100e-12)    # at 200 ps the middle of ff_cold code 0 stopped on its step
-RESETTLE_PERIODS = 35
+LOOSE = (".options klu reltol=1e-3 trtol=100", 200e-12)
+RESETTLE_PERIODS = 32
 RESETTLE_MOST = 200e-9
 
 
@@ -43,6 +45,13 @@ def drift_pct(first, last):
     if not (first > 0 and last > 0):
         raise ValueError(f"frequencies {first!r} and {last!r} are not both positive")
     return 100 * (last / first - 1)
+
+
+def resettle_time(rate):
+    """Length of the tight run ahead of a window, for a core at rate."""
+    if not rate > 0:
+        raise ValueError(f"no resettling time for a rate of {rate!r}")
+    return min(RESETTLE_PERIODS / rate, RESETTLE_MOST)
 
 
 def code_from_environment():
@@ -86,6 +95,10 @@ def span_drift(corner, code, previous):
     time, clock, state = run(corner, "search", [before, after], [SEARCH, WAIT - RESETTLE_MOST], LOOSE)
     rate = window_frequency(time, clock, level, time[-1] - WINDOW, time[-1])
     elapsed = time[-1] - SEARCH
+    resettle = resettle_time(rate)
+    if WAIT - resettle > elapsed + WINDOW / 100:
+        time, _, state = run(corner, "lead", [after], [WAIT - resettle - elapsed], LOOSE, state)
+        elapsed += time[-1]
 
     # FIRST WINDOW
     time, clock, state = run(corner, "first", [after], [WAIT - elapsed + WINDOW], TIGHT, state)
@@ -93,7 +106,6 @@ def span_drift(corner, code, previous):
     elapsed += time[-1]
 
     # MIDDLE OF THE SPAN
-    resettle = min(RESETTLE_PERIODS / rate, RESETTLE_MOST)
     time, clock, state = run(corner, "middle", [after], [WAIT + SPAN - WINDOW - resettle - elapsed], LOOSE, state)
     elapsed += time[-1]
 

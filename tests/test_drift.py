@@ -57,6 +57,15 @@ def test_garbled_or_short_input_fails():
             drift.drift_pct(first, last)
 
 
+def test_resettling_in_periods_up_to_its_cap():
+    assert drift.resettle_time(320e6) == pytest.approx(drift.RESETTLE_PERIODS / 320e6)
+    assert drift.resettle_time(320e6) < drift.resettle_time(160e6)
+    assert drift.resettle_time(50e6) == drift.RESETTLE_MOST
+    for rate in (0.0, -184e6, float("nan")):
+        with pytest.raises(ValueError):
+            drift.resettle_time(rate)
+
+
 @pytest.mark.parametrize("text", ["", "x", "0.5", "8", "-1"])
 def test_code_must_be_a_band_code(monkeypatch, text):
     monkeypatch.setenv("SIGNOFF_CODE", text)
