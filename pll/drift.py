@@ -18,12 +18,12 @@ WINDOW = 100e-9             # at each end of the span, cut to whole periods
 # The windows run at tight tolerances. At the project's reltol of 3e-4 the period moves by parts in 10^4 when the
 # pattern of time steps changes, which is as much as the limit. The rest of the run only carries the slow nodes
 # (bias, plates) from one window to the next. It runs at reltol 1e-3 and a truncation limit so loose that the
-# largest step sets the pace, about 4 % fast at ss_hot code 0, for half the CPU time of trtol 20 at 100 ps.
+# largest step sets the pace, about 3 % fast at ff_cold code 0, for 0.6 of the CPU time of trtol 20.
 # The integrator takes up that error by a factor 0.42 a period at code 7 and 0.77 at code 0, so each window
 # follows 32 periods at the search's rate or 200 ns of tight steps, whichever is shorter. At code 0 both windows
 # then start some 5 ppm fast, and that error cancels in the drift.
 TIGHT = (".options klu reltol=1e-4 trtol=1", 200e-12)
-LOOSE = (".options klu reltol=1e-3 trtol=100", 200e-12)
+LOOSE = (".options klu reltol=1e-3 trtol=100", 100e-12)   # at 200 ps ff_cold code 0 stopped on its step
 RESETTLE_PERIODS = 32
 RESETTLE_MOST = 200e-9
 
