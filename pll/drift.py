@@ -18,7 +18,7 @@ WINDOW = 100e-9             # at each end of the span, cut to whole periods
 # The windows run at tight tolerances. At the project's reltol of 3e-4 the period moves by parts in 10^4 when the
 # pattern of time steps changes, which is as much as the limit. The rest of the run only carries the slow nodes
 # (bias, plates) from one window to the next. It runs at reltol 1e-3 and a truncation limit so loose that the
-# largest step sets the pace, about 3 % fast at ff_cold code 0, for 0.6 of the CPU time of trtol 20.
+# largest step sets the pace, about 3 % fast at ff_cold code 0, for 0.6 to 0.75 of the CPU time of trtol 20 at code 0.
 # The integrator takes up that error by a factor 0.42 a period at code 7 and 0.77 at code 0, so each window
 # follows 32 periods at the search's rate or 200 ns of tight steps, whichever is shorter. At code 0 both windows
 # then start some 5 ppm fast, and that error cancels in the drift.

@@ -631,9 +631,17 @@ row has been taken out since.
 | Area (µm²) | 13382 (161.7 × 82.8 µm) | | |
 | Extracted wiring capacitance (fF) | 985.2 | | |
 | core_range_high, code 0 at 0.42·VDD (MHz) | 282.6 | 231.3 | 332.5 |
-| plate_drift, code 0 (%, at most 0.005) | | 0.00049 | 0.00047 |
-| plate_drift, code 7 (%, at most 0.005) | | 0.00038 | 0.000001 |
-| CPU time of the drift runs, code 0 and code 7 (s) | | 541, 310 | 631, 361 |
+
+In that run, with the loose parts at trtol 20 and the first window after 200 ns of tight steps, plate_drift read
+0.00049 and 0.00038 % at ss_hot and 0.00047 and 0.000001 % at ff_cold (codes 0 and 7) in 541, 310, 631 and 361 CPU s.
+The bench now runs its loose parts at reltol 1e-3 and trtol 100, and each window follows 32 periods of tight steps,
+capped at 200 ns.
+
+| plate_drift (`signoff sim signoff/osc_core.toml drift --corner C --at code=N`, commit c3745cf, extracted layout) | ss_hot | ff_cold |
+|---|---|---|
+| Code 0 (%, at most 0.005) | 0.00019 | 0.000006 |
+| Code 7 (%, at most 0.005) | 0.0000002 | 0.00000003 |
+| CPU time, code 0 and code 7 (s) | 391, 262 | 484, 334 |
 
 The old drift bench, with the change 60 ns after start-up and 250 ns windows at reltol 3e-4, read 0.0017 and
 0.0075 % at ss_hot and 0.0163 and 0.0003 % at ff_cold (codes 0 and 7, commit b5b1659), mostly the bias's start-up

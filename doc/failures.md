@@ -529,12 +529,34 @@ lock, and the row is missed by 1.2 ps there. The pump's charge at zero error rem
 | 5 | tight tolerances over the whole span, first window 100 ns after the change | 0.0061 | 0.0005 | | | 16, 6.8 | scratch runs of attempt 4's bench, extracted core |
 | 6 | 0.7 µs search run, first window 320 ns after the change | 0.00049 | 0.00038 | 0.00047 | 0.000001 | 5.2 to 10.5 | `signoff run signoff/osc_core.toml` at cffbd4e, extracted core |
 | 6, no change | code 0 after code 0 | 0.00062 | | 0.00010 | | 8.4, 11.4 | scratch runs of the bench of cffbd4e, extracted core |
+| 6, again | attempt 6's bench on the merged design of 6ac8356 | 0.00018 | 0.0000001 | 0.00017 | 0.000000004 | 4.4 to 11.2 | `signoff sim signoff/osc_core.toml drift` at 6ac8356 (code 0), scratch runs of the same bench (code 7), extracted core |
+| 7 | loose runs at reltol 1e-3 and trtol 100, 32 periods of tight steps ahead of both windows | 0.00019 | 0.0000002 | 0.000006 | 0.00000003 | 4.4 to 8.1 | `signoff sim signoff/osc_core.toml drift` at each point at c3745cf, extracted core |
 
 Attempt 4 missed at ss_hot code 0 because its first window still held the integrator's settling after the change
 (attempt 5 and the note under Oscillator core). In attempt 5 the 100 ns means of the span scatter by 0.0006 % rms at
 ss_hot code 0 and by 2e-7 % at ss_hot code 7. Attempt 6's last window at ss_hot code 0 (184.8053 MHz) lies within
 the spread of those means (184.8042 to 184.8079 MHz), while attempt 4's, after only 15 periods of tight steps, lay
 0.005 % above them.
+
+Attempt 7 makes the loose runs cheaper. At reltol 1e-3 and trtol 100 their step stays at its 100 ps limit with fewer
+Newton iterations, so the search and the middle take 0.6 to 0.75 of their former CPU time at code 0 and 0.9 at
+code 7. The core runs about 3 % fast there, and with a 200 ps step the first tight period after the hand-over was
+3.8 % short at ss_hot code 0, against 0.5 % before. Both windows of a run start from the same hand-over, and in trial runs at ss_hot and ff_cold code 0 (scratch,
+5b3391a's numerics with 45 periods of tight steps) the drift read with 25 to 40 periods ahead of the windows moved by
+at most 0.0008 %, the scatter of the 100 ns means. Each window now follows 32 periods at the search's rate, capped at
+200 ns, so the first window of code 0 no longer waits the whole 200 ns at tight steps.
+
+These cuts failed or saved nothing:
+
+- A 200 ps step in the loose runs stopped ff_cold code 0 with a time step too small, 537 ns into the middle, at a
+  singular matrix on an internal node of the extracted core (`signoff sim` at 5b3391a). The step went back to 100 ps.
+- A 30 ps largest step in the tight runs, in place of 200 ps, took 37.7 against 38.3 CPU s per 100 ns (scratch,
+  ss_hot code 0), since the rejected steps come from the truncation limit at the edges.
+- Gear integration in the loose runs took 1.4 times as long as trap.
+
+The tight runs now take two thirds of a run at code 0, where the core's edges hold the step near 20 ps. The windows
+and the 32 periods ahead of them keep the four points at 24.5 CPU minutes together, against 29.6 for attempt 6's
+bench on the same design.
 
 ### jitter_drawn_core (impulse sensitivity of the extracted core at least ten times its numerical floor)
 
