@@ -634,7 +634,8 @@ row has been taken out since.
 
 In that run, with the loose parts at trtol 20 and the first window after 200 ns of tight steps, plate_drift read
 0.00049 and 0.00038 % at ss_hot and 0.00047 and 0.000001 % at ff_cold (codes 0 and 7) in 541, 310, 631 and 361 CPU s.
-The bench now runs its loose parts at reltol 1e-3 and trtol 100, and each window follows 32 periods of tight steps,
+With the comparator bias of 6 units (merge 6ac8356) the same bench read 0.00018 and 0.00000015 % at ss_hot and
+0.00017 and 0.000000004 % at ff_cold in 658, 472, 382 and 276 CPU s. The bench now runs its loose parts at reltol 1e-3 and trtol 100, and each window follows 32 periods of tight steps,
 capped at 200 ns.
 
 | plate_drift (`signoff sim signoff/osc_core.toml drift --corner C --at code=N`, commit c3745cf, extracted layout) | ss_hot | ff_cold |
@@ -643,9 +644,6 @@ capped at 200 ns.
 | Code 7 (%, at most 0.005) | 0.0000002 | 0.00000003 |
 | CPU time, code 0 and code 7 (s) | 391, 262 | 484, 334 |
 
-With the comparator bias of 6 units (main's bias, merged at commit 6ac8356), `signoff sim signoff/osc_core.toml drift`
-at each point read 0.00018 and 0.00000015 % at ss_hot and 0.00017 and 0.000000004 % at ff_cold (codes 0 and 7),
-in 658, 472, 382 and 276 s of CPU.
 
 The old drift bench, with the change 60 ns after start-up and 250 ns windows at reltol 3e-4, read 0.0017 and
 0.0075 % at ss_hot and 0.0163 and 0.0003 % at ff_cold (codes 0 and 7, commit b5b1659), mostly the bias's start-up

@@ -541,7 +541,6 @@ lock, and the row is missed by 1.2 ps there. The pump's charge at zero error rem
 | 6 | 0.7 µs search run, first window 320 ns after the change | 0.00049 | 0.00038 | 0.00047 | 0.000001 | 5.2 to 10.5 | `signoff run signoff/osc_core.toml` at cffbd4e, extracted core |
 | 6, main's bias | attempt 6's bench with the comparator bias of 6 units | 0.00018 | 0.00000015 | 0.00017 | 0.000000004 | 4.6 to 11.0 | `signoff sim signoff/osc_core.toml drift` at each point, merge 6ac8356, extracted core |
 | 6, no change | code 0 after code 0 | 0.00062 | | 0.00010 | | 8.4, 11.4 | scratch runs of the bench of cffbd4e, extracted core |
-| 6, again | attempt 6's bench on the merged design of 6ac8356 | 0.00018 | 0.0000001 | 0.00017 | 0.000000004 | 4.4 to 11.2 | `signoff sim signoff/osc_core.toml drift` at 6ac8356 (code 0), scratch runs of the same bench (code 7), extracted core |
 | 7 | loose runs at reltol 1e-3 and trtol 100, 32 periods of tight steps ahead of both windows | 0.00019 | 0.0000002 | 0.000006 | 0.00000003 | 4.4 to 8.1 | `signoff sim signoff/osc_core.toml drift` at each point at c3745cf, extracted core |
 
 Attempt 4 missed at ss_hot code 0 because its first window still held the integrator's settling after the change
