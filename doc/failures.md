@@ -178,6 +178,27 @@ otherwise. Attempts at a missed limit are listed under their row at the end.
 - The reset overlap is 252 ps at tt but 359 ps at ss_hot and 177 ps at ff_cold, since gate delays move two to one
   between those corners (243, 347 and 170 ps into the pump's switches). An RC delay would move the same way. The
   loop model takes the width measured at each corner.
+- The pump deck's net charge at zero phase error, 0.15, 0.17 and 0.21 fC a cycle at tt, ss_hot and ff_cold
+  (`signoff sim signoff/pll.toml model` at fdd5f97), came from the PFD's output skew. With a drain probe on each
+  output switch (scratch copy of the deck), the pulse widths at half supply account for under 0.05 fC. Each output
+  switch carries less than its current times its width, the sink 0.39 to 0.44 fC and the source 0.16 to 0.27 fC
+  less: a steering switch conducts only within a few hundred mV of its on level, and in the gap after the output
+  switch opens the current source charges its own node, which the replica path empties later. A pulse therefore
+  runs from its replica switch opening to its output switch opening. The sink's replica switch (upb) came from the
+  two-inverter path and its output switch (up) from the pass gate, and the source the other way round, so the pass
+  gate's lead of some 8 to 15 ps shortened the sink's pulse and lengthened the source's. A trial PFD inverted the up
+  side once more, taking up from the two inverters and upb from the pass gate, so that both replica switches follow
+  the pass gate. The charge was −0.01, −0.08 and +0.06 fC (`signoff sim signoff/pll.toml model` at cce1a45) and the reset
+  overlap fell to 197, 280 and 140 ps (pfd bench, same commit), since up came one inverter later. The trial made
+  lock_prestep worse (attempt 13) and is not in the design.
+- Trims of that design in the same scratch deck did not bring every corner under 0.03 fC. Over twelve cycles at zero
+  error and reltol 1e-5 it gives −0.16 fC at ss_hot and +0.01 fC at ff_cold, and every trim moved the two corners
+  together. A source switch of 3 or 2 µm gave −0.11 and −0.05 fC at ss_hot against +0.04 and +0.06 fC at ff_cold,
+  but made the deck's first and last zero-error cycles differ by more than its settling bound of 0.1 fC (3 µm at tt,
+  2 µm at ss_hot), so the model bench fails. A wider source or sink switch, a smaller pass gate, weaker middle or
+  stronger output inverters on the dn side, and the extra inversion on the dn side instead of the up side did no
+  better. At the deck's reltol of 3e-4 the charge of one zero-error cycle scatters by up to 0.05 fC between
+  time-step patterns.
 
 - With en low the oscillator holds phi low, and the state node of each TSPC flip-flop floated, since its precharged
   stage is high and the clocked NMOS is off (bench off_state, ff_cold). Each node settled near 0.83 V and drew about
@@ -436,6 +457,7 @@ on trial edits of the osc bench:
 | 10 | the lock run's reference is aligned to the divider edge at the rate of that vref | 19.6 | 27.7 | 35.9 | the same at commit ae593f4, extracted core |
 | 11 | comparators at 30 µA of bias for the cold crossing; the search settles from a start-up run of its own | not run | 42.6 | 15.4 | the same at commit 6d14861, extracted core |
 | 12 | search, lock and short runs at reltol 1e-4 in place of the configuration's 3e-4 | 22.3 | 31.2 | 8.9 | the same at commit 91cd576, extracted core |
+| 13 | PFD with both replica switches on the pass-gate path, pump charge at zero error −0.01, −0.08 and +0.06 fC | not run | 80.7 | not run | `signoff sim signoff/pll.toml loop --corner ss_hot` at commit cce1a45, extracted core |
 
 The loop settles with a static phase offset that differs between corners and between the two cores: the divider
 edge sits about +44 ps after the reference at tt in attempt 1, and about +70 ps at ss_hot and −50 ps at ff_cold in
@@ -528,6 +550,15 @@ The errors then move smoothly at every corner (tt short run −11.4 to −22.3 p
 −5.0), the spur reads −69.6, −67.5 and −82.0 dBc where it read −65 to −59, and the loop command takes 25.2, 19.4
 and 20.0 CPU minutes. At ss_hot the error still falls by about 5 ps a cycle through the short run, 25 kHz fast of
 lock, and the row is missed by 1.2 ps there. The pump's charge at zero error remains the design step to take.
+
+Attempt 13 took that step on a trial PFD (the entry under PFD, divider and output buffer), which is not merged. The pump deck's charge at zero
+error fell from 0.15, 0.17 and 0.21 fC to −0.01, −0.08 and +0.06 fC (tt, ss_hot, ff_cold), but ss_hot read
+80.7 ps. Its lock run went from 13.2 to −56.9 ps over its eleven edges with the divider 37.1 kHz fast, and the
+short run went on from −54.3 to −80.7 ps before the step. The pump's positive offset (about +19 ps at ss_hot) had
+held the error up against a drift of the opposite sign, which attempt 12 already showed (−4.8 to −31.2 ps, falling
+by about 5 ps a cycle). Removing it moved the whole run down by some 25 ps, so the drift, not the pump, is what
+misses the row at ss_hot. tt and ff_cold were not run on the loop. The model rows still hold at all three corners
+(bandwidth_ratio8 0.942, 0.910 and 0.971 MHz, peaking 0.86, 0.75 and 1.00 dB, lock_time 17.35 µs).
 
 ### plate_drift (at most 0.005 % over 2 µs at 0.5·VDD after a band change)
 
