@@ -457,7 +457,7 @@ on trial edits of the osc bench:
 | 10 | the lock run's reference is aligned to the divider edge at the rate of that vref | 19.6 | 27.7 | 35.9 | the same at commit ae593f4, extracted core |
 | 11 | comparators at 30 µA of bias for the cold crossing; the search settles from a start-up run of its own | not run | 42.6 | 15.4 | the same at commit 6d14861, extracted core |
 | 12 | search, lock and short runs at reltol 1e-4 in place of the configuration's 3e-4 | 22.3 | 31.2 | 8.9 | the same at commit 91cd576, extracted core |
-| 13 | PFD with both replica switches on the pass-gate path, pump charge at zero error −0.01, −0.08 and +0.06 fC | not run | 80.7 | not run | `signoff sim signoff/pll.toml loop --corner ss_hot` at commit cce1a45, extracted core |
+| 13 | trial PFD (not merged) with both replica switches on the pass-gate path, pump charge at zero error −0.01, −0.08 and +0.06 fC | not run | 80.7 | not run | `signoff sim signoff/pll.toml loop --corner ss_hot` at commit cce1a45, extracted core |
 
 The loop settles with a static phase offset that differs between corners and between the two cores: the divider
 edge sits about +44 ps after the reference at tt in attempt 1, and about +70 ps at ss_hot and −50 ps at ff_cold in
