@@ -51,7 +51,7 @@ SEARCH_PROBES = ["clk_out", "div", "xpll.phi", "xpll.vref"]
 # LOCK AND SHORT RUNS ON TRANSISTORS
 LOCK_CYCLES = 10
 STATE_PHASE = 0.75          # of a period after the last reference edge, with the reference low and no edge near
-AFTER_STEP_TT = 16          # cycles that the model is compared with
+AFTER_STEP_TT = 12          # cycles that the model is compared with
 AFTER_STEP = 2              # elsewhere the step's cycle and the first correction
 # At reltol 3e-4 the extracted core's phase wanders by 15 to 25 ps from one reference cycle to the next, which a
 # run at 1e-4 does not show, and its frequency reads about 0.02 % high. The search, lock and short runs all run at
@@ -60,6 +60,7 @@ PHASE_OPTIONS = ("reltol=1e-4",)
 
 # SETTLING RUN
 WARM_CYCLES = 25
+FITTED_STEP = 200e-12       # 500 ps glitched the settled tail at ff_cold
 SETTLING = 3.6e-6
 SETTLED_CYCLES = 10
 SPUR_CYCLES = 16
@@ -304,13 +305,13 @@ class Search:
         self.points.setdefault(band, []).append((held, frequency))
         return frequency
 
-    def preset(self, band=None, aim=None):
+    def preset(self, band=None, aim=None, start=None):
         """Band and vref for F_OUT within FREQ_TOLERANCE.
 
-        The first run starts with vref at ALPHA0·VDD, the level that the logic presets. With the model's band,
-        aim(vref, frequency) gives the model's vref for F_OUT with its curve moved through that first point, and later
-        runs take the line through the last two points. Without the model the band comes from a
-        search at ALPHA0, as the logic's.
+        The first run starts with vref at start, the model's vref for F_OUT at its band, or without one at ALPHA0·VDD,
+        the level that the logic presets. With the model, aim(vref, frequency) gives the model's vref for F_OUT with
+        its curve moved through that first point, and later runs take the line through the last two points. Without
+        the model the band comes from a search at ALPHA0, as the logic's.
         """
         vref = ALPHA0 * self.corner.vdd
         if band is None:
@@ -325,7 +326,7 @@ class Search:
                     found[code] = self.run(code, vref, settle=False)
             if band < 7 and abs(found[band + 1] - F_OUT) < abs(found[band] - F_OUT):
                 band += 1
-        frequency = self.run(band, vref)
+        frequency = self.run(band, vref if start is None else start)
         vref = self.points[band][-1][0]
         for _ in range(MOST_VREF_RUNS):
             if abs(frequency - F_OUT) <= FREQ_TOLERANCE:
@@ -603,7 +604,8 @@ def settling_run(corner, band, state, vref, first_div, source_delay, title, mode
     output = not models
     log = simulate(deck(corner, band, stop, reference_pulses(first_ref, cycles, WARM_CYCLES), state=state, vref=vref,
                         pump_on_at=first_div + PUMP_ON_DELAY, models=models, ripple=ripple, buffer=output,
-                        probes=LOOP_PROBES if output else FITTED_PROBES), folder, "loop")
+                        probes=LOOP_PROBES if output else FITTED_PROBES, max_step=MAX_STEP if output else FITTED_STEP),
+                   folder, "loop")
     names, data = read_raw(folder / "run.raw")
     result, ref, errors = settling_figures(names, data, first_div, corner.vdd, stop, cycles, output)
     write_traces(folder, names, data, ref, errors, title)
@@ -682,7 +684,7 @@ def main(argv=None):
         print(f"# model preset: band {band}, vref {vref:.5f} V", flush=True)
     except (ValueError, SimulationError) as error:
         print(f"# no model at this corner: {error}", flush=True)
-        params = band = None
+        params = band = vref = None
     run_cpu = {"model fit": cpu_seconds() - started}
 
     def aim(held, frequency):
@@ -697,7 +699,7 @@ def main(argv=None):
     # The full settling run stays at the configuration's tolerance, within the bench's time-out, and its search
     # with it, so that it starts at the frequency that the search found.
     search = Search(corner, () if args.full else PHASE_OPTIONS)
-    band, frequency = search.preset(band, aim if params else None)
+    band, frequency = search.preset(band, aim if params else None, vref)
     state = search.state
     vref = state["xpll.vref"]
     model_gain = -model.oscillator.gain_hz_per_v(params, band, vref) if params else None

@@ -369,6 +369,52 @@ def test_deck_without_buffer(corner):
     assert "Vset_cp_en cp_en_n 0 PWL(" in text and "v(cp_en)=0 " in text
 
 
+# PRESET SEARCH
+
+def line(vref):
+    return loop.F_OUT - 500e6 * (vref - 0.5610)
+
+
+def fake_search(corner, monkeypatch, curve=line):
+    """A search whose runs read the frequency that curve gives at their vref."""
+    search = loop.Search(corner)
+
+    def run(band, vref, settle=True, again=2):
+        search.runs += 1
+        frequency = curve(vref)
+        search.points.setdefault(band, []).append((vref, frequency))
+        return frequency
+
+    monkeypatch.setattr(search, "run", run)
+    return search
+
+
+def model_aim(held, frequency):
+    """The model's vref for F_OUT through a measured point, its gain 4 % low."""
+    return held + (frequency - loop.F_OUT) / 480e6
+
+
+def test_preset_starts_at_the_model_vref(corner, monkeypatch):
+    search = fake_search(corner, monkeypatch)
+    band, frequency = search.preset(1, model_aim, 0.5613)
+    assert band == 1 and abs(frequency - loop.F_OUT) <= loop.FREQ_TOLERANCE
+    assert search.points[1][0][0] == 0.5613 and search.runs == 2
+
+
+def test_preset_without_a_start_runs_at_the_logic_preset(corner, monkeypatch):
+    search = fake_search(corner, monkeypatch)
+    band, frequency = search.preset(1, model_aim)
+    assert abs(frequency - loop.F_OUT) <= loop.FREQ_TOLERANCE
+    assert search.points[1][0][0] == pytest.approx(loop.ALPHA0 * 1.2) and search.runs == 3
+
+
+def test_preset_misses(corner, monkeypatch):
+    search = fake_search(corner, monkeypatch, lambda vref: loop.F_OUT - 1e6 - 1e9 * (vref - 0.5610) ** 2)
+    with pytest.raises(SystemExit, match="missed"):
+        search.preset(1, model_aim, 0.5613)
+    assert search.runs == loop.MOST_VREF_RUNS + 1
+
+
 # RAW FILES
 
 def write_raw(path, names, data, points=None, flags="real"):
