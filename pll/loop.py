@@ -60,7 +60,6 @@ PHASE_OPTIONS = ("reltol=1e-4",)
 
 # SETTLING RUN
 WARM_CYCLES = 25
-FITTED_STEP = 200e-12       # 500 ps glitched the settled tail at ff_cold
 SETTLING = 3.6e-6
 SETTLED_CYCLES = 10
 SPUR_CYCLES = 16
@@ -604,8 +603,7 @@ def settling_run(corner, band, state, vref, first_div, source_delay, title, mode
     output = not models
     log = simulate(deck(corner, band, stop, reference_pulses(first_ref, cycles, WARM_CYCLES), state=state, vref=vref,
                         pump_on_at=first_div + PUMP_ON_DELAY, models=models, ripple=ripple, buffer=output,
-                        probes=LOOP_PROBES if output else FITTED_PROBES, max_step=MAX_STEP if output else FITTED_STEP),
-                   folder, "loop")
+                        probes=LOOP_PROBES if output else FITTED_PROBES), folder, "loop")
     names, data = read_raw(folder / "run.raw")
     result, ref, errors = settling_figures(names, data, first_div, corner.vdd, stop, cycles, output)
     write_traces(folder, names, data, ref, errors, title)
