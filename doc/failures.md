@@ -251,6 +251,17 @@ on trial edits of the osc bench:
   16 µm device with ng=4 carry the same current, but the merged device's drain reads 24 % less capacitance at 1 GHz
   (7.8 against 10.2 fF), with the same total junction areas given. The cause inside the kit's model was not traced.
   The merge is not the drawn core, so the benches keep Magic's netlist.
+- Cheaper settling runs with the fitted oscillator and divider failed. They ran as ngspice decks copied from the
+  loop runs of 91cd576 on the extracted core, from the same search state, against 214 s CPU, 16.9 ps phase_error_ps and
+  1002.4 ps start_error_ps at tt (ff_cold: 26.9 and 985.7 ps):
+  - A 200 ps step took 182 s and read 16.8 and 1002.8 ps at tt, but at ff_cold every fifth cycle of the settled
+    tail read about 32 ps below its neighbours and start_error_ps moved to 1006.9 ps.
+  - `set xtrtol=7` undoes the trtol of 1 that ngspice sets for a deck with XSPICE devices. It took 147 s, but the
+    settled tail lost its smooth decay and read 15.9 ps with steps of 1 to 2 ps between cycles.
+  - reltol 1e-3 took 176 s and read 14.7 and 1000.3 ps.
+  - An oscillator model that gives the divided clock (d_osc at 25 MHz, the divider a buffer with its delay)
+    took 150 s, but its settled tail scattered by up to 14 ps from one cycle to the next (19.9 ps worst).
+  The run keeps the 100 ps step and the 200 MHz oscillator model.
 
 ## Control logic
 
