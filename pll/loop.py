@@ -677,7 +677,8 @@ def main(argv=None):
     # its row, but leaves the transistor figures standing.
     started = cpu_seconds()
     try:
-        params = model.extract.parameters(corner.folder / "model", report=lambda line: print(line, flush=True))
+        params = model.extract.parameters(corner.folder / "model", report=lambda line: print(line, flush=True),
+                                          reuse=True, core_step=model.extract.BENCH_CORE_STEP)
         band, vref = model.predict.preset(params, F_OUT)
         print(f"# model preset: band {band}, vref {vref:.5f} V", flush=True)
     except (ValueError, SimulationError) as error:
