@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORE_GDS := build/layout/osc_core.gds
 
-.PHONY: setup loop loop-full ripple jitter plots test signoff check clean crossings icp-sweep layout flow
+.PHONY: setup loop loop-full ripple jitter jitter-drawn plots test signoff check clean crossings icp-sweep layout flow
 
 # SET-UP
 setup: $(VENV)/.installed
@@ -43,6 +43,13 @@ ripple: setup $(CORE_GDS)
 jitter: setup
 	signoff sim signoff/pll.toml jitter --corner tt
 	$(PY) scripts/plot_phase_noise.py build/signoff doc/phase_noise.png
+
+# The same estimate on the drawn core, whose devices the noise runs place on the schematic's, outside CI.
+jitter-drawn: setup $(CORE_GDS)
+	signoff extract signoff/pll.toml osc_core
+	PLL_JITTER_CORE=build/extracted/osc_core.spice signoff sim signoff/pll.toml jitter --corner tt \
+	  --out build/signoff/jitter_drawn > build/jitter_drawn.log 2>&1 || { tail -20 build/jitter_drawn.log; exit 1; }
+	grep -E "^rj_ps =|cpu time" build/signoff/jitter_drawn/spec/jitter/tt/command.log
 
 # TESTS
 test: setup

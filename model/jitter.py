@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from pll import device_noise
-from pll.device_noise import CORE_SOURCES, FILTER_SOURCES, NODES, source_of
+from pll.device_noise import CORE_SOURCES, FILTER_SOURCES, NODES, inlined, source_of
 from pll.ngspice import cpu_seconds
 
 from . import extract, linear
@@ -336,34 +336,25 @@ def write_table(path, offset_hz, sources):
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def with_core_schematic(netlist, folder):
-    """The bench's netlist with the core's schematic added, where the configuration leaves the core out.
-
-    The device noise runs find the core's devices and inner nodes by their schematic names, which the flat
-    extracted netlist does not keep, so the bench runs the whole estimate, model included, on the core's schematic.
+def with_core_schematic(netlist, folder, drawn=None):
+    """The bench's netlist with the core added where the configuration leaves it out: its schematic, or the flat
+    netlist of the drawn core at drawn (`signoff extract`), whose devices the noise runs place on the schematic's.
     """
     netlist = Path(netlist)
     if re.search(r"(?im)^\.subckt\s+osc_core\b", netlist.read_text(errors="replace")):
         return netlist, "extracted core" if "extracted by Magic" in netlist.read_text(errors="replace") else "schematic"
-    text = netlist.read_text(errors="replace") + "\n* CORE SCHEMATIC\n"
-    text += inlined(ROOT / "ip/osc_core.spice", {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", text)})
+    text = netlist.read_text(errors="replace")
+    if drawn:
+        core = Path(drawn).read_text(errors="replace")
+        if not re.search(r"(?im)^\* osc_core, extracted by Magic", core):
+            raise ValueError(f"{drawn} is not the drawn core extracted by Magic")
+        text += "\n* DRAWN CORE\n" + core
+    else:
+        text += "\n* CORE SCHEMATIC\n"
+        text += inlined(ROOT / "ip/osc_core.spice", {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", text)})
     combined = Path(folder) / "cells_with_core.spice"
     combined.write_text(text)
-    return combined, "schematic core"
-
-
-def inlined(path, defined):
-    """A schematic's text with its includes in place, leaving out subcircuits already defined."""
-    own = path.read_text()
-    for name in re.findall(r"(?im)^\.subckt\s+(\S+)", own):
-        if name.lower() in defined:
-            own = re.sub(rf"(?ims)^\.subckt\s+{re.escape(name)}\b.*?^\.ends\b[^\n]*\n?", "", own)
-        defined.add(name.lower())
-    lines = []
-    for line in own.splitlines():
-        found = re.match(r'(?i)\.include\s+"?([^"\s]+)"?', line.strip())
-        lines.append(inlined(path.parent / found.group(1), defined) if found else line)
-    return "\n".join(lines) + "\n"
+    return combined, "extracted core" if drawn else "schematic core"
 
 
 def main():
@@ -371,7 +362,8 @@ def main():
     from pll.core import Corner
 
     # every deck of the bench, the model's too, reads the netlist from the environment
-    netlist, core_view = with_core_schematic(os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"])
+    netlist, core_view = with_core_schematic(os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"],
+                                             os.environ.get("PLL_JITTER_CORE"))
     os.environ["SIGNOFF_NETLIST"] = str(netlist)
     corner = Corner.from_environment()
     print(f"# oscillator core: {core_view}", flush=True)
@@ -383,10 +375,19 @@ def main():
     print(f"# core at band {band}, vref {vref:.5f} V: {frequency / 1e6:.3f} MHz", flush=True)
 
     # SENSITIVITIES AND DEVICE NOISE
-    isf, report, thresholds, floor = sensitivity.measure(corner, band, vref, folder)
+    view = device_noise.core_view(corner.netlist)
+    if view.places:
+        print(f"# drawn core: {len(view.places)} devices placed on {len(set(view.places.values()))} schematic "
+              f"devices by model, nets and size; OTA first stage at {view.o1}")
+    isf, report, thresholds, floor = sensitivity.measure(corner, band, vref, folder, twin=not view.places)
     print(f"# numerical floor of a kick, from two runs with no charge: {floor * 1e12:.3f} ps")
     for node in NODES:
         entry, info = isf[node], report[node]
+        if "twin" in info:
+            print(f"# ISF {node}: {info['twin']}'s Gamma half a period on, the schematic's branches being equal: "
+                  f"Gamma_rms {entry.gamma_rms:.4f}, Gamma_dc {entry.gamma_dc:+.4f}, q_max {entry.q_max_c * 1e15:.1f} fC "
+                  f"({entry.c_node_f * 1e15:.0f} fF, {entry.swing_v:.3f} V)")
+            continue
         print(f"# ISF {node}: Gamma_rms {entry.gamma_rms:.4f}, Gamma_dc {entry.gamma_dc:+.4f}, "
               f"q_max {entry.q_max_c * 1e15:.1f} fC ({entry.c_node_f * 1e15:.0f} fF, {entry.swing_v:.3f} V), kicks of "
               f"{info['kick'] / entry.q_max_c * 100:.1f} % of q_max moving the phase {info['rms_advance'] * 1e12:.3f} ps "
@@ -398,7 +399,7 @@ def main():
               f"{response.advance[5] * 1e9:+.3f} at the sixth, {response.settled * 1e9:+.4f} settled, recovery "
               f"{response.ratio:.3f} a period")
     phase, waves = sensitivity.cycle(corner, band, vref, folder)
-    noise = device_noise.measure_all(corner, band, vref, phase, waves, folder)
+    noise = device_noise.measure_all(corner, band, vref, phase, waves, folder, view)
     integrator = noise.integrator
     ota = [d for d, device in enumerate(integrator.devices) if source_of(device, CORE_SOURCES) == "integrator OTA"]
     density = np.sqrt(log_interp(np.array([10e3, 1e6]), integrator.frequency_hz, integrator.vref_v2_hz[ota].sum(axis=0)))

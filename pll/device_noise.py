@@ -18,7 +18,11 @@ STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 NODES = ("capa", "capb", "vint", "vc")          # the nodes that carry an ISF
 HELD = dict(capa="xosc.capa", capb="xosc.capb", vint="xosc.vint", vc="xosc.vc", phi="phi", phib="phib")
 PAIRS = tuple(itertools.combinations(NODES, 2))
-OTA_O1 = "xosc.xota.o1"
+CORE = "xosc"
+OTA_O1 = ("xota", "o1")     # the OTA's first-stage output, by instance and net
+SCHEMATIC = Path(__file__).resolve().parent.parent / "ip/osc_core.spice"
+MOST_MISMATCH = 0.01        # of a schematic device's width (resistor: length, capacitor: area) in its drawn parts
+FLOATING = "floating_wire"  # the place of the extraction's resistors that hold floating wire at ground
 COMPARATORS = dict(capa="xosc.resetb", capb="xosc.setb")     # output of the comparator on each branch
 FLICKER = re.compile(r"flicker|1/f")                           # parts of a device's noise that are flicker
 
@@ -57,6 +61,151 @@ def source_of(device, table):
         if re.search(pattern, device):
             return name
     raise ValueError(f"device {device} belongs to no source")
+
+
+# DRAWN CORE
+# The drawn core's netlist is flat: its devices are X0 to Xn, and its inner nets carry the schematic's names with
+# the instance path joined by underscores (xota_o1). Each drawn device is placed on the schematic device with the
+# same model and nets, so that its noise goes to that device's source.
+
+def inlined(path, defined):
+    """A schematic's text with its includes in place, leaving out subcircuits already defined."""
+    own = path.read_text()
+    for name in re.findall(r"(?im)^\.subckt\s+(\S+)", own):
+        if name.lower() in defined:
+            own = re.sub(rf"(?ims)^\.subckt\s+{re.escape(name)}\b.*?^\.ends\b[^\n]*\n?", "", own)
+        defined.add(name.lower())
+    lines = []
+    for line in own.splitlines():
+        found = re.match(r'(?i)\.include\s+"?([^"\s]+)"?', line.strip())
+        lines.append(inlined(path.parent / found.group(1), defined) if found else line)
+    return "\n".join(lines) + "\n"
+
+
+def subcircuits(text):
+    """{name: (ports, element lines)} of every subcircuit in a netlist's text, in lower case."""
+    text = re.sub(r"\n\+", " ", text.lower())
+    cells = {}
+    for found in re.finditer(r"(?ms)^\.subckt\s+(\S+)([^\n]*)\n(.*?)^\.ends\b", text):
+        lines = [line.split(";")[0].strip() for line in found.group(3).splitlines()]
+        cells[found.group(1)] = ([port for port in found.group(2).split() if "=" not in port],
+                                 [line for line in lines if line and line[0] not in "*."])
+    return cells
+
+
+def element(line):
+    """(instance, nets, model, parameters) of a subcircuit call."""
+    tokens = line.split()
+    names = [token for token in tokens[1:] if "=" not in token]
+    if len(names) < 2:
+        raise ValueError(f"unreadable element: {line}")
+    return tokens[0], names[:-1], names[-1], dict(token.split("=", 1) for token in tokens[1:] if "=" in token)
+
+
+def schematic_devices(cells, cell, path="", prefix="", nets=None):
+    """(path, model, nets, parameters) of every kit device under cell, its inner nets named as in the drawn core."""
+    ports, lines = cells[cell]
+    nets = nets or {port: port for port in ports}
+    for line in lines:
+        name, terminals, model, parameters = element(line)
+        mapped = [nets.get(terminal, prefix + terminal) for terminal in terminals]
+        if model in cells:
+            yield from schematic_devices(cells, model, path + name + ".", prefix + name + "_",
+                                         dict(zip(cells[model][0], mapped)))
+        else:
+            yield path + name, model, mapped, parameters
+
+
+def _value(text):
+    found = re.fullmatch(r"([-+0-9.e]+)(meg|[fpnumk]?)", text)
+    if not found:
+        raise ValueError(f"unreadable size {text}")
+    return float(found.group(1)) * dict(f=1e-15, p=1e-12, n=1e-9, u=1e-6, m=1e-3, k=1e3, meg=1e6).get(found.group(2), 1)
+
+
+def _key_and_size(model, nets, parameters):
+    """What a drawn part shares with its schematic device, and the size that the parts add up to."""
+    if len(nets) == 4:
+        drain, gate, source, bulk = nets
+        return (model, gate, frozenset((drain, source)), bulk, parameters.get("l")), _value(parameters["w"])
+    if len(nets) == 3:
+        return (model, frozenset(nets[:2]), nets[2], parameters.get("w")), _value(parameters["l"])
+    if len(nets) == 2:
+        return (model, frozenset(nets)), _value(parameters["w"]) * _value(parameters["l"])
+    raise ValueError(f"a {model} with {len(nets)} nets")
+
+
+def placement(drawn, cells, cell="osc_core"):
+    """{drawn instance: schematic path} for every device of a flat drawn cell, from the subcircuits of its
+    schematic. A drawn device must match one schematic device in model, nets and length (MOS), width (resistor)
+    or nothing more (capacitor), and the drawn widths (lengths, areas) of each schematic device must add up to
+    its own within MOST_MISMATCH. Parasitic capacitors are left out, the extraction's resistors from a floating
+    piece of wire to ground go to FLOATING, and any other element fails."""
+    owners, sizes = {}, {}
+    for path, model, nets, parameters in schematic_devices(cells, cell):
+        key, size = _key_and_size(model, nets, parameters)
+        if key in owners:
+            raise ValueError(f"schematic devices {owners[key]} and {path} share their nets, so drawn parts cannot "
+                             "be told apart")
+        owners[key], sizes[path] = path, size
+    places, drawn_sizes, unplaced = {}, dict.fromkeys(sizes, 0.0), []
+    wired = {net for line in drawn if line[0] == "x" for net in element(line)[1]}
+    for line in drawn:
+        if line[0] == "c":
+            continue
+        floating = re.fullmatch(r"(rfloat\d+)\s+(\S+)\s+0\s+\S+", line)
+        if floating and floating.group(2) not in wired:
+            places[floating.group(1)] = FLOATING
+            continue
+        if line[0] != "x":
+            raise ValueError(f"the drawn {cell} holds an element that is no kit device: {line}")
+        name, nets, model, parameters = element(line)
+        key, size = _key_and_size(model, nets, parameters)
+        if key not in owners:
+            unplaced.append(f"{name} ({model} on {' '.join(nets)})")
+            continue
+        places[name] = owners[key]
+        drawn_sizes[owners[key]] += size
+    if unplaced:
+        raise ValueError(f"{len(unplaced)} devices of the drawn {cell} match no schematic device: "
+                         + ", ".join(unplaced[:8]))
+    for path, size in sizes.items():
+        if abs(drawn_sizes[path] - size) > MOST_MISMATCH * size:
+            raise ValueError(f"schematic device {path} of {cell} is drawn at {drawn_sizes[path]:.4g} "
+                             f"where it has {size:.4g}")
+    return places
+
+
+@dataclasses.dataclass
+class CoreView:
+    places: dict                # drawn instance: schematic path, empty for the schematic
+    o1: str                     # the OTA's first-stage output in the bench
+
+
+def core_view(netlist):
+    """How the bench's netlist holds osc_core: as its schematic, or flat as drawn, with its devices placed."""
+    cells = subcircuits(Path(netlist).read_text(errors="replace"))
+    if "osc_core" not in cells:
+        raise ValueError(f"{netlist} has no osc_core")
+    _, lines = cells["osc_core"]
+    if any(element(line)[2] in cells for line in lines if line[0] == "x"):
+        return CoreView({}, f"{CORE}.{OTA_O1[0]}.{OTA_O1[1]}")
+    places = placement(lines, subcircuits(inlined(SCHEMATIC, set())))
+    node = "_".join(OTA_O1)
+    if not any(node in element(line)[1] for line in lines if line[0] == "x"):
+        raise ValueError(f"the drawn osc_core has no net {node}")
+    return CoreView(places, f"{CORE}.{node}")
+
+
+def placed_name(device, places):
+    """A noise source's name with its schematic path put in where it is a drawn core device:
+    n.xosc.x17.nsg13_lv_nmos becomes n.xosc.xota.xmb.x17.nsg13_lv_nmos."""
+    found = re.search(rf"\.{CORE}\.([^.]+)(\.|$)", device)
+    if not places or not found:
+        return device
+    if found.group(1) not in places:
+        raise ValueError(f"noise source {device} is no device of the drawn core")
+    return f"{device[:found.start(1)]}{places[found.group(1)]}.{device[found.start(1):]}"
 
 
 # RESULTS
@@ -179,12 +328,12 @@ def core_lines(corner, band, vref_v, title, vref_input=True):
     return lines
 
 
-def held(state, o1_v, ac=None):
+def held(state, o1_v, o1_node, ac=None):
     """Sources that hold the state nodes at a bias point, and the OTA's first-stage output at its bias
     through a choke, since that node moves little within a cycle but must stay free for the noise."""
     lines = [f"Vhold_{name} {node} 0 dc {state[name]:.6f}" + (" ac 1" if name == ac else "")
              for name, node in HELD.items()]
-    return lines + [f"Vhold_o1 o1_bias 0 dc {o1_v:.6f}", f"Lchoke_o1 o1_bias {OTA_O1} {CHOKE_H:g}"]
+    return lines + [f"Vhold_o1 o1_bias 0 dc {o1_v:.6f}", f"Lchoke_o1 o1_bias {o1_node} {CHOKE_H:g}"]
 
 
 def alter(state):
@@ -229,7 +378,7 @@ def mean_state(phase, waves):
 
 # INTEGRATOR AT ITS MEAN BIAS
 
-def integrator_noise(corner, band, phase, waves, folder):
+def integrator_noise(corner, band, phase, waves, folder, o1_node):
     """Bias of the OTA's first-stage output, and the noise current into vc at the integrator's mean bias
     referred to vref.
 
@@ -241,7 +390,7 @@ def integrator_noise(corner, band, phase, waves, folder):
     folder = Path(folder) / "noise_integrator"
     state = mean_state(phase, waves)
     lines = core_lines(corner, band, state["vref"], "OTA output stage balance", vref_input=False)
-    lines += held(state, 0.5 * corner.vdd)
+    lines += held(state, 0.5 * corner.vdd, o1_node)
     lines += control([f"dc vhold_o1 {OTA_SPAN[0]:g} {OTA_SPAN[1]:g} {OTA_STEP:g}", "write balance.raw i(vhold_vc)"],
                      sqrnoise=False)
     simulate("\n".join(lines) + "\n", folder, "balance")
@@ -255,7 +404,7 @@ def integrator_noise(corner, band, phase, waves, folder):
 
     state["vint"] = state["vref"]
     lines = core_lines(corner, band, state["vref"], "Integrator noise at its mean bias")
-    lines += held(state, o1) + ["Hsense sense 0 Vhold_vc 1"]
+    lines += held(state, o1, o1_node) + ["Hsense sense 0 Vhold_vc 1"]
     lines += control([f"noise v(sense) vhold_vref {sweep_text(CORE_SWEEP)} 1", "setplot noise1",
                       "write integrator.raw"])
     simulate("\n".join(lines) + "\n", folder, "integrator_noise")
@@ -267,7 +416,7 @@ def integrator_noise(corner, band, phase, waves, folder):
 
 # CORE AT BIAS POINTS
 
-def core_noise(corner, band, phase, waves, o1_v, folder):
+def core_noise(corner, band, phase, waves, o1_v, o1_node, folder):
     """Short-circuit current noise into the held nodes at bias points of the cycle.
 
     Every state node is held by a source at its voltage at that phase, so the operating point is the bias
@@ -280,20 +429,21 @@ def core_noise(corner, band, phase, waves, o1_v, folder):
     states = [state_at(phase, waves, at) for at in points]
     outputs = {node: [node] for node in NODES} | {f"{a}_{b}": [a, b] for a, b in PAIRS}
     lines = core_lines(corner, band, states[0]["vref"], "Core held at bias points of its cycle")
-    lines += held(states[0], o1_v)
+    lines += held(states[0], o1_v, o1_node)
     for name, nodes in outputs.items():
         lower = "0"
         for k, node in enumerate(nodes):
             upper = f"sense_{name}" if k == len(nodes) - 1 else f"sense_{name}_{k}"
             lines.append(f"Hsense_{name}_{node} {upper} {lower} Vhold_{node} 1")
             lower = upper
-    body, plot = [], 0
+
+    # Every plot is dropped once written: ngspice keeps them all, and the drawn core's 160 took 19 GB
+    body = []
     for k, state in enumerate(states):
         body += alter(state)
         for name in outputs:
-            plot += 2
             body += [f"noise v(sense_{name}) vhold_vref {sweep_text(CORE_SWEEP)} 1",
-                     f"setplot noise{plot - 1}", f"write p{k:02d}_{name}.raw"]
+                     "setplot noise1", f"write p{k:02d}_{name}.raw", "destroy all"]
     simulate("\n".join(lines + control(body)) + "\n", folder, "noise_core")
 
     # raw files are read and removed, since they hold every noise source of every device
@@ -352,7 +502,7 @@ def crossing_phase(phase, branch, vc):
     return float(found[0])
 
 
-def trip_noise(corner, band, phase, waves, o1_v, folder):
+def trip_noise(corner, band, phase, waves, o1_v, o1_node, folder):
     """Input-referred noise of each comparator at its trip. The held branch voltage that puts the
     comparator's output at VDD/2 is found first, with the rest held as at the crossing."""
     folder = Path(folder) / "noise_trip"
@@ -363,7 +513,7 @@ def trip_noise(corner, band, phase, waves, o1_v, folder):
 
     first = next(iter(states.values()))[1]
     lines = core_lines(corner, band, first["vref"], "Comparator trip search", vref_input=False)
-    lines += held(first, o1_v)
+    lines += held(first, o1_v, o1_node)
     body = []
     for node, (_, state) in states.items():
         body += alter(state) + [
@@ -384,7 +534,7 @@ def trip_noise(corner, band, phase, waves, o1_v, folder):
 
         # one run a comparator, so that its branch source is the only AC input
         lines = core_lines(corner, band, state["vref"], "Comparator noise at its trip", vref_input=False)
-        lines += held(state, o1_v, ac=node)
+        lines += held(state, o1_v, o1_node, ac=node)
         body = [f"noise v({COMPARATORS[node]}) vhold_{node} {sweep_text(TRIP_SWEEP)} 1", "setplot noise1",
                 f"write trip_{node}.raw"]
         simulate("\n".join(lines + control(body)) + "\n", folder, f"trip_{node}")
@@ -446,9 +596,12 @@ def filter_noise(corner, vref_v, folder):
 
 # ALL SOURCES
 
-def measure_all(corner, band, vref_v, phase, waves, folder):
+def measure_all(corner, band, vref_v, phase, waves, folder, view):
+    """Every source's noise, with the drawn core's devices named by their places in the schematic."""
     phase = check_cycle(phase, waves)
-    integrator = integrator_noise(corner, band, phase, waves, folder)
-    core = core_noise(corner, band, phase, waves, integrator.o1_v, folder)
-    trips = trip_noise(corner, band, phase, waves, integrator.o1_v, folder)
+    integrator = integrator_noise(corner, band, phase, waves, folder, view.o1)
+    core = core_noise(corner, band, phase, waves, integrator.o1_v, view.o1, folder)
+    trips = trip_noise(corner, band, phase, waves, integrator.o1_v, view.o1, folder)
+    core.devices = [placed_name(device, view.places) for device in core.devices]
+    integrator.devices = [placed_name(device, view.places) for device in integrator.devices]
     return DeviceNoise(core, integrator, trips, filter_noise(corner, vref_v, folder))

@@ -34,7 +34,9 @@ STEP = 20e-12
 # (0.3 ps a period) and back, which the fit of vc's small settled advance took for a decay of 0.925 a period. At
 # 1e-5 vc recovers by the inner loop's 0.7 a period, as the other nodes do, at 1.5 times the CPU time.
 TOLERANCE = "reltol=1e-5"
-KICKS = 20
+# At 12 kicks capa's Gamma bends so much between kicks that their scatter about the line through their neighbours
+# reached a tenth of their movement, where the bench refuses a node; at 16 it stays near a thirtieth.
+KICKS = 16
 KICK_OFFSET = 0.5           # kicks sit half a step off phi's edge
 WINDOW = 6                  # periods from one kick to the next
 FIRST_WINDOW = 16           # for the first kick, long enough to read its advance settled
@@ -49,11 +51,11 @@ MOST_RATIO = 0.9
 KICK_SHARE = {"capa": 0.01, "capb": 0.01, "vint": 0.02, "vc": 0.05}      # kick charge over the node's q_max
 KICK_WIDTH = 10e-12
 KICK_EDGE = 2e-12
-LINEARITY_KICKS = (5, 15)   # phases of these kicks again at twice the charge, one in each half of the cycle
+LINEARITY_KICKS = (4, 12)   # phases of these kicks again at twice the charge, one in each half of the cycle
 LINEARITY = 0.1
 RESIZE_MARGIN = 1.5
 MOST_SHARE = 0.2            # largest kick charge over the node's q_max when a kick is sized again
-RUNS_AT_ONCE = 4
+RUNS_AT_ONCE = 2            # kicked runs side by side, in CI too, on a machine that others share
 
 # THRESHOLD PULSES
 # A pulse in series with one comparator's threshold input spans exactly one trip of that comparator. It rises and
@@ -63,10 +65,11 @@ THRESHOLD_V = 4e-3          # some 15 ps of trip time on the branch's ramp
 THRESHOLD_START = -0.25     # from phi's rising edge, for the comparator on capa; capb's half a period later
 THRESHOLD_STOP = 0.75
 THRESHOLD_EDGE = 50e-12
-THRESHOLD_PULSES = 8        # alternately on capa and capb, each sign twice
+THRESHOLD_PULSES = 4        # alternately on capa and capb, each sign once
 THRESHOLD_WINDOW = WINDOW   # periods from one pulse to the next after the first
 THRESHOLD_LENGTH = 400      # periods of the response, the fitted recovery beyond its window
 COMPARATOR_INPUTS = {"capa": "xcomp_a", "capb": "xcomp_b"}
+TWIN = ("capb", "capa")     # on the schematic the first branch's Gamma stands for the second's
 
 # NODE CAPACITANCE
 # One kick a node, two periods apart, of a charge that steps the node by some 25 mV
@@ -77,7 +80,7 @@ STEP_AHEAD = 20e-12
 CYCLE_POINTS = 200
 
 # CHECKS
-MIN_KICKS = 20
+MIN_KICKS = KICKS
 MOST_GAP = 0.1              # largest stretch of the cycle without a kick
 SETTLE_SHARE = 0.03         # fit residual, and the first window against its fit
 MOVE_SHARE = 0.1            # slow part still moving in the last period of a window
@@ -652,13 +655,25 @@ def _node_fit(node, edges, reference, centres, charges, size, floor):
     return isf, info
 
 
-def measure(corner, band, vref_v, folder):
+def mirrored(isf, capacitance, swing):
+    """The other branch's NodeIsf from one branch's: the same charge moves the phase as much half a period later."""
+    q_max = capacitance * swing
+    phase = (isf.phase + 0.5) % 1.0
+    order = np.argsort(phase)
+    scale = q_max / isf.q_max_c
+    return NodeIsf(phase[order], isf.gamma[order] * scale, capacitance, swing, q_max, isf.gamma_rms * scale,
+                   isf.gamma_dc * scale)
+
+
+def measure(corner, band, vref_v, folder, twin=False):
     """Gamma of each node in NODES from KICKS settled kicks over the cycle, with the linearity and settling
     checks, each comparator's ThresholdResponse, and the numerical floor of a kick. Returns (NodeIsf by node,
     the checks' figures by node, ThresholdResponse by node, floor) and writes isf.csv and isf_nodes.csv in
-    folder."""
+    folder. With twin, for the schematic's two equal branches, capb is not kicked and takes capa's Gamma half
+    a period on."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    kicked = [node for node in NODES if not (twin and node == TWIN[0])]
     period, first, sizes = measure_nodes(corner, band, vref_v, folder)
     centres, stop = _schedule(first, period)
     partners = list(LINEARITY_KICKS)
@@ -679,7 +694,7 @@ def measure(corner, band, vref_v, folder):
                    "pulsed": pool.submit(_threshold_edges, corner, band, vref_v, folder / "threshold", spans(1.0),
                                          threshold_stop)}
         futures |= {node: pool.submit(_kicked_edges, corner, band, vref_v, folder / node, node,
-                                      list(zip(centres, charges[node])), stop) for node in NODES}
+                                      list(zip(centres, charges[node])), stop) for node in kicked}
         edges = {name: future.result() for name, future in futures.items()}
     floor = numerical_floor(edges["still"], edges["reference"], centres)
     thresholds = threshold_response(kick_response(edges["pulsed"], edges["still"], times), edges["pulsed"],
@@ -688,7 +703,7 @@ def measure(corner, band, vref_v, folder):
     # A node whose kicks do not stand LEAST_SIGNAL times above the floor and the scatter of its kicks is
     # kicked again once, harder by the missing factor and a margin, up to MOST_SHARE of its q_max.
     results, report = {}, {}
-    for node in NODES:
+    for node in kicked:
         try:
             results[node], report[node] = _node_fit(node, edges[node], edges["reference"], centres, charges[node],
                                                     sizes[node], floor)
@@ -705,6 +720,11 @@ def measure(corner, band, vref_v, folder):
                                   list(zip(centres, charges[node])), stop)
             results[node], report[node] = _node_fit(node, again, edges["reference"], centres, charges[node],
                                                     sizes[node], floor)
+    if twin:
+        node, source = TWIN
+        results[node] = mirrored(results[source], *sizes[node])
+        report[node] = dict(report[source], twin=source)
+    results = {node: results[node] for node in NODES}
 
     with open(folder / "isf.csv", "w") as table:
         table.write("node,phase,gamma\n")
@@ -713,14 +733,14 @@ def measure(corner, band, vref_v, folder):
                 table.write(f"{node},{phase:.5f},{value:.6g}\n")
     with open(folder / "isf_nodes.csv", "w") as table:
         table.write("node,c_node_f,swing_v,q_max_c,gamma_rms,gamma_dc,kick_c,rms_advance_s,kick_noise_s,floor_s,"
-                    "fit_residual_s,decay_ratio,settling_share,linearity_ratios\n")
+                    "fit_residual_s,decay_ratio,settling_share,linearity_ratios,kicked_as\n")
         for node, isf in results.items():
             info = report[node]
             table.write(f"{node},{isf.c_node_f:.5g},{isf.swing_v:.5g},{isf.q_max_c:.5g},{isf.gamma_rms:.5g},"
                         f"{isf.gamma_dc:.5g},{info['kick']:.4g},{info['rms_advance']:.4g},{info['noise']:.3g},"
                         f"{floor:.3g},{info['scatter']:.3g},"
                         f"{info['ratio']:.3f},{info['settling']:.3g},"
-                        f"{' '.join(f'{ratio:.4f}' for ratio in info['linearity'])}\n")
+                        f"{' '.join(f'{ratio:.4f}' for ratio in info['linearity'])},{info.get('twin', node)}\n")
     return results, report, thresholds, floor
 
 

@@ -15,7 +15,7 @@ def sine_gamma(phase):
     return 0.2 + 1.5 * np.sin(2 * np.pi * phase + 0.7)
 
 
-def synthesise(gamma, kicks=20, repeats=(), window=isf.WINDOW, first_window=isf.FIRST_WINDOW, rho=0.7, share=0.5,
+def synthesise(gamma, kicks=isf.KICKS, repeats=(), window=isf.WINDOW, first_window=isf.FIRST_WINDOW, rho=0.7, share=0.5,
                spread=1.0, detune=0.0):
     """Edges of an oscillator kicked once a window, each kick advancing it by Gamma * q / q_max of a cycle,
     and of the same oscillator unkicked.
@@ -72,7 +72,9 @@ def test_node_isf_of_a_sine_with_its_linearity_kicks():
     shifts = isf.kick_response(edges, reference, centres)
     node, checks = isf.node_isf(shifts, charges, 1e-12, 0.8)
     assert node.q_max_c == pytest.approx(Q_MAX)
-    assert node.gamma_rms == pytest.approx(math.sqrt(0.2 ** 2 + 1.5 ** 2 / 2), rel=0.01)
+    # Gamma is taken as linear between kicks, which trims a sine's rms by the spacing of the kicks
+    lines = (2 + math.cos(2 * np.pi / isf.KICKS)) / 3
+    assert node.gamma_rms == pytest.approx(math.sqrt(0.2 ** 2 + 1.5 ** 2 / 2 * lines), rel=0.003)
     assert node.gamma_dc == pytest.approx(0.2, abs=0.01)
     assert np.all(np.diff(node.phase) > 0)
     assert node.gamma == pytest.approx(sine_gamma(node.phase), abs=0.01)
@@ -119,7 +121,7 @@ def test_linearity_ratios():
 # BAD INPUTS
 
 def test_too_few_kicks_refused():
-    phase = (np.arange(19) + 0.5) / 19
+    phase = (np.arange(isf.MIN_KICKS - 1) + 0.5) / (isf.MIN_KICKS - 1)
     with pytest.raises(ValueError, match="fewer than"):
         isf.isf_figures(phase, sine_gamma(phase))
 
@@ -317,3 +319,16 @@ def test_threshold_source_on_the_pair_of_an_extracted_comparator():
     pulsed = isf.threshold_netlist(text, {"capb": "PWL(0 0)"})
     assert "X8 xcomp_b_d2 vthreshold_capb xcomp_b_tail vss" in pulsed
     assert "X7 xcomp_a_tail vc xcomp_a_d2" in pulsed and "X9 vc xota_o1" in pulsed
+
+
+def test_twin_branch_is_half_a_period_on():
+    phase = (np.arange(isf.KICKS) + 0.5) / isf.KICKS
+    gamma = sine_gamma(phase)
+    rms, dc = isf.isf_figures(phase, gamma)
+    own = isf.NodeIsf(phase, gamma, 800e-15, 0.96, 800e-15 * 0.96, rms, dc)
+    twin = isf.mirrored(own, 1000e-15, 0.96)
+    assert twin.q_max_c == pytest.approx(960e-15)
+    assert np.all(np.diff(twin.phase) > 0)
+    assert twin.gamma == pytest.approx(1.25 * sine_gamma(twin.phase - 0.5))
+    assert (twin.gamma_rms, twin.gamma_dc) == pytest.approx(isf.isf_figures(twin.phase, twin.gamma))
+    assert twin.gamma_rms == pytest.approx(1.25 * rms)

@@ -579,3 +579,93 @@ def test_core_schematic_missing_netlist_fails(tmp_path):
     from model.jitter import with_core_schematic
     with pytest.raises(FileNotFoundError):
         with_core_schematic(tmp_path / "none.spice", tmp_path)
+
+
+# DRAWN CORE
+
+SCHEMATIC = """
+.subckt pair a b g vdd vss
+Xn a g b vss sg13_lv_nmos w=8u l=0.5u ng=2
+Xp a g b vdd sg13_lv_pmos w=4u l=0.13u ng=1
+.ends pair
+.subckt osc_core vref vint vdd vss
+Xtg_a vint mid vref vdd vss pair
+Xr1 mid vint vss rppd w=0.5u l=36u b=0
+Xc1 vint vss cap_cmim w=10u l=10u
+.ends osc_core
+"""
+DRAWN = """* osc_core, extracted by Magic
+.subckt osc_core vref vint vdd vss
+X0 mid vref vint vss sg13_lv_nmos w=4u l=0.5u
+X1 vint vref mid vss sg13_lv_nmos w=4u l=0.5u
+X2 vint vref mid vdd sg13_lv_pmos w=4u l=0.13u
+X3 vint mid vss rppd l=36u w=0.5u
+X4 vint vss cap_cmim l=10u w=10u
+Cw0 vint vss 1e-15
+Rfloat0 net_1_2 0 1e15
+.ends osc_core
+"""
+
+
+def test_drawn_devices_placed_on_the_schematic():
+    places = device_noise.placement(device_noise.subcircuits(DRAWN)["osc_core"][1], device_noise.subcircuits(SCHEMATIC))
+    assert places == {"x0": "xtg_a.xn", "x1": "xtg_a.xn", "x2": "xtg_a.xp", "x3": "xr1", "x4": "xc1",
+                      "rfloat0": device_noise.FLOATING}
+    assert device_noise.placed_name("n.xosc.x1.nsg13_lv_nmos", places) == "n.xosc.xtg_a.xn.x1.nsg13_lv_nmos"
+    assert device_noise.placed_name("n.xosc.x3.nr1", places) == "n.xosc.xr1.x3.nr1"
+    assert device_noise.placed_name("n.xbias.xm1.nsg13_lv_nmos", places) == "n.xbias.xm1.nsg13_lv_nmos"
+    assert device_noise.source_of(device_noise.placed_name("n.xosc.x3.nr1", places), device_noise.CORE_SOURCES) == "R1"
+    with pytest.raises(ValueError, match="no device of the drawn core"):
+        device_noise.placed_name("n.xosc.x9.nsg13_lv_nmos", places)
+
+
+@pytest.mark.parametrize("change, message", [
+    (("X2 vint vref mid vdd", "X2 vint vdd mid vdd"), "match no schematic device"),
+    (("X1 vint vref mid vss sg13_lv_nmos w=4u", "X1 vint vref mid vss sg13_lv_nmos w=2u"), "drawn at"),
+    (("X3 vint mid vss rppd l=36u", "X3 vint mid vss rppd l=18u"), "drawn at"),
+    (("X2 vint vref mid vdd sg13_lv_pmos w=4u l=0.13u\n", ""), "drawn at"),
+    (("Rfloat0 net_1_2 0 1e15", "Rfloat0 vint 0 1e15"), "no kit device"),
+    (("Cw0", "Rw0"), "no kit device"),
+])
+def test_drawn_devices_that_cannot_be_placed_fail(change, message):
+    drawn = DRAWN.replace(*change)
+    assert drawn != DRAWN
+    with pytest.raises(ValueError, match=message):
+        device_noise.placement(device_noise.subcircuits(drawn)["osc_core"][1], device_noise.subcircuits(SCHEMATIC))
+
+
+def test_core_view_of_the_schematic_and_of_a_drawn_core(tmp_path):
+    from model.jitter import ROOT, with_core_schematic
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt bias en ib_cmp ib_ota ib_cp vdd vss\n.ends bias\n")
+    combined, _ = with_core_schematic(netlist, tmp_path)
+    view = device_noise.core_view(combined)
+    assert view.places == {} and view.o1 == "xosc.xota.o1"
+
+    # the schematic's own devices, drawn flat with its nets
+    cells = device_noise.subcircuits(device_noise.inlined(ROOT / "ip/osc_core.spice", set()))
+    lines = [f"X{k} {' '.join(nets)} {model} " + " ".join(f"{key}={value}" for key, value in parameters.items())
+             for k, (_, model, nets, parameters) in enumerate(device_noise.schematic_devices(cells, "osc_core"))]
+    ports = " ".join(cells["osc_core"][0])
+    drawn = tmp_path / "drawn.spice"
+    drawn.write_text(f"* osc_core, extracted by Magic\n.subckt osc_core {ports}\n" + "\n".join(lines) + "\n.ends osc_core\n")
+    view = device_noise.core_view(drawn)
+    assert view.o1 == "xosc.xota_o1"
+    assert len(view.places) == len(lines) and view.places["x0"] == "xdiode"
+    drawn.write_text(drawn.read_text().replace("xota_o1", "xota_first"))
+    with pytest.raises(ValueError):
+        device_noise.core_view(drawn)
+
+
+def test_drawn_core_added_in_place_of_the_schematic(tmp_path):
+    from model.jitter import with_core_schematic
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt bias en ib_cmp ib_ota ib_cp vdd vss\n.ends bias\n")
+    drawn = tmp_path / "osc_core.spice"
+    drawn.write_text(DRAWN)
+    combined, view = with_core_schematic(netlist, tmp_path, drawn)
+    assert view == "extracted core"
+    assert "X3 vint mid vss rppd" in combined.read_text() and "osc_branch" not in combined.read_text()
+    drawn.write_text(SCHEMATIC)
+    with pytest.raises(ValueError, match="not the drawn core"):
+        with_core_schematic(netlist, tmp_path, drawn)
