@@ -46,10 +46,8 @@ jitter: setup
 
 # The same estimate on the drawn core, whose devices the noise runs place on the schematic's, outside CI.
 jitter-drawn: setup $(CORE_GDS)
-	signoff extract signoff/pll.toml osc_core
-	PLL_JITTER_CORE=build/extracted/osc_core.spice signoff sim signoff/pll.toml jitter --corner tt \
-	  --out build/signoff/jitter_drawn > build/jitter_drawn.log 2>&1 || { tail -20 build/jitter_drawn.log; exit 1; }
-	grep -E "^rj_ps =|cpu time" build/signoff/jitter_drawn/spec/jitter/tt/command.log
+	signoff sim signoff/pll.toml jitter_drawn --corner tt
+	grep -E "^rj_ps =|cpu time" build/signoff/pll/spec/jitter_drawn/tt/command.log
 
 # TESTS
 test: setup

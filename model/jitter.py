@@ -336,25 +336,16 @@ def write_table(path, offset_hz, sources):
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def with_core_schematic(netlist, folder, drawn=None):
-    """The bench's netlist with the core added where the configuration leaves it out: its schematic, or the flat
-    netlist of the drawn core at drawn (`signoff extract`), whose devices the noise runs place on the schematic's.
-    """
+def with_core_schematic(netlist, folder):
+    """The bench's netlist with the core's schematic added, where the configuration leaves the core out."""
     netlist = Path(netlist)
     if re.search(r"(?im)^\.subckt\s+osc_core\b", netlist.read_text(errors="replace")):
         return netlist, "extracted core" if "extracted by Magic" in netlist.read_text(errors="replace") else "schematic"
-    text = netlist.read_text(errors="replace")
-    if drawn:
-        core = Path(drawn).read_text(errors="replace")
-        if not re.search(r"(?im)^\* osc_core, extracted by Magic", core):
-            raise ValueError(f"{drawn} is not the drawn core extracted by Magic")
-        text += "\n* DRAWN CORE\n" + core
-    else:
-        text += "\n* CORE SCHEMATIC\n"
-        text += inlined(ROOT / "ip/osc_core.spice", {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", text)})
+    text = netlist.read_text(errors="replace") + "\n* CORE SCHEMATIC\n"
+    text += inlined(ROOT / "ip/osc_core.spice", {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", text)})
     combined = Path(folder) / "cells_with_core.spice"
     combined.write_text(text)
-    return combined, "extracted core" if drawn else "schematic core"
+    return combined, "schematic core"
 
 
 def main():
@@ -362,8 +353,7 @@ def main():
     from pll.core import Corner
 
     # every deck of the bench, the model's too, reads the netlist from the environment
-    netlist, core_view = with_core_schematic(os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"],
-                                             os.environ.get("PLL_JITTER_CORE"))
+    netlist, core_view = with_core_schematic(os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"])
     os.environ["SIGNOFF_NETLIST"] = str(netlist)
     corner = Corner.from_environment()
     print(f"# oscillator core: {core_view}", flush=True)
@@ -377,8 +367,9 @@ def main():
     # SENSITIVITIES AND DEVICE NOISE
     view = device_noise.core_view(corner.netlist)
     if view.places:
-        print(f"# drawn core: {len(view.places)} devices placed on {len(set(view.places.values()))} schematic "
-              f"devices by model, nets and size; OTA first stage at {view.o1}")
+        devices = [place for place in view.places.values() if place != device_noise.FLOATING]
+        print(f"# drawn core: {len(devices)} devices placed on {len(set(devices))} schematic devices by model, nets and "
+              f"size, {len(view.places) - len(devices)} floating-wire resistors; OTA first stage at {view.o1}")
     isf, report, thresholds, floor = sensitivity.measure(corner, band, vref, folder, twin=not view.places)
     print(f"# numerical floor of a kick, from two runs with no charge: {floor * 1e12:.3f} ps")
     for node in NODES:

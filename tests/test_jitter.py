@@ -656,16 +656,3 @@ def test_core_view_of_the_schematic_and_of_a_drawn_core(tmp_path):
     with pytest.raises(ValueError):
         device_noise.core_view(drawn)
 
-
-def test_drawn_core_added_in_place_of_the_schematic(tmp_path):
-    from model.jitter import with_core_schematic
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt bias en ib_cmp ib_ota ib_cp vdd vss\n.ends bias\n")
-    drawn = tmp_path / "osc_core.spice"
-    drawn.write_text(DRAWN)
-    combined, view = with_core_schematic(netlist, tmp_path, drawn)
-    assert view == "extracted core"
-    assert "X3 vint mid vss rppd" in combined.read_text() and "osc_branch" not in combined.read_text()
-    drawn.write_text(SCHEMATIC)
-    with pytest.raises(ValueError, match="not the drawn core"):
-        with_core_schematic(netlist, tmp_path, drawn)
