@@ -47,7 +47,7 @@ jitter: setup
 # The same estimate on the drawn core, whose devices the noise runs place on the schematic's, outside CI.
 jitter-drawn: setup $(CORE_GDS)
 	signoff sim signoff/pll.toml jitter_drawn --corner tt
-	grep -E "^rj_ps =|cpu time" build/signoff/pll/spec/jitter_drawn/tt/command.log
+	grep -E "^rj_ps =|cpu time" build/signoff/pll.sim.jitter_drawn/spec/jitter_drawn/tt/command.log
 
 # TESTS
 test: setup

@@ -395,8 +395,11 @@ names the run behind each figure, and the clean-clone CI run is the one of ``doc
      - The jitter bench on the extracted core.
      - Open. On the extracted core the floor is 0.151 ps and every node passes (capa 16.0, capb 17.4 and vint
        22.0 ps rms), in ``signoff sim signoff/pll.toml jitter --corner tt`` at 8057214 with osc_core in the
-       bench's cells. The device noise runs then fail on the flat extracted netlist, so the bench stays on the
-       core's schematic and the drawn core's estimate is in ``signoff/pending`` (``jitter_drawn_core``).
+       bench's cells. The device noise runs now place every drawn device on the schematic's and pass on the
+       drawn core, but ``make jitter-drawn`` (bench ``jitter_drawn``) at 4305d9e stopped in the impulse
+       sensitivity, where vc's 16 kicks drifted out of the coverage check. The estimate would take about 37 CPU
+       minutes, over the CI budget, so the CI bench stays on the core's schematic and ``jitter_drawn_core``
+       stays in ``signoff/pending``.
    * - V11
      - The ACQUIRE lock rule was never exercised: without the test of the run sum every case ran as before.
      - serious

@@ -322,11 +322,17 @@ on trial edits of the osc bench:
   time, and MOST_RATIO stays at 0.9. At 1e-4 with trtol 1000 the drift went, but each kick kept about 1 ps of error.
 - At reltol 1e-5 the bench takes 22 to 24 CPU minutes on the core's schematic and 13.6 to 16.6 minutes of wall time
   against its 20-minute time-out, where it should take 10 CPU minutes. The kicked and threshold runs take about 20
-  (commits be12b32 and 713aa92). Not fixed.
+  (commits be12b32 and 713aa92). Cut to 15.1 CPU minutes, still over the 12 that CI allows (jitter bench cost below).
 - With the drawn core in the bench's cells the impulse sensitivity passed every check (attempt 1 for
   jitter_drawn_core below), but the device noise stage failed: the flat extracted netlist has no `xosc.xota.o1` for
   the OTA's bias choke, and its devices (X0 to X368) carry no block names for the sources. The bench went back to the
-  core's schematic. Not fixed.
+  core's schematic. Fixed since: the node is `xosc.xota_o1` there, and every drawn device is placed on the schematic
+  device with the same model, nets and length, whose widths must add up (jitter_drawn_core, attempt 2).
+- The core noise run kept all 160 of its noise plots in memory, 3.7 GB on the schematic. On the drawn core it
+  reached 19 GB after 113 plots and was killed. Each plot is now destroyed once written (0.23 GB on the drawn core).
+- Eight bias phases in place of 16 raised the estimate from 21.07 to 23.9 ps, and 32 lowered it from 21.05 to
+  20.24 ps (noise runs made again on kept kicked runs of the schematic, jitter bench cost below). The output select
+  line moves most, 9.93 ps at 16 phases and 7.55 at 32. The bench keeps 16, which reads about 0.8 ps high. Not fixed.
 
 ## Loop model
 
@@ -503,8 +509,36 @@ lock, and the row is missed by 1.2 ps there. The pump's charge at zero error rem
 |---|---|---|---|---|
 | 0 | reltol 1e-4, 20 ps largest step | not measured, 3 to 5 ps of scatter a kick | refused (capa's 21.9 ps rms movement) | `python -m pll.isf` under a temporary bench at 091ecc9, extracted core |
 | 1 | reltol 1e-5, 20 ps largest step, kicks of 1 % (capa, capb), 2 % (vint) and 5 % (vc) of q_max | 0.151 ps | capa 16.0 ps rms (scatter 0.15 ps), capb 17.4 (0.44), vint 22.0 (0.07), vc 0.66 ps advance with its excursion as the scale (0.22); every settling and linearity check passed | scratch pair of runs with no charge, then `signoff sim signoff/pll.toml jitter --corner tt` at 8057214, extracted core |
+| 2 | reltol 1e-5, 20 ps largest step, 16 kicks | not reached | refused: vc's kicks leave 0.102 of the cycle uncovered | `signoff sim signoff/pll.toml jitter_drawn --corner tt` at 4305d9e, extracted core |
 
-The floor came down in the first attempt, so no second one was made. The estimate on the drawn core is still not
-made, since the device noise runs cannot read the flat extracted netlist (see Jitter estimate above), and that run
-took 51 CPU minutes and 30 minutes of wall time.
+The floor came down in the first attempt. The estimate on the drawn core was not made there, since the device noise
+runs could not read the flat extracted netlist (see Jitter estimate above), and that run took 51 CPU minutes.
+
+In attempt 2 every drawn device was placed on a schematic device by its model, nets and size (382 devices and 8
+floating-wire resistors on the schematic's 139 devices), the OTA's first stage found as `xosc.xota_o1`, and each
+noise plot destroyed once written. Run alone at the schematic's operating point, the device noise stage then passed
+on the drawn core. The whole bench (`signoff sim signoff/pll.toml jitter_drawn --corner tt` at 4305d9e, 16 kicks a
+node) stopped before it: vc's kicks left 0.102 of the cycle uncovered against at most 0.1, since on the drawn core
+the kicks fell 0.04 of a cycle early by the last one against the period of the short run that placed them (vint
+0.098). The runs up to there took some 2080 CPU seconds, about 37 minutes for the whole estimate. The next step is
+to place the kicks from the period of a run with the kick sources in it, or to give the drawn core 20 kicks, and to
+run `make jitter-drawn` again. Before it, the bench `jitter` at 21a015c with the drawn netlist added to its cells by
+`model.jitter` ran into its 20-minute time-out in the kicked runs, so the drawn core got a bench of its own with 45
+minutes.
+
+### jitter bench cost (the bench in CI within about 12 CPU minutes)
+
+Each attempt ran `signoff sim signoff/pll.toml jitter --corner tt` on the core's schematic, two runs at a time.
+
+| Attempt | Change | rj_ps | CPU | Result |
+|---|---|---|---|---|
+| 0 | as at c9ab4fd: 20 kicks and 2 linearity kicks on each of four nodes, 8 threshold pulses | 21.07 ps | 1344 s | over by 10 minutes |
+| 1 | 16 kicks, capb from capa's Γ half a period on, 4 threshold pulses, each noise plot destroyed once written | 21.05 ps | 906 s | kept, over by 3.1 minutes |
+| 2 | attempt 1 with a 40 ps largest step | 21.10 ps | 859 s | dropped: the floor of a kick rose from 0.032 to 0.242 ps for 5 % less CPU |
+| 3 | attempt 1 again at 4305d9e | 21.05 ps | 1113 s | the same figures, on a busier machine |
+
+Two more cuts were judged on the kept runs of attempt 0 with its noise runs made again. Γ taken at 12 or 8 phases
+from its 20 kicks moved the estimate by at most 0.02 ps, and capb taken from capa by less than 0.0001 ps, but 12
+real kicks would fail capa's check: the spread of its Γ about the line through neighbouring kicks reaches a tenth of
+its movement there. Eight bias phases for the device noise moved it to 23.9 ps and were dropped.
 

@@ -12,60 +12,94 @@ devices are silent in transient, so no figure here comes from a noiseless run. T
 
 ## Result at typical
 
-`signoff sim signoff/pll.toml jitter --corner tt` at commit 713aa92, on the core's schematic (the bench adds it to
-its cells), gave rj_ps = 21.06 ps against the specification's 30 ps. Every figure in this section is an estimate from
+`signoff sim signoff/pll.toml jitter --corner tt` at commit 4305d9e, on the core's schematic (the bench adds it to its
+cells), gave rj_ps = 21.05 ps against the specification's 30 ps. Every figure in this section is an estimate from
 simulated sensitivities and device noise on the core's schematic with its idle-plate gates. The core ran at band 1
-and vref 0.59485 V (200.048 MHz), and the loop model at ratio 8 had |Kvco| 515.1 MHz/V, an inner-loop time constant
-of 2.77 ns and a bandwidth of 1.107 MHz. The run took 1334 CPU seconds and 13.6 minutes of wall time.
+and vref 0.59425 V (200.029 MHz), and the loop model at ratio 8 had |Kvco| 512.1 MHz/V, an inner-loop time constant
+of 3.05 ns and a bandwidth of 1.102 MHz. The run took 1113 CPU seconds and 13.0 minutes of wall time, two runs at a time on a busy machine. The same
+run on the code of 21a015c gave the same figures in 906 CPU seconds.
 
 | Source | Route | Jitter (ps rms) | Share of the variance | L(1 MHz) in lock (dBc/Hz) |
 |---|---|---|---|---|
 | Integrator OTA | input noise at vref (dc), ISF at vc above dc | 12.99 | 38.1 % | −103.2 |
-| R1 | ISF at vint and the active branch | 10.54 | 25.0 % | −104.6 |
-| Output select (transmission gates) | ISF at vint and the active branch | 9.83 | 21.8 % | −106.2 |
-| Rz | current into vref through the filter | 7.18 | 11.6 % | −107.7 |
-| Comparators | threshold error of each trip, kickback through the ISF | 2.24 | 1.1 % | −120.3 |
-| Branch rppd | ISF at capa and capb | 2.14 | 1.0 % | −118.6 |
-| Branch PMOS switch | ISF at capa and capb | 1.86 | 0.8 % | −121.8 |
-| Pump | current into vref through the filter | 1.20 | 0.3 % | −124.7 |
-| Bias | input noise at vref (dc), ISF at vc above dc | 0.90 | 0.2 % | −126.1 |
-| Branch reset, bank switches and drivers | ISF at capa and capb | 0.43 | 0.0 % | −132.4 |
-| Other core devices | ISF | 0.03 | 0.0 % | −157.0 |
-| Total (root sum of squares) | | 21.06 | | |
+| R1 | ISF at vint and the active branch | 10.60 | 25.4 % | −104.6 |
+| Output select (transmission gates) | ISF at vint and the active branch | 9.93 | 22.2 % | −106.1 |
+| Rz | current into vref through the filter | 7.16 | 11.6 % | −107.7 |
+| Branch rppd | ISF at capa and capb | 2.13 | 1.0 % | −118.6 |
+| Branch PMOS switch | ISF at capa and capb | 1.84 | 0.8 % | −121.9 |
+| Comparators | threshold error of each trip, kickback through the ISF | 1.32 | 0.4 % | −125.5 |
+| Pump | current into vref through the filter | 1.20 | 0.3 % | −124.8 |
+| Bias | input noise at vref (dc), ISF at vc above dc | 0.91 | 0.2 % | −126.0 |
+| Branch reset, bank switches and drivers | ISF at capa and capb | 0.47 | 0.0 % | −131.8 |
+| Other core devices | ISF | 0.02 | 0.0 % | −157.4 |
+| Total (root sum of squares) | | 21.05 | | |
 
 The reference is ideal in this total. `doc/phase_noise.png` shows the seven largest sources and the total in lock,
 drawn by `scripts/plot_phase_noise.py` from the `phase_noise.csv` of that run.
 
-The ISF of that run (20 kicks a node and two linearity kicks):
+The ISF of that run (16 kicks a node and two linearity kicks, capb from capa):
 
 | Node | C_node (fF) | Swing (V) | q_max (fC) | Γ_rms | Γ_dc | Kick (% of q_max) | Movement (ps rms) | Scatter of a kick (ps) |
 |---|---|---|---|---|---|---|---|---|
-| capa | 794 | 0.962 | 763.5 | 1.974 | 1.350 | 1 | 15.86 | 0.238 |
-| capb | 793 | 0.962 | 762.7 | 1.989 | 1.339 | 1 | 15.93 | 0.173 |
-| vint | 189 | 0.093 | 17.6 | 1.237 | 1.237 | 2 | 19.68 | 0.129 |
-| vc | 237 | 0.082 | 19.6 | 0.012 | 0.000 | 5 | 0.52 | 0.269 |
+| capa | 802 | 0.959 | 769.2 | 1.972 | 1.347 | 1 | 15.92 | 0.483 |
+| capb | 802 | 0.960 | 769.5 | 1.973 | 1.347 | capa's | | |
+| vint | 194 | 0.097 | 18.8 | 1.324 | 1.324 | 2 | 21.06 | 0.174 |
+| vc | 248 | 0.088 | 21.9 | 0.016 | −0.002 | 5 | 0.69 | 0.473 |
 
-The numerical floor of a kick was 0.097 ps, and every node recovered by 0.69 to 0.74 a period. vc's movement is its
-settled advance, and its checks take its excursion as the scale. A threshold error of one trip moved the next edge by
-−5.17 and −5.93 ps/mV (comparators on capa and capb) and left −0.16 and −0.21 ps/mV after the integrator's recovery
-of 0.705 a period. The comparators' input noise was 206 and 159 µV rms over their band. Put on the branch as a charge
-through Γ, as before, the same noise gave 5.7 ps in the run of commit a9de3e1.
+The numerical floor of a kick was 0.032 ps, and every node recovered by 0.68 to 0.71 a period. vc's movement is its
+settled advance, and its checks take its excursion as the scale. capa's scatter is its kicks' spread about the line
+through their neighbours, which at 16 kicks holds some of the bend of its Γ. A threshold error of one trip moved the
+next edge by −5.20 and −5.93 ps/mV (comparators on capa and capb) and left −0.14 and −0.17 ps/mV after the
+integrator's recovery of 0.700 a period. The comparators' input noise was 126 µV rms over their band.
 
-As checks, vint's Γ_dc stands for 20.2 kOhm from the active branch to vint, since a dc current into vint must return
+As checks, vint's Γ_dc stands for 20.4 kOhm from the active branch to vint, since a dc current into vint must return
 through that path and the integrator moves the branch mean by its drop. R1 is 19 kOhm and the conducting gate makes up
-the rest. With their flicker unsigned, as if their current kept its direction, R1 would give 10.55 ps and the gates
-10.33 ps, so both lines are mostly thermal. The sum on 10 points a decade was 21.03 ps.
+the rest. With their flicker unsigned, as if their current kept its direction, R1 would give 10.61 ps and the gates
+10.42 ps, so both lines are mostly thermal. The sum on 10 points a decade was 21.02 ps.
 
 The integrator's OTA showed 18.6 nV/√Hz of input noise at 1 MHz and 65.0 nV/√Hz at 10 kHz at its mean bias, where
 the design's budget assumed 12 nV/√Hz of white noise, and the budget had no line for the gates.
 
+## Estimate on the drawn core
+
+The bench `jitter_drawn` runs the same command with osc_core in its cells, so that signoff simulates the drawn
+core's extracted netlist, and no row reads it, so CI leaves it out. `make jitter-drawn` runs it
+(`signoff sim signoff/pll.toml jitter_drawn --corner tt`, 45-minute time-out). Its device noise stage reads the flat
+netlist by the placement below. Run alone on the drawn core at the schematic's operating point (band 1, 0.59425 V),
+that stage placed every device, held the OTA's first stage at 0.7518 V and found both trips.
+
+No estimate on the drawn core was made. At 4305d9e the bench stopped in the impulse sensitivity, since vc's 16
+kicks left 0.102 of the cycle uncovered against at most 0.1. The core ran at band 1 and vref 0.56082 V
+(199.990 MHz). On the drawn core the kicks fell 0.04 of a cycle early by the last one, against the period of the
+short run that placed them, where on the schematic they fell 0.006 late. With kicks 0.0625 apart that left vc at
+0.102 and vint at 0.098. The runs up to that point took some 2080 CPU seconds (the four kicked runs and their
+reference 360 to 375 s each), so the whole estimate would take about 37 CPU minutes, three times what CI allows
+the bench.
+
+An earlier run with osc_core in the bench's cells (`signoff sim signoff/pll.toml jitter --corner tt` at 8057214,
+20 kicks a node) measured the drawn core's impulse sensitivity at band 1 and vref 0.56131 V (200.144 MHz), with a
+floor of 0.151 ps a kick, and then stopped in the device noise runs. These are measurements of sensitivity on the
+extracted layout, not a jitter estimate:
+
+| Node | C_node (fF) | Swing (V) | q_max (fC) | Γ_rms | Γ_dc | Movement (ps rms) | Scatter of a kick (ps) | Recovery a period |
+|---|---|---|---|---|---|---|---|---|
+| capa | 857 | 0.921 | 789.3 | 1.995 | 1.375 | 16.02 | 0.147 | 0.730 |
+| capb | 859 | 0.918 | 788.9 | 2.127 | 1.440 | 17.35 | 0.440 | 0.810 |
+| vint | 245 | 0.078 | 19.2 | 1.384 | 1.384 | 22.04 | 0.072 | 0.750 |
+| vc | 322 | 0.068 | 21.8 | 0.016 | 0.000 | 0.66 | 0.222 | 0.760 |
+
 ## Impulse sensitivity
 
-Each node takes 20 kicks of alternating sign spread over the cycle, plus two kicks of twice the charge at the phases
-of kicks 5 and 15 to check linearity. A kick is a 10 ps current pulse of 1 % of q_max on capa and capb, 2 % on vint
+Each node takes 16 kicks of alternating sign spread over the cycle, plus two kicks of twice the charge at the phases
+of kicks 4 and 12 to check linearity. A kick is a 10 ps current pulse of 1 % of q_max on capa and capb, 2 % on vint
 and 5 % on vc, whose settled advance is a tenth of its excursion. Kicks are 6 periods apart after a first window of
 16. The advance of each kick is read against a run with the same sources at zero charge, from one least-squares fit
 over every edge, in which each kick leaves a level and a tail that decays by one common ratio a period.
+
+On the core's schematic the two branches are the same circuit, so capb is not kicked. Its Γ is capa's half a period
+later, scaled by the ratio of their q_max, so that equal charges move the phase equally. The kicked branch and its
+twin differed by 0.2 % in Γ_rms when both were kicked (1.9922 and 1.9969 at c9ab4fd), and the estimate did not move
+in its fourth digit when capb's measured Γ was replaced by capa's. The drawn core kicks both branches.
 
 Every kicked run uses reltol 1e-5 and a largest step of 20 ps. At reltol 1e-4 a kicked run and its reference fall
 into periods that differ by up to 6e-5 for tens of periods and then back, about 0.3 ps a period, which the fit on
@@ -80,7 +114,7 @@ up to 20 % of its q_max, and must then pass the same checks.
 
 The comparators' thresholds are pulsed the same way. A bench-only source in series with one comparator's threshold
 input, between vc and that comparator's pair, steps by ±4 mV for one trip, rising and falling while the branch is in
-reset. Eight pulses alternate between the comparators, each sign twice, and the response of each comparator is read
+reset. Four pulses alternate between the comparators, each sign once, and the response of each comparator is read
 per volt at every edge after its trip, with the fitted recovery beyond its window.
 
 ## Device noise at the core's state nodes
@@ -92,7 +126,18 @@ there, which is the charge per unit time that Hajimiri and Lee's S_i stands for.
 the held nodes by these currents, so injecting them into the free core moves the phase as the devices themselves do.
 Each current passes through a noiseless current-controlled source to become the output of `.noise`, and ngspice's
 per-device contributions (`pts_per_summary` of 1, `sqrnoise`) split it by device. The runs use ngspice's default
-sparse solver, since KLU breaks `.noise`.
+sparse solver, since KLU breaks `.noise`. ngspice keeps every plot of a run, 3.7 GB for the 160 noise analyses on
+the schematic and more than 19 GB on the drawn core, so each plot is written and then destroyed.
+
+On the drawn core the netlist is flat. Its devices are X0 to X381, and its inner nets carry the schematic's names
+with the instance path joined by underscores (`xota_o1` for `xota.o1`). Each drawn device is placed on the
+schematic device with the same model, gate, drain and source pair, bulk and length (resistors: ends, substrate and
+width, capacitors: plates), and the drawn widths of every schematic device (resistors: lengths, capacitors: areas)
+must add up to its own within 1 %. The extraction's resistors from a floating piece of wire to ground go to "other
+core devices". A drawn device that matches no schematic device, a schematic device drawn short, two schematic
+devices on the same nets, or any other element stops the bench. The noise of a drawn device is then named with its
+place, `n.xosc.xota.xmb.x17.nsg13_lv_nmos`, and goes to that device's source. On the drawn core of 21a015c all 382
+devices and the 8 floating-wire resistors were placed on the schematic's 139 devices.
 
 Two refinements were needed:
 - The OTA's first-stage output (o1) is held at its bias through a 1 GH choke, so that it stays free for the noise.
@@ -176,27 +221,35 @@ power law between points. The bench repeats the sum on 10 points a decade to sho
 - The latch, the switch drivers' edges, the output buffer, the PFD and the divider are not counted as edge noise:
   their currents end in the held phi and phib. The OTA's part above dc is taken at the carrier for every harmonic,
   which overstates it, since its gain falls above the carrier.
-- Γ is taken as linear between 20 kicks a node and the device noise at 16 phases.
-- The figures are those of the core's schematic. On the extracted core the impulse sensitivity passes at reltol 1e-5
-  (below), but the device noise runs do not, since the flat extracted netlist keeps neither the OTA's inner node
-  `xosc.xota.o1` nor the block names by which devices are grouped into sources.
-- The bench takes about 22 CPU minutes at tt against a target of 10, and 13.6 to 16.6 minutes of wall time against
-  its 20-minute time-out, two runs at a time. The kicked and threshold runs take about 20 CPU minutes of it.
+- Γ is taken as linear between 16 kicks a node and the device noise at 16 phases. The estimate has not converged in
+  the phases. With the noise runs made again on kept kicked runs, 8 phases gave 23.9 ps against 21.07 at 16 (kicks
+  at c9ab4fd), and 32 phases gave 20.24 ps against 21.05 (kicks at 21a015c), where the output select line fell from
+  9.93 to 7.55 ps. At 16 phases the estimate reads about 0.8 ps high.
+- The bench's figure is that of the core's schematic. The estimate on the drawn core (`make jitter-drawn`) would
+  take three times the bench's CPU time, and at 16 kicks its kicks drift out of the coverage check (above).
 
-## Impulse sensitivity of the drawn core
+## Bench cost
 
-`signoff sim signoff/pll.toml jitter --corner tt` at commit 8057214, with osc_core in the bench's cells, measured the
-extracted core's impulse sensitivity at band 1 and vref 0.56131 V (200.144 MHz) and then stopped in the device noise
-runs. These figures are measurements of the extracted core's sensitivity, not a jitter estimate. The floor of a
-kick was 0.151 ps, and every node passed its checks:
+The bench runs two simulations at a time (RUNS_AT_ONCE in `pll/isf.py`, in CI as well), and its CPU time is that
+of every ngspice run and of Python. These were its runs at c9ab4fd and at 21a015c,
+on the core's schematic at tt:
 
-| Node | C_node (fF) | Swing (V) | q_max (fC) | Γ_rms | Γ_dc | Movement (ps rms) | Scatter of a kick (ps) | Recovery a period |
-|---|---|---|---|---|---|---|---|---|
-| capa | 857 | 0.921 | 789.3 | 1.995 | 1.375 | 16.02 | 0.147 | 0.730 |
-| capb | 859 | 0.918 | 788.9 | 2.127 | 1.440 | 17.35 | 0.440 | 0.810 |
-| vint | 245 | 0.078 | 19.2 | 1.384 | 1.384 | 22.04 | 0.072 | 0.750 |
-| vc | 322 | 0.068 | 21.8 | 0.016 | 0.000 | 0.66 | 0.222 | 0.760 |
+| Part | At c9ab4fd | CPU (s) | At 21a015c | CPU (s) |
+|---|---|---|---|---|
+| Loop model (`model.extract`) | 3 runs | 71 | 3 runs | 66 |
+| Operating point | 7 runs | 67 | 7 runs | 63 |
+| Node sizing | 2 runs | 17 | 2 runs | 18 |
+| Kicks and their reference | 5 runs of 144.5 periods, 20 + 2 kicks | 932 | 4 runs of 120.5 periods, 16 + 2 kicks | 606 |
+| Threshold pulses and their reference | 2 runs of 67 periods, 8 pulses | 156 | 2 runs of 43 periods, 4 pulses | 94 |
+| Cycle | 1 run | 6 | 1 run | 5 |
+| Core noise (16 phases, 10 outputs) | 1 run | 80 | 1 run | 40 |
+| Other noise runs | 6 runs | 9 | 6 runs | 8 |
+| Whole bench, Python included | | 1344 | | 906 |
 
-vc's movement is its settled advance, and its checks take its excursion as the scale. A threshold error gave
-−4.95 and −5.10 ps/mV at the first edge (capa, capb) and −0.34 and −0.33 ps/mV settled. The kicked and threshold
-runs took 2620 CPU seconds, and the run 51 CPU minutes and 30 minutes of wall time.
+Every kicked period costs about 1.25 CPU seconds at reltol 1e-5, some 440 time points. The estimate moved by
+−0.02 ps with the cuts (21.07 to 21.05 ps), within the 0.05 ps by which it moved when every other kick of the
+20-kick run was left out. What remains is over the 12 CPU minutes that the CI budget allows the bench:
+- 12 kicks a node fail capa's check against its own scatter, and shorter windows fail the check on
+  what a kick's slow part still moves in the last period of its window;
+- a 40 ps largest step saved 5 % but raised the floor of a kick from 0.032 to 0.242 ps;
+- the model fit, the operating point and the noise runs take 3.3 minutes whatever the kicks.
