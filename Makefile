@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORE_GDS := build/layout/osc_core.gds
 
-.PHONY: setup loop loop-full ripple jitter plots test signoff check clean crossings icp-sweep layout flow
+.PHONY: setup loop loop-full ripple jitter jitter-drawn plots test signoff check clean crossings icp-sweep layout flow
 
 # SET-UP
 setup: $(VENV)/.installed
@@ -43,6 +43,11 @@ ripple: setup $(CORE_GDS)
 jitter: setup
 	signoff sim signoff/pll.toml jitter --corner tt
 	$(PY) scripts/plot_phase_noise.py build/signoff doc/phase_noise.png
+
+# The same estimate on the drawn core, whose devices the noise runs place on the schematic's, outside CI.
+jitter-drawn: setup $(CORE_GDS)
+	signoff sim signoff/pll.toml jitter_drawn --corner tt
+	grep -E "^rj_ps =|cpu time" build/signoff/pll.sim.jitter_drawn/spec/jitter_drawn/tt/command.log
 
 # TESTS
 test: setup
