@@ -283,6 +283,22 @@ on trial edits of the osc bench:
   `signoff sim signoff/pll.toml osc --corner ff_cold` at bbde49c). osc_run holds the same circuit, so both start from
   the off state again. The restart deck, whose operating point holds vref at the preset through the pump, converged
   at tt, ss_hot and ff_cold and keeps it.
+- The startup deck's 2.15 µs at reltol 3e-4 was split in two runs, as the osc bench's start-up: the start from the off
+  state at reltol 1e-3 and trtol 100 up to 150 ns ahead of the first window, then both windows and the vref sample at
+  the configuration's tolerance from its end state (`pll/startup.py`). The loose start did not cost half. Its step
+  stays at the 100 ps limit, 10000 points a µs against 16400 at reltol 3e-4, and a point costs about the same CPU, so
+  the start took 55 to 60 % of the tight run's CPU per µs. The bench took 217 against 306 CPU s at ss_hot and −40 C
+  and 299 and 287 against 364 and 381 s at tt and at tt with −40 C (`signoff sim signoff/pll.toml startup` at 62cf8cf
+  and at 76a7692, extracted core), but 318 against 518 s (61 %) when the two ran side by side at tt. The same deck's
+  CPU time moved by 40 % between those occasions on the shared machine, so only runs side by side compare well. No
+  figure moved from the deck's by more than 0.04 percentage points. A split 300 ns ahead of the first window read
+  0.082 % for vref and 0.071 % for the frequency at ss_hot and −40 C, against 0.034 and 0.055 % at 150 ns (0.030 and
+  0.0056 % against 0.016 and 0.0003 % at tt), so the loose start's end state moves them by at most 5 % of their
+  limits.
+- Cheaper start runs that failed, in scratch runs of the bench's decks at tt: a largest step of 500 ps or 1 ns stopped
+  on its time step during the bias start (at 105 and 274 ns), and reltol 3e-3 with trtol 100 took 197 against 145 CPU
+  s for the same 16419 points. A 200 ps step with trtol 100 saved 13 % of the start run, but the drift bench's ff_cold
+  run stopped at that step, so the start keeps 100 ps.
 
 ## Control logic
 
