@@ -19,48 +19,50 @@ hand-written SPICE subcircuit on the kit's devices in `ip/`.
 ## Results
 
 <!-- rows: written by scripts/rows_table.py -->
-Figures from the clean-clone CI run of commit 09bae5e. "schematic" is the transistor schematic, with estimated wire loads on every block but the oscillator core, whose schematic is the netlist that its layout matches, and "extracted core" the oscillator core extracted from its layout (capacitance) with the other blocks as schematics.
+Figures from the clean-clone CI run of commit 1733479. "schematic" is the transistor schematic, with estimated wire loads on every block but the oscillator core, whose schematic is the netlist that its layout matches, and "extracted core" the oscillator core extracted from its layout (capacitance) with the other blocks as schematics.
 
 | Row | Limit | tt | ss_hot | ff_cold | From | Status |
 |---|---|---|---|---|---|---|
-| range_low | ≤ 100 MHz | 67.75 | 54.73 | 84.71 | extracted core | met |
-| range_high | ≥ 200 MHz | 282.6 | 231.3 | 332.5 | extracted core | met |
-| band_overlap | ≥ 15 % | 61.36 | 57.96 | 65.1 | extracted core | met |
-| kvco_200_high | ≤ 5000 MHz/V | 497.3 | 490 | 500.2 | extracted core | stretch, gates nothing |
-| kvco_200_low | ≥ 100 MHz/V | 497.3 | 490 | 500.2 | extracted core | stretch, gates nothing |
-| duty | ≥ 48 and ≤ 52 % | 48.95 to 50.57 |  |  | extracted core | stretch, gates nothing |
-| bandwidth_ratio8 | ≥ 0.6 and ≤ 1.6 MHz | 1.111 | 1.2 | 1.102 | model | met |
-| bandwidth_ratio4 | ≤ 2.5 MHz | 1.095 | 1.207 | 1.085 | model | met |
-| peaking | ≤ 2 dB | 0.8685 | 0.7042 | 1.037 | model | met |
+| range_low | ≤ 100 MHz | 67.7 | 54.65 | 84.66 | extracted core | met |
+| range_high | ≥ 200 MHz | 282 | 230.6 | 343.9 | extracted core | met |
+| band_overlap | ≥ 15 % | 61.38 | 57.99 | 65.12 | extracted core | met |
+| kvco_200_high | ≤ 5000 MHz/V | 497.8 | 488.3 | 499.6 | extracted core | stretch, gates nothing |
+| kvco_200_low | ≥ 100 MHz/V | 497.8 | 488.3 | 499.6 | extracted core | stretch, gates nothing |
+| duty | ≥ 48 and ≤ 52 % | 49.09 to 50.56 |  |  | extracted core | stretch, gates nothing |
+| bandwidth_ratio8 | ≥ 0.6 and ≤ 1.6 MHz | 0.9965 | 1.068 | 0.9473 | model | met |
+| bandwidth_ratio4 | ≤ 2.5 MHz | 0.9866 | 1.074 | 0.9401 | model | met |
+| peaking | ≤ 2 dB | 0.8281 | 0.668 | 1.02 | model | met |
 | lock_time | ≤ 30 us | 17.35 | 17.35 | 17.35 | model | met |
-| random_jitter | ≤ 30 ps | no figure |  |  | model estimate from the schematic core | pending |
-| lock_start | ≥ 900 ps | 1003 | 1005 | 986.1 | fitted run | met |
-| lock_prestep | ≤ 30 ps | 19.57 | 27.69 | 35.92 | extracted core | pending |
-| lock_tt | ≤ 100 ps | 15.87 |  |  | fitted run | met |
-| lock | ≤ 100 ps | 15.87 | 19.85 | 24.85 | fitted run | met |
-| reference_spur | ≤ -32 dBc | -67.97 | -66.27 | -68.59 | extracted core | met |
-| power | ≤ 6 mW | 1.398 |  |  | extracted core | met |
-| model_agreement | ≤ 20 % | 14.5 |  |  | model and extracted core | met |
+| random_jitter | ≤ 30 ps | 21.05 |  |  | model estimate from the schematic | met |
+| lock_start | ≥ 900 ps | 1003 | 1006 | 985.9 | fitted run | met |
+| lock_prestep | ≤ 30 ps | 27.5 | 28.54 | 9.071 | extracted core | met |
+| lock_tt | ≤ 100 ps | 15.57 |  |  | fitted run | met |
+| lock | ≤ 100 ps | 15.57 | 20.58 | 26.72 | fitted run | met |
+| reference_spur | ≤ -32 dBc | -71.29 | -66.5 | -72.07 | extracted core | met |
+| power | ≤ 6 mW | 1.585 |  |  | extracted core | met |
+| model_agreement | ≤ 20 % | 14.14 |  |  | model and extracted core | met |
 | logic_failures | ≤ 0 | 0 |  |  | logic | met |
-| logic_cases | ≥ 8 | 17 |  |  | logic | met |
+| logic_cases | ≥ 8 | 24 |  |  | logic | met |
 | logic_reset | ≤ 0 | 0 |  |  | logic | met |
-| flow_setup_slow | ≥ 0 ns | 4.642 |  |  | routed logic | met |
-| flow_hold_slow | ≥ 0 ns | 0.364 |  |  | routed logic | met |
+| flow_setup_slow | ≥ 0 ns | 4.641 |  |  | routed logic | met |
+| flow_hold_slow | ≥ 0 ns | 0.3747 |  |  | routed logic | met |
 | flow_setup_fast | ≥ 0 ns | 4.854 |  |  | routed logic | met |
-| flow_hold_fast | ≥ 0 ns | 0.0957 |  |  | routed logic | met |
+| flow_hold_fast | ≥ 0 ns | 0.096 |  |  | routed logic | met |
 | flow_violations | ≤ 0 | 0 |  |  | routed logic | met |
 | preset_settle | ≤ 1 % | 0.1068 | 0.4689 | 0.1841 | schematic | met |
 | preset_overshoot | ≤ 0.1 % | 0.003644 | 0.01574 | 0.0005124 | schematic | met |
 | divider_counts | ≤ 0 | 0 | 0 | 0 | schematic | met |
-| start_vref | ≤ 1 % | 0.01834 | 0.04523 | 0.1511 | extracted core | met |
-| start_frequency | ≤ 1 % | 0.001095 | 0.01359 | 0.001914 | extracted core | met |
-| start_cold | ≤ 1 % |  | 0.01314 |  | extracted core | met |
-| cold_headroom | ≥ 100 mV |  | 149.8 |  | extracted core | met |
+| bias_current | ≥ 10 uA | 30.1 | 36.67 | 27.47 | schematic | met |
+| start_vref | ≤ 1 % | 0.01601 | 0.0362 | 0.2163 | extracted core | met |
+| start_frequency | ≤ 1 % | 0.0002771 | 0.005194 | 0.009462 | extracted core | met |
+| start_cold | ≤ 1 % |  | 0.05538 |  | extracted core | met |
+| cold_headroom | ≥ 100 mV |  | 149.1 |  | extracted core | met |
 | short_counts | ≤ 0 | 0 | 0 | 0 | extracted core | met |
-| short_correction | ≥ 0 % | 10.33 | 8.328 | 13.51 | extracted core | met |
-| restart_frequency | ≤ 1 % | 0.3738 | 0.5113 | 0.2191 | extracted core | met |
-| off_current | ≤ 2 uA | 0.02826 | 0.2349 | 0.03382 | extracted core | met |
-| off_current_hot | ≤ 5 uA |  |  | 3.524 | extracted core | met |
+| short_correction | ≥ 0 % | 11.16 | 9.367 | 13.43 | extracted core | met |
+| correction_model | ≥ 0.5 and ≤ 2 | 0.7528 | 0.6592 | 0.8721 | model and extracted core | met |
+| restart_frequency | ≤ 1 % | 0.4262 | 0.4989 | 0.1746 | extracted core | met |
+| off_current | ≤ 2 uA | 0.0283 | 0.2378 | 0.03386 | extracted core | met |
+| off_current_hot | ≤ 5 uA |  |  | 3.532 | extracted core | met |
 | replica_up | ≤ 100 mV | 43.97 | 40.78 | 46.17 | schematic | met |
 | replica_down | ≥ -100 mV | -29.53 | -28.5 | -28.69 | schematic | met |
 | replica_cold_up | ≤ 100 mV |  | 45.34 |  | schematic | met |

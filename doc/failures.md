@@ -491,6 +491,7 @@ on trial edits of the osc bench:
 | 11 | comparators at 30 µA of bias for the cold crossing; the search settles from a start-up run of its own | not run | 42.6 | 15.4 | the same at commit 6d14861, extracted core |
 | 12 | search, lock and short runs at reltol 1e-4 in place of the configuration's 3e-4 | 22.3 | 31.2 | 8.9 | the same at commit 91cd576, extracted core |
 | 13 | trial PFD (not merged) with both replica switches on the pass-gate path, pump charge at zero error −0.01, −0.08 and +0.06 fC | not run | 80.7 | not run | `signoff sim signoff/pll.toml loop --corner ss_hot` at commit cce1a45, extracted core |
+| 14 | search from the model's vref with the model bench's core step, 12 cycles after the step at tt, comparator bias of 6 units, pump and PFD of attempt 12 | 27.5 | 28.5 | 9.1 | clean-clone CI run of commit 1733479, extracted core |
 
 The loop settles with a static phase offset that differs between corners and between the two cores: the divider
 edge sits about +44 ps after the reference at tt in attempt 1, and about +70 ps at ss_hot and −50 ps at ff_cold in
@@ -593,6 +594,11 @@ by about 5 ps a cycle). Removing it moved the whole run down by some 25 ps, so t
 misses the row at ss_hot. tt and ff_cold were not run on the loop. The model rows still hold at all three corners
 (bandwidth_ratio8 0.942, 0.910 and 0.971 MHz, peaking 0.86, 0.75 and 1.00 dB, lock_time 17.35 µs).
 
+Attempt 14 meets the row at every corner, with 1.5 ps to spare at ss_hot. Its search starts from the model's vref,
+and the model fit now takes the model bench's core readings at 100 ps. The same bench with the fit's own core deck at
+50 ps (commit cd772ac) read 13.7, 36.0 and 7.0 ps, since the lock run then starts from another search end state. So
+the reading still moves by about 8 ps with the search's path, and at ss_hot it sits within that of the limit.
+
 ### plate_drift (at most 0.005 % over 2 µs at 0.5·VDD after a band change)
 
 | Attempt | Bench | ss_hot code 0 | ss_hot code 7 | ff_cold code 0 | ff_cold code 7 | CPU a run (min) | Runs |
@@ -671,4 +677,16 @@ Two more cuts were judged on the kept runs of attempt 0 with its noise runs made
 from its 20 kicks moved the estimate by at most 0.02 ps, and capb taken from capa by less than 0.0001 ps, but 12
 real kicks would fail capa's check: the spread of its Γ about the line through neighbouring kicks reaches a tenth of
 its movement there. Eight bias phases for the device noise moved it to 23.9 ps and were dropped.
+
+### ci_cpu_budget (a clean-clone CI run within 150 CPU minutes)
+
+| Attempt | Cuts | CPU minutes | Runs |
+|---|---|---|---|
+| 1 | the drawn core in every bench, osc reads the middle of the window only for codes 0 to 2 | 260 | clean-clone CI run of 09bae5e |
+| 2 | osc start-up at reltol 1e-3, KLU in the core, duty, start-up and restart decks, the search's own start-up run, model core deck at 50 ps | not run whole (estimate 207, with the loop's runs at reltol 1e-4 and the jitter kicks at 1e-5 adding some 25) | single benches at 91cd576 |
+| 3 | search from the model's vref, shorter osc windows, restart from its operating point, model core readings kept for the fault and the loop, drift loose runs at reltol 1e-3, start-up as a loose start and tight windows, 16 kicks and 2 runs at once in the jitter bench | 210.6 | clean-clone CI run of 1733479 |
+
+In attempt 3 the loop command took 71.2 of the 210.6 minutes and the drift bench 28.9. Runs at reltol 1e-4 on the
+extracted core cost about 0.5 CPU s a simulated ns, and the loop's search, lock and short runs simulate some 1600 ns
+a corner. With every core busy, the same loop run takes up to a third more CPU than beside one or two others.
 
