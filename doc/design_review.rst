@@ -479,4 +479,8 @@ names the run behind each figure, and the clean-clone CI run is the one of ``doc
        side by side with the transistor runs, and every run prints its CPU time.
      - ``doc/bench_times.md`` from the clean-clone run.
      - Open. The clean-clone run of 09bae5e took 260 CPU minutes (15514 s user, 60 s system) and 49.5 minutes
-       of wall time, with the loop command at 22 to 25 CPU minutes a corner, over the budget of 150 and 20.
+       of wall time, with the loop command at 22 to 25 CPU minutes a corner, over the budget of 150 and 20. After
+       the cuts of ``doc/failures.md`` (ci_cpu_budget, attempt 3) the clean-clone runs of 1733479 and 060909f took 210.6
+       and 203.7 CPU minutes and 40.7 and 39.1 minutes of wall time, the loop command 25.9, 20.7 and 23.0 CPU
+       minutes a corner in the second. Still
+       over, in ``signoff/pending``.

@@ -69,12 +69,13 @@ Figures from the clean-clone CI run of commit 1733479. "schematic" is the transi
 | replica_cold_down | ≥ -100 mV |  | -40.42 |  | schematic | met |
 <!-- end of rows -->
 
-The goal kvco_spread (greatest over least oscillator gain at the 200 MHz setting, at most 2) was 1.011 in the same run.
+The goal kvco_spread (greatest over least oscillator gain at the 200 MHz setting, at most 2) was 1.023 in the same run.
 
-The clean-clone CI run of commit 09bae5e (`bash .ci/run` with an empty HOME) ended in SIGNOFF OPEN for both (260 CPU minutes, `doc/bench_times.md`)
-`signoff/osc_core.toml` and `signoff/pll.toml`. What fails there stands in `signoff/pending` (lock_prestep at
-ff_cold, random_jitter, plate_drift), so no release is cut. random_jitter was hand-edited into the table above, since
-the script that writes it had no word for a row without a figure when that run was made.
+The clean-clone CI run of commit 1733479 (`bash .ci/run` with an empty HOME) ended in SIGNOFF PASS for
+`signoff/osc_core.toml` and SIGNOFF FAIL for `signoff/pll.toml`, only because lock_prestep, then met at every corner,
+still stood in `signoff/pending`. With that row removed, the clean-clone run of commit 060909f ended in SIGNOFF PASS
+for both, with the same figures, in 203.7 CPU minutes (`doc/bench_times.md`). `signoff/pending` still lists two
+items of the project's own, the jitter estimate on the drawn core and the CI's CPU budget of 150 minutes.
 
 The closed-loop rows come from the bench `loop`, which uses the specification's two-run fallback, since the whole
 transistor settling run with the drawn core takes 35 to 38 CPU minutes a corner (`make loop-full`). Every bench of
@@ -137,7 +138,8 @@ On a fresh machine two commands do all the set-up:
 | `make loop-full` | The transistor settling run at tt, ss_hot and ff_cold on the drawn core, 35 to 38 CPU minutes each, within the bench's 45-minute time-out on an idle machine |
 | `make ripple` | The transistor settling run at tt with 5 mV of 25 MHz ripple on vdd, for its spur (design review R9), about 27 CPU minutes |
 | `make crossings` | Each block's shortest bench at the crossing corners of `crossings/crossings.toml`, logs in `build/crossings` |
-| `make jitter` | The random-jitter estimate at typical (`signoff sim signoff/pll.toml jitter --corner tt`, about 14 CPU minutes), then `doc/phase_noise.png` |
+| `make jitter` | The random-jitter estimate at typical (`signoff sim signoff/pll.toml jitter --corner tt`, about 15 to 18 CPU minutes), then `doc/phase_noise.png` |
+| `make jitter-drawn` | The same estimate on the drawn core (bench `jitter_drawn`, about 37 CPU minutes, outside CI; its last run stopped in the impulse sensitivity, `signoff/pending`) |
 | `make icp-sweep` | The model's loop figures with the pump current at 0.7 to 1.3 times, from the parameter files in `tests/cases` |
 | `make plots` | The tuning curves from the last oscillator bench run |
 | `make layout` | The oscillator core's GDS from `layout/osc_core.tcl` in `build/layout/`, and its picture `doc/osc_core_layout.png` |

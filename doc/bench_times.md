@@ -1,9 +1,9 @@
 # Bench times
 
-CPU minutes of every bench run and fault of the clean-clone CI run of commit 1733479 (`bash .ci/run` with an empty
+CPU minutes of every bench run and fault of the clean-clone CI run of commit 060909f (`bash .ci/run` with an empty
 HOME, on an 8-core machine with one thread a core, every bench and corner side by side). The lines are written by
 `scripts/bench_times.py` from the run folders: the command benches print the CPU time of their own process and its
-simulations, and each deck prints ngspice's analysis time.
+simulations, and each deck prints ngspice's analysis time. Both configurations ended in SIGNOFF PASS.
 
 The loop's configuration, `signoff/pll.toml`:
 
@@ -11,51 +11,52 @@ The loop's configuration, `signoff/pll.toml`:
 |---|---|---|
 | bias | 3 | 0.2 CPU |
 | divider | 3 | 0.4 CPU |
-| duty | 20 | 9.7 CPU |
-| flow | 1 | 7.4 CPU |
-| jitter | 1 | 18.1 CPU |
+| duty | 20 | 9.1 CPU |
+| flow | 1 | 6.9 CPU |
+| jitter | 1 | 17.4 CPU |
 | logic | 1 | 0.6 CPU |
-| loop | 3 | 71.2 CPU |
-| model | 3 | 6.1 CPU |
-| off_state | 4 | 0.2 CPU |
-| osc | 3 | 19.4 CPU |
-| osc_run | 1 | 3.1 CPU |
-| preset | 3 | 0.1 CPU |
+| loop | 3 | 69.6 CPU |
+| model | 3 | 6.0 CPU |
+| off_state | 4 | 0.1 CPU |
+| osc | 3 | 19.3 CPU |
+| osc_run | 1 | 2.9 CPU |
+| preset | 3 | 0.2 CPU |
 | pump | 4 | 0.1 CPU |
-| restart | 3 | 10.5 CPU |
-| startup | 4 | 18.5 CPU |
-| fault acquire_window_alone | 1 | 0.7 CPU |
-| fault bias_startup_cut | 3 | 0.1 CPU |
-| fault divider_ratio_swap | 3 | 0.3 CPU |
-| fault lock_window_alone | 1 | 0.6 CPU |
-| fault pump_rp_half | 3 | 1.8 CPU |
+| restart | 3 | 10.8 CPU |
+| startup | 4 | 16.4 CPU |
+| fault acquire_window_alone | 1 | 0.8 CPU |
+| fault bias_startup_cut | 3 | 0.2 CPU |
+| fault divider_ratio_swap | 3 | 0.4 CPU |
+| fault lock_window_alone | 1 | 0.7 CPU |
+| fault pump_rp_half | 3 | 2.0 CPU |
 
-Total: 169 CPU minutes (0.0 of them wall time of runs that print no CPU time)
+Total: 164 CPU minutes (0.0 of them wall time of runs that print no CPU time)
 
 The drawn core's configuration, `signoff/osc_core.toml`:
 
 | Bench or fault | Runs | Minutes |
 |---|---|---|
 | core | 3 | 6.1 CPU |
-| drift | 4 | 28.9 CPU |
+| drift | 4 | 27.0 CPU |
 | fault layout_bank_unit | 1 | 0.0 CPU |
 
-Total: 35 CPU minutes (0.0 of them wall time of runs that print no CPU time)
+Total: 33 CPU minutes (0.0 of them wall time of runs that print no CPU time)
 
-The whole `.ci/run`, timed with `/usr/bin/time -v`, took 12569 s of user and 65 s of system time (210.6 CPU minutes)
-and 40.7 minutes of wall time. That is over the budget of 150 CPU minutes (`signoff/pending`, ci_cpu_budget). The
-loop command took 1612, 1262 and 1397 CPU s at tt, ss_hot and ff_cold, against 1226, 1099 and 1460 s in runs of
-the same bench with fewer simulations beside it (commit cd772ac), so CPU time rises by up to a third when every core
-is busy. Wall time of the slowest run folders against their time-outs:
+The whole `.ci/run`, timed with `/usr/bin/time -v`, took 12158 s of user and 65 s of system time (203.7 CPU minutes)
+and 39.1 minutes of wall time. That is over the budget of 150 CPU minutes (`signoff/pending`, ci_cpu_budget). The
+loop command took 1553, 1240 and 1382 CPU s at tt, ss_hot and ff_cold, over its 25 and 20 minutes at tt and ff_cold,
+against 1226, 1099 and 1460 s in runs of the same bench with fewer simulations beside it (commit cd772ac), so CPU
+time rises by up to a third when every core is busy. The clean-clone run of 1733479 before it, with the same figures,
+took 210.6 CPU minutes and 40.7 minutes of wall time. Wall time of the slowest run folders against their time-outs:
 
 | Bench | Wall time of its slowest run (min) | Time-out (min) |
 |---|---|---|
-| loop, tt | 24.5 | 45 |
-| loop, ff_cold | 21.4 | 45 |
-| jitter, tt | 14.7 | 20 |
-| osc, ff_cold | 8.5 | 15 |
-| startup, ff_cold | 6.2 | 30 |
-| restart, tt | 4.0 | 30 |
+| loop, tt | 23.5 | 45 |
+| loop, ff_cold | 21.1 | 45 |
+| jitter, tt | 13.7 | 20 |
+| osc, ff_cold | 8.3 | 15 |
+| startup, ff_cold | 5.5 | 30 |
+| restart, tt | 4.1 | 30 |
 
 The loop at tt, the jitter bench and the osc bench at ff_cold run over half their time-outs.
 

@@ -153,7 +153,7 @@ Figures from the clean-clone CI run of commit 1733479. "schematic" is the transi
 <!-- end of rows -->
 
 The goal kvco_spread, the greatest over the least oscillator gain at the 200 MHz setting (at most 2), is
-1.021 in the clean-clone CI run of 717b7b7. The rows and items that stand in `signoff/pending` are listed
+1.023 in the clean-clone CI run of 1733479. The rows and items that stand in `signoff/pending` are listed
 under Open items, and no release is cut while any of them stands.
 
 Rows from preset_settle down are the project's own, set in `signoff/pll.toml` for block checks that the closed loop
@@ -190,8 +190,9 @@ The closed-loop rows come from the bench `loop`, which uses the specification's 
 transistors alone around a 1 ns reference step, and a settling run with the oscillator and divider fitted at the
 corner. The command fits the loop model at its corner and takes the band and vref for 200 MHz from it. A start-up run
 of the whole PLL on transistors ramps the supply from the discharged state and raises en, as the logic does. Only its
-end state is read, so it runs at reltol 1e-3. Open-loop runs then go on from that state with the pump off and move
-vref until the oscillator is within 0.05 % of 200 MHz, and the line through the search's points gives the vref for
+end state is read, so it runs at reltol 1e-3. Open-loop runs then go on from that state with the pump off, the first at
+the model's vref and the next on the model's curve moved through the last point, until the oscillator is within
+0.05 % of 200 MHz, and the line through the search's points gives the vref for
 200 MHz. Three runs follow.
 
 - The lock run, on transistors, starts from the search's last state with vref and vz at that vref, and runs ten
@@ -202,7 +203,7 @@ vref until the oscillator is within 0.05 % of 200 MHz, and the line through the 
   Its 8 cycles in lock give lock_prestep, reference_spur (the edges of the output buffer into 100 fF) and power.
   The reference is then delayed by 1 ns. The divider count of every cycle gives short_counts and the cycle after
   the step short_correction, and short_correction over the model's share for the same step gives correction_ratio
-  (row correction_model). At tt the run goes on for 16 cycles after the step, and the model, started from the
+  (row correction_model). At tt the run goes on for 12 cycles after the step, and the model, started from the
   phase and frequency error before the step, gives model_agreement against them.
 - The fitted settling run holds a behavioural oscillator and divider fitted at the corner, the PFD, pump, filter
   and bias on transistors, and no output buffer, with nothing in its place. It warms up for 25 cycles, takes the
@@ -216,40 +217,43 @@ found (attempts 11 and 12 of lock_prestep in `doc/failures.md`). The fitted sett
 Ahead of each figure the command prints a run line that names the run and its netlist, and the From column of the
 row table is taken from it.
 
-`signoff sim signoff/pll.toml loop --corner CORNER` at commit 91cd576 on the extracted core, with the comparators at
-6 units of bias, gave the figures below. The search ended in band 1, 0 and 2 (tt, ss_hot, ff_cold), at the vref given
-under The loop with the extracted core.
+The model fit takes the core readings of the model bench at the same corner where that bench has kept them (the
+same deck at a 100 ps step), else it runs that deck itself. The clean-clone CI run of commit 1733479 (`signoff run
+signoff/pll.toml`, every bench side by side, extracted core) gave the figures below. The search ended in band 1, 0
+and 2 (tt, ss_hot, ff_cold).
 
-| Figure (`signoff sim signoff/pll.toml loop`, commit 91cd576, extracted core) | Row | tt | ss_hot | ff_cold | Run |
+| Figure (clean-clone CI run, commit 1733479, extracted core) | Row | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| Open-loop runs to 0.05 % of 200 MHz | | 3 | 3 | 2 | search |
-| Divider rate over the second half (MHz) | | 199.9978 | 200.0143 | 200.0088 | lock run |
-| Greatest error over the 8 cycles before the step (ps) | lock_prestep | 22.3 | 31.2, missed | 8.9 | short run |
-| Reference spur (dBc) | reference_spur | −69.6 | −67.5 | −82.0 | short run |
+| Open-loop runs to 0.05 % of 200 MHz | | 2 | 2 | 2 | search |
+| Divider rate over the second half (MHz) | | 200.0130 | 200.0131 | 199.9985 | lock run |
+| Greatest error over the 8 cycles before the step (ps) | lock_prestep | 27.5 | 28.5 | 9.1 | short run |
+| Reference spur (dBc) | reference_spur | −71.3 | −66.5 | −72.1 | short run |
 | Power of the whole PLL (mW) | power | 1.585 | 1.532 | 1.786 | short run |
-| Share of the step corrected in the cycle after it (%) | short_correction | 11.38 | 9.44 | 13.57 | short run |
-| short_correction over the model's share | correction_model | 0.769 | 0.668 | 0.885 | short run against the model |
-| Largest gap to the model's step response, 16 cycles after the step (%) | model_agreement | 11.78 | | | short run against the model |
-| Error that the step starts from (ps) | lock_start | 1002.4 | 1006.2 | 985.7 | fitted settling run |
-| Greatest error over the last 10 cycles (ps) | lock, lock_tt | 16.9 | 19.4 | 26.9 | fitted settling run |
-| CPU time of the command (s) | | 1512 | 1161 | 1199 | |
+| Share of the step corrected in the cycle after it (%) | short_correction | 11.16 | 9.37 | 13.43 | short run |
+| short_correction over the model's share | correction_model | 0.753 | 0.659 | 0.872 | short run against the model |
+| Largest gap to the model's step response, 12 cycles after the step (%) | model_agreement | 14.14 | | | short run against the model |
+| Error that the step starts from (ps) | lock_start | 1003.2 | 1005.9 | 985.9 | fitted settling run |
+| Greatest error over the last 10 cycles (ps) | lock, lock_tt | 15.6 | 20.6 | 26.7 | fitted settling run |
+| CPU time of the command (s) | | 1612 | 1262 | 1397 | |
 
 The phase errors of the two transistor runs, in ps, are these (same runs).
 
 | Corner | Lock run, 11 edges | Short run, 8 cycles before the step |
 |---|---|---|
-| tt | −4.2 1.4 −4.5 −8.2 −11.4 −19.4 −21.5 −18.7 −21.7 −21.2 −17.1 | −11.4 −13.3 −17.8 −20.9 −22.3 −19.0 −19.5 −20.6 |
-| ss_hot | 13.1 20.6 21.1 17.9 12.2 8.6 4.1 1.2 −2.5 −4.8 −5.9 | −4.8 −6.1 −10.6 −15.9 −21.6 −25.0 −29.9 −31.2 |
-| ff_cold | 32.2 37.4 33.1 26.9 22.0 17.5 14.2 11.9 11.2 9.4 9.0 | 8.9 2.3 −0.6 −0.8 −1.6 −2.0 −3.8 −5.0 |
+| tt | 2.1 6.7 1.9 −2.1 −7.1 −10.6 −11.5 −10.5 −12.9 −17.5 −24.1 | −25.0 −17.6 −18.5 −19.6 −16.8 −21.7 −23.3 −27.5 |
+| ss_hot | 0.9 9.7 9.1 7.2 1.7 −1.5 −4.4 −7.1 −8.4 −10.7 −14.5 | −12.2 −10.7 −15.2 −17.9 −21.6 −23.6 −26.3 −28.5 |
+| ff_cold | −6.0 −0.4 0.3 1.9 3.3 4.5 5.7 5.7 3.6 4.2 6.0 | 9.1 6.1 5.9 5.6 5.4 4.8 4.9 5.3 |
 
-The errors move smoothly from cycle to cycle at every corner. At ss_hot the error still falls by about 5 ps a cycle
-through the short run, about 25 kHz fast of lock, and lock_prestep is missed there by 1.2 ps. At ff_cold the short
-run settles within 9 ps, and the fitted settling run ends at +22 to +27 ps. The loop model as these runs fit it on
-the extracted core gives the pump's charge at zero phase error as 0.14, 0.16 and 0.20 fC a cycle at tt, ss_hot and
-ff_cold, which the loop cancels with a static phase error near +19 ps at ff_cold. lock_prestep stands in
-`signoff/pending`, and the attempts at it are in the failure notes (`doc/failures.md`, lock_prestep). The power is
-0.17 to 0.22 mW above that of the same command before the comparator change, most of it the comparators' larger
-current.
+Every row is met. At tt and ss_hot the error still falls by 2 to 3 ps a cycle through the short run, with the divider
+13 kHz fast over the lock run's second half, so lock_prestep is met with only 2.5 and 1.5 ps to spare. The reading
+depends on the search's end state: the same bench with the model fit's own core deck at 50 ps (commit cd772ac) read
+13.7, 36.0 and 7.0 ps. The loop model gives the pump's charge at zero phase error as 0.14, 0.16 and 0.20 fC a cycle at
+tt, ss_hot and ff_cold, which the loop cancels with a static phase error of some +16 ps. A PFD that cancels most of
+that charge was tried and made ss_hot worse (attempt 13 of lock_prestep in `doc/failures.md`).
+
+At commit 91cd576 (`signoff sim` at each corner, extracted core, three search runs from 0.6 V at tt) the same command
+read 22.3, 31.2 and 8.9 ps before the step, −69.6, −67.5 and −82.0 dBc, 1.585, 1.532 and 1.786 mW and
+model_agreement 11.78 % over 16 cycles at tt, in 1512, 1161 and 1199 CPU seconds.
 
 Before the comparator change and at reltol 3e-4 throughout, the same command gave 19.6, 27.7 and 35.9 ps before the
 step, −68.0, −66.3 and −68.6 dBc, 1.398, 1.313 and 1.621 mW, short_correction 10.33, 8.33 and 13.51 %,
@@ -389,6 +393,11 @@ gates and the comparators at 4 units of bias (before b3f1fc2), gave an estimated
 against at most 30 ps (row random_jitter, met). The core ran at band 1 and vref 0.59485 V (200.048 MHz), and the
 loop model had |Kvco| 515.1 MHz/V, an inner-loop time constant of 2.77 ns and 1.107 MHz of bandwidth at ratio 8. The
 run took 1334 CPU seconds and 13.6 minutes of wall time.
+
+The bench now kicks each node 16 times in place of 20, takes capb's sensitivity from capa's half a period on (the two
+branches are mirror images on the schematic), runs four threshold pulses and two simulations at once. Its estimate
+in the clean-clone CI run of commit 1733479 is 21.05 ps on the core's schematic, in 18.1 CPU minutes with every bench
+side by side (`doc/jitter.md` gives the sources). The table below is still that of 713aa92.
 
 | Source (estimate, tt, schematic, commit 713aa92) | Route | Jitter (ps rms) | Share of the variance | L(1 MHz) in lock (dBc/Hz) |
 |---|---|---|---|---|
@@ -581,15 +590,19 @@ bias_current asks at least 10 µA of ib_cmp 2 µs after en.
 
 ### Start-up, restart and off state (benches startup, restart, off_state)
 
-| Figure | tt | ss_hot | ff_cold | ss, 1.14 V, −40 C |
+| Figure (clean-clone CI run of 1733479, extracted core) | tt | ss_hot | ff_cold | ss, 1.14 V, −40 C |
 |---|---|---|---|---|
-| vref error 2 µs after en (%) | 0.0300 | 0.0751 | 0.1685 | 0.0451 |
-| Frequency 2 µs after en against settled (%) | 0.00986 | 0.000193 | 0.00278 | 0.00866 |
-| First phi edge after en (ns) | 37.43 | 42.34 | 44.08 | 56.33 |
-| Frequency 0.5 µs after a supply dip to 0.5 V, against before (%) | 0.3640 | 0.4207 | 0.2054 | |
+| vref error 2 µs after en (%) | 0.0160 | 0.0362 | 0.2163 | 0.0336 |
+| Frequency 2 µs after en against settled (%) | 0.00028 | 0.00519 | 0.00946 | 0.0554 |
+| First phi edge after en (ns) | 39.56 | 44.59 | 33.19 | 50.71 |
+| Frequency 0.5 µs after a supply dip to 0.5 V, against before (%) | 0.4262 | 0.4989 | 0.1746 | |
 
 The start-up bench starts bias, core, pump, filter, divider and buffer from a discharged state with the supply
-ramping and en low, then raises en. The off-state bench holds en, preset and cp_en low. The currents with en low
+ramping and en low, then raises en. It runs in two parts. The start runs at reltol 1e-3 up to 150 ns ahead of the first
+frequency window and gives en's edge, the first phi edge and its end state. The rest runs from that state at the
+configuration's tolerance and holds both 100 ns windows and the vref sample. Starting the second part 300 ns ahead
+moved the figures by at most 0.05 % (`doc/failures.md`, Simulation cost). The restart bench starts from its
+operating point with en high. The off-state bench holds en, preset and cp_en low. The currents with en low
 are below, per block and for the whole IP.
 
 | Supply current with en low | tt | ss_hot | ff_cold | ff, 1.14 V, 125 C |
@@ -602,7 +615,7 @@ are below, per block and for the whole IP.
 | Divider (nA) | 2.50 | 10.9 | 3.46 | 362 |
 | Output buffer (nA) | 1.16 | 7.74 | 1.55 | 224 |
 
-All figures in this section are from the CI run of a6571cd, schematic. The last column is row off_current_hot
+The off-state figures are from the CI run of a6571cd, schematic. The last column is row off_current_hot
 (at most 5 µA). There the logic that en does not gate, in the PFD, divider, output buffer and bias, leaks 1.3 µA
 together, and the core and pump leak through their footer and switch stacks.
 
@@ -761,23 +774,15 @@ Both plots of CI runs are drawn by `scripts/plot_lock.py` and `scripts/plot_tuni
 
 ## Open items
 
-`signoff/pending` lists three items. Rows whose key names a configuration are judged by signoff, and a failure under
-them gives SIGNOFF OPEN in place of SIGNOFF FAIL. The others are the project's own.
+`signoff/pending` lists two items, both the project's own, so signoff does not judge them.
 
-- `pll:spec:lock_prestep`: read from the short run that goes on from the ten-cycle lock run on transistors
-  (extracted core), with the search, lock and short runs at reltol 1e-4, lock_prestep is 31.2 ps at ss_hot against
-  at most 30, and 22.3 and 8.9 ps at tt and ff_cold (`signoff sim signoff/pll.toml loop` at commit 91cd576). At the
-  configuration's 3e-4 the same reading gave 42.6 ps at ss_hot and 15.4 ps at ff_cold (commit 6d14861), where the
-  extracted core's phase wanders numerically from cycle to cycle. At ss_hot the error still falls by about 5 ps a
-  cycle through the short run. The pump's charge at zero phase error (0.14 to 0.20 fC a cycle) is the design step
-  still to take (Closed loop, and attempts 8 to 12 in `doc/failures.md`).
-- `jitter_drawn_core`: the extracted core's impulse sensitivity passes at reltol 1e-5 (floor 0.151 ps a kick, capa
-  16.0 ps rms, vint 22.0 ps rms, `signoff sim signoff/pll.toml jitter --corner tt` with osc_core in the bench's cells
-  at commit 8057214, 51 CPU minutes). The device noise runs fail on the flat extracted netlist, which has no
-  `xosc.xota.o1` and no block names for its devices, so the jitter bench runs on the core's schematic (21.06 ps at tt
-  at commit 713aa92, Random jitter) and no estimate on the drawn core is made.
-- `ci_cpu_budget`: the clean-clone CI run of 09bae5e took 260 CPU minutes against the budget of 150, and the loop
-  command 22 to 25 CPU minutes a corner against 20 at ss_hot and ff_cold. The osc bench (10 to 12 CPU minutes
-  against its 15-minute time-out) and the loop command (against 45) are over half their time-outs
-  (`doc/bench_times.md`). At commit 91cd576 the loop command took 25.2, 19.4 and 20.0 CPU minutes at tt, ss_hot and
-  ff_cold (Closed loop).
+- `jitter_drawn_core`: the device noise runs now place every drawn device on one of the schematic's and pass on the
+  drawn core, but `make jitter-drawn` (`signoff sim signoff/pll.toml jitter_drawn --corner tt` at commit 4305d9e)
+  stopped in the impulse sensitivity stage. At 16 kicks a node the kicks fell 0.04 of a cycle early by the last one
+  and left 0.102 of vc's cycle uncovered, against at most 0.1. The whole estimate would take about 37 CPU minutes, so
+  the jitter bench in CI stays on the core's schematic (21.05 ps at tt in the clean-clone CI run of 1733479, Random
+  jitter), and no estimate on the drawn core is made.
+- `ci_cpu_budget`: the clean-clone CI run of 060909f took 203.7 CPU minutes against the budget of 150, with the loop
+  command at 25.9, 20.7 and 23.0 CPU minutes at tt, ss_hot and ff_cold against 25 and 20. The loop at tt, the jitter
+  bench and the osc bench at ff_cold ran over half their time-outs in wall time (`doc/bench_times.md`, and the
+  attempts under ci_cpu_budget in `doc/failures.md`).

@@ -684,9 +684,10 @@ its movement there. Eight bias phases for the device noise moved it to 23.9 ps a
 |---|---|---|---|
 | 1 | the drawn core in every bench, osc reads the middle of the window only for codes 0 to 2 | 260 | clean-clone CI run of 09bae5e |
 | 2 | osc start-up at reltol 1e-3, KLU in the core, duty, start-up and restart decks, the search's own start-up run, model core deck at 50 ps | not run whole (estimate 207, with the loop's runs at reltol 1e-4 and the jitter kicks at 1e-5 adding some 25) | single benches at 91cd576 |
-| 3 | search from the model's vref, shorter osc windows, restart from its operating point, model core readings kept for the fault and the loop, drift loose runs at reltol 1e-3, start-up as a loose start and tight windows, 16 kicks and 2 runs at once in the jitter bench | 210.6 | clean-clone CI run of 1733479 |
+| 3 | search from the model's vref, shorter osc windows, restart from its operating point, model core readings kept for the fault and the loop, drift loose runs at reltol 1e-3, start-up as a loose start and tight windows, 16 kicks and 2 runs at once in the jitter bench | 210.6, and 203.7 | clean-clone CI runs of 1733479 and 060909f |
 
-In attempt 3 the loop command took 71.2 of the 210.6 minutes and the drift bench 28.9. Runs at reltol 1e-4 on the
+In attempt 3 the loop command took 71.2 of the 210.6 minutes and the drift bench 28.9 (69.6 and 27.0 of 203.7 in
+the second run). Runs at reltol 1e-4 on the
 extracted core cost about 0.5 CPU s a simulated ns, and the loop's search, lock and short runs simulate some 1600 ns
 a corner. With every core busy, the same loop run takes up to a third more CPU than beside one or two others.
 
