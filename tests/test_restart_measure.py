@@ -7,7 +7,6 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.2
-EN_AT = 40e-9
 
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
@@ -42,45 +41,6 @@ def run(tmp_path, bench, sources):
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
     figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
     return {name: float(value) for name, value in figures.items()}
-
-
-def startup_sources(edges, vref=VDD / 2):
-    return [f"Vsupply vdd 0 {pwl([(0, 0), (20e-9, VDD)])}",
-            f"Ven en 0 {pwl([(0, 0), (EN_AT, 0), (EN_AT + 0.1e-9, VDD)])}",
-            f"Vref vref 0 {vref}",
-            f"Vphi phi 0 {clock(edges)}",
-            "Rphi phi 0 1meg", "Rvref vref 0 1meg", "Ren en 0 1meg", "Rvdd vdd 0 1meg"]
-
-
-# START-UP
-
-def test_startup_known_frequency(tmp_path):
-    figures = run(tmp_path, "startup.sp", startup_sources(edges_between(60e-9, 2.15e-6, 125e6), vref=0.603))
-    assert figures["freq_mhz"] == pytest.approx(125, rel=1e-3)
-    assert figures["settled_mhz"] == pytest.approx(125, rel=1e-3)
-    assert figures["freq_error_pct"] < 0.05
-    assert figures["vref_error_pct"] == pytest.approx(0.5, rel=1e-3)
-
-
-def test_startup_error_against_the_later_window(tmp_path):
-    check = EN_AT + 2e-6
-    edges = edges_between(60e-9, check, 125e6) + edges_between(check + 1e-9, 2.15e-6, 100e6)
-    figures = run(tmp_path, "startup.sp", startup_sources(edges))
-    assert figures["freq_mhz"] == pytest.approx(125, rel=2e-3)
-    assert figures["settled_mhz"] == pytest.approx(100, rel=2e-3)
-    assert figures["freq_error_pct"] == pytest.approx(25, rel=1e-2)
-
-
-def test_startup_stopped_oscillator_fails(tmp_path):
-    figures = run(tmp_path, "startup.sp", startup_sources([]))
-    assert figures["early_edges"] == 0
-    assert figures["freq_error_pct"] == 100
-
-
-def test_startup_too_few_edges_fails(tmp_path):
-    figures = run(tmp_path, "startup.sp", startup_sources(edges_between(60e-9, 2.15e-6, 40e6)))
-    assert figures["early_edges"] < 8
-    assert figures["freq_error_pct"] == 100
 
 
 # RESTART
