@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from pll.measure import phase_errors
+from .edges import phase_errors
 
 from . import oscillator
 from .plant import Plant

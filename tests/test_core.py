@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from pll import core, osc
+from bench import osc
+from spice import core
 
 
 def square(frequency, stop, step=5e-12, chirp=0.0):

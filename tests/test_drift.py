@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pll import drift
+from bench import drift
 
 
 def square(frequency, stop, step=2e-12, chirp=0.0):

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from pll import isf
+from bench import isf
 
 PERIOD = 5e-9
 FIRST = 0.3e-9

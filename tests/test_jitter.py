@@ -4,12 +4,13 @@ import numpy as np
 import pytest
 from scipy.integrate import quad
 
-from model import jitter, linear
+from bench import jitter
+from model import linear
 from model.noise import phase_noise_dbc_hz
 from model.params import load
-from pll import device_noise
-from pll.isf import NodeIsf, ThresholdResponse
-from pll.device_noise import NODES, CoreNoise, DeviceNoise, FilterNoise, IntegratorNoise, TripNoise
+from bench import device_noise
+from bench.isf import NodeIsf, ThresholdResponse
+from bench.device_noise import NODES, CoreNoise, DeviceNoise, FilterNoise, IntegratorNoise, TripNoise
 
 TT = "tests/cases/model_tt.toml"
 F0 = 200e6
@@ -554,7 +555,7 @@ def test_vint_dc_sensitivity_as_a_path_resistance(tt):
 # CORE SCHEMATIC FOR THE ESTIMATE
 
 def test_core_schematic_added_once(tmp_path):
-    from model.jitter import ROOT, with_core_schematic
+    from bench.jitter import ROOT, with_core_schematic
     netlist = tmp_path / "cells.spice"
     netlist.write_text((ROOT / "ip/tgate.spice").read_text() + ".subckt bias en ib_cmp ib_ota ib_cp vdd vss\n.ends bias\n")
     combined, view = with_core_schematic(netlist, tmp_path)
@@ -567,7 +568,7 @@ def test_core_schematic_added_once(tmp_path):
 
 
 def test_core_in_netlist_kept(tmp_path):
-    from model.jitter import with_core_schematic
+    from bench.jitter import with_core_schematic
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* extracted by Magic\n.subckt osc_core vref vdd vss\n.ends osc_core\n")
     assert with_core_schematic(netlist, tmp_path) == (netlist, "extracted core")
@@ -576,7 +577,7 @@ def test_core_in_netlist_kept(tmp_path):
 
 
 def test_core_schematic_missing_netlist_fails(tmp_path):
-    from model.jitter import with_core_schematic
+    from bench.jitter import with_core_schematic
     with pytest.raises(FileNotFoundError):
         with_core_schematic(tmp_path / "none.spice", tmp_path)
 
@@ -635,7 +636,7 @@ def test_drawn_devices_that_cannot_be_placed_fail(change, message):
 
 
 def test_core_view_of_the_schematic_and_of_a_drawn_core(tmp_path):
-    from model.jitter import ROOT, with_core_schematic
+    from bench.jitter import ROOT, with_core_schematic
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt bias en ib_cmp ib_ota ib_cp vdd vss\n.ends bias\n")
     combined, _ = with_core_schematic(netlist, tmp_path)

@@ -6,8 +6,8 @@ import pytest
 import model.loop
 import model.params
 
-from pll import loop
-from pll.ngspice import read_raw
+from bench import loop
+from spice.ngspice import read_raw
 
 VDD = 1.2
 EDGE = 50e-12
@@ -343,7 +343,7 @@ def test_top_cell_without_buffer():
 
 @pytest.fixture
 def corner(tmp_path, monkeypatch):
-    from pll.core import Corner
+    from spice.core import Corner
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     return Corner(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.2, "tt")
 

@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from pll.measure import crossings, mean_power, phase_errors, spur_dbc, worst_abs
+from model.edges import phase_errors
+from spice.measure import crossings, mean_power, spur_dbc, worst_abs
 
 F_REF = 25e6
 F_OUT = 200e6

@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from model import extract, figures, linear, loop
+from model import figures, linear, loop
+from spice import extract
 from model.params import FIELDS, dump, load
 
 TT = "tests/cases/model_tt.toml"

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from pll import core, startup
+from bench import startup
+from spice import core
 
 VDD = 1.2
 EN_TIME = 40.2e-9

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pll import tuning
+from spice import tuning
 
 VDD = 1.2
 WINDOW = np.array([0.42, 0.5, 0.58]) * VDD

@@ -4,11 +4,11 @@ import os
 import sys
 from pathlib import Path
 
-from pll.ngspice import cpu_seconds
+from model import figures, loop
+from model.params import FIELDS, dump
+from spice import extract
+from spice.ngspice import cpu_seconds
 from tb.lock import lock_time_us
-
-from . import extract, figures, loop
-from .params import FIELDS, dump
 
 UNITS = {"hz": "Hz", "v": "V", "s": "s", "ratio": "", "ohm": "Ohm", "f": "F", "a": "A", "pct": "%", "c": "C"}
 

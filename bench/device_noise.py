@@ -7,11 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
-from model.extract import instance
 from model.noise import power_law_area
-
-from . import measure
-from .ngspice import read_raw, simulate
+from spice import measure
+from spice.extract import instance
+from spice.ngspice import read_raw, simulate
 
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 

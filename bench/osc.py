@@ -2,9 +2,9 @@
 
 import sys
 
-from . import tuning
-from .core import Corner, cpu_seconds, deck, read_state, sweep
-from .ngspice import simulate
+from spice import tuning
+from spice.core import Corner, cpu_seconds, deck, read_state, sweep
+from spice.ngspice import simulate
 
 F_OUT = 200e6
 ALPHA0 = 0.5

@@ -3,7 +3,8 @@
 import sys
 from pathlib import Path
 
-from .core import Corner, cpu_seconds, sweep
+from spice.core import Corner, cpu_seconds, sweep
+
 from .osc import MOST_DRIFT, READ, SETTLE, START_UP, WINDOW
 
 ROOT = Path(__file__).resolve().parent.parent

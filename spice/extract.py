@@ -12,11 +12,11 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import curve_fit, least_squares, minimize_scalar
 
-from pll import measure
-from pll.ngspice import read_raw, simulate
+from model import oscillator
+from model.params import check
 
-from . import oscillator
-from .params import check
+from . import measure
+from .ngspice import read_raw, simulate
 
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 ROOT = Path(__file__).resolve().parent.parent

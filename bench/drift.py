@@ -3,10 +3,11 @@
 import os
 import sys
 
-from . import measure
-from .core import Corner, column, cpu_seconds, deck, read_state, schedule
+from spice import measure
+from spice.core import Corner, column, cpu_seconds, deck, read_state, schedule
+from spice.ngspice import read_raw, simulate
+
 from .fmax import NEIGHBOURS
-from .ngspice import read_raw, simulate
 from .osc import ALPHA0
 
 SEARCH = 700e-9             # start-up and the previous code; nbias is within 2 uV of its end by 0.8 us at ss_hot

@@ -7,12 +7,13 @@ from pathlib import Path
 
 import numpy as np
 
-from pll import device_noise
-from pll.device_noise import CORE_SOURCES, FILTER_SOURCES, NODES, inlined, source_of
-from pll.ngspice import cpu_seconds
+from model import linear
+from model.noise import phase_noise_dbc_hz, power_law_area
+from spice import extract
+from spice.ngspice import cpu_seconds
 
-from . import extract, linear
-from .noise import phase_noise_dbc_hz, power_law_area
+from . import device_noise
+from .device_noise import CORE_SOURCES, FILTER_SOURCES, NODES, inlined, source_of
 
 F_OUT = 200e6
 RATIO = 8
@@ -349,8 +350,8 @@ def with_core_schematic(netlist, folder):
 
 
 def main():
-    from pll import isf as sensitivity
-    from pll.core import Corner
+    from . import isf as sensitivity
+    from spice.core import Corner
 
     # every deck of the bench, the model's too, reads the netlist from the environment
     netlist, core_view = with_core_schematic(os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"])

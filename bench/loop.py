@@ -11,9 +11,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
-from .core import Corner, pwl
-from .ngspice import SimulationError, cpu_seconds, read_raw, simulate
+from model.edges import phase_errors
+from spice import measure
+from spice.core import Corner, pwl
+from spice.ngspice import SimulationError, cpu_seconds, read_raw, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -496,7 +497,7 @@ def settling_figures(names, data, first, vdd, stop, cycles, output=True):
     """Figures of a settling run with the step at WARM_CYCLES; the record must reach stop and hold cycles reference
     edges. Without output only the phase figures are read."""
     time, ref, div, out = record_edges(names, data, first, vdd, stop, cycles, output)
-    errors = measure.phase_errors(ref, div, T_REF)
+    errors = phase_errors(ref, div, T_REF)
     result = {
         "prestep_error_ps": measure.worst_abs(errors[WARM_CYCLES - PRESTEP_CYCLES:WARM_CYCLES]) * 1e12,
         "start_error_ps": -np.sign(STEP) * errors[WARM_CYCLES] * 1e12,
@@ -519,7 +520,7 @@ def short_figures(names, data, first, vdd, stop, cycles):
     """Figures of the short run: PRESTEP_CYCLES cycles in lock, then the step. The phase error, spur and power come
     from the cycles before the step, the edge counts from every cycle, and the correction from the cycle after it."""
     time, ref, div, out = record_edges(names, data, first, vdd, stop, cycles)
-    errors = measure.phase_errors(ref, div, T_REF)
+    errors = phase_errors(ref, div, T_REF)
     step_at = PRESTEP_CYCLES
 
     # output edges of the whole cycles before the divider edge that meets the step
@@ -623,7 +624,7 @@ def lock_run(corner, band, state, vref, first_div, source_delay, options=PHASE_O
                         "lock")
     names, data = read_raw(folder / "run.raw")
     _, ref, div, _ = record_edges(names, data, first_div, corner.vdd, state_at, LOCK_CYCLES + 1, output=False)
-    errors = measure.phase_errors(ref, div, T_REF)
+    errors = phase_errors(ref, div, T_REF)
     rate, held = lock_reading(names, data, ref, errors)
     write_traces(folder, names, data, ref, errors, LOCK_RUN)
     end_state, taken = read_state(folder / "state.ic")
@@ -669,7 +670,7 @@ def main(argv=None):
     netlist = netlist_kind(corner)
 
     # model at this corner, and its preset
-    import model.extract
+    import spice.extract
     import model.loop
     import model.oscillator
     import model.predict
@@ -677,8 +678,8 @@ def main(argv=None):
     # its row, but leaves the transistor figures standing.
     started = cpu_seconds()
     try:
-        params = model.extract.parameters(corner.folder / "model", report=lambda line: print(line, flush=True),
-                                          reuse=True, core_step=model.extract.BENCH_CORE_STEP)
+        params = spice.extract.parameters(corner.folder / "model", report=lambda line: print(line, flush=True),
+                                          reuse=True, core_step=spice.extract.BENCH_CORE_STEP)
         band, vref = model.predict.preset(params, F_OUT)
         print(f"# model preset: band {band}, vref {vref:.5f} V", flush=True)
     except (ValueError, SimulationError) as error:

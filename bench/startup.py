@@ -6,9 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
-from .core import STDCELLS, Corner, column, read_state
-from .ngspice import cpu_seconds, read_raw, simulate
+from spice import measure
+from spice.core import STDCELLS, Corner, column, read_state
+from spice.ngspice import cpu_seconds, read_raw, simulate
 
 SUPPLY_RISE = 20e-9
 EN_AT = 40e-9               # en and preset rise 20 ns after the supply, as in the BIAS state

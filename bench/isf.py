@@ -7,9 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
-from .core import Corner, column, deck, read_state, reading, schedule
-from .measure import crossings
-from .ngspice import cpu_seconds, read_raw, simulate
+from spice.core import Corner, column, deck, read_state, reading, schedule
+from spice.measure import crossings
+from spice.ngspice import cpu_seconds, read_raw, simulate
+
 from .osc import ALPHA0, F_OUT, START_UP
 
 NODES = ("capa", "capb", "vint", "vc")
