@@ -1,7 +1,6 @@
 import dataclasses
 import itertools
 import math
-import os
 import re
 from pathlib import Path
 
@@ -12,7 +11,6 @@ from spice import measure
 from spice.extract import instance
 from spice.ngspice import read_raw, simulate
 
-STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 NODES = ("capa", "capb", "vint", "vc")          # the nodes that carry an ISF
 HELD = dict(capa="xosc.capa", capb="xosc.capb", vint="xosc.vint", vc="xosc.vc", phi="phi", phib="phib")
@@ -296,16 +294,11 @@ def sweep_text(sweep):
 
 # DECKS
 
-def preamble(corner, title):
-    return [f"* {title} at {corner.name}", f'.include "{corner.header}"', f'.include "{corner.netlist}"',
-            f'.include "{Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS}"']
-
-
 def core_lines(corner, band, vref_v, title, vref_input=True):
     """The core with its schematic bias, output buffer and loads, en high, band pins driven by kit inverters,
     and vref held by a source, which is the input of the noise runs unless vref_input is false."""
     vdd = corner.vdd
-    lines = preamble(corner, title)
+    lines = corner.preamble(title)
     lines += [f"Vcore vdd 0 {vdd}", f"Vdrive vdd_drive 0 {vdd}",
               "Vset_en en_n 0 0", "Xdrive_en en en_n vdd_drive 0 sg13g2_inv_1"]
     for bit in range(3):
@@ -568,7 +561,7 @@ def filter_noise(corner, vref_v, folder):
     folder = Path(folder) / "noise_filter"
     vdd = corner.vdd
     levels = dict(en=1, cp_en=1, preset=0, up=0, upb=1, dn=0, dnb=1)
-    lines = preamble(corner, "Pump and loop filter with vref held") + [f"Vip vdd 0 {vdd}", f"Vdrive vdd_drive 0 {vdd}"]
+    lines = corner.preamble("Pump and loop filter with vref held") + [f"Vip vdd 0 {vdd}", f"Vdrive vdd_drive 0 {vdd}"]
     for pin, level in levels.items():
         lines += [f"Vset_{pin} {pin}_n 0 {vdd * (1 - level)}", f"Xdrive_{pin} {pin} {pin}_n vdd_drive 0 sg13g2_inv_1"]
     lines += [instance(corner.netlist, "bias", "bias", dict(en="en", ib_cmp="ib_cmp", ib_ota="ib_ota",

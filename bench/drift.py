@@ -4,11 +4,9 @@ import os
 import sys
 
 from spice import measure
-from spice.core import Corner, column, cpu_seconds, deck, read_state, schedule
-from spice.ngspice import read_raw, simulate
-
-from .fmax import NEIGHBOURS
-from .osc import ALPHA0
+from spice.core import ALPHA0, NEIGHBOURS, deck, read_state, schedule
+from spice.corner import Corner
+from spice.ngspice import column, cpu_seconds, read_raw, simulate
 
 SEARCH = 700e-9             # start-up and the previous code; nbias is within 2 uV of its end by 0.8 us at ss_hot
 WAIT = 8 / 25e6             # the search's own wait of 8 reference cycles from the band change to its count

@@ -1,16 +1,10 @@
 """Core bench: the fastest band at the top of the tuning window, on the core with the schematic bias and buffer."""
 
 import sys
-from pathlib import Path
 
-from spice.core import Corner, cpu_seconds, sweep
-
-from .osc import MOST_DRIFT, READ, SETTLE, START_UP, WINDOW
-
-ROOT = Path(__file__).resolve().parent.parent
-
-# The configuration of the drawn core lists the core alone, so its neighbours come from their schematics
-NEIGHBOURS = [ROOT / "ip/bias.spice", ROOT / "ip/out_buffer.spice"]
+from spice.core import MOST_DRIFT, NEIGHBOURS, READ, SETTLE, START_UP, WINDOW, sweep
+from spice.corner import Corner
+from spice.ngspice import cpu_seconds
 
 
 def main():

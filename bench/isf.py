@@ -7,11 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
-from spice.core import Corner, column, deck, read_state, reading, schedule
+from spice.core import ALPHA0, F_OUT, START_UP, deck, read_state, reading, schedule
+from spice.corner import Corner
 from spice.measure import crossings
-from spice.ngspice import cpu_seconds, read_raw, simulate
-
-from .osc import ALPHA0, F_OUT, START_UP
+from spice.ngspice import column, cpu_seconds, read_raw, simulate
 
 NODES = ("capa", "capb", "vint", "vc")
 CYCLE_PROBES = {"capa": "xosc.capa", "capb": "xosc.capb", "vint": "xosc.vint", "vc": "xosc.vc",

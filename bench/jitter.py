@@ -351,7 +351,7 @@ def with_core_schematic(netlist, folder):
 
 def main():
     from . import isf as sensitivity
-    from spice.core import Corner
+    from spice.corner import Corner
 
     # every deck of the bench, the model's too, reads the netlist from the environment
     netlist, core_view = with_core_schematic(os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"])

@@ -13,11 +13,11 @@ import numpy as np
 
 from model.edges import phase_errors
 from spice import measure
-from spice.core import Corner, pwl
-from spice.ngspice import SimulationError, cpu_seconds, read_raw, simulate
+from spice.core import pwl
+from spice.corner import Corner, stdcells
+from spice.ngspice import SimulationError, column, cpu_seconds, read_raw, seconds_of, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
-STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 F_REF = 25e6
 T_REF = 1 / F_REF
@@ -128,7 +128,7 @@ def deck(corner, band, stop, pulses=(), state=None, vref=None, en_at=None, pump_
     first = state is None
     lines = [f"* PLL at {corner.name}", f'.include "{corner.header}"']
     lines += [f'.include "{path}"' for path in models]
-    lines += [f'.include "{corner.netlist}"', f'.include "{Path(os.environ["PDK_ROOT"]) / STDCELLS}"',
+    lines += [f'.include "{corner.netlist}"', f'.include "{stdcells()}"',
               top_cell(buffer)]
 
     # supplies, ramped from zero on the first run
@@ -184,13 +184,6 @@ def deck(corner, band, stop, pulses=(), state=None, vref=None, en_at=None, pump_
     return "\n".join(lines) + "\n"
 
 
-def column(names, data, name):
-    for key in (name, f"v({name})", f"i({name})", f"{name}#branch"):
-        if key in names:
-            return data[:, names.index(key)]
-    raise ValueError(f"the run wrote no vector {name}")
-
-
 def read_state(path):
     """Every node voltage in a file that wrnodev wrote, and the time they were taken at."""
     path = Path(path)
@@ -232,13 +225,6 @@ def reference_pulses(first_ref, cycles, step_at=None, clear=True):
         delay = STEP if step_at is not None and cycle >= step_at else 0.0
         pulses.append((first_ref + cycle * T_REF + delay, T_REF / 2))
     return pulses
-
-
-def seconds_of(log):
-    found = re.search(r"^# cpu ([0-9.]+)", log, re.M)
-    if not found:
-        raise ValueError("the run's log holds no CPU time")
-    return float(found.group(1))
 
 
 # PRESET SEARCH
@@ -679,7 +665,7 @@ def main(argv=None):
     started = cpu_seconds()
     try:
         params = spice.extract.parameters(corner.folder / "model", report=lambda line: print(line, flush=True),
-                                          reuse=True, core_step=spice.extract.BENCH_CORE_STEP)
+                                          core_step=spice.extract.BENCH_CORE_STEP)
         band, vref = model.predict.preset(params, F_OUT)
         print(f"# model preset: band {band}, vref {vref:.5f} V", flush=True)
     except (ValueError, SimulationError) as error:

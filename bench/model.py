@@ -20,8 +20,7 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "?")
 
     # PARAMETERS
-    # A fault planted outside the core's cells reruns this bench with the same core deck, which is then not run again
-    params = extract.parameters(folder, reuse=True, core_step=extract.BENCH_CORE_STEP)
+    params = extract.parameters(folder, core_step=extract.BENCH_CORE_STEP)
     path = folder / "model_params.toml"
     dump(params, path, f"Extracted by the model bench at corner {corner}")
     for name in FIELDS:

@@ -3,18 +3,12 @@
 import sys
 
 from spice import tuning
-from spice.core import Corner, cpu_seconds, deck, read_state, sweep
-from spice.ngspice import simulate
+from spice.core import ALPHA0, F_OUT, MOST_DRIFT, READ, SETTLE, START_UP, WINDOW, deck, read_state, sweep
+from spice.corner import Corner
+from spice.ngspice import cpu_seconds, simulate
 
-F_OUT = 200e6
-ALPHA0 = 0.5
-WINDOW = (0.42, 0.50, 0.58)
-START_UP = 340e-9           # bias start-up takes up to 220 ns at ss_hot, and vc then rings down from vdd
-SETTLE = 55e-9              # frequency within about 0.1 % of its end value after a step of vref or code
-READ = 35e-9
 READ_PER_CODE = 11e-9       # five periods or more at code 7 and ss_hot
 READ_SHARE = (0.65, 0.8, 1.0)   # of the read at each vref of WINDOW, for about as many periods as at its top
-MOST_DRIFT = 0.005
 MAX_STEP = 100e-12          # frequencies within 0.2 % of those at 50 ps, for two thirds of the CPU
 FAST_STEP = 50e-12          # code 0, whose periods scatter by 0.3 % at 100 ps and ff_cold
 OPTIONS = ("klu",)

@@ -2,13 +2,13 @@
 
 import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from spice import measure
-from spice.core import STDCELLS, Corner, column, read_state
-from spice.ngspice import cpu_seconds, read_raw, simulate
+from spice.core import read_state
+from spice.corner import Corner
+from spice.ngspice import column, cpu_seconds, read_raw, simulate
 
 SUPPLY_RISE = 20e-9
 EN_AT = 40e-9               # en and preset rise 20 ns after the supply, as in the BIAS state
@@ -42,8 +42,7 @@ DISCHARGED = ["vref", "vz", "ib_cmp", "ib_ota", "ib_cp", "phi", "phib",
 def circuit(corner, state=None):
     """The loop's blocks from the off state, or with the supply up and en high from state."""
     vdd = corner.vdd
-    lines = [f"* Start-up at {corner.name}", f'.include "{corner.header}"', f'.include "{corner.netlist}"',
-             f'.include "{Path(os.environ["PDK_ROOT"]) / STDCELLS}"']
+    lines = corner.preamble("Start-up")
 
     # SUPPLIES AND EN
     if state:

@@ -1,35 +1,29 @@
 """Oscillator core runs: the core with its bias, output buffer and the loads that it sees in the PLL."""
 
-import os
 import re
 from pathlib import Path
 
 import numpy as np
 
 from . import measure
-from .ngspice import cpu_seconds, read_raw, simulate
-
-STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+from .ngspice import column, read_raw, simulate
 
 EDGE = 100e-12              # rise and fall time of the stimulus sources
 EN_AT = 2e-9
 MAX_STEP = 50e-12
 DRIVEN = {"vdd", "vdd_drive", "en_n", "en", "tune", "vref"}
+ROOT = Path(__file__).resolve().parent.parent
 
-
-class Corner:
-    def __init__(self, header, netlist, folder, vdd, name):
-        self.header, self.netlist, self.folder = Path(header), Path(netlist), Path(folder)
-        self.vdd, self.name = float(vdd), name
-
-    @classmethod
-    def from_environment(cls):
-        missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-                   if not os.environ.get(key)]
-        if missing:
-            raise SystemExit(f"not run by signoff: {', '.join(missing)} unset")
-        return cls(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"],
-                   os.environ["SIGNOFF_VDD"], os.environ.get("SIGNOFF_CORNER", "?"))
+# CORE RUNS
+F_OUT = 200e6
+ALPHA0 = 0.5
+WINDOW = (0.42, 0.50, 0.58)
+START_UP = 340e-9           # bias start-up takes up to 220 ns at ss_hot, and vc then rings down from vdd
+SETTLE = 55e-9              # frequency within about 0.1 % of its end value after a step of vref or code
+READ = 35e-9
+MOST_DRIFT = 0.005
+# The configuration of the drawn core lists the core alone, so its neighbours come from their schematics
+NEIGHBOURS = [ROOT / "ip/bias.spice", ROOT / "ip/out_buffer.spice"]
 
 
 def pwl(points):
@@ -66,8 +60,7 @@ def deck(corner, points, spans, probes, includes=(), state=None, extra=(), max_s
     vdd = corner.vdd
     starts = [start for start, _ in spans]
     stop = spans[-1][1]
-    lines = [f"* Oscillator core at {corner.name}", f'.include "{corner.header}"', f'.include "{corner.netlist}"',
-             f'.include "{Path(os.environ["PDK_ROOT"]) / STDCELLS}"']
+    lines = corner.preamble("Oscillator core")
     lines += [f'.include "{path}"' for path in includes]
     lines += [f"Vcore vdd 0 {vdd}", f"Vdrive vdd_drive 0 {vdd}"]
 
@@ -123,13 +116,6 @@ def read_state(path):
     if "xosc.vc" not in state:
         raise ValueError(f"{path}: the state holds no xosc.vc")
     return state
-
-
-def column(names, data, name):
-    for key in (name, f"v({name})", f"i({name})"):
-        if key in names:
-            return data[:, names.index(key)]
-    raise ValueError(f"the run wrote no vector {name}")
 
 
 def reading(time, wave, level, start, stop, least_edges=4):

@@ -1,12 +1,8 @@
 """Block decks of the loop model and the fit of its parameters at one corner."""
 
 import dataclasses
-import hashlib
-import json
 import math
-import os
 import re
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -16,12 +12,10 @@ from model import oscillator
 from model.params import check
 
 from . import measure
-from .ngspice import read_raw, simulate
+from .core import pwl
+from .corner import Corner
+from .ngspice import column, read_raw, simulate
 
-STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-ROOT = Path(__file__).resolve().parent.parent
-CORE_RECORDS = ROOT / "build/model_core"
-CORE_CELLS = ("bias", "osc_core", "out_buffer")
 F_REF = 25e6
 ALPHA0 = 0.5
 EDGE = 70e-12               # source edges ahead of the kit inverters
@@ -50,28 +44,6 @@ SMALL_ERROR = 100e-12       # the PFD gain is fitted up to here, since it falls 
 PUMP_DIV_DELAY = 150e-12    # divider clock-to-div delay, typical figure, not extracted
 
 
-class Corner:
-    def __init__(self, header, netlist, folder, vdd, name):
-        self.header, self.netlist, self.folder = Path(header), Path(netlist), Path(folder)
-        self.vdd, self.name = float(vdd), name
-
-    @classmethod
-    def from_environment(cls, folder=None):
-        keys = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
-        missing = [key for key in keys if not os.environ.get(key)]
-        if missing:
-            raise ValueError(f"not run by signoff: {', '.join(missing)} unset")
-        folder = folder or os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise ValueError("no run folder")
-        return cls(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder,
-                   os.environ["SIGNOFF_VDD"], os.environ.get("SIGNOFF_CORNER", "?"))
-
-    def preamble(self, title):
-        return [f"* {title} at {self.name}", f'.include "{self.header}"', f'.include "{self.netlist}"',
-                f'.include "{Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS}"']
-
-
 def subckt_ports(netlist, name):
     """Port names of a subcircuit as the netlist declares them, continuation lines included."""
     text = Path(netlist).read_text()
@@ -91,23 +63,12 @@ def instance(netlist, cell, label, nodes):
     return f"X{label} " + " ".join(nodes[port] for port in ports) + f" {cell}"
 
 
-def pwl(points):
-    return "PWL(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
-
-
 def driven(name, levels, vdd):
     """A digital pin through a kit inverter from a source of the opposite levels, with real edges."""
     points = [(0.0, vdd * (1 - levels[0][1]))]
     for time, level in levels[1:]:
         points += [(time, points[-1][1]), (time + EDGE, vdd * (1 - level))]
     return [f"Vset_{name} {name}_n 0 {pwl(points)}", f"Xdrive_{name} {name} {name}_n vdd_drive 0 sg13g2_inv_1"]
-
-
-def column(names, data, name):
-    for key in (name, f"v({name})", f"i({name})", f"{name}#branch"):
-        if key in names:
-            return data[:, names.index(key)]
-    raise ValueError(f"the run wrote no vector {name}")
 
 
 # OSCILLATOR CORE
@@ -492,86 +453,9 @@ def read_filter(path):
     return dict(rz_ohm=solved.x[0] * 1e3, cz_f=solved.x[1] * 1e-12, cp_f=solved.x[2] * 1e-12, fit_error=worst)
 
 
-# CORE RECORDS
-# The core deck reads neither the pump nor the filter, so a fault planted there leaves it unchanged. Its readings
-# are kept under the key of everything that the run reads, and a later run of the same deck takes them from there.
-
-def reached_cells(netlist, tops):
-    """The netlist less the subcircuits that tops do not reach through their instances."""
-    text = Path(netlist).read_text()
-    blocks = list(re.finditer(r"(?ims)^[ \t]*\.subckt[ \t]+(\S+).*?^[ \t]*\.ends\b[^\n]*\n?", text))
-    if not blocks:
-        raise ValueError(f"{netlist}: no subcircuits")
-    bodies = {}
-    for block in blocks:
-        bodies.setdefault(block.group(1).lower(), []).append(block.group(0))
-    missing = [top for top in tops if top.lower() not in bodies]
-    if missing:
-        raise ValueError(f"{netlist}: no .subckt {', '.join(missing)}")
-    reached, waiting = set(), [top.lower() for top in tops]
-    while waiting:
-        name = waiting.pop()
-        if name in reached or name not in bodies:
-            continue
-        reached.add(name)
-        for body in bodies[name]:
-            for line in body.replace("\n+", " ").splitlines()[1:]:
-                words = [word for word in line.split() if "=" not in word]
-                if len(words) > 1 and words[0][0] in "xX":
-                    waiting.append(words[-1].lower())
-    kept, start = [], 0
-    for block in blocks:
-        kept.append(text[start:block.start()])
-        if block.group(1).lower() in reached:
-            kept.append(block.group(0))
-        start = block.end()
-    return "".join(kept) + text[start:]
-
-
-def _stamp(path):
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: no such file")
-    found = path.stat()
-    return f"{path} {found.st_size} {found.st_mtime_ns}"
-
-
-def core_key(corner, step=CORE_STEP):
-    """Digest of the core deck with the text of its header and reached cells, and the files that they load."""
-    header = corner.header.read_text()
-    deck = core_deck(corner, step).replace(str(corner.header), "HEADER").replace(str(corner.netlist), "NETLIST")
-    loaded = re.findall(r"(?im)^\s*\.(?:lib|include)\s+\"?([^\s\"]+)", header)
-    loaded.append(str(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS))
-    setup = Path(os.environ.get("SPICE_USERINIT_DIR", ".")) / ".spiceinit"
-    lines = [line for line in setup.read_text().splitlines() if not line.startswith("setcs")] if setup.is_file() else []
-    loaded += [line.split(None, 1)[1].strip("'\"") for line in lines if line.startswith("osdi ")]
-    simulator = shutil.which("ngspice")
-    if not simulator:
-        raise ValueError("no ngspice on PATH")
-    # every file beside a loaded one, since the kit's libraries include their neighbours
-    files = sorted({simulator} | {str(path) for name in loaded for path in Path(name).parent.glob("*") if path.is_file()})
-    parts = [deck, header, reached_cells(corner.netlist, CORE_CELLS), *lines, *map(_stamp, [*loaded, *files])]
-    return hashlib.sha256("\n\0".join(parts).encode()).hexdigest()[:24]
-
-
 def run_core(corner, step=CORE_STEP):
     simulate(core_deck(corner, step), corner.folder / "model_core", "core")
     return read_core(*read_raw(corner.folder / "model_core/core.raw"), corner.vdd)
-
-
-def core_record(corner, report=print, records=None, step=CORE_STEP):
-    """Readings of the core deck at the corner: kept ones under the same key, else those of a new run, kept."""
-    path = Path(records or CORE_RECORDS) / f"{corner.name}_{core_key(corner, step)}.json"
-    if path.is_file():
-        kept = json.loads(path.read_text())
-        report(f"# core deck unchanged since its run kept in {path.name}, readings taken from there")
-        return kept["points"], np.array(kept["toggles"]), kept["en_at"]
-    points, toggles, en_at = run_core(corner, step)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    draft = path.with_suffix(f".{os.getpid()}")
-    draft.write_text(json.dumps(dict(points=points, toggles=toggles.tolist(), en_at=float(en_at))))
-    draft.replace(path)
-    return points, toggles, en_at
 
 
 # WHOLE EXTRACTION
@@ -584,17 +468,14 @@ TYPICAL = dict(f_ref_hz=F_REF, vdd_v=1.2, rc_band0_s=1.2e-9, rc_unit_s=0.33e-9, 
                div_delay_s=PUMP_DIV_DELAY)
 
 
-def parameters(folder=None, report=print, reuse=False, core_step=CORE_STEP):
-    """Run the block decks at the corner of the environment and return the fitted Params.
-
-    With reuse, the core's readings come from an earlier run of exactly the same core deck where one is kept. The
-    core deck runs at most at core_step.
-    """
+def parameters(folder=None, report=print, core_step=CORE_STEP):
+    """Run the block decks at the corner of the environment, the core's at most at core_step, and return the
+    fitted Params."""
     corner = Corner.from_environment(folder)
     vdd = corner.vdd
     folder = corner.folder
 
-    points, toggles, en_at = core_record(corner, report, step=core_step) if reuse else run_core(corner, core_step)
+    points, toggles, en_at = run_core(corner, core_step)
     core, step_error = fit_oscillator(points, toggles, en_at, vdd)
 
     simulate(pump_deck(corner), folder / "model_pump", "pump")

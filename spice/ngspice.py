@@ -78,3 +78,18 @@ def read_raw(path, plot=None):
     if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
         raise ValueError(f"{path}: non-finite values or a time axis that does not increase")
     return [row[1].lower() for row in rows], data
+
+
+def column(names, data, name):
+    for key in (name, f"v({name})", f"i({name})", f"{name}#branch"):
+        if key in names:
+            return data[:, names.index(key)]
+    raise ValueError(f"the run wrote no vector {name}")
+
+
+def seconds_of(log):
+    """CPU time of one run, from the last line that simulate adds to its log."""
+    found = re.search(r"^# cpu ([0-9.]+)", log, re.M)
+    if not found:
+        raise ValueError("the run's log holds no CPU time")
+    return float(found.group(1))

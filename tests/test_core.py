@@ -3,6 +3,7 @@ import pytest
 
 from bench import osc
 from spice import core
+from spice.corner import Corner
 
 
 def square(frequency, stop, step=5e-12, chirp=0.0):
@@ -69,7 +70,7 @@ def test_points_cover_every_code_and_step_by_one_window_step():
 
 def test_start_up_runs_loose_and_the_sweep_continues_from_its_state(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    corner = core.Corner(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.2, "tt")
+    corner = Corner(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.2, "tt")
     decks = []
     monkeypatch.setattr(osc, "simulate", lambda text, folder, name: decks.append(text))
     monkeypatch.setattr(osc, "read_state", lambda path: {"xosc.vc": 0.7})

@@ -343,7 +343,7 @@ def test_top_cell_without_buffer():
 
 @pytest.fixture
 def corner(tmp_path, monkeypatch):
-    from spice.core import Corner
+    from spice.corner import Corner
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     return Corner(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.2, "tt")
 

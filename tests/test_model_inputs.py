@@ -5,6 +5,7 @@ import pytest
 
 from model import figures, linear, loop
 from spice import extract
+from spice.corner import Corner
 from model.params import FIELDS, dump, load
 
 TT = "tests/cases/model_tt.toml"
@@ -185,7 +186,7 @@ def test_half_periods_between_toggles():
 def test_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(ValueError):
-        extract.Corner.from_environment("/tmp")
+        Corner.from_environment("/tmp")
 
 
 def test_core_record_without_a_vector_fails():
@@ -275,105 +276,3 @@ def test_standalone_command_scales_the_pump_current(capsys):
     doubled = figure(capsys.readouterr().out, "bw8_mhz")
     assert 1.5 * nominal < doubled < 2.5 * nominal
     assert main([TT, "--no-step", "--icp-scale", "-1"]) != 0
-
-
-# CORE RECORDS
-
-NETLIST = """* cells
-.subckt osc_core vref band0 band1 band2 en ib_cmp ib_ota phi phib vdd vss
-Xlatch phi q vdd vss latch
-M1 phi vref vss vss sg13_lv_nmos w=1u l=0.13u
-.ends
-.subckt latch a q vdd vss
-M2 q a vss vss sg13_lv_nmos w=1u l=0.13u
-.ends
-.subckt bias en ib_cmp ib_ota ib_cp vdd vss
-R1 ib_cmp vss 1k
-.ends
-.subckt out_buffer in out vdd vss
-Xinv in out vdd vss
-+ sg13g2_inv_1
-.ends
-.subckt pump up vout vdd vss
-R2 up vout 1k
-.ends
-"""
-
-
-def core_corner(tmp_path, monkeypatch, netlist=NETLIST):
-    (tmp_path / "header.spice").write_text("* tt\n.temp 27\n")
-    (tmp_path / "cells.spice").write_text(netlist)
-    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    cells = tmp_path / extract.STDCELLS
-    if not cells.is_file():
-        cells.parent.mkdir(parents=True)
-        cells.write_text("* kit cells\n")
-    return extract.Corner(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "run", 1.2, "tt")
-
-
-def test_reached_cells_leave_out_the_pump_alone(tmp_path):
-    (tmp_path / "cells.spice").write_text(NETLIST)
-    kept = extract.reached_cells(tmp_path / "cells.spice", extract.CORE_CELLS)
-    assert ".subckt latch" in kept and ".subckt out_buffer" in kept
-    assert "pump" not in kept
-
-
-def test_reached_cells_need_every_top(tmp_path):
-    (tmp_path / "cells.spice").write_text(NETLIST.replace("bias", "bias_old"))
-    with pytest.raises(ValueError, match="no .subckt bias"):
-        extract.reached_cells(tmp_path / "cells.spice", extract.CORE_CELLS)
-    (tmp_path / "cells.spice").write_text("R1 a b 1k\n")
-    with pytest.raises(ValueError, match="no subcircuits"):
-        extract.reached_cells(tmp_path / "cells.spice", extract.CORE_CELLS)
-
-
-@pytest.mark.skipif(extract.shutil.which("ngspice") is None, reason="ngspice is not installed")
-def test_core_key_follows_the_core_cells_alone(tmp_path, monkeypatch):
-    first = extract.core_key(core_corner(tmp_path, monkeypatch))
-    assert extract.core_key(core_corner(tmp_path, monkeypatch, NETLIST.replace("R2 up vout 1k", "R2 up vout 2k"))) \
-        == first
-    assert extract.core_key(core_corner(tmp_path, monkeypatch, NETLIST.replace("M2 q a", "M2 q vdd"))) != first
-    assert extract.core_key(core_corner(tmp_path, monkeypatch, NETLIST.replace("R1 ib_cmp vss 1k", "R1 ib_cmp vss 2k"))) \
-        != first
-    corner = core_corner(tmp_path, monkeypatch)
-    corner.header.write_text("* tt\n.temp 125\n")
-    assert extract.core_key(corner) != first
-
-
-@pytest.mark.skipif(extract.shutil.which("ngspice") is None, reason="ngspice is not installed")
-def test_core_key_needs_every_loaded_file(tmp_path, monkeypatch):
-    corner = core_corner(tmp_path, monkeypatch)
-    corner.header.write_text(f"* tt\n.lib {tmp_path / 'absent.lib'} mos_tt\n")
-    with pytest.raises(ValueError, match="absent.lib"):
-        extract.core_key(corner)
-
-
-@pytest.mark.skipif(extract.shutil.which("ngspice") is None, reason="ngspice is not installed")
-def test_core_record_runs_once_and_keeps_its_readings(tmp_path, monkeypatch):
-    corner = core_corner(tmp_path, monkeypatch)
-    runs = []
-    readings = ([{"band": 0, "frequency_hz": 2.8e8}], np.array([1e-9, 2.5e-9]), 5e-9)
-    monkeypatch.setattr(extract, "run_core", lambda corner, step: runs.append(step) or readings)
-    records = tmp_path / "records"
-    first = extract.core_record(corner, report=lambda line: None, records=records)
-    lines = []
-    second = extract.core_record(corner, report=lines.append, records=records)
-    assert len(runs) == 1 and len(lines) == 1
-    assert second[0] == first[0] and list(second[1]) == [1e-9, 2.5e-9] and second[2] == 5e-9
-
-    extract.core_record(corner, report=lambda line: None, records=records, step=100e-12)
-    assert runs == [extract.CORE_STEP, 100e-12]
-    corner.header.write_text("* tt\n.temp 125\n")
-    extract.core_record(corner, report=lambda line: None, records=records)
-    assert len(runs) == 3
-
-
-@pytest.mark.skipif(extract.shutil.which("ngspice") is None, reason="ngspice is not installed")
-def test_core_record_garbled_fails(tmp_path, monkeypatch):
-    corner = core_corner(tmp_path, monkeypatch)
-    records = tmp_path / "records"
-    records.mkdir()
-    (records / f"tt_{extract.core_key(corner)}.json").write_text("{\"points\": [")
-    with pytest.raises(ValueError):
-        extract.core_record(corner, report=lambda line: None, records=records)

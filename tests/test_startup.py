@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from bench import startup
-from spice import core
+from spice.corner import Corner
 
 VDD = 1.2
 EN_TIME = 40.2e-9
@@ -110,7 +110,7 @@ def test_garbled_or_short_check_run_raises():
 def test_header_at_another_temperature_stops_the_bench(tmp_path, monkeypatch):
     header = tmp_path / "header.spice"
     header.write_text(".option reltol=3e-4\n.temp 125\n.param vdd=1.14\n")
-    corner = core.Corner(header, tmp_path / "cells.spice", tmp_path, 1.14, "ss_hot")
+    corner = Corner(header, tmp_path / "cells.spice", tmp_path, 1.14, "ss_hot")
     monkeypatch.setenv("SIGNOFF_TEMP", "-40")
     with pytest.raises(SystemExit):
         startup.check_temperature(corner)
@@ -125,7 +125,7 @@ def test_header_at_another_temperature_stops_the_bench(tmp_path, monkeypatch):
 
 def test_check_deck_holds_the_state_but_not_the_sources(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    corner = core.Corner(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.2, "tt")
+    corner = Corner(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.2, "tt")
     state = {"vdd": 1.2, "vdd_logic": 1.2, "stim_en": 0.0, "xosc.vc": 0.71, "vref": 0.6}
     text = startup.check_deck(corner, state, 500e-9)
     ic = next(line for line in text.splitlines() if line.startswith(".ic"))
