@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from spice import measure
-from spice.core import read_state
+from spice.core import neighbours, read_state
 from spice.corner import Corner
 from spice.ngspice import column, cpu_seconds, read_raw, simulate
 
@@ -70,18 +70,11 @@ def circuit(corner, state=None):
 
     # LOOP
     lines += ["Xpump up upb dn dnb cp_en preset en ib_cp vref vz vdd 0 pump",
-              "Xfilter vref vz vdd 0 loop_filter",
-              "Xosc vref band0 band1 band2 en ib_cmp ib_ota phi phib vdd 0 osc_core",
-              "Xbias en ib_cmp ib_ota ib_cp vdd 0 bias"]
-
-    # OUTPUT
-    lines += ["Xload_divider divider_load phi vdd 0 sg13g2_inv_1",
-              "Xbuffer phi clk_out vdd 0 out_buffer",
-              "Xload_out clk_out 0 cparasitic c=100f"]
+              "Xfilter vref vz vdd 0 loop_filter"]
+    lines += neighbours(corner, pump=True)
 
     # WIRE LOADS
-    loads = {"up": 4, "upb": 4, "dn": 4, "dnb": 4, "vref": 20, "vz": 10, "phi": 6, "ib_cmp": 10, "ib_ota": 10,
-             "ib_cp": 15}
+    loads = {"up": 4, "upb": 4, "dn": 4, "dnb": 4, "vref": 20, "vz": 10, "ib_cp": 15}
     lines += [f"Xw_{node} {node} 0 cparasitic c={farads}f" for node, farads in loads.items()]
 
     # START STATE

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
+from .netlist import instance
 from .ngspice import column, read_raw, simulate
 
 EDGE = 100e-12              # rise and fall time of the stimulus sources
@@ -49,6 +50,37 @@ def schedule(lengths):
     return times
 
 
+# CORE WITH ITS NEIGHBOURS
+# In the PLL phi clocks the divider's first TSPC stage, of about one kit inverter, and the bias lines and phi carry
+# wire loads.
+PLL_WIRES = {"ib_cmp": 10, "ib_ota": 10, "phi": 6}       # fF
+DIVIDER_CLOCK = "Xload_clock clock_n phi vdd 0 sg13g2_inv_1"
+PUMP_MIRROR = "Xload_cp ib_cp ib_cp 0 0 sg13_lv_nmos w=4u l=1u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u"
+BIAS_NODES = dict(en="en", ib_cmp="ib_cmp", ib_ota="ib_ota", ib_cp="ib_cp", vdd="vdd", vss="0")
+CORE_NODES = dict(vref="vref", band0="band0", band1="band1", band2="band2", en="en", ib_cmp="ib_cmp", ib_ota="ib_ota",
+                  phi="phi", phib="phib", vdd="vdd", vss="0")
+BUFFER_NODES = {"in": "phi", "out": "clk_out", "vdd": "vdd", "vss": "0"}
+
+
+def neighbours(corner, includes=(), wires=PLL_WIRES, stages=(DIVIDER_CLOCK,), pump=False):
+    """The core with its bias, its output buffer into 100 fF, the stages that phi and phib drive and the wire loads
+    (fF) on the bias lines and phi.
+
+    Without the pump in the deck, a diode-connected kit NMOS takes the pump's bias current from ib_cp.
+    """
+    cells = [corner.netlist, *includes]
+    lines = [instance(cells, "bias", "bias", BIAS_NODES)]
+    if not pump:
+        lines.append(PUMP_MIRROR)
+    lines += [f"Xw_{node} {node} 0 cparasitic c={wires[node]:g}f" for node in ("ib_cmp", "ib_ota") if node in wires]
+    lines += [instance(cells, "osc_core", "osc", CORE_NODES), instance(cells, "out_buffer", "buffer", BUFFER_NODES),
+              "Xload_out clk_out 0 cparasitic c=100f"]
+    lines += list(stages)
+    if "phi" in wires:
+        lines.append(f"Xw_phi phi 0 cparasitic c={wires['phi']:g}f")
+    return lines
+
+
 def deck(corner, points, spans, probes, includes=(), state=None, extra=(), max_step=MAX_STEP, state_at=None):
     """One transient that steps the band pins and the vref source through points, from the off state.
 
@@ -77,16 +109,7 @@ def deck(corner, points, spans, probes, includes=(), state=None, extra=(), max_s
               "Xr_tune tune vref 0 rppd w=1u l=2u b=0",
               "Xw_vref vref 0 cparasitic c=20f"]
 
-    # BIAS, CORE AND NEXT STAGES
-    lines += ["Xbias en ib_cmp ib_ota ib_cp vdd 0 bias",
-              "Xload_cp ib_cp ib_cp 0 0 sg13_lv_nmos w=4u l=1u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u",
-              "Xw_ib_cmp ib_cmp 0 cparasitic c=10f",
-              "Xw_ib_ota ib_ota 0 cparasitic c=10f",
-              "Xosc vref band0 band1 band2 en ib_cmp ib_ota phi phib vdd 0 osc_core",
-              "Xbuffer phi clk_out vdd 0 out_buffer",
-              "Xload_out clk_out 0 cparasitic c=100f",
-              "Xload_clock clock_n phi vdd 0 sg13g2_inv_1",
-              "Xw_phi phi 0 cparasitic c=6f"]
+    lines += neighbours(corner, includes)
 
     # START STATE
     # Pins and the tuning voltage are left to their sources, since a later run may change them. The operating

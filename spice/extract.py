@@ -11,9 +11,10 @@ from scipy.optimize import curve_fit, least_squares, minimize_scalar
 from model import oscillator
 from model.params import check
 
-from . import measure
+from . import core, measure
 from .core import pwl
 from .corner import Corner
+from .netlist import instance
 from .ngspice import column, read_raw, simulate
 
 F_REF = 25e6
@@ -44,25 +45,6 @@ SMALL_ERROR = 100e-12       # the PFD gain is fitted up to here, since it falls 
 PUMP_DIV_DELAY = 150e-12    # divider clock-to-div delay, typical figure, not extracted
 
 
-def subckt_ports(netlist, name):
-    """Port names of a subcircuit as the netlist declares them, continuation lines included."""
-    text = Path(netlist).read_text()
-    found = re.search(rf"(?im)^\s*\.subckt\s+{name}\s+((?:[^\n]*\n\+)*[^\n]*)", text)
-    if not found:
-        raise ValueError(f"{netlist}: no .subckt {name}")
-    ports = found.group(1).replace("\n+", " ").split()
-    return [port for port in ports if "=" not in port]
-
-
-def instance(netlist, cell, label, nodes):
-    """An instance line with nodes matched to the cell's own port order."""
-    ports = subckt_ports(netlist, cell)
-    missing = [port for port in ports if port not in nodes]
-    if missing:
-        raise ValueError(f"{cell}: no node for ports {', '.join(missing)}")
-    return f"X{label} " + " ".join(nodes[port] for port in ports) + f" {cell}"
-
-
 def driven(name, levels, vdd):
     """A digital pin through a kit inverter from a source of the opposite levels, with real edges."""
     points = [(0.0, vdd * (1 - levels[0][1]))]
@@ -72,6 +54,8 @@ def driven(name, levels, vdd):
 
 
 # OSCILLATOR CORE
+MODEL_STAGES = ("Xload_phib phib_load phib vdd_drive 0 sg13g2_inv_2",
+                "Xload_div phi_load phi vdd_drive 0 sg13g2_inv_2")
 
 def segment_starts():
     return [0.0] + [point[2] for point in CORE_POINTS[:-1]]
@@ -90,16 +74,7 @@ def core_deck(corner, step=CORE_STEP):
     for start, (_, alpha, _, _) in zip(starts[1:], CORE_POINTS[1:]):
         tune += [(start, tune[-1][1]), (start + 1e-9, alpha * vdd)]
     lines += [f"Vtune tune 0 {pwl(tune)}", "Xrtune tune vref 0 rppd w=1u l=2u b=0"]
-    lines += [instance(corner.netlist, "bias", "bias", dict(en="en", ib_cmp="ib_cmp", ib_ota="ib_ota",
-                                                             ib_cp="ib_cp", vdd="vdd", vss="0")),
-              "Xload_cp ib_cp ib_cp 0 0 sg13_lv_nmos w=4u l=1u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u",
-              instance(corner.netlist, "osc_core", "osc", dict(vref="vref", band0="band0", band1="band1",
-                       band2="band2", en="en", ib_cmp="ib_cmp", ib_ota="ib_ota", phi="phi", phib="phib",
-                       vdd="vdd", vss="0")),
-              instance(corner.netlist, "out_buffer", "buffer", dict({"in": "phi"}, out="clk_out", vdd="vdd", vss="0")),
-              "Xload_out clk_out 0 cparasitic c=100f",
-              "Xload_phib phib_load phib vdd_drive 0 sg13g2_inv_2",
-              "Xload_div phi_load phi vdd_drive 0 sg13g2_inv_2"]
+    lines += core.neighbours(corner, wires={}, stages=MODEL_STAGES)
     probes = ["phi", "clk_out", "en", "vref", "xosc.capa", "xosc.vc"]
     stop = CORE_POINTS[-1][2]
     lines += [".options klu", ".control", "set num_threads=1", "set filetype=binary", f"save {' '.join(probes)}",

@@ -70,6 +70,7 @@ def test_points_cover_every_code_and_step_by_one_window_step():
 
 def test_start_up_runs_loose_and_the_sweep_continues_from_its_state(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    (tmp_path / "cells.spice").write_text(CELLS)
     corner = Corner(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.2, "tt")
     decks = []
     monkeypatch.setattr(osc, "simulate", lambda text, folder, name: decks.append(text))
@@ -91,3 +92,41 @@ def test_read_time_by_code_and_window():
     assert osc.read_time(7, bottom, 1.2) == pytest.approx(0.65 * 112e-9)
     assert osc.read_time(0, osc.WINDOW[1] * 1.2, 1.2) == pytest.approx(0.8 * 35e-9)
     assert osc.read_time(3, bottom, 1.2) < osc.read_time(3, top, 1.2) < osc.read_time(4, top, 1.2)
+
+
+# CORE WITH ITS NEIGHBOURS
+
+CELLS = """.subckt bias en ib_cmp ib_ota ib_cp vdd vss
+.ends
+.subckt osc_core vref band0 band1 band2 en ib_cmp ib_ota phi phib vdd vss
+.ends
+.subckt out_buffer in out vdd vss
+.ends
+"""
+
+
+def test_neighbours_in_the_pll_and_in_the_model_deck(tmp_path):
+    (tmp_path / "cells.spice").write_text(CELLS)
+    corner = Corner(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.2, "tt")
+    lines = core.neighbours(corner)
+    assert lines[0] == "Xbias en ib_cmp ib_ota ib_cp vdd 0 bias" and lines[1].startswith("Xload_cp ib_cp ib_cp 0 0 ")
+    assert lines[2:4] == ["Xw_ib_cmp ib_cmp 0 cparasitic c=10f", "Xw_ib_ota ib_ota 0 cparasitic c=10f"]
+    assert lines[4:] == ["Xosc vref band0 band1 band2 en ib_cmp ib_ota phi phib vdd 0 osc_core",
+                         "Xbuffer phi clk_out vdd 0 out_buffer", "Xload_out clk_out 0 cparasitic c=100f",
+                         "Xload_clock clock_n phi vdd 0 sg13g2_inv_1", "Xw_phi phi 0 cparasitic c=6f"]
+
+    stages = ("Xload_phib phib_load phib vdd_drive 0 sg13g2_inv_2",)
+    lines = core.neighbours(corner, wires={}, stages=stages, pump=True)
+    assert lines == ["Xbias en ib_cmp ib_ota ib_cp vdd 0 bias",
+                     "Xosc vref band0 band1 band2 en ib_cmp ib_ota phi phib vdd 0 osc_core",
+                     "Xbuffer phi clk_out vdd 0 out_buffer", "Xload_out clk_out 0 cparasitic c=100f", *stages]
+
+
+def test_neighbours_follow_the_port_order_of_the_cells(tmp_path):
+    (tmp_path / "core.spice").write_text(".subckt osc_core vss vdd phib phi ib_ota ib_cmp en band2 band1 band0 vref\n.ends\n")
+    (tmp_path / "cells.spice").write_text(CELLS.replace(".subckt osc_core", ".subckt osc_core_old"))
+    corner = Corner(tmp_path / "header.spice", tmp_path / "core.spice", tmp_path, 1.2, "tt")
+    lines = core.neighbours(corner, [tmp_path / "cells.spice"])
+    assert "Xosc 0 vdd phib phi ib_ota ib_cmp en band2 band1 band0 vref osc_core" in lines
+    with pytest.raises(ValueError, match="no .subckt bias"):
+        core.neighbours(corner)

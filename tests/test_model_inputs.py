@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from model import figures, linear, loop
-from spice import extract
+from spice import extract, netlist
 from spice.corner import Corner
 from model.params import FIELDS, dump, load
 
@@ -165,15 +165,25 @@ def test_filter_fit_refuses_an_impedance_of_another_shape(tmp_path):
 
 
 def test_ports_follow_the_netlist(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt pump up upb dn dnb cp_en preset en ib vout\n+ vz vdd vss\n.ends\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt pump up upb dn dnb cp_en preset en ib vout\n+ vz vdd vss\n.ends\n")
     nodes = {port: f"n_{port}" for port in "up upb dn dnb cp_en preset en ib vout vz vdd vss".split()}
-    line = extract.instance(netlist, "pump", "pump", nodes)
+    line = netlist.instance(cells, "pump", "pump", nodes)
     assert line == "Xpump n_up n_upb n_dn n_dnb n_cp_en n_preset n_en n_ib n_vout n_vz n_vdd n_vss pump"
     with pytest.raises(ValueError):
-        extract.instance(netlist, "pump", "pump", {k: v for k, v in nodes.items() if k != "en"})
+        netlist.instance(cells, "pump", "pump", {k: v for k, v in nodes.items() if k != "en"})
     with pytest.raises(ValueError):
-        extract.subckt_ports(netlist, "nokit_cell")
+        netlist.subckt_ports(cells, "nokit_cell")
+
+
+def test_ports_come_from_the_first_netlist_that_defines_the_cell(tmp_path):
+    first, second = tmp_path / "first.spice", tmp_path / "second.spice"
+    first.write_text(".subckt bias en ib vdd vss\n.ends\n")
+    second.write_text(".subckt out_buffer in out vdd vss\n.ends\n.subckt bias vss vdd ib en\n.ends\n")
+    assert netlist.subckt_ports([first, second], "bias") == ["en", "ib", "vdd", "vss"]
+    assert netlist.subckt_ports([first, second], "out_buffer") == ["in", "out", "vdd", "vss"]
+    with pytest.raises(ValueError, match="no .subckt osc_core"):
+        netlist.subckt_ports([first, second], "osc_core")
 
 
 def test_half_periods_between_toggles():

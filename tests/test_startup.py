@@ -3,6 +3,7 @@ import pytest
 
 from bench import startup
 from spice.corner import Corner
+from test_core import CELLS
 
 VDD = 1.2
 EN_TIME = 40.2e-9
@@ -125,6 +126,7 @@ def test_header_at_another_temperature_stops_the_bench(tmp_path, monkeypatch):
 
 def test_check_deck_holds_the_state_but_not_the_sources(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    (tmp_path / "cells.spice").write_text(CELLS)
     corner = Corner(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.2, "tt")
     state = {"vdd": 1.2, "vdd_logic": 1.2, "stim_en": 0.0, "xosc.vc": 0.71, "vref": 0.6}
     text = startup.check_deck(corner, state, 500e-9)
