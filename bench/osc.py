@@ -48,6 +48,22 @@ def read_time(code, vref, vdd):
     return (READ + READ_PER_CODE * code) * share
 
 
+def write_table(results, path, vdd):
+    """tuning.csv from the sweep's points, and the curves {code: (vrefs, frequencies)} in rising vref."""
+    curves = {}
+    with open(path, "w") as table:
+        table.write("code,alpha,vref_v,freq_hz,drift,vc_low_v,vc_high_v\n")
+        for row in sorted(results, key=lambda row: (row["code"], row["vref"])):
+            vrefs, freqs = curves.setdefault(row["code"], ([], []))
+            vrefs.append(row["vref"])
+            freqs.append(row["freq"])
+            table.write(f"{row['code']},{row['vref'] / vdd:.3f},{row['vref']:.5f},{row['freq']:.6e},"
+                        f"{row['drift']:.2e},{row['vc_low']:.4f},{row['vc_high']:.4f}\n")
+            print(f"# code {row['code']} vref {row['vref']:.4f} V: {row['freq'] / 1e6:.3f} MHz, "
+                  f"vc {row['vc_low']:.3f} to {row['vc_high']:.3f} V")
+    return curves
+
+
 def main():
     corner = Corner.from_environment()
     order = points(corner.vdd)
@@ -60,18 +76,7 @@ def main():
     results += sweep(corner, order[split:], lengths[split:], reads[split:], "osc", options=OPTIONS, max_step=MAX_STEP,
                      state=state)
 
-    curves = {}
-    with open(corner.folder / "tuning.csv", "w") as table:
-        table.write("code,alpha,vref_v,freq_hz,drift,vc_low_v,vc_high_v\n")
-        for row in sorted(results, key=lambda row: (row["code"], row["vref"])):
-            vrefs, freqs = curves.setdefault(row["code"], ([], []))
-            vrefs.append(row["vref"])
-            freqs.append(row["freq"])
-            table.write(f"{row['code']},{row['vref'] / corner.vdd:.3f},{row['vref']:.5f},{row['freq']:.6e},"
-                        f"{row['drift']:.2e},{row['vc_low']:.4f},{row['vc_high']:.4f}\n")
-            print(f"# code {row['code']} vref {row['vref']:.4f} V: {row['freq'] / 1e6:.3f} MHz, "
-                  f"vc {row['vc_low']:.3f} to {row['vc_high']:.3f} V")
-
+    curves = write_table(results, corner.folder / "tuning.csv", corner.vdd)
     unsettled = [row for row in results if abs(row["drift"]) > MOST_DRIFT]
     if unsettled:
         row = unsettled[0]

@@ -443,22 +443,18 @@ TYPICAL = dict(f_ref_hz=F_REF, vdd_v=1.2, rc_band0_s=1.2e-9, rc_unit_s=0.33e-9, 
                div_delay_s=PUMP_DIV_DELAY)
 
 
-def parameters(folder=None, report=print, core_step=CORE_STEP):
-    """Run the block decks at the corner of the environment, the core's at most at core_step, and return the
-    fitted Params."""
-    corner = Corner.from_environment(folder)
-    vdd = corner.vdd
-    folder = corner.folder
+def run_pump(corner):
+    simulate(pump_deck(corner), corner.folder / "model_pump", "pump")
+    return read_pump(*read_raw(corner.folder / "model_pump/pump.raw"), corner.vdd)
 
-    points, toggles, en_at = run_core(corner, core_step)
-    core, step_error = fit_oscillator(points, toggles, en_at, vdd)
 
-    simulate(pump_deck(corner), folder / "model_pump", "pump")
-    pump = read_pump(*read_raw(folder / "model_pump/pump.raw"), vdd)
+def run_filter(corner):
+    simulate(filter_deck(corner), corner.folder / "model_filter", "filter")
+    return read_filter(corner.folder / "model_filter/filter.txt")
 
-    simulate(filter_deck(corner), folder / "model_filter", "filter")
-    elements = read_filter(folder / "model_filter/filter.txt")
 
+def combined(core, pump, elements, vdd, name):
+    """Params from the fitted core, the pump's readings and the filter's elements."""
     icp = (pump["sink_a"] + pump["source_a"]) / 2
     mismatch = (pump["source_a"] - pump["sink_a"]) / icp * 100
     values = dataclasses.asdict(core) | dict(
@@ -466,21 +462,39 @@ def parameters(folder=None, report=print, core_step=CORE_STEP):
         pfd_reset_s=pump["reset_s"],
         pump_offset_c=pump["offset_c"] - (pump["source_a"] - pump["sink_a"]) * pump["reset_s"],
         rz_ohm=elements["rz_ohm"], cz_f=elements["cz_f"], cp_f=elements["cp_f"], preset_v=ALPHA0 * vdd)
-    params = check(values, f"extraction at {corner.name}")
+    return check(values, f"extraction at {name}")
 
+
+def fit_lines(params, points, step_error, pump, elements):
+    """The readings of each block deck beside the fitted model, as comment lines."""
+    lines = []
     for point in points:
         model_f = oscillator.frequency_hz(params, point["band"], point["vref_v"])
-        report(f"# core band {point['band']} vref {point['vref_v']:.4f} V: {point['frequency_hz'] / 1e6:.3f} MHz, "
-               f"model {model_f / 1e6:.3f} MHz, vc at trip {point['vc_trip_v']:.4f} V, "
-               f"ramp delay {point['td_ramp_s'] * 1e12:.1f} ps, comparator delay "
-               f"{point['td_comparator_s'] * 1e12:.1f} ps, ramp tau {point['tau_s'] * 1e12:.1f} ps, "
-               f"branch mean {point['held_v']:.4f} V")
-    report(f"# inner-loop step: model half-periods within {step_error * 100:.2f} % rms of the core's")
-    report(f"# pump sink {pump['sink_a'] * 1e6:.3f} uA, source {pump['source_a'] * 1e6:.3f} uA "
-           f"(drift {pump['drift'] * 100:.2f} % over the last quarters of the held pulses), "
-           f"charge slope {pump['slope_a'] * 1e6:.3f} uA up to {SMALL_ERROR * 1e12:.0f} ps and "
-           f"{pump['large_slope_a'] * 1e6:.3f} uA up to {max(PHASE_ERRORS) * 1e12:.0f} ps, "
-           f"charge per cycle at errors (ps) {[round(e * 1e12) for e in pump['errors_s']]}: "
-           f"{[round(q * 1e15, 2) for q in pump['charges_c']]} fC")
-    report(f"# filter fit within {elements['fit_error'] * 100:.2f} % of the AC impedance")
+        lines.append(f"# core band {point['band']} vref {point['vref_v']:.4f} V: {point['frequency_hz'] / 1e6:.3f} MHz, "
+                     f"model {model_f / 1e6:.3f} MHz, vc at trip {point['vc_trip_v']:.4f} V, "
+                     f"ramp delay {point['td_ramp_s'] * 1e12:.1f} ps, comparator delay "
+                     f"{point['td_comparator_s'] * 1e12:.1f} ps, ramp tau {point['tau_s'] * 1e12:.1f} ps, "
+                     f"branch mean {point['held_v']:.4f} V")
+    lines.append(f"# inner-loop step: model half-periods within {step_error * 100:.2f} % rms of the core's")
+    lines.append(f"# pump sink {pump['sink_a'] * 1e6:.3f} uA, source {pump['source_a'] * 1e6:.3f} uA "
+                 f"(drift {pump['drift'] * 100:.2f} % over the last quarters of the held pulses), "
+                 f"charge slope {pump['slope_a'] * 1e6:.3f} uA up to {SMALL_ERROR * 1e12:.0f} ps and "
+                 f"{pump['large_slope_a'] * 1e6:.3f} uA up to {max(PHASE_ERRORS) * 1e12:.0f} ps, "
+                 f"charge per cycle at errors (ps) {[round(e * 1e12) for e in pump['errors_s']]}: "
+                 f"{[round(q * 1e15, 2) for q in pump['charges_c']]} fC")
+    lines.append(f"# filter fit within {elements['fit_error'] * 100:.2f} % of the AC impedance")
+    return lines
+
+
+def parameters(folder=None, report=print, core_step=CORE_STEP):
+    """Run the block decks at the corner of the environment, the core's at most at core_step, and return the
+    fitted Params."""
+    corner = Corner.from_environment(folder)
+    points, toggles, en_at = run_core(corner, core_step)
+    core, step_error = fit_oscillator(points, toggles, en_at, corner.vdd)
+    pump = run_pump(corner)
+    elements = run_filter(corner)
+    params = combined(core, pump, elements, corner.vdd, corner.name)
+    for line in fit_lines(params, points, step_error, pump, elements):
+        report(line)
     return params
