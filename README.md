@@ -74,64 +74,41 @@ The goal kvco_spread (greatest over least oscillator gain at the 200 MHz setting
 The clean-clone CI run of commit 1733479 (`bash .ci/run` with an empty HOME) ended in SIGNOFF PASS for
 `signoff/osc_core.toml` and SIGNOFF FAIL for `signoff/pll.toml`, only because lock_prestep, then met at every corner,
 still stood in `signoff/pending`. With that row removed, the clean-clone run of commit 060909f ended in SIGNOFF PASS
-for both, with the same figures, in 203.7 CPU minutes (`doc/bench_times.md`). `signoff/pending` still lists two
-items of the project's own, the jitter estimate on the drawn core and the CI's CPU budget of 150 minutes.
+for both, with the same figures, in 203.7 CPU minutes (`doc/bench_times.md`). `signoff/pending` now lists two items
+of the project's own, the jitter estimate on the drawn core and the CI's CPU budget of 150 minutes, and the rows of
+the regulated mode, whose rail is not built yet.
 
-The closed-loop rows come from the bench `loop`, which uses the specification's two-run fallback, since the whole
-transistor settling run with the drawn core takes 35 to 38 CPU minutes a corner (`make loop-full`). Every bench of
-`signoff/pll.toml` but `jitter` simulates the drawn core, extracted from its layout (capacitance), with the other
-blocks as schematics with estimated wire loads. The command fits the loop model at its corner, takes the band and vref
-for 200 MHz from it, and confirms them with open-loop runs of the whole PLL on transistors until the frequency is
-within 0.05 %. These search runs, the lock run and the short run run at reltol 1e-4, since at the configuration's
-3e-4 the extracted core's phase wanders by tens of picoseconds from cycle to cycle. Then:
-- a lock run on transistors starts from the confirmed state at the vref where the search gives 200 MHz, with the
-  reference aligned to the divider and the pump on, and runs ten reference cycles. Its second half gives the
-  divider's rate and the mean vref in lock;
-- a short run on transistors starts from the lock run's end state, every node of the core and its bank plates
-  included, with only vref and vz set to that mean, and the reference going on in the lock run's phase. Its first
-  8 cycles give lock_prestep, reference_spur (the edges of the output buffer into 100 fF) and power. The reference
-  then steps by 1 ns, and the cycles after it give the divider count of every cycle and the first correction. At tt
-  it runs 16 cycles after the step, and the model, started from the same phase and frequency error, gives
-  model_agreement against them;
-- a settling run with the oscillator and divider fitted at the corner, the PFD, pump, filter and bias on
-  transistors and no output buffer, warms up for 25 cycles, takes the same step and runs on for 3.6 µs. It gives
-  lock_start, lock and lock_tt.
+The datasheet (`doc/datasheet.md`) describes the design, its ports, registers and modes, and gives every row with
+its run. The closed-loop rows come from the bench `loop`, which uses the specification's two-run fallback around a
+1 ns reference step (datasheet, Closed loop). The oscillator core is drawn in `layout/osc_core.tcl` and signed off
+alone by `signoff/osc_core.toml`. The model is described in `doc/model.md`, the jitter estimate in `doc/jitter.md`,
+the control logic in `doc/control.md`, design failures in `doc/failures.md` and the design review in
+`doc/design_review.rst`.
 
-The command prints a run line before each figure, and the From column of the table above comes from it.
-
-The oscillator core is drawn in `layout/osc_core.tcl` (13382 µm², `doc/osc_core_layout.png`), and
-`signoff/osc_core.toml` signs it off alone: DRC, LVS, the extracted netlist, the fastest band on the extracted core
-(row core_range_high), the frequency drift after a band change (row plate_drift) and a layout fault. Each idle bank
-plate is shorted to its cap node by a transmission gate, so no plate floats on its switch's leakage
-(`doc/failures.md`).
-
-`make loop-full` runs the settling run on transistors alone at each corner, and its recorded figures are in
-`doc/datasheet.md`. The control logic (`rtl/`) runs around the loop model in the cocotb bench `logic`, and the model
-bench gives the bandwidth, peaking and lock-time rows. The list of rows not met yet, with reasons, is
-`signoff/pending`. The datasheet is `doc/datasheet.md`, design failures are in `doc/failures.md`, the design review
-is `doc/design_review.rst` and the model is described in `doc/model.md`. The bench `jitter` estimates random jitter at typical from the core's
-impulse sensitivity and `.noise` of its devices, the pump and the filter, through the loop model (`doc/jitter.md`).
-It runs on the core's schematic, with its charge kicks at reltol 1e-5. The estimate on the drawn core waits for a map
-from the extracted netlist's devices to the noise sources of each block (`signoff/pending`).
-
-## Set-up and use
-
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, the
-IHP SG13G2 kit under `PDK_ROOT`, and OpenROAD-flow-scripts under `FLOW_HOME` with `openroad`, `yosys` and `sta` on
-the path. Only a run of `signoff run` that ends in `SIGNOFF PASS` is signed off. `signoff/pending` lists what is
-not met or not built. signoff judges the rows whose key names a configuration (`pll:spec:lock_prestep`), and a failure
-under such a row gives `SIGNOFF OPEN` in place of `SIGNOFF FAIL`. A key with no colon is the project's own item, which
-signoff does not judge, so it can stand beside `SIGNOFF PASS`. No release is cut while any row of `signoff/pending`
-stands.
-
-On a fresh machine two commands do all the set-up:
+## Set-up and tests
 
 | Command | What it does |
 |---|---|
 | `make loop` | Main job: the closed-loop bench at typical (`signoff sim signoff/pll.toml loop --corner tt`), then the lock-transient plot `doc/lock_transient.png` |
 | `make check` | Tests: creates `.venv` from `requirements.txt`, runs pytest, builds the oscillator core's GDS, then `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
 
-`.ci/run` installs the system packages that it finds missing and calls `make check`. Longer runs stay outside CI:
+`.ci/run` installs make, iverilog, ngspice, patch and python3-venv with apt-get where they are missing, checks that
+the other tools are there, and calls `make check`.
+
+## Tools
+
+- `signoff`, the sign-off command installed on this machine (`signoff help`). The last line of `signoff run` is its
+  verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list,
+  `signoff/pending`, and `SIGNOFF FAIL` or `SIGNOFF ERROR` that something failed or could not be read. signoff judges
+  the pending rows whose key names a configuration (`pll:spec:supply_sensitivity`). A key with no colon is the
+  project's own item, which signoff does not judge. No release is cut while any row of `signoff/pending` stands.
+- ngspice 45.
+- The IHP SG13G2 kit under `PDK_ROOT`.
+- OpenROAD-flow-scripts under `FLOW_HOME`, with `openroad`, `yosys` and `sta` on the path.
+- Icarus Verilog for the logic bench, and Magic and KLayout for the core's layout.
+- Python 3 with venv. numpy, scipy, matplotlib, pytest and cocotb come from PyPI through `requirements.txt`.
+
+Longer runs stay outside CI:
 
 | Command | What it does |
 |---|---|
@@ -145,21 +122,23 @@ On a fresh machine two commands do all the set-up:
 | `make layout` | The oscillator core's GDS from `layout/osc_core.tcl` in `build/layout/`, and its picture `doc/osc_core_layout.png` |
 | `make flow` | The control logic through the kit's OpenROAD flow to the routed design in `build/flow` (`doc/flow.md`), about 4 CPU minutes |
 
-`python -m model tests/cases/model_tt.toml` prints the loop figures of a parameter file without the kit.
+`.venv/bin/python -m model tests/cases/model_tt.toml` prints the loop figures of a parameter file without the kit,
+and `signoff sim signoff/pll.toml BENCH --corner CORNER` runs one bench at one corner.
 
 ## Layout of the tree
 
 | Path | Contents |
 |---|---|
-| `ip/` | One subcircuit a file; `ip/pll.spice` is the top level |
-| `bench/` | ngspice decks of the block benches; `bench/behavioural/` holds the bring-up stand-ins, which no signoff row uses |
-| `pll/` | Python package: closed-loop and oscillator bench commands, measurements |
-| `rtl/` | SystemVerilog control logic: sequencer, band search, lock detection, registers (`doc/control.md`) |
+| `model/` | The loop model's equations: oscillator, plant, filter, loop, linear form, noise and jitter arithmetic, parameters and their checks, phase errors of edges. It imports no other part of the project (`doc/model.md`) |
+| `spice/` | The library of the benches: the ngspice runner, corners, measurements, the decks of the core with its neighbours, the whole-PLL deck, the tuning-curve reading and the model's parameter extraction |
+| `bench/` | ngspice decks of the block benches, and the command benches `loop`, `model`, `jitter`, `startup`, `drift`, `osc` and `fmax`, one file or package a bench (`python -m bench.NAME`); `bench/behavioural/` holds the bring-up stand-ins, which no row uses |
 | `tb/` | cocotb bench of the logic around the loop model (bench `logic`) and the lock-time runs of the model bench |
-| `flow/` | Configuration, constraints and run script of the logic's OpenROAD flow, and the bench `flow` that times and checks its routed design (`doc/flow.md`) |
+| `flow/` | Configuration, constraints and run script of the logic's OpenROAD flow, and the bench `flow` (`doc/flow.md`) |
+| `rtl/` | SystemVerilog control logic: sequencer, band search, lock detection, registers (`doc/control.md`) |
+| `ip/` | One subcircuit a file; `ip/pll.spice` is the top level |
+| `layout/` | Magic script of the oscillator core, and the KLayout steps that add EXTBlock to its GDS and draw its picture |
+| `signoff/` | `pll.toml`, `osc_core.toml`, the locked limits copies `*.limits.toml`, and `pending` |
 | `crossings/` | Configuration of the crossing corners, outside CI |
-| `model/` | Python loop model: oscillator, pump, filter and divider edge by edge, s-domain form, parameter extraction (bench `model`, `python -m model PARAMS.toml`); described in `doc/model.md` |
-| `layout/` | Magic script of the oscillator core on the kit's device generators, and the KLayout steps that add EXTBlock to its GDS and draw its picture |
-| `signoff/` | `pll.toml`, the locked limits copy `pll.limits.toml`, and `pending` |
-| `doc/` | Datasheet, design review, failures, crossings, bench times, control logic rules, plots |
+| `scripts/` | The row tables, the bench times and the plots, from a run folder |
+| `doc/` | Datasheet, design review, failures, model, jitter, control logic, flow, crossings, bench times, plots |
 | `tests/` | pytest tests; `tests/cases/` for inputs written here, `tests/fixtures/` for files from elsewhere |
