@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before design work, and a second set of cases came from a later reading of the plan and the
 specification. The table keeps each failing case, its severity, what was done, the test or run that covers it and
-where it stands. Rows named ``pll:...`` are rows of ``signoff/pll.toml``; benches are under ``bench/`` or are commands
-of the ``pll`` package.
+where it stands. Rows named ``pll:...`` are rows of ``signoff/pll.toml``. Benches are ngspice decks or command
+benches under ``bench/`` (``python -m bench.NAME``).
 
 First review
 ------------
@@ -484,3 +484,29 @@ names the run behind each figure, and the clean-clone CI run is the one of ``doc
        and 203.7 CPU minutes and 40.7 and 39.1 minutes of wall time, the loop command 25.9, 20.7 and 23.0 CPU
        minutes a corner in the second. Still
        over, in ``signoff/pending``.
+
+Review of the drawn loop
+------------------------
+
+Main at 4327a94 was read as a design review: the loop bench's logs at three corners, the core's netlists, the model
+bench's code, the datasheet and a clean-clone CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 18 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Status
+   * - W2
+     - The model bench kept the core deck's readings under ``build/model_core``, keyed by a hash of the deck and the
+       kit's files, and the loop bench and the pump fault read them back, a result shared between benches.
+     - serious
+     - Removed. Every bench that needs the core's readings simulates the core deck at its own corner, and nothing
+       writes a cache.
+     - The clean-clone CI run without ``build/model_core``; ``tests/test_imports.py``, which fails on an import that
+       runs from ``model/`` to the benches or closes a circle.
+     - Removed at d504a96. The clean-clone CI run of the new layout has not been made yet.

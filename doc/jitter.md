@@ -3,12 +3,13 @@
 The integrated random jitter of the clock at typical and 200 MHz (row random_jitter, at most 30 ps rms from 10 kHz to
 12.5 MHz) is an estimate from simulated sensitivities and device noise. ngspice has no periodic noise analysis and its
 devices are silent in transient, so no figure here comes from a noiseless run. The bench `jitter`
-(`.venv/bin/python -m model.jitter`, tt only) joins four parts:
+(`.venv/bin/python -m bench.jitter`, tt only, in the package `bench/jitter/`) joins four parts:
 - the impulse sensitivity function (ISF) of the core's state nodes capa, capb, vint and vc, from charge kicks in
-  transient runs (`pll/isf.py`);
+  transient runs (the impulse sensitivity in `bench/jitter/`);
 - the response of the edges to a threshold error of one comparator trip, from voltage pulses in the same way;
-- the device noise of every source, from `.noise` at bias points of the cycle (`pll/device_noise.py`);
-- the loop model's transfer at ratio 8 with the parameters that `model.extract` fits at the corner (`model/jitter.py`).
+- the device noise of every source, from `.noise` at bias points of the cycle (the device noise in `bench/jitter/`);
+- the loop model's transfer at ratio 8 with the parameters that `spice/extract.py` fits at the corner, and the
+  jitter arithmetic of `model/jitter.py`.
 
 ## Result at typical
 
@@ -119,15 +120,16 @@ per volt at every edge after its trip, with the fitted recovery beyond its windo
 
 ## Device noise at the core's state nodes
 
-We hold capa, capb, vint and vc, and phi and phib, with sources at their voltages at one phase of the cycle from
-`pll.isf.cycle`, at 16 evenly spaced phases. The operating point is then the bias of that phase, and each held node
-is an AC ground. The noise current that a device drives into a held node is its short-circuit (Norton) current
-there, which is the charge per unit time that Hajimiri and Lee's S_i stands for. Any linear network is reproduced at
-the held nodes by these currents, so injecting them into the free core moves the phase as the devices themselves do.
-Each current passes through a noiseless current-controlled source to become the output of `.noise`, and ngspice's
-per-device contributions (`pts_per_summary` of 1, `sqrnoise`) split it by device. The runs use ngspice's default
-sparse solver, since KLU breaks `.noise`. ngspice keeps every plot of a run, 3.7 GB for the 160 noise analyses on
-the schematic and more than 19 GB on the drawn core, so each plot is written and then destroyed.
+We hold capa, capb, vint and vc, and phi and phib, with sources at their voltages at one phase of the cycle from the
+cycle run of the impulse sensitivity (`bench/jitter/`), at 16 evenly spaced phases. The operating point is then the
+bias of that phase, and each held node is an AC ground. The noise current that a device drives into a held node is
+its short-circuit (Norton) current there, which is the charge per unit time that Hajimiri and Lee's S_i stands for.
+Any linear network is reproduced at the held nodes by these currents, so injecting them into the free core moves the
+phase as the devices themselves do. Each current passes through a noiseless current-controlled source to become the
+output of `.noise`, and ngspice's per-device contributions (`pts_per_summary` of 1, `sqrnoise`) split it by device.
+The runs use ngspice's default sparse solver, since KLU breaks `.noise`. ngspice keeps every plot of a run, 3.7 GB
+for the 160 noise analyses on the schematic and more than 19 GB on the drawn core, so each plot is written and then
+destroyed.
 
 On the drawn core the netlist is flat. Its devices are X0 to X381, and its inner nets carry the schematic's names
 with the instance path joined by underscores (`xota_o1` for `xota.o1`). Each drawn device is placed on the
@@ -144,8 +146,8 @@ Two refinements were needed:
   Held only by the operating point, o1 went to a rail because vint sits some 50 mV off vref at the ends of its swing and the
   first stage has a large DC gain. Its bias is where the output stage sources what its sink takes at vc's mean,
   since vc's load takes no mean current. The bench holds it at 0.7510 V. A scratch transient of the core at tt
-  and vref 0.597 V, from `pll.core`'s deck and not kept, gave 0.7514 V as o1's mean over the cycle, against
-  0.7508 V from this rule at that vref.
+  and vref 0.597 V, from the core deck of `spice/core.py` and not kept, gave 0.7514 V as o1's mean over the
+  cycle, against 0.7508 V from this rule at that vref.
 - A device that meets two nodes (R1 between vint and the active branch, the transmission gates) drives correlated
   currents into both. Each phase has one run per node and one per pair of nodes summed, which gives the real part of
   every cross spectrum, so the phase it moves adds coherently, (Γ_a/q_a − Γ_b/q_b)²·S for R1.
@@ -230,13 +232,13 @@ power law between points. The bench repeats the sum on 10 points a decade to sho
 
 ## Bench cost
 
-The bench runs two simulations at a time (RUNS_AT_ONCE in `pll/isf.py`, in CI as well), and its CPU time is that
+The bench runs two simulations at a time (RUNS_AT_ONCE in `bench/jitter/`, in CI as well), and its CPU time is that
 of every ngspice run and of Python. These were its runs at c9ab4fd and at 21a015c,
 on the core's schematic at tt:
 
 | Part | At c9ab4fd | CPU (s) | At 21a015c | CPU (s) |
 |---|---|---|---|---|
-| Loop model (`model.extract`) | 3 runs | 71 | 3 runs | 66 |
+| Loop model (`spice/extract.py`) | 3 runs | 71 | 3 runs | 66 |
 | Operating point | 7 runs | 67 | 7 runs | 63 |
 | Node sizing | 2 runs | 17 | 2 runs | 18 |
 | Kicks and their reference | 5 runs of 144.5 periods, 20 + 2 kicks | 932 | 4 runs of 120.5 periods, 16 + 2 kicks | 606 |

@@ -138,7 +138,7 @@ bench on the core's schematic (tt at commit fb974dc, ff_cold at 64132db). The py
   bandwidth and peaking in lock, so a large step moves more charge in the model than on transistors.
 - For that reason, and since the core answers vref with a lag that the model lacks, the model's first correction of
   the 1 ns step (14.94, 14.15 and 16.26 % at tt, ss_hot and ff_cold) is larger than the transistors'. A scratch run
-  of the loop bench at tt on a copy of cbf65b2 with the ratio added to `pll/loop.py` (`signoff sim signoff/pll.toml
+  of the loop bench at tt on a copy of cbf65b2 with the ratio added to the loop bench (`bench/loop/`) (`signoff sim signoff/pll.toml
   loop --corner tt`, extracted core, 1482 s of CPU) read short_correction 10.33 %, correction_ratio 0.692 and
   model_agreement 15.61 %. The row correction_model bounds the ratio to a factor of 2 either way.
 - The pump offset charge (0.15 to 0.2 fC a cycle) leaves a static phase error of 16 to 20 ps in the model.
