@@ -26,7 +26,7 @@ The loop is a type-2 charge-pump loop:
   equally between vdd and vss so that vref follows half of a supply step;
 - a passive preset, an rppd divider at 0.5·VDD (1.4 kOhm Thevenin) switched onto vref and vz, which draws about
   220 µA only while preset is high;
-- a TSPC down counter loaded with N − 1, a constant-gm bias with a level-sensing start-up, an inverter-chain buffer.
+- a TSPC down counter loaded with N − 1, a constant-gm bias with a level-sensing start-up, and an output buffer.
 
 The logic starts the bias and picks the band with the preset on and the pump off, by a binary search from the MSB
 that counts div edges over 32 reference cycles (the bit is kept when the count is at least 32, since a higher code is
