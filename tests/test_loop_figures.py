@@ -6,7 +6,9 @@ import pytest
 import model.loop
 import model.params
 
-from bench import loop
+from bench.loop import figures, fitted, runs
+from bench.loop.search import ALPHA0, FREQ_TOLERANCE, MOST_VREF_RUNS, START_OPTIONS, Search
+from spice import pll
 from spice.ngspice import read_raw
 
 VDD = 1.2
@@ -23,8 +25,8 @@ def square(rising, high_time):
 
 def record(ref_rising, div_rising, out_rising, current, stop):
     """A raw-file-like record (names, data) of the loop's probes on one time axis."""
-    waves = {"v(ref)": square(ref_rising, loop.T_REF / 2), "v(div)": square(div_rising, loop.T_REF / 4),
-             "v(clk_out)": square(out_rising, 1 / loop.F_OUT / 4)}
+    waves = {"v(ref)": square(ref_rising, pll.T_REF / 2), "v(div)": square(div_rising, pll.T_REF / 4),
+             "v(clk_out)": square(out_rising, 1 / pll.F_OUT / 4)}
     grid = np.unique(np.concatenate([[0.0, stop]] + [[time for time, _ in points] for points in waves.values()]))
     grid = grid[grid <= stop]
     columns = [grid] + [np.interp(grid, *zip(*points)) for points in waves.values()]
@@ -34,40 +36,40 @@ def record(ref_rising, div_rising, out_rising, current, stop):
 
 def clock_edges(start, stop, beta=0.0):
     """Output clock edges at F_OUT from start, with a phase modulation of beta (rad) at F_REF."""
-    index = np.arange(int((stop - start) * loop.F_OUT))
-    phase = beta * np.sin(2 * np.pi * loop.F_REF * index / loop.F_OUT)
-    return start + index / loop.F_OUT + phase / (2 * np.pi * loop.F_OUT)
+    index = np.arange(int((stop - start) * pll.F_OUT))
+    phase = beta * np.sin(2 * np.pi * pll.F_REF * index / pll.F_OUT)
+    return start + index / pll.F_OUT + phase / (2 * np.pi * pll.F_OUT)
 
 
-def run_record(errors, beta=0.0, current=1e-3, step_at=loop.WARM_CYCLES, extra_div=()):
+def run_record(errors, beta=0.0, current=1e-3, step_at=figures.WARM_CYCLES, extra_div=()):
     """Reference with the 1 ns step, divider edges at the given errors, output clock with a 25 MHz PM."""
     first = 30e-9
     cycles = len(errors)
-    ref = np.array([first + k * loop.T_REF + (loop.STEP if step_at is not None and k >= step_at else 0)
+    ref = np.array([first + k * pll.T_REF + (figures.STEP if step_at is not None and k >= step_at else 0)
                     for k in range(cycles)])
     div = np.sort(np.concatenate([ref + np.asarray(errors), extra_div]))
-    stop = ref[-1] + loop.T_REF / 2
+    stop = ref[-1] + pll.T_REF / 2
     out = clock_edges(1e-9, stop - 1e-9, beta)
     return record(ref, div, out, current, stop), first, stop
 
 
 def step_errors():
     errors = np.zeros(120)
-    errors[:loop.WARM_CYCLES] = 5e-12
-    errors[loop.WARM_CYCLES - 3] = -12e-12        # worst of the pre-step window, negative
-    errors[loop.WARM_CYCLES - loop.PRESTEP_CYCLES - 1] = 25e-12   # just before that window
-    errors[loop.WARM_CYCLES] = -1e-9              # the step, divider ahead
-    errors[loop.WARM_CYCLES + 1:] = np.linspace(-600e-12, 20e-12, 120 - loop.WARM_CYCLES - 1)
-    errors[-loop.SETTLED_CYCLES:] = -8e-12
+    errors[:figures.WARM_CYCLES] = 5e-12
+    errors[figures.WARM_CYCLES - 3] = -12e-12     # worst of the pre-step window, negative
+    errors[figures.WARM_CYCLES - figures.PRESTEP_CYCLES - 1] = 25e-12   # just before that window
+    errors[figures.WARM_CYCLES] = -1e-9           # the step, divider ahead
+    errors[figures.WARM_CYCLES + 1:] = np.linspace(-600e-12, 20e-12, 120 - figures.WARM_CYCLES - 1)
+    errors[-figures.SETTLED_CYCLES:] = -8e-12
     errors[-4] = 35e-12                           # worst of the settled window
-    errors[-loop.SETTLED_CYCLES - 1] = 90e-12     # just before it
+    errors[-figures.SETTLED_CYCLES - 1] = 90e-12  # just before it
     return errors
 
 
 def test_settling_figures_known_step():
     errors = step_errors()
     (names, data), first, stop = run_record(errors, beta=0.01, current=2e-3)
-    result, _, measured = loop.settling_figures(names, data, first, VDD, stop, len(errors))
+    result, _, measured = figures.settling_figures(names, data, first, VDD, stop, len(errors))
     assert np.allclose(measured, errors, atol=0.2e-12)
     assert result["prestep_error_ps"] == pytest.approx(12, abs=0.2)
     assert result["start_error_ps"] == pytest.approx(1000, abs=0.5)
@@ -75,7 +77,7 @@ def test_settling_figures_known_step():
     assert result["spur_dbc"] == pytest.approx(-46.0, abs=0.2)
     assert result["power_mw"] == pytest.approx(2.4, rel=1e-6)
     assert result["short_count_errors"] == 0
-    slope, at_step = np.polyfit(np.arange(-8, 0), errors[loop.WARM_CYCLES - 8:loop.WARM_CYCLES], 1)
+    slope, at_step = np.polyfit(np.arange(-8, 0), errors[figures.WARM_CYCLES - 8:figures.WARM_CYCLES], 1)
     step = -1e-9 - at_step
     assert result["short_correction_pct"] == pytest.approx((step - (-600e-12 - at_step - slope)) / step * 100, abs=0.05)
     assert 38 < result["short_correction_pct"] < 42
@@ -83,9 +85,9 @@ def test_settling_figures_known_step():
 
 def test_settling_figures_step_the_wrong_way():
     errors = step_errors()
-    errors[loop.WARM_CYCLES:] *= -1
+    errors[figures.WARM_CYCLES:] *= -1
     (names, data), first, stop = run_record(errors, step_at=None)
-    result, _, _ = loop.settling_figures(names, data, first, VDD, stop, len(errors))
+    result, _, _ = figures.settling_figures(names, data, first, VDD, stop, len(errors))
     assert result["start_error_ps"] == pytest.approx(-1000, abs=0.5)
 
 
@@ -93,7 +95,7 @@ def test_settling_figures_fitted_run_reads_no_output():
     errors = step_errors()
     (names, data), first, stop = run_record(errors)
     keep = [index for index, name in enumerate(names) if name not in ("v(clk_out)", "i(vip)")]
-    result, _, _ = loop.settling_figures([names[index] for index in keep], data[:, keep], first, VDD, stop,
+    result, _, _ = figures.settling_figures([names[index] for index in keep], data[:, keep], first, VDD, stop,
                                          len(errors), output=False)
     assert set(result) == {"prestep_error_ps", "start_error_ps", "phase_error_ps", "short_correction_pct"}
     assert result["phase_error_ps"] == pytest.approx(35, abs=0.2)
@@ -101,9 +103,9 @@ def test_settling_figures_fitted_run_reads_no_output():
 
 def test_settling_figures_power_over_last_cycles():
     (names, data), first, stop = run_record(step_errors(), current=1e-3)
-    late = data[:, 0] > stop - loop.SPUR_CYCLES * loop.T_REF
+    late = data[:, 0] > stop - figures.SPUR_CYCLES * pll.T_REF
     data[late, names.index("i(vip)")] = -3e-3
-    result, _, _ = loop.settling_figures(names, data, first, VDD, stop, 120)
+    result, _, _ = figures.settling_figures(names, data, first, VDD, stop, 120)
     assert result["power_mw"] == pytest.approx(3.6, rel=1e-3)
 
 
@@ -112,33 +114,33 @@ def test_settling_figures_missing_divider_edge():
     errors[60] = 30e-9                            # no divider edge near reference edge 60
     (names, data), first, stop = run_record(errors)
     with pytest.raises(ValueError):
-        loop.settling_figures(names, data, first, VDD, stop, 120)
+        figures.settling_figures(names, data, first, VDD, stop, 120)
 
 
 def test_settling_figures_extra_divider_edge():
-    (names, data), first, stop = run_record(step_errors(), extra_div=[30e-9 + 60.5 * loop.T_REF])
+    (names, data), first, stop = run_record(step_errors(), extra_div=[30e-9 + 60.5 * pll.T_REF])
     with pytest.raises(ValueError, match="divider edges"):
-        loop.settling_figures(names, data, first, VDD, stop, 120)
+        figures.settling_figures(names, data, first, VDD, stop, 120)
 
 
 def test_settling_figures_short_record():
     (names, data), first, stop = run_record(step_errors())
     cut = data[:, 0] < stop - 5e-9
     with pytest.raises(ValueError, match="short of"):
-        loop.settling_figures(names, data[cut], first, VDD, stop, 120)
+        figures.settling_figures(names, data[cut], first, VDD, stop, 120)
 
 
 def test_settling_figures_wrong_cycle_count():
     (names, data), first, stop = run_record(step_errors())
     with pytest.raises(ValueError, match="planned"):
-        loop.settling_figures(names, data, first, VDD, stop, 121)
+        figures.settling_figures(names, data, first, VDD, stop, 121)
 
 
 def test_settling_figures_missing_probe():
     (names, data), first, stop = run_record(step_errors())
     names[names.index("i(vip)")] = "i(vother)"
     with pytest.raises(ValueError, match="vip"):
-        loop.settling_figures(names, data, first, VDD, stop, 120)
+        figures.settling_figures(names, data, first, VDD, stop, 120)
 
 
 # CORRECTION AFTER THE STEP
@@ -148,18 +150,18 @@ def test_settling_figures_missing_probe():
 def test_correction_from_the_line_before_the_step(offset, slope, after, correction):
     line = offset + slope * np.arange(-8, 3)
     errors = line + np.array([0.0] * 8 + [-1e-9, after, -700e-12])
-    assert loop.correction_pct(errors, 8) == pytest.approx(correction, abs=1e-6)
+    assert figures.correction_pct(errors, 8) == pytest.approx(correction, abs=1e-6)
 
 
 def test_correction_step_the_other_way():
     errors = np.array([10e-12] * 8 + [1010e-12, 890e-12])
-    assert loop.correction_pct(errors, 8) == pytest.approx(12.0, abs=1e-6)
+    assert figures.correction_pct(errors, 8) == pytest.approx(12.0, abs=1e-6)
 
 
 @pytest.mark.parametrize("errors", [np.zeros(9), np.zeros(10), np.concatenate([np.zeros(5), [-1e-9, -0.9e-9]])])
 def test_correction_needs_a_step_and_its_neighbours(errors):
     with pytest.raises(ValueError):
-        loop.correction_pct(errors, 8 if len(errors) != 7 else 5)
+        figures.correction_pct(errors, 8 if len(errors) != 7 else 5)
 
 
 # SHORT RUN
@@ -167,20 +169,20 @@ def test_correction_needs_a_step_and_its_neighbours(errors):
 def short_record(errors, extra_out=(), current=1e-3, beta=0.0):
     first = 10e-9
     cycles = len(errors)
-    ref = first + np.arange(cycles) * loop.T_REF + np.where(np.arange(cycles) >= loop.PRESTEP_CYCLES, loop.STEP, 0)
+    ref = first + np.arange(cycles) * pll.T_REF + np.where(np.arange(cycles) >= figures.PRESTEP_CYCLES, figures.STEP, 0)
     div = ref + np.asarray(errors)
-    stop = first + (cycles - 0.5) * loop.T_REF + loop.STEP
-    out = np.sort(np.concatenate([clock_edges(div[0] - 6 / loop.F_OUT + 0.7e-9, stop - 1e-9, beta), extra_out]))
+    stop = first + (cycles - 0.5) * pll.T_REF + figures.STEP
+    out = np.sort(np.concatenate([clock_edges(div[0] - 6 / pll.F_OUT + 0.7e-9, stop - 1e-9, beta), extra_out]))
     return record(ref, div, out, current, stop), first, stop, cycles
 
 
 def short_errors(prestep_worst, step, after, offset=0.0, cycles=20):
     errors = np.full(cycles, offset)
     errors[3] = prestep_worst
-    errors[loop.PRESTEP_CYCLES - 1] = offset - 5e-12
-    errors[loop.PRESTEP_CYCLES] = step
-    errors[loop.PRESTEP_CYCLES + 1] = after
-    errors[loop.PRESTEP_CYCLES + 2:] = after / 2
+    errors[figures.PRESTEP_CYCLES - 1] = offset - 5e-12
+    errors[figures.PRESTEP_CYCLES] = step
+    errors[figures.PRESTEP_CYCLES + 1] = after
+    errors[figures.PRESTEP_CYCLES + 2:] = after / 2
     return errors
 
 
@@ -189,7 +191,7 @@ def short_errors(prestep_worst, step, after, offset=0.0, cycles=20):
 def test_short_figures_known(step, after, correction):
     errors = short_errors(-22e-12, step, after)
     (names, data), first, stop, cycles = short_record(errors, current=2e-3, beta=0.01)
-    result, _, measured = loop.short_figures(names, data, first, VDD, stop, cycles)
+    result, _, measured = figures.short_figures(names, data, first, VDD, stop, cycles)
     assert np.allclose(measured, errors, atol=0.2e-12)
     assert result["prestep_error_ps"] == pytest.approx(22, abs=0.2)
     assert result["spur_dbc"] == pytest.approx(-46.0, abs=0.2)
@@ -205,9 +207,9 @@ def test_short_figures_known(step, after, correction):
 def test_short_figures_prestep_offset():
     # a loop 40 ps late before the step: the offset is the pre-step error, and the correction is read from it
     errors = short_errors(46e-12, 40e-12 - 1e-9, 40e-12 - 880e-12, offset=40e-12)
-    errors[loop.PRESTEP_CYCLES - 1] = 40e-12
+    errors[figures.PRESTEP_CYCLES - 1] = 40e-12
     (names, data), first, stop, cycles = short_record(errors)
-    result, _, _ = loop.short_figures(names, data, first, VDD, stop, cycles)
+    result, _, _ = figures.short_figures(names, data, first, VDD, stop, cycles)
     assert result["prestep_error_ps"] == pytest.approx(46, abs=0.2)
     assert result["short_correction_pct"] == pytest.approx(12.0, abs=0.3)
 
@@ -215,38 +217,38 @@ def test_short_figures_prestep_offset():
 def test_short_figures_spur_and_power_before_the_step():
     errors = short_errors(0.0, -990e-12, -870e-12)
     (names, data), first, stop, cycles = short_record(errors, current=1e-3)
-    late = data[:, 0] > first + loop.PRESTEP_CYCLES * loop.T_REF + 3e-9
+    late = data[:, 0] > first + figures.PRESTEP_CYCLES * pll.T_REF + 3e-9
     data[late, names.index("i(vip)")] = -5e-3
-    result, _, _ = loop.short_figures(names, data, first, VDD, stop, cycles)
+    result, _, _ = figures.short_figures(names, data, first, VDD, stop, cycles)
     assert result["power_mw"] == pytest.approx(1.2, rel=1e-3)
     assert result["spur_dbc"] < -100
 
 
 def test_short_figures_extra_clock_edge():
     errors = short_errors(0.0, -990e-12, -870e-12)
-    (names, data), first, stop, cycles = short_record(errors, extra_out=[10e-9 + 12 * loop.T_REF + 3e-9])
-    result, _, _ = loop.short_figures(names, data, first, VDD, stop, cycles)
+    (names, data), first, stop, cycles = short_record(errors, extra_out=[10e-9 + 12 * pll.T_REF + 3e-9])
+    result, _, _ = figures.short_figures(names, data, first, VDD, stop, cycles)
     assert result["short_count_errors"] == 1
 
 
 def test_short_figures_short_record():
     (names, data), first, stop, cycles = short_record(short_errors(0.0, -990e-12, -870e-12))
     with pytest.raises(ValueError, match="short of"):
-        loop.short_figures(names, data[data[:, 0] < stop - 30e-9], first, VDD, stop, cycles)
+        figures.short_figures(names, data[data[:, 0] < stop - 30e-9], first, VDD, stop, cycles)
 
 
 def test_short_figures_missing_vector():
     (names, data), first, stop, cycles = short_record(short_errors(0.0, -990e-12, -870e-12))
     keep = [index for index, name in enumerate(names) if name != "v(clk_out)"]
     with pytest.raises(ValueError, match="clk_out"):
-        loop.short_figures([names[index] for index in keep], data[:, keep], first, VDD, stop, cycles)
+        figures.short_figures([names[index] for index in keep], data[:, keep], first, VDD, stop, cycles)
 
 
 def test_short_figures_no_step():
     errors = np.full(11, 5e-12)
     (names, data), first, stop, cycles = short_record(errors)
     with pytest.raises(ValueError):
-        loop.short_figures(names, data, first, VDD, stop, cycles)
+        figures.short_figures(names, data, first, VDD, stop, cycles)
 
 
 # LOCK RUN
@@ -254,19 +256,19 @@ def test_short_figures_no_step():
 def test_lock_reading():
     # the divider gains 0.1 ps a cycle on the reference and vref rises 1 mV a microsecond
     first = 30e-9
-    ref = first + np.arange(11) * loop.T_REF
+    ref = first + np.arange(11) * pll.T_REF
     errors = 5e-12 - 0.1e-12 * np.arange(11)
     time = np.linspace(0, ref[-1] + 20e-9, 5001)
     names, data = ["time", "v(xpll.vref)"], np.column_stack([time, 0.6 + 1e3 * time])
-    rate, held = loop.lock_reading(names, data, ref, errors)
-    assert rate == pytest.approx(loop.F_OUT / (1 - 0.1e-12 / loop.T_REF), rel=1e-9)
+    rate, held = figures.lock_reading(names, data, ref, errors)
+    assert rate == pytest.approx(pll.F_OUT / (1 - 0.1e-12 / pll.T_REF), rel=1e-9)
     assert held == pytest.approx(0.6 + 1e3 * (ref[5] + ref[10]) / 2, abs=1e-7)
 
 
 def test_lock_reading_missing_vref():
-    ref = 30e-9 + np.arange(11) * loop.T_REF
+    ref = 30e-9 + np.arange(11) * pll.T_REF
     with pytest.raises(ValueError, match="vref"):
-        loop.lock_reading(["time", "v(div)"], np.column_stack([[0, 1e-6], [0, 0]]), ref, np.zeros(11))
+        figures.lock_reading(["time", "v(div)"], np.column_stack([[0, 1e-6], [0, 0]]), ref, np.zeros(11))
 
 
 # MODEL AGREEMENT
@@ -278,12 +280,12 @@ def tt():
 
 def test_model_started_from_prestep_offset(tt):
     # a record whose loop sits 60 ps late before the step, as the model itself answers from there
-    after = model.loop.step_response(tt, loop.RATIO, loop.STEP, 12, start_error_s=60e-12)
-    errors = np.concatenate([np.full(loop.PRESTEP_CYCLES, 60e-12), after])
-    modelled = loop.step_response(tt, errors, loop.PRESTEP_CYCLES)
+    after = model.loop.step_response(tt, pll.RATIO, figures.STEP, 12, start_error_s=60e-12)
+    errors = np.concatenate([np.full(figures.PRESTEP_CYCLES, 60e-12), after])
+    modelled = figures.step_response(tt, errors, figures.PRESTEP_CYCLES)
     assert len(modelled) == 12
     assert model.loop.step_error_pct(modelled, after) < 1
-    clean = model.loop.step_response(tt, loop.RATIO, loop.STEP, 12)
+    clean = model.loop.step_response(tt, pll.RATIO, figures.STEP, 12)
     assert model.loop.step_error_pct(clean, after) > 4
 
 
@@ -294,7 +296,7 @@ def test_read_state(tmp_path):
     path.write_text("* Intermediate Transient Solution\n* Recorded at simulation time: 6.3901e-07\n"
                     ".ic v(vdd_ip) = 1.2\n.ic v(div) = 1.19\n.ic v(xpll.vref) = 0.6003\n"
                     ".ic v(xpll.xosc.xbranch_a.bank1) = 0.01\n")
-    state, taken = loop.read_state(path)
+    state, taken = pll.read_state(path)
     assert taken == pytest.approx(639.01e-9)
     assert state == {"vdd_ip": 1.2, "div": 1.19, "xpll.vref": 0.6003, "xpll.xosc.xbranch_a.bank1": 0.01}
 
@@ -304,31 +306,31 @@ def test_read_state_garbled(tmp_path, text):
     path = tmp_path / "state.ic"
     path.write_text(text)
     with pytest.raises(ValueError):
-        loop.read_state(path)
+        pll.read_state(path)
 
 
 def test_continued_state():
     state = {"ref": 0.001, "ref_mid": 1.199, "cp_en": 1.2, "xpll.vref": 0.6}
-    assert loop.continued_state(state, VDD) is state
+    assert pll.continued_state(state, VDD) is state
     for node, value in (("ref", 1.2), ("ref_mid", 0.0), ("cp_en", 0.0)):
         with pytest.raises(ValueError, match=node):
-            loop.continued_state(state | {node: value}, VDD)
+            pll.continued_state(state | {node: value}, VDD)
     with pytest.raises(ValueError, match="cp_en"):
-        loop.continued_state({"ref": 0.0, "ref_mid": 1.2}, VDD)
+        pll.continued_state({"ref": 0.0, "ref_mid": 1.2}, VDD)
 
 
 def test_reference_pulses_step():
-    pulses = loop.reference_pulses(100e-9, 4, step_at=2)
+    pulses = runs.reference_pulses(100e-9, 4, step_at=2)
     rising = [time for time, _ in pulses]
     assert rising == pytest.approx([80e-9, 100e-9, 140e-9, 181e-9, 221e-9], abs=1e-15)
-    continued = loop.reference_pulses(10e-9, 3, step_at=1, clear=False)
+    continued = runs.reference_pulses(10e-9, 3, step_at=1, clear=False)
     assert [time for time, _ in continued] == pytest.approx([10e-9, 51e-9, 91e-9], abs=1e-15)
 
 
 @pytest.mark.parametrize("gain, ends", [(-500e6, (300e6, 100e6)), (500e6, (100e6, 300e6)),
                                         (-2000e6, (350e6, 50e6))])
 def test_control_line(gain, ends):
-    voltages, frequencies = loop.control_line(1.2, 0.6, 200e6, gain)
+    voltages, frequencies = fitted.control_line(1.2, 0.6, 200e6, gain)
     assert np.interp(0.6, voltages, frequencies) == pytest.approx(200e6)
     assert np.interp(0.61, voltages, frequencies) == pytest.approx(200e6 + gain * 0.01)
     assert (frequencies[0], frequencies[-1]) == pytest.approx(ends)
@@ -336,7 +338,7 @@ def test_control_line(gain, ends):
 
 
 def test_top_cell_without_buffer():
-    whole, bare = loop.top_cell(), loop.top_cell(buffer=False)
+    whole, bare = pll.top_cell(), pll.top_cell(buffer=False)
     assert "Xbuffer" in whole and "Xbuffer" not in bare
     assert bare.count("\n") == whole.count("\n") - 1 and "Xosc" in bare
 
@@ -351,7 +353,7 @@ def corner(tmp_path, monkeypatch):
 def test_deck_continues_with_the_pump_on(corner):
     state = {"xpll.vref": 0.6, "xpll.vz": 0.6, "xpll.xfilter.xrz.dt": 0.6, "xpll.xosc.xbranch_a.bank1": 0.01,
              "div": 0.0, "clk_out": 1.2, "ref": 0.0, "en_n": 0.0, "cp_en": 1.2}
-    text = loop.deck(corner, 1, 400e-9, loop.reference_pulses(10e-9, 8, 4, clear=False), state=state, vref=0.601,
+    text = pll.deck(corner, 1, 400e-9, runs.reference_pulses(10e-9, 8, 4, clear=False), state=state, vref=0.601,
                      pump_on_at=0)
     assert "Vset_cp_en cp_en_n 0 0\n" in text
     ic = next(line for line in text.splitlines() if line.startswith(".ic "))
@@ -363,8 +365,8 @@ def test_deck_continues_with_the_pump_on(corner):
 
 def test_deck_without_buffer(corner):
     state = {"xpll.vref": 0.6, "xpll.vz": 0.6, "clk_out": 1.2, "div": 0.0}
-    text = loop.deck(corner, 1, 400e-9, [(10e-9, 20e-9)], state=state, pump_on_at=5e-9, buffer=False,
-                     probes=loop.FITTED_PROBES, models=["osc.spice"])
+    text = pll.deck(corner, 1, 400e-9, [(10e-9, 20e-9)], state=state, pump_on_at=5e-9, buffer=False,
+                     probes=runs.FITTED_PROBES, models=["osc.spice"])
     assert "Xbuffer" not in text and "Xload" not in text and "clk_out)" not in text
     assert "Vset_cp_en cp_en_n 0 PWL(" in text and "v(cp_en)=0 " in text
 
@@ -372,12 +374,12 @@ def test_deck_without_buffer(corner):
 # PRESET SEARCH
 
 def line(vref):
-    return loop.F_OUT - 500e6 * (vref - 0.5610)
+    return pll.F_OUT - 500e6 * (vref - 0.5610)
 
 
 def fake_search(corner, monkeypatch, curve=line):
     """A search whose runs read the frequency that curve gives at their vref."""
-    search = loop.Search(corner)
+    search = Search(corner)
 
     def run(band, vref, settle=True, again=2):
         search.runs += 1
@@ -391,28 +393,28 @@ def fake_search(corner, monkeypatch, curve=line):
 
 def model_aim(held, frequency):
     """The model's vref for F_OUT through a measured point, its gain 4 % low."""
-    return held + (frequency - loop.F_OUT) / 480e6
+    return held + (frequency - pll.F_OUT) / 480e6
 
 
 def test_preset_starts_at_the_model_vref(corner, monkeypatch):
     search = fake_search(corner, monkeypatch)
     band, frequency = search.preset(1, model_aim, 0.5613)
-    assert band == 1 and abs(frequency - loop.F_OUT) <= loop.FREQ_TOLERANCE
+    assert band == 1 and abs(frequency - pll.F_OUT) <= FREQ_TOLERANCE
     assert search.points[1][0][0] == 0.5613 and search.runs == 2
 
 
 def test_preset_without_a_start_runs_at_the_logic_preset(corner, monkeypatch):
     search = fake_search(corner, monkeypatch)
     band, frequency = search.preset(1, model_aim)
-    assert abs(frequency - loop.F_OUT) <= loop.FREQ_TOLERANCE
-    assert search.points[1][0][0] == pytest.approx(loop.ALPHA0 * 1.2) and search.runs == 3
+    assert abs(frequency - pll.F_OUT) <= FREQ_TOLERANCE
+    assert search.points[1][0][0] == pytest.approx(ALPHA0 * 1.2) and search.runs == 3
 
 
 def test_preset_misses(corner, monkeypatch):
-    search = fake_search(corner, monkeypatch, lambda vref: loop.F_OUT - 1e6 - 1e9 * (vref - 0.5610) ** 2)
+    search = fake_search(corner, monkeypatch, lambda vref: pll.F_OUT - 1e6 - 1e9 * (vref - 0.5610) ** 2)
     with pytest.raises(SystemExit, match="missed"):
         search.preset(1, model_aim, 0.5613)
-    assert search.runs == loop.MOST_VREF_RUNS + 1
+    assert search.runs == MOST_VREF_RUNS + 1
 
 
 # RAW FILES
@@ -455,7 +457,15 @@ def test_read_raw_garbled(tmp_path, fault):
 
 def test_deck_takes_its_own_step_and_options(corner):
     state = {"xpll.vref": 0.6, "xpll.vz": 0.6, "clk_out": 1.2, "div": 0.0}
-    plain = loop.deck(corner, 1, 400e-9, state=state)
-    assert ".options klu\n" in plain and f" 0 {loop.MAX_STEP:.0e}\n" in plain
-    text = loop.deck(corner, 1, 400e-9, state=state, max_step=5e-10, options=loop.START_OPTIONS)
+    plain = pll.deck(corner, 1, 400e-9, state=state)
+    assert ".options klu\n" in plain and f" 0 {pll.MAX_STEP:.0e}\n" in plain
+    text = pll.deck(corner, 1, 400e-9, state=state, max_step=5e-10, options=START_OPTIONS)
     assert ".options klu reltol=1e-3\n" in text and ".tran 10p 4.000000e-07 0 5e-10\n" in text
+
+
+def test_fitted_state_leaves_the_bridged_nodes_free():
+    state = {"xpll.vref": 0.6, "xpll.vz": 0.59, "xpll.up": 0.0, "xpll.phi": 1.2, "xpll.phib": 0.0,
+             "xpll.phi_late": 0.1, "xpll.xosc.vc": 0.8, "xpll.xdivider.q0": 1.2, "xpll.xbuffer.mid": 0.6,
+             "xpll.xfilter.xrz.dt": 0.6, "xpll.xbias.nbias": 0.43, "div": 1.2, "clk_out": 0.0}
+    assert fitted.fitted_state(state, 0.601) == {"xpll.vref": 0.601, "xpll.vz": 0.601, "xpll.up": 0.0,
+                                                 "xpll.phi_late": 0.1, "xpll.xbias.nbias": 0.43}
