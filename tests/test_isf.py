@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from bench import isf
+from bench.jitter import isf, kicks
 
 PERIOD = 5e-9
 FIRST = 0.3e-9
@@ -15,8 +15,8 @@ def sine_gamma(phase):
     return 0.2 + 1.5 * np.sin(2 * np.pi * phase + 0.7)
 
 
-def synthesise(gamma, kicks=isf.KICKS, repeats=(), window=isf.WINDOW, first_window=isf.FIRST_WINDOW, rho=0.7, share=0.5,
-               spread=1.0, detune=0.0):
+def synthesise(gamma, count=isf.KICKS, repeats=(), window=kicks.WINDOW, first_window=kicks.FIRST_WINDOW, rho=0.7,
+               share=0.5, spread=1.0, detune=0.0):
     """Edges of an oscillator kicked once a window, each kick advancing it by Gamma * q / q_max of a cycle,
     and of the same oscillator unkicked.
 
@@ -26,13 +26,13 @@ def synthesise(gamma, kicks=isf.KICKS, repeats=(), window=isf.WINDOW, first_wind
     same slow drift and wiggle, as two runs with the same time steps would. With detune, every kick also
     moves the frequency for good by that share per coulomb, as a kick on vref would.
     """
-    phases = (np.arange(kicks) + 0.5) / kicks * spread
+    phases = (np.arange(count) + 0.5) / count * spread
     phases = np.concatenate([phases, phases[list(repeats)]])
-    charges = CHARGE * (-1.0) ** np.arange(kicks)
+    charges = CHARGE * (-1.0) ** np.arange(count)
     charges = np.concatenate([charges, 2 * charges[list(repeats)]])
     windows = np.full(len(phases), window)
     windows[0] = first_window
-    starts = isf.LEAD + np.concatenate([[0], np.cumsum(windows)])
+    starts = kicks.LEAD + np.concatenate([[0], np.cumsum(windows)])
     centres = FIRST + (starts[:-1] + phases) * PERIOD
 
     index = np.arange(starts[-1] + 1)
@@ -68,7 +68,7 @@ def test_sinusoidal_gamma_recovered():
 
 
 def test_node_isf_of_a_sine_with_its_linearity_kicks():
-    edges, reference, centres, charges, _, _ = synthesise(sine_gamma, repeats=isf.LINEARITY_KICKS)
+    edges, reference, centres, charges, _, _ = synthesise(sine_gamma, repeats=kicks.LINEARITY_KICKS)
     shifts = isf.kick_response(edges, reference, centres)
     node, checks = isf.node_isf(shifts, charges, 1e-12, 0.8)
     assert node.q_max_c == pytest.approx(Q_MAX)
@@ -216,7 +216,7 @@ def test_linearity_allows_three_times_the_noise_of_a_kick():
 
 
 def test_advances_lost_in_numerical_noise_refused():
-    edges, reference, centres, charges, _, _ = synthesise(sine_gamma, repeats=isf.LINEARITY_KICKS)
+    edges, reference, centres, charges, _, _ = synthesise(sine_gamma, repeats=kicks.LINEARITY_KICKS)
     isf.node_isf(isf.kick_response(edges, reference, centres), charges, 1e-12, 0.8)
     # numerical errors of the runs come as a step after each kick, not as scatter of single edges
     steps = np.random.default_rng(3).normal(0, 2e-12, len(centres))
@@ -228,10 +228,10 @@ def test_advances_lost_in_numerical_noise_refused():
 # THRESHOLD PULSES
 
 def threshold_records(first_edge, rho, settled):
-    """Edges with the threshold pulses of isf's schedule, whose error of one trip moves the edges by
+    """Edges with the threshold pulses of the bench's schedule, whose error of one trip moves the edges by
     volts*(first_edge - settled)*rho**m at the m-th edge after it, on top of settled*volts, and half that
     for the comparator on capb."""
-    nodes, signs, times, stop, _ = isf._threshold_schedule(FIRST, PERIOD)
+    nodes, signs, times, stop, _ = kicks.threshold_schedule(FIRST, PERIOD)
     index = np.arange(int((stop - FIRST) / PERIOD) + 1)
     reference = FIRST + index * PERIOD + 2e-12 * np.sin(0.37 * index)
     edges = reference.copy()
@@ -276,15 +276,15 @@ def test_threshold_response_needs_a_voltage_for_every_pulse():
 def test_threshold_source_in_series_with_one_comparator():
     text = ".subckt osc_core vref vdd vss\nXcomp_a capa vc ib en resetb vdd vss comparator\n" \
            "Xcomp_b capb vc ib en setb vdd vss comparator\nXota vref vint ib en vc vdd vss ota\n.ends osc_core\n"
-    pulsed = isf.threshold_netlist(text, {"capa": "PWL(0 0 1n 1m)"})
+    pulsed = kicks.threshold_netlist(text, {"capa": "PWL(0 0 1n 1m)"})
     assert "Xcomp_a capa vthreshold_capa ib" in pulsed
     assert "Xcomp_b capb vc ib" in pulsed
     assert "Xota vref vint ib en vc" in pulsed
     assert "Vthreshold_capa vthreshold_capa vc PWL(0 0 1n 1m)\n.ends" in pulsed
     with pytest.raises(ValueError, match="xcomp_b"):
-        isf.threshold_netlist(text.replace("capb vc", "capb vref"), {"capb": "PWL(0 0)"})
+        kicks.threshold_netlist(text.replace("capb vc", "capb vref"), {"capb": "PWL(0 0)"})
     with pytest.raises(ValueError, match="osc_core"):
-        isf.threshold_netlist("* extracted, flat\nM1 capa vc 0 0 nmos\n", {"capa": "PWL(0 0)"})
+        kicks.threshold_netlist("* extracted, flat\nM1 capa vc 0 0 nmos\n", {"capa": "PWL(0 0)"})
 
 
 # NUMERICAL FLOOR
@@ -305,9 +305,9 @@ def test_floor_of_two_runs_with_no_charge():
 
 
 def test_kicks_under_ten_times_the_floor_refused():
-    edges, reference, centres, charges, _, _ = synthesise(sine_gamma, repeats=isf.LINEARITY_KICKS)
+    edges, reference, centres, charges, _, _ = synthesise(sine_gamma, repeats=kicks.LINEARITY_KICKS)
     shifts = isf.kick_response(edges, reference, centres)
-    scale = isf._scale(shifts)
+    scale = isf.kick_scale(shifts)
     isf.node_isf(shifts, charges, 1e-12, 0.8, floor=scale / 12)
     with pytest.raises(ValueError, match="two runs with no charge"):
         isf.node_isf(shifts, charges, 1e-12, 0.8, floor=scale / 8)
@@ -316,7 +316,7 @@ def test_kicks_under_ten_times_the_floor_refused():
 def test_threshold_source_on_the_pair_of_an_extracted_comparator():
     text = ".subckt osc_core vref vdd vss\nX7 xcomp_a_tail vc xcomp_a_d2 vss nmos w=4u\n" \
            "X8 xcomp_b_d2 vc xcomp_b_tail vss nmos w=4u\nX9 vc xota_o1 vdd vdd pmos w=6u\n.ends osc_core\n"
-    pulsed = isf.threshold_netlist(text, {"capb": "PWL(0 0)"})
+    pulsed = kicks.threshold_netlist(text, {"capb": "PWL(0 0)"})
     assert "X8 xcomp_b_d2 vthreshold_capb xcomp_b_tail vss" in pulsed
     assert "X7 xcomp_a_tail vc xcomp_a_d2" in pulsed and "X9 vc xota_o1" in pulsed
 

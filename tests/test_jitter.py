@@ -4,13 +4,14 @@ import numpy as np
 import pytest
 from scipy.integrate import quad
 
-from bench import jitter
-from model import linear
+from bench.jitter import device_noise, placement
+from bench.jitter.device_noise import CoreNoise, DeviceNoise, FilterNoise, IntegratorNoise, TripNoise
+from bench.jitter.isf import NodeIsf, ThresholdResponse
+from bench.jitter.operating import NODES
+from bench.jitter.sources import CORE_SOURCES, FILTER_SOURCES, source_names, source_of
+from model import jitter, linear
 from model.noise import phase_noise_dbc_hz
 from model.params import load
-from bench import device_noise
-from bench.isf import NodeIsf, ThresholdResponse
-from bench.device_noise import NODES, CoreNoise, DeviceNoise, FilterNoise, IntegratorNoise, TripNoise
 
 TT = "tests/cases/model_tt.toml"
 F0 = 200e6
@@ -217,18 +218,18 @@ def test_reversing_sources_turn_with_the_current_through_r1():
     direction = np.array([1.0, 1.0, -1.0, -1.0])
     core = CoreNoise(np.arange(4) / 4, np.array([1e3, 1e9]), [], np.zeros((0, 4, 2, 4, 4)), np.zeros((0, 4, 2, 4, 4)),
                      direction)
-    turn = jitter.bias_direction(core, "R1")
+    turn = jitter.bias_direction(core, "R1", NODES)
     assert list(turn[:, NODES.index("vint")]) == list(direction)
     assert list(turn[:, NODES.index("capa")]) == list(-direction)
-    assert np.all(jitter.bias_direction(core, "branch rppd") == 1)
+    assert np.all(jitter.bias_direction(core, "branch rppd", NODES) == 1)
     core.direction = np.array([1.0, 0.5, -1.0, -1.0])
     with pytest.raises(ValueError, match="direction"):
-        jitter.bias_direction(core, "R1")
+        jitter.bias_direction(core, "R1", NODES)
 
 
 def test_isf_weights_interpolate_over_the_period():
     isf = {node: node_isf(cosine(0.0, 1.0, 8)) for node in NODES}
-    weights = jitter.isf_weights(isf, np.array([0.0, 0.9375]))
+    weights = jitter.isf_weights(isf, np.array([0.0, 0.9375]), NODES)
     q = isf["capa"].q_max_c
     assert weights[0, 0] == pytest.approx(1 / q)
     # halfway between the last point (0.875) and the first (1.0)
@@ -318,6 +319,11 @@ def synthetic_noise(filter_devices=("n.xpump.xmsource.nsg13_lv_pmos", "r.xfilter
     return DeviceNoise(core, integrator, trips, FilterNoise(frequency, list(filter_devices), on, on / 10))
 
 
+def full_estimate(params, isf, noise, thresholds, grid):
+    return jitter.estimate(params, isf, noise, thresholds, grid, NODES, source_names(noise.core.devices, CORE_SOURCES),
+                           source_names(noise.filter.devices, FILTER_SOURCES))
+
+
 def synthetic_thresholds():
     return {node: threshold(node, -3e-9 * 0.7 ** np.arange(100), 0.0) for node in ("capa", "capb")}
 
@@ -329,7 +335,7 @@ def synthetic_isf():
 
 def test_estimate_gives_every_source_and_a_finite_total(tt):
     grid = jitter.offsets()
-    loop, duty, sources = jitter.estimate(tt, synthetic_isf(), synthetic_noise(), synthetic_thresholds(), grid)
+    loop, duty, sources = full_estimate(tt, synthetic_isf(), synthetic_noise(), synthetic_thresholds(), grid)
     names = {source.name for source in sources}
     assert set(jitter.REQUIRED) <= names
     assert duty == pytest.approx(tt.pfd_reset_s * tt.f_ref_hz)
@@ -352,7 +358,7 @@ def test_synthetic_total_against_the_loop_written_out(tt):
     for trip in noise.trips:
         trip.white_v2 = 0.0
     grid = jitter.offsets()
-    _, _, sources = jitter.estimate(tt, synthetic_isf(), noise, synthetic_thresholds(), grid)
+    _, _, sources = full_estimate(tt, synthetic_isf(), noise, synthetic_thresholds(), grid)
     estimate = jitter.rj_ps(grid, jitter.total_dbc_hz(sources))
 
     loop = linear.Loop(tt, 8)
@@ -373,20 +379,28 @@ def test_synthetic_total_against_the_loop_written_out(tt):
 def test_missing_sources_fail(tt):
     grid = jitter.offsets(per_decade=10)
     with pytest.raises(ValueError, match="Rz"):
-        jitter.estimate(tt, synthetic_isf(), synthetic_noise(filter_devices=("n.xpump.xmsource.nsg13_lv_pmos",)),
+        full_estimate(tt, synthetic_isf(), synthetic_noise(filter_devices=("n.xpump.xmsource.nsg13_lv_pmos",)),
                         synthetic_thresholds(), grid)
     isf = synthetic_isf()
     del isf["vint"]
     with pytest.raises(ValueError, match="vint"):
-        jitter.estimate(tt, isf, synthetic_noise(), synthetic_thresholds(), grid)
+        full_estimate(tt, isf, synthetic_noise(), synthetic_thresholds(), grid)
     noise = synthetic_noise()
     noise.trips = noise.trips[:1]
     with pytest.raises(ValueError, match="comparator"):
-        jitter.estimate(tt, synthetic_isf(), noise, synthetic_thresholds(), grid)
+        full_estimate(tt, synthetic_isf(), noise, synthetic_thresholds(), grid)
     thresholds = synthetic_thresholds()
     del thresholds["capb"]
     with pytest.raises(ValueError, match="threshold"):
-        jitter.estimate(tt, synthetic_isf(), synthetic_noise(), thresholds, grid)
+        full_estimate(tt, synthetic_isf(), synthetic_noise(), thresholds, grid)
+
+
+def test_source_names_must_match_the_devices(tt):
+    noise = synthetic_noise()
+    names = source_names(noise.core.devices, CORE_SOURCES)
+    with pytest.raises(ValueError, match="source names"):
+        jitter.estimate(tt, synthetic_isf(), noise, synthetic_thresholds(), jitter.offsets(per_decade=10), NODES,
+                        names[:-1], source_names(noise.filter.devices, FILTER_SOURCES))
 
 
 # BAD INPUTS
@@ -397,11 +411,11 @@ def test_bad_densities_fail(tt, bad):
     noise = synthetic_noise()
     noise.core.cross[0, 3, 5, 0, 0] = bad
     with pytest.raises(ValueError):
-        jitter.estimate(tt, synthetic_isf(), noise, synthetic_thresholds(), grid)
+        full_estimate(tt, synthetic_isf(), noise, synthetic_thresholds(), grid)
     noise = synthetic_noise()
     noise.filter.on_a2_hz[1, 4] = bad
     with pytest.raises(ValueError):
-        jitter.estimate(tt, synthetic_isf(), noise, synthetic_thresholds(), grid)
+        full_estimate(tt, synthetic_isf(), noise, synthetic_thresholds(), grid)
     with pytest.raises(ValueError):
         jitter.vref_dbc_hz(linear.Loop(tt, 8), grid, np.where(grid > 1e5, bad, 1e-16))
 
@@ -428,11 +442,11 @@ def test_bad_isf_fails():
     isf = synthetic_isf()
     isf["vc"].gamma[3] = math.nan
     with pytest.raises(ValueError):
-        jitter.isf_weights(isf, np.arange(8) / 8)
+        jitter.isf_weights(isf, np.arange(8) / 8, NODES)
     isf = synthetic_isf()
     isf["capa"].q_max_c = 0.0
     with pytest.raises(ValueError):
-        jitter.isf_weights(isf, np.arange(8) / 8)
+        jitter.isf_weights(isf, np.arange(8) / 8, NODES)
 
 
 # DEVICE NOISE RUNS
@@ -535,12 +549,12 @@ def test_cycle_without_a_held_node_fails():
     ("n.xosc.xlatch.xpq1.nsg13_lv_pmos", "other core devices"),
 ])
 def test_devices_go_to_their_sources(device, source):
-    assert device_noise.source_of(device, device_noise.CORE_SOURCES) == source
+    assert source_of(device, CORE_SOURCES) == source
 
 
 def test_filter_devices_go_to_their_sources():
-    assert device_noise.source_of("n.xfilter.xrz.nr1", device_noise.FILTER_SOURCES) == "Rz"
-    assert device_noise.source_of("n.xpump.xmsink.nsg13_lv_nmos", device_noise.FILTER_SOURCES) == "pump"
+    assert source_of("n.xfilter.xrz.nr1", FILTER_SOURCES) == "Rz"
+    assert source_of("n.xpump.xmsink.nsg13_lv_nmos", FILTER_SOURCES) == "pump"
 
 
 def test_vint_dc_sensitivity_as_a_path_resistance(tt):
@@ -555,7 +569,7 @@ def test_vint_dc_sensitivity_as_a_path_resistance(tt):
 # CORE SCHEMATIC FOR THE ESTIMATE
 
 def test_core_schematic_added_once(tmp_path):
-    from bench.jitter import ROOT, with_core_schematic
+    from bench.jitter.__main__ import ROOT, with_core_schematic
     netlist = tmp_path / "cells.spice"
     netlist.write_text((ROOT / "ip/tgate.spice").read_text() + ".subckt bias en ib_cmp ib_ota ib_cp vdd vss\n.ends bias\n")
     combined, view = with_core_schematic(netlist, tmp_path)
@@ -568,7 +582,7 @@ def test_core_schematic_added_once(tmp_path):
 
 
 def test_core_in_netlist_kept(tmp_path):
-    from bench.jitter import with_core_schematic
+    from bench.jitter.__main__ import with_core_schematic
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* extracted by Magic\n.subckt osc_core vref vdd vss\n.ends osc_core\n")
     assert with_core_schematic(netlist, tmp_path) == (netlist, "extracted core")
@@ -577,7 +591,7 @@ def test_core_in_netlist_kept(tmp_path):
 
 
 def test_core_schematic_missing_netlist_fails(tmp_path):
-    from bench.jitter import with_core_schematic
+    from bench.jitter.__main__ import with_core_schematic
     with pytest.raises(FileNotFoundError):
         with_core_schematic(tmp_path / "none.spice", tmp_path)
 
@@ -609,15 +623,15 @@ Rfloat0 net_1_2 0 1e15
 
 
 def test_drawn_devices_placed_on_the_schematic():
-    places = device_noise.placement(device_noise.subcircuits(DRAWN)["osc_core"][1], device_noise.subcircuits(SCHEMATIC))
+    places = placement.placement(placement.subcircuits(DRAWN)["osc_core"][1], placement.subcircuits(SCHEMATIC))
     assert places == {"x0": "xtg_a.xn", "x1": "xtg_a.xn", "x2": "xtg_a.xp", "x3": "xr1", "x4": "xc1",
-                      "rfloat0": device_noise.FLOATING}
-    assert device_noise.placed_name("n.xosc.x1.nsg13_lv_nmos", places) == "n.xosc.xtg_a.xn.x1.nsg13_lv_nmos"
-    assert device_noise.placed_name("n.xosc.x3.nr1", places) == "n.xosc.xr1.x3.nr1"
-    assert device_noise.placed_name("n.xbias.xm1.nsg13_lv_nmos", places) == "n.xbias.xm1.nsg13_lv_nmos"
-    assert device_noise.source_of(device_noise.placed_name("n.xosc.x3.nr1", places), device_noise.CORE_SOURCES) == "R1"
+                      "rfloat0": placement.FLOATING}
+    assert placement.placed_name("n.xosc.x1.nsg13_lv_nmos", places) == "n.xosc.xtg_a.xn.x1.nsg13_lv_nmos"
+    assert placement.placed_name("n.xosc.x3.nr1", places) == "n.xosc.xr1.x3.nr1"
+    assert placement.placed_name("n.xbias.xm1.nsg13_lv_nmos", places) == "n.xbias.xm1.nsg13_lv_nmos"
+    assert source_of(placement.placed_name("n.xosc.x3.nr1", places), CORE_SOURCES) == "R1"
     with pytest.raises(ValueError, match="no device of the drawn core"):
-        device_noise.placed_name("n.xosc.x9.nsg13_lv_nmos", places)
+        placement.placed_name("n.xosc.x9.nsg13_lv_nmos", places)
 
 
 @pytest.mark.parametrize("change, message", [
@@ -632,28 +646,28 @@ def test_drawn_devices_that_cannot_be_placed_fail(change, message):
     drawn = DRAWN.replace(*change)
     assert drawn != DRAWN
     with pytest.raises(ValueError, match=message):
-        device_noise.placement(device_noise.subcircuits(drawn)["osc_core"][1], device_noise.subcircuits(SCHEMATIC))
+        placement.placement(placement.subcircuits(drawn)["osc_core"][1], placement.subcircuits(SCHEMATIC))
 
 
 def test_core_view_of_the_schematic_and_of_a_drawn_core(tmp_path):
-    from bench.jitter import ROOT, with_core_schematic
+    from bench.jitter.__main__ import ROOT, with_core_schematic
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt bias en ib_cmp ib_ota ib_cp vdd vss\n.ends bias\n")
     combined, _ = with_core_schematic(netlist, tmp_path)
-    view = device_noise.core_view(combined)
+    view = placement.core_view(combined)
     assert view.places == {} and view.o1 == "xosc.xota.o1"
 
     # the schematic's own devices, drawn flat with its nets
-    cells = device_noise.subcircuits(device_noise.inlined(ROOT / "ip/osc_core.spice", set()))
+    cells = placement.subcircuits(placement.inlined(ROOT / "ip/osc_core.spice", set()))
     lines = [f"X{k} {' '.join(nets)} {model} " + " ".join(f"{key}={value}" for key, value in parameters.items())
-             for k, (_, model, nets, parameters) in enumerate(device_noise.schematic_devices(cells, "osc_core"))]
+             for k, (_, model, nets, parameters) in enumerate(placement.schematic_devices(cells, "osc_core"))]
     ports = " ".join(cells["osc_core"][0])
     drawn = tmp_path / "drawn.spice"
     drawn.write_text(f"* osc_core, extracted by Magic\n.subckt osc_core {ports}\n" + "\n".join(lines) + "\n.ends osc_core\n")
-    view = device_noise.core_view(drawn)
+    view = placement.core_view(drawn)
     assert view.o1 == "xosc.xota_o1"
     assert len(view.places) == len(lines) and view.places["x0"] == "xdiode"
     drawn.write_text(drawn.read_text().replace("xota_o1", "xota_first"))
     with pytest.raises(ValueError):
-        device_noise.core_view(drawn)
+        placement.core_view(drawn)
 

@@ -1,19 +1,10 @@
 import dataclasses
 import math
-import os
-import re
-import sys
-from pathlib import Path
 
 import numpy as np
 
-from model import linear
-from model.noise import phase_noise_dbc_hz, power_law_area
-from spice import extract
-from spice.ngspice import cpu_seconds
-
-from . import device_noise
-from .device_noise import CORE_SOURCES, FILTER_SOURCES, NODES, inlined, source_of
+from . import linear
+from .noise import phase_noise_dbc_hz, power_law_area
 
 F_OUT = 200e6
 RATIO = 8
@@ -21,6 +12,7 @@ BAND_HZ = (10e3, 12.5e6)
 POINTS_PER_DECADE = 40
 CHECK_PER_DECADE = 10       # a coarser grid, to show that the integral has converged
 COMPARATORS = "comparators"
+KICKBACK = "comparator kickback"
 REVERSING = ("R1", "output select")        # sources whose bias current turns over each half-period
 REQUIRED = ["branch rppd", "branch PMOS switch", "R1", "integrator OTA", "bias", COMPARATORS, "pump", "Rz"]
 
@@ -74,13 +66,13 @@ def rj_ps(offset_hz, l_dbc_hz, carrier_hz=F_OUT):
 
 # CORE SOURCES THROUGH THE ISF
 
-def isf_weights(isf, phase):
-    """Gamma/q_max of each ISF node at the bias phases, in 1/C, as (phase, node)."""
-    missing = [node for node in NODES if node not in isf]
+def isf_weights(isf, phase, nodes):
+    """Gamma/q_max of each ISF node at the bias phases, in 1/C, as (phase, node) in the order of nodes."""
+    missing = [node for node in nodes if node not in isf]
     if missing:
         raise ValueError(f"no ISF for {', '.join(missing)}")
     columns = []
-    for node in NODES:
+    for node in nodes:
         entry = isf[node]
         at, gamma = np.asarray(entry.phase, dtype=float), np.asarray(entry.gamma, dtype=float)
         if at.shape != gamma.shape or len(at) < 2 or not (np.all(np.isfinite(at)) and np.all(np.isfinite(gamma))):
@@ -200,13 +192,19 @@ def in_lock_dbc_hz(loop, offset_hz, free_dbc_hz):
     return free_dbc_hz + 20 * np.log10(np.abs(1 / (1 + loop.open_loop(offset_hz))))
 
 
+def free_vref_dbc_hz(loop, offset_hz, vref_v2_hz):
+    """L of the free-running core from a noise voltage at vref, |Kvco| through the inner loop and 1/s."""
+    with np.errstate(divide="ignore"):
+        return 10 * np.log10(np.abs(loop.core(offset_hz)) ** 2 * vref_v2_hz / 2)
+
+
 # ESTIMATE
 
-def main_node(core, members, carrier_hz=F_OUT):
+def main_node(core, members, nodes, carrier_hz=F_OUT):
     """The node that takes most of a group's white current noise, and that noise averaged over the cycle."""
     carrier = int(np.argmin(abs(np.log(core.frequency_hz / carrier_hz))))
     into = np.einsum("dpnn->n", core.cross[members, :, carrier]) / len(core.phase)
-    return NODES[int(np.argmax(into))], float(np.max(into))
+    return nodes[int(np.argmax(into))], float(np.max(into))
 
 
 def vint_path_ohm(isf, loop, params):
@@ -232,27 +230,27 @@ def add_dbc(*levels):
         return 10 * np.log10(sum(10 ** (np.asarray(level) / 10) for level in levels))
 
 
-def bias_direction(core, name):
+def bias_direction(core, name, nodes):
     """(phase, node) sign of a source's bias current into each node. The current of R1 and of the conducting
     output gate turns over with vosc about vint, and every other source's keeps its direction."""
     direction = np.asarray(core.direction, dtype=float)
     if direction.shape != (len(core.phase),) or not np.all(np.isin(direction, (-1.0, 0.0, 1.0))):
         raise ValueError("the direction of the current through R1 is missing or not a sign at each bias phase")
     if name not in REVERSING:
-        return np.ones((len(core.phase), len(NODES)))
+        return np.ones((len(core.phase), len(nodes)))
     into = {"vint": direction, "vc": direction, "capa": -direction, "capb": -direction}
-    return np.array([into[node] for node in NODES]).T
+    return np.array([into[node] for node in nodes]).T
 
 
-def core_source(name, members, isf, noise, loop, weights, offset_hz, carrier_hz=F_OUT):
+def core_source(name, members, isf, noise, loop, weights, offset_hz, nodes, carrier_hz=F_OUT):
     """A core source through the ISF of the node it mostly meets. Below the cycle rate a source at vc
     goes in as its noise at vref from the integrator at its mean bias, and only its upconverted part
     through the ISF, since the sign of its current into vc turns over the cycle where the OTA's input
     swings."""
     core = noise.core
-    main, psd_ref = main_node(core, members, carrier_hz)
+    main, psd_ref = main_node(core, members, nodes, carrier_hz)
     at_dc = main != "vc"
-    direction = bias_direction(core, name)
+    direction = bias_direction(core, name, nodes)
     parts = [cyclostationary(weights, core.cross[d], core.frequency_hz, carrier_hz, core.flicker[d], direction)
              for d in members]
     density = core_frequency_noise(parts, core.frequency_hz, offset_hz, carrier_hz, dc=at_dc)
@@ -266,52 +264,63 @@ def core_source(name, members, isf, noise, loop, weights, offset_hz, carrier_hz=
     if len(rows) != len(members):
         raise ValueError(f"{name}: devices missing from the integrator's noise run")
     voltage = log_interp(offset_hz, integrator.frequency_hz, checked_psd(integrator.vref_v2_hz[rows].sum(axis=0), name))
-    with np.errstate(divide="ignore"):
-        free_vref = 10 * np.log10(np.abs(loop.core(offset_hz)) ** 2 * voltage / 2)
     return Source(name, f"ISF at {main} above dc, at vref through the integrator at dc",
-                  add_dbc(source.in_lock_dbc_hz, vref_dbc_hz(loop, offset_hz, voltage)), add_dbc(free, free_vref))
+                  add_dbc(source.in_lock_dbc_hz, vref_dbc_hz(loop, offset_hz, voltage)),
+                  add_dbc(free, free_vref_dbc_hz(loop, offset_hz, voltage)))
 
 
-def comparator_source(isf, noise, loop, weights, offset_hz, thresholds, carrier_hz=F_OUT):
+def comparator_source(noise, loop, weights, offset_hz, thresholds, kickback, carrier_hz=F_OUT):
     """The comparators' input noise as threshold errors of their trips, with their kickback into the held
-    nodes."""
+    nodes from the core devices in kickback."""
     trips = noise.trips
     if sorted(trip.node for trip in trips) != ["capa", "capb"] or sorted(thresholds) != ["capa", "capb"]:
         raise ValueError("a comparator's trip noise or threshold response is missing")
     free = add_dbc(*(threshold_dbc_hz(trip, thresholds[trip.node], offset_hz, carrier_hz) for trip in trips))
     core = noise.core
-    members = [d for d, device in enumerate(core.devices) if source_of(device, CORE_SOURCES) == "comparator kickback"]
-    parts = [cyclostationary(weights, core.cross[d], core.frequency_hz, carrier_hz, core.flicker[d]) for d in members]
-    kickback = core_frequency_noise(parts, core.frequency_hz, offset_hz, carrier_hz)
+    parts = [cyclostationary(weights, core.cross[d], core.frequency_hz, carrier_hz, core.flicker[d]) for d in kickback]
+    density = core_frequency_noise(parts, core.frequency_hz, offset_hz, carrier_hz)
     with np.errstate(divide="ignore"):
-        free = add_dbc(free, 10 * np.log10(kickback / (2 * (2 * math.pi * offset_hz) ** 2)))
+        free = add_dbc(free, 10 * np.log10(density / (2 * (2 * math.pi * offset_hz) ** 2)))
     return Source(COMPARATORS, "threshold error of each trip, and kickback through the ISF",
                   in_lock_dbc_hz(loop, offset_hz, free), free)
 
 
-def estimate(params, isf, noise, thresholds, offset_hz, carrier_hz=F_OUT):
-    """Every source's phase noise at the output in lock, at ratio 8."""
+def filter_source(name, members, noise, loop, duty, offset_hz):
+    """A pump or filter source as its current into vref through the filter's impedance, weighted by the
+    share of the reference period with the steering switches on."""
+    on = checked_psd(noise.filter.on_a2_hz[members].sum(axis=0), name)
+    off = checked_psd(noise.filter.off_a2_hz[members].sum(axis=0), name)
+    impedance2 = np.abs(loop.impedance(offset_hz)) ** 2
+    voltage = impedance2 * log_interp(offset_hz, noise.filter.frequency_hz, duty * on + (1 - duty) * off)
+    return Source(name, "current into vref through the filter", vref_dbc_hz(loop, offset_hz, voltage),
+                  free_vref_dbc_hz(loop, offset_hz, voltage))
+
+
+def groups(names, devices):
+    """Indices of devices by the source name of each, in the order in which the sources first come."""
+    if len(names) != len(devices):
+        raise ValueError(f"{len(names)} source names for {len(devices)} devices")
+    found = {}
+    for d, name in enumerate(names):
+        found.setdefault(name, []).append(d)
+    return found
+
+
+def estimate(params, isf, noise, thresholds, offset_hz, nodes, core_names, filter_names, carrier_hz=F_OUT):
+    """Every source's phase noise at the output in lock, at ratio 8. nodes are the ISF nodes in the order of
+    the cross spectra, and core_names and filter_names the source of each device of the core's and the
+    filter side's noise runs."""
     loop = linear.Loop(params, RATIO)
-    weights = isf_weights(isf, noise.core.phase)
-    groups = {}
-    for d, device in enumerate(noise.core.devices):
-        groups.setdefault(source_of(device, CORE_SOURCES), []).append(d)
-    sources = [core_source(name, members, isf, noise, loop, weights, offset_hz, carrier_hz)
-               for name, members in groups.items() if name != "comparator kickback"]
-    sources.append(comparator_source(isf, noise, loop, weights, offset_hz, thresholds, carrier_hz))
+    weights = isf_weights(isf, noise.core.phase, nodes)
+    core = groups(core_names, noise.core.devices)
+    kickback = core.pop(KICKBACK, [])
+    sources = [core_source(name, members, isf, noise, loop, weights, offset_hz, nodes, carrier_hz)
+               for name, members in core.items()]
+    sources.append(comparator_source(noise, loop, weights, offset_hz, thresholds, kickback, carrier_hz))
 
     duty = params.pfd_reset_s * params.f_ref_hz
-    impedance2 = np.abs(loop.impedance(offset_hz)) ** 2
-    groups = {}
-    for d, device in enumerate(noise.filter.devices):
-        groups.setdefault(source_of(device, FILTER_SOURCES), []).append(d)
-    for name, members in groups.items():
-        on = checked_psd(noise.filter.on_a2_hz[members].sum(axis=0), name)
-        off = checked_psd(noise.filter.off_a2_hz[members].sum(axis=0), name)
-        voltage = impedance2 * log_interp(offset_hz, noise.filter.frequency_hz, duty * on + (1 - duty) * off)
-        with np.errstate(divide="ignore"):
-            free = 10 * np.log10(np.abs(loop.core(offset_hz)) ** 2 * voltage / 2)
-        sources.append(Source(name, "current into vref through the filter", vref_dbc_hz(loop, offset_hz, voltage), free))
+    sources += [filter_source(name, members, noise, loop, duty, offset_hz)
+                for name, members in groups(filter_names, noise.filter.devices).items()]
 
     missing = [name for name in REQUIRED if name not in {source.name for source in sources}]
     if missing:
@@ -321,123 +330,3 @@ def estimate(params, isf, noise, thresholds, offset_hz, carrier_hz=F_OUT):
 
 def total_dbc_hz(sources):
     return add_dbc(*(source.in_lock_dbc_hz for source in sources))
-
-
-# BENCH
-
-def write_table(path, offset_hz, sources):
-    names = [source.name for source in sources] + ["total"]
-    levels = [source.in_lock_dbc_hz for source in sources] + [total_dbc_hz(sources)]
-    with open(path, "w") as table:
-        table.write("offset_hz," + ",".join(f'"{name}"' for name in names) + "\n")
-        for k, offset in enumerate(offset_hz):
-            table.write(f"{offset:.6e}," + ",".join(f"{level[k]:.3f}" for level in levels) + "\n")
-
-
-ROOT = Path(__file__).resolve().parent.parent
-
-
-def with_core_schematic(netlist, folder):
-    """The bench's netlist with the core's schematic added, where the configuration leaves the core out."""
-    netlist = Path(netlist)
-    if re.search(r"(?im)^\.subckt\s+osc_core\b", netlist.read_text(errors="replace")):
-        return netlist, "extracted core" if "extracted by Magic" in netlist.read_text(errors="replace") else "schematic"
-    text = netlist.read_text(errors="replace") + "\n* CORE SCHEMATIC\n"
-    text += inlined(ROOT / "ip/osc_core.spice", {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", text)})
-    combined = Path(folder) / "cells_with_core.spice"
-    combined.write_text(text)
-    return combined, "schematic core"
-
-
-def main():
-    from . import isf as sensitivity
-    from spice.corner import Corner
-
-    # every deck of the bench, the model's too, reads the netlist from the environment
-    netlist, core_view = with_core_schematic(os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"])
-    os.environ["SIGNOFF_NETLIST"] = str(netlist)
-    corner = Corner.from_environment()
-    print(f"# oscillator core: {core_view}", flush=True)
-    folder = corner.folder
-
-    # MODEL AND OPERATING POINT
-    params = extract.parameters(folder)
-    band, vref, frequency = sensitivity.operating_point(corner)
-    print(f"# core at band {band}, vref {vref:.5f} V: {frequency / 1e6:.3f} MHz", flush=True)
-
-    # SENSITIVITIES AND DEVICE NOISE
-    view = device_noise.core_view(corner.netlist)
-    if view.places:
-        devices = [place for place in view.places.values() if place != device_noise.FLOATING]
-        print(f"# drawn core: {len(devices)} devices placed on {len(set(devices))} schematic devices by model, nets and "
-              f"size, {len(view.places) - len(devices)} floating-wire resistors; OTA first stage at {view.o1}")
-    isf, report, thresholds, floor = sensitivity.measure(corner, band, vref, folder, twin=not view.places)
-    print(f"# numerical floor of a kick, from two runs with no charge: {floor * 1e12:.3f} ps")
-    for node in NODES:
-        entry, info = isf[node], report[node]
-        if "twin" in info:
-            print(f"# ISF {node}: {info['twin']}'s Gamma half a period on, the schematic's branches being equal: "
-                  f"Gamma_rms {entry.gamma_rms:.4f}, Gamma_dc {entry.gamma_dc:+.4f}, q_max {entry.q_max_c * 1e15:.1f} fC "
-                  f"({entry.c_node_f * 1e15:.0f} fF, {entry.swing_v:.3f} V)")
-            continue
-        print(f"# ISF {node}: Gamma_rms {entry.gamma_rms:.4f}, Gamma_dc {entry.gamma_dc:+.4f}, "
-              f"q_max {entry.q_max_c * 1e15:.1f} fC ({entry.c_node_f * 1e15:.0f} fF, {entry.swing_v:.3f} V), kicks of "
-              f"{info['kick'] / entry.q_max_c * 100:.1f} % of q_max moving the phase {info['rms_advance'] * 1e12:.3f} ps "
-              f"rms, scatter of a kick {info['noise'] * 1e12:.3f} ps, recovery {info['ratio']:.3f} a period, "
-              f"settling share {info['settling']:.3f}, linearity "
-              + " ".join(f"{ratio:.3f}" for ratio in info["linearity"]))
-    for node, response in thresholds.items():
-        print(f"# threshold of the comparator on {node}: {response.advance[0] * 1e9:+.3f} ps/mV at the first edge, "
-              f"{response.advance[5] * 1e9:+.3f} at the sixth, {response.settled * 1e9:+.4f} settled, recovery "
-              f"{response.ratio:.3f} a period")
-    phase, waves = sensitivity.cycle(corner, band, vref, folder)
-    noise = device_noise.measure_all(corner, band, vref, phase, waves, folder, view)
-    integrator = noise.integrator
-    ota = [d for d, device in enumerate(integrator.devices) if source_of(device, CORE_SOURCES) == "integrator OTA"]
-    density = np.sqrt(log_interp(np.array([10e3, 1e6]), integrator.frequency_hz, integrator.vref_v2_hz[ota].sum(axis=0)))
-    print(f"# OTA first stage held at {integrator.o1_v:.4f} V, its output balanced at vc's mean; "
-          f"{integrator.gm_a_v[0] * 1e3:.2f} mA/V from vref to vc; input noise {density[0] * 1e9:.1f} nV/rtHz at "
-          f"10 kHz and {density[1] * 1e9:.1f} at 1 MHz")
-    for trip in noise.trips:
-        print(f"# comparator on {trip.node}: trip at phase {trip.phase:.3f}, {trip.trip_v:.4f} V held, gain "
-              f"{trip.gain:.1f}, input noise {math.sqrt(trip.white_v2) * 1e6:.0f} uV rms over its band")
-
-    # PHASE NOISE AND JITTER
-    grid = offsets()
-    loop, duty, sources = estimate(params, isf, noise, thresholds, grid)
-    print(f"# loop at ratio {RATIO}: |Kvco| {loop.kvco_hz_v / 1e6:.1f} MHz/V, inner loop {loop.inner_s * 1e9:.2f} ns, "
-          f"bandwidth {linear.bandwidth_of(loop.closed_loop) / 1e6:.3f} MHz, pump on for {duty * 100:.2f} % of "
-          f"a reference period (model at {corner.name})")
-    total = total_dbc_hz(sources)
-    result = rj_ps(grid, total)
-    at_1mhz = np.argmin(abs(grid - 1e6))
-    for source in sorted(sources, key=lambda source: -rj_ps(grid, source.in_lock_dbc_hz)):
-        own = rj_ps(grid, source.in_lock_dbc_hz)
-        print(f"# source {source.name}: {own:.2f} ps rms, {100 * (own / result) ** 2:.1f} % of the variance, "
-              f"L(1 MHz) {source.in_lock_dbc_hz[at_1mhz]:.1f} dBc/Hz in lock, {source.free_dbc_hz[at_1mhz]:.1f} "
-              f"free running, {source.route}")
-    core = noise.core
-    unsigned = dataclasses.replace(noise, core=dataclasses.replace(core, direction=np.ones(len(core.phase))))
-    _, _, plain = estimate(params, isf, unsigned, thresholds, grid)
-    print("# check: with their flicker unsigned, as if their current kept its direction, " + ", ".join(
-        f"{source.name} would give {rj_ps(grid, source.in_lock_dbc_hz):.2f} ps" for source in plain
-        if source.name in REVERSING))
-    print(f"# check: vint's Gamma_dc stands for {vint_path_ohm(isf, loop, params) / 1e3:.1f} kOhm from the active "
-          f"branch to vint, R1 and a transmission gate")
-    coarse = offsets(per_decade=CHECK_PER_DECADE)
-    _, _, check = estimate(params, isf, noise, thresholds, coarse)
-    print(f"# integrated from {BAND_HZ[0] / 1e3:g} kHz to {BAND_HZ[1] / 1e6:g} MHz on {POINTS_PER_DECADE} points a "
-          f"decade; {CHECK_PER_DECADE} a decade gives {rj_ps(coarse, total_dbc_hz(check)):.3f} ps")
-    print("# reference ideal: its phase noise reaches the output through N*G/(1+G) and is not in rj_ps")
-    print("# estimate from simulated sensitivities (ISF) and device noise (.noise), not from a noiseless run")
-    write_table(folder / "phase_noise.csv", grid, sources)
-    (folder / "run.txt").write_text(f"{corner.name}, {core_view}, ratio {RATIO}, rj {result:.2f} ps from "
-                                    f"{BAND_HZ[0] / 1e3:g} kHz to {BAND_HZ[1] / 1e6:g} MHz\n")
-    print(f"# cpu time {cpu_seconds():.0f} s")
-    print(f"# rj_ps: model estimate from the {core_view}'s impulse sensitivity and device noise")
-    print(f"rj_ps = {result:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -11,15 +11,11 @@ from spice import measure
 from spice.extract import instance
 from spice.ngspice import read_raw, simulate
 
+from .operating import NODES
+from .placement import placed_name
 
-NODES = ("capa", "capb", "vint", "vc")          # the nodes that carry an ISF
 HELD = dict(capa="xosc.capa", capb="xosc.capb", vint="xosc.vint", vc="xosc.vc", phi="phi", phib="phib")
 PAIRS = tuple(itertools.combinations(NODES, 2))
-CORE = "xosc"
-OTA_O1 = ("xota", "o1")     # the OTA's first-stage output, by instance and net
-SCHEMATIC = Path(__file__).resolve().parent.parent / "ip/osc_core.spice"
-MOST_MISMATCH = 0.01        # of a schematic device's width (resistor: length, capacitor: area) in its drawn parts
-FLOATING = "floating_wire"  # the place of the extraction's resistors that hold floating wire at ground
 COMPARATORS = dict(capa="xosc.resetb", capb="xosc.setb")     # output of the comparator on each branch
 FLICKER = re.compile(r"flicker|1/f")                           # parts of a device's noise that are flicker
 
@@ -33,176 +29,6 @@ OTA_STEP = 1e-3
 TRIP_SPAN = 0.08            # held branch voltage searched either side of vc for the trip
 TRIP_STEP = 0.2e-3
 WHITE_FROM = 10e6           # comparator noise above this is taken as white
-
-# SOURCES
-# Each device goes to the first source whose pattern matches its instance path.
-CORE_SOURCES = [
-    ("branch rppd", r"\.xosc\.xbranch_[ab]\.xr\."),
-    ("branch PMOS switch", r"\.xosc\.xbranch_[ab]\.xps\."),
-    ("branch reset, bank and drivers", r"\.xosc\.xbranch_[ab]\."),
-    ("R1", r"\.xosc\.xr1\."),
-    ("integrator OTA", r"\.xosc\.xota\."),
-    ("comparator kickback", r"\.xosc\.xcomp_[ab]\."),
-    ("output select", r"\.xosc\.xtg_[ab]\."),
-    ("bias", r"\.xbias\.|\.xosc\.xd(iode|foot)\."),
-    ("other core devices", r"."),
-]
-FILTER_SOURCES = [
-    ("Rz", r"\.xfilter\."),
-    ("pump", r"."),
-]
-
-
-def source_of(device, table):
-    for name, pattern in table:
-        if re.search(pattern, device):
-            return name
-    raise ValueError(f"device {device} belongs to no source")
-
-
-# DRAWN CORE
-# The drawn core's netlist is flat: its devices are X0 to Xn, and its inner nets carry the schematic's names with
-# the instance path joined by underscores (xota_o1). Each drawn device is placed on the schematic device with the
-# same model and nets, so that its noise goes to that device's source.
-
-def inlined(path, defined):
-    """A schematic's text with its includes in place, leaving out subcircuits already defined."""
-    own = path.read_text()
-    for name in re.findall(r"(?im)^\.subckt\s+(\S+)", own):
-        if name.lower() in defined:
-            own = re.sub(rf"(?ims)^\.subckt\s+{re.escape(name)}\b.*?^\.ends\b[^\n]*\n?", "", own)
-        defined.add(name.lower())
-    lines = []
-    for line in own.splitlines():
-        found = re.match(r'(?i)\.include\s+"?([^"\s]+)"?', line.strip())
-        lines.append(inlined(path.parent / found.group(1), defined) if found else line)
-    return "\n".join(lines) + "\n"
-
-
-def subcircuits(text):
-    """{name: (ports, element lines)} of every subcircuit in a netlist's text, in lower case."""
-    text = re.sub(r"\n\+", " ", text.lower())
-    cells = {}
-    for found in re.finditer(r"(?ms)^\.subckt\s+(\S+)([^\n]*)\n(.*?)^\.ends\b", text):
-        lines = [line.split(";")[0].strip() for line in found.group(3).splitlines()]
-        cells[found.group(1)] = ([port for port in found.group(2).split() if "=" not in port],
-                                 [line for line in lines if line and line[0] not in "*."])
-    return cells
-
-
-def element(line):
-    """(instance, nets, model, parameters) of a subcircuit call."""
-    tokens = line.split()
-    names = [token for token in tokens[1:] if "=" not in token]
-    if len(names) < 2:
-        raise ValueError(f"unreadable element: {line}")
-    return tokens[0], names[:-1], names[-1], dict(token.split("=", 1) for token in tokens[1:] if "=" in token)
-
-
-def schematic_devices(cells, cell, path="", prefix="", nets=None):
-    """(path, model, nets, parameters) of every kit device under cell, its inner nets named as in the drawn core."""
-    ports, lines = cells[cell]
-    nets = nets or {port: port for port in ports}
-    for line in lines:
-        name, terminals, model, parameters = element(line)
-        mapped = [nets.get(terminal, prefix + terminal) for terminal in terminals]
-        if model in cells:
-            yield from schematic_devices(cells, model, path + name + ".", prefix + name + "_",
-                                         dict(zip(cells[model][0], mapped)))
-        else:
-            yield path + name, model, mapped, parameters
-
-
-def _value(text):
-    found = re.fullmatch(r"([-+0-9.e]+)(meg|[fpnumk]?)", text)
-    if not found:
-        raise ValueError(f"unreadable size {text}")
-    return float(found.group(1)) * dict(f=1e-15, p=1e-12, n=1e-9, u=1e-6, m=1e-3, k=1e3, meg=1e6).get(found.group(2), 1)
-
-
-def _key_and_size(model, nets, parameters):
-    """What a drawn part shares with its schematic device, and the size that the parts add up to."""
-    if len(nets) == 4:
-        drain, gate, source, bulk = nets
-        return (model, gate, frozenset((drain, source)), bulk, parameters.get("l")), _value(parameters["w"])
-    if len(nets) == 3:
-        return (model, frozenset(nets[:2]), nets[2], parameters.get("w")), _value(parameters["l"])
-    if len(nets) == 2:
-        return (model, frozenset(nets)), _value(parameters["w"]) * _value(parameters["l"])
-    raise ValueError(f"a {model} with {len(nets)} nets")
-
-
-def placement(drawn, cells, cell="osc_core"):
-    """{drawn instance: schematic path} for every device of a flat drawn cell, from the subcircuits of its
-    schematic. A drawn device must match one schematic device in model, nets and length (MOS), width (resistor)
-    or nothing more (capacitor), and the drawn widths (lengths, areas) of each schematic device must add up to
-    its own within MOST_MISMATCH. Parasitic capacitors are left out, the extraction's resistors from a floating
-    piece of wire to ground go to FLOATING, and any other element fails."""
-    owners, sizes = {}, {}
-    for path, model, nets, parameters in schematic_devices(cells, cell):
-        key, size = _key_and_size(model, nets, parameters)
-        if key in owners:
-            raise ValueError(f"schematic devices {owners[key]} and {path} share their nets, so drawn parts cannot "
-                             "be told apart")
-        owners[key], sizes[path] = path, size
-    places, drawn_sizes, unplaced = {}, dict.fromkeys(sizes, 0.0), []
-    wired = {net for line in drawn if line[0] == "x" for net in element(line)[1]}
-    for line in drawn:
-        if line[0] == "c":
-            continue
-        floating = re.fullmatch(r"(rfloat\d+)\s+(\S+)\s+0\s+\S+", line)
-        if floating and floating.group(2) not in wired:
-            places[floating.group(1)] = FLOATING
-            continue
-        if line[0] != "x":
-            raise ValueError(f"the drawn {cell} holds an element that is no kit device: {line}")
-        name, nets, model, parameters = element(line)
-        key, size = _key_and_size(model, nets, parameters)
-        if key not in owners:
-            unplaced.append(f"{name} ({model} on {' '.join(nets)})")
-            continue
-        places[name] = owners[key]
-        drawn_sizes[owners[key]] += size
-    if unplaced:
-        raise ValueError(f"{len(unplaced)} devices of the drawn {cell} match no schematic device: "
-                         + ", ".join(unplaced[:8]))
-    for path, size in sizes.items():
-        if abs(drawn_sizes[path] - size) > MOST_MISMATCH * size:
-            raise ValueError(f"schematic device {path} of {cell} is drawn at {drawn_sizes[path]:.4g} "
-                             f"where it has {size:.4g}")
-    return places
-
-
-@dataclasses.dataclass
-class CoreView:
-    places: dict                # drawn instance: schematic path, empty for the schematic
-    o1: str                     # the OTA's first-stage output in the bench
-
-
-def core_view(netlist):
-    """How the bench's netlist holds osc_core: as its schematic, or flat as drawn, with its devices placed."""
-    cells = subcircuits(Path(netlist).read_text(errors="replace"))
-    if "osc_core" not in cells:
-        raise ValueError(f"{netlist} has no osc_core")
-    _, lines = cells["osc_core"]
-    if any(element(line)[2] in cells for line in lines if line[0] == "x"):
-        return CoreView({}, f"{CORE}.{OTA_O1[0]}.{OTA_O1[1]}")
-    places = placement(lines, subcircuits(inlined(SCHEMATIC, set())))
-    node = "_".join(OTA_O1)
-    if not any(node in element(line)[1] for line in lines if line[0] == "x"):
-        raise ValueError(f"the drawn osc_core has no net {node}")
-    return CoreView(places, f"{CORE}.{node}")
-
-
-def placed_name(device, places):
-    """A noise source's name with its schematic path put in where it is a drawn core device:
-    n.xosc.x17.nsg13_lv_nmos becomes n.xosc.xota.xmb.x17.nsg13_lv_nmos."""
-    found = re.search(rf"\.{CORE}\.([^.]+)(\.|$)", device)
-    if not places or not found:
-        return device
-    if found.group(1) not in places:
-        raise ValueError(f"noise source {device} is no device of the drawn core")
-    return f"{device[:found.start(1)]}{places[found.group(1)]}.{device[found.start(1):]}"
 
 
 # RESULTS
@@ -370,17 +196,9 @@ def mean_state(phase, waves):
 
 # INTEGRATOR AT ITS MEAN BIAS
 
-def integrator_noise(corner, band, phase, waves, folder, o1_node):
-    """Bias of the OTA's first-stage output, and the noise current into vc at the integrator's mean bias
-    referred to vref.
-
-    In the cycle vc's capacitive load takes no mean current, so the first-stage output sits where the
-    output stage sources what its sink takes at vc's mean. The current noise into vc is then taken with
-    vint held at vref, where the integrator holds it on average, and divided by the gain from vref. Below
-    the cycle rate this is how the OTA and its bias move the frequency: the integrator cancels a slow
-    current into vc by an offset at its input."""
-    folder = Path(folder) / "noise_integrator"
-    state = mean_state(phase, waves)
+def ota_balance(corner, band, state, folder, o1_node):
+    """Bias of the OTA's first-stage output where the output stage sources what its sink takes at vc's mean.
+    In the cycle vc's capacitive load takes no mean current, so the integrator sits there on average."""
     lines = core_lines(corner, band, state["vref"], "OTA output stage balance", vref_input=False)
     lines += held(state, 0.5 * corner.vdd, o1_node)
     lines += control([f"dc vhold_o1 {OTA_SPAN[0]:g} {OTA_SPAN[1]:g} {OTA_STEP:g}", "write balance.raw i(vhold_vc)"],
@@ -392,7 +210,19 @@ def integrator_noise(corner, band, phase, waves, folder, o1_node):
                             measure.crossings(data[:, 0], current, 0.0, rising=False)])
     if len(zeros) != 1:
         raise ValueError(f"the OTA's output current crosses zero {len(zeros)} times over its gate span")
-    o1 = float(zeros[0])
+    return float(zeros[0])
+
+
+def integrator_noise(corner, band, phase, waves, folder, o1_node):
+    """Bias of the OTA's first-stage output, and the noise current into vc at the integrator's mean bias
+    referred to vref.
+
+    The current noise into vc is taken with vint held at vref, where the integrator holds it on average,
+    and divided by the gain from vref. Below the cycle rate this is how the OTA and its bias move the
+    frequency: the integrator cancels a slow current into vc by an offset at its input."""
+    folder = Path(folder) / "noise_integrator"
+    state = mean_state(phase, waves)
+    o1 = ota_balance(corner, band, state, folder, o1_node)
 
     state["vint"] = state["vref"]
     lines = core_lines(corner, band, state["vref"], "Integrator noise at its mean bias")
@@ -438,9 +268,15 @@ def core_noise(corner, band, phase, waves, o1_v, o1_node, folder):
                      "setplot noise1", f"write p{k:02d}_{name}.raw", "destroy all"]
     simulate("\n".join(lines + control(body)) + "\n", folder, "noise_core")
 
-    # raw files are read and removed, since they hold every noise source of every device
+    frequency, devices, cross, flicker = core_spectra(folder, len(states), outputs)
+    return CoreNoise(points, frequency, devices, cross, flicker, current_direction(phase, waves, points))
+
+
+def core_spectra(folder, phases, outputs):
+    """Frequency axis, devices, and the cross spectra and their flicker parts from the raw files of the core's
+    noise run. The raw files are read and removed, since they hold every noise source of every device."""
     spectra = {}
-    for k in range(len(states)):
+    for k in range(phases):
         for name in outputs:
             path = folder / f"p{k:02d}_{name}.raw"
             spectra[k, name] = read_noise_parts(path)
@@ -450,8 +286,8 @@ def core_noise(corner, band, phase, waves, o1_v, o1_node, folder):
     for (k, name), (found, totals, _, _) in spectra.items():
         if len(found) != len(frequency) or not np.allclose(found, frequency) or sorted(totals) != devices:
             raise ValueError(f"bias point {k}, output {name}: a different frequency axis or device list")
-    cross, flicker = (cross_spectra(spectra, devices, len(states), len(frequency), part) for part in (1, 2))
-    return CoreNoise(points, frequency, devices, cross, flicker, current_direction(phase, waves, points))
+    cross, flicker = (cross_spectra(spectra, devices, phases, len(frequency), part) for part in (1, 2))
+    return frequency, devices, cross, flicker
 
 
 def cross_spectra(spectra, devices, phases, points, part):
@@ -494,15 +330,18 @@ def crossing_phase(phase, branch, vc):
     return float(found[0])
 
 
-def trip_noise(corner, band, phase, waves, o1_v, o1_node, folder):
-    """Input-referred noise of each comparator at its trip. The held branch voltage that puts the
-    comparator's output at VDD/2 is found first, with the rest held as at the crossing."""
-    folder = Path(folder) / "noise_trip"
+def trip_states(phase, waves):
+    """(phase, held state) of each comparator where its branch rises through vc."""
     states = {}
     for node in COMPARATORS:
         at = crossing_phase(phase, waves[node], waves["vc"])
         states[node] = (at, state_at(phase, waves, at))
+    return states
 
+
+def trip_search(corner, band, states, o1_v, o1_node, folder):
+    """Static offset of each comparator: the held branch voltage that puts its output at VDD/2, with the rest
+    held as at the crossing, less vc there."""
     first = next(iter(states.values()))[1]
     lines = core_lines(corner, band, first["vref"], "Comparator trip search", vref_input=False)
     lines += held(first, o1_v, o1_node)
@@ -512,27 +351,39 @@ def trip_noise(corner, band, phase, waves, o1_v, o1_node, folder):
             f"dc vhold_{node} {state['vc'] - TRIP_SPAN:.6f} {state['vc'] + TRIP_SPAN:.6f} {TRIP_STEP:g}",
             f"write sweep_{node}.raw v({COMPARATORS[node]})"]
     simulate("\n".join(lines + control(body, sqrnoise=False)) + "\n", folder, "trip_search")
-
-    # The comparator decides where the branch passes vc plus its static offset, so its trip phase is there
-    results = []
+    offsets = {}
     for node, (at, state) in states.items():
         names, data = read_raw(folder / f"sweep_{node}.raw")
         edges = measure.crossings(data[:, 0], data[:, 1], corner.vdd / 2, rising=False)
         if len(edges) != 1:
             raise ValueError(f"the comparator on {node} crosses VDD/2 {len(edges)} times in the held sweep")
-        offset = float(edges[0]) - state["vc"]
+        offsets[node] = float(edges[0]) - state["vc"]
+    return offsets
+
+
+def comparator_noise(corner, band, node, at, state, o1_v, o1_node, folder):
+    """TripNoise of the comparator on node, held at its trip. One run a comparator, so that its branch source
+    is the only AC input."""
+    lines = core_lines(corner, band, state["vref"], "Comparator noise at its trip", vref_input=False)
+    lines += held(state, o1_v, o1_node, ac=node)
+    body = [f"noise v({COMPARATORS[node]}) vhold_{node} {sweep_text(TRIP_SWEEP)} 1", "setplot noise1",
+            f"write trip_{node}.raw"]
+    simulate("\n".join(lines + control(body)) + "\n", folder, f"trip_{node}")
+    frequency, _, spectrum = read_noise(folder / f"trip_{node}.raw")
+    return trip_figures(node, at, state[node], frequency, spectrum["onoise_spectrum"], spectrum["inoise_spectrum"])
+
+
+def trip_noise(corner, band, phase, waves, o1_v, o1_node, folder):
+    """Input-referred noise of each comparator at its trip. The comparator decides where the branch passes
+    vc plus its static offset, so its trip phase is there."""
+    folder = Path(folder) / "noise_trip"
+    states = trip_states(phase, waves)
+    offsets = trip_search(corner, band, states, o1_v, o1_node, folder)
+    results = []
+    for node, offset in offsets.items():
         at = crossing_phase(phase, np.asarray(waves[node], dtype=float) - offset, waves["vc"])
         state = dict(state_at(phase, waves, at), **{node: float(np.interp(at, phase, waves["vc"], period=1.0) + offset)})
-
-        # one run a comparator, so that its branch source is the only AC input
-        lines = core_lines(corner, band, state["vref"], "Comparator noise at its trip", vref_input=False)
-        lines += held(state, o1_v, o1_node, ac=node)
-        body = [f"noise v({COMPARATORS[node]}) vhold_{node} {sweep_text(TRIP_SWEEP)} 1", "setplot noise1",
-                f"write trip_{node}.raw"]
-        simulate("\n".join(lines + control(body)) + "\n", folder, f"trip_{node}")
-        frequency, _, spectrum = read_noise(folder / f"trip_{node}.raw")
-        results.append(trip_figures(node, at, state[node], frequency, spectrum["onoise_spectrum"],
-                                    spectrum["inoise_spectrum"]))
+        results.append(comparator_noise(corner, band, node, at, state, o1_v, o1_node, folder))
     return results
 
 
