@@ -199,7 +199,7 @@ def test_missing_environment_fails(monkeypatch):
         Corner.from_environment("/tmp")
 
 
-def test_core_record_without_a_vector_fails():
+def test_core_reading_without_a_vector_fails():
     time = np.linspace(0, 600e-9, 1000)
     names = ["time", "v(phi)", "v(clk_out)", "v(en)", "v(vref)", "v(xosc.vc)", "v(xosc.vosc)"]
     data = np.column_stack([time] + [np.zeros_like(time)] * (len(names) - 1))
@@ -207,7 +207,7 @@ def test_core_record_without_a_vector_fails():
         extract.read_core(names, data, 1.2)
 
 
-def test_core_record_with_a_stopped_core_fails():
+def test_core_reading_with_a_stopped_core_fails():
     time = np.linspace(0, 600e-9, 1000)
     names = ["time", "v(phi)", "v(clk_out)", "v(en)", "v(vref)", "v(xosc.capa)", "v(xosc.vc)", "v(xosc.vosc)"]
     en = np.where(time > 5e-9, 1.2, 0.0)

@@ -8,7 +8,8 @@ import numpy as np
 
 from model.noise import power_law_area
 from spice import measure
-from spice.extract import instance
+from spice.core import neighbours
+from spice.netlist import instance
 from spice.ngspice import read_raw, simulate
 
 from .operating import NODES
@@ -130,20 +131,8 @@ def core_lines(corner, band, vref_v, title, vref_input=True):
     for bit in range(3):
         lines += [f"Vset_band{bit} band{bit}_n 0 {0 if band >> bit & 1 else vdd}",
                   f"Xdrive_band{bit} band{bit} band{bit}_n vdd_drive 0 sg13g2_inv_1"]
-    lines += [f"Vhold_vref vref 0 dc {vref_v:.6f}" + (" ac 1" if vref_input else ""),
-              instance(corner.netlist, "bias", "bias", dict(en="en", ib_cmp="ib_cmp", ib_ota="ib_ota",
-                                                             ib_cp="ib_cp", vdd="vdd", vss="0")),
-              "Xload_cp ib_cp ib_cp 0 0 sg13_lv_nmos w=4u l=1u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u",
-              "Xw_ib_cmp ib_cmp 0 cparasitic c=10f",
-              "Xw_ib_ota ib_ota 0 cparasitic c=10f",
-              instance(corner.netlist, "osc_core", "osc", dict(vref="vref", band0="band0", band1="band1",
-                       band2="band2", en="en", ib_cmp="ib_cmp", ib_ota="ib_ota", phi="phi", phib="phib",
-                       vdd="vdd", vss="0")),
-              instance(corner.netlist, "out_buffer", "buffer", dict({"in": "phi"}, out="clk_out", vdd="vdd", vss="0")),
-              "Xload_out clk_out 0 cparasitic c=100f",
-              "Xload_clock clock_n phi vdd 0 sg13g2_inv_1",
-              "Xw_phi phi 0 cparasitic c=6f"]
-    return lines
+    lines.append(f"Vhold_vref vref 0 dc {vref_v:.6f}" + (" ac 1" if vref_input else ""))
+    return lines + neighbours(corner)
 
 
 def held(state, o1_v, o1_node, ac=None):

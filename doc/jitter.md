@@ -5,9 +5,9 @@ The integrated random jitter of the clock at typical and 200 MHz (row random_jit
 devices are silent in transient, so no figure here comes from a noiseless run. The bench `jitter`
 (`.venv/bin/python -m bench.jitter`, tt only, in the package `bench/jitter/`) joins four parts:
 - the impulse sensitivity function (ISF) of the core's state nodes capa, capb, vint and vc, from charge kicks in
-  transient runs (the impulse sensitivity in `bench/jitter/`);
+  transient runs (`bench/jitter/kicks.py`, fitted in `bench/jitter/isf.py`);
 - the response of the edges to a threshold error of one comparator trip, from voltage pulses in the same way;
-- the device noise of every source, from `.noise` at bias points of the cycle (the device noise in `bench/jitter/`);
+- the device noise of every source, from `.noise` at bias points of the cycle (`bench/jitter/device_noise.py`);
 - the loop model's transfer at ratio 8 with the parameters that `spice/extract.py` fits at the corner, and the
   jitter arithmetic of `model/jitter.py`.
 
@@ -232,7 +232,7 @@ power law between points. The bench repeats the sum on 10 points a decade to sho
 
 ## Bench cost
 
-The bench runs two simulations at a time (RUNS_AT_ONCE in `bench/jitter/`, in CI as well), and its CPU time is that
+The bench runs two simulations at a time (RUNS_AT_ONCE in `bench/jitter/kicks.py`, in CI as well), and its CPU time is that
 of every ngspice run and of Python. These were its runs at c9ab4fd and at 21a015c,
 on the core's schematic at tt:
 
