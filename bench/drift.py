@@ -1,5 +1,3 @@
-"""Drift bench: the core's frequency drift over 2 us at a fixed vref, after a band change, on the core with the schematic bias and buffer."""
-
 import os
 import sys
 

@@ -1,5 +1,3 @@
-"""Core bench: the fastest band at the top of the tuning window, on the core with the schematic bias and buffer."""
-
 import sys
 
 from spice.core import MOST_DRIFT, NEIGHBOURS, READ, SETTLE, START_UP, WINDOW, sweep

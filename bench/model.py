@@ -1,5 +1,3 @@
-"""Model bench: block decks at the corner, the fitted parameter file, and the loop figures."""
-
 import os
 import sys
 from pathlib import Path

@@ -1,5 +1,3 @@
-"""Oscillator bench: tuning curves of every band over the vref window, on the core with its bias and buffer."""
-
 import sys
 
 from spice import tuning

@@ -1,5 +1,3 @@
-"""Start-up bench: bias, core, pump and filter from the off state, with vref and the frequency 2 us after en."""
-
 import os
 import sys
 

@@ -1,5 +1,3 @@
-"""Loop figures of a parameter file, without the kit."""
-
 import argparse
 import sys
 
@@ -8,7 +6,7 @@ from .params import load
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m model", description=__doc__)
+    parser = argparse.ArgumentParser(prog="python -m model", description="Loop figures of a parameter file, without the kit.")
     parser.add_argument("params", help="TOML parameter file")
     parser.add_argument("--no-step", action="store_true", help="leave out the edge model's errors after the step")
     parser.add_argument("--icp-scale", type=float, default=1.0, help="pump current as a multiple of the file's")

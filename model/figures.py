@@ -1,5 +1,3 @@
-"""Loop figures of one parameter set from the edge model, with the sampled s-domain form beside them."""
-
 from . import linear, loop
 
 RATIOS = range(4, 9)

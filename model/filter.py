@@ -1,5 +1,3 @@
-"""Loop filter (Rz in series with Cz, Cp across) solved exactly under a constant current."""
-
 import math
 
 

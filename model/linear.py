@@ -1,5 +1,3 @@
-"""s-domain form of the loop, its sampled form, and bandwidth and peaking of any closed-loop response."""
-
 import math
 
 import numpy as np

@@ -1,5 +1,3 @@
-"""Edge-model loop runs: the response to a reference step, and its comparison with the transistors."""
-
 import numpy as np
 
 from .edges import phase_errors

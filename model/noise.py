@@ -1,5 +1,3 @@
-"""Phase noise of the oscillator from its impulse sensitivity and a noise current."""
-
 import math
 
 import numpy as np

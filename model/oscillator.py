@@ -1,5 +1,3 @@
-"""Relaxation oscillator solved one half-period at a time."""
-
 import math
 
 from scipy.optimize import brentq

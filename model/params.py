@@ -1,5 +1,3 @@
-"""Loop model parameters and their TOML files."""
-
 import dataclasses
 import math
 import tomllib

@@ -1,5 +1,3 @@
-"""The analog side of the loop as the control logic sees it, one reference period a call."""
-
 import math
 
 from .filter import Filter

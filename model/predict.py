@@ -1,5 +1,3 @@
-"""Band and vref for an output frequency, as the band search and the loop find them."""
-
 from scipy.optimize import brentq
 
 from . import oscillator

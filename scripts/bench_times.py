@@ -1,5 +1,3 @@
-"""Minutes of every bench run of a signoff run and of its faults, from the run folders, with their sum."""
-
 import re
 import sys
 from pathlib import Path

@@ -1,5 +1,3 @@
-"""Lock-transient plot of the typical closed-loop run: phase error per reference cycle and vref."""
-
 import sys
 from pathlib import Path
 

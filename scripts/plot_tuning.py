@@ -1,5 +1,3 @@
-"""Tuning curves of the oscillator bench at each corner that has run."""
-
 import sys
 from pathlib import Path
 

@@ -1,5 +1,3 @@
-"""Rewrite the table of specification rows in README.md and doc/datasheet.md from a signoff run's report."""
-
 import csv
 import json
 import re

@@ -1,5 +1,3 @@
-"""Oscillator core runs: the core with its bias, output buffer and the loads that it sees in the PLL."""
-
 import re
 from pathlib import Path
 

@@ -1,9 +1,5 @@
-"""Block decks of the loop model and the fit of its parameters at one corner."""
-
 import dataclasses
 import math
-import re
-from pathlib import Path
 
 import numpy as np
 from scipy.optimize import curve_fit, least_squares, minimize_scalar

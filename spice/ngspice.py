@@ -1,5 +1,3 @@
-"""Batch ngspice runs and the files they write."""
-
 import os
 import re
 import resource

@@ -1,5 +1,3 @@
-"""Figures of the oscillator's tuning curves: range, band overlap and gain at the 200 MHz setting."""
-
 import numpy as np
 
 
