@@ -1,11 +1,10 @@
-import re
 from pathlib import Path
 
 import numpy as np
 
 from . import measure
 from .netlist import instance
-from .ngspice import column, read_raw, simulate
+from .ngspice import column, read_nodes, read_raw, simulate
 
 EDGE = 100e-12              # rise and fall time of the stimulus sources
 EN_AT = 2e-9
@@ -126,14 +125,7 @@ def deck(corner, points, spans, probes, includes=(), state=None, extra=(), max_s
 
 def read_state(path):
     """Node voltages that wrnodev wrote, as {node: volts}."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: no state file")
-    state = {}
-    for line in path.read_text().splitlines():
-        found = re.fullmatch(r"\.ic v\(([^()\s]+)\) = (\S+)", line.strip())
-        if found:
-            state[found.group(1)] = float(found.group(2))
+    state, _ = read_nodes(path)
     if "xosc.vc" not in state:
         raise ValueError(f"{path}: the state holds no xosc.vc")
     return state

@@ -91,3 +91,19 @@ def seconds_of(log):
     if not found:
         raise ValueError("the run's log holds no CPU time")
     return float(found.group(1))
+
+
+def read_nodes(path):
+    """Node voltages {node: volts} that wrnodev wrote, and the time they were taken at (None where the file does not
+    say)."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no state file")
+    text = path.read_text()
+    taken = re.search(r"(?m)^\* Recorded at simulation time: (\S+)$", text)
+    state = {}
+    for line in text.splitlines():
+        found = re.fullmatch(r"\.ic v\(([^()\s]+)\) = (\S+)", line.strip())
+        if found:
+            state[found.group(1)] = float(found.group(2))
+    return state, float(taken.group(1)) if taken else None

@@ -3,6 +3,7 @@ from pathlib import Path
 
 from .core import pwl
 from .corner import stdcells
+from .ngspice import read_nodes
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -127,19 +128,10 @@ def deck(corner, band, stop, pulses=(), state=None, vref=None, en_at=None, pump_
 
 def read_state(path):
     """Every node voltage in a file that wrnodev wrote, and the time they were taken at."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: no state file")
-    text = path.read_text()
-    taken = re.search(r"(?m)^\* Recorded at simulation time: (\S+)$", text)
-    state = {}
-    for line in text.splitlines():
-        found = re.fullmatch(r"\.ic v\(([^()\s]+)\) = (\S+)", line.strip())
-        if found:
-            state[found.group(1)] = float(found.group(2))
-    if not taken or "xpll.vref" not in state:
+    state, taken = read_nodes(path)
+    if taken is None or "xpll.vref" not in state:
         raise ValueError(f"{path}: no time or no vref in the state")
-    return state, float(taken.group(1))
+    return state, taken
 
 
 def continued_state(state, vdd):
