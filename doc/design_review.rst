@@ -482,8 +482,8 @@ names the run behind each figure, and the clean-clone CI run is the one of ``doc
        of wall time, with the loop command at 22 to 25 CPU minutes a corner, over the budget of 150 and 20. After
        the cuts of ``doc/failures.md`` (ci_cpu_budget, attempt 3) the clean-clone runs of 1733479 and 060909f took 210.6
        and 203.7 CPU minutes and 40.7 and 39.1 minutes of wall time, the loop command 25.9, 20.7 and 23.0 CPU
-       minutes a corner in the second. Still
-       over, in ``signoff/pending``.
+       minutes a corner in the second, and the run of bcfe2e7, with no result kept between benches, 189.1.
+       Still over, in ``signoff/pending``.
 
 Review of the drawn loop
 ------------------------
@@ -509,4 +509,5 @@ bench's code, the datasheet and a clean-clone CI run.
        writes a cache.
      - The clean-clone CI run without ``build/model_core``; ``tests/test_imports.py``, which fails on an import that
        runs from ``model/`` to the benches or closes a circle.
-     - Removed at d504a96. The clean-clone CI run of the new layout has not been made yet.
+     - Removed at d504a96. The clean-clone CI run of bcfe2e7 ran without ``build/model_core`` and ended in SIGNOFF
+       PASS for the drawn core and SIGNOFF OPEN, open only on the regulated mode's rows, for the loop.

@@ -19,7 +19,7 @@ hand-written SPICE subcircuit on the kit's devices in `ip/`.
 ## Results
 
 <!-- rows: written by scripts/rows_table.py -->
-Figures from the clean-clone CI run of commit 1733479. "schematic" is the transistor schematic, with estimated wire loads on every block but the oscillator core, whose schematic is the netlist that its layout matches, and "extracted core" the oscillator core extracted from its layout (capacitance) with the other blocks as schematics.
+Figures from the clean-clone CI run of commit bcfe2e7. "schematic" is the transistor schematic, with estimated wire loads on every block but the oscillator core, whose schematic is the netlist that its layout matches, and "extracted core" the oscillator core extracted from its layout (capacitance) with the other blocks as schematics.
 
 | Row | Limit | tt | ss_hot | ff_cold | From | Status |
 |---|---|---|---|---|---|---|
@@ -49,13 +49,18 @@ Figures from the clean-clone CI run of commit 1733479. "schematic" is the transi
 | flow_setup_fast | ≥ 0 ns | 4.854 |  |  | routed logic | met |
 | flow_hold_fast | ≥ 0 ns | 0.096 |  |  | routed logic | met |
 | flow_violations | ≤ 0 | 0 |  |  | routed logic | met |
+| supply_sensitivity | ≤ 2 ps/mV |  |  |  | no run gave a figure | pending |
+| supply_range_high | ≥ 200 MHz |  |  |  | no run gave a figure | pending |
+| supply_range_low | ≤ 100 MHz |  |  |  | no run gave a figure | pending |
+| regulator_margin | ≥ 45 deg |  |  |  | no run gave a figure | pending |
+| regulator_rejection | ≥ 20 dB |  |  |  | no run gave a figure | pending |
 | preset_settle | ≤ 1 % | 0.1068 | 0.4689 | 0.1841 | schematic | met |
 | preset_overshoot | ≤ 0.1 % | 0.003644 | 0.01574 | 0.0005124 | schematic | met |
 | divider_counts | ≤ 0 | 0 | 0 | 0 | schematic | met |
 | bias_current | ≥ 10 uA | 30.1 | 36.67 | 27.47 | schematic | met |
-| start_vref | ≤ 1 % | 0.01601 | 0.0362 | 0.2163 | extracted core | met |
-| start_frequency | ≤ 1 % | 0.0002771 | 0.005194 | 0.009462 | extracted core | met |
-| start_cold | ≤ 1 % |  | 0.05538 |  | extracted core | met |
+| start_vref | ≤ 1 % | 0.01601 | 0.03033 | 0.2162 | extracted core | met |
+| start_frequency | ≤ 1 % | 0.0002771 | 0.02782 | 0.02891 | extracted core | met |
+| start_cold | ≤ 1 % |  | 0.02625 |  | extracted core | met |
 | cold_headroom | ≥ 100 mV |  | 149.1 |  | extracted core | met |
 | short_counts | ≤ 0 | 0 | 0 | 0 | extracted core | met |
 | short_correction | ≥ 0 % | 11.16 | 9.367 | 13.43 | extracted core | met |
@@ -71,12 +76,11 @@ Figures from the clean-clone CI run of commit 1733479. "schematic" is the transi
 
 The goal kvco_spread (greatest over least oscillator gain at the 200 MHz setting, at most 2) was 1.023 in the same run.
 
-The clean-clone CI run of commit 1733479 (`bash .ci/run` with an empty HOME) ended in SIGNOFF PASS for
-`signoff/osc_core.toml` and SIGNOFF FAIL for `signoff/pll.toml`, only because lock_prestep, then met at every corner,
-still stood in `signoff/pending`. With that row removed, the clean-clone run of commit 060909f ended in SIGNOFF PASS
-for both, with the same figures, in 203.7 CPU minutes (`doc/bench_times.md`). `signoff/pending` now lists two items
-of the project's own, the jitter estimate on the drawn core and the CI's CPU budget of 150 minutes, and the rows of
-the regulated mode, whose rail is not built yet.
+The clean-clone CI run of commit bcfe2e7 (`bash .ci/run` with an empty HOME) ended in SIGNOFF PASS for
+`signoff/osc_core.toml` and SIGNOFF OPEN for `signoff/pll.toml`, open only on the five rows of the regulated mode,
+whose rail and supply bench are not built yet. It took 189.1 CPU minutes (`doc/bench_times.md`). `signoff/pending`
+lists those rows and two items of the project's own, the jitter estimate on the drawn core and the CI's CPU budget
+of 150 minutes.
 
 The datasheet (`doc/datasheet.md`) describes the design, its ports, registers and modes, and gives every row with
 its run. The closed-loop rows come from the bench `loop`, which uses the specification's two-run fallback around a

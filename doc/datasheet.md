@@ -100,7 +100,7 @@ writes and special cases are in the control logic notes (`doc/control.md`).
 ## Specification rows
 
 <!-- rows: written by scripts/rows_table.py -->
-Figures from the clean-clone CI run of commit 1733479. "schematic" is the transistor schematic, with estimated wire loads on every block but the oscillator core, whose schematic is the netlist that its layout matches, and "extracted core" the oscillator core extracted from its layout (capacitance) with the other blocks as schematics.
+Figures from the clean-clone CI run of commit bcfe2e7. "schematic" is the transistor schematic, with estimated wire loads on every block but the oscillator core, whose schematic is the netlist that its layout matches, and "extracted core" the oscillator core extracted from its layout (capacitance) with the other blocks as schematics.
 
 | Row | Limit | tt | ss_hot | ff_cold | From | Status |
 |---|---|---|---|---|---|---|
@@ -130,13 +130,18 @@ Figures from the clean-clone CI run of commit 1733479. "schematic" is the transi
 | flow_setup_fast | ≥ 0 ns | 4.854 |  |  | routed logic | met |
 | flow_hold_fast | ≥ 0 ns | 0.096 |  |  | routed logic | met |
 | flow_violations | ≤ 0 | 0 |  |  | routed logic | met |
+| supply_sensitivity | ≤ 2 ps/mV |  |  |  | no run gave a figure | pending |
+| supply_range_high | ≥ 200 MHz |  |  |  | no run gave a figure | pending |
+| supply_range_low | ≤ 100 MHz |  |  |  | no run gave a figure | pending |
+| regulator_margin | ≥ 45 deg |  |  |  | no run gave a figure | pending |
+| regulator_rejection | ≥ 20 dB |  |  |  | no run gave a figure | pending |
 | preset_settle | ≤ 1 % | 0.1068 | 0.4689 | 0.1841 | schematic | met |
 | preset_overshoot | ≤ 0.1 % | 0.003644 | 0.01574 | 0.0005124 | schematic | met |
 | divider_counts | ≤ 0 | 0 | 0 | 0 | schematic | met |
 | bias_current | ≥ 10 uA | 30.1 | 36.67 | 27.47 | schematic | met |
-| start_vref | ≤ 1 % | 0.01601 | 0.0362 | 0.2163 | extracted core | met |
-| start_frequency | ≤ 1 % | 0.0002771 | 0.005194 | 0.009462 | extracted core | met |
-| start_cold | ≤ 1 % |  | 0.05538 |  | extracted core | met |
+| start_vref | ≤ 1 % | 0.01601 | 0.03033 | 0.2162 | extracted core | met |
+| start_frequency | ≤ 1 % | 0.0002771 | 0.02782 | 0.02891 | extracted core | met |
+| start_cold | ≤ 1 % |  | 0.02625 |  | extracted core | met |
 | cold_headroom | ≥ 100 mV |  | 149.1 |  | extracted core | met |
 | short_counts | ≤ 0 | 0 | 0 | 0 | extracted core | met |
 | short_correction | ≥ 0 % | 11.16 | 9.367 | 13.43 | extracted core | met |
@@ -150,9 +155,8 @@ Figures from the clean-clone CI run of commit 1733479. "schematic" is the transi
 | replica_cold_down | ≥ -100 mV |  | -40.42 |  | schematic | met |
 <!-- end of rows -->
 
-The goal kvco_spread (greatest over least gain at the 200 MHz setting, at most 2) is 1.023 in the same run. The
-clean-clone CI run of 060909f, with lock_prestep out of `signoff/pending`, gave the same figures and SIGNOFF PASS for
-both configurations. Rows from preset_settle down are the project's own block checks. start_cold and the cold
+The goal kvco_spread (greatest over least gain at the 200 MHz setting, at most 2) is 1.023 in the same run, which
+ended in SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the loop, open only on the regulated mode's rows. Rows from preset_settle down are the project's own block checks. start_cold and the cold
 replica rows run at ss, 1.14 V and −40 C, cold_headroom there at code 0 and 0.42·VDD, and off_current_hot at ff,
 1.14 V and 125 C. Bandwidth and peaking come from the edge model's response to a 1 ns reference step.
 
@@ -175,12 +179,12 @@ the whole PLL on transistors, started from off, then move vref until the oscilla
 The search, lock and short runs use reltol 1e-4, since at the configuration's 3e-4 the extracted core's phase wanders
 by 15 to 25 ps from cycle to cycle. The From column of the row table comes from the run line printed with each figure.
 
-| Figure (clean-clone CI run of 1733479, extracted core) | tt | ss_hot | ff_cold | Run |
+| Figure (clean-clone CI run of bcfe2e7, extracted core) | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
 | Band at 200 MHz | 1 | 0 | 2 | search |
 | Open-loop runs to 0.05 % of 200 MHz | 2 | 2 | 2 | search |
 | Divider rate over the second half (MHz) | 200.0130 | 200.0131 | 199.9985 | lock run |
-| CPU time of the command (s) | 1612 | 1262 | 1397 | |
+| CPU time of the command (s) | 1355 | 1061 | 1201 | |
 
 At tt and ss_hot the error still falls by 2 to 3 ps a cycle through the short run, so lock_prestep is met with only
 2.5 and 1.5 ps to spare, and the reading moves by about 8 ps with the search's path. The pump's charge at zero phase
@@ -209,7 +213,7 @@ estimates from simulated sensitivities and device noise. The bench `jitter` take
 charge kicks in transient runs and each device's noise from `.noise` at 16 bias phases of the cycle, and passes each
 source through the loop model's transfer at ratio 8 (`doc/jitter.md`). The reference is ideal in the total.
 
-The estimate is 21.05 ps rms from 10 kHz to 12.5 MHz at tt and 200 MHz in the clean-clone CI run of 1733479, on the
+The estimate is 21.05 ps rms from 10 kHz to 12.5 MHz at tt and 200 MHz in the clean-clone CI run of bcfe2e7, on the
 core's schematic, as in `signoff sim signoff/pll.toml jitter --corner tt` at 4305d9e, which gave the lines below.
 
 | Source (estimate, tt, core's schematic, commit 4305d9e) | Jitter (ps rms) | L(1 MHz) in lock (dBc/Hz) |
@@ -249,7 +253,7 @@ crossings/crossings.toml osc_run --corner ss_bcs_cold` at b3f1fc2). The other cr
 
 | Power | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
-| Whole PLL locked at 200 MHz (mW) | 1.585 | 1.532 | 1.786 | loop short run, clean-clone CI run of 1733479, extracted core |
+| Whole PLL locked at 200 MHz (mW) | 1.585 | 1.532 | 1.786 | loop short run, clean-clone CI run of bcfe2e7, extracted core |
 | Core with bias and buffer, 200 MHz code at 0.5·VDD (mW) | 1.226 | 1.148 | 1.448 | osc_run, signoff sim at a6571cd, schematic before the plate gates, 20 µA of comparator bias |
 | Pump, sink on, preset off (µW) | 58.09 | 58.84 | 63.49 | pump, CI run of a6571cd, schematic |
 | Output buffer at 200 MHz into 100 fF (µW) | 57.45 | 53.70 | 61.33 | out_buffer, signoff sim at daa4be8, schematic |
@@ -268,10 +272,10 @@ those runs, the comparators take half as much again. The preset divider adds abo
 | PFD reset overlap (ps) | 243.0 | 346.9 | 169.8 | pfd, signoff sim at daa4be8 |
 | phi to div delay at N = 8 (ps) | 354.5 | 505.7 | 250.5 | loop search run, CI run of a6571cd |
 | Buffer rise / fall into 100 fF (ps) | 61.5 / 55.7 | 90.8 / 83.7 | 41.8 / 39.2 | out_buffer, signoff sim at daa4be8 |
-| Comparator bias ib_cmp 2 µs after en (µA) | 30.1 | 36.67 | 27.47 | bias, clean-clone CI run of 1733479 |
+| Comparator bias ib_cmp 2 µs after en (µA) | 30.1 | 36.67 | 27.47 | bias, clean-clone CI run of bcfe2e7 |
 
 The first phi edge comes 39.56, 44.59 and 33.19 ns after en at tt, ss_hot and ff_cold, and 50.71 ns at ss, 1.14 V
-and −40 C (bench startup, clean-clone CI run of 1733479, extracted core). With en low at ff, 1.14 V and 125 C (row
+and −40 C (bench startup, clean-clone CI run of bcfe2e7, extracted core). With en low at ff, 1.14 V and 125 C (row
 off_current_hot) the logic that en does not gate leaks about 1.3 µA (CI run of a6571cd, schematic).
 
 ## Plots
@@ -292,8 +296,8 @@ off_current_hot) the logic that en does not gate leaks about 1.3 µA (CI run of 
 - `jitter_drawn_core`: no estimate on the drawn core is made. `make jitter-drawn` at commit 4305d9e stopped in the
   impulse sensitivity, where vc's 16 kicks left 0.102 of the cycle uncovered against at most 0.1, and the whole
   estimate would take about 37 CPU minutes, so the CI bench stays on the core's schematic.
-- `ci_cpu_budget`: the clean-clone CI run of 060909f took 203.7 CPU minutes against 150, and the loop command 25.9,
-  20.7 and 23.0 CPU minutes at tt, ss_hot and ff_cold against 25 and 20 (bench times, `doc/bench_times.md`).
+- `ci_cpu_budget`: the clean-clone CI run of bcfe2e7 took 189.1 CPU minutes against 150, and the loop command 22.6,
+  17.7 and 20.0 CPU minutes at tt, ss_hot and ff_cold (bench times, `doc/bench_times.md`).
 - The regulated mode: the core's regulated rail, its regulator and the supply bench are not built, so the rows
   supply_sensitivity, supply_range_high, supply_range_low, regulator_margin and regulator_rejection stand in pending.
 

@@ -320,4 +320,6 @@ its 20-minute time-out (21a015c), so the drawn core has a bench of its own with 
 In attempt 3 the loop command took 69.6 and the drift bench 27.0 of the 203.7 minutes. Runs at reltol 1e-4 on the
 extracted core cost about 0.5 CPU s a simulated ns, and the loop's transistor runs simulate some 1600 ns a corner.
 With every core busy the same run takes up to a third more CPU. Since those runs every bench that needs the core's
-readings simulates the core deck at its own corner (design review W2), and no clean-clone run has timed that yet.
+readings simulates the core deck at its own corner (design review W2). The clean-clone CI run of bcfe2e7 timed that
+layout at 189.1 CPU minutes, the loop command at 60.3 and the fault pump_rp_half at 5.7, within the spread of load
+between runs of the same benches. It is a change of layout, not an attempt at the budget.
