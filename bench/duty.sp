@@ -1,6 +1,7 @@
 Output duty at the 200 MHz setting, oscillator core and output buffer
 .param vdd=1.2
 .param code=1
+.param regulate=0
 .param bit0={code-2*floor(code/2)}
 .param bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)}
@@ -21,25 +22,37 @@ Xdrive_b2 band2 stim_b2 vdd_logic 0 sg13g2_inv_1
 
 * TUNING VOLTAGE
 * A divider like the pump's preset holds the filter at 0.5 VDD, the preset of the band search
-Xr_top vdd vz 0 rppd w=4u l=41.9u b=0
+Xr_top vddc vz 0 rppd w=4u l=41.9u b=0
 Xr_bottom vz 0 0 rppd w=4u l=42.2u b=0
-Xfilter vref vz vdd 0 loop_filter
+Xfilter vref vz vddc 0 loop_filter
 Xw_vref vref 0 cparasitic c=20f
 
+* CORE RAIL
+* regulate 0 is the bypass mode, in which the pass device is fully on. preset is high, as in the band search,
+* so that the regulator's target filter is shorted and the rail settles within the run.
+Vstim_regulate stim_regulate 0 {vdd*(1-regulate)}
+Xdrive_regulate regulate stim_regulate vdd_logic 0 sg13g2_inv_1
+Xdrive_preset preset 0 vdd_logic 0 sg13g2_inv_1
+Xregulator en regulate preset ib_reg vddc vdd 0 regulator
+Xw_ib_reg ib_reg 0 cparasitic c=10f
+
 * BIAS
-Xbias en ib_cmp ib_ota ib_cp vdd 0 bias
+Xbias en ib_cmp ib_ota ib_cp ib_reg vdd 0 bias
 Xload_cp ib_cp ib_cp 0 0 sg13_lv_nmos w=4u l=1u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u
 Xw_ib_cmp ib_cmp 0 cparasitic c=10f
 Xw_ib_ota ib_ota 0 cparasitic c=10f
 
 * CORE
-Xosc vref band0 band1 band2 en ib_cmp ib_ota phi phib vdd 0 osc_core
+Xosc vref band0 band1 band2 en ib_cmp ib_ota phi phib vddc 0 osc_core
 
 * OUTPUT BUFFER AND NEXT STAGES
-Xbuffer phi clk_out vdd 0 out_buffer
+Xrestore phi phib clock vdd 0 level_shifter
+Xbuffer clock clk_out vdd 0 out_buffer
 Xload_out clk_out 0 cparasitic c=100f
-Xload_clock clock_n phi vdd_logic 0 sg13g2_inv_1
-Xw_phi phi 0 cparasitic c=6f
+Xload_clock clock_n clock vdd_logic 0 sg13g2_inv_1
+Xw_phi phi 0 cparasitic c=2f
+Xw_phib phib 0 cparasitic c=2f
+Xw_clock clock 0 cparasitic c=6f
 
 .options klu
 

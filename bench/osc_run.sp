@@ -2,7 +2,9 @@ Relaxation oscillator core, free running from enable
 .param vdd=1.2
 .param code=0
 .param alpha=0.5
-.param vref={alpha*vdd}
+.param regulate=0
+* alpha is vref over the core's rail, 0.9 VDD when regulated
+.param vref={alpha*vdd*(1-0.1*regulate)}
 .param bit0={code-2*floor(code/2)}
 .param bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)}
@@ -26,21 +28,33 @@ Vtune tune 0 {vref}
 Xrtune tune vref 0 rppd w=1u l=2u b=0
 Xw_vref vref 0 cparasitic c=20f
 
+* CORE RAIL
+* regulate 0 is the bypass mode, in which the pass device is fully on. preset is high, as in the band search,
+* so that the regulator's target filter is shorted and the rail settles within the run.
+Vstim_regulate stim_regulate 0 {vdd*(1-regulate)}
+Xdrive_regulate regulate stim_regulate vdd_logic 0 sg13g2_inv_1
+Xdrive_preset preset 0 vdd_logic 0 sg13g2_inv_1
+Xregulator en regulate preset ib_reg vddc vdd 0 regulator
+Xw_ib_reg ib_reg 0 cparasitic c=10f
+
 * BIAS
-Xbias en ib_cmp ib_ota ib_cp vdd 0 bias
+Xbias en ib_cmp ib_ota ib_cp ib_reg vdd 0 bias
 Xload_cp ib_cp ib_cp 0 0 sg13_lv_nmos w=4u l=1u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u
 Xw_ib_cmp ib_cmp 0 cparasitic c=10f
 Xw_ib_ota ib_ota 0 cparasitic c=10f
 
 * CORE
-Xosc vref band0 band1 band2 en ib_cmp ib_ota phi phib vdd 0 osc_core
+Xosc vref band0 band1 band2 en ib_cmp ib_ota phi phib vddc 0 osc_core
 
 * NEXT STAGES
-* phi carries the output buffer and the divider's clock input, as in the PLL, and phib carries nothing
-Xbuffer phi clk_out vdd 0 out_buffer
+* phi and phib drive the level shifter, whose output carries the output buffer and the divider's clock input
+Xrestore phi phib clock vdd 0 level_shifter
+Xbuffer clock clk_out vdd 0 out_buffer
 Xload_out clk_out 0 cparasitic c=100f
-Xload_clock clock_n phi vdd_logic 0 sg13g2_inv_1
-Xw_phi phi 0 cparasitic c=6f
+Xload_clock clock_n clock vdd_logic 0 sg13g2_inv_1
+Xw_phi phi 0 cparasitic c=2f
+Xw_phib phib 0 cparasitic c=2f
+Xw_clock clock 0 cparasitic c=6f
 
 .control
 set num_threads=1

@@ -23,10 +23,11 @@ Vlow drive_low 0 0
 Xenable cp_en drive_low vdd 0 sg13g2_inv_1
 Xpreset preset drive_high vdd 0 sg13g2_inv_1
 Xen en drive_low vdd 0 sg13g2_inv_1
-Xbias en ib_cmp ib_ota ib_cp vdd 0 bias
+Xbias en ib_cmp ib_ota ib_cp ib_reg vdd 0 bias
+Xload_reg ib_reg ib_reg 0 0 sg13_lv_nmos w=4u l=1u ad=1.92p as=1.92p pd=8.96u ps=8.96u
 Xload_cmp ib_cmp ib_cmp 0 0 sg13_lv_nmos w=4u l=1u ad=1.92p as=1.92p pd=8.96u ps=8.96u
 Xload_ota ib_ota ib_ota 0 0 sg13_lv_nmos w=4u l=1u ad=1.92p as=1.92p pd=8.96u ps=8.96u
-Xpump up upb dn dnb cp_en preset en ib_cp vout vz vdd 0 pump
+Xpump up upb dn dnb cp_en preset en ib_cp vout vz vdd vdd 0 pump
 Xfilter vout vz vdd 0 loop_filter
 Xw_up up 0 cparasitic c=4f
 Xw_upb upb 0 cparasitic c=4f

@@ -21,8 +21,10 @@ Xen en drive_low vdd 0 sg13g2_inv_1
 * BIAS CELLS
 * Each pump takes ib_cp from its own bias cell, started in an operating point with en high. The
 * other two outputs feed diodes like the oscillator's comparator and integrator inputs.
-Xbias_low en ib_cmp_low ib_ota_low ib_low vdd 0 bias
-Xbias_high en ib_cmp_high ib_ota_high ib_high vdd 0 bias
+Xbias_low en ib_cmp_low ib_ota_low ib_low ib_reg_low vdd 0 bias
+Xload_reg_low ib_reg_low ib_reg_low 0 0 sg13_lv_nmos w=4u l=1u ad=1.92p as=1.92p pd=8.96u ps=8.96u
+Xbias_high en ib_cmp_high ib_ota_high ib_high ib_reg_high vdd 0 bias
+Xload_reg_high ib_reg_high ib_reg_high 0 0 sg13_lv_nmos w=4u l=1u ad=1.92p as=1.92p pd=8.96u ps=8.96u
 Xload_cmp_low ib_cmp_low ib_cmp_low 0 0 sg13_lv_nmos w=4u l=1u ad=1.92p as=1.92p pd=8.96u ps=8.96u
 Xload_ota_low ib_ota_low ib_ota_low 0 0 sg13_lv_nmos w=4u l=1u ad=1.92p as=1.92p pd=8.96u ps=8.96u
 Xload_cmp_high ib_cmp_high ib_cmp_high 0 0 sg13_lv_nmos w=4u l=1u ad=1.92p as=1.92p pd=8.96u ps=8.96u
@@ -31,11 +33,11 @@ Xw_ib_low ib_low 0 cparasitic c=15f
 Xw_ib_high ib_high 0 cparasitic c=15f
 
 * FILTER STARTING DISCHARGED
-Xpump_low up upb dn dnb cp_en preset_low en ib_low vout_low vz_low vdd 0 pump
+Xpump_low up upb dn dnb cp_en preset_low en ib_low vout_low vz_low vdd vdd 0 pump
 Xfilter_low vout_low vz_low vdd 0 loop_filter
 
 * FILTER STARTING AT VDD
-Xpump_high up upb dn dnb cp_en preset_high en ib_high vout_high vz_high vdd 0 pump
+Xpump_high up upb dn dnb cp_en preset_high en ib_high vout_high vz_high vdd vdd 0 pump
 Xfilter_high vout_high vz_high vdd 0 loop_filter
 
 .ic v(vout_low)=0 v(vz_low)=0 v(vout_high)={vdd} v(vz_high)={vdd}

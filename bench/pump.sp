@@ -25,9 +25,11 @@ Xen en drive_low vdd 0 sg13g2_inv_1
 * BIAS CELLS
 * Each pump takes ib_cp from its own bias cell. The other two outputs feed diodes like the
 * oscillator's comparator and integrator inputs.
-Xbias_up en ib_cmp_up ib_ota_up ib_cp_up vdd 0 bias
+Xbias_up en ib_cmp_up ib_ota_up ib_cp_up ib_reg_up vdd 0 bias
+Xload_reg_up ib_reg_up ib_reg_up 0 0 sg13_lv_nmos w=4u l=1u ad=1.92p as=1.92p pd=8.96u ps=8.96u
 Vsense_ib ib_cp_up ib_up 0
-Xbias_dn en ib_cmp_dn ib_ota_dn ib_dn vdd 0 bias
+Xbias_dn en ib_cmp_dn ib_ota_dn ib_dn ib_reg_dn vdd 0 bias
+Xload_reg_dn ib_reg_dn ib_reg_dn 0 0 sg13_lv_nmos w=4u l=1u ad=1.92p as=1.92p pd=8.96u ps=8.96u
 Xload_cmp_up ib_cmp_up ib_cmp_up 0 0 sg13_lv_nmos w=4u l=1u ad=1.92p as=1.92p pd=8.96u ps=8.96u
 Xload_ota_up ib_ota_up ib_ota_up 0 0 sg13_lv_nmos w=4u l=1u ad=1.92p as=1.92p pd=8.96u ps=8.96u
 Xload_cmp_dn ib_cmp_dn ib_cmp_dn 0 0 sg13_lv_nmos w=4u l=1u ad=1.92p as=1.92p pd=8.96u ps=8.96u
@@ -36,8 +38,8 @@ Xw_ib_up ib_up 0 cparasitic c=15f
 Xw_ib_dn ib_dn 0 cparasitic c=15f
 
 * PUMPS WITH UP AND WITH DN HELD ON
-Xpump_up up_up upb_up dn_up dnb_up cp_en preset en ib_up out_up out vdd_up 0 pump
-Xpump_dn up_dn upb_dn dn_dn dnb_dn cp_en preset en ib_dn out_dn out vdd_dn 0 pump
+Xpump_up up_up upb_up dn_up dnb_up cp_en preset en ib_up out_up out vdd_up vdd_up 0 pump
+Xpump_dn up_dn upb_dn dn_dn dnb_dn cp_en preset en ib_dn out_dn out vdd_dn vdd_dn 0 pump
 Vhold out 0 {0.5*vdd} ; stiff filter, Cz node included
 Vsense_up out out_up 0
 Vsense_dn out out_dn 0

@@ -13,6 +13,7 @@ Vstim_en stim_en 0 0
 Xdrive_en en stim_en vdd_logic 0 sg13g2_inv_1
 Xdrive_preset preset 0 vdd_logic 0 sg13g2_inv_1
 Xdrive_cp_en cp_en vdd_logic vdd_logic 0 sg13g2_inv_1
+Xdrive_regulate regulate vdd_logic vdd_logic 0 sg13g2_inv_1
 
 * BAND 3
 Xdrive_band0 band0 0 vdd_logic 0 sg13g2_inv_1
@@ -27,15 +28,17 @@ Xdrive_dn dn vdd_logic vdd_logic 0 sg13g2_inv_1
 Xdrive_dnb dnb 0 vdd_logic 0 sg13g2_inv_1
 
 * LOOP
-Xpump up upb dn dnb cp_en preset en ib_cp vref vz vdd 0 pump
-Xfilter vref vz vdd 0 loop_filter
-Xosc vref band0 band1 band2 en ib_cmp ib_ota phi phib vdd 0 osc_core
-Xbias en ib_cmp ib_ota ib_cp vdd 0 bias
+Xpump up upb dn dnb cp_en preset en ib_cp vref vz vddc vdd 0 pump
+Xfilter vref vz vddc 0 loop_filter
+Xregulator en regulate preset ib_reg vddc vdd 0 regulator
+Xosc vref band0 band1 band2 en ib_cmp ib_ota phi phib vddc 0 osc_core
+Xbias en ib_cmp ib_ota ib_cp ib_reg vdd 0 bias
 
 * OUTPUT
 * A kit inverter stands for the divider's clock inverter.
-Xload_divider divider_load phi vdd 0 sg13g2_inv_1
-Xbuffer phi clk_out vdd 0 out_buffer
+Xrestore phi phib clock vdd 0 level_shifter
+Xload_divider divider_load clock vdd 0 sg13g2_inv_1
+Xbuffer clock clk_out vdd 0 out_buffer
 Xload_out clk_out 0 cparasitic c=100f
 
 * WIRE LOADS
@@ -45,9 +48,12 @@ Xw_dn dn 0 cparasitic c=4f
 Xw_dnb dnb 0 cparasitic c=4f
 Xw_vref vref 0 cparasitic c=20f
 Xw_vz vz 0 cparasitic c=10f
-Xw_phi phi 0 cparasitic c=6f
+Xw_phi phi 0 cparasitic c=2f
+Xw_phib phib 0 cparasitic c=2f
+Xw_clock clock 0 cparasitic c=6f
 Xw_ib_cmp ib_cmp 0 cparasitic c=10f
 Xw_ib_ota ib_ota 0 cparasitic c=10f
+Xw_ib_reg ib_reg 0 cparasitic c=10f
 Xw_ib_cp ib_cp 0 cparasitic c=15f
 
 .options klu

@@ -4,7 +4,7 @@ import sys
 import numpy as np
 
 from spice import measure
-from spice.core import neighbours, read_state
+from spice.core import mode_pins, neighbours, read_state
 from spice.corner import Corner
 from spice.ngspice import column, cpu_seconds, read_raw, simulate
 
@@ -30,10 +30,10 @@ TIGHT = 150e-9              # about 20 periods of band 3
 SOURCES = {"vdd", "vdd_logic", "stim_en"}
 
 # DISCHARGED START
-DISCHARGED = ["vref", "vz", "ib_cmp", "ib_ota", "ib_cp", "phi", "phib",
+DISCHARGED = ["vref", "vz", "vddc", "ib_cmp", "ib_ota", "ib_cp", "ib_reg", "phi", "phib",
               "xbias.enb", "xbias.kick", "xbias.start", "xbias.detect", "xbias.nbias", "xbias.pbias",
               "xbias.pcasc", "xbias.res_top", "xbias.mirror1", "xbias.mirror2",
-              "xbias.cmp_mid", "xbias.ota_mid", "xbias.cp_mid",
+              "xbias.cmp_mid", "xbias.ota_mid", "xbias.cp_mid", "xbias.reg_mid",
               "xosc.vc", "xosc.vint", "xosc.vosc", "xosc.capa", "xosc.capb", "xosc.setb", "xosc.resetb"]
 
 
@@ -67,9 +67,9 @@ def circuit(corner, state=None):
               "Xdrive_dnb dnb 0 vdd_logic 0 sg13g2_inv_1"]
 
     # LOOP
-    lines += ["Xpump up upb dn dnb cp_en preset en ib_cp vref vz vdd 0 pump",
-              "Xfilter vref vz vdd 0 loop_filter"]
-    lines += neighbours(corner, pump=True)
+    lines += ["Xpump up upb dn dnb cp_en preset en ib_cp vref vz vddc vdd 0 pump",
+              "Xfilter vref vz vddc 0 loop_filter"]
+    lines += mode_pins(False, None, "vdd_logic") + neighbours(corner, pump=True)
 
     # WIRE LOADS
     loads = {"up": 4, "upb": 4, "dn": 4, "dnb": 4, "vref": 20, "vz": 10, "ib_cp": 15}

@@ -1,4 +1,4 @@
-.subckt bias en ib_cmp ib_ota ib_cp vdd vss
+.subckt bias en ib_cmp ib_ota ib_cp ib_reg vdd vss
 
 * ENABLE INVERTER
 Xinv_n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.24p as=0.24p pd=1.96u ps=1.96u     $ logic only, minimum L
@@ -14,6 +14,7 @@ Xoff_nbias nbias enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.24p as=0.24p 
 Xoff_cmp ib_cmp enb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.24p as=0.24p pd=1.96u ps=1.96u   $ 0.5 um L keeps its leakage small when on
 Xoff_ota ib_ota enb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.24p as=0.24p pd=1.96u ps=1.96u   $ as off_cmp
 Xoff_cp ib_cp enb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.24p as=0.24p pd=1.96u ps=1.96u     $ as off_cmp
+Xoff_reg ib_reg enb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.24p as=0.24p pd=1.96u ps=1.96u   $ as off_cmp
 
 * START-UP
 * detect is an inverter on nbias supplied from pcasc, which sits only 0.05 to 0.35 V above nbias
@@ -46,6 +47,8 @@ Xota_p ota_mid pbias vdd vdd sg13_lv_pmos w=20u l=2u ng=4 ad=2.9p as=6.25p pd=21
 Xota_c ib_ota pcasc ota_mid vdd sg13_lv_pmos w=20u l=0.5u ng=4 ad=2.9p as=6.25p pd=21.2u ps=32.5u
 Xcp_p cp_mid pbias vdd vdd sg13_lv_pmos w=20u l=2u ng=4 ad=2.9p as=6.25p pd=21.2u ps=32.5u        $ 2 units, 10 uA
 Xcp_c ib_cp pcasc cp_mid vdd sg13_lv_pmos w=20u l=0.5u ng=4 ad=2.9p as=6.25p pd=21.2u ps=32.5u
+Xreg_p reg_mid pbias vdd vdd sg13_lv_pmos w=20u l=2u ng=4 ad=2.9p as=6.25p pd=21.2u ps=32.5u      $ 2 units, 10 uA for the core's regulator
+Xreg_c ib_reg pcasc reg_mid vdd sg13_lv_pmos w=20u l=0.5u ng=4 ad=2.9p as=6.25p pd=21.2u ps=32.5u
 
 * WIRE LOADS
 Xw_enb enb vss cparasitic c=3f
@@ -61,4 +64,5 @@ Xw_mirror2 mirror2 vss cparasitic c=1f
 Xw_cmp_mid cmp_mid vss cparasitic c=1f
 Xw_ota_mid ota_mid vss cparasitic c=1f
 Xw_cp_mid cp_mid vss cparasitic c=1f
+Xw_reg_mid reg_mid vss cparasitic c=1f
 .ends bias

@@ -1,4 +1,4 @@
-.subckt pump up upb dn dnb cp_en preset en ib vout vz vdd vss
+.subckt pump up upb dn dnb cp_en preset en ib vout vz vddc vdd vss
 
 * BIAS INPUT
 Xmbias ib ib vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u ; 10 uA diode, 1 um long for tail matching
@@ -10,8 +10,10 @@ Xmenable_p cp_enb cp_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.48p as=0.48p
 Xmenable_n cp_enb cp_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.24p as=0.24p pd=1.96u ps=1.96u
 
 * V/R REFERENCE
-* Icp = 0.5*VDD/Rp, with the half-supply tap on two equal resistors
-Xrtop vdd vhalf vss rppd w=0.5u l=393.6u b=0 ; 200 kOhm, 3 uA divider
+* Icp = 0.5*vddc/Rp, with the half-rail tap on two equal resistors. Only the top of the divider is on the core's
+* rail, so that Icp*Rz tracks vddc. The amplifier, Xmref and every copy of vpr stay on vdd, since a mirror with
+* devices on both rails would move Icp with the difference.
+Xrtop vddc vhalf vss rppd w=0.5u l=393.6u b=0 ; 200 kOhm, 3 uA divider
 Xrbottom vhalf vfoot vss rppd w=0.5u l=393.45u b=0 ; 200 kOhm less the enable switch
 Xmdivider_en vfoot en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u ; divider off with en low
 Xrp vr vss vss rppd w=0.5u l=155.3u b=0 ; 79 kOhm, 7.5 uA at 1.2 V after the mirror loss
@@ -74,8 +76,9 @@ Xmrep_lb vrep drep vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.16p as=3.84p pd=8.
 Xcrep vrep vss cap_cmim w=18u l=18u ; 0.5 pF holds vrep through the steering edges
 
 * PRESET DIVIDER
-* Thevenin 1.4 kOhm and wide gates so that Cz settles to 1 % within 2 us at ss_hot with wcs passives
-Xmpreset_top ptop presetb vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8 ad=5.8p as=9.15p pd=42.32u ps=53.66u ; about 20 Ohm, small next to 3 kOhm
+* On the core's rail, so that the preset is alpha0 of vddc. Thevenin 1.4 kOhm and wide gates so that Cz settles to
+* 1 % within 2 us at ss_hot with wcs passives
+Xmpreset_top ptop presetb vddc vdd sg13_lv_pmos w=40u l=0.13u ng=8 ad=5.8p as=9.15p pd=42.32u ps=53.66u ; about 20 Ohm, small next to 3 kOhm
 Xrpreset_top ptop ptap vss rppd w=4u l=41.9u b=0 ; 2.75 kOhm less the PMOS switch and substrate bias offsets, 4 um wide for 220 uA
 Xrpreset_bottom ptap pbottom vss rppd w=4u l=42.2u b=0 ; 2.75 kOhm
 Xmpreset_bottom pbottom preset vss vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=2.9p as=6.25p pd=21.16u ps=32.5u ; about 20 Ohm

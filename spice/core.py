@@ -9,7 +9,7 @@ from .ngspice import column, read_nodes, read_raw, simulate
 EDGE = 100e-12              # rise and fall time of the stimulus sources
 EN_AT = 2e-9
 MAX_STEP = 50e-12
-DRIVEN = {"vdd", "vdd_drive", "en_n", "en", "tune", "vref"}
+DRIVEN = {"vdd", "vdd_drive", "en_n", "en", "tune", "vref", "regulate", "preset"}
 ROOT = Path(__file__).resolve().parent.parent
 
 # CORE RUNS
@@ -21,7 +21,8 @@ SETTLE = 55e-9              # frequency within about 0.1 % of its end value afte
 READ = 35e-9
 MOST_DRIFT = 0.005
 # The configuration of the drawn core lists the core alone, so its neighbours come from their schematics
-NEIGHBOURS = [ROOT / "ip/bias.spice", ROOT / "ip/out_buffer.spice"]
+NEIGHBOURS = [ROOT / "ip/bias.spice", ROOT / "ip/regulator.spice", ROOT / "ip/level_shifter.spice",
+              ROOT / "ip/out_buffer.spice"]
 
 
 def pwl(points):
@@ -48,43 +49,55 @@ def schedule(lengths):
 
 
 # CORE WITH ITS NEIGHBOURS
-# In the PLL phi clocks the divider's first TSPC stage, of about one kit inverter, and the bias lines and phi carry
-# wire loads.
-PLL_WIRES = {"ib_cmp": 10, "ib_ota": 10, "phi": 6}       # fF
-DIVIDER_CLOCK = "Xload_clock clock_n phi vdd 0 sg13g2_inv_1"
+# In the PLL the core sits on vddc behind its regulator, phi is restored to vdd and clocks the divider's first TSPC
+# stage, of about one kit inverter, and the bias lines and the clock carry wire loads.
+PLL_WIRES = {"ib_cmp": 10, "ib_ota": 10, "ib_reg": 10, "phi": 2, "phib": 2, "clock": 6}     # fF
+DIVIDER_CLOCK = "Xload_clock clock_n clock vdd 0 sg13g2_inv_1"
 PUMP_MIRROR = "Xload_cp ib_cp ib_cp 0 0 sg13_lv_nmos w=4u l=1u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u"
-BIAS_NODES = dict(en="en", ib_cmp="ib_cmp", ib_ota="ib_ota", ib_cp="ib_cp", vdd="vdd", vss="0")
+BIAS_NODES = dict(en="en", ib_cmp="ib_cmp", ib_ota="ib_ota", ib_cp="ib_cp", ib_reg="ib_reg", vdd="vdd", vss="0")
+REGULATOR_NODES = dict(en="en", regulate="regulate", preset="preset", ib="ib_reg", vddc="vddc", vdd="vdd", vss="0")
 CORE_NODES = dict(vref="vref", band0="band0", band1="band1", band2="band2", en="en", ib_cmp="ib_cmp", ib_ota="ib_ota",
-                  phi="phi", phib="phib", vdd="vdd", vss="0")
-BUFFER_NODES = {"in": "phi", "out": "clk_out", "vdd": "vdd", "vss": "0"}
+                  phi="phi", phib="phib", vdd="vddc", vss="0")
+RESTORE_NODES = {"in": "phi", "inb": "phib", "out": "clock", "vdd": "vdd", "vss": "0"}
+BUFFER_NODES = {"in": "clock", "out": "clk_out", "vdd": "vdd", "vss": "0"}
 
 
-def neighbours(corner, includes=(), wires=PLL_WIRES, stages=(DIVIDER_CLOCK,), pump=False):
-    """The core with its bias, its output buffer into 100 fF, the stages that phi and phib drive and the wire loads
-    (fF) on the bias lines and phi.
-
-    Without the pump in the deck, a diode-connected kit NMOS takes the pump's bias current from ib_cp.
-    """
-    cells = [corner.netlist, *includes]
-    lines = [instance(cells, "bias", "bias", BIAS_NODES)]
-    if not pump:
-        lines.append(PUMP_MIRROR)
-    lines += [f"Xw_{node} {node} 0 cparasitic c={wires[node]:g}f" for node in ("ib_cmp", "ib_ota") if node in wires]
-    lines += [instance(cells, "osc_core", "osc", CORE_NODES), instance(cells, "out_buffer", "buffer", BUFFER_NODES),
-              "Xload_out clk_out 0 cparasitic c=100f"]
-    lines += list(stages)
-    if "phi" in wires:
-        lines.append(f"Xw_phi phi 0 cparasitic c={wires['phi']:g}f")
+def mode_pins(regulate, preset=True, drive="vdd_drive"):
+    """The regulator's regulate and preset pins, each through a kit inverter from the drive supply. With preset
+    None the deck drives preset itself."""
+    lines = [f"Xdrive_regulate regulate {'0' if regulate else drive} {drive} 0 sg13g2_inv_1"]
+    if preset is not None:
+        lines.append(f"Xdrive_preset preset {'0' if preset else drive} {drive} 0 sg13g2_inv_1")
     return lines
 
 
-def deck(corner, points, spans, probes, includes=(), state=None, extra=(), max_step=MAX_STEP, state_at=None):
+def neighbours(corner, includes=(), pump=False):
+    """The core on vddc with its regulator and bias, the level shifter, the output buffer into 100 fF, the divider's
+    clock input and the wire loads.
+
+    The regulator's regulate and preset pins come from the deck (mode_pins). Without the pump in the deck, a
+    diode-connected kit NMOS takes the pump's bias current from ib_cp.
+    """
+    cells = [corner.netlist, *includes]
+    lines = [instance(cells, "bias", "bias", BIAS_NODES), instance(cells, "regulator", "regulator", REGULATOR_NODES)]
+    if not pump:
+        lines.append(PUMP_MIRROR)
+    lines += [instance(cells, "osc_core", "osc", CORE_NODES), instance(cells, "level_shifter", "restore", RESTORE_NODES),
+              instance(cells, "out_buffer", "buffer", BUFFER_NODES), "Xload_out clk_out 0 cparasitic c=100f"]
+    lines.append(DIVIDER_CLOCK)
+    lines += [f"Xw_{node} {node} 0 cparasitic c={load:g}f" for node, load in PLL_WIRES.items()]
+    return lines
+
+
+def deck(corner, points, spans, probes, includes=(), state=None, extra=(), max_step=MAX_STEP, state_at=None,
+         regulate=False, preset=True):
     """One transient that steps the band pins and the vref source through points, from the off state.
 
     The band pins and en are driven by kit inverters, vref comes from its source through a kit resistor, phi
     carries the output buffer with 100 fF and a kit inverter in place of the divider's clock input.
     With state (node voltages from read_state) the run begins with en high from that state instead, and with
-    state_at it writes its own state to state.ic at that time. Extra lines go in ahead of the analysis.
+    state_at it writes its own state to state.ic at that time. Extra lines go in ahead of the analysis. regulate
+    selects the regulator's mode, and preset holds its target filter shorted throughout, as in the band search.
     """
     vdd = corner.vdd
     starts = [start for start, _ in spans]
@@ -106,7 +119,7 @@ def deck(corner, points, spans, probes, includes=(), state=None, extra=(), max_s
               "Xr_tune tune vref 0 rppd w=1u l=2u b=0",
               "Xw_vref vref 0 cparasitic c=20f"]
 
-    lines += neighbours(corner, includes)
+    lines += mode_pins(regulate, preset) + neighbours(corner, includes)
 
     # START STATE
     # Pins and the tuning voltage are left to their sources, since a later run may change them. The operating
@@ -143,12 +156,13 @@ def reading(time, wave, level, start, stop, least_edges=4):
 
 
 def sweep(corner, points, lengths, reads, name="core", includes=(), options=(), max_step=MAX_STEP, state=None,
-          end_state=False):
+          end_state=False, regulate=False, preset=True):
     """Frequency, drift and vc range at each (code, vref) point, read over the last part of its span.
 
     The run starts with en low, so its operating point is that of the stopped core, or with a state from
     read_state, with en high. Every later point starts from the state in which the one before it ended. Options are
-    ngspice options of this run alone. With end_state the run's end state comes back beside the results.
+    ngspice options of this run alone. With end_state the run's end state comes back beside the results. regulate and
+    preset set the regulator's pins as in deck.
     """
     spans = schedule(lengths)
     folder = corner.folder / name
@@ -158,7 +172,7 @@ def sweep(corner, points, lengths, reads, name="core", includes=(), options=(), 
     end = spans[-1][1]
     tail = ([points[-1]], [(end, end + 4 * max_step)]) if end_state else ([], [])
     simulate(deck(corner, points + tail[0], spans + tail[1], ["clk_out", "xosc.vc"], includes, state, extra, max_step,
-                  end + 2 * max_step if end_state else None), folder, name)
+                  end + 2 * max_step if end_state else None, regulate, preset), folder, name)
     names, data = read_raw(folder / "run.raw")
     time = data[:, 0]
     clock, vc = column(names, data, "clk_out"), column(names, data, "xosc.vc")

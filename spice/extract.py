@@ -50,14 +50,11 @@ def driven(name, levels, vdd):
 
 
 # OSCILLATOR CORE
-MODEL_STAGES = ("Xload_phib phib_load phib vdd_drive 0 sg13g2_inv_2",
-                "Xload_div phi_load phi vdd_drive 0 sg13g2_inv_2")
-
 def segment_starts():
     return [0.0] + [point[2] for point in CORE_POINTS[:-1]]
 
 
-def core_deck(corner, step=CORE_STEP):
+def core_deck(corner, step=CORE_STEP, regulate=False):
     vdd = corner.vdd
     lines = corner.preamble("Oscillator core with bias and output buffer, band and vref steps")
     lines += [f"Vip vdd 0 {vdd}", f"Vdrive vdd_drive 0 {vdd}"]
@@ -70,7 +67,7 @@ def core_deck(corner, step=CORE_STEP):
     for start, (_, alpha, _, _) in zip(starts[1:], CORE_POINTS[1:]):
         tune += [(start, tune[-1][1]), (start + 1e-9, alpha * vdd)]
     lines += [f"Vtune tune 0 {pwl(tune)}", "Xrtune tune vref 0 rppd w=1u l=2u b=0"]
-    lines += core.neighbours(corner, wires={}, stages=MODEL_STAGES)
+    lines += core.mode_pins(regulate) + core.neighbours(corner)
     probes = ["phi", "clk_out", "en", "vref", "xosc.capa", "xosc.vc"]
     stop = CORE_POINTS[-1][2]
     lines += [".options klu", ".control", "set num_threads=1", "set filetype=binary", f"save {' '.join(probes)}",
@@ -311,13 +308,15 @@ def pump_deck(corner):
             levels += [(edge, 1), (edge + PULSE_HIGH, 0)]
         lines += driven(name, levels, vdd)
     lines += [instance(corner.netlist, "bias", "bias", dict(en="en", ib_cmp="ib_cmp", ib_ota="ib_ota",
-                                                             ib_cp="ib_cp", vdd="vdd", vss="0")),
+                                                             ib_cp="ib_cp", ib_reg="ib_reg", vdd="vdd", vss="0")),
               "Xload_cmp ib_cmp ib_cmp 0 0 sg13_lv_nmos w=4u l=1u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u",
               "Xload_ota ib_ota ib_ota 0 0 sg13_lv_nmos w=4u l=1u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u",
+              "Xload_reg ib_reg ib_reg 0 0 sg13_lv_nmos w=4u l=1u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u",
               instance(corner.netlist, "pfd", "pfd", dict(ref="ref", div="div", up="up", upb="upb", dn="dn",
                                                          dnb="dnb", vdd="vdd", vss="0")),
               instance(corner.netlist, "pump", "pump", dict(up="up", upb="upb", dn="dn", dnb="dnb", cp_en="cp_en",
-                       preset="preset", en="en", ib="ib_cp", vout="vout", vz="vz", vdd="vdd", vss="0")),
+                       preset="preset", en="en", ib="ib_cp", vout="vout", vz="vz", vddc="vdd", vdd="vdd",
+                       vss="0")),
               "Xw_up up 0 cparasitic c=4f", "Xw_upb upb 0 cparasitic c=4f",
               "Xw_dn dn 0 cparasitic c=4f", "Xw_dnb dnb 0 cparasitic c=4f",
               # vout is held at the lock point so that the charge of each cycle can be read

@@ -57,12 +57,12 @@ def reference_source(pulses, vdd, stop):
 
 
 def deck(corner, band, stop, pulses=(), state=None, vref=None, en_at=None, pump_on_at=None, models=(),
-         probes=LOOP_PROBES, state_at=None, ripple=0.0, buffer=True, max_step=MAX_STEP, options=()):
+         probes=LOOP_PROBES, state_at=None, ripple=0.0, buffer=True, max_step=MAX_STEP, options=(), regulate=False):
     """One run of the whole PLL, from the discharged state when no state is given, otherwise from that state.
 
     pump_on_at None keeps the pump off, zero or less has it on from the start, and a time turns it on then. Without
     buffer the output buffer's instance and its load are left out. A ripple (V) adds a sine at F_REF to the IP's
-    supply. Options are ngspice options of this run alone.
+    supply. Options are ngspice options of this run alone. regulate selects the core rail's mode.
     """
     vdd = corner.vdd
     first = state is None
@@ -75,7 +75,7 @@ def deck(corner, band, stop, pulses=(), state=None, vref=None, en_at=None, pump_
     supply = pwl([(0, 0), (RAMP, vdd), (stop, vdd)]) if first else f"{vdd}"
     ip_supply = f"SIN({vdd} {ripple:g} {F_REF:g})" if ripple and not first else supply
     lines += [f"Vip vdd_ip 0 {ip_supply}", f"Vdrive vdd_drive 0 {supply}",
-              "Xpll ref ratio0 ratio1 ratio2 band0 band1 band2 en cp_en preset clk_out div vdd_ip 0 pll"]
+              "Xpll ref ratio0 ratio1 ratio2 band0 band1 band2 en cp_en preset regulate clk_out div vdd_ip 0 pll"]
     if buffer:
         lines.append("Xload clk_out 0 cparasitic c=100f")
 
@@ -83,6 +83,7 @@ def deck(corner, band, stop, pulses=(), state=None, vref=None, en_at=None, pump_
     levels = {f"ratio{bit}": (RATIO - 1) >> bit & 1 for bit in range(3)}
     levels |= {f"band{bit}": band >> bit & 1 for bit in range(3)}
     levels["preset"] = 0
+    levels["regulate"] = int(regulate)
     if en_at is None:
         levels["en"] = 1
     for level in (0, 1):

@@ -96,30 +96,42 @@ def test_read_time_by_code_and_window():
 
 # CORE WITH ITS NEIGHBOURS
 
-CELLS = """.subckt bias en ib_cmp ib_ota ib_cp vdd vss
+CELLS = """.subckt bias en ib_cmp ib_ota ib_cp ib_reg vdd vss
+.ends
+.subckt regulator en regulate preset ib vddc vdd vss
 .ends
 .subckt osc_core vref band0 band1 band2 en ib_cmp ib_ota phi phib vdd vss
+.ends
+.subckt level_shifter in inb out vdd vss
 .ends
 .subckt out_buffer in out vdd vss
 .ends
 """
 
 
-def test_neighbours_in_the_pll_and_in_the_model_deck(tmp_path):
+def test_neighbours_put_the_core_on_its_rail(tmp_path):
     (tmp_path / "cells.spice").write_text(CELLS)
     corner = Corner(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.2, "tt")
     lines = core.neighbours(corner)
-    assert lines[0] == "Xbias en ib_cmp ib_ota ib_cp vdd 0 bias" and lines[1].startswith("Xload_cp ib_cp ib_cp 0 0 ")
-    assert lines[2:4] == ["Xw_ib_cmp ib_cmp 0 cparasitic c=10f", "Xw_ib_ota ib_ota 0 cparasitic c=10f"]
-    assert lines[4:] == ["Xosc vref band0 band1 band2 en ib_cmp ib_ota phi phib vdd 0 osc_core",
-                         "Xbuffer phi clk_out vdd 0 out_buffer", "Xload_out clk_out 0 cparasitic c=100f",
-                         "Xload_clock clock_n phi vdd 0 sg13g2_inv_1", "Xw_phi phi 0 cparasitic c=6f"]
+    assert lines[:2] == ["Xbias en ib_cmp ib_ota ib_cp ib_reg vdd 0 bias",
+                         "Xregulator en regulate preset ib_reg vddc vdd 0 regulator"]
+    assert lines[2].startswith("Xload_cp ib_cp ib_cp 0 0 ")
+    assert lines[3:7] == ["Xosc vref band0 band1 band2 en ib_cmp ib_ota phi phib vddc 0 osc_core",
+                          "Xrestore phi phib clock vdd 0 level_shifter",
+                          "Xbuffer clock clk_out vdd 0 out_buffer", "Xload_out clk_out 0 cparasitic c=100f"]
+    assert lines[7] == "Xload_clock clock_n clock vdd 0 sg13g2_inv_1"
+    assert "Xw_phi phi 0 cparasitic c=2f" in lines and "Xw_clock clock 0 cparasitic c=6f" in lines
 
-    stages = ("Xload_phib phib_load phib vdd_drive 0 sg13g2_inv_2",)
-    lines = core.neighbours(corner, wires={}, stages=stages, pump=True)
-    assert lines == ["Xbias en ib_cmp ib_ota ib_cp vdd 0 bias",
-                     "Xosc vref band0 band1 band2 en ib_cmp ib_ota phi phib vdd 0 osc_core",
-                     "Xbuffer phi clk_out vdd 0 out_buffer", "Xload_out clk_out 0 cparasitic c=100f", *stages]
+    lines = core.neighbours(corner, pump=True)
+    assert not any(line.startswith("Xload_cp") for line in lines)
+
+
+def test_mode_pins_drive_regulate_and_preset():
+    assert core.mode_pins(False) == ["Xdrive_regulate regulate vdd_drive vdd_drive 0 sg13g2_inv_1",
+                                     "Xdrive_preset preset 0 vdd_drive 0 sg13g2_inv_1"]
+    assert core.mode_pins(True, False) == ["Xdrive_regulate regulate 0 vdd_drive 0 sg13g2_inv_1",
+                                           "Xdrive_preset preset vdd_drive vdd_drive 0 sg13g2_inv_1"]
+    assert core.mode_pins(True, None, "vdd_logic") == ["Xdrive_regulate regulate 0 vdd_logic 0 sg13g2_inv_1"]
 
 
 def test_neighbours_follow_the_port_order_of_the_cells(tmp_path):
@@ -127,6 +139,6 @@ def test_neighbours_follow_the_port_order_of_the_cells(tmp_path):
     (tmp_path / "cells.spice").write_text(CELLS.replace(".subckt osc_core", ".subckt osc_core_old"))
     corner = Corner(tmp_path / "header.spice", tmp_path / "core.spice", tmp_path, 1.2, "tt")
     lines = core.neighbours(corner, [tmp_path / "cells.spice"])
-    assert "Xosc 0 vdd phib phi ib_ota ib_cmp en band2 band1 band0 vref osc_core" in lines
+    assert "Xosc 0 vddc phib phi ib_ota ib_cmp en band2 band1 band0 vref osc_core" in lines
     with pytest.raises(ValueError, match="no .subckt bias"):
         core.neighbours(corner)

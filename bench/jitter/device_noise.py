@@ -8,7 +8,7 @@ import numpy as np
 
 from model.noise import power_law_area
 from spice import measure
-from spice.core import neighbours
+from spice.core import mode_pins, neighbours
 from spice.netlist import instance
 from spice.ngspice import read_raw, simulate
 
@@ -132,7 +132,7 @@ def core_lines(corner, band, vref_v, title, vref_input=True):
         lines += [f"Vset_band{bit} band{bit}_n 0 {0 if band >> bit & 1 else vdd}",
                   f"Xdrive_band{bit} band{bit} band{bit}_n vdd_drive 0 sg13g2_inv_1"]
     lines.append(f"Vhold_vref vref 0 dc {vref_v:.6f}" + (" ac 1" if vref_input else ""))
-    return lines + neighbours(corner)
+    return lines + mode_pins(False) + neighbours(corner)
 
 
 def held(state, o1_v, o1_node, ac=None):
