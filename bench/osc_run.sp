@@ -58,7 +58,7 @@ Xw_clock clock 0 cparasitic c=6f
 
 .control
 set num_threads=1
-save phi xosc.vc xosc.xcomp_a.tail xosc.xcomp_b.tail xosc.xota.tail xosc.xcomp_a.foot xosc.xcomp_b.foot xosc.xota.foot vcore#branch vdd
+save phi vddc xosc.vc xosc.xcomp_a.tail xosc.xcomp_b.tail xosc.xota.tail xosc.xcomp_a.foot xosc.xcomp_b.foot xosc.xota.foot vcore#branch vdd
 tran 10p 305n 0 20p
 
 * RISING AND FALLING CROSSINGS OF PHI
@@ -92,6 +92,8 @@ let duty_pct = 100*high/span
 let weight = (tb - ta)*window
 let vc_all = v(xosc.vc)
 let vc_v = mean(vc_all[1,n-1]*weight)/mean(weight)
+let rail_all = v(vddc)
+let vddc_v = mean(rail_all[1,n-1]*weight)/mean(weight)
 let tail_a = v(xosc.xcomp_a.tail) - v(xosc.xcomp_a.foot)
 let tail_b = v(xosc.xcomp_b.tail) - v(xosc.xcomp_b.foot)
 let tail_ota = v(xosc.xota.tail) - v(xosc.xota.foot)
@@ -105,6 +107,7 @@ let power_mw = -mean(supply_all[1,n-1]*weight)/mean(weight)*mean(v(vdd))*1e3
 if rises > 4.5
   echo "freq_mhz = $&freq_mhz"
   echo "vc_v = $&vc_v"
+  echo "vddc_v = $&vddc_v"
   echo "duty_pct = $&duty_pct"
   echo "power_mw = $&power_mw"
   echo "tail_vds_mv = $&tail_vds_mv"

@@ -1,11 +1,15 @@
 charge pump currents and matching
 
 .param vdd=1.2
+.param rail=1
 
 * SUPPLIES
 Vsupply vdd 0 {vdd}
 Vpump_up vdd_up 0 {vdd} ; pump supplies apart so that their power can be read
 Vpump_dn vdd_dn 0 {vdd}
+* The V/R divider's top and the preset divider sit on the core's rail, rail times VDD (0.9 when regulated)
+Vrail rail_up 0 {rail*vdd}
+Vrail_dn rail_dn 0 {rail*vdd}
 
 * CONTROL DRIVERS
 Vhigh drive_high 0 {vdd}
@@ -38,8 +42,8 @@ Xw_ib_up ib_up 0 cparasitic c=15f
 Xw_ib_dn ib_dn 0 cparasitic c=15f
 
 * PUMPS WITH UP AND WITH DN HELD ON
-Xpump_up up_up upb_up dn_up dnb_up cp_en preset en ib_up out_up out vdd_up vdd_up 0 pump
-Xpump_dn up_dn upb_dn dn_dn dnb_dn cp_en preset en ib_dn out_dn out vdd_dn vdd_dn 0 pump
+Xpump_up up_up upb_up dn_up dnb_up cp_en preset en ib_up out_up out rail_up vdd_up 0 pump
+Xpump_dn up_dn upb_dn dn_dn dnb_dn cp_en preset en ib_dn out_dn out rail_dn vdd_dn 0 pump
 Vhold out 0 {0.5*vdd} ; stiff filter, Cz node included
 Vsense_up out out_up 0
 Vsense_dn out out_dn 0
@@ -69,7 +73,7 @@ print v(out) sink source mismatch i(Vpump_up) i(Vpump_dn)
 let icp_up_ua = 1e6 * sink[2]
 let icp_dn_ua = 1e6 * source[2]
 let mismatch_pct = vecmax(mismatch)
-let power_uw = 1e6 * v(vdd)[2] * (-i(Vpump_up)[2])
+let power_uw = 1e6 * (v(vdd)[2] * (-i(Vpump_up)[2]) + v(rail_up)[2] * (-i(Vrail)[2]))
 
 * replica level against vout, which the held current pulls away from it
 let replica_up_mv = 1e3 * (v(xpump_up.vrep)[2] - v(out)[2])

@@ -155,9 +155,21 @@ def reading(time, wave, level, start, stop, least_edges=4):
     return (len(edges) - 1) / (edges[-1] - edges[0]), periods[-1] / periods[0] - 1
 
 
+# The comparator and integrator tails, each read from its drain to its footer
+TAILS = ("xosc.xcomp_a", "xosc.xcomp_b", "xosc.xota")
+TAIL_PROBES = [f"{stage}.{node}" for stage in TAILS for node in ("tail", "foot")]
+
+
+def tail_drains(names, data):
+    """Least drain voltage of the comparator and integrator tails at each sample."""
+    drains = [column(names, data, f"{stage}.tail") - column(names, data, f"{stage}.foot") for stage in TAILS]
+    return np.min(drains, axis=0)
+
+
 def sweep(corner, points, lengths, reads, name="core", includes=(), options=(), max_step=MAX_STEP, state=None,
           end_state=False, regulate=False, preset=True):
-    """Frequency, drift and vc range at each (code, vref) point, read over the last part of its span.
+    """Frequency, drift, vc range and the tails' least drain voltage at each (code, vref) point, read over the last
+    part of its span.
 
     The run starts with en low, so its operating point is that of the stopped core, or with a state from
     read_state, with en high. Every later point starts from the state in which the one before it ended. Options are
@@ -171,11 +183,13 @@ def sweep(corner, points, lengths, reads, name="core", includes=(), options=(), 
     # the last point for a few steps and its state is taken there.
     end = spans[-1][1]
     tail = ([points[-1]], [(end, end + 4 * max_step)]) if end_state else ([], [])
-    simulate(deck(corner, points + tail[0], spans + tail[1], ["clk_out", "xosc.vc"], includes, state, extra, max_step,
+    probes = ["clk_out", "xosc.vc", *TAIL_PROBES]
+    simulate(deck(corner, points + tail[0], spans + tail[1], probes, includes, state, extra, max_step,
                   end + 2 * max_step if end_state else None, regulate, preset), folder, name)
     names, data = read_raw(folder / "run.raw")
     time = data[:, 0]
     clock, vc = column(names, data, "clk_out"), column(names, data, "xosc.vc")
+    tails = tail_drains(names, data)
     if time[-1] < spans[-1][1] * (1 - 1e-9):
         raise ValueError(f"the run ended at {time[-1] * 1e9:.1f} ns, before {spans[-1][1] * 1e9:.1f} ns")
     results = []
@@ -186,6 +200,7 @@ def sweep(corner, points, lengths, reads, name="core", includes=(), options=(), 
             raise ValueError(f"code {code}, vref {vref:.4f} V: {error}") from None
         inside = (time >= stop - read) & (time <= stop)
         results.append({"code": code, "vref": vref, "freq": freq, "drift": drift,
-                        "vc_low": float(np.min(vc[inside])), "vc_high": float(np.max(vc[inside]))})
+                        "vc_low": float(np.min(vc[inside])), "vc_high": float(np.max(vc[inside])),
+                        "tail_vds": float(np.min(tails[inside]))})
     return (results, read_state(folder / "state.ic")) if end_state else results
 

@@ -142,3 +142,18 @@ def test_neighbours_follow_the_port_order_of_the_cells(tmp_path):
     assert "Xosc 0 vddc phib phi ib_ota ib_cmp en band2 band1 band0 vref osc_core" in lines
     with pytest.raises(ValueError, match="no .subckt bias"):
         core.neighbours(corner)
+
+
+def test_tail_drains_take_the_least_tail_at_each_sample():
+    names = ["time"] + core.TAIL_PROBES
+    # comparator a, comparator b and the integrator, each as (tail, foot)
+    samples = [[0.0, 0.30, 0.01, 0.25, 0.01, 0.20, 0.00],
+               [1.0, 0.12, 0.01, 0.25, 0.01, 0.20, 0.00],
+               [2.0, 0.30, 0.01, 0.09, 0.02, 0.20, 0.00]]
+    drains = core.tail_drains(names, np.array(samples))
+    assert drains == pytest.approx([0.20, 0.11, 0.07])
+    reversed_order = [names[0]] + names[:0:-1]
+    flipped = np.array(samples)[:, [0, 6, 5, 4, 3, 2, 1]]
+    assert core.tail_drains(reversed_order, flipped) == pytest.approx([0.20, 0.11, 0.07])
+    with pytest.raises(ValueError):
+        core.tail_drains(names[:-1], np.array(samples)[:, :-1])
