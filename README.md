@@ -8,12 +8,15 @@ branch at vref by moving the comparator threshold vc, which cancels the comparat
 hand-written SPICE subcircuit on the kit's devices in `ip/`.
 
 ```
- ref 25 MHz --> PFD --up/dn--> pump --icp--> loop filter --vref--> relaxation oscillator --phi--> out_buffer --> clk_out (100 fF)
-                 ^              ^ preset, cp_en                      |  (branches with 3-bit banks, comparators,
-                 |              |                                    |   SR latch, TGs, integrator -> vc)
-                 +--- div <--- divider N = 4..8 (TSPC) <-------------+
- bias (constant-gm) --> comparators, integrator OTA, pump amplifiers
+ ref 25 MHz --> PFD --up/dn--> pump --icp--> loop filter --vref--> relaxation oscillator --phi--> level shifter --> out_buffer --> clk_out (100 fF)
+                 ^              ^ preset, cp_en                      (branches with 3-bit banks,              |
+                 |              |                                     comparators, SR latch, TGs,             |
+                 |              |                                     integrator -> vc)                       |
+                 +--- div <--- divider N = 4..8 (TSPC) <------------------------------------------------------+
+ bias (constant-gm) --> comparators, integrator OTA, pump amplifiers, regulator
+ regulator --vddc--> oscillator core, upper filter plates, preset divider, top of the pump's V/R divider
  control logic (ref clock) --> en, band[2:0], ratio[2:0] = N-1, preset, cp_en ; <-- div
+ regulate: a pin of pll, driven from outside for now (low: the regulator is bypassed)
 ```
 
 ## Results
