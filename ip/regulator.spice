@@ -1,24 +1,20 @@
 .subckt regulator en regulate preset ib vddc vdd vss
 
 * CONTROL
-* on is en and regulate. With on low every pull-down below holds the pass gate at vss, so the core sits on VDD less
-* the pass device's drop, and the amplifier, its bias and both dividers draw nothing.
+* on is en and regulate. With on low the pull-downs hold the pass gate at vss, so the core sits on VDD less the pass
+* device's drop, and the amplifier, its bias and both dividers draw nothing.
 Xnand_pa on_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u
 Xnand_pb on_b regulate vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u
 Xnand_na on_b en nand_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u
 Xnand_nb nand_mid regulate vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u
 Xon_p on on_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u
 Xon_n on on_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u
-Xenb_p enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u
-Xenb_n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.24p as=0.24p pd=1.96u ps=1.96u
-Xplate_on_p plate_on enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.16p as=3.84p pd=8.58u ps=17.92u    $ drives the plate switch's 0.4 pF
-Xplate_on_n plate_on enb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u
 
 * BIAS
 Xbias_diode ib ib vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u             $ takes the 10 uA from the bias
-Xbias_copy bias_mid ib vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u         $ 2.5 uA
+Xbias_copy bias_mid ib vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.24p as=0.24p pd=1.96u ps=1.96u       $ 1.25 uA
 Xbias_switch pb on bias_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u
-Xbias_pdiode pb pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u
+Xbias_pdiode pb pb vdd vdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u
 Xbias_off pb on vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.24p as=0.24p pd=1.96u ps=1.96u          $ shuts the tail
 
 * TARGET
@@ -34,68 +30,90 @@ Xtarget_r7 tap t7 vss rppd w=0.5u l=81.5u b=0
 Xtarget_r8 t7 t8 vss rppd w=0.5u l=81.5u b=0
 Xtarget_r9 t8 t9 vss rppd w=0.5u l=81.5u b=0
 Xtarget_r10 t9 tfoot vss rppd w=0.5u l=81.5u b=0
-Xtarget_foot tfoot on vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u   $ same as sense_foot, so the two ratios shift alike
+Xtarget_foot tfoot on vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.16p as=3.84p pd=8.58u ps=17.92u   $ twice sense_foot for twice the current, so both ratios shift alike
 Xfilter_r tap target vss rhigh w=0.5u l=3380u b=0                                 $ 10 MOhm
 Xfilter_c target vss cap_cmim w=31.6u l=31.6u                                     $ 1.5 pF
 Xpreset target preset tap vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u
 
 * SENSE
-* 4/9 of vddc from nine units of the target's kind. The plates make the divider flat, so that the 93 kOhm source
-* adds no pole inside the loop, and they shunt the resistors' noise above 1 MHz.
-Xsense_r1 vddc s1 vss rppd w=0.5u l=81.5u b=0
-Xsense_r2 s1 s2 vss rppd w=0.5u l=81.5u b=0
-Xsense_r3 s2 s3 vss rppd w=0.5u l=81.5u b=0
-Xsense_r4 s3 s4 vss rppd w=0.5u l=81.5u b=0
-Xsense_r5 s4 sense vss rppd w=0.5u l=81.5u b=0
-Xsense_r6 sense s6 vss rppd w=0.5u l=81.5u b=0
-Xsense_r7 s6 s7 vss rppd w=0.5u l=81.5u b=0
-Xsense_r8 s7 s8 vss rppd w=0.5u l=81.5u b=0
-Xsense_r9 s8 sfoot vss rppd w=0.5u l=81.5u b=0
+* 4/9 of vddc from nine rppd units. The plates make the divider flat above 60 kHz, so that its 190 kOhm source adds
+* no pole inside the loop, and they shunt the resistors' noise.
+Xsense_r1 vddc s1 vss rppd w=0.5u l=163.2u b=0                                    $ 84 kOhm units, 1.35 uA
+Xsense_r2 s1 s2 vss rppd w=0.5u l=163.2u b=0
+Xsense_r3 s2 s3 vss rppd w=0.5u l=163.2u b=0
+Xsense_r4 s3 s4 vss rppd w=0.5u l=163.2u b=0
+Xsense_r5 s4 sense vss rppd w=0.5u l=163.2u b=0
+Xsense_r6 sense s6 vss rppd w=0.5u l=163.2u b=0
+Xsense_r7 s6 s7 vss rppd w=0.5u l=163.2u b=0
+Xsense_r8 s7 s8 vss rppd w=0.5u l=163.2u b=0
+Xsense_r9 s8 sfoot vss rppd w=0.5u l=163.2u b=0
 Xsense_foot sfoot on vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u
-Xsense_ct1 vddc sense cap_cmim w=23.1u l=23.1u                                    $ 0.8 pF units, 4 over 5
-Xsense_ct2 vddc sense cap_cmim w=23.1u l=23.1u
-Xsense_ct3 vddc sense cap_cmim w=23.1u l=23.1u
-Xsense_ct4 vddc sense cap_cmim w=23.1u l=23.1u
-Xsense_cb1 sense vss cap_cmim w=23.1u l=23.1u
-Xsense_cb2 sense vss cap_cmim w=23.1u l=23.1u
-Xsense_cb3 sense vss cap_cmim w=23.1u l=23.1u
-Xsense_cb4 sense vss cap_cmim w=23.1u l=23.1u
-Xsense_cb5 sense vss cap_cmim w=23.1u l=23.1u
+Xsense_ct1 vddc sense cap_cmim w=32.7u l=32.7u                                    $ 1.6 pF units, 4 over 5
+Xsense_ct2 vddc sense cap_cmim w=32.7u l=32.7u
+Xsense_ct3 vddc sense cap_cmim w=32.7u l=32.7u
+Xsense_ct4 vddc sense cap_cmim w=32.7u l=32.7u
+Xsense_cb1 sense vss cap_cmim w=32.7u l=32.7u
+Xsense_cb2 sense vss cap_cmim w=32.7u l=32.7u
+Xsense_cb3 sense vss cap_cmim w=32.7u l=32.7u
+Xsense_cb4 sense vss cap_cmim w=32.7u l=32.7u
+Xsense_cb5 sense vss cap_cmim w=32.7u l=32.7u
+
+* RIPPLE FEED
+* 0.4 pF from VDD onto the sense tap puts about 2.7 % of the ripple into the loop with the sign that cancels the pass
+* device's output conductance, which the loop's mid-band gain alone would leave near 20 dB.
+Xfeed vdd sense cap_cmim w=16.3u l=16.3u
 
 * ERROR AMPLIFIER
 * A PMOS pair, since the inputs sit at 0.4 VDD. sense is on the output side, so o1 falls as vddc rises.
-Xtail tail pb vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=1.45p as=4.8p pd=10.58u ps=21.92u               $ 6 uA
-Xpair_a d1 target tail tail sg13_lv_pmos w=20u l=1u ng=2 ad=2.9p as=9.6p pd=20.58u ps=41.92u        $ weak inversion, large area against flicker
-Xpair_b o1 sense tail tail sg13_lv_pmos w=20u l=1u ng=2 ad=2.9p as=9.6p pd=20.58u ps=41.92u
-Xload_a d1 d1 vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u
-Xload_b o1 d1 vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u
+Xtail tail pb vdd vdd sg13_lv_pmos w=20u l=2u ng=2 ad=2.9p as=9.6p pd=20.58u ps=41.92u              $ 6.25 uA
+Xpair_a d1 target tail tail sg13_lv_pmos w=40u l=1u ng=4 ad=5.8p as=12.5p pd=41.16u ps=62.5u        $ weak inversion, large area against flicker
+Xpair_b o1 sense tail tail sg13_lv_pmos w=40u l=1u ng=4 ad=5.8p as=12.5p pd=41.16u ps=62.5u
+Xload_a d1 d1 vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u                 $ small, so the mirror's pole sits far above the loop
+Xload_b o1 d1 vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u
 Xo1_off o1 on_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.24p as=0.24p pd=1.96u ps=1.96u
 
 * LAG COMPENSATION
-* Above the zero of lag_r and lag_c the amplifier's gain falls to gm times lag_r, near 4, and the output
-* capacitor sets the crossing.
-Xlag_r o1 lag vss rppd w=0.5u l=87.3u b=0                                         $ 45 kOhm
-Xlag_c lag vss cap_cmim w=51.6u l=51.6u                                           $ 4 pF, zero near 0.9 MHz
+* Above the zero of lag_r and lag_c the amplifier's gain falls to its transconductance times lag_r, near 8, and
+* the output capacitor sets the crossing.
+Xlag_r o1 lag vss rppd w=0.5u l=261.9u b=0                                        $ 135 kOhm
+Xlag_c lag vss cap_cmim w=89.4u l=89.4u                                           $ 12 pF, zero near 100 kHz
 
 * GATE DRIVER
-* The pass device's gate hangs from a PMOS diode on VDD, so it follows VDD above the loop's bandwidth and only
-* the pass device's output conductance couples VDD to vddc. The driver's current is the gate drive, 18 uA at
-* 1.5 mA of load.
-Xdriver pg o1 vss vss sg13_lv_nmos w=10u l=0.5u ng=1 ad=4.8p as=4.8p pd=20.96u ps=20.96u
-Xgate_diode pg pg diode_top vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=1.74p as=5.76p pd=12.58u ps=25.92u   $ 1/83 of the pass device
+* The pass device's gate hangs from a PMOS diode on VDD, so it follows VDD above the loop's bandwidth and its Vsg
+* holds still under ripple. The driver's current is the gate drive, about 15 uA at 1.5 mA of load and 2 uA at
+* 0.2 mA, and it is half of the regulator's current at full load.
+Xdriver pg o1 vss vss sg13_lv_nmos w=5.2u l=0.5u ng=1 ad=2.496p as=2.496p pd=11.36u ps=11.36u        $ o1 stays near d1 from 2 to 20 uA
+Xgate_diode pg pg diode_top vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=3.84p as=3.84p pd=16.96u ps=16.96u    $ 1/125 of the pass device
 Xgate_switch diode_top on_b vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1 ad=4.8p as=4.8p pd=20.96u ps=20.96u
 Xgate_off pg on_b vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u             $ bypass and off, pass fully on
 
 * PASS DEVICE
+* At ss_hot, 1.5 mA and 0.1 VDD its output conductance is 4.4 mS, and with Cgd and the gate drive it couples
+* 4.7 mS of ripple at 8 MHz. Wider or longer devices lower the first and raise the second as much.
 Xpass vddc pg vdd vdd sg13_lv_pmos w=1000u l=0.13u ng=100 ad=145p as=151.7p pd=1029u ps=1050u
 
 * OUTPUT CAPACITOR
-* PMOS plates in their own n-well on vddc. The gate plate goes to vss through plate_switch while en is high and
-* floats while en is low, so the oxide does not leak in the off state.
-Xcout1 vddc plate vddc vddc sg13_lv_pmos w=1600u l=5u ng=160 ad=232p as=238.7p pd=1646u ps=1668u
-Xcout2 vddc plate vddc vddc sg13_lv_pmos w=1600u l=5u ng=160 ad=232p as=238.7p pd=1646u ps=1668u
-Xcout3 vddc plate vddc vddc sg13_lv_pmos w=1600u l=5u ng=160 ad=232p as=238.7p pd=1646u ps=1668u
-Xcout4 vddc plate vddc vddc sg13_lv_pmos w=1600u l=5u ng=160 ad=232p as=238.7p pd=1646u ps=1668u
-Xplate_switch plate plate_on vss vss sg13_lv_nmos w=200u l=0.13u ng=20 ad=29p as=35.7p pd=205.8u ps=227.1u
+* PMOS plates in accumulation, gate on vddc and the n-well at vss, about 1.6 nF. In inversion the thin oxide would
+* leak some 30 uA at ff_cold; in accumulation it leaks under 0.1 uA.
+Xcout1 vss vddc vss vss sg13_lv_pmos w=1600u l=5u ng=160 ad=232p as=238.7p pd=1646u ps=1668u    $ 8000 um2, 80 pF each
+Xcout2 vss vddc vss vss sg13_lv_pmos w=1600u l=5u ng=160 ad=232p as=238.7p pd=1646u ps=1668u
+Xcout3 vss vddc vss vss sg13_lv_pmos w=1600u l=5u ng=160 ad=232p as=238.7p pd=1646u ps=1668u
+Xcout4 vss vddc vss vss sg13_lv_pmos w=1600u l=5u ng=160 ad=232p as=238.7p pd=1646u ps=1668u
+Xcout5 vss vddc vss vss sg13_lv_pmos w=1600u l=5u ng=160 ad=232p as=238.7p pd=1646u ps=1668u
+Xcout6 vss vddc vss vss sg13_lv_pmos w=1600u l=5u ng=160 ad=232p as=238.7p pd=1646u ps=1668u
+Xcout7 vss vddc vss vss sg13_lv_pmos w=1600u l=5u ng=160 ad=232p as=238.7p pd=1646u ps=1668u
+Xcout8 vss vddc vss vss sg13_lv_pmos w=1600u l=5u ng=160 ad=232p as=238.7p pd=1646u ps=1668u
+Xcout9 vss vddc vss vss sg13_lv_pmos w=1600u l=5u ng=160 ad=232p as=238.7p pd=1646u ps=1668u
+Xcout10 vss vddc vss vss sg13_lv_pmos w=1600u l=5u ng=160 ad=232p as=238.7p pd=1646u ps=1668u
+Xcout11 vss vddc vss vss sg13_lv_pmos w=1600u l=5u ng=160 ad=232p as=238.7p pd=1646u ps=1668u
+Xcout12 vss vddc vss vss sg13_lv_pmos w=1600u l=5u ng=160 ad=232p as=238.7p pd=1646u ps=1668u
+Xcout13 vss vddc vss vss sg13_lv_pmos w=1600u l=5u ng=160 ad=232p as=238.7p pd=1646u ps=1668u
+Xcout14 vss vddc vss vss sg13_lv_pmos w=1600u l=5u ng=160 ad=232p as=238.7p pd=1646u ps=1668u
+Xcout15 vss vddc vss vss sg13_lv_pmos w=1600u l=5u ng=160 ad=232p as=238.7p pd=1646u ps=1668u
+Xcout16 vss vddc vss vss sg13_lv_pmos w=1600u l=5u ng=160 ad=232p as=238.7p pd=1646u ps=1668u
+Xcout17 vss vddc vss vss sg13_lv_pmos w=1600u l=5u ng=160 ad=232p as=238.7p pd=1646u ps=1668u
+Xcout18 vss vddc vss vss sg13_lv_pmos w=1600u l=5u ng=160 ad=232p as=238.7p pd=1646u ps=1668u
+Xcout19 vss vddc vss vss sg13_lv_pmos w=1600u l=5u ng=160 ad=232p as=238.7p pd=1646u ps=1668u
+Xcout20 vss vddc vss vss sg13_lv_pmos w=1600u l=5u ng=160 ad=232p as=238.7p pd=1646u ps=1668u
 
 .ends regulator
