@@ -9,6 +9,8 @@ Xnand_na on_b en nand_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.48p as=0.48p p
 Xnand_nb nand_mid regulate vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u
 Xon_p on on_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u
 Xon_n on on_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u
+Xpresetb_p presetb preset vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u
+Xpresetb_n presetb preset vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.24p as=0.24p pd=1.96u ps=1.96u
 
 * BIAS
 Xbias_diode ib ib vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u             $ takes the 10 uA from the bias
@@ -18,22 +20,41 @@ Xbias_pdiode pb pb vdd vdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.92p as=1.92p pd=8.96
 Xbias_off pb on vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.24p as=0.24p pd=1.96u ps=1.96u          $ shuts the tail
 
 * TARGET
-* 0.4 VDD from ten equal rppd units, low-passed by filter_r and filter_c near 10 kHz. While preset is high the
-* preset switch shorts filter_r and the divider's 100 kOhm Thevenin resistance alone charges filter_c.
-Xtarget_r1 vdd t1 vss rppd w=0.5u l=81.5u b=0                                     $ 42 kOhm units, 2.7 uA
-Xtarget_r2 t1 t2 vss rppd w=0.5u l=81.5u b=0
-Xtarget_r3 t2 t3 vss rppd w=0.5u l=81.5u b=0
-Xtarget_r4 t3 t4 vss rppd w=0.5u l=81.5u b=0
-Xtarget_r5 t4 t5 vss rppd w=0.5u l=81.5u b=0
-Xtarget_r6 t5 tap vss rppd w=0.5u l=81.5u b=0
-Xtarget_r7 tap t7 vss rppd w=0.5u l=81.5u b=0
-Xtarget_r8 t7 t8 vss rppd w=0.5u l=81.5u b=0
-Xtarget_r9 t8 t9 vss rppd w=0.5u l=81.5u b=0
-Xtarget_r10 t9 tfoot vss rppd w=0.5u l=81.5u b=0
-Xtarget_foot tfoot on vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.16p as=3.84p pd=8.58u ps=17.92u   $ twice sense_foot for twice the current, so both ratios shift alike
+* 0.4 VDD from ten equal rppd units, low-passed by filter_r and filter_c, 31 dB down at 200 kHz. While preset is
+* high the preset gate shorts filter_r.
+Xtarget_r1 vdd t1 vss rppd w=0.5u l=163.2u b=0                                     $ 84 kOhm units, 1.35 uA
+Xtarget_r2 t1 t2 vss rppd w=0.5u l=163.2u b=0
+Xtarget_r3 t2 t3 vss rppd w=0.5u l=163.2u b=0
+Xtarget_r4 t3 t4 vss rppd w=0.5u l=163.2u b=0
+Xtarget_r5 t4 t5 vss rppd w=0.5u l=163.2u b=0
+Xtarget_r6 t5 tap vss rppd w=0.5u l=163.2u b=0
+Xtarget_r7 tap t7 vss rppd w=0.5u l=163.2u b=0
+Xtarget_r8 t7 t8 vss rppd w=0.5u l=163.2u b=0
+Xtarget_r9 t8 t9 vss rppd w=0.5u l=163.2u b=0
+Xtarget_r10 t9 tfoot vss rppd w=0.5u l=163.2u b=0
+Xtarget_foot tfoot on vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u   $ same as sense_foot, so both ratios shift alike
 Xfilter_r tap target vss rhigh w=0.5u l=3380u b=0                                 $ 10 MOhm
-Xfilter_c target vss cap_cmim w=31.6u l=31.6u                                     $ 1.5 pF
-Xpreset target preset tap vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u
+Xfilter_c target vss cap_cmim w=44.7u l=44.7u                                     $ 3 pF, corner near 5 kHz
+Xpreset_n target preset tap vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u
+Xpreset_p target presetb tap tap sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u     $ own n-well on tap, so no junction leaks into filter_r
+
+* TARGET PRESET
+* The target starts at VDD, above the pair's input range, and filter_c alone would take about 0.6 us to come into
+* it. While preset is high a string of the same ratio, 24 uA from VDD, drives the tap.
+Xfast_r1 vdd f1 vss rppd w=1u l=18.9u b=0                                         $ 4.96 kOhm units
+Xfast_r2 f1 f2 vss rppd w=1u l=18.9u b=0
+Xfast_r3 f2 f3 vss rppd w=1u l=18.9u b=0
+Xfast_r4 f3 f4 vss rppd w=1u l=18.9u b=0
+Xfast_r5 f4 f5 vss rppd w=1u l=18.9u b=0
+Xfast_r6 f5 fast vss rppd w=1u l=18.9u b=0
+Xfast_r7 fast f7 vss rppd w=1u l=18.9u b=0
+Xfast_r8 f7 f8 vss rppd w=1u l=18.9u b=0
+Xfast_r9 f8 f9 vss rppd w=1u l=18.9u b=0
+Xfast_r10 f9 ffoot vss rppd w=1u l=18.9u b=0
+Xfast_foot ffoot preset fmid vss sg13_lv_nmos w=48u l=0.13u ng=6 ad=6.96p as=12.32p pd=49.74u ps=67.08u  $ two 17 Ohm switches at ss_hot, 0.1 % on the ratio
+Xfast_on fmid on vss vss sg13_lv_nmos w=48u l=0.13u ng=6 ad=6.96p as=12.32p pd=49.74u ps=67.08u
+Xfast_n tap preset fast vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u
+Xfast_p tap presetb fast vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u
 
 * SENSE
 * 4/9 of vddc from nine rppd units. The plates make the divider flat above 60 kHz, so that its 190 kOhm source adds
@@ -58,6 +79,27 @@ Xsense_cb3 sense vss cap_cmim w=32.7u l=32.7u
 Xsense_cb4 sense vss cap_cmim w=32.7u l=32.7u
 Xsense_cb5 sense vss cap_cmim w=32.7u l=32.7u
 
+* SENSE PRESET
+* The plates hold the sense tap at vddc while en is low, and the 190 kOhm units alone would take 3 us to bring it
+* down. While preset is high a string of the same ratio, 90 uA from vddc, is switched onto the tap, and a sink of
+* 15 times ib discharges the output capacitor from VDD to its target, which the pass device cannot do.
+Xquick_r1 vddc q1 vss rppd w=1u l=4.7u b=0                                         $ 1.29 kOhm units
+Xquick_r2 q1 q2 vss rppd w=1u l=4.7u b=0
+Xquick_r3 q2 q3 vss rppd w=1u l=4.7u b=0
+Xquick_r4 q3 q4 vss rppd w=1u l=4.7u b=0
+Xquick_r5 q4 quick vss rppd w=1u l=4.7u b=0
+Xquick_r6 quick q6 vss rppd w=1u l=4.7u b=0
+Xquick_r7 q6 q7 vss rppd w=1u l=4.7u b=0
+Xquick_r8 q7 q8 vss rppd w=1u l=4.7u b=0
+Xquick_r9 q8 qfoot vss rppd w=1u l=4.7u b=0
+Xquick_foot qfoot preset qmid vss sg13_lv_nmos w=96u l=0.13u ng=8 ad=13.92p as=21.96p pd=98.32u ps=123.7u  $ 0.2 % on the ratio at ss_hot
+Xquick_on qmid on vss vss sg13_lv_nmos w=96u l=0.13u ng=8 ad=13.92p as=21.96p pd=98.32u ps=123.7u
+Xquick_n sense preset quick vss sg13_lv_nmos w=10u l=0.13u ng=1 ad=4.8p as=4.8p pd=20.96u ps=20.96u      $ with the string, charges the 14 pF of plates in 60 ns
+Xbleed vddc ib bleed_top vss sg13_lv_nmos w=60u l=1u ng=6 ad=8.7p as=15.4p pd=61.74u ps=83.08u          $ 150 uA
+Xbleed_preset bleed_top preset bleed_mid vss sg13_lv_nmos w=10u l=0.13u ng=1 ad=4.8p as=4.8p pd=20.96u ps=20.96u
+Xbleed_on bleed_mid on vss vss sg13_lv_nmos w=10u l=0.13u ng=1 ad=4.8p as=4.8p pd=20.96u ps=20.96u
+Xquick_p sense presetb quick vdd sg13_lv_pmos w=20u l=0.13u ng=2 ad=2.9p as=9.6p pd=20.58u ps=41.92u
+
 * RIPPLE FEED
 * 0.4 pF from VDD onto the sense tap puts about 2.7 % of the ripple into the loop with the sign that cancels the pass
 * device's output conductance, which the loop's mid-band gain alone would leave near 20 dB.
@@ -65,7 +107,7 @@ Xfeed vdd sense cap_cmim w=16.3u l=16.3u
 
 * ERROR AMPLIFIER
 * A PMOS pair, since the inputs sit at 0.4 VDD. sense is on the output side, so o1 falls as vddc rises.
-Xtail tail pb vdd vdd sg13_lv_pmos w=20u l=2u ng=2 ad=2.9p as=9.6p pd=20.58u ps=41.92u              $ 6.25 uA
+Xtail tail pb vdd vdd sg13_lv_pmos w=24u l=2u ng=2 ad=3.48p as=11.52p pd=24.58u ps=49.92u             $ 7.5 uA
 Xpair_a d1 target tail tail sg13_lv_pmos w=40u l=1u ng=4 ad=5.8p as=12.5p pd=41.16u ps=62.5u        $ weak inversion, large area against flicker
 Xpair_b o1 sense tail tail sg13_lv_pmos w=40u l=1u ng=4 ad=5.8p as=12.5p pd=41.16u ps=62.5u
 Xload_a d1 d1 vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u                 $ small, so the mirror's pole sits far above the loop
@@ -76,7 +118,7 @@ Xo1_off o1 on_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.24p as=0.24p pd=1.
 * Above the zero of lag_r and lag_c the amplifier's gain falls to its transconductance times lag_r, near 8, and
 * the output capacitor sets the crossing.
 Xlag_r o1 lag vss rppd w=0.5u l=261.9u b=0                                        $ 135 kOhm
-Xlag_c lag vss cap_cmim w=89.4u l=89.4u                                           $ 12 pF, zero near 100 kHz
+Xlag_c lag vss cap_cmim w=31.6u l=31.6u                                           $ 1.5 pF, zero near 800 kHz
 
 * GATE DRIVER
 * The pass device's gate hangs from a PMOS diode on VDD, so it follows VDD above the loop's bandwidth and its Vsg

@@ -14,6 +14,10 @@ NOISE_BAND = (1e6, 12.5e6)
 POINTS = 40                 # a decade
 SUPPLY_OHMS = 1
 GATE_SWEEP = (0.25, 1.0, 0.002)     # V
+EN_AT = 20e-9
+EDGE = 100e-12
+START_CHECK = 1e-6          # after en
+START_END = 3e-6
 # The drawn core's extraction puts about 60 fF of wire to vdd, and its devices' n-wells and the branch plates
 # through their charging switches add about 3 pF (extracted netlist of osc_core, summed by hand).
 CORE_RAIL = 3.0             # pF
@@ -76,9 +80,9 @@ def bias_lines(corner):
     return lines
 
 
-def circuit(corner, load, open_loop=False, regulate=True, ac_supply=False):
+def circuit(corner, load, open_loop=False, regulate=True, ac_supply=False, start=False):
     """The regulator at its corner with its bias, the loop filter on vddc, the core's rail capacitance and a kit
-    NMOS sink of the given current."""
+    NMOS sink of the given current. With start, en and preset rise together at EN_AT from the off state."""
     vdd = corner.vdd
     lines = corner.preamble(f"Regulator, {load * 1e3:g} mA")
     if open_loop:
@@ -90,10 +94,11 @@ def circuit(corner, load, open_loop=False, regulate=True, ac_supply=False):
               f"Vlogic vdd_logic 0 {vdd}"]
 
     # CONTROL PINS
-    levels = {"en": True, "regulate": regulate, "preset": False}
-    for pin, high in levels.items():
-        lines += [f"Vset_{pin} {pin}_n 0 {0 if high else vdd}",
-                  f"Xdrive_{pin} {pin} {pin}_n vdd_logic 0 sg13g2_inv_1"]
+    rise = f"PWL(0 {vdd} {EN_AT:.6e} {vdd} {EN_AT + EDGE:.6e} 0)"
+    levels = {"en": rise if start else "0", "regulate": "0" if regulate else f"{vdd}",
+              "preset": rise if start else f"{vdd}"}
+    for pin, level in levels.items():
+        lines += [f"Vset_{pin} {pin}_n 0 {level}", f"Xdrive_{pin} {pin} {pin}_n vdd_logic 0 sg13g2_inv_1"]
 
     lines += bias_lines(corner)
     # A 0 V source in the regulator's own supply reads its current.
@@ -145,6 +150,13 @@ def rejection_deck(corner, load):
 def noise_deck(corner, load):
     analysis = [f"noise v(vddc) Vsupply dec {POINTS} 1e5 2e7", "setplot noise1"]
     return "\n".join(control(circuit(corner, load), load, analysis, ["onoise_spectrum"])) + "\n"
+
+
+def startup_deck(corner, load):
+    """en and preset rise from the off state. The load's gate is set in the off state, where vddc is at VDD."""
+    probes = ["v(vddc)", "v(xregulator.target)", "v(en)"]
+    lines = circuit(corner, load, start=True)
+    return "\n".join(control(lines, load, [f"tran 1n {START_END:.6e}"], probes)) + "\n"
 
 
 # RAW FILES
@@ -260,6 +272,32 @@ def greatest_noise(freq, density, band=NOISE_BAND):
 
 
 # RUNS
+
+def start_error(time, en, wave, level):
+    """Error (%) of a wave 1 us after en rises through level against its value at the run's end."""
+    time, en, wave = (np.asarray(values, float) for values in (time, en, wave))
+    if time.size < 3 or en.size != time.size or wave.size != time.size or np.any(np.diff(time) <= 0):
+        raise ValueError("too short or garbled a start-up record")
+    rising = np.nonzero((en[:-1] < level) & (en[1:] >= level))[0]
+    if not rising.size:
+        raise ValueError("en never rises")
+    index = rising[0]
+    edge = time[index] + (level - en[index]) / (en[index + 1] - en[index]) * (time[index + 1] - time[index])
+    check = edge + START_CHECK
+    if check > time[-1] - 0.5e-6:
+        raise ValueError(f"the run ends {(time[-1] - edge) * 1e6:.2f} us after en, too soon to read a settled value")
+    settled = wave[-1]
+    return float(100 * abs(np.interp(check, time, wave) - settled) / abs(settled))
+
+
+def run_start(corner, load, folder):
+    log = simulate(startup_deck(corner, load), folder, "start")
+    names, data = read_raw(Path(folder) / "run.raw")
+    time, en = data[:, 0], column(names, data, "en")
+    errors = {name: start_error(time, en, column(names, data, node), corner.vdd / 2)
+              for name, node in (("vddc", "vddc"), ("target", "xregulator.target"))}
+    return errors, log
+
 
 def run_loop(corner, load, folder):
     log = simulate(loop_deck(corner, load), folder, "loop")
