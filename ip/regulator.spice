@@ -51,8 +51,8 @@ Xfast_r7 fast f7 vss rppd w=1u l=18.9u b=0
 Xfast_r8 f7 f8 vss rppd w=1u l=18.9u b=0
 Xfast_r9 f8 f9 vss rppd w=1u l=18.9u b=0
 Xfast_r10 f9 ffoot vss rppd w=1u l=18.9u b=0
-Xfast_foot ffoot preset fmid vss sg13_lv_nmos w=48u l=0.13u ng=6 ad=6.96p as=12.32p pd=49.74u ps=67.08u  $ two 17 Ohm switches at ss_hot, 0.1 % on the ratio
-Xfast_on fmid on vss vss sg13_lv_nmos w=48u l=0.13u ng=6 ad=6.96p as=12.32p pd=49.74u ps=67.08u
+Xfast_foot ffoot preset fmid vss sg13_lv_nmos w=24u l=0.13u ng=4 ad=3.48p as=7.5p pd=25.16u ps=38.5u    $ 0.2 % on the ratio at ss_hot
+Xfast_on fmid on vss vss sg13_lv_nmos w=24u l=0.13u ng=4 ad=3.48p as=7.5p pd=25.16u ps=38.5u
 Xfast_n tap preset fast vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u
 Xfast_p tap presetb fast vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u
 
@@ -92,8 +92,8 @@ Xquick_r6 quick q6 vss rppd w=1u l=4.7u b=0
 Xquick_r7 q6 q7 vss rppd w=1u l=4.7u b=0
 Xquick_r8 q7 q8 vss rppd w=1u l=4.7u b=0
 Xquick_r9 q8 qfoot vss rppd w=1u l=4.7u b=0
-Xquick_foot qfoot preset qmid vss sg13_lv_nmos w=96u l=0.13u ng=8 ad=13.92p as=21.96p pd=98.32u ps=123.7u  $ 0.2 % on the ratio at ss_hot
-Xquick_on qmid on vss vss sg13_lv_nmos w=96u l=0.13u ng=8 ad=13.92p as=21.96p pd=98.32u ps=123.7u
+Xquick_foot qfoot preset qmid vss sg13_lv_nmos w=48u l=0.13u ng=6 ad=6.96p as=12.32p pd=49.74u ps=67.08u  $ 0.4 % on the ratio at ss_hot, no wider for the leakage at ff and 125 C
+Xquick_on qmid on vss vss sg13_lv_nmos w=48u l=0.13u ng=6 ad=6.96p as=12.32p pd=49.74u ps=67.08u
 Xquick_n sense preset quick vss sg13_lv_nmos w=10u l=0.13u ng=1 ad=4.8p as=4.8p pd=20.96u ps=20.96u      $ with the string, charges the 14 pF of plates in 60 ns
 Xbleed vddc ib bleed_top vss sg13_lv_nmos w=60u l=1u ng=6 ad=8.7p as=15.4p pd=61.74u ps=83.08u          $ 150 uA
 Xbleed_preset bleed_top preset bleed_mid vss sg13_lv_nmos w=10u l=0.13u ng=1 ad=4.8p as=4.8p pd=20.96u ps=20.96u
@@ -126,7 +126,7 @@ Xlag_c lag vss cap_cmim w=31.6u l=31.6u                                         
 * 0.2 mA, and it is half of the regulator's current at full load.
 Xdriver pg o1 vss vss sg13_lv_nmos w=5.2u l=0.5u ng=1 ad=2.496p as=2.496p pd=11.36u ps=11.36u        $ o1 stays near d1 from 2 to 20 uA
 Xgate_diode pg pg diode_top vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=3.84p as=3.84p pd=16.96u ps=16.96u    $ 1/125 of the pass device
-Xgate_switch diode_top on_b vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1 ad=4.8p as=4.8p pd=20.96u ps=20.96u
+Xgate_switch diode_top on_b vdd vdd sg13_lv_pmos w=20u l=0.26u ng=2 ad=2.9p as=9.6p pd=20.58u ps=41.92u       $ long against its leakage in the off state
 Xgate_off pg on_b vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u             $ bypass and off, pass fully on
 
 * PASS DEVICE
