@@ -39,8 +39,8 @@ Xpreset_n target preset tap vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.48p as=0.48p
 Xpreset_p target presetb tap tap sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u     $ own n-well on tap, so no junction leaks into filter_r
 
 * TARGET PRESET
-* The target starts at VDD, above the pair's input range, and filter_c alone would take about 0.6 us to come into
-* it. While preset is high a string of the same ratio, 24 uA from VDD, drives the tap.
+* The target starts at VDD, above the pair's input range, and the divider alone would take some 3 us to bring
+* filter_c into it. While preset is high a string of the same ratio, 24 uA from VDD, drives the tap.
 Xfast_r1 vdd f1 vss rppd w=1u l=18.9u b=0                                         $ 4.96 kOhm units
 Xfast_r2 f1 f2 vss rppd w=1u l=18.9u b=0
 Xfast_r3 f2 f3 vss rppd w=1u l=18.9u b=0
@@ -115,28 +115,29 @@ Xload_b o1 d1 vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.92p as=1.92p pd=8.96u ps=
 Xo1_off o1 on_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.24p as=0.24p pd=1.96u ps=1.96u
 
 * LAG COMPENSATION
-* Above the zero of lag_r and lag_c the amplifier's gain falls to its transconductance times lag_r, near 8, and
-* the output capacitor sets the crossing.
+* Above the zero of lag_r and lag_c the amplifier's gain falls to its transconductance times lag_r, near 10, and
+* the output capacitor sets the crossing. A larger lag_c leaves a slow tail in the start-up.
 Xlag_r o1 lag vss rppd w=0.5u l=261.9u b=0                                        $ 135 kOhm
 Xlag_c lag vss cap_cmim w=31.6u l=31.6u                                           $ 1.5 pF, zero near 800 kHz
 
 * GATE DRIVER
 * The pass device's gate hangs from a PMOS diode on VDD, so it follows VDD above the loop's bandwidth and its Vsg
-* holds still under ripple. The driver's current is the gate drive, about 15 uA at 1.5 mA of load and 2 uA at
-* 0.2 mA, and it is half of the regulator's current at full load.
+* holds still under ripple. The driver's current is the gate drive, about 16 uA at 1.5 mA of load and 2 uA at
+* 0.2 mA, over half of the regulator's 28 to 29 uA at full load.
 Xdriver pg o1 vss vss sg13_lv_nmos w=5.2u l=0.5u ng=1 ad=2.496p as=2.496p pd=11.36u ps=11.36u        $ o1 stays near d1 from 2 to 20 uA
 Xgate_diode pg pg diode_top vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=3.84p as=3.84p pd=16.96u ps=16.96u    $ 1/125 of the pass device
 Xgate_switch diode_top on_b vdd vdd sg13_lv_pmos w=20u l=0.26u ng=2 ad=2.9p as=9.6p pd=20.58u ps=41.92u       $ long against its leakage in the off state
 Xgate_off pg on_b vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u             $ bypass and off, pass fully on
 
 * PASS DEVICE
-* At ss_hot, 1.5 mA and 0.1 VDD its output conductance is 4.4 mS, and with Cgd and the gate drive it couples
-* 4.7 mS of ripple at 8 MHz. Wider or longer devices lower the first and raise the second as much.
+* At ss_hot, 1.5 mA and 0.1 VDD its output conductance is 4.4 mS, and through Cgd and the gate diode it couples
+* about 4.7 mS of ripple at 8 MHz. Wider or longer devices lower the first and raise the second as much. Fully on
+* in bypass it drops 4.2 mV at 1.5 mA at ss_hot.
 Xpass vddc pg vdd vdd sg13_lv_pmos w=1000u l=0.13u ng=100 ad=145p as=151.7p pd=1029u ps=1050u
 
 * OUTPUT CAPACITOR
 * PMOS plates in accumulation, gate on vddc and the n-well at vss, about 1.6 nF. In inversion the thin oxide would
-* leak some 30 uA at ff_cold; in accumulation it leaks under 0.1 uA.
+* leak some 18 uA at ff_cold; in accumulation it leaks 0.6 uA at ff and 125 C and far less elsewhere.
 Xcout1 vss vddc vss vss sg13_lv_pmos w=1600u l=5u ng=160 ad=232p as=238.7p pd=1646u ps=1668u    $ 8000 um2, 80 pF each
 Xcout2 vss vddc vss vss sg13_lv_pmos w=1600u l=5u ng=160 ad=232p as=238.7p pd=1646u ps=1668u
 Xcout3 vss vddc vss vss sg13_lv_pmos w=1600u l=5u ng=160 ad=232p as=238.7p pd=1646u ps=1668u
