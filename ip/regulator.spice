@@ -159,4 +159,38 @@ Xcout18 vss vddc vss vss sg13_lv_pmos w=1600u l=5u ng=160 ad=232p as=238.7p pd=1
 Xcout19 vss vddc vss vss sg13_lv_pmos w=1600u l=5u ng=160 ad=232p as=238.7p pd=1646u ps=1668u
 Xcout20 vss vddc vss vss sg13_lv_pmos w=1600u l=5u ng=160 ad=232p as=238.7p pd=1646u ps=1668u
 
+* WIRE LOADS
+* Between string units. They also give each of these nodes a matrix entry of its own, which an .ic on it needs
+* under KLU.
+Xw_t1 t1 vss cparasitic c=1f
+Xw_t2 t2 vss cparasitic c=1f
+Xw_t3 t3 vss cparasitic c=1f
+Xw_t4 t4 vss cparasitic c=1f
+Xw_t5 t5 vss cparasitic c=1f
+Xw_t7 t7 vss cparasitic c=1f
+Xw_t8 t8 vss cparasitic c=1f
+Xw_t9 t9 vss cparasitic c=1f
+Xw_f1 f1 vss cparasitic c=1f
+Xw_f2 f2 vss cparasitic c=1f
+Xw_f3 f3 vss cparasitic c=1f
+Xw_f4 f4 vss cparasitic c=1f
+Xw_f5 f5 vss cparasitic c=1f
+Xw_f7 f7 vss cparasitic c=1f
+Xw_f8 f8 vss cparasitic c=1f
+Xw_f9 f9 vss cparasitic c=1f
+Xw_s1 s1 vss cparasitic c=1f
+Xw_s2 s2 vss cparasitic c=1f
+Xw_s3 s3 vss cparasitic c=1f
+Xw_s4 s4 vss cparasitic c=1f
+Xw_s6 s6 vss cparasitic c=1f
+Xw_s7 s7 vss cparasitic c=1f
+Xw_s8 s8 vss cparasitic c=1f
+Xw_q1 q1 vss cparasitic c=1f
+Xw_q2 q2 vss cparasitic c=1f
+Xw_q3 q3 vss cparasitic c=1f
+Xw_q4 q4 vss cparasitic c=1f
+Xw_q6 q6 vss cparasitic c=1f
+Xw_q7 q7 vss cparasitic c=1f
+Xw_q8 q8 vss cparasitic c=1f
+
 .ends regulator

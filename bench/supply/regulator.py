@@ -13,7 +13,7 @@ REJECTION_BAND = (200e3, 25e6)
 NOISE_BAND = (1e6, 12.5e6)
 POINTS = 40                 # a decade
 SUPPLY_OHMS = 1
-GATE_SWEEP = (0.25, 1.0, 0.002)     # V
+GATE_SWEEP = (0.0, 1.0, 0.002)      # V
 VREF_ALPHA = 0.5            # the filter's charge, vref over vddc
 # An AC run of the drawn core (extracted netlist, tt) at its operating points with en low and high reads 1.0 to
 # 1.6 pF on its rail from 1 to 20 MHz. The running core adds one branch capacitor (0.7 to 1.9 pF) through its
