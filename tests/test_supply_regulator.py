@@ -198,7 +198,7 @@ def test_garbled_complex_raw_raises(tmp_path):
 def test_operating_point_needs_every_value():
     log = "v(vddc) = 1.08\nv(vdd) = 1.2\ni(vsense) = 1.53e-3\ni(vload) = 1.5e-3\n"
     assert regulator.operating_point(log)["supply"] == pytest.approx(1.53e-3)
-    with pytest.raises(ValueError, match="no i\\(vload\\)"):
+    with pytest.raises(ValueError, match="holds no i\\(vload\\)"):
         regulator.operating_point(log.replace("i(vload)", "i(vother)"))
 
 

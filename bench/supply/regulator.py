@@ -13,6 +13,7 @@ REJECTION_BAND = (200e3, 25e6)
 NOISE_BAND = (1e6, 12.5e6)
 POINTS = 40                 # a decade
 SUPPLY_OHMS = 1
+OPERATING = "operating.txt"     # the operating point that each deck prints, apart from its log
 GATE_SWEEP = (0.0, 1.0, 0.002)      # V
 VREF_ALPHA = 0.5            # the filter's charge, vref over vddc
 # An AC run of the drawn core (extracted netlist, tt) at its operating points with en low and high reads 1.0 to
@@ -137,7 +138,8 @@ def control(lines, load, analysis, probes):
     return lines + [".control", "set num_threads=1", "set filetype=binary",
                     f"dc Vgate {GATE_SWEEP[0]} {GATE_SWEEP[1]} {GATE_SWEEP[2]}",
                     f"meas dc gate_v find v(load_gate) when i(Vload)={load:.6e}",
-                    "alter Vgate dc = $&gate_v", "op", "print v(vddc) v(vdd) i(Vsense) i(Vload)", *analysis,
+                    "alter Vgate dc = $&gate_v", "op", f"print v(vddc) v(vdd) i(Vsense) i(Vload) > {OPERATING}",
+                    *analysis,
                     "write run.raw " + " ".join(probes), "quit", ".endc", ".end"]
 
 
@@ -196,13 +198,13 @@ def read_complex_raw(path):
     return [row[1].lower() for row in rows], data
 
 
-def operating_point(log):
-    """vddc, vdd, the regulator's supply current and the load current that the deck's op printed."""
+def operating_point(text):
+    """vddc, vdd, the regulator's supply current and the load current that the deck's op printed to OPERATING."""
     values = {}
     for name, key in (("v(vddc)", "vddc"), ("v(vdd)", "vdd"), ("i(vsense)", "supply"), ("i(vload)", "load")):
-        found = re.search(rf"(?m)^{re.escape(name)} = (\S+)", log)
+        found = re.search(rf"(?m)^{re.escape(name)} = (\S+)$", text)
         if not found:
-            raise ValueError(f"the log holds no {name}")
+            raise ValueError(f"the operating point holds no {name}")
         values[key] = float(found.group(1))
     return values
 
@@ -336,7 +338,7 @@ def reading(corner, name, load):
     margin, unity = phase_margin(freq, gain)
     freq, ratio, log = run_rejection(corner, load, folder / "rejection")
     cpu += seconds_of(log)
-    point = operating_point(log)
+    point = operating_point((folder / "rejection" / OPERATING).read_text())
     rejection, rejection_at = least_rejection(freq, ratio)
     freq, density, log = run_noise(corner, load, folder / "noise")
     cpu += seconds_of(log)
