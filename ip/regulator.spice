@@ -95,9 +95,9 @@ Xquick_r9 q8 qfoot vss rppd w=1u l=4.7u b=0
 Xquick_foot qfoot preset qmid vss sg13_lv_nmos w=48u l=0.13u ng=6 ad=6.96p as=12.32p pd=49.74u ps=67.08u  $ 0.4 % on the ratio at ss_hot, no wider for the leakage at ff and 125 C
 Xquick_on qmid on vss vss sg13_lv_nmos w=48u l=0.13u ng=6 ad=6.96p as=12.32p pd=49.74u ps=67.08u
 Xquick_n sense preset quick vss sg13_lv_nmos w=10u l=0.13u ng=1 ad=4.8p as=4.8p pd=20.96u ps=20.96u      $ with the string, charges the 14 pF of plates in 60 ns
-Xbleed vddc ib bleed_top vss sg13_lv_nmos w=60u l=1u ng=6 ad=8.7p as=15.4p pd=61.74u ps=83.08u          $ 150 uA
-Xbleed_preset bleed_top preset bleed_mid vss sg13_lv_nmos w=10u l=0.13u ng=1 ad=4.8p as=4.8p pd=20.96u ps=20.96u
-Xbleed_on bleed_mid on vss vss sg13_lv_nmos w=10u l=0.13u ng=1 ad=4.8p as=4.8p pd=20.96u ps=20.96u
+Xbleed_preset vddc preset bleed_top vss sg13_lv_nmos w=10u l=0.13u ng=1 ad=4.8p as=4.8p pd=20.96u ps=20.96u    $ switches above the mirror, which the full PLL's operating point needs at ff_cold
+Xbleed_on bleed_top on bleed_mid vss sg13_lv_nmos w=10u l=0.13u ng=1 ad=4.8p as=4.8p pd=20.96u ps=20.96u
+Xbleed bleed_mid ib vss vss sg13_lv_nmos w=60u l=1u ng=6 ad=8.7p as=15.4p pd=61.74u ps=83.08u          $ 150 uA
 Xquick_p sense presetb quick vdd sg13_lv_pmos w=20u l=0.13u ng=2 ad=2.9p as=9.6p pd=20.58u ps=41.92u
 
 * RIPPLE FEED
