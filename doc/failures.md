@@ -125,6 +125,32 @@ otherwise. The attempts at rows that took several tries are at the end.
 - The clean-clone CI run of 717b7b7, on a machine shared with other runs, ended in SIGNOFF ERROR, with the osc bench
   over its 15 minutes and the loop stopped at 45. The osc bench reads the window's middle only for codes 0 to 2.
 
+## Core rail and regulator
+
+The notes come from the regulator's AC runs at the three corners (bench/supply/regulator.py, schematic) and from
+copies of the whole tree with the regulator in place.
+- A first regulator with a 0.3 to 0.6 nF output capacitor, as planned, stopped at 15 to 17 dB of rejection. The pass
+  device couples about 4.7 mS from VDD at ss_hot, and a wider or longer device cuts its output conductance but adds
+  as much through its gate-drain capacitance. A feed of VDD onto the sense tap, a sense divider made flat by plates
+  above 60 kHz, small mirror loads and an output capacitor of about 1.6 nF give 23.3 to 24.0 dB.
+- Mirror loads of 16/4 put a pole near 5 MHz in the error amplifier, which let the tail's ripple onto its output. The
+  loads are 4/1.
+- A 1 pF target filter held the rejection at 200 kHz near 21 dB. It is 3 pF.
+- The output capacitor in inversion leaked 0.11 µA per 1000 µm² of thin oxide at ff_cold, so off_current failed, and
+  a floating plate leaked more through its switch at ff and 125 C. The capacitor works in accumulation (about 4 nA per
+  1000 µm² at ff and 125 C).
+- The sense plates charged to VDD with en low, so the rail took 3 µs to settle, and a 12 pF lag capacitor left a slow
+  tail. Low-ohm strings of the target's and the sense tap's ratios, transmission gates for the target's short and a
+  150 µA sink from vddc, all on only while preset is high, and a 1.5 pF lag capacitor settle it within 0.45 % 1 µs
+  after en.
+- The target switch's PMOS junction leaked into the 10 MOhm filter and moved vddc by 0.2 %. Its n-well is on the tap.
+- Longer footers on the preset strings leaked more at ff and 125 C than minimum-length ones, since the lv NMOS leaks
+  most near L = 0.26 to 0.5 µm there. Reverted.
+- The whole PLL's operating point at ff_cold did not converge in regulated mode with the preset sink's mirror above
+  its switches. The switches are above the mirror.
+- The first whole-PLL start-up deck with the regulator stopped in KLU with an `.ic` on nodes that join only rppd
+  units. Those nodes carry 1 fF wire loads.
+
 ## Simulation cost
 
 These cuts failed, on the extracted core at tt unless named (CI run of 09bae5e at 260 CPU minutes and after).
