@@ -1,0 +1,81 @@
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+LEAST_EDGES = 50
+MOST_PERIOD_SPREAD = 0.25   # a period this far from the median is a missed or extra edge
+
+
+@dataclass(frozen=True)
+class Tone:
+    frequency: float        # Hz
+    amplitude: float        # s, peak deviation of the edge times
+    phase: float            # rad, deviation = amplitude * sin(2 pi frequency t + phase)
+
+    def ps_per_mv(self, tone_mv):
+        return self.amplitude * 1e12 / tone_mv
+
+
+@dataclass(frozen=True)
+class Fit:
+    start: float            # s, line value at the first edge
+    period: float           # s
+    tones: tuple
+    residual: float         # s rms
+
+
+def checked_edges(edges, least=LEAST_EDGES):
+    """Edge times as an array, refused when short, not finite, not increasing or with a missed or extra edge."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1:
+        raise ValueError("the edge times must be a one-dimensional sequence")
+    if len(edges) < least:
+        raise ValueError(f"{len(edges)} edges, fewer than the {least} that the fit needs")
+    if not np.all(np.isfinite(edges)):
+        raise ValueError("an edge time is not a finite number")
+    periods = np.diff(edges)
+    if np.any(periods <= 0):
+        raise ValueError("the edge times do not increase")
+    median = np.median(periods)
+    spread = np.max(np.abs(periods / median - 1))
+    if spread > MOST_PERIOD_SPREAD:
+        raise ValueError(f"a period lies {100 * spread:.0f} % from the median, a missed or extra edge")
+    return edges
+
+
+def fit_tones(edges, frequencies, least=LEAST_EDGES):
+    """Least-squares fit of the edge times to a straight line in the edge count plus a sine and a cosine at each
+    frequency, taken at the edge times themselves."""
+    edges = checked_edges(edges, least)
+    if len(set(frequencies)) != len(frequencies) or not all(frequency > 0 for frequency in frequencies):
+        raise ValueError("the tone frequencies must be positive and distinct")
+    index = np.arange(len(edges), dtype=float)
+    columns = [np.ones_like(index), index - index.mean()]
+    for frequency in frequencies:
+        angle = 2 * np.pi * frequency * edges
+        columns += [np.sin(angle), np.cos(angle)]
+    basis = np.column_stack(columns)
+
+    # Offsets from the first edge keep the deviations of a few ps well inside the solver's precision
+    offsets = edges - edges[0]
+    coefficients, _, rank, _ = np.linalg.lstsq(basis, offsets, rcond=None)
+    if rank < basis.shape[1]:
+        raise ValueError("the record is too short to tell the line and the tones apart")
+    residual = offsets - basis @ coefficients
+    tones = tuple(Tone(frequency, math.hypot(sine, cosine), math.atan2(cosine, sine))
+                  for frequency, sine, cosine in zip(frequencies, coefficients[2::2], coefficients[3::2]))
+    period = coefficients[1]
+    return Fit(edges[0] + coefficients[0] - period * index.mean(), period, tones,
+               float(np.sqrt(np.mean(residual ** 2))))
+
+
+def worst(tones, tone_mv):
+    """The tone with the greatest deviation per mV."""
+    tones = list(tones)
+    if not tones:
+        raise ValueError("no tones")
+    values = [tone.ps_per_mv(tone_mv) for tone in tones]
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError("a tone's deviation is not a finite number")
+    return tones[int(np.argmax(values))]
