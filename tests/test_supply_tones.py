@@ -25,7 +25,7 @@ def angle_gap(first, second):
 
 
 def matches(fit, amplitudes, phases=PHASES):
-    return all(tone.amplitude == pytest.approx(amplitude, rel=0.02) and angle_gap(tone.phase, phase) < 0.05
+    return all(tone.amplitude == pytest.approx(amplitude, rel=0.02, abs=0) and angle_gap(tone.phase, phase) < 0.05
                for tone, amplitude, phase in zip(fit.tones, amplitudes, phases))
 
 
@@ -35,10 +35,10 @@ def test_each_tone_within_two_percent():
     fit = fit_tones(edge_train(), FREQUENCIES)
     for tone, frequency, amplitude, phase in zip(fit.tones, FREQUENCIES, AMPLITUDES, PHASES):
         assert tone.frequency == frequency
-        assert tone.amplitude == pytest.approx(amplitude, rel=0.02)
+        assert tone.amplitude == pytest.approx(amplitude, rel=0.02, abs=0)
         assert angle_gap(tone.phase, phase) < 0.05
-    assert fit.period == pytest.approx(5e-9, rel=1e-6)
-    assert fit.start == pytest.approx(120e-9, abs=2e-12)
+    assert fit.period == pytest.approx(5e-9, rel=1e-6, abs=0)
+    assert fit.start == pytest.approx(120e-9, rel=0, abs=0.1e-12)
     assert fit.residual < 0.3e-12
 
 
@@ -128,3 +128,14 @@ def test_not_a_record():
         checked_edges(edge_train().reshape(2, -1))
     with pytest.raises(ValueError):
         fit_tones(edge_train(), (1.9e6, 1.9e6))
+
+
+def test_parabola_takes_a_drift_that_the_line_leaves_in_the_slowest_tone():
+    edges = edge_train()
+    index = np.arange(len(edges))
+    drifting = edges + 5e-16 * (index - index.mean()) ** 2     # the period grows by 0.3 ps over the record
+    line, parabola = fit_tones(drifting, FREQUENCIES), fit_tones(drifting, FREQUENCIES, order=2)
+    assert matches(parabola, AMPLITUDES)
+    assert not matches(line, AMPLITUDES)
+    with pytest.raises(ValueError):
+        fit_tones(edges, FREQUENCIES, order=3)

@@ -1,4 +1,3 @@
-import math
 import os
 import sys
 
@@ -8,6 +7,7 @@ from spice.ngspice import cpu_seconds, seconds_of, simulate
 
 from . import range as regulated_range
 from . import setting, tones
+from .start_state import solvable
 
 MODES = {"regulated": 0.9, "bypass": 1.0}       # vddc over VDD
 START_OPTIONS = ("klu", "reltol=1e-3")
@@ -37,7 +37,7 @@ class Runs:
         log = simulate(deck(self.corner, [point], [(0.0, START_UP)], ["clk_out"],
                             extra=[".options " + " ".join(START_OPTIONS)], max_step=START_STEP,
                             state_at=START_UP - 2 * START_STEP, regulate=self.regulate), folder, "start_up")
-        self.state = read_state(folder / "state.ic")
+        self.state = solvable(read_state(folder / "state.ic"), self.corner.netlist)
         self.cpu["start-up"] = seconds_of(log)
 
     def sweep(self, label, points, reads, options=SEARCH_OPTIONS):
@@ -48,6 +48,7 @@ class Runs:
         before = cpu_seconds()
         rows, self.state = sweep(self.corner, points, [SETTLE + read for read in reads], reads, name,
                                  options=options, state=self.state, end_state=True, regulate=self.regulate)
+        self.state = solvable(self.state, self.corner.netlist)
         self.cpu[label] = self.cpu.get(label, 0.0) + cpu_seconds() - before
         for row in rows:
             print(f"# {label}: code {row['code']} vref {row['vref']:.5f} V: {row['freq'] / 1e6:.4f} MHz, "
@@ -103,7 +104,7 @@ def main():
     print(f"# {mode}: the 200 MHz setting is code {code} at vref {vref:.5f} V (alpha {vref / rail:.4f} of "
           f"{rail:.4f} V), {confirm['freq'] / 1e6:.4f} MHz", flush=True)
 
-    result = tones.run(corner, code, vref, runs.state, regulate, confirm["freq"], tones.TARGET_NODES)
+    result = tones.run(corner, code, vref, runs.state, regulate, confirm["freq"])
     fit, edges = result["fit"], result["edges"]
     worst = tones.sensitivity(fit)
     for line in tones.tone_lines(fit):

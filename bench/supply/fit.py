@@ -19,8 +19,8 @@ class Tone:
 
 @dataclass(frozen=True)
 class Fit:
-    start: float            # s, line value at the first edge
-    period: float           # s
+    start: float            # s, fitted time of the first edge
+    period: float           # s, at the middle of the record
     tones: tuple
     residual: float         # s rms
 
@@ -44,14 +44,17 @@ def checked_edges(edges, least=LEAST_EDGES):
     return edges
 
 
-def fit_tones(edges, frequencies, least=LEAST_EDGES):
-    """Least-squares fit of the edge times to a straight line in the edge count plus a sine and a cosine at each
-    frequency, taken at the edge times themselves."""
+def fit_tones(edges, frequencies, least=LEAST_EDGES, order=1):
+    """Least-squares fit of the edge times to a polynomial of the given order in the edge count (a straight line
+    by default) plus a sine and a cosine at each frequency, taken at the edge times themselves."""
     edges = checked_edges(edges, least)
     if len(set(frequencies)) != len(frequencies) or not all(frequency > 0 for frequency in frequencies):
         raise ValueError("the tone frequencies must be positive and distinct")
+    if order not in (1, 2):
+        raise ValueError(f"order {order}: the fit takes a line or a parabola")
     index = np.arange(len(edges), dtype=float)
-    columns = [np.ones_like(index), index - index.mean()]
+    centred = index - index.mean()
+    columns = [centred ** power for power in range(order + 1)]
     for frequency in frequencies:
         angle = 2 * np.pi * frequency * edges
         columns += [np.sin(angle), np.cos(angle)]
@@ -63,11 +66,12 @@ def fit_tones(edges, frequencies, least=LEAST_EDGES):
     if rank < basis.shape[1]:
         raise ValueError("the record is too short to tell the line and the tones apart")
     residual = offsets - basis @ coefficients
+    sines, cosines = coefficients[order + 1::2], coefficients[order + 2::2]
     tones = tuple(Tone(frequency, math.hypot(sine, cosine), math.atan2(cosine, sine))
-                  for frequency, sine, cosine in zip(frequencies, coefficients[2::2], coefficients[3::2]))
-    period = coefficients[1]
-    return Fit(edges[0] + coefficients[0] - period * index.mean(), period, tones,
-               float(np.sqrt(np.mean(residual ** 2))))
+                  for frequency, sine, cosine in zip(frequencies, sines, cosines))
+    polynomial = np.polynomial.Polynomial(coefficients[:order + 1])
+    period = polynomial.deriv()(0.0)
+    return Fit(edges[0] + polynomial(-index.mean()), period, tones, float(np.sqrt(np.mean(residual ** 2))))
 
 
 def worst(tones, tone_mv):

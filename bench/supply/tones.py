@@ -3,7 +3,7 @@ import math
 import numpy as np
 
 from spice import measure
-from spice.core import DRIVEN, neighbours
+from spice.core import DRIVEN, mode_pins, neighbours
 from spice.netlist import instance
 from spice.ngspice import column, read_raw, seconds_of, simulate
 
@@ -29,7 +29,8 @@ WIRES = {"up": 4, "upb": 4, "dn": 4, "dnb": 4, "vref": 20, "vz": 10, "ib_cp": 15
 PUMP_NODES = {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "cp_en": "cp_en", "preset": "preset", "en": "en",
               "ib": "ib_cp", "vout": "vref", "vz": "vz", "vddc": "vddc", "vdd": "vdd", "vss": "0"}
 FILTER_NODES = {"vout": "vref", "vz": "vz", "vdd": "vddc", "vss": "0"}
-IDLE = {"up": 0, "upb": 1, "dn": 0, "dnb": 1, "cp_en": 0, "preset": 0, "en": 1}
+IDLE = {"up": 0, "upb": 1, "dn": 0, "dnb": 1, "cp_en": 0, "en": 1}
+TARGET_NODES = ("xregulator.target", "xregulator.tap")
 SOURCES = {"vdd", "vdd_drive", "vdd_tone1", "vdd_tone2", "vdd_source", "set_0_n", "set_1_n", "tune"}
 
 
@@ -48,14 +49,15 @@ def supply(vdd):
 
 
 def pins(code, regulate):
-    levels = IDLE | {"regulate": int(regulate)} | {f"band{bit}": code >> bit & 1 for bit in range(3)}
-    return [f"Xdrive_{pin} {pin} set_{level}_n vdd_drive 0 sg13g2_inv_1" for pin, level in levels.items()]
+    levels = IDLE | {f"band{bit}": code >> bit & 1 for bit in range(3)}
+    lines = [f"Xdrive_{pin} {pin} set_{level}_n vdd_drive 0 sg13g2_inv_1" for pin, level in levels.items()]
+    return lines + mode_pins(regulate, preset=False)
 
 
 def held(state, vref, target_nodes):
     """The start state: every node of the state but the sources' and the pins', with vref and vz on the filter's
     charge and the regulator's target at its divider tap."""
-    pins_and_sources = SOURCES | DRIVEN | set(IDLE) | {"regulate"}
+    pins_and_sources = SOURCES | DRIVEN | set(IDLE)
     start = {node: value for node, value in state.items()
              if node not in pins_and_sources and not node.startswith(("band", "xr_tune.")) and not node.endswith("_n")}
     target, tap = target_nodes
@@ -65,7 +67,7 @@ def held(state, vref, target_nodes):
     return start
 
 
-def deck(corner, code, vref, state, regulate, stop, target_nodes):
+def deck(corner, code, vref, state, regulate, stop, target_nodes=TARGET_NODES):
     vdd = corner.vdd
     cells = [corner.netlist]
     lines = corner.preamble("Supply tones")
@@ -82,7 +84,7 @@ def deck(corner, code, vref, state, regulate, stop, target_nodes):
     lines += [f"Xw_{node} {node} 0 cparasitic c={farads:g}f" for node, farads in WIRES.items()]
 
     # CORE ON ITS RAIL
-    lines += neighbours(corner, pump=True, regulate=regulate)
+    lines += neighbours(corner, pump=True)
 
     # START STATE
     start = held(state, vref, target_nodes)
@@ -113,7 +115,7 @@ def reading(names, data, vdd):
     return fit, edges, float(np.mean(rail)), float(np.ptp(rail))
 
 
-def run(corner, code, vref, state, regulate, frequency, target_nodes, name="tones"):
+def run(corner, code, vref, state, regulate, frequency, target_nodes=TARGET_NODES, name="tones"):
     folder = corner.folder / name
     stop = run_length(frequency)
     log = simulate(deck(corner, code, vref, state, regulate, stop, target_nodes), folder, name)
