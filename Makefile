@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORE_GDS := build/layout/osc_core.gds
 
-.PHONY: setup loop loop-full ripple jitter jitter-drawn plots test signoff check clean crossings icp-sweep layout flow
+.PHONY: setup loop loop-full ripple supply-bypass jitter jitter-drawn plots test signoff check clean crossings icp-sweep layout flow
 
 # SET-UP
 setup: $(VENV)/.installed
@@ -37,6 +37,18 @@ ripple: setup $(CORE_GDS)
 	-PLL_LOOP_RUN=full PLL_LOOP_RIPPLE_MV=5 signoff sim signoff/pll.toml loop --corner tt --out build/signoff/loop_ripple \
 	  > build/loop_ripple.log 2>&1
 	grep -E "^(spur_dbc|phase_error_ps|power_mw) =" build/signoff/loop_ripple/spec/loop/tt/command.log
+
+# SUPPLY TONES IN BYPASS
+# The supply bench's tone run and range with the pass device fully on, at every corner, outside CI. signoff sim
+# judges the regulator's rows too, which bypass does not measure, so its status is not the test here.
+supply-bypass: setup $(CORE_GDS)
+	mkdir -p build
+	for corner in tt ss_hot ff_cold; do \
+	  PLL_SUPPLY_MODE=bypass signoff sim signoff/pll.toml supply --corner $$corner \
+	    --out build/signoff/supply_bypass_$$corner > build/supply_bypass_$$corner.log 2>&1; \
+	  grep -E "^[a-z_]+ =|^# " build/signoff/supply_bypass_$$corner/spec/supply/$$corner/command.log \
+	    > build/supply_bypass_$$corner.txt || exit 1; \
+	done
 
 # RANDOM JITTER
 # The jitter estimate at typical, then the phase-noise plot doc/phase_noise.png from its table.

@@ -139,3 +139,11 @@ def test_parabola_takes_a_drift_that_the_line_leaves_in_the_slowest_tone():
     assert not matches(line, AMPLITUDES)
     with pytest.raises(ValueError):
         fit_tones(edges, FREQUENCIES, order=3)
+
+
+def test_period_change_of_the_parabola():
+    edges = edge_train()
+    index = np.arange(len(edges))
+    drifting = edges + 5e-16 * (index - index.mean()) ** 2
+    assert fit_tones(drifting, FREQUENCIES, order=2).period_change == pytest.approx(2 * 5e-16 * 299, rel=0.01, abs=0)
+    assert fit_tones(drifting, FREQUENCIES).period_change == 0

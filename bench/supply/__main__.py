@@ -1,18 +1,15 @@
 import os
 import sys
 
-from spice.core import READ, SETTLE, START_UP, deck, read_state, sweep
+from spice.core import MOST_DRIFT, READ
 from spice.corner import Corner
-from spice.ngspice import cpu_seconds, seconds_of, simulate
+from spice.ngspice import cpu_seconds
 
 from . import range as regulated_range
 from . import setting, tones
-from .start_state import solvable
+from .runs import Runs
 
-MODES = {"regulated": 0.9, "bypass": 1.0}       # vddc over VDD
-START_OPTIONS = ("klu", "reltol=1e-3")
-SEARCH_OPTIONS = ("klu",)
-START_STEP = 100e-12
+MODES = ("regulated", "bypass")
 MOST_CONFIRMS = 3
 
 
@@ -23,37 +20,12 @@ def supply_mode():
     return mode
 
 
-class Runs:
-    """The open-loop core runs of one mode, each from the state where the last one ended, with their CPU."""
-
-    def __init__(self, corner, regulate):
-        self.corner, self.regulate = corner, regulate
-        self.state, self.cpu, self.count = None, {}, 0
-
-    def start_up(self, point):
-        # Nothing is read from the start but its end state, which the first point settles from like any later one,
-        # so it runs at a looser tolerance.
-        folder = self.corner.folder / "start_up"
-        log = simulate(deck(self.corner, [point], [(0.0, START_UP)], ["clk_out"],
-                            extra=[".options " + " ".join(START_OPTIONS)], max_step=START_STEP,
-                            state_at=START_UP - 2 * START_STEP, regulate=self.regulate), folder, "start_up")
-        self.state = solvable(read_state(folder / "state.ic"), self.corner.netlist)
-        self.cpu["start-up"] = seconds_of(log)
-
-    def sweep(self, label, points, reads, options=SEARCH_OPTIONS):
-        if self.state is None:
-            self.start_up(points[0])
-        self.count += 1
-        name = f"core{self.count:02d}"
-        before = cpu_seconds()
-        rows, self.state = sweep(self.corner, points, [SETTLE + read for read in reads], reads, name,
-                                 options=options, state=self.state, end_state=True, regulate=self.regulate)
-        self.state = solvable(self.state, self.corner.netlist)
-        self.cpu[label] = self.cpu.get(label, 0.0) + cpu_seconds() - before
-        for row in rows:
-            print(f"# {label}: code {row['code']} vref {row['vref']:.5f} V: {row['freq'] / 1e6:.4f} MHz, "
-                  f"drift {100 * row['drift']:+.3f} %", flush=True)
-        return rows
+def settled(rows):
+    for row in rows:
+        if abs(row["drift"]) > MOST_DRIFT:
+            raise SystemExit(f"code {row['code']}, vref {row['vref']:.4f} V: the frequency still moves by "
+                             f"{100 * row['drift']:.2f} % within its reading")
+    return rows
 
 
 def setting_for_200(runs, rail):
@@ -63,18 +35,18 @@ def setting_for_200(runs, rail):
     search = [(code, setting.SEARCH_ALPHA * rail) for code in setting.SEARCH_CODES]
     points = [fast, *search, slow]
     reads = [regulated_range.read_time(fast[0]), *[READ] * len(search), regulated_range.read_time(slow[0])]
-    rows = runs.sweep("search", points, reads)
+    rows = settled(runs.sweep("search", points, reads))
     code = setting.search_code({row["code"]: row["freq"] for row in rows[1:-1]})
 
     # Second point at the top of the window
     top = setting.TOP_ALPHA * rail
-    [row] = runs.sweep("search", [(code, top)], [READ])
+    [row] = settled(runs.sweep("search", [(code, top)], [READ]))
     known = [(row["vref"], row["freq"]), (rows[1 + code]["vref"], rows[1 + code]["freq"])]
 
     # Confirming runs at the tone run's tolerance
     for _ in range(MOST_CONFIRMS):
         vref = setting.vref_for(known, rail)
-        [confirm] = runs.sweep("confirm", [(code, vref)], [READ], options=tones.OPTIONS)
+        [confirm] = settled(runs.sweep("confirm", [(code, vref)], [READ], options=tones.OPTIONS))
         if setting.near(confirm["freq"]):
             return code, vref, rows[0], rows[-1], confirm
         known.append((confirm["vref"], confirm["freq"]))
@@ -97,41 +69,43 @@ def main():
     corner = Corner.from_environment()
     mode = supply_mode()
     regulate = mode == "regulated"
-    rail = MODES[mode] * corner.vdd
     runs = Runs(corner, regulate)
+    rail = runs.rail
 
+    # REGULATOR LOOP
+    reported = regulator_figures(corner) if regulate else None
+    if reported is not None:
+        values, notes = reported
+        for note in notes:
+            print(f"# {note}")
+        for name in ("margin_deg", "rejection_db", "noise_nv"):
+            print(f"{name} = {values[name]:.6g}", flush=True)
+        runs.cpu["regulator AC"] = values["cpu_s"]
+
+    # RANGE AND THE 200 MHZ SETTING
     code, vref, fast, slow, confirm = setting_for_200(runs, rail)
-    print(f"# {mode}: the 200 MHz setting is code {code} at vref {vref:.5f} V (alpha {vref / rail:.4f} of "
-          f"{rail:.4f} V), {confirm['freq'] / 1e6:.4f} MHz", flush=True)
-
-    result = tones.run(corner, code, vref, runs.state, regulate, confirm["freq"])
-    fit, edges = result["fit"], result["edges"]
-    worst = tones.sensitivity(fit)
-    for line in tones.tone_lines(fit):
-        print(line)
-    print(f"# fit window: {len(edges)} edges from {edges[0] * 1e9:.1f} to {edges[-1] * 1e9:.1f} ns after "
-          f"{tones.SETTLE * 1e9:g} ns of settling, {1e-6 / fit.period:.4f} MHz, residual {fit.residual * 1e12:.3f} ps "
-          "rms")
-    print(f"# vddc {result['vddc']:.4f} V, {1e3 * result['vddc_swing']:.3f} mV peak to peak over the window")
-
-    print(f"sensitivity_ps_mv = {worst.ps_per_mv(tones.TONE_MV):.6g}")
-    print(f"# worst tone {worst.frequency / 1e6:g} MHz")
     for name, value in regulated_range.figures(fast, slow).items():
         print(f"{name} = {value:.6g}")
-    print(f"# range: vref at alpha {regulated_range.FAST[1]} and {regulated_range.SLOW[1]} of vddc's target "
-          f"{rail:.4f} V")
+    print(f"# range: vref at alpha {regulated_range.FAST[1]} and {regulated_range.SLOW[1]} of {rail:.4f} V, "
+          f"{'vddc' + chr(39) + 's target' if regulate else 'VDD'}")
+    print(f"# {mode}: the 200 MHz setting is code {code} at vref {vref:.5f} V (alpha {vref / rail:.4f}), "
+          f"{confirm['freq'] / 1e6:.4f} MHz", flush=True)
 
+    # TONES
+    result = tones.run(corner, code, vref, runs.state, regulate, confirm["freq"])
     runs.cpu["tones"] = result["cpu"]
-    reported = None
-    if regulate:
-        reported = regulator_figures(corner)
-        if reported is not None:
-            values, notes = reported
-            for note in notes:
-                print(f"# {note}")
-            for name in ("margin_deg", "rejection_db", "noise_nv"):
-                print(f"{name} = {values[name]:.6g}")
-            runs.cpu["regulator AC"] = values["cpu_s"]
+    fit, edges = result["fit"], result["edges"]
+    worst = tones.sensitivity(fit)
+    print(f"sensitivity_ps_mv = {worst.ps_per_mv(tones.TONE_MV):.6g}")
+    for line in tones.tone_lines(fit):
+        print(line)
+    drift = tones.drift_check(edges)
+    print(f"# fit window: {len(edges)} edges from {edges[0] * 1e9:.1f} to {edges[-1] * 1e9:.1f} ns after "
+          f"{tones.SETTLE * 1e9:g} ns of settling, {1e-6 / fit.period:.4f} MHz, residual {fit.residual * 1e12:.3f} ps "
+          f"rms; with a parabola the worst tone reads {drift['worst']:.4g} ps/mV and the period moves by "
+          f"{drift['period_ppm']:+.1f} ppm over the window")
+    print(f"# vddc {result['vddc']:.4f} V, {1e3 * result['vddc_swing']:.3f} mV peak to peak over the window")
+
     print("# cpu by part: " + ", ".join(f"{label} {seconds:.0f} s" for label, seconds in runs.cpu.items()))
     print(f"# cpu time {cpu_seconds():.0f} s")
     if regulate and reported is None:

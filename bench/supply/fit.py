@@ -23,6 +23,7 @@ class Fit:
     period: float           # s, at the middle of the record
     tones: tuple
     residual: float         # s rms
+    period_change: float    # s, from the first edge to the last, zero for a line
 
 
 def checked_edges(edges, least=LEAST_EDGES):
@@ -70,8 +71,9 @@ def fit_tones(edges, frequencies, least=LEAST_EDGES, order=1):
     tones = tuple(Tone(frequency, math.hypot(sine, cosine), math.atan2(cosine, sine))
                   for frequency, sine, cosine in zip(frequencies, sines, cosines))
     polynomial = np.polynomial.Polynomial(coefficients[:order + 1])
-    period = polynomial.deriv()(0.0)
-    return Fit(edges[0] + polynomial(-index.mean()), period, tones, float(np.sqrt(np.mean(residual ** 2))))
+    slope = polynomial.deriv()
+    return Fit(edges[0] + polynomial(-index.mean()), slope(0.0), tones, float(np.sqrt(np.mean(residual ** 2))),
+               slope(centred[-1]) - slope(centred[0]))
 
 
 def worst(tones, tone_mv):

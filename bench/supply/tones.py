@@ -133,3 +133,10 @@ def tone_lines(fit):
 
 def sensitivity(fit):
     return worst(fit.tones, TONE_MV)
+
+
+def drift_check(edges):
+    """The worst tone with a parabola in place of the line, and the change of period over the window that the
+    parabola finds (ppm), for a drift left in the window."""
+    fit = fit_tones(edges, TONES, order=2)
+    return {"worst": sensitivity(fit).ps_per_mv(TONE_MV), "period_ppm": 1e6 * fit.period_change / fit.period}
