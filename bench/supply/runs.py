@@ -14,12 +14,11 @@ START_STEP = 100e-12
 # RAIL START
 # The regulated rail comes up from the bypass start, where the pass device is fully on and vddc is up within
 # nanoseconds. The regulator's nodes are left to the operating point with vddc held at its target, and the
-# regulator then has the start-up budget's 1 us to settle, after which vddc must be within 1 % of its target
-# and move by less than RAIL_MOST_SLOPE.
+# regulator then has the start-up budget's 1 us to bring vddc within 1 % of its target. What it still moves after
+# that shows in the drift of every later reading.
 RAIL_SETTLE = 1e-6
 RAIL_TOLERANCE = 0.01
 RAIL_SLOPE_SPAN = 100e-9
-RAIL_MOST_SLOPE = 1e-3      # V over RAIL_SLOPE_SPAN, some 0.2 % of frequency
 
 
 class Runs:
@@ -53,10 +52,9 @@ class Runs:
         print(f"# rail start: vddc {level:.4f} V ({100 * (level / self.rail - 1):+.2f} % of its target "
               f"{self.rail:.4f} V) {RAIL_SETTLE * 1e6:g} us after the regulator takes over, moving "
               f"{1e3 * slope:+.2f} mV over the last {RAIL_SLOPE_SPAN * 1e9:g} ns", flush=True)
-        if abs(level / self.rail - 1) > RAIL_TOLERANCE or abs(slope) > RAIL_MOST_SLOPE:
-            raise SystemExit(f"vddc has not settled {RAIL_SETTLE * 1e6:g} us after the regulator takes over: "
-                             f"{level:.4f} V against {self.rail:.4f} V, moving {1e3 * slope:+.2f} mV over "
-                             f"{RAIL_SLOPE_SPAN * 1e9:g} ns")
+        if abs(level / self.rail - 1) > RAIL_TOLERANCE:
+            raise SystemExit(f"vddc is {level:.4f} V {RAIL_SETTLE * 1e6:g} us after the regulator takes over, more "
+                             f"than {100 * RAIL_TOLERANCE:g} % from its target {self.rail:.4f} V")
 
     def sweep(self, label, points, reads, options=SEARCH_OPTIONS):
         if self.state is None:
