@@ -57,9 +57,9 @@ def pins(code, regulate):
 def held(state, vref, target_nodes):
     """The start state: every node of the state but the sources' and the pins', with vref and vz on the filter's
     charge and the regulator's target at its divider tap."""
-    pins_and_sources = SOURCES | DRIVEN | set(IDLE)
+    pins = set(IDLE) | {"en_n"} | {f"band{bit}{end}" for bit in range(3) for end in ("", "_n")}
     start = {node: value for node, value in state.items()
-             if node not in pins_and_sources and not node.startswith(("band", "xr_tune.")) and not node.endswith("_n")}
+             if node not in SOURCES | DRIVEN | pins and not node.startswith("xr_tune.")}
     target, tap = target_nodes
     if tap not in state:
         raise ValueError(f"the state holds no {tap}")
