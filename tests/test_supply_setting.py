@@ -1,7 +1,7 @@
 import pytest
 
 from bench.supply import range as regulated_range
-from bench.supply.setting import F_OUT, alpha_of_x, near, search_code, vref_for
+from bench.supply.setting import F_OUT, WINDOW, alpha_of_x, near, search_code, second_alpha, vref_for
 from model.oscillator import steady_x
 
 RAIL = 1.08
@@ -20,8 +20,16 @@ def test_highest_code_that_reaches():
     assert search_code({0: 260e6, 1: 200e6, 2: 180e6}) == 1
 
 
+def test_no_code_reaches():
+    assert search_code({0: 179e6, 1: 145e6, 2: 122e6, 3: 106e6}) == 0
+
+
+def test_second_point_on_the_side_of_the_target():
+    assert second_alpha(215e6) == WINDOW[1]
+    assert second_alpha(179e6) == WINDOW[0]
+
+
 @pytest.mark.parametrize("frequencies", [
-    {0: 190e6, 1: 170e6},                   # code 0 falls short
     {0: 260e6, 1: 230e6, 2: 210e6},         # the last code run still reaches
     {0: 260e6, 2: 190e6},                   # a gap
     {0: 260e6, 1: 190e6, 2: 205e6, 3: 150e6},   # not monotonic
@@ -43,6 +51,10 @@ def test_vref_on_a_delayed_curve():
     vref = vref_for(points, RAIL)
     assert curve(vref) == pytest.approx(F_OUT, rel=1e-9)
     assert 0.5 * RAIL < vref < 0.58 * RAIL
+    slow = [(alpha * RAIL, curve(alpha * RAIL, rc=1.6e-9)) for alpha in (0.42, 0.5)]
+    vref = vref_for(slow, RAIL)
+    assert curve(vref, rc=1.6e-9) == pytest.approx(F_OUT, rel=1e-9)
+    assert 0.42 * RAIL < vref < 0.5 * RAIL
 
 
 def test_vref_takes_the_nearest_points():

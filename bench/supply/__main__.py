@@ -38,10 +38,11 @@ def setting_for_200(runs, rail):
     rows = settled(runs.sweep("search", points, reads))
     code = setting.search_code({row["code"]: row["freq"] for row in rows[1:-1]})
 
-    # Second point at the top of the window
-    top = setting.TOP_ALPHA * rail
-    [row] = settled(runs.sweep("search", [(code, top)], [READ]))
-    known = [(row["vref"], row["freq"]), (rows[1 + code]["vref"], rows[1 + code]["freq"])]
+    # Second point at the end of the window beyond the target
+    searched = rows[1 + code]
+    end = setting.second_alpha(searched["freq"]) * rail
+    [row] = settled(runs.sweep("search", [(code, end)], [READ]))
+    known = [(row["vref"], row["freq"]), (searched["vref"], searched["freq"])]
 
     # Confirming runs at the tone run's tolerance
     for _ in range(MOST_CONFIRMS):

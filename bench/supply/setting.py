@@ -4,26 +4,30 @@ from model.oscillator import steady_x
 
 F_OUT = 200e6
 SEARCH_ALPHA = 0.5          # the preset level of the band search
-TOP_ALPHA = 0.58
+WINDOW = (0.42, 0.58)
 SEARCH_CODES = range(4)     # the 200 MHz setting lies in codes 0 to 2 at every corner
 FREQ_TOLERANCE = 1e-3
 
 
 def search_code(frequencies, target=F_OUT):
     """The highest code whose frequency at the search level reaches target, from {code: frequency} of the codes
-    from 0 up to one that falls short of it."""
+    from 0 up to one that falls short of it. Where code 0 falls short too, the search keeps no bit and ends at
+    code 0, as the logic's does."""
     codes = sorted(frequencies)
     if codes != list(range(len(codes))):
         raise ValueError(f"the search needs codes 0 up without a gap, not {codes}")
-    reaching = [code for code in codes if frequencies[code] >= target]
-    if not reaching or reaching[0] != 0:
-        raise ValueError(f"code 0 gives {frequencies[codes[0]] / 1e6:.2f} MHz, short of {target / 1e6:g} MHz")
-    code = reaching[-1]
-    if reaching != list(range(code + 1)):
+    if any(frequencies[code + 1] >= frequencies[code] for code in codes[:-1]):
         raise ValueError("the frequency at the search level does not fall with the code")
+    reaching = [code for code in codes if frequencies[code] >= target]
+    code = reaching[-1] if reaching else 0
     if code == codes[-1] and code < 7:
         raise ValueError(f"code {code}, the last one run, still reaches {target / 1e6:g} MHz")
     return code
+
+
+def second_alpha(frequency, target=F_OUT):
+    """The end of the tuning window on the side of target, from the frequency at the search level."""
+    return WINDOW[1] if frequency >= target else WINDOW[0]
 
 
 def alpha_of_x(x):
