@@ -1,7 +1,7 @@
 import os
 import sys
 
-from spice.core import MOST_DRIFT, READ
+from spice.core import MOST_DRIFT, READ, SETTLE
 from spice.corner import Corner
 from spice.ngspice import cpu_seconds
 
@@ -11,6 +11,9 @@ from .runs import Runs
 
 MODES = ("regulated", "bypass")
 MOST_CONFIRMS = 3
+# From code 7 to code 3 the core's current doubles. At ss_hot a step of four times, from code 7 to code 0, left the
+# frequency moving by 1 % within a reading 55 ns after it.
+LOAD_STEP_SETTLE = 100e-9
 
 
 def supply_mode():
@@ -29,19 +32,30 @@ def settled(rows):
 
 
 def setting_for_200(runs, rail):
-    """Band and vref of the 200 MHz setting, the range rows, and the confirming row."""
+    """Band and vref of the 200 MHz setting, the range rows, and the confirming row.
+
+    The core's current, and with it the regulator's load, falls with the code and with vref. The regulator follows a
+    rise of its load slowly, so the search run starts at the slow end and raises the load in steps, with extra time
+    after its one large step, and every later run lowers the load or moves it a little.
+    """
     fast = regulated_range.point(*regulated_range.FAST, rail)
     slow = regulated_range.point(*regulated_range.SLOW, rail)
-    search = [(code, setting.SEARCH_ALPHA * rail) for code in setting.SEARCH_CODES]
-    points = [fast, *search, slow]
-    reads = [regulated_range.read_time(fast[0]), *[READ] * len(search), regulated_range.read_time(slow[0])]
-    rows = settled(runs.sweep("search", points, reads))
-    code = setting.search_code({row["code"]: row["freq"] for row in rows[1:-1]})
+    search = [(code, setting.SEARCH_ALPHA * rail) for code in reversed(setting.SEARCH_CODES)]
+    points = [slow, *search, fast]
+    reads = [regulated_range.read_time(slow[0]), *[READ] * len(search), regulated_range.read_time(fast[0])]
+    settles = [SETTLE, SETTLE + LOAD_STEP_SETTLE, *[SETTLE] * len(search)]
+    rows = settled(runs.sweep("search", points, reads, settles))
+    slow_row, fast_row = rows[0], rows[-1]
+    by_code = {row["code"]: row for row in rows[1:-1]}
+    code = setting.search_code({code: row["freq"] for code, row in by_code.items()})
 
-    # Second point at the end of the window beyond the target
-    searched = rows[1 + code]
-    end = setting.second_alpha(searched["freq"]) * rail
-    [row] = settled(runs.sweep("search", [(code, end)], [READ]))
+    # Second point at the end of the window beyond the target, which is the fast point for code 0 below it
+    searched = by_code[code]
+    end = setting.second_alpha(searched["freq"])
+    if (code, end) == regulated_range.FAST:
+        row = fast_row
+    else:
+        [row] = settled(runs.sweep("search", [(code, end * rail)], [READ]))
     known = [(row["vref"], row["freq"]), (searched["vref"], searched["freq"])]
 
     # Confirming runs at the tone run's tolerance
@@ -49,7 +63,7 @@ def setting_for_200(runs, rail):
         vref = setting.vref_for(known, rail)
         [confirm] = settled(runs.sweep("confirm", [(code, vref)], [READ], options=tones.OPTIONS))
         if setting.near(confirm["freq"]):
-            return code, vref, rows[0], rows[-1], confirm
+            return code, vref, fast_row, slow_row, confirm
         known.append((confirm["vref"], confirm["freq"]))
     raise SystemExit(f"code {code}: {MOST_CONFIRMS} confirming runs missed {setting.F_OUT / 1e6:g} MHz by more "
                      f"than {100 * setting.FREQ_TOLERANCE:g} %, the last at {confirm['freq'] / 1e6:.4f} MHz")

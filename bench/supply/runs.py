@@ -56,13 +56,14 @@ class Runs:
             raise SystemExit(f"vddc is {level:.4f} V {RAIL_SETTLE * 1e6:g} us after the regulator takes over, more "
                              f"than {100 * RAIL_TOLERANCE:g} % from its target {self.rail:.4f} V")
 
-    def sweep(self, label, points, reads, options=SEARCH_OPTIONS):
+    def sweep(self, label, points, reads, settles=None, options=SEARCH_OPTIONS):
         if self.state is None:
             self.start_up(points[0])
         self.count += 1
         name = f"core{self.count:02d}"
+        settles = settles or [SETTLE] * len(points)
         before = cpu_seconds()
-        rows, state = sweep(self.corner, points, [SETTLE + read for read in reads], reads, name,
+        rows, state = sweep(self.corner, points, [settle + read for settle, read in zip(settles, reads)], reads, name,
                             options=options, state=self.state, end_state=True, regulate=self.regulate)
         self.state = solvable(state, self.corner.netlist)
         self.cpu[label] = self.cpu.get(label, 0.0) + cpu_seconds() - before
