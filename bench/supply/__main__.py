@@ -1,7 +1,7 @@
 import os
 import sys
 
-from spice.core import MOST_DRIFT, READ, SETTLE
+from spice.core import MOST_DRIFT, SETTLE
 from spice.corner import Corner
 from spice.ngspice import cpu_seconds
 
@@ -42,7 +42,7 @@ def setting_for_200(runs, rail):
     slow = regulated_range.point(*regulated_range.SLOW, rail)
     search = [(code, setting.SEARCH_ALPHA * rail) for code in reversed(setting.SEARCH_CODES)]
     points = [slow, *search, fast]
-    reads = [regulated_range.read_time(slow[0]), *[READ] * len(search), regulated_range.read_time(fast[0])]
+    reads = [regulated_range.read_time(code) for code, _ in points]
     settles = [SETTLE, SETTLE + LOAD_STEP_SETTLE, *[SETTLE] * len(search)]
     rows = settled(runs.sweep("search", points, reads, settles))
     slow_row, fast_row = rows[0], rows[-1]
@@ -55,13 +55,14 @@ def setting_for_200(runs, rail):
     if (code, end) == regulated_range.FAST:
         row = fast_row
     else:
-        [row] = settled(runs.sweep("search", [(code, end * rail)], [READ]))
+        [row] = settled(runs.sweep("search", [(code, end * rail)], [regulated_range.read_time(code)]))
     known = [(row["vref"], row["freq"]), (searched["vref"], searched["freq"])]
 
     # Confirming runs at the tone run's tolerance
     for _ in range(MOST_CONFIRMS):
         vref = setting.vref_for(known, rail)
-        [confirm] = settled(runs.sweep("confirm", [(code, vref)], [READ], options=tones.OPTIONS))
+        [confirm] = settled(runs.sweep("confirm", [(code, vref)], [regulated_range.read_time(code)],
+                                       options=tones.OPTIONS))
         if setting.near(confirm["freq"]):
             return code, vref, fast_row, slow_row, confirm
         known.append((confirm["vref"], confirm["freq"]))

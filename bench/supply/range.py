@@ -2,7 +2,7 @@ from spice.core import READ, SETTLE
 
 FAST = (0, 0.42)            # code and alpha of the highest frequency
 SLOW = (7, 0.58)
-READ_PER_CODE = 11e-9       # five periods or more at code 7 and ss_hot
+READ_PER_CODE = 11e-9       # five periods or more at every code, regulated ss_hot included
 
 
 def point(code, alpha, rail):

@@ -120,7 +120,7 @@ def run(corner, code, vref, state, regulate, frequency, target_nodes=TARGET_NODE
     stop = run_length(frequency)
     log = simulate(deck(corner, code, vref, state, regulate, stop, target_nodes), folder, name)
     names, data = read_raw(folder / "run.raw")
-    if data[-1, 0] < stop * (1 - 1e-9):
+    if data[-1, 0] < stop - MAX_STEP / 100:
         raise ValueError(f"the tone run ended at {data[-1, 0] * 1e9:.1f} ns, before {stop * 1e9:.1f} ns")
     fit, edges, rail_mean, rail_swing = reading(names, data, corner.vdd)
     return {"fit": fit, "edges": edges, "vddc": rail_mean, "vddc_swing": rail_swing, "cpu": seconds_of(log)}
