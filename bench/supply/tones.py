@@ -14,12 +14,14 @@ TONE_MV = 5.0
 SOURCE_OHMS = 1
 EDGES = 300
 MAX_STEP = 50e-12
-OPTIONS = ("klu", "reltol=1e-4")
+OPTIONS = ("klu", "method=trap", "reltol=1e-4")
 PROBES = ["clk_out", "vdd", "vddc", "vref"]
 
 # SETTLING
 # The run starts from the confirming run's end state at the same code and vref, so only the tones' own start has to
-# die away. Its slowest part is the inner loop's, near 11 MHz, so 100 ns is some seven of its time constants.
+# die away. The regulator's loop is its slowest part: at the core's load of about 1.5 mA its AC runs put unity gain
+# near 8 MHz at tt and 6 MHz at ss_hot, so 100 ns is about four of its time constants, and the inner loop, near
+# 11 MHz, is faster.
 SETTLE = 100e-9
 MARGIN = 4                  # periods run beyond the last edge of the window
 
