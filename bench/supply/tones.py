@@ -19,9 +19,9 @@ PROBES = ["clk_out", "vdd", "vddc", "vref"]
 
 # SETTLING
 # The run starts from the confirming run's end state at the same code and vref, so only the tones' own start has to
-# die away. The regulator's loop is its slowest part: at the core's load of about 1.5 mA its AC runs put unity gain
-# near 8 MHz at tt and 6 MHz at ss_hot, so 100 ns is about four of its time constants, and the inner loop, near
-# 11 MHz, is faster.
+# die away. The regulator's loop is its slowest part: with 1.5 mA of load, near the core's 1.2 mA, its AC runs put
+# unity gain near 8 MHz at tt and 6 MHz at ss_hot, so 100 ns is about four of its time constants, and the inner
+# loop, near 11 MHz, is faster.
 SETTLE = 100e-9
 MARGIN = 4                  # periods run beyond the last edge of the window
 
