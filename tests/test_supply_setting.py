@@ -79,8 +79,10 @@ def test_near():
 # REGULATED RANGE
 
 def test_range_figures():
-    figures = regulated_range.figures({"code": 0, "freq": 251e6}, {"code": 7, "freq": 88e6})
-    assert figures == {"fmax_mhz": pytest.approx(251), "fmin_mhz": pytest.approx(88)}
+    fast = {"code": 0, "freq": 251e6, "tail_vds": 0.131}
+    slow = {"code": 7, "freq": 88e6, "tail_vds": 0.4}
+    assert regulated_range.figures(fast, slow) == {"fmax_mhz": pytest.approx(251), "fmin_mhz": pytest.approx(88),
+                                                   "tail_vds_mv": pytest.approx(131)}
 
 
 @pytest.mark.parametrize("fast, slow", [
