@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .netlist import instance
+from .netlist import inner_net, instance
 from .ngspice import column, read_nodes, read_raw, simulate
 
 EDGE = 100e-12              # rise and fall time of the stimulus sources
@@ -156,13 +156,18 @@ def reading(time, wave, level, start, stop, least_edges=4):
 
 
 # The comparator and integrator tails, each read from its drain to its footer
-TAILS = ("xosc.xcomp_a", "xosc.xcomp_b", "xosc.xota")
-TAIL_PROBES = [f"{stage}.{node}" for stage in TAILS for node in ("tail", "foot")]
+TAILS = ("xcomp_a", "xcomp_b", "xota")
 
 
-def tail_drains(names, data):
+def tail_probes(cells):
+    """(drain, footer) of each tail, named as the core in cells has them."""
+    return [tuple(inner_net(cells, "osc_core", "xosc", f"{stage}.{node}") for node in ("tail", "foot"))
+            for stage in TAILS]
+
+
+def tail_drains(names, data, probes):
     """Least drain voltage of the comparator and integrator tails at each sample."""
-    drains = [column(names, data, f"{stage}.tail") - column(names, data, f"{stage}.foot") for stage in TAILS]
+    drains = [column(names, data, drain) - column(names, data, foot) for drain, foot in probes]
     return np.min(drains, axis=0)
 
 
@@ -183,13 +188,14 @@ def sweep(corner, points, lengths, reads, name="core", includes=(), options=(), 
     # the last point for a few steps and its state is taken there.
     end = spans[-1][1]
     tail = ([points[-1]], [(end, end + 4 * max_step)]) if end_state else ([], [])
-    probes = ["clk_out", "xosc.vc", *TAIL_PROBES]
+    tails = tail_probes([corner.netlist, *includes])
+    probes = ["clk_out", "xosc.vc", *[net for pair in tails for net in pair]]
     simulate(deck(corner, points + tail[0], spans + tail[1], probes, includes, state, extra, max_step,
                   end + 2 * max_step if end_state else None, regulate, preset), folder, name)
     names, data = read_raw(folder / "run.raw")
     time = data[:, 0]
     clock, vc = column(names, data, "clk_out"), column(names, data, "xosc.vc")
-    tails = tail_drains(names, data)
+    tails = tail_drains(names, data, tails)
     if time[-1] < spans[-1][1] * (1 - 1e-9):
         raise ValueError(f"the run ended at {time[-1] * 1e9:.1f} ns, before {spans[-1][1] * 1e9:.1f} ns")
     results = []

@@ -145,15 +145,28 @@ def test_neighbours_follow_the_port_order_of_the_cells(tmp_path):
 
 
 def test_tail_drains_take_the_least_tail_at_each_sample():
-    names = ["time"] + core.TAIL_PROBES
-    # comparator a, comparator b and the integrator, each as (tail, foot)
+    probes = [("a.tail", "a.foot"), ("b.tail", "b.foot"), ("c.tail", "c.foot")]
+    names = ["time"] + [net for pair in probes for net in pair]
     samples = [[0.0, 0.30, 0.01, 0.25, 0.01, 0.20, 0.00],
                [1.0, 0.12, 0.01, 0.25, 0.01, 0.20, 0.00],
                [2.0, 0.30, 0.01, 0.09, 0.02, 0.20, 0.00]]
-    drains = core.tail_drains(names, np.array(samples))
-    assert drains == pytest.approx([0.20, 0.11, 0.07])
-    reversed_order = [names[0]] + names[:0:-1]
-    flipped = np.array(samples)[:, [0, 6, 5, 4, 3, 2, 1]]
-    assert core.tail_drains(reversed_order, flipped) == pytest.approx([0.20, 0.11, 0.07])
+    assert core.tail_drains(names, np.array(samples), probes) == pytest.approx([0.20, 0.11, 0.07])
+    assert core.tail_drains(names, np.array(samples), probes[::-1]) == pytest.approx([0.20, 0.11, 0.07])
     with pytest.raises(ValueError):
-        core.tail_drains(names[:-1], np.array(samples)[:, :-1])
+        core.tail_drains(names[:-1], np.array(samples)[:, :-1], probes)
+
+
+def test_tail_probes_follow_the_schematic_or_the_flat_extracted_core(tmp_path):
+    (tmp_path / "schematic.spice").write_text(CELLS)
+    assert core.tail_probes([tmp_path / "schematic.spice"])[0] == ("xosc.xcomp_a.tail", "xosc.xcomp_a.foot")
+    flat = """.subckt osc_core vref band0 band1 band2 en ib_cmp ib_ota phi phib vdd vss
+X0 xota_tail vint xota_da vss sg13_lv_nmos w=4u l=0.5u
+X1 xcomp_a_tail capa xcomp_a_d1 vss sg13_lv_nmos w=4u l=0.5u
+.ends
+"""
+    (tmp_path / "flat.spice").write_text(flat)
+    probes = core.tail_probes([tmp_path / "flat.spice", tmp_path / "schematic.spice"])
+    assert probes[0] == ("xosc.xcomp_a_tail", "xosc.xcomp_a.foot") and probes[2][0] == "xosc.xota_tail"
+    (tmp_path / "empty.spice").write_text("* no cells\n")
+    with pytest.raises(ValueError, match="no .subckt osc_core"):
+        core.tail_probes([tmp_path / "empty.spice"])

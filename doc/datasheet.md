@@ -26,7 +26,11 @@ The loop is a type-2 charge-pump loop:
   equally between vdd and vss so that vref follows half of a supply step;
 - a passive preset, an rppd divider at 0.5·VDD (1.4 kOhm Thevenin) switched onto vref and vz, which draws about
   220 µA only while preset is high;
-- a TSPC down counter loaded with N − 1, a constant-gm bias with a level-sensing start-up, and an output buffer.
+- a TSPC down counter loaded with N − 1, a constant-gm bias with a level-sensing start-up, and an output buffer;
+- a core rail, vddc, from a PMOS regulator (`ip/regulator.spice`) at 0.9·VDD, which feeds the oscillator core, the
+  filter's upper plates, the preset divider and the top of the pump's V/R divider, so that α = vref/vddc and Icp·Rz
+  both follow vddc. With `regulate` low the pass device is fully on and the rail is VDD less a few mV. A level shifter
+  restores phi to VDD ahead of the divider and the output buffer.
 
 The logic starts the bias and picks the band with the preset on and the pump off, by a binary search from the MSB
 that counts div edges over 32 reference cycles (the bit is kept when the count is at least 32, since a higher code is
@@ -48,7 +52,8 @@ fitted run or the routed logic. Random jitter and phase noise are estimates and 
 | band0..2 | in | Bank code, 0 fastest, 7 slowest |
 | en | in | Bias, core, pump reference and divider on. Low is the off state |
 | cp_en | in | Pump onto the filter. Low steers both pump currents into the replica |
-| preset | in | Preset divider onto vref and vz |
+| preset | in | Preset divider onto vref and vz, and the short across the regulator's target filter |
+| regulate | in | Core rail regulated at 0.9·VDD when high, bypassed (pass device fully on) when low. The logic does not drive it yet |
 | clk_out | out | Output clock, 100 fF load |
 | div | out | Divided clock at the PFD input, to div_clk of the logic |
 | vdd, vss | supply | Supply and ground |
