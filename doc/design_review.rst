@@ -501,6 +501,15 @@ bench's code, the datasheet and a clean-clone CI run.
      - Fix or reason for none
      - Test or run
      - Status
+   * - W1
+     - The comparator delay that the model bench fits is 0.59 to 0.62 ns at tt and 0.80 to 0.84 ns at ss_hot. At
+       ss_hot that puts vc near the top of the tuning window, and a rail 0.1·VDD lower takes it towards the
+       comparator pair's Vgs plus its tail's saturation voltage.
+     - serious
+     - Comparator delay at most 0.5 ns at ss_hot on the regulated rail, a faster latch, a comparator input pair with
+       a lower Vgs.
+     - The model bench's fitted delays and the supply bench's fmax at ss_hot, both in regulated mode.
+     - {W1_STATUS}
    * - W2
      - The model bench kept the core deck's readings under ``build/model_core``, keyed by a hash of the deck and the
        kit's files, and the loop bench and the pump fault read them back, a result shared between benches.
@@ -511,3 +520,77 @@ bench's code, the datasheet and a clean-clone CI run.
        runs from ``model/`` to the benches or closes a circle.
      - Removed at d504a96. The clean-clone CI run of bcfe2e7 ran without ``build/model_core`` and ended in SIGNOFF
        PASS for the drawn core and SIGNOFF OPEN, open only on the regulated mode's rows, for the loop.
+   * - W5
+     - The output moves 13.9, 8.0 and 4.4 ps per mV of supply tone at 2.5, 10 and 25 MHz at tt, with vref
+       following half of the ripple as the split plates make it. 5 mV near 3 MHz gives about 60 ps peak.
+     - serious
+     - The whole core, the filter's upper plates, the preset divider and the top of the pump's V/R divider on one
+       regulated rail, vddc, with rows for its sensitivity, range, margin and rejection.
+     - The supply bench at three corners in regulated mode, and `make supply-bypass` in bypass.
+     - {W5_STATUS}
+   * - W6
+     - The datasheet's supply ripple section reported runs on the core's schematic before the plate gates, never
+       repeated.
+     - minor
+     - Replaced by the supply bench's figures.
+     - Reading the datasheet (Supply).
+     - Replaced. The datasheet's supply section gives the supply bench's runs in both modes.
+
+Review of the regulated-rail plan
+---------------------------------
+
+The plan's Supply section was read by one reviewer against the specification, the plan, the locked rows and the
+netlists, with small calculations and no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 18 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Status
+   * - U1
+     - cold_headroom (ss, 1.14 V, −40 C, code 0, α 0.42) keeps 149 mV on VDD. On vddc = 1.026 V the tails keep
+       about 82 mV by hand, and the schematic then read 105.6 mV at −40 C and 125.1 mV at 125 C.
+     - serious
+     - Comparator input stage and integrator input pair for the rail, a faster latch, tails at 100 mV or more on
+       vddc, and CTRL.regulate resetting to 0 until the regulated mode holds every locked row.
+     - Row ``regulated_headroom`` (supply bench, every corner) and the supply bench at ss, −40 C.
+     - {U1_STATUS}
+   * - U2
+     - A 20 kHz target filter has τ = 8 µs, so vddc would be at 22 % of its target at the end of BIAS.
+     - serious
+     - The filter's resistor is shorted while preset is high, through transmission gates, with low-ohm strings of
+       the target's and the sense tap's ratios and a sink on vddc, all on only while preset is high. Rejection is
+       budgeted from 200 kHz.
+     - The regulator's start-up run (bench/supply/regulator.py) and the supply bench's rail start.
+     - vddc within 0.37, 0.45 and 0.20 % of its target 1 µs after en at tt, ss_hot and ff_cold (regulator's start-up
+       runs on the schematic). The start-up bench in regulated mode belongs to the loop in regulated mode.
+   * - U3
+     - At 0.1·VDD and 125 C the pass device is not saturated, and the filter plates give the rail only 50 pF in
+       series through vz, so 45° of margin leaves about 7 dB of rejection.
+     - medium
+     - The pass device's coupling budgeted, and the output capacitor sized from it: about 1.6 nF of PMOS in
+       accumulation, a feed of VDD onto the sense tap and a sense divider flat above 60 kHz.
+     - Rows ``regulator_margin`` and ``regulator_rejection`` (supply bench, every corner).
+     - {U3_STATUS}
+   * - U5
+     - Moving the pump's whole V/R reference to vddc would put Xmref on vddc with its copies on VDD, raising Icp two
+       to three times.
+     - medium
+     - Only the top of the V/R divider moves to vddc. The amplifier, Xmref and every copy of vpr stay on VDD.
+     - The pump bench with its divider's top at VDD and at 0.9·VDD (``--at rail=0.9``), three corners.
+     - Icp up at 0.9·VDD over Icp at VDD: 0.8986 at tt, 0.8992 at ss_hot, 0.8981 at ff_cold (6.749, 5.707 and
+       7.964 µA against 7.511, 6.346 and 8.868), so Icp·Rz follows vddc (``signoff sim`` of the pump bench at
+       8329cc2, schematic).
+   * - U6
+     - The planned supply and regulator benches would add about 21 CPU minutes to a CI at 203.7 against 150, and a
+       3 mV tone at 1.4 ps/mV is near the loop runs' numerical wander.
+     - medium
+     - One supply bench in regulated mode at every corner, reltol 1e-4, three 5 mV tones on 300 edges. Bypass runs
+       and other sweeps are make targets.
+     - ``doc/bench_times.md`` from the clean-clone CI run.
+     - {U6_STATUS}

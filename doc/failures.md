@@ -151,6 +151,24 @@ copies of the whole tree with the regulator in place.
 - The first whole-PLL start-up deck with the regulator stopped in KLU with an `.ic` on nodes that join only rppd
   units. Those nodes carry 1 fF wire loads.
 
+## Supply bench
+
+- The first search run stopped in KLU ("doAnalyses: out of memory") on a start state with an `.ic` on the regulator's
+  divider nodes, which join only kit resistors. The bench drops such nodes from its start states, and the regulator's
+  string nodes carry 1 fF wire loads.
+- A regulated cold start at tt was still rising 2.4 µs after en (1.040 V against 1.080 V). The bench starts the core
+  in bypass, hands the rail to the regulator with vddc held at its target for the operating point, and requires vddc
+  within 1 % of its target 1 µs later.
+- A fourfold step of the core's load (code 7 to code 0) moved the frequency by 1 % within 55 ns at ss_hot. The search
+  runs from the slow codes upward with 100 ns more settling after its one large step.
+- At ss_hot code 3 gave only three edges in a 35 ns reading. Each reading lengthens with the code.
+- The tone run's end check compared the run's end with an unrounded stop time and failed a finished run. Fixed.
+- With the first regulator (rejection 12.5 to 17.5 dB) the tone run gave 4.83, 10.36 and 2.08 ps/mV at tt, ss_hot
+  and ff_cold, and at ss_hot vddc was still settling in the fit window (17.8 ps residual). That regulator was
+  replaced (Core rail and regulator).
+- The tails' probes named the schematic's hierarchy (xosc.xcomp_a.tail), which the flat extracted core does not have
+  (xosc.xcomp_a_tail), so the search run wrote no vector. The probes are named from the netlist that is simulated.
+
 ## Simulation cost
 
 These cuts failed, on the extracted core at tt unless named (CI run of 09bae5e at 260 CPU minutes and after).
@@ -349,3 +367,14 @@ With every core busy the same run takes up to a third more CPU. Since those runs
 readings simulates the core deck at its own corner (design review W2). The clean-clone CI run of bcfe2e7 timed that
 layout at 189.1 CPU minutes, the loop command at 60.3 and the fault pump_rp_half at 5.7, within the spread of load
 between runs of the same benches. It is a change of layout, not an attempt at the budget.
+
+### supply_sensitivity (at most 2 ps/mV of supply tone, regulated mode)
+
+| Attempt | Regulator | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|---|
+| 1 | 0.6 nF output capacitor, rejection 15.6, 12.5 and 17.5 dB | 4.83 | 10.36 | 2.08 | signoff sim of the supply bench on the first regulator (6b7e6eb), extracted core |
+| 2 | 1.6 nF, feed of VDD onto the sense tap, rejection 24.0, 23.2 and 23.9 dB | | 2.73 | | signoff sim of the supply bench at f35b4a8, extracted core |
+
+In bypass the same tone run reads 24.6, 27.7 and 17.9 ps/mV, worst at 1.9 MHz, so the regulator cuts the sensitivity
+by about as much as it rejects. At ss_hot the second attempt is worst at 5.3 MHz, near the regulator's weakest
+rejection, and its fit window still drifts by 434 ppm, so part of the figure may be the rail's settling.
