@@ -207,9 +207,51 @@ about 30 ps from cycle to cycle, so its ss_hot figures carry error of that size.
 | Gap to the model's step response (%) | 14.88 | 8.44 | 3.69 |
 | CPU time (min) | 36.2 | 35.0 | 37.6 |
 
-`make ripple` (the full settling run at tt with a 5 mV sine at 25 MHz on vdd) read a reference spur of −36.1 dBc
-against −59.8 dBc without it, at commit e44ce0f on the core's schematic before the plate gates, not repeated since.
-The core's regulated rail is not built (Open items).
+## Core rail and supply
+
+The oscillator core, the filter's upper plates, the preset divider and the top of the pump's V/R divider run from
+vddc. The regulator (`ip/regulator.spice`) holds vddc at 0.9·VDD with a 1000 µm PMOS pass device whose gate hangs
+from a PMOS diode on VDD, so its Vsg holds still under ripple. Its error amplifier compares a filtered 0.4·VDD target
+with 4/9 of vddc. The target filter (10 MOhm, 3 pF) keeps the target's own ripple 31 dB down at 200 kHz, and while
+preset is high its resistor is shorted, low-ohm strings drive the target and sense taps and a sink pulls vddc down
+from VDD, so the rail settles within BIAS. The output capacitor is about 1.6 nF of PMOS in accumulation
+(160000 µm²), sized from the pass device's coupling of about 4.7 mS at ss_hot. A small capacitor feeds VDD onto the
+sense tap to cancel part of that coupling.
+
+| Mode | regulate | vddc | Core's frequency at a given code and α |
+|---|---|---|---|
+| Bypass | 0 | VDD less 2.2 to 4.2 mV at 1.5 mA (pass device fully on) | as on VDD |
+| Regulated | 1 | 0.9·VDD, within 0.8 % from 0.2 to 1.5 mA | α = vref/vddc, so vref is 0.9 of its bypass value |
+
+The DC figures come from the regulator's AC deck at 0.2 and 1.5 mA of load (bench/supply/regulator.py, schematic,
+commit f84bb27). At ff, 1.14 V and 125 C, outside the CI corners, the pass device cannot be turned below about
+0.25 mA, so vddc sits 3.6 % high at 0.2 mA there. With en low the pass device is fully on in either mode, so the off
+state is that of the core on VDD. Icp follows
+vddc, since only the top of the V/R divider is on it: Icp at 0.9·VDD is 0.899 of Icp at VDD at every corner (pump
+bench with `--at rail=0.9`, schematic, commit 8329cc2), so Icp·Rz tracks vddc and Kvco tracks 1/vddc.
+
+The bench `supply` runs the extracted core with its regulator, the loop filter, the pump with cp_en low, the bias,
+the level shifter and the output buffer at the 200 MHz setting, with vref on the filter's charge and three 5 mV
+tones on VDD through 1 Ohm (1.9, 5.3 and 14.1 MHz). It fits 300 output edges to a line and the three tones.
+
+| Figure (supply bench, extracted core, {SUPPLY_RUN}) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Sensitivity, worst tone (ps/mV), row supply_sensitivity | 1.48 | 2.73 | 1.65 |
+| at 1.9 / 5.3 / 14.1 MHz (ps/mV) | 0.99 / 1.48 / 0.57 | 1.37 / 2.73 / 0.83 | 1.65 / 1.04 / 0.43 |
+| Bypass at 1.9 / 5.3 / 14.1 MHz (ps/mV, `make supply-bypass`, {BYPASS_RUN}) | 24.6 / 13.7 / 7.9 | 27.7 / 15.5 / 7.6 | 17.9 / 9.9 / 6.5 |
+| Fastest, code 0 at 0.42 of vddc (MHz), row supply_range_high | 264.6 | 212.8 | 329.5 |
+| Slowest, code 7 at 0.58 of vddc (MHz), row supply_range_low | 66.29 | 53.24 | 83.27 |
+| Tails' least drain at the fastest point (mV), row regulated_headroom | 164.1 | 107.8 | 220.7 |
+| Regulator phase margin, least of 0.2 and 1.5 mA (deg), row regulator_margin | 60.2 | 63.2 | 58.6 |
+| Rejection, least from 200 kHz to 25 MHz (dB), row regulator_rejection | 23.97 | 23.24 | 23.91 |
+| Regulator noise at vddc, greatest from 1 to 12.5 MHz (nV/√Hz) | 83.0 | 88.8 | 66.0 |
+
+The core on VDD before the rail (main at 4327a94, schematic, code 1, α 0.5) moved by 13.9, 8.0 and 4.4 ps/mV at 2.5,
+10 and 25 MHz at tt. In regulated mode the sensitivity falls by 20 to 24 dB, close
+to the regulator's rejection, and meets 2 ps/mV at tt and ff_cold. At ss_hot it reads 2.73 ps/mV at 5.3 MHz, near
+the regulator's weakest rejection, and the fit window there still drifts by 434 ppm, so the row stands in
+signoff/pending. The output jitter that these figures give through the loop, the tone run in lock and the jitter
+estimate with the regulator's noise belong to the loop in regulated mode, which is not built yet.
 
 ## Random jitter (estimate)
 
@@ -303,7 +345,12 @@ off_current_hot) the logic that en does not gate leaks about 1.3 µA (CI run of 
   estimate would take about 37 CPU minutes, so the CI bench stays on the core's schematic.
 - `ci_cpu_budget`: the clean-clone CI run of bcfe2e7 took 189.1 CPU minutes against 150, and the loop command 22.6,
   17.7 and 20.0 CPU minutes at tt, ss_hot and ff_cold (bench times, `doc/bench_times.md`).
-- The regulated mode: the core's regulated rail, its regulator and the supply bench are not built, so the rows
-  supply_sensitivity, supply_range_high, supply_range_low, regulator_margin and regulator_rejection stand in pending.
+- `supply_sensitivity`: 2.73 ps/mV at ss_hot against at most 2, after two attempts at the regulator (Core rail and
+  supply). tt and ff_cold meet it.
+- The regulated mode in the logic and the loop (CTRL.regulate, the loop and start-up benches in regulated mode, the
+  supply jitter through the loop) is not built, so the IP runs in bypass by default and `regulate` is a pin.
+- The core's comparator delay is 0.80 to 0.84 ns at ss_hot in the model bench's fit, against 0.5 ns aimed at for the
+  rail. A redesign for the rail raises the tails' headroom by 30 mV but costs the fitted settling run at tt its
+  lock_start, so it is not on the main line (`doc/failures.md`, Core on the regulated rail).
 
 Design failures and the attempts at rows that took several are in the failure notes (`doc/failures.md`).

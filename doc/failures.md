@@ -56,6 +56,30 @@ otherwise. The attempts at rows that took several tries are at the end.
   comparators let the integrator pull vc down into triode. Less current was worse (26 mV at 2 units), so the bias's
   comparator output went from 4 to 6 units (119.7 mV at the crossing, b3f1fc2). The loop was not run again.
 
+### Core on the regulated rail
+
+A redesign of the comparator, latch and integrator pair for the 0.9·VDD rail (commit 22055c2, drawn and signed off
+alone with SIGNOFF PASS, not on the main line yet) raised the least tail drain at ss, 1.026 V, code 0 and 0.42 of
+the rail from 106.8 to 136.7 mV at −40 C and to 149.8 mV at 125 C on the extracted core. These attempts missed:
+- A comparator whose second-stage mirror is three times its diode trips ahead of balance, and a two-gate latch, gave
+  0.45 ns from trip to phi at ss_hot and 70 mV more vc. On the slow code 7 ramp at 0.58 of the rail phi then fell
+  before the branch reached vc at tt and ff_cold, so the model's core reading found no ramp. The mirror went back
+  near 1:1, and trip to phi is 0.70 to 0.75 ns at ss_hot on 1.026 V (0.91 to 0.94 ns extracted), against the 0.5 ns
+  aimed at.
+- Mirror ratios from 1.0 to 1.4 each left the restart deck (which starts from the operating point with en high)
+  without a solution at some corner, on the schematic or the extracted core. 1.08 solves at the three corners on the
+  extracted core, and fails at ff_cold on the schematic. That deck needs a start from a known state.
+- A PMOS integrator pair keeps about 0.17 V on its tail at 0.42 of a 1.026 V rail but none at 0.58 and −40 C. The
+  pair stays NMOS, at 2.5 µA a side and L = 1 µm. A 64u/1u pair at 10 µA does not fit its layout row.
+- Equal strong phi drivers put the duty near 47 %, since phi rises three gates after its trip and falls two after.
+  The phi pull-downs are weak.
+- The redesign costs about 3 % of frequency (223.1 MHz extracted at ss_hot on 1.14 V against 231.3, and 209.3 MHz on
+  1.026 V), and random_jitter at tt rose from 21.05 to 24.6 ps, with the integrator OTA's line from 12.99 to 18.3 ps
+  at half its current.
+- The loop bench at tt with it (signoff sim on the extracted core, merged with the rail at f35b4a8) missed lock_start
+  (484 ps against at least 900) and read 74.8 ps over the fitted run's last ten cycles against 15.6 ps today, while
+  lock_prestep read 11.4 ps. That is why it stays off the main line until the fitted run is understood.
+
 ## Charge pump and loop filter
 
 - The preset was 0.97 % off at 2 µs (ss_hot), τ = 0.43 µs. The divider went to 2.75 plus 2.75 kOhm and the vz gate
@@ -373,7 +397,7 @@ between runs of the same benches. It is a change of layout, not an attempt at th
 | Attempt | Regulator | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
 | 1 | 0.6 nF output capacitor, rejection 15.6, 12.5 and 17.5 dB | 4.83 | 10.36 | 2.08 | signoff sim of the supply bench on the first regulator (6b7e6eb), extracted core |
-| 2 | 1.6 nF, feed of VDD onto the sense tap, rejection 24.0, 23.2 and 23.9 dB | | 2.73 | | signoff sim of the supply bench at f35b4a8, extracted core |
+| 2 | 1.6 nF, feed of VDD onto the sense tap, rejection 24.0, 23.2 and 23.9 dB | 1.48 | 2.73 | 1.65 | signoff sim of the supply bench at f35b4a8, extracted core |
 
 In bypass the same tone run reads 24.6, 27.7 and 17.9 ps/mV, worst at 1.9 MHz, so the regulator cuts the sensitivity
 by about as much as it rejects. At ss_hot the second attempt is worst at 5.3 MHz, near the regulator's weakest
