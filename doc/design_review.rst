@@ -509,7 +509,10 @@ bench's code, the datasheet and a clean-clone CI run.
      - Comparator delay at most 0.5 ns at ss_hot on the regulated rail, a faster latch, a comparator input pair with
        a lower Vgs.
      - The model bench's fitted delays and the supply bench's fmax at ss_hot, both in regulated mode.
-     - {W1_STATUS}
+     - Open. The main line keeps the core's comparator and latch. A redesign for the rail (commit 22055c2, off the
+       main line) reads 0.70 to 0.75 ns from trip to phi at ss_hot on 1.026 V (schematic) and 0.91 to 0.94 ns
+       extracted, and fails lock_start at tt. supply_range_high holds at ss_hot with the present core: 212.8 MHz in
+       regulated mode (CI run of 9422179, extracted core).
    * - W2
      - The model bench kept the core deck's readings under ``build/model_core``, keyed by a hash of the deck and the
        kit's files, and the loop bench and the pump fault read them back, a result shared between benches.
@@ -527,7 +530,9 @@ bench's code, the datasheet and a clean-clone CI run.
      - The whole core, the filter's upper plates, the preset divider and the top of the pump's V/R divider on one
        regulated rail, vddc, with rows for its sensitivity, range, margin and rejection.
      - The supply bench at three corners in regulated mode, and `make supply-bypass` in bypass.
-     - {W5_STATUS}
+     - Built. supply_sensitivity reads 1.48, 2.73 and 1.65 ps/mV at tt, ss_hot and ff_cold in regulated mode,
+       against 24.4, 27.7 and 17.9 in bypass, and stands in ``signoff/pending`` at ss_hot after two attempts. Range,
+       margin and rejection are met (CI run of 9422179, extracted core).
    * - W6
      - The datasheet's supply ripple section reported runs on the core's schematic before the plate gates, never
        repeated.
@@ -559,7 +564,10 @@ netlists, with small calculations and no simulation.
      - Comparator input stage and integrator input pair for the rail, a faster latch, tails at 100 mV or more on
        vddc, and CTRL.regulate resetting to 0 until the regulated mode holds every locked row.
      - Row ``regulated_headroom`` (supply bench, every corner) and the supply bench at ss, −40 C.
-     - {U1_STATUS}
+     - regulated_headroom reads 164.1, 107.8 and 220.7 mV at tt, ss_hot and ff_cold (CI run of 9422179, extracted
+       core, present comparator). At ss and −40 C with the whole core bench at 1.026 V the extracted core keeps
+       106.8 mV (osc_run at 360512c), and the redesign off the main line 136.7 mV. CTRL.regulate belongs to the
+       logic's regulated mode, not built yet.
    * - U2
      - A 20 kHz target filter has τ = 8 µs, so vddc would be at 22 % of its target at the end of BIAS.
      - serious
@@ -576,7 +584,9 @@ netlists, with small calculations and no simulation.
      - The pass device's coupling budgeted, and the output capacitor sized from it: about 1.6 nF of PMOS in
        accumulation, a feed of VDD onto the sense tap and a sense divider flat above 60 kHz.
      - Rows ``regulator_margin`` and ``regulator_rejection`` (supply bench, every corner).
-     - {U3_STATUS}
+     - Met. Margin 60.2, 63.2 and 58.6° and rejection 23.97, 23.24 and 23.91 dB at tt, ss_hot and ff_cold (CI run
+       of 9422179, schematic regulator). The capacitor is about 1.6 nF, not the 0.3 to 0.6 nF planned
+       (``doc/failures.md``).
    * - U5
      - Moving the pump's whole V/R reference to vddc would put Xmref on vddc with its copies on VDD, raising Icp two
        to three times.
@@ -593,4 +603,5 @@ netlists, with small calculations and no simulation.
      - One supply bench in regulated mode at every corner, reltol 1e-4, three 5 mV tones on 300 edges. Bypass runs
        and other sweeps are make targets.
      - ``doc/bench_times.md`` from the clean-clone CI run.
-     - {U6_STATUS}
+     - The supply bench takes 16 to 21 CPU minutes a corner, three times the 7 planned, two thirds of it in the
+       tone run on the extracted core. ``ci_cpu_budget`` stays pending (``doc/bench_times.md``).

@@ -238,7 +238,7 @@ tones on VDD through 1 Ohm (1.9, 5.3 and 14.1 MHz). It fits 300 output edges to 
 |---|---|---|---|
 | Sensitivity, worst tone (ps/mV), row supply_sensitivity | 1.48 | 2.73 | 1.65 |
 | at 1.9 / 5.3 / 14.1 MHz (ps/mV) | 0.99 / 1.48 / 0.57 | 1.37 / 2.73 / 0.83 | 1.65 / 1.04 / 0.43 |
-| Bypass at 1.9 / 5.3 / 14.1 MHz (ps/mV, `make supply-bypass`, {BYPASS_RUN}) | 24.6 / 13.7 / 7.9 | 27.7 / 15.5 / 7.6 | 17.9 / 9.9 / 6.5 |
+| Bypass at 1.9 / 5.3 / 14.1 MHz (ps/mV, the bench with PLL_SUPPLY_MODE=bypass, tt at 9422179, the others at 7afb93a on the first regulator's pass device) | 24.4 / 13.5 / 7.0 | 27.7 / 15.5 / 7.6 | 17.9 / 9.9 / 6.5 |
 | Fastest, code 0 at 0.42 of vddc (MHz), row supply_range_high | 264.6 | 212.8 | 329.5 |
 | Slowest, code 7 at 0.58 of vddc (MHz), row supply_range_low | 66.29 | 53.24 | 83.27 |
 | Tails' least drain at the fastest point (mV), row regulated_headroom | 164.1 | 107.8 | 220.7 |

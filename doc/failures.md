@@ -399,6 +399,6 @@ between runs of the same benches. It is a change of layout, not an attempt at th
 | 1 | 0.6 nF output capacitor, rejection 15.6, 12.5 and 17.5 dB | 4.83 | 10.36 | 2.08 | signoff sim of the supply bench on the first regulator (6b7e6eb), extracted core |
 | 2 | 1.6 nF, feed of VDD onto the sense tap, rejection 24.0, 23.2 and 23.9 dB | 1.48 | 2.73 | 1.65 | signoff sim of the supply bench at f35b4a8, extracted core |
 
-In bypass the same tone run reads 24.6, 27.7 and 17.9 ps/mV, worst at 1.9 MHz, so the regulator cuts the sensitivity
+In bypass the same tone run reads 24.4, 27.7 and 17.9 ps/mV, worst at 1.9 MHz, so the regulator cuts the sensitivity
 by about as much as it rejects. At ss_hot the second attempt is worst at 5.3 MHz, near the regulator's weakest
 rejection, and its fit window still drifts by 434 ppm, so part of the figure may be the rail's settling.
