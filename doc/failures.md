@@ -77,8 +77,10 @@ the rail from 106.8 to 136.7 mV at −40 C and to 149.8 mV at 125 C on the extra
   1.026 V), and random_jitter at tt rose from 21.05 to 24.6 ps, with the integrator OTA's line from 12.99 to 18.3 ps
   at half its current.
 - The loop bench at tt with it (signoff sim on the extracted core, merged with the rail at f35b4a8) missed lock_start
-  (484 ps against at least 900) and read 74.8 ps over the fitted run's last ten cycles against 15.6 ps today, while
-  lock_prestep read 11.4 ps. That is why it stays off the main line until the fitted run is understood.
+  (484 ps against at least 900) and read 74.8 ps over the fitted run's last ten cycles against 15.6 ps before the
+  rail, while lock_prestep read 11.4 ps. The clean-clone CI run of 9422179 shows the same miss with the present core
+  (Closed loop), so the cause is the rail's wiring of the fitted run, not this redesign, which stays off the main
+  line for its delay, jitter and restart findings above.
 
 ## Charge pump and loop filter
 
@@ -148,6 +150,11 @@ the rail from 106.8 to 136.7 mV at −40 C and to 149.8 mV at 125 C on the extra
   lock start at the vref where the search's line gives 200 MHz.
 - The clean-clone CI run of 717b7b7, on a machine shared with other runs, ended in SIGNOFF ERROR, with the osc bench
   over its 15 minutes and the loop stopped at 45. The osc bench reads the window's middle only for codes 0 to 2.
+- In the clean-clone CI run of 9422179, the first with the core rail, the fitted settling run missed lock_start at
+  ss_hot (170.5 ps against at least 900) and at ff_cold (652.0 ps), and read 143.5 ps over its last ten cycles at
+  ss_hot against 100, still falling by some 3.5 ps a cycle. The transistor runs of the same bench met lock_prestep
+  (7.1 and 10.8 ps). The fitted run now takes the level shifter, the regulator in bypass and their nodes' start
+  state from the lock run on transistors, while its behavioural oscillator starts at phase zero. Not mended yet.
 
 ## Core rail and regulator
 
@@ -192,6 +199,7 @@ copies of the whole tree with the regulator in place.
   replaced (Core rail and regulator).
 - The tails' probes named the schematic's hierarchy (xosc.xcomp_a.tail), which the flat extracted core does not have
   (xosc.xcomp_a_tail), so the search run wrote no vector. The probes are named from the netlist that is simulated.
+
 
 ## Simulation cost
 
