@@ -234,7 +234,7 @@ The bench `supply` runs the extracted core with its regulator, the loop filter, 
 the level shifter and the output buffer at the 200 MHz setting, with vref on the filter's charge and three 5 mV
 tones on VDD through 1 Ohm (1.9, 5.3 and 14.1 MHz). It fits 300 output edges to a line and the three tones.
 
-| Figure (supply bench, extracted core, {SUPPLY_RUN}) | tt | ss_hot | ff_cold |
+| Figure (supply bench, extracted core, signoff sim at f35b4a8, the same in the clean-clone CI run of 9422179) | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | Sensitivity, worst tone (ps/mV), row supply_sensitivity | 1.48 | 2.73 | 1.65 |
 | at 1.9 / 5.3 / 14.1 MHz (ps/mV) | 0.99 / 1.48 / 0.57 | 1.37 / 2.73 / 0.83 | 1.65 / 1.04 / 0.43 |
@@ -340,6 +340,9 @@ off_current_hot) the logic that en does not gate leaks about 1.3 µA (CI run of 
 ## Open items
 
 `signoff/pending` lists what is not met or not built, and no release is cut while any of it stands.
+- The clean-clone CI run of 9422179, the first with the core rail, misses lock_start at every corner (463.7, 170.5
+  and 652.0 ps against at least 900) and lock at ss_hot (143.5 ps against 100) in the fitted settling run, while the
+  transistor runs hold. The rows above are from the run of bcfe2e7, before the rail (`doc/failures.md`, Closed loop).
 - `jitter_drawn_core`: no estimate on the drawn core is made. `make jitter-drawn` at commit 4305d9e stopped in the
   impulse sensitivity, where vc's 16 kicks left 0.102 of the cycle uncovered against at most 0.1, and the whole
   estimate would take about 37 CPU minutes, so the CI bench stays on the core's schematic.
