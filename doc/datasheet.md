@@ -342,7 +342,8 @@ off_current_hot) the logic that en does not gate leaks about 1.3 µA (CI run of 
 `signoff/pending` lists what is not met or not built, and no release is cut while any of it stands.
 - The clean-clone CI run of 9422179, the first with the core rail, misses lock_start at every corner (463.7, 170.5
   and 652.0 ps against at least 900) and lock at ss_hot (143.5 ps against 100) in the fitted settling run, while the
-  transistor runs hold. The rows above are from the run of bcfe2e7, before the rail (`doc/failures.md`, Closed loop).
+  transistor runs hold, and the jitter bench passed its 20-minute time-out. The rows above are from the run of
+  bcfe2e7, before the rail (`doc/failures.md`, Closed loop).
 - `jitter_drawn_core`: no estimate on the drawn core is made. `make jitter-drawn` at commit 4305d9e stopped in the
   impulse sensitivity, where vc's 16 kicks left 0.102 of the cycle uncovered against at most 0.1, and the whole
   estimate would take about 37 CPU minutes, so the CI bench stays on the core's schematic.

@@ -155,6 +155,9 @@ the rail from 106.8 to 136.7 mV at −40 C and to 149.8 mV at 125 C on the extra
   ss_hot against 100, still falling by some 3.5 ps a cycle. The transistor runs of the same bench met lock_prestep
   (7.1 and 10.8 ps). The fitted run now takes the level shifter, the regulator in bypass and their nodes' start
   state from the lock run on transistors, while its behavioural oscillator starts at phase zero. Not mended yet.
+- In the same run the jitter bench passed its 20-minute time-out at tt and gave no random_jitter, on a machine with
+  the three supply runs and the three loop runs beside it. Its noise runs now hold the regulator and the level
+  shifter, and the loop command took 2567, 2099 and 2324 CPU s against 1355, 1061 and 1201 before. Not mended yet.
 
 ## Core rail and regulator
 
