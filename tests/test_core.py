@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -96,17 +98,7 @@ def test_read_time_by_code_and_window():
 
 # CORE WITH ITS NEIGHBOURS
 
-CELLS = """.subckt bias en ib_cmp ib_ota ib_cp ib_reg vdd vss
-.ends
-.subckt regulator en regulate preset ib vddc vdd vss
-.ends
-.subckt osc_core vref band0 band1 band2 en ib_cmp ib_ota phi phib vdd vss
-.ends
-.subckt level_shifter in inb out vdd vss
-.ends
-.subckt out_buffer in out vdd vss
-.ends
-"""
+CELLS = (Path(__file__).parent / "cases/core_neighbour_ports.spice").read_text()
 
 
 def test_neighbours_put_the_core_on_its_rail(tmp_path):

@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -6,16 +7,7 @@ import pytest
 from bench.supply import tones
 from spice.corner import Corner
 
-CELLS = """.subckt bias en ib_cmp ib_ota ib_cp ib_reg vdd vss
-.ends
-.subckt regulator en regulate preset ib vddc vdd vss
-.ends
-.subckt osc_core vref band0 band1 band2 en ib_cmp ib_ota phi phib vdd vss
-.ends
-.subckt level_shifter in inb out vdd vss
-.ends
-.subckt out_buffer in out vdd vss
-.ends
+CELLS = (Path(__file__).parent / "cases/core_neighbour_ports.spice").read_text() + """\
 .subckt pump up upb dn dnb cp_en preset en ib vout vz vddc vdd vss
 .ends
 .subckt loop_filter vout vz vdd vss
