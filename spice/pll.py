@@ -20,8 +20,9 @@ SOURCE_OHMS = 50
 LOOP_PROBES = ["ref", "div", "clk_out", "xpll.vref"]
 
 
-def top_cell(buffer=True):
-    """The pll subcircuit alone, since the leaf cells come from the netlist that is simulated."""
+def top_cell(buffer=True, restore=True):
+    """The pll subcircuit alone, since the leaf cells come from the netlist that is simulated. Without buffer the
+    output buffer's instance is left out; without restore the level shifter is, and phi clocks the divider."""
     text = (ROOT / "ip/pll.spice").read_text()
     found = re.search(r"(?ims)^\.subckt\s+pll\b.*?^\.ends\b.*?$", text)
     if not found:
@@ -31,6 +32,11 @@ def top_cell(buffer=True):
         cell, removed = re.subn(r"(?im)^xbuffer\s.*\n", "", cell)
         if removed != 1:
             raise SystemExit("ip/pll.spice holds no single Xbuffer instance")
+    if not restore:
+        cell, removed = re.subn(r"(?im)^xrestore\s.*\n", "", cell)
+        if removed != 1:
+            raise SystemExit("ip/pll.spice holds no single Xrestore instance")
+        cell = re.sub(r"\bclock\b", "phi", cell)
     return cell
 
 
@@ -57,11 +63,12 @@ def reference_source(pulses, vdd, stop):
 
 
 def deck(corner, band, stop, pulses=(), state=None, vref=None, en_at=None, pump_on_at=None, models=(),
-         probes=LOOP_PROBES, state_at=None, ripple=0.0, buffer=True, max_step=MAX_STEP, options=(), regulate=False):
+         probes=LOOP_PROBES, state_at=None, ripple=0.0, buffer=True, restore=True, max_step=MAX_STEP, options=(),
+         regulate=False):
     """One run of the whole PLL, from the discharged state when no state is given, otherwise from that state.
 
     pump_on_at None keeps the pump off, zero or less has it on from the start, and a time turns it on then. Without
-    buffer the output buffer's instance and its load are left out. A ripple (V) adds a sine at F_REF to the IP's
+    buffer the output buffer's instance and its load are left out, and without restore the level shifter. A ripple (V) adds a sine at F_REF to the IP's
     supply. Options are ngspice options of this run alone. regulate selects the core rail's mode.
     """
     vdd = corner.vdd
@@ -69,7 +76,7 @@ def deck(corner, band, stop, pulses=(), state=None, vref=None, en_at=None, pump_
     lines = [f"* PLL at {corner.name}", f'.include "{corner.header}"']
     lines += [f'.include "{path}"' for path in models]
     lines += [f'.include "{corner.netlist}"', f'.include "{stdcells()}"',
-              top_cell(buffer)]
+              top_cell(buffer, restore)]
 
     # supplies, ramped from zero on the first run
     supply = pwl([(0, 0), (RAMP, vdd), (stop, vdd)]) if first else f"{vdd}"

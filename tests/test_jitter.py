@@ -671,3 +671,34 @@ def test_core_view_of_the_schematic_and_of_a_drawn_core(tmp_path):
     with pytest.raises(ValueError):
         placement.core_view(drawn)
 
+
+
+class Written(Exception):
+    """Stops a deck at ngspice, once its text is taken."""
+
+
+def test_filter_noise_deck_wires_every_port_of_the_cells(tmp_path, monkeypatch):
+    from pathlib import Path
+
+    from spice.corner import Corner
+    ip = Path(__file__).resolve().parents[1] / "ip"
+    cells = tmp_path / "cells.spice"
+    cells.write_text("".join((ip / name).read_text() for name in ("bias.spice", "pump.spice", "loop_filter.spice")))
+    (tmp_path / "header.spice").write_text("* header\n")
+    corner = Corner(tmp_path / "header.spice", cells, tmp_path, 1.2, "tt")
+    decks = []
+
+    def simulate(text, folder, name):
+        decks.append(text)
+        raise Written
+
+    monkeypatch.setattr(device_noise, "simulate", simulate)
+    with pytest.raises(Written):
+        device_noise.filter_noise(corner, 0.6, tmp_path)
+    lines = decks[0].splitlines()
+    bias = next(line for line in lines if line.lower().startswith("xbias "))
+    pump = next(line for line in lines if line.lower().startswith("xpump "))
+    assert bias.split()[1:-1] == ["en", "ib_cmp", "ib_ota", "ib_cp", "ib_reg", "vdd", "0"]
+    assert pump.split()[1:-1] == ["up", "upb", "dn", "dnb", "cp_en", "preset", "en", "ib_cp", "vref", "vz", "vdd",
+                                  "vdd", "0"]
+    assert any(line.startswith("Xload_reg ib_reg ib_reg 0 0 ") for line in lines)

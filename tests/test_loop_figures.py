@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -343,6 +344,13 @@ def test_top_cell_without_buffer():
     assert bare.count("\n") == whole.count("\n") - 1 and "Xosc" in bare
 
 
+def test_top_cell_without_level_shifter():
+    whole, bare = pll.top_cell(), pll.top_cell(buffer=False, restore=False)
+    assert re.search(r"(?m)^Xdivider clock ", whole) and re.search(r"(?m)^Xdivider phi ", bare)
+    assert "Xrestore" not in bare and not re.search(r"\bclock\b", bare)
+    assert bare.count("\n") == whole.count("\n") - 2 and "Xosc" in bare and "Xregulator" in bare
+
+
 @pytest.fixture
 def corner(tmp_path, monkeypatch):
     from spice.corner import Corner
@@ -466,6 +474,23 @@ def test_deck_takes_its_own_step_and_options(corner):
 def test_fitted_state_leaves_the_bridged_nodes_free():
     state = {"xpll.vref": 0.6, "xpll.vz": 0.59, "xpll.up": 0.0, "xpll.phi": 1.2, "xpll.phib": 0.0,
              "xpll.phi_late": 0.1, "xpll.xosc.vc": 0.8, "xpll.xdivider.q0": 1.2, "xpll.xbuffer.mid": 0.6,
-             "xpll.xfilter.xrz.dt": 0.6, "xpll.xbias.nbias": 0.43, "div": 1.2, "clk_out": 0.0}
+             "xpll.xfilter.xrz.dt": 0.6, "xpll.xbias.nbias": 0.43, "div": 1.2, "clk_out": 0.0,
+             "xpll.xrestore.x": 1.2, "xpll.clock": 1.2, "xpll.clock_late": 0.3, "xpll.vddc": 1.197,
+             "xpll.xregulator.pg": 0.0}
     assert fitted.fitted_state(state, 0.601) == {"xpll.vref": 0.601, "xpll.vz": 0.601, "xpll.up": 0.0,
-                                                 "xpll.phi_late": 0.1, "xpll.xbias.nbias": 0.43}
+                                                 "xpll.phi_late": 0.1, "xpll.xbias.nbias": 0.43,
+                                                 "xpll.clock_late": 0.3, "xpll.vddc": 1.197,
+                                                 "xpll.xregulator.pg": 0.0}
+
+
+@pytest.mark.parametrize("load", [0.5, 30, 41.7])
+def test_fitted_oscillator_draws_its_load_from_the_rail(tmp_path, load):
+    osc, _ = fitted.fitted_models(tmp_path, 1.2, 0, 0.53, 200e6, -500e6, 600e-12, 150e-12, load)
+    text = osc.read_text()
+    ports = re.search(r"(?m)^\.subckt osc_core (.*)$", text).group(1).split()
+    drain, gate, source, bulk = re.search(r"(?m)^Xload (\S+) (\S+) (\S+) (\S+) sg13_lv_nmos", text).groups()
+    assert (drain, gate, source, bulk) == ("vdd", "ib_cmp", "load_foot", "vss") and "vdd" in ports
+    width = float(re.search(r"(?m)^Xload .* w=([0-9.e+-]+)u l=0.5u ng=(\d+)", text).group(1))
+    fingers = int(re.search(r"(?m)^Xload .* ng=(\d+)", text).group(1))
+    assert width == pytest.approx(16 * load, rel=1e-3) and fingers == max(1, round(4 * load))
+    assert re.search(r"(?m)^Xload_foot load_foot en vss vss sg13_lv_nmos w=", text)

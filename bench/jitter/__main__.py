@@ -3,6 +3,7 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -151,17 +152,27 @@ def main():
     folder = corner.folder
 
     # MODEL AND OPERATING POINT
-    params = extract.parameters(folder)
-    band, vref, frequency = operating.operating_point(corner)
-    print(f"# core at band {band}, vref {vref:.5f} V: {frequency / 1e6:.3f} MHz", flush=True)
+    # The model's decks run beside the operating point's, and the device noise runs beside the kicked runs, each
+    # ngspice on one thread and each in a folder of its own.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        fitting = pool.submit(extract.parameters, folder)
+        band, vref, frequency = operating.operating_point(corner)
+        print(f"# core at band {band}, vref {vref:.5f} V: {frequency / 1e6:.3f} MHz", flush=True)
+        params = fitting.result()
 
     # SENSITIVITIES AND DEVICE NOISE
     view = placement.core_view(corner.netlist)
     report_placement(view)
-    isf, report, thresholds, floor = kicks.measure(corner, band, vref, folder, twin=not view.places)
-    report_sensitivities(isf, report, thresholds, floor)
-    phase, waves = operating.cycle(corner, band, vref, folder)
-    noise = device_noise.measure_all(corner, band, vref, phase, waves, folder, view)
+
+    def noise_runs():
+        phase, waves = operating.cycle(corner, band, vref, folder)
+        return phase, waves, device_noise.measure_all(corner, band, vref, phase, waves, folder, view)
+
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        noising = pool.submit(noise_runs)
+        isf, report, thresholds, floor = kicks.measure(corner, band, vref, folder, twin=not view.places)
+        report_sensitivities(isf, report, thresholds, floor)
+        phase, waves, noise = noising.result()
     report_device_noise(noise)
 
     # PHASE NOISE AND JITTER

@@ -404,12 +404,15 @@ def filter_noise(corner, vref_v, folder):
     lines = corner.preamble("Pump and loop filter with vref held") + [f"Vip vdd 0 {vdd}", f"Vdrive vdd_drive 0 {vdd}"]
     for pin, level in levels.items():
         lines += [f"Vset_{pin} {pin}_n 0 {vdd * (1 - level)}", f"Xdrive_{pin} {pin} {pin}_n vdd_drive 0 sg13g2_inv_1"]
+    # the core rail in bypass, as the loop runs, is VDD less the pass device's few mV
     lines += [instance(corner.netlist, "bias", "bias", dict(en="en", ib_cmp="ib_cmp", ib_ota="ib_ota",
-                                                             ib_cp="ib_cp", vdd="vdd", vss="0")),
+                                                             ib_cp="ib_cp", ib_reg="ib_reg", vdd="vdd", vss="0")),
               "Xload_cmp ib_cmp ib_cmp 0 0 sg13_lv_nmos w=4u l=1u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u",
               "Xload_ota ib_ota ib_ota 0 0 sg13_lv_nmos w=4u l=1u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u",
+              "Xload_reg ib_reg ib_reg 0 0 sg13_lv_nmos w=4u l=1u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u",
               instance(corner.netlist, "pump", "pump", dict(up="up", upb="upb", dn="dn", dnb="dnb", cp_en="cp_en",
-                       preset="preset", en="en", ib="ib_cp", vout="vref", vz="vz", vdd="vdd", vss="0")),
+                       preset="preset", en="en", ib="ib_cp", vout="vref", vz="vz", vddc="vdd", vdd="vdd",
+                       vss="0")),
               instance(corner.netlist, "loop_filter", "filter", dict(vout="vref", vz="vz", vdd="vdd", vss="0")),
               f"Vhold_vref vref 0 dc {vref_v:.6f} ac 1",
               "Hsense sense 0 Vhold_vref 1"]

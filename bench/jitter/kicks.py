@@ -27,7 +27,7 @@ KICK_EDGE = 2e-12
 LINEARITY_KICKS = (4, 12)   # phases of these kicks again at twice the charge, one in each half of the cycle
 RESIZE_MARGIN = 1.5
 MOST_SHARE = 0.2            # largest kick charge over the node's q_max when a kick is sized again
-RUNS_AT_ONCE = 2            # kicked runs side by side, in CI too, on a machine that others share
+RUNS_AT_ONCE = 4            # kicked runs side by side, in CI too, with the device noise runs beside them
 TWIN = ("capb", "capa")     # on the schematic the first branch's Gamma stands for the second's
 
 # THRESHOLD PULSES
@@ -215,15 +215,16 @@ def all_edges(corner, band, vref_v, folder, kicked, centres, charges, stop, thre
     """phi's edges of every run, RUNS_AT_ONCE at a time: the kicks' reference with no charge, the threshold
     runs at zero volts and at the pulses' voltage, and the kicks into each node of kicked. The threshold run at
     zero volts is the second run with no charge, beside the kicks' reference."""
+    # the kicked runs are some three times as long as the threshold runs, so they go first
     with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
         futures = {"reference": pool.submit(kicked_edges, corner, band, vref_v, folder / "reference", None,
-                                            list(zip(centres, charges[NODES[0]])), stop),
-                   "still": pool.submit(threshold_edges, corner, band, vref_v, folder / "threshold_reference",
-                                        spans(0.0), threshold_stop),
-                   "pulsed": pool.submit(threshold_edges, corner, band, vref_v, folder / "threshold", spans(1.0),
-                                         threshold_stop)}
+                                            list(zip(centres, charges[NODES[0]])), stop)}
         futures |= {node: pool.submit(kicked_edges, corner, band, vref_v, folder / node, node,
                                       list(zip(centres, charges[node])), stop) for node in kicked}
+        futures |= {"still": pool.submit(threshold_edges, corner, band, vref_v, folder / "threshold_reference",
+                                         spans(0.0), threshold_stop),
+                    "pulsed": pool.submit(threshold_edges, corner, band, vref_v, folder / "threshold", spans(1.0),
+                                          threshold_stop)}
         return {name: future.result() for name, future in futures.items()}
 
 

@@ -25,6 +25,11 @@ DESCRIPTION = ("Closed-loop bench: preset search, a lock run and a short run thr
                "transistors, and a settling run with the oscillator and divider fitted at the corner.")
 
 
+# The comparators' bias diode carries 30 uA and the core draws about 1 mA from vddc
+LOAD_GUESS = 30
+LEAST_DROP = 0.2e-3
+
+
 @dataclass
 class Start:
     """Where the runs in lock begin, on transistors and with the fitted oscillator and divider."""
@@ -114,21 +119,35 @@ def lock_start(corner, params, band, vref, options):
     delay, swing = search.divider_delay()
     # the runs in lock start at the vref where the line gives F_OUT, so the divider edge comes at that rate
     first_div = search.next_divider_edge(frequency / F_OUT)
-    models = fitted_models(corner.folder / "fitted", corner.vdd, band, vref, frequency, gain, delay, swing)
     print(f"# band {band}, vref {vref:.5f} V at the search's end, {frequency / 1e6:.4f} MHz, gain {gain / 1e6:.1f} "
           f"MHz/V from the {gain_from} (model {model_gain / 1e6 if model_gain else float('nan'):.1f}), divider "
-          f"delay {delay * 1e12:.1f} ps, div edge {swing * 1e12:.0f} ps; {search.runs} search runs, "
-          f"{sum(search.cpu):.0f} s CPU", flush=True)
+          f"delay {delay * 1e12:.1f} ps, div edge {swing * 1e12:.0f} ps, mean vddc {search.rail:.5f} V; "
+          f"{search.runs} search runs, {sum(search.cpu):.0f} s CPU", flush=True)
 
     # The settling run starts at the vref where the fitted line gives F_OUT, since vref drifts by about 0.1 mV in a
     # search run with the pump off, some 50 kHz.
     settling_vref = vref + (F_OUT - frequency) / gain
     fitted = fitted_state(state, settling_vref)
-    fitted_div, source_delay, seconds = align(corner, band, fitted, models)
-    print(f"# align run with the fitted oscillator: reference path {source_delay * 1e12:.1f} ps, {seconds:.0f} s CPU",
-          flush=True)
+
+    # The fitted oscillator's load on vddc is scaled from a first align run so that the pass device drops what it
+    # drops under the transistor core; the drop is linear in the load in bypass, where the pass device is fully on.
+    def fitted_align(load):
+        models = fitted_models(corner.folder / "fitted", corner.vdd, band, vref, frequency, gain, delay, swing, load)
+        return models, align(corner, band, fitted, models)
+
+    _, (_, _, rail, first_seconds) = fitted_align(LOAD_GUESS)
+    drop, guess_drop = corner.vdd - search.rail, corner.vdd - rail
+    if guess_drop < LEAST_DROP:
+        raise SystemExit(f"the fitted oscillator's load of {LOAD_GUESS} diode widths dropped {guess_drop * 1e3:.3f} mV "
+                         f"across the pass device, too little to scale it from")
+    load = LOAD_GUESS * drop / guess_drop
+    models, (fitted_div, source_delay, rail, seconds) = fitted_align(load)
+    print(f"# align runs with the fitted oscillator: its load on vddc {load:.1f} diode widths for a drop of "
+          f"{drop * 1e3:.3f} mV ({guess_drop * 1e3:.3f} mV at {LOAD_GUESS}), vddc {rail:.5f} V against "
+          f"{search.rail:.5f} V under the transistor core; reference path {source_delay * 1e12:.1f} ps, "
+          f"{first_seconds + seconds:.0f} s CPU", flush=True)
     start = Start(band, state, settling_vref, first_div, source_delay, models, fitted, fitted_div)
-    return start, {"search runs": sum(search.cpu), "align run": seconds}
+    return start, {"search runs": sum(search.cpu), "align runs": first_seconds + seconds}
 
 
 # RUNS IN LOCK

@@ -13,15 +13,29 @@ def control_line(vdd, vref, frequency, gain):
     return voltages, frequencies
 
 
-def fitted_models(folder, vdd, band, vref, frequency, gain, delay, swing):
+def rail_load(load):
+    """Kit NMOS copy of the comparators' bias diode, load times its width, with its footer on en, that draws the
+    core's mean current from vddc."""
+    width, fingers = 16 * load, max(1, round(4 * load))
+    foot, foot_fingers = 4 * load, max(1, round(load))
+    return (f"Xload vdd ib_cmp load_foot vss sg13_lv_nmos w={width:.4g}u l=0.5u ng={fingers} ad={0.145 * width:.4g}p "
+            f"as={0.3125 * width:.4g}p pd={1.075 * width:.4g}u ps={1.656 * width:.4g}u  ; the core's mean current\n"
+            f"Xload_foot load_foot en vss vss sg13_lv_nmos w={foot:.4g}u l=0.13u ng={foot_fingers} ad={0.48 * foot:.4g}p "
+            f"as={0.48 * foot:.4g}p pd={2.24 * foot:.4g}u ps={2.24 * foot:.4g}u")
+
+
+def fitted_models(folder, vdd, band, vref, frequency, gain, delay, swing, load):
     """Behavioural oscillator and divider fitted at this corner: frequency against vref at the band, and the
-    divider's delay, both from the transistor search runs."""
+    divider's delay, both from the transistor search runs, with the oscillator's mean current from vddc drawn
+    through a copy of the comparators' bias diode load times its width."""
     folder.mkdir(parents=True, exist_ok=True)
     osc = folder / "osc_core_fitted.spice"
     divider = folder / "divider_fitted.spice"
     voltages, frequencies = control_line(vdd, vref, frequency, gain)
     # The bias outputs carry the diodes and footers of the core's comparator and integrator mirrors, so that the
-    # bias cell sees the load that it has in the PLL.
+    # bias cell sees the load that it has in the PLL. The load on vddc keeps the rail, and the filter's upper plates
+    # on it, where the transistor core holds them: without it vddc rises by the pass device's drop, 1 to 3 mV, and
+    # takes vref with it.
     osc.write_text(f"""* Oscillator at band {band}, fitted from the transistor search runs: {frequency / 1e6:.6f} MHz at {vref:.6f} V, {gain / 1e6:.3f} MHz/V
 .subckt osc_core vref band0 band1 band2 en ib_cmp ib_ota phi phib vdd vss
 Aosc vref phi_d osc
@@ -35,11 +49,12 @@ Xdiode_cmp ib_cmp ib_cmp dfoot_cmp vss sg13_lv_nmos w=16u l=0.5u ng=4 ad=2.32p a
 Xdfoot_cmp dfoot_cmp en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u  ; and its footer
 Xdiode_ota ib_ota ib_ota dfoot_ota vss sg13_lv_nmos w=16u l=1u ng=4 ad=2.32p as=5p pd=17.2u ps=26.5u  ; the integrator's bias diode
 Xdfoot_ota dfoot_ota en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u  ; and its footer
+{rail_load(load)}
 .ends osc_core
 """)
     # the dac crosses mid-supply half its edge after the event
     event_delay = max(delay - swing / 2, 1e-12)
-    divider.write_text(f"""* Divide by {RATIO}, with the transistor divider's delay of {delay * 1e12:.1f} ps from phi and its edges
+    divider.write_text(f"""* Divide by {RATIO}, with the delay of {delay * 1e12:.1f} ps from phi through the level shifter and the transistor divider, and the divider's edges
 .subckt divider clk ratio0 ratio1 ratio2 en div vdd vss
 Aadc [clk] [clk_d] adc
 .model adc adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)
@@ -53,9 +68,10 @@ Adac [div_d] [div] dac
 
 
 def fitted_state(state, vref):
-    """The nodes of a transistor state that the fitted oscillator and divider keep, with vref and vz at vref."""
+    """The nodes of a transistor state that the fitted run keeps, with vref and vz at vref: the fitted run has no
+    level shifter, and its fitted oscillator and divider have none of the transistor cells' inner nodes."""
     # KLU refuses .ic on the nodes that the XSPICE bridges drive, so phi and phib start free
     start = {node: value for node, value in state.items() if node.startswith("xpll.")
-             and not re.match(r"xpll\.(xosc\.|xdivider\.|xbuffer\.|xfilter\.|phi$|phib$)", node)}
+             and not re.match(r"xpll\.(xosc\.|xdivider\.|xbuffer\.|xrestore\.|xfilter\.|phi$|phib$|clock$)", node)}
     start["xpll.vref"] = start["xpll.vz"] = vref
     return start

@@ -8,7 +8,7 @@ from .figures import (PRESTEP_CYCLES, STEP, WARM_CYCLES, edges, lock_reading, re
                       short_figures)
 
 PUMP_ON_DELAY = 2e-9        # after the first aligned divider edge
-FITTED_PROBES = ["ref", "div", "xpll.vref"]
+FITTED_PROBES = ["ref", "div", "xpll.vref", "xpll.vddc"]
 
 # LOCK AND SHORT RUNS ON TRANSISTORS
 LOCK_CYCLES = 10
@@ -27,7 +27,7 @@ SETTLING = 3.6e-6
 LOCK_RUN = "lock run on transistors"
 SHORT_RUN = "short run on transistors"
 FULL_RUN = "settling run on transistors"
-FITTED_RUN = "settling run with the fitted oscillator and divider and no output buffer"
+FITTED_RUN = "settling run with the fitted oscillator and divider and no level shifter or output buffer"
 FITTED = "fitted run"
 
 
@@ -57,30 +57,34 @@ def write_traces(folder, names, data, ref, errors, title):
 
 
 def align(corner, band, state, models):
-    """First divider edge and the reference path's delay, from a two-cycle run with a fitted oscillator."""
+    """First divider edge, the reference path's delay and the mean vddc over the second cycle, from a two-cycle run
+    with a fitted oscillator."""
     folder = corner.folder / "align"
     stop = 2 * T_REF
     log = simulate(deck(corner, band, stop, [(T_REF / 8, T_REF / 2)], state=state, models=models, probes=FITTED_PROBES,
-                        buffer=False), folder, "align")
+                        buffer=False, restore=False), folder, "align")
     names, data = read_raw(folder / "run.raw")
     div = edges(names, data, "div", corner.vdd)
     ref = edges(names, data, "ref", corner.vdd)
     div = div[div > 0.75 * T_REF]
     if len(div) < 1 or len(ref) < 1:
         raise SystemExit("the fitted oscillator gave no divider edge, or the reference none, within two cycles")
-    return div[0], ref[0] - T_REF / 8, seconds_of(log)
+    time = data[:, 0]
+    late = time >= T_REF
+    rail = float(np.trapezoid(column(names, data, "xpll.vddc")[late], time[late]) / (time[late][-1] - time[late][0]))
+    return div[0], ref[0] - T_REF / 8, rail, seconds_of(log)
 
 
 def settling_run(corner, band, state, vref, first_div, source_delay, title, models=(), ripple=0.0):
     """Warm-up in lock from vref, the 1 ns step, and the settling that follows, on transistors or, with models,
-    with the fitted oscillator and divider and no output buffer."""
+    with the fitted oscillator and divider and no level shifter or output buffer."""
     cycles = WARM_CYCLES + int(round(SETTLING / T_REF))
     first_ref = first_div - source_delay
     stop = first_div + (cycles - 0.5) * T_REF
     folder = corner.folder / "loop"
     output = not models
     log = simulate(deck(corner, band, stop, reference_pulses(first_ref, cycles, WARM_CYCLES), state=state, vref=vref,
-                        pump_on_at=first_div + PUMP_ON_DELAY, models=models, ripple=ripple, buffer=output,
+                        pump_on_at=first_div + PUMP_ON_DELAY, models=models, ripple=ripple, buffer=output, restore=output,
                         probes=LOOP_PROBES if output else FITTED_PROBES), folder, "loop")
     names, data = read_raw(folder / "run.raw")
     result, ref, errors = settling_figures(names, data, first_div, corner.vdd, stop, cycles, output)

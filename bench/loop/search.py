@@ -17,7 +17,7 @@ SETTLED = 100e3             # the two halves must agree this well
 FREQ_TOLERANCE = 100e3
 VREF_STEP = 0.005
 MOST_VREF_RUNS = 6
-SEARCH_PROBES = ["clk_out", "div", "xpll.phi", "xpll.vref"]
+SEARCH_PROBES = ["clk_out", "div", "xpll.phi", "xpll.vref", "xpll.vddc"]
 
 
 class Search:
@@ -27,6 +27,7 @@ class Search:
         self.corner, self.runs, self.options = corner, 0, tuple(options)
         self.state = None
         self.points = {}           # band: [(vref, frequency)]
+        self.rail = None           # mean vddc over the last run's window
         self.cpu = []
 
     def start_up(self, band):
@@ -64,7 +65,9 @@ class Search:
         # vref as it was over the window, since the pump's leakage moves it a little in each run
         time = data[:, 0]
         inside = (time >= late_all[0]) & (time <= late_all[-1])
-        held = float(np.trapezoid(column(names, data, "xpll.vref")[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+        span = time[inside][-1] - time[inside][0]
+        held = float(np.trapezoid(column(names, data, "xpll.vref")[inside], time[inside]) / span)
+        self.rail = float(np.trapezoid(column(names, data, "xpll.vddc")[inside], time[inside]) / span)
         self.state, taken = read_state(folder / "state.ic")
         self.last = (names, data, taken)
         self.cpu.append(seconds_of(log))
@@ -137,8 +140,8 @@ class Search:
         return model_gain, nearest_f + model_gain * (vref - nearest_v), "model"
 
     def divider_delay(self):
-        """Delay from the oscillator's rising phi edge to the divider's rising edge in the last run, and the
-        div edge's full swing time (its 20 to 80 % time over 0.6)."""
+        """Delay from the oscillator's rising phi edge, through the level shifter, to the divider's rising edge in
+        the last run, and the div edge's full swing time (its 20 to 80 % time over 0.6)."""
         names, data, taken = self.last
         vdd = self.corner.vdd
         phi = edges(names, data, "xpll.phi", vdd)

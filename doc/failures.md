@@ -153,11 +153,23 @@ the rail from 106.8 to 136.7 mV at −40 C and to 149.8 mV at 125 C on the extra
 - In the clean-clone CI run of 9422179, the first with the core rail, the fitted settling run missed lock_start at
   ss_hot (170.5 ps against at least 900) and at ff_cold (652.0 ps), and read 143.5 ps over its last ten cycles at
   ss_hot against 100, still falling by some 3.5 ps a cycle. The transistor runs of the same bench met lock_prestep
-  (7.1 and 10.8 ps). The fitted run now takes the level shifter, the regulator in bypass and their nodes' start
-  state from the lock run on transistors, while its behavioural oscillator starts at phase zero. Not mended yet.
+  (7.1 and 10.8 ps). Cause: the core's current, some 1 mA, had gone from vddc with the transistor core, so the rail
+  rose by the pass device's drop (3.1 mV at ss_hot) and took vref, whose filter plates sit on it, up by 1.5 mV in the
+  first 115 ns, 0.37 % of frequency at -498 MHz/V; the run's first cycles gained 160 ps each. The fitted oscillator
+  now draws its mean current from vddc through a kit NMOS copy of the comparators' bias diode, scaled from a first
+  align run so that vddc matches the search's mean (1.13691 V both at ss_hot, 21.3 diode widths), and the fitted run
+  leaves out the level shifter, whose delay the fitted divider takes, as it took the buffer's. signoff sim of the
+  loop bench at ss_hot then read lock_start 998.0 ps, lock 21.2 ps and lock_prestep 9.0 ps, and the fitted run took
+  340 CPU s against 703.
 - In the same run the jitter bench passed its 20-minute time-out at tt and gave no random_jitter, on a machine with
   the three supply runs and the three loop runs beside it. Its noise runs now hold the regulator and the level
-  shifter, and the loop command took 2567, 2099 and 2324 CPU s against 1355, 1061 and 1201 before. Not mended yet.
+  shifter, and the loop command took 2567, 2099 and 2324 CPU s against 1355, 1061 and 1201 before. The model's
+  decks now run beside the operating point's runs, the device noise runs beside the kicked runs, and four kicked runs
+  go at once, so signoff sim of the jitter bench at tt took 8.6 minutes of wall time on a machine with one loop
+  run beside it (1685 CPU s, rj_ps 21.20). That run also found the filter-side noise deck still instancing the bias
+  and pump cells with their ports before the rail (no ib_reg, no vddc), which the time-out had hidden; a test now
+  builds that deck from the cells in ip/. The numerical floor of a kick rose from 0.032 to 0.382 ps with the
+  regulator and level shifter in the core's decks, against capa's and vint's kicks at 16.1 and 20.8 ps rms.
 
 ## Core rail and regulator
 
@@ -409,7 +421,19 @@ between runs of the same benches. It is a change of layout, not an attempt at th
 |---|---|---|---|---|---|
 | 1 | 0.6 nF output capacitor, rejection 15.6, 12.5 and 17.5 dB | 4.83 | 10.36 | 2.08 | signoff sim of the supply bench on the first regulator (6b7e6eb), extracted core |
 | 2 | 1.6 nF, feed of VDD onto the sense tap, rejection 24.0, 23.2 and 23.9 dB | 1.48 | 2.73 | 1.65 | signoff sim of the supply bench at f35b4a8, extracted core |
+| 3 | attempt 2, with the bias cell's output mirrors taking pbias and pcasc through 35 kOhm and 4 pF to VDD | | not read | | signoff sim of the supply bench at ss_hot on a copy of 2a00d58, extracted core |
 
 In bypass the same tone run reads 24.4, 27.7 and 17.9 ps/mV, worst at 1.9 MHz, so the regulator cuts the sensitivity
 by about as much as it rejects. At ss_hot the second attempt is worst at 5.3 MHz, near the regulator's weakest
 rejection, and its fit window still drifts by 434 ppm, so part of the figure may be the rail's settling.
+
+The third attempt came from an AC run of the bias cell alone at ss_hot, its outputs into copies of their loads: the
+output currents move by 0.032 % per mV of VDD at 10 kHz and 0.023, 0.020 and 0.033 % per mV at 1.9, 5.3 and
+14.1 MHz, since the constant-gm loop lets pbias and pcasc move against VDD. The comparators' delay, 0.81 ns at ss_hot,
+follows their tail current, and at 0.020 % per mV two trips a period give about 1.9 ps/mV of phase at 5.3 MHz, most of
+the 2.73 of attempt 2; the regulator's rejection does not reach this path. With both gate lines filtered against
+VDD the AC run read 0.011, 0.0070 and 0.0071 % per mV at the three tones. The bench's first check stopped it: the
+filter's 140 ns settle after a bias start-up of up to 220 ns left pbias_f 28 mV above pbias at the end of the
+bench's start-up run, and vddc 1 us later was 5.6 % below its target. The tone run was not reached. A gate filter
+whose resistor is shorted while preset is high, as the regulator's target filter is, would keep the benches'
+start-ups; it needs a preset port on the bias cell and a loop bench whose search holds preset low, and was not built.
