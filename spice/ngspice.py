@@ -45,9 +45,10 @@ def cpu_seconds():
                for field in ("ru_utime", "ru_stime"))
 
 
-def read_raw(path, plot=None):
-    """Names and data (points by vectors) of a real-valued binary raw file with one plot, whose name must hold plot
-    when that is given. Vector names may hold spaces."""
+def read_raw(path, plot=None, complex_data=False):
+    """Names and data (points by vectors) of a binary raw file with one plot, whose name must hold plot when that is
+    given. The data are real, or with complex_data complex, as an AC plot's are; a file of the other kind is
+    refused. Vector names may hold spaces."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no raw file")
@@ -57,8 +58,8 @@ def read_raw(path, plot=None):
         raise ValueError(f"{path}: not a binary raw file")
     header = blob[:marker].decode(errors="replace")
     fields = dict(re.findall(r"(?m)^(No\. Variables|No\. Points|Flags|Plotname):\s*(.*)$", header))
-    if "complex" in fields.get("Flags", ""):
-        raise ValueError(f"{path}: complex data")
+    if ("complex" in fields.get("Flags", "")) != complex_data:
+        raise ValueError(f"{path}: {'real' if complex_data else 'complex'} data")
     if plot is not None and plot not in fields.get("Plotname", ""):
         raise ValueError(f"{path}: the plot is not a {plot}")
     try:
@@ -70,11 +71,16 @@ def read_raw(path, plot=None):
     if len(rows) != count or any(len(row) < 3 or row[0] != str(index) for index, row in enumerate(rows)):
         raise ValueError(f"{path}: the variable list does not hold {count} entries")
     body = np.frombuffer(blob, dtype="<f8", offset=marker + len(b"Binary:\n"))
-    if body.size != count * points or points < 2:
-        raise ValueError(f"{path}: {body.size} values where {count} x {points} were announced")
-    data = body.reshape(points, count)
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise ValueError(f"{path}: non-finite values or a time axis that does not increase")
+    parts = 2 if complex_data else 1
+    if body.size != parts * count * points or points < 2:
+        raise ValueError(f"{path}: {body.size} values where {parts} x {count} x {points} were announced")
+    if complex_data:
+        pairs = body.reshape(points, count, 2)
+        data = pairs[:, :, 0] + 1j * pairs[:, :, 1]
+    else:
+        data = body.reshape(points, count)
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0].real) <= 0):
+        raise ValueError(f"{path}: non-finite values or a time or frequency axis that does not increase")
     return [row[1].lower() for row in rows], data
 
 

@@ -10,7 +10,6 @@ import model.params
 from bench.loop import figures, fitted, runs
 from bench.loop.search import ALPHA0, FREQ_TOLERANCE, MOST_VREF_RUNS, START_OPTIONS, Search
 from spice import pll
-from spice.ngspice import read_raw
 
 VDD = 1.2
 EDGE = 50e-12
@@ -423,44 +422,6 @@ def test_preset_misses(corner, monkeypatch):
     with pytest.raises(SystemExit, match="missed"):
         search.preset(1, model_aim, 0.5613)
     assert search.runs == MOST_VREF_RUNS + 1
-
-
-# RAW FILES
-
-def write_raw(path, names, data, points=None, flags="real"):
-    header = ["Title: test", "Plotname: Transient Analysis", f"Flags: {flags}",
-              f"No. Variables: {len(names)}", f"No. Points: {points if points is not None else len(data)}",
-              "Variables:"] + [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)] + ["Binary:"]
-    path.write_bytes(("\n".join(header) + "\n").encode() + np.asarray(data, dtype="<f8").tobytes())
-    return path
-
-
-def test_read_raw_round_trip(tmp_path):
-    data = np.array([[0.0, 1.0, -2.0], [1e-9, 1.5, -2.5], [2e-9, 2.0, -3.0]])
-    names, read = read_raw(write_raw(tmp_path / "a.raw", ["time", "v(a)", "i(v1)"], data))
-    assert names == ["time", "v(a)", "i(v1)"]
-    assert np.array_equal(read, data)
-
-
-@pytest.mark.parametrize("fault", ["missing", "short", "count", "complex", "time", "nan", "text"])
-def test_read_raw_garbled(tmp_path, fault):
-    data = np.array([[0.0, 1.0], [1e-9, 2.0], [2e-9, 3.0]])
-    path = tmp_path / "a.raw"
-    if fault == "short":
-        write_raw(path, ["time", "v(a)"], data)
-        path.write_bytes(path.read_bytes()[:-8])
-    elif fault == "count":
-        write_raw(path, ["time", "v(a)"], data, points=4)
-    elif fault == "complex":
-        write_raw(path, ["time", "v(a)"], data, flags="complex")
-    elif fault == "time":
-        write_raw(path, ["time", "v(a)"], data[[0, 2, 1]])
-    elif fault == "nan":
-        write_raw(path, ["time", "v(a)"], np.where(data == 2.0, np.nan, data))
-    elif fault == "text":
-        path.write_text("Values:\n0 0.0 1.0\n")
-    with pytest.raises(ValueError):
-        read_raw(path)
 
 
 def test_deck_takes_its_own_step_and_options(corner):

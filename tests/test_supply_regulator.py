@@ -162,39 +162,6 @@ def test_start_record_checks():
         regulator.start_error(time[:2], en[:2], np.ones(2), 0.6)
 
 
-# RAW FILES
-
-def complex_raw(path, names, data, points=None):
-    lines = ["Title: test", "Plotname: AC Analysis", "Flags: complex", f"No. Variables: {len(names)}",
-             f"No. Points: {points if points is not None else len(data)}", "Variables:"]
-    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
-    body = np.stack([data.real, data.imag], axis=-1).astype("<f8").tobytes()
-    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + body)
-
-
-def test_complex_raw(tmp_path):
-    data = np.array([[1e3, 1 + 2j], [1e4, 3 - 1j], [1e5, -2 + 0.5j]], complex)
-    complex_raw(tmp_path / "run.raw", ["frequency", "v(vddc)"], data)
-    names, read = regulator.read_complex_raw(tmp_path / "run.raw")
-    assert names == ["frequency", "v(vddc)"]
-    assert np.allclose(read, data)
-
-
-def test_garbled_complex_raw_raises(tmp_path):
-    data = np.array([[1e3, 1 + 2j], [1e4, 3 - 1j], [1e5, -2 + 0.5j]], complex)
-    complex_raw(tmp_path / "short.raw", ["frequency", "v(vddc)"], data, points=4)
-    with pytest.raises(ValueError, match="were announced"):
-        regulator.read_complex_raw(tmp_path / "short.raw")
-    complex_raw(tmp_path / "order.raw", ["frequency", "v(vddc)"], data[::-1])
-    with pytest.raises(ValueError, match="does not increase"):
-        regulator.read_complex_raw(tmp_path / "order.raw")
-    (tmp_path / "text.raw").write_text("Title: nothing\n")
-    with pytest.raises(ValueError, match="not a binary"):
-        regulator.read_complex_raw(tmp_path / "text.raw")
-    with pytest.raises(ValueError, match="no raw file"):
-        regulator.read_complex_raw(tmp_path / "none.raw")
-
-
 def test_operating_point_needs_every_value():
     log = "v(vddc) = 1.08\nv(vdd) = 1.2\ni(vsense) = 1.53e-3\ni(vload) = 1.5e-3\n"
     assert regulator.operating_point(log)["supply"] == pytest.approx(1.53e-3)

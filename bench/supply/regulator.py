@@ -165,39 +165,6 @@ def start_deck(corner, load):
                              probes)) + "\n"
 
 
-# RAW FILES
-
-def read_complex_raw(path):
-    """Names and complex data (points by vectors) of a binary raw file of one AC plot."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: no raw file")
-    blob = path.read_bytes()
-    marker = blob.find(b"Binary:\n")
-    if marker < 0:
-        raise ValueError(f"{path}: not a binary raw file")
-    header = blob[:marker].decode(errors="replace")
-    fields = dict(re.findall(r"(?m)^(No\. Variables|No\. Points|Flags):\s*(.*)$", header))
-    if "complex" not in fields.get("Flags", ""):
-        raise ValueError(f"{path}: not complex data")
-    try:
-        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
-    except (KeyError, ValueError):
-        raise ValueError(f"{path}: header lacks the counts of variables and points") from None
-    listing = header.split("Variables:\n", 1)
-    rows = [line.strip("\t").split("\t") for line in listing[1].strip("\n").split("\n")] if len(listing) == 2 else []
-    if len(rows) != count or any(len(row) < 3 or row[0] != str(index) for index, row in enumerate(rows)):
-        raise ValueError(f"{path}: the variable list does not hold {count} entries")
-    body = np.frombuffer(blob, dtype="<f8", offset=marker + len(b"Binary:\n"))
-    if body.size != 2 * count * points or points < 2:
-        raise ValueError(f"{path}: {body.size} values where 2 x {count} x {points} were announced")
-    data = body.reshape(points, count, 2)
-    data = data[:, :, 0] + 1j * data[:, :, 1]
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0].real) <= 0):
-        raise ValueError(f"{path}: non-finite values or a frequency axis that does not increase")
-    return [row[1].lower() for row in rows], data
-
-
 def operating_point(text):
     """vddc, vdd, the regulator's supply current and the load current that the deck's op printed to OPERATING."""
     values = {}
@@ -305,13 +272,13 @@ def worst(readings):
 
 def run_loop(corner, load, folder):
     log = simulate(loop_deck(corner, load), folder, "loop")
-    names, data = read_complex_raw(Path(folder) / "run.raw")
+    names, data = read_raw(Path(folder) / "run.raw", complex_data=True)
     return data[:, 0].real, loop_gain(column(names, data, "sense_tap"), column(names, data, "sense_gate")), log
 
 
 def run_rejection(corner, load, folder):
     log = simulate(rejection_deck(corner, load), folder, "rejection")
-    names, data = read_complex_raw(Path(folder) / "run.raw")
+    names, data = read_raw(Path(folder) / "run.raw", complex_data=True)
     return data[:, 0].real, column(names, data, "vddc") / column(names, data, "vdd"), log
 
 
