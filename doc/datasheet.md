@@ -177,9 +177,12 @@ the whole PLL on transistors, started from off, then move vref until the oscilla
   to that mean. Its 8 cycles before a 1 ns reference step give lock_prestep, reference_spur (the buffer's edges into
   100 fF) and power, the cycles after it short_counts and short_correction, and at tt the 12 cycles after it
   model_agreement against the model started from the same phase and frequency error.
-- A settling run with the oscillator and divider fitted at the corner, the PFD, pump, filter and bias on transistors
-  and no output buffer, warms up for 25 cycles, takes the same step and runs on for 3.6 µs. It gives lock_start,
-  and lock and lock_tt over its last 10 cycles.
+- A settling run with the oscillator and divider fitted at the corner, the PFD, pump, filter, bias and regulator (in
+  bypass) on transistors and no level shifter or output buffer, warms up for 25 cycles, takes the same step and runs
+  on for 3.6 µs. It gives lock_start, and lock and lock_tt over its last 10 cycles. The fitted divider takes the
+  delay from phi through the level shifter, and the fitted oscillator draws the core's mean current from vddc
+  through a kit NMOS copy of the comparators' bias diode, scaled by a first align run so that vddc sits where the
+  transistor core holds it (vref's filter plates are on vddc).
 
 The search, lock and short runs use reltol 1e-4, since at the configuration's 3e-4 the extracted core's phase wanders
 by 15 to 25 ps from cycle to cycle. The From column of the row table comes from the run line printed with each figure.
