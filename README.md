@@ -22,28 +22,28 @@ hand-written SPICE subcircuit on the kit's devices in `ip/`.
 ## Results
 
 <!-- rows: written by scripts/rows_table.py -->
-Figures from the clean-clone CI run of commit bcfe2e7. "schematic" is the transistor schematic, with estimated wire loads on every block but the oscillator core, whose schematic is the netlist that its layout matches, and "extracted core" the oscillator core extracted from its layout (capacitance) with the other blocks as schematics.
+Figures from clean-clone CI run of fda1eb3. "schematic" is the transistor schematic, with estimated wire loads on every block but the oscillator core, whose schematic is the netlist that its layout matches, and "extracted core" the oscillator core extracted from its layout (capacitance) with the other blocks as schematics.
 
 | Row | Limit | tt | ss_hot | ff_cold | From | Status |
 |---|---|---|---|---|---|---|
-| range_low | ≤ 100 MHz | 67.7 | 54.65 | 84.66 | extracted core | met |
-| range_high | ≥ 200 MHz | 282 | 230.6 | 343.9 | extracted core | met |
-| band_overlap | ≥ 15 % | 61.38 | 57.99 | 65.12 | extracted core | met |
-| kvco_200_high | ≤ 5000 MHz/V | 497.8 | 488.3 | 499.6 | extracted core | stretch, gates nothing |
-| kvco_200_low | ≥ 100 MHz/V | 497.8 | 488.3 | 499.6 | extracted core | stretch, gates nothing |
-| duty | ≥ 48 and ≤ 52 % | 49.09 to 50.56 |  |  | extracted core | stretch, gates nothing |
-| bandwidth_ratio8 | ≥ 0.6 and ≤ 1.6 MHz | 0.9965 | 1.068 | 0.9473 | model | met |
-| bandwidth_ratio4 | ≤ 2.5 MHz | 0.9866 | 1.074 | 0.9401 | model | met |
-| peaking | ≤ 2 dB | 0.8281 | 0.668 | 1.02 | model | met |
+| range_low | ≤ 100 MHz | 67.47 | 54.4 | 84.47 | extracted core | met |
+| range_high | ≥ 200 MHz | 281.1 | 229.8 | 342.9 | extracted core | met |
+| band_overlap | ≥ 15 % | 61.38 | 58.11 | 65.11 | extracted core | met |
+| kvco_200_high | ≤ 5000 MHz/V | 496.5 | 491.3 | 499.3 | extracted core | stretch, gates nothing |
+| kvco_200_low | ≥ 100 MHz/V | 496.5 | 491.3 | 499.3 | extracted core | stretch, gates nothing |
+| duty | ≥ 48 and ≤ 52 % | 50.72 to 51.62 |  |  | extracted core | stretch, gates nothing |
+| bandwidth_ratio8 | ≥ 0.6 and ≤ 1.6 MHz | 0.9974 | 1.059 | 0.9491 | model | met |
+| bandwidth_ratio4 | ≤ 2.5 MHz | 0.9871 | 1.064 | 0.9416 | model | met |
+| peaking | ≤ 2 dB | 0.8283 | 0.675 | 1.02 | model | met |
 | lock_time | ≤ 30 us | 17.35 | 17.35 | 17.35 | model | met |
-| random_jitter | ≤ 30 ps | 21.05 |  |  | model estimate from the schematic | met |
-| lock_start | ≥ 900 ps | 1003 | 1006 | 985.9 | fitted run | met |
-| lock_prestep | ≤ 30 ps | 27.5 | 28.54 | 9.071 | extracted core | met |
-| lock_tt | ≤ 100 ps | 15.57 |  |  | fitted run | met |
-| lock | ≤ 100 ps | 15.57 | 20.58 | 26.72 | fitted run | met |
-| reference_spur | ≤ -32 dBc | -71.29 | -66.5 | -72.07 | extracted core | met |
-| power | ≤ 6 mW | 1.585 |  |  | extracted core | met |
-| model_agreement | ≤ 20 % | 14.14 |  |  | model and extracted core | met |
+| random_jitter | ≤ 30 ps | 21.2 |  |  | model estimate from the schematic | met |
+| lock_start | ≥ 900 ps | 997.5 | 998 | 1001 | fitted run | met |
+| lock_prestep | ≤ 30 ps | 4.063 | 9.022 | 9.236 | extracted core | met |
+| lock_tt | ≤ 100 ps | 26.15 |  |  | fitted run | met |
+| lock | ≤ 100 ps | 26.15 | 21.16 | 25.15 | fitted run | met |
+| reference_spur | ≤ -32 dBc | -68.97 | -60.6 | -77.28 | extracted core | met |
+| power | ≤ 6 mW | 1.616 |  |  | extracted core | met |
+| model_agreement | ≤ 20 % | 8.495 |  |  | model and extracted core | met |
 | logic_failures | ≤ 0 | 0 |  |  | logic | met |
 | logic_cases | ≥ 8 | 24 |  |  | logic | met |
 | logic_reset | ≤ 0 | 0 |  |  | logic | met |
@@ -52,38 +52,38 @@ Figures from the clean-clone CI run of commit bcfe2e7. "schematic" is the transi
 | flow_setup_fast | ≥ 0 ns | 4.854 |  |  | routed logic | met |
 | flow_hold_fast | ≥ 0 ns | 0.096 |  |  | routed logic | met |
 | flow_violations | ≤ 0 | 0 |  |  | routed logic | met |
-| supply_sensitivity | ≤ 2 ps/mV |  |  |  | no run gave a figure | pending |
-| supply_range_high | ≥ 200 MHz |  |  |  | no run gave a figure | pending |
-| supply_range_low | ≤ 100 MHz |  |  |  | no run gave a figure | pending |
-| regulator_margin | ≥ 45 deg |  |  |  | no run gave a figure | pending |
-| regulator_rejection | ≥ 20 dB |  |  |  | no run gave a figure | pending |
+| supply_sensitivity | ≤ 2 ps/mV | 1.481 | 2.728 | 1.648 | extracted core | pending |
+| supply_range_high | ≥ 200 MHz | 264.6 | 212.8 | 329.5 | extracted core | met |
+| supply_range_low | ≤ 100 MHz | 66.29 | 53.23 | 83.27 | extracted core | met |
+| regulator_margin | ≥ 45 deg | 60.17 | 63.21 | 58.59 | extracted core | met |
+| regulator_rejection | ≥ 20 dB | 23.97 | 23.24 | 23.91 | extracted core | met |
 | preset_settle | ≤ 1 % | 0.1068 | 0.4689 | 0.1841 | schematic | met |
 | preset_overshoot | ≤ 0.1 % | 0.003644 | 0.01574 | 0.0005124 | schematic | met |
 | divider_counts | ≤ 0 | 0 | 0 | 0 | schematic | met |
 | bias_current | ≥ 10 uA | 30.1 | 36.67 | 27.47 | schematic | met |
-| start_vref | ≤ 1 % | 0.01601 | 0.03033 | 0.2162 | extracted core | met |
-| start_frequency | ≤ 1 % | 0.0002771 | 0.02782 | 0.02891 | extracted core | met |
-| start_cold | ≤ 1 % |  | 0.02625 |  | extracted core | met |
-| cold_headroom | ≥ 100 mV |  | 149.1 |  | extracted core | met |
+| start_vref | ≤ 1 % | 0.1976 | 0.3768 | 0.03037 | extracted core | met |
+| start_frequency | ≤ 1 % | 0.006161 | 9.816e-05 | 0.009383 | extracted core | met |
+| start_cold | ≤ 1 % |  | 0.008159 |  | extracted core | met |
+| cold_headroom | ≥ 100 mV |  | 149.4 |  | extracted core | met |
+| regulated_headroom | ≥ 100 mV | 164.1 | 107.8 | 220.7 | extracted core | met |
 | short_counts | ≤ 0 | 0 | 0 | 0 | extracted core | met |
-| short_correction | ≥ 0 % | 11.16 | 9.367 | 13.43 | extracted core | met |
-| correction_model | ≥ 0.5 and ≤ 2 | 0.7528 | 0.6592 | 0.8721 | model and extracted core | met |
-| restart_frequency | ≤ 1 % | 0.4262 | 0.4989 | 0.1746 | extracted core | met |
-| off_current | ≤ 2 uA | 0.0283 | 0.2378 | 0.03386 | extracted core | met |
-| off_current_hot | ≤ 5 uA |  |  | 3.532 | extracted core | met |
+| short_correction | ≥ 0 % | 11.61 | 8.854 | 13.01 | extracted core | met |
+| correction_model | ≥ 0.5 and ≤ 2 | 0.784 | 0.64 | 0.8458 | model and extracted core | met |
+| restart_frequency | ≤ 1 % | 0.366 | 0.4142 | 0.1844 | extracted core | met |
+| off_current | ≤ 2 uA | 0.1105 | 0.3032 | 0.212 | extracted core | met |
+| off_current_hot | ≤ 5 uA |  |  | 4.64 | extracted core | met |
 | replica_up | ≤ 100 mV | 43.97 | 40.78 | 46.17 | schematic | met |
 | replica_down | ≥ -100 mV | -29.53 | -28.5 | -28.69 | schematic | met |
 | replica_cold_up | ≤ 100 mV |  | 45.34 |  | schematic | met |
 | replica_cold_down | ≥ -100 mV |  | -40.42 |  | schematic | met |
 <!-- end of rows -->
 
-The goal kvco_spread (greatest over least oscillator gain at the 200 MHz setting, at most 2) was 1.023 in the same run.
+The goal kvco_spread (greatest over least oscillator gain at the 200 MHz setting, at most 2) was 1.016 in the same run.
 
-The clean-clone CI run of commit bcfe2e7 (`bash .ci/run` with an empty HOME) ended in SIGNOFF PASS for
-`signoff/osc_core.toml` and SIGNOFF OPEN for `signoff/pll.toml`, open only on the five rows of the regulated mode,
-whose rail and supply bench are not built yet. It took 189.1 CPU minutes (`doc/bench_times.md`). `signoff/pending`
-lists those rows and two items of the project's own, the jitter estimate on the drawn core and the CI's CPU budget
-of 150 minutes.
+The clean-clone CI run of commit fda1eb3 (`bash .ci/run` with an empty HOME) ended in SIGNOFF PASS for
+`signoff/osc_core.toml` and SIGNOFF OPEN for `signoff/pll.toml`, open only on supply_sensitivity at ss_hot in the
+regulated mode. It took 276.8 CPU minutes (`doc/bench_times.md`). `signoff/pending` lists that row and two items of
+the project's own, the jitter estimate on the drawn core and the CI's CPU budget of 150 minutes.
 
 The datasheet (`doc/datasheet.md`) describes the design, its ports, registers and modes, and gives every row with
 its run. The closed-loop rows come from the bench `loop`, which uses the specification's two-run fallback around a

@@ -105,28 +105,28 @@ writes and special cases are in the control logic notes (`doc/control.md`).
 ## Specification rows
 
 <!-- rows: written by scripts/rows_table.py -->
-Figures from the clean-clone CI run of commit bcfe2e7. "schematic" is the transistor schematic, with estimated wire loads on every block but the oscillator core, whose schematic is the netlist that its layout matches, and "extracted core" the oscillator core extracted from its layout (capacitance) with the other blocks as schematics.
+Figures from clean-clone CI run of fda1eb3. "schematic" is the transistor schematic, with estimated wire loads on every block but the oscillator core, whose schematic is the netlist that its layout matches, and "extracted core" the oscillator core extracted from its layout (capacitance) with the other blocks as schematics.
 
 | Row | Limit | tt | ss_hot | ff_cold | From | Status |
 |---|---|---|---|---|---|---|
-| range_low | ≤ 100 MHz | 67.7 | 54.65 | 84.66 | extracted core | met |
-| range_high | ≥ 200 MHz | 282 | 230.6 | 343.9 | extracted core | met |
-| band_overlap | ≥ 15 % | 61.38 | 57.99 | 65.12 | extracted core | met |
-| kvco_200_high | ≤ 5000 MHz/V | 497.8 | 488.3 | 499.6 | extracted core | stretch, gates nothing |
-| kvco_200_low | ≥ 100 MHz/V | 497.8 | 488.3 | 499.6 | extracted core | stretch, gates nothing |
-| duty | ≥ 48 and ≤ 52 % | 49.09 to 50.56 |  |  | extracted core | stretch, gates nothing |
-| bandwidth_ratio8 | ≥ 0.6 and ≤ 1.6 MHz | 0.9965 | 1.068 | 0.9473 | model | met |
-| bandwidth_ratio4 | ≤ 2.5 MHz | 0.9866 | 1.074 | 0.9401 | model | met |
-| peaking | ≤ 2 dB | 0.8281 | 0.668 | 1.02 | model | met |
+| range_low | ≤ 100 MHz | 67.47 | 54.4 | 84.47 | extracted core | met |
+| range_high | ≥ 200 MHz | 281.1 | 229.8 | 342.9 | extracted core | met |
+| band_overlap | ≥ 15 % | 61.38 | 58.11 | 65.11 | extracted core | met |
+| kvco_200_high | ≤ 5000 MHz/V | 496.5 | 491.3 | 499.3 | extracted core | stretch, gates nothing |
+| kvco_200_low | ≥ 100 MHz/V | 496.5 | 491.3 | 499.3 | extracted core | stretch, gates nothing |
+| duty | ≥ 48 and ≤ 52 % | 50.72 to 51.62 |  |  | extracted core | stretch, gates nothing |
+| bandwidth_ratio8 | ≥ 0.6 and ≤ 1.6 MHz | 0.9974 | 1.059 | 0.9491 | model | met |
+| bandwidth_ratio4 | ≤ 2.5 MHz | 0.9871 | 1.064 | 0.9416 | model | met |
+| peaking | ≤ 2 dB | 0.8283 | 0.675 | 1.02 | model | met |
 | lock_time | ≤ 30 us | 17.35 | 17.35 | 17.35 | model | met |
-| random_jitter | ≤ 30 ps | 21.05 |  |  | model estimate from the schematic | met |
-| lock_start | ≥ 900 ps | 1003 | 1006 | 985.9 | fitted run | met |
-| lock_prestep | ≤ 30 ps | 27.5 | 28.54 | 9.071 | extracted core | met |
-| lock_tt | ≤ 100 ps | 15.57 |  |  | fitted run | met |
-| lock | ≤ 100 ps | 15.57 | 20.58 | 26.72 | fitted run | met |
-| reference_spur | ≤ -32 dBc | -71.29 | -66.5 | -72.07 | extracted core | met |
-| power | ≤ 6 mW | 1.585 |  |  | extracted core | met |
-| model_agreement | ≤ 20 % | 14.14 |  |  | model and extracted core | met |
+| random_jitter | ≤ 30 ps | 21.2 |  |  | model estimate from the schematic | met |
+| lock_start | ≥ 900 ps | 997.5 | 998 | 1001 | fitted run | met |
+| lock_prestep | ≤ 30 ps | 4.063 | 9.022 | 9.236 | extracted core | met |
+| lock_tt | ≤ 100 ps | 26.15 |  |  | fitted run | met |
+| lock | ≤ 100 ps | 26.15 | 21.16 | 25.15 | fitted run | met |
+| reference_spur | ≤ -32 dBc | -68.97 | -60.6 | -77.28 | extracted core | met |
+| power | ≤ 6 mW | 1.616 |  |  | extracted core | met |
+| model_agreement | ≤ 20 % | 8.495 |  |  | model and extracted core | met |
 | logic_failures | ≤ 0 | 0 |  |  | logic | met |
 | logic_cases | ≥ 8 | 24 |  |  | logic | met |
 | logic_reset | ≤ 0 | 0 |  |  | logic | met |
@@ -135,33 +135,34 @@ Figures from the clean-clone CI run of commit bcfe2e7. "schematic" is the transi
 | flow_setup_fast | ≥ 0 ns | 4.854 |  |  | routed logic | met |
 | flow_hold_fast | ≥ 0 ns | 0.096 |  |  | routed logic | met |
 | flow_violations | ≤ 0 | 0 |  |  | routed logic | met |
-| supply_sensitivity | ≤ 2 ps/mV |  |  |  | no run gave a figure | pending |
-| supply_range_high | ≥ 200 MHz |  |  |  | no run gave a figure | pending |
-| supply_range_low | ≤ 100 MHz |  |  |  | no run gave a figure | pending |
-| regulator_margin | ≥ 45 deg |  |  |  | no run gave a figure | pending |
-| regulator_rejection | ≥ 20 dB |  |  |  | no run gave a figure | pending |
+| supply_sensitivity | ≤ 2 ps/mV | 1.481 | 2.728 | 1.648 | extracted core | pending |
+| supply_range_high | ≥ 200 MHz | 264.6 | 212.8 | 329.5 | extracted core | met |
+| supply_range_low | ≤ 100 MHz | 66.29 | 53.23 | 83.27 | extracted core | met |
+| regulator_margin | ≥ 45 deg | 60.17 | 63.21 | 58.59 | extracted core | met |
+| regulator_rejection | ≥ 20 dB | 23.97 | 23.24 | 23.91 | extracted core | met |
 | preset_settle | ≤ 1 % | 0.1068 | 0.4689 | 0.1841 | schematic | met |
 | preset_overshoot | ≤ 0.1 % | 0.003644 | 0.01574 | 0.0005124 | schematic | met |
 | divider_counts | ≤ 0 | 0 | 0 | 0 | schematic | met |
 | bias_current | ≥ 10 uA | 30.1 | 36.67 | 27.47 | schematic | met |
-| start_vref | ≤ 1 % | 0.01601 | 0.03033 | 0.2162 | extracted core | met |
-| start_frequency | ≤ 1 % | 0.0002771 | 0.02782 | 0.02891 | extracted core | met |
-| start_cold | ≤ 1 % |  | 0.02625 |  | extracted core | met |
-| cold_headroom | ≥ 100 mV |  | 149.1 |  | extracted core | met |
+| start_vref | ≤ 1 % | 0.1976 | 0.3768 | 0.03037 | extracted core | met |
+| start_frequency | ≤ 1 % | 0.006161 | 9.816e-05 | 0.009383 | extracted core | met |
+| start_cold | ≤ 1 % |  | 0.008159 |  | extracted core | met |
+| cold_headroom | ≥ 100 mV |  | 149.4 |  | extracted core | met |
+| regulated_headroom | ≥ 100 mV | 164.1 | 107.8 | 220.7 | extracted core | met |
 | short_counts | ≤ 0 | 0 | 0 | 0 | extracted core | met |
-| short_correction | ≥ 0 % | 11.16 | 9.367 | 13.43 | extracted core | met |
-| correction_model | ≥ 0.5 and ≤ 2 | 0.7528 | 0.6592 | 0.8721 | model and extracted core | met |
-| restart_frequency | ≤ 1 % | 0.4262 | 0.4989 | 0.1746 | extracted core | met |
-| off_current | ≤ 2 uA | 0.0283 | 0.2378 | 0.03386 | extracted core | met |
-| off_current_hot | ≤ 5 uA |  |  | 3.532 | extracted core | met |
+| short_correction | ≥ 0 % | 11.61 | 8.854 | 13.01 | extracted core | met |
+| correction_model | ≥ 0.5 and ≤ 2 | 0.784 | 0.64 | 0.8458 | model and extracted core | met |
+| restart_frequency | ≤ 1 % | 0.366 | 0.4142 | 0.1844 | extracted core | met |
+| off_current | ≤ 2 uA | 0.1105 | 0.3032 | 0.212 | extracted core | met |
+| off_current_hot | ≤ 5 uA |  |  | 4.64 | extracted core | met |
 | replica_up | ≤ 100 mV | 43.97 | 40.78 | 46.17 | schematic | met |
 | replica_down | ≥ -100 mV | -29.53 | -28.5 | -28.69 | schematic | met |
 | replica_cold_up | ≤ 100 mV |  | 45.34 |  | schematic | met |
 | replica_cold_down | ≥ -100 mV |  | -40.42 |  | schematic | met |
 <!-- end of rows -->
 
-The goal kvco_spread (greatest over least gain at the 200 MHz setting, at most 2) is 1.023 in the same run, which
-ended in SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the loop, open only on the regulated mode's rows. Rows from preset_settle down are the project's own block checks. start_cold and the cold
+The goal kvco_spread (greatest over least gain at the 200 MHz setting, at most 2) is 1.016 in the same run, which
+ended in SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the loop, open only on supply_sensitivity at ss_hot. Rows from preset_settle down are the project's own block checks. start_cold and the cold
 replica rows run at ss, 1.14 V and −40 C, cold_headroom there at code 0 and 0.42·VDD, and off_current_hot at ff,
 1.14 V and 125 C. Bandwidth and peaking come from the edge model's response to a 1 ns reference step.
 
@@ -187,12 +188,14 @@ the whole PLL on transistors, started from off, then move vref until the oscilla
 The search, lock and short runs use reltol 1e-4, since at the configuration's 3e-4 the extracted core's phase wanders
 by 15 to 25 ps from cycle to cycle. The From column of the row table comes from the run line printed with each figure.
 
-| Figure (clean-clone CI run of bcfe2e7, extracted core) | tt | ss_hot | ff_cold | Run |
+| Figure (clean-clone CI run of fda1eb3, extracted core, rail in bypass) | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
 | Band at 200 MHz | 1 | 0 | 2 | search |
 | Open-loop runs to 0.05 % of 200 MHz | 2 | 2 | 2 | search |
-| Divider rate over the second half (MHz) | 200.0130 | 200.0131 | 199.9985 | lock run |
-| CPU time of the command (s) | 1355 | 1061 | 1201 | |
+| Mean vddc over the last search run (V) | 1.19774 | 1.13691 | 1.25827 | search |
+| Fitted oscillator's load on vddc (diode widths of 30 µA at tt) | 23.6 | 21.3 | 26.5 | align runs |
+| Divider rate over the second half (MHz) | 200.0055 | 200.0030 | 200.0156 | lock run |
+| CPU time of the command (s) | 1616 | 1252 | 1419 | |
 
 At tt and ss_hot the error still falls by 2 to 3 ps a cycle through the short run, so lock_prestep is met with only
 2.5 and 1.5 ps to spare, and the reading moves by about 8 ps with the search's path. The pump's charge at zero phase
@@ -237,7 +240,7 @@ The bench `supply` runs the extracted core with its regulator, the loop filter, 
 the level shifter and the output buffer at the 200 MHz setting, with vref on the filter's charge and three 5 mV
 tones on VDD through 1 Ohm (1.9, 5.3 and 14.1 MHz). It fits 300 output edges to a line and the three tones.
 
-| Figure (supply bench, extracted core, signoff sim at f35b4a8, the same in the clean-clone CI run of 9422179) | tt | ss_hot | ff_cold |
+| Figure (supply bench, extracted core, signoff sim at f35b4a8, the same in the clean-clone CI runs of 9422179 and fda1eb3) | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | Sensitivity, worst tone (ps/mV), row supply_sensitivity | 1.48 | 2.73 | 1.65 |
 | at 1.9 / 5.3 / 14.1 MHz (ps/mV) | 0.99 / 1.48 / 0.57 | 1.37 / 2.73 / 0.83 | 1.65 / 1.04 / 0.43 |
@@ -263,8 +266,9 @@ estimates from simulated sensitivities and device noise. The bench `jitter` take
 charge kicks in transient runs and each device's noise from `.noise` at 16 bias phases of the cycle, and passes each
 source through the loop model's transfer at ratio 8 (`doc/jitter.md`). The reference is ideal in the total.
 
-The estimate is 21.05 ps rms from 10 kHz to 12.5 MHz at tt and 200 MHz in the clean-clone CI run of bcfe2e7, on the
-core's schematic, as in `signoff sim signoff/pll.toml jitter --corner tt` at 4305d9e, which gave the lines below.
+The estimate is 21.20 ps rms from 10 kHz to 12.5 MHz at tt and 200 MHz in the clean-clone CI run of fda1eb3, on the
+core's schematic behind the regulator in bypass (21.05 ps before the rail). The lines below are from
+`signoff sim signoff/pll.toml jitter --corner tt` at 4305d9e, before the rail.
 
 | Source (estimate, tt, core's schematic, commit 4305d9e) | Jitter (ps rms) | L(1 MHz) in lock (dBc/Hz) |
 |---|---|---|
@@ -303,7 +307,7 @@ crossings/crossings.toml osc_run --corner ss_bcs_cold` at b3f1fc2). The other cr
 
 | Power | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
-| Whole PLL locked at 200 MHz (mW) | 1.585 | 1.532 | 1.786 | loop short run, clean-clone CI run of bcfe2e7, extracted core |
+| Whole PLL locked at 200 MHz (mW) | 1.616 | 1.563 | 1.820 | loop short run, clean-clone CI run of fda1eb3, extracted core, rail in bypass |
 | Core with bias and buffer, 200 MHz code at 0.5·VDD (mW) | 1.226 | 1.148 | 1.448 | osc_run, signoff sim at a6571cd, schematic before the plate gates, 20 µA of comparator bias |
 | Pump, sink on, preset off (µW) | 58.09 | 58.84 | 63.49 | pump, CI run of a6571cd, schematic |
 | Output buffer at 200 MHz into 100 fF (µW) | 57.45 | 53.70 | 61.33 | out_buffer, signoff sim at daa4be8, schematic |
@@ -322,10 +326,11 @@ those runs, the comparators take half as much again. The preset divider adds abo
 | PFD reset overlap (ps) | 243.0 | 346.9 | 169.8 | pfd, signoff sim at daa4be8 |
 | phi to div delay at N = 8 (ps) | 354.5 | 505.7 | 250.5 | loop search run, CI run of a6571cd |
 | Buffer rise / fall into 100 fF (ps) | 61.5 / 55.7 | 90.8 / 83.7 | 41.8 / 39.2 | out_buffer, signoff sim at daa4be8 |
-| Comparator bias ib_cmp 2 µs after en (µA) | 30.1 | 36.67 | 27.47 | bias, clean-clone CI run of bcfe2e7 |
+| Comparator bias ib_cmp 2 µs after en (µA) | 30.1 | 36.67 | 27.47 | bias, clean-clone CI run of fda1eb3 |
 
-The first phi edge comes 39.56, 44.59 and 33.19 ns after en at tt, ss_hot and ff_cold, and 50.71 ns at ss, 1.14 V
-and −40 C (bench startup, clean-clone CI run of bcfe2e7, extracted core). With en low at ff, 1.14 V and 125 C (row
+The first phi edge comes 43.70, 48.70 and 37.34 ns after en at tt, ss_hot and ff_cold, and 56.30 ns at ss, 1.14 V
+and −40 C (bench startup, clean-clone CI run of fda1eb3, extracted core behind the regulator in bypass; 39.56, 44.59,
+33.19 and 50.71 ns before the rail). With en low at ff, 1.14 V and 125 C (row
 off_current_hot) the logic that en does not gate leaks about 1.3 µA (CI run of a6571cd, schematic).
 
 ## Plots
@@ -343,17 +348,15 @@ off_current_hot) the logic that en does not gate leaks about 1.3 µA (CI run of 
 ## Open items
 
 `signoff/pending` lists what is not met or not built, and no release is cut while any of it stands.
-- The clean-clone CI run of 9422179, the first with the core rail, misses lock_start at every corner (463.7, 170.5
-  and 652.0 ps against at least 900) and lock at ss_hot (143.5 ps against 100) in the fitted settling run, while the
-  transistor runs hold, and the jitter bench passed its 20-minute time-out. The rows above are from the run of
-  bcfe2e7, before the rail (`doc/failures.md`, Closed loop).
 - `jitter_drawn_core`: no estimate on the drawn core is made. `make jitter-drawn` at commit 4305d9e stopped in the
   impulse sensitivity, where vc's 16 kicks left 0.102 of the cycle uncovered against at most 0.1, and the whole
   estimate would take about 37 CPU minutes, so the CI bench stays on the core's schematic.
-- `ci_cpu_budget`: the clean-clone CI run of bcfe2e7 took 189.1 CPU minutes against 150, and the loop command 22.6,
-  17.7 and 20.0 CPU minutes at tt, ss_hot and ff_cold (bench times, `doc/bench_times.md`).
-- `supply_sensitivity`: 2.73 ps/mV at ss_hot against at most 2, after two attempts at the regulator (Core rail and
-  supply). tt and ff_cold meet it.
+- `ci_cpu_budget`: the clean-clone CI run of fda1eb3 took 276.8 CPU minutes against 150 (189.1 before the core
+  rail), with the supply bench 51.8, the loop command 71.5 and the jitter bench 24.1 (`doc/bench_times.md`).
+- `supply_sensitivity`: 2.73 ps/mV at ss_hot against at most 2 (the same in the clean-clone CI run of fda1eb3),
+  after three recorded attempts (Core rail and supply, `doc/failures.md`); tt and ff_cold meet it. The third found
+  the bias cell's output currents moving 0.02 % per mV of VDD at 5.3 MHz, about 1.9 ps/mV through the comparators'
+  delay, a path that the regulator does not reach.
 - The regulated mode in the logic and the loop (CTRL.regulate, the loop and start-up benches in regulated mode, the
   supply jitter through the loop) is not built, so the IP runs in bypass by default and `regulate` is a pin.
 - The core's comparator delay is 0.80 to 0.84 ns at ss_hot in the model bench's fit, against 0.5 ns aimed at for the

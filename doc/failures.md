@@ -160,7 +160,8 @@ the rail from 106.8 to 136.7 mV at −40 C and to 149.8 mV at 125 C on the extra
   align run so that vddc matches the search's mean (1.13691 V both at ss_hot, 21.3 diode widths), and the fitted run
   leaves out the level shifter, whose delay the fitted divider takes, as it took the buffer's. signoff sim of the
   loop bench at ss_hot then read lock_start 998.0 ps, lock 21.2 ps and lock_prestep 9.0 ps, and the fitted run took
-  340 CPU s against 703.
+  340 CPU s against 703. The clean-clone CI run of fda1eb3 read lock_start 997.5, 998.0 and 1001.0 ps and lock 26.1,
+  21.2 and 25.2 ps at tt, ss_hot and ff_cold.
 - In the same run the jitter bench passed its 20-minute time-out at tt and gave no random_jitter, on a machine with
   the three supply runs and the three loop runs beside it. Its noise runs now hold the regulator and the level
   shifter, and the loop command took 2567, 2099 and 2324 CPU s against 1355, 1061 and 1201 before. The model's
@@ -169,7 +170,8 @@ the rail from 106.8 to 136.7 mV at −40 C and to 149.8 mV at 125 C on the extra
   run beside it (1685 CPU s, rj_ps 21.20). That run also found the filter-side noise deck still instancing the bias
   and pump cells with their ports before the rail (no ib_reg, no vddc), which the time-out had hidden; a test now
   builds that deck from the cells in ip/. The numerical floor of a kick rose from 0.032 to 0.382 ps with the
-  regulator and level shifter in the core's decks, against capa's and vint's kicks at 16.1 and 20.8 ps rms.
+  regulator and level shifter in the core's decks, against capa's and vint's kicks at 16.1 and 20.8 ps rms. In the
+  clean-clone CI run of fda1eb3 the bench took 9.5 minutes of wall time and read 21.20 ps.
 
 ## Core rail and regulator
 
@@ -413,7 +415,11 @@ extracted core cost about 0.5 CPU s a simulated ns, and the loop's transistor ru
 With every core busy the same run takes up to a third more CPU. Since those runs every bench that needs the core's
 readings simulates the core deck at its own corner (design review W2). The clean-clone CI run of bcfe2e7 timed that
 layout at 189.1 CPU minutes, the loop command at 60.3 and the fault pump_rp_half at 5.7, within the spread of load
-between runs of the same benches. It is a change of layout, not an attempt at the budget.
+between runs of the same benches. It is a change of layout, not an attempt at the budget. The core rail then put
+the regulator and level shifter in every deck that holds the core and added the supply bench: the clean-clone CI run
+of fda1eb3 took 276.8 CPU minutes, the supply bench 51.8 of them. The regulator alone costs about a fifth of a core
+deck (a 170 ns core deck at tt: 72 CPU s, 56 with vddc shorted to VDD); its twenty output-capacitor devices merged
+into one, or its rppd strings as plain resistors, each saved only 4 to 5 %. Not an attempt at the budget either.
 
 ### supply_sensitivity (at most 2 ps/mV of supply tone, regulated mode)
 
