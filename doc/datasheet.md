@@ -105,7 +105,7 @@ writes and special cases are in the control logic notes (`doc/control.md`).
 ## Specification rows
 
 <!-- rows: written by scripts/rows_table.py -->
-Figures from clean-clone CI run of fda1eb3. "schematic" is the transistor schematic, with estimated wire loads on every block but the oscillator core, whose schematic is the netlist that its layout matches, and "extracted core" the oscillator core extracted from its layout (capacitance) with the other blocks as schematics.
+Figures from the clean-clone CI run of commit fda1eb3. "schematic" is the transistor schematic, with estimated wire loads on every block but the oscillator core, whose schematic is the netlist that its layout matches, and "extracted core" the oscillator core extracted from its layout (capacitance) with the other blocks as schematics.
 
 | Row | Limit | tt | ss_hot | ff_cold | From | Status |
 |---|---|---|---|---|---|---|
