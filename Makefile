@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORE_GDS := build/layout/osc_core.gds
 
-.PHONY: setup loop loop-full ripple supply-bypass jitter jitter-drawn plots test signoff check clean crossings icp-sweep layout flow
+.PHONY: setup loop loop-full loop-fine ripple supply-bypass jitter jitter-drawn plots test signoff check clean crossings icp-sweep layout flow
 
 # SET-UP
 setup: $(VENV)/.installed
@@ -29,6 +29,11 @@ loop-full: setup $(CORE_GDS)
 	    > build/loop_full_$$corner.log 2>&1 || exit 1; \
 	done
 	$(PY) scripts/plot_lock.py build/signoff/loop_full_tt doc/lock_transient.png
+
+# The settling run on transistors alone at ss_hot and reltol 1e-4, outside CI, about twice the CPU of loop-full.
+loop-fine: setup $(CORE_GDS)
+	signoff sim signoff/pll.toml loop_fine --corner ss_hot > build/loop_fine_ss_hot.log 2>&1
+	grep -E "^[a-z_]+ =|^# (cpu|settling)" build/signoff/pll.sim.loop_fine/spec/loop_fine/ss_hot/command.log
 
 # SUPPLY RIPPLE
 # The settling run on transistors at tt with 5 mV of 25 MHz on the IP's supply, for its spur.

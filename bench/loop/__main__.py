@@ -62,11 +62,16 @@ def arguments(argv):
     parser.add_argument("--ripple-mv", type=float, default=float(os.environ.get("PLL_LOOP_RIPPLE_MV", "0")),
                         help="amplitude of a sine at the reference frequency on the IP's supply in the settling "
                              "run on transistors (also PLL_LOOP_RIPPLE_MV)")
+    parser.add_argument("--reltol", default=os.environ.get("PLL_LOOP_RELTOL", ""),
+                        help="ngspice reltol of the search and the settling run on transistors with --full, in place "
+                             "of the configuration's (also PLL_LOOP_RELTOL)")
     args = parser.parse_args(argv)
     args.full |= os.environ.get("PLL_LOOP_RUN", "") == "full"
     if args.ripple_mv and not args.full:
         raise SystemExit("supply ripple needs the settling run on transistors (--full), since the fitted "
                          "oscillator does not see its supply")
+    if args.reltol and not args.full:
+        raise SystemExit("--reltol sets the full settling run's tolerance; the other runs have their own")
     return args
 
 
@@ -152,11 +157,12 @@ def lock_start(corner, params, band, vref, options):
 
 # RUNS IN LOCK
 
-def full_settling(corner, start, ripple_mv, netlist):
+def full_settling(corner, start, ripple_mv, netlist, options=()):
     """The settling run on transistors alone, with ripple_mv of F_REF on the IP's supply."""
     title = FULL_RUN + (f", {ripple_mv:g} mV of {F_REF / 1e6:g} MHz ripple on vdd" if ripple_mv else "")
+    title += "".join(f", {option}" for option in options)
     result, errors, seconds = settling_run(corner, start.band, start.state, start.vref, start.first_div,
-                                           start.source_delay, title, ripple=ripple_mv * 1e-3)
+                                           start.source_delay, title, ripple=ripple_mv * 1e-3, options=options)
     print(f"# {title}: errors {picoseconds(errors)} ps; {seconds:.0f} s CPU", flush=True)
     return Outcome(result, {name: f"{title} ({netlist})" for name in result}, errors, WARM_CYCLES, title,
                    {title: seconds})
@@ -236,11 +242,12 @@ def main(argv=None):
 
     # The full settling run stays at the configuration's tolerance, within the bench's time-out, and its search
     # with it, so that it starts at the frequency that the search found.
-    start, cpu = lock_start(corner, params, band, vref, () if args.full else PHASE_OPTIONS)
+    full_options = (f"reltol={args.reltol}",) if args.reltol else ()
+    start, cpu = lock_start(corner, params, band, vref, full_options if args.full else PHASE_OPTIONS)
     run_cpu |= cpu
 
     if args.full:
-        outcome = full_settling(corner, start, args.ripple_mv, netlist)
+        outcome = full_settling(corner, start, args.ripple_mv, netlist, full_options)
     else:
         outcome = lock_and_short(corner, start, netlist)
     run_cpu |= outcome.cpu

@@ -75,7 +75,7 @@ def align(corner, band, state, models):
     return div[0], ref[0] - T_REF / 8, rail, seconds_of(log)
 
 
-def settling_run(corner, band, state, vref, first_div, source_delay, title, models=(), ripple=0.0):
+def settling_run(corner, band, state, vref, first_div, source_delay, title, models=(), ripple=0.0, options=()):
     """Warm-up in lock from vref, the 1 ns step, and the settling that follows, on transistors or, with models,
     with the fitted oscillator and divider and no level shifter or output buffer."""
     cycles = WARM_CYCLES + int(round(SETTLING / T_REF))
@@ -85,7 +85,7 @@ def settling_run(corner, band, state, vref, first_div, source_delay, title, mode
     output = not models
     log = simulate(deck(corner, band, stop, reference_pulses(first_ref, cycles, WARM_CYCLES), state=state, vref=vref,
                         pump_on_at=first_div + PUMP_ON_DELAY, models=models, ripple=ripple, buffer=output, restore=output,
-                        probes=LOOP_PROBES if output else FITTED_PROBES), folder, "loop")
+                        probes=LOOP_PROBES if output else FITTED_PROBES, options=options), folder, "loop")
     names, data = read_raw(folder / "run.raw")
     result, ref, errors = settling_figures(names, data, first_div, corner.vdd, stop, cycles, output)
     write_traces(folder, names, data, ref, errors, title)
