@@ -1,4 +1,5 @@
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from spice import tuning
 from spice.core import ALPHA0, F_OUT, MOST_DRIFT, READ, SETTLE, START_UP, WINDOW, deck, read_state, sweep
@@ -14,15 +15,19 @@ START_OPTIONS = ("klu", "reltol=1e-3")
 
 
 MIDDLE_CODES = range(3)     # the 200 MHz setting lies in bands 0 to 2 at every corner
+# Chains of codes run side by side, each from the start-up's state, for about a third of the wall time of one chain.
+# Each chain walks its window up and down in turn so that vref moves by one step, and its first point takes a code
+# step of up to seven, so it settles for twice as long.
+CHAINS = ((0,), (1, 2), (3, 4), (5, 6, 7))
+FIRST_SETTLE = 2 * SETTLE
 
 
-def points(vdd):
-    """Every code at the ends of the window, and the codes of the 200 MHz setting at its middle too, the window
-    walked up and down in turn so that vref moves by one step."""
+def points(vdd, codes):
+    """Every code of a chain at the ends of the window, and the codes of the 200 MHz setting at its middle too."""
     order = []
-    for code in range(8):
+    for index, code in enumerate(codes):
         window = WINDOW if code in MIDDLE_CODES else (WINDOW[0], WINDOW[-1])
-        alphas = window if code % 2 == 0 else window[::-1]
+        alphas = window if index % 2 == 0 else window[::-1]
         order += [(code, alpha * vdd) for alpha in alphas]
     return order
 
@@ -62,17 +67,23 @@ def write_table(results, path, vdd):
     return curves
 
 
-def main():
-    corner = Corner.from_environment()
-    order = points(corner.vdd)
+def chain(corner, codes, state):
+    """The tuning points of one chain of codes, from the start-up's state."""
+    order = points(corner.vdd, codes)
     reads = [read_time(code, vref, corner.vdd) for code, vref in order]
     lengths = [SETTLE + read for read in reads]
-    state = start_up(corner, order[0])
-    split = next(index for index, (code, _) in enumerate(order) if code)
-    results, state = sweep(corner, order[:split], lengths[:split], reads[:split], "osc_fast", options=OPTIONS,
-                           max_step=FAST_STEP, state=state, end_state=True)
-    results += sweep(corner, order[split:], lengths[split:], reads[split:], "osc", options=OPTIONS, max_step=MAX_STEP,
-                     state=state)
+    if codes[0]:
+        lengths[0] += FIRST_SETTLE - SETTLE
+    fast = codes[0] == 0
+    return sweep(corner, order, lengths, reads, f"osc_{'_'.join(map(str, codes))}", options=OPTIONS,
+                 max_step=FAST_STEP if fast else MAX_STEP, state=state)
+
+
+def main():
+    corner = Corner.from_environment()
+    state = start_up(corner, points(corner.vdd, CHAINS[0])[0])
+    with ThreadPoolExecutor(max_workers=len(CHAINS)) as pool:
+        results = [row for rows in pool.map(lambda codes: chain(corner, codes, state), CHAINS) for row in rows]
 
     curves = write_table(results, corner.folder / "tuning.csv", corner.vdd)
     unsettled = [row for row in results if abs(row["drift"]) > MOST_DRIFT]

@@ -1,5 +1,6 @@
 import dataclasses
 import math
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 from scipy.optimize import curve_fit, least_squares, minimize_scalar
@@ -485,10 +486,12 @@ def parameters(folder=None, report=print, core_step=CORE_STEP):
     """Run the block decks at the corner of the environment, the core's at most at core_step, and return the
     fitted Params."""
     corner = Corner.from_environment(folder)
-    points, toggles, en_at = run_core(corner, core_step)
-    core, step_error = fit_oscillator(points, toggles, en_at, corner.vdd)
-    pump = run_pump(corner)
-    elements = run_filter(corner)
+    # the pump and filter decks run beside the core's, each ngspice on one thread
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        blocks = pool.submit(lambda: (run_pump(corner), run_filter(corner)))
+        points, toggles, en_at = run_core(corner, core_step)
+        core, step_error = fit_oscillator(points, toggles, en_at, corner.vdd)
+        pump, elements = blocks.result()
     params = combined(core, pump, elements, corner.vdd, corner.name)
     for line in fit_lines(params, points, step_error, pump, elements):
         report(line)

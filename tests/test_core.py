@@ -59,15 +59,18 @@ def test_schedule_follows_the_lengths():
     assert core.schedule([3.0, 1.0, 2.0]) == [(0.0, 3.0), (3.0, 4.0), (4.0, 6.0)]
 
 
-def test_points_cover_every_code_and_step_by_one_window_step():
-    order = osc.points(1.2)
+def test_chains_cover_every_code_and_step_by_one_window_step():
     ends = (osc.WINDOW[0], osc.WINDOW[-1])
     expected = [(code, alpha * 1.2) for code in range(8)
                 for alpha in (osc.WINDOW if code in osc.MIDDLE_CODES else ends)]
+    chains = [osc.points(1.2, codes) for codes in osc.CHAINS]
+    order = [point for chain in chains for point in chain]
     assert sorted(order) == sorted(expected)
     assert {code for code, vref in order if abs(vref - osc.WINDOW[1] * 1.2) < 1e-9} == set(osc.MIDDLE_CODES)
-    steps = [abs(b[1] - a[1]) for a, b in zip(order, order[1:])]
-    assert max(steps) <= (ends[1] - ends[0]) * 1.2 + 1e-9
+    for chain in chains:
+        assert chain[0][1] == osc.WINDOW[0] * 1.2
+        steps = [abs(b[1] - a[1]) for a, b in zip(chain, chain[1:])]
+        assert max(steps, default=0) <= (ends[1] - ends[0]) * 1.2 + 1e-9
 
 
 def test_start_up_runs_loose_and_the_sweep_continues_from_its_state(tmp_path, monkeypatch):

@@ -8,7 +8,7 @@ import model.loop
 import model.params
 
 from bench.loop import figures, fitted, runs
-from bench.loop.search import ALPHA0, FREQ_TOLERANCE, MOST_VREF_RUNS, START_OPTIONS, Search
+from bench.loop.search import AIMED_TOLERANCE, ALPHA0, FREQ_TOLERANCE, MOST_VREF_RUNS, START_OPTIONS, Search
 from spice import pll
 
 VDD = 1.2
@@ -54,15 +54,17 @@ def run_record(errors, beta=0.0, current=1e-3, step_at=figures.WARM_CYCLES, extr
 
 
 def step_errors():
-    errors = np.zeros(120)
+    errors = np.zeros(figures.WARM_CYCLES + 115)
     errors[:figures.WARM_CYCLES] = 5e-12
     errors[figures.WARM_CYCLES - 3] = -12e-12     # worst of the pre-step window, negative
     errors[figures.WARM_CYCLES - figures.PRESTEP_CYCLES - 1] = 25e-12   # just before that window
     errors[figures.WARM_CYCLES] = -1e-9           # the step, divider ahead
-    errors[figures.WARM_CYCLES + 1:] = np.linspace(-600e-12, 20e-12, 120 - figures.WARM_CYCLES - 1)
-    errors[-figures.SETTLED_CYCLES:] = -8e-12
-    errors[-4] = 35e-12                           # worst of the settled window
-    errors[-figures.SETTLED_CYCLES - 1] = 90e-12  # just before it
+    errors[figures.WARM_CYCLES + 1:figures.WARM_CYCLES + 71] = np.linspace(-600e-12, -8e-12, 70)
+    errors[figures.WARM_CYCLES + 71:] = -8e-12
+    settled = figures.WARM_CYCLES + figures.LEAST_SETTLING
+    errors[settled - 6:settled - 4] = 35e-12      # worst of the first settled window, at its middle
+    errors[settled - figures.SETTLED_CYCLES - 1] = 90e-12   # just before it
+    errors[settled + 5] = 60e-12                  # after it
     return errors
 
 
@@ -74,6 +76,7 @@ def test_settling_figures_known_step():
     assert result["prestep_error_ps"] == pytest.approx(12, abs=0.2)
     assert result["start_error_ps"] == pytest.approx(1000, abs=0.5)
     assert result["phase_error_ps"] == pytest.approx(35, abs=0.2)
+    assert result["settled_cycles"] == figures.LEAST_SETTLING and result["tail_slope_ps"] == pytest.approx(0, abs=0.05)
     assert result["spur_dbc"] == pytest.approx(-46.0, abs=0.2)
     assert result["power_mw"] == pytest.approx(2.4, rel=1e-6)
     assert result["short_count_errors"] == 0
@@ -81,6 +84,27 @@ def test_settling_figures_known_step():
     step = -1e-9 - at_step
     assert result["short_correction_pct"] == pytest.approx((step - (-600e-12 - at_step - slope)) / step * 100, abs=0.05)
     assert 38 < result["short_correction_pct"] < 42
+
+
+def test_settled_window_waits_for_the_tail_to_stop():
+    step_at = figures.WARM_CYCLES
+    errors = np.zeros(step_at + 200)
+    tail = 200e-12 * np.exp(-np.arange(200) / 40)     # 5 ps a cycle at first, 0.2 after 129 cycles
+    errors[step_at:] = tail
+    end, slope = figures.settled_window(errors, step_at)
+    later = np.arange(figures.SETTLED_CYCLES)
+    assert abs(np.polyfit(later, errors[end - figures.SETTLED_CYCLES:end], 1)[0]) * figures.SETTLED_CYCLES < 2e-12
+    before = np.polyfit(later, errors[end - figures.SETTLED_CYCLES - 1:end - 1], 1)[0]
+    assert abs(before) * figures.SETTLED_CYCLES >= 2e-12 and end - step_at > figures.LEAST_SETTLING
+    assert slope == pytest.approx(np.polyfit(later, errors[end - figures.SETTLED_CYCLES:end], 1)[0])
+
+
+def test_settled_window_refuses_a_tail_still_moving():
+    step_at = figures.WARM_CYCLES
+    errors = np.zeros(step_at + 120)
+    errors[step_at:] = np.linspace(100e-12, 0, 120)   # 0.84 ps a cycle to the end
+    with pytest.raises(ValueError, match="still moves"):
+        figures.settled_window(errors, step_at)
 
 
 def test_settling_figures_step_the_wrong_way():
@@ -97,7 +121,8 @@ def test_settling_figures_fitted_run_reads_no_output():
     keep = [index for index, name in enumerate(names) if name not in ("v(clk_out)", "i(vip)")]
     result, _, _ = figures.settling_figures([names[index] for index in keep], data[:, keep], first, VDD, stop,
                                          len(errors), output=False)
-    assert set(result) == {"prestep_error_ps", "start_error_ps", "phase_error_ps", "short_correction_pct"}
+    assert set(result) == {"prestep_error_ps", "start_error_ps", "phase_error_ps", "settled_cycles", "tail_slope_ps",
+                           "short_correction_pct"}
     assert result["phase_error_ps"] == pytest.approx(35, abs=0.2)
 
 
@@ -105,7 +130,7 @@ def test_settling_figures_power_over_last_cycles():
     (names, data), first, stop = run_record(step_errors(), current=1e-3)
     late = data[:, 0] > stop - figures.SPUR_CYCLES * pll.T_REF
     data[late, names.index("i(vip)")] = -3e-3
-    result, _, _ = figures.settling_figures(names, data, first, VDD, stop, 120)
+    result, _, _ = figures.settling_figures(names, data, first, VDD, stop, len(step_errors()))
     assert result["power_mw"] == pytest.approx(3.6, rel=1e-3)
 
 
@@ -114,20 +139,20 @@ def test_settling_figures_missing_divider_edge():
     errors[60] = 30e-9                            # no divider edge near reference edge 60
     (names, data), first, stop = run_record(errors)
     with pytest.raises(ValueError):
-        figures.settling_figures(names, data, first, VDD, stop, 120)
+        figures.settling_figures(names, data, first, VDD, stop, len(step_errors()))
 
 
 def test_settling_figures_extra_divider_edge():
     (names, data), first, stop = run_record(step_errors(), extra_div=[30e-9 + 60.5 * pll.T_REF])
     with pytest.raises(ValueError, match="divider edges"):
-        figures.settling_figures(names, data, first, VDD, stop, 120)
+        figures.settling_figures(names, data, first, VDD, stop, len(step_errors()))
 
 
 def test_settling_figures_short_record():
     (names, data), first, stop = run_record(step_errors())
     cut = data[:, 0] < stop - 5e-9
     with pytest.raises(ValueError, match="short of"):
-        figures.settling_figures(names, data[cut], first, VDD, stop, 120)
+        figures.settling_figures(names, data[cut], first, VDD, stop, len(step_errors()))
 
 
 def test_settling_figures_wrong_cycle_count():
@@ -140,7 +165,7 @@ def test_settling_figures_missing_probe():
     (names, data), first, stop = run_record(step_errors())
     names[names.index("i(vip)")] = "i(vother)"
     with pytest.raises(ValueError, match="vip"):
-        figures.settling_figures(names, data, first, VDD, stop, 120)
+        figures.settling_figures(names, data, first, VDD, stop, len(step_errors()))
 
 
 # CORRECTION AFTER THE STEP
@@ -405,9 +430,16 @@ def model_aim(held, frequency):
 
 def test_preset_starts_at_the_model_vref(corner, monkeypatch):
     search = fake_search(corner, monkeypatch)
-    band, frequency = search.preset(1, model_aim, 0.5613)
+    band, frequency = search.preset(1, model_aim, 0.5625)
     assert band == 1 and abs(frequency - pll.F_OUT) <= FREQ_TOLERANCE
-    assert search.points[1][0][0] == 0.5613 and search.runs == 2
+    assert search.points[1][0][0] == 0.5625 and search.runs == 2
+
+
+def test_preset_near_the_model_vref_takes_one_run(corner, monkeypatch):
+    search = fake_search(corner, monkeypatch)
+    band, frequency = search.preset(1, model_aim, 0.5613)
+    assert band == 1 and abs(frequency - pll.F_OUT) == pytest.approx(150e3)
+    assert frequency - pll.F_OUT <= AIMED_TOLERANCE and search.runs == 1
 
 
 def test_preset_without_a_start_runs_at_the_logic_preset(corner, monkeypatch):
@@ -446,7 +478,7 @@ def test_fitted_state_leaves_the_bridged_nodes_free():
 
 @pytest.mark.parametrize("load", [0.5, 30, 41.7])
 def test_fitted_oscillator_draws_its_load_from_the_rail(tmp_path, load):
-    osc, _ = fitted.fitted_models(tmp_path, 1.2, 0, 0.53, 200e6, -500e6, 600e-12, 150e-12, load)
+    osc, _ = fitted.fitted_models(tmp_path, 1.2, 0, 0.53, 200e6, -500e6, 600e-12, 150e-12, load, 1.19)
     text = osc.read_text()
     ports = re.search(r"(?m)^\.subckt osc_core (.*)$", text).group(1).split()
     drain, gate, source, bulk = re.search(r"(?m)^Xload (\S+) (\S+) (\S+) (\S+) sg13_lv_nmos", text).groups()
@@ -455,3 +487,14 @@ def test_fitted_oscillator_draws_its_load_from_the_rail(tmp_path, load):
     fingers = int(re.search(r"(?m)^Xload .* ng=(\d+)", text).group(1))
     assert width == pytest.approx(16 * load, rel=1e-3) and fingers == max(1, round(4 * load))
     assert re.search(r"(?m)^Xload_foot load_foot en vss vss sg13_lv_nmos w=", text)
+
+
+def test_fitted_oscillator_reads_vref_over_its_rail(tmp_path):
+    osc, _ = fitted.fitted_models(tmp_path, 1.2, 0, 0.53, 200e6, -500e6, 600e-12, 150e-12, 30, 1.08)
+    text = osc.read_text()
+    [line] = re.findall(r"(?m)^Balpha .*$", text)
+    node, ground, expression = re.match(r"Balpha (\S+) (\S+) V=(\S+)", line).groups()
+    assert ground == "vss" and re.search(rf"(?m)^Aosc {node} phi_d osc$", text)
+    scale = lambda vref, rail: eval(expression.replace("v(vref,vss)", str(vref)).replace("v(vdd,vss)", str(rail)))
+    assert scale(0.55, 1.08) == pytest.approx(0.55)
+    assert scale(0.55, 1.2) == pytest.approx(0.55 * 1.08 / 1.2)

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from bench.supply.fit import Tone, checked_edges, fit_tones, worst
+from spice.tones import Tone, checked_edges, fit_tones, worst
 
 FREQUENCIES = (1.9e6, 5.3e6, 14.1e6)
 AMPLITUDES = (8e-12, 4e-12, 2e-12)

@@ -15,7 +15,7 @@ from spice.corner import Corner
 from spice.ngspice import SimulationError, cpu_seconds
 from spice.pll import F_OUT, F_REF, RATIO
 
-from .figures import PRESTEP_CYCLES, SETTLED_CYCLES, STEP, WARM_CYCLES, step_response
+from .figures import PRESTEP_CYCLES, SETTLED_CYCLES, STEP, WARM_CYCLES, prestep_line, step_response
 from .fitted import fitted_models, fitted_state
 from .runs import (AFTER_STEP, AFTER_STEP_TT, FITTED, FITTED_RUN, FULL_RUN, LOCK_RUN, PHASE_OPTIONS, SHORT_RUN,
                    align, lock_run, settling_run, short_run)
@@ -28,6 +28,10 @@ DESCRIPTION = ("Closed-loop bench: preset search, a lock run and a short run thr
 # The comparators' bias diode carries 30 uA and the core draws about 1 mA from vddc
 LOAD_GUESS = 30
 LEAST_DROP = 0.2e-3
+MODES = ("bypass", "regulated")
+# The search's start-up runs beside the model fit, at the middle band of the 200 MHz setting (bands 0 to 2 at every
+# corner), so that the first search run steps by one band at most.
+START_BAND = 1
 
 
 @dataclass
@@ -41,6 +45,8 @@ class Start:
     models: list            # the fitted oscillator and divider
     fitted_state: dict
     fitted_div: float       # first divider edge of a run from fitted_state
+    gain: float             # of the oscillator at vref, from the search
+    regulate: bool
 
 
 @dataclass
@@ -62,10 +68,16 @@ def arguments(argv):
     parser.add_argument("--ripple-mv", type=float, default=float(os.environ.get("PLL_LOOP_RIPPLE_MV", "0")),
                         help="amplitude of a sine at the reference frequency on the IP's supply in the settling "
                              "run on transistors (also PLL_LOOP_RIPPLE_MV)")
+    parser.add_argument("--mode", choices=MODES, default=os.environ.get("PLL_LOOP_MODE", "bypass"),
+                        help="the core rail's mode, bypass (the reset value of CTRL.regulate) or regulated (also "
+                             "PLL_LOOP_MODE)")
     parser.add_argument("--reltol", default=os.environ.get("PLL_LOOP_RELTOL", ""),
                         help="ngspice reltol of the search and the settling run on transistors with --full, in place "
                              "of the configuration's (also PLL_LOOP_RELTOL)")
     args = parser.parse_args(argv)
+    if args.mode not in MODES:
+        parser.error(f"PLL_LOOP_MODE is {args.mode}, not one of {', '.join(MODES)}")
+    args.regulate = args.mode == "regulated"
     args.full |= os.environ.get("PLL_LOOP_RUN", "") == "full"
     if args.ripple_mv and not args.full:
         raise SystemExit("supply ripple needs the settling run on transistors (--full), since the fitted "
@@ -112,10 +124,9 @@ def model_aim(params, band):
     return aim
 
 
-def lock_start(corner, params, band, vref, options):
+def lock_start(corner, params, band, vref, search):
     """Preset and oscillator line from the search runs on transistors, the fitted models from them, and the
     reference path's delay from an align run with those models. Returns the start and the CPU of each part."""
-    search = Search(corner, options)
     band, frequency = search.preset(band, model_aim(params, band) if params else None, vref)
     state = search.state
     vref = state["xpll.vref"]
@@ -137,8 +148,9 @@ def lock_start(corner, params, band, vref, options):
     # The fitted oscillator's load on vddc is scaled from a first align run so that the pass device drops what it
     # drops under the transistor core; the drop is linear in the load in bypass, where the pass device is fully on.
     def fitted_align(load):
-        models = fitted_models(corner.folder / "fitted", corner.vdd, band, vref, frequency, gain, delay, swing, load)
-        return models, align(corner, band, fitted, models)
+        models = fitted_models(corner.folder / "fitted", corner.vdd, band, vref, frequency, gain, delay, swing, load,
+                               search.rail)
+        return models, align(corner, band, fitted, models, search.regulate)
 
     _, (_, _, rail, first_seconds) = fitted_align(LOAD_GUESS)
     drop, guess_drop = corner.vdd - search.rail, corner.vdd - rail
@@ -151,7 +163,8 @@ def lock_start(corner, params, band, vref, options):
           f"{drop * 1e3:.3f} mV ({guess_drop * 1e3:.3f} mV at {LOAD_GUESS}), vddc {rail:.5f} V against "
           f"{search.rail:.5f} V under the transistor core; reference path {source_delay * 1e12:.1f} ps, "
           f"{first_seconds + seconds:.0f} s CPU", flush=True)
-    start = Start(band, state, settling_vref, first_div, source_delay, models, fitted, fitted_div)
+    start = Start(band, state, settling_vref, first_div, source_delay, models, fitted, fitted_div, gain,
+                  search.regulate)
     return start, {"search runs": sum(search.cpu), "align runs": first_seconds + seconds}
 
 
@@ -162,7 +175,8 @@ def full_settling(corner, start, ripple_mv, netlist, options=()):
     title = FULL_RUN + (f", {ripple_mv:g} mV of {F_REF / 1e6:g} MHz ripple on vdd" if ripple_mv else "")
     title += "".join(f", {option}" for option in options)
     result, errors, seconds = settling_run(corner, start.band, start.state, start.vref, start.first_div,
-                                           start.source_delay, title, ripple=ripple_mv * 1e-3, options=options)
+                                           start.source_delay, title, ripple=ripple_mv * 1e-3, options=options,
+                                           regulate=start.regulate)
     print(f"# {title}: errors {picoseconds(errors)} ps; {seconds:.0f} s CPU", flush=True)
     return Outcome(result, {name: f"{title} ({netlist})" for name in result}, errors, WARM_CYCLES, title,
                    {title: seconds})
@@ -174,27 +188,37 @@ def lock_and_short(corner, start, netlist):
     # the fitted settling run goes side by side with the transistor runs, each ngspice on one thread
     with ThreadPoolExecutor(max_workers=1) as pool:
         settling = pool.submit(settling_run, corner, start.band, start.fitted_state, start.vref, start.fitted_div,
-                               start.source_delay, FITTED_RUN, start.models)
+                               start.source_delay, FITTED_RUN, start.models, regulate=start.regulate)
         # the search's last run leaves the oscillator up to 0.07 % off F_OUT as vref drifts with the pump off,
         # which the lock run would still be absorbing at its end, so it starts where the line gives F_OUT
-        lock = lock_run(corner, start.band, start.state, start.vref, start.first_div, start.source_delay)
+        lock = lock_run(corner, start.band, start.state, start.vref, start.first_div, start.source_delay,
+                        regulate=start.regulate)
         cpu[LOCK_RUN] = lock["cpu"]
         print(f"# {LOCK_RUN}: errors {picoseconds(lock['errors'])} ps; divider at {lock['rate'] / 1e6:.4f} MHz "
               f"({(lock['rate'] - F_OUT) / 1e3:+.1f} kHz) and mean vref {lock['vref']:.5f} V over the second half; "
               f"end state at {lock['taken'] * 1e9:.2f} ns; {lock['cpu']:.0f} s CPU", flush=True)
+        # The lock run's loop is still pulling, so the short run starts with vref and vz where the search's line
+        # gives the lock run's frequency error back, and the cycles before the step hold still.
         after = AFTER_STEP_TT if corner.name == "tt" else AFTER_STEP
-        result, errors, seconds = short_run(corner, start.band, lock, after)
+        short_vref = lock["vref"] + (F_OUT - lock["rate"]) / start.gain
+        result, errors, seconds = short_run(corner, start.band, lock, after, short_vref, regulate=start.regulate)
         cpu[SHORT_RUN] = seconds
-        print(f"# {SHORT_RUN}: errors {picoseconds(errors[:PRESTEP_CYCLES])} ps before the step and "
-              f"{picoseconds(errors[PRESTEP_CYCLES:])} ps from it; {seconds:.0f} s CPU", flush=True)
+        drift, _ = prestep_line(errors, PRESTEP_CYCLES)
+        print(f"# {SHORT_RUN}: from vref {short_vref:.5f} V ({(short_vref - lock['vref']) * 1e6:+.1f} uV), errors "
+              f"{picoseconds(errors[:PRESTEP_CYCLES])} ps before the step, drifting {drift * PRESTEP_CYCLES * 1e12:+.1f} "
+              f"ps over those {PRESTEP_CYCLES} cycles, and {picoseconds(errors[PRESTEP_CYCLES:])} ps from it; "
+              f"{seconds:.0f} s CPU", flush=True)
         run_of = {name: f"{SHORT_RUN} ({netlist})" for name in result}
         settled, fitted_errors, seconds = settling.result()
     cpu[FITTED_RUN] = seconds
+    end = WARM_CYCLES + settled["settled_cycles"]
     print(f"# {FITTED_RUN}: {fitted_errors[WARM_CYCLES - PRESTEP_CYCLES:WARM_CYCLES].size} cycles before the step "
           f"within {settled['prestep_error_ps']:.1f} ps, first correction {settled['short_correction_pct']:.1f} %, "
-          f"last {SETTLED_CYCLES} cycles {picoseconds(fitted_errors[-SETTLED_CYCLES:])} ps; {seconds:.0f} s CPU",
-          flush=True)
-    for name in ("start_error_ps", "phase_error_ps"):
+          f"settled {settled['settled_cycles']} cycles after the step, {SETTLED_CYCLES} cycles "
+          f"{picoseconds(fitted_errors[end - SETTLED_CYCLES:end])} ps with a slope of "
+          f"{settled['tail_slope_ps']:+.2f} ps a cycle, {len(fitted_errors) - WARM_CYCLES} cycles in the run; "
+          f"{seconds:.0f} s CPU", flush=True)
+    for name in ("start_error_ps", "phase_error_ps", "settled_cycles", "tail_slope_ps"):
         result[name] = settled[name]
         run_of[name] = f"{FITTED_RUN} ({FITTED})"
     return Outcome(result, run_of, errors if after >= AFTER_STEP_TT else None, PRESTEP_CYCLES, SHORT_RUN, cpu)
@@ -236,14 +260,20 @@ def main(argv=None):
     corner = Corner.from_environment()
     netlist = netlist_kind(corner)
 
-    started = cpu_seconds()
-    params, band, vref = fit_model(corner)
-    run_cpu = {"model fit": cpu_seconds() - started}
+    print(f"# core rail in {args.mode} mode", flush=True)
 
     # The full settling run stays at the configuration's tolerance, within the bench's time-out, and its search
     # with it, so that it starts at the frequency that the search found.
     full_options = (f"reltol={args.reltol}",) if args.reltol else ()
-    start, cpu = lock_start(corner, params, band, vref, full_options if args.full else PHASE_OPTIONS)
+    search = Search(corner, full_options if args.full else PHASE_OPTIONS, args.regulate)
+    started = cpu_seconds()
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        started_up = pool.submit(search.start_up, START_BAND)
+        params, band, vref = fit_model(corner)
+        started_up.result()
+    run_cpu = {"model fit": cpu_seconds() - started - search.cpu[0]}
+
+    start, cpu = lock_start(corner, params, band, vref, search)
     run_cpu |= cpu
 
     if args.full:

@@ -10,6 +10,8 @@ STEP = 1e-9
 PRESTEP_CYCLES = 8
 WARM_CYCLES = 25            # of the settling run, ahead of its step
 SETTLED_CYCLES = 10
+SETTLED_CHANGE = 2e-12      # of the line through a window of SETTLED_CYCLES errors, over that many cycles
+LEAST_SETTLING = 90         # cycles after the step before lock is read
 SPUR_CYCLES = 16
 
 
@@ -77,6 +79,20 @@ def step_response(params, errors, step_at):
                                     start_freq_error=-slope / T_REF)
 
 
+# SETTLED LOCK
+
+def settled_window(errors, step_at):
+    """End (exclusive) and slope per cycle of the first window of SETTLED_CYCLES errors, LEAST_SETTLING cycles or
+    more after the step, whose straight line changes by less than SETTLED_CHANGE over SETTLED_CYCLES cycles."""
+    cycles = np.arange(SETTLED_CYCLES)
+    for end in range(step_at + LEAST_SETTLING, len(errors) + 1):
+        slope = np.polyfit(cycles, errors[end - SETTLED_CYCLES:end], 1)[0]
+        if abs(slope) * SETTLED_CYCLES < SETTLED_CHANGE:
+            return end, float(slope)
+    raise ValueError(f"the error still moves by {abs(slope) * SETTLED_CYCLES * 1e12:.1f} ps over the last "
+                     f"{SETTLED_CYCLES} of {len(errors) - step_at} cycles after the step")
+
+
 # RUN FIGURES
 
 def settling_figures(names, data, first, vdd, stop, cycles, output=True):
@@ -84,10 +100,13 @@ def settling_figures(names, data, first, vdd, stop, cycles, output=True):
     edges. Without output only the phase figures are read."""
     time, ref, div, out = record_edges(names, data, first, vdd, stop, cycles, output)
     errors = phase_errors(ref, div, T_REF)
+    end, slope = settled_window(errors, WARM_CYCLES)
     result = {
         "prestep_error_ps": measure.worst_abs(errors[WARM_CYCLES - PRESTEP_CYCLES:WARM_CYCLES]) * 1e12,
         "start_error_ps": -np.sign(STEP) * errors[WARM_CYCLES] * 1e12,
-        "phase_error_ps": measure.worst_abs(errors[-SETTLED_CYCLES:]) * 1e12,
+        "phase_error_ps": measure.worst_abs(errors[end - SETTLED_CYCLES:end]) * 1e12,
+        "settled_cycles": end - WARM_CYCLES,
+        "tail_slope_ps": slope * 1e12,
         "short_correction_pct": correction_pct(errors, WARM_CYCLES),
     }
     if output:

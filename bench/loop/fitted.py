@@ -24,10 +24,10 @@ def rail_load(load):
             f"as={0.48 * foot:.4g}p pd={2.24 * foot:.4g}u ps={2.24 * foot:.4g}u")
 
 
-def fitted_models(folder, vdd, band, vref, frequency, gain, delay, swing, load):
-    """Behavioural oscillator and divider fitted at this corner: frequency against vref at the band, and the
-    divider's delay, both from the transistor search runs, with the oscillator's mean current from vddc drawn
-    through a copy of the comparators' bias diode load times its width."""
+def fitted_models(folder, vdd, band, vref, frequency, gain, delay, swing, load, rail):
+    """Behavioural oscillator and divider fitted at this corner: frequency against vref at the band with the core's
+    rail at rail, and the divider's delay, both from the transistor search runs, with the oscillator's mean current
+    from vddc drawn through a copy of the comparators' bias diode load times its width."""
     folder.mkdir(parents=True, exist_ok=True)
     osc = folder / "osc_core_fitted.spice"
     divider = folder / "divider_fitted.spice"
@@ -38,7 +38,8 @@ def fitted_models(folder, vdd, band, vref, frequency, gain, delay, swing, load):
     # takes vref with it.
     osc.write_text(f"""* Oscillator at band {band}, fitted from the transistor search runs: {frequency / 1e6:.6f} MHz at {vref:.6f} V, {gain / 1e6:.3f} MHz/V
 .subckt osc_core vref band0 band1 band2 en ib_cmp ib_ota phi phib vdd vss
-Aosc vref phi_d osc
+Balpha control vss V={rail:.6f}*v(vref,vss)/max(v(vdd,vss),0.1)  ; the core runs on vref/vddc, its line on vref at vddc {rail:.5f} V
+Aosc control phi_d osc
 .model osc d_osc(cntl_array=[{" ".join(f"{v:.9g}" for v in voltages)}] freq_array=[{" ".join(f"{f:.9g}" for f in frequencies)}]
 + duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p)
 Ainv phi_d phib_d inv

@@ -21,7 +21,9 @@ AFTER_STEP = 2              # elsewhere the step's cycle and the first correctio
 PHASE_OPTIONS = ("reltol=1e-4",)
 
 # SETTLING RUN
-SETTLING = 3.6e-6
+# The fitted oscillator's state cannot be handed to a later run, so the run goes on to the cap and lock is read at
+# the first window after LEAST_SETTLING whose error has stopped moving.
+SETTLING_CAP = 6.4e-6
 
 # RUN NAMES
 LOCK_RUN = "lock run on transistors"
@@ -56,13 +58,13 @@ def write_traces(folder, names, data, ref, errors, title):
                header="time_s,vref_v", comments="")
 
 
-def align(corner, band, state, models):
+def align(corner, band, state, models, regulate=False):
     """First divider edge, the reference path's delay and the mean vddc over the second cycle, from a two-cycle run
     with a fitted oscillator."""
     folder = corner.folder / "align"
     stop = 2 * T_REF
     log = simulate(deck(corner, band, stop, [(T_REF / 8, T_REF / 2)], state=state, models=models, probes=FITTED_PROBES,
-                        buffer=False, restore=False), folder, "align")
+                        buffer=False, restore=False, regulate=regulate), folder, "align")
     names, data = read_raw(folder / "run.raw")
     div = edges(names, data, "div", corner.vdd)
     ref = edges(names, data, "ref", corner.vdd)
@@ -75,24 +77,26 @@ def align(corner, band, state, models):
     return div[0], ref[0] - T_REF / 8, rail, seconds_of(log)
 
 
-def settling_run(corner, band, state, vref, first_div, source_delay, title, models=(), ripple=0.0, options=()):
+def settling_run(corner, band, state, vref, first_div, source_delay, title, models=(), ripple=0.0, options=(),
+                 regulate=False):
     """Warm-up in lock from vref, the 1 ns step, and the settling that follows, on transistors or, with models,
     with the fitted oscillator and divider and no level shifter or output buffer."""
-    cycles = WARM_CYCLES + int(round(SETTLING / T_REF))
+    cycles = WARM_CYCLES + int(round(SETTLING_CAP / T_REF))
     first_ref = first_div - source_delay
     stop = first_div + (cycles - 0.5) * T_REF
     folder = corner.folder / "loop"
     output = not models
     log = simulate(deck(corner, band, stop, reference_pulses(first_ref, cycles, WARM_CYCLES), state=state, vref=vref,
                         pump_on_at=first_div + PUMP_ON_DELAY, models=models, ripple=ripple, buffer=output, restore=output,
-                        probes=LOOP_PROBES if output else FITTED_PROBES, options=options), folder, "loop")
+                        probes=LOOP_PROBES if output else FITTED_PROBES, options=options, regulate=regulate),
+                   folder, "loop")
     names, data = read_raw(folder / "run.raw")
     result, ref, errors = settling_figures(names, data, first_div, corner.vdd, stop, cycles, output)
     write_traces(folder, names, data, ref, errors, title)
     return result, errors, seconds_of(log)
 
 
-def lock_run(corner, band, state, vref, first_div, source_delay, options=PHASE_OPTIONS):
+def lock_run(corner, band, state, vref, first_div, source_delay, options=PHASE_OPTIONS, regulate=False):
     """LOCK_CYCLES whole reference cycles on transistors from the search's end state with vref and vz at vref, the
     reference aligned to the divider's next edge and the pump on from just after it. The end state is written
     STATE_PHASE of a period after the last reference edge."""
@@ -101,7 +105,7 @@ def lock_run(corner, band, state, vref, first_div, source_delay, options=PHASE_O
     state_at = first_ref + (LOCK_CYCLES + STATE_PHASE) * T_REF
     log = simulate(deck(corner, band, state_at + 2 * MAX_STEP, reference_pulses(first_ref, LOCK_CYCLES + 1),
                         state=state, vref=vref, pump_on_at=first_div + PUMP_ON_DELAY, state_at=state_at,
-                        options=options), folder, "lock")
+                        options=options, regulate=regulate), folder, "lock")
     names, data = read_raw(folder / "run.raw")
     _, ref, div, _ = record_edges(names, data, first_div, corner.vdd, state_at, LOCK_CYCLES + 1, output=False)
     errors = phase_errors(ref, div, T_REF)
@@ -112,15 +116,16 @@ def lock_run(corner, band, state, vref, first_div, source_delay, options=PHASE_O
             "vref": held, "errors": errors, "cpu": seconds_of(log)}
 
 
-def short_run(corner, band, lock, after, options=PHASE_OPTIONS):
-    """PRESTEP_CYCLES reference cycles from the lock run's end state, with vref and vz at its mean vref and the
-    reference going on in its phase, then the step and after more cycles."""
+def short_run(corner, band, lock, after, vref, options=PHASE_OPTIONS, regulate=False):
+    """PRESTEP_CYCLES reference cycles from the lock run's end state, with vref and vz at vref and the reference
+    going on in its phase, then the step and after more cycles."""
     folder = corner.folder / "short"
     cycles = PRESTEP_CYCLES + after
     first_ref = lock["first_ref"] + (LOCK_CYCLES + 1) * T_REF - lock["taken"]
     stop = first_ref + (cycles - 0.5) * T_REF + STEP
     log = simulate(deck(corner, band, stop, reference_pulses(first_ref, cycles, PRESTEP_CYCLES, clear=False),
-                        state=lock["state"], vref=lock["vref"], pump_on_at=0, options=options), folder, "short")
+                        state=lock["state"], vref=vref, pump_on_at=0, options=options,
+                        regulate=regulate), folder, "short")
     names, data = read_raw(folder / "run.raw")
     result, ref, errors = short_figures(names, data, first_ref, corner.vdd, stop, cycles)
     write_traces(folder, names, data, ref, errors, SHORT_RUN)

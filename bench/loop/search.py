@@ -15,6 +15,9 @@ OSC_WINDOW = 120e-9         # frequency read over the last part of each run, in 
 BAND_RUN = 120e-9           # band choice needs about 1 %, so no settling
 SETTLED = 100e3             # the two halves must agree this well
 FREQ_TOLERANCE = 100e3
+# With the model's gain the runs in lock start where the line through the last point gives F_OUT, so a point within
+# 0.25 % leaves them a few kHz off, and a second run would only confirm it.
+AIMED_TOLERANCE = 500e3
 VREF_STEP = 0.005
 MOST_VREF_RUNS = 6
 SEARCH_PROBES = ["clk_out", "div", "xpll.phi", "xpll.vref", "xpll.vddc"]
@@ -23,8 +26,8 @@ SEARCH_PROBES = ["clk_out", "div", "xpll.phi", "xpll.vref", "xpll.vddc"]
 class Search:
     """Open-loop runs of the whole PLL with the pump off and vref held on the filter."""
 
-    def __init__(self, corner, options=()):
-        self.corner, self.runs, self.options = corner, 0, tuple(options)
+    def __init__(self, corner, options=(), regulate=False):
+        self.corner, self.runs, self.options, self.regulate = corner, 0, tuple(options), regulate
         self.state = None
         self.points = {}           # band: [(vref, frequency)]
         self.rail = None           # mean vddc over the last run's window
@@ -38,7 +41,8 @@ class Search:
         """
         folder = self.corner.folder / "start_up"
         log = simulate(deck(self.corner, band, START_UP, en_at=EN_AT, probes=["clk_out", "xpll.vref"],
-                            state_at=START_UP - 2 * MAX_STEP, options=START_OPTIONS), folder, "start_up")
+                            state_at=START_UP - 2 * MAX_STEP, options=START_OPTIONS, regulate=self.regulate),
+                       folder, "start_up")
         self.state, _ = read_state(folder / "state.ic")
         self.cpu.append(seconds_of(log))
         print(f"# search start-up: band {band}, {self.cpu[-1]:.0f} s CPU", flush=True)
@@ -54,7 +58,8 @@ class Search:
         window = OSC_WINDOW if settle else BAND_RUN / 2
         stop = OSC_RUN if settle else BAND_RUN
         log = simulate(deck(self.corner, band, stop, state=self.state, vref=vref, probes=SEARCH_PROBES,
-                            state_at=stop - 2 * MAX_STEP, options=self.options), folder, "osc")
+                            state_at=stop - 2 * MAX_STEP, options=self.options, regulate=self.regulate),
+                       folder, "osc")
         names, data = read_raw(folder / "run.raw")
         out = edges(names, data, "clk_out", self.corner.vdd)
         late_all = out[out > stop - window]
@@ -86,7 +91,7 @@ class Search:
         return frequency
 
     def preset(self, band=None, aim=None, start=None):
-        """Band and vref for F_OUT within FREQ_TOLERANCE.
+        """Band and vref for F_OUT within FREQ_TOLERANCE, or AIMED_TOLERANCE with the model.
 
         The first run starts with vref at start, the model's vref for F_OUT at its band, or without one at ALPHA0·VDD,
         the level that the logic presets. With the model, aim(vref, frequency) gives the model's vref for F_OUT with
@@ -108,8 +113,9 @@ class Search:
                 band += 1
         frequency = self.run(band, vref if start is None else start)
         vref = self.points[band][-1][0]
+        tolerance = AIMED_TOLERANCE if aim is not None else FREQ_TOLERANCE
         for _ in range(MOST_VREF_RUNS):
-            if abs(frequency - F_OUT) <= FREQ_TOLERANCE:
+            if abs(frequency - F_OUT) <= tolerance:
                 break
             points = self.points[band]
             aimed = aim(*points[-1]) if aim is not None and len(points) == 1 else None
@@ -121,7 +127,7 @@ class Search:
                 (v1, f1), (v2, f2) = points[-2:]
                 vref = v2 + (F_OUT - f2) * (v2 - v1) / (f2 - f1)
             frequency = self.run(band, vref)
-        if abs(frequency - F_OUT) > FREQ_TOLERANCE:
+        if abs(frequency - F_OUT) > tolerance:
             raise SystemExit(f"vref search missed {F_OUT / 1e6:g} MHz by {(frequency - F_OUT) / 1e3:.0f} kHz")
         return band, frequency
 

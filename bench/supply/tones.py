@@ -6,8 +6,7 @@ from spice import measure
 from spice.core import DRIVEN, mode_pins, neighbours
 from spice.netlist import instance
 from spice.ngspice import column, read_raw, seconds_of, simulate
-
-from .fit import fit_tones, worst
+from spice.tones import fit_tones, worst
 
 TONES = (1.9e6, 5.3e6, 14.1e6)     # Hz
 TONE_MV = 5.0
