@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORE_GDS := build/layout/osc_core.gds
 
-.PHONY: setup loop loop-full loop-fine ripple supply-bypass jitter jitter-drawn plots test signoff check clean crossings icp-sweep layout flow
+.PHONY: setup loop loop-full loop-fine loop-regulated supply-lock ripple supply-bypass jitter jitter-drawn plots test signoff check clean crossings icp-sweep layout flow
 
 # SET-UP
 setup: $(VENV)/.installed
@@ -42,6 +42,27 @@ ripple: setup $(CORE_GDS)
 	-PLL_LOOP_RUN=full PLL_LOOP_RIPPLE_MV=5 signoff sim signoff/pll.toml loop --corner tt --out build/signoff/loop_ripple \
 	  > build/loop_ripple.log 2>&1
 	grep -E "^(spur_dbc|phase_error_ps|power_mw) =" build/signoff/loop_ripple/spec/loop/tt/command.log
+
+# SUPPLY TONE IN LOCK
+# The loop in lock at tt with 5 mV of 5.3 MHz on the IP's supply, in each mode, outside CI.
+supply-lock: setup $(CORE_GDS)
+	mkdir -p build
+	for mode in bypass regulated; do \
+	  PLL_LOOP_MODE=$$mode signoff sim signoff/pll.toml loop_tone --corner tt --out build/signoff/loop_tone_$$mode \
+	    > build/loop_tone_$$mode.log 2>&1; \
+	  grep -E "^tone_[a-z_]+ =" build/signoff/loop_tone_$$mode/spec/loop_tone/tt/command.log || exit 1; \
+	done
+
+# THE LOOP IN REGULATED MODE
+# The loop bench with the core rail regulated at every corner, outside CI until the regulated mode is the default.
+# signoff sim judges the loop rows of each run against their limits.
+loop-regulated: setup $(CORE_GDS)
+	mkdir -p build
+	for corner in tt ss_hot ff_cold; do \
+	  PLL_LOOP_MODE=regulated signoff sim signoff/pll.toml loop --corner $$corner \
+	    --out build/signoff/loop_regulated_$$corner > build/loop_regulated_$$corner.log 2>&1; \
+	  grep -E "^[a-z_]+ =" build/signoff/loop_regulated_$$corner/spec/loop/$$corner/command.log || exit 1; \
+	done
 
 # SUPPLY TONES IN BYPASS
 # The supply bench's tone run and range with the pass device fully on, at every corner, outside CI. signoff sim

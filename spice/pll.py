@@ -64,7 +64,7 @@ def reference_source(pulses, vdd, stop):
 
 def deck(corner, band, stop, pulses=(), state=None, vref=None, en_at=None, pump_on_at=None, models=(),
          probes=LOOP_PROBES, state_at=None, ripple=0.0, buffer=True, restore=True, max_step=MAX_STEP, options=(),
-         regulate=False):
+         regulate=False, ripple_hz=F_REF):
     """One run of the whole PLL, from the discharged state when no state is given, otherwise from that state.
 
     pump_on_at None keeps the pump off, zero or less has it on from the start, and a time turns it on then. Without
@@ -80,7 +80,7 @@ def deck(corner, band, stop, pulses=(), state=None, vref=None, en_at=None, pump_
 
     # supplies, ramped from zero on the first run
     supply = pwl([(0, 0), (RAMP, vdd), (stop, vdd)]) if first else f"{vdd}"
-    ip_supply = f"SIN({vdd} {ripple:g} {F_REF:g})" if ripple and not first else supply
+    ip_supply = f"SIN({vdd} {ripple:g} {ripple_hz:g})" if ripple and not first else supply
     lines += [f"Vip vdd_ip 0 {ip_supply}", f"Vdrive vdd_drive 0 {supply}",
               "Xpll ref ratio0 ratio1 ratio2 band0 band1 band2 en cp_en preset regulate clk_out div vdd_ip 0 pll"]
     if buffer:

@@ -85,3 +85,11 @@ def worst(tones, tone_mv):
     if not all(math.isfinite(value) for value in values):
         raise ValueError("a tone's deviation is not a finite number")
     return tones[int(np.argmax(values))]
+
+
+def sideband_dbc(amplitude, carrier_hz):
+    """Level of each sideband of a carrier whose edges move by amplitude (s peak) in a sine: half the phase
+    deviation's peak."""
+    if not amplitude > 0:
+        raise ValueError(f"a tone of {amplitude} s has no sideband level")
+    return 20 * math.log10(math.pi * carrier_hz * amplitude)

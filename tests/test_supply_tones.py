@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from spice.tones import Tone, checked_edges, fit_tones, worst
+from spice.tones import Tone, checked_edges, fit_tones, sideband_dbc, worst
 
 FREQUENCIES = (1.9e6, 5.3e6, 14.1e6)
 AMPLITUDES = (8e-12, 4e-12, 2e-12)
@@ -147,3 +147,10 @@ def test_period_change_of_the_parabola():
     drifting = edges + 5e-16 * (index - index.mean()) ** 2
     assert fit_tones(drifting, FREQUENCIES, order=2).period_change == pytest.approx(2 * 5e-16 * 299, rel=0.01, abs=0)
     assert fit_tones(drifting, FREQUENCIES).period_change == 0
+
+
+def test_sideband_of_a_known_phase_deviation():
+    # 0.02 rad peak at 200 MHz is 15.9 ps of edge movement, and each sideband stands 40 dB down
+    assert sideband_dbc(0.02 / (2 * np.pi * 200e6), 200e6) == pytest.approx(-40.0, abs=1e-9)
+    with pytest.raises(ValueError):
+        sideband_dbc(0.0, 200e6)

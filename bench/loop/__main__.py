@@ -14,11 +14,12 @@ import spice.extract
 from spice.corner import Corner
 from spice.ngspice import SimulationError, cpu_seconds
 from spice.pll import F_OUT, F_REF, RATIO
+from spice.tones import sideband_dbc
 
 from .figures import PRESTEP_CYCLES, SETTLED_CYCLES, STEP, WARM_CYCLES, prestep_line, step_response
 from .fitted import fitted_models, fitted_state
 from .runs import (AFTER_STEP, AFTER_STEP_TT, FITTED, FITTED_RUN, FULL_RUN, LOCK_RUN, PHASE_OPTIONS, SHORT_RUN,
-                   align, lock_run, settling_run, short_run)
+                   TONE_RUN, align, lock_run, settling_run, short_run, tone_run)
 from .search import Search
 
 DESCRIPTION = ("Closed-loop bench: preset search, a lock run and a short run through a 1 ns reference step on "
@@ -71,6 +72,11 @@ def arguments(argv):
     parser.add_argument("--mode", choices=MODES, default=os.environ.get("PLL_LOOP_MODE", "bypass"),
                         help="the core rail's mode, bypass (the reset value of CTRL.regulate) or regulated (also "
                              "PLL_LOOP_MODE)")
+    parser.add_argument("--tone-mhz", type=float, default=float(os.environ.get("PLL_LOOP_TONE_MHZ", "0")),
+                        help="in place of the short and settling runs, a run in lock on transistors with a sine of "
+                             "this frequency on the IP's supply, and its output spur (also PLL_LOOP_TONE_MHZ)")
+    parser.add_argument("--tone-mv", type=float, default=float(os.environ.get("PLL_LOOP_TONE_MV", "5")),
+                        help="the tone's amplitude (also PLL_LOOP_TONE_MV)")
     parser.add_argument("--reltol", default=os.environ.get("PLL_LOOP_RELTOL", ""),
                         help="ngspice reltol of the search and the settling run on transistors with --full, in place "
                              "of the configuration's (also PLL_LOOP_RELTOL)")
@@ -82,6 +88,8 @@ def arguments(argv):
     if args.ripple_mv and not args.full:
         raise SystemExit("supply ripple needs the settling run on transistors (--full), since the fitted "
                          "oscillator does not see its supply")
+    if args.tone_mhz and args.full:
+        raise SystemExit("the tone run in lock replaces the settling run, so it takes no --full")
     if args.reltol and not args.full:
         raise SystemExit("--reltol sets the full settling run's tolerance; the other runs have their own")
     return args
@@ -224,6 +232,24 @@ def lock_and_short(corner, start, netlist):
     return Outcome(result, run_of, errors if after >= AFTER_STEP_TT else None, PRESTEP_CYCLES, SHORT_RUN, cpu)
 
 
+def tone_in_lock(corner, start, tone_hz, tone_mv):
+    """The lock run, then the tone run from its end state with vref moved as for the short run. Prints the output's
+    deviation and spur at the tone."""
+    lock = lock_run(corner, start.band, start.state, start.vref, start.first_div, start.source_delay,
+                    regulate=start.regulate)
+    print(f"# {LOCK_RUN}: errors {picoseconds(lock['errors'])} ps; {lock['cpu']:.0f} s CPU", flush=True)
+    vref = lock["vref"] + (F_OUT - lock["rate"]) / start.gain
+    tone, fit, seconds = tone_run(corner, start.band, lock, vref, tone_hz, tone_mv * 1e-3, regulate=start.regulate)
+    spur = sideband_dbc(tone.amplitude, F_OUT)
+    print(f"# {TONE_RUN}: {tone_mv:g} mV at {tone_hz / 1e6:g} MHz on vdd, {len(fit.tones)} tones fitted with a parabola, "
+          f"residual {fit.residual * 1e12:.2f} ps rms, reference tone {fit.tones[1].amplitude * 1e12:.2f} ps; "
+          f"{seconds:.0f} s CPU", flush=True)
+    print(f"tone_ps_mv = {tone.ps_per_mv(tone_mv):.6g}")
+    print(f"tone_phase_deg = {np.degrees(tone.phase):.6g}")
+    print(f"tone_spur_dbc = {spur:.6g}")
+    return {LOCK_RUN: lock["cpu"], TONE_RUN: seconds}
+
+
 # COMPARISON WITH THE MODEL
 
 def compare_with_model(params, outcome, netlist):
@@ -276,6 +302,12 @@ def main(argv=None):
     start, cpu = lock_start(corner, params, band, vref, search)
     run_cpu |= cpu
 
+    if args.tone_mhz:
+        run_cpu |= tone_in_lock(corner, start, args.tone_mhz * 1e6, args.tone_mv)
+        for name, seconds in run_cpu.items():
+            print(f"# cpu of the {name}: {seconds:.0f} s")
+        print(f"# cpu time {cpu_seconds():.0f} s")
+        return 0
     if args.full:
         outcome = full_settling(corner, start, args.ripple_mv, netlist, full_options)
     else:

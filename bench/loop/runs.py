@@ -2,7 +2,8 @@ import numpy as np
 
 from model.edges import phase_errors
 from spice.ngspice import column, read_raw, seconds_of, simulate
-from spice.pll import LOOP_PROBES, MAX_STEP, T_REF, continued_state, deck, read_state
+from spice.pll import F_OUT, F_REF, LOOP_PROBES, MAX_STEP, T_REF, continued_state, deck, read_state
+from spice.tones import fit_tones
 
 from .figures import (PRESTEP_CYCLES, STEP, WARM_CYCLES, edges, lock_reading, record_edges, settling_figures,
                       short_figures)
@@ -24,6 +25,11 @@ PHASE_OPTIONS = ("reltol=1e-4",)
 # The fitted oscillator's state cannot be handed to a later run, so the run goes on to the cap and lock is read at
 # the first window after LEAST_SETTLING whose error has stopped moving.
 SETTLING_CAP = 6.4e-6
+
+# SUPPLY TONE IN LOCK
+TONE_CYCLES = 30
+TONE_SETTLE = 10            # cycles before the fit, for the loop's answer to the tone's start to die away
+TONE_RUN = "tone run on transistors"
 
 # RUN NAMES
 LOCK_RUN = "lock run on transistors"
@@ -130,3 +136,22 @@ def short_run(corner, band, lock, after, vref, options=PHASE_OPTIONS, regulate=F
     result, ref, errors = short_figures(names, data, first_ref, corner.vdd, stop, cycles)
     write_traces(folder, names, data, ref, errors, SHORT_RUN)
     return result, errors, seconds_of(log)
+
+
+def tone_run(corner, band, lock, vref, tone_hz, amplitude, options=PHASE_OPTIONS, regulate=False):
+    """TONE_CYCLES reference cycles in lock from the lock run's end state with a sine of amplitude (V) at tone_hz on
+    the IP's supply, and the output edges after TONE_SETTLE cycles fitted to a parabola plus the tone and F_REF.
+    Returns the tone's fitted deviation, the fit and the CPU."""
+    folder = corner.folder / "tone"
+    first_ref = lock["first_ref"] + (LOCK_CYCLES + 1) * T_REF - lock["taken"]
+    stop = first_ref + (TONE_CYCLES - 0.5) * T_REF
+    log = simulate(deck(corner, band, stop, reference_pulses(first_ref, TONE_CYCLES, clear=False), state=lock["state"],
+                        vref=vref, pump_on_at=0, ripple=amplitude, ripple_hz=tone_hz, options=options,
+                        regulate=regulate), folder, "tone")
+    names, data = read_raw(folder / "run.raw")
+    if data[-1, 0] < stop * (1 - 1e-6):
+        raise SystemExit(f"the tone run ended at {data[-1, 0] * 1e9:.1f} ns, short of {stop * 1e9:.1f} ns")
+    out = edges(names, data, "clk_out", corner.vdd)
+    out = out[out > first_ref + TONE_SETTLE * T_REF]
+    fit = fit_tones(out, (tone_hz, F_REF), least=int(0.9 * (TONE_CYCLES - TONE_SETTLE - 1) * F_OUT / F_REF), order=2)
+    return fit.tones[0], fit, seconds_of(log)
