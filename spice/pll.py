@@ -64,12 +64,13 @@ def reference_source(pulses, vdd, stop):
 
 def deck(corner, band, stop, pulses=(), state=None, vref=None, en_at=None, pump_on_at=None, models=(),
          probes=LOOP_PROBES, state_at=None, ripple=0.0, buffer=True, restore=True, max_step=MAX_STEP, options=(),
-         regulate=False, ripple_hz=F_REF):
+         regulate=False, ripple_hz=F_REF, vz=None):
     """One run of the whole PLL, from the discharged state when no state is given, otherwise from that state.
 
     pump_on_at None keeps the pump off, zero or less has it on from the start, and a time turns it on then. Without
     buffer the output buffer's instance and its load are left out, and without restore the level shifter. A ripple (V) adds a sine at F_REF to the IP's
-    supply. Options are ngspice options of this run alone. regulate selects the core rail's mode.
+    supply. Options are ngspice options of this run alone. regulate selects the core rail's mode. A vref sets vref
+    and vz, or vz its own value where given, and lets the filter's inner nodes settle to them.
     """
     vdd = corner.vdd
     first = state is None
@@ -117,7 +118,8 @@ def deck(corner, band, stop, pulses=(), state=None, vref=None, en_at=None, pump_
                   "cp_en": vdd if pump_on else 0, "cp_en_n": 0 if pump_on else vdd}
         if vref is not None:
             start = {node: value for node, value in start.items() if not node.startswith("xpll.xfilter.")}
-            start["xpll.vref"] = start["xpll.vz"] = vref
+            start["xpll.vref"] = vref
+            start["xpll.vz"] = vref if vz is None else vz
         lines.append(".ic " + " ".join(f"v({node})={value:.9g}" for node, value in sorted(start.items())))
 
     lines.append(" ".join([".options klu", *options]))

@@ -205,14 +205,14 @@ def lock_and_short(corner, start, netlist):
         print(f"# {LOCK_RUN}: errors {picoseconds(lock['errors'])} ps; divider at {lock['rate'] / 1e6:.4f} MHz "
               f"({(lock['rate'] - F_OUT) / 1e3:+.1f} kHz) and mean vref {lock['vref']:.5f} V over the second half; "
               f"end state at {lock['taken'] * 1e9:.2f} ns; {lock['cpu']:.0f} s CPU", flush=True)
-        # The lock run's loop is still pulling, so the short run starts with vref and vz where the search's line
-        # gives the lock run's frequency error back, and the cycles before the step hold still.
+        # The lock run's loop is still pulling, so the short run starts with vref and vz moved by the lock run's
+        # frequency error over the search's gain, and the cycles before the step hold still.
         after = AFTER_STEP_TT if corner.name == "tt" else AFTER_STEP
-        short_vref = lock["vref"] + (F_OUT - lock["rate"]) / start.gain
-        result, errors, seconds = short_run(corner, start.band, lock, after, short_vref, regulate=start.regulate)
+        shift = (F_OUT - lock["rate"]) / start.gain
+        result, errors, seconds = short_run(corner, start.band, lock, shift, after, regulate=start.regulate)
         cpu[SHORT_RUN] = seconds
         drift, _ = prestep_line(errors, PRESTEP_CYCLES)
-        print(f"# {SHORT_RUN}: from vref {short_vref:.5f} V ({(short_vref - lock['vref']) * 1e6:+.1f} uV), errors "
+        print(f"# {SHORT_RUN}: vref and vz moved by {shift * 1e6:+.1f} uV, errors "
               f"{picoseconds(errors[:PRESTEP_CYCLES])} ps before the step, drifting {drift * PRESTEP_CYCLES * 1e12:+.1f} "
               f"ps over those {PRESTEP_CYCLES} cycles, and {picoseconds(errors[PRESTEP_CYCLES:])} ps from it; "
               f"{seconds:.0f} s CPU", flush=True)
@@ -233,13 +233,13 @@ def lock_and_short(corner, start, netlist):
 
 
 def tone_in_lock(corner, start, tone_hz, tone_mv):
-    """The lock run, then the tone run from its end state with vref moved as for the short run. Prints the output's
+    """The lock run, then the tone run from its end state with vref and vz moved as for the short run. Prints the output's
     deviation and spur at the tone."""
     lock = lock_run(corner, start.band, start.state, start.vref, start.first_div, start.source_delay,
                     regulate=start.regulate)
     print(f"# {LOCK_RUN}: errors {picoseconds(lock['errors'])} ps; {lock['cpu']:.0f} s CPU", flush=True)
-    vref = lock["vref"] + (F_OUT - lock["rate"]) / start.gain
-    tone, fit, seconds = tone_run(corner, start.band, lock, vref, tone_hz, tone_mv * 1e-3, regulate=start.regulate)
+    shift = (F_OUT - lock["rate"]) / start.gain
+    tone, fit, seconds = tone_run(corner, start.band, lock, shift, tone_hz, tone_mv * 1e-3, regulate=start.regulate)
     spur = sideband_dbc(tone.amplitude, F_OUT)
     print(f"# {TONE_RUN}: {tone_mv:g} mV at {tone_hz / 1e6:g} MHz on vdd, {len(fit.tones)} tones fitted with a parabola, "
           f"residual {fit.residual * 1e12:.2f} ps rms, reference tone {fit.tones[1].amplitude * 1e12:.2f} ps; "

@@ -122,15 +122,16 @@ def lock_run(corner, band, state, vref, first_div, source_delay, options=PHASE_O
             "vref": held, "errors": errors, "cpu": seconds_of(log)}
 
 
-def short_run(corner, band, lock, after, vref, options=PHASE_OPTIONS, regulate=False):
-    """PRESTEP_CYCLES reference cycles from the lock run's end state, with vref and vz at vref and the reference
-    going on in its phase, then the step and after more cycles."""
+def short_run(corner, band, lock, shift, after, options=PHASE_OPTIONS, regulate=False):
+    """PRESTEP_CYCLES reference cycles from the lock run's end state, with vref and vz moved by shift and the
+    reference going on in its phase, then the step and after more cycles."""
     folder = corner.folder / "short"
     cycles = PRESTEP_CYCLES + after
     first_ref = lock["first_ref"] + (LOCK_CYCLES + 1) * T_REF - lock["taken"]
     stop = first_ref + (cycles - 0.5) * T_REF + STEP
     log = simulate(deck(corner, band, stop, reference_pulses(first_ref, cycles, PRESTEP_CYCLES, clear=False),
-                        state=lock["state"], vref=vref, pump_on_at=0, options=options,
+                        state=lock["state"], vref=lock["state"]["xpll.vref"] + shift,
+                        vz=lock["state"]["xpll.vz"] + shift, pump_on_at=0, options=options,
                         regulate=regulate), folder, "short")
     names, data = read_raw(folder / "run.raw")
     result, ref, errors = short_figures(names, data, first_ref, corner.vdd, stop, cycles)
@@ -138,15 +139,15 @@ def short_run(corner, band, lock, after, vref, options=PHASE_OPTIONS, regulate=F
     return result, errors, seconds_of(log)
 
 
-def tone_run(corner, band, lock, vref, tone_hz, amplitude, options=PHASE_OPTIONS, regulate=False):
-    """TONE_CYCLES reference cycles in lock from the lock run's end state with a sine of amplitude (V) at tone_hz on
+def tone_run(corner, band, lock, shift, tone_hz, amplitude, options=PHASE_OPTIONS, regulate=False):
+    """TONE_CYCLES reference cycles in lock from the lock run's end state, vref and vz moved by shift, with a sine of amplitude (V) at tone_hz on
     the IP's supply, and the output edges after TONE_SETTLE cycles fitted to a parabola plus the tone and F_REF.
     Returns the tone's fitted deviation, the fit and the CPU."""
     folder = corner.folder / "tone"
     first_ref = lock["first_ref"] + (LOCK_CYCLES + 1) * T_REF - lock["taken"]
     stop = first_ref + (TONE_CYCLES - 0.5) * T_REF
     log = simulate(deck(corner, band, stop, reference_pulses(first_ref, TONE_CYCLES, clear=False), state=lock["state"],
-                        vref=vref, pump_on_at=0, ripple=amplitude, ripple_hz=tone_hz, options=options,
+                        vref=lock["state"]["xpll.vref"] + shift, vz=lock["state"]["xpll.vz"] + shift, pump_on_at=0, ripple=amplitude, ripple_hz=tone_hz, options=options,
                         regulate=regulate), folder, "tone")
     names, data = read_raw(folder / "run.raw")
     if data[-1, 0] < stop * (1 - 1e-6):
