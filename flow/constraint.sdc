@@ -28,7 +28,7 @@ set_timing_derate -late 1.05
 # PORTS
 set register_inputs [get_ports {reg_addr[*] reg_wdata[*] reg_we}]
 set register_outputs [get_ports {reg_rdata[*] status[*]}]
-set analog_outputs [get_ports {en band[*] ratio[*] preset cp_en}]
+set analog_outputs [get_ports {en band[*] ratio[*] preset cp_en regulate}]
 
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]

@@ -8,16 +8,18 @@ RETUNE_V = 1e-6              # about 0.5 kHz of core frequency
 
 
 class Plant:
-    def __init__(self, params, frequency_scale=1.0):
-        if not frequency_scale > 0:
-            raise ValueError(f"frequency scale {frequency_scale} must be positive")
+    def __init__(self, params, frequency_scale=1.0, regulated_scale=1.0):
+        for name, scale in (("frequency", frequency_scale), ("regulated", regulated_scale)):
+            if not scale > 0:
+                raise ValueError(f"{name} scale {scale} must be positive")
         self.params = params
         self.frequency_scale = frequency_scale
+        self.regulated_scale = regulated_scale      # core frequency in regulated mode over bypass, at the same alpha
         self.period = 1 / params.f_ref_hz
         self.now = 0.0
         self.filter = Filter(params)
         self.oscillator = Oscillator(params, 1 / frequency_scale)
-        self.pins = dict(en=False, band=0, ratio_code=7, preset=False, cp_en=False)
+        self.pins = dict(en=False, band=0, ratio_code=7, preset=False, cp_en=False, regulate=False)
 
         # BIAS AND CORE
         self.start_at = None        # bias started and first half-period due
@@ -33,21 +35,26 @@ class Plant:
 
     def scaled(self, factor):
         """A fresh plant on the same parameters with the oscillator frequency multiplied by factor."""
-        return Plant(self.params, self.frequency_scale * factor)
+        return Plant(self.params, self.frequency_scale * factor, self.regulated_scale)
 
     # PINS
-    def cycle(self, en, band, ratio_code, preset, cp_en):
+    def cycle(self, en, band, ratio_code, preset, cp_en, regulate=False):
         """One reference period from a rising reference edge. Returns the rising div edges in it."""
         start = self.now
-        self.set_pins(en, band, ratio_code, preset, cp_en)
+        self.set_pins(en, band, ratio_code, preset, cp_en, regulate)
         self.pfd_edge("up")
         return [edge - start for edge in self.advance(start + self.period)]
 
-    def set_pins(self, en, band, ratio_code, preset, cp_en):
+    def set_pins(self, en, band, ratio_code, preset, cp_en, regulate=False):
         band, ratio_code = int(band), int(ratio_code)
         if not 0 <= band <= 7 or not 0 <= ratio_code <= 7:
             raise ValueError(f"band {band} or ratio code {ratio_code} outside 0 to 7")
-        self.pins = dict(en=bool(en), band=band, ratio_code=ratio_code, preset=bool(preset), cp_en=bool(cp_en))
+        self.pins = dict(en=bool(en), band=band, ratio_code=ratio_code, preset=bool(preset), cp_en=bool(cp_en),
+                         regulate=bool(regulate))
+
+        # The preset and vref follow the core's rail in both modes, so alpha holds and only the time scale moves.
+        mode = self.regulated_scale if regulate else 1.0
+        self.oscillator.scale = 1 / (self.frequency_scale * mode)
         if not en:
             self.oscillator.stop()
             self.start_at, self.started = None, False

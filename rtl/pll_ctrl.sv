@@ -7,14 +7,15 @@ module pll_ctrl (
     input  logic [1:0] reg_addr,
     input  logic [7:0] reg_wdata,
     input  logic       reg_we,
-    output logic [7:0] reg_rdata,
+    output logic [8:0] reg_rdata,
 
     output logic       en,
     output logic [2:0] band,
     output logic [2:0] ratio,              // N - 1
     output logic       preset,
     output logic       cp_en,
-    output logic [7:0] status
+    output logic       regulate,           // CTRL.regulate as applied to the regulator
+    output logic [8:0] status
 );
 
     // CONSTANTS
@@ -81,7 +82,7 @@ module pll_ctrl (
     logic       write_ctrl, write_ratio, write_band, write_status;
     logic       ratio_valid, ratio_taken;
     logic [2:0] ratio_written;            // N - 1
-    logic       ratio_changed, band_changed;
+    logic       ratio_changed, band_changed, regulate_changed;
     logic       enable_next, override_next;
     logic [2:0] band_reg_next;
     logic       lol_set;
@@ -96,6 +97,7 @@ module pll_ctrl (
     assign ratio_written = reg_wdata[2:0] - 3'd1;
     assign ratio_changed = ratio_taken && ratio_written != ratio_code;
     assign band_changed  = write_band && reg_wdata[2:0] != band_reg;
+    assign regulate_changed = write_ctrl && reg_wdata[3] != regulate;
 
     assign enable_next   = write_ctrl ? reg_wdata[0] : enable;
     assign override_next = write_ctrl ? reg_wdata[2] : band_override;
@@ -124,12 +126,17 @@ module pll_ctrl (
     // BAND only matters with the override set, and a write of the value already held changes nothing. In FAIL
     // every write that could matter is taken as a retry.
     logic restart;
+    logic mode_step;
 
     assign restart = state != OFF && state != BIAS
                   && (ratio_changed
                       || (band_override && band_changed)
                       || (write_ctrl && override_next != band_override)
+                      || ((state == SEARCH || state == CHECK) && regulate_changed)
                       || (state == FAIL && (ratio_taken || (band_override && write_band) || write_ctrl)));
+
+    // A new rail moves the core and the preset together, so the band stays and only the filter is preset again.
+    assign mode_step = regulate_changed && (state == PRESET || state == ACQUIRE || state == LOCKED);
 
     // NEXT STATE
     always_comb begin
@@ -159,6 +166,9 @@ module pll_ctrl (
             end else begin
                 state_next = SEARCH;
             end
+        end else if (mode_step) begin
+            state_next   = PRESET;
+            windows_next = '0;
         end else begin
             case (state)
                 OFF:
@@ -304,7 +314,7 @@ module pll_ctrl (
             waiting_next   = 1'b1;
             cal_done_next  = 1'b0;
         end
-        if (state_next == PRESET && restart)
+        if (state_next == PRESET && (restart || mode_step))
             timer_next = '0;
     end
 
@@ -356,6 +366,7 @@ module pll_ctrl (
             enable        <= 1'b0;
             auto_recal    <= 1'b0;
             band_override <= 1'b0;
+            regulate      <= 1'b0;
             ratio_code    <= 3'd7;
             band_reg      <= '0;
             lol           <= 1'b0;
@@ -365,6 +376,7 @@ module pll_ctrl (
                 enable        <= reg_wdata[0];
                 auto_recal    <= reg_wdata[1];
                 band_override <= reg_wdata[2];
+                regulate      <= reg_wdata[3];
             end
             if (ratio_taken)
                 ratio_code <= ratio_written;
@@ -385,13 +397,13 @@ module pll_ctrl (
     // OUTPUTS
     assign band   = code;
     assign ratio  = ratio_code;
-    assign status = {code, write_error, lol, state == FAIL, cal_done, state == LOCKED};
+    assign status = {regulate, code, write_error, lol, state == FAIL, cal_done, state == LOCKED};
 
     always_comb begin
         case (reg_addr)
-            ADDR_CTRL:   reg_rdata = {5'b0, band_override, auto_recal, enable};
-            ADDR_RATIO:  reg_rdata = {4'b0, {1'b0, ratio_code} + 4'd1};
-            ADDR_BAND:   reg_rdata = {5'b0, band_reg};
+            ADDR_CTRL:   reg_rdata = {5'b0, regulate, band_override, auto_recal, enable};
+            ADDR_RATIO:  reg_rdata = {5'b0, {1'b0, ratio_code} + 4'd1};
+            ADDR_BAND:   reg_rdata = {6'b0, band_reg};
             default:     reg_rdata = status;
         endcase
     end

@@ -20,8 +20,8 @@ RESET_CYCLES = 4
 
 # REGISTERS
 CTRL, RATIO, BAND, STATUS = range(4)
-ENABLE, AUTO_RECAL, BAND_OVERRIDE = 1, 2, 4
-LOCKED_BIT, CAL_DONE_BIT, CAL_FAIL_BIT, LOL_BIT, ERROR_BIT = 1, 2, 4, 8, 16
+ENABLE, AUTO_RECAL, BAND_OVERRIDE, REGULATE = 1, 2, 4, 8
+LOCKED_BIT, CAL_DONE_BIT, CAL_FAIL_BIT, LOL_BIT, ERROR_BIT, REGULATED_BIT = 1, 2, 4, 8, 16, 256
 
 # STATES (encoding of pll_ctrl)
 STATE_NAMES = ["OFF", "BIAS", "SEARCH", "CHECK", "PRESET", "ACQUIRE", "LOCKED", "FAIL"]
@@ -39,7 +39,7 @@ STATE_PINS = {
     FAIL: (1, 0, 0),
 }
 
-OUTPUTS = ["en", "band", "ratio", "preset", "cp_en", "status", "reg_rdata"]
+OUTPUTS = ["en", "band", "ratio", "preset", "cp_en", "regulate", "status", "reg_rdata"]
 
 
 def unknown_bits(value):
@@ -58,6 +58,7 @@ class Cycle:
     cp_en: int
     status: int
     edges: int
+    regulate: int = 0
 
     @property
     def name(self):
@@ -73,6 +74,7 @@ class Bench:
         self.history = []
         self.violations = []
         self.expected_ratio_code = 7
+        self.expected_regulate = 0
         self.waiters = []
         self.pending = []             # div pin changes not yet driven (time in ps, level)
         self.last_edge_ps = None
@@ -105,6 +107,7 @@ class Bench:
         await Timer(REF_PERIOD_PS // 4, unit="ps")
         self.dut.rst_n.value = 0
         self.expected_ratio_code = 7
+        self.expected_regulate = 0
 
     async def release_reset(self):
         await RisingEdge(self.dut.ref_clk)
@@ -124,7 +127,8 @@ class Bench:
 
             # A stalled core gives no edges and its model restarts from off afterwards.
             edges_s = self.plant.cycle(
-                bool(cycle.en) and not self.stalled, cycle.band, cycle.ratio, bool(cycle.preset), bool(cycle.cp_en)
+                bool(cycle.en) and not self.stalled, cycle.band, cycle.ratio, bool(cycle.preset), bool(cycle.cp_en),
+                bool(cycle.regulate),
             )
             if self.edge_source is not None:
                 edges_ps = self.edge_source(now)
@@ -169,11 +173,11 @@ class Bench:
             return self.record(now, OFF, 0, 0, 0, 0, 0, 0)
         return self.record(
             now, int(state), int(values["en"]), int(values["band"]), int(values["ratio"]),
-            int(values["preset"]), int(values["cp_en"]), int(values["status"]),
+            int(values["preset"]), int(values["cp_en"]), int(values["status"]), regulate=int(values["regulate"]),
         )
 
-    def record(self, *fields):
-        cycle = Cycle(len(self.history), *fields, edges=0)
+    def record(self, *fields, regulate=0):
+        cycle = Cycle(len(self.history), *fields, edges=0, regulate=regulate)
         self.history.append(cycle)
         return cycle
 
@@ -188,10 +192,14 @@ class Bench:
             fail("STATUS.locked does not match the state")
         if bool(cycle.status & CAL_FAIL_BIT) != (cycle.state == FAIL):
             fail("STATUS.cal_fail does not match the state")
-        if cycle.status >> 5 != cycle.band:
+        if cycle.status >> 5 & 7 != cycle.band:
             fail("STATUS.band does not match the band pins")
         if cycle.ratio != self.expected_ratio_code:
             fail(f"ratio pins {cycle.ratio}, expected {self.expected_ratio_code}")
+        if cycle.regulate != self.expected_regulate:
+            fail(f"regulate pin {cycle.regulate}, expected {self.expected_regulate}")
+        if bool(cycle.status & REGULATED_BIT) != bool(cycle.regulate):
+            fail("STATUS.regulated does not match the regulate pin")
         if len(self.history) > 1:
             previous = self.history[-2]
             if previous.state == CHECK and cycle.state == CHECK and previous.band == 7 and cycle.band == 0:
@@ -207,6 +215,8 @@ class Bench:
         await RisingEdge(dut.ref_clk)
         if address == RATIO and 4 <= data <= 8:
             self.expected_ratio_code = data - 1
+        if address == CTRL:
+            self.expected_regulate = data >> 3 & 1
         await FallingEdge(dut.ref_clk)
         dut.reg_we.value = 0
 
@@ -261,9 +271,8 @@ class Bench:
             raise AssertionError(f"{len(self.violations)} rule violations, first ones:\n{shown}")
 
 
-def make_plant(path=TT_PARAMS, scale=1.0):
-    plant = Plant(load(path))
-    return plant if scale == 1.0 else plant.scaled(scale)
+def make_plant(path=TT_PARAMS, scale=1.0, regulated_scale=1.0):
+    return Plant(load(path), scale, regulated_scale)
 
 
 def result_folder():

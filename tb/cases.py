@@ -6,8 +6,8 @@ from model.predict import search_band
 
 from .bench import (
     ACQUIRE, AUTO_RECAL, BAND, BAND_OVERRIDE, BIAS, CAL_DONE_BIT, CAL_FAIL_BIT, CHECK, CTRL, ENABLE, ERROR_BIT, FAIL,
-    FF_COLD_PARAMS, LOCKED, LOL_BIT, OFF, OUTPUTS, PRESET, RATIO, REF_PERIOD_PS, SEARCH, STATE_NAMES, STATUS, TT_PARAMS,
-    Bench, make_plant, result_folder, unknown_bits,
+    FF_COLD_PARAMS, LOCKED, LOCKED_BIT, LOL_BIT, OFF, OUTPUTS, PRESET, RATIO, REF_PERIOD_PS, REGULATE, REGULATED_BIT,
+    SEARCH, STATE_NAMES, STATE_PINS, STATUS, TT_PARAMS, Bench, make_plant, result_folder, unknown_bits,
 )
 
 LOCK_LIMIT = 1500              # cycles from enable to LOCKED
@@ -85,8 +85,8 @@ async def started(dut, plant=None):
     return bench
 
 
-async def lock_from_cold(dut, ratio, params=None, control=ENABLE):
-    bench = await started(dut, make_plant(params) if params else None)
+async def lock_from_cold(dut, ratio, params=None, control=ENABLE, plant=None):
+    bench = await started(dut, plant or (make_plant(params) if params else None))
     await bench.write(RATIO, ratio)
     await bench.write(CTRL, control)
     locked_at = await bench.until_state(LOCKED, LOCK_LIMIT)
@@ -669,6 +669,313 @@ async def div_stops_for_good(dut):
     bench.assert_clean()
 
 
+# REGULATED MODE
+# Core frequency in regulated mode over bypass at the same band and alpha, extracted core at tt, clean-clone CI run of
+# commit fda1eb3: the supply bench's regulated runs gave 214.19 MHz at code 0 and 174.75 MHz at code 1 with alpha 0.5,
+# where the osc bench's bypass runs gave 222.92 and 180.79 MHz, 3.9 and 3.3 % slower.
+REGULATED_SCALE = 0.965
+LOCK_TIME_CYCLES = 750         # 30 us of reference
+
+
+def regulated_plant(scale=1.0):
+    return make_plant(scale=scale, regulated_scale=REGULATED_SCALE)
+
+
+def regulated_band(ratio):
+    return search_band(load(TT_PARAMS), ratio * REFERENCE_HZ / REGULATED_SCALE)
+
+
+async def assert_mode(bench, state, regulate):
+    """The last cycle's state and pins, and STATUS.regulated read on the bus next."""
+    cycle = bench.history[-1]
+    assert cycle.state == state, f"{cycle.name} for {STATE_NAMES[state]}: {bench.visits(max(0, cycle.index - 4))}"
+    pins = (cycle.en, cycle.preset, cycle.cp_en, cycle.regulate)
+    assert pins == STATE_PINS[state] + (regulate,), f"en, preset, cp_en, regulate = {pins} in {cycle.name}"
+    status = await bench.read(STATUS)
+    assert bool(status & REGULATED_BIT) == bool(regulate), f"STATUS {status:#x} with regulate {regulate}"
+
+
+@cocotb.test()
+async def regulate_reset(dut):
+    """regulate and STATUS.regulated are 0 after reset, and reset in regulated mode clears them at once"""
+    bench = await started(dut)
+    await assert_mode(bench, OFF, 0)
+    assert await bench.read(CTRL) == 0
+
+    await bench.write(CTRL, ENABLE | REGULATE)
+    await bench.until_state(SEARCH, 60)
+    await assert_mode(bench, SEARCH, 1)
+    assert await bench.read(CTRL) == ENABLE | REGULATE
+
+    await bench.assert_reset()
+    await Timer(1, unit="ns")
+    await ReadOnly()
+    pin, status = int(dut.regulate.value), int(dut.status.value)
+    await Timer(1, unit="ns")
+    assert pin == 0 and not status & REGULATED_BIT, f"regulate {pin}, STATUS {status:#x} with reset asserted"
+
+    await bench.cycles(5)
+    await bench.release_reset()
+    await assert_mode(bench, OFF, 0)
+    registers = [await bench.read(address) for address in (CTRL, STATUS)]
+    assert registers == [0, 0], f"CTRL, STATUS = {registers} after reset"
+    bench.assert_clean()
+
+
+@cocotb.test()
+async def regulate_in_off(dut):
+    """regulate written in OFF moves only its pin and STATUS.regulated, and enable then locks in regulated mode"""
+    bench = await started(dut, regulated_plant())
+    await bench.write(CTRL, REGULATE)
+    await assert_mode(bench, OFF, 1)
+    await bench.write(CTRL, 0)
+    await assert_mode(bench, OFF, 0)
+    await bench.write(CTRL, REGULATE)
+    await bench.cycles(10)
+    await assert_mode(bench, OFF, 1)
+    assert sum(cycle.edges for cycle in bench.history[-10:]) == 0, "div edges with en low"
+
+    start = len(bench.history)
+    await bench.write(CTRL, ENABLE | REGULATE)
+    await bench.until_state(LOCKED, LOCK_LIMIT)
+    await hold_lock(bench, 4)
+    assert visited(bench, start) == ["OFF", "BIAS", "SEARCH", "CHECK", "ACQUIRE", "LOCKED"], bench.visits(start)
+    assert_short_acquire(bench, start)
+    assert bench.history[-1].band == regulated_band(8), f"code {bench.history[-1].band}, model {regulated_band(8)}"
+    await assert_mode(bench, LOCKED, 1)
+
+    await bench.write(CTRL, REGULATE)
+    await assert_mode(bench, OFF, 1)
+    bench.assert_clean()
+
+
+@cocotb.test()
+async def regulate_in_bias(dut):
+    """regulate set, cleared and set again in BIAS changes its pin at once and leaves the 50 cycles of BIAS alone"""
+    bench = await started(dut, regulated_plant())
+    await bench.write(CTRL, ENABLE)
+    bias_at = await bench.until_state(BIAS, 5)
+    await bench.cycles(10)
+    for control, regulate in ((ENABLE | REGULATE, 1), (ENABLE, 0), (ENABLE | REGULATE, 1)):
+        await bench.write(CTRL, control)
+        await assert_mode(bench, BIAS, regulate)
+    search_at = await bench.until_state(SEARCH, 60)
+    assert search_at - bias_at == 50, f"BIAS took {search_at - bias_at} cycles"
+
+    await bench.until_state(LOCKED, LOCK_LIMIT)
+    await hold_lock(bench, 4)
+    assert visited(bench) == ["OFF", "BIAS", "SEARCH", "CHECK", "ACQUIRE", "LOCKED"], bench.visits()
+    assert bench.history[-1].band == regulated_band(8), f"code {bench.history[-1].band}, model {regulated_band(8)}"
+    await assert_mode(bench, LOCKED, 1)
+    bench.assert_clean()
+
+
+@cocotb.test()
+async def regulate_in_search(dut):
+    """regulate set in the second search trial restarts SEARCH at code 4 with its wait, and the loop locks regulated"""
+    bench = await started(dut, regulated_plant())
+    await bench.write(RATIO, 6)
+    await bench.write(CTRL, ENABLE)
+    await bench.until_state(SEARCH, 60)
+    await bench.cycles(100)
+
+    start = bench.history[-1].index
+    await bench.write(CTRL, ENABLE | REGULATE)
+    restart_at = bench.history[-1].index
+    assert bench.history[-1].band == 4, f"code {bench.history[-1].band} at the restart"
+    await assert_mode(bench, SEARCH, 1)
+    check_at = await bench.until_state(CHECK, SEARCH_TO_CHECK + 10)
+    assert check_at - restart_at == SEARCH_TO_CHECK, f"CHECK {check_at - restart_at} cycles after the restart"
+
+    await bench.until_state(LOCKED, LOCK_LIMIT)
+    await hold_lock(bench, 4)
+    assert visited(bench, start) == ["SEARCH", "CHECK", "ACQUIRE", "LOCKED"], bench.visits(start)
+    assert bench.history[-1].band == regulated_band(6), f"code {bench.history[-1].band}, model {regulated_band(6)}"
+    await assert_mode(bench, LOCKED, 1)
+    assert not await bench.read(STATUS) & LOL_BIT, "lol set by a write"
+    bench.assert_clean()
+
+
+@cocotb.test()
+async def regulate_in_check(dut):
+    """regulate cleared in CHECK restarts SEARCH, and the loop locks in bypass at the model's code"""
+    bench = await started(dut, regulated_plant())
+    await bench.write(CTRL, ENABLE | REGULATE)
+    await bench.until_state(CHECK, LOCK_LIMIT)
+    await bench.cycles(10)
+
+    start = bench.history[-1].index
+    await bench.write(CTRL, ENABLE)
+    restart_at = bench.history[-1].index
+    await assert_mode(bench, SEARCH, 0)
+    check_at = await bench.until_state(CHECK, SEARCH_TO_CHECK + 10)
+    assert check_at - restart_at == SEARCH_TO_CHECK, f"CHECK {check_at - restart_at} cycles after the restart"
+
+    await bench.until_state(LOCKED, LOCK_LIMIT)
+    await hold_lock(bench, 4)
+    assert visited(bench, start) == ["CHECK", "SEARCH", "CHECK", "ACQUIRE", "LOCKED"], bench.visits(start)
+    predicted = search_band(load(TT_PARAMS), 8 * REFERENCE_HZ)
+    assert bench.history[-1].band == predicted, f"code {bench.history[-1].band}, model predicts {predicted}"
+    await assert_mode(bench, LOCKED, 0)
+    bench.assert_clean()
+
+
+@cocotb.test()
+async def regulate_in_acquire(dut):
+    """regulate set in ACQUIRE takes the 50-cycle preset step at the same code, then ACQUIRE and LOCKED"""
+    bench = await started(dut, regulated_plant())
+    await bench.write(CTRL, ENABLE)
+    acquire_at = await bench.until_state(ACQUIRE, LOCK_LIMIT)
+    band = bench.history[-1].band
+    await bench.cycles(40)
+
+    start = bench.history[-1].index
+    await bench.write(CTRL, ENABLE | REGULATE)
+    await assert_mode(bench, PRESET, 1)
+    await bench.until_state(LOCKED, LOCK_LIMIT)
+    await hold_lock(bench, 4)
+    runs = bench.visits(start)
+    dut._log.info(f"{runs}")
+    assert [name for name, _, _ in runs] == ["ACQUIRE", "PRESET", "ACQUIRE", "LOCKED"], runs
+    assert runs[1][2] == 50, f"preset step of {runs[1][2]} cycles"
+    assert all(cycle.band == band for cycle in bench.history[acquire_at:]), "band pins moved"
+    await assert_mode(bench, LOCKED, 1)
+    status = await bench.read(STATUS)
+    assert status & CAL_DONE_BIT and not status & LOL_BIT, f"STATUS {status:#x}"
+    bench.assert_clean()
+
+
+@cocotb.test()
+async def regulate_in_locked(dut):
+    """regulate set and then cleared in LOCKED, the model's core 3.5 % slower while it is high: each change takes the
+    preset step at the same code and locks again within the lock time of the write"""
+    bench, locked_at = await lock_from_cold(dut, 8, plant=regulated_plant())
+    await hold_lock(bench, 4)
+    band = bench.history[-1].band
+
+    for control, regulate in ((ENABLE | REGULATE, 1), (ENABLE, 0)):
+        start = bench.history[-1].index
+        await bench.write(CTRL, control)
+        write_at = bench.history[-1].index
+        await assert_mode(bench, PRESET, regulate)
+        locked_at = await bench.until_state(LOCKED, LOCK_LIMIT)
+        await hold_lock(bench, 20)
+        runs = bench.visits(start)
+        microseconds = (bench.history[locked_at].time_ps - bench.history[write_at].time_ps) / 1e6
+        dut._log.info(f"regulate {regulate}: {runs}, LOCKED {microseconds:.2f} us after the write")
+        assert [name for name, _, _ in runs] == ["LOCKED", "PRESET", "ACQUIRE", "LOCKED"], runs
+        assert runs[1][2] == 50, f"preset step of {runs[1][2]} cycles"
+        assert locked_at - write_at <= LOCK_TIME_CYCLES, f"LOCKED {microseconds:.2f} us after the write"
+        assert all(cycle.band == band for cycle in bench.history[start:]), "band pins moved"
+        await assert_mode(bench, LOCKED, regulate)
+        assert not await bench.read(STATUS) & LOL_BIT, "lol set by a write"
+    bench.assert_clean()
+
+
+@cocotb.test()
+async def regulate_same_value(dut):
+    """In LOCKED, CTRL written with the regulate in use, alone or with a new auto_recal, holds the lock in both modes"""
+    bench, locked_at = await lock_from_cold(dut, 8, plant=regulated_plant())
+    await hold_lock(bench, 2)
+    for mode in (0, REGULATE):
+        if mode:
+            await bench.write(CTRL, ENABLE | REGULATE)
+            await bench.until_state(LOCKED, LOCK_LIMIT)
+            await hold_lock(bench, 2)
+        for control in (ENABLE, ENABLE | AUTO_RECAL, ENABLE):
+            start = len(bench.history)
+            await bench.write(CTRL, control | mode)
+            await hold_lock(bench, 2)
+            held = bench.history[start:]
+            assert all(cycle.state == LOCKED and cycle.status & LOCKED_BIT for cycle in held), bench.visits(start)
+        await assert_mode(bench, LOCKED, 1 if mode else 0)
+        assert await bench.read(STATUS) & LOCKED_BIT, "STATUS.locked low"
+    bench.assert_clean()
+
+
+@cocotb.test()
+async def regulate_with_override(dut):
+    """A CTRL write that changes band_override and regulate together follows the override's rule alone: setting both
+    gives one preset step at the BAND code, clearing the override with regulate restarts SEARCH"""
+    bench, locked_at = await lock_from_cold(dut, 8, plant=regulated_plant())
+    band = bench.history[-1].band
+    await bench.write(BAND, band)
+    await hold_lock(bench, 2)
+
+    start = bench.history[-1].index
+    await bench.write(CTRL, ENABLE | BAND_OVERRIDE | REGULATE)
+    await assert_mode(bench, PRESET, 1)
+    await bench.until_state(LOCKED, LOCK_LIMIT)
+    await hold_lock(bench, 4)
+    runs = bench.visits(start)
+    assert [name for name, _, _ in runs] == ["LOCKED", "PRESET", "ACQUIRE", "LOCKED"], runs
+    assert runs[1][2] == 50, f"preset step of {runs[1][2]} cycles"
+
+    start = bench.history[-1].index
+    await bench.write(CTRL, ENABLE)
+    await assert_mode(bench, SEARCH, 0)
+    await bench.until_state(LOCKED, LOCK_LIMIT)
+    await hold_lock(bench, 4)
+    runs = bench.visits(start)
+    assert [name for name, _, _ in runs] == ["LOCKED", "SEARCH", "CHECK", "ACQUIRE", "LOCKED"], runs
+    assert runs[1][2] == SEARCH_TO_CHECK, f"SEARCH took {runs[1][2]} cycles"
+    bench.assert_clean()
+
+
+@cocotb.test()
+async def regulate_in_preset(dut):
+    """regulate cleared in the override's preset step starts the step again, 50 cycles from the write"""
+    band = regulated_band(8)
+    bench = await started(dut, regulated_plant())
+    await bench.write(BAND, band)
+    await bench.write(CTRL, ENABLE | BAND_OVERRIDE | REGULATE)
+    await bench.until_state(PRESET, 60)
+    await bench.cycles(20)
+
+    await bench.write(CTRL, ENABLE | BAND_OVERRIDE)
+    step_at = bench.history[-1].index
+    await assert_mode(bench, PRESET, 0)
+    acquire_at = await bench.until_state(ACQUIRE, 60)
+    assert acquire_at - step_at == 50, f"ACQUIRE {acquire_at - step_at} cycles after the write"
+
+    await bench.until_state(LOCKED, LOCK_LIMIT)
+    await hold_lock(bench, 4)
+    assert visited(bench) == ["OFF", "BIAS", "PRESET", "ACQUIRE", "LOCKED"], bench.visits()
+    assert all(cycle.band == band for cycle in bench.history if cycle.state != OFF and cycle.state != BIAS)
+    await assert_mode(bench, LOCKED, 0)
+    bench.assert_clean()
+
+
+@cocotb.test()
+async def regulate_in_fail(dut):
+    """In FAIL a CTRL write that sets regulate retries the search, as every CTRL write with enable set does there;
+    regulate holds through the next FAIL, and the same CTRL written again retries and locks"""
+    bench = await started(dut, regulated_plant(scale=0.6))
+    await bench.write(CTRL, ENABLE)
+    await bench.until_state(FAIL, LOCK_LIMIT)
+    await bench.cycles(10)
+    await assert_mode(bench, FAIL, 0)
+
+    start = bench.history[-1].index
+    await bench.write(CTRL, ENABLE | REGULATE)
+    await assert_mode(bench, SEARCH, 1)
+    await bench.until_state(FAIL, LOCK_LIMIT)
+    await bench.cycles(10)
+    assert visited(bench, start) == ["FAIL", "SEARCH", "CHECK", "FAIL"], bench.visits(start)
+    await assert_mode(bench, FAIL, 1)
+
+    bench.plant = regulated_plant()
+    start = bench.history[-1].index
+    await bench.write(CTRL, ENABLE | REGULATE)
+    await assert_mode(bench, SEARCH, 1)
+    await bench.until_state(LOCKED, LOCK_LIMIT)
+    await hold_lock(bench, 4)
+    assert visited(bench, start) == ["FAIL", "SEARCH", "CHECK", "ACQUIRE", "LOCKED"], bench.visits(start)
+    assert bench.history[-1].band == regulated_band(8), f"code {bench.history[-1].band}, model {regulated_band(8)}"
+    await assert_mode(bench, LOCKED, 1)
+    bench.assert_clean()
+
+
 CASES = [f"lock_ratio_{ratio}" for ratio in range(4, 9)] + [
     "target_above_bands",
     "target_below_bands",
@@ -688,4 +995,15 @@ CASES = [f"lock_ratio_{ratio}" for ratio in range(4, 9)] + [
     "ratio_write_locked",
     "fail_writes",
     "reset_in_search",
+    "regulate_reset",
+    "regulate_in_off",
+    "regulate_in_bias",
+    "regulate_in_search",
+    "regulate_in_check",
+    "regulate_in_acquire",
+    "regulate_in_locked",
+    "regulate_same_value",
+    "regulate_with_override",
+    "regulate_in_preset",
+    "regulate_in_fail",
 ]

@@ -338,6 +338,21 @@ def test_scaled_plant_runs_two_percent_low(tt):
     assert times[1.0] / times[0.98] == pytest.approx(0.98, rel=1e-3)
 
 
+def test_regulate_pin_moves_the_core_by_the_regulated_scale(tt):
+    band, vref = predict.preset(tt, 200e6)
+    times = {}
+    for regulate in (False, True):
+        plant = Plant(tt, regulated_scale=0.965).scaled(0.98)
+        plant.hold_running(band, vref, 7)
+        edges = []
+        for _ in range(60):
+            start = plant.now
+            edges += [start + edge for edge in plant.cycle(True, band, 7, False, False, regulate)]
+        times[regulate] = np.mean(np.diff(edges[10:]))
+    assert times[False] / times[True] == pytest.approx(0.965, rel=1e-3)
+    assert times[False] == pytest.approx(40e-9 / 0.98, rel=0.01)
+
+
 def test_core_stops_outside_the_fitted_vc_range(tt):
     plant = Plant(tt)
     plant.hold_running(1, 0.6, 7)
