@@ -22,15 +22,17 @@ counter gets its own two-flop release on div_clk, so the first two div edges aft
 | reg_addr | in | 2 | Register address |
 | reg_wdata | in | 8 | Write data |
 | reg_we | in | 1 | Write strobe, sampled on the rising edge of ref_clk |
-| reg_rdata | out | 8 | Read data of the addressed register (combinational) |
+| reg_rdata | out | 9 | Read data of the addressed register (combinational) |
 | en | out | 1 | Bias and core enable |
 | band | out | 3 | Bank code, 0 is the fastest band |
 | ratio | out | 3 | Divide ratio N − 1 |
 | preset | out | 1 | Switches the preset divider onto vref and vz |
 | cp_en | out | 1 | Pump enable |
-| status | out | 8 | The STATUS register |
+| regulate | out | 1 | Core rail regulated when high, regulator in bypass when low |
+| status | out | 9 | The STATUS register |
 
-en, preset and cp_en come straight from flops, so they do not glitch when the state changes. Writes are lost until
+STATUS holds nine fields, so the read data is one bit wider than the write data. No register takes a write to bit 8.
+en, preset, cp_en and regulate come straight from flops, so they do not glitch when the state changes. Writes are lost until
 the reset synchroniser has released the registers, which takes two reference cycles after rst_n rises.
 
 ## States
@@ -91,13 +93,34 @@ The architecture leaves some of these cases open, and the logic does what an int
 
 | Address | Register | Bits | Reset |
 |---|---|---|---|
-| 0 | CTRL | 0 enable, 1 auto_recal, 2 band_override | 0 |
+| 0 | CTRL | 0 enable, 1 auto_recal, 2 band_override, 3 regulate | 0 |
 | 1 | RATIO | 3:0 N, 4 to 8 | 8 |
 | 2 | BAND | 2:0 override code | 0 |
-| 3 | STATUS | 0 locked, 1 cal_done, 2 cal_fail, 3 lol, 4 error, 7:5 band pins | 0 |
+| 3 | STATUS | 0 locked, 1 cal_done, 2 cal_fail, 3 lol, 4 error, 7:5 band pins, 8 regulated | 0 |
 
 lol and error are sticky and are cleared by writing 1 to their bit of STATUS. A new event in the same cycle wins over
 the clear. lol is set only from LOCKED. cal_done is set on every entry to ACQUIRE and cleared in OFF, SEARCH and FAIL.
+
+## Regulated mode
+
+CTRL.regulate is the regulate pin itself, so a write applies the mode at the edge that takes it, and
+STATUS.regulated reads the pin back. It resets to 0 (bypass) because the regulated mode does not yet hold every
+locked row. A CTRL write that changes regulate acts in each state as follows:
+
+- In OFF and BIAS only the pin moves. BIAS keeps its 50 cycles, and the 50-cycle wait at the entry to SEARCH gives
+  the rail time to settle after a late write.
+- In SEARCH and CHECK the search restarts at SEARCH, as for a new ratio, because the counts so far were made on the
+  other rail.
+- In ACQUIRE and LOCKED the loop takes the preset step to ACQUIRE at the code in use, as after a window without
+  edges. The core moves by about 3.5 % between the modes at the same α, well inside its tuning window, so no new
+  search is needed. lol stays clear, STATUS.locked falls and the window count towards FAIL is cleared.
+- In PRESET the preset step starts again, so that 50 cycles of preset follow the change.
+- In FAIL every CTRL write that keeps enable set is a retry, with or without a change of regulate. The write goes to
+  SEARCH, or to PRESET with band_override set, and the pin takes the new mode at the same edge.
+
+A CTRL write that leaves regulate as it is starts nothing on its account. When the same write also sets or clears
+band_override, only the override's rule applies (the preset step at the BAND code, or SEARCH). Clearing enable goes
+to OFF whatever regulate does, and the pin keeps the register's value in OFF, where the regulator is off with en.
 
 ## Special cases
 
@@ -113,10 +136,17 @@ the clear. lol is set only from LOCKED. cal_done is set on every entry to ACQUIR
 ## Testbench
 
 The testbench (`tb/`) runs the RTL in Icarus Verilog 13 under cocotb 2.1 around the loop model `model.plant.Plant`.
-At every rising reference edge it reads en, band, ratio, preset and cp_en, advances the model by one reference period
-and drives div_clk high at the edge times that the model returns, for 2 ns each. Every cycle of every case is checked
-against the state table above (en, preset and cp_en for the state, STATUS.locked and cal_fail, the band field, the
-ratio pins against the last accepted write, no wrap in CHECK, no unknown output).
+At every rising reference edge it reads en, band, ratio, preset, cp_en and regulate, advances the model by one
+reference period and drives div_clk high at the edge times that the model returns, for 2 ns each. Every cycle of every
+case is checked against the state table above (en, preset and cp_en for the state, STATUS.locked and cal_fail, the
+band field, the ratio pins against the last accepted write, the regulate pin against the last CTRL write and
+STATUS.regulated against the pin, no wrap in CHECK, no unknown output).
+
+The regulated cases run the model's core 3.5 % slower while the regulate pin is high (`Plant` with
+`regulated_scale` 0.965). That is the shift between the modes at the same band and α at tt on the extracted core in
+the clean-clone CI run of commit fda1eb3: 214.19 and 174.75 MHz at codes 0 and 1 (supply bench, regulated) against
+222.92 and 180.79 MHz (osc bench, bypass), with α 0.5. The regulated code that these cases expect is
+`model.predict.search_band` at N times 25 MHz over 0.965, which differs from the bypass code at ratios 4, 6 and 7.
 
 | Case | Stimulus | Passes when |
 |---|---|---|
@@ -139,6 +169,17 @@ ratio pins against the last accepted write, no wrap in CHECK, no unknown output)
 | ratio_write_locked | In LOCKED at ratio 8, RATIO 8 and then RATIO 5 | The same ratio holds the lock for 4 windows, the new one restarts SEARCH and locks within one code of the model's, lol clear |
 | fail_writes | The model scaled by 0.6 so that CHECK fails, then RATIO 8 rewritten, BAND 3 with the override clear, and CTRL enable with the typical model | The RATIO write retries and fails again, the BAND write leaves FAIL for 64 cycles, the CTRL write searches and locks at the model's code |
 | reset_in_search | Reset asserted 75 cycles into SEARCH at ratio 6, with div edges 5 % fast going on through reset, its release and the register reads after it | en, preset and cp_en low and the state OFF 1 ns after rst_n falls, OFF held with div running, CTRL, RATIO, BAND and STATUS at 0, 8, 0, 0, then a new start locks at the model's code after four windows |
+| regulate_reset | Reset released, then enable and regulate set together, then reset asserted in SEARCH | regulate low and STATUS.regulated clear after reset, both high in SEARCH, both low 1 ns after rst_n falls, CTRL and STATUS at 0 after the release |
+| regulate_in_off | regulate set, cleared and set in OFF, then enable, then enable cleared | OFF held with the pin following each write and no div edges, then LOCKED in regulated mode at the regulated code after four windows, then OFF with the pin still high |
+| regulate_in_bias | regulate set, cleared and set again 10 cycles into BIAS | The pin follows each write in BIAS, BIAS lasts 50 cycles, LOCKED at the regulated code |
+| regulate_in_search | regulate set in the second trial at ratio 6 | SEARCH restarts at code 4 at the write, CHECK 170 cycles later, LOCKED at the regulated code (2, against 3 in bypass), lol clear |
+| regulate_in_check | regulate cleared in CHECK after a regulated search | SEARCH restarts, CHECK 170 cycles later, LOCKED at the bypass code |
+| regulate_in_acquire | regulate set 40 cycles into ACQUIRE | PRESET for 50 cycles at the same code, then ACQUIRE and LOCKED, cal_done set and lol clear |
+| regulate_in_locked | regulate set in LOCKED at ratio 8, and cleared after 20 windows of lock | Each change gives PRESET for 50 cycles at the same code and LOCKED again within 750 cycles (30 µs) of the write, held for 20 windows, lol clear |
+| regulate_same_value | In LOCKED in each mode, CTRL written with the regulate in use, once with auto_recal set | Every cycle LOCKED with STATUS.locked high |
+| regulate_with_override | In LOCKED, band_override and regulate set in one write, then both cleared in one write | One PRESET of 50 cycles and LOCKED, then SEARCH (170 cycles) and LOCKED |
+| regulate_in_preset | regulate cleared 20 cycles into the override's preset step | ACQUIRE 50 cycles after the write, LOCKED at the override code |
+| regulate_in_fail | The model scaled by 0.6 so that CHECK fails, regulate set in FAIL, then the same CTRL written again with the typical model | The first write retries (SEARCH, CHECK, FAIL) with the pin high through FAIL, the second searches and locks at the regulated code |
 
 Stimulus that the model cannot give comes from a steady edge source at a fixed offset from the reference rate, which
 replaces the model's edges while the model goes on running underneath. The core is held off by giving the model en low
