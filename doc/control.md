@@ -202,11 +202,13 @@ All figures come from the loop model around the RTL. The parameter files `tests/
 (`signoff sim signoff/pll.toml model`, at tt at commit fb974dc and at ff_cold at commit 64132db), as their first lines
 record.
 
-| Run, commit 0daa793 | Result |
-|---|---|
-| `signoff sim signoff/pll.toml logic` | failures 0, cases 24 (the reset test among them), unknown_outputs 0, rows logic_failures, logic_cases and logic_reset met, 72 CPU s and 42 s wall |
-| `tb.lock.lock_time_us`, typical, ratios 4 to 8 | 17.35 µs at every ratio |
-| `tb.lock.lock_time_us`, ff_cold, ratios 4 to 8 | 15.75 µs at ratio 4 (code 7, one CHECK count), 17.35 µs at the others |
+| Run | Commit | Result |
+|---|---|---|
+| `signoff sim signoff/pll.toml logic` | 8d70176 | failures 0, cases 35 (the reset test among them), unknown_outputs 0, rows logic_failures, logic_cases and logic_reset met, 144 CPU s |
+| `signoff sim signoff/pll.toml logic` | 0daa793 | failures 0, cases 24, unknown_outputs 0, 72 CPU s and 42 s wall |
+| `tb.lock.lock_time_us`, typical, ratios 4 to 8 | 0daa793 | 17.35 µs at every ratio |
+| `tb.lock.lock_time_us`, ff_cold, ratios 4 to 8 | 0daa793 | 15.75 µs at ratio 4 (code 7, one CHECK count), 17.35 µs at the others |
+| regulate_in_locked, ratio 8 | 8d70176 | LOCKED 7.12 µs after the write in both directions (50 cycles of PRESET and four windows of ACQUIRE) |
 
 Every lock took the shortest acquisition, four windows, because the preset leaves the loop within one count of the
 target. Lock time is then BIAS (2 µs), SEARCH (6.8 µs), CHECK (3.2 µs, 1.6 µs at code 7) and 5.12 µs of ACQUIRE after
@@ -227,4 +229,6 @@ sum reaches 2, and goes round PRESET, ACQUIRE and LOCKED again. A reset value of
 `yosys -p "read_slang rtl/*.sv; synth -top pll_ctrl"` at 0daa793 maps the RTL to 113 flops and no latches. The flow
 bench at the same commit (`signoff sim signoff/pll.toml flow`, routed layout) gives 1206 cells without fill and
 17034 µm² of cells on a 49916 µm² die, setup slack 4.641 ns (slow) and 4.854 ns (fast), hold slack 0.375 ns and
-0.096 ns, no routing, antenna or unrouted-net violation, in 422 CPU s.
+0.096 ns, no routing, antenna or unrouted-net violation, in 422 CPU s. With the regulate output at 8d70176 it gives
+1247 cells and 17431 µm² of cells on a 51502 µm² die, setup slack 4.636 ns (slow) and 4.852 ns (fast), hold slack
+0.3619 ns and 0.095 ns, no violation, logic power 533 µW at the constraint clocks and 461 µW in lock, in 367 CPU s.
