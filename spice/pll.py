@@ -64,13 +64,14 @@ def reference_source(pulses, vdd, stop):
 
 def deck(corner, band, stop, pulses=(), state=None, vref=None, en_at=None, pump_on_at=None, models=(),
          probes=LOOP_PROBES, state_at=None, ripple=0.0, buffer=True, restore=True, max_step=MAX_STEP, options=(),
-         regulate=False, ripple_hz=F_REF, vz=None):
+         regulate=False, ripple_hz=F_REF, vz=None, preset=False):
     """One run of the whole PLL, from the discharged state when no state is given, otherwise from that state.
 
     pump_on_at None keeps the pump off, zero or less has it on from the start, and a time turns it on then. Without
     buffer the output buffer's instance and its load are left out, and without restore the level shifter. A ripple (V) adds a sine at F_REF to the IP's
     supply. Options are ngspice options of this run alone. regulate selects the core rail's mode. A vref sets vref
-    and vz, or vz its own value where given, and lets the filter's inner nodes settle to them.
+    and vz, or vz its own value where given, and lets the filter's inner nodes settle to them. preset
+    holds the preset divider on vref and vz and the regulator's target filter shorted, as in BIAS.
     """
     vdd = corner.vdd
     first = state is None
@@ -90,7 +91,7 @@ def deck(corner, band, stop, pulses=(), state=None, vref=None, en_at=None, pump_
     # pins, each through its own kit inverter
     levels = {f"ratio{bit}": (RATIO - 1) >> bit & 1 for bit in range(3)}
     levels |= {f"band{bit}": band >> bit & 1 for bit in range(3)}
-    levels["preset"] = 0
+    levels["preset"] = int(preset)
     levels["regulate"] = int(regulate)
     if en_at is None:
         levels["en"] = 1

@@ -30,6 +30,7 @@ DESCRIPTION = ("Closed-loop bench: preset search, a lock run and a short run thr
 LOAD_GUESS = 30
 LEAST_DROP = 0.2e-3
 MODES = ("bypass", "regulated")
+REGULATED_RAIL = 0.9        # vddc over VDD in regulated mode
 # The search's start-up runs beside the model fit, at the middle band of the 200 MHz setting (bands 0 to 2 at every
 # corner), so that the first search run steps by one band at most.
 START_BAND = 1
@@ -121,12 +122,13 @@ def fit_model(corner):
     return params, band, vref
 
 
-def model_aim(params, band):
-    """The model's vref for F_OUT at band, with its curve moved through a measured point (vref, frequency)."""
+def model_aim(params, band, rail=1.0):
+    """The model's vref for F_OUT at band, with its curve moved through a measured point (vref, frequency). The
+    model is fitted in bypass, so on a rail of rail·VDD it reads vref / rail."""
     def aim(held, frequency):
         try:
-            modelled = model.oscillator.frequency_hz(params, band, held)
-            return model.predict.vref_for(params, band, F_OUT + modelled - frequency) if modelled else None
+            modelled = model.oscillator.frequency_hz(params, band, held / rail)
+            return rail * model.predict.vref_for(params, band, F_OUT + modelled - frequency) if modelled else None
         except ValueError:
             return None
     return aim
@@ -135,10 +137,11 @@ def model_aim(params, band):
 def lock_start(corner, params, band, vref, search):
     """Preset and oscillator line from the search runs on transistors, the fitted models from them, and the
     reference path's delay from an align run with those models. Returns the start and the CPU of each part."""
-    band, frequency = search.preset(band, model_aim(params, band) if params else None, vref)
+    rail = REGULATED_RAIL if search.regulate else 1.0
+    band, frequency = search.preset(band, model_aim(params, band, rail) if params else None, vref)
     state = search.state
     vref = state["xpll.vref"]
-    model_gain = -model.oscillator.gain_hz_per_v(params, band, vref) if params else None
+    model_gain = -model.oscillator.gain_hz_per_v(params, band, vref / rail) / rail if params else None
     gain, frequency, gain_from = search.gain(band, vref, model_gain)
     delay, swing = search.divider_delay()
     # the runs in lock start at the vref where the line gives F_OUT, so the divider edge comes at that rate
@@ -299,6 +302,9 @@ def main(argv=None):
         started_up.result()
     run_cpu = {"model fit": cpu_seconds() - started - search.cpu[0]}
 
+    if args.regulate and vref is not None:
+        # the model is fitted in bypass, and the core runs on vref over its rail
+        vref *= REGULATED_RAIL
     start, cpu = lock_start(corner, params, band, vref, search)
     run_cpu |= cpu
 

@@ -53,7 +53,7 @@ fitted run or the routed logic. Random jitter and phase noise are estimates and 
 | en | in | Bias, core, pump reference and divider on. Low is the off state |
 | cp_en | in | Pump onto the filter. Low steers both pump currents into the replica |
 | preset | in | Preset divider onto vref and vz, and the short across the regulator's target filter |
-| regulate | in | Core rail regulated at 0.9·VDD when high, bypassed (pass device fully on) when low. The logic does not drive it yet |
+| regulate | in | Core rail regulated at 0.9·VDD when high, bypassed (pass device fully on) when low. From CTRL.regulate |
 | clk_out | out | Output clock, 100 fF load |
 | div | out | Divided clock at the PFD input, to div_clk of the logic |
 | vdd, vss | supply | Supply and ground |
@@ -66,19 +66,19 @@ fitted run or the routed logic. Random jitter and phase noise are estimates and 
 | reg_addr | in | 2 | Register address |
 | reg_wdata | in | 8 | Write data |
 | reg_we | in | 1 | Write strobe, sampled on the rising edge of ref_clk |
-| reg_rdata | out | 8 | Read data of the addressed register, combinational |
-| en, preset, cp_en | out | 1 each | To the pins of the same name, straight from flops |
+| reg_rdata | out | 9 | Read data of the addressed register, combinational |
+| en, preset, cp_en, regulate | out | 1 each | To the pins of the same name, straight from flops |
 | band, ratio | out | 3 each | To band0..2, and to ratio0..2 as N − 1 |
-| status | out | 8 | The STATUS register |
+| status | out | 9 | The STATUS register |
 
 ## Registers
 
 | Address | Register | Bits | Reset |
 |---|---|---|---|
-| 0 | CTRL | 0 enable, 1 auto_recal, 2 band_override | 0 |
+| 0 | CTRL | 0 enable, 1 auto_recal, 2 band_override, 3 regulate | 0 |
 | 1 | RATIO | 3:0 N, 4 to 8. Other values are refused, leave RATIO as it was and set STATUS.error | 8 |
 | 2 | BAND | 2:0 override code | 0 |
-| 3 | STATUS | 0 locked, 1 cal_done, 2 cal_fail, 3 lol, 4 error, 7:5 band pins | 0 |
+| 3 | STATUS | 0 locked, 1 cal_done, 2 cal_fail, 3 lol, 4 error, 7:5 band pins, 8 regulated (the regulate pin) | 0 |
 
 lol and error are sticky and are cleared by writing 1 to their bit. Writes are lost for two reference cycles after
 rst_n rises.
@@ -101,6 +101,14 @@ From SEARCH on, a write restarts the sequence only when it changes a setting in 
 band_override set, or a change of band_override). Every entry to ACQUIRE that does not come from CHECK goes through
 PRESET, so the pump never starts from a filter that drifted while the core was stopped. The rules for counting,
 writes and special cases are in the control logic notes (`doc/control.md`).
+
+CTRL.regulate selects the core rail's mode and resets to 0, bypass, until the regulated mode holds every locked row.
+A write that changes it takes effect at the edge that takes the write, and STATUS.regulated reads the pin back. In
+OFF and BIAS only the pin moves. In SEARCH and CHECK the search restarts, and in PRESET, ACQUIRE and LOCKED the loop
+goes through the 50-cycle preset step to ACQUIRE with the code it holds, since the core runs about 3.5 % slower in
+regulated mode at the same code and α (tt, extracted core) and the loop pulls that back. In FAIL a CTRL write is a
+retry, as before. The logic bench's case regulate_in_locked relocks 7.12 µs after the write in either direction
+(cocotb with the loop's behavioural plant).
 
 ## Specification rows
 
