@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORE_GDS := build/layout/osc_core.gds
 
-.PHONY: setup loop loop-full loop-fine ripple supply-bypass jitter jitter-drawn plots test signoff check clean crossings icp-sweep layout flow
+.PHONY: setup loop loop-full loop-fine ripple supply-bypass supply-jitter jitter jitter-drawn plots test signoff check clean crossings icp-sweep layout flow
 
 # SET-UP
 setup: $(VENV)/.installed
@@ -54,6 +54,22 @@ supply-bypass: setup $(CORE_GDS)
 	  grep -E "^[a-z_]+ =|^# " build/signoff/supply_bypass_$$corner/spec/supply/$$corner/command.log \
 	    > build/supply_bypass_$$corner.txt || exit 1; \
 	done
+
+# SUPPLY JITTER
+# The model's supply jitter in both modes and doc/supply.png, from the regulated supply and model runs of a CI run in
+# build/signoff/pll and the runs of supply-bypass, outside CI. RJ_PS is the random jitter that the regulator's noise
+# adds to, by default the CI run's typical rj_ps.
+RJ_PS ?= $(shell sed -n 's/^rj_ps = //p' build/signoff/pll/spec/jitter/tt/command.log 2>/dev/null)
+
+supply-jitter: setup
+	@test -n "$(RJ_PS)" || { echo "no rj_ps in build/signoff/pll/spec/jitter/tt/command.log, so give RJ_PS"; exit 1; }
+	mkdir -p build
+	$(PY) scripts/supply_jitter.py --rj-ps $(RJ_PS) --plot doc/supply.png \
+	  --label "make supply-jitter at $$(git rev-parse --short HEAD)" \
+	  $(foreach corner,tt ss_hot ff_cold,--corner $(corner) build/signoff/pll/spec/supply/$(corner) \
+	    build/signoff/supply_bypass_$(corner)/spec/supply/$(corner) build/signoff/pll/spec/model/$(corner)/model_params.toml) \
+	  > build/supply_jitter.txt
+	cat build/supply_jitter.txt
 
 # RANDOM JITTER
 # The jitter estimate at typical, then the phase-noise plot doc/phase_noise.png from its table.
