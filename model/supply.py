@@ -58,9 +58,9 @@ class Sensitivity:
     def __call__(self, frequency_hz):
         f = np.asarray(frequency_hz, dtype=float)
         inside = np.exp(np.interp(np.log(f), np.log(self.frequency), np.log(self.value)))
-        # Outside the tones the frequency pushing (Hz/V) is held at that of the nearest tone. Below the lowest tone
-        # the integrator and the regulator only gain on the supply, so the real pushing falls towards dc and the
-        # held value overstates it; above the highest tone the regulator's output capacitor takes more ripple off.
+        # Outside the tones the frequency pushing (Hz/V) is held at that of the nearest tone. The measured pushing
+        # falls towards dc in both modes, as the integrator holds the branch mean at vref and the regulator's
+        # rejection grows, so below the lowest tone, where most of the jitter in lock comes from, this overstates it.
         below = self.value[0] * self.frequency[0] / f
         above = self.value[-1] * self.frequency[-1] / f
         return np.where(f < self.frequency[0], below, np.where(f > self.frequency[-1], above, inside))

@@ -18,7 +18,7 @@ from spice.ngspice import column, read_raw  # noqa: E402
 LOADS = ("light", "full")
 COLOURS = {"tt": "tab:green", "ss_hot": "tab:red", "ff_cold": "tab:blue"}
 PLOT_HZ = (1e6, 25e6)
-MINOR_MHZ = {2.0: "2", 5.0: "5", 20.0: "20"}
+MINOR_DIGITS = (2, 5)     # minor ticks that carry a label on the log axes
 
 
 def run_log(folder, mode):
@@ -104,6 +104,11 @@ def report(result, density, rj_ps):
     print(f"{corner} random_with_regulator_ps = {result['total_ps']:.4g}")
 
 
+def minor_label(value, _):
+    digit = value / 10 ** np.floor(np.log10(value))
+    return f"{value:g}" if any(np.isclose(digit, shown) for shown in MINOR_DIGITS) else ""
+
+
 def plot(results, output, label):
     figure, axes = plt.subplots(figsize=(6.4, 4.2))
     grid = np.geomspace(*PLOT_HZ, 120)
@@ -114,10 +119,9 @@ def plot(results, output, label):
             axes.loglog(grid / 1e6, sensitivity(grid) * 1e9, style, color=colour, linewidth=0.8, alpha=0.6)
             axes.loglog(sensitivity.frequency / 1e6, sensitivity.value * 1e9, "o" if mode == "regulated" else "s",
                         color=colour, markersize=4, label=f"{result['corner']}, {mode}")
-    plain = FuncFormatter(lambda value, _: f"{value:g}")
     for axis in (axes.xaxis, axes.yaxis):
-        axis.set_major_formatter(plain)
-        axis.set_minor_formatter(plain if axis is axes.yaxis else FuncFormatter(lambda value, _: MINOR_MHZ.get(value, "")))
+        axis.set_major_formatter(FuncFormatter(lambda value, _: f"{value:g}"))
+        axis.set_minor_formatter(FuncFormatter(minor_label))
     axes.set_xlabel("tone frequency (MHz)")
     axes.set_ylabel("output phase deviation (ps/mV)")
     axes.set_title("Supply sensitivity at 200 MHz, open loop, 5 mV tones on VDD\n"
