@@ -60,7 +60,7 @@ class Sensitivity:
         inside = np.exp(np.interp(np.log(f), np.log(self.frequency), np.log(self.value)))
         # Outside the tones the frequency pushing (Hz/V) is held at that of the nearest tone. The measured pushing
         # falls towards dc in both modes, as the integrator holds the branch mean at vref and the regulator's
-        # rejection grows, so below the lowest tone, where most of the jitter in lock comes from, this overstates it.
+        # rejection grows, so below the lowest tone, where much of the jitter in lock arises, this overstates it.
         below = self.value[0] * self.frequency[0] / f
         above = self.value[-1] * self.frequency[-1] / f
         return np.where(f < self.frequency[0], below, np.where(f > self.frequency[-1], above, inside))

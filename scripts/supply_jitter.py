@@ -92,7 +92,7 @@ def tones_text(sensitivity):
     return " / ".join(f"{value * 1e9:.3g}" for value in sensitivity.value)
 
 
-def report(result, density, rj_ps):
+def report(result):
     corner = result["corner"]
     print(f"# {corner}: regulated {tones_text(result['regulated'])} ps/mV, bypass {tones_text(result['bypass'])} "
           f"ps/mV at 1.9 / 5.3 / 14.1 MHz, supply bench CPU {result['cpu'][0]:.0f} and {result['cpu'][1]:.0f} s")
@@ -110,7 +110,7 @@ def minor_label(value, _):
 
 
 def plot(results, output, label):
-    figure, axes = plt.subplots(figsize=(6.4, 4.2))
+    figure, axes = plt.subplots(figsize=(7, 4.4))
     grid = np.geomspace(*PLOT_HZ, 120)
     for result in results:
         colour = COLOURS.get(result["corner"], "black")
@@ -124,8 +124,8 @@ def plot(results, output, label):
         axis.set_minor_formatter(FuncFormatter(minor_label))
     axes.set_xlabel("tone frequency (MHz)")
     axes.set_ylabel("output phase deviation (ps/mV)")
-    axes.set_title("Supply sensitivity at 200 MHz, open loop, 5 mV tones on VDD\n"
-                   f"{label}; lines: the model's s(f)", fontsize=8)
+    axes.set_title("Supply sensitivity at 200 MHz, open loop, 5 mV tones on VDD, lines the model's s(f)\n"
+                   f"{label}", fontsize=8)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, ncol=3, loc="lower left")
     figure.tight_layout()
@@ -152,7 +152,7 @@ def main(argv=None):
           f"{BAND_HZ[0] / 1e3:g} kHz to {BAND_HZ[1] / 1e6:g} MHz; each through 1/(1 + G) at ratio {RATIO}")
     results = [estimate(*corner, args.density, args.rj_ps) for corner in args.corner]
     for result in results:
-        report(result, args.density, args.rj_ps)
+        report(result)
     if args.plot:
         plot(results, args.plot, args.label)
     return 0

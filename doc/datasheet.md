@@ -244,7 +244,7 @@ tones on VDD through 1 Ohm (1.9, 5.3 and 14.1 MHz). It fits 300 output edges to 
 |---|---|---|---|
 | Sensitivity, worst tone (ps/mV), row supply_sensitivity | 1.48 | 2.73 | 1.65 |
 | at 1.9 / 5.3 / 14.1 MHz (ps/mV) | 0.99 / 1.48 / 0.57 | 1.37 / 2.73 / 0.83 | 1.65 / 1.04 / 0.43 |
-| Bypass at 1.9 / 5.3 / 14.1 MHz (ps/mV, the bench with PLL_SUPPLY_MODE=bypass, tt at 9422179, the others at 7afb93a on the first regulator's pass device) | 24.4 / 13.5 / 7.0 | 27.7 / 15.5 / 7.6 | 17.9 / 9.9 / 6.5 |
+| Bypass at 1.9 / 5.3 / 14.1 MHz (ps/mV, the bench with PLL_SUPPLY_MODE=bypass, signoff sim at 10b0b58, ff_cold at ff01691, whose ip/ and bench/ are those of fda1eb3) | 24.4 / 13.5 / 7.04 | 27.7 / 15.2 / 6.59 | 18.0 / 9.85 / 5.96 |
 | Fastest, code 0 at 0.42 of vddc (MHz), row supply_range_high | 264.6 | 212.8 | 329.5 |
 | Slowest, code 7 at 0.58 of vddc (MHz), row supply_range_low | 66.29 | 53.24 | 83.27 |
 | Tails' least drain at the fastest point (mV), row regulated_headroom | 164.1 | 107.8 | 220.7 |
@@ -256,8 +256,34 @@ The core on VDD before the rail (main at 4327a94, schematic, code 1, α 0.5) mov
 10 and 25 MHz at tt. In regulated mode the sensitivity falls by 20 to 24 dB, close
 to the regulator's rejection, and meets 2 ps/mV at tt and ff_cold. At ss_hot it reads 2.73 ps/mV at 5.3 MHz, near
 the regulator's weakest rejection, and the fit window there still drifts by 434 ppm, so the row stands in
-signoff/pending. The output jitter that these figures give through the loop, the tone run in lock and the jitter
-estimate with the regulator's noise belong to the loop in regulated mode, which is not built yet.
+signoff/pending. In bypass the sensitivity is 5.6 to 25 times the regulated one, and 18 to 28 ps/mV at 1.9 MHz.
+The tone run in lock and the jitter bench with the regulator's noise belong to the loop in regulated mode, which is
+not built yet, so the loop model gives the supply jitter for now. `doc/supply.png` plots the tones of both modes at
+the three corners.
+
+The model (`model/supply.py`, `make supply-jitter`) interpolates the three tones on log-log scales and holds the
+frequency pushing of the nearest tone outside them. It integrates s(f)²·S_v·|1/(1 + G)|², with G the open-loop gain
+at ratio 8 from the model bench's parameters of the same corner. The measured pushing falls towards dc in both modes,
+so below 1.9 MHz the held pushing overstates it and the figures are upper estimates. That span gives about 60 % of
+the jitter's power in bypass and 20 to 60 % in regulated mode.
+
+The regulator's own noise is its .noise density at vddc (0.1 to 20 MHz, the greater of the 0.2 and 1.5 mA runs,
+rising as flicker below 0.1 MHz) through the bypass sensitivity. The bench tones VDD, and vddc follows VDD in bypass,
+so the bypass sensitivity stands for the core's sensitivity to vddc. That term is taken over the random jitter's band,
+10 kHz to 12.5 MHz, and added to the typical rj_ps of 21.20 ps at every corner, since the jitter bench runs at tt only.
+
+| Supply jitter in lock (ps rms), estimate from simulated sensitivities and the loop model | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 2 µV/√Hz on VDD from 10 kHz to 25 MHz (10 mV rms), regulated | 9.96 | 15.7 | 11.6 |
+| The same, bypass | 167 | 186 | 126 |
+| Regulator's noise at vddc, regulated | 6.46 | 8.52 | 3.93 |
+| rj_ps with the regulator's noise, root sum of squares | 22.2 | 22.9 | 21.6 |
+
+The regulated sensitivities, the regulator's noise and the loop parameters come from the supply and model benches of
+the clean-clone CI run of fda1eb3, the bypass sensitivities from the runs in the table above, and rj_ps from the jitter
+bench of the same CI run (tt, the core's schematic). The regulator's budget of 100 nV/√Hz from 1 to 12.5 MHz was
+worth about 2.7 ps. The estimate is larger because the noise rises to 110 to 143 nV/√Hz at 0.1 MHz and the held
+pushing is largest there, so about three quarters of the term's power comes from below 1.9 MHz.
 
 ## Random jitter (estimate)
 
