@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORE_GDS := build/layout/osc_core.gds
 
-.PHONY: setup loop loop-full loop-fine ripple supply-bypass jitter jitter-drawn plots test signoff check clean crossings icp-sweep layout flow
+.PHONY: setup loop loop-full loop-fine ripple supply-bypass startup-regulated jitter jitter-drawn plots test signoff check clean crossings icp-sweep layout flow
 
 # SET-UP
 setup: $(VENV)/.installed
@@ -54,6 +54,19 @@ supply-bypass: setup $(CORE_GDS)
 	  grep -E "^[a-z_]+ =|^# " build/signoff/supply_bypass_$$corner/spec/supply/$$corner/command.log \
 	    > build/supply_bypass_$$corner.txt || exit 1; \
 	done
+
+# START-UP IN REGULATED MODE
+# The start-up bench from the off state with regulate set ahead of enable, at every CI corner, outside CI. The run
+# at ss_hot also gives start_cold's crossing at -40 C. Besides the start rows, the bench fails when vddc is not
+# within 1 % of 0.9 VDD by the end of BIAS. Every corner runs whatever the one before it gave.
+startup-regulated: setup $(CORE_GDS)
+	@mkdir -p build; status=0; \
+	for corner in tt ss_hot ff_cold; do \
+	  PLL_STARTUP_MODE=regulated signoff sim signoff/pll.toml startup --corner $$corner \
+	    --out build/signoff/startup_regulated_$$corner > build/startup_regulated_$$corner.log 2>&1 || status=1; \
+	  cat build/startup_regulated_$$corner.log; \
+	done; \
+	exit $$status
 
 # RANDOM JITTER
 # The jitter estimate at typical, then the phase-noise plot doc/phase_noise.png from its table.
