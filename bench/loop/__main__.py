@@ -27,8 +27,8 @@ DESCRIPTION = ("Closed-loop bench: preset search, a lock run and a short run thr
 
 
 # The comparators' bias diode carries 30 uA and the core draws about 1 mA from vddc
-LOAD_GUESS = 30
-LEAST_DROP = 0.2e-3
+LOAD_GUESSES = (30, 20)
+LEAST_CHANGE = 0.2e-3
 MODES = ("bypass", "regulated")
 REGULATED_RAIL = 0.9        # vddc over VDD in regulated mode
 # The search's start-up runs beside the model fit, at the middle band of the 200 MHz setting (bands 0 to 2 at every
@@ -156,27 +156,29 @@ def lock_start(corner, params, band, vref, search):
     settling_vref = vref + (F_OUT - frequency) / gain
     fitted = fitted_state(state, settling_vref)
 
-    # The fitted oscillator's load on vddc is scaled from a first align run so that the pass device drops what it
-    # drops under the transistor core; the drop is linear in the load in bypass, where the pass device is fully on.
+    # The fitted oscillator's load on vddc is set from two align runs so that vddc is where the transistor core
+    # holds it: the pass device's drop in bypass, the regulator's load regulation in regulated mode, each about
+    # linear in the load.
     def fitted_align(load):
         models = fitted_models(corner.folder / "fitted", corner.vdd, band, vref, frequency, gain, delay, swing, load,
                                search.rail)
         return models, align(corner, band, fitted, models, search.regulate)
 
-    _, (_, _, rail, first_seconds) = fitted_align(LOAD_GUESS)
-    drop, guess_drop = corner.vdd - search.rail, corner.vdd - rail
-    if guess_drop < LEAST_DROP:
-        raise SystemExit(f"the fitted oscillator's load of {LOAD_GUESS} diode widths dropped {guess_drop * 1e3:.3f} mV "
-                         f"across the pass device, too little to scale it from")
-    load = LOAD_GUESS * drop / guess_drop
+    _, (_, _, first_rail, first_seconds) = fitted_align(LOAD_GUESSES[0])
+    _, (_, _, second_rail, second_seconds) = fitted_align(LOAD_GUESSES[1])
+    change = first_rail - second_rail
+    if abs(change) < LEAST_CHANGE:
+        raise SystemExit(f"the fitted oscillator's loads of {LOAD_GUESSES[0]} and {LOAD_GUESSES[1]} diode widths moved "
+                         f"vddc by {change * 1e3:.3f} mV, too little to scale the load from")
+    load = LOAD_GUESSES[0] + (search.rail - first_rail) * (LOAD_GUESSES[1] - LOAD_GUESSES[0]) / -change
     models, (fitted_div, source_delay, rail, seconds) = fitted_align(load)
-    print(f"# align runs with the fitted oscillator: its load on vddc {load:.1f} diode widths for a drop of "
-          f"{drop * 1e3:.3f} mV ({guess_drop * 1e3:.3f} mV at {LOAD_GUESS}), vddc {rail:.5f} V against "
-          f"{search.rail:.5f} V under the transistor core; reference path {source_delay * 1e12:.1f} ps, "
-          f"{first_seconds + seconds:.0f} s CPU", flush=True)
+    print(f"# align runs with the fitted oscillator: its load on vddc {load:.1f} diode widths from vddc "
+          f"{first_rail:.5f} and {second_rail:.5f} V at {LOAD_GUESSES[0]} and {LOAD_GUESSES[1]}, vddc {rail:.5f} V "
+          f"against {search.rail:.5f} V under the transistor core; reference path {source_delay * 1e12:.1f} ps, "
+          f"{first_seconds + second_seconds + seconds:.0f} s CPU", flush=True)
     start = Start(band, state, settling_vref, first_div, source_delay, models, fitted, fitted_div, gain,
                   search.regulate)
-    return start, {"search runs": sum(search.cpu), "align runs": first_seconds + seconds}
+    return start, {"search runs": sum(search.cpu), "align runs": first_seconds + second_seconds + seconds}
 
 
 # RUNS IN LOCK
