@@ -134,6 +134,24 @@ def plot(results, output, label):
     print(f"# wrote {output}")
 
 
+TONE_RUN = re.compile(r"^# tone run on transistors: ([0-9.]+) mV at ([0-9.]+) MHz on vdd", re.M)
+TONE_DEVIATION = re.compile(r"^tone_ps_mv = (\S+)$", re.M)
+
+
+def tone_in_lock(corner, mode, supply_folder, tone_folder, params_path):
+    """The tone run in lock against the supply bench's sensitivity at the tone through 1/(1 + G), in dB."""
+    sensitivity, _ = run_log(supply_folder, mode)
+    loop = loop_of(params_path, corner)
+    text = (Path(tone_folder) / "command.log").read_text()
+    tone, deviation = TONE_RUN.search(text), TONE_DEVIATION.search(text)
+    if not tone or not deviation or f"core rail in {mode} mode" not in text:
+        raise SystemExit(f"{tone_folder}: no finished {mode} tone run in its command.log")
+    frequency = float(tone.group(2)) * 1e6
+    measured = float(deviation.group(1))
+    predicted = float(sensitivity(frequency)) * 1e9 * abs(1 / (1 + loop.open_loop(np.array([frequency]))[0]))
+    return frequency, measured, predicted, 20 * np.log10(measured / predicted)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Supply jitter in lock from the supply bench's tone runs.")
     parser.add_argument("--corner", nargs=4, action="append", required=True,
@@ -142,6 +160,10 @@ def main(argv=None):
     parser.add_argument("--rj-ps", type=float, required=True, help="random jitter to add the regulator's noise to")
     parser.add_argument("--density", type=float, default=supply.SUPPLY_DENSITY_V_RTHZ,
                         help="white supply noise, V/sqrt(Hz)")
+    parser.add_argument("--tone-run", nargs=5, action="append", default=[],
+                        metavar=("NAME", "MODE", "SUPPLY", "TONE", "PARAMS"),
+                        help="corner, mode, its supply run folder, its loop_tone run folder and the model bench's "
+                             "parameters, for the tone in lock against the model")
     parser.add_argument("--plot", help="PNG of the sensitivities")
     parser.add_argument("--label", default="supply bench", help="the runs, for the plot's title")
     args = parser.parse_args(argv)
@@ -153,6 +175,12 @@ def main(argv=None):
     results = [estimate(*corner, args.density, args.rj_ps) for corner in args.corner]
     for result in results:
         report(result)
+    for corner, mode, supply_folder, tone_folder, params_path in args.tone_run:
+        frequency, measured, predicted, difference = tone_in_lock(corner, mode, supply_folder, tone_folder,
+                                                                  params_path)
+        print(f"# {corner} {mode}: tone in lock at {frequency / 1e6:g} MHz {measured:.4g} ps/mV on transistors, "
+              f"{predicted:.4g} ps/mV from the supply bench through 1/(1 + G)")
+        print(f"{corner} {mode} tone_model_db = {difference:.3g}")
     if args.plot:
         plot(results, args.plot, args.label)
     return 0
