@@ -15,6 +15,18 @@ $(VENV)/.installed: requirements.txt
 	$(PY) -m pip install --quiet --no-input -r requirements.txt
 	touch $@
 
+# One bench at tt, ss_hot and ff_cold with its mode set in the environment ($(1)), bench $(2), folders and logs named
+# $(3), and the lines of its command log that match $(4) kept in build/$(3)_CORNER.txt and printed.
+define every_corner
+	mkdir -p build
+	for corner in tt ss_hot ff_cold; do \
+	  $(1) signoff sim signoff/pll.toml $(2) --corner $$corner --out build/signoff/$(3)_$$corner \
+	    > build/$(3)_$$corner.log 2>&1; \
+	  grep -E "$(4)" build/signoff/$(3)_$$corner/spec/$(2)/$$corner/command.log > build/$(3)_$$corner.txt || exit 1; \
+	  cat build/$(3)_$$corner.txt; \
+	done
+endef
+
 # MAIN JOB
 # The typical closed loop on transistors, then its lock-transient plot.
 loop: setup $(CORE_GDS)
@@ -57,24 +69,13 @@ supply-lock: setup $(CORE_GDS)
 # The loop bench with the core rail regulated at every corner, outside CI until the regulated mode is the default.
 # signoff sim judges the loop rows of each run against their limits.
 loop-regulated: setup $(CORE_GDS)
-	mkdir -p build
-	for corner in tt ss_hot ff_cold; do \
-	  PLL_LOOP_MODE=regulated signoff sim signoff/pll.toml loop --corner $$corner \
-	    --out build/signoff/loop_regulated_$$corner > build/loop_regulated_$$corner.log 2>&1; \
-	  grep -E "^[a-z_]+ =" build/signoff/loop_regulated_$$corner/spec/loop/$$corner/command.log || exit 1; \
-	done
+	$(call every_corner,PLL_LOOP_MODE=regulated,loop,loop_regulated,^[a-z_]+ =)
 
 # SUPPLY TONES IN BYPASS
 # The supply bench's tone run and range with the pass device fully on, at every corner, outside CI. signoff sim
 # judges the regulator's rows too, which bypass does not measure, so its status is not the test here.
 supply-bypass: setup $(CORE_GDS)
-	mkdir -p build
-	for corner in tt ss_hot ff_cold; do \
-	  PLL_SUPPLY_MODE=bypass signoff sim signoff/pll.toml supply --corner $$corner \
-	    --out build/signoff/supply_bypass_$$corner > build/supply_bypass_$$corner.log 2>&1; \
-	  grep -E "^[a-z_]+ =|^# " build/signoff/supply_bypass_$$corner/spec/supply/$$corner/command.log \
-	    > build/supply_bypass_$$corner.txt || exit 1; \
-	done
+	$(call every_corner,PLL_SUPPLY_MODE=bypass,supply,supply_bypass,^[a-z_]+ =|^# )
 
 # SUPPLY JITTER
 # The model's supply jitter in both modes and doc/supply.png, from the regulated supply and model runs of a CI run in

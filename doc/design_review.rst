@@ -523,6 +523,26 @@ bench's code, the datasheet and a clean-clone CI run.
        runs from ``model/`` to the benches or closes a circle.
      - Removed at d504a96. The clean-clone CI run of bcfe2e7 ran without ``build/model_core`` and ended in SIGNOFF
        PASS for the drawn core and SIGNOFF OPEN, open only on the regulated mode's rows, for the loop.
+   * - W3
+     - lock_prestep is read in a short run that starts from a lock run still drifting (+6.1 kHz at tt, +13.1 kHz at
+       ss_hot), and moves by about 8 ps with the search's path.
+     - medium
+     - The short run starts with vref and vz each moved from the lock run's end state by its measured frequency
+       error over the search's gain, and its line prints the drift over the 8 cycles before the step.
+     - The loop bench at three corners.
+     - Built. signoff sim of the loop bench at d0c3a05 (extracted core, bypass) moved vref and vz by +20.2, +31.6
+       and +28.4 µV at tt, ss_hot and ff_cold and read lock_prestep 12.7, 9.7 and 5.4 ps with 3.8, 9.4 and 5.8 ps of
+       drift over the 8 cycles. The lock run itself still drifts (+10 to +16 kHz), and its last phase error carries
+       into the short run.
+   * - W4
+     - The whole transistor settling run at ss_hot read 70.7 ps before the step and 52.4 ps over its last ten cycles
+       at reltol 3e-4, with some 30 ps of wander put down to numerical error, and had never run at 1e-4.
+     - medium
+     - Run once at 1e-4 outside CI with its own time-out (bench ``loop_fine``, 150 minutes, ``make loop-fine``).
+     - The recorded run.
+     - Run at ss_hot on the code of 10b0b58: 17.1 ps before the step, 8.5 ps over the last ten cycles (falling
+       smoothly, 7.0 to 2.4 ps), lock_start 1014.5 ps, a first correction of 9.8 %, 4379 CPU s (3658 in the settling
+       run) and 73.4 minutes of wall time. The wander at 3e-4 was numerical.
    * - W5
      - The output moves 13.9, 8.0 and 4.4 ps per mV of supply tone at 2.5, 10 and 25 MHz at tt, with vref
        following half of the ripple as the split plates make it. 5 mV near 3 MHz gives about 60 ps peak.
@@ -540,6 +560,18 @@ bench's code, the datasheet and a clean-clone CI run.
      - Replaced by the supply bench's figures.
      - Reading the datasheet (Supply).
      - Replaced. The datasheet's supply section gives the supply bench's runs in both modes.
+   * - W7
+     - In every fitted settling run the last ten cycles still fell by 0.5 to 0.8 ps a cycle, the tail of the
+       0.1 MHz zero, so lock was read before the loop had settled.
+     - medium
+     - The fitted run goes on to a cap of 6.4 µs after the step, and lock is read at the first ten cycles, 90 or
+       more after the step, whose line moves by less than 2 ps. The run prints that window and its slope
+       (settled_cycles, tail_slope_ps). The fitted oscillator's state cannot be handed to a later run, so the run
+       always goes to the cap.
+     - The loop bench at three corners; tests of the window in ``tests/test_loop_figures.py``.
+     - Built. signoff sim of the loop bench at d0c3a05 read lock 11.2, 1.9 and 16.1 ps at tt, ss_hot and ff_cold,
+       settled 99, 139 and 115 cycles after the step with slopes of -0.14, -0.19 and -0.19 ps a cycle, against
+       26.1, 21.2 and 25.2 ps over the last ten of 90 cycles before (CI run of fda1eb3).
 
 Review of the regulated-rail plan
 ---------------------------------

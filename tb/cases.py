@@ -695,6 +695,16 @@ async def assert_mode(bench, state, regulate):
     assert bool(status & REGULATED_BIT) == bool(regulate), f"STATUS {status:#x} with regulate {regulate}"
 
 
+async def relocks(bench, start, path, band, regulate):
+    """LOCKED within the lock limit through the given states from start, held for four windows, at band and in the
+    given mode."""
+    await bench.until_state(LOCKED, LOCK_LIMIT)
+    await hold_lock(bench, 4)
+    assert visited(bench, start) == path, bench.visits(start)
+    assert bench.history[-1].band == band, f"code {bench.history[-1].band}, model {band}"
+    await assert_mode(bench, LOCKED, regulate)
+
+
 @cocotb.test()
 async def regulate_reset(dut):
     """regulate and STATUS.regulated are 0 after reset, and reset in regulated mode clears them at once"""
@@ -737,12 +747,8 @@ async def regulate_in_off(dut):
 
     start = len(bench.history)
     await bench.write(CTRL, ENABLE | REGULATE)
-    await bench.until_state(LOCKED, LOCK_LIMIT)
-    await hold_lock(bench, 4)
-    assert visited(bench, start) == ["OFF", "BIAS", "SEARCH", "CHECK", "ACQUIRE", "LOCKED"], bench.visits(start)
+    await relocks(bench, start, ["OFF", "BIAS", "SEARCH", "CHECK", "ACQUIRE", "LOCKED"], regulated_band(8), 1)
     assert_short_acquire(bench, start)
-    assert bench.history[-1].band == regulated_band(8), f"code {bench.history[-1].band}, model {regulated_band(8)}"
-    await assert_mode(bench, LOCKED, 1)
 
     await bench.write(CTRL, REGULATE)
     await assert_mode(bench, OFF, 1)
@@ -762,11 +768,7 @@ async def regulate_in_bias(dut):
     search_at = await bench.until_state(SEARCH, 60)
     assert search_at - bias_at == 50, f"BIAS took {search_at - bias_at} cycles"
 
-    await bench.until_state(LOCKED, LOCK_LIMIT)
-    await hold_lock(bench, 4)
-    assert visited(bench) == ["OFF", "BIAS", "SEARCH", "CHECK", "ACQUIRE", "LOCKED"], bench.visits()
-    assert bench.history[-1].band == regulated_band(8), f"code {bench.history[-1].band}, model {regulated_band(8)}"
-    await assert_mode(bench, LOCKED, 1)
+    await relocks(bench, 0, ["OFF", "BIAS", "SEARCH", "CHECK", "ACQUIRE", "LOCKED"], regulated_band(8), 1)
     bench.assert_clean()
 
 
@@ -811,12 +813,8 @@ async def regulate_in_check(dut):
     check_at = await bench.until_state(CHECK, SEARCH_TO_CHECK + 10)
     assert check_at - restart_at == SEARCH_TO_CHECK, f"CHECK {check_at - restart_at} cycles after the restart"
 
-    await bench.until_state(LOCKED, LOCK_LIMIT)
-    await hold_lock(bench, 4)
-    assert visited(bench, start) == ["CHECK", "SEARCH", "CHECK", "ACQUIRE", "LOCKED"], bench.visits(start)
     predicted = search_band(load(TT_PARAMS), 8 * REFERENCE_HZ)
-    assert bench.history[-1].band == predicted, f"code {bench.history[-1].band}, model predicts {predicted}"
-    await assert_mode(bench, LOCKED, 0)
+    await relocks(bench, start, ["CHECK", "SEARCH", "CHECK", "ACQUIRE", "LOCKED"], predicted, 0)
     bench.assert_clean()
 
 
@@ -968,11 +966,7 @@ async def regulate_in_fail(dut):
     start = bench.history[-1].index
     await bench.write(CTRL, ENABLE | REGULATE)
     await assert_mode(bench, SEARCH, 1)
-    await bench.until_state(LOCKED, LOCK_LIMIT)
-    await hold_lock(bench, 4)
-    assert visited(bench, start) == ["FAIL", "SEARCH", "CHECK", "ACQUIRE", "LOCKED"], bench.visits(start)
-    assert bench.history[-1].band == regulated_band(8), f"code {bench.history[-1].band}, model {regulated_band(8)}"
-    await assert_mode(bench, LOCKED, 1)
+    await relocks(bench, start, ["FAIL", "SEARCH", "CHECK", "ACQUIRE", "LOCKED"], regulated_band(8), 1)
     bench.assert_clean()
 
 

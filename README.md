@@ -16,7 +16,7 @@ hand-written SPICE subcircuit on the kit's devices in `ip/`.
  bias (constant-gm) --> comparators, integrator OTA, pump amplifiers, regulator
  regulator --vddc--> oscillator core, upper filter plates, preset divider, top of the pump's V/R divider
  control logic (ref clock) --> en, band[2:0], ratio[2:0] = N-1, preset, cp_en ; <-- div
- regulate: a pin of pll, driven from outside for now (low: the regulator is bypassed)
+ control logic --> regulate (CTRL.regulate, reset 0: the regulator is bypassed)
 ```
 
 ## Results
@@ -120,6 +120,12 @@ Longer runs stay outside CI:
 | Command | What it does |
 |---|---|
 | `make loop-full` | The transistor settling run at tt, ss_hot and ff_cold on the drawn core, 35 to 38 CPU minutes each, within the bench's 45-minute time-out on an idle machine |
+| `make loop-fine` | The transistor settling run at ss_hot and reltol 1e-4 (bench `loop_fine`, 150-minute time-out), about 73 CPU minutes |
+| `make loop-regulated` | The loop bench with the core rail regulated (PLL_LOOP_MODE=regulated) at tt, ss_hot and ff_cold, outside CI |
+| `make startup-regulated` | The start-up bench with the rail regulated (PLL_STARTUP_MODE=regulated) at tt, ss_hot and ff_cold |
+| `make supply-bypass` | The supply bench's tone runs and range with the pass device fully on, at every corner |
+| `make supply-lock` | The loop in lock at tt with 5 mV of 5.3 MHz on the supply, in each mode (bench `loop_tone`) |
+| `make supply-jitter` | The model's supply jitter in both modes and `doc/supply.png`, from a CI run's supply and model runs and the runs of `make supply-bypass` |
 | `make ripple` | The transistor settling run at tt with 5 mV of 25 MHz ripple on vdd, for its spur (design review R9), about 27 CPU minutes |
 | `make crossings` | Each block's shortest bench at the crossing corners of `crossings/crossings.toml`, logs in `build/crossings` |
 | `make jitter` | The random-jitter estimate at typical (`signoff sim signoff/pll.toml jitter --corner tt`, about 15 to 18 CPU minutes), then `doc/phase_noise.png` |

@@ -172,6 +172,26 @@ the rail from 106.8 to 136.7 mV at −40 C and to 149.8 mV at 125 C on the extra
   builds that deck from the cells in ip/. The numerical floor of a kick rose from 0.032 to 0.382 ps with the
   regulator and level shifter in the core's decks, against capa's and vint's kicks at 16.1 and 20.8 ps rms. In the
   clean-clone CI run of fda1eb3 the bench took 9.5 minutes of wall time and read 21.20 ps.
+- The project's CI run of 0d10dc2 ended in SIGNOFF FAIL: the osc bench gave no figure (range, band_overlap, the
+  Kvco rows and their goal kvco_spread), most likely over its 15-minute time-out on a slower machine, where it had
+  taken 10.7 minutes here. The osc bench now runs its codes in four chains side by side from one start-up (codes 0,
+  1 and 2, 3 and 4, 5 to 7), each chain's first point settling twice as long after its code step. At ff_cold it
+  took 5.5 minutes of wall time on a loaded machine, with every frequency within 0.07 % of the single chain's
+  (signoff sim at 03406ce). The loop bench, 26.2 of its 45 minutes at tt, now runs the search's start-up beside the
+  model fit and the model's pump and filter decks beside its core deck, and takes one search run where the model's
+  aim lands within 0.25 %, since the runs in lock start where the line through that point gives 200 MHz.
+- The loop bench's first regulated run (PLL_LOOP_MODE=regulated at fb33037's parent) read 91.4 MHz where 200 were
+  aimed: its start-up held preset low, so the regulator's 10 MOhm target filter was not shorted and the rail was far
+  from its target. The regulated start-up holds preset high for 1.2 µs, as BIAS does, and the model's bypass vref
+  and gain are read on the regulated rail (vref over 0.9).
+- In the same run the fitted oscillator's load, scaled from one align run by the pass device's drop, came out at
+  28.8 diode widths and left vddc 4.5 mV under the transistor core's, since in regulated mode the drop is the
+  regulator's 0.1·VDD and not the load's. The load now comes from two align runs (30 and 20 widths) and the line
+  through them, which holds in both modes.
+- With the search's one run the lock run at tt ended at -15.2 ps and still drifting (+10.3 kHz). Moving vref and vz
+  by the frequency error over the gain (design review W3) holds the short run's cycles before the step: -12.0 to
+  -3.3 ps, 3.8 ps of drift over the 8 cycles, against 8.6 ps when both were set to the mean vref, which kicked the
+  phase by 11 ps in the first cycle.
 
 ## Core rail and regulator
 
@@ -198,6 +218,18 @@ copies of the whole tree with the regulator in place.
   its switches. The switches are above the mirror.
 - The first whole-PLL start-up deck with the regulator stopped in KLU with an `.ic` on nodes that join only rppd
   units. Those nodes carry 1 fF wire loads.
+- In regulated start-up runs (start-up bench, PLL_STARTUP_MODE=regulated, schematic blocks and extracted core, at
+  ef90c62) vddc first falls below its target after en, to 1.008 V at tt (6.7 % under), 0.943 V at ss_hot and
+  0.899 V at ss, 1.14 V, -40 C (12.4 % under), before it rises. It settles within 1 % 731, 941 and 1164 ns after en,
+  so at ss and -40 C it misses the plan's 1 µs, though it settles well inside BIAS and every start row holds. The
+  likely cause, not yet confirmed, is the 150 µA preset sink and the starting core drawing the output capacitor down
+  faster than the gate driver turns the pass device back on. Next: save the pass device's gate in that run, then a
+  smaller sink or one released near the target.
+- The regulator's own noise through the bypass sensitivity adds 6.5, 8.5 and 3.9 ps rms at tt, ss_hot and ff_cold
+  (scripts/supply_jitter.py on the clean-clone CI run of fda1eb3 and the bypass supply runs at 10b0b58), against the
+  2.7 ps that the plan budgeted. Its noise at vddc rises to 110 to 143 nV/√Hz at 0.1 MHz, where the pushing held
+  below the 1.9 MHz tone is largest, and about 77 % of the term's power lies below 1.9 MHz. A tone below 1.9 MHz in
+  the supply bench would replace that extrapolation with a reading. random_jitter still holds with it (22.2 ps).
 
 ## Supply bench
 
