@@ -608,7 +608,11 @@ netlists, with small calculations and no simulation.
        budgeted from 200 kHz.
      - The regulator's start-up run (bench/supply/regulator.py) and the supply bench's rail start.
      - vddc within 0.37, 0.45 and 0.20 % of its target 1 µs after en at tt, ss_hot and ff_cold (regulator's start-up
-       runs on the schematic). The start-up bench in regulated mode belongs to the loop in regulated mode.
+       runs on the schematic). The start-up bench in regulated mode (``make startup-regulated`` at ef90c62,
+       schematic blocks, extracted core) reads vddc within 1 % of its target 731, 941 and 547 ns after en at tt,
+       ss_hot and ff_cold and 1164 ns at ss, 1.14 V and −40 C, all inside BIAS's 2 µs, with every start row met
+       (129.50, 104.34 and 161.25 MHz at tt, ss_hot and ff_cold against 132.72, 107.77 and 164.07 in bypass). vddc
+       first falls 6.7 to 12.4 % under its target, and at −40 C it misses the plan's 1 µs (``doc/failures.md``).
    * - U3
      - At 0.1·VDD and 125 C the pass device is not saturated, and the filter plates give the rail only 50 pF in
        series through vz, so 45° of margin leaves about 7 dB of rejection.
@@ -619,6 +623,21 @@ netlists, with small calculations and no simulation.
      - Met. Margin 60.2, 63.2 and 58.6° and rejection 23.97, 23.24 and 23.91 dB at tt, ss_hot and ff_cold (CI run
        of 9422179, schematic regulator). The capacitor is about 1.6 nF, not the 0.3 to 0.6 nF planned
        (``doc/failures.md``).
+   * - U4
+     - A regulate write in BIAS was to take effect from the next BIAS, which the normal path never reaches, so the
+       rail would stay regulated while CTRL read 0.
+     - medium
+     - CTRL.regulate is the regulate pin, so a write applies at the edge that takes it, and STATUS.regulated reads
+       the pin back. SEARCH and CHECK restart, PRESET, ACQUIRE and LOCKED go through the 50-cycle preset step with
+       the code they hold, OFF and BIAS move only the pin, and in FAIL any CTRL write that keeps enable set is a
+       retry (``doc/control.md``, Regulated mode).
+     - Eleven cocotb cases of the logic bench (regulate_reset, regulate_in_off, _in_bias, _in_search, _in_check,
+       _in_acquire, _in_locked, _same_value, _with_override, _in_preset, _in_fail) around the loop's behavioural
+       plant, whose core runs 3.5 % slower while the pin is high (the shift between the modes at tt, extracted
+       core); rows ``logic_cases`` and ``logic_failures``; bench ``flow``.
+     - Done. signoff sim of the logic bench at 8d70176: 35 cases, 0 failures; regulate_in_locked relocks 7.12 µs
+       after the write in either direction. The flow bench at the same commit holds its rows: setup slack 4.636 and
+       4.852 ns, hold slack 0.362 and 0.095 ns, 0 violations, 1247 cells (``doc/control.md``).
    * - U5
      - Moving the pump's whole V/R reference to vddc would put Xmref on vddc with its copies on VDD, raising Icp two
        to three times.
@@ -637,3 +656,19 @@ netlists, with small calculations and no simulation.
      - ``doc/bench_times.md`` from the clean-clone CI run.
      - The supply bench takes 16 to 21 CPU minutes a corner, three times the 7 planned, two thirds of it in the
        tone run on the extracted core. ``ci_cpu_budget`` stays pending (``doc/bench_times.md``).
+   * - U8
+     - In regulated mode the error amplifier's noise sets vddc's noise, which reaches the output through the core's
+       8 to 14 ps/mV. 100 nV/√Hz from 1 to 12.5 MHz is about 2.7 ps rms, and the jitter estimate had no such source.
+     - medium
+     - The regulator's noise at vddc budgeted at 100 nV/√Hz or less from 1 to 12.5 MHz. The model
+       (``model/supply.py``, ``make supply-jitter``) takes its .noise density at vddc (0.1 to 20 MHz, the greater of
+       the 0.2 and 1.5 mA runs, rising as flicker below 0.1 MHz) through the supply bench's bypass sensitivity and
+       the loop's 1/(1 + G) over 10 kHz to 12.5 MHz, and adds it to rj_ps as a root sum of squares.
+     - ``tests/test_supply_jitter.py`` (a flat and a 1/f sensitivity against their closed forms, the loop's shaping
+       against quadrature, the log reader); ``make supply-jitter`` on the clean-clone CI run of fda1eb3 and the
+       bypass supply runs at 10b0b58.
+     - Estimate from simulated sensitivities and device noise, not a jitter bench run in regulated mode. The noise at
+       vddc is 83.0, 88.8 and 66.0 nV/√Hz at most from 1 to 12.5 MHz at tt, ss_hot and ff_cold, inside the budget,
+       but it rises to 110 to 143 nV/√Hz at 0.1 MHz, where the held pushing is largest, so the term is 6.46, 8.52
+       and 3.93 ps rms against the 2.7 planned (``doc/failures.md``). random_jitter holds with it: 22.2, 22.9 and
+       21.6 ps against at most 30, with the typical rj_ps of 21.20 ps at every corner.

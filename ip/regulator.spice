@@ -82,7 +82,9 @@ Xsense_cb5 sense vss cap_cmim w=32.7u l=32.7u
 * SENSE PRESET
 * The plates hold the sense tap at vddc while en is low, and the 190 kOhm units alone would take 3 us to bring it
 * down. While preset is high a string of the same ratio, 90 uA from vddc, is switched onto the tap, and a sink of
-* 15 times ib discharges the output capacitor from VDD to its target, which the pass device cannot do.
+* 15 times ib discharges the output capacitor from VDD to its target, which the pass device cannot do. The bottom
+* unit gives back the foot's resistance: with the string 0.25 % off the sense ratio, vddc crept by 1.1 to 1.6 mV over
+* the plates' 3 us after preset fell, and with it trimmed by less than 0.3 mV.
 Xquick_r1 vddc q1 vss rppd w=1u l=4.7u b=0                                         $ 1.29 kOhm units
 Xquick_r2 q1 q2 vss rppd w=1u l=4.7u b=0
 Xquick_r3 q2 q3 vss rppd w=1u l=4.7u b=0
@@ -91,7 +93,7 @@ Xquick_r5 q4 quick vss rppd w=1u l=4.7u b=0
 Xquick_r6 quick q6 vss rppd w=1u l=4.7u b=0
 Xquick_r7 q6 q7 vss rppd w=1u l=4.7u b=0
 Xquick_r8 q7 q8 vss rppd w=1u l=4.7u b=0
-Xquick_r9 q8 qfoot vss rppd w=1u l=4.7u b=0
+Xquick_r9 q8 qfoot vss rppd w=1u l=4.64u b=0                                        $ shorter by about the foot's 25 Ohm, so the rail holds at preset's fall
 Xquick_foot qfoot preset qmid vss sg13_lv_nmos w=48u l=0.13u ng=6 ad=6.96p as=12.32p pd=49.74u ps=67.08u  $ 0.4 % on the ratio at ss_hot, no wider for the leakage at ff and 125 C
 Xquick_on qmid on vss vss sg13_lv_nmos w=48u l=0.13u ng=6 ad=6.96p as=12.32p pd=49.74u ps=67.08u
 Xquick_n sense preset quick vss sg13_lv_nmos w=10u l=0.13u ng=1 ad=4.8p as=4.8p pd=20.96u ps=20.96u      $ with the string, charges the 14 pF of plates in 60 ns

@@ -64,14 +64,15 @@ def reference_source(pulses, vdd, stop):
 
 def deck(corner, band, stop, pulses=(), state=None, vref=None, en_at=None, pump_on_at=None, models=(),
          probes=LOOP_PROBES, state_at=None, ripple=0.0, buffer=True, restore=True, max_step=MAX_STEP, options=(),
-         regulate=False, ripple_hz=F_REF, vz=None, preset=False):
+         regulate=False, ripple_hz=F_REF, vz=None, preset=False, preset_until=None):
     """One run of the whole PLL, from the discharged state when no state is given, otherwise from that state.
 
     pump_on_at None keeps the pump off, zero or less has it on from the start, and a time turns it on then. Without
     buffer the output buffer's instance and its load are left out, and without restore the level shifter. A ripple (V) adds a sine at F_REF to the IP's
     supply. Options are ngspice options of this run alone. regulate selects the core rail's mode. A vref sets vref
     and vz, or vz its own value where given, and lets the filter's inner nodes settle to them. preset
-    holds the preset divider on vref and vz and the regulator's target filter shorted, as in BIAS.
+    holds the preset divider on vref and vz and the regulator's target filter shorted, as in BIAS, and
+    preset_until, a time, holds them so until then and lets go, as the logic does on leaving PRESET.
     """
     vdd = corner.vdd
     first = state is None
@@ -91,7 +92,8 @@ def deck(corner, band, stop, pulses=(), state=None, vref=None, en_at=None, pump_
     # pins, each through its own kit inverter
     levels = {f"ratio{bit}": (RATIO - 1) >> bit & 1 for bit in range(3)}
     levels |= {f"band{bit}": band >> bit & 1 for bit in range(3)}
-    levels["preset"] = int(preset)
+    if preset_until is None:
+        levels["preset"] = int(preset)
     levels["regulate"] = int(regulate)
     if en_at is None:
         levels["en"] = 1
@@ -101,6 +103,9 @@ def deck(corner, band, stop, pulses=(), state=None, vref=None, en_at=None, pump_
         lines += [f"Xdrive_{pin} {pin} set_{level}_n vdd_drive 0 sg13g2_inv_1" for pin in pins]
     if en_at is not None:
         lines += [f"Vset_en en_n 0 {step_wave(vdd, en_at, stop, True)}", "Xdrive_en en en_n vdd_drive 0 sg13g2_inv_1"]
+    if preset_until is not None:
+        lines += [f"Vset_preset preset_n 0 {step_wave(vdd, preset_until, stop, False)}",
+                  "Xdrive_preset preset preset_n vdd_drive 0 sg13g2_inv_1"]
     lines += [f"Vset_cp_en cp_en_n 0 {step_wave(vdd, pump_on_at, stop, True)}",
               "Xdrive_cp_en cp_en cp_en_n vdd_drive 0 sg13g2_inv_1"]
     lines += reference_source(pulses, vdd, stop)
@@ -114,6 +119,8 @@ def deck(corner, band, stop, pulses=(), state=None, vref=None, en_at=None, pump_
         start = {node: value for node, value in state.items()
                  if node.startswith("xpll.") or node == "div" or (buffer and node == "clk_out")}
         start |= {pin: value * vdd for pin, value in levels.items()}
+        if preset_until is not None:
+            start |= {"preset": vdd, "preset_n": 0}
         start |= {f"set_{level}_n": (1 - level) * vdd for level in (0, 1)}
         start |= {"vdd_ip": vdd, "vdd_drive": vdd, "ref_source": 0, "ref_in": 0, "ref_mid": vdd, "ref": 0,
                   "cp_en": vdd if pump_on else 0, "cp_en_n": 0 if pump_on else vdd}

@@ -25,6 +25,10 @@ PHASE_OPTIONS = ("reltol=1e-4",)
 # The fitted oscillator's state cannot be handed to a later run, so the run goes on to the cap and lock is read at
 # the first window after LEAST_SETTLING whose error has stopped moving.
 SETTLING_CAP = 6.4e-6
+# In regulated mode the oscillator's gain at 200 MHz is some 0.7 of the bypass one (the search's line at tt and
+# ss_hot) and the pump's current 0.9, so the zero's tail is slower: at ss_hot it still moved by 2.5 ps over the
+# last ten of 160 cycles.
+REGULATED_SETTLING_CAP = 9.6e-6
 
 # SUPPLY TONE IN LOCK
 TONE_CYCLES = 30
@@ -87,7 +91,7 @@ def settling_run(corner, band, state, vref, first_div, source_delay, title, mode
                  regulate=False):
     """Warm-up in lock from vref, the 1 ns step, and the settling that follows, on transistors or, with models,
     with the fitted oscillator and divider and no level shifter or output buffer."""
-    cycles = WARM_CYCLES + int(round(SETTLING_CAP / T_REF))
+    cycles = WARM_CYCLES + int(round((REGULATED_SETTLING_CAP if regulate else SETTLING_CAP) / T_REF))
     first_ref = first_div - source_delay
     stop = first_div + (cycles - 0.5) * T_REF
     folder = corner.folder / "loop"

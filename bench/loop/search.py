@@ -9,7 +9,11 @@ from .figures import edges
 ALPHA0 = 0.5
 EN_AT = 5e-9
 START_UP = 400e-9           # bias start-up takes up to 220 ns at ss_hot
-START_UP_REGULATED = 1.2e-6 # the regulated rail within 0.5 % of its target 1 us after en, with preset high
+# In regulated mode preset is high for 1.2 us, which brings the rail within 0.5 % of its target 1 us after en, and
+# then falls, as on leaving PRESET. The rail's step at the fall dies away within some 0.6 us (1.4 mV from 0.3 to
+# 0.6 us after it at ss_hot, the regulator alone at 1 mA), so the search runs start 0.8 us later.
+PRESET_FALL = 1.2e-6
+START_UP_REGULATED = 2.0e-6
 START_OPTIONS = ("reltol=1e-3",)
 OSC_RUN = 200e-9
 OSC_WINDOW = 120e-9         # frequency read over the last part of each run, in two halves
@@ -38,14 +42,15 @@ class Search:
         """Supply ramp from the discharged state and en, as the logic does, up to a running oscillator at band.
 
         Nothing is read from this run but its end state, which the first search run settles from like any other, so
-        it runs at a looser tolerance, at about half the CPU. In regulated mode preset is high, as in BIAS, so that
-        the regulator's target filter is shorted and the rail settles.
+        it runs at a looser tolerance, at about half the CPU. In regulated mode preset is high at first, as in
+        BIAS, so that the regulator's target filter is shorted and the rail settles, and then falls as it does for
+        ACQUIRE, so that the search reads a rail that has stopped moving.
         """
         folder = self.corner.folder / "start_up"
         stop = START_UP_REGULATED if self.regulate else START_UP
         log = simulate(deck(self.corner, band, stop, en_at=EN_AT, probes=["clk_out", "xpll.vref"],
                             state_at=stop - 2 * MAX_STEP, options=START_OPTIONS, regulate=self.regulate,
-                            preset=self.regulate), folder, "start_up")
+                            preset_until=PRESET_FALL if self.regulate else None), folder, "start_up")
         self.state, _ = read_state(folder / "state.ic")
         self.cpu.append(seconds_of(log))
         print(f"# search start-up: band {band}, {self.cpu[-1]:.0f} s CPU", flush=True)
