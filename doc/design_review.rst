@@ -656,6 +656,17 @@ netlists, with small calculations and no simulation.
      - ``doc/bench_times.md`` from the clean-clone CI run.
      - The supply bench takes 16 to 21 CPU minutes a corner, three times the 7 planned, two thirds of it in the
        tone run on the extracted core. ``ci_cpu_budget`` stays pending (``doc/bench_times.md``).
+   * - U7
+     - The fitted settling run's behavioural core drew nothing from vddc, so the regulator there saw 3 µA.
+     - minor
+     - In either mode the fitted oscillator draws its mean current from vddc through a kit NMOS copy of the
+       comparators' bias diode and reads α as vref over vddc. Two align runs at 30 and 20 diode widths, and the line
+       through them, set that load so that vddc sits where the transistor core holds it, since in regulated mode the
+       drop is the regulator's and not the pass device's.
+     - The loop bench in regulated mode (``make loop-regulated``), whose align line prints both rails.
+     - Done. signoff sim of the loop bench with ``PLL_LOOP_MODE=regulated`` at fafb9b9 (extracted core) set 22.6,
+       20.1 and 25.2 diode widths at tt, ss_hot and ff_cold and held vddc 0.16, 0.03 and 0.18 mV under the
+       transistor core's (1.07717, 1.02337 and 1.13156 V).
    * - U8
      - In regulated mode the error amplifier's noise sets vddc's noise, which reaches the output through the core's
        8 to 14 ps/mV. 100 nV/√Hz from 1 to 12.5 MHz is about 2.7 ps rms, and the jitter estimate had no such source.

@@ -139,6 +139,17 @@ def lock_start(corner, params, band, vref, search):
     reference path's delay from an align run with those models. Returns the start and the CPU of each part."""
     rail = REGULATED_RAIL if search.regulate else 1.0
     band, frequency = search.preset(band, model_aim(params, band, rail) if params else None, vref)
+    if search.regulate:
+        # After each vref step of the search the core's frequency goes on creeping (+55 kHz over the last 80 ns of
+        # the run after a 12.7 mV step at ss_hot), and the slower regulated loop takes that ramp up as tens of ps in
+        # the lock run. One more open-loop run at the vref aimed at F_OUT lets it die away, and the lock run then
+        # starts with a step of a few uV.
+        vref = search.state["xpll.vref"]
+        model_gain = -model.oscillator.gain_hz_per_v(params, band, vref / rail) / rail if params else None
+        gain, frequency, _ = search.gain(band, vref, model_gain)
+        aimed = vref + (F_OUT - frequency) / gain
+        frequency = search.run(band, aimed)
+        print(f"# hold run at the aimed vref {aimed:.5f} V: {frequency / 1e6:.4f} MHz", flush=True)
     state = search.state
     vref = state["xpll.vref"]
     model_gain = -model.oscillator.gain_hz_per_v(params, band, vref / rail) / rail if params else None

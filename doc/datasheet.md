@@ -178,23 +178,32 @@ replica rows run at ss, 1.14 V and −40 C, cold_headroom there at code 0 and 0.
 
 The closed-loop rows come from the bench `loop`, which uses the specification's two-run fallback, since the whole
 settling run on transistors takes 35 to 38 CPU minutes a corner. The command simulates the model's block decks at
-its corner, fits the loop model (`doc/model.md`) and takes the band and vref for 200 MHz from it. Open-loop runs of
-the whole PLL on transistors, started from off, then move vref until the oscillator is within 0.05 % of 200 MHz.
-- A lock run on transistors starts at the vref where the search's line gives 200 MHz and runs ten reference cycles.
-  Its second half gives the divider's rate and the mean vref in lock.
-- A short run on transistors goes on from the lock run's end state, every node included, with only vref and vz set
-  to that mean. Its 8 cycles before a 1 ns reference step give lock_prestep, reference_spur (the buffer's edges into
-  100 fF) and power, the cycles after it short_counts and short_correction, and at tt the 12 cycles after it
-  model_agreement against the model started from the same phase and frequency error.
-- A settling run with the oscillator and divider fitted at the corner, the PFD, pump, filter, bias and regulator (in
-  bypass) on transistors and no level shifter or output buffer, warms up for 25 cycles, takes the same step and runs
-  on for 3.6 µs. It gives lock_start, and lock and lock_tt over its last 10 cycles. The fitted divider takes the
-  delay from phi through the level shifter, and the fitted oscillator draws the core's mean current from vddc
-  through a kit NMOS copy of the comparators' bias diode, scaled by a first align run so that vddc sits where the
-  transistor core holds it (vref's filter plates are on vddc).
+its corner, fits the loop model (`doc/model.md`) and takes the band and vref for 200 MHz from it. Beside the fit, a
+start-up run of the whole PLL on transistors goes from off to a running oscillator. Open-loop runs from its end state
+then move vref until the oscillator is within 0.25 % of 200 MHz, and the line through the last point, with the
+search's own gain where its points span 2.5 mV and the model's otherwise, gives the vref for 200 MHz.
+- A lock run on transistors starts at that vref and runs ten reference cycles. Its second half gives the divider's
+  rate and the mean vref in lock.
+- A short run on transistors goes on from the lock run's end state, every node included, with vref and vz each
+  moved by the lock run's frequency error over the gain (design review W3), so that the cycles before the step hold
+  still. Its 8 cycles before a 1 ns reference step give lock_prestep, reference_spur (the buffer's edges into
+  100 fF) and power, the cycles after it short_counts, short_correction and correction_model, and at tt the 12
+  cycles after it model_agreement against the model started from the same phase and frequency error. Its line
+  prints the drift over the 8 cycles before the step.
+- A settling run with the oscillator and divider fitted at the corner, the PFD, pump, filter, bias and regulator on
+  transistors and no level shifter or output buffer, warms up for 25 cycles, takes the same step and runs on to a
+  cap of 6.4 µs after it (9.6 µs in regulated mode). It gives lock_start, and lock and lock_tt over the first ten
+  cycles, 90 or more after the step, whose straight line moves by less than 2 ps, and prints that window's slope
+  (design review W7). The fitted divider takes the delay from phi through the level shifter. The fitted oscillator
+  reads α as vref over vddc and draws the core's mean current from vddc through a kit NMOS copy of the comparators'
+  bias diode (design review U7). Two align runs at 30 and 20 diode widths, and the line through them, set that load
+  so that vddc sits where the transistor core holds it (vref's filter plates are on vddc).
 
 The search, lock and short runs use reltol 1e-4, since at the configuration's 3e-4 the extracted core's phase wanders
 by 15 to 25 ps from cycle to cycle. The From column of the row table comes from the run line printed with each figure.
+With `PLL_LOOP_MODE=regulated` (`make loop-regulated`) the whole command runs with regulate high: its start-up holds
+preset high for 1.2 µs, as BIAS does, and lets it fall 0.8 µs before the search, and the model's vref and gain are
+read at vref over 0.9, since the model is fitted on VDD.
 
 | Figure (clean-clone CI run of fda1eb3, extracted core, rail in bypass) | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
@@ -220,6 +229,12 @@ about 30 ps from cycle to cycle, so its ss_hot figures carry error of that size.
 | Reference spur (dBc) | −62.2 | −60.5 | −67.5 |
 | Gap to the model's step response (%) | 14.88 | 8.44 | 3.69 |
 | CPU time (min) | 36.2 | 35.0 | 37.6 |
+
+`make loop-fine` runs the same at reltol 1e-4, search included (bench loop_fine, 150 minutes, design review W4).
+At ss_hot on the code of 10b0b58 (extracted core, bypass) it read 17.1 ps over the 8 cycles before the step and
+8.5 ps over the last ten, falling smoothly from 7.0 to 2.4 ps, lock_start 1014.5 ps, a first correction of 9.8 % and
+a gap of 16.55 % to the model's step response, in 4379 CPU s (3658 of them in the settling run) and 73.4 minutes of
+wall time. The wander of the run at 3e-4 was numerical.
 
 ## Core rail and supply
 
