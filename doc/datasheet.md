@@ -214,9 +214,31 @@ read at vref over 0.9, since the model is fitted on VDD.
 | Divider rate over the second half (MHz) | 200.0055 | 200.0030 | 200.0156 | lock run |
 | CPU time of the command (s) | 1616 | 1252 | 1419 | |
 
-At tt and ss_hot the error still falls by 2 to 3 ps a cycle through the short run, so lock_prestep is met with only
-2.5 and 1.5 ps to spare, and the reading moves by about 8 ps with the search's path. The pump's charge at zero phase
-error (0.14 to 0.20 fC a cycle in the model) leaves a static phase error of some 16 to 20 ps.
+BYPASS_NOTE
+
+In regulated mode the loop bench meets every loop row but lock_prestep at ss_hot, which stands in `signoff/pending`
+(regulated_loop) after three attempts (`doc/failures.md`, the loop rows in regulated mode). The search's line gives
+an oscillator gain 0.77 to 0.81 of the model's read on the rail (−459.0 MHz/V at tt in the first attempt and
+−488.4 at ss_hot, against −599.0 and −599.6), and the pump runs at 0.9 of its bypass current, so
+the loop is slower, and at ss_hot the lock run's ten cycles do not take up the frequency step that comes as the pump
+turns on. In regulated mode the search takes one more open-loop run at the vref aimed at 200 MHz before the lock run.
+
+| Figure (signoff sim of the loop bench with PLL_LOOP_MODE=regulated at 1c0efbe, extracted core) | tt | ss_hot | ff_cold | Row |
+|---|---|---|---|---|
+| Greatest error over the 8 cycles before the step (ps) | 13.0 | 54.8 | 16.2 | lock_prestep, at most 30 |
+| Drift over those 8 cycles (ps) | −0.3 | +19.2 | +8.4 | |
+| Lock, fitted run (ps) | 17.4 | 20.7 | 1.3 | lock, at most 100 |
+| Settled (cycles after the step), slope (ps a cycle) | 98, −0.10 | 139, −0.20 | 106, −0.19 | |
+| Start error, fitted run (ps) | 1013.8 | 1031.0 | 1020.3 | lock_start, at least 900 |
+| Reference spur (dBc) | −66.8 | −66.0 | −77.5 | reference_spur, at most −32 |
+| Power (mW) | 1.523 | 1.483 | 1.686 | power, at most 6 (tt) |
+| First correction against the model's | 0.704 | 0.519 | 0.813 | correction_model, 0.5 to 2 |
+| Gap to the model's step response (%) | 18.56 | | | model_agreement, at most 20 (tt) |
+| Band, open-loop runs | 1, 4 | 0, 4 | 2, 3 | |
+| Oscillator gain at 200 MHz (MHz/V), search or model | −595.4 (model) | −488.4 (search; model −599.6) | −564.1 (model) | |
+| Mean vddc over the last search run (V) | 1.07899 | 1.02460 | 1.13362 | |
+| Fitted oscillator's load on vddc (diode widths) | 22.6 | 20.3 | 25.1 | |
+| CPU time of the command (s) | 3691 | 2989 | 3344 | |
 
 `make loop-full` runs the settling run on transistors alone, with the output buffer, outside CI at reltol 3e-4 (tt and
 ss_hot at commit 3bf3679, ff_cold at b05ead8, extracted core). At ss_hot its errors wander numerically by up to
@@ -280,9 +302,16 @@ The core on VDD before the rail (main at 4327a94, schematic, code 1, α 0.5) mov
 to the regulator's rejection, and meets 2 ps/mV at tt and ff_cold. At ss_hot it reads 2.73 ps/mV at 5.3 MHz, near
 the regulator's weakest rejection, and the fit window there still drifts by 434 ppm, so the row stands in
 signoff/pending. In bypass the sensitivity is 5.6 to 25 times the regulated one, and 18 to 28 ps/mV at 1.9 MHz.
-The tone run in lock and the jitter bench with the regulator's noise belong to the loop in regulated mode, which is
-not built yet, so the loop model gives the supply jitter for now. `doc/supply.png` plots the tones of both modes at
-the three corners.
+`doc/supply.png` plots the tones of both modes at the three corners.
+
+The loop in lock takes the same tone through its closed-loop transfer. The bench `loop_tone` (`make supply-lock`)
+runs the lock run on transistors at tt and then 30 reference cycles with 5 mV of 5.3 MHz on VDD, and fits the output
+edges after the first 10 to a parabola, the tone and the reference frequency. `scripts/supply_jitter.py --tone-run`
+sets the reading against the supply bench's sensitivity at 5.3 MHz times |1/(1 + G)| from the model bench's
+parameters at tt.
+
+TONE_TABLE
+
 
 The model (`model/supply.py`, `make supply-jitter`) interpolates the three tones on log-log scales and holds the
 frequency pushing of the nearest tone outside them. It integrates s(f)²·S_v·|1/(1 + G)|², with G the open-loop gain
@@ -406,8 +435,9 @@ off_current_hot) the logic that en does not gate leaks about 1.3 µA (CI run of 
   after three recorded attempts (Core rail and supply, `doc/failures.md`); tt and ff_cold meet it. The third found
   the bias cell's output currents moving 0.02 % per mV of VDD at 5.3 MHz, about 1.9 ps/mV through the comparators'
   delay, a path that the regulator does not reach.
-- The regulated mode in the logic and the loop (CTRL.regulate, the loop and start-up benches in regulated mode, the
-  supply jitter through the loop) is not built, so the IP runs in bypass by default and `regulate` is a pin.
+- `regulated_loop`: in regulated mode lock_prestep reads 54.8 ps at ss_hot against at most 30 (13.0 and 16.2 ps at
+  tt and ff_cold) after three recorded attempts, and every other loop row holds (Closed loop). CTRL.regulate
+  therefore resets to 0, and every bench runs in bypass by default.
 - The core's comparator delay is 0.80 to 0.84 ns at ss_hot in the model bench's fit, against 0.5 ns aimed at for the
   rail. A redesign for the rail raises the tails' headroom by 30 mV but costs the fitted settling run at tt its
   lock_start, so it is not on the main line (`doc/failures.md`, Core on the regulated rail).

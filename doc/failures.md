@@ -231,8 +231,8 @@ copies of the whole tree with the regulator in place.
   below the 1.9 MHz tone is largest, and about 77 % of the term's power lies below 1.9 MHz. A tone below 1.9 MHz in
   the supply bench would replace that extrapolation with a reading. random_jitter still holds with it (22.2 ps).
 
-- The loop bench's first regulated runs (below, Closed loop in regulated mode) started their lock runs some 130 kHz
-  off at ss_hot. The sense tap's preset string carried its two-switch foot, about 25 Ohm under 5.2 kOhm, so with
+- The loop bench's first regulated runs (Attempts at rows, the loop rows in regulated mode) started their lock runs
+  some 130 kHz off at ss_hot. The sense tap's preset string carried its two-switch foot, about 25 Ohm under 5.2 kOhm, so with
   preset high it held the tap 0.25 % above 4/9 of vddc and the rail that much low. When preset fell the plates kept
   that charge and let it go through the 187 kOhm divider, so vddc crept by 1.1 to 1.6 mV over some 10 µs (time
   constant about 3 µs), on top of a 3.3 to 6.4 mV step from the load that preset takes off. Scratch runs of the
@@ -485,3 +485,46 @@ filter's 140 ns settle after a bias start-up of up to 220 ns left pbias_f 28 mV 
 bench's start-up run, and vddc 1 us later was 5.6 % below its target. The tone run was not reached. A gate filter
 whose resistor is shorted while preset is high, as the regulator's target filter is, would keep the benches'
 start-ups; it needs a preset port on the bias cell and a loop bench whose search holds preset low, and was not built.
+
+### The loop rows in regulated mode
+
+The loop bench with `PLL_LOOP_MODE=regulated` (`signoff sim signoff/pll.toml loop --corner C`, extracted core), one
+run a corner. lock_prestep is at most 30 ps; the other loop rows are named where they miss.
+
+| Attempt | Change | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|---|
+| 1 | the regulated mode as first built: start-up with preset high for 1.2 µs, two align runs | 25.9 | 65.6, and no lock or lock_start | 10.5 | fafb9b9 |
+| 2 | the sense tap's preset string trimmed for its foot, preset falling 0.8 µs before the search, settling cap 9.6 µs | 18.9 | 54.2 | 26.3 | f2495ba |
+| 3 | one more open-loop run at the vref aimed at 200 MHz before the lock run | 13.0 | 54.8 | 16.2 | 1c0efbe |
+
+- In attempt 1 the rail crept after preset fell at the end of the search's start-up (Core rail and regulator), and the
+  search and the lock run sat within the first µs of it. At ss_hot the lock run began some 130 kHz off and rose to
+  66.5 ps, and the short run fell from 65.6 to 45.1 ps. At tt the lock run held at 24 to 30 ps and the short run
+  drifted by -52.0 ps over its 8 cycles. The fitted settling run at ss_hot still moved by 2.5 ps over the last ten
+  of its 160 cycles, so the bench stopped without lock and lock_start: the regulated loop's gain is lower (the
+  search's line gave -411.6 MHz/V at ss_hot and -459.0 at tt, against the model's -600.3 and -599.0 read on the
+  rail), and its zero's tail slower. tt and ff_cold met every other row (lock 19.0 and 2.3 ps, lock_start 988.6 and
+  985.7 ps, correction_ratio 0.707 and 0.762, model_agreement 16.43 % at tt). CPU 2716 and 2477 s.
+- In attempt 2 the rail held within 0.1 mV through the search, and tt met the row with -11.7 ps of drift. At ss_hot
+  the lock run now started on frequency but fell to -56.0 ps at +27.6 kHz: after each vref step of the search the
+  core's frequency kept creeping up (+55 kHz over the last 80 ns of the run after a 12.7 mV step), and the slower
+  loop took that ramp up as a standing error. The short run, moved by +56.9 µV, read -54.2 to -38.6 ps. ff_cold met
+  it with 26.3 ps after a search that ended 0.22 % off, which left the lock run's first cycle 45.8 ps out. Every other
+  row was met at every corner: lock 9.0, 20.7 and 1.4 ps, lock_start 1007.0, 1036.6 and 1000.1 ps, reference spur
+  -75.4, -79.3 and -65.0 dBc, power 1.523, 1.483 and 1.686 mW, correction_ratio 0.704, 0.534 and 0.811, and
+  model_agreement 19.27 % at tt against at most 20. The fitted runs settled 93, 139 and 107 cycles after the step.
+  CPU 3581, 2834 and 3235 s.
+- Attempt 3 takes one more open-loop run at the vref that the search's line aims at 200 MHz, so that the lock run
+  starts with a vref step of a few µV. tt and ff_cold gained (13.0 and 16.2 ps), but at ss_hot the run at the aimed
+  vref read 200.0098 MHz after a step of 0.03 mV, and the lock run still went from +9.5 to -50.0 ps at +19.1 kHz, so
+  the creep of attempt 2 was not the search's step. The frequency rose by some 60 kHz over the lock run's first three
+  cycles, as the pump came on; the model's pump deck at vout 0.46 V with its V/R divider's top at 0.9·VDD (scratch,
+  ss_hot) puts -0.074 fC a cycle at zero error, about -13 ps, so the pump's own offset is not most of it. The
+  regulated loop, with the oscillator's gain 0.8 of the model's at ss_hot (-488.4 MHz/V) and the pump at 0.9, has
+  not taken that step up within the lock run's ten cycles, and the short run read -54.8 to -36.6 ps. Every other row
+  was met: lock 17.4, 20.7 and 1.3 ps, lock_start 1013.8, 1031.0 and 1020.3 ps, reference spur -66.8, -66.0 and
+  -77.5 dBc, power 1.523, 1.483 and 1.686 mW, correction_ratio 0.704, 0.519 and 0.813, model_agreement 18.56 % at tt.
+  CPU 3691, 2989 and 3344 s.
+- After three attempts lock_prestep at ss_hot stays open in `signoff/pending` (regulated_loop), CTRL.regulate resets
+  to 0 and every bench runs in bypass by default. A lock run long enough for the regulated loop at ss_hot (some 1 µs,
+  its zero's time constant being 1.6 µs) would cost some 1000 CPU s more a corner.
