@@ -75,3 +75,11 @@ Runs kept outside CI, with their recorded figures in `doc/datasheet.md` and `doc
   and b05ead8).
 - `make jitter-drawn`, the jitter estimate on the drawn core. Its run at 4305d9e was refused in the impulse
   sensitivity stage after about 35 CPU minutes, so no estimate is recorded (`doc/jitter.md`).
+- `make loop-fine` at ss_hot (bench loop_fine, reltol 1e-4, code of 10b0b58): 4379 CPU s, 3658 of them in the
+  settling run on transistors, and 73.4 minutes of wall time against its 150.
+- `make loop-regulated`: the loop bench in regulated mode took 3691, 2989 and 3344 CPU s at tt, ss_hot and ff_cold
+  (1c0efbe, three runs side by side), about twice the bypass command, since its search's start-up runs
+  2 µs, it takes one more open-loop run and its fitted run goes to 9.6 µs.
+- `make supply-lock`: the tone run in lock took 2422 CPU s in regulated mode (fafb9b9, beside three loop runs).
+- `make startup-regulated`, `make supply-bypass` and `make supply-jitter`, with the figures of `doc/datasheet.md`
+  (Core rail and supply).

@@ -422,6 +422,10 @@ off_current_hot) the logic that en does not gate leaks about 1.3 µA (CI run of 
   simulated sensitivities and device noise on the core's schematic, from `signoff sim signoff/pll.toml jitter
   --corner tt` at commit 4305d9e (`make jitter`).
 - `doc/osc_core_layout.png`: the drawn core (Drawn oscillator core), written with its GDS by `make layout`.
+- `doc/supply.png`: the output's phase deviation per mV of supply tone against the tone's frequency at tt, ss_hot
+  and ff_cold in both modes, open loop at 200 MHz, with the model's interpolation as lines, from the regulated supply
+  bench of the clean-clone CI run of fda1eb3 and the bypass runs at 10b0b58 and ff01691, extracted core
+  (`make supply-jitter`, `scripts/supply_jitter.py`).
 
 ## Open items
 

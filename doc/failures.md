@@ -400,6 +400,12 @@ Runs 2 to 13 but 4 are the same command at the commit named.
   missed there.
 - Attempt 14 meets the row, with 1.5 ps to spare at ss_hot. The same bench with the fit's core deck at 50 ps
   (cd772ac) read 13.7, 36.0 and 7.0 ps, so the reading moves by about 8 ps with the search's path.
+- The clean-clone CI run of 988a5da read 3.3, 22.9 and 35.1 ps at tt, ss_hot and ff_cold, where signoff sim of the
+  loop bench at d0c3a05 had read 12.7, 9.7 and 5.4 ps and the CI run of fda1eb3 had met the row. At ff_cold the
+  search now stops after one run within its 0.25 % with the model (199.537 MHz), so the lock run began with a vref
+  step of -0.74 mV, rose to 32.5 ps and held, and the short run fell from 35.1 to 24.9 ps. The row stands in
+  `signoff/pending` with both figures. In regulated mode one more open-loop run at the aimed vref before the lock run
+  took ff_cold from 26.3 to 16.2 ps (the loop rows in regulated mode, attempt 3); in bypass it was not run.
 
 ### plate_drift (at most 0.005 % over 2 µs at 0.5·VDD after a band change)
 
