@@ -533,7 +533,10 @@ bench's code, the datasheet and a clean-clone CI run.
      - Built. signoff sim of the loop bench at d0c3a05 (extracted core, bypass) moved vref and vz by +20.2, +31.6
        and +28.4 µV at tt, ss_hot and ff_cold and read lock_prestep 12.7, 9.7 and 5.4 ps with 3.8, 9.4 and 5.8 ps of
        drift over the 8 cycles. The lock run itself still drifts (+10 to +16 kHz), and its last phase error carries
-       into the short run.
+       into the short run. The clean-clone CI run of 7cdc979 read 3.3, 22.9 and 35.1 ps with +0.9, −10.7 and −12.7 ps
+       of drift; at ff_cold the lock run took up a vref step of −0.74 mV from a one-run search, and the row stands in
+       ``signoff/pending``. In regulated mode one more open-loop run at the aimed vref took tt and ff_cold from 18.9
+       and 26.3 to 13.0 and 16.2 ps (``doc/failures.md``).
    * - W4
      - The whole transistor settling run at ss_hot read 70.7 ps before the step and 52.4 ps over its last ten cycles
        at reltol 3e-4, with some 30 ps of wander put down to numerical error, and had never run at 1e-4.

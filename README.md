@@ -22,55 +22,55 @@ hand-written SPICE subcircuit on the kit's devices in `ip/`.
 ## Results
 
 <!-- rows: written by scripts/rows_table.py -->
-Figures from the clean-clone CI run of commit fda1eb3. "schematic" is the transistor schematic, with estimated wire loads on every block but the oscillator core, whose schematic is the netlist that its layout matches, and "extracted core" the oscillator core extracted from its layout (capacitance) with the other blocks as schematics.
+Figures from the clean-clone CI run of commit 7cdc979. "schematic" is the transistor schematic, with estimated wire loads on every block but the oscillator core, whose schematic is the netlist that its layout matches, and "extracted core" the oscillator core extracted from its layout (capacitance) with the other blocks as schematics.
 
 | Row | Limit | tt | ss_hot | ff_cold | From | Status |
 |---|---|---|---|---|---|---|
-| range_low | ≤ 100 MHz | 67.47 | 54.4 | 84.47 | extracted core | met |
-| range_high | ≥ 200 MHz | 281.1 | 229.8 | 342.9 | extracted core | met |
-| band_overlap | ≥ 15 % | 61.38 | 58.11 | 65.11 | extracted core | met |
-| kvco_200_high | ≤ 5000 MHz/V | 496.5 | 491.3 | 499.3 | extracted core | stretch, gates nothing |
-| kvco_200_low | ≥ 100 MHz/V | 496.5 | 491.3 | 499.3 | extracted core | stretch, gates nothing |
-| duty | ≥ 48 and ≤ 52 % | 50.72 to 51.62 |  |  | extracted core | stretch, gates nothing |
-| bandwidth_ratio8 | ≥ 0.6 and ≤ 1.6 MHz | 0.9974 | 1.059 | 0.9491 | model | met |
-| bandwidth_ratio4 | ≤ 2.5 MHz | 0.9871 | 1.064 | 0.9416 | model | met |
-| peaking | ≤ 2 dB | 0.8283 | 0.675 | 1.02 | model | met |
+| range_low | ≤ 100 MHz | 67.47 | 54.39 | 84.47 | extracted core | met |
+| range_high | ≥ 200 MHz | 281.1 | 229.8 | 343 | extracted core | met |
+| band_overlap | ≥ 15 % | 61.51 | 58.4 | 65.14 | extracted core | met |
+| kvco_200_high | ≤ 5000 MHz/V | 497.1 | 490.8 | 499.6 | extracted core | stretch, gates nothing |
+| kvco_200_low | ≥ 100 MHz/V | 497.1 | 490.8 | 499.6 | extracted core | stretch, gates nothing |
+| duty | ≥ 48 and ≤ 52 % | 50.71 to 51.61 |  |  | extracted core | stretch, gates nothing |
+| bandwidth_ratio8 | ≥ 0.6 and ≤ 1.6 MHz | 0.9963 | 1.061 | 0.9493 | model | met |
+| bandwidth_ratio4 | ≤ 2.5 MHz | 0.9862 | 1.067 | 0.9417 | model | met |
+| peaking | ≤ 2 dB | 0.8289 | 0.6739 | 1.02 | model | met |
 | lock_time | ≤ 30 us | 17.35 | 17.35 | 17.35 | model | met |
-| random_jitter | ≤ 30 ps | 21.2 |  |  | model estimate from the schematic | met |
-| lock_start | ≥ 900 ps | 997.5 | 998 | 1001 | fitted run | met |
-| lock_prestep | ≤ 30 ps | 4.063 | 9.022 | 9.236 | extracted core | met |
-| lock_tt | ≤ 100 ps | 26.15 |  |  | fitted run | met |
-| lock | ≤ 100 ps | 26.15 | 21.16 | 25.15 | fitted run | met |
-| reference_spur | ≤ -32 dBc | -68.97 | -60.6 | -77.28 | extracted core | met |
+| random_jitter | ≤ 30 ps | 21.3 |  |  | model estimate from the schematic | met |
+| lock_start | ≥ 900 ps | 990.2 | 990.9 | 974.8 | fitted run | met |
+| lock_prestep | ≤ 30 ps | 3.275 | 22.94 | 35.12 | extracted core | pending |
+| lock_tt | ≤ 100 ps | 10.63 |  |  | fitted run | met |
+| lock | ≤ 100 ps | 10.63 | 1.844 | 16.46 | fitted run | met |
+| reference_spur | ≤ -32 dBc | -67.48 | -61.36 | -67.67 | extracted core | met |
 | power | ≤ 6 mW | 1.616 |  |  | extracted core | met |
-| model_agreement | ≤ 20 % | 8.495 |  |  | model and extracted core | met |
+| model_agreement | ≤ 20 % | 8.53 |  |  | model and extracted core | met |
 | logic_failures | ≤ 0 | 0 |  |  | logic | met |
-| logic_cases | ≥ 8 | 24 |  |  | logic | met |
+| logic_cases | ≥ 8 | 35 |  |  | logic | met |
 | logic_reset | ≤ 0 | 0 |  |  | logic | met |
-| flow_setup_slow | ≥ 0 ns | 4.641 |  |  | routed logic | met |
-| flow_hold_slow | ≥ 0 ns | 0.3747 |  |  | routed logic | met |
-| flow_setup_fast | ≥ 0 ns | 4.854 |  |  | routed logic | met |
-| flow_hold_fast | ≥ 0 ns | 0.096 |  |  | routed logic | met |
+| flow_setup_slow | ≥ 0 ns | 4.636 |  |  | routed logic | met |
+| flow_hold_slow | ≥ 0 ns | 0.3619 |  |  | routed logic | met |
+| flow_setup_fast | ≥ 0 ns | 4.852 |  |  | routed logic | met |
+| flow_hold_fast | ≥ 0 ns | 0.095 |  |  | routed logic | met |
 | flow_violations | ≤ 0 | 0 |  |  | routed logic | met |
-| supply_sensitivity | ≤ 2 ps/mV | 1.481 | 2.728 | 1.648 | extracted core | pending |
-| supply_range_high | ≥ 200 MHz | 264.6 | 212.8 | 329.5 | extracted core | met |
-| supply_range_low | ≤ 100 MHz | 66.29 | 53.23 | 83.27 | extracted core | met |
+| supply_sensitivity | ≤ 2 ps/mV | 1.873 | 2.363 | 1.358 | extracted core | pending |
+| supply_range_high | ≥ 200 MHz | 265.3 | 213.2 | 330.4 | extracted core | met |
+| supply_range_low | ≤ 100 MHz | 66.51 | 53.45 | 83.55 | extracted core | met |
 | regulator_margin | ≥ 45 deg | 60.17 | 63.21 | 58.59 | extracted core | met |
 | regulator_rejection | ≥ 20 dB | 23.97 | 23.24 | 23.91 | extracted core | met |
 | preset_settle | ≤ 1 % | 0.1068 | 0.4689 | 0.1841 | schematic | met |
 | preset_overshoot | ≤ 0.1 % | 0.003644 | 0.01574 | 0.0005124 | schematic | met |
 | divider_counts | ≤ 0 | 0 | 0 | 0 | schematic | met |
 | bias_current | ≥ 10 uA | 30.1 | 36.67 | 27.47 | schematic | met |
-| start_vref | ≤ 1 % | 0.1976 | 0.3768 | 0.03037 | extracted core | met |
-| start_frequency | ≤ 1 % | 0.006161 | 9.816e-05 | 0.009383 | extracted core | met |
-| start_cold | ≤ 1 % |  | 0.008159 |  | extracted core | met |
+| start_vref | ≤ 1 % | 0.1972 | 0.3768 | 0.03078 | extracted core | met |
+| start_frequency | ≤ 1 % | 0.00388 | 9.85e-05 | 0.02014 | extracted core | met |
+| start_cold | ≤ 1 % |  | 0.08276 |  | extracted core | met |
 | cold_headroom | ≥ 100 mV |  | 149.4 |  | extracted core | met |
-| regulated_headroom | ≥ 100 mV | 164.1 | 107.8 | 220.7 | extracted core | met |
+| regulated_headroom | ≥ 100 mV | 164.2 | 108 | 220.8 | extracted core | met |
 | short_counts | ≤ 0 | 0 | 0 | 0 | extracted core | met |
-| short_correction | ≥ 0 % | 11.61 | 8.854 | 13.01 | extracted core | met |
-| correction_model | ≥ 0.5 and ≤ 2 | 0.784 | 0.64 | 0.8458 | model and extracted core | met |
-| restart_frequency | ≤ 1 % | 0.366 | 0.4142 | 0.1844 | extracted core | met |
-| off_current | ≤ 2 uA | 0.1105 | 0.3032 | 0.212 | extracted core | met |
+| short_correction | ≥ 0 % | 11.54 | 9.338 | 13.41 | extracted core | met |
+| correction_model | ≥ 0.5 and ≤ 2 | 0.7803 | 0.6738 | 0.8719 | model and extracted core | met |
+| restart_frequency | ≤ 1 % | 0.3902 | 0.4658 | 0.2136 | extracted core | met |
+| off_current | ≤ 2 uA | 0.1105 | 0.3033 | 0.212 | extracted core | met |
 | off_current_hot | ≤ 5 uA |  |  | 4.64 | extracted core | met |
 | replica_up | ≤ 100 mV | 43.97 | 40.78 | 46.17 | schematic | met |
 | replica_down | ≥ -100 mV | -29.53 | -28.5 | -28.69 | schematic | met |
@@ -78,12 +78,13 @@ Figures from the clean-clone CI run of commit fda1eb3. "schematic" is the transi
 | replica_cold_down | ≥ -100 mV |  | -40.42 |  | schematic | met |
 <!-- end of rows -->
 
-The goal kvco_spread (greatest over least oscillator gain at the 200 MHz setting, at most 2) was 1.016 in the same run.
+The goal kvco_spread (greatest over least oscillator gain at the 200 MHz setting, at most 2) was 1.018 in the same run.
 
-The clean-clone CI run of commit fda1eb3 (`bash .ci/run` with an empty HOME) ended in SIGNOFF PASS for
-`signoff/osc_core.toml` and SIGNOFF OPEN for `signoff/pll.toml`, open only on supply_sensitivity at ss_hot in the
-regulated mode. It took 276.8 CPU minutes (`doc/bench_times.md`). `signoff/pending` lists that row and two items of
-the project's own, the jitter estimate on the drawn core and the CI's CPU budget of 150 minutes.
+The clean-clone CI run of commit 7cdc979 (`bash .ci/run` with an empty HOME) ended in SIGNOFF PASS for
+`signoff/osc_core.toml` and SIGNOFF OPEN for `signoff/pll.toml`, open on lock_prestep at ff_cold and
+supply_sensitivity at ss_hot. It took 378.6 CPU minutes (`doc/bench_times.md`). `signoff/pending` lists those rows and
+three items of the project's own: the jitter estimate on the drawn core, the CI's CPU budget of 150 minutes and the
+loop rows in regulated mode, which keep CTRL.regulate at its reset value 0 (bypass).
 
 The datasheet (`doc/datasheet.md`) describes the design, its ports, registers and modes, and gives every row with
 its run. The closed-loop rows come from the bench `loop`, which uses the specification's two-run fallback around a

@@ -113,55 +113,55 @@ retry, as before. The logic bench's case regulate_in_locked relocks 7.12 µs aft
 ## Specification rows
 
 <!-- rows: written by scripts/rows_table.py -->
-Figures from the clean-clone CI run of commit fda1eb3. "schematic" is the transistor schematic, with estimated wire loads on every block but the oscillator core, whose schematic is the netlist that its layout matches, and "extracted core" the oscillator core extracted from its layout (capacitance) with the other blocks as schematics.
+Figures from the clean-clone CI run of commit 7cdc979. "schematic" is the transistor schematic, with estimated wire loads on every block but the oscillator core, whose schematic is the netlist that its layout matches, and "extracted core" the oscillator core extracted from its layout (capacitance) with the other blocks as schematics.
 
 | Row | Limit | tt | ss_hot | ff_cold | From | Status |
 |---|---|---|---|---|---|---|
-| range_low | ≤ 100 MHz | 67.47 | 54.4 | 84.47 | extracted core | met |
-| range_high | ≥ 200 MHz | 281.1 | 229.8 | 342.9 | extracted core | met |
-| band_overlap | ≥ 15 % | 61.38 | 58.11 | 65.11 | extracted core | met |
-| kvco_200_high | ≤ 5000 MHz/V | 496.5 | 491.3 | 499.3 | extracted core | stretch, gates nothing |
-| kvco_200_low | ≥ 100 MHz/V | 496.5 | 491.3 | 499.3 | extracted core | stretch, gates nothing |
-| duty | ≥ 48 and ≤ 52 % | 50.72 to 51.62 |  |  | extracted core | stretch, gates nothing |
-| bandwidth_ratio8 | ≥ 0.6 and ≤ 1.6 MHz | 0.9974 | 1.059 | 0.9491 | model | met |
-| bandwidth_ratio4 | ≤ 2.5 MHz | 0.9871 | 1.064 | 0.9416 | model | met |
-| peaking | ≤ 2 dB | 0.8283 | 0.675 | 1.02 | model | met |
+| range_low | ≤ 100 MHz | 67.47 | 54.39 | 84.47 | extracted core | met |
+| range_high | ≥ 200 MHz | 281.1 | 229.8 | 343 | extracted core | met |
+| band_overlap | ≥ 15 % | 61.51 | 58.4 | 65.14 | extracted core | met |
+| kvco_200_high | ≤ 5000 MHz/V | 497.1 | 490.8 | 499.6 | extracted core | stretch, gates nothing |
+| kvco_200_low | ≥ 100 MHz/V | 497.1 | 490.8 | 499.6 | extracted core | stretch, gates nothing |
+| duty | ≥ 48 and ≤ 52 % | 50.71 to 51.61 |  |  | extracted core | stretch, gates nothing |
+| bandwidth_ratio8 | ≥ 0.6 and ≤ 1.6 MHz | 0.9963 | 1.061 | 0.9493 | model | met |
+| bandwidth_ratio4 | ≤ 2.5 MHz | 0.9862 | 1.067 | 0.9417 | model | met |
+| peaking | ≤ 2 dB | 0.8289 | 0.6739 | 1.02 | model | met |
 | lock_time | ≤ 30 us | 17.35 | 17.35 | 17.35 | model | met |
-| random_jitter | ≤ 30 ps | 21.2 |  |  | model estimate from the schematic | met |
-| lock_start | ≥ 900 ps | 997.5 | 998 | 1001 | fitted run | met |
-| lock_prestep | ≤ 30 ps | 4.063 | 9.022 | 9.236 | extracted core | met |
-| lock_tt | ≤ 100 ps | 26.15 |  |  | fitted run | met |
-| lock | ≤ 100 ps | 26.15 | 21.16 | 25.15 | fitted run | met |
-| reference_spur | ≤ -32 dBc | -68.97 | -60.6 | -77.28 | extracted core | met |
+| random_jitter | ≤ 30 ps | 21.3 |  |  | model estimate from the schematic | met |
+| lock_start | ≥ 900 ps | 990.2 | 990.9 | 974.8 | fitted run | met |
+| lock_prestep | ≤ 30 ps | 3.275 | 22.94 | 35.12 | extracted core | pending |
+| lock_tt | ≤ 100 ps | 10.63 |  |  | fitted run | met |
+| lock | ≤ 100 ps | 10.63 | 1.844 | 16.46 | fitted run | met |
+| reference_spur | ≤ -32 dBc | -67.48 | -61.36 | -67.67 | extracted core | met |
 | power | ≤ 6 mW | 1.616 |  |  | extracted core | met |
-| model_agreement | ≤ 20 % | 8.495 |  |  | model and extracted core | met |
+| model_agreement | ≤ 20 % | 8.53 |  |  | model and extracted core | met |
 | logic_failures | ≤ 0 | 0 |  |  | logic | met |
-| logic_cases | ≥ 8 | 24 |  |  | logic | met |
+| logic_cases | ≥ 8 | 35 |  |  | logic | met |
 | logic_reset | ≤ 0 | 0 |  |  | logic | met |
-| flow_setup_slow | ≥ 0 ns | 4.641 |  |  | routed logic | met |
-| flow_hold_slow | ≥ 0 ns | 0.3747 |  |  | routed logic | met |
-| flow_setup_fast | ≥ 0 ns | 4.854 |  |  | routed logic | met |
-| flow_hold_fast | ≥ 0 ns | 0.096 |  |  | routed logic | met |
+| flow_setup_slow | ≥ 0 ns | 4.636 |  |  | routed logic | met |
+| flow_hold_slow | ≥ 0 ns | 0.3619 |  |  | routed logic | met |
+| flow_setup_fast | ≥ 0 ns | 4.852 |  |  | routed logic | met |
+| flow_hold_fast | ≥ 0 ns | 0.095 |  |  | routed logic | met |
 | flow_violations | ≤ 0 | 0 |  |  | routed logic | met |
-| supply_sensitivity | ≤ 2 ps/mV | 1.481 | 2.728 | 1.648 | extracted core | pending |
-| supply_range_high | ≥ 200 MHz | 264.6 | 212.8 | 329.5 | extracted core | met |
-| supply_range_low | ≤ 100 MHz | 66.29 | 53.23 | 83.27 | extracted core | met |
+| supply_sensitivity | ≤ 2 ps/mV | 1.873 | 2.363 | 1.358 | extracted core | pending |
+| supply_range_high | ≥ 200 MHz | 265.3 | 213.2 | 330.4 | extracted core | met |
+| supply_range_low | ≤ 100 MHz | 66.51 | 53.45 | 83.55 | extracted core | met |
 | regulator_margin | ≥ 45 deg | 60.17 | 63.21 | 58.59 | extracted core | met |
 | regulator_rejection | ≥ 20 dB | 23.97 | 23.24 | 23.91 | extracted core | met |
 | preset_settle | ≤ 1 % | 0.1068 | 0.4689 | 0.1841 | schematic | met |
 | preset_overshoot | ≤ 0.1 % | 0.003644 | 0.01574 | 0.0005124 | schematic | met |
 | divider_counts | ≤ 0 | 0 | 0 | 0 | schematic | met |
 | bias_current | ≥ 10 uA | 30.1 | 36.67 | 27.47 | schematic | met |
-| start_vref | ≤ 1 % | 0.1976 | 0.3768 | 0.03037 | extracted core | met |
-| start_frequency | ≤ 1 % | 0.006161 | 9.816e-05 | 0.009383 | extracted core | met |
-| start_cold | ≤ 1 % |  | 0.008159 |  | extracted core | met |
+| start_vref | ≤ 1 % | 0.1972 | 0.3768 | 0.03078 | extracted core | met |
+| start_frequency | ≤ 1 % | 0.00388 | 9.85e-05 | 0.02014 | extracted core | met |
+| start_cold | ≤ 1 % |  | 0.08276 |  | extracted core | met |
 | cold_headroom | ≥ 100 mV |  | 149.4 |  | extracted core | met |
-| regulated_headroom | ≥ 100 mV | 164.1 | 107.8 | 220.7 | extracted core | met |
+| regulated_headroom | ≥ 100 mV | 164.2 | 108 | 220.8 | extracted core | met |
 | short_counts | ≤ 0 | 0 | 0 | 0 | extracted core | met |
-| short_correction | ≥ 0 % | 11.61 | 8.854 | 13.01 | extracted core | met |
-| correction_model | ≥ 0.5 and ≤ 2 | 0.784 | 0.64 | 0.8458 | model and extracted core | met |
-| restart_frequency | ≤ 1 % | 0.366 | 0.4142 | 0.1844 | extracted core | met |
-| off_current | ≤ 2 uA | 0.1105 | 0.3032 | 0.212 | extracted core | met |
+| short_correction | ≥ 0 % | 11.54 | 9.338 | 13.41 | extracted core | met |
+| correction_model | ≥ 0.5 and ≤ 2 | 0.7803 | 0.6738 | 0.8719 | model and extracted core | met |
+| restart_frequency | ≤ 1 % | 0.3902 | 0.4658 | 0.2136 | extracted core | met |
+| off_current | ≤ 2 uA | 0.1105 | 0.3033 | 0.212 | extracted core | met |
 | off_current_hot | ≤ 5 uA |  |  | 4.64 | extracted core | met |
 | replica_up | ≤ 100 mV | 43.97 | 40.78 | 46.17 | schematic | met |
 | replica_down | ≥ -100 mV | -29.53 | -28.5 | -28.69 | schematic | met |
@@ -169,8 +169,9 @@ Figures from the clean-clone CI run of commit fda1eb3. "schematic" is the transi
 | replica_cold_down | ≥ -100 mV |  | -40.42 |  | schematic | met |
 <!-- end of rows -->
 
-The goal kvco_spread (greatest over least gain at the 200 MHz setting, at most 2) is 1.016 in the same run, which
-ended in SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the loop, open only on supply_sensitivity at ss_hot. Rows from preset_settle down are the project's own block checks. start_cold and the cold
+The goal kvco_spread (greatest over least gain at the 200 MHz setting, at most 2) is 1.018 in the same run, which
+ended in SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the loop, open on lock_prestep at ff_cold and
+supply_sensitivity at ss_hot. Rows from preset_settle down are the project's own block checks. start_cold and the cold
 replica rows run at ss, 1.14 V and −40 C, cold_headroom there at code 0 and 0.42·VDD, and off_current_hot at ff,
 1.14 V and 125 C. Bandwidth and peaking come from the edge model's response to a 1 ns reference step.
 
@@ -205,16 +206,24 @@ With `PLL_LOOP_MODE=regulated` (`make loop-regulated`) the whole command runs wi
 preset high for 1.2 µs, as BIAS does, and lets it fall 0.8 µs before the search, and the model's vref and gain are
 read at vref over 0.9, since the model is fitted on VDD.
 
-| Figure (clean-clone CI run of fda1eb3, extracted core, rail in bypass) | tt | ss_hot | ff_cold | Run |
+| Figure (clean-clone CI run of 7cdc979, extracted core, rail in bypass) | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
-| Band at 200 MHz | 1 | 0 | 2 | search |
-| Open-loop runs to 0.05 % of 200 MHz | 2 | 2 | 2 | search |
-| Mean vddc over the last search run (V) | 1.19774 | 1.13691 | 1.25827 | search |
-| Fitted oscillator's load on vddc (diode widths of 30 µA at tt) | 23.6 | 21.3 | 26.5 | align runs |
-| Divider rate over the second half (MHz) | 200.0055 | 200.0030 | 200.0156 | lock run |
-| CPU time of the command (s) | 1616 | 1252 | 1419 | |
+| Band at 200 MHz, open-loop runs | 1, 1 | 0, 2 | 2, 1 | search |
+| Mean vddc over the last search run (V) | 1.19774 | 1.13691 | 1.25828 | search |
+| Fitted oscillator's load on vddc (diode widths of 30 µA at tt) | 23.6 | 21.3 | 26.4 | align runs |
+| Divider rate over the second half (MHz) | 200.0121 | 199.9986 | 199.9972 | lock run |
+| vref and vz moved by (µV) | +23.7 | −3.0 | −5.6 | short run |
+| Greatest error over the 8 cycles before the step (ps), row lock_prestep | 3.3 | 22.9 | 35.1 | short run |
+| Drift over those 8 cycles (ps) | +0.9 | −10.7 | −12.7 | short run |
+| Lock, fitted run (ps), row lock | 10.6 | 1.8 | 16.5 | fitted run |
+| Settled (cycles after the step), slope (ps a cycle) | 101, −0.18 | 140, −0.19 | 115, −0.18 | fitted run |
+| CPU time of the command (s) | 2311 | 1974 | 2052 | |
 
-BYPASS_NOTE
+lock_prestep misses at ff_cold and stands in `signoff/pending`: the search stopped after one run 0.23 % under
+200 MHz, within its 0.25 % with the model, so the lock run began with a vref step of −0.74 mV and rose to 32.5 ps,
+and the short run fell from 35.1 to 24.9 ps. signoff sim of the same bench at d0c3a05 read 12.7, 9.7 and 5.4 ps,
+and the reading moves by 8 ps or more with the search's path (`doc/failures.md`, lock_prestep). The pump's charge at
+zero phase error (0.14 to 0.20 fC a cycle in the model) leaves a static phase error of some 16 to 20 ps.
 
 In regulated mode the loop bench meets every loop row but lock_prestep at ss_hot, which stands in `signoff/pending`
 (regulated_loop) after three attempts (`doc/failures.md`, the loop rows in regulated mode). The search's line gives
@@ -285,23 +294,27 @@ The bench `supply` runs the extracted core with its regulator, the loop filter, 
 the level shifter and the output buffer at the 200 MHz setting, with vref on the filter's charge and three 5 mV
 tones on VDD through 1 Ohm (1.9, 5.3 and 14.1 MHz). It fits 300 output edges to a line and the three tones.
 
-| Figure (supply bench, extracted core, signoff sim at f35b4a8, the same in the clean-clone CI runs of 9422179 and fda1eb3) | tt | ss_hot | ff_cold |
+| Figure (supply bench, extracted core, clean-clone CI runs of 988a5da and 7cdc979) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Sensitivity, worst tone (ps/mV), row supply_sensitivity | 1.48 | 2.73 | 1.65 |
-| at 1.9 / 5.3 / 14.1 MHz (ps/mV) | 0.99 / 1.48 / 0.57 | 1.37 / 2.73 / 0.83 | 1.65 / 1.04 / 0.43 |
+| Sensitivity, worst tone (ps/mV), row supply_sensitivity | 1.87 | 2.36 | 1.36 |
+| at 1.9 / 5.3 / 14.1 MHz (ps/mV) | 1.87 / 1.57 / 0.58 | 0.56 / 2.36 / 0.75 | 1.36 / 0.84 / 0.48 |
+| The same in the clean-clone CI run of fda1eb3 (ps/mV) | 0.99 / 1.48 / 0.57 | 1.37 / 2.73 / 0.83 | 1.65 / 1.04 / 0.43 |
+| Drift of the period over the fit window (ppm), the same runs | +130 | +651 | −155 |
 | Bypass at 1.9 / 5.3 / 14.1 MHz (ps/mV, the bench with PLL_SUPPLY_MODE=bypass, signoff sim at 10b0b58, ff_cold at ff01691, whose ip/ and bench/ are those of fda1eb3) | 24.4 / 13.5 / 7.04 | 27.7 / 15.2 / 6.59 | 18.0 / 9.85 / 5.96 |
-| Fastest, code 0 at 0.42 of vddc (MHz), row supply_range_high | 264.6 | 212.8 | 329.5 |
-| Slowest, code 7 at 0.58 of vddc (MHz), row supply_range_low | 66.29 | 53.24 | 83.27 |
-| Tails' least drain at the fastest point (mV), row regulated_headroom | 164.1 | 107.8 | 220.7 |
+| Fastest, code 0 at 0.42 of vddc (MHz), row supply_range_high | 265.3 | 213.2 | 330.4 |
+| Slowest, code 7 at 0.58 of vddc (MHz), row supply_range_low | 66.51 | 53.45 | 83.55 |
+| Tails' least drain at the fastest point (mV), row regulated_headroom | 164.2 | 108.0 | 220.8 |
 | Regulator phase margin, least of 0.2 and 1.5 mA (deg), row regulator_margin | 60.2 | 63.2 | 58.6 |
 | Rejection, least from 200 kHz to 25 MHz (dB), row regulator_rejection | 23.97 | 23.24 | 23.91 |
 | Regulator noise at vddc, greatest from 1 to 12.5 MHz (nV/√Hz) | 83.0 | 88.8 | 66.0 |
 
 The core on VDD before the rail (main at 4327a94, schematic, code 1, α 0.5) moved by 13.9, 8.0 and 4.4 ps/mV at 2.5,
 10 and 25 MHz at tt. In regulated mode the sensitivity falls by 20 to 24 dB, close
-to the regulator's rejection, and meets 2 ps/mV at tt and ff_cold. At ss_hot it reads 2.73 ps/mV at 5.3 MHz, near
-the regulator's weakest rejection, and the fit window there still drifts by 434 ppm, so the row stands in
-signoff/pending. In bypass the sensitivity is 5.6 to 25 times the regulated one, and 18 to 28 ps/mV at 1.9 MHz.
+to the regulator's rejection, and meets 2 ps/mV at tt and ff_cold. At ss_hot it reads 2.36 ps/mV at 5.3 MHz, near
+the regulator's weakest rejection, and the fit window there drifts by 651 ppm, so the row stands in signoff/pending.
+The readings moved by up to 0.4 ps/mV from the run of fda1eb3, whose regulator differed only in the sense tap's
+preset string, which is off in the tone run; the tone run starts as preset falls, and the drift over its window
+changed with it. In bypass the sensitivity is 5.6 to 25 times the regulated one, and 18 to 28 ps/mV at 1.9 MHz.
 `doc/supply.png` plots the tones of both modes at the three corners.
 
 The loop in lock takes the same tone through its closed-loop transfer. The bench `loop_tone` (`make supply-lock`)
@@ -310,7 +323,21 @@ edges after the first 10 to a parabola, the tone and the reference frequency. `s
 sets the reading against the supply bench's sensitivity at 5.3 MHz times |1/(1 + G)| from the model bench's
 parameters at tt.
 
-TONE_TABLE
+| Tone in lock, 5 mV of 5.3 MHz on VDD, tt, extracted core | Bypass | Regulated |
+|---|---|---|
+| Run | signoff sim of loop_tone at af7c7ed | signoff sim of loop_tone with PLL_LOOP_MODE=regulated at fafb9b9 |
+| Output deviation on transistors (ps/mV) | 11.70 | 1.213 |
+| Output spur at 200 ± 5.3 MHz (dBc) | −28.70 | −48.38 |
+| Supply bench at 5.3 MHz, open loop (ps/mV) | 13.53 (signoff sim at 10b0b58) | 1.568 (clean-clone CI runs of 988a5da and 7cdc979) |
+| Model: that times the magnitude of 1/(1 + G) at tt, 1.123 (ps/mV) | 15.2 | 1.761 |
+| Transistors against the model (dB) | −2.28 | −3.24 |
+
+In bypass the run in lock is within 3 dB of the model. In regulated mode it is 3.24 dB under, for two causes that
+the figures show: the loop's transfer is the model's, fitted in bypass, while the regulated loop's oscillator gain
+is 0.77 to 0.81 of it and its pump 0.9, which takes |1/(1 + G)| at 5.3 MHz nearer 1; and the supply bench's
+regulated reading at 5.3 MHz moves between runs, 1.48 ps/mV in the clean-clone CI run of fda1eb3 (−2.74 dB against
+that) and 1.568 in that of 988a5da, whose tone window drifts by +130 ppm at tt. The tone run in regulated mode ran
+before the sense tap's preset string was trimmed.
 
 
 The model (`model/supply.py`, `make supply-jitter`) interpolates the three tones on log-log scales and holds the
@@ -344,8 +371,8 @@ estimates from simulated sensitivities and device noise. The bench `jitter` take
 charge kicks in transient runs and each device's noise from `.noise` at 16 bias phases of the cycle, and passes each
 source through the loop model's transfer at ratio 8 (`doc/jitter.md`). The reference is ideal in the total.
 
-The estimate is 21.20 ps rms from 10 kHz to 12.5 MHz at tt and 200 MHz in the clean-clone CI run of fda1eb3, on the
-core's schematic behind the regulator in bypass (21.05 ps before the rail). The lines below are from
+The estimate is 21.30 ps rms from 10 kHz to 12.5 MHz at tt and 200 MHz in the clean-clone CI run of 7cdc979, on the
+core's schematic behind the regulator in bypass (21.20 ps in that of fda1eb3, 21.05 ps before the rail). The lines below are from
 `signoff sim signoff/pll.toml jitter --corner tt` at 4305d9e, before the rail.
 
 | Source (estimate, tt, core's schematic, commit 4305d9e) | Jitter (ps rms) | L(1 MHz) in lock (dBc/Hz) |
@@ -385,7 +412,7 @@ crossings/crossings.toml osc_run --corner ss_bcs_cold` at b3f1fc2). The other cr
 
 | Power | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
-| Whole PLL locked at 200 MHz (mW) | 1.616 | 1.563 | 1.820 | loop short run, clean-clone CI run of fda1eb3, extracted core, rail in bypass |
+| Whole PLL locked at 200 MHz (mW) | 1.616 | 1.563 | 1.820 | loop short run, clean-clone CI runs of fda1eb3 and 7cdc979, extracted core, rail in bypass |
 | Core with bias and buffer, 200 MHz code at 0.5·VDD (mW) | 1.226 | 1.148 | 1.448 | osc_run, signoff sim at a6571cd, schematic before the plate gates, 20 µA of comparator bias |
 | Pump, sink on, preset off (µW) | 58.09 | 58.84 | 63.49 | pump, CI run of a6571cd, schematic |
 | Output buffer at 200 MHz into 100 fF (µW) | 57.45 | 53.70 | 61.33 | out_buffer, signoff sim at daa4be8, schematic |
@@ -407,7 +434,7 @@ those runs, the comparators take half as much again. The preset divider adds abo
 | Comparator bias ib_cmp 2 µs after en (µA) | 30.1 | 36.67 | 27.47 | bias, clean-clone CI run of fda1eb3 |
 
 The first phi edge comes 43.70, 48.70 and 37.34 ns after en at tt, ss_hot and ff_cold, and 56.30 ns at ss, 1.14 V
-and −40 C (bench startup, clean-clone CI run of fda1eb3, extracted core behind the regulator in bypass; 39.56, 44.59,
+and −40 C (bench startup, clean-clone CI runs of fda1eb3 and 7cdc979, extracted core behind the regulator in bypass; 39.56, 44.59,
 33.19 and 50.71 ns before the rail). With en low at ff, 1.14 V and 125 C (row
 off_current_hot) the logic that en does not gate leaks about 1.3 µA (CI run of a6571cd, schematic).
 
@@ -433,12 +460,15 @@ off_current_hot) the logic that en does not gate leaks about 1.3 µA (CI run of 
 - `jitter_drawn_core`: no estimate on the drawn core is made. `make jitter-drawn` at commit 4305d9e stopped in the
   impulse sensitivity, where vc's 16 kicks left 0.102 of the cycle uncovered against at most 0.1, and the whole
   estimate would take about 37 CPU minutes, so the CI bench stays on the core's schematic.
-- `ci_cpu_budget`: the clean-clone CI run of fda1eb3 took 276.8 CPU minutes against 150 (189.1 before the core
-  rail), with the supply bench 51.8, the loop command 71.5 and the jitter bench 24.1 (`doc/bench_times.md`).
-- `supply_sensitivity`: 2.73 ps/mV at ss_hot against at most 2 (the same in the clean-clone CI run of fda1eb3),
-  after three recorded attempts (Core rail and supply, `doc/failures.md`); tt and ff_cold meet it. The third found
-  the bias cell's output currents moving 0.02 % per mV of VDD at 5.3 MHz, about 1.9 ps/mV through the comparators'
-  delay, a path that the regulator does not reach.
+- `lock_prestep`: 35.1 ps at ff_cold in the clean-clone CI run of 7cdc979 against at most 30, after a one-run
+  search that left the lock run a vref step of −0.74 mV (Closed loop); tt and ss_hot meet it.
+- `ci_cpu_budget`: the clean-clone CI run of 7cdc979 took 378.6 CPU minutes against 150 (276.8 in that of fda1eb3,
+  189.1 before the core rail), on a machine where unchanged benches ran 1.2 to 2.5 times slower
+  (`doc/bench_times.md`).
+- `supply_sensitivity`: 2.36 ps/mV at ss_hot against at most 2 in the clean-clone CI run of 7cdc979 (2.73 in that
+  of fda1eb3), after three recorded attempts (Core rail and supply, `doc/failures.md`); tt and ff_cold meet it. The
+  third found the bias cell's output currents moving 0.02 % per mV of VDD at 5.3 MHz, about 1.9 ps/mV through the
+  comparators' delay, a path that the regulator does not reach.
 - `regulated_loop`: in regulated mode lock_prestep reads 54.8 ps at ss_hot against at most 30 (13.0 and 16.2 ps at
   tt and ff_cold) after three recorded attempts, and every other loop row holds (Closed loop). CTRL.regulate
   therefore resets to 0, and every bench runs in bypass by default.

@@ -469,6 +469,11 @@ of fda1eb3 took 276.8 CPU minutes, the supply bench 51.8 of them. The regulator 
 deck (a 170 ns core deck at tt: 72 CPU s, 56 with vddc shorted to VDD); its twenty output-capacitor devices merged
 into one, or its rppd strings as plain resistors, each saved only 4 to 5 %. Not an attempt at the budget either.
 
+The clean-clone CI run of 988a5da took 383.7 CPU minutes (22933 s user, 90 s system) and 65.3 minutes of wall time.
+Benches whose code had not changed since fda1eb3 took 1.2 to 2.4 times their CPU there (duty 21.4 against 8.9,
+restart 10.9 against 9.0, drift 43.0 against 33.0), so the machine ran slower; the loop command took 107.2 against
+71.5. The run of 7cdc979, the same code but for signoff/pending, took 378.6. Not an attempt at the budget.
+
 ### supply_sensitivity (at most 2 ps/mV of supply tone, regulated mode)
 
 | Attempt | Regulator | tt | ss_hot | ff_cold | Run |
@@ -491,6 +496,11 @@ filter's 140 ns settle after a bias start-up of up to 220 ns left pbias_f 28 mV 
 bench's start-up run, and vddc 1 us later was 5.6 % below its target. The tone run was not reached. A gate filter
 whose resistor is shorted while preset is high, as the regulator's target filter is, would keep the benches'
 start-ups; it needs a preset port on the bias cell and a loop bench whose search holds preset low, and was not built.
+
+The clean-clone CI run of 988a5da, with the sense tap's preset string trimmed (Core rail and regulator) and no change
+aimed at this row, read 1.87, 2.36 and 1.36 ps/mV at tt, ss_hot and ff_cold (1.57, 2.36 and 0.84 at 5.3 MHz), with
+the period drifting by +130, +651 and -155 ppm over the fit window. The supply bench's search runs hold preset high
+and its tone run holds it low, so each tone run starts as preset falls; the row's reading moves with that fall.
 
 ### The loop rows in regulated mode
 
