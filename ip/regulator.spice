@@ -94,7 +94,7 @@ Xquick_r6 quick q6 vss rppd w=1u l=4.7u b=0
 Xquick_r7 q6 q7 vss rppd w=1u l=4.7u b=0
 Xquick_r8 q7 q8 vss rppd w=1u l=4.7u b=0
 Xquick_r9 q8 qfoot vss rppd w=1u l=4.64u b=0                                        $ shorter by about the foot's 25 Ohm, so the rail holds at preset's fall
-Xquick_foot qfoot preset qmid vss sg13_lv_nmos w=48u l=0.13u ng=6 ad=6.96p as=12.32p pd=49.74u ps=67.08u  $ 0.4 % on the ratio at ss_hot, no wider for the leakage at ff and 125 C
+Xquick_foot qfoot preset qmid vss sg13_lv_nmos w=48u l=0.13u ng=6 ad=6.96p as=12.32p pd=49.74u ps=67.08u  $ about 25 Ohm, which quick_r9 gives back; no wider for the leakage at ff and 125 C
 Xquick_on qmid on vss vss sg13_lv_nmos w=48u l=0.13u ng=6 ad=6.96p as=12.32p pd=49.74u ps=67.08u
 Xquick_n sense preset quick vss sg13_lv_nmos w=10u l=0.13u ng=1 ad=4.8p as=4.8p pd=20.96u ps=20.96u      $ with the string, charges the 14 pF of plates in 60 ns
 Xbleed_preset vddc preset bleed_top vss sg13_lv_nmos w=10u l=0.13u ng=1 ad=4.8p as=4.8p pd=20.96u ps=20.96u    $ switches above the mirror, which the full PLL's operating point needs at ff_cold

@@ -25,7 +25,7 @@ PHASE_OPTIONS = ("reltol=1e-4",)
 # The fitted oscillator's state cannot be handed to a later run, so the run goes on to the cap and lock is read at
 # the first window after LEAST_SETTLING whose error has stopped moving.
 SETTLING_CAP = 6.4e-6
-# In regulated mode the oscillator's gain at 200 MHz is some 0.7 of the bypass one (the search's line at tt and
+# In regulated mode the oscillator's gain at 200 MHz is 0.77 to 0.81 of the model's (the search's line at tt and
 # ss_hot) and the pump's current 0.9, so the zero's tail is slower: at ss_hot it still moved by 2.5 ps over the
 # last ten of 160 cycles.
 REGULATED_SETTLING_CAP = 9.6e-6
