@@ -39,9 +39,9 @@ The loop's configuration, `signoff/pll.toml`:
 
 Total: 331 CPU minutes (0.0 of them wall time of runs that print no CPU time)
 
-The loop command took 2311, 1974 and 2052 CPU s at tt, ss_hot and ff_cold, against 1616, 1252 and 1419 in the clean-clone CI run
-of fda1eb3, and the supply bench 69.9 CPU minutes against 51.8. Benches whose code did not change took 1.2 to 2.5
-times their CPU in that run (duty 22.5 against 8.9 minutes), so the machine ran slower.
+The loop command took 2311, 1974 and 2052 CPU s at tt, ss_hot and ff_cold, against 1616, 1252 and 1419 in the clean-
+clone CI run of fda1eb3, and the supply bench 69.9 CPU minutes against 51.8. Benches whose code did not change took
+1.2 to 2.5 times their CPU in that run (duty 22.5 against 8.9 minutes), so the machine ran slower.
 
 The drawn core's configuration, `signoff/osc_core.toml`:
 
@@ -79,8 +79,8 @@ Runs kept outside CI, with their recorded figures in `doc/datasheet.md` and `doc
 - `make loop-fine` at ss_hot (bench loop_fine, reltol 1e-4, code of 10b0b58): 4379 CPU s, 3658 of them in the
   settling run on transistors, and 73.4 minutes of wall time against its 150.
 - `make loop-regulated`: the loop bench in regulated mode took 3691, 2989 and 3344 CPU s at tt, ss_hot and ff_cold
-  (1c0efbe, three runs side by side), about twice the bypass command, since its search's start-up runs
-  2 µs, it takes one more open-loop run and its fitted run goes to 9.6 µs.
+  (1c0efbe, three runs side by side), about twice the bypass command, since its search's start-up runs 2 µs, it
+  takes one more open-loop run and its fitted run goes to 9.6 µs.
 - `make supply-lock`: the tone run in lock took 2422 CPU s in regulated mode (fafb9b9, beside three loop runs).
 - `make startup-regulated`, `make supply-bypass` and `make supply-jitter`, with the figures of `doc/datasheet.md`
   (Core rail and supply).

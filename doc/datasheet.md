@@ -309,12 +309,12 @@ tones on VDD through 1 Ohm (1.9, 5.3 and 14.1 MHz). It fits 300 output edges to 
 | Regulator noise at vddc, greatest from 1 to 12.5 MHz (nV/√Hz) | 83.0 | 88.8 | 66.0 |
 
 The core on VDD before the rail (main at 4327a94, schematic, code 1, α 0.5) moved by 13.9, 8.0 and 4.4 ps/mV at 2.5,
-10 and 25 MHz at tt. In regulated mode the sensitivity falls by 20 to 24 dB, close
-to the regulator's rejection, and meets 2 ps/mV at tt and ff_cold. At ss_hot it reads 2.36 ps/mV at 5.3 MHz, near
-the regulator's weakest rejection, and the fit window there drifts by 651 ppm, so the row stands in signoff/pending.
-The readings moved by up to 0.4 ps/mV from the run of fda1eb3, whose regulator differed only in the sense tap's
-preset string, which is off in the tone run; the tone run starts as preset falls, and the drift over its window
-changed with it. In bypass the sensitivity is 5.6 to 25 times the regulated one, and 18 to 28 ps/mV at 1.9 MHz.
+10 and 25 MHz at tt. In regulated mode the sensitivity falls by 20 to 24 dB, close to the regulator's rejection, and
+meets 2 ps/mV at tt and ff_cold. At ss_hot it reads 2.36 ps/mV at 5.3 MHz, near the regulator's weakest rejection,
+and the fit window there drifts by 651 ppm, so the row stands in signoff/pending. The readings moved by up to 0.4
+ps/mV from the run of fda1eb3, whose regulator differed only in the sense tap's preset string, which is off in the
+tone run; the tone run starts as preset falls, and the drift over its window changed with it. In bypass the
+sensitivity is 6.4 to 49 times the regulated one of the run of 7cdc979, and 18 to 28 ps/mV at 1.9 MHz.
 `doc/supply.png` plots the tones of both modes at the three corners.
 
 The loop in lock takes the same tone through its closed-loop transfer. The bench `loop_tone` (`make supply-lock`)
@@ -372,8 +372,8 @@ charge kicks in transient runs and each device's noise from `.noise` at 16 bias 
 source through the loop model's transfer at ratio 8 (`doc/jitter.md`). The reference is ideal in the total.
 
 The estimate is 21.30 ps rms from 10 kHz to 12.5 MHz at tt and 200 MHz in the clean-clone CI run of 7cdc979, on the
-core's schematic behind the regulator in bypass (21.20 ps in that of fda1eb3, 21.05 ps before the rail). The lines below are from
-`signoff sim signoff/pll.toml jitter --corner tt` at 4305d9e, before the rail.
+core's schematic behind the regulator in bypass (21.20 ps in that of fda1eb3, 21.05 ps before the rail). The lines
+below are from `signoff sim signoff/pll.toml jitter --corner tt` at 4305d9e, before the rail.
 
 | Source (estimate, tt, core's schematic, commit 4305d9e) | Jitter (ps rms) | L(1 MHz) in lock (dBc/Hz) |
 |---|---|---|
@@ -434,9 +434,9 @@ those runs, the comparators take half as much again. The preset divider adds abo
 | Comparator bias ib_cmp 2 µs after en (µA) | 30.1 | 36.67 | 27.47 | bias, clean-clone CI run of fda1eb3 |
 
 The first phi edge comes 43.70, 48.70 and 37.34 ns after en at tt, ss_hot and ff_cold, and 56.30 ns at ss, 1.14 V
-and −40 C (bench startup, clean-clone CI runs of fda1eb3 and 7cdc979, extracted core behind the regulator in bypass; 39.56, 44.59,
-33.19 and 50.71 ns before the rail). With en low at ff, 1.14 V and 125 C (row
-off_current_hot) the logic that en does not gate leaks about 1.3 µA (CI run of a6571cd, schematic).
+and −40 C (bench startup, clean-clone CI runs of fda1eb3 and 7cdc979, extracted core behind the regulator in bypass;
+39.56, 44.59, 33.19 and 50.71 ns before the rail). With en low at ff, 1.14 V and 125 C (row off_current_hot) the
+logic that en does not gate leaks about 1.3 µA (CI run of a6571cd, schematic).
 
 ## Plots
 

@@ -232,14 +232,14 @@ copies of the whole tree with the regulator in place.
   the supply bench would replace that extrapolation with a reading. random_jitter still holds with it (22.2 ps).
 
 - The loop bench's first regulated runs (Attempts at rows, the loop rows in regulated mode) started their lock runs
-  some 130 kHz off at ss_hot. The sense tap's preset string carried its two-switch foot, about 25 Ohm under 5.2 kOhm, so with
-  preset high it held the tap 0.25 % above 4/9 of vddc and the rail that much low. When preset fell the plates kept
-  that charge and let it go through the 187 kOhm divider, so vddc crept by 1.1 to 1.6 mV over some 10 µs (time
-  constant about 3 µs), on top of a 3.3 to 6.4 mV step from the load that preset takes off. Scratch runs of the
-  regulator alone at 1 mA, preset falling 4 µs after en, with the string's bottom unit at 4.7, 4.64, 4.6 and 4.55 µm
-  and with the foot 100 times wider: at 4.64 µm the creep is +0.16, -0.28 and +0.11 mV at tt, ss_hot and ff_cold,
-  and the step dies within 0.3 mV 0.6 µs after the fall. The unit is 4.64 µm (f2495ba). The rest comes from the
-  switches' charge onto the tap and, at ss_hot, their leakage.
+  some 130 kHz off at ss_hot. The sense tap's preset string carried its two-switch foot, about 25 Ohm under 5.2
+  kOhm, so with preset high it held the tap 0.25 % above 4/9 of vddc and the rail that much low. When preset fell
+  the plates kept that charge and let it go through the 187 kOhm divider, so vddc crept by 1.1 to 1.6 mV over some
+  10 µs (time constant about 3 µs), on top of a 3.3 to 6.4 mV step from the load that preset takes off. Scratch runs
+  of the regulator alone at 1 mA, preset falling 4 µs after en, with the string's bottom unit at 4.7, 4.64, 4.6 and
+  4.55 µm and with the foot 100 times wider: at 4.64 µm the creep is +0.16, -0.28 and +0.11 mV at tt, ss_hot and
+  ff_cold, and the step dies within 0.3 mV 0.6 µs after the fall. The unit is 4.64 µm (f2495ba). The rest comes from
+  the switches' charge onto the tap and, at ss_hot, their leakage.
 
 ## Supply bench
 
